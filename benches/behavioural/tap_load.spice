@@ -1,0 +1,7 @@
+* Behavioural tap load, for closing the loop before the transistor cell exists.
+* Never used in a sign-off row.
+.subckt renquad_tap_load tap out det aux vdd vss
+bout out vss v=v(vdd,vss)*0.5*(1+tanh(20*(v(tap,vss)/v(vdd,vss)-0.5)))
+bdet det vss v=v(vdd,vss)*0.5*(1+tanh(20*(v(tap,vss)/v(vdd,vss)-0.5)))
+baux aux vss v=v(vdd,vss)*0.5*(1+tanh(20*(v(tap,vss)/v(vdd,vss)-0.5)))
+.ends renquad_tap_load

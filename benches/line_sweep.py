@@ -1,0 +1,254 @@
+"""Line delay against band and fine code at one corner, measured on the transistor line."""
+import math
+import os
+import resource
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy
+
+BANDS = range(10)
+
+# Single-code steps at both node parities near both ends and the middle of a band
+# (code 0 to 1 adds unit 0 on half cell A, 1 to 2 adds unit 1 on half cell B, and so on).
+CODES = (0, 1, 2, 31, 32, 33, 61, 62, 63)
+
+# Extra periods in the window of a code that follows a jump (or the quiet line), so that the
+# measured edge follows an edge of the same code. The half cells keep some memory of the last edge.
+WARMUP = {0: 2, 31: 1, 61: 1}
+
+PERIOD_MIN_NS = 1.25
+SOURCE_EDGE_PS = 50.0
+SOURCE_OHMS = 1000.0
+CODE_EDGE_PS = 100.0
+CODE_SETTLE_NS = 0.3  # code line edge plus the stage code buffers
+# Against 12.5 ps steps, 25 ps reads every delay about 7 ps long with a 1 ps spread between edges,
+# and 50 ps moves single delays by up to 15 ps.
+STEP_MAX_PS = 25.0
+JOBS = 4
+
+# Expected line delay at code 32 from the schematic, typical corner, and the corner factors. They
+# set the clock period and the code hold only, and every measured edge is checked against its window.
+EXPECTED_NS = (1.03, 1.09, 1.24, 1.44, 1.68, 1.96, 2.30, 2.69, 3.16, 3.72)
+CORNER_SCALE = {"tt": 1.0, "ss": 1.35, "ff": 0.72}
+
+# BENCH LOADS
+LOADS_FF = {"clk0": 25, "clk90": 25, "clk180": 25, "clk270": 25, "det0": 5, "det360": 5, "aux0": 15}
+
+REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def plan(band, corner_name, extra_hold=0):
+    """Clock period, periods per code, expected delay and expected tap0 launch delay for one band."""
+    expected = EXPECTED_NS[band] * CORNER_SCALE.get(corner_name, max(CORNER_SCALE.values()))
+    longest = 1.2 * expected  # code 63 with margin
+    guard = 0.1 + 0.05 * expected
+    window = longest + CODE_SETTLE_NS + 2 * guard
+    # A band is clocked at its own delay, as in lock. Bands above 2.5 ns never lock, and a 2.5 ns
+    # clock leaves their slow nodes short of the rail, which skews the duty cycle until pulses vanish.
+    period = max(expected, PERIOD_MIN_NS)
+    hold = math.ceil(window / period) + extra_hold
+    launch = 0.25 * expected + 0.03  # source edge to tap0, through S0
+    return {"period": period, "hold": hold, "expected": expected, "longest": longest,
+            "launch": launch, "guard": guard}
+
+
+def thermometer(code, width):
+    return [1 if k < code else 0 for k in range(width)]
+
+
+def deck(header_path, netlist_path, line_path, band, timing, data_path):
+    """Text of one band's transient, the time at which each code is applied and the pulse count."""
+    period, hold = timing["period"], timing["hold"]
+    start = 0.5  # ns, first source edge
+
+    # Each code is applied just ahead of the tap0 edge that opens its window.
+    holds = [hold + WARMUP.get(code, 0) for code in CODES]
+    firsts = [sum(holds[:i]) for i in range(len(CODES))]
+    changes = [0.0] + [start + firsts[i] * period + timing["launch"] - CODE_SETTLE_NS - timing["guard"]
+                       for i in range(1, len(CODES))]
+    pulses = sum(holds)
+    stop = start + (pulses - 1) * period + timing["launch"] + timing["longest"] + 0.5
+
+    lines = ["* line sweep, band %d" % band,
+             ".include %s" % header_path,
+             ".include %s" % netlist_path,
+             ".include %s" % line_path,
+             "",
+             "* SUPPLY",
+             "vsupply supply 0 {vdd}",
+             "",
+             "* CLOCK SOURCE"]
+    edge = SOURCE_EDGE_PS * 1e-3
+    points = ["0 0"]
+    for n in range(pulses):
+        rise = start + n * period
+        fall = rise + 0.5 * period
+        points.append("%.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0" % (rise, rise + edge, fall, fall + edge))
+    lines.append("vclock source 0 pwl(%s)" % " ".join(points))
+    lines.append("rsource source line_in %g" % SOURCE_OHMS)
+    lines.append("")
+
+    lines.append("* CODES")
+    for k, level in enumerate(thermometer(band, 9)):
+        lines.append("vband%d band_%d 0 {vdd*%d}" % (k, k, level))
+    code_edge = CODE_EDGE_PS * 1e-3
+    for k in range(63):
+        levels = [thermometer(code, 63)[k] for code in CODES]
+        points = ["0 {vdd*%d}" % levels[0]]
+        for i in range(1, len(CODES)):
+            if levels[i] != levels[i - 1]:
+                points.append("%.4fn {vdd*%d} %.4fn {vdd*%d}" % (
+                    changes[i], levels[i - 1], changes[i] + code_edge, levels[i]))
+        lines.append("vfine%d fine_%d 0 pwl(%s)" % (k, k, " ".join(points)))
+    for stage in range(1, 5):
+        for j in range(5):
+            lines.append("vtrim%d_%d trim%d_%d 0 {vdd*%d}" % (stage, j, stage, j, 1 if j == 4 else 0))
+    lines.append("")
+
+    lines.append("* LINE AND ITS LOADS")
+    bus = ["band_%d" % k for k in range(9)] + ["fine_%d" % k for k in range(63)]
+    bus += ["trim%d_%d" % (stage, j) for stage in range(1, 5) for j in range(5)]
+    # The supply net must not be called vdd here. On an instance line this long, ngspice replaces a
+    # late node token that matches a parameter name (the header's vdd) by its value.
+    lines.append("xline line_in %s clk0 clk90 clk180 clk270 det0 det360 aux0 supply 0 renquad_line" % " ".join(bus))
+    for node, value in LOADS_FF.items():
+        lines.append("cload_%s %s 0 %gf" % (node, node, value))
+    lines.append("")
+
+    lines += [".option klu method=trap bypass=1",
+              ".control",
+              "set num_threads=1",
+              "tran %.4fp %.4fn" % (STEP_MAX_PS, stop),
+              "wrdata %s v(supply) v(xline.tap0) v(xline.tap360)" % data_path,
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", changes, pulses
+
+
+def rising_edges(time, voltage, threshold):
+    above = voltage >= threshold
+    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = voltage[index], voltage[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def measure(data_path, changes, pulses):
+    """Pair every tap360 rising edge with the tap0 edge that launched it; one delay per code."""
+    try:
+        data = numpy.loadtxt(data_path)
+    except (OSError, ValueError) as error:
+        raise SweepError("no waveform in %s: %s" % (data_path, error))
+    if data.ndim != 2 or data.shape[1] != 6 or data.shape[0] < 100:
+        raise SweepError("garbled waveform in %s" % data_path)
+    time = data[:, 0]
+    threshold = 0.5 * numpy.median(data[:, 1])
+    tap0 = rising_edges(time, data[:, 3], threshold)
+    tap360 = rising_edges(time, data[:, 5], threshold)
+    if len(tap0) != pulses or len(tap360) != pulses:
+        raise SweepError("%s: %d source pulses, %d tap0 and %d tap360 rising edges" % (
+            data_path, pulses, len(tap0), len(tap360)))
+    delays = tap360 - tap0
+    if numpy.any(delays <= 0):
+        raise SweepError("%s: tap360 edge ahead of its launching tap0 edge" % data_path)
+
+    settle = CODE_SETTLE_NS * 1e-9
+    bounds = [c * 1e-9 for c in changes[1:]] + [math.inf]
+    result = []
+    for i, code in enumerate(CODES):
+        opens = changes[i] * 1e-9 + (settle if i else 0.0)
+        valid = [n for n in range(pulses) if tap0[n] >= opens and tap360[n] <= bounds[i]]
+        if not valid:
+            return None
+        result.append((code, float(delays[valid[-1]]) * 1e9))
+    return result
+
+
+def run_band(job):
+    """One band; a band whose windows held no whole edge is run once more with a longer hold."""
+    header_path, netlist_path, line_path, workdir, corner_name, band = job
+    for extra_hold in (0, 1):
+        timing = plan(band, corner_name, extra_hold)
+        stem = os.path.join(workdir, "line_%s_band%d_hold%d" % (corner_name, band, timing["hold"]))
+        text, changes, pulses = deck(header_path, netlist_path, line_path, band, timing, stem + ".txt")
+        with open(stem + ".sp", "w") as handle:
+            handle.write(text)
+        if os.path.exists(stem + ".txt"):
+            os.remove(stem + ".txt")
+        with open(stem + ".log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", stem + ".sp"], stdout=log, stderr=subprocess.STDOUT,
+                                    cwd=workdir, env=environment(header_path)).returncode
+        if status != 0:
+            raise SweepError("ngspice failed on %s.sp (exit %d), see %s.log" % (stem, status, stem))
+        points = measure(stem + ".txt", changes, pulses)
+        if points is not None:
+            return band, timing, points
+    raise SweepError("%s: a code window holds no whole edge" % stem)
+
+
+def environment(header_path):
+    env = dict(os.environ)
+    beside = os.path.dirname(os.path.abspath(header_path))
+    if "SPICE_USERINIT_DIR" not in env and os.path.exists(os.path.join(beside, ".spiceinit")):
+        env["SPICE_USERINIT_DIR"] = beside
+    return env
+
+
+def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands=BANDS, jobs=JOBS):
+    """Measure the line at one corner and return the delay table with a note of the method."""
+    line_path = line_path or os.path.join(REPOSITORY, "analog", "line.spice")
+    for path in (header_path, netlist_path, line_path):
+        if not os.path.isfile(path):
+            raise SweepError("missing input %s" % path)
+    os.makedirs(workdir, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    jobs_list = [(os.path.abspath(header_path), os.path.abspath(netlist_path), os.path.abspath(line_path),
+                  os.path.abspath(workdir), corner_name, band) for band in bands]
+    # Longest bands first keeps the pool busy to the end.
+    jobs_list.sort(key=lambda job: -EXPECTED_NS[job[-1]])
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = sorted(pool.map(run_band, jobs_list))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    table = {"band": [], "code": [], "delay_ns": []}
+    periods = {}
+    for band, timing, points in results:
+        periods[band] = {"period_ns": round(timing["period"], 4), "periods_per_code": timing["hold"]}
+        for code, delay in points:
+            table["band"].append(band)
+            table["code"].append(code)
+            table["delay_ns"].append(delay)
+    table["corner"] = corner_name
+    table["clock"] = periods
+    table["cpu_seconds"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    table["method"] = (
+        "One transient a band on the schematic line with its tap loads, from a quiet line, with a "
+        "continuous clock through %g ohm with %g ps edges at the listed period (the band's expected "
+        "delay at code 32, at least 1.25 ns). The fine code steps through %s with every trim at 16, each code held "
+        "for the listed number of periods and applied just ahead of a tap0 edge. Delay is tap0 to "
+        "tap360 at half the supply on rising edges, each tap360 edge paired by index with the tap0 edge "
+        "that launched it, both counts equal to the source pulses. Each code uses the last edge launched "
+        "at least %g ns after its code change that arrives before the next change. Trap, steps of at "
+        "most %g ps." % (SOURCE_OHMS, SOURCE_EDGE_PS, ", ".join(map(str, CODES)), CODE_SETTLE_NS,
+                        STEP_MAX_PS))
+    return table
+
+
+if __name__ == "__main__":
+    import argparse
+    import json
+    parser = argparse.ArgumentParser()
+    parser.add_argument("header")
+    parser.add_argument("netlist")
+    parser.add_argument("workdir")
+    parser.add_argument("corner")
+    parser.add_argument("--line")
+    parser.add_argument("--bands", type=int, nargs="*", default=list(BANDS))
+    arguments = parser.parse_args()
+    print(json.dumps(sweep(arguments.header, arguments.netlist, arguments.workdir, arguments.corner,
+                           arguments.line, arguments.bands), indent=1))

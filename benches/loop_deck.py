@@ -1,0 +1,280 @@
+"""Closed-loop deck of Renquad: core on transistors, renquad_ctrl under d_cosim, and its figures."""
+
+import dataclasses
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / "renquad_ctrl_cosim.sv", ROOT / "rtl" / "renquad_ctrl.sv"]
+LEVELS_ABOVE = [ROOT / "analog" / "line.spice", ROOT / "analog" / "core.spice"]
+
+BLOCK_SUPPLIES = ("rx", "gate", "line", "det", "div", "quad")
+DITHER_WINDOW = 16
+DIVIDE = 8
+
+# register map of renquad_ctrl
+REG_CTRL, REG_BAND, REG_FINE = 0, 1, 2
+
+
+def bus(name, width):
+    return [f"{name}_{index}" for index in range(width)]
+
+
+CODE_NETS = bus("band", 9) + bus("fine", 63) + bus("trim1", 5) + bus("trim2", 5) + bus("trim3", 5) + bus("trim4", 5)
+QUAD_NETS = ["qsel_0", "qsel_1", "qswap", "qen"]
+LOGIC_INPUTS = ["clk_div", "rst_n", "decision", "qcmp", "reg_we"] + bus("reg_addr", 4) + bus("reg_wdata", 8)
+LOGIC_OUTPUTS = (bus("fine", 63) + bus("band", 9) + bus("trim1", 5) + bus("trim2", 5) + bus("trim3", 5)
+                 + bus("trim4", 5) + ["qsel_0", "qsel_1", "qswap", "qen", "locked", "cal_done", "cal_fail"]
+                 + bus("reg_rdata", 8))
+BRIDGED_OUTPUTS = set(CODE_NETS + QUAD_NETS)
+
+
+def wrap(words, width=100):
+    lines, line = [], []
+    for word in words:
+        if line and len(" ".join(line + [word])) > width:
+            lines.append(" ".join(line))
+            line = []
+        line.append(word)
+    lines.append(" ".join(line))
+    return "\n+ ".join(lines)
+
+
+@dataclasses.dataclass
+class Deck:
+    header: str
+    netlist: str
+    vdd: float
+    period: float
+    band: int
+    fine: int
+    tail_cycles: int
+    input_common: float = 0.9
+    input_swing: float = 0.2       # each side, so 0.4 V peak differential
+    source_ohms: float = 50.0
+    edge: float = 50e-12
+    sampler_farads: float = 25e-15
+    steps_per_cycle: int = 200
+    reset_release: float = 6e-9
+    first_write: float = 40e-9
+    write_slot: float = 15e-9
+    levels: tuple = tuple(LEVELS_ABOVE)
+
+    # REGISTER WRITES
+    def writes(self):
+        return [(REG_BAND, self.band), (REG_FINE, self.fine), (REG_CTRL, 1), (REG_CTRL, 0)]
+
+    @property
+    def release_after(self):
+        """The override is cleared at the first clk_div edge after this time."""
+        return self.first_write + (len(self.writes()) - 1) * self.write_slot
+
+    @property
+    def stop(self):
+        return self.release_after + (self.tail_cycles + 2) * DIVIDE * self.period
+
+    def register_sources(self):
+        slots = [(self.first_write + index * self.write_slot, addr, data) for index, (addr, data) in enumerate(self.writes())]
+        end = self.first_write + len(slots) * self.write_slot
+        lines = [self._pwl("reg_we", [(self.first_write, 1), (end, 0)])]
+        for name, shift, width in (("reg_addr", 0, 4), ("reg_wdata", 0, 8)):
+            for bit in range(width):
+                steps = [(start, ((addr if name == "reg_addr" else data) >> bit) & 1) for start, addr, data in slots]
+                steps.append((end, 0))
+                lines.append(self._pwl(f"{name}_{bit}", steps))
+        lines.append(self._pwl("rst_n", [(self.reset_release, 1)]))
+        return lines
+
+    def _pwl(self, node, steps):
+        points, level = ["0", "0"], 0
+        for time, value in steps:
+            if value != level:
+                points += [f"{time:.6g}", f"{level * self.vdd:.4g}", f"{time + 50e-12:.6g}", f"{value * self.vdd:.4g}"]
+                level = value
+        return f"v{node} a{node} 0 pwl({' '.join(points)})"
+
+    # DECK
+    def text(self, vvp):
+        half = self.period / 2 - self.edge
+        low, high = self.input_common - self.input_swing, self.input_common + self.input_swing
+        lines = [
+            "* renquad closed loop",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            *[f".include {path}" for path in self.levels],
+            ".option method=trap klu",
+            "* A 1 Tohm shunt on every node lets the operating point settle the detector's latch.",
+            ".option rshunt=1e12",
+            "",
+            "* SUPPLIES",
+            *[f"vdd_{block} vdd_{block} 0 {{vdd}}" for block in BLOCK_SUPPLIES],
+            "",
+            "* FORWARDED CLOCK",
+            f"vsrcp srcp 0 pulse({low} {high} {self.period / 4:.6g} {self.edge:.6g} {self.edge:.6g} {half:.6g} {self.period:.6g})",
+            f"vsrcn srcn 0 pulse({high} {low} {self.period / 4:.6g} {self.edge:.6g} {self.edge:.6g} {half:.6g} {self.period:.6g})",
+            f"rsrcp srcp ckp {self.source_ohms}",
+            f"rsrcn srcn ckn {self.source_ohms}",
+            "vstandby standby 0 0",
+            "",
+            "* CORE",
+            "xcore ckp ckn standby arst_n\n+ " + wrap(CODE_NETS + QUAD_NETS + ["clk0", "clk90", "clk180", "clk270", "clk_div", "decision", "qcmp"]
+                                                    + [f"vdd_{block}" for block in BLOCK_SUPPLIES] + ["0"]) + " renquad_core",
+            "",
+            "* SAMPLERS",
+            *[f"csampler{phase} clk{phase} 0 {self.sampler_farads:.4g}" for phase in (0, 90, 180, 270)],
+            "",
+            "* LOGIC",
+            *self.register_sources(),
+            "abridge_in [" + " ".join(["clk_div", "arst_n", "decision", "qcmp", "areg_we"] + [f"a{name}" for name in bus("reg_addr", 4) + bus("reg_wdata", 8)])
+            + "] [" + " ".join(f"d{name}" for name in LOGIC_INPUTS) + "] to_logic",
+            f".model to_logic adc_bridge(in_low={0.3 * self.vdd:.4g} in_high={0.7 * self.vdd:.4g} rise_delay=10p fall_delay=10p)",
+            "actrl [" + " ".join(f"d{name}" for name in LOGIC_INPUTS) + "]\n+ [" + wrap([f"d{name}" for name in LOGIC_OUTPUTS]) + "] ctrl",
+            f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=200p',
+            "abridge_out [" + wrap([f"d{name}" for name in LOGIC_OUTPUTS if name in BRIDGED_OUTPUTS]) + "]\n+ ["
+            + wrap([name for name in LOGIC_OUTPUTS if name in BRIDGED_OUTPUTS]) + "] to_code",
+            f".model to_code dac_bridge(out_low=0 out_high={self.vdd:.4g} out_undef={self.vdd / 2:.4g} t_rise=100p t_fall=100p)",
+            "",
+            "* RUN",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "save " + " ".join(self.analog_vectors()),
+            f"tran {self.period / self.steps_per_cycle:.6g} {self.stop:.6g} 0 {self.period / self.steps_per_cycle:.6g}",
+            "wrdata loop.txt " + " ".join(self.analog_vectors()),
+            "eprvcd " + " ".join(["dclk_div", "ddecision"] + [f"d{name}" for name in bus("fine", 63) + bus("band", 9)]) + " > codes.vcd",
+            "quit",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def analog_vectors(self):
+        return (["v(srcp)", "v(srcn)", "v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk270)", "v(clk_div)"]
+                + [f"i(vdd_{block})" for block in BLOCK_SUPPLIES])
+
+    def run(self, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        vvp = folder / "ctrl.vvp"
+        subprocess.run(["iverilog", "-g2012", "-s", "renquad_ctrl_cosim", "-o", str(vvp), *map(str, RTL)], check=True, capture_output=True, text=True)
+        (folder / "loop.sp").write_text(self.text(vvp.name))
+        with open(folder / "loop.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        text = (folder / "loop.log").read_text(errors="replace")
+        if done.returncode != 0 or "rror" in text and "no error" not in text.lower():
+            bad = [line for line in text.splitlines() if "rror" in line][:3]
+            raise RuntimeError(f"ngspice loop run failed (exit {done.returncode}): {bad}; see {folder / 'loop.log'}")
+        return {"folder": folder, "release_after": self.release_after, "vdd": self.vdd}
+
+
+# FIGURES
+def read_vcd(path, names):
+    """Value changes of single-bit wires: {name: (times_s, values)} with x read as nan."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no VCD file {path}")
+    ids, scale, changes, time = {}, None, {}, 0.0
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "$timescale":
+            units = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9}
+            number = "".join(ch for ch in words[1] if ch.isdigit()) or "1"
+            unit = words[1][len(number):] if words[1][len(number):] else words[2]
+            scale = int(number) * units[unit]
+        elif words[0] == "$var":
+            ids[words[3]] = words[4]
+        elif words[0].startswith("#"):
+            if scale is None:
+                raise ValueError(f"{path}: no timescale before the first time")
+            time = int(words[0][1:]) * scale
+        elif words[0][0] in "01xXzZ" and len(words) == 1 and words[0][1:] in ids:
+            value = {"0": 0.0, "1": 1.0}.get(words[0][0], float("nan"))
+            changes.setdefault(ids[words[0][1:]], []).append((time, value))
+    missing = [name for name in names if name not in changes]
+    if missing:
+        raise ValueError(f"{path}: no changes for {', '.join(missing[:4])}")
+    return {name: (np.array([t for t, _ in changes[name]]), np.array([v for _, v in changes[name]])) for name in names}
+
+
+def value_at(changes, when):
+    times, values = changes
+    index = np.searchsorted(times, when, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("sampled before the first value change")
+    return values[index]
+
+
+def thermometer(vcd, name, width, when):
+    bits = np.array([value_at(vcd[f"d{name}_{bit}"], when) for bit in range(width)])
+    if np.isnan(bits).any():
+        raise ValueError(f"{name} is unknown at a sample")
+    codes = bits.sum(axis=0).astype(int)
+    for column, code in enumerate(codes):
+        if np.any(bits[:code, column] != 1):
+            raise ValueError(f"{name} is not a thermometer code at sample {column}")
+    return codes
+
+
+def lock_point(bands, codes, delays_ns, target_ns):
+    """The band and whole fine code whose line delay is nearest the target, preferring the band where it sits mid-range."""
+    bands, codes, delays = map(np.asarray, (bands, codes, delays_ns))
+    best = None
+    for band in sorted(set(bands.tolist())):
+        rows = bands == band
+        order = np.argsort(codes[rows])
+        code, delay = codes[rows][order], delays[rows][order]
+        if np.any(np.diff(delay) <= 0) or not delay[0] <= target_ns <= delay[-1]:
+            continue
+        fractional = float(np.interp(target_ns, delay, code))
+        margin = min(fractional, 63 - fractional)
+        if best is None or margin > best[0]:
+            best = (margin, int(band), int(round(fractional)))
+    if best is None:
+        raise ValueError(f"no band of the line reaches {target_ns} ns")
+    return best[1], best[2]
+
+
+def figures(result, period, vdd, supplies=BLOCK_SUPPLIES):
+    folder = result["folder"]
+    wave = measure.read_wrdata(folder / "loop.txt", ["v(srcp)", "v(srcn)", "v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk270)", "v(clk_div)"]
+                               + [f"i(vdd_{block})" for block in BLOCK_SUPPLIES])
+    time = wave["time"]
+    half = vdd / 2
+    tap0 = measure.crossings(time, wave["v(xcore.xline.tap0)"], half, "rise")
+    tap360 = measure.crossings(time, wave["v(xcore.xline.tap360)"], half, "rise")
+    clk270 = measure.crossings(time, wave["v(clk270)"], half, "rise")
+    source = measure.crossings(time, wave["v(srcp)"] - wave["v(srcn)"], 0.0, "rise")
+    divided = measure.crossings(time, wave["v(clk_div)"], half, "rise")
+
+    # codes once a divided cycle, after the release
+    divided = divided[divided > result["release_after"]]
+    vcd = read_vcd(folder / "codes.vcd", [f"dfine_{bit}" for bit in range(63)] + [f"dband_{bit}" for bit in range(9)])
+    samples = divided + DIVIDE * period / 2
+    samples = samples[samples < time[-1]]
+    fine = thermometer(vcd, "fine", 63, samples)
+    band = thermometer(vcd, "band", 9, samples)
+    codes = band * 64 + fine
+    lock = measure.lock_cycles(codes)
+    # the locked window is the sixteen cycles after the one in which the code came within one of its final value
+    dither = measure.dither_codes(codes, lock + 1, DITHER_WINDOW)
+    start, stop = divided[lock + 1], divided[lock + 1 + DITHER_WINDOW]
+    pairs = np.nonzero((tap0 >= start) & (tap0 < stop))[0]
+    spe = measure.static_phase_error_ps(tap0, tap360, period, int(pairs[0]), len(pairs))
+    outs = np.nonzero((clk270 >= start) & (clk270 < stop))[0]
+    jitter = measure.dj_pp_ps(clk270, source, period, int(outs[0]), len(outs))
+    power = {block: measure.average_power_mw(time, -wave[f"i(vdd_{block})"], vdd, start, stop) for block in supplies}
+
+    out = {"lock_cycles": lock, "dither_codes": dither, "static_phase_error_ps": spe, "dj_270_pp_ps": jitter}
+    if power:
+        out["power_mw"] = sum(power.values())
+    out |= {f"power_{block}_mw": value for block, value in power.items()}
+    out |= {"final_fine_code": int(fine[-1]), "final_band": int(band[-1])}
+    np.savetxt(folder / "codes.txt", np.column_stack([samples, band, fine]), header="time_s band fine", fmt="%.6e %d %d")
+    return out

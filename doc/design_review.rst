@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. The first table holds the
+findings of that review, the second the cases of a second reading of the plan. Every case was worked by
+hand on the plan's numbers, and each fix went into the plan before the circuits were drawn. The last
+column names the test or run that covers the case, and its state in this release.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The detector's clock tap also clocked the divider, about 35 fF against 4 fF on the data tap, so
+       tap360 settled 18 to 70 ps after tap0.
+     - breaks static_phase_error
+     - Three buffers a tap (out, det, aux). The divider runs from aux0 and the detector carries replicas,
+       so its clock and data loads are equal. The offset is measured from the tap nodes through the loaded
+       buffers.
+     - blocks ``detector_offset_ps`` at every corner (printed); loop ``static_phase_error_ps``. Run.
+   * - 2
+     - A signed mean against a lone max, with each tap360 edge paired to the next tap0 edge, flips
+       between 3 ps and T - 3 ps under dither, and an early tap360 passes.
+     - the row cannot fail
+     - Each tap360 edge is paired with the tap0 edge that launched it, and the absolute mean is printed.
+     - ``tests/test_measure.py`` static phase error cases at +20 and -20 ps. Run in ``make test``.
+   * - 3
+     - An input phase step leaves the line after one period, so a wrong model still agrees within 15%.
+     - model_agreement cannot fail
+     - An input period step (800 to 775 MHz) is added, and the larger error of the two steps is the figure.
+     - Planned with the model (release 0.2). Listed in ``signoff/pending``.
+   * - 4
+     - Bands 1.25 apart with a fine range of a third give a 13.2 ps step, and a 15% fall of the range
+       leaves 4 to 6 codes of overlap.
+     - breaks fine_step or band_overlap
+     - Ten thermometer bands 1.2 apart, fine range 0.28, unit loads of like devices.
+     - blocks ``line_min``, ``line_max``, ``band_overlap``, ``fine_step``, ``fine_monotonic`` at every
+       corner. Run.
+   * - 5
+     - 63 MIM units of 2.65 fF on each of five nodes cost about 8 mW for the line alone.
+     - breaks power_analog
+     - Unit loads are switched NMOS gates of about 0.5 fF.
+     - loop ``power_mw`` and the per-block power it prints. Run at typical.
+   * - 6
+     - Trimming against an absolute XOR null piles three times any common sensor error onto the fourth
+       spacing.
+     - breaks quad_spacing
+     - Rising-edge toggles, two matched XOR and RC paths compared against each other, chopping, zero-sum
+       trims one tap at a time, all four spacings, repeated passes.
+     - The sensor is built. The quad bench and the calibration logic are planned (release 0.2). Listed in
+       ``signoff/pending``.
+   * - 7
+     - A full transistor trim search takes 12 to 36 minutes a mismatch sample.
+     - risks the CI time-out
+     - The quad bench measures untrimmed spacings and null offsets on transistors and runs the model's
+       calibration on them.
+     - Planned with the quad bench. Listed in ``signoff/pending``.
+   * - 8
+     - Loss of lock after eight equal decisions fires on every relock walk and on the loop bench's start.
+     - breaks relock and lock rows
+     - Loss of lock only with the code at an end of the whole range for 32 cycles.
+     - This release's integrator has no loss-of-lock detector, so the loop bench's 8-code start cannot
+       trip one. The logic bench cases are planned (release 0.2).
+   * - 9
+     - Standby reached the receiver bias, the gate and the divider reset at once, giving runts and a cut
+       clk_div.
+     - breaks wake_glitch
+     - A sequencer in the gate closes the gate in a low phase, waits for the line to drain, resets the
+       divider, then collapses the bias. Wake runs in reverse.
+     - The sequencer is built in ``analog/clock_gate.spice``. The wake bench is planned (release 1.0).
+   * - 10
+     - A band move switches 51 fine units and the band bits, moving edges by 40 to 235 ps.
+     - band moves far exceed the dither limit
+     - Thermometer band enables, fine and band from one register bank on one edge, restart codes from a
+       table per band pair.
+     - Band and fine leave one register bank in ``rtl/renquad_ctrl.sv``. The restart table and its logic
+       bench case are planned (release 0.2).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A rate change from 400 to 800 MHz leaves the line locked at two periods, with locked set, because
+       loss of lock needs the code at an end of the range.
+     - wrong phases with no alarm
+     - The logic must tell one period from two (edges in flight between tap0 and tap360) and restart the
+       search from band 0 when it sees two. Cases 400 to 800 MHz, running and across standby.
+     - Not built: the search logic comes with release 0.2. Listed in ``signoff/pending``.
+   * - 2
+     - Nothing resets the Johnson divider at power-up, and an illegal state such as 0100 cycles for ever.
+     - no cold lock until standby
+     - rst_n reaches the gate, which holds div_rst while it is low, and the Johnson feedback corrects
+       itself from any illegal state.
+     - ``tests/test_divider.py`` on transistors at typical.
+   * - 3
+     - Sensor toggles that start in opposite states make an XOR high for T minus the spacing, which
+       saturates or inverts the trim.
+     - breaks quad_spacing
+     - The toggles are held in reset while the sensor is disabled and released in a fixed phase order;
+       the logic changes sel and swap only while the sensor is disabled.
+     - ``tests/test_quad_sensor.py`` on transistors at typical.
+   * - 4
+     - One slow node per stage loses pulses at 400 MHz in the fast corner (565 ps to half supply against a
+       1 ns high pulse).
+     - loses the clock at 400 MHz
+     - Each stage is split into two band-selected half cells, and the line sweep runs a continuous clock
+       near the period at which each band locks.
+     - blocks line sweep at every corner.
+   * - 5
+     - The model agreement figure passes a model that corrects twice as fast as the circuit.
+     - model_agreement cannot fail
+     - Divide the summed difference by the summed transistor phase error over the settling interval, and
+       require the correction rate to agree within 20%, with a test in which a doubled step fails.
+     - Not built: comes with the model (release 0.2). Listed in ``signoff/pending``.

@@ -1,0 +1,110 @@
+// Reset test of renquad_ctrl in Icarus, failing on any unknown output after reset.
+
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    localparam real PERIOD = 10.0;
+
+    logic        clk_div = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        decision = 1'b1;
+    logic        qcmp = 1'b0;
+    logic        reg_we = 1'b1;
+    logic [3:0]  reg_addr = 4'd2;
+    logic [7:0]  reg_wdata = 8'hff;
+
+    logic [7:0]  reg_rdata;
+    logic [62:0] fine_therm;
+    logic [8:0]  band_therm;
+    logic [4:0]  trim1, trim2, trim3, trim4;
+    logic [1:0]  qsel;
+    logic        qswap, qen, locked, cal_done, cal_fail;
+
+    renquad_ctrl dut (.*);
+
+    always #(PERIOD / 2) clk_div = ~clk_div;
+
+    // OUTPUT CHECKS
+    logic [106:0] outputs;
+    logic [106:0] reset_outputs;
+    int unknown_outputs = 0;
+    int errors = 0;
+
+    assign outputs = {reg_rdata, cal_fail, cal_done, locked, qen, qswap, qsel,
+                      trim4, trim3, trim2, trim1, band_therm, fine_therm};
+    assign reset_outputs = {8'd0, 3'b000, 2'b00, 2'b00,
+                            5'd16, 5'd16, 5'd16, 5'd16, 9'd0, 63'd0};
+
+    task automatic check_known(input string where);
+        for (int k = 0; k < 107; k++)
+            if ($isunknown(outputs[k])) begin
+                unknown_outputs++;
+                $display("reset_tb unknown output bit %0d %s", k, where);
+            end
+    endtask
+
+    task automatic check_reset_values(input string where);
+        check_known(where);
+        if (outputs !== reset_outputs) begin
+            errors++;
+            $display("reset_tb wrong reset value %s: %h", where, outputs);
+        end
+    endtask
+
+    // LFSR DECISIONS
+    logic [15:0] lfsr = 16'hace1;
+
+    task automatic next_decision;
+        lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+        decision = lfsr[0];
+    endtask
+
+    initial begin
+        // RESET WITH BUSY INPUTS
+        // Writes and decisions are applied during reset to show that the reset wins.
+        repeat (3) @(posedge clk_div);
+        #1 check_reset_values("during reset");
+
+        // SYNCHRONOUS RELEASE
+        // The release reaches the logic at the second edge, so the code moves at the third.
+        @(negedge clk_div);
+        rst_n = 1'b1;
+        reg_we = 1'b0;
+        reg_addr = 4'd0;
+        @(posedge clk_div);
+        #1 check_reset_values("one edge after release");
+        @(posedge clk_div);
+        #1 check_reset_values("two edges after release");
+        @(posedge clk_div);
+        #1 check_known("three edges after release");
+        if (fine_therm !== 63'd1) begin
+            errors++;
+            $display("reset_tb code did not step at the third edge: %h", fine_therm);
+        end
+
+        // RUN
+        for (int cycle = 0; cycle < 40; cycle++) begin
+            @(negedge clk_div);
+            next_decision();
+            reg_addr = cycle[3:0];
+            check_known($sformatf("run cycle %0d", cycle));
+        end
+
+        // ASYNCHRONOUS ASSERTION
+        // Reset is asserted a quarter period after a rising edge and checked before the next one.
+        @(posedge clk_div);
+        #(PERIOD / 4) rst_n = 1'b0;
+        #1 check_reset_values("asynchronous reset");
+        repeat (2) @(posedge clk_div);
+        #1 check_reset_values("held reset");
+
+        // REPORT
+        $display("reset_tb unknown_outputs %0d", unknown_outputs);
+        $display("reset_tb errors %0d", errors);
+        if (unknown_outputs == 0 && errors == 0) $display("reset_tb result PASS");
+        else $display("reset_tb result FAIL");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,89 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop_deck  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+NAMES = ["dfine_0", "dfine_1", "dfine_2"]
+
+
+# VCD
+def test_vcd_times_and_values():
+    vcd = loop_deck.read_vcd(CASES / "codes_small.vcd", NAMES)
+    times, values = vcd["dfine_1"]
+    assert times.tolist() == pytest.approx([0.0, 10e-9])
+    assert values.tolist() == [0.0, 1.0]
+
+
+def test_vcd_unknown_reads_nan():
+    times, values = loop_deck.read_vcd(CASES / "codes_small.vcd", NAMES)["dfine_2"]
+    assert times[-1] == pytest.approx(40e-9) and np.isnan(values[-1])
+
+
+def test_vcd_missing_file_and_wire():
+    with pytest.raises(ValueError):
+        loop_deck.read_vcd(CASES / "absent.vcd", NAMES)
+    with pytest.raises(ValueError):
+        loop_deck.read_vcd(CASES / "codes_small.vcd", NAMES + ["dfine_3"])
+
+
+def test_vcd_without_timescale(tmp_path):
+    text = (CASES / "codes_small.vcd").read_text().replace("$timescale 1 fs $end\n", "")
+    (tmp_path / "bad.vcd").write_text(text)
+    with pytest.raises(ValueError):
+        loop_deck.read_vcd(tmp_path / "bad.vcd", NAMES)
+
+
+# THERMOMETER CODES
+def test_thermometer_counts_each_sample():
+    vcd = loop_deck.read_vcd(CASES / "codes_small.vcd", NAMES)
+    codes = loop_deck.thermometer(vcd, "fine", 3, np.array([5e-9, 15e-9, 25e-9, 35e-9]))
+    assert codes.tolist() == [1, 2, 3, 2]
+
+
+def test_thermometer_refuses_unknown_and_gaps():
+    vcd = loop_deck.read_vcd(CASES / "codes_small.vcd", NAMES)
+    with pytest.raises(ValueError):
+        loop_deck.thermometer(vcd, "fine", 3, np.array([45e-9]))
+    gap = {"dfine_0": (np.array([0.0]), np.array([0.0])), "dfine_1": (np.array([0.0]), np.array([1.0])),
+           "dfine_2": (np.array([0.0]), np.array([0.0]))}
+    with pytest.raises(ValueError):
+        loop_deck.thermometer(gap, "fine", 3, np.array([1e-9]))
+
+
+def test_thermometer_before_first_change():
+    vcd = {"dfine_0": (np.array([5e-9]), np.array([1.0]))}
+    with pytest.raises(ValueError):
+        loop_deck.thermometer(vcd, "fine", 1, np.array([1e-9]))
+
+
+# LOCK POINT
+def table(first_band_delays, second_band_delays):
+    bands, codes, delays = [], [], []
+    for band, (low, high) in enumerate((first_band_delays, second_band_delays)):
+        for code in (0, 21, 42, 63):
+            bands.append(band)
+            codes.append(code)
+            delays.append(low + (high - low) * code / 63)
+    return bands, codes, delays
+
+
+def test_lock_point_interpolates_the_code():
+    band, code = loop_deck.lock_point(*table((1.0, 1.3), (1.4, 1.8)), 1.16)
+    assert (band, code) == (0, 34)
+
+
+def test_lock_point_prefers_mid_range_in_both_orders():
+    # 1.25 ns sits at code 53 of the first band and code 10 of the second
+    assert loop_deck.lock_point(*table((1.0, 1.3), (1.2, 1.5)), 1.25)[0] == 0
+    # and at code 7 of the first band and code 32 of the second
+    assert loop_deck.lock_point(*table((1.2, 1.6), (1.1, 1.4)), 1.25)[0] == 1
+
+
+def test_lock_point_out_of_reach():
+    with pytest.raises(ValueError):
+        loop_deck.lock_point(*table((1.0, 1.2), (1.3, 1.5)), 1.6)

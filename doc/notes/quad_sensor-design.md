@@ -1,0 +1,107 @@
+# Quadrature sensor
+
+renquad_quad_sensor tells the logic which of two adjacent rising-edge spacings of clk0 to clk270 is longer. It contains 265 MOS devices, four poly resistors (sky130_fd_pr__res_high_po_0p35), four MIM capacitors and 15 wire-estimate capacitors (20 fF in all).
+
+## Signal path
+
+Each of the two paths has its own lead mux, lag mux, toggle, follower, window gate and filter. The muxes are 4:1, built from four tristate branches on one node with the select devices next to the node, so the delay is the same whichever input is selected. Path 1 takes phases sel + swap and sel + swap + 1, and path 2 takes sel + 1 - swap and sel + 2 - swap (phase numbers modulo 4).
+
+| sel | Pair compared (first, second) | swap = 0: path 1, path 2 | swap = 1: path 1, path 2 |
+|---|---|---|---|
+| 0 | 0-90, 90-180 | 0-90, 90-180 | 90-180, 0-90 |
+| 1 | 90-180, 180-270 | 90-180, 180-270 | 180-270, 90-180 |
+| 2 | 180-270, 270-0 | 180-270, 270-0 | 270-0, 180-270 |
+| 3 | 270-0, 0-90 | 270-0, 0-90 | 0-90, 270-0 |
+
+cmp is 1 when path 1 saw the longer spacing. With swap = 0 that is the first spacing of the pair, and with swap = 1 the second. Because swap exchanges every device after the phase pins, the mean of the two swap decisions removes the mismatch of muxes, flops, gates, filters and comparator alike. This is why there are four muxes rather than three. With three, each mux and toggle would keep its phase when swap changes, and their mismatch would read as a spacing error that chopping cannot remove.
+
+The toggle is a TSPC stage that divides the lead phase by two on its rising edge. The follower is a TSPC flop clocked by the lag phase that samples the toggle. It therefore also changes state on every lag edge, and it always trails the toggle by exactly one spacing, whatever state either one started in. The window gate is an XOR of the two, low from the lead edge to the lag edge, so it is low for exactly one spacing per input period and the filter settles near 3/4 of vdd, where the NMOS input pair of the comparator has headroom.
+
+Each filter has two poles (50 kΩ and 400 fF, then 50 kΩ and 200 fF). The StrongARM has a 6 µm by 1 µm input pair and is clocked by clk gated with en. Its outputs go through inverters to a NOR latch that holds cmp between strobes.
+
+## Enable and reset
+
+While en is low, every take line is low, so the muxes hold their outputs low and no internal node toggles. The toggles are held at 0 and the followers at 1, which is already the settled relation, the window gates sit high and the filters drift towards vdd. The strobe is stopped and cmp keeps its last value.
+
+When en rises, the flop resets are released one gate after en, while the take lines rise two gates later, so every flop leaves reset while its own clock input is still low. The first lead edge opens a window and the first lag edge closes it. No ordered release of the toggles is needed, because the follower cannot start in the wrong relation for longer than one lag edge. The runs tt800a and tt800b below start the flops from the two wrong relations by .ic, with en already high, and ss800 and ff800 from the two right ones.
+
+The logic must change sel and swap only while en is low. After en rises it must wait for the filters before it uses cmp.
+
+| Item | Value |
+|---|---|
+| First and second section RC | 20 ns, 10 ns |
+| Main time constant, fitted to the tt800a run | 36.6 ns |
+| Settling from vdd to within 1 ps of spacing at 800 MHz, tt, ss, ff | 222, 262, 182 ns |
+| Settling from vdd to within 0.5 ps, tt, ss, ff | 242, 282, 202 ns |
+| Wait after en rises before cmp is used | 300 ns (30 clk_div cycles at 100 MHz, 15 at 50 MHz) |
+
+The settling figures come from the power runs below, in which en rises after 200 ns of idle, and are read just before each strobe. A decision pass with both swap values therefore takes about 0.6 µs.
+
+## Ports
+
+| Port | Direction | Notes |
+|---|---|---|
+| p0, p90, p180, p270 | in | clk0 to clk270, rising edges used, 3.8 to 4.1 fF each (see below), wiring to the pins not included |
+| sel_0, sel_1 | in | pair select, static while en is high |
+| swap | in | exchanges the paths, static while en is high |
+| en | in | 0 idles the sensor and resets the flops |
+| clk | in | clk_div, strobes the comparator on its rising edge |
+| cmp | out | 1 when path 1 saw the longer spacing, changes about 1 ns after a clk rise |
+| vdd, vss | supply | |
+
+## Testbench
+
+benches/sensor_check.py builds the decks from analog/quad_sensor.spice and a corner header (`--header`, or SIGNOFF_HEADER). The phases come from pulse sources with 60 ps edges through 1 kΩ, with the 25 fF sampler load on each pin. clk is a clk_div-like pulse at an eighth of the input rate that rises 0.3 ns after a clk0 edge. sel, swap and en have 100 ps edges. A run has windows of 250 ns with 20 ns of en low between them, and sel and swap change in the middle of the idle time. In the first window en is high from the start and the flops start from `--start` by .ic. The expected spacings are the mean 50% crossings at the pins over the last 40 periods of each window, and the window means are taken over the same periods. cmp is read 1 ns before the window ends.
+
+| Command | What it runs |
+|---|---|
+| run | the decision windows of `--states` with the phase shifts of `--shift` |
+| power | equal spacings, en low for 200 ns and then high for 300 ns with sel 0 and swap 0: supply current in both states, charge per rising edge on each pin, filter settling from vdd |
+| self-test | known-answer checks of the measurements, with no simulation |
+
+| Run | Corner | Input | Spacings 0-90, 90-180, 180-270, 270-0 | Start state (toggle, follower) | Window order (sel:swap) |
+|---|---|---|---|---|---|
+| tt800a | tt | 800 MHz | 315, 310, 315, 310 ps | 1, 1 | 0:0 0:1 1:0 1:1 2:0 2:1 3:0 3:1 |
+| tt800b | tt | 800 MHz | 310, 315, 310, 315 ps | 0, 0 | 3:1 2:0 1:1 0:0 3:0 2:1 1:0 0:1 |
+| ss800 | ss | 800 MHz | 315, 310, 315, 310 ps | 1, 0 | as tt800a |
+| ff800 | ff | 800 MHz | 310, 315, 310, 315 ps | 0, 1 | as tt800b |
+| tt400 | tt | 400 MHz | 627.5, 622.5, 627.5, 622.5 ps | 1, 1 | as tt800a |
+
+The tables below come from decks written in the run folder with the same sources, loads and timing, which took the expected spacings from one edge per pin. The tt800a run and the tt power run were repeated with benches/sensor_check.py, and they agree in every decision, within 1 ps on the window means and within 0.02 fF on the input capacitance. All runs use trap with 50 steps per input period. At that step the window means scatter by about 1 ps, and a tt run with 200 steps and equal spacings (sel 0 and 2, both swap values) put every window mean within 1.2 ps of the spacing.
+
+## Results
+
+All figures are from the schematic.
+
+| Run | Decisions right | Window mean minus spacing, every window |
+|---|---|---|
+| tt800a | 8 of 8 | -1.7 to -0.2 ps |
+| tt800b | 8 of 8 | -1.8 to -1.0 ps |
+| ss800 | 8 of 8 | +1.9 to +3.7 ps |
+| ff800 | 8 of 8 | +0.3 to +1.8 ps |
+| tt400 | 8 of 8 | +1.1 to +3.3 ps |
+
+In the first window of tt800a, tt800b and tt400 the flops started in the wrong relation, and the window means over periods 3 to 10 were already within 45 ps of the spacing (26 to 29 ps at 800 MHz, 38 to 45 ps at 400 MHz), against a full period minus twice the spacing for a window that stayed inverted. The remaining error there is the output droop of the window gate while the filter is far from its final value.
+
+The crossings were run once with benches/sensor_check.py at 800 MHz, four windows each, outside the corner set.
+
+| Run | Models, temperature, vdd | Spacings, start state, windows | Decisions right | Window mean minus spacing |
+|---|---|---|---|---|
+| sscold | ss, -40 °C, 1.71 V | as tt800a, (1, 1), 0:0 0:1 3:0 3:1 | 4 of 4 | -19.6 to -17.7 ps |
+| ffhot | ff, 125 °C, 1.71 V | as tt800b, (0, 0), 1:0 1:1 2:0 2:1 | 4 of 4 | +3.7 to +5.1 ps |
+
+At ss and -40 °C the window offset grows to -18 ps. Both paths carry it, so it cancels in the comparison, but a reading of one filter voltage as a spacing is 18 ps out there. In the first sscold window, which starts from the operating point rather than from idle, the filters had not settled within 250 ns. The later windows settled to 1 ps within 212 ns of en.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Active current, 800 MHz, sensor supply | 186 µA (0.33 mW) | 181 µA (0.31 mW) | 192 µA (0.36 mW) |
+| Idle current, en low, phases and clk running | 0.02 µA | 0.11 µA | 0.004 µA |
+| Input capacitance, idle, each phase | 3.83 fF | 3.79 fF | 3.88 fF |
+| Input capacitance, active, sel 0 (p0, p90, p180, p270) | 3.93, 4.03, 3.93, 3.83 fF | 3.88, 3.97, 3.88, 3.79 fF | 4.02, 4.10, 3.99, 3.86 fF |
+
+The idle figure is the sensor supply only. The gate charge of the phase pins is paid by the tap buffers, about 40 µW at 800 MHz for all four pins. A phase selected by two muxes loads its pin with about 0.2 fF more than an unselected one, so the spacings seen during a decision differ from those after it by a fraction of a picosecond.
+
+## Not run
+
+- Mismatch. From the kit's Vt mismatch coefficient alone, the input pair offset is about 2.1 mV sigma (1.5 ps at 800 MHz, 2.9 ps at 400 MHz). This is a hand estimate, not a simulation. With bang-bang decisions, chopping turns an offset into a dead zone of that size rather than removing it.
+- Extracted layout. The filters need about 200 µm of 0.35 µm high-resistance poly and 600 µm² of MIM in all.

@@ -275,11 +275,11 @@ cwindow2 window2 vss 1f $ wire estimate
 xr1a window1 filter1_mid vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kOhm, 20 ns with the MIM below
 xc1a filter1_mid vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
 xr1b filter1_mid filter1 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kOhm, second pole at 10 ns
-xc1b filter1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, five times the comparator gate
+xc1b filter1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, four times the comparator gate
 xr2a window2 filter2_mid vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kOhm, 20 ns with the MIM below
 xc2a filter2_mid vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
 xr2b filter2_mid filter2 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kOhm, second pole at 10 ns
-xc2b filter2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, five times the comparator gate
+xc2b filter2 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, four times the comparator gate
 
 * COMPARATOR CLOCK
 xgclkna strobe_n clk gclk_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ minimum, stops the comparator while idle
@@ -292,11 +292,11 @@ cstrobe strobe vss 2f $ wire estimate
 
 * STRONGARM
 * The side whose filter is higher (shorter spacing) pulls its output low first.
-xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, resolves well inside 10 ns
+xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak tail, the pair integrates before the latch fires
 xin1 drain1 filter1 tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=0.9 pd=12.58 ps=0.3 $ 6 um2 input pair, about 2 mV offset sigma
 xin2 drain2 filter2 tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=0.9 pd=12.58 ps=0.3 $ 6 um2 input pair, about 2 mV offset sigma
-xlatn1 decide1 decide2 drain1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch NMOS
-xlatn2 decide2 decide1 drain2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch NMOS
+xlatn1 decide1 decide2 drain1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch NMOS, short for fast regeneration
+xlatn2 decide2 decide1 drain2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch NMOS, short for fast regeneration
 xlatp1 decide1 decide2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch PMOS, restores the winning side
 xlatp2 decide2 decide1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch PMOS, restores the winning side
 xpre1 decide1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ precharge, resets within 1 ns

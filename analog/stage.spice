@@ -7,71 +7,73 @@
 + fine_62 trim_0 trim_1 trim_2 trim_3 trim_4 vdd vss
 
 * BAND ENABLE BUFFERS
-xben0_n en_0 band_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben0_p en_0 band_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis0_n dis_0 en_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis0_p dis_0 en_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben1_n en_1 band_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben1_p en_1 band_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis1_n dis_1 en_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis1_p dis_1 en_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben2_n en_2 band_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben2_p en_2 band_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis2_n dis_2 en_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis2_p dis_2 en_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben3_n en_3 band_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben3_p en_3 band_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis3_n dis_3 en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis3_p dis_3 en_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben4_n en_4 band_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben4_p en_4 band_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis4_n dis_4 en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis4_p dis_4 en_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben5_n en_5 band_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben5_p en_5 band_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis5_n dis_5 en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis5_p dis_5 en_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben6_n en_6 band_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben6_p en_6 band_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis6_n dis_6 en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis6_p dis_6 en_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben7_n en_7 band_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben7_p en_7 band_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis7_n dis_7 en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis7_p dis_7 en_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben8_n en_8 band_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xben8_p en_8 band_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis8_n dis_8 en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
-xbdis8_p dis_8 en_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static code line
+xben0_n en_0 band_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben0_p en_0 band_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis0_n dis_0 en_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis0_p dis_0 en_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben1_n en_1 band_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben1_p en_1 band_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis1_n dis_1 en_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis1_p dis_1 en_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben2_n en_2 band_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben2_p en_2 band_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis2_n dis_2 en_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis2_p dis_2 en_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben3_n en_3 band_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben3_p en_3 band_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis3_n dis_3 en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis3_p dis_3 en_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben4_n en_4 band_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben4_p en_4 band_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis4_n dis_4 en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis4_p dis_4 en_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben5_n en_5 band_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben5_p en_5 band_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis5_n dis_5 en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis5_p dis_5 en_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben6_n en_6 band_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben6_p en_6 band_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis6_n dis_6 en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis6_p dis_6 en_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben7_n en_7 band_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben7_p en_7 band_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis7_n dis_7 en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis7_p dis_7 en_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben8_n en_8 band_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben8_p en_8 band_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis8_n dis_8 en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis8_p dis_8 en_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
 
 * HALF CELL A INPUT PAIR
 xa_in_n node_a in a_sn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shared by every band cell, carries band 0
 xa_in_p node_a in a_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ shared by every band cell, carries band 0
 
 * HALF CELL A BAND CELLS
+* The limiters sit between the shared pair and the rails, so their channel charge stays off
+* the slow node. A pmos limiter has its nmos partner's length, so the two track in temperature.
 xa_base_n a_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.3 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ always on, sets band 9
-xa_base_p a_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.471 l=0.3 ad=0.427 as=0.427 pd=3.522 ps=3.522 $ always on, sets band 9
-xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ band 0 step
-xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.3 ad=3.41 as=3.41 pd=24.1 ps=24.1 $ band 0 step
-xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=2.702 l=0.3 ad=0.784 as=0.784 pd=5.984 ps=5.984 $ band 1 step
-xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=12.366 l=0.3 ad=3.586 as=3.586 pd=25.313 ps=25.313 $ band 1 step
-xa_c2_n a_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.358 l=0.3 ad=0.394 as=0.394 pd=3.297 ps=3.297 $ band 2 step
-xa_c2_p a_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.368 l=0.3 ad=1.847 as=1.847 pd=13.316 ps=13.316 $ band 2 step
-xa_c3_n a_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.3 ad=0.224 as=0.224 pd=2.128 ps=2.128 $ band 3 step
-xa_c3_p a_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.456 l=0.3 ad=1.002 as=1.002 pd=7.492 ps=7.492 $ band 3 step
-xa_c4_n a_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.514 l=0.3 ad=0.149 as=0.149 pd=1.607 ps=1.607 $ band 4 step
-xa_c4_p a_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.148 l=0.3 ad=0.623 as=0.623 pd=4.876 ps=4.876 $ band 4 step
-xa_c5_n a_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.389 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 5 step
-xa_c5_p a_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.361 l=0.3 ad=0.395 as=0.395 pd=3.302 ps=3.302 $ band 5 step
-xa_c6_n a_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.567 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 6 step
-xa_c6_p a_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.947 l=0.3 ad=0.275 as=0.275 pd=2.474 ps=2.474 $ band 6 step
-xa_c7_n a_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.865 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 7 step
-xa_c7_p a_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.643 l=0.3 ad=0.186 as=0.186 pd=1.866 ps=1.866 $ band 7 step
-xa_c8_n a_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.149 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 8 step
-xa_c8_p a_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.463 l=0.3 ad=0.134 as=0.134 pd=1.506 ps=1.506 $ band 8 step
+xa_base_p a_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.499 l=0.3 ad=0.435 as=0.435 pd=3.577 ps=3.577 $ always on, sets band 9
+xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ band 0 step, sized from the delay table
+xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=11.136 l=0.3 ad=3.23 as=3.23 pd=22.853 ps=22.853 $ band 0 step, sized from the delay table
+xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=2.702 l=0.3 ad=0.784 as=0.784 pd=5.984 ps=5.984 $ band 1 step, sized from the delay table
+xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.884 l=0.3 ad=3.446 as=3.446 pd=24.349 ps=24.349 $ band 1 step, sized from the delay table
+xa_c2_n a_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.358 l=0.3 ad=0.394 as=0.394 pd=3.297 ps=3.297 $ band 2 step, sized from the delay table
+xa_c2_p a_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.964 l=0.3 ad=1.73 as=1.73 pd=12.508 ps=12.508 $ band 2 step, sized from the delay table
+xa_c3_n a_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.3 ad=0.224 as=0.224 pd=2.128 ps=2.128 $ band 3 step, sized from the delay table
+xa_c3_p a_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.208 l=0.3 ad=0.93 as=0.93 pd=6.997 ps=6.997 $ band 3 step, sized from the delay table
+xa_c4_n a_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.514 l=0.3 ad=0.149 as=0.149 pd=1.607 ps=1.607 $ band 4 step, sized from the delay table
+xa_c4_p a_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.98 l=0.3 ad=0.574 as=0.574 pd=4.54 ps=4.54 $ band 4 step, sized from the delay table
+xa_c5_n a_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.389 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 5 step, sized from the delay table
+xa_c5_p a_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.578 l=0.389 ad=0.458 as=0.458 pd=3.735 ps=3.735 $ band 5 step, sized from the delay table
+xa_c6_n a_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.567 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 6 step, sized from the delay table
+xa_c6_p a_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.512 l=0.567 ad=0.438 as=0.438 pd=3.603 ps=3.603 $ band 6 step, sized from the delay table
+xa_c7_n a_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.865 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 7 step, sized from the delay table
+xa_c7_p a_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.445 l=0.865 ad=0.419 as=0.419 pd=3.47 ps=3.47 $ band 7 step, sized from the delay table
+xa_c8_n a_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.149 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 8 step, sized from the delay table
+xa_c8_p a_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.276 l=1.149 ad=0.37 as=0.37 pd=3.132 ps=3.132 $ band 8 step, sized from the delay table
 
 * HALF CELL A NODE LOADS
-xa_load vss node_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fixed share plus 16 units standing in for mid-scale trim
+xa_load vss node_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units, matches mid-scale trim on node B
 ca_node node_a vss 3f $ wire estimate, node spans the unit array
 
 * HALF CELL A FINE UNITS
@@ -183,25 +185,25 @@ xb_in_p node_b mid b_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 
 * HALF CELL B BAND CELLS
 xb_base_n b_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.545 l=0.3 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ always on, sets band 9
-xb_base_p b_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.471 l=0.3 ad=0.427 as=0.427 pd=3.522 ps=3.522 $ always on, sets band 9
-xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ band 0 step
-xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.3 ad=3.41 as=3.41 pd=24.1 ps=24.1 $ band 0 step
-xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=2.702 l=0.3 ad=0.784 as=0.784 pd=5.984 ps=5.984 $ band 1 step
-xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=12.366 l=0.3 ad=3.586 as=3.586 pd=25.313 ps=25.313 $ band 1 step
-xb_c2_n b_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.358 l=0.3 ad=0.394 as=0.394 pd=3.297 ps=3.297 $ band 2 step
-xb_c2_p b_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.368 l=0.3 ad=1.847 as=1.847 pd=13.316 ps=13.316 $ band 2 step
-xb_c3_n b_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.3 ad=0.224 as=0.224 pd=2.128 ps=2.128 $ band 3 step
-xb_c3_p b_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.456 l=0.3 ad=1.002 as=1.002 pd=7.492 ps=7.492 $ band 3 step
-xb_c4_n b_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.514 l=0.3 ad=0.149 as=0.149 pd=1.607 ps=1.607 $ band 4 step
-xb_c4_p b_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.148 l=0.3 ad=0.623 as=0.623 pd=4.876 ps=4.876 $ band 4 step
-xb_c5_n b_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.389 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 5 step
-xb_c5_p b_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.361 l=0.3 ad=0.395 as=0.395 pd=3.302 ps=3.302 $ band 5 step
-xb_c6_n b_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.567 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 6 step
-xb_c6_p b_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.947 l=0.3 ad=0.275 as=0.275 pd=2.474 ps=2.474 $ band 6 step
-xb_c7_n b_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.865 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 7 step
-xb_c7_p b_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.643 l=0.3 ad=0.186 as=0.186 pd=1.866 ps=1.866 $ band 7 step
-xb_c8_n b_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.149 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 8 step
-xb_c8_p b_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.463 l=0.3 ad=0.134 as=0.134 pd=1.506 ps=1.506 $ band 8 step
+xb_base_p b_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.499 l=0.3 ad=0.435 as=0.435 pd=3.577 ps=3.577 $ always on, sets band 9
+xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ band 0 step, sized from the delay table
+xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=11.136 l=0.3 ad=3.23 as=3.23 pd=22.853 ps=22.853 $ band 0 step, sized from the delay table
+xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=2.702 l=0.3 ad=0.784 as=0.784 pd=5.984 ps=5.984 $ band 1 step, sized from the delay table
+xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.884 l=0.3 ad=3.446 as=3.446 pd=24.349 ps=24.349 $ band 1 step, sized from the delay table
+xb_c2_n b_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.358 l=0.3 ad=0.394 as=0.394 pd=3.297 ps=3.297 $ band 2 step, sized from the delay table
+xb_c2_p b_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.964 l=0.3 ad=1.73 as=1.73 pd=12.508 ps=12.508 $ band 2 step, sized from the delay table
+xb_c3_n b_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.774 l=0.3 ad=0.224 as=0.224 pd=2.128 ps=2.128 $ band 3 step, sized from the delay table
+xb_c3_p b_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.208 l=0.3 ad=0.93 as=0.93 pd=6.997 ps=6.997 $ band 3 step, sized from the delay table
+xb_c4_n b_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.514 l=0.3 ad=0.149 as=0.149 pd=1.607 ps=1.607 $ band 4 step, sized from the delay table
+xb_c4_p b_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.98 l=0.3 ad=0.574 as=0.574 pd=4.54 ps=4.54 $ band 4 step, sized from the delay table
+xb_c5_n b_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.389 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 5 step, sized from the delay table
+xb_c5_p b_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.578 l=0.389 ad=0.458 as=0.458 pd=3.735 ps=3.735 $ band 5 step, sized from the delay table
+xb_c6_n b_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.567 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 6 step, sized from the delay table
+xb_c6_p b_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.512 l=0.567 ad=0.438 as=0.438 pd=3.603 ps=3.603 $ band 6 step, sized from the delay table
+xb_c7_n b_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.865 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 7 step, sized from the delay table
+xb_c7_p b_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.445 l=0.865 ad=0.419 as=0.419 pd=3.47 ps=3.47 $ band 7 step, sized from the delay table
+xb_c8_n b_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.149 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ band 8 step, sized from the delay table
+xb_c8_p b_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.276 l=1.149 ad=0.37 as=0.37 pd=3.132 ps=3.132 $ band 8 step, sized from the delay table
 
 * HALF CELL B NODE LOADS
 cb_node node_b vss 3f $ wire estimate, node spans the unit array
@@ -209,7 +211,7 @@ cb_node node_b vss 3f $ wire estimate, node spans the unit array
 * TRIM UNITS
 xtrim0_bn yt_0 trim_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, grounds the units
 xtrim0_bp yt_0 trim_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the units at vdd
-xtrim0_u yt_0 node_b yt_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 units, binary weight
+xtrim0_u yt_0 node_b yt_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 unit, binary weight
 xtrim1_bn yt_1 trim_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, grounds the units
 xtrim1_bp yt_1 trim_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the units at vdd
 xtrim1_u yt_1 node_b yt_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units, binary weight

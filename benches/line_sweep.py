@@ -39,7 +39,9 @@ REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 class SweepError(RuntimeError):
-    pass
+    def __init__(self, message, partial=None):
+        super().__init__(message)
+        self.partial = partial  # table of the bands that did measure, for diagnosis only
 
 
 def plan(band, corner_name, extra_hold=0):
@@ -209,10 +211,18 @@ def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     jobs_list = [(os.path.abspath(header_path), os.path.abspath(netlist_path), os.path.abspath(line_path),
                   os.path.abspath(workdir), corner_name, band) for band in bands]
-    # Longest bands first keeps the pool busy to the end.
+    # Longest bands first keeps the pool busy to the end. Every band runs even when one fails, so
+    # that the error lists all failures and carries the bands that did measure.
     jobs_list.sort(key=lambda job: -EXPECTED_NS[job[-1]])
+    results, failures = [], []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = sorted(pool.map(run_band, jobs_list))
+        futures = [pool.submit(run_band, job) for job in jobs_list]
+        for future in futures:
+            try:
+                results.append(future.result())
+            except SweepError as error:
+                failures.append(str(error))
+    results.sort(key=lambda result: result[0])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     table = {"band": [], "code": [], "delay_ns": []}
@@ -229,13 +239,16 @@ def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands
     table["method"] = (
         "One transient a band on the schematic line with its tap loads, from a quiet line, with a "
         "continuous clock through %g ohm with %g ps edges at the listed period (the band's expected "
-        "delay at code 32, at least 1.25 ns). The fine code steps through %s with every trim at 16, each code held "
-        "for the listed number of periods and applied just ahead of a tap0 edge. Delay is tap0 to "
+        "delay at code 32, at least 1.25 ns). The fine code steps through %s with every trim at 16, "
+        "each code held for the listed number of periods and applied just ahead of a tap0 edge, with "
+        "extra periods after the quiet line and after each jump. Delay is tap0 to "
         "tap360 at half the supply on rising edges, each tap360 edge paired by index with the tap0 edge "
         "that launched it, both counts equal to the source pulses. Each code uses the last edge launched "
         "at least %g ns after its code change that arrives before the next change. Trap, steps of at "
         "most %g ps." % (SOURCE_OHMS, SOURCE_EDGE_PS, ", ".join(map(str, CODES)), CODE_SETTLE_NS,
                         STEP_MAX_PS))
+    if failures:
+        raise SweepError("; ".join(failures), partial=table)
     return table
 
 

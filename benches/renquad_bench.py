@@ -52,7 +52,12 @@ def blocks(env, folder):
 
 # LOOP
 def loop(env, folder):
-    table = blocks(env, folder)
+    import line_sweep
+
+    # Only the bands that can hold 1.25 ns are swept again, to find the lock point.
+    bands = [band for band in line_sweep.BANDS
+             if 0.8 <= LOCK_DELAY_NS / line_sweep.plan(band, env["corner"])["expected"] <= 1.25]
+    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], bands=bands)
     band, code = loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], LOCK_DELAY_NS)
     start = code - START_OFFSET_CODES
     if start < 0:

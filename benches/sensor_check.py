@@ -263,7 +263,10 @@ def power_figures(wave, vdd, plan):
     filters = [np.interp(strobes, wave["time"], wave[f"v(xdut.filter{p})"]) for p in (1, 2)]
     for share in (1.0, 0.5):
         tolerance = share * vdd * 1e-12 / period
-        result[f"settle_{share:g}ps_ns"] = round(slowest_settling_ns(strobes, filters, tolerance, idle), 1)
+        try:
+            result[f"settle_{share:g}ps_ns"] = round(slowest_settling_ns(strobes, filters, tolerance, idle), 1)
+        except ValueError:
+            result[f"settle_{share:g}ps_ns"] = None  # not settled within the active time
     return result
 
 

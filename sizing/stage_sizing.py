@@ -13,7 +13,7 @@ REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # HALF CELL TABLE
 LOADS = [20, 40, 60, 80]  # node load in fine units (nfet_01v8 w=0.42 l=0.25 gates) on top of the node's own
 DRIVES = [0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0]
-INPUT_N, INPUT_P = 3.0, 6.0  # shared input pair widths
+INPUT_N, INPUT_P = 3.0, 8.0  # shared input pair widths
 P_RATIO = 5.0  # pmos limiter drive per nmos limiter drive, for equal rise and fall
 
 # BAND PLAN
@@ -22,9 +22,13 @@ BAND_RATIOS = [1.13, 1.14, 1.15, 1.15, 1.16, 1.16, 1.17, 1.17, 1.18]  # band k+1
 SIZING_LOAD = 40
 
 
-def limiter(drive):
-    """Limiter geometry for a relative drive: wider above 1, longer below."""
-    return (0.42 * drive, 0.3) if drive >= 1 else (0.42, 0.3 / drive)
+def limiter(drive, p_drive=None):
+    """Limiter geometry for a relative drive: wider above 1, longer below. A pmos limiter has the
+    length of its nmos partner and a width scaled by the drive ratio, so both track over temperature."""
+    width, length = (0.42 * drive, 0.3) if drive >= 1 else (0.42, 0.3 / drive)
+    if p_drive is None:
+        return width, length
+    return width * p_drive / drive, length
 
 
 def mos(name, d, g, s, b, kind, w, l, m=1):
@@ -36,7 +40,7 @@ def mos(name, d, g, s, b, kind, w, l, m=1):
 def half_cell(i, drive, load):
     """Shared input pair with one limiter of each polarity into a loaded node, then the fixed inverter."""
     n_width, n_length = limiter(drive)
-    p_width, p_length = limiter(P_RATIO * drive)
+    p_width, p_length = limiter(drive, P_RATIO * drive)
     return [
         "r%d src d%d 1k" % (i, i),
         mos("xdn%d" % i, "in%d" % i, "d%d" % i, "vss", "vss", "n", 1.26, 0.15),
@@ -135,8 +139,7 @@ def stage_text(drives_n, drives_p):
         text = handle.read()
     tags = ["base"] + ["c%d" % k for k in range(BANDS - 1)]
     for tag, drive_n, drive_p in zip(tags, drives_n, drives_p):
-        for kind, value in (("n", drive_n), ("p", drive_p)):
-            width, length = limiter(value)
+        for kind, (width, length) in (("n", limiter(drive_n)), ("p", limiter(drive_n, drive_p))):
             pattern = re.compile(r"^(x[ab]_%s_%s .*?) w=\S+ l=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+" % (tag, kind), re.M)
             geometry = " w=%.3f l=%.3f ad=%.3f as=%.3f pd=%.3f ps=%.3f" % (
                 width, length, 0.29 * width, 0.29 * width, 2 * (width + 0.29), 2 * (width + 0.29))

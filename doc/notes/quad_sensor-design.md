@@ -17,7 +17,7 @@ cmp is 1 when path 1 saw the longer spacing. With swap = 0 that is the first spa
 
 The toggle is a TSPC stage that divides the lead phase by two on its rising edge. The follower is a TSPC flop clocked by the lag phase that samples the toggle. It therefore also changes state on every lag edge, and it always trails the toggle by exactly one spacing, whatever state either one started in. The window gate is an XOR of the two, low from the lead edge to the lag edge, so it is low for exactly one spacing per input period and the filter settles near 3/4 of vdd, where the NMOS input pair of the comparator has headroom.
 
-Each filter has two poles (50 kΩ and 400 fF, then 50 kΩ and 200 fF). The StrongARM has a 6 µm by 1 µm input pair and is clocked by clk gated with en. Its outputs go through inverters to a NOR latch that holds cmp between strobes.
+Each filter has two poles (50 kΩ and 400 fF, then 50 kΩ and 200 fF). The StrongARM has a 6 µm by 1 µm input pair and a weak tail (0.42 µm by 0.5 µm), so the pair integrates for about a nanosecond before the latch fires, and it is clocked by clk gated with en. Its outputs go through inverters to a NOR latch that holds cmp between strobes.
 
 ## Enable and reset
 
@@ -30,12 +30,11 @@ The logic must change sel and swap only while en is low. After en rises it must 
 | Item | Value |
 |---|---|
 | First and second section RC | 20 ns, 10 ns |
-| Main time constant, fitted to the tt800a run | 36.6 ns |
-| Settling from vdd to within 1 ps of spacing at 800 MHz, tt, ss, ff | 222, 262, 182 ns |
-| Settling from vdd to within 0.5 ps, tt, ss, ff | 242, 282, 202 ns |
-| Wait after en rises before cmp is used | 300 ns (30 clk_div cycles at 100 MHz, 15 at 50 MHz) |
+| Main time constant, fitted to runs at tt and ss | 36.6 ns, 45.8 ns |
+| Settling from vdd to within 1 ps of spacing at 800 MHz, tt, ss, ff | 232, 262, 182 ns |
+| Wait after en rises before cmp is used | 320 ns (32 clk_div cycles at an 800 MHz input, 16 at 400 MHz) |
 
-The settling figures come from the power runs below, in which en rises after 200 ns of idle, and are read just before each strobe. A decision pass with both swap values therefore takes about 0.6 µs.
+The settling figures come from the power runs below and are read just before each strobe. At 400 MHz, where 1 ps is half as many millivolts, the fitted ss time constant gives about 300 ns, which the 320 ns wait covers by little. A decision pass with both swap values therefore takes about 0.7 µs.
 
 ## Ports
 
@@ -46,7 +45,7 @@ The settling figures come from the power runs below, in which en rises after 200
 | swap | in | exchanges the paths, static while en is high |
 | en | in | 0 idles the sensor and resets the flops |
 | clk | in | clk_div, strobes the comparator on its rising edge |
-| cmp | out | 1 when path 1 saw the longer spacing, changes about 1 ns after a clk rise |
+| cmp | out | 1 when path 1 saw the longer spacing, settles within 2.5 ns of a clk rise |
 | vdd, vss | supply | |
 
 ## Testbench
@@ -59,49 +58,58 @@ benches/sensor_check.py builds the decks from analog/quad_sensor.spice and a cor
 | power | equal spacings, en low for 200 ns and then high for 300 ns with sel 0 and swap 0: supply current in both states, charge per rising edge on each pin, filter settling from vdd |
 | self-test | known-answer checks of the measurements, with no simulation |
 
-| Run | Corner | Input | Spacings 0-90, 90-180, 180-270, 270-0 | Start state (toggle, follower) | Window order (sel:swap) |
+| Run | Header | Input | `--shift` (ps) | `--start` | `--states` |
 |---|---|---|---|---|---|
-| tt800a | tt | 800 MHz | 315, 310, 315, 310 ps | 1, 1 | 0:0 0:1 1:0 1:1 2:0 2:1 3:0 3:1 |
-| tt800b | tt | 800 MHz | 310, 315, 310, 315 ps | 0, 0 | 3:1 2:0 1:1 0:0 3:0 2:1 1:0 0:1 |
-| ss800 | ss | 800 MHz | 315, 310, 315, 310 ps | 1, 0 | as tt800a |
-| ff800 | ff | 800 MHz | 310, 315, 310, 315 ps | 0, 1 | as tt800b |
-| tt400 | tt | 400 MHz | 627.5, 622.5, 627.5, 622.5 ps | 1, 1 | as tt800a |
+| tt800a | tt | 800 MHz | 0,2.5,0,2.5 | 1,1 | 0:0,0:1,1:0,1:1,2:0,2:1,3:0,3:1 |
+| tt800b | tt | 800 MHz | 0,-2.5,0,-2.5 | 0,0 | 3:1,2:0,1:1,0:0,3:0,2:1,1:0,0:1 |
+| ss800 | ss | 800 MHz | 0,2.5,0,2.5 | 1,0 | as tt800a |
+| ff800 | ff | 800 MHz | 0,-2.5,0,-2.5 | 0,1 | as tt800b |
+| tt400 | tt | 400 MHz | 0,2.5,0,2.5 | 1,1 | as tt800a |
+| ff400 | ff | 400 MHz | 0,-2.5,0,-2.5 | 1,1 | as tt800b |
 
-The tables below come from decks written in the run folder with the same sources, loads and timing, which took the expected spacings from one edge per pin. The tt800a run and the tt power run were repeated with benches/sensor_check.py, and they agree in every decision, within 1 ps on the window means and within 0.02 fF on the input capacitance. All runs use trap with 50 steps per input period. At that step the window means scatter by about 1 ps, and a tt run with 200 steps and equal spacings (sel 0 and 2, both swap values) put every window mean within 1.2 ps of the spacing.
+With shifts of 2.5 ps on alternate phases, adjacent spacings differ by 5 ps (315 and 310 ps at 800 MHz). The start states (1,1) and (0,0) are the two wrong relations of toggle and follower, and (1,0) and (0,1) the two right ones. All runs use trap with 50 steps per input period, at which the window means scatter by about 1 ps. A tt run with 200 steps and equal spacings (sel 0 and 2, both swap values), made before the last comparator change, which does not touch the window path, put every window mean within 1.2 ps of the spacing.
 
 ## Results
 
-All figures are from the schematic.
+All figures are from the schematic and were made with benches/sensor_check.py on analog/quad_sensor.spice as it stands.
 
-| Run | Decisions right | Window mean minus spacing, every window |
-|---|---|---|
-| tt800a | 8 of 8 | -1.7 to -0.2 ps |
-| tt800b | 8 of 8 | -1.8 to -1.0 ps |
-| ss800 | 8 of 8 | +1.9 to +3.7 ps |
-| ff800 | 8 of 8 | +0.3 to +1.8 ps |
-| tt400 | 8 of 8 | +1.1 to +3.3 ps |
+| Run | Decisions right | Window mean minus spacing, every window | Settling to 1 ps after a 20 ns idle |
+|---|---|---|---|
+| tt800a | 8 of 8 | -1.7 to -1.0 ps | 192 ns |
+| tt800b | 8 of 8 | -1.7 to -1.0 ps | 192 ns |
+| ss800 | 8 of 8 | +1.9 to +2.9 ps | 212 ns |
+| ff800 | 8 of 8 | +0.4 to +1.8 ps | 152 ns |
+| tt400 | 8 of 8 | +1.1 to +3.0 ps | 192 to 202 ns in two windows, over 250 ns in five |
+| ff400 | 8 of 8 | +7.2 to +10.2 ps | 162 to 192 ns |
 
-In the first window of tt800a, tt800b and tt400 the flops started in the wrong relation, and the window means over periods 3 to 10 were already within 45 ps of the spacing (26 to 29 ps at 800 MHz, 38 to 45 ps at 400 MHz), against a full period minus twice the spacing for a window that stayed inverted. The remaining error there is the output droop of the window gate while the filter is far from its final value.
+The window error is common to both paths, so it cancels in the comparison, and it has never changed a decision. In the first window of the runs that start from a wrong relation, the window means over periods 3 to 10 were already within 45 ps of the spacing, against a full period minus twice the spacing for a window that stayed inverted. We attribute the rest of that early error to the output droop of the window gate while the filter is still far from its final value. The first window starts from the operating point rather than from idle, and its filters had not settled to 1 ps within 250 ns in tt400 and ff400. At 400 MHz 1 ps is only 0.72 mV, and most tt400 windows were still moving by about 0.5 mV per strobe at their end, so the 320 ns wait given above is needed at the low end of the input range.
 
-The crossings were run once with benches/sensor_check.py at 800 MHz, four windows each, outside the corner set.
-
-| Run | Models, temperature, vdd | Spacings, start state, windows | Decisions right | Window mean minus spacing |
-|---|---|---|---|---|
-| sscold | ss, -40 °C, 1.71 V | as tt800a, (1, 1), 0:0 0:1 3:0 3:1 | 4 of 4 | -19.6 to -17.7 ps |
-| ffhot | ff, 125 °C, 1.71 V | as tt800b, (0, 0), 1:0 1:1 2:0 2:1 | 4 of 4 | +3.7 to +5.1 ps |
-
-At ss and -40 °C the window offset grows to -18 ps. Both paths carry it, so it cancels in the comparison, but a reading of one filter voltage as a spacing is 18 ps out there. In the first sscold window, which starts from the operating point rather than from idle, the filters had not settled within 250 ns. The later windows settled to 1 ps within 212 ns of en.
+The power command keeps en low for 200 ns and then high for 300 ns at 800 MHz with equal spacings, sel 0 and swap 0. Input capacitance is the charge drawn by a pin over one rising edge, divided by vdd.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Active current, 800 MHz, sensor supply | 186 µA (0.33 mW) | 181 µA (0.31 mW) | 192 µA (0.36 mW) |
-| Idle current, en low, phases and clk running | 0.02 µA | 0.11 µA | 0.004 µA |
-| Input capacitance, idle, each phase | 3.83 fF | 3.79 fF | 3.88 fF |
-| Input capacitance, active, sel 0 (p0, p90, p180, p270) | 3.93, 4.03, 3.93, 3.83 fF | 3.88, 3.97, 3.88, 3.79 fF | 4.02, 4.10, 3.99, 3.86 fF |
+| Active current, sensor supply | 185 µA (0.33 mW) | 180 µA (0.31 mW) | 191 µA (0.36 mW) |
+| Idle current, en low, phases and clk running | 0.018 µA | 0.11 µA | 0.004 µA |
+| Input capacitance, idle, each phase | 3.81 fF | 3.77 fF | 3.89 fF |
+| Input capacitance, active, sel 0 (p0, p90, p180, p270) | 3.92, 4.02, 3.91, 3.81 fF | 3.87, 3.96, 3.87, 3.77 fF | 4.00, 4.10, 4.00, 3.89 fF |
+| Settling from vdd to 1 ps (1.4 mV) | 232 ns | 262 ns | 182 ns |
+| Settling from vdd to 0.5 ps | 252 ns | over 300 ns | 202 ns |
 
 The idle figure is the sensor supply only. The gate charge of the phase pins is paid by the tap buffers, about 40 µW at 800 MHz for all four pins. A phase selected by two muxes loads its pin with about 0.2 fF more than an unselected one, so the spacings seen during a decision differ from those after it by a fraction of a picosecond.
+
+The crossings were run once at 800 MHz, four windows each, outside the corner set.
+
+| Run | Models, temperature, vdd | `--shift`, `--start`, `--states` | Decisions right | Window mean minus spacing |
+|---|---|---|---|---|
+| sscold | ss, -40 °C, 1.71 V | 0,2.5,0,2.5; 1,1; 0:0,0:1,3:0,3:1 | 4 of 4 | -19.6 to -17.7 ps |
+| ffhot | ff, 125 °C, 1.71 V | 0,-2.5,0,-2.5; 0,0; 1:0,1:1,2:0,2:1 | FFHOT |
+
+At ss and -40 °C the window offset grows to -18 ps. Both paths carry it, so it cancels in the comparison, but a reading of one filter voltage as a spacing is 18 ps out there.
 
 ## Not run
 
 - Mismatch. From the kit's Vt mismatch coefficient alone, the input pair offset is about 2.1 mV sigma (1.5 ps at 800 MHz, 2.9 ps at 400 MHz). This is a hand estimate, not a simulation. With bang-bang decisions, chopping turns an offset into a dead zone of that size rather than removing it.
 - Extracted layout. The filters need about 200 µm of 0.35 µm high-resistance poly and 600 µm² of MIM in all.
+- The crossing of passives against transistors (ss devices with low resistors and capacitors, and the reverse).
+- en rising at other points of the clock cycle. Every window of a run starts at the same phase of the inputs, so the release was shown at one phase per run only, although the follower makes the result independent of it by construction.
+- sel or swap changing while en is high.

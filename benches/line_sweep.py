@@ -25,7 +25,7 @@ CODE_SETTLE_NS = 0.3  # code line edge plus the stage code buffers
 # Against 12.5 ps steps, 25 ps reads every delay about 7 ps long with a 1 ps spread between edges,
 # and 50 ps moves single delays by up to 15 ps.
 STEP_MAX_PS = 25.0
-JOBS = 4
+JOBS = 1
 
 # Expected line delay at code 32 from the schematic, typical corner, and the corner factors. They
 # set the clock period and the code hold only, and every measured edge is checked against its window.
@@ -125,6 +125,7 @@ def deck(header_path, netlist_path, line_path, band, timing, data_path):
     lines += [".option klu method=trap bypass=1",
               ".control",
               "set num_threads=1",
+              "save v(supply) v(xline.tap0) v(xline.tap360)",
               "tran %.4fp %.4fn" % (STEP_MAX_PS, stop),
               "wrdata %s v(supply) v(xline.tap0) v(xline.tap360)" % data_path,
               ".endc",

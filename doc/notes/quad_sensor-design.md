@@ -102,7 +102,7 @@ The crossings were run once at 800 MHz, four windows each, outside the corner se
 | Run | Models, temperature, vdd | `--shift`, `--start`, `--states` | Decisions right | Window mean minus spacing |
 |---|---|---|---|---|
 | sscold | ss, -40 °C, 1.71 V | 0,2.5,0,2.5; 1,1; 0:0,0:1,3:0,3:1 | 4 of 4 | -19.6 to -17.7 ps |
-| ffhot | ff, 125 °C, 1.71 V | 0,-2.5,0,-2.5; 0,0; 1:0,1:1,2:0,2:1 | FFHOT |
+| ffhot | ff, 125 °C, 1.71 V | 0,-2.5,0,-2.5; 0,0; 1:0,1:1,2:0,2:1 | 4 of 4 | +3.7 to +5.1 ps |
 
 At ss and -40 °C the window offset grows to -18 ps. Both paths carry it, so it cancels in the comparison, but a reading of one filter voltage as a spacing is 18 ps out there.
 

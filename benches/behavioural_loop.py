@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Closed loop at typical with any mix of behavioural and transistor blocks, outside sign-off.
-
-Behavioural blocks live in benches/behavioural/ and serve only to bring the loop up block by block;
-no sign-off row ever reads this script's figures.
-"""
-
 import argparse
 import os
 import sys
@@ -15,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_deck  # noqa: E402
 
+# Behavioural blocks only bring the loop up block by block; no sign-off row reads this script.
 BLOCKS = {
     "receiver": "receiver.spice",
     "gate": "clock_gate.spice",

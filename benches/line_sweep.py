@@ -1,4 +1,3 @@
-"""Line delay against band and fine code at one corner, measured on the transistor line."""
 import math
 import os
 import resource

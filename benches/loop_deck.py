@@ -1,7 +1,4 @@
-"""Closed-loop deck of Renquad: core on transistors, renquad_ctrl under d_cosim, and its figures."""
-
 import dataclasses
-import os
 import subprocess
 from pathlib import Path
 
@@ -82,7 +79,7 @@ class Deck:
         slots = [(self.first_write + index * self.write_slot, addr, data) for index, (addr, data) in enumerate(self.writes())]
         end = self.first_write + len(slots) * self.write_slot
         lines = [self._pwl("reg_we", [(self.first_write, 1), (end, 0)])]
-        for name, shift, width in (("reg_addr", 0, 4), ("reg_wdata", 0, 8)):
+        for name, width in (("reg_addr", 4), ("reg_wdata", 8)):
             for bit in range(width):
                 steps = [(start, ((addr if name == "reg_addr" else data) >> bit) & 1) for start, addr, data in slots]
                 steps.append((end, 0))

@@ -363,3 +363,18 @@ def line_figures(band, code, delay_ns):
         "fine_step_max_ps": float(np.abs(window_steps).max()),
         "fine_step_min_ps": float(all_steps.min()),
     }
+
+
+def header_vdd(path):
+    """Supply voltage set by a model header's `.param vdd=` line."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ValueError(f"cannot read header {path}: {error.strerror}") from None
+    for line in text.splitlines():
+        if line.strip().lower().startswith(".param vdd="):
+            try:
+                return float(line.split("=", 1)[1])
+            except ValueError:
+                raise ValueError(f"{path}: unreadable supply in '{line.strip()}'") from None
+    raise ValueError(f"{path} sets no .param vdd")

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Blocks and loop benches of Renquad, run by signoff as command benches (see README)."""
-
 import argparse
 import os
 import subprocess

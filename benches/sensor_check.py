@@ -357,13 +357,9 @@ def header_and_vdd(args):
     if not header:
         raise SystemExit("sensor_check: give --header or set SIGNOFF_HEADER")
     try:
-        text = Path(header).read_text()
-    except OSError as error:
-        raise SystemExit(f"sensor_check: cannot read {header}: {error.strerror}")
-    for line in text.splitlines():
-        if line.strip().lower().startswith(".param vdd="):
-            return header, float(line.split("=")[1])
-    raise SystemExit(f"sensor_check: {header} sets no .param vdd")
+        return header, measure.header_vdd(header)
+    except ValueError as error:
+        raise SystemExit(f"sensor_check: {error}")
 
 
 def main():

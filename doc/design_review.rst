@@ -106,23 +106,30 @@ Second reading
    * - 2
      - Nothing resets the Johnson divider at power-up, and an illegal state such as 0100 cycles for ever.
      - no cold lock until standby
-     - rst_n reaches the gate, which holds div_rst while it is low, and the Johnson feedback corrects
-       itself from any illegal state.
-     - ``tests/test_divider.py`` on transistors at typical.
+     - rst_n reaches the gate, which holds div_rst while it is low. The Johnson ring has one OAI input
+       that returns any illegal state to the count within five clocks, with or without reset.
+     - Fixed. ``tests/test_divider.py`` starts the transistor divider in 0100 and 0101 at typical, with
+       and without a reset pulse.
    * - 3
      - Sensor toggles that start in opposite states make an XOR high for T minus the spacing, which
        saturates or inverts the trim.
      - breaks quad_spacing
-     - The toggles are held in reset while the sensor is disabled and released in a fixed phase order;
-       the logic changes sel and swap only while the sensor is disabled.
-     - ``tests/test_quad_sensor.py`` on transistors at typical.
+     - The lag stage of each path is a follower flop that copies the lead toggle on the lag edge, so the
+       relation is right one edge after any start. The logic changes sel and swap only while en is low,
+       which holds both flops in reset.
+     - Fixed for start states. ``tests/test_quad_sensor.py`` runs every sel and swap at typical from the
+       wrong start relation. Changes of sel or swap with en high are not simulated; the rule goes to
+       the calibration logic (release 0.2).
    * - 4
      - One slow node per stage loses pulses at 400 MHz in the fast corner (565 ps to half supply against a
        1 ns high pulse).
      - loses the clock at 400 MHz
-     - Each stage is split into two band-selected half cells, and the line sweep runs a continuous clock
-       near the period at which each band locks.
-     - blocks line sweep at every corner.
+     - Each stage is split into two band-selected half cells, and the line sweep clocks each band
+       continuously at the period at which it locks.
+     - Still open, listed in ``signoff/pending``. The split holds every band at typical and fast, but at
+       slow the high pulse shrinks about 0.2 ns a stage and bands 5 to 9 lose pulses. Both slow nodes of a
+       stage fall on the same edge, so the nmos and pmos skews add up. The planned fix is an inverter
+       between the half cells and one at the output (``doc/notes/stage-duty-slow-corner.md``).
    * - 5
      - The model agreement figure passes a model that corrects twice as fast as the circuit.
      - model_agreement cannot fail

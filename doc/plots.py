@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Lock transient and tuning curves from a loop or blocks run folder."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Band cell sizes of the delay stage from half cell delay tables swept in ngspice."""
 import argparse
 import json
 import math

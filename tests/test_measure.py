@@ -263,3 +263,21 @@ def test_line_bad_input():
         measure.line_figures(band, code, delay[:-1] + [np.nan])
     with pytest.raises(ValueError, match="within 1.25 to 2.5 ns"):
         measure.line_figures(*line_table([0.5, 0.6], [5, 5]))
+
+
+# MODEL HEADER SUPPLY
+def test_header_vdd_reads_the_corner_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 125\n.param vdd=1.71\n")
+    assert measure.header_vdd(header) == pytest.approx(1.71)
+
+
+def test_header_vdd_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        measure.header_vdd(tmp_path / "absent.spice")
+    (tmp_path / "none.spice").write_text(".temp 27\n")
+    with pytest.raises(ValueError):
+        measure.header_vdd(tmp_path / "none.spice")
+    (tmp_path / "bad.spice").write_text(".param vdd={supply}\n")
+    with pytest.raises(ValueError):
+        measure.header_vdd(tmp_path / "bad.spice")

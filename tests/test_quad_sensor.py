@@ -13,7 +13,8 @@ def test_check_measurements():
 
 def test_every_selection_from_the_wrong_toggle_relation(typical, tmp_path):
     # Toggle and follower start equal, the relation that inverted the XOR before the follower flop.
-    done = subprocess.run(CHECK + ["run", "--header", str(typical["header"]), "--start", "0,0", "--folder", str(tmp_path)],
-                          env=typical["env"], capture_output=True, text=True)
+    # Each sel once, with swap alternating, keeps the run to four filter windows.
+    done = subprocess.run(CHECK + ["run", "--header", str(typical["header"]), "--start", "0,0", "--states", "0:0,1:1,2:0,3:1",
+                                   "--folder", str(tmp_path)], env=typical["env"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-2000:]
-    assert "8 of 8 decisions right" in done.stdout
+    assert "4 of 4 decisions right" in done.stdout

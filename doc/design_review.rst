@@ -25,7 +25,8 @@ First review
      - Three buffers a tap (out, det, aux). The divider runs from aux0 and the detector carries replicas,
        so its clock and data loads are equal. The offset is measured from the tap nodes through the loaded
        buffers.
-     - blocks ``detector_offset_ps`` at every corner (printed); loop ``static_phase_error_ps``. Run.
+     - blocks ``detector_offset_ps`` (-1.1 ps tt, -1.45 ps ff); loop ``static_phase_error_ps`` (2.7 ps
+       tt). Not reached at ss, where the line loses pulses (pending).
    * - 2
      - A signed mean against a lone max, with each tap360 edge paired to the next tap0 edge, flips
        between 3 ps and T - 3 ps under dither, and an early tap360 passes.
@@ -42,13 +43,14 @@ First review
        leaves 4 to 6 codes of overlap.
      - breaks fine_step or band_overlap
      - Ten thermometer bands 1.2 apart, fine range 0.28, unit loads of like devices.
-     - blocks ``line_min``, ``line_max``, ``band_overlap``, ``fine_step``, ``fine_monotonic`` at every
-       corner. Run.
+     - blocks ``line_min``, ``line_max``, ``band_overlap``, ``fine_step``, ``fine_monotonic``. Met at tt
+       and ff; not measured at ss, where the line loses pulses (pending).
    * - 5
      - 63 MIM units of 2.65 fF on each of five nodes cost about 8 mW for the line alone.
      - breaks power_analog
      - Unit loads are switched NMOS gates of about 0.5 fF.
-     - loop ``power_mw`` and the per-block power it prints. Run at typical.
+     - loop ``power_mw`` and the per-block power it prints: 4.29 mW at typical, line and tap loads
+       3.40 mW. Met.
    * - 6
      - Trimming against an absolute XOR null piles three times any common sensor error onto the fourth
        spacing.

@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import subprocess
 from pathlib import Path
 
@@ -11,7 +12,7 @@ RTL = [ROOT / "rtl" / "renquad_ctrl_cosim.sv", ROOT / "rtl" / "renquad_ctrl.sv"]
 LEVELS_ABOVE = [ROOT / "analog" / "line.spice", ROOT / "analog" / "core.spice"]
 
 BLOCK_SUPPLIES = ("rx", "gate", "line", "det", "div", "quad")
-DITHER_WINDOW = 16
+DITHER_WINDOW = 12
 DIVIDE = 8
 
 # register map of renquad_ctrl
@@ -50,16 +51,20 @@ class Deck:
     period: float
     band: int
     fine: int
-    tail_cycles: int
     input_common: float = 0.9
     input_swing: float = 0.2       # each side, so 0.4 V peak differential
     source_ohms: float = 50.0
     edge: float = 50e-12
     sampler_farads: float = 25e-15
     steps_per_cycle: int = 200
+    fine_cycles: int = 23           # divided cycles after the release at steps_per_cycle
+    fine_throughout: bool = False   # the reference of the step comparison
+    bypass: bool = True
     reset_release: float = 6e-9
-    first_write: float = 40e-9
-    write_slot: float = 15e-9
+    # The first clk_div edge comes about 11 ns into the run, so the logic leaves reset on the
+    # second one. Each write holds for one divided period with its ends between clk_div edges,
+    # which leaves about 5 ns either way for the divider's start-up to move with the corner.
+    first_write: float = 26e-9
     levels: tuple = tuple(LEVELS_ABOVE)
 
     # REGISTER WRITES
@@ -67,13 +72,22 @@ class Deck:
         return [(REG_BAND, self.band), (REG_FINE, self.fine), (REG_CTRL, 1), (REG_CTRL, 0)]
 
     @property
+    def write_slot(self):
+        return DIVIDE * self.period
+
+    @property
     def release_after(self):
         """The override is cleared at the first clk_div edge after this time."""
         return self.first_write + (len(self.writes()) - 1) * self.write_slot
 
     @property
+    def fine_from(self):
+        """Start of the steps_per_cycle region, before the clk_div edge of the release."""
+        return 0.0 if self.fine_throughout else self.release_after
+
+    @property
     def stop(self):
-        return self.release_after + (self.tail_cycles + 2) * DIVIDE * self.period
+        return self.release_after + (self.fine_cycles + 1) * self.write_slot
 
     def register_sources(self):
         slots = [(self.first_write + index * self.write_slot, addr, data) for index, (addr, data) in enumerate(self.writes())]
@@ -104,7 +118,7 @@ class Deck:
             f".include {self.header}",
             f".include {self.netlist}",
             *[f".include {path}" for path in self.levels],
-            ".option method=trap klu",
+            ".option method=trap klu" + (" bypass=1" if self.bypass else ""),
             "* A 1 Tohm shunt on every node lets the operating point settle the detector's latch.",
             ".option rshunt=1e12",
             "",
@@ -137,11 +151,13 @@ class Deck:
             f".model to_code dac_bridge(out_low=0 out_high={self.vdd:.4g} out_undef={self.vdd / 2:.4g} t_rise=100p t_fall=100p)",
             "",
             "* RUN",
+            *self.transient()[0],
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             "save " + " ".join(self.analog_vectors()),
-            f"tran {self.period / self.steps_per_cycle:.6g} {self.stop:.6g} 0 {self.period / self.steps_per_cycle:.6g}",
+            *self.transient()[1],
+            "rusage all",
             "wrdata loop.txt " + " ".join(self.analog_vectors()),
             "eprvcd " + " ".join(["dclk_div", "ddecision"] + [f"d{name}" for name in bus("fine", 63) + bus("band", 9)]) + " > codes.vcd",
             "quit",
@@ -149,6 +165,23 @@ class Deck:
             ".end",
         ]
         return "\n".join(lines) + "\n"
+
+    def transient(self):
+        """The .tran line and the control lines that run it."""
+        step = self.period / self.steps_per_cycle
+        if self.fine_throughout:
+            return [f".tran {step:.6g} {self.stop:.6g} 0 {step:.6g}"], ["run"]
+        # The preset runs on the truncation-error step alone. With no tmax given, ngspice caps the
+        # step at tstep unless nostepsizelimit is set, and it reads that variable again on resume,
+        # so unsetting it at the pause gives steps_per_cycle from there on. The pause must be
+        # deleted before resume, or the run ends one point later with no error.
+        return ([f".tran {step:.6g} {self.stop:.6g}"],
+                ["set nostepsizelimit",
+                 f"stop when time > {self.fine_from:.6g}",
+                 "run",
+                 "unset nostepsizelimit",
+                 "delete all",
+                 "resume"])
 
     def analog_vectors(self):
         return (["v(srcp)", "v(srcn)", "v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk270)", "v(clk_div)"]
@@ -160,13 +193,19 @@ class Deck:
         vvp = folder / "ctrl.vvp"
         subprocess.run(["iverilog", "-g2012", "-s", "renquad_ctrl_cosim", "-o", str(vvp), *map(str, RTL)], check=True, capture_output=True, text=True)
         (folder / "loop.sp").write_text(self.text(vvp.name))
+        settings = dataclasses.asdict(self) | {"levels": [str(path) for path in self.levels]}
+        (folder / "deck.json").write_text(json.dumps(settings, indent=1) + "\n")
         with open(folder / "loop.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         text = (folder / "loop.log").read_text(errors="replace")
         if done.returncode != 0 or "rror" in text and "no error" not in text.lower():
             bad = [line for line in text.splitlines() if "rror" in line][:3]
             raise RuntimeError(f"ngspice loop run failed (exit {done.returncode}): {bad}; see {folder / 'loop.log'}")
-        return {"folder": folder, "release_after": self.release_after, "vdd": self.vdd}
+        return self.result(folder)
+
+    def result(self, folder):
+        return {"folder": Path(folder), "release_after": self.release_after, "fine_from": self.fine_from,
+                "stop": self.stop, "start": (self.band, self.fine), "vdd": self.vdd}
 
 
 # FIGURES
@@ -238,11 +277,31 @@ def lock_point(bands, codes, delays_ns, target_ns):
     return best[1], best[2]
 
 
+def dither_window(codes, divided, fine_from, period, window=DITHER_WINDOW):
+    """Lock cycle, codes visited and the time span of the window of cycles after lock.
+
+    The window must lie where the run took steps_per_cycle, with one period to spare after the
+    change of step.
+    """
+    lock = measure.lock_cycles(codes, window + 1)
+    dither = measure.dither_codes(codes, lock + 1, window)
+    if lock + 1 + window >= len(divided):
+        raise ValueError(f"the run ends before the dither window after lock at cycle {lock} closes")
+    start, stop = divided[lock + 1], divided[lock + 1 + window]
+    if start - period < fine_from:
+        raise ValueError(f"lock at cycle {lock} puts the dither window at {start * 1e9:.2f} ns, before the "
+                         f"{fine_from * 1e9:.2f} ns start of the fine steps")
+    return lock, dither, start, stop
+
+
 def figures(result, period, vdd, supplies=BLOCK_SUPPLIES):
     folder = result["folder"]
     wave = measure.read_wrdata(folder / "loop.txt", ["v(srcp)", "v(srcn)", "v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk270)", "v(clk_div)"]
                                + [f"i(vdd_{block})" for block in BLOCK_SUPPLIES])
     time = wave["time"]
+    # A pause that is not cleared before resume ends the run early without an error.
+    if time[-1] < result["stop"] * (1 - 1e-6):
+        raise ValueError(f"the run ended at {time[-1] * 1e9:.2f} ns, before its stop at {result['stop'] * 1e9:.2f} ns")
     half = vdd / 2
     tap0 = measure.crossings(time, wave["v(xcore.xline.tap0)"], half, "rise")
     tap360 = measure.crossings(time, wave["v(xcore.xline.tap360)"], half, "rise")
@@ -257,11 +316,13 @@ def figures(result, period, vdd, supplies=BLOCK_SUPPLIES):
     samples = samples[samples < time[-1]]
     fine = thermometer(vcd, "fine", 63, samples)
     band = thermometer(vcd, "band", 9, samples)
+    if (int(band[0]), int(fine[0])) != tuple(result["start"]):
+        raise ValueError(f"the preset did not reach the logic: band {band[0]} fine {fine[0]} at the release, "
+                         f"band {result['start'][0]} fine {result['start'][1]} written")
     codes = band * 64 + fine
-    lock = measure.lock_cycles(codes)
-    # the locked window is the sixteen cycles after the one in which the code came within one of its final value
-    dither = measure.dither_codes(codes, lock + 1, DITHER_WINDOW)
-    start, stop = divided[lock + 1], divided[lock + 1 + DITHER_WINDOW]
+    np.savetxt(folder / "codes.txt", np.column_stack([samples, band, fine]), header="time_s band fine", fmt="%.6e %d %d")
+
+    lock, dither, start, stop = dither_window(codes, divided, result["fine_from"], period)
     pairs = np.nonzero((tap0 >= start) & (tap0 < stop))[0]
     spe = measure.static_phase_error_ps(tap0, tap360, period, int(pairs[0]), len(pairs))
     outs = np.nonzero((clk270 >= start) & (clk270 < stop))[0]
@@ -273,5 +334,4 @@ def figures(result, period, vdd, supplies=BLOCK_SUPPLIES):
         out["power_mw"] = sum(power.values())
     out |= {f"power_{block}_mw": value for block, value in power.items()}
     out |= {"final_fine_code": int(fine[-1]), "final_band": int(band[-1])}
-    np.savetxt(folder / "codes.txt", np.column_stack([samples, band, fine]), header="time_s band fine", fmt="%.6e %d %d")
     return out

@@ -170,6 +170,29 @@ def static_phase_error_ps(tap0_rises, tap360_rises, period_s, first, count):
     return abs(float(np.mean(delay - period_s))) * 1e12
 
 
+def cycle_phase_error_ps(tap0_rises, tap360_rises, period_s, bounds):
+    """Mean of t360 - t0 - period in ps over the tap0 edges in each [bounds[k], bounds[k + 1]).
+
+    The k-th tap360 edge is paired with the k-th tap0 edge, as in the static phase error.
+    """
+    period_s = _scalar("period_s", period_s, positive=True)
+    tap0 = _edges("tap0_rises", tap0_rises, 1)
+    tap360 = _edges("tap360_rises", tap360_rises, 1)
+    bounds = _edges("bounds", bounds, 2)
+    errors = []
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        inside = np.flatnonzero((tap0 >= low) & (tap0 < high))
+        if inside.size == 0:
+            raise ValueError(f"no tap0 edge between {low:.4e} and {high:.4e}")
+        if inside[-1] >= tap360.size:
+            raise ValueError(f"tap0 edge {inside[-1]} has no tap360 edge")
+        delay = tap360[inside] - tap0[inside]
+        if np.any(delay <= 0):
+            raise ValueError(f"a tap360 edge between {low:.4e} and {high:.4e} is not after its tap0 edge")
+        errors.append(float(np.mean(delay - period_s)) * 1e12)
+    return np.array(errors)
+
+
 def codes_at(edge_times, time, bits, vdd):
     """Thermometer code (number of bits above vdd/2) at each edge, with bits shaped (bit, sample)."""
     edge_times = _vector("edge_times", edge_times)

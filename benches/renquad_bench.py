@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +15,7 @@ import measure  # noqa: E402
 LOOP_PERIOD_S = 1.25e-9
 LOCK_DELAY_NS = 1.25
 START_OFFSET_CODES = 8
-TAIL_CYCLES = 32
+LOCK_BANDS = 2
 
 
 # ENVIRONMENT
@@ -28,6 +29,12 @@ def environment():
 
 def emit(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  $ {unit}" if unit else ""), flush=True)
+
+
+def cpu_minutes():
+    """CPU time of this script and every simulation it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 # BLOCKS
@@ -52,21 +59,21 @@ def blocks(env, folder):
 def loop(env, folder):
     import line_sweep
 
-    # Only the bands that can hold 1.25 ns are swept again, to find the lock point.
-    bands = [band for band in line_sweep.BANDS
-             if 0.8 <= LOCK_DELAY_NS / line_sweep.plan(band, env["corner"])["expected"] <= 1.25]
-    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], bands=bands)
+    # Only the two bands whose expected delay at code 32 is nearest 1.25 ns are swept, side by side.
+    bands = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - LOCK_DELAY_NS))
+    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], bands=bands[:LOCK_BANDS],
+                             jobs=LOCK_BANDS)
     band, code = loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], LOCK_DELAY_NS)
     start = code - START_OFFSET_CODES
     if start < 0:
-        raise SystemExit(f"renquad_bench: lock code {code} of band {band} leaves no room to start 8 codes below")
+        raise ValueError(f"lock code {code} of band {band} leaves no room to start 8 codes below")
     emit("loop_band", band)
     emit("loop_lock_code_estimate", code)
 
     run = folder / "loop"
     run.mkdir(parents=True, exist_ok=True)
     deck = loop_deck.Deck(header=env["header"], netlist=env["netlist"], vdd=float(env["vdd"]),
-                          period=LOOP_PERIOD_S, band=band, fine=start, tail_cycles=TAIL_CYCLES)
+                          period=LOOP_PERIOD_S, band=band, fine=start)
     result = deck.run(run)
     for name, value in loop_deck.figures(result, LOOP_PERIOD_S, float(env["vdd"])).items():
         emit(name, value)
@@ -81,8 +88,9 @@ def main():
     try:
         blocks(env, folder) if bench == "blocks" else loop(env, folder)
     except (ValueError, RuntimeError, subprocess.CalledProcessError) as error:
-        print(f"renquad_bench: {bench} failed: {error}", file=sys.stderr)
+        print(f"renquad_bench: {bench} failed after {cpu_minutes():.1f} CPU minutes: {error}", file=sys.stderr)
         return 1
+    emit("cpu_minutes", cpu_minutes(), "min")
     return 0
 
 

@@ -138,3 +138,92 @@ Second reading
      - Divide the summed difference by the summed transistor phase error over the settling interval, and
        require the correction rate to agree within 20%, with a test in which a doubled step fails.
      - Not built: comes with the model (release 0.2). Listed in ``signoff/pending``.
+
+Review of release 0.1 on transistors
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Both slow nodes of a stage fall on its rising edge, so the nmos and pmos skews add over ten slow
+       nodes. At ss tap360 loses pulses from band 5 up, and a 40% input at 2.5 ns gives no pulse at all.
+     - breaks every line and loop row at ss
+     - Slow nodes of a stage move in opposite directions on every edge, and the fine units sit evenly on
+       both nodes.
+     - Not built. The stage repair and the blocks duty check come with release 0.2. The line and loop
+       rows at ss are listed in ``signoff/pending``.
+   * - 12
+     - Band 0 code 0 is 1.235 ns at ss, 1.2% inside the 1.25 ns limit, so the loop bench cannot start
+       8 codes below lock there.
+     - breaks line_min and the ss loop after layout
+     - 12% margin at both ends on the schematic (1.10 ns at ss, 2.8 ns at ff).
+     - Not built (release 0.2). The loop bench at ss stops with the lock code it found, and
+       ``lock_every_corner`` is listed in ``signoff/pending``.
+   * - 13
+     - The loop deck costs about 8.5 CPU seconds a simulated nanosecond, and the 425 ns run took 65 CPU
+       minutes a corner.
+     - CI cannot land once more benches are added
+     - Simulated time is spent where a figure is measured: a 56 ns preset, slews on the truncation-error
+       step, 200 steps a cycle only for the cycles that hold the dither window, the lock point from the
+       two nearest bands side by side.
+     - Loop bench; ``make step-comparison`` against 200 steps a cycle throughout
+       (``doc/notes/loop-step-plan.md``). Every bench prints ``cpu_minutes`` and the README lists them.
+   * - 14
+     - The detector's reference divider draws 3.6 uA in standby, a third of the standby power row.
+     - spends a third of standby_power
+     - The sequencer turns the reference off with the receiver.
+     - Not built (release 1.0). The wake bench and ``standby_power_uw`` are listed in ``signoff/pending``.
+   * - 15
+     - The gate's enable latches have no reset, so rst_n works only with two running clock cycles.
+     - risks a runt or a stuck gate at power-up
+     - rst_n resets the sequencer, the latches and the divider asynchronously.
+     - Not built (release 1.0). The loop bench holds rst_n low for 6 ns of running clock meanwhile. The
+       reset run with no input clock comes with the wake bench, listed in ``signoff/pending``.
+   * - 16
+     - The model comparison on an input phase step barely moves a DLL and passes a model twice as fast.
+     - model_agreement cannot fail
+     - Compare on the acquisition from 8 codes off and on the 800 to 775 MHz period step, normalised by
+       the summed transistor error, and compare the correction rate.
+     - Not built: comes with the model (release 0.2). Listed in ``signoff/pending``.
+   * - 17
+     - Two half cells chained directly and one output inverter make an inverting stage, so clk90 and clk270
+       move 12.5 ps per percent of input duty error.
+     - breaks quad_spacing in release 0.3
+     - Two output inverters keep the stage non-inverting, and the blocks bench checks the tap order.
+     - Not built (release 0.2 stage repair). The release 0.1 stage has its own fixed inverter count and is
+       non-inverting. The tap-order check is listed with the stage repair.
+   * - 18
+     - A qen release between the p0 and p90 rising edges leaves the sensor pair in antiphase, so the
+       XOR is high for 938 ps a period.
+     - breaks quad_spacing after trim
+     - The lag toggle samples its lead toggle on its own rising edge.
+     - The follower flop is in ``analog/quad_sensor.spice`` and ``tests/test_quad_sensor.py`` starts
+       every sel from the wrong relation. The quad bench with qen, sel and swap at the logic's timing is
+       not built (release 0.3), listed in ``signoff/pending``.
+   * - 19
+     - The sequencer that raises rx_en is clocked by the receiver that rx_en switched off, so a wake that
+       waits for it never comes.
+     - breaks relock from standby and wake_glitch
+     - The standby pin's fall raises rx_en and the detector enable directly, and rst_n leaves the receiver
+       on.
+     - Not built (release 1.0). The wake bench and its reset run are listed in ``signoff/pending``.
+   * - 20
+     - A model with one more cycle of latency scores 0% on the acquisition from 8 codes below lock.
+     - model_agreement passes a model with the wrong latency
+     - Compare through 8 cycles after the first reversal, add the codes visited after it, and launch the
+       period step after a "decrease" decision.
+     - Not built: comes with the model (release 0.2). Listed in ``signoff/pending``.
+   * - 21
+     - Acquisition, a 16-cycle dither window and the period step need about 53 CPU minutes a corner
+       against 30.
+     - breaks the CI budget
+     - The dither window is the 12-cycle tail of the acquisition at 200 steps a cycle, slews run at a
+       proven coarser step, and the budget is 40 CPU minutes a corner with the corners in parallel.
+     - As finding 13. The period step comes with the model (release 0.2).

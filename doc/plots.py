@@ -21,12 +21,10 @@ def lock(folder, target):
     vdd = 1.8
     tap0 = measure.crossings(wave["time"], wave["v(xcore.xline.tap0)"], vdd / 2, "rise")
     tap360 = measure.crossings(wave["time"], wave["v(xcore.xline.tap360)"], vdd / 2, "rise")
-    count = min(len(tap0), len(tap360))
-    error_ps = (tap360[:count] - tap0[:count] - PERIOD) * 1e12
 
     # one mean phase error a divided cycle, over the cycle that ends at each code sample
     samples = codes[:, 0]
-    cycle_error = [error_ps[(tap0[:count] >= when - DIVIDE * PERIOD) & (tap0[:count] < when)].mean() for when in samples]
+    cycle_error = measure.cycle_phase_error_ps(tap0, tap360, PERIOD, np.concatenate(([samples[0] - DIVIDE * PERIOD], samples)))
     cycles = np.arange(len(samples))
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))

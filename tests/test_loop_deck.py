@@ -87,3 +87,40 @@ def test_lock_point_prefers_mid_range_in_both_orders():
 def test_lock_point_out_of_reach():
     with pytest.raises(ValueError):
         loop_deck.lock_point(*table((1.0, 1.2), (1.3, 1.5)), 1.6)
+
+
+# DITHER WINDOW
+def walk(lock_code=36, cycles=24):
+    """Codes from 8 below lock, rising one a cycle, then dithering between lock_code - 1 and lock_code."""
+    codes = list(range(lock_code - 8, lock_code + 1))
+    while len(codes) < cycles:
+        codes.append(lock_code - 1 if codes[-1] == lock_code else lock_code)
+    return np.array(codes[:cycles])
+
+
+EDGES = 61e-9 + 10e-9 * np.arange(26)
+
+
+def test_dither_window_lock_and_span():
+    lock, dither, start, stop = loop_deck.dither_window(walk(), EDGES, 126e-9, 1.25e-9)
+    # the final code is 35, so the lock cycle is the one at code 34
+    assert (lock, dither) == (6, 2)
+    assert (start, stop) == (pytest.approx(EDGES[7]), pytest.approx(EDGES[19]))
+
+
+def test_dither_window_counts_three_codes():
+    codes = walk()
+    codes[12] = 34
+    assert loop_deck.dither_window(codes, EDGES, 126e-9, 1.25e-9)[1] == 3
+
+
+def test_dither_window_before_the_fine_steps():
+    with pytest.raises(ValueError, match="before the"):
+        loop_deck.dither_window(walk(), EDGES, 131e-9, 1.25e-9)
+
+
+def test_dither_window_past_the_run():
+    with pytest.raises(ValueError):
+        loop_deck.dither_window(walk(), EDGES[:19], 126e-9, 1.25e-9)
+    with pytest.raises(ValueError):
+        loop_deck.dither_window(walk(cycles=18), EDGES, 126e-9, 1.25e-9)

@@ -89,6 +89,25 @@ def test_static_phase_error_bad_input():
         measure.static_phase_error_ps(tap0, tap0 - 10e-12, T, 0, 6)
 
 
+# PHASE ERROR PER DIVIDED CYCLE
+
+def test_cycle_phase_error_sign_and_grouping():
+    offsets = [20e-12] * 8 + [-20e-12] * 8 + [5e-12, -3e-12] * 4
+    tap0, tap360 = line_edges(offsets)
+    bounds = tap0[0] - 0.1e-9 + 8 * T * np.arange(4)
+    assert measure.cycle_phase_error_ps(tap0, tap360, T, bounds) == pytest.approx([20, -20, 1], abs=1e-6)
+
+
+def test_cycle_phase_error_bad_input():
+    tap0, tap360 = line_edges([0] * 8)
+    with pytest.raises(ValueError, match="no tap0 edge"):
+        measure.cycle_phase_error_ps(tap0, tap360, T, [0, 0.1e-9, 20e-9])
+    with pytest.raises(ValueError, match="no tap360 edge"):
+        measure.cycle_phase_error_ps(tap0, tap360[:5], T, [0, 20e-9])
+    with pytest.raises(ValueError, match="not after"):
+        measure.cycle_phase_error_ps(tap0, tap0 - 10e-12, T, [0, 20e-9])
+
+
 # CODES
 
 def code_waveform():

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+import argparse
+import dataclasses
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_deck  # noqa: E402
+import measure  # noqa: E402
+
+# A tenth of a fine step.
+TOLERANCE_PS = 1.0
+
+
+def reference(bench_folder, folder):
+    """The bench's loop deck again, at steps_per_cycle from the start and without device bypass."""
+    settings = json.loads((Path(bench_folder) / "deck.json").read_text())
+    fields = {field.name for field in dataclasses.fields(loop_deck.Deck)}
+    settings = {name: value for name, value in settings.items() if name in fields}
+    settings |= {"levels": tuple(settings["levels"]), "fine_throughout": True, "bypass": False}
+    loop_deck.Deck(**settings).run(folder)
+
+
+def record(folder):
+    folder = Path(folder)
+    settings = json.loads((folder / "deck.json").read_text())
+    deck = loop_deck.Deck(**{**settings, "levels": tuple(settings["levels"])})
+    figures = loop_deck.figures(deck.result(folder), deck.period, deck.vdd)
+    codes = np.loadtxt(folder / "codes.txt", ndmin=2)
+    wave = measure.read_wrdata(folder / "loop.txt", ["v(xcore.xline.tap0)", "v(xcore.xline.tap360)"])
+    tap0 = measure.crossings(wave["time"], wave["v(xcore.xline.tap0)"], deck.vdd / 2, "rise")
+    tap360 = measure.crossings(wave["time"], wave["v(xcore.xline.tap360)"], deck.vdd / 2, "rise")
+    samples = codes[:, 0]
+    bounds = np.concatenate(([samples[0] - loop_deck.DIVIDE * deck.period], samples))
+    errors = measure.cycle_phase_error_ps(tap0, tap360, deck.period, bounds)
+    return figures, codes[:, 1:].astype(int), errors
+
+
+def compare(bench_folder, reference_folder):
+    bench, reference = record(bench_folder), record(reference_folder)
+    count = min(len(bench[1]), len(reference[1]))
+    same_codes = bool(np.array_equal(bench[1][:count], reference[1][:count])) and len(bench[1]) == len(reference[1])
+    difference = np.abs(bench[2][:count] - reference[2][:count])
+
+    print("| cycle | band | fine (bench) | fine (reference) | phase error bench (ps) | phase error reference (ps) |")
+    print("|---|---|---|---|---|---|")
+    for cycle in range(count):
+        print(f"| {cycle} | {bench[1][cycle][0]} | {bench[1][cycle][1]} | {reference[1][cycle][1]} "
+              f"| {bench[2][cycle]:.2f} | {reference[2][cycle]:.2f} |")
+    print()
+    print("| figure | bench | reference |")
+    print("|---|---|---|")
+    for name in bench[0]:
+        print(f"| {name} | {bench[0][name]:.4g} | {reference[0].get(name, float('nan')):.4g} |")
+    print()
+    print(f"code sequence {'identical' if same_codes else 'differs'} over {count} divided cycles; "
+          f"largest phase error difference {difference.max():.2f} ps (tolerance {TOLERANCE_PS} ps)")
+    return same_codes and difference.max() <= TOLERANCE_PS
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The loop bench's step plan against 200 steps a cycle throughout.")
+    parser.add_argument("command", choices=("run", "compare"))
+    parser.add_argument("bench_folder", help="loop folder of a loop bench run, with its deck.json")
+    parser.add_argument("reference_folder")
+    args = parser.parse_args()
+    if args.command == "run":
+        reference(args.bench_folder, args.reference_folder)
+        return 0
+    return 0 if compare(args.bench_folder, args.reference_folder) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,19 +17,22 @@ import measure  # noqa: E402
 TOLERANCE_PS = 1.0
 
 
-def reference(bench_folder, folder):
-    """The bench's loop deck again, at steps_per_cycle from the start and without device bypass."""
-    settings = json.loads((Path(bench_folder) / "deck.json").read_text())
+def saved_deck(folder, **changes):
+    """The deck of a loop run, from the settings it saved; settings the deck no longer has are dropped."""
+    settings = json.loads((Path(folder) / "deck.json").read_text())
     fields = {field.name for field in dataclasses.fields(loop_deck.Deck)}
     settings = {name: value for name, value in settings.items() if name in fields}
-    settings |= {"levels": tuple(settings["levels"]), "fine_throughout": True, "bypass": False}
-    loop_deck.Deck(**settings).run(folder)
+    return loop_deck.Deck(**(settings | {"levels": tuple(settings["levels"])} | changes))
+
+
+def reference(bench_folder, folder):
+    """The bench's loop deck again, at steps_per_cycle from the start and without device bypass."""
+    saved_deck(bench_folder, fine_throughout=True, bypass=False).run(folder)
 
 
 def record(folder):
     folder = Path(folder)
-    settings = json.loads((folder / "deck.json").read_text())
-    deck = loop_deck.Deck(**{**settings, "levels": tuple(settings["levels"])})
+    deck = saved_deck(folder)
     figures = loop_deck.figures(deck.result(folder), deck.period, deck.vdd)
     codes = np.loadtxt(folder / "codes.txt", ndmin=2)
     wave = measure.read_wrdata(folder / "loop.txt", ["v(xcore.xline.tap0)", "v(xcore.xline.tap360)"])

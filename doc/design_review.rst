@@ -170,11 +170,13 @@ Review of release 0.1 on transistors
      - The loop deck costs about 8.5 CPU seconds a simulated nanosecond, and the 425 ns run took 65 CPU
        minutes a corner.
      - CI cannot land once more benches are added
-     - Simulated time is spent where a figure is measured: a 56 ns preset, slews on the truncation-error
-       step, 200 steps a cycle only for the cycles that hold the dither window, the lock point from the
-       two nearest bands side by side.
+     - Simulated time is spent where a figure is measured: a 56 ns preset on the truncation-error step,
+       200 steps a cycle with device bypass from the release on, the 12-cycle dither window inside that
+       run, the lock point from the two nearest bands side by side.
      - Loop bench; ``make step-comparison`` against 200 steps a cycle throughout
        (``doc/notes/loop-step-plan.md``). Every bench prints ``cpu_minutes`` and the README lists them.
+       Still over budget: 51.4 CPU minutes at tt and 54.8 at ff (runs ``tt3``, ``ff3``). Slews on the
+       truncation-error step missed the comparison by 0.7 ps and were dropped.
    * - 14
      - The detector's reference divider draws 3.6 uA in standby, a third of the standby power row.
      - spends a third of standby_power

@@ -27,15 +27,15 @@ of latency, so the code dithers between two values in lock.
 ## Status
 
 This is release 0.1: every analog block is first-cut transistors and the loop logic is the integrator
-alone. The closed transistor loop locks at 800 MHz at typical and at fast. In the whole sign-off run
-`full1` two binding rows were met (lock_typical and power_analog) and every other failing item is on the
-pending list (`signoff/pending`), so the verdict with that list is SIGNOFF OPEN. That run itself ended
-SIGNOFF FAIL, because the slow-corner line and loop rows were added to the list after it. Only SIGNOFF
-PASS is signed off.
+alone. The closed transistor loop locks at 800 MHz at typical and at fast, and two binding rows are met
+(lock_typical and power_analog). Every other failing item is on the pending list (`signoff/pending`),
+so the verdict with that list is SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 
-The figures below come from one whole sign-off run (`signoff run signoff/renquad.toml`, run `full1` of
-this release) on the schematic netlists, with junction areas and estimated wire loads. Nothing here is
-from an extracted layout or from the model, which is not built yet.
+The line figures come from the whole sign-off run `full1` of this release, and the loop figures from the
+loop bench runs `tt3` and `ff3` (`signoff sim signoff/renquad.toml loop --corner tt` and `--corner ff`
+on the commit that brought the present loop bench). All are on the schematic netlists, with junction
+areas and estimated wire loads. Nothing here is from an extracted layout or from the model, which is
+not built yet.
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
@@ -47,25 +47,37 @@ from an extracted layout or from the model, which is not built yet.
 | lock_typical | at most 24 cycles | 9 | | | met |
 | lock_every_corner | at most 24 cycles | 9 | no run | 9 | pending |
 | dither_codes | at most 2 | 2 | no run | 2 | pending |
-| static_phase_error | at most 15 ps | 2.7 ps | no run | 1.3 ps | pending |
-| dither_jitter (clk270) | at most 20 ps | 2.8 ps | no run | 2.9 ps | pending |
-| power_analog (800 MHz) | at most 8 mW | 4.29 mW | | | met |
+| static_phase_error | at most 15 ps | 2.6 ps | no run | 1.3 ps | pending |
+| dither_jitter (clk270) | at most 20 ps | 2.9 ps | no run | 3.0 ps | pending |
+| power_analog (800 MHz) | at most 8 mW | 4.28 mW | | | met |
 
 At the slow corner the line loses pulses from band 5 up, because both slow nodes of a stage fall on the
 same edge and the high pulse shrinks by about 0.2 ns a stage, so the blocks bench stops there. Band 0 also
-starts at 1.235 ns at slow, which leaves the loop bench no room to start 8 codes below lock. Both are
-described in `doc/notes/stage-duty-slow-corner.md` with the first attempt at a fix. The detector's
-aperture offset, measured from the tap nodes through the loaded tap buffers, is -1.1 ps at tt and -1.45 ps
-at ff.
+starts at 1.235 ns at slow, so the loop bench finds lock at code 4 of band 0 and has no room to start 8
+codes below it. Both are described in `doc/notes/stage-duty-slow-corner.md` with the first attempt at a
+fix. The detector's aperture offset, measured from the tap nodes through the loaded tap buffers, is
+-1.1 ps at tt and -1.45 ps at ff (`full1`).
 
 The analog power at typical splits into receiver 0.40 mW, gate 0.24 mW, line with its five tap loads
-3.40 mW, detector 0.11 mW and divider 0.14 mW, with the sensor idle at 15 nW. The lock transient
-(`doc/lock_transient.png`) and the tuning curves at typical (`doc/tuning_curves.png`) are drawn from the
-same run.
+3.40 mW, detector 0.11 mW and divider 0.14 mW, with the sensor idle at 59 nW (`tt3`). The lock transient
+(`doc/lock_transient.png`) is drawn from `tt3` and the tuning curves at typical (`doc/tuning_curves.png`)
+from `full1`.
 
 The model, the full logic, the quad, wake, noise and logic benches, the flow, the layout and the four
-faults are not built yet. Their rows stand in `signoff/pending`, which CI prints. The closed transistor
-loop takes about 65 CPU minutes a corner, so a whole CI run takes about 90 minutes against an aim of 30.
+faults are not built yet. Their rows stand in `signoff/pending`, which CI prints.
+
+### CPU time
+
+The loop bench writes its preset in 56 ns on ngspice's truncation-error step, then runs 23 divided
+cycles at 200 steps a cycle with device bypass, and reads the dither window from the 12 cycles after
+lock. Against the same deck at 200 steps a cycle throughout and without bypass, the code sequence was
+the same in all 23 cycles and the phase error per cycle within 0.33 ps (`doc/notes/loop-step-plan.md`,
+`make step-comparison`). Release 0.1's 425 ns deck took 65 CPU minutes a corner. Every bench prints
+`cpu_minutes`.
+
+| Bench | tt | ss | ff | Run |
+|---|---|---|---|---|
+| loop | 51.4 | stops after the lock-point sweep | 54.8 | `tt3`, `ff3`, `ss1` (signoff sim, shared machine) |
 
 ## Using the project
 
@@ -75,14 +87,15 @@ off.
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, runs the measurement, deck and logic tests |
+| `make test` | installs the Python packages, runs the measurement, deck and logic tests, four at a time |
 | `make loop` | runs the closed transistor loop at typical and draws `doc/lock_transient.png` |
 | `make blocks` | runs the line and detector benches at typical and draws `doc/tuning_curves.png` |
 | `make behavioural-loop` | closes the loop on the behavioural blocks of `benches/behavioural/` |
+| `make step-comparison` | runs the loop bench at typical, then its deck at 200 steps a cycle throughout, and compares the two |
 | `make ci` | the test command: `make test`, then `signoff run signoff/renquad.toml` |
 
 The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys and the SKY130 PDK
-under `$PDK_ROOT`. Python needs numpy, pytest and matplotlib (`requirements.txt`).
+under `$PDK_ROOT`. Python needs numpy, pytest, pytest-xdist and matplotlib (`requirements.txt`).
 
 ## Layout of the repository
 

@@ -1,0 +1,77 @@
+# Loop bench time steps
+
+Release 0.1's loop deck ran 425 ns at 200 steps a cycle (85 ns of register writes, then 34 divided
+cycles) and took 65 CPU minutes a corner. The loop bench now writes the preset in 56 ns, runs the
+preset on ngspice's truncation-error step, and takes 200 steps a cycle from the release on, with device
+bypass, for 23 divided cycles. The dither window is the 12 cycles after lock inside that run. The lock
+point comes from the two bands nearest 1.25 ns, swept side by side.
+
+Every run below is the schematic at typical unless named otherwise, on the header and netlists that
+`signoff sim signoff/renquad.toml loop` writes. The machine ran two to five other ngspice processes at
+the same time, which raised the CPU time a time point by up to about 40% against a quiet machine, so
+the CPU figures compare runs made together better than runs made apart.
+
+## Probes of the first 60 ns
+
+One deck, band 2 and code 20, stopped at 60 ns, each run once.
+
+| Step control | Options | Time points | Newton iterations | CPU seconds |
+|---|---|---|---|---|
+| 200 steps a cycle | | 10214 | 38073 | 710 |
+| 200 steps a cycle | bypass | 10214 | 37662 | 655 |
+| truncation error alone | | 7397 | 28790 | 516 |
+| truncation error alone | bypass | 7397 | 28863 | 427 |
+| truncation error alone | bypass, reltol 2e-3 | 5469 | 22677 | 385 |
+| truncation error alone | bypass, trtol 14 | 7397 | 28863 | 492 |
+
+The truncation-error step takes about 120 points a nanosecond here against 170 at 200 steps a cycle,
+because some node of the line is always switching. The iterations a point (3.8) are those of a plain
+inverter chain on the same models (3.1), so the cost is the device count.
+
+## Switching the step inside one run
+
+With no tmax on the `.tran` line, ngspice caps the step at tstep unless `nostepsizelimit` is set, and
+it reads that variable again when a paused run resumes. The deck sets it, pauses with `stop when`,
+unsets it and resumes.
+
+The first probe of this ran on to the pause and then stopped after one more point, with no error,
+because the `stop when` condition stays armed across `resume`. The deck now deletes it before
+resuming, and the bench fails when the waveform ends before the deck's stop time.
+
+## Attempt 1: slews on the truncation-error step (run tt1)
+
+Preset and the first 7 divided cycles after the release on the truncation-error step, the next 16 at
+200 steps a cycle, bypass throughout. The reference (run ref_tt, `benches/step_comparison.py run`) is
+the same deck at 200 steps a cycle from the start and without bypass.
+
+| | Bench | Reference |
+|---|---|---|
+| CPU minutes of the deck | 45.5 | 63.1 |
+| lock_cycles | 9 | 9 |
+| dither_codes | 2 | 2 |
+| static_phase_error_ps | 2.62 | 2.72 |
+| dj_270_pp_ps | 2.85 | 2.76 |
+| power_mw | 4.284 | 4.285 |
+
+The code sequence was the same in all 23 cycles (26 up to 36, then 35 and 36). The phase error per
+divided cycle agreed within 0.1 ps where both took 200 steps a cycle, but in the cycles on the
+truncation-error step the bench read 1.2 to 1.7 ps less negative. There tap0 crossed 0.8 ps late and
+tap360 2.3 ps late, so the coarser step lengthened each stage by about 0.4 ps. That misses the 1 ps (a
+tenth of a fine step) we set for the comparison, so slews no longer run on that step. The same plan at
+ff (run ff1) took 55.9 CPU minutes for the bench and gave lock 9, 2 codes, 1.25 ps and 2.92 ps.
+
+A looser reltol on the slews (2e-3, run tt2) was stopped before it ended, because the step it
+loosened had already missed.
+
+## Attempt 2: the preset alone on the truncation-error step (runs tt3, ff3)
+
+The preset runs on the truncation-error step up to 56 ns, the last write before the release, and every
+cycle after the release takes 200 steps a cycle with bypass. Against the same reference the code
+sequence was again the same in all 23 cycles, and the phase error per cycle agreed within 0.33 ps
+(cycle 0, the release) and within 0.18 ps from cycle 1 on, so it passes. lock_cycles 9, dither_codes 2,
+static_phase_error_ps 2.62 and dj_270_pp_ps 2.86 at tt. The deck took 47675 time points and 48.2 CPU
+minutes, and the bench 51.4 with its lock-point sweep, beside one other loop run. At ff (run ff3) the
+bench took 54.8 CPU minutes and gave lock 9, 2 codes, 1.25 ps and 2.98 ps.
+
+The bench stops the run 24 divided periods after the last write, which leaves one cycle to spare for a
+lock at cycle 10. Every run so far locked at cycle 9.

@@ -44,11 +44,24 @@ def record(folder):
     return figures, codes[:, 1:].astype(int), errors
 
 
+def agreement(bench_codes, reference_codes, bench_errors_ps, reference_errors_ps):
+    """Whether both runs visited the same codes in every cycle, and the largest phase error difference."""
+    bench_codes, reference_codes = np.asarray(bench_codes), np.asarray(reference_codes)
+    bench_errors_ps, reference_errors_ps = np.asarray(bench_errors_ps), np.asarray(reference_errors_ps)
+    if len(bench_errors_ps) != len(bench_codes) or len(reference_errors_ps) != len(reference_codes):
+        raise ValueError("each run needs one phase error a cycle")
+    count = min(len(bench_codes), len(reference_codes))
+    if count == 0:
+        raise ValueError("no cycles to compare")
+    same = len(bench_codes) == len(reference_codes) and bool(np.array_equal(bench_codes, reference_codes))
+    difference = float(np.max(np.abs(bench_errors_ps[:count] - reference_errors_ps[:count])))
+    return same, difference
+
+
 def compare(bench_folder, reference_folder):
     bench, reference = record(bench_folder), record(reference_folder)
     count = min(len(bench[1]), len(reference[1]))
-    same_codes = bool(np.array_equal(bench[1][:count], reference[1][:count])) and len(bench[1]) == len(reference[1])
-    difference = np.abs(bench[2][:count] - reference[2][:count])
+    same_codes, difference = agreement(bench[1], reference[1], bench[2], reference[2])
 
     print("| cycle | band | fine (bench) | fine (reference) | phase error bench (ps) | phase error reference (ps) |")
     print("|---|---|---|---|---|---|")
@@ -62,8 +75,8 @@ def compare(bench_folder, reference_folder):
         print(f"| {name} | {bench[0][name]:.4g} | {reference[0].get(name, float('nan')):.4g} |")
     print()
     print(f"code sequence {'identical' if same_codes else 'differs'} over {count} divided cycles; "
-          f"largest phase error difference {difference.max():.2f} ps (tolerance {TOLERANCE_PS} ps)")
-    return same_codes and difference.max() <= TOLERANCE_PS
+          f"largest phase error difference {difference:.2f} ps (tolerance {TOLERANCE_PS} ps)")
+    return same_codes and difference <= TOLERANCE_PS
 
 
 def main():

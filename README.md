@@ -33,7 +33,8 @@ so the verdict with that list is SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 
 The line figures come from the whole sign-off run `full1` of this release, and the loop figures from the
 loop bench runs `tt3` and `ff3` (`signoff sim signoff/renquad.toml loop --corner tt` and `--corner ff`
-on the commit that brought the present loop bench). All are on the schematic netlists, with junction
+on the commit that brought the present loop bench), which the clean-clone run `ci2` below repeated
+to the last digit. All are on the schematic netlists, with junction
 areas and estimated wire loads. Nothing here is from an extracted layout or from the model, which is
 not built yet.
 
@@ -68,16 +69,25 @@ faults are not built yet. Their rows stand in `signoff/pending`, which CI prints
 
 ### CPU time
 
-The loop bench writes its preset in 56 ns on ngspice's truncation-error step, then runs 23 divided
-cycles at 200 steps a cycle with device bypass, and reads the dither window from the 12 cycles after
-lock. Against the same deck at 200 steps a cycle throughout and without bypass, the code sequence was
-the same in all 23 cycles and the phase error per cycle within 0.33 ps (`doc/notes/loop-step-plan.md`,
+The loop bench writes its preset in 56 ns on ngspice's truncation-error step, then runs 24 divided
+periods at 200 steps a cycle with device bypass, and reads the dither window from the 12 cycles after
+lock (release 0.1 read 16). Against the same deck at 200 steps a cycle throughout and without
+bypass, the code sequence was the same in all 23 cycles and the phase error per cycle within 0.33 ps (`doc/notes/loop-step-plan.md`,
 `make step-comparison`). Release 0.1's 425 ns deck took 65 CPU minutes a corner. Every bench prints
 `cpu_minutes`.
 
-| Bench | tt | ss | ff | Run |
-|---|---|---|---|---|
-| loop | 51.4 | stops after the lock-point sweep | 54.8 | `tt3`, `ff3`, `ss1` (signoff sim, shared machine) |
+The table lists the CPU minutes that each bench printed in the clean-clone `.ci/run` of commit
+`ee9a6e2` (run `ci2`, 8 cores), where the tests took 3.5 minutes and the whole run 56.7 minutes and
+ended SIGNOFF OPEN with lock_typical and power_analog met. That is over the 30-minute aim and the
+50-minute limit, because the loop bench costs more than its budget of 40 CPU minutes a corner. The
+deck's cost is its device count (about 2450 devices, 3.8 Newton iterations a time point, 170 time
+points a nanosecond at 200 steps a cycle). Slews on the truncation-error step saved about 3 CPU
+minutes at tt but missed the step comparison, so they are not used.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| blocks | 18.8 | 21.7, stops where tap360 loses pulses in bands 5 to 9 | 19.5 |
+| loop | 51.2 | 3.0, stops after the lock-point sweep | 54.5 |
 
 ## Using the project
 

@@ -25,8 +25,8 @@ One deck, band 2 and code 20, stopped at 60 ns, each run once.
 | truncation error alone | bypass, trtol 14 | 7397 | 28863 | 492 |
 
 The truncation-error step takes about 120 points a nanosecond here against 170 at 200 steps a cycle,
-because some node of the line is always switching. The iterations a point (3.8) are those of a plain
-inverter chain on the same models (3.1), so the cost is the device count.
+because some node of the line is always switching. The iterations a point (3.8) are close to those of a plain
+inverter chain on the same models (3.1), so the cost comes from the device count.
 
 ## Switching the step inside one run
 

@@ -335,3 +335,18 @@ def figures(result, period, vdd, supplies=BLOCK_SUPPLIES):
     out |= {f"power_{block}_mw": value for block, value in power.items()}
     out |= {"final_fine_code": int(fine[-1]), "final_band": int(band[-1])}
     return out
+
+
+def cycle_record(folder, period, vdd):
+    """Sample time, band and fine code of each divided cycle from codes.txt, and its mean phase error in ps.
+
+    Each phase error is taken over the tap0 edges of the cycle that ends at the code sample.
+    """
+    folder = Path(folder)
+    codes = np.loadtxt(folder / "codes.txt", ndmin=2)
+    wave = measure.read_wrdata(folder / "loop.txt", ["v(xcore.xline.tap0)", "v(xcore.xline.tap360)"])
+    tap0 = measure.crossings(wave["time"], wave["v(xcore.xline.tap0)"], vdd / 2, "rise")
+    tap360 = measure.crossings(wave["time"], wave["v(xcore.xline.tap360)"], vdd / 2, "rise")
+    samples = codes[:, 0]
+    bounds = np.concatenate(([samples[0] - DIVIDE * period], samples))
+    return codes, measure.cycle_phase_error_ps(tap0, tap360, period, bounds)

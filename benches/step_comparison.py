@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_deck  # noqa: E402
-import measure  # noqa: E402
 
 # A tenth of a fine step.
 TOLERANCE_PS = 1.0
@@ -34,13 +33,7 @@ def record(folder):
     folder = Path(folder)
     deck = saved_deck(folder)
     figures = loop_deck.figures(deck.result(folder), deck.period, deck.vdd)
-    codes = np.loadtxt(folder / "codes.txt", ndmin=2)
-    wave = measure.read_wrdata(folder / "loop.txt", ["v(xcore.xline.tap0)", "v(xcore.xline.tap360)"])
-    tap0 = measure.crossings(wave["time"], wave["v(xcore.xline.tap0)"], deck.vdd / 2, "rise")
-    tap360 = measure.crossings(wave["time"], wave["v(xcore.xline.tap360)"], deck.vdd / 2, "rise")
-    samples = codes[:, 0]
-    bounds = np.concatenate(([samples[0] - loop_deck.DIVIDE * deck.period], samples))
-    errors = measure.cycle_phase_error_ps(tap0, tap360, deck.period, bounds)
+    codes, errors = loop_deck.cycle_record(folder, deck.period, deck.vdd)
     return figures, codes[:, 1:].astype(int), errors
 
 

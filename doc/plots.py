@@ -8,23 +8,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import measure  # noqa: E402
+import loop_deck  # noqa: E402
 
 PERIOD = 1.25e-9
-DIVIDE = 8
 
 
 def lock(folder, target):
-    folder = Path(folder)
-    codes = np.loadtxt(folder / "codes.txt", ndmin=2)
-    wave = measure.read_wrdata(folder / "loop.txt", ["v(xcore.xline.tap0)", "v(xcore.xline.tap360)"])
-    vdd = 1.8
-    tap0 = measure.crossings(wave["time"], wave["v(xcore.xline.tap0)"], vdd / 2, "rise")
-    tap360 = measure.crossings(wave["time"], wave["v(xcore.xline.tap360)"], vdd / 2, "rise")
-
-    # one mean phase error a divided cycle, over the cycle that ends at each code sample
+    codes, cycle_error = loop_deck.cycle_record(folder, PERIOD, 1.8)
     samples = codes[:, 0]
-    cycle_error = measure.cycle_phase_error_ps(tap0, tap360, PERIOD, np.concatenate(([samples[0] - DIVIDE * PERIOD], samples)))
     cycles = np.arange(len(samples))
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))

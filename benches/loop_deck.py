@@ -112,6 +112,7 @@ class Deck:
     # DECK
     def text(self, vvp):
         half = self.period / 2 - self.edge
+        analysis, commands = self.transient()
         low, high = self.input_common - self.input_swing, self.input_common + self.input_swing
         lines = [
             "* renquad closed loop",
@@ -151,12 +152,12 @@ class Deck:
             f".model to_code dac_bridge(out_low=0 out_high={self.vdd:.4g} out_undef={self.vdd / 2:.4g} t_rise=100p t_fall=100p)",
             "",
             "* RUN",
-            *self.transient()[0],
+            *analysis,
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             "save " + " ".join(self.analog_vectors()),
-            *self.transient()[1],
+            *commands,
             "rusage all",
             "wrdata loop.txt " + " ".join(self.analog_vectors()),
             "eprvcd " + " ".join(["dclk_div", "ddecision"] + [f"d{name}" for name in bus("fine", 63) + bus("band", 9)]) + " > codes.vcd",

@@ -75,3 +75,29 @@ bench took 54.8 CPU minutes and gave lock 9, 2 codes, 1.25 ps and 2.98 ps.
 
 The bench stops the run 24 divided periods after the last write, which leaves one cycle to spare for a
 lock at cycle 10. Every run so far locked at cycle 9.
+
+## Attempt 3: slews at 100 or 50 steps a cycle (probes s100, s50)
+
+The same deck as run tt3, at 100 and at 50 steps a cycle from the start with bypass, stopped at 56 ns,
+against the first 56 ns of run ref_tt. The codes are fixed there, so any change of the line delay shows
+directly in the edges.
+
+| Step cap | Points a ns (30 to 56 ns) | CPU seconds to 56 ns | tap0 late by | tap360 late by |
+|---|---|---|---|---|
+| 200 steps a cycle (ref_tt) | 170 | | | |
+| 100 steps a cycle | 101 | 412 | 0.92 ps | 2.17 ps |
+| 50 steps a cycle | 100 | 452 | 1.04 ps | 2.50 ps |
+
+Below 200 steps a cycle the truncation error sets the step (median 10.5 ps, 95% under 15 ps in run
+tt3's preset), because some node of the line is always ramping, so any cap coarser than about 100 steps
+a cycle gives the same points as attempt 1. The phase error moves by 1.25 ps at 100 steps and 1.46 ps
+at 50, again beyond the 1 ps tolerance. The two probes ran beside three other ngspice processes.
+
+## What this leaves for the budget
+
+With slews at 200 steps a cycle, a loop deck costs about 6 CPU minutes for the preset and 85 CPU seconds
+for each divided cycle after the release. Acquisition from 8 codes below lock with its 12-cycle dither
+window needs 23 cycles (about 48 CPU minutes with the lock-point sweep), and the period step of release
+0.2 needs about 17 more cycles from a locked start. That is about 75 CPU minutes a corner in one run,
+against the 40 of the budget. The remaining ways down are a cheaper deck (fewer switching devices a
+stage) or a looser truncation error on the slews, which attempt 1 already showed moves the phase error.

@@ -59,6 +59,9 @@ class Deck:
     steps_per_cycle: int = 200
     fine_cycles: int = 23           # divided cycles after the release at steps_per_cycle
     fine_throughout: bool = False   # the reference of the step comparison
+    step_period: float = 0.0        # input period after the period step; 0 for none
+    step_tries: int = 6             # clk_div edges after the release searched for a "decrease"
+    step_cycles: int = 18           # divided cycles run after the period step
     bypass: bool = True
     reset_release: float = 6e-9
     # The first clk_div edge comes about 11 ns into the run, so the logic leaves reset on the
@@ -87,6 +90,9 @@ class Deck:
 
     @property
     def stop(self):
+        if self.step_period:
+            slots = self.step_tries + 2 + self.step_cycles * self.step_period / self.period
+            return self.release_after + slots * self.write_slot
         return self.release_after + (self.fine_cycles + 1) * self.write_slot
 
     def register_sources(self):
@@ -176,16 +182,69 @@ class Deck:
         # step at tstep unless nostepsizelimit is set, and it reads that variable again on resume,
         # so unsetting it at the pause gives steps_per_cycle from there on. The pause must be
         # deleted before resume, or the run ends one point later with no error.
-        return ([f".tran {step:.6g} {self.stop:.6g}"],
-                ["set nostepsizelimit",
-                 f"stop when time > {self.fine_from:.6g}",
-                 "run",
-                 "unset nostepsizelimit",
-                 "delete all",
-                 "resume"])
+        preset = ["set nostepsizelimit",
+                  f"stop when time > {self.fine_from:.6g}",
+                  "run",
+                  "unset nostepsizelimit",
+                  "delete all"]
+        if not self.step_period:
+            return [f".tran {step:.6g} {self.stop:.6g}"], preset + ["resume"]
+        return [f".tran {step:.6g} {self.stop:.6g}"], preset + self.period_step()
+
+    def period_step(self):
+        """Control lines that launch the input period step on the first clk_div edge after the release
+        at which the logic acts on a "decrease", and stop step_cycles divided cycles later.
+
+        The run pauses at each clk_div edge and reads the decision register. The sources are altered
+        in the low phase before the next source rising edge, which starts the new period, so the
+        input stays continuous. step.txt records the launch, or that no "decrease" came.
+        """
+        half, period, new = self.vdd / 2, self.period, self.step_period
+        first_rise = period / 4
+        high = new / 2 - self.edge
+        low, top = self.input_common - self.input_swing, self.input_common + self.input_swing
+        edge_pair = [f"stop when v(clk_div) < {half:.4g}", "resume", "delete all",
+                     f"stop when v(clk_div) > {half:.4g}", "resume", "delete all"]
+        return [
+            # the release edge, on which no decision is acted
+            *edge_pair,
+            "let launch = 0",
+            "let tries = 0",
+            f"while tries < {self.step_tries}",
+            *edge_pair,
+            "let tries = tries + 1",
+            "let last = length(time) - 1",
+            "let now = time[last]",
+            "let verdict = v(decision)[last]",
+            f"if verdict < {half:.4g}",
+            "let launch = now",
+            "break",
+            "end",
+            "end",
+            "if launch = 0",
+            f"echo no decrease in {self.step_tries} divided cycles after the release > step.txt",
+            "quit",
+            "end",
+            f"let rise = {first_rise:.6g} + ceil((launch - {first_rise:.6g}) / {period:.6g}) * {period:.6g}",
+            f"let pause = rise - {period / 4:.6g}",
+            "if pause < launch",
+            f"let rise = rise + {period:.6g}",
+            f"let pause = pause + {period:.6g}",
+            "end",
+            "stop when time > $&pause",
+            "resume",
+            "delete all",
+            f"alter @vsrcp[pulse] = [ {low:.4g} {top:.4g} $&rise {self.edge:.6g} {self.edge:.6g} {high:.6g} {new:.6g} ]",
+            f"alter @vsrcn[pulse] = [ {top:.4g} {low:.4g} $&rise {self.edge:.6g} {self.edge:.6g} {high:.6g} {new:.6g} ]",
+            f"let finish = rise + {self.step_cycles * DIVIDE * new:.6g}",
+            "stop when time > $&finish",
+            "resume",
+            "echo launch $&launch rise $&rise finish $&finish > step.txt",
+        ]
 
     def analog_vectors(self):
         return (["v(srcp)", "v(srcn)", "v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk270)", "v(clk_div)"]
+                + (["v(decision)"] if self.step_period else [])
                 + [f"i(vdd_{block})" for block in BLOCK_SUPPLIES])
 
     def run(self, folder):
@@ -205,8 +264,30 @@ class Deck:
         return self.result(folder)
 
     def result(self, folder):
-        return {"folder": Path(folder), "release_after": self.release_after, "fine_from": self.fine_from,
-                "stop": self.stop, "start": (self.band, self.fine), "vdd": self.vdd}
+        out = {"folder": Path(folder), "release_after": self.release_after, "fine_from": self.fine_from,
+               "stop": self.stop, "start": (self.band, self.fine), "vdd": self.vdd}
+        if self.step_period:
+            out |= read_step(Path(folder) / "step.txt")
+            out["stop"] = out["finish"]
+        return out
+
+
+def read_step(path):
+    """Launch time, first source edge at the new period and end time that the deck's control lines wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no {path.name}: the run ended before the period step")
+    words = path.read_text().split()
+    if words[:1] == ["no"]:
+        raise ValueError(f"period step not launched: {' '.join(words)}")
+    fields = dict(zip(words[0::2], words[1::2]))
+    try:
+        values = {name: float(fields[name]) for name in ("launch", "rise", "finish")}
+    except (KeyError, ValueError):
+        raise ValueError(f"{path.name} is garbled: {' '.join(words)[:80]}") from None
+    if not 0 < values["launch"] <= values["rise"] < values["finish"]:
+        raise ValueError(f"{path.name} times out of order: {values}")
+    return values
 
 
 # FIGURES
@@ -336,6 +417,45 @@ def figures(result, period, vdd, supplies=BLOCK_SUPPLIES):
     out |= {f"power_{block}_mw": value for block, value in power.items()}
     out |= {"final_fine_code": int(fine[-1]), "final_band": int(band[-1])}
     return out
+
+
+def settled_windows(divided, period):
+    """Tap0 edges of counts 3 to 7 of each divided cycle, which see the code of that cycle once it has
+    settled; the decision of count 4 is among them."""
+    divided = np.asarray(divided, dtype=float)
+    return np.column_stack([divided + 2.5 * period, divided + 7.5 * period])
+
+
+def step_record(result, period, vdd):
+    """Codes and settled detector error of each divided cycle of a period-step run, from the release on.
+
+    Returns (band, fine, errors_ps, launch_cycle), where launch_cycle indexes the cycle that begins at
+    the clk_div edge on which the step was launched.
+    """
+    folder = result["folder"]
+    wave = measure.read_wrdata(folder / "loop.txt", ["v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk_div)"])
+    time = wave["time"]
+    if time[-1] < result["stop"] * (1 - 1e-6):
+        raise ValueError(f"the run ended at {time[-1] * 1e9:.2f} ns, before its stop at {result['stop'] * 1e9:.2f} ns")
+    half = vdd / 2
+    tap0 = measure.crossings(time, wave["v(xcore.xline.tap0)"], half, "rise")
+    tap360 = measure.crossings(time, wave["v(xcore.xline.tap360)"], half, "rise")
+    divided = measure.crossings(time, wave["v(clk_div)"], half, "rise")
+    divided = divided[divided > result["release_after"]]
+    launched = np.flatnonzero((divided <= result["launch"]) & (divided > result["launch"] - DIVIDE * period / 2))
+    if launched.size != 1:
+        raise ValueError(f"no clk_div edge just before the launch at {result['launch'] * 1e9:.3f} ns")
+
+    vcd = read_vcd(folder / "codes.vcd", [f"dfine_{bit}" for bit in range(63)] + [f"dband_{bit}" for bit in range(9)])
+    samples = divided[:-1] + np.diff(divided) / 2
+    fine = thermometer(vcd, "fine", 63, samples)
+    band = thermometer(vcd, "band", 9, samples)
+    if (int(band[0]), int(fine[0])) != tuple(result["start"]):
+        raise ValueError(f"the preset did not reach the logic: band {band[0]} fine {fine[0]} at the release")
+    errors = measure.cycle_detector_error_ps(tap0, tap360, settled_windows(divided[:-1], period))
+    np.savetxt(folder / "codes.txt", np.column_stack([samples, band, fine, errors]),
+               header=f"time_s band fine detector_error_ps; launch at cycle {int(launched[0])}", fmt="%.6e %d %d %.3f")
+    return band, fine, errors, int(launched[0])
 
 
 def cycle_record(folder, period, vdd):

@@ -193,6 +193,35 @@ def cycle_phase_error_ps(tap0_rises, tap360_rises, period_s, bounds):
     return np.array(errors)
 
 
+def cycle_detector_error_ps(tap0_rises, tap360_rises, windows):
+    """Mean of t360[k] - t0[k + 1] in ps over the tap0 edges k inside each [start, stop) of windows.
+
+    This is the error the detector sees, the line delay less the input period at that edge, so it
+    stays right across an input period step.
+    """
+    tap0 = _edges("tap0_rises", tap0_rises, 2)
+    tap360 = _edges("tap360_rises", tap360_rises, 1)
+    try:
+        windows = np.asarray(windows, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("windows is not numeric") from None
+    if windows.ndim != 2 or windows.shape[1] != 2 or windows.shape[0] == 0:
+        raise ValueError(f"windows must be (start, stop) pairs, got shape {windows.shape}")
+    if not np.all(np.isfinite(windows)) or np.any(windows[:, 1] <= windows[:, 0]):
+        raise ValueError("every window needs a finite start before its stop")
+    errors = []
+    for low, high in windows:
+        inside = np.flatnonzero((tap0 >= low) & (tap0 < high))
+        if inside.size == 0:
+            raise ValueError(f"no tap0 edge between {low:.4e} and {high:.4e}")
+        if inside[-1] + 1 >= tap0.size or inside[-1] >= tap360.size:
+            raise ValueError(f"tap0 edge {inside[-1]} has no tap360 edge or no next tap0 edge")
+        if np.any(tap360[inside] <= tap0[inside]):
+            raise ValueError(f"a tap360 edge between {low:.4e} and {high:.4e} is not after its tap0 edge")
+        errors.append(float(np.mean(tap360[inside] - tap0[inside + 1])) * 1e12)
+    return np.array(errors)
+
+
 def codes_at(edge_times, time, bits, vdd):
     """Thermometer code (number of bits above vdd/2) at each edge, with bits shaped (bit, sample)."""
     edge_times = _vector("edge_times", edge_times)

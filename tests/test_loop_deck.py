@@ -124,3 +124,37 @@ def test_dither_window_past_the_run():
         loop_deck.dither_window(walk(), EDGES[:19], 126e-9, 1.25e-9)
     with pytest.raises(ValueError):
         loop_deck.dither_window(walk(cycles=18), EDGES, 126e-9, 1.25e-9)
+
+
+# PERIOD STEP
+def test_read_step(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("launch 1.05775E-07 rise 1.06562E-07 finish 1.68498E-07\n")
+    assert loop_deck.read_step(path) == pytest.approx({"launch": 105.775e-9, "rise": 106.562e-9, "finish": 168.498e-9})
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no step.txt"),
+    ("no decrease in 6 divided cycles after the release\n", "not launched"),
+    ("launch 1.0E-07 rise\n", "garbled"),
+    ("launch 1.0E-07 rise x finish 2E-07\n", "garbled"),
+    ("launch 1.1E-07 rise 1.0E-07 finish 2E-07\n", "out of order"),
+])
+def test_read_step_bad(tmp_path, text, message):
+    path = tmp_path / "step.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        loop_deck.read_step(path)
+
+
+def test_step_deck_lines():
+    deck = loop_deck.Deck(header="h.spice", netlist="n.spice", vdd=1.8, period=1.25e-9, band=2, fine=20,
+                          step_period=1 / 775e6, step_cycles=18)
+    text = deck.text("ctrl.vvp")
+    assert "v(decision)" in text.split("save ", 1)[1].splitlines()[0]
+    assert "alter @vsrcp[pulse] = [ 0.7 1.1 $&rise 5e-11 5e-11 5.95161e-10 1.29032e-09 ]" in text
+    assert "alter @vsrcn[pulse] = [ 1.1 0.7 $&rise" in text
+    assert "let finish = rise + 1.85806e-07" in text
+    # worst case: every try used, then the step cycles
+    assert deck.stop == pytest.approx(56e-9 + (6 + 2) * 10e-9 + 18 * 8 / 775e6, rel=1e-9)

@@ -108,6 +108,35 @@ def test_cycle_phase_error_bad_input():
         measure.cycle_phase_error_ps(tap0, tap0 - 10e-12, T, [0, 20e-9])
 
 
+def test_cycle_detector_error_follows_a_period_step():
+    # 16 edges at 1.25 ns, then 16 at 1.29 ns, with a line delay of 1.27 ns throughout
+    periods = [1.25e-9] * 16 + [1.29e-9] * 16
+    tap0 = np.concatenate(([1e-9], 1e-9 + np.cumsum(periods)))
+    tap360 = tap0 + 1.27e-9
+    starts = tap0[[0, 8, 16, 24]] - 0.1e-9
+    windows = np.column_stack([starts, starts + 5.5 * np.array([1.25e-9, 1.25e-9, 1.29e-9, 1.29e-9])])
+    errors = measure.cycle_detector_error_ps(tap0, tap360, windows)
+    assert errors == pytest.approx([20, 20, -20, -20], abs=1e-6)
+    early = measure.cycle_detector_error_ps(tap0, tap0 + 1.23e-9, windows)
+    assert early == pytest.approx([-20, -20, -60, -60], abs=1e-6)
+
+
+def test_cycle_detector_error_bad_input():
+    tap0, tap360 = line_edges([0] * 8)
+    with pytest.raises(ValueError, match="no tap0 edge"):
+        measure.cycle_detector_error_ps(tap0, tap360, [[0, 0.1e-9]])
+    with pytest.raises(ValueError, match="no next tap0 edge"):
+        measure.cycle_detector_error_ps(tap0, tap360, [[0, tap0[-1] + 1e-12]])
+    with pytest.raises(ValueError, match="not after"):
+        measure.cycle_detector_error_ps(tap0, tap0 - 10e-12, [[0, 5e-9]])
+    with pytest.raises(ValueError, match="pairs"):
+        measure.cycle_detector_error_ps(tap0, tap360, [0, 5e-9])
+    with pytest.raises(ValueError, match="start before its stop"):
+        measure.cycle_detector_error_ps(tap0, tap360, [[5e-9, 1e-9]])
+    with pytest.raises(ValueError, match="not numeric"):
+        measure.cycle_detector_error_ps(["a"], tap360, [[0, 5e-9]])
+
+
 # CODES
 
 def code_waveform():

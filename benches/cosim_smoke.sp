@@ -12,6 +12,7 @@ vsupply vdd 0 {vdd}
 vclk_div clk_div 0 pulse(0 {vdd} 5n 100p 100p 4.9n {period})
 vrst_n rst_n 0 pwl(0 0 21n 0 21.1n {vdd})
 vqcmp qcmp 0 0
+vdiv_rst div_rst 0 0
 
 * DECISION PATTERN
 * The decision is low up to cycle 9, high for cycles 10 to 14, low for 15 to 22,
@@ -23,7 +24,7 @@ vdecision decision 0 pwl( 0 0 101n 0 101.1n {vdd} 151n {vdd} 151.1n 0 231n 0 231
 
 * REGISTER WRITES
 * BAND = 3 in cycle 4, FINE = 20 in cycle 5, CTRL = 1 in cycle 6, CTRL = 0 in cycle 9,
-* then FINE_CODE is read in cycles 31 and 32 and STATUS from cycle 33.
+* then FINE_CODE is read in cycles 31 and 32 and STATUS from cycle 33 (locked in tracking reads 65).
 vreg_we reg_we 0 pwl( 0 0 41n 0 41.1n {vdd} 71n {vdd} 71.1n 0 91n 0 91.1n {vdd}
 + 101n {vdd} 101.1n 0)
 vreg_addr_0 reg_addr_0 0 pwl( 0 0 41n 0 41.1n {vdd} 51n {vdd} 51.1n 0 331n 0 331.1n {vdd})
@@ -47,13 +48,13 @@ vreg_wdata_7 reg_wdata_7 0 0
 
 abridge_in [ clk_div rst_n decision qcmp reg_we reg_addr_0 reg_addr_1 reg_addr_2 reg_addr_3
 + reg_wdata_0 reg_wdata_1 reg_wdata_2 reg_wdata_3 reg_wdata_4 reg_wdata_5 reg_wdata_6
-+ reg_wdata_7 ] [
++ reg_wdata_7 div_rst ] [
 + d_clk_div d_rst_n d_decision d_qcmp d_reg_we d_reg_addr_0 d_reg_addr_1 d_reg_addr_2
 + d_reg_addr_3 d_reg_wdata_0 d_reg_wdata_1 d_reg_wdata_2 d_reg_wdata_3 d_reg_wdata_4
-+ d_reg_wdata_5 d_reg_wdata_6 d_reg_wdata_7 ] adc_levels
++ d_reg_wdata_5 d_reg_wdata_6 d_reg_wdata_7 d_div_rst ] adc_levels
 actrl [ d_clk_div d_rst_n d_decision d_qcmp d_reg_we d_reg_addr_0 d_reg_addr_1 d_reg_addr_2
 + d_reg_addr_3 d_reg_wdata_0 d_reg_wdata_1 d_reg_wdata_2 d_reg_wdata_3 d_reg_wdata_4
-+ d_reg_wdata_5 d_reg_wdata_6 d_reg_wdata_7 ]
++ d_reg_wdata_5 d_reg_wdata_6 d_reg_wdata_7 d_div_rst ]
 + [ d_fine_0 d_fine_1 d_fine_2 d_fine_3 d_fine_4 d_fine_5 d_fine_6 d_fine_7 d_fine_8 d_fine_9
 + d_fine_10 d_fine_11 d_fine_12 d_fine_13 d_fine_14 d_fine_15 d_fine_16 d_fine_17 d_fine_18
 + d_fine_19 d_fine_20 d_fine_21 d_fine_22 d_fine_23 d_fine_24 d_fine_25 d_fine_26 d_fine_27
@@ -128,7 +129,7 @@ compose expect_fine values 0 0 0 0 0 0 0 20 20 20 21 22 23 24 25 24 23 22 21 20 
 compose expect_band values 0 0 0 0 0 0 0 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
 + 3 3 3 3 3 3 3 3 3 3 3 3
 compose expect_rdata values 0 0 0 0 0 0 0 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 17 18 1 1
++ 0 0 0 0 0 0 0 0 17 18 65 65
 compose expect_locked values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 1 1 1 1 1 1
 

@@ -8,7 +8,7 @@ import numpy as np
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / "renquad_ctrl_cosim.sv", ROOT / "rtl" / "renquad_ctrl.sv"]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
 LEVELS_ABOVE = [ROOT / "analog" / "line.spice", ROOT / "analog" / "core.spice"]
 
 BLOCK_SUPPLIES = ("rx", "gate", "line", "det", "div", "quad")
@@ -25,7 +25,7 @@ def bus(name, width):
 
 CODE_NETS = bus("band", 9) + bus("fine", 63) + bus("trim1", 5) + bus("trim2", 5) + bus("trim3", 5) + bus("trim4", 5)
 QUAD_NETS = ["qsel_0", "qsel_1", "qswap", "qen"]
-LOGIC_INPUTS = ["clk_div", "rst_n", "decision", "qcmp", "reg_we"] + bus("reg_addr", 4) + bus("reg_wdata", 8)
+LOGIC_INPUTS = ["clk_div", "rst_n", "decision", "qcmp", "reg_we"] + bus("reg_addr", 4) + bus("reg_wdata", 8) + ["div_rst"]
 LOGIC_OUTPUTS = (bus("fine", 63) + bus("band", 9) + bus("trim1", 5) + bus("trim2", 5) + bus("trim3", 5)
                  + bus("trim4", 5) + ["qsel_0", "qsel_1", "qswap", "qen", "locked", "cal_done", "cal_fail"]
                  + bus("reg_rdata", 8))
@@ -140,7 +140,7 @@ class Deck:
             "vstandby standby 0 0",
             "",
             "* CORE",
-            "xcore ckp ckn standby arst_n\n+ " + wrap(CODE_NETS + QUAD_NETS + ["clk0", "clk90", "clk180", "clk270", "clk_div", "decision", "qcmp"]
+            "xcore ckp ckn standby arst_n\n+ " + wrap(CODE_NETS + QUAD_NETS + ["clk0", "clk90", "clk180", "clk270", "clk_div", "decision", "qcmp", "div_rst"]
                                                     + [f"vdd_{block}" for block in BLOCK_SUPPLIES] + ["0"]) + " renquad_core",
             "",
             "* SAMPLERS",
@@ -148,7 +148,7 @@ class Deck:
             "",
             "* LOGIC",
             *self.register_sources(),
-            "abridge_in [" + " ".join(["clk_div", "arst_n", "decision", "qcmp", "areg_we"] + [f"a{name}" for name in bus("reg_addr", 4) + bus("reg_wdata", 8)])
+            "abridge_in [" + " ".join(["clk_div", "arst_n", "decision", "qcmp", "areg_we"] + [f"a{name}" for name in bus("reg_addr", 4) + bus("reg_wdata", 8)] + ["div_rst"])
             + "] [" + " ".join(f"d{name}" for name in LOGIC_INPUTS) + "] to_logic",
             f".model to_logic adc_bridge(in_low={0.3 * self.vdd:.4g} in_high={0.7 * self.vdd:.4g} rise_delay=10p fall_delay=10p)",
             "actrl [" + " ".join(f"d{name}" for name in LOGIC_INPUTS) + "]\n+ [" + wrap([f"d{name}" for name in LOGIC_OUTPUTS]) + "] ctrl",
@@ -426,11 +426,11 @@ def settled_windows(divided, period):
     return np.column_stack([divided + 2.5 * period, divided + 7.5 * period])
 
 
-def step_record(result, period, vdd):
-    """Codes and settled detector error of each divided cycle of a period-step run, from the release on.
+def settled_record(result, period, vdd):
+    """Codes and settled detector error of each divided cycle from the release on.
 
-    Returns (band, fine, errors_ps, launch_cycle), where launch_cycle indexes the cycle that begins at
-    the clk_div edge on which the step was launched.
+    Returns (band, fine, errors_ps, launch_cycle). For a period-step run launch_cycle indexes the cycle
+    that begins at the clk_div edge on which the step was launched; otherwise it is None.
     """
     folder = result["folder"]
     wave = measure.read_wrdata(folder / "loop.txt", ["v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk_div)"])
@@ -442,9 +442,12 @@ def step_record(result, period, vdd):
     tap360 = measure.crossings(time, wave["v(xcore.xline.tap360)"], half, "rise")
     divided = measure.crossings(time, wave["v(clk_div)"], half, "rise")
     divided = divided[divided > result["release_after"]]
-    launched = np.flatnonzero((divided <= result["launch"]) & (divided > result["launch"] - DIVIDE * period / 2))
-    if launched.size != 1:
-        raise ValueError(f"no clk_div edge just before the launch at {result['launch'] * 1e9:.3f} ns")
+    launch = None
+    if "launch" in result:
+        launched = np.flatnonzero((divided <= result["launch"]) & (divided > result["launch"] - DIVIDE * period / 2))
+        if launched.size != 1:
+            raise ValueError(f"no clk_div edge just before the launch at {result['launch'] * 1e9:.3f} ns")
+        launch = int(launched[0])
 
     vcd = read_vcd(folder / "codes.vcd", [f"dfine_{bit}" for bit in range(63)] + [f"dband_{bit}" for bit in range(9)])
     samples = divided[:-1] + np.diff(divided) / 2
@@ -453,9 +456,9 @@ def step_record(result, period, vdd):
     if (int(band[0]), int(fine[0])) != tuple(result["start"]):
         raise ValueError(f"the preset did not reach the logic: band {band[0]} fine {fine[0]} at the release")
     errors = measure.cycle_detector_error_ps(tap0, tap360, settled_windows(divided[:-1], period))
-    np.savetxt(folder / "codes.txt", np.column_stack([samples, band, fine, errors]),
-               header=f"time_s band fine detector_error_ps; launch at cycle {int(launched[0])}", fmt="%.6e %d %d %.3f")
-    return band, fine, errors, int(launched[0])
+    np.savetxt(folder / "settled.txt", np.column_stack([samples, band, fine, errors]),
+               header=f"time_s band fine detector_error_ps; launch cycle {launch}", fmt="%.6e %d %d %.3f")
+    return band, fine, errors, launch
 
 
 def cycle_record(folder, period, vdd):

@@ -8,6 +8,7 @@ module reset_tb;
 
     logic        clk_div = 1'b0;
     logic        rst_n = 1'b0;
+    logic        div_rst = 1'b1;
     logic        decision = 1'b1;
     logic        qcmp = 1'b0;
     logic        reg_we = 1'b1;
@@ -67,26 +68,35 @@ module reset_tb;
         #1 check_reset_values("during reset");
 
         // SYNCHRONOUS RELEASE
-        // The release reaches the logic at the second edge, so the code moves at the third.
+        // The release reaches the logic at the second edge, the start-up wait holds the codes for
+        // four more, and the first band probe acts at the seventh.
         @(negedge clk_div);
         rst_n = 1'b1;
+        div_rst = 1'b0;
         reg_we = 1'b0;
         reg_addr = 4'd0;
+        for (int edge_count = 1; edge_count <= 6; edge_count++) begin
+            @(posedge clk_div);
+            #1 check_reset_values($sformatf("%0d edges after release", edge_count));
+        end
         @(posedge clk_div);
-        #1 check_reset_values("one edge after release");
-        @(posedge clk_div);
-        #1 check_reset_values("two edges after release");
-        @(posedge clk_div);
-        #1 check_known("three edges after release");
-        if (fine_therm !== 63'd1) begin
+        #1 check_known("seven edges after release");
+        if (fine_therm !== {63{1'b1}} || band_therm !== 9'd0) begin
             errors++;
-            $display("reset_tb code did not step at the third edge: %h", fine_therm);
+            $display("reset_tb first probe did not load band 0 code 63: %h %h", band_therm, fine_therm);
         end
 
         // RUN
-        for (int cycle = 0; cycle < 40; cycle++) begin
+        // A calibration is requested so that its outputs run too if the random decisions lock.
+        @(negedge clk_div);
+        reg_we = 1'b1;
+        reg_wdata = 8'h02;
+        @(negedge clk_div);
+        reg_we = 1'b0;
+        for (int cycle = 0; cycle < 400; cycle++) begin
             @(negedge clk_div);
             next_decision();
+            qcmp = lfsr[3];
             reg_addr = cycle[3:0];
             check_known($sformatf("run cycle %0d", cycle));
         end

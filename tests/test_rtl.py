@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -6,13 +7,22 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "renquad_ctrl.sv"
-COSIM = ROOT / "rtl" / "renquad_ctrl_cosim.sv"
+RTL_DIR = ROOT / "rtl"
+COSIM = RTL_DIR / "renquad_ctrl_cosim.sv"
 RESET_TB = ROOT / "tb" / "reset_tb.sv"
+CTRL_TB = ROOT / "tb" / "ctrl_tb.sv"
+CAL_TB = ROOT / "tb" / "cal_tb.sv"
 SMOKE_DECK = ROOT / "benches" / "cosim_smoke.sp"
 
 SMOKE_ERRORS = ("code_errors", "band_errors", "rdata_errors", "lock_errors", "failures")
 SMOKE_CYCLES = 36
+
+CTRL_CASES = ("override", "latency", "lock", "range_end", "table", "search", "walk", "wake")
+CAL_CASES = ("converge", "cannot_succeed", "wait", "sequence")
+
+LATCH_CELLS = ("t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlr* t:sky130_fd_sc_hd__dlclkp* "
+               "t:sky130_fd_sc_hd__sdlclkp* t:sky130_fd_sc_hd__lpflow_inputisolatch*")
+GENERIC_LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH* t:$_DLATCHSR*"
 
 
 def run(command, folder, timeout=300):
@@ -20,6 +30,18 @@ def run(command, folder, timeout=300):
         if command[0] == tool and shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
     return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+
+
+def logic_sources():
+    # Every module file except the ngspice wrapper, which is a top of its own.
+    sources = sorted(path for path in RTL_DIR.glob("*.sv") if path != COSIM)
+    if RTL_DIR / "renquad_ctrl.sv" not in sources:
+        pytest.fail(f"no renquad_ctrl.sv among {[path.name for path in sources]}")
+    return sources
+
+
+def module_names(text):
+    return re.findall(r"^\s*module\s+(\w+)", text, re.MULTILINE)
 
 
 def compile_sv(folder, output, top, sources):
@@ -83,16 +105,95 @@ def run_smoke(folder, deck_text):
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rtl")
-    compile_sv(folder, folder / "renquad_ctrl.vvp", "renquad_ctrl", [RTL])
-    compile_sv(folder, folder / "renquad_ctrl_cosim.vvp", "renquad_ctrl_cosim", [RTL, COSIM])
-    compile_sv(folder, folder / "reset_tb.vvp", "reset_tb", [RTL, RESET_TB])
+    sources = logic_sources()
+    compile_sv(folder, folder / "renquad_ctrl.vvp", "renquad_ctrl", sources)
+    compile_sv(folder, folder / "renquad_ctrl_cosim.vvp", "renquad_ctrl_cosim", sources + [COSIM])
+    compile_sv(folder, folder / "reset_tb.vvp", "reset_tb", sources + [RESET_TB])
+    compile_sv(folder, folder / "ctrl_tb.vvp", "ctrl_tb", sources + [CTRL_TB])
+    compile_sv(folder, folder / "cal_tb.vvp", "cal_tb", sources + [CAL_TB])
     return folder
 
 
-def test_synthesis_has_no_latches(tmp_path):
-    script = f"read_slang {RTL}; synth -top renquad_ctrl; select -assert-none t:$*latch* t:$*LATCH*; stat"
-    result = run(["yosys", "-q", "-p", script], tmp_path)
-    assert result.returncode == 0, result.stdout + result.stderr
+# ONE MODULE A FILE
+def test_one_module_a_file():
+    for path in sorted(RTL_DIR.glob("*.sv")):
+        assert module_names(path.read_text()) == [path.stem], path.name
+
+
+def test_module_parser_counts_modules():
+    assert module_names("// One line.\nmodule a (input logic x);\nendmodule\n") == ["a"]
+    assert module_names("module a;\nendmodule\nmodule b;\nendmodule\n") == ["a", "b"]
+    assert module_names("// nothing here\n") == []
+
+
+# SYNTHESIS
+def liberty():
+    path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    if not path.is_file():
+        pytest.fail(f"no sky130_fd_sc_hd liberty at {path}")
+    return path
+
+
+def synthesise(folder, sources, top):
+    # read_slang turns an incomplete always_comb into a logic loop rather than a latch, so
+    # check -assert catches that form and the selections catch always_latch. The design is
+    # flattened so that the check also sees loops through module ports.
+    lib = liberty()
+    script = "; ".join([
+        f"read_liberty -lib {lib}",
+        "read_slang " + " ".join(str(source) for source in sources),
+        f"synth -flatten -top {top}",
+        f"select -assert-none {GENERIC_LATCHES}",
+        f"dfflibmap -liberty {lib}",
+        f"abc -liberty {lib}",
+        "opt_clean",
+        "check -assert",
+        f"select -assert-none {LATCH_CELLS}",
+        f"stat -liberty {lib}",
+    ])
+    result = run(["yosys", "-p", script], folder)
+    return result.returncode, result.stdout + result.stderr
+
+
+def synthesis_problems(returncode, log):
+    problems = [] if returncode == 0 else [f"yosys returned {returncode}"]
+    for line in log.splitlines():
+        if line.startswith(("Warning:", "ERROR:")) or ": warning:" in line or ": error:" in line:
+            problems.append(line)
+    if not re.search(r"Chip area for module '\\\w+': \d", log):
+        problems.append("no chip area in the log")
+    return problems
+
+
+def test_synthesis_is_clean(tmp_path):
+    returncode, log = synthesise(tmp_path, logic_sources(), "renquad_ctrl")
+    assert synthesis_problems(returncode, log) == [], log[-3000:]
+    assert "sky130_fd_sc_hd__dfrtp_1" in log
+
+
+@pytest.mark.parametrize("body", [
+    "always_comb if (enable) q = d;",
+    "always_latch if (enable) q <= d;",
+])
+def test_synthesis_catches_latch(tmp_path, body):
+    source = tmp_path / "latch.sv"
+    source.write_text("// Deliberate test bug: a latch.\n"
+                      "module latch (input logic enable, input logic d, output logic q);\n"
+                      f"    {body}\n"
+                      "endmodule\n")
+    returncode, log = synthesise(tmp_path, [source], "latch")
+    assert "Build succeeded: 0 errors" in log, log
+    assert synthesis_problems(returncode, log) != []
+
+
+def test_synthesis_parser_rejects_bad_logs():
+    clean = "Chip area for module '\\renquad_ctrl': 16309.392000"
+    assert synthesis_problems(0, clean) == []
+    assert synthesis_problems(1, clean) != []
+    assert synthesis_problems(0, "") != []
+    assert synthesis_problems(0, clean + "\nWarning: Latch inferred for signal `\\l.\\q'") != []
+    assert synthesis_problems(0, clean + "\nWarning: found logic loop in module l:") != []
+    assert synthesis_problems(0, clean + "\nABC: Warning: Detected 9 multi-output cells") == []
 
 
 # RESET BENCH
@@ -105,16 +206,112 @@ def test_reset_bench_passes(build):
 
 
 def test_reset_bench_catches_unknown_output(tmp_path):
-    source = RTL.read_text()
-    assert "assign qen      = 1'b0;" in source
-    patched = tmp_path / "renquad_ctrl.sv"
-    patched.write_text("// Deliberate test bug: qen is left unknown.\n"
-                       + source.replace("assign qen      = 1'b0;", "assign qen      = 1'bx;"))
-    compile_sv(tmp_path, tmp_path / "reset_tb.vvp", "reset_tb", [patched, RESET_TB])
+    patched = patch_rtl(tmp_path, "qen is reset to unknown", "qen   <= 1'b0;", "qen   <= 1'bx;")
+    compile_sv(tmp_path, tmp_path / "reset_tb.vvp", "reset_tb", patched + [RESET_TB])
     result = run(["vvp", "-n", str(tmp_path / "reset_tb.vvp")], tmp_path)
     results = parse_results(result.stdout, "reset_tb")
     assert int(results["unknown_outputs"]) > 0
     assert results["result"] == "FAIL"
+
+
+# LOOP AND CALIBRATION CASES
+def patch_rtl(folder, bug, *edits):
+    # Each edit must match exactly once across the logic sources.
+    texts = {path.name: path.read_text() for path in logic_sources()}
+    changed = set()
+    for old, new in zip(edits[::2], edits[1::2]):
+        holders = [name for name, text in texts.items() if old in text]
+        assert len(holders) == 1 and texts[holders[0]].count(old) == 1, old
+        texts[holders[0]] = texts[holders[0]].replace(old, new)
+        changed.add(holders[0])
+    patched = []
+    for name, text in texts.items():
+        if name in changed:
+            text = f"// Deliberate test bug: {bug}.\n" + text
+        (folder / name).write_text(text)
+        patched.append(folder / name)
+    return patched
+
+
+def run_case(folder, bench, case):
+    result = run(["vvp", "-n", str(folder / f"{bench}.vvp"), f"+case={case}"], folder)
+    return parse_results(result.stdout, bench), result.stdout + result.stderr
+
+
+def case_passed(results, case):
+    return (results.get("case") == case and results.get("errors") == "0"
+            and results.get("result") == "PASS")
+
+
+@pytest.mark.parametrize("case", CTRL_CASES)
+def test_ctrl_case(build, case):
+    results, log = run_case(build, "ctrl_tb", case)
+    assert case_passed(results, case), log
+
+
+@pytest.mark.parametrize("case", CAL_CASES)
+def test_cal_case(build, case):
+    results, log = run_case(build, "cal_tb", case)
+    assert case_passed(results, case), log
+
+
+def test_case_runner_rejects_unknown_case(build):
+    results, log = run_case(build, "ctrl_tb", "nocase")
+    assert not case_passed(results, "nocase"), log
+
+
+def test_case_parser_rejects_missing_results():
+    good = {"case": "lock", "errors": "0", "result": "PASS"}
+    assert case_passed(good, "lock")
+    assert not case_passed(good, "wake")
+    assert not case_passed({}, "lock")
+    assert not case_passed({"case": "lock", "result": "PASS"}, "lock")
+    assert not case_passed({**good, "errors": "2"}, "lock")
+    assert not case_passed({**good, "result": "FAIL"}, "lock")
+
+
+MUTANTS = {
+    "two cycles of latency": ("ctrl_tb", "latency",
+                              "    logic [5:0] step_fine;\n",
+                              "    logic [5:0] step_fine;\n    logic       decision_late;\n"
+                              "    always_ff @(posedge clk_div) decision_late <= decision;\n",
+                              "            if (decision) begin\n                if (fine_code != FINE_MAX)",
+                              "            if (decision_late) begin\n                if (fine_code != FINE_MAX)"),
+    "release into the search": ("ctrl_tb", "override",
+                                "            mode_next = MODE_TRACK;\n            load      = 1'b1;\n"
+                                "            load_band = band_force;",
+                                "            mode_next = MODE_PROBE_LOW;\n            load      = 1'b1;\n"
+                                "            load_band = band_force;"),
+    "seven reversals lock": ("ctrl_tb", "lock",
+                             "LOCK_REVERSALS = 5'd8;", "LOCK_REVERSALS = 5'd7;"),
+    "loss of lock after 31 cycles": ("ctrl_tb", "range_end",
+                                     "RANGE_END_LAST = 5'd31;", "RANGE_END_LAST = 5'd30;"),
+    "probe moves up on increase": ("ctrl_tb", "search",
+                                   "if (decision || band_code == BAND_MAX) begin",
+                                   "if (!decision || band_code == BAND_MAX) begin"),
+    "move down reads the next entry": ("ctrl_tb", "table",
+                                       "restart_table[{1'b0, band_code} + 5'd8]",
+                                       "restart_table[{1'b0, band_code} + 5'd9]"),
+    "wake decision used": ("ctrl_tb", "wake",
+                           "end else if (!wake_pending) begin", "end else if (1'b1) begin"),
+    "comparator sign swapped": ("cal_tb", "converge",
+                                "assign sample_first_longer = cal_half ? !qcmp : qcmp;",
+                                "assign sample_first_longer = cal_half ? qcmp : !qcmp;"),
+    "no chopping": ("cal_tb", "converge",
+                    "assign sample_first_longer = cal_half ? !qcmp : qcmp;",
+                    "assign sample_first_longer = qcmp;"),
+}
+
+
+@pytest.mark.parametrize("bug", sorted(MUTANTS))
+def test_cases_catch_planted_bug(tmp_path, bug):
+    bench, case, *edits = MUTANTS[bug]
+    patched = patch_rtl(tmp_path, bug, *edits)
+    source = CTRL_TB if bench == "ctrl_tb" else CAL_TB
+    compile_sv(tmp_path, tmp_path / f"{bench}.vvp", bench, patched + [source])
+    results, log = run_case(tmp_path, bench, case)
+    assert results.get("case") == case, log
+    assert not case_passed(results, case), log
 
 
 # COSIM SMOKE DECK

@@ -1,0 +1,418 @@
+// Loop-control cases of renquad_ctrl in Icarus against a simple line and detector model, one case a run (+case=NAME).
+
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+
+    localparam real PERIOD = 10.0;
+
+    // Model line: band b code c gives BASE * RATIO^b * (1 + RANGE * c / 63). With RANGE 0.28 the
+    // ratio puts band b+1 code 0 on band b code 48, so the default restart codes fit.
+    localparam real BASE  = 1.0;
+    localparam real RATIO = 1.2133;
+    localparam real RANGE = 0.28;
+
+    localparam logic [3:0] ADDR_CTRL      = 4'd0;
+    localparam logic [3:0] ADDR_BAND      = 4'd1;
+    localparam logic [3:0] ADDR_FINE      = 4'd2;
+    localparam logic [3:0] ADDR_STATUS    = 4'd3;
+    localparam logic [3:0] ADDR_TABLE_INDEX = 4'd10;
+    localparam logic [3:0] ADDR_TABLE_DATA  = 4'd11;
+    localparam logic [3:0] ADDR_RESTARTS  = 4'd13;
+
+    localparam int MODE_PROBE_LOW = 1;
+    localparam int MODE_TRACK     = 4;
+
+    logic        clk_enable = 1'b1;
+    logic        clk_div = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        div_rst = 1'b1;
+    logic        decision = 1'b0;
+    logic        qcmp = 1'b0;
+    logic        reg_we = 1'b0;
+    logic [3:0]  reg_addr = 4'd0;
+    logic [7:0]  reg_wdata = 8'd0;
+
+    logic [7:0]  reg_rdata;
+    logic [62:0] fine_therm;
+    logic [8:0]  band_therm;
+    logic [4:0]  trim1, trim2, trim3, trim4;
+    logic [1:0]  qsel;
+    logic        qswap, qen, locked, cal_done, cal_fail;
+
+    renquad_ctrl dut (.*);
+
+    always #(PERIOD / 2) if (clk_enable) clk_div = ~clk_div;
+
+    int errors = 0;
+    int edges = 0;
+
+    always @(posedge clk_div) edges++;
+
+    task automatic fail(input string what);
+        errors++;
+        $display("ctrl_tb error at edge %0d: %s", edges, what);
+    endtask
+
+    // CODE READ-BACK
+    function automatic int therm_count(input logic [62:0] bits, input int width);
+        int count = 0;
+        for (int k = 0; k < width; k++) count += bits[k];
+        return count;
+    endfunction
+
+    function automatic bit therm_valid(input logic [62:0] bits, input int width);
+        for (int k = 1; k < width; k++) if (bits[k] && !bits[k - 1]) return 1'b0;
+        return !$isunknown(bits);
+    endfunction
+
+    function automatic int fine_code();
+        return therm_count(fine_therm, 63);
+    endfunction
+
+    function automatic int band_code();
+        return therm_count({54'd0, band_therm}, 9);
+    endfunction
+
+    always @(posedge clk_div) begin
+        #1;
+        if (!therm_valid(fine_therm, 63)) fail($sformatf("fine_therm not a thermometer: %h", fine_therm));
+        if (!therm_valid({54'd0, band_therm}, 9)) fail($sformatf("band_therm not a thermometer: %h", band_therm));
+    end
+
+    // LINE AND DETECTOR MODEL
+    // The detector samples tap360 on the tap0 edge, so it reads high ("increase") when the
+    // delay modulo the period falls in the last (1 - duty) of it.
+    real period_ns = 2.0;
+    real duty = 0.5;
+    bit  model_on = 1'b0;
+
+    function automatic real line_delay(input int band, input int fine);
+        return BASE * (RATIO ** band) * (1.0 + RANGE * fine / 63.0);
+    endfunction
+
+    function automatic bit model_decision(input int band, input int fine);
+        real delay = line_delay(band, fine);
+        real phase = delay - period_ns * $floor(delay / period_ns);
+        return phase > (1.0 - duty) * period_ns;
+    endfunction
+
+    always @(negedge clk_div) if (model_on) decision = model_decision(band_code(), fine_code());
+
+    // BUS
+    task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
+        @(negedge clk_div);
+        reg_we = 1'b1;
+        reg_addr = addr;
+        reg_wdata = data;
+        @(posedge clk_div);
+        #1 reg_we = 1'b0;
+    endtask
+
+    task automatic read_reg(input logic [3:0] addr, output logic [7:0] data);
+        @(negedge clk_div);
+        reg_addr = addr;
+        @(posedge clk_div);
+        #1 data = reg_rdata;
+    endtask
+
+    task automatic reset_dut;
+        rst_n = 1'b0;
+        div_rst = 1'b1;
+        repeat (3) @(posedge clk_div);
+        @(negedge clk_div);
+        rst_n = 1'b1;
+        div_rst = 1'b0;
+    endtask
+
+    // Decisions are applied after the falling edge, half a cycle before the edge that uses them.
+    task automatic next_edge(input bit level);
+        @(negedge clk_div);
+        decision = level;
+        @(posedge clk_div);
+        #1;
+    endtask
+
+    task automatic force_codes(input int band, input int fine);
+        write_reg(ADDR_BAND, band[7:0]);
+        write_reg(ADDR_FINE, fine[7:0]);
+        write_reg(ADDR_CTRL, 8'd1);
+        write_reg(ADDR_CTRL, 8'd0);
+        if (band_code() != band || fine_code() != fine)
+            fail($sformatf("override gave band %0d code %0d, not %0d %0d", band_code(), fine_code(), band, fine));
+    endtask
+
+    task automatic check_mode(input int expected, input string where);
+        logic [7:0] status;
+        read_reg(ADDR_STATUS, status);
+        if (status[6:4] != expected[2:0]) fail($sformatf("%s: mode %0d, not %0d", where, status[6:4], expected));
+    endtask
+
+    // CASES
+    // Override as the loop bench uses it: writes from the first active edge after reset.
+    task automatic case_override;
+        int fine;
+        reset_dut();
+        repeat (2) @(posedge clk_div);
+        write_reg(ADDR_BAND, 8'd6);
+        write_reg(ADDR_FINE, 8'd20);
+        write_reg(ADDR_CTRL, 8'd1);
+        @(posedge clk_div);
+        #1 if (band_code() != 6 || fine_code() != 20)
+            fail($sformatf("forced codes not loaded: band %0d code %0d", band_code(), fine_code()));
+
+        // decisions are ignored and BAND follows at the next edge while the override is set
+        for (int k = 0; k < 5; k++) next_edge(k[0]);
+        write_reg(ADDR_BAND, 8'd3);
+        @(posedge clk_div);
+        #1 if (band_code() != 3 || fine_code() != 20)
+            fail($sformatf("override did not follow BAND: band %0d code %0d", band_code(), fine_code()));
+        if (qen || cal_done || cal_fail) fail("calibration outputs moved under the override");
+
+        // release: first step at the edge after the clearing write, from the forced code
+        @(negedge clk_div);
+        reg_we = 1'b1;
+        reg_addr = ADDR_CTRL;
+        reg_wdata = 8'd0;
+        decision = 1'b1;
+        @(posedge clk_div);
+        #1 reg_we = 1'b0;
+        if (fine_code() != 20) fail($sformatf("code moved on the clearing write: %0d", fine_code()));
+        fine = 20;
+        for (int k = 0; k < 12; k++) begin
+            bit level = (k < 4) ? 1'b1 : k[0];
+            next_edge(level);
+            fine += level ? 1 : -1;
+            if (fine_code() != fine || band_code() != 3)
+                fail($sformatf("after release step %0d: band %0d code %0d, expected 3 %0d", k, band_code(), fine_code(), fine));
+            if (locked != (k == 11)) fail($sformatf("locked is %0d after release step %0d", locked, k));
+        end
+        check_mode(MODE_TRACK, "after release");
+        if (qen) fail("qen rose in the loop bench sequence");
+    endtask
+
+    // One-cycle latency: each step follows the decision applied just before its edge.
+    task automatic case_latency;
+        logic [15:0] lfsr = 16'hace1;
+        int fine;
+        reset_dut();
+        repeat (2) @(posedge clk_div);
+        force_codes(2, 32);
+        fine = 32;
+        for (int k = 0; k < 60; k++) begin
+            lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+            next_edge(lfsr[0]);
+            fine += lfsr[0] ? 1 : -1;
+            if (fine_code() != fine) fail($sformatf("step %0d: code %0d, expected %0d", k, fine_code(), fine));
+        end
+    endtask
+
+    // Eight reversals in sixteen tracking cycles set the flag, seven do not.
+    task automatic case_lock;
+        // every third decision reverses: 6 reversals in 16 cycles at most
+        reset_dut();
+        repeat (2) @(posedge clk_div);
+        force_codes(4, 30);
+        for (int k = 0; k < 48; k++) begin
+            next_edge((k / 3) % 2 == 1);
+            if (locked) fail("locked with a reversal every third cycle");
+        end
+
+        // 1100 repeated: 8 reversals in 16 cycles once the window is full
+        force_codes(4, 30);
+        for (int k = 0; k < 18; k++) begin
+            next_edge((k / 2) % 2 == 0);
+            if (k < 16 && locked) fail($sformatf("locked after %0d cycles of 1100", k + 1));
+        end
+        if (!locked) fail("not locked after 18 cycles of 1100");
+
+        // alternating: the ninth decision makes the eighth reversal
+        force_codes(4, 30);
+        for (int k = 0; k < 9; k++) begin
+            if (locked) fail($sformatf("locked after %0d alternating decisions", k));
+            next_edge(k[0]);
+        end
+        if (!locked) fail("not locked after nine alternating decisions");
+
+        // slewing and a band move keep the flag
+        for (int k = 0; k < 50; k++) begin
+            next_edge(1'b1);
+            if (!locked) fail($sformatf("lock dropped after %0d equal decisions", k + 1));
+        end
+        if (band_code() != 5 || fine_code() != 30)
+            fail($sformatf("walk ended at band %0d code %0d, not 5 30", band_code(), fine_code()));
+    endtask
+
+    // Loss of lock only after 32 outward decisions at either end of the whole range.
+    task automatic range_end(input int band, input int fine, input bit level);
+        int inward = level ? fine - 1 : fine + 1;
+        force_codes(band, fine);
+        for (int k = 0; k < 20; k++) next_edge(level);
+        next_edge(!level);
+        next_edge(level);
+        for (int k = 0; k < 31; k++) next_edge(level);
+        next_edge(!level);
+        if (band_code() != band || fine_code() != inward)
+            fail($sformatf("31 outward decisions left band %0d code %0d", band_code(), fine_code()));
+
+        // the 32nd outward decision restarts at band 0 code 0, and the probe then moves up
+        force_codes(band, fine);
+        for (int k = 0; k < 32; k++) next_edge(level);
+        if (band_code() != 0 || fine_code() != 0) fail("search did not restart at band 0 code 0");
+        next_edge(1'b0);
+        if (band_code() != 1 || fine_code() != 0) fail("no band probe after the restart");
+    endtask
+
+    task automatic case_range_end;
+        logic [7:0] restarts;
+        reset_dut();
+        repeat (2) @(posedge clk_div);
+        range_end(0, 0, 1'b0);
+        range_end(9, 63, 1'b1);
+
+        // the restart bit restarts the search but is not counted as loss of lock
+        force_codes(5, 40);
+        write_reg(ADDR_CTRL, 8'h04);
+        @(posedge clk_div);
+        #1 if (band_code() != 0 || fine_code() != 0) fail("the restart bit did not restart the search");
+        read_reg(ADDR_RESTARTS, restarts);
+        if (restarts != 8'd2) fail($sformatf("%0d restarts counted, not 2", restarts));
+
+        // a long walk through the bands never restarts
+        force_codes(0, 0);
+        for (int k = 0; k < 200; k++) next_edge(1'b1);
+        read_reg(ADDR_RESTARTS, restarts);
+        if (restarts != 8'd2) fail("a walk counted as loss of lock");
+    endtask
+
+    // Band moves restart at the table's codes, written through the register port.
+    task automatic case_table;
+        logic [7:0] value;
+        reset_dut();
+        repeat (2) @(posedge clk_div);
+        write_reg(ADDR_TABLE_INDEX, 8'd3);
+        write_reg(ADDR_TABLE_DATA, 8'd20);
+        read_reg(ADDR_TABLE_INDEX, value);
+        if (value != 8'd4) fail($sformatf("TABLE_INDEX is %0d after a data write, not 4", value));
+        write_reg(ADDR_TABLE_INDEX, 8'd12);
+        write_reg(ADDR_TABLE_DATA, 8'd40);
+        write_reg(ADDR_TABLE_INDEX, 8'd3);
+        read_reg(ADDR_TABLE_DATA, value);
+        if (value != 8'd20) fail($sformatf("entry 3 reads %0d, not 20", value));
+        write_reg(ADDR_TABLE_INDEX, 8'd4);
+        read_reg(ADDR_TABLE_DATA, value);
+        if (value != 8'd15) fail($sformatf("entry 4 reads %0d, not the default 15", value));
+
+        force_codes(3, 62);
+        next_edge(1'b1);
+        next_edge(1'b1);
+        if (band_code() != 4 || fine_code() != 20) fail($sformatf("move up gave band %0d code %0d", band_code(), fine_code()));
+        force_codes(4, 1);
+        next_edge(1'b0);
+        next_edge(1'b0);
+        if (band_code() != 3 || fine_code() != 40) fail($sformatf("move down gave band %0d code %0d", band_code(), fine_code()));
+        force_codes(5, 0);
+        next_edge(1'b0);
+        if (band_code() != 4 || fine_code() != 48) fail($sformatf("default move down gave band %0d code %0d", band_code(), fine_code()));
+    endtask
+
+    // Band search and tracking on the model, from reset.
+    task automatic acquire(input real period, input real duty_cycle, input int cycle_limit);
+        int cycles = 0;
+        real error;
+        period_ns = period;
+        duty = duty_cycle;
+        model_on = 1'b1;
+        reset_dut();
+        while (!locked && cycles < cycle_limit) begin
+            @(posedge clk_div);
+            cycles++;
+        end
+        repeat (20) @(posedge clk_div);
+        #1;
+        error = line_delay(band_code(), fine_code()) - period;
+        $display("ctrl_tb acquire period %.3f duty %.2f locked %0d cycles %0d band %0d code %0d error_ps %.1f",
+                 period, duty_cycle, locked, cycles, band_code(), fine_code(), 1000.0 * error);
+        if (!locked) fail($sformatf("no lock at %.3f ns within %0d cycles", period, cycle_limit));
+        if (error > 0.03 * period || error < -0.03 * period)
+            fail($sformatf("locked %.0f ps away from one period at %.3f ns", 1000.0 * error, period));
+        model_on = 1'b0;
+    endtask
+
+    task automatic case_search;
+        acquire(1.25, 0.5, 150);
+        acquire(1.8, 0.4, 150);
+        acquire(2.5, 0.6, 150);
+        acquire(4.0, 0.5, 150);
+        acquire(6.5, 0.5, 150);
+    endtask
+
+    // A period change walks the code across a band without loss of lock.
+    task automatic case_walk;
+        logic [7:0] restarts;
+        int cycles = 0;
+        acquire(2.55, 0.5, 150);
+        period_ns = 2.9;
+        model_on = 1'b1;
+        repeat (80) begin
+            @(posedge clk_div);
+            #1 if (!locked) fail("lock dropped during the walk");
+        end
+        read_reg(ADDR_RESTARTS, restarts);
+        if (restarts != 8'd0) fail("the walk restarted the search");
+        if (line_delay(band_code(), fine_code()) - period_ns > 0.03 * period_ns
+            || line_delay(band_code(), fine_code()) - period_ns < -0.03 * period_ns)
+            fail($sformatf("walk ended at band %0d code %0d", band_code(), fine_code()));
+        model_on = 1'b0;
+    endtask
+
+    // The first decision after a wake is ignored and the codes are kept.
+    task automatic case_wake;
+        int band;
+        int fine;
+        reset_dut();
+        repeat (2) @(posedge clk_div);
+        force_codes(5, 40);
+        for (int k = 0; k < 12; k++) next_edge(k[0]);
+        if (!locked) fail("not locked before standby");
+        band = band_code();
+        fine = fine_code();
+
+        @(negedge clk_div);
+        clk_enable = 1'b0;
+        #(3 * PERIOD) div_rst = 1'b1;
+        #(5 * PERIOD) div_rst = 1'b0;
+        decision = !decision;
+        #(2 * PERIOD) clk_enable = 1'b1;
+        @(posedge clk_div);
+        #1 if (band_code() != band || fine_code() != fine) fail("the first decision after wake moved the code");
+        if (!locked) fail("lock flag lost in standby");
+        next_edge(1'b1);
+        if (fine_code() != fine + 1) fail("no step at the second edge after wake");
+        next_edge(1'b0);
+        if (fine_code() != fine) fail("no step at the third edge after wake");
+    endtask
+
+    logic [8 * 12 - 1:0] name = "none";
+
+    initial begin
+        void'($value$plusargs("case=%s", name));
+        if (name == "override")       case_override();
+        else if (name == "latency")   case_latency();
+        else if (name == "lock")      case_lock();
+        else if (name == "range_end") case_range_end();
+        else if (name == "table")     case_table();
+        else if (name == "search")    case_search();
+        else if (name == "walk")      case_walk();
+        else if (name == "wake")      case_wake();
+        else fail($sformatf("unknown case %0s", name));
+
+        // REPORT
+        $display("ctrl_tb case %0s", name);
+        $display("ctrl_tb errors %0d", errors);
+        if (errors == 0) $display("ctrl_tb result PASS");
+        else $display("ctrl_tb result FAIL");
+        $finish;
+    end
+
+endmodule

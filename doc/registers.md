@@ -1,29 +1,66 @@
 # renquad_ctrl registers
 
-The register port runs on clk_div, which the IP exports. A write takes place at the rising edge of clk_div while reg_we is high. reg_rdata is registered, so it shows the register that reg_addr selected at the previous edge. Bits not listed read as 0, addresses 10 to 15 read as 0, and writes to read-only registers are ignored.
+renquad_ctrl runs on clk_div and holds the loop's codes, its band search, the lock flags and the quadrature trim calibration. The register port is synchronous to clk_div, which the IP exports. A write takes place at the rising edge of clk_div while reg_we is high. reg_rdata is registered, so it shows the register that reg_addr selected at the previous edge, with the contents it had before that edge. Bits not listed read as 0, addresses 14 and 15 read as 0, and writes to read-only registers are ignored.
 
 | Address | Name | Access | Bits | Reset | Contents |
 |---|---|---|---|---|---|
 | 0 | CTRL | read/write | 0 | 0 | override: band and fine code are taken from BAND and FINE |
+| | | write 1 | 1 | 0 | calibrate: requests a quadrature trim calibration, reads 1 until it starts |
+| | | write 1 | 2 | 0 | restart: restarts the band search from band 0, reads 1 for one cycle |
 | 1 | BAND | read/write | 3:0 | 0 | forced band, 0 to 9 (a larger value is stored as 9) |
 | 2 | FINE | read/write | 5:0 | 0 | forced fine code, 0 to 63 |
 | 3 | STATUS | read only | 0 | 0 | locked |
 | | | | 1 | 0 | cal_done |
 | | | | 2 | 0 | cal_fail |
+| | | | 3 | 0 | calibration running |
+| | | | 6:4 | 0 | loop mode (see below) |
 | 4 | FINE_CODE | read only | 5:0 | 0 | fine code driving fine_therm |
 | 5 | BAND_CODE | read only | 3:0 | 0 | band driving band_therm |
-| 6 | TRIM1 | read/write | 4:0 | 16 | drives trim1 |
-| 7 | TRIM2 | read/write | 4:0 | 16 | drives trim2 |
-| 8 | TRIM3 | read/write | 4:0 | 16 | drives trim3 |
-| 9 | TRIM4 | read/write | 4:0 | 16 | drives trim4 |
+| 6 | TRIM1 | read/write | 4:0 | 16 | drives trim1 (stage S1) |
+| 7 | TRIM2 | read/write | 4:0 | 16 | drives trim2 (stage S2) |
+| 8 | TRIM3 | read/write | 4:0 | 16 | drives trim3 (stage S3) |
+| 9 | TRIM4 | read/write | 4:0 | 16 | drives trim4 (stage S4) |
+| 10 | TABLE_INDEX | read/write | 4:0 | 0 | restart table entry, 0 to 17 (a larger value is stored as 17) |
+| 11 | TABLE_DATA | read/write | 5:0 | see below | restart code at TABLE_INDEX; a write advances TABLE_INDEX, wrapping from 17 to 0 |
+| 12 | CAL_WAIT | read/write | 7:0 | 32 | clk_div cycles from a qen rise to the first comparator strobe that is used |
+| 13 | RESTARTS | read only | 7:0 | 0 | searches restarted by loss of lock, saturating at 255 |
 
-## Integrator
+| Loop mode | Value |
+|---|---|
+| start-up wait | 0 |
+| probing code 0 | 1 |
+| probing code 63 | 2 |
+| binary search | 3 |
+| tracking (also while the override is set) | 4 |
 
-At every rising edge of clk_div the fine code moves up by one when decision is 1 and down by one when it is 0, and it stays within 0 to 63. The decision present before an edge is acted on at that edge, which gives the loop exactly one cycle of latency. fine_therm and band_therm are loaded as thermometers from the next code and leave flops directly, so an integrator step changes exactly one fine bit. The band changes only through the override in this release.
+## Restart table
+
+Entries 0 to 8 hold the code in band b+1 that restarts tracking when band b saturates at code 63 (entry b). Entries 9 to 17 hold the code in band b that restarts tracking when band b+1 saturates at code 0 (entry 9+b). The reset values are 15 for the moves up and 48 for the moves down, which put the new code at the equal delay of a 15-code overlap. The table is written from the delay tables of the line at its corner, for example by writing 0 to TABLE_INDEX and then 18 codes to TABLE_DATA.
+
+## Start-up and band search
+
+rst_n is asserted asynchronously and released through two flops on clk_div, so the first active edge is the third after rst_n rises. The codes then stay at band 0 code 0 for four cycles while the detector's reference and the line settle, and the search begins. decision = 1 means "increase the delay".
+
+- Code 0 of each band is probed upward while the decision is "decrease".
+- At the first "increase", code 63 of that band is probed, moving up one band at a time while the decision is still "increase".
+- At the first "decrease" (or at band 9), a binary search over the fine code runs in that band. Each of the six trials keeps its bit when the decision is "increase".
+- Tracking starts from the code the search found.
+
+A probe takes one cycle, because the decision at an edge was made on the code set at the edge before. A cold start therefore takes at most 2 + 4 + 10 + 10 + 6 cycles before tracking begins.
+
+## Tracking
+
+At every rising edge of clk_div in tracking the fine code moves up by one when decision is 1 and down by one when it is 0. The decision present before an edge is acted on at that edge, which gives the loop exactly one cycle of latency. fine_therm and band_therm are loaded as thermometers from the next code and leave flops directly, so a tracking step changes exactly one fine bit. A decision that would take the code past 63 moves up one band and restarts at the table's code, and a decision that would take it below 0 moves down one band in the same way. A band move changes band_therm and fine_therm on the same edge.
+
+## Lock and loss of lock
+
+Every tracking cycle is marked as a reversal when its decision differs from the previous one. locked is asserted at the edge where the last sixteen tracking cycles hold eight reversals. Slewing and band moves never clear it. It is cleared by reset, by the override, by a restart and by loss of lock, and the reversal history is cleared with it.
+
+Loss of lock is declared when the code sits at an end of the whole range and the decision points outward for 32 consecutive cycles (band 0 code 0 with "decrease", or band 9 code 63 with "increase"). The 32nd such decision restarts the search at band 0 code 0 and increments RESTARTS. A decision that points inward starts the count again.
 
 ## Override
 
-Setting CTRL bit 0 forces the band and fine code from BAND and FINE at every edge, starting with the edge after the write, whatever the decision. BAND and FINE can be rewritten while the override is set and the codes follow at the next edge. Clearing the bit releases the integrator from exactly the forced code, and the first step is taken at the edge after the write that cleared it.
+Setting CTRL bit 0 forces the band and fine code from BAND and FINE at every edge, starting with the edge after the write. It takes precedence over the start-up wait, the search, tracking, the wake rule and the calibration, which it stops with qen low. BAND and FINE can be rewritten while the override is set and the codes follow at the next edge. Clearing the bit puts the loop into tracking from exactly the forced code, never into the search, and the first step is taken at the edge after the write that cleared it. Lock detection then counts afresh.
 
 A typical open-loop sequence is:
 
@@ -31,10 +68,22 @@ A typical open-loop sequence is:
 - write 1 to CTRL and wait one cycle for the codes to load
 - write 0 to CTRL to close the loop from that point
 
-## Lock flag
+## Standby and wake
 
-Every integrator cycle is marked as a reversal when its decision differs from the previous one. locked is asserted at the edge where the last sixteen cycles hold eight reversals, and it stays asserted until reset or until the override is set. The override also clears the reversal history, so counting starts afresh after release.
+div_rst is the divider reset from the gate's sequencer. It is high while the divider is held, in standby and during rst_n, and clk_div is stopped then. The logic keeps every code. The first clk_div edge after div_rst falls samples the decision register's reset value, so that decision is ignored: the codes, the search, the lock flags and the range-end count all hold for that edge. A calibration in progress restarts its current decision, because the sensor's filters drifted while clk_div was stopped.
+
+## Quadrature trim calibration
+
+A calibration starts when CTRL bit 1 has been written and the loop is tracking and locked. The loop keeps tracking throughout. It never starts on its own, so the loop bench's override sequence leaves qen low.
+
+Pair p (qsel = p) compares spacing p+1 with spacing p+2 of the rising edges, where the spacings are 0 to 90, 90 to 180, 180 to 270 and 270 to 0. Its common tap sits between the stages of trim p+1 and trim p+2 (trim4 and trim1 for pair 3). A longer first spacing moves one code from the first of those trims to the second, and a longer second spacing moves it back, so the sum of the trims never changes.
+
+One decision is made in two halves, with qswap at 0 and then at 1. In each half qen rises, CAL_WAIT cycles pass, and qcmp is sampled at eight edges. qcmp is the comparator's output from the strobe at the previous edge. A sample with qswap at 0 counts for the first spacing when qcmp is 1, and with qswap at 1 when qcmp is 0. Of the 16 samples, more than 8 for the first spacing means it is longer, fewer than 8 means the second is longer, and exactly 8 is a tie. qen falls at the edge of the last sample of a half, qsel and qswap change at the next edge, and qen rises at the edge after that, so qsel and qswap never move while qen is high.
+
+Each pair in turn walks its tap one code per decision until the decision reverses or ties. A reversal after a single move undoes that move, so a tap already at its best code ends its turn unchanged. Passes over pairs 0 to 3 repeat until a whole pass leaves every trim unchanged, and then cal_done is set. A decision that calls for a move of a trim already at 0 or 31 sets cal_fail and cal_done and ends the calibration, and so does a 16th pass that still changes a trim. A write of CTRL bit 1 clears both flags when the new calibration starts. The override, a restart and loss of lock stop a calibration with qen low and leave both flags at 0.
+
+The default CAL_WAIT of 32 covers the sensor's 320 ns settling at 800 MHz and gives twice that at 400 MHz. A decision then takes 2 × (1 + 33 + 8) = 84 cycles. CAL_WAIT must be at least 1, because with 0 the first sample would come before the first strobe.
 
 ## Reset
 
-rst_n is asserted asynchronously and released through two flops on clk_div. Every register and output takes its reset value at once, and the first integrator step is taken at the third rising edge after rst_n goes high. qsel, qswap, qen, cal_done and cal_fail are held at 0 in this release.
+Every register and output takes its reset value as soon as rst_n falls. qsel, qswap, qen, cal_done and cal_fail reset to 0 and the trims to 16.

@@ -1,0 +1,248 @@
+import dataclasses
+import json
+import math
+from collections import deque
+from pathlib import Path
+
+from model import detector, quad
+from model.clock import InputClock
+from model.line import DEFAULT_DELAY_PER_CELSIUS, REFERENCE_CELSIUS, LineTable
+
+# LOOP TIMING, IN INPUT PERIODS FROM THE CLK_DIV RISING EDGE (COUNT 0)
+DIVIDE = 8
+FALL_COUNT = 4          # clk_div falls
+DECIDE_COUNT = 4        # tap0 edge whose detector decision the register loads
+LOAD_COUNT = 5          # decision register loads
+CODE_COUNT = 1          # first tap0 edge launched with the new code
+RECORD_COUNT = 4        # the transistor bench samples the code here
+SETTLED_COUNTS = range(3, DIVIDE)   # tap0 edges that see the cycle's code once settled, as the loop bench reads them
+
+# The first clk_div edge, so that the line has run a few periods before the first decision.
+START_PS = 10000.0
+
+# Reference settle on wake, five time constants of the 25 ns divider RC, then three receiver cycles
+# before the gate opens. The gate does not wait for the reference yet, so this is the plan's wait.
+WAKE_NS = 125.0
+WAKE_RECEIVER_CYCLES = 3
+
+# Register addresses used by the benches (doc/registers.md)
+REG_CTRL, REG_BAND, REG_FINE = 0, 1, 2
+REG_TABLE_INDEX, REG_TABLE_DATA = 10, 11
+
+
+@dataclasses.dataclass
+class Scenario:
+    """One model run, as the cocotb test reads it from a JSON file."""
+
+    name: str
+    rows: list                          # line table rows (band, code, delay_ns)
+    period_ps: float
+    duty: float = 0.5
+    offset_ps: float = 0.0
+    celsius: float = REFERENCE_CELSIUS  # at the start of the run
+    table_celsius: float = REFERENCE_CELSIUS
+    delay_per_celsius: float = DEFAULT_DELAY_PER_CELSIUS
+    extra_latency: int = 0              # cycles beyond the design's one, for the wrong-model tests
+    reset_cycles: int = 3
+    cycles: int = 200
+    stop_after_locked: int = 0          # end this many cycles after locked first rises, 0 to run on
+    writes: list = dataclasses.field(default_factory=list)      # (edge, address, data)
+    events: list = dataclasses.field(default_factory=list)
+    quad: dict = dataclasses.field(default_factory=lambda: {"mode": "spacing"})
+    wake_ns: float = WAKE_NS
+    partial_table: bool = False         # rows of some bands only; codes in the others decide "decrease"
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        return cls(**json.loads(Path(path).read_text()))
+
+    def table(self):
+        return LineTable.from_rows(self.rows, partial=self.partial_table, delay_per_celsius=self.delay_per_celsius,
+                                   table_celsius=self.table_celsius)
+
+
+def table_writes(codes, first):
+    """Register writes that load the restart table from entry 0."""
+    return [(first, REG_TABLE_INDEX, 0)] + [(first + 1 + k, REG_TABLE_DATA, code) for k, code in enumerate(codes)]
+
+
+def preset_writes(band, fine, first=8):
+    """Register writes that force a band and fine code and release the loop from it (loop bench order).
+
+    Returns the writes and the edge at which the override is cleared, the release.
+    """
+    writes = [(REG_BAND, band), (REG_FINE, fine), (REG_CTRL, 1), (REG_CTRL, 0)]
+    return [(first + k, address, data) for k, (address, data) in enumerate(writes)], first + len(writes) - 1
+
+
+@dataclasses.dataclass
+class Plan:
+    """Times of one divided cycle, in ps, and what the bench drives in it."""
+
+    rise_ps: float
+    fall_ps: float
+    load_ps: float
+    between_ps: float               # mid-cycle, where an asynchronous reset is asserted
+    standby: bool = False
+    reset: bool = False
+    write: tuple = None             # held from this cycle's fall to the next one's
+
+
+class Loop:
+    """The analog part of the loop, one divided cycle at a time, around the logic's codes."""
+
+    def __init__(self, scenario):
+        self.scenario = scenario
+        self.table = scenario.table()
+        self.celsius = scenario.celsius
+        self.clock = InputClock(scenario.period_ps, scenario.duty, START_PS)
+        self.pipeline = deque([0] * scenario.extra_latency)
+        self.quad = quad.Sensor(scenario.quad)
+        self.writes = {edge: (address, data) for edge, address, data in scenario.writes}
+        self.events = [dict(event) for event in scenario.events]
+        self.cycle = -1
+        self.edges = []
+        self.previous = None            # (code, edges, errors) of the last cycle
+        self.locked_at = None            # first lock of the run
+        self.locked_since = None         # start of the present lock
+        self.wake_ps = 0.0
+        self.reset_until = scenario.reset_cycles - 1
+        self.pin = 0                    # decision register, as the logic samples it at the next edge
+        self.done = False
+        self.record = {name: [] for name in (
+            "cycle", "time_ps", "period_ps", "celsius", "band", "fine", "delay_ps", "error_ps",
+            "cycle_error_ps", "settled_error_ps", "decision_in", "decision_made", "locked", "cal_done", "cal_fail",
+            "qen", "trims", "unknown", "wake_ps")}
+        self.fired = []
+        self.unknown_bits = set()
+
+    # EVENTS
+    def _due(self, when, decision_in):
+        if self.cycle < when.get("cycle", 0):
+            return False
+        if "locked_for" in when and (self.locked_since is None or self.cycle - self.locked_since < when["locked_for"]):
+            return False
+        if when.get("decrease") and decision_in != 0:
+            return False
+        return True
+
+    def _fire(self, event):
+        kind = event["kind"]
+        if kind == "period":
+            self.clock.period_ps = float(event["period_ps"])
+        elif kind == "phase":
+            self.clock.step_phase(float(event["step_ps"]))
+        elif kind == "celsius":
+            self.celsius = float(event["celsius"])
+        elif kind == "duty":
+            self.clock.duty = float(event["duty"])
+        elif kind == "quad":
+            self.quad = quad.Sensor(event["quad"])
+        elif kind == "writes":
+            for k, (address, data) in enumerate(event["writes"]):
+                self.writes[self.cycle + 1 + k] = (address, data)
+        elif kind == "reset":
+            self.reset_until = self.cycle + int(event.get("cycles", 2))
+        elif kind != "standby":
+            raise ValueError(f"unknown event kind {kind}")
+        self.fired.append((self.cycle, kind))
+
+    def _standby(self, event):
+        """Clock stopped for the standby time, then the wake wait at the new rate and temperature."""
+        self.celsius = float(event.get("celsius", self.celsius))
+        self.clock.period_ps = float(event.get("period_ps", self.clock.period_ps))
+        self.wake_ps = 1e3 * self.scenario.wake_ns + WAKE_RECEIVER_CYCLES * self.clock.period_ps
+        self.clock.restart(self.edges[-1] + 1e3 * event.get("duration_ns", 100.0) + self.wake_ps)
+        self.previous = None
+        self.fired.append((self.cycle, "standby"))
+
+    # ONE DIVIDED CYCLE
+    def plan(self):
+        """Start the next cycle: run its events and place its edges."""
+        self.cycle += 1
+        standby = False
+        for event in list(self.events):
+            if self._due(event.get("when", {}), self.pin):
+                self.events.remove(event)
+                if event["kind"] == "standby":
+                    self._standby(event)
+                    standby = True
+                else:
+                    self._fire(event)
+        if standby:
+            self.pin = 0            # the sequencer resets the decision register
+        self.decision_in = self.pin
+        self.edges = self.clock.edges(DIVIDE)
+        return Plan(rise_ps=self.edges[0], fall_ps=self.edges[FALL_COUNT], load_ps=self.edges[LOAD_COUNT],
+                    between_ps=self.edges[FALL_COUNT // 2], standby=standby, reset=self.cycle < self.reset_until,
+                    write=self.writes.get(self.cycle + 1))
+
+    def observe(self, outputs):
+        """Outputs of the logic just after the rising edge; returns the decision to load at count 5."""
+        band, fine = outputs["band"], outputs["fine"]
+        self.unknown_bits |= set(outputs["unknown"])
+        if not outputs["locked"]:
+            self.locked_since = None
+        elif self.locked_since is None:
+            self.locked_since = self.cycle
+        if outputs["locked"] and self.locked_at is None:
+            self.locked_at = self.cycle
+        code = None if band is None or fine is None else (band, fine)
+
+        # Detector decision on this cycle's code
+        delay = None if code is None else self.table.delay_ps(band, fine, self.celsius)
+        if delay is None:
+            made, delay = 0, math.nan
+        else:
+            made = detector.sampled(self.clock, self.edges[DECIDE_COUNT], delay, self.scenario.offset_ps)
+        self.pipeline.append(made)
+        loaded = self.pin = self.pipeline.popleft()
+
+        # Phase error of each tap0 edge, tap360 against the next tap0 edge
+        times = self.edges + [self.clock.next_ps]
+        errors = []
+        for count in range(DIVIDE):
+            launch = code if count >= CODE_COUNT or self.previous is None else self.previous[0]
+            launched = None if launch is None else self.table.delay_ps(*launch, self.celsius)
+            errors.append(math.nan if launched is None else launched - (times[count + 1] - times[count]))
+        window = errors[:RECORD_COUNT] + ([] if self.previous is None else self.previous[2][RECORD_COUNT:])
+
+        self.quad.observe(outputs, delay, self.clock.period_ps)
+        record = self.record
+        record["cycle"].append(self.cycle)
+        record["time_ps"].append(self.edges[0])
+        record["period_ps"].append(self.clock.period_ps)
+        record["celsius"].append(self.celsius)
+        record["band"].append(band if band is not None else -1)
+        record["fine"].append(fine if fine is not None else -1)
+        record["delay_ps"].append(delay)
+        record["error_ps"].append(sum(window) / len(window))
+        record["cycle_error_ps"].append(sum(errors) / DIVIDE)
+        record["settled_error_ps"].append(sum(errors[count] for count in SETTLED_COUNTS) / len(SETTLED_COUNTS))
+        record["decision_in"].append(self.decision_in)
+        record["decision_made"].append(made)
+        record["locked"].append(int(outputs["locked"]))
+        record["cal_done"].append(int(outputs["cal_done"]))
+        record["cal_fail"].append(int(outputs["cal_fail"]))
+        record["qen"].append(int(outputs["qen"]))
+        record["trims"].append(list(outputs["trims"]))
+        record["unknown"].append(len(outputs["unknown"]))
+        record["wake_ps"].append(self.wake_ps)
+        self.wake_ps = 0.0
+        self.previous = (code, self.edges, errors)
+
+        stop = self.scenario.stop_after_locked
+        if self.cycle + 1 >= self.scenario.cycles or (
+                stop and self.locked_at is not None and self.cycle - self.locked_at >= stop):
+            self.done = True
+        return loaded
+
+    def qcmp(self):
+        return self.quad.output()
+
+    def result(self):
+        return {"name": self.scenario.name, "record": self.record, "events": self.fired,
+                "unknown_outputs": sorted(self.unknown_bits), "locked_at": self.locked_at}

@@ -1,0 +1,48 @@
+import math
+
+TRIM_MID = 16
+TRIM_STEP_PS = 1.4      # one trim unit of a stage, half a total fine step at 800 MHz
+
+
+class Sensor:
+    """Quadrature sensor seen by the logic: qcmp from two adjacent spacings of the trimmed line.
+
+    Spacing k runs from tap 90k to tap 90(k + 1), the fourth from tap270 to the next tap0. With
+    qsel = k the comparator reads 1 when spacing k is longer than spacing k + 1, plus its own null
+    offset, and qswap swaps the two paths, so the spacing difference changes sign and the offset
+    does not. qcmp reads 0 while qen is low.
+
+    Modes: "spacing" (the model above, with stage skews in ps and a null offset), "stuck" (qcmp held
+    at a level, a sensor whose calibration cannot succeed).
+    """
+
+    def __init__(self, settings):
+        self.mode = settings.get("mode", "spacing")
+        if self.mode not in ("spacing", "stuck"):
+            raise ValueError(f"unknown sensor mode {self.mode}")
+        self.level = int(settings.get("level", 1))
+        self.skews_ps = list(settings.get("skews_ps", [0.0, 0.0, 0.0, 0.0]))
+        self.null_ps = float(settings.get("null_ps", 0.0))
+        self.trim_step_ps = float(settings.get("trim_step_ps", TRIM_STEP_PS))
+        self.value = 0
+
+    def spacings(self, delay_ps, period_ps, trims):
+        stages = [delay_ps / 4 + skew + (trim - TRIM_MID) * self.trim_step_ps
+                  for skew, trim in zip(self.skews_ps, trims)]
+        return stages[:3] + [period_ps - sum(stages[:3])]
+
+    def observe(self, outputs, delay_ps, period_ps):
+        """Comparator decision on the clk_div edge just taken, read by the logic at the next one."""
+        if self.mode == "stuck":
+            self.value = self.level
+            return
+        if not outputs["qen"] or math.isnan(delay_ps) or None in outputs["trims"]:
+            self.value = 0
+            return
+        spacing = self.spacings(delay_ps, period_ps, outputs["trims"])
+        first, second = spacing[outputs["qsel"]], spacing[(outputs["qsel"] + 1) % 4]
+        difference = second - first if outputs["qswap"] else first - second
+        self.value = int(difference + self.null_ps > 0)
+
+    def output(self):
+        return self.value

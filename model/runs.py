@@ -1,0 +1,166 @@
+import dataclasses
+import math
+
+from model.cosim import Logic
+from model.line import FINE_MAX, REFERENCE_CELSIUS, LineTable
+from model.loop import DIVIDE, Scenario, preset_writes, table_writes
+
+PERIOD_800_PS = 1250.0
+PERIOD_775_PS = 1e6 / 775
+PERIOD_400_PS = 2500.0
+START_OFFSET_CODES = 8
+COLD_LOCK_CYCLES = 600          # beyond the 400-cycle row, so a slow lock still gives a figure
+DUTIES = (0.4, 0.5, 0.6)
+DRIFT_CELSIUS = 30.0
+CELSIUS_RANGE = (-40.0, 125.0)
+TRACK_CYCLES = 24               # tracking after a release before a step or a standby
+TABLE_FIRST = 8                 # first edge of the restart table writes
+PRESET_FIRST = TABLE_FIRST + 19
+AFTER_CYCLES = 40
+SETTLED_HOLD = 16
+STANDBY_NS = 200.0
+
+
+class LockError(RuntimeError):
+    pass
+
+
+def as_table(table):
+    """A LineTable, or one read from a CSV file as the blocks bench writes it."""
+    return table if isinstance(table, LineTable) else LineTable.read(table)
+
+
+def code_key(band, fine):
+    return band * (FINE_MAX + 1) + fine
+
+
+def _logic(logic_or_folder):
+    """A built logic (anything with run(scenario)), or one built in the given folder."""
+    return logic_or_folder if hasattr(logic_or_folder, "run") else Logic(logic_or_folder)
+
+
+def _scenario(name, table, offset_ps, period_ps, **settings):
+    settings.setdefault("celsius", table.table_celsius)
+    return Scenario(name=name, rows=table.rows(), period_ps=period_ps, offset_ps=offset_ps,
+                    delay_per_celsius=table.delay_per_celsius, table_celsius=table.table_celsius,
+                    partial_table=len(table.codes) < 10, **settings)
+
+
+def settled_from(record, first, hold=SETTLED_HOLD):
+    """First cycle from which every code stays in the final band within one fine code of the final one."""
+    bands, fines = record["band"], record["fine"]
+    final = (bands[-1], fines[-1])
+    start = first
+    for cycle in range(first, len(fines)):
+        if bands[cycle] != final[0] or abs(fines[cycle] - final[1]) > 1:
+            start = cycle + 1
+    if len(fines) - start < hold:
+        raise LockError(f"the code is still moving at cycle {start} of {len(fines)}")
+    return start
+
+
+def _check_preset(record, release, band, fine):
+    if (record["band"][release], record["fine"][release]) != (band, fine):
+        raise LockError(f"the preset band {band} fine {fine} did not reach the logic: band "
+                        f"{record['band'][release]} fine {record['fine'][release]} at the release")
+
+
+# MODEL RESPONSES FOR THE AGREEMENT FIGURE
+def responses(logic, table, offset_ps, band, start_code, extra_latency=0, name="model", step_code=None,
+              step_after=TRACK_CYCLES):
+    """Acquisition from start_code and the 800 to 775 MHz step, as the agreement figure takes them.
+
+    The step run is released from step_code (start_code by default), and the step is launched on the
+    first clk_div edge at least step_after cycles after the release at which the decision register
+    holds "decrease". Both should match the transistor runs they are compared with.
+    """
+    logic = _logic(logic)
+    writes, release = preset_writes(band, start_code)
+    step_writes, _ = preset_writes(band, start_code if step_code is None else step_code)
+    out = {}
+    acquisition = _scenario(f"{name}_acquisition", table, offset_ps, PERIOD_800_PS, writes=writes,
+                            extra_latency=extra_latency, cycles=release + AFTER_CYCLES)
+    record = logic.run(acquisition)["record"]
+    _check_preset(record, release, band, start_code)
+    out["acquisition"] = _response(record, release)
+
+    step = _scenario(f"{name}_period_step", table, offset_ps, PERIOD_800_PS, writes=step_writes,
+                     extra_latency=extra_latency, cycles=release + step_after + AFTER_CYCLES,
+                     events=[{"kind": "period", "period_ps": PERIOD_775_PS,
+                              "when": {"cycle": release + step_after, "decrease": True}}])
+    result = logic.run(step)
+    fired = [cycle for cycle, kind in result["events"] if kind == "period"]
+    if not fired:
+        raise LockError("the period step never found a decrease decision")
+    out["period_step"] = _response(result["record"], fired[0])
+    return out
+
+
+def _response(record, start):
+    """One response from its start on, as the agreement figure takes it."""
+    return {"codes": [code_key(b, f) for b, f in zip(record["band"][start:], record["fine"][start:])],
+            "error_ps": record["settled_error_ps"][start:], "start": 0}
+
+
+# COLD LOCK
+def cold_lock_cycles(table, detector_offset_ps, folder, period_ps=PERIOD_400_PS, duties=DUTIES,
+                     cycles=COLD_LOCK_CYCLES):
+    """Divided cycles from the first cycle of reset to the logic's locked flag, worst over duties.
+
+    The lock must hold the line within three fine steps of one period, so a lock at two periods fails.
+    """
+    table, logic = as_table(table), _logic(folder)
+    worst = None
+    for duty in duties:
+        name = f"cold_{period_ps:.0f}ps_duty{round(100 * duty)}"
+        result = logic.run(_scenario(name, table, detector_offset_ps, period_ps, duty=duty, cycles=cycles,
+                                     stop_after_locked=SETTLED_HOLD,
+                                     writes=table_writes(table.restart_codes(), TABLE_FIRST)))
+        record, locked = result["record"], result["locked_at"]
+        if locked is None:
+            last = (record["band"][-1], record["fine"][-1])
+            raise LockError(f"{name}: no lock in {cycles} cycles (band {last[0]} fine {last[1]} at the end)")
+        band, fine = record["band"][-1], record["fine"][-1]
+        error = table.delay_ps(band, fine) - detector_offset_ps - period_ps
+        if abs(error) > 3 * max(table.step_ps(band, min(fine, FINE_MAX - 1)), 1.0):
+            raise LockError(f"{name}: locked at band {band} fine {fine}, {error:.0f} ps from one period")
+        worst = locked if worst is None else max(worst, locked)
+    return worst
+
+
+# RELOCK FROM STANDBY
+def drifts(celsius, span=DRIFT_CELSIUS, limits=CELSIUS_RANGE):
+    """Temperature changes of span degrees that stay within the specified range."""
+    return [change for change in (span, -span) if limits[0] <= celsius + change <= limits[1]]
+
+
+def relock_cycles(table, detector_offset_ps, folder, celsius=REFERENCE_CELSIUS,
+                  periods=(PERIOD_400_PS, PERIOD_800_PS)):
+    """Divided cycles from the wake request to the code within one fine code of its final value.
+
+    The table is the one measured at celsius, the corner's temperature. The loop starts tracking from
+    its lock point, enters standby, drifts 30 C each way the range allows, and wakes. The wake wait
+    counts in divided cycles at the input rate. Worst case.
+    """
+    table, logic = dataclasses.replace(as_table(table), table_celsius=celsius, celsius=None), _logic(folder)
+    worst = None
+    for period_ps in periods:
+        band, fine = table.lock_point(period_ps + detector_offset_ps)
+        writes, release = preset_writes(band, fine, PRESET_FIRST)
+        writes = table_writes(table.restart_codes(), TABLE_FIRST) + writes
+        for change in drifts(celsius):
+            name = f"relock_{period_ps:.0f}ps_{'warmer' if change > 0 else 'cooler'}"
+            scenario = _scenario(name, table, detector_offset_ps, period_ps, writes=writes,
+                                 cycles=release + TRACK_CYCLES + 1 + 3 * AFTER_CYCLES,
+                                 events=[{"kind": "standby", "duration_ns": STANDBY_NS,
+                                          "celsius": celsius + change, "when": {"cycle": release + TRACK_CYCLES}}])
+            record = logic.run(scenario)["record"]
+            _check_preset(record, release, band, fine)
+            wake = release + TRACK_CYCLES
+            # The logic ignores the decision register's reset value at the first edge after wake.
+            if (record["band"][wake], record["fine"][wake]) != (record["band"][wake - 1], record["fine"][wake - 1]):
+                raise LockError(f"{name}: the codes were not held through standby and the first decision")
+            wait = math.ceil(record["wake_ps"][wake] / (DIVIDE * period_ps))
+            count = wait + settled_from(record, wake) - wake
+            worst = count if worst is None else max(worst, count)
+    return worst

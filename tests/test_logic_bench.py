@@ -1,0 +1,127 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model import runs  # noqa: E402
+from model.cosim import CosimError, Logic  # noqa: E402
+from model.line import LineTable  # noqa: E402
+from model.loop import Scenario, preset_writes  # noqa: E402
+
+BENCH = ROOT / "tb" / "logic_bench.py"
+
+
+def bench(*arguments, env=None):
+    return subprocess.run([sys.executable, str(BENCH), *arguments], capture_output=True, text=True,
+                          timeout=600, env=env, cwd=ROOT)
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+@pytest.fixture(scope="module")
+def table():
+    return LineTable.read(CASES / "line_table_tt.csv")
+
+
+def test_one_case_runs_with_an_empty_home(tmp_path):
+    result = bench("--out", str(tmp_path), "--only", "reset", "cold_800_tt", env=dict(os.environ, HOME=""))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout) == {"failures": "0", "unknown_outputs": "0",
+                                      "cpu_minutes": figures(result.stdout)["cpu_minutes"]}
+    assert "case cold_800_tt  pass" in result.stdout
+
+
+def test_bench_that_cannot_run_exits_non_zero(tmp_path):
+    result = bench("--out", str(tmp_path), "--table", str(CASES / "no_such_table.csv"))
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
+    assert bench(env=dict(os.environ, SIGNOFF_DIR="")).returncode != 0
+
+
+def test_one_cycle_latency_through_the_logic(tmp_path, table):
+    # from 8 codes below lock the code climbs one code a cycle and then dithers over two codes
+    band, lock = table.lock_point(1250.0)
+    writes, release = preset_writes(band, lock - 8)
+    logic = Logic(tmp_path)
+    record = logic.run(Scenario(name="latency", rows=table.rows(), period_ps=1250.0, writes=writes,
+                                cycles=release + 30))["record"]
+    fine = record["fine"][release:]
+    assert fine[:9] == list(range(lock - 8, lock + 1))
+    assert len(set(fine[12:])) == 2
+    # the logic acts at each edge on the decision made on the code of the cycle before
+    made, acted = record["decision_made"], record["decision_in"]
+    assert all(acted[n] == made[n - 1] for n in range(release + 1, len(made)))
+    late = logic.run(Scenario(name="late", rows=table.rows(), period_ps=1250.0, writes=writes, extra_latency=1,
+                              cycles=release + 30))["record"]
+    assert all(late["decision_in"][n] == late["decision_made"][n - 2] for n in range(release + 2, len(made)))
+    assert len(set(late["fine"][release + 12:])) == 4
+
+
+def test_cold_lock_fails_on_a_line_that_cannot_reach_the_period(tmp_path, table):
+    short = table.scaled(0.5)       # band 9 code 63 at 2.1 ns, short of 2.5 ns
+    with pytest.raises(runs.LockError):
+        runs.cold_lock_cycles(short, 0.0, tmp_path, duties=(0.5,), cycles=200)
+
+
+def test_cold_lock_and_relock_give_cycle_counts(tmp_path, table):
+    cold = runs.cold_lock_cycles(table, -1.1, tmp_path / "cold")
+    assert 4 < cold <= 400
+    relock = runs.relock_cycles(table, -1.1, tmp_path / "relock", celsius=125.0, periods=(1250.0,))
+    # the wake wait alone is 13 cycles at 800 MHz
+    assert 13 < relock <= 64
+
+
+def test_a_model_run_that_crashes_fails(tmp_path, table):
+    broken = Scenario(name="broken", rows=table.rows(), period_ps=1250.0, cycles=20,
+                      events=[{"kind": "no_such_event", "when": {"cycle": 5}}])
+    with pytest.raises(CosimError):
+        Logic(tmp_path).run(broken)
+
+
+def test_reset_case_counts_an_unknown_output(tmp_path):
+    import re
+    sys.path.insert(0, str(ROOT / "tb"))
+    import logic_bench
+    from model.cosim import sources
+
+    reset_of_qen = re.compile(r"\bqen\s*<=\s*1'b0;")
+    files, patched = [], False
+    for path in sources():
+        text = path.read_text()
+        if not patched and reset_of_qen.search(text):
+            text = "// Deliberate test bug: qen has no reset value.\n" + reset_of_qen.sub(";", text, count=1)
+            patched = True
+        files.append(tmp_path / path.name)
+        files[-1].write_text(text)
+    if not patched:
+        pytest.fail("no source resets qen with a plain assignment; update this patch")
+    failures, unknown, lines = logic_bench.run(tmp_path / "run", only=["reset"], files=files)
+    assert unknown == 1 and failures == 1, lines
+
+
+@pytest.mark.xfail(strict=True, reason="the logic has no harmonic check yet, so the line holds two periods")
+def test_rate_change_from_400_to_800_mhz_locks_to_one_period(tmp_path):
+    sys.path.insert(0, str(ROOT / "tb"))
+    import logic_bench
+    failures, _, lines = logic_bench.run(tmp_path, only=["rate_400_to_800"])
+    assert failures == 0, lines
+
+
+def test_agreement_reference_record_is_the_models_own(tmp_path, table):
+    # tests/cases/agreement_*.json come from tb/agreement_cases.py; run it again when this fails
+    import json
+    stored = json.loads((CASES / "agreement_reference.json").read_text())
+    band, lock = table.lock_point(1250.0 - 1.1)
+    fresh = runs.responses(tmp_path, table, -1.1, band, lock - 8, name="reference")
+    for name, response in stored.items():
+        count = len(response["codes"])
+        assert fresh[name]["codes"][:count] == response["codes"], name
+        assert fresh[name]["error_ps"][:count] == pytest.approx(response["error_ps"], abs=1e-3), name

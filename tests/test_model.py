@@ -1,0 +1,298 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model import agreement, detector, runs  # noqa: E402
+from model.clock import InputClock  # noqa: E402
+from model.line import LineTable, TableError, delay_per_celsius  # noqa: E402
+from model.loop import Loop, Scenario  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def table():
+    return LineTable.read(CASES / "line_table_tt.csv")
+
+
+def linear_rows(base_ps=1000.0, step_ps=10.0):
+    """Every band 1000 ps plus 10 ps a code, at the bench's codes."""
+    return [(band, code, (base_ps + 100 * band + step_ps * code) / 1e3)
+            for band in range(10) for code in (0, 1, 2, 31, 32, 33, 61, 62, 63)]
+
+
+# LINE TABLE
+def test_delay_at_measured_codes(table):
+    assert table.delay_ps(0, 0) == pytest.approx(945.639)
+    assert table.delay_ps(6, 32) == pytest.approx(2286.060)
+    assert table.delay_ps(9, 63) == pytest.approx(4204.213)
+
+
+def test_delay_between_measured_codes_is_linear(table):
+    # code 16 sits exactly halfway between 2 and 31 only in code, so 14/29 of the gap
+    low, high = table.delay_ps(2, 2), table.delay_ps(2, 31)
+    assert table.delay_ps(2, 16) == pytest.approx(low + 14 / 29 * (high - low))
+    assert table.step_ps(2, 10) == pytest.approx((high - low) / 29)
+
+
+def test_temperature_scales_every_delay(table):
+    warm = table.at(57.0)
+    assert warm.delay_ps(2, 32) == pytest.approx(table.delay_ps(2, 32) * (1 + 30 * table.delay_per_celsius))
+    assert table.at(-3.0).delay_ps(2, 32) < table.delay_ps(2, 32) < warm.delay_ps(2, 32)
+
+
+def test_a_table_measured_hot_is_not_scaled_at_its_own_temperature():
+    hot = LineTable.from_rows(linear_rows(), table_celsius=125.0)
+    assert hot.delay_ps(0, 20) == pytest.approx(1200.0)
+    assert hot.delay_ps(0, 20, 95.0) == pytest.approx(1200.0 * (1 - 30 * hot.delay_per_celsius))
+
+
+def test_delay_per_celsius_from_two_tables():
+    cold = LineTable.from_rows(linear_rows())
+    hot = cold.scaled(1.03)
+    assert delay_per_celsius(cold, hot, 30.0) == pytest.approx(1e-3)
+    with pytest.raises(ValueError):
+        delay_per_celsius(cold, hot, 0.0)
+
+
+def test_lock_point_prefers_the_band_with_margin(table):
+    # 1250 ps is band 2 code 34.4, and band 3 starts above it at 1294 ps
+    assert table.lock_point(1250.0) == (2, 34)
+    assert table.lock_code(2, 1250.0) == pytest.approx(33 + (1250.0 - 1244.952) / table.step_ps(2, 40))
+    assert table.lock_code(3, 1250.0) is None
+
+
+def test_doubled_step_keeps_its_pivot(table):
+    doubled = table.with_step(2.0, 34)
+    assert doubled.delay_ps(2, 34) == pytest.approx(table.delay_ps(2, 34))
+    assert doubled.step_ps(2, 20) == pytest.approx(2 * table.step_ps(2, 20))
+
+
+@pytest.mark.parametrize("name", ["line_table_missing_band.csv", "line_table_garbled.csv",
+                                  "line_table_no_delay.csv", "no_such_table.csv"])
+def test_bad_tables_fail(name):
+    with pytest.raises(TableError):
+        LineTable.read(CASES / name)
+
+
+def test_duplicate_and_negative_rows_fail():
+    rows = linear_rows()
+    with pytest.raises(TableError):
+        LineTable.from_rows(rows + [rows[0]])
+    with pytest.raises(TableError):
+        LineTable.from_rows([(0, 0, -1.0)] + rows[1:])
+    with pytest.raises(TableError):
+        LineTable.from_rows([(0, 0, math.nan)] + rows[1:])
+
+
+# DETECTOR
+@pytest.mark.parametrize("delay, expected", [(400, 0), (600, 1), (990, 1), (1010, 0), (1400, 0), (1600, 1)])
+def test_decision_regions_at_duty_50(delay, expected):
+    assert detector.decision(delay, 1000.0, 0.5) == expected
+
+
+@pytest.mark.parametrize("delay, expected", [(550, 0), (650, 1), (990, 1), (1010, 0), (1550, 0), (1650, 1)])
+def test_decision_regions_at_duty_40(delay, expected):
+    # increase only between 600 and 1000 ps, decrease below 600 and from 1000 to 1600 ps
+    assert detector.decision(delay, 1000.0, 0.4) == expected
+
+
+def test_decision_offset_sign():
+    # with a +20 ps offset, tap360 10 ps late still reads early, and 30 ps late does not
+    assert detector.decision(1010, 1000.0, 0.5, offset_ps=20.0) == 1
+    assert detector.decision(1030, 1000.0, 0.5, offset_ps=20.0) == 0
+    assert detector.decision(990, 1000.0, 0.5, offset_ps=-20.0) == 0
+    assert detector.decision(970, 1000.0, 0.5, offset_ps=-20.0) == 1
+
+
+def test_decision_refuses_a_bad_clock():
+    with pytest.raises(ValueError):
+        detector.decision(500, 0.0, 0.5)
+    with pytest.raises(ValueError):
+        detector.decision(500, 1000.0, 1.0)
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.5, 0.6])
+def test_sampled_waveform_matches_the_regions(duty):
+    clock = InputClock(1000.0, duty)
+    edges = clock.edges(8)
+    for delay in range(105, 2900, 50):
+        assert detector.sampled(clock, edges[-1], delay) == detector.decision(delay, 1000.0, duty), delay
+
+
+# CLOCK
+def test_period_and_phase_steps():
+    clock = InputClock(1250.0, 0.5, start_ps=0.0)
+    assert clock.edges(2) == [0.0, 1250.0]
+    clock.period_ps = 1290.0
+    assert clock.edge() == 2500.0     # the old period still ends here
+    assert clock.edge() == 3790.0
+    clock.step_phase(30.0)
+    assert clock.edge() == pytest.approx(5110.0)
+    assert clock.level(5110.0 + 644.0) == 1 and clock.level(5110.0 + 646.0) == 0
+
+
+# PHASE ERROR AND LATENCY OF THE LOOP ENGINE
+def outputs(band, fine):
+    return {"band": band, "fine": fine, "trims": [16] * 4, "qsel": 0, "qswap": False, "qen": False,
+            "locked": False, "cal_done": False, "cal_fail": False, "unknown": []}
+
+
+def engine(**settings):
+    return Loop(Scenario(name="unit", rows=linear_rows(), period_ps=1250.0, reset_cycles=0, **settings))
+
+
+def test_phase_error_per_cycle_for_a_known_table():
+    loop = engine()
+    for fine in (20, 20, 21):
+        loop.plan()
+        loop.observe(outputs(0, fine))
+    # 1200 ps and 1210 ps against 1250 ps; the bench's window holds five edges of the old code
+    assert loop.record["error_ps"][1] == pytest.approx(-50.0)
+    assert loop.record["error_ps"][2] == pytest.approx((5 * 1200 + 3 * 1210) / 8 - 1250)
+    assert loop.record["cycle_error_ps"][2] == pytest.approx((1200 + 7 * 1210) / 8 - 1250)
+
+
+def test_decision_is_loaded_in_the_cycle_of_its_code():
+    # code 20 is short (1200 ps), code 30 long (1300 ps); the model returns the decision to load
+    loop = engine()
+    made = []
+    for fine in (20, 30, 20):
+        loop.plan()
+        made.append(loop.observe(outputs(0, fine)))
+    assert made == [1, 0, 1]
+
+
+def test_extra_latency_delays_the_decision_by_one_cycle():
+    loop = engine(extra_latency=1)
+    made = []
+    for fine in (20, 30, 20, 30):
+        loop.plan()
+        made.append(loop.observe(outputs(0, fine)))
+    assert made == [0, 1, 0, 1]
+
+
+# AGREEMENT FIGURE
+def record(name):
+    """The two responses of a case file, without its note of the generator."""
+    loaded = agreement.load(CASES / f"agreement_{name}.json")
+    loaded.pop("generated_by", None)
+    return loaded
+
+
+def test_agreement_of_a_record_with_itself_is_zero():
+    figure, details = agreement.model_step_error_pct(record("reference"), record("reference"))
+    assert figure == 0.0
+    assert all(value == 0.0 for parts in details.values() for value in parts.values())
+
+
+@pytest.mark.parametrize("wrong", ["doubled_step", "extra_latency"])
+def test_wrong_models_fail_both_responses_in_both_orders(wrong):
+    for first, second in ((record("reference"), record(wrong)), (record(wrong), record("reference"))):
+        figure, details = agreement.model_step_error_pct(first, second)
+        assert figure > 20
+        for response in agreement.RESPONSES:
+            assert max(details[response].values()) > 0.2, response
+
+
+def test_doubled_step_doubles_the_rate():
+    _, details = agreement.model_step_error_pct(record("reference"), record("doubled_step"))
+    assert details["acquisition"]["rate"] == pytest.approx(1.0, abs=0.05)
+    assert details["period_step"]["rate"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_extra_latency_visits_twice_the_codes():
+    _, details = agreement.model_step_error_pct(record("reference"), record("extra_latency"))
+    assert details["acquisition"]["codes"] == pytest.approx(1.0)
+    assert details["period_step"]["codes"] == pytest.approx(1.0)
+
+
+def test_first_reversal_skips_the_launching_decrease():
+    codes = [10, 9, 10, 11, 12, 13, 12, 13, 12]
+    assert agreement.first_reversal(codes, 0) == 6
+    assert agreement.first_reversal([5, 6, 7, 8, 7, 8], 0) == 4
+
+
+@pytest.mark.parametrize("name", ["truncated", "no_period_step", "no_such_record"])
+def test_bad_record_files_fail(name):
+    with pytest.raises(agreement.RecordError):
+        agreement.model_step_error_pct(record("reference"), record(name))
+
+
+def test_bad_record_contents_fail():
+    good = record("reference")
+    short = {key: dict(value) for key, value in good.items()}
+    short["acquisition"]["codes"] = short["acquisition"]["codes"][:12]
+    short["acquisition"]["error_ps"] = short["acquisition"]["error_ps"][:12]
+    unequal = {key: dict(value) for key, value in good.items()}
+    unequal["period_step"]["error_ps"] = unequal["period_step"]["error_ps"][:-1]
+    missing = {key: dict(value) for key, value in good.items()}
+    missing["acquisition"]["error_ps"] = [math.nan] + missing["acquisition"]["error_ps"][1:]
+    still = {key: dict(value) for key, value in good.items()}
+    still["acquisition"]["codes"] = [still["acquisition"]["codes"][2]] * len(still["acquisition"]["codes"])
+    for bad in (short, unequal, missing, still):
+        with pytest.raises(agreement.RecordError):
+            agreement.model_step_error_pct(good, bad)
+        with pytest.raises(agreement.RecordError):
+            agreement.model_step_error_pct(bad, good)
+
+
+def scaled_response(record_, name, factor):
+    out = {key: dict(value) for key, value in record_.items()}
+    out[name]["error_ps"] = [factor * error for error in out[name]["error_ps"]]
+    return out
+
+
+def test_agreement_takes_the_worse_response_in_both_orders():
+    reference = record("reference")
+    worse_acquisition = scaled_response(reference, "acquisition", 1.3)
+    worse_step = scaled_response(reference, "period_step", 1.5)
+    assert agreement.model_step_error_pct(reference, worse_acquisition)[0] == pytest.approx(30.0)
+    assert agreement.model_step_error_pct(reference, worse_step)[0] == pytest.approx(50.0)
+
+
+# WORST CASES OF THE BENCH FIGURES
+class CannedLogic:
+    """Stands in for the built logic, with a lock or settle cycle chosen per scenario name."""
+
+    def __init__(self, cycles):
+        self.cycles = cycles
+
+    def run(self, scenario):
+        count = scenario.cycles
+        for key, cycle in self.cycles.items():
+            if key in scenario.name:
+                break
+        else:
+            raise KeyError(scenario.name)
+        if scenario.name.startswith("cold"):
+            return {"locked_at": cycle, "events": [], "record": {
+                "band": [2] * count, "fine": [34] * count}}
+        writes = {address: data for _, address, data in scenario.writes}
+        release = scenario.writes[-1][0]
+        wake = scenario.events[0]["when"]["cycle"]
+        held = (writes[1], writes[2])
+        band = [held[0]] * count
+        fine = [held[1]] * (wake + cycle) + [held[1] + 5] * (count - wake - cycle)
+        assert release < wake
+        return {"locked_at": None, "events": [], "record": {
+            "band": band, "fine": fine, "wake_ps": [0.0] * wake + [1e4] + [0.0] * (count - wake - 1)}}
+
+
+@pytest.mark.parametrize("duties", [(0.4, 0.6), (0.6, 0.4)])
+def test_cold_lock_takes_the_worst_duty(table, duties):
+    logic = CannedLogic({"duty40": 50, "duty60": 30})
+    # the canned lock sits at band 2 code 34, so the table is scaled to put it at one period
+    line = table.scaled(2500.0 / table.delay_ps(2, 34))
+    assert runs.cold_lock_cycles(line, 0.0, logic, duties=duties) == 50
+
+
+@pytest.mark.parametrize("periods", [(2500.0, 1250.0), (1250.0, 2500.0)])
+def test_relock_takes_the_worst_period(table, periods):
+    logic = CannedLogic({"2500ps": 12, "1250ps": 7})
+    # wake wait: 10 ns is one divided cycle at either rate; settled 16 cycles before the end
+    assert runs.relock_cycles(table, 0.0, logic, celsius=125.0, periods=periods) == 1 + 12

@@ -1,7 +1,7 @@
 renquad_ctrl cosim smoke test
 
 * Run from the folder that holds renquad_ctrl_cosim.vvp, built with
-* iverilog -g2012 -s renquad_ctrl_cosim -o renquad_ctrl_cosim.vvp rtl/renquad_ctrl.sv rtl/renquad_ctrl_cosim.sv
+* iverilog -g2012 -s renquad_ctrl_cosim -o renquad_ctrl_cosim.vvp rtl/*.sv
 
 .param vdd=1.8
 .param period=10n

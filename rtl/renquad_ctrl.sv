@@ -189,6 +189,7 @@ module renquad_ctrl (
         .cal_request     (cal_request),
         .cal_wait        (cal_wait),
         .move_blocked    (move_blocked),
+        .probe_first_longer (trim1 >= trim2),
         .cal_start       (cal_start),
         .calibrating     (calibrating),
         .qsel            (qsel),

@@ -12,6 +12,8 @@ module cal_tb;
     localparam logic [3:0] ADDR_BAND     = 4'd1;
     localparam logic [3:0] ADDR_FINE     = 4'd2;
     localparam logic [3:0] ADDR_STATUS   = 4'd3;
+    localparam logic [3:0] ADDR_TRIM1    = 4'd6;
+    localparam logic [3:0] ADDR_TRIM2    = 4'd7;
     localparam logic [3:0] ADDR_CAL_WAIT = 4'd12;
 
     logic        clk_enable = 1'b1;
@@ -61,11 +63,13 @@ module cal_tb;
     // SENSOR MODEL
     // Path 1 carries the first spacing of the pair with qswap low and the second with qswap high.
     // The comparator fires on clk_div while qen is high, reads path 1 plus an offset against
-    // path 2 with seeded noise, and gives a random answer until the filters have settled.
+    // path 2 with seeded noise, and gives a random answer until the filters have settled. A
+    // stuck comparator holds qcmp at stuck_level whatever qen does.
     real offset_ps = 1.5;
     real noise_ps = 0.5;
     int  seed = 11;
     int  strobes = 0;
+    int  stuck_level = -1;
 
     function automatic real normal_ps(input real sigma);
         return sigma * $dist_normal(seed, 0, 1000) / 1000.0;
@@ -85,10 +89,16 @@ module cal_tb;
             path2  = qswap ? first : second;
             if (strobes > SETTLE_STROBES) answer = path1 + offset_ps + normal_ps(noise_ps) > path2;
             else                          answer = $random(seed) & 1;
+            if (stuck_level >= 0)         answer = stuck_level[0];
             #2.5 qcmp = answer;
         end else begin
             strobes = 0;
         end
+    end
+
+    initial begin
+        #1;
+        if (stuck_level >= 0) qcmp = stuck_level[0];
     end
 
     // SENSOR PROTOCOL
@@ -317,6 +327,90 @@ module cal_tb;
         if (value[3:1] != 3'b000) fail($sformatf("STATUS %h after the restart stopped the calibration", value));
     endtask
 
+    // Every decision of a stuck comparator ties. The logic must then push pair 0 and, when the
+    // comparator still does not follow the chop, set cal_fail and put the trims back.
+    task automatic case_stuck(input int level);
+        int cycles;
+        int fine_before;
+        int trim1_lowest = 16;
+        int trim1_highest = 16;
+        stage_error = '{3.0, -3.0, 2.0, -2.0};
+        stuck_level = level;
+        start_locked();
+        write_reg(ADDR_CTRL, 8'h02);
+        cycles = 0;
+        while (!cal_done && cycles < 20000) begin
+            @(posedge clk_div);
+            #1 begin
+                if (int'(trim1) < trim1_lowest) trim1_lowest = int'(trim1);
+                if (int'(trim1) > trim1_highest) trim1_highest = int'(trim1);
+            end
+            cycles++;
+        end
+        report(cycles);
+        $display("cal_tb trim1_range %0d %0d", trim1_lowest, trim1_highest);
+        if (!cal_done || !cal_fail) fail($sformatf("comparator stuck at %0d did not set cal_fail", level));
+        if ({trim1, trim2, trim3, trim4} != {4{5'd16}}) fail("trims not restored after cal_fail");
+        if (trim1_highest - trim1_lowest != 8) fail("the sensor probe did not move pair 0 by 8 codes");
+        if (!locked) fail("lock lost with cal_fail");
+        if (qen) fail("qen left high after cal_fail");
+
+        // the loop keeps tracking
+        fine_before = 0;
+        for (int k = 0; k < 63; k++) fine_before += fine_therm[k];
+        @(posedge clk_div);
+        #1 begin
+            int fine_after = 0;
+            for (int k = 0; k < 63; k++) fine_after += fine_therm[k];
+            if (fine_after == fine_before) fail("loop stopped tracking after cal_fail");
+        end
+
+        // a second request fails in the same way
+        write_reg(ADDR_CTRL, 8'h02);
+        repeat (2) @(posedge clk_div);
+        if (cal_done || cal_fail) fail("flags not cleared by a new request");
+        wait_done(20000, cycles);
+        if (!cal_done || !cal_fail) fail("second calibration with a stuck comparator did not fail");
+    endtask
+
+    // Equal spacings leave a good comparator inside its offset, so every sample reads 1. The
+    // probe must find that it follows the chop, and the calibration must end clean.
+    task automatic case_balanced;
+        int cycles;
+        stage_error = '{0.0, 0.0, 0.0, 0.0};
+        start_locked();
+        write_reg(ADDR_CTRL, 8'h02);
+        wait_done(20000, cycles);
+        report(cycles);
+        if (!cal_done || cal_fail) fail("calibration of a balanced sensor did not finish cleanly");
+        if ({trim1, trim2, trim3, trim4} != {4{5'd16}}) fail("balanced sensor left with moved trims");
+        if (qen) fail("qen left high after calibration");
+    endtask
+
+    // With trim2 above trim1 the probe takes its codes from trim2. An override stops the probe,
+    // and its moves are undone before the calibration goes idle with both flags clear.
+    task automatic case_probe_abort;
+        logic [7:0] status;
+        stage_error = '{3.0, -3.0, 2.0, -2.0};
+        stuck_level = 1;
+        start_locked();
+        write_reg(ADDR_TRIM1, 8'd12);
+        write_reg(ADDR_TRIM2, 8'd20);
+        write_reg(ADDR_CTRL, 8'h02);
+        for (int cycle = 0; cycle < 5000 && trim1 > 5'd9 && trim2 > 5'd17; cycle++) @(posedge clk_div);
+        #1 if (trim1 != 5'd15 || trim2 != 5'd17)
+            fail($sformatf("probe moved the trims to %0d %0d", trim1, trim2));
+        write_reg(ADDR_CTRL, 8'h01);
+        @(posedge clk_div);
+        #1 if (qen) fail("qen still high one edge after the override");
+        repeat (10) @(posedge clk_div);
+        #1 if (trim1 != 5'd12 || trim2 != 5'd20) fail($sformatf("probe left trims at %0d %0d", trim1, trim2));
+        read_reg(ADDR_STATUS, status);
+        if (status[3:1] != 3'b000) fail($sformatf("STATUS %h after the override stopped the probe", status));
+        repeat (50) @(posedge clk_div);
+        if (qen || cal_done || trim1 != 5'd12 || trim2 != 5'd20) fail("calibration continued under the override");
+    endtask
+
     logic [8 * 16 - 1:0] name = "none";
 
     initial begin
@@ -325,6 +419,10 @@ module cal_tb;
         else if (name == "cannot_succeed") case_cannot_succeed();
         else if (name == "wait")           case_wait();
         else if (name == "sequence")       case_sequence();
+        else if (name == "stuck_low")      case_stuck(0);
+        else if (name == "stuck_high")     case_stuck(1);
+        else if (name == "balanced")       case_balanced();
+        else if (name == "probe_abort")    case_probe_abort();
         else fail($sformatf("unknown case %0s", name));
 
         // REPORT

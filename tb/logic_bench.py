@@ -190,13 +190,16 @@ def rate_case(logic, table, first_ps, second_ps, standby):
     return result, f"{held}, within one code {settled - start} cycles after the change"
 
 
-def calibration_case(logic, table, beyond, standby=False):
+def calibration_case(logic, table, beyond, standby=False, stuck=None):
     sensor = {"mode": "spacing", "skews_ps": SKEWS_FAIL_PS if beyond else SKEWS_PS, "trim_step_ps": TRIM_STEP_PS}
+    if stuck is not None:
+        sensor = {"mode": "stuck", "level": stuck}
     writes = {"kind": "writes", "writes": [(REG_CAL_WAIT, CAL_WAIT), (REG_CTRL, CAL_REQUEST)]}
     events = [writes, {"kind": "quad", "quad": sensor}]
     if standby:
         events.append({"kind": "standby", "duration_ns": 200.0})
-    name = "cal_fail" if beyond else "cal_standby" if standby else "cal_pass"
+    name = ("cal_fail" if beyond else f"cal_stuck_{'high' if stuck else 'low'}" if stuck is not None
+            else "cal_standby" if standby else "cal_pass")
     case, _ = lock_then(table, runs.PERIOD_800_PS, name, events, after=CAL_CYCLES)
     case.events[0]["when"] = {"cycle": case.writes[-1][0] + 1, "locked_for": HOLD}
     case.events[1]["when"] = {"cycle": 0}
@@ -210,6 +213,11 @@ def calibration_case(logic, table, beyond, standby=False):
     check(done is not None, f"cal_done never rose in {CAL_CYCLES} cycles")
     if beyond:
         check(record["cal_fail"][-1] == 1, "cal_fail is not set")
+    elif stuck is not None:
+        # The sensor probe moves pair 0 and puts it back, so the trims end where they started.
+        check(record["cal_fail"][-1] == 1, "cal_fail is not set")
+        check(record["trims"][-1] == [TRIM_MID] * 4, f"trims {record['trims'][-1]} not restored")
+        check(len(set(record["fine"][done:])) > 1, "the fine code stopped moving after cal_fail")
     else:
         check(record["cal_fail"][-1] == 0, "cal_fail is set")
         stages = [skew + (trim - TRIM_MID) * TRIM_STEP_PS for skew, trim in zip(SKEWS_PS, record["trims"][-1])]
@@ -254,6 +262,8 @@ def cases(table, report):
     out.append(("cal_pass", calibration_case, (table, False)))
     out.append(("cal_fail", calibration_case, (table, True)))
     out.append(("cal_standby", calibration_case, (table, False, True)))
+    for level in (0, 1):
+        out.append((f"cal_stuck_{'high' if level else 'low'}", calibration_case, (table, False, False, level)))
     for period in (runs.PERIOD_400_PS, runs.PERIOD_800_PS):
         out.append((f"relock_{1e6 / period:.0f}", relock_case, (table, period)))
     return out

@@ -107,6 +107,28 @@ def test_reset_case_counts_an_unknown_output(tmp_path):
     assert unknown == 1 and failures == 1, lines
 
 
+def test_stuck_comparator_cases_catch_a_logic_without_the_probe(tmp_path):
+    sys.path.insert(0, str(ROOT / "tb"))
+    import logic_bench
+    from model.cosim import sources
+
+    check = "if (chop_seen || chop_followed) begin"
+    files, patched = [], False
+    for path in sources():
+        text = path.read_text()
+        if check in text:
+            text = "// Deliberate test bug: no sensor probe.\n" + text.replace(check, "if (1'b1) begin")
+            patched = True
+        files.append(tmp_path / path.name)
+        files[-1].write_text(text)
+    if not patched:
+        pytest.fail("no source holds the sensor probe condition; update this patch")
+    only = ["cal_stuck_low", "cal_stuck_high"]
+    failures, _, lines = logic_bench.run(tmp_path / "run", only=only, files=files)
+    assert failures == 2, lines
+    assert all("cal_fail is not set" in line for line in lines), lines
+
+
 @pytest.mark.xfail(strict=True, reason="the logic has no harmonic check yet, so the line holds two periods")
 def test_rate_change_from_400_to_800_mhz_locks_to_one_period(tmp_path):
     sys.path.insert(0, str(ROOT / "tb"))
@@ -119,6 +141,8 @@ def test_agreement_reference_record_is_the_models_own(tmp_path, table):
     # tests/cases/agreement_*.json come from tb/agreement_cases.py; run it again when this fails
     import json
     stored = json.loads((CASES / "agreement_reference.json").read_text())
+    stored.pop("generated_by", None)
+    assert sorted(stored) == ["acquisition", "period_step"]
     band, lock = table.lock_point(1250.0 - 1.1)
     fresh = runs.responses(tmp_path, table, -1.1, band, lock - 8, name="reference")
     for name, response in stored.items():

@@ -296,3 +296,36 @@ def test_relock_takes_the_worst_period(table, periods):
     logic = CannedLogic({"2500ps": 12, "1250ps": 7})
     # wake wait: 10 ns is one divided cycle at either rate; settled 16 cycles before the end
     assert runs.relock_cycles(table, 0.0, logic, celsius=125.0, periods=periods) == 1 + 12
+
+
+# QUADRATURE SENSOR
+def sensor_reads(settings, trims, qsel, qswap, qen=True):
+    from model.quad import Sensor
+    sensor = Sensor(settings)
+    sensor.observe({"qen": qen, "qsel": qsel, "qswap": qswap, "trims": trims}, 1250.0, 1250.0)
+    return sensor.output()
+
+
+def test_sensor_swap_inverts_the_spacing_and_not_the_offset():
+    # stage S1 5 ps slow: pair 0 reads its first spacing longer, and the swap reverses that
+    skewed = {"skews_ps": [5.0, 0.0, 0.0, 0.0]}
+    assert [sensor_reads(skewed, [16] * 4, 0, swap) for swap in (False, True)] == [1, 0]
+    # one trim code off S1 and onto S2 is 2.8 ps of difference, so two codes reverse it
+    assert [sensor_reads(skewed, [14, 18, 16, 16], 0, swap) for swap in (False, True)] == [0, 1]
+    # equal spacings inside the null offset read the offset's sign at both swap values
+    balanced = {"null_ps": 1.5}
+    assert [sensor_reads(balanced, [16] * 4, 0, swap) for swap in (False, True)] == [1, 1]
+    assert sensor_reads(skewed, [16] * 4, 0, False, qen=False) == 0
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_stuck_sensor_holds_its_level(level):
+    settings = {"mode": "stuck", "level": level, "skews_ps": [5.0, 0.0, 0.0, 0.0]}
+    for qswap in (False, True):
+        for qen in (False, True):
+            assert sensor_reads(settings, [16] * 4, 0, qswap, qen) == level
+
+
+def test_unknown_sensor_mode_fails():
+    with pytest.raises(ValueError):
+        sensor_reads({"mode": "open"}, [16] * 4, 0, False)

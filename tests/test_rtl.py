@@ -18,7 +18,8 @@ SMOKE_ERRORS = ("code_errors", "band_errors", "rdata_errors", "lock_errors", "fa
 SMOKE_CYCLES = 36
 
 CTRL_CASES = ("override", "latency", "lock", "range_end", "table", "search", "walk", "wake")
-CAL_CASES = ("converge", "cannot_succeed", "wait", "sequence")
+CAL_CASES = ("converge", "cannot_succeed", "wait", "sequence", "stuck_low", "stuck_high", "balanced",
+             "probe_abort")
 
 LATCH_CELLS = ("t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlr* t:sky130_fd_sc_hd__dlclkp* "
                "t:sky130_fd_sc_hd__sdlclkp* t:sky130_fd_sc_hd__lpflow_inputisolatch*")
@@ -300,6 +301,23 @@ MUTANTS = {
     "no chopping": ("cal_tb", "converge",
                     "assign sample_first_longer = cal_half ? !qcmp : qcmp;",
                     "assign sample_first_longer = qcmp;"),
+    "stuck low comparator passes": ("cal_tb", "stuck_low",
+                                    "if (chop_seen || chop_followed) begin", "if (1'b1) begin"),
+    "stuck high comparator passes": ("cal_tb", "stuck_high",
+                                     "if (chop_seen || chop_followed) begin", "if (1'b1) begin"),
+    "probe left in the trims": ("cal_tb", "stuck_low",
+                                "move_apply       = !move_blocked;", "move_apply       = 1'b0;"),
+    "probe direction reversed": ("cal_tb", "probe_abort",
+                                 ".probe_first_longer (trim1 >= trim2),", ".probe_first_longer (trim1 < trim2),"),
+    "probe kept after an abort": ("cal_tb", "probe_abort",
+                                  "cal_state_next     = probing ? CAL_RESTORE : CAL_IDLE;",
+                                  "cal_state_next     = CAL_IDLE;"),
+    # Sixteen equal samples are also what a good comparator gives inside its offset.
+    "every unchopped decision fails": ("cal_tb", "balanced",
+                                       "if (chop_followed) chop_seen_next = 1'b1;",
+                                       "if (chop_followed) chop_seen_next = 1'b1;\n"
+                                       "                            else begin cal_fail_next = 1'b1; "
+                                       "cal_done_next = 1'b1; cal_state_next = CAL_IDLE; end"),
 }
 
 

@@ -80,9 +80,22 @@ Pair p (qsel = p) compares spacing p+1 with spacing p+2 of the rising edges, whe
 
 One decision is made in two halves, with qswap at 0 and then at 1. In each half qen rises, CAL_WAIT cycles pass, and qcmp is sampled at eight edges. qcmp is the comparator's output from the strobe at the previous edge. A sample with qswap at 0 counts for the first spacing when qcmp is 1, and with qswap at 1 when qcmp is 0. Of the 16 samples, more than 8 for the first spacing means it is longer, fewer than 8 means the second is longer, and exactly 8 is a tie. qen falls at the edge of the last sample of a half, qsel and qswap change at the next edge, and qen rises at the edge after that, so qsel and qswap never move while qen is high.
 
-Each pair in turn walks its tap one code per decision until the decision reverses or ties. A reversal after a single move undoes that move, so a tap already at its best code ends its turn unchanged. Passes over pairs 0 to 3 repeat until a whole pass leaves every trim unchanged, and then cal_done is set. A decision that calls for a move of a trim already at 0 or 31 sets cal_fail and cal_done and ends the calibration, and so does a 16th pass that still changes a trim. A write of CTRL bit 1 clears both flags when the new calibration starts. The override, a restart and loss of lock stop a calibration with qen low and leave both flags at 0.
+Each pair in turn walks its tap one code per decision until the decision reverses or ties. A reversal after a single move undoes that move, so a tap already at its best code ends its turn unchanged. Passes over pairs 0 to 3 repeat until a whole pass leaves every trim unchanged, and then cal_done is set. A decision that calls for a move of a trim already at 0 or 31 sets cal_fail and cal_done and ends the calibration, and so does a 16th pass that still changes a trim. These two failures leave the trims where the walk put them. A write of CTRL bit 1 clears both flags when the new calibration starts. The override, a restart and loss of lock stop a calibration with qen low and leave both flags at 0.
 
 The default CAL_WAIT of 32 covers the sensor's 320 ns settling at 800 MHz and gives twice that at 400 MHz. A decision then takes 2 × (1 + 33 + 8) = 84 cycles. CAL_WAIT must be at least 1, because with 0 the first sample would come before the first strobe.
+
+### Sensor probe
+
+A comparator that follows the chop reads both levels within a decision, because the spacing difference changes sign with qswap. A comparator stuck at either level reads 16 equal samples, which count as a tie on every pair, so its passes end without a move. A working comparator also reads 16 equal samples when the spacing difference is smaller than its own offset, which the chop does not invert (about 1.5 ps sigma at 800 MHz and 2.9 ps at 400 MHz, while one trim code moves the difference by 2.8 ps). A single decision with equal samples is therefore not a failure.
+
+When the passes end and no decision of the calibration read both levels, the sensor is probed on pair 0 before cal_done is set:
+
+- The pair 0 tap moves one code a decision, taking a code from trim1 when trim1 is at least trim2 and from trim2 otherwise.
+- The probe stops at the first decision that reads both levels, or after 8 codes (22 ps of difference), or when a move would take trim1 or trim2 past 0 or 31.
+- The probe's moves are undone at one code a cycle with qen low, and cal_done is then set.
+- cal_fail is set with cal_done unless a decision of the probe read both levels.
+
+A decision with equal samples is always a tie, so no trim moves before a probe. A failed probe therefore leaves the trims at the values they had when the calibration started, unless a trim register was written in the meantime. The loop keeps tracking throughout. A stuck comparator sets cal_fail after 13 decisions (one pass and 9 probe decisions), about 1100 cycles with the default CAL_WAIT. A working sensor with every pair inside its offset, as on a repeated calibration of settled trims, passes the probe after one or two codes and ends with its trims unchanged. The override, a restart or loss of lock during a probe ends it in the same way with both flags at 0, and STATUS bit 3 stays 1 while the moves are undone. A wake during the undoing is ignored.
 
 ## Reset
 

@@ -8,13 +8,14 @@ import numpy
 
 BANDS = range(10)
 
-# Single-code steps at both node parities near both ends and the middle of a band
-# (code 0 to 1 adds unit 0 on half cell A, 1 to 2 adds unit 1 on half cell B, and so on).
-CODES = (0, 1, 2, 31, 32, 33, 61, 62, 63)
+# Single-code steps at both node parities near both ends of a band (code 0 to 1 adds unit 0 on
+# half cell A, 1 to 2 adds unit 1 on half cell B, and so on). The curve between codes 2 and 61 is
+# close to straight, so the overlap is read from it.
+CODES = (0, 1, 2, 61, 62, 63)
 
 # Extra periods in the window of a code that follows a jump (or the quiet line), so that the
 # measured edge follows an edge of the same code. The half cells keep some memory of the last edge.
-WARMUP = {0: 2, 31: 1, 61: 1}
+WARMUP = {0: 2, 61: 1}
 
 PERIOD_MIN_NS = 1.25
 SOURCE_EDGE_PS = 50.0
@@ -24,12 +25,12 @@ CODE_SETTLE_NS = 0.3  # code line edge plus the stage code buffers
 # Against 12.5 ps steps, 25 ps reads every delay about 7 ps long with a 1 ps spread between edges,
 # and 50 ps moves single delays by up to 15 ps.
 STEP_MAX_PS = 25.0
-JOBS = 1
+JOBS = 4  # bands side by side, one ngspice thread each
 
 # Expected line delay at code 32 from the schematic, typical corner, and the corner factors. They
 # set the clock period and the code hold only, and every measured edge is checked against its window.
-EXPECTED_NS = (1.03, 1.09, 1.24, 1.44, 1.68, 1.96, 2.30, 2.69, 3.16, 3.72)
-CORNER_SCALE = {"tt": 1.0, "ss": 1.35, "ff": 0.72}
+EXPECTED_NS = (0.89, 1.00, 1.16, 1.35, 1.56, 1.82, 2.13, 2.51, 2.98, 3.58)
+CORNER_SCALE = {"tt": 1.0, "ss": 1.33, "ff": 0.76}
 
 # BENCH LOADS
 LOADS_FF = {"clk0": 25, "clk90": 25, "clk180": 25, "clk270": 25, "det0": 5, "det360": 5, "aux0": 15}
@@ -43,16 +44,19 @@ class SweepError(RuntimeError):
         self.partial = partial  # table of the bands that did measure, for diagnosis only
 
 
-def plan(band, corner_name, extra_hold=0):
-    """Clock period, periods per code, expected delay and expected tap0 launch delay for one band."""
+def plan(band, corner_name, extra_hold=0, period_ns=None, hold=1):
+    """Clock period, periods per code, expected delay and expected tap0 launch delay for one band.
+
+    period_ns and hold clock the line as the loop does instead, for a sweep the model reads.
+    """
     expected = EXPECTED_NS[band] * CORNER_SCALE.get(corner_name, max(CORNER_SCALE.values()))
     longest = 1.2 * expected  # code 63 with margin
     guard = 0.1 + 0.05 * expected
     window = longest + CODE_SETTLE_NS + 2 * guard
-    # A band is clocked at its own delay, as in lock. Bands above 2.5 ns never lock, and a 2.5 ns
-    # clock leaves their slow nodes short of the rail, which skews the duty cycle until pulses vanish.
-    period = max(expected, PERIOD_MIN_NS)
-    hold = math.ceil(window / period) + extra_hold
+    # The period just exceeds a code window, so one edge measures a code and the line is never
+    # clocked faster than its delay. A retry holds each code for one more period.
+    period = max(window, PERIOD_MIN_NS) if period_ns is None else period_ns
+    hold = hold + extra_hold
     launch = 0.25 * expected + 0.03  # source edge to tap0, through S0
     return {"period": period, "hold": hold, "expected": expected, "longest": longest,
             "launch": launch, "guard": guard}
@@ -62,16 +66,16 @@ def thermometer(code, width):
     return [1 if k < code else 0 for k in range(width)]
 
 
-def deck(header_path, netlist_path, line_path, band, timing, data_path):
+def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CODES, step_ps=STEP_MAX_PS):
     """Text of one band's transient, the time at which each code is applied and the pulse count."""
     period, hold = timing["period"], timing["hold"]
     start = 0.5  # ns, first source edge
 
     # Each code is applied just ahead of the tap0 edge that opens its window.
-    holds = [hold + WARMUP.get(code, 0) for code in CODES]
-    firsts = [sum(holds[:i]) for i in range(len(CODES))]
+    holds = [hold + WARMUP.get(code, 0) for code in codes]
+    firsts = [sum(holds[:i]) for i in range(len(codes))]
     changes = [0.0] + [start + firsts[i] * period + timing["launch"] - CODE_SETTLE_NS - timing["guard"]
-                       for i in range(1, len(CODES))]
+                       for i in range(1, len(codes))]
     pulses = sum(holds)
     stop = start + (pulses - 1) * period + timing["launch"] + timing["longest"] + 0.5
 
@@ -99,9 +103,9 @@ def deck(header_path, netlist_path, line_path, band, timing, data_path):
         lines.append("vband%d band_%d 0 {vdd*%d}" % (k, k, level))
     code_edge = CODE_EDGE_PS * 1e-3
     for k in range(63):
-        levels = [thermometer(code, 63)[k] for code in CODES]
+        levels = [thermometer(code, 63)[k] for code in codes]
         points = ["0 {vdd*%d}" % levels[0]]
-        for i in range(1, len(CODES)):
+        for i in range(1, len(codes)):
             if levels[i] != levels[i - 1]:
                 points.append("%.4fn {vdd*%d} %.4fn {vdd*%d}" % (
                     changes[i], levels[i - 1], changes[i] + code_edge, levels[i]))
@@ -125,7 +129,7 @@ def deck(header_path, netlist_path, line_path, band, timing, data_path):
               ".control",
               "set num_threads=1",
               "save v(supply) v(xline.tap0) v(xline.tap360)",
-              "tran %.4fp %.4fn" % (STEP_MAX_PS, stop),
+              "tran %.4fp %.4fn" % (step_ps, stop),
               "wrdata %s v(supply) v(xline.tap0) v(xline.tap360)" % data_path,
               ".endc",
               ".end"]
@@ -140,7 +144,7 @@ def rising_edges(time, voltage, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def measure(data_path, changes, pulses):
+def measure(data_path, changes, pulses, codes=CODES):
     """Pair every tap360 rising edge with the tap0 edge that launched it; one delay per code."""
     try:
         data = numpy.loadtxt(data_path)
@@ -162,7 +166,7 @@ def measure(data_path, changes, pulses):
     settle = CODE_SETTLE_NS * 1e-9
     bounds = [c * 1e-9 for c in changes[1:]] + [math.inf]
     result = []
-    for i, code in enumerate(CODES):
+    for i, code in enumerate(codes):
         opens = changes[i] * 1e-9 + (settle if i else 0.0)
         valid = [n for n in range(pulses) if tap0[n] >= opens and tap360[n] <= bounds[i]]
         if not valid:
@@ -173,11 +177,12 @@ def measure(data_path, changes, pulses):
 
 def run_band(job):
     """One band; a band whose windows held no whole edge is run once more with a longer hold."""
-    header_path, netlist_path, line_path, workdir, corner_name, band = job
+    header_path, netlist_path, line_path, workdir, corner_name, band, clocking = job
     for extra_hold in (0, 1):
-        timing = plan(band, corner_name, extra_hold)
+        timing = plan(band, corner_name, extra_hold, period_ns=clocking["period_ns"], hold=clocking["hold"])
         stem = os.path.join(workdir, "line_%s_band%d_hold%d" % (corner_name, band, timing["hold"]))
-        text, changes, pulses = deck(header_path, netlist_path, line_path, band, timing, stem + ".txt")
+        text, changes, pulses = deck(header_path, netlist_path, line_path, band, timing, stem + ".txt",
+                                     codes=clocking["codes"], step_ps=clocking["step_ps"])
         with open(stem + ".sp", "w") as handle:
             handle.write(text)
         if os.path.exists(stem + ".txt"):
@@ -187,7 +192,7 @@ def run_band(job):
                                     cwd=workdir, env=environment(header_path)).returncode
         if status != 0:
             raise SweepError("ngspice failed on %s.sp (exit %d), see %s.log" % (stem, status, stem))
-        points = measure(stem + ".txt", changes, pulses)
+        points = measure(stem + ".txt", changes, pulses, codes=clocking["codes"])
         if points is not None:
             return band, timing, points
     raise SweepError("%s: a code window holds no whole edge" % stem)
@@ -201,8 +206,14 @@ def environment(header_path):
     return env
 
 
-def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands=BANDS, jobs=JOBS):
-    """Measure the line at one corner and return the delay table with a note of the method."""
+def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands=BANDS, jobs=JOBS, codes=CODES,
+          step_ps=STEP_MAX_PS, period_ns=None, hold=1):
+    """Measure the line at one corner and return the delay table with a note of the method.
+
+    codes, step_ps, period_ns and hold replace the blocks bench's own settings, so that the loop bench
+    can read the codes near lock at the loop's clock and time step.
+    """
+    clocking = {"codes": tuple(codes), "step_ps": step_ps, "period_ns": period_ns, "hold": hold}
     line_path = line_path or os.path.join(REPOSITORY, "analog", "line.spice")
     for path in (header_path, netlist_path, line_path):
         if not os.path.isfile(path):
@@ -210,10 +221,10 @@ def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands
     os.makedirs(workdir, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     jobs_list = [(os.path.abspath(header_path), os.path.abspath(netlist_path), os.path.abspath(line_path),
-                  os.path.abspath(workdir), corner_name, band) for band in bands]
+                  os.path.abspath(workdir), corner_name, band, clocking) for band in bands]
     # Longest bands first keeps the pool busy to the end. Every band runs even when one fails, so
     # that the error lists all failures and carries the bands that did measure.
-    jobs_list.sort(key=lambda job: -EXPECTED_NS[job[-1]])
+    jobs_list.sort(key=lambda job: -EXPECTED_NS[job[-2]])
     results, failures = [], []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_band, job) for job in jobs_list]
@@ -238,15 +249,17 @@ def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands
     table["cpu_seconds"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     table["method"] = (
         "One transient a band on the schematic line with its tap loads, from a quiet line, with a "
-        "continuous clock through %g ohm with %g ps edges at the listed period (the band's expected "
-        "delay at code 32, at least 1.25 ns). The fine code steps through %s with every trim at 16, "
+        "continuous clock through %g ohm with %g ps edges at the listed period (%s). The "
+        "fine code steps through %s with every trim at 16, "
         "each code held for the listed number of periods and applied just ahead of a tap0 edge, with "
         "extra periods after the quiet line and after each jump. Delay is tap0 to "
         "tap360 at half the supply on rising edges, each tap360 edge paired by index with the tap0 edge "
         "that launched it, both counts equal to the source pulses. Each code uses the last edge launched "
         "at least %g ns after its code change that arrives before the next change. Trap, steps of at "
-        "most %g ps." % (SOURCE_OHMS, SOURCE_EDGE_PS, ", ".join(map(str, CODES)), CODE_SETTLE_NS,
-                        STEP_MAX_PS))
+        "most %g ps." % (SOURCE_OHMS, SOURCE_EDGE_PS,
+                         "1.2 times the band's expected delay at code 32 plus the code settling time and "
+                         "guards, at least 1.25 ns" if period_ns is None else "the loop's clock",
+                         ", ".join(map(str, codes)), CODE_SETTLE_NS, step_ps))
     if failures:
         raise SweepError("; ".join(failures), partial=table)
     return table

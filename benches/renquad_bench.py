@@ -9,18 +9,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop_deck  # noqa: E402
-import measure  # noqa: E402
+sys.path.insert(0, str(ROOT))
 
-LOOP_PERIOD_S = 1.25e-9
-LOCK_DELAY_NS = 1.25
-START_OFFSET_CODES = 8
-LOCK_BANDS = 2
+import measure  # noqa: E402
+from model import runs  # noqa: E402
 
 
 # ENVIRONMENT
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"renquad_bench: {', '.join(missing)} not set; run it through signoff")
@@ -40,6 +37,7 @@ def cpu_minutes():
 # BLOCKS
 def blocks(env, folder):
     import detector_offset
+    import duty_check
     import line_sweep
 
     table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"])
@@ -52,31 +50,30 @@ def blocks(env, folder):
 
     offset = detector_offset.offset(env["header"], env["netlist"], folder / "detector", env["corner"])
     emit("detector_offset_ps", offset["detector_offset_ps"])
+
+    # MODEL ON THIS RUN'S LINE AND DETECTOR
+    line_csv = folder / "line" / "line_table.csv"
+    emit("cold_lock_cycles", runs.cold_lock_cycles(line_csv, offset["detector_offset_ps"], folder / "model"), "cycles")
+    emit("relock_cycles", runs.relock_cycles(line_csv, offset["detector_offset_ps"], folder / "model",
+                                             celsius=float(env["temp"])), "cycles")
+
+    duty = duty_check.check(env["header"], env["netlist"], folder / "duty", env["corner"], table)
+    for case in duty["cases"]:
+        shown = {name: "none" if case[name] is None else f"{case[name]:.1f}"
+                 for name in ("duty_high_error_ps", "tap_order_error_pct")}
+        print(f"duty case {case['period_ns']} ns {case['duty']:.0%}: band {case['band']} code {case['code']}, "
+              f"duty_high_error_ps {shown['duty_high_error_ps']}, tap_order_error_pct {shown['tap_order_error_pct']}, "
+              f"missing_pulses {case['missing_pulses']}", flush=True)
+    for name in ("duty_high_error_ps", "tap_order_error_pct", "missing_pulses"):
+        emit(name, duty[name])
     return table
 
 
 # LOOP
 def loop(env, folder):
-    import line_sweep
+    import loop_bench
 
-    # Only the two bands whose expected delay at code 32 is nearest 1.25 ns are swept, side by side.
-    bands = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - LOCK_DELAY_NS))
-    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], bands=bands[:LOCK_BANDS],
-                             jobs=LOCK_BANDS)
-    band, code = loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], LOCK_DELAY_NS)
-    start = code - START_OFFSET_CODES
-    if start < 0:
-        raise ValueError(f"lock code {code} of band {band} leaves no room to start 8 codes below")
-    emit("loop_band", band)
-    emit("loop_lock_code_estimate", code)
-
-    run = folder / "loop"
-    run.mkdir(parents=True, exist_ok=True)
-    deck = loop_deck.Deck(header=env["header"], netlist=env["netlist"], vdd=float(env["vdd"]),
-                          period=LOOP_PERIOD_S, band=band, fine=start)
-    result = deck.run(run)
-    for name, value in loop_deck.figures(result, LOOP_PERIOD_S, float(env["vdd"])).items():
-        emit(name, value)
+    loop_bench.run(env, folder, emit)
 
 
 def main():

@@ -1,0 +1,211 @@
+import os
+import resource
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy
+
+import line_sweep
+import loop_deck
+import measure
+
+PERIODS_NS = (1.25, 2.5)
+DUTIES = (0.4, 0.6)
+TAPS = ("tap0", "tap90", "tap180", "tap270", "tap360")
+WARMUP_PERIODS = 2  # line fill and the half cells' memory of the quiet line
+MEASURED_PERIODS = 2
+
+
+class DutyError(RuntimeError):
+    pass
+
+
+def cases(table, corner_name):
+    """Band and code that lock at each period, from the line table of the same run."""
+    found = []
+    for period in PERIODS_NS:
+        band, code = loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], period)
+        rows = [(c, d) for b, c, d in zip(table["band"], table["code"], table["delay_ns"]) if b == band]
+        codes, delays = zip(*sorted(rows))
+        expected = float(numpy.interp(code, codes, delays))
+        for duty in DUTIES:
+            found.append({"period_ns": period, "duty": duty, "band": band, "code": code,
+                          "expected_ns": expected, "corner": corner_name})
+    return found
+
+
+def deck(header_path, netlist_path, line_path, case, data_path):
+    """One case: the line at fixed codes, clocked at one period and duty, all five taps saved."""
+    period, duty = case["period_ns"], case["duty"]
+    start = 0.5
+    pulses = WARMUP_PERIODS + MEASURED_PERIODS
+    stop = start + pulses * period + case["expected_ns"] + period
+
+    lines = ["* duty and tap order, band %d code %d, %g ns, %g%% duty" % (case["band"], case["code"], period,
+                                                                            100 * duty),
+             ".include %s" % header_path,
+             ".include %s" % netlist_path,
+             ".include %s" % line_path,
+             "",
+             "* SUPPLY",
+             "vsupply supply 0 {vdd}",
+             "",
+             "* CLOCK SOURCE"]
+    edge = line_sweep.SOURCE_EDGE_PS * 1e-3
+    points = ["0 0"]
+    for n in range(pulses + 1):
+        rise = start + n * period
+        fall = rise + duty * period
+        points.append("%.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0" % (rise, rise + edge, fall, fall + edge))
+    lines.append("vclock source 0 pwl(%s)" % " ".join(points))
+    lines.append("rsource source line_in %g" % line_sweep.SOURCE_OHMS)
+    lines.append("")
+
+    lines.append("* CODES")
+    for k, level in enumerate(line_sweep.thermometer(case["band"], 9)):
+        lines.append("vband%d band_%d 0 {vdd*%d}" % (k, k, level))
+    for k, level in enumerate(line_sweep.thermometer(case["code"], 63)):
+        lines.append("vfine%d fine_%d 0 {vdd*%d}" % (k, k, level))
+    for stage in range(1, 5):
+        for j in range(5):
+            lines.append("vtrim%d_%d trim%d_%d 0 {vdd*%d}" % (stage, j, stage, j, 1 if j == 4 else 0))
+    lines.append("")
+
+    lines.append("* LINE AND ITS LOADS")
+    bus = ["band_%d" % k for k in range(9)] + ["fine_%d" % k for k in range(63)]
+    bus += ["trim%d_%d" % (stage, j) for stage in range(1, 5) for j in range(5)]
+    # The supply net must not be called vdd on this long instance line (see line_sweep).
+    lines.append("xline line_in %s clk0 clk90 clk180 clk270 det0 det360 aux0 supply 0 renquad_line" % " ".join(bus))
+    for node, value in line_sweep.LOADS_FF.items():
+        lines.append("cload_%s %s 0 %gf" % (node, node, value))
+    lines.append("")
+
+    vectors = "v(supply) " + " ".join("v(xline.%s)" % tap for tap in TAPS)
+    lines += [".option klu method=trap bypass=1",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save %s" % vectors,
+              "tran %.4fp %.4fn" % (line_sweep.STEP_MAX_PS, stop),
+              "wrdata %s %s" % (data_path, vectors),
+              ".endc",
+              ".end"]
+    first = start + WARMUP_PERIODS * period
+    return "\n".join(lines) + "\n", [first + n * period for n in range(MEASURED_PERIODS)]
+
+
+def high_time(time, values, level, start, stop):
+    """Time that values spends above level within [start, stop), with linear interpolation."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("window %g to %g s lies outside the waveform" % (start, stop))
+    inside = (time > start) & (time < stop)
+    t = numpy.concatenate([[start], time[inside], [stop]])
+    v = numpy.concatenate([[numpy.interp(start, time, values)], values[inside], [numpy.interp(stop, time, values)]])
+    above = v - level
+    total = 0.0
+    for t0, t1, a0, a1 in zip(t[:-1], t[1:], above[:-1], above[1:]):
+        if a0 >= 0 and a1 >= 0:
+            total += t1 - t0
+        elif a0 >= 0 or a1 >= 0:
+            share = max(a0, a1) / abs(a1 - a0)
+            total += share * (t1 - t0)
+    return total
+
+
+def case_figures(wave, level, launches, period, expected):
+    """Worst high time error of tap360 against tap0, worst quarter-position error of the middle
+    taps, and the count of missing rising edges, over the measured periods of one case.
+
+    Each window opens at a source rise (launches, in s) and lasts one period. tap0's high time is
+    taken from the window that holds its edge and tap360's from the window one expected line delay
+    later, so both see the same pulse. A tap with no rising edge where one is due counts as missing.
+    """
+    time = wave["time"]
+    rises = {tap: measure.crossings(time, wave[tap], level, "rise") for tap in TAPS}
+    duty_errors, order_errors, missing = [], [], 0
+    for launch in launches:
+        near = rises["tap0"][(rises["tap0"] >= launch) & (rises["tap0"] < launch + period)]
+        if not near.size:
+            missing += len(TAPS)
+            continue
+        start = near[0]
+        late = rises["tap360"][numpy.abs(rises["tap360"] - start - expected) < 0.5 * period]
+        high0 = high_time(time, wave["tap0"], level, start - 0.25 * period, start + 0.75 * period)
+        end = start + expected
+        high360 = high_time(time, wave["tap360"], level, end - 0.25 * period, end + 0.75 * period)
+        duty_errors.append(abs(high360 - high0))
+        if len(late) != 1:
+            missing += 1
+            continue
+        delay = late[0] - start
+        for quarter, tap in enumerate(TAPS[1:4], start=1):
+            due = start + quarter * delay / 4
+            found = rises[tap][numpy.abs(rises[tap] - due) < 0.5 * period]
+            if len(found) != 1:
+                missing += 1
+                continue
+            order_errors.append(abs(found[0] - due) / (delay / 4) * 100)
+    return {"duty_high_error_ps": max(duty_errors) * 1e12 if duty_errors else None,
+            "tap_order_error_pct": max(order_errors) if order_errors else None,
+            "missing_pulses": missing}
+
+
+def worst(results):
+    """Worst of every figure over the cases; a figure that no case could measure raises."""
+    figures = {"missing_pulses": sum(result["missing_pulses"] for result in results)}
+    for name in ("duty_high_error_ps", "tap_order_error_pct"):
+        values = [result[name] for result in results if result[name] is not None]
+        if not values:
+            raise DutyError("no case measured %s (%d missing pulses)" % (name, figures["missing_pulses"]))
+        figures[name] = max(values)
+    return figures
+
+
+def read_wave(path):
+    """Tap waveforms of one case and half the supply, from its wrdata file."""
+    names = ["v(supply)"] + ["v(xline.%s)" % tap for tap in TAPS]
+    try:
+        data = measure.read_wrdata(path, names)
+    except ValueError as error:
+        raise DutyError(str(error))
+    wave = {"time": data["time"]}
+    wave.update({tap: data["v(xline.%s)" % tap] for tap in TAPS})
+    return wave, 0.5 * float(numpy.median(data["v(supply)"]))
+
+
+def run_case(job):
+    header_path, netlist_path, line_path, workdir, case = job
+    stem = os.path.join(workdir, "duty_%s_%dps_%d" % (case["corner"], round(case["period_ns"] * 1e3),
+                                                       round(case["duty"] * 100)))
+    text, launches = deck(header_path, netlist_path, line_path, case, stem + ".txt")
+    with open(stem + ".sp", "w") as handle:
+        handle.write(text)
+    if os.path.exists(stem + ".txt"):
+        os.remove(stem + ".txt")
+    with open(stem + ".log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", stem + ".sp"], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=workdir, env=line_sweep.environment(header_path)).returncode
+    if status != 0:
+        raise DutyError("ngspice failed on %s.sp (exit %d), see %s.log" % (stem, status, stem))
+    wave, level = read_wave(stem + ".txt")
+    result = case_figures(wave, level, [t * 1e-9 for t in launches], case["period_ns"] * 1e-9,
+                          case["expected_ns"] * 1e-9)
+    result.update(case)
+    return result
+
+
+def check(header_path, netlist_path, workdir, corner_name, table, line_path=None, jobs=line_sweep.JOBS):
+    """Duty and tap order at every period and duty; returns the worst figures and every case."""
+    line_path = line_path or os.path.join(line_sweep.REPOSITORY, "analog", "line.spice")
+    for path in (header_path, netlist_path, line_path):
+        if not os.path.isfile(path):
+            raise DutyError("missing input %s" % path)
+    os.makedirs(workdir, exist_ok=True)
+    jobs_list = [(os.path.abspath(header_path), os.path.abspath(netlist_path), os.path.abspath(line_path),
+                  os.path.abspath(workdir), case) for case in cases(table, corner_name)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(run_case, jobs_list))
+    figures = worst(results)
+    figures["cases"] = results
+    return figures

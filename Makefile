@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/renquad.toml
 SIM := build/signoff/renquad.sim
 
-.PHONY: deps test ci signoff loop blocks behavioural-loop step-comparison plots clean
+.PHONY: deps test ci signoff loop blocks logic behavioural-loop step-comparison plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,11 +20,14 @@ signoff:
 # CLOSED LOOP AT TYPICAL
 loop: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(SIM).loop
-	$(PYTHON) doc/plots.py lock $(SIM).loop/spec/loop/tt/loop doc/lock_transient.png
+	$(PYTHON) doc/plots.py lock $(SIM).loop/spec/loop/tt doc/lock_transient.png
 
 blocks: deps
-	$(SIGNOFF) sim $(CONFIG) blocks --corner tt --out $(SIM).blocks
-	$(PYTHON) doc/plots.py tuning $(SIM).blocks/spec/blocks/tt/line doc/tuning_curves.png
+	for corner in tt ss ff; do $(SIGNOFF) sim $(CONFIG) blocks --corner $$corner --out $(SIM).blocks.$$corner || exit 1; done
+	$(PYTHON) doc/plots.py tuning doc/tuning_curves.png $(foreach corner,tt ss ff,$(SIM).blocks.$(corner)/spec/blocks/$(corner)/line)
+
+logic: deps
+	$(PYTHON) tb/logic_bench.py --out build/logic
 
 # The loop bench's step plan against 200 steps a cycle throughout, at typical. The bench run
 # comes first, because the reference repeats its deck.

@@ -25,8 +25,9 @@ First review
      - Three buffers a tap (out, det, aux). The divider runs from aux0 and the detector carries replicas,
        so its clock and data loads are equal. The offset is measured from the tap nodes through the loaded
        buffers.
-     - blocks ``detector_offset_ps`` (-1.1 ps tt, -1.45 ps ff); loop ``static_phase_error_ps`` (2.7 ps
-       tt). Not reached at ss, where the line loses pulses (pending).
+     - blocks ``detector_offset_ps`` (-1.1 ps tt, -0.65 ps ss, -1.45 ps ff, runs ``btt``, ``ss4``,
+       ``ff4``); loop ``static_phase_error_ps`` at every corner (runs ``loop_tt``, ``loop_ss``,
+       ``loop_ff``, README).
    * - 2
      - A signed mean against a lone max, with each tap360 edge paired to the next tap0 edge, flips
        between 3 ps and T - 3 ps under dither, and an early tap360 passes.
@@ -37,14 +38,17 @@ First review
      - An input phase step leaves the line after one period, so a wrong model still agrees within 15%.
      - model_agreement cannot fail
      - An input period step (800 to 775 MHz) is added, and the larger error of the two steps is the figure.
-     - Planned with the model (release 0.2). Listed in ``signoff/pending``.
+     - loop ``model_step_error_pct`` on the acquisition and the period step; ``tests/test_model.py``
+       fails a model with a doubled step and one with an extra cycle of latency in both responses.
    * - 4
      - Bands 1.25 apart with a fine range of a third give a 13.2 ps step, and a 15% fall of the range
        leaves 4 to 6 codes of overlap.
      - breaks fine_step or band_overlap
      - Ten thermometer bands 1.2 apart, fine range 0.28, unit loads of like devices.
-     - blocks ``line_min``, ``line_max``, ``band_overlap``, ``fine_step``, ``fine_monotonic``. Met at tt
-       and ff; not measured at ss, where the line loses pulses (pending).
+     - blocks ``line_min``, ``line_max``, ``band_overlap``, ``fine_step``, ``fine_monotonic`` at every
+       corner. With the repaired stage the overlap is 16 codes or more, but node A units move the delay
+       about 1.8 times as much as node B units, so ``fine_step`` reads 14.0 ps at ss and 14.5 ps at ff
+       and ``fine_monotonic`` -0.32 ps at ff (pending, ``doc/notes/stage-duty-slow-corner.md``).
    * - 5
      - 63 MIM units of 2.65 fF on each of five nodes cost about 8 mW for the line alone.
      - breaks power_analog
@@ -57,8 +61,9 @@ First review
      - breaks quad_spacing
      - Rising-edge toggles, two matched XOR and RC paths compared against each other, chopping, zero-sum
        trims one tap at a time, all four spacings, repeated passes.
-     - The sensor is built. The quad bench and the calibration logic are planned (release 0.2). Listed in
-       ``signoff/pending``.
+     - The sensor and the calibration logic are built (``rtl/renquad_ctrl_cal.sv``); logic bench cases
+       ``cal_pass``, ``cal_fail``, ``cal_standby``, ``cal_stuck_low`` and ``cal_stuck_high``, and the
+       Icarus cases of ``tb/cal_tb.sv``. The quad bench is not built (pending).
    * - 7
      - A full transistor trim search takes 12 to 36 minutes a mismatch sample.
      - risks the CI time-out
@@ -69,8 +74,9 @@ First review
      - Loss of lock after eight equal decisions fires on every relock walk and on the loop bench's start.
      - breaks relock and lock rows
      - Loss of lock only with the code at an end of the whole range for 32 cycles.
-     - This release's integrator has no loss-of-lock detector, so the loop bench's 8-code start cannot
-       trip one. The logic bench cases are planned (release 0.2).
+     - ``rtl/renquad_ctrl_lock.sv``; Icarus case ``range_end`` (``tests/test_rtl.py``) and logic bench
+       cases ``walk_running_up``, ``walk_running_down``, ``walk_standby_up``, ``walk_standby_down`` and
+       ``rate_800_to_400``. All pass.
    * - 9
      - Standby reached the receiver bias, the gate and the divider reset at once, giving runts and a cut
        clk_div.
@@ -83,8 +89,9 @@ First review
      - band moves far exceed the dither limit
      - Thermometer band enables, fine and band from one register bank on one edge, restart codes from a
        table per band pair.
-     - Band and fine leave one register bank in ``rtl/renquad_ctrl.sv``. The restart table and its logic
-       bench case are planned (release 0.2).
+     - Band and fine leave one register bank in ``rtl/renquad_ctrl_integrator.sv``, restart codes come
+       from the table in ``rtl/renquad_ctrl_table.sv``. Icarus case ``table`` and logic bench cases
+       ``band_move_up`` and ``band_move_down`` pass; relock across a band move is in the model.
 
 Second reading
 --------------
@@ -104,7 +111,10 @@ Second reading
      - wrong phases with no alarm
      - The logic must tell one period from two (edges in flight between tap0 and tap360) and restart the
        search from band 0 when it sees two. Cases 400 to 800 MHz, running and across standby.
-     - Not built: the search logic comes with release 0.2. Listed in ``signoff/pending``.
+     - Not built. The search and loss of lock are in the logic, but the check that tells one period from
+       two needs a sampler on the taps, which is not built. The logic bench keeps ``rate_400_to_800`` and
+       ``rate_400_to_800_standby`` as listed misses (the line ends at 2.5 ns, two periods), so
+       ``logic_bench`` reads 2 failures; ``case_harmonic_lock`` and ``logic_bench`` are pending.
    * - 2
      - Nothing resets the Johnson divider at power-up, and an illegal state such as 0100 cycles for ever.
      - no cold lock until standby
@@ -128,16 +138,15 @@ Second reading
      - loses the clock at 400 MHz
      - Each stage is split into two band-selected half cells, and the line sweep clocks each band
        continuously at the period at which it locks.
-     - Still open, listed in ``signoff/pending``. The split holds every band at typical and fast, but at
-       slow the high pulse shrinks about 0.2 ns a stage and bands 5 to 9 lose pulses. Both slow nodes of a
-       stage fall on the same edge, so the nmos and pmos skews add up. The planned fix is an inverter
-       between the half cells and one at the output (``doc/notes/stage-duty-slow-corner.md``).
+     - Pulses: no band loses a pulse at any corner with the repaired stage (blocks ``missing_pulses``
+       0 at tt, ss and ff). The duty transfer at 2.5 ns is still open (finding 11).
    * - 5
      - The model agreement figure passes a model that corrects twice as fast as the circuit.
      - model_agreement cannot fail
      - Divide the summed difference by the summed transistor phase error over the settling interval, and
        require the correction rate to agree within 20%, with a test in which a doubled step fails.
-     - Not built: comes with the model (release 0.2). Listed in ``signoff/pending``.
+     - ``tests/test_model.py``: a model with a doubled step scores 100% (rate share 1.0) in both responses
+       against the reference record, and the record against itself scores exactly 0.
 
 Review of release 0.1 on transistors
 ------------------------------------
@@ -157,15 +166,19 @@ Review of release 0.1 on transistors
      - breaks every line and loop row at ss
      - Slow nodes of a stage move in opposite directions on every edge, and the fine units sit evenly on
        both nodes.
-     - Not built. The stage repair and the blocks duty check come with release 0.2. The line and loop
-       rows at ss are listed in ``signoff/pending``.
+     - Stage repaired (``analog/stage.spice``): half cell A drives half cell B directly and two output
+       inverters follow, fine units split 32 and 31 on the two nodes. blocks ``duty_high_error_ps`` (own
+       row ``duty_transfer``) holds within 72 ps at 1.25 ns at every corner, but at 2.5 ns reads 246 ps at
+       tt, 120 ps at ss and 567 ps at ff, because the pmos limiters act as resistors near the rail and a
+       node is still settling when a short phase ends. Pending after three attempts
+       (``doc/notes/stage-duty-slow-corner.md``).
    * - 12
      - Band 0 code 0 is 1.235 ns at ss, 1.2% inside the 1.25 ns limit, so the loop bench cannot start
        8 codes below lock there.
      - breaks line_min and the ss loop after layout
      - 12% margin at both ends on the schematic (1.10 ns at ss, 2.8 ns at ff).
-     - Not built (release 0.2). The loop bench at ss stops with the lock code it found, and
-       ``lock_every_corner`` is listed in ``signoff/pending``.
+     - blocks ``line_min_ns`` 1.045 ns at ss and ``line_max_ns`` 3.05 ns at ff (runs ``ss4``, ``ff4``).
+       The loop bench finds lock at band 1 code 16 at ss, so it starts 8 codes below.
    * - 13
      - The loop deck costs about 8.5 CPU seconds a simulated nanosecond, and the 425 ns run took 65 CPU
        minutes a corner.
@@ -193,14 +206,15 @@ Review of release 0.1 on transistors
      - model_agreement cannot fail
      - Compare on the acquisition from 8 codes off and on the 800 to 775 MHz period step, normalised by
        the summed transistor error, and compare the correction rate.
-     - Not built: comes with the model (release 0.2). Listed in ``signoff/pending``.
+     - loop ``model_step_error_pct`` on the acquisition and the period step, each normalised by the
+       summed transistor error, with the correction rate and the codes visited; ``tests/test_model.py``.
    * - 17
      - Two half cells chained directly and one output inverter make an inverting stage, so clk90 and clk270
        move 12.5 ps per percent of input duty error.
      - breaks quad_spacing in release 0.3
      - Two output inverters keep the stage non-inverting, and the blocks bench checks the tap order.
-     - Not built (release 0.2 stage repair). The release 0.1 stage has its own fixed inverter count and is
-       non-inverting. The tap-order check is listed with the stage repair.
+     - Two output inverters, release 0.1's fixed count. blocks ``tap_order_error_pct`` (own row
+       ``tap_order``) reads 3.1% at tt, 0.9% at ss and 5.0% at ff. Met.
    * - 18
      - A qen release between the p0 and p90 rising edges leaves the sensor pair in antiphase, so the
        XOR is high for 938 ps a period.
@@ -221,7 +235,10 @@ Review of release 0.1 on transistors
      - model_agreement passes a model with the wrong latency
      - Compare through 8 cycles after the first reversal, add the codes visited after it, and launch the
        period step after a "decrease" decision.
-     - Not built: comes with the model (release 0.2). Listed in ``signoff/pending``.
+     - The model compares through 8 cycles after the first reversal and counts the codes visited after
+       it; the loop bench launches the period step on the clk_div edge after a "decrease" on transistors
+       and in the model. ``tests/test_model.py``: one more cycle of latency scores 100% (codes share 1.0)
+       in both responses.
    * - 21
      - Acquisition, a 16-cycle dither window and the period step need about 53 CPU minutes a corner
        against 30.

@@ -158,3 +158,12 @@ def test_step_deck_lines():
     assert "let finish = rise + 1.85806e-07" in text
     # worst case: every try used, then the step cycles
     assert deck.stop == pytest.approx(56e-9 + (6 + 2) * 10e-9 + 18 * 8 / 775e6, rel=1e-9)
+
+
+def test_settled_windows_cover_counts_three_to_seven():
+    windows = loop_deck.settled_windows([10e-9, 20e-9], 1.25e-9)
+    assert windows == pytest.approx(np.array([[13.125e-9, 19.375e-9], [23.125e-9, 29.375e-9]]))
+    # the tap0 edges of counts 3 to 7 of a cycle whose count 0 edge is 0.1 ns before clk_div
+    edges = 10e-9 - 0.1e-9 + 1.25e-9 * np.arange(8)
+    inside = (edges >= windows[0, 0]) & (edges < windows[0, 1])
+    assert list(np.flatnonzero(inside)) == [3, 4, 5, 6, 7]

@@ -21,17 +21,14 @@ START_OFFSET_CODES = 8
 LOCK_BANDS = 2
 STEP_CYCLES = 24               # a slew of up to 13 codes, then 8 cycles after the first reversal
 # Codes of the locking band swept at the loop's own time step for the model: both ends, and every
-# code the acquisition and the period step visit, in two halves swept side by side.
+# code the acquisition and the period step visit.
 MODEL_CODES_BELOW, MODEL_CODES_ABOVE = 9, 16
 MODEL_HOLD = 3
 
 
 def model_codes(lock_code):
     near = [code for code in range(lock_code - MODEL_CODES_BELOW, lock_code + MODEL_CODES_ABOVE + 1) if 0 <= code <= 63]
-    half = len(near) // 2
-    low = sorted({0, 1, 2, *near[:half]})
-    high = sorted({*near[half:], 61, 62, 63})
-    return low, high
+    return sorted({0, 1, 2, *near, 61, 62, 63})
 
 
 def lock_point(env, folder):
@@ -55,19 +52,19 @@ def transistor_runs(env, folder, band, code):
     common = dict(header=env["header"], netlist=env["netlist"], vdd=float(env["vdd"]), period=PERIOD_S, band=band)
     acquisition = loop_deck.Deck(fine=start, **common)
     step = loop_deck.Deck(fine=code, step_period=STEP_PERIOD_S, step_cycles=STEP_CYCLES, **common)
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+    # Three processes a corner: two decks of about 2 GB and the model's sweep. Sign-off runs the three
+    # corners at once, and two sweeps a corner took the machine past its 24 GB.
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         runs_ = {name: pool.submit(deck.run, folder / name) for name, deck in
                  (("loop", acquisition), ("step", step))}
         # The line sweep of the blocks bench takes 25 ps steps and a long period, which read the delay
         # about 7 ps long against this loop, so the model's codes are swept at the loop's own clock,
         # 200 steps a cycle, with each code held three periods.
-        halves = [pool.submit(line_sweep.sweep, env["header"], env["netlist"], folder / f"model_line{index}",
-                              env["corner"], bands=[band], jobs=1, codes=codes, step_ps=PERIOD_S / 200 * 1e12,
-                              period_ns=PERIOD_S * 1e9, hold=MODEL_HOLD)
-                  for index, codes in enumerate(model_codes(code))]
+        model_table = pool.submit(line_sweep.sweep, env["header"], env["netlist"], folder / "model_line", env["corner"],
+                                  bands=[band], jobs=1, codes=model_codes(code), step_ps=PERIOD_S / 200 * 1e12,
+                                  period_ns=PERIOD_S * 1e9, hold=MODEL_HOLD)
         results = {name: future.result() for name, future in runs_.items()}
-        tables = [future.result() for future in halves]
-    table = {key: tables[0][key] + tables[1][key] for key in ("band", "code", "delay_ns")}
+        table = model_table.result()
     return results, table
 
 

@@ -376,20 +376,28 @@ def dither_window(codes, divided, fine_from, period, window=DITHER_WINDOW):
     return lock, dither, start, stop
 
 
-def figures(result, period, vdd, supplies=BLOCK_SUPPLIES):
-    folder = result["folder"]
-    wave = measure.read_wrdata(folder / "loop.txt", ["v(srcp)", "v(srcn)", "v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk270)", "v(clk_div)"]
-                               + [f"i(vdd_{block})" for block in BLOCK_SUPPLIES])
+def rising_edges(result, vdd, names, others=()):
+    """Rising edges at half the supply of the named vectors of a whole run, and the waveforms of those
+    and the others.
+
+    A pause that is not cleared before resume ends the run early without an error, so a run that ends
+    before its stop fails here.
+    """
+    wave = measure.read_wrdata(result["folder"] / "loop.txt", list(names) + list(others))
     time = wave["time"]
-    # A pause that is not cleared before resume ends the run early without an error.
     if time[-1] < result["stop"] * (1 - 1e-6):
         raise ValueError(f"the run ended at {time[-1] * 1e9:.2f} ns, before its stop at {result['stop'] * 1e9:.2f} ns")
-    half = vdd / 2
-    tap0 = measure.crossings(time, wave["v(xcore.xline.tap0)"], half, "rise")
-    tap360 = measure.crossings(time, wave["v(xcore.xline.tap360)"], half, "rise")
-    clk270 = measure.crossings(time, wave["v(clk270)"], half, "rise")
+    return {name: measure.crossings(time, wave[name], vdd / 2, "rise") for name in names}, wave
+
+
+def figures(result, period, vdd, supplies=BLOCK_SUPPLIES):
+    folder = result["folder"]
+    edges, wave = rising_edges(result, vdd, ["v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk270)", "v(clk_div)"],
+                               ["v(srcp)", "v(srcn)"] + [f"i(vdd_{block})" for block in BLOCK_SUPPLIES])
+    time = wave["time"]
+    tap0, tap360 = edges["v(xcore.xline.tap0)"], edges["v(xcore.xline.tap360)"]
+    clk270, divided = edges["v(clk270)"], edges["v(clk_div)"]
     source = measure.crossings(time, wave["v(srcp)"] - wave["v(srcn)"], 0.0, "rise")
-    divided = measure.crossings(time, wave["v(clk_div)"], half, "rise")
 
     # codes once a divided cycle, after the release
     divided = divided[divided > result["release_after"]]
@@ -433,14 +441,8 @@ def settled_record(result, period, vdd):
     that begins at the clk_div edge on which the step was launched; otherwise it is None.
     """
     folder = result["folder"]
-    wave = measure.read_wrdata(folder / "loop.txt", ["v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk_div)"])
-    time = wave["time"]
-    if time[-1] < result["stop"] * (1 - 1e-6):
-        raise ValueError(f"the run ended at {time[-1] * 1e9:.2f} ns, before its stop at {result['stop'] * 1e9:.2f} ns")
-    half = vdd / 2
-    tap0 = measure.crossings(time, wave["v(xcore.xline.tap0)"], half, "rise")
-    tap360 = measure.crossings(time, wave["v(xcore.xline.tap360)"], half, "rise")
-    divided = measure.crossings(time, wave["v(clk_div)"], half, "rise")
+    edges, _ = rising_edges(result, vdd, ["v(xcore.xline.tap0)", "v(xcore.xline.tap360)", "v(clk_div)"])
+    tap0, tap360, divided = edges["v(xcore.xline.tap0)"], edges["v(xcore.xline.tap360)"], edges["v(clk_div)"]
     divided = divided[divided > result["release_after"]]
     launch = None
     if "launch" in result:

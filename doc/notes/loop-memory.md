@@ -9,3 +9,15 @@ data of about 2000 instances, so it does not shrink with fewer saved vectors.
 - The line sweep decks now save only the two taps and the supply, and the sweep runs one simulation at a
   time, so a whole sign-off run keeps at most about ten of these processes alive on 24 GB.
 - The loop bench sweeps only the bands that can hold 1.25 ns (four at typical) to find its lock point.
+
+## Release 0.2: six loop decks at once
+
+With the period step the loop bench runs two decks a corner side by side, and the first full set of
+runs of release 0.2 (loop at tt, ss and ff, each with its two decks and two model sweeps, beside the
+blocks bench at ss and ff with four bands at a time and a pytest run) lost five of its six decks to the
+out-of-memory killer after about 20 CPU minutes. Each loop deck holds about 1.9 GB from its start
+(`dmesg`: anon-rss 1.88 to 1.98 GB), each line deck about 0.7 GB.
+
+- The blocks bench now runs two bands at a time, and the loop bench one model sweep beside its two
+  decks, so a sign-off run holds at most about 6 x 1.9 + 9 x 0.7 GB, near 18 GB.
+- Tests never run beside a sign-off run; `make ci` runs them first.

@@ -101,3 +101,24 @@ window needs 23 cycles (about 48 CPU minutes with the lock-point sweep), and the
 0.2 needs about 17 more cycles from a locked start. That is about 75 CPU minutes a corner in one run,
 against the 40 of the budget. The remaining ways down are a cheaper deck (fewer switching devices a
 stage) or a looser truncation error on the slews, which attempt 1 already showed moves the phase error.
+
+## Release 0.2: the period step beside the acquisition
+
+The loop bench now runs two decks side by side after the lock-point sweep. The acquisition deck is the
+one above. The period-step deck presets the lock estimate, pauses at each clk_div rising edge after the
+release and reads the decision register, and on the first edge at which the logic acts on a "decrease"
+it alters both input sources in the low phase before the next source rising edge, so the 775 MHz input
+starts there with no broken pulse. It then runs 24 divided cycles at 200 steps a cycle. A third process
+sweeps the model's codes of the locking band at the loop's clock and step.
+
+On the release 0.1 line at typical with the release 0.2 logic (runs `acq` and `step`, each beside one
+other deck), the acquisition deck gave the same figures as run tt3 (lock 9, 2 codes, 2.62 ps, 2.87 ps,
+4.28 mW) in 48.0 CPU minutes, and the period-step deck with 18 cycles after the step took 45.1 CPU
+minutes. The step was launched three cycles after the release, and the code slewed 12 codes (35 to 47,
+about 3.6 ps a code there) before turning back, so the step deck now runs 24 cycles after the step to
+cover 8 cycles after the first reversal.
+
+A corner of the loop bench therefore costs about 48 + 50 CPU minutes in its decks, about 15 in the model
+sweep and 4 in the lock-point sweep and detector offset: near 115 CPU minutes against the budget of 40,
+with a wall time set by the longer deck. Slews cannot run coarser (attempts 1 and 3), so the budget
+needs a cheaper deck.

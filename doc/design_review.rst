@@ -188,8 +188,10 @@ Review of release 0.1 on transistors
        run, the lock point from the two nearest bands side by side.
      - Loop bench; ``make step-comparison`` against 200 steps a cycle throughout
        (``doc/notes/loop-step-plan.md``). Every bench prints ``cpu_minutes`` and the README lists them.
-       Still over budget: 51.4 CPU minutes at tt and 54.8 at ff (runs ``tt3``, ``ff3``). Slews on the
-       truncation-error step missed the comparison by 0.7 ps and were dropped.
+       Still over budget, and open: the acquisition deck takes about 48 CPU minutes a corner. Slews on
+       the truncation-error step (attempt 1) and at 100 or 50 steps a cycle (attempt 3) moved the phase
+       error by 1.25 to 1.7 ps against the 1 ps tolerance, so every cycle after the release runs at 200
+       steps a cycle.
    * - 14
      - The detector's reference divider draws 3.6 uA in standby, a third of the standby power row.
      - spends a third of standby_power
@@ -245,4 +247,7 @@ Review of release 0.1 on transistors
      - breaks the CI budget
      - The dither window is the 12-cycle tail of the acquisition at 200 steps a cycle, slews run at a
        proven coarser step, and the budget is 40 CPU minutes a corner with the corners in parallel.
-     - As finding 13. The period step comes with the model (release 0.2).
+     - Open. The period step runs as a second deck beside the acquisition (about 50 CPU minutes with the
+       24 cycles it needs after the step), and the model's codes are swept at the loop's clock beside
+       them, so a corner costs near 115 CPU minutes and the wall time of CI is set by the longer deck
+       (``doc/notes/loop-step-plan.md``, README CPU time). Meeting 40 CPU minutes needs a cheaper deck.

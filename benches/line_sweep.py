@@ -25,9 +25,10 @@ CODE_SETTLE_NS = 0.3  # code line edge plus the stage code buffers
 # Against 12.5 ps steps, 25 ps reads every delay about 7 ps long with a 1 ps spread between edges,
 # and 50 ps moves single delays by up to 15 ps.
 STEP_MAX_PS = 25.0
-# Bands side by side, one ngspice thread each. Sign-off runs three corners of this bench beside
-# six loop decks of about 2 GB each, and four jobs a corner there took the machine past its 24 GB.
-JOBS = 2
+# One band at a time. Each line deck holds about 1.45 GB, and sign-off runs three corners of this
+# bench beside six loop decks of about 2 GB each, which took the machine past its 24 GB with two
+# or four bands at a time a corner.
+JOBS = 1
 
 # Expected line delay at code 32 from the schematic, typical corner, and the corner factors. They
 # set the clock period and the code hold only, and every measured edge is checked against its window.

@@ -44,28 +44,31 @@ def lock_point(env, folder):
     return band, code, offset_ps
 
 
+def model_table(env, folder, band, code):
+    """The model's codes of the locking band at the loop's clock and time step.
+
+    The line sweep of the blocks bench takes 25 ps steps and a long period, which read the delay about
+    7 ps long against this loop, so these codes are swept at 1.25 ns and 200 steps a cycle, each code
+    held three periods. The sweep runs before the decks, because a line deck holds about 1.45 GB and
+    three corners of two loop decks of 2 GB each leave no room for it beside them.
+    """
+    table = line_sweep.sweep(env["header"], env["netlist"], folder / "model_line", env["corner"], bands=[band], jobs=1,
+                             codes=model_codes(code), step_ps=PERIOD_S / 200 * 1e12, period_ns=PERIOD_S * 1e9,
+                             hold=MODEL_HOLD)
+    return {key: table[key] for key in ("band", "code", "delay_ns")}
+
+
 def transistor_runs(env, folder, band, code):
     """Acquisition from 8 codes below lock and the period step from the lock estimate, side by side."""
     start = code - START_OFFSET_CODES
     if start < 0:
         raise ValueError(f"lock code {code} of band {band} leaves no room to start {START_OFFSET_CODES} codes below")
     common = dict(header=env["header"], netlist=env["netlist"], vdd=float(env["vdd"]), period=PERIOD_S, band=band)
-    acquisition = loop_deck.Deck(fine=start, **common)
-    step = loop_deck.Deck(fine=code, step_period=STEP_PERIOD_S, step_cycles=STEP_CYCLES, **common)
-    # Three processes a corner: two decks of about 2 GB and the model's sweep. Sign-off runs the three
-    # corners at once, and two sweeps a corner took the machine past its 24 GB.
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        runs_ = {name: pool.submit(deck.run, folder / name) for name, deck in
-                 (("loop", acquisition), ("step", step))}
-        # The line sweep of the blocks bench takes 25 ps steps and a long period, which read the delay
-        # about 7 ps long against this loop, so the model's codes are swept at the loop's own clock,
-        # 200 steps a cycle, with each code held three periods.
-        model_table = pool.submit(line_sweep.sweep, env["header"], env["netlist"], folder / "model_line", env["corner"],
-                                  bands=[band], jobs=1, codes=model_codes(code), step_ps=PERIOD_S / 200 * 1e12,
-                                  period_ns=PERIOD_S * 1e9, hold=MODEL_HOLD)
-        results = {name: future.result() for name, future in runs_.items()}
-        table = model_table.result()
-    return results, table
+    decks = (("loop", loop_deck.Deck(fine=start, **common)),
+             ("step", loop_deck.Deck(fine=code, step_period=STEP_PERIOD_S, step_cycles=STEP_CYCLES, **common)))
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs_ = {name: pool.submit(deck.run, folder / name) for name, deck in decks}
+        return {name: future.result() for name, future in runs_.items()}
 
 
 def transistor_record(results, vdd):
@@ -90,7 +93,8 @@ def run(env, folder, emit):
     emit("loop_lock_code_estimate", code)
     emit("loop_detector_offset_ps", offset_ps, "ps")
 
-    results, table = transistor_runs(env, folder, band, code)
+    table = model_table(env, folder, band, code)
+    results = transistor_runs(env, folder, band, code)
     for name, value in loop_deck.figures(results["loop"], PERIOD_S, vdd).items():
         emit(name, value)
 

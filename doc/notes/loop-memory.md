@@ -18,6 +18,10 @@ blocks bench at ss and ff with four bands at a time and a pytest run) lost five 
 out-of-memory killer after about 20 CPU minutes. Each loop deck holds about 1.9 GB from its start
 (`dmesg`: anon-rss 1.88 to 1.98 GB), each line deck about 0.7 GB.
 
-- The blocks bench now runs two bands at a time, and the loop bench one model sweep beside its two
-  decks, so a sign-off run holds at most about 6 x 1.9 + 9 x 0.7 GB, near 18 GB.
+- A line deck holds about 1.45 GB (the 0.7 GB read first was a single-stage sizing deck). A first
+  clean-clone run with two bands at a time a corner and the model sweep beside the decks passed 23 GB
+  and lost a loop deck again.
+- The blocks bench now runs one band at a time, and the loop bench sweeps the model's codes before its
+  two decks start, so a sign-off run holds at most about 6 x 2.0 + 3 x 1.45 GB, near 16.5 GB, once
+  the decks run, and about 15 GB while the lock-point sweeps run beside the blocks benches.
 - Tests never run beside a sign-off run; `make ci` runs them first.

@@ -26,68 +26,93 @@ of latency, so the code dithers between two values in lock.
 
 ## Status
 
-This is release 0.1: every analog block is first-cut transistors and the loop logic is the integrator
-alone. The closed transistor loop locks at 800 MHz at typical and at fast, and two binding rows are met
-(lock_typical and power_analog). Every other failing item is on the pending list (`signoff/pending`),
-so the verdict with that list is SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+This is release 0.2: the stage is repaired so that its two slow nodes move in opposite directions on every
+edge, the whole logic is in SystemVerilog (start-up, band search, tracking with band moves, lock and loss
+of lock, registers, quadrature trim calibration, the wake rule), the loop model runs the RTL itself under
+cocotb and Icarus, and the loop bench compares the model with the transistors. Every failing item is on
+the pending list (`signoff/pending`), so the verdict with that list is SIGNOFF OPEN. Only SIGNOFF PASS is
+signed off.
 
-The line figures come from the whole sign-off run `full1` of this release, and the loop figures from the
-loop bench runs `tt3` and `ff3` (`signoff sim signoff/renquad.toml loop --corner tt` and `--corner ff`
-on the commit that brought the present loop bench), which the clean-clone run `ci2` below repeated
-to the last digit. All are on the schematic netlists, with junction
-areas and estimated wire loads. Nothing here is from an extracted layout or from the model, which is
-not built yet.
+Every figure below is from the schematic netlists, with junction areas and estimated wire loads, or from
+the model where the table says so. Nothing is from an extracted layout. The blocks figures come from the
+blocks bench runs `btt` (tt), `ss4` and `ff4` (`signoff sim signoff/renquad.toml blocks --corner X`), which the clean-clone run `ci4` repeated to
+the last digit, and the loop figures from `ci4`.
 
-| Row | Limit | tt | ss | ff | State |
-|---|---|---|---|---|---|
-| line_min (band 0 code 0) | at most 1.25 ns | 0.946 ns | not measured | 0.736 ns | pending |
-| line_max (band 9 code 63) | at least 2.5 ns | 4.20 ns | not measured | 2.82 ns | pending |
-| band_overlap | at least 8 codes | 16.5 | not measured | 10.3 | pending |
-| fine_step (1.25 to 2.5 ns) | at most 13 ps | 10.8 ps | not measured | 10.8 ps | pending |
-| fine_monotonic | at least 0.1 ps | 2.41 ps | not measured | 0.87 ps | pending |
-| lock_typical | at most 24 cycles | 9 | | | met |
-| lock_every_corner | at most 24 cycles | 9 | no run | 9 | pending |
-| dither_codes | at most 2 | 2 | no run | 2 | pending |
-| static_phase_error | at most 15 ps | 2.6 ps | no run | 1.3 ps | pending |
-| dither_jitter (clk270) | at most 20 ps | 2.9 ps | no run | 3.0 ps | pending |
-| power_analog (800 MHz) | at most 8 mW | 4.28 mW | | | met |
+| Row | Limit | tt | ss | ff | Source | State |
+|---|---|---|---|---|---|---|
+| line_min (band 0 code 0) | at most 1.25 ns | 0.806 ns | 1.045 ns | 0.625 ns | schematic | met |
+| line_max (band 9 code 63) | at least 2.5 ns | 4.13 ns | 5.63 ns | 3.05 ns | schematic | met |
+| band_overlap | at least 8 codes | 19.3 | 16.0 | 19.4 | schematic | met |
+| fine_step (1.25 to 2.5 ns) | at most 13 ps | 12.6 ps | 14.0 ps | 14.5 ps | schematic | pending |
+| fine_monotonic | at least 0.1 ps | 1.95 ps | 2.53 ps | -0.32 ps | schematic | pending |
+| duty_transfer (own row) | at most 100 ps | 246 ps | 120 ps | 567 ps | schematic | pending |
+| tap_order (own row) | at most 10% | 3.1% | 0.9% | 5.0% | schematic | met |
+| duty_pulses (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
+| cold_lock (400 MHz) | at most 400 cycles | 32 | 30 | 34 | model | met |
+| relock (30 C) | at most 64 cycles | 24 | 26 | 22 | model | met |
+| lock_typical | at most 24 cycles | 9 |  |  | schematic | met |
+| lock_every_corner | at most 24 cycles | 9 | 9 | not finished | schematic | met at tt and ss, ff not read |
+| dither_codes | at most 2 | 2 | 2 | not finished | schematic | met at tt and ss, ff not read |
+| static_phase_error | at most 15 ps | 0.6 ps | 1.2 ps | not finished | schematic | met at tt and ss, ff not read |
+| dither_jitter (clk270) | at most 20 ps | 5.9 ps | 5.2 ps | not finished | schematic | met at tt and ss, ff not read |
+| model_agreement | at most 20% | 1.1% | 1.3% | not finished | schematic and model | met at tt and ss, ff not read |
+| power_analog (800 MHz) | at most 8 mW | 4.03 mW |  |  | schematic | met |
+| logic_bench | 0 failures | 2 | | | RTL | pending |
+| logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 
-At the slow corner the line loses pulses from band 5 up, because both slow nodes of a stage fall on the
-same edge and the high pulse shrinks by about 0.2 ns a stage, so the blocks bench stops there. Band 0 also
-starts at 1.235 ns at slow, so the loop bench finds lock at code 4 of band 0 and has no room to start 8
-codes below it. Both are described in `doc/notes/stage-duty-slow-corner.md` with the first attempt at a
-fix. The detector's aperture offset, measured from the tap nodes through the loaded tap buffers, is
--1.1 ps at tt and -1.45 ps at ff (`full1`).
+The detector's aperture offset, measured from the tap nodes through the loaded tap buffers, is -1.1 ps at
+tt, -0.65 ps at ss and -1.45 ps at ff. The model's cold lock is the worst of 40, 50 and 60% input duty at
+400 MHz, counted from reset to the logic's locked flag, and its relock the worst of 400 and 800 MHz after
+30 C of drift each way the temperature range allows, through standby and wake with the codes held (the
+13 cycles of wake wait included).
+
+What is still open:
+
+- The duty transfer at 2.5 ns. The pmos limiters act as resistors near the rail, so a slow node is still
+  settling when a short phase ends, and the high time moves by 120 to 567 ps from tap0 to tap360. At
+  1.25 ns it stays within 72 ps at every corner (`doc/notes/stage-duty-slow-corner.md`).
+- The fine step at ss and ff. Node A units move the delay about 1.8 times as much as node B units.
+- The harmonic check that tells one period from two after a 400 to 800 MHz rate change needs a sampler
+  on the taps, which is not built. The logic bench keeps both rate-change cases as listed misses.
+- The quad, wake and noise benches, the flow, the layout, the crossings run, three of the four faults and
+  the datasheet.
+
+The loop bench finds its lock point from the two bands whose expected delay is nearest 1.25 ns, then
+runs two transistor decks side by side: the acquisition from 8 codes below lock, whose last 12 cycles
+after lock are the dither window, and the 800 to 775 MHz period step from the lock estimate, launched on
+the clk_div edge at which the logic acts on a "decrease". The model runs the RTL on the same presets and
+input, with the codes of the locking band swept at the loop's own clock and time step, and
+model_step_error_pct is the larger of the two responses' worst shares (phase error, correction rate,
+codes visited after the first reversal). In `ci4` the worst shares were tt 1.1%, ss 1.3%, so the model follows the transistors' settled phase error within about a picosecond a cycle.
 
 The analog power at typical splits into receiver 0.40 mW, gate 0.24 mW, line with its five tap loads
-3.40 mW, detector 0.11 mW and divider 0.14 mW, with the sensor idle at 59 nW (`tt3`). The lock transient
-(`doc/lock_transient.png`) is drawn from `tt3` and the tuning curves at typical (`doc/tuning_curves.png`)
-from `full1`.
+3.16 mW, detector 0.09 mW and divider 0.14 mW, with the sensor idle (`ci4`). The lock transient with the
+model drawn over the transistors (`doc/lock_transient.png`) is from the tt loop bench of `ci4`.
 
-The model, the full logic, the quad, wake, noise and logic benches, the flow, the layout and the four
-faults are not built yet. Their rows stand in `signoff/pending`, which CI prints.
+The tuning curves at the three corners (`doc/tuning_curves.png`) are drawn from `btt`, `blocks_ss` and
+`blocks_ff`.
 
 ### CPU time
 
-The loop bench writes its preset in 56 ns on ngspice's truncation-error step, then runs 24 divided
-periods at 200 steps a cycle with device bypass, and reads the dither window from the 12 cycles after
-lock (release 0.1 read 16). Against the same deck at 200 steps a cycle throughout and without
-bypass, the code sequence was the same in all 23 cycles and the phase error per cycle within 0.33 ps (`doc/notes/loop-step-plan.md`,
-`make step-comparison`). Release 0.1's 425 ns deck took 65 CPU minutes a corner. Every bench prints
-`cpu_minutes`.
+Every bench prints `cpu_minutes`. Every cycle after the release runs at 200 steps a cycle: slews on the
+truncation-error step or at 100 or 50 steps a cycle moved the phase error by 1.25 to 1.7 ps against the
+1 ps tolerance of the step comparison (`doc/notes/loop-step-plan.md`, `make step-comparison`). The
+acquisition deck takes about 48 CPU minutes and the period-step deck about 50, so a corner of the loop
+bench costs near 115 CPU minutes against its budget of 40, and its wall time is set by the longer deck.
+A loop deck holds about 2 GB and a line deck about 1.45 GB, so the blocks bench sweeps one band at a time
+and the loop bench sweeps the model's codes before its decks start, to keep a whole sign-off run under
+the machine's 24 GB (`doc/notes/loop-memory.md`).
 
-The table lists the CPU minutes that each bench printed in the clean-clone `.ci/run` of commit
-`ee9a6e2` (run `ci2`, 8 cores), where the tests took 3.5 minutes and the whole run 56.7 minutes and
-ended SIGNOFF OPEN with lock_typical and power_analog met. That is over the 30-minute aim and the
-50-minute limit, because the loop bench costs more than its budget of 40 CPU minutes a corner. The
-deck's cost is its device count (about 2450 devices, 3.8 Newton iterations a time point, 170 time
-points a nanosecond at 200 steps a cycle). Slews on the truncation-error step saved about 3 CPU
-minutes at tt but missed the step comparison, so they are not used.
+The table lists the CPU minutes each bench printed in the clean-clone `.ci/run` of commit
+`ba288d7` (run `ci4`, 8 cores, empty HOME). The tests took 6.8 minutes. The loop decks at ff were still running 80 minutes into the run, when this
+README was written, so the ff loop figures, the verdict and the whole run's time are not given here.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 18.8 | 21.7, stops where tap360 loses pulses in bands 5 to 9 | 19.5 |
-| loop | 51.2 | 3.0, stops after the lock-point sweep | 54.5 |
+| blocks | 13.3 | 14.6 | 14.5 |
+| loop | 115.9 | 113.5 | failed |
+| logic | 0.7, no corner | | |
+
 
 ## Using the project
 
@@ -97,24 +122,28 @@ off.
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, runs the measurement, deck and logic tests, four at a time |
-| `make loop` | runs the closed transistor loop at typical and draws `doc/lock_transient.png` |
-| `make blocks` | runs the line and detector benches at typical and draws `doc/tuning_curves.png` |
+| `make test` | installs the Python packages, runs the measurement, deck, model and logic tests, four at a time |
+| `make loop` | runs the loop bench at typical (acquisition and period step on transistors, the model on both) and draws `doc/lock_transient.png` |
+| `make blocks` | runs the blocks bench (line, detector, duty and tap order, the model's cold lock and relock) at tt, ss and ff and draws `doc/tuning_curves.png` |
+| `make logic` | runs the logic bench (cocotb on Icarus, closed around the model) |
 | `make behavioural-loop` | closes the loop on the behavioural blocks of `benches/behavioural/` |
 | `make step-comparison` | runs the loop bench at typical, then its deck at 200 steps a cycle throughout, and compares the two |
 | `make ci` | the test command: `make test`, then `signoff run signoff/renquad.toml` |
 
-The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys and the SKY130 PDK
-under `$PDK_ROOT`. Python needs numpy, pytest, pytest-xdist and matplotlib (`requirements.txt`).
+The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang and the
+SKY130 PDK under `$PDK_ROOT`. Python needs numpy, pytest, pytest-xdist, matplotlib and cocotb
+(`requirements.txt`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, plus `line.spice` and `core.spice`, the levels above |
-| `rtl/` | `renquad_ctrl` and its d_cosim wrapper |
+| `rtl/` | `renquad_ctrl`, one module a file, and its d_cosim wrapper |
+| `model/` | the loop model (line, detector, input clock, loop timing, sensor) and the model agreement figure |
+| `tb/` | Icarus benches of the logic, the cocotb test and the logic bench |
 | `benches/` | the blocks and loop benches, the measurement library and the behavioural blocks |
 | `sizing/` | the ngspice table sweeps that sized the blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, register map, design notes and plots |

@@ -57,7 +57,7 @@ class Deck:
     edge: float = 50e-12
     sampler_farads: float = 25e-15
     steps_per_cycle: int = 200
-    fine_cycles: int = 23           # divided cycles after the release at steps_per_cycle
+    fine_cycles: int = 26           # divided cycles after the release: lock by cycle 13, then the 12-cycle window
     fine_throughout: bool = False   # the reference of the step comparison
     step_period: float = 0.0        # input period after the period step; 0 for none
     step_tries: int = 6             # clk_div edges after the release searched for a "decrease"

@@ -51,11 +51,11 @@ the last digit, and the loop figures from `ci4`.
 | cold_lock (400 MHz) | at most 400 cycles | 32 | 30 | 34 | model | met |
 | relock (30 C) | at most 64 cycles | 24 | 26 | 22 | model | met |
 | lock_typical | at most 24 cycles | 9 |  |  | schematic | met |
-| lock_every_corner | at most 24 cycles | 9 | 9 | not finished | schematic | met at tt and ss, ff not read |
-| dither_codes | at most 2 | 2 | 2 | not finished | schematic | met at tt and ss, ff not read |
-| static_phase_error | at most 15 ps | 0.6 ps | 1.2 ps | not finished | schematic | met at tt and ss, ff not read |
-| dither_jitter (clk270) | at most 20 ps | 5.9 ps | 5.2 ps | not finished | schematic | met at tt and ss, ff not read |
-| model_agreement | at most 20% | 1.1% | 1.3% | not finished | schematic and model | met at tt and ss, ff not read |
+| lock_every_corner | at most 24 cycles | 9 | 9 | no figure (bench failed) | schematic | met at tt and ss; no ff figure in ci4 |
+| dither_codes | at most 2 | 2 | 2 | no figure (bench failed) | schematic | met at tt and ss; no ff figure in ci4 |
+| static_phase_error | at most 15 ps | 0.6 ps | 1.2 ps | no figure (bench failed) | schematic | met at tt and ss; no ff figure in ci4 |
+| dither_jitter (clk270) | at most 20 ps | 5.9 ps | 5.2 ps | no figure (bench failed) | schematic | met at tt and ss; no ff figure in ci4 |
+| model_agreement | at most 20% | 1.1% | 1.3% | no figure (bench failed) | schematic and model | met at tt and ss; no ff figure in ci4 |
 | power_analog (800 MHz) | at most 8 mW | 4.03 mW |  |  | schematic | met |
 | logic_bench | 0 failures | 2 | | | RTL | pending |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
@@ -104,13 +104,15 @@ and the loop bench sweeps the model's codes before its decks start, to keep a wh
 the machine's 24 GB (`doc/notes/loop-memory.md`).
 
 The table lists the CPU minutes each bench printed in the clean-clone `.ci/run` of commit
-`ba288d7` (run `ci4`, 8 cores, empty HOME). The tests took 6.8 minutes. The loop decks at ff were still running 80 minutes into the run, when this
-README was written, so the ff loop figures, the verdict and the whole run's time are not given here.
+`ba288d7` (run `ci4`, 8 cores, empty HOME). The tests took 6.8 minutes and the whole run 82 minutes. The ff loop bench failed after 123.8 CPU
+minutes: its acquisition locked at cycle 11 and the 23-cycle deck held 12 of the 13 cycles that lock and the
+dither window need, so the ff loop rows had no value and the run ended SIGNOFF FAIL. The deck now runs 26
+cycles (`doc/notes/loop-step-plan.md`); that change has not been run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | blocks | 13.3 | 14.6 | 14.5 |
-| loop | 115.9 | 113.5 | failed |
+| loop | 115.9 | 113.5 | 123.8, failed after both decks (see above) |
 | logic | 0.7, no corner | | |
 
 

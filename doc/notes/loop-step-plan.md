@@ -122,3 +122,12 @@ A corner of the loop bench therefore costs about 48 + 50 CPU minutes in its deck
 sweep and 4 in the lock-point sweep and detector offset: near 115 CPU minutes against the budget of 40,
 with a wall time set by the longer deck. Slews cannot run coarser (attempts 1 and 3), so the budget
 needs a cheaper deck.
+
+## The ff acquisition in run ci4
+
+In the clean-clone run ci4 the ff loop locked at cycle 11, two cycles later than at tt and ss, because the
+lock estimate of the coarse sweep was two codes low there. The 23 cycles after the release then held 12
+of the 13 cycles that lock and the dither window need, and the bench failed with no figure, so every loop
+row at ff had no value and the run ended SIGNOFF FAIL. The acquisition deck now runs 26 cycles after the
+release (lock by cycle 13), about 4 more CPU minutes; the period-step deck stays the longer of the two.
+This change was made after ci4 and has not been run.

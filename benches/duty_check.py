@@ -66,19 +66,7 @@ def deck(header_path, netlist_path, line_path, case, data_path):
         lines.append("vband%d band_%d 0 {vdd*%d}" % (k, k, level))
     for k, level in enumerate(line_sweep.thermometer(case["code"], 63)):
         lines.append("vfine%d fine_%d 0 {vdd*%d}" % (k, k, level))
-    for stage in range(1, 5):
-        for j in range(5):
-            lines.append("vtrim%d_%d trim%d_%d 0 {vdd*%d}" % (stage, j, stage, j, 1 if j == 4 else 0))
-    lines.append("")
-
-    lines.append("* LINE AND ITS LOADS")
-    bus = ["band_%d" % k for k in range(9)] + ["fine_%d" % k for k in range(63)]
-    bus += ["trim%d_%d" % (stage, j) for stage in range(1, 5) for j in range(5)]
-    # The supply net must not be called vdd on this long instance line (see line_sweep).
-    lines.append("xline line_in %s clk0 clk90 clk180 clk270 det0 det360 aux0 supply 0 renquad_line" % " ".join(bus))
-    for node, value in line_sweep.LOADS_FF.items():
-        lines.append("cload_%s %s 0 %gf" % (node, node, value))
-    lines.append("")
+    lines += line_sweep.line_with_loads()
 
     vectors = "v(supply) " + " ".join("v(xline.%s)" % tap for tap in TAPS)
     lines += [".option klu method=trap bypass=1",

@@ -69,6 +69,24 @@ def thermometer(code, width):
     return [1 if k < code else 0 for k in range(width)]
 
 
+def line_with_loads():
+    """Trims at mid-scale, the line instance and its bench loads, for a deck that drives line_in and the codes."""
+    lines = []
+    for stage in range(1, 5):
+        for j in range(5):
+            lines.append("vtrim%d_%d trim%d_%d 0 {vdd*%d}" % (stage, j, stage, j, 1 if j == 4 else 0))
+    lines += ["", "* LINE AND ITS LOADS"]
+    bus = ["band_%d" % k for k in range(9)] + ["fine_%d" % k for k in range(63)]
+    bus += ["trim%d_%d" % (stage, j) for stage in range(1, 5) for j in range(5)]
+    # The supply net must not be called vdd here. On an instance line this long, ngspice replaces a
+    # late node token that matches a parameter name (the header's vdd) by its value.
+    lines.append("xline line_in %s clk0 clk90 clk180 clk270 det0 det360 aux0 supply 0 renquad_line" % " ".join(bus))
+    for node, value in LOADS_FF.items():
+        lines.append("cload_%s %s 0 %gf" % (node, node, value))
+    lines.append("")
+    return lines
+
+
 def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CODES, step_ps=STEP_MAX_PS):
     """Text of one band's transient, the time at which each code is applied and the pulse count."""
     period, hold = timing["period"], timing["hold"]
@@ -113,20 +131,7 @@ def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CO
                 points.append("%.4fn {vdd*%d} %.4fn {vdd*%d}" % (
                     changes[i], levels[i - 1], changes[i] + code_edge, levels[i]))
         lines.append("vfine%d fine_%d 0 pwl(%s)" % (k, k, " ".join(points)))
-    for stage in range(1, 5):
-        for j in range(5):
-            lines.append("vtrim%d_%d trim%d_%d 0 {vdd*%d}" % (stage, j, stage, j, 1 if j == 4 else 0))
-    lines.append("")
-
-    lines.append("* LINE AND ITS LOADS")
-    bus = ["band_%d" % k for k in range(9)] + ["fine_%d" % k for k in range(63)]
-    bus += ["trim%d_%d" % (stage, j) for stage in range(1, 5) for j in range(5)]
-    # The supply net must not be called vdd here. On an instance line this long, ngspice replaces a
-    # late node token that matches a parameter name (the header's vdd) by its value.
-    lines.append("xline line_in %s clk0 clk90 clk180 clk270 det0 det360 aux0 supply 0 renquad_line" % " ".join(bus))
-    for node, value in LOADS_FF.items():
-        lines.append("cload_%s %s 0 %gf" % (node, node, value))
-    lines.append("")
+    lines += line_with_loads()
 
     lines += [".option klu method=trap bypass=1",
               ".control",

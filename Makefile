@@ -9,7 +9,7 @@ deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 test: deps
-	$(PYTHON) -m pytest -q -n 4 tests
+	$(PYTHON) -m pytest -q -n 8 tests
 
 ci: test
 	$(SIGNOFF) run $(CONFIG)

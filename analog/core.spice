@@ -7,7 +7,7 @@
 + fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 trim1_0 trim1_1 trim1_2
 + trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
 + trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
-+ qsel_0 qsel_1 qswap qen clk0 clk90 clk180 clk270 clk_div decision qcmp div_rst
++ qsel_0 qsel_1 qswap qen clk0 clk90 clk180 clk270 clk_div decision qcmp div_rst one_period
 + vdd_rx vdd_gate vdd_line vdd_det vdd_div vdd_quad vss
 
 * FRONT END
@@ -24,11 +24,12 @@ xline line_in
 + fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 trim1_0 trim1_1 trim1_2
 + trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
 + trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
-+ clk0 clk90 clk180 clk270 det0 det360 aux0 vdd_line vss renquad_line
++ clk0 clk90 clk180 clk270 det0 det360 aux0 aux360 vdd_line vss renquad_line
 
 * LOOP
 xdetector det0 det360 early vdd_det vss renquad_detector
 xdivider aux0 div_rst early clk_div decision vdd_div vss renquad_divider
+xharmonic aux0 aux360 div_rst one_period vdd_div vss renquad_harmonic
 
 * QUADRATURE SENSOR
 xsensor clk0 clk90 clk180 clk270 qsel_0 qsel_1 qswap qen clk_div qcmp vdd_quad vss renquad_quad_sensor
@@ -39,4 +40,7 @@ cw_line line_in vss 3f $ gate to S0, about 30 um
 cw_div clk_div vss 8f $ divider to logic edge and sensor, about 80 um
 cw_decision decision vss 5f $ divider to logic edge, about 50 um
 cw_div_rst div_rst vss 6f $ gate to divider and logic edge, about 60 um
+cw_one_period one_period vss 5f $ harmonic check to logic edge, about 50 um
+cw_aux0 aux0 vss 4f $ tap0 aux buffer on to the harmonic check, about 40 um
+cw_aux360 aux360 vss 4f $ tap360 aux buffer to the harmonic check, about 40 um
 .ends renquad_core

@@ -6,7 +6,7 @@
 + fine_51 fine_52 fine_53 fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1
 + trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 clk0 clk90 clk180 clk270 det0
-+ det360 aux0 vdd vss
++ det360 aux0 aux360 vdd vss
 
 * REPLICA STAGE
 xs0 in tap0 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 vdd vdd vdd vdd vdd vdd
@@ -61,9 +61,9 @@ xtl360 tap360 out360 det360 aux360 vdd vss renquad_tap_load
 xcdet90 det90 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5 fF, detector input
 xcdet180 det180 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5 fF, detector input
 xcdet270 det270 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5 fF, detector input
-xcaux90 aux90 vss sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 $ 15 fF, divider clock
-xcaux180 aux180 vss sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 $ 15 fF, divider clock
-xcaux270 aux270 vss sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 $ 15 fF, divider clock
+xcaux90 aux90 vss sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10 $ 21.6 fF, divider clock and harmonic check pin with its wire
+xcaux180 aux180 vss sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10 $ 21.6 fF, divider clock and harmonic check pin with its wire
+xcaux270 aux270 vss sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10 $ 21.6 fF, divider clock and harmonic check pin with its wire
 xcaux360 aux360 vss sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 $ 15 fF, divider clock
 xcout360 out360 vss sky130_fd_pr__cap_mim_m3_1 w=3.34 l=3.34 $ 25 fF, sampler
 .ends renquad_line

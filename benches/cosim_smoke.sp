@@ -13,6 +13,7 @@ vclk_div clk_div 0 pulse(0 {vdd} 5n 100p 100p 4.9n {period})
 vrst_n rst_n 0 pwl(0 0 21n 0 21.1n {vdd})
 vqcmp qcmp 0 0
 vdiv_rst div_rst 0 0
+vone_period one_period 0 {vdd}
 
 * DECISION PATTERN
 * The decision is low up to cycle 9, high for cycles 10 to 14, low for 15 to 22,
@@ -48,13 +49,13 @@ vreg_wdata_7 reg_wdata_7 0 0
 
 abridge_in [ clk_div rst_n decision qcmp reg_we reg_addr_0 reg_addr_1 reg_addr_2 reg_addr_3
 + reg_wdata_0 reg_wdata_1 reg_wdata_2 reg_wdata_3 reg_wdata_4 reg_wdata_5 reg_wdata_6
-+ reg_wdata_7 div_rst ] [
++ reg_wdata_7 div_rst one_period ] [
 + d_clk_div d_rst_n d_decision d_qcmp d_reg_we d_reg_addr_0 d_reg_addr_1 d_reg_addr_2
 + d_reg_addr_3 d_reg_wdata_0 d_reg_wdata_1 d_reg_wdata_2 d_reg_wdata_3 d_reg_wdata_4
-+ d_reg_wdata_5 d_reg_wdata_6 d_reg_wdata_7 d_div_rst ] adc_levels
++ d_reg_wdata_5 d_reg_wdata_6 d_reg_wdata_7 d_div_rst d_one_period ] adc_levels
 actrl [ d_clk_div d_rst_n d_decision d_qcmp d_reg_we d_reg_addr_0 d_reg_addr_1 d_reg_addr_2
 + d_reg_addr_3 d_reg_wdata_0 d_reg_wdata_1 d_reg_wdata_2 d_reg_wdata_3 d_reg_wdata_4
-+ d_reg_wdata_5 d_reg_wdata_6 d_reg_wdata_7 d_div_rst ]
++ d_reg_wdata_5 d_reg_wdata_6 d_reg_wdata_7 d_div_rst d_one_period ]
 + [ d_fine_0 d_fine_1 d_fine_2 d_fine_3 d_fine_4 d_fine_5 d_fine_6 d_fine_7 d_fine_8 d_fine_9
 + d_fine_10 d_fine_11 d_fine_12 d_fine_13 d_fine_14 d_fine_15 d_fine_16 d_fine_17 d_fine_18
 + d_fine_19 d_fine_20 d_fine_21 d_fine_22 d_fine_23 d_fine_24 d_fine_25 d_fine_26 d_fine_27

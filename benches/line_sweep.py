@@ -36,7 +36,9 @@ EXPECTED_NS = (0.89, 1.00, 1.16, 1.35, 1.56, 1.82, 2.13, 2.51, 2.98, 3.58)
 CORNER_SCALE = {"tt": 1.0, "ss": 1.33, "ff": 0.76}
 
 # BENCH LOADS
-LOADS_FF = {"clk0": 25, "clk90": 25, "clk180": 25, "clk270": 25, "det0": 5, "det360": 5, "aux0": 15}
+# aux0 carries the divider (15 fF), the harmonic check pin (2.6 fF) and 4 fF of wire to it; the line
+# holds aux360's 15 fF dummy itself.
+LOADS_FF = {"clk0": 25, "clk90": 25, "clk180": 25, "clk270": 25, "det0": 5, "det360": 5, "aux0": 21.6, "aux360": 6.6}
 
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -80,7 +82,7 @@ def line_with_loads():
     bus += ["trim%d_%d" % (stage, j) for stage in range(1, 5) for j in range(5)]
     # The supply net must not be called vdd here. On an instance line this long, ngspice replaces a
     # late node token that matches a parameter name (the header's vdd) by its value.
-    lines.append("xline line_in %s clk0 clk90 clk180 clk270 det0 det360 aux0 supply 0 renquad_line" % " ".join(bus))
+    lines.append("xline line_in %s clk0 clk90 clk180 clk270 det0 det360 aux0 aux360 supply 0 renquad_line" % " ".join(bus))
     for node, value in LOADS_FF.items():
         lines.append("cload_%s %s 0 %gf" % (node, node, value))
     lines.append("")

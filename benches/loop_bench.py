@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import detector_offset
+import harmonic_check
 import line_sweep
 import loop_deck
 
@@ -33,15 +34,16 @@ def model_codes(lock_code):
 
 def lock_point(env, folder):
     """Band and code nearest 1.25 ns from the two bands whose expected delay is nearest it, swept side
-    by side, and the detector offset beside them."""
+    by side, and the detector offset and the harmonic check's window after them."""
     bands = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - LOCK_DELAY_NS))
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         sweep = pool.submit(line_sweep.sweep, env["header"], env["netlist"], folder / "line", env["corner"],
                             bands=bands[:LOCK_BANDS], jobs=LOCK_BANDS)
         offset = pool.submit(detector_offset.offset, env["header"], env["netlist"], folder / "detector", env["corner"])
-        table, offset_ps = sweep.result(), offset.result()["detector_offset_ps"]
+        harmonic = pool.submit(harmonic_check.window, env["header"], env["netlist"], folder / "harmonic", env["corner"])
+        table, offset_ps, window = sweep.result(), offset.result()["detector_offset_ps"], harmonic.result()
     band, code = loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], LOCK_DELAY_NS)
-    return band, code, offset_ps
+    return band, code, offset_ps, window
 
 
 def model_table(env, folder, band, code):
@@ -81,14 +83,15 @@ def transistor_record(results, vdd):
     return record
 
 
-def model_record(folder, table, offset_ps, band, code):
+def model_record(folder, table, offset_ps, band, code, harmonic):
     line = LineTable.from_rows(list(zip(table["band"], table["code"], table["delay_ns"])), partial=True)
-    return runs.responses(folder / "model", line, offset_ps, band, code - START_OFFSET_CODES, step_code=code, step_after=1)
+    return runs.responses(folder / "model", line, offset_ps, band, code - START_OFFSET_CODES, step_code=code, step_after=1,
+                          harmonic=harmonic)
 
 
 def run(env, folder, emit):
     vdd = float(env["vdd"])
-    band, code, offset_ps = lock_point(env, folder)
+    band, code, offset_ps, harmonic = lock_point(env, folder)
     emit("loop_band", band)
     emit("loop_lock_code_estimate", code)
     emit("loop_detector_offset_ps", offset_ps, "ps")
@@ -99,7 +102,7 @@ def run(env, folder, emit):
         emit(name, value)
 
     transistors = transistor_record(results, vdd)
-    model = model_record(folder, table, offset_ps, band, code)
+    model = model_record(folder, table, offset_ps, band, code, harmonic)
     (folder / "records.json").write_text(json.dumps({"transistors": transistors, "model": model}) + "\n")
     figure, details = agreement.model_step_error_pct(transistors, model)
     for response, shares in details.items():

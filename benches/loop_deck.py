@@ -25,7 +25,7 @@ def bus(name, width):
 
 CODE_NETS = bus("band", 9) + bus("fine", 63) + bus("trim1", 5) + bus("trim2", 5) + bus("trim3", 5) + bus("trim4", 5)
 QUAD_NETS = ["qsel_0", "qsel_1", "qswap", "qen"]
-LOGIC_INPUTS = ["clk_div", "rst_n", "decision", "qcmp", "reg_we"] + bus("reg_addr", 4) + bus("reg_wdata", 8) + ["div_rst"]
+LOGIC_INPUTS = ["clk_div", "rst_n", "decision", "qcmp", "reg_we"] + bus("reg_addr", 4) + bus("reg_wdata", 8) + ["div_rst", "one_period"]
 LOGIC_OUTPUTS = (bus("fine", 63) + bus("band", 9) + bus("trim1", 5) + bus("trim2", 5) + bus("trim3", 5)
                  + bus("trim4", 5) + ["qsel_0", "qsel_1", "qswap", "qen", "locked", "cal_done", "cal_fail"]
                  + bus("reg_rdata", 8))
@@ -140,7 +140,8 @@ class Deck:
             "vstandby standby 0 0",
             "",
             "* CORE",
-            "xcore ckp ckn standby arst_n\n+ " + wrap(CODE_NETS + QUAD_NETS + ["clk0", "clk90", "clk180", "clk270", "clk_div", "decision", "qcmp", "div_rst"]
+            "xcore ckp ckn standby arst_n\n+ " + wrap(CODE_NETS + QUAD_NETS + ["clk0", "clk90", "clk180", "clk270", "clk_div", "decision", "qcmp",
+                                                                                     "div_rst", "one_period"]
                                                     + [f"vdd_{block}" for block in BLOCK_SUPPLIES] + ["0"]) + " renquad_core",
             "",
             "* SAMPLERS",
@@ -148,7 +149,7 @@ class Deck:
             "",
             "* LOGIC",
             *self.register_sources(),
-            "abridge_in [" + " ".join(["clk_div", "arst_n", "decision", "qcmp", "areg_we"] + [f"a{name}" for name in bus("reg_addr", 4) + bus("reg_wdata", 8)] + ["div_rst"])
+            "abridge_in [" + " ".join(["clk_div", "arst_n", "decision", "qcmp", "areg_we"] + [f"a{name}" for name in bus("reg_addr", 4) + bus("reg_wdata", 8)] + ["div_rst", "one_period"])
             + "] [" + " ".join(f"d{name}" for name in LOGIC_INPUTS) + "] to_logic",
             f".model to_logic adc_bridge(in_low={0.3 * self.vdd:.4g} in_high={0.7 * self.vdd:.4g} rise_delay=10p fall_delay=10p)",
             "actrl [" + " ".join(f"d{name}" for name in LOGIC_INPUTS) + "]\n+ [" + wrap([f"d{name}" for name in LOGIC_OUTPUTS]) + "] ctrl",

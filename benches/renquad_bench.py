@@ -38,6 +38,7 @@ def cpu_minutes():
 def blocks(env, folder):
     import detector_offset
     import duty_check
+    import harmonic_check
     import line_sweep
 
     table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"])
@@ -51,11 +52,25 @@ def blocks(env, folder):
     offset = detector_offset.offset(env["header"], env["netlist"], folder / "detector", env["corner"])
     emit("detector_offset_ps", offset["detector_offset_ps"])
 
-    # MODEL ON THIS RUN'S LINE AND DETECTOR
+    harmonic = harmonic_check.window(env["header"], env["netlist"], folder / "harmonic", env["corner"])
+    for case in harmonic["cases"]:
+        if case["low_ps"] is None:
+            print(f"harmonic case {case['period_ps'] / 1e3:g} ns {case['duty']:.0%}: reads one period at no delay "
+                  f"({case.get('pattern', 'no pattern')})", flush=True)
+        else:
+            print(f"harmonic case {case['period_ps'] / 1e3:g} ns {case['duty']:.0%}: one period for "
+                  f"{case['low_ps']:.0f} < D <= {case['high_ps']:.0f} ps", flush=True)
+
+    # MODEL ON THIS RUN'S LINE, DETECTOR AND HARMONIC CHECK
     line_csv = folder / "line" / "line_table.csv"
-    emit("cold_lock_cycles", runs.cold_lock_cycles(line_csv, offset["detector_offset_ps"], folder / "model"), "cycles")
-    emit("relock_cycles", runs.relock_cycles(line_csv, offset["detector_offset_ps"], folder / "model",
-                                             celsius=float(env["temp"])), "cycles")
+    notes = []
+    cold = runs.cold_lock_cycles(line_csv, offset["detector_offset_ps"], folder / "model", harmonic=harmonic, notes=notes)
+    relock = runs.relock_cycles(line_csv, offset["detector_offset_ps"], folder / "model", celsius=float(env["temp"]),
+                                harmonic=harmonic, notes=notes)
+    for note in notes:
+        print(f"model: {note}", flush=True)
+    emit("cold_lock_cycles", cold, "cycles")
+    emit("relock_cycles", relock, "cycles")
 
     duty = duty_check.check(env["header"], env["netlist"], folder / "duty", env["corner"], table)
     for case in duty["cases"]:

@@ -111,10 +111,14 @@ Second reading
      - wrong phases with no alarm
      - The logic must tell one period from two (edges in flight between tap0 and tap360) and restart the
        search from band 0 when it sees two. Cases 400 to 800 MHz, running and across standby.
-     - Not built. The search and loss of lock are in the logic, but the check that tells one period from
-       two needs a sampler on the taps, which is not built. The logic bench keeps ``rate_400_to_800`` and
-       ``rate_400_to_800_standby`` as listed misses (the line ends at 2.5 ns, two periods), so
-       ``logic_bench`` reads 2 failures; ``case_harmonic_lock`` and ``logic_bench`` are pending.
+     - Built. A transistor cell (``analog/harmonic.spice``) counts the tap0 edges in flight with a toggle
+       on aux0 and one on aux360, cleared by div_rst while the line is empty, and registers their parity
+       on the fall of tap0. The logic restarts the search after four readings of two periods in
+       tracking. ``tests/test_harmonic.py`` runs the cell at typical, the blocks bench measures its
+       window at every corner and hands it to the model, and the logic bench cases
+       ``rate_400_to_800``, ``rate_400_to_800_standby``, ``harmonic_duty40``, ``harmonic_duty60`` and
+       ``harmonic_broken`` cover the logic. The planted fault ``tests/faults/harmonic_last_input.patch``
+       must fail ``cold_lock``.
    * - 2
      - Nothing resets the Johnson divider at power-up, and an illegal state such as 0100 cycles for ever.
      - no cold lock until standby

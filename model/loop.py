@@ -6,6 +6,7 @@ from pathlib import Path
 
 from model import detector, quad
 from model.clock import InputClock
+from model.harmonic import Window
 from model.line import DEFAULT_DELAY_PER_CELSIUS, REFERENCE_CELSIUS, LineTable
 
 # LOOP TIMING, IN INPUT PERIODS FROM THE CLK_DIV RISING EDGE (COUNT 0)
@@ -45,12 +46,13 @@ class Scenario:
     extra_latency: int = 0              # cycles beyond the design's one, for the wrong-model tests
     reset_cycles: int = 3
     cycles: int = 200
-    stop_after_locked: int = 0          # end this many cycles after locked first rises, 0 to run on
+    stop_after_locked: int = 0          # end once locked has held this many cycles, 0 to run on
     writes: list = dataclasses.field(default_factory=list)      # (edge, address, data)
     events: list = dataclasses.field(default_factory=list)
     quad: dict = dataclasses.field(default_factory=lambda: {"mode": "spacing"})
     wake_ns: float = WAKE_NS
     partial_table: bool = False         # rows of some bands only; codes in the others decide "decrease"
+    harmonic: dict = None               # harmonic cell window from the blocks bench, None for the ideal cell
 
     def save(self, path):
         Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
@@ -101,6 +103,9 @@ class Loop:
         self.clock = InputClock(scenario.period_ps, scenario.duty, START_PS)
         self.pipeline = deque([0] * scenario.extra_latency)
         self.quad = quad.Sensor(scenario.quad)
+        self.window = Window(scenario.harmonic)
+        self.refill = False             # first cycle after a wake
+        self.one_period = 1             # harmonic cell output, as the logic samples it at the next edge
         self.writes = {edge: (address, data) for edge, address, data in scenario.writes}
         self.events = [dict(event) for event in scenario.events]
         self.cycle = -1
@@ -114,8 +119,8 @@ class Loop:
         self.done = False
         self.record = {name: [] for name in (
             "cycle", "time_ps", "period_ps", "celsius", "band", "fine", "delay_ps", "error_ps",
-            "cycle_error_ps", "settled_error_ps", "decision_in", "decision_made", "locked", "cal_done", "cal_fail",
-            "qen", "trims", "unknown", "wake_ps")}
+            "cycle_error_ps", "settled_error_ps", "decision_in", "decision_made", "one_period", "locked",
+            "cal_done", "cal_fail", "qen", "trims", "unknown", "wake_ps")}
         self.fired = []
         self.unknown_bits = set()
 
@@ -157,6 +162,7 @@ class Loop:
         self.wake_ps = 1e3 * self.scenario.wake_ns + WAKE_RECEIVER_CYCLES * self.clock.period_ps
         self.clock.restart(self.edges[-1] + 1e3 * event.get("duration_ns", 100.0) + self.wake_ps)
         self.previous = None
+        self.refill = True
         self.fired.append((self.cycle, "standby"))
 
     # ONE DIVIDED CYCLE
@@ -201,6 +207,15 @@ class Loop:
         self.pipeline.append(made)
         loaded = self.pin = self.pipeline.popleft()
 
+        # Harmonic cell on this cycle's code. It holds one period while the line refills after a
+        # wake, and a code missing from the table reads one period, so that the check never acts
+        # on a delay the model does not know.
+        if self.refill or math.isnan(delay):
+            self.one_period = 1
+        else:
+            self.one_period = self.window.reads(delay, self.clock.period_ps, self.clock.duty)
+        self.refill = False
+
         # Phase error of each tap0 edge, tap360 against the next tap0 edge
         times = self.edges + [self.clock.next_ps]
         errors = []
@@ -224,6 +239,7 @@ class Loop:
         record["settled_error_ps"].append(sum(errors[count] for count in SETTLED_COUNTS) / len(SETTLED_COUNTS))
         record["decision_in"].append(self.decision_in)
         record["decision_made"].append(made)
+        record["one_period"].append(self.one_period)
         record["locked"].append(int(outputs["locked"]))
         record["cal_done"].append(int(outputs["cal_done"]))
         record["cal_fail"].append(int(outputs["cal_fail"]))
@@ -236,7 +252,7 @@ class Loop:
 
         stop = self.scenario.stop_after_locked
         if self.cycle + 1 >= self.scenario.cycles or (
-                stop and self.locked_at is not None and self.cycle - self.locked_at >= stop):
+                stop and self.locked_since is not None and self.cycle - self.locked_since >= stop):
             self.done = True
         return loaded
 

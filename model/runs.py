@@ -67,7 +67,7 @@ def _check_preset(record, release, band, fine):
 
 # MODEL RESPONSES FOR THE AGREEMENT FIGURE
 def responses(logic, table, offset_ps, band, start_code, extra_latency=0, name="model", step_code=None,
-              step_after=TRACK_CYCLES):
+              step_after=TRACK_CYCLES, harmonic=None):
     """Acquisition from start_code and the 800 to 775 MHz step, as the agreement figure takes them.
 
     The step run is released from step_code (start_code by default), and the step is launched on the
@@ -79,13 +79,13 @@ def responses(logic, table, offset_ps, band, start_code, extra_latency=0, name="
     step_writes, _ = preset_writes(band, start_code if step_code is None else step_code)
     out = {}
     acquisition = _scenario(f"{name}_acquisition", table, offset_ps, PERIOD_800_PS, writes=writes,
-                            extra_latency=extra_latency, cycles=release + AFTER_CYCLES)
+                            extra_latency=extra_latency, cycles=release + AFTER_CYCLES, harmonic=harmonic)
     record = logic.run(acquisition)["record"]
     _check_preset(record, release, band, start_code)
     out["acquisition"] = _response(record, release)
 
     step = _scenario(f"{name}_period_step", table, offset_ps, PERIOD_800_PS, writes=step_writes,
-                     extra_latency=extra_latency, cycles=release + step_after + AFTER_CYCLES,
+                     extra_latency=extra_latency, cycles=release + step_after + AFTER_CYCLES, harmonic=harmonic,
                      events=[{"kind": "period", "period_ps": PERIOD_775_PS,
                               "when": {"cycle": release + step_after, "decrease": True}}])
     result = logic.run(step)
@@ -103,28 +103,55 @@ def _response(record, start):
 
 
 # COLD LOCK
-def cold_lock_cycles(table, detector_offset_ps, folder, period_ps=PERIOD_400_PS, duties=DUTIES,
-                     cycles=COLD_LOCK_CYCLES):
-    """Divided cycles from the first cycle of reset to the logic's locked flag, worst over duties.
+def _note(notes, text):
+    if notes is not None:
+        notes.append(text)
 
-    The lock must hold the line within three fine steps of one period, so a lock at two periods fails.
+
+def _held_lock(table, record, offset_ps, period_ps):
+    """Cycle at which the lock held to the end of a run began, or None and the reason there is none.
+
+    The lock must hold SETTLED_HOLD cycles and keep the line within three fine steps of one period,
+    so a lock at two periods does not count.
+    """
+    locked, bands, fines = record["locked"], record["band"], record["fine"]
+    band, fine = bands[-1], fines[-1]
+    if band < 0 or fine < 0:
+        raise LockError("band_therm or fine_therm is not a thermometer code at the end of the run")
+    if not any(locked):
+        return None, f"it never locked (band {band} fine {fine} at the end)"
+    if not locked[-1]:
+        return None, f"it was not locked at the end (band {band} fine {fine})"
+    start = len(locked)
+    while start > 0 and locked[start - 1]:
+        start -= 1
+    if len(locked) - start < SETTLED_HOLD:
+        return None, f"its last lock, from cycle {start}, held only {len(locked) - start} cycles"
+    error = table.delay_ps(band, fine) - offset_ps - period_ps
+    if abs(error) > 3 * max(table.step_ps(band, min(fine, FINE_MAX - 1)), 1.0):
+        return None, f"it locked at band {band} fine {fine}, {error:.0f} ps from one period"
+    return start, None
+
+
+def cold_lock_cycles(table, detector_offset_ps, folder, period_ps=PERIOD_400_PS, duties=DUTIES,
+                     cycles=COLD_LOCK_CYCLES, harmonic=None, notes=None):
+    """Divided cycles from the first cycle of reset to the lock that holds, worst over duties.
+
+    harmonic is the harmonic cell's measured window (None for the ideal cell). A duty with no lock
+    held at one period within its run counts as the run length, and the reason is appended to notes.
     """
     table, logic = as_table(table), _logic(folder)
     worst = None
     for duty in duties:
         name = f"cold_{period_ps:.0f}ps_duty{round(100 * duty)}"
         result = logic.run(_scenario(name, table, detector_offset_ps, period_ps, duty=duty, cycles=cycles,
-                                     stop_after_locked=SETTLED_HOLD,
+                                     stop_after_locked=SETTLED_HOLD, harmonic=harmonic,
                                      writes=table_writes(table.restart_codes(), TABLE_FIRST)))
-        record, locked = result["record"], result["locked_at"]
-        if locked is None:
-            last = (record["band"][-1], record["fine"][-1])
-            raise LockError(f"{name}: no lock in {cycles} cycles (band {last[0]} fine {last[1]} at the end)")
-        band, fine = record["band"][-1], record["fine"][-1]
-        error = table.delay_ps(band, fine) - detector_offset_ps - period_ps
-        if abs(error) > 3 * max(table.step_ps(band, min(fine, FINE_MAX - 1)), 1.0):
-            raise LockError(f"{name}: locked at band {band} fine {fine}, {error:.0f} ps from one period")
-        worst = locked if worst is None else max(worst, locked)
+        count, reason = _held_lock(table, result["record"], detector_offset_ps, period_ps)
+        if count is None:
+            count = cycles
+            _note(notes, f"Cold lock {name} counts as its {cycles}-cycle run, because {reason}.")
+        worst = count if worst is None else max(worst, count)
     return worst
 
 
@@ -135,12 +162,14 @@ def drifts(celsius, span=DRIFT_CELSIUS, limits=CELSIUS_RANGE):
 
 
 def relock_cycles(table, detector_offset_ps, folder, celsius=REFERENCE_CELSIUS,
-                  periods=(PERIOD_400_PS, PERIOD_800_PS)):
+                  periods=(PERIOD_400_PS, PERIOD_800_PS), harmonic=None, notes=None):
     """Divided cycles from the wake request to the code within one fine code of its final value.
 
     The table is the one measured at celsius, the corner's temperature. The loop starts tracking from
     its lock point, enters standby, drifts 30 C each way the range allows, and wakes. The wake wait
-    counts in divided cycles at the input rate. Worst case.
+    counts in divided cycles at the input rate. Worst case. A drift whose code does not settle within
+    the run counts as the wake wait and every cycle run after the wake, and the reason is appended to
+    notes.
     """
     table, logic = dataclasses.replace(as_table(table), table_celsius=celsius, celsius=None), _logic(folder)
     worst = None
@@ -150,7 +179,7 @@ def relock_cycles(table, detector_offset_ps, folder, celsius=REFERENCE_CELSIUS,
         writes = table_writes(table.restart_codes(), TABLE_FIRST) + writes
         for change in drifts(celsius):
             name = f"relock_{period_ps:.0f}ps_{'warmer' if change > 0 else 'cooler'}"
-            scenario = _scenario(name, table, detector_offset_ps, period_ps, writes=writes,
+            scenario = _scenario(name, table, detector_offset_ps, period_ps, writes=writes, harmonic=harmonic,
                                  cycles=release + TRACK_CYCLES + 1 + 3 * AFTER_CYCLES,
                                  events=[{"kind": "standby", "duration_ns": STANDBY_NS,
                                           "celsius": celsius + change, "when": {"cycle": release + TRACK_CYCLES}}])
@@ -161,6 +190,11 @@ def relock_cycles(table, detector_offset_ps, folder, celsius=REFERENCE_CELSIUS,
             if (record["band"][wake], record["fine"][wake]) != (record["band"][wake - 1], record["fine"][wake - 1]):
                 raise LockError(f"{name}: the codes were not held through standby and the first decision")
             wait = math.ceil(record["wake_ps"][wake] / (DIVIDE * period_ps))
-            count = wait + settled_from(record, wake) - wake
+            try:
+                count = wait + settled_from(record, wake) - wake
+            except LockError as error:
+                count = wait + len(record["fine"]) - wake
+                _note(notes, f"Relock {name} counts as the wake wait and its {len(record['fine']) - wake} cycles "
+                             f"after the wake, because {error}.")
             worst = count if worst is None else max(worst, count)
     return worst

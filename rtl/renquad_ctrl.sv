@@ -6,6 +6,7 @@ module renquad_ctrl (
     input  logic        clk_div,
     input  logic        rst_n,
     input  logic        div_rst,
+    input  logic        one_period,
     input  logic        decision,
     input  logic        qcmp,
     input  logic        reg_we,
@@ -56,6 +57,8 @@ module renquad_ctrl (
     logic [4:0] table_index;
     logic [5:0] table_data;
     logic [7:0] restart_count;
+    logic       harmonic_clear;
+    logic       harmonic_seen;
 
     renquad_ctrl_regs regs (
         .clk_div         (clk_div),
@@ -71,6 +74,7 @@ module renquad_ctrl (
         .band_force      (band_force),
         .fine_force      (fine_force),
         .cal_wait        (cal_wait),
+        .harmonic_clear  (harmonic_clear),
         .trim_write      (trim_write),
         .index_write     (index_write),
         .table_write     (table_write),
@@ -79,6 +83,7 @@ module renquad_ctrl (
         .cal_fail        (cal_fail),
         .cal_done        (cal_done),
         .locked          (locked),
+        .harmonic_seen   (harmonic_seen),
         .fine_code       (fine_code),
         .band_code       (band_code),
         .trim1           (trim1),
@@ -155,6 +160,20 @@ module renquad_ctrl (
         .band_therm        (band_therm)
     );
 
+    // HARMONIC CHECK
+    logic harmonic_loss;
+
+    renquad_ctrl_harmonic harmonic (
+        .clk_div       (clk_div),
+        .reset_n       (reset_n),
+        .wake_pending  (wake_pending),
+        .one_period    (one_period),
+        .tracking_step (tracking_step),
+        .clear_seen    (harmonic_clear),
+        .harmonic_loss (harmonic_loss),
+        .harmonic_seen (harmonic_seen)
+    );
+
     // LOCK
     renquad_ctrl_lock lock (
         .clk_div         (clk_div),
@@ -166,6 +185,7 @@ module renquad_ctrl (
         .tracking        (tracking),
         .tracking_step   (tracking_step),
         .at_range_end    (at_range_end),
+        .harmonic_loss   (harmonic_loss),
         .loss_of_lock    (loss_of_lock),
         .locked          (locked),
         .restart_count   (restart_count)

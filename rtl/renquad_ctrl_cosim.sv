@@ -8,6 +8,7 @@
 //            5-8    reg_addr[0] to reg_addr[3]
 //            9-16   reg_wdata[0] to reg_wdata[7]
 //            17     div_rst
+//            18     one_period
 //   output   0-62   fine_therm[0] to fine_therm[62]
 //            63-71  band_therm[0] to band_therm[8]
 //            72-76  trim1[0] to trim1[4]
@@ -25,7 +26,7 @@
 `timescale 1ps / 1ps
 
 module renquad_ctrl_cosim (
-    input  wire [17:0] cosim_in,
+    input  wire [18:0] cosim_in,
     output wire [26:0] cosim_out_0,  // bits 0-26
     output wire [26:0] cosim_out_1,  // bits 27-53
     output wire [26:0] cosim_out_2,  // bits 54-80
@@ -36,16 +37,17 @@ module renquad_ctrl_cosim (
     // run, so the outputs are cut into four ports. Every port is 17 to 32 bits wide, since
     // the Verilator build lists ports grouped by storage size and would move a narrower one.
     // The shims hand the first node of a port to its most significant bit, so every port
-    // is filled in reverse. div_rst is the last input, so a deck that lists only the first
-    // 17 nodes still runs with div_rst low.
+    // is filled in reverse. div_rst and one_period are the last inputs, so a deck that lists
+    // only the first 17 nodes still runs with div_rst low. An unlisted one_period reads low,
+    // which the harmonic check takes as two periods in the line.
 
     // INPUT CLEANUP
     // adc_bridge reports X between its thresholds, and 0-X-1 would be two posedges on
     // clk_div, so every input bit is taken as 1 only when it is exactly 1.
-    logic [17:0] in_bits;
+    logic [18:0] in_bits;
 
     always_comb
-        for (int k = 0; k < 18; k++) in_bits[k] = (cosim_in[17 - k] === 1'b1);
+        for (int k = 0; k < 19; k++) in_bits[k] = (cosim_in[18 - k] === 1'b1);
 
     // CONTROLLER
     logic [62:0] fine_therm;
@@ -59,6 +61,7 @@ module renquad_ctrl_cosim (
         .clk_div    (in_bits[0]),
         .rst_n      (in_bits[1]),
         .div_rst    (in_bits[17]),
+        .one_period (in_bits[18]),
         .decision   (in_bits[2]),
         .qcmp       (in_bits[3]),
         .reg_we     (in_bits[4]),

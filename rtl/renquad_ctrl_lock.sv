@@ -12,6 +12,7 @@ module renquad_ctrl_lock (
     input  logic       tracking,
     input  logic       tracking_step,
     input  logic       at_range_end,
+    input  logic       harmonic_loss,
     output logic       loss_of_lock,
     output logic       locked,
     output logic [7:0] restart_count
@@ -23,8 +24,10 @@ module renquad_ctrl_lock (
     // RANGE END COUNT
     logic [4:0] range_end_count;
     logic [4:0] range_end_next;
+    logic       range_end_loss;
 
-    assign loss_of_lock = at_range_end && range_end_count == RANGE_END_LAST;
+    assign range_end_loss = at_range_end && range_end_count == RANGE_END_LAST;
+    assign loss_of_lock   = range_end_loss || harmonic_loss;
 
     always_comb
         if (override || restart_pending)        range_end_next = '0;

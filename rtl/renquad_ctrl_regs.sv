@@ -18,6 +18,7 @@ module renquad_ctrl_regs (
     output logic [3:0] band_force,
     output logic [5:0] fine_force,
     output logic [7:0] cal_wait,
+    output logic       harmonic_clear,
 
     // write strobes of registers held elsewhere
     output logic [3:0] trim_write,
@@ -30,6 +31,7 @@ module renquad_ctrl_regs (
     input  logic       cal_fail,
     input  logic       cal_done,
     input  logic       locked,
+    input  logic       harmonic_seen,
     input  logic [5:0] fine_code,
     input  logic [3:0] band_code,
     input  logic [4:0] trim1,
@@ -63,13 +65,14 @@ module renquad_ctrl_regs (
     // WRITE DECODE
     logic write_ctrl;
 
-    assign write_ctrl    = reg_we && reg_addr == ADDR_CTRL;
-    assign trim_write[0] = reg_we && reg_addr == ADDR_TRIM1;
-    assign trim_write[1] = reg_we && reg_addr == ADDR_TRIM2;
-    assign trim_write[2] = reg_we && reg_addr == ADDR_TRIM3;
-    assign trim_write[3] = reg_we && reg_addr == ADDR_TRIM4;
-    assign index_write   = reg_we && reg_addr == ADDR_TABLE_INDEX;
-    assign table_write   = reg_we && reg_addr == ADDR_TABLE_DATA;
+    assign write_ctrl     = reg_we && reg_addr == ADDR_CTRL;
+    assign harmonic_clear = write_ctrl && reg_wdata[3];
+    assign trim_write[0]  = reg_we && reg_addr == ADDR_TRIM1;
+    assign trim_write[1]  = reg_we && reg_addr == ADDR_TRIM2;
+    assign trim_write[2]  = reg_we && reg_addr == ADDR_TRIM3;
+    assign trim_write[3]  = reg_we && reg_addr == ADDR_TRIM4;
+    assign index_write    = reg_we && reg_addr == ADDR_TABLE_INDEX;
+    assign table_write    = reg_we && reg_addr == ADDR_TABLE_DATA;
 
     // CONTROL REGISTERS
     always_ff @(posedge clk_div or negedge reset_n)
@@ -99,7 +102,7 @@ module renquad_ctrl_regs (
             ADDR_CTRL:        read_value = {5'd0, restart_pending, cal_request, override};
             ADDR_BAND:        read_value = {4'd0, band_force};
             ADDR_FINE:        read_value = {2'd0, fine_force};
-            ADDR_STATUS:      read_value = {1'b0, mode, calibrating, cal_fail, cal_done, locked};
+            ADDR_STATUS:      read_value = {harmonic_seen, mode, calibrating, cal_fail, cal_done, locked};
             ADDR_FINE_CODE:   read_value = {2'd0, fine_code};
             ADDR_BAND_CODE:   read_value = {4'd0, band_code};
             ADDR_TRIM1:       read_value = {3'd0, trim1};

@@ -20,6 +20,7 @@ module cal_tb;
     logic        clk_div = 1'b0;
     logic        rst_n = 1'b0;
     logic        div_rst = 1'b1;
+    logic        one_period = 1'b1;
     logic        decision = 1'b0;
     logic        qcmp = 1'b0;
     logic        reg_we = 1'b0;

@@ -76,6 +76,9 @@ async def closed_loop(dut):
     divider_reset = port(dut, "div_rst")
     if divider_reset is not None:
         divider_reset.value = 1
+    harmonic = port(dut, "one_period")
+    if harmonic is not None:
+        harmonic.value = 1
     await Timer(1, unit="ns")
     loop.unknown_bits |= set(read(dut)["unknown"])
 
@@ -88,6 +91,8 @@ async def closed_loop(dut):
             dut.decision.value = loop.pin
             if divider_reset is not None:
                 divider_reset.value = 1
+            if harmonic is not None:
+                harmonic.value = 1
         if divider_reset is not None and divider_reset.value == 1 and dut.rst_n.value == 1:
             await until(plan.rise_ps - 3 * loop.clock.period_ps)
             divider_reset.value = 0
@@ -114,6 +119,10 @@ async def closed_loop(dut):
 
         await until(plan.load_ps)
         dut.decision.value = decision
+        if harmonic is not None:
+            # The cell holds one_period high while div_rst is.
+            held = divider_reset is not None and divider_reset.value == 1
+            harmonic.value = 1 if held else loop.one_period
 
     with open(os.environ["RENQUAD_RECORD"], "w") as handle:
         json.dump(loop.result(), handle)

@@ -20,6 +20,8 @@ module ctrl_tb;
     localparam logic [3:0] ADDR_TABLE_DATA  = 4'd11;
     localparam logic [3:0] ADDR_RESTARTS  = 4'd13;
 
+    localparam logic [7:0] CTRL_HARMONIC_CLEAR = 8'h08;
+
     localparam int MODE_PROBE_LOW = 1;
     localparam int MODE_TRACK     = 4;
 
@@ -27,6 +29,7 @@ module ctrl_tb;
     logic        clk_div = 1'b0;
     logic        rst_n = 1'b0;
     logic        div_rst = 1'b1;
+    logic        one_period = 1'b1;
     logic        decision = 1'b0;
     logic        qcmp = 1'b0;
     logic        reg_we = 1'b0;
@@ -97,7 +100,17 @@ module ctrl_tb;
         return phase > (1.0 - duty) * period_ns;
     endfunction
 
-    always @(negedge clk_div) if (model_on) decision = model_decision(band_code(), fine_code());
+    // The harmonic cell reads 1 for an odd count of tap0 rising edges in flight at the tap0 falling edge.
+    function automatic bit model_one_period(input int band, input int fine);
+        real in_flight = $ceil((line_delay(band, fine) - duty * period_ns) / period_ns);
+        return in_flight > 0.5 && (int'(in_flight) % 2) == 1;
+    endfunction
+
+    always @(negedge clk_div)
+        if (model_on) begin
+            decision = model_decision(band_code(), fine_code());
+            one_period = model_one_period(band_code(), fine_code());
+        end
 
     // BUS
     task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
@@ -393,6 +406,99 @@ module ctrl_tb;
         if (fine_code() != fine) fail("no step at the third edge after wake");
     endtask
 
+    // The harmonic check restarts the search after four two-period samples in a row in tracking.
+    task automatic expect_codes(input int band, input int fine, input string where);
+        if (band_code() != band || fine_code() != fine)
+            fail($sformatf("%s: band %0d code %0d, not %0d %0d", where, band_code(), fine_code(), band, fine));
+    endtask
+
+    task automatic case_harmonic;
+        logic [7:0] value;
+        int cycles = 0;
+
+        // a sample reaches the count two edges after it is driven, so four zeros driven before
+        // edges k to k + 3 restart the search at edge k + 5 and three zeros never do
+        reset_dut();
+        repeat (2) @(posedge clk_div);
+        force_codes(4, 30);
+        for (int k = 0; k < 8; k++) begin
+            one_period = !(k < 3);
+            next_edge(k[0]);
+        end
+        for (int k = 0; k < 4; k++) next_edge(k[0]);
+        expect_codes(4, 30, "three two-period samples");
+        read_reg(ADDR_RESTARTS, value);
+        if (value != 8'd0) fail($sformatf("%0d restarts after three two-period samples", value));
+        read_reg(ADDR_STATUS, value);
+        if (value[7]) fail("harmonic flag set after three two-period samples");
+
+        force_codes(4, 30);
+        one_period = 1'b0;
+        for (int k = 0; k < 5; k++) next_edge(k[0]);
+        expect_codes(4, 29, "one edge before the harmonic restart");
+        next_edge(1'b0);
+        expect_codes(0, 0, "harmonic restart");
+        if (locked) fail("locked after the harmonic restart");
+
+        // the search that follows ignores the check
+        for (int k = 0; k < 12; k++) next_edge(1'b0);
+        read_reg(ADDR_RESTARTS, value);
+        if (value != 8'd1) fail($sformatf("%0d restarts after one harmonic restart", value));
+        read_reg(ADDR_STATUS, value);
+        if (!value[7]) fail("harmonic flag not set after the restart");
+        write_reg(ADDR_CTRL, CTRL_HARMONIC_CLEAR);
+        read_reg(ADDR_STATUS, value);
+        if (value[7]) fail("harmonic flag not cleared by CTRL bit 3");
+
+        // the override holds the check off
+        one_period = 1'b0;
+        write_reg(ADDR_BAND, 8'd4);
+        write_reg(ADDR_FINE, 8'd30);
+        write_reg(ADDR_CTRL, 8'd1);
+        for (int k = 0; k < 8; k++) next_edge(1'b1);
+        expect_codes(4, 30, "two-period samples under the override");
+        read_reg(ADDR_RESTARTS, value);
+        if (value != 8'd1) fail("the check ran under the override");
+        one_period = 1'b1;
+        repeat (2) @(posedge clk_div);
+        write_reg(ADDR_CTRL, 8'd0);
+
+        // after a wake the first two edges are not checked
+        force_codes(5, 40);
+        for (int k = 0; k < 12; k++) next_edge(k[0]);
+        if (!locked) fail("not locked before standby");
+        @(negedge clk_div);
+        clk_enable = 1'b0;
+        #(3 * PERIOD) div_rst = 1'b1;
+        one_period = 1'b0;
+        #(5 * PERIOD) div_rst = 1'b0;
+        #(2 * PERIOD) clk_enable = 1'b1;
+        @(posedge clk_div);
+        for (int k = 0; k < 5; k++) next_edge(k[0]);
+        expect_codes(5, 39, "five edges after wake");
+        next_edge(1'b0);
+        expect_codes(0, 0, "harmonic restart six edges after wake");
+        one_period = 1'b1;
+
+        // a 400 to 800 MHz rate change leaves the line at two periods, and the search then finds one
+        acquire(2.5, 0.5, 150);
+        period_ns = 1.25;
+        model_on = 1'b1;
+        while (cycles < 200 && !(locked && line_delay(band_code(), fine_code()) < 1.5)) begin
+            @(posedge clk_div);
+            cycles++;
+        end
+        repeat (20) @(posedge clk_div);
+        #1 if (!locked || line_delay(band_code(), fine_code()) - period_ns > 0.03 * period_ns
+               || line_delay(band_code(), fine_code()) - period_ns < -0.03 * period_ns)
+            fail($sformatf("rate change ended at band %0d code %0d, locked %0d", band_code(), fine_code(), locked));
+        model_on = 1'b0;
+        read_reg(ADDR_RESTARTS, value);
+        if (value != 8'd1) fail($sformatf("%0d restarts for one rate change", value));
+        $display("ctrl_tb harmonic rate change relocked in %0d cycles at band %0d code %0d",
+                 cycles, band_code(), fine_code());
+    endtask
+
     logic [8 * 12 - 1:0] name = "none";
 
     initial begin
@@ -405,6 +511,7 @@ module ctrl_tb;
         else if (name == "search")    case_search();
         else if (name == "walk")      case_walk();
         else if (name == "wake")      case_wake();
+        else if (name == "harmonic")  case_harmonic();
         else fail($sformatf("unknown case %0s", name));
 
         // REPORT

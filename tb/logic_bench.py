@@ -34,6 +34,11 @@ SKEWS_PS = [4.0, -3.0, 2.5, -3.5]
 # One stage 30 ps slow is beyond the 22 ps that a trim can take off it.
 SKEWS_FAIL_PS = [30.0, -10.0, -10.0, -10.0]
 TRIM_STEP_PS = 1.4
+HARMONIC_TRACK_CYCLES = 200
+HARMONIC_BROKEN_CYCLES = 300
+# A harmonic cell that never reads one period, at every period and duty the blocks bench measures.
+EMPTY_WINDOW = {"cases": [{"period_ps": period, "duty": duty, "low_ps": None, "high_ps": None}
+                          for period in (1250.0, 2500.0) for duty in (0.4, 0.5, 0.6)]}
 
 
 class Miss(Exception):
@@ -190,6 +195,44 @@ def rate_case(logic, table, first_ps, second_ps, standby):
     return result, f"{held}, within one code {settled - start} cycles after the change"
 
 
+def harmonic_track_case(logic, table, duty):
+    """Cold lock at the duty, then tracking at one period with no harmonic restart, at both rates."""
+    details = []
+    for period in (runs.PERIOD_400_PS, runs.PERIOD_800_PS):
+        name = f"harmonic_{1e6 / period:.0f}_duty{round(100 * duty)}"
+        result = logic.run(scenario(name, table, period, duty=duty, cycles=COLD_LIMIT + HARMONIC_TRACK_CYCLES,
+                                    stop_after_locked=HARMONIC_TRACK_CYCLES,
+                                    writes=table_writes(table.restart_codes(), runs.TABLE_FIRST)))
+        known(result)
+        record, first = result["record"], result["locked_at"]
+        check(first is not None, f"{name}: never locked")
+        # A restart clears locked, so a lock held to the end saw none.
+        check(all(record["locked"][first:]) and len(record["locked"]) - first > HARMONIC_TRACK_CYCLES,
+              f"{name}: the lock from cycle {first} did not hold {HARMONIC_TRACK_CYCLES} cycles")
+        check(all(record["one_period"][first:]), f"{name}: the harmonic cell read two periods in tracking")
+        held_lock(table, record, first)
+        details.append(f"{1e6 / period:.0f} MHz locked from cycle {first}")
+    return None, ", ".join(details) + f", no restart in {HARMONIC_TRACK_CYCLES} cycles"
+
+
+def harmonic_broken_case(logic, table):
+    """A harmonic cell that never reads one period keeps restarting the search."""
+    result = logic.run(scenario("harmonic_broken", table, runs.PERIOD_800_PS, cycles=HARMONIC_BROKEN_CYCLES,
+                                harmonic=EMPTY_WINDOW,
+                                writes=table_writes(table.restart_codes(), runs.TABLE_FIRST)))
+    record = result["record"]
+    locked, codes_at = record["locked"], list(zip(record["band"], record["fine"]))
+    longest = run_length = 0
+    for flag in locked:
+        run_length = run_length + 1 if flag else 0
+        longest = max(longest, run_length)
+    restarts = sum(1 for cycle in range(1, len(codes_at))
+                   if codes_at[cycle] == (0, 0) and codes_at[cycle - 1] != (0, 0))
+    check(longest < HOLD, f"locked for {longest} cycles in a row")
+    check(restarts >= 2, f"{restarts} returns to band 0 code 0 in {HARMONIC_BROKEN_CYCLES} cycles")
+    return result, f"{restarts} searches from band 0 in {HARMONIC_BROKEN_CYCLES} cycles, longest lock {longest} cycles"
+
+
 def calibration_case(logic, table, beyond, standby=False, stuck=None):
     sensor = {"mode": "spacing", "skews_ps": SKEWS_FAIL_PS if beyond else SKEWS_PS, "trim_step_ps": TRIM_STEP_PS}
     if stuck is not None:
@@ -259,6 +302,9 @@ def cases(table, report):
         for first, second in ((runs.PERIOD_800_PS, runs.PERIOD_400_PS), (runs.PERIOD_400_PS, runs.PERIOD_800_PS)):
             name = f"rate_{1e6 / first:.0f}_to_{1e6 / second:.0f}{'_standby' if standby else ''}"
             out.append((name, rate_case, (table, first, second, standby)))
+    for duty in (0.4, 0.6):
+        out.append((f"harmonic_duty{round(100 * duty)}", harmonic_track_case, (table, duty)))
+    out.append(("harmonic_broken", harmonic_broken_case, (table,)))
     out.append(("cal_pass", calibration_case, (table, False)))
     out.append(("cal_fail", calibration_case, (table, True)))
     out.append(("cal_standby", calibration_case, (table, False, True)))

@@ -9,6 +9,7 @@ module reset_tb;
     logic        clk_div = 1'b0;
     logic        rst_n = 1'b0;
     logic        div_rst = 1'b1;
+    logic        one_period = 1'b0;
     logic        decision = 1'b1;
     logic        qcmp = 1'b0;
     logic        reg_we = 1'b1;
@@ -97,6 +98,7 @@ module reset_tb;
             @(negedge clk_div);
             next_decision();
             qcmp = lfsr[3];
+            one_period = lfsr[5];
             reg_addr = cycle[3:0];
             check_known($sformatf("run cycle %0d", cycle));
         end

@@ -65,18 +65,32 @@ def test_one_cycle_latency_through_the_logic(tmp_path, table):
     assert len(set(late["fine"][release + 12:])) == 4
 
 
-def test_cold_lock_fails_on_a_line_that_cannot_reach_the_period(tmp_path, table):
+def test_cold_lock_on_a_line_that_cannot_reach_the_period_counts_the_run(tmp_path, table):
     short = table.scaled(0.5)       # band 9 code 63 at 2.1 ns, short of 2.5 ns
-    with pytest.raises(runs.LockError):
-        runs.cold_lock_cycles(short, 0.0, tmp_path, duties=(0.5,), cycles=200)
+    notes = []
+    assert runs.cold_lock_cycles(short, 0.0, tmp_path, duties=(0.5,), cycles=200, notes=notes) == 200
+    assert len(notes) == 1 and "cold_2500ps_duty50" in notes[0], notes
 
 
 def test_cold_lock_and_relock_give_cycle_counts(tmp_path, table):
-    cold = runs.cold_lock_cycles(table, -1.1, tmp_path / "cold")
+    notes = []
+    cold = runs.cold_lock_cycles(table, -1.1, tmp_path / "cold", notes=notes)
     assert 4 < cold <= 400
-    relock = runs.relock_cycles(table, -1.1, tmp_path / "relock", celsius=125.0, periods=(1250.0,))
+    relock = runs.relock_cycles(table, -1.1, tmp_path / "relock", celsius=125.0, periods=(1250.0,), notes=notes)
     # the wake wait alone is 13 cycles at 800 MHz
     assert 13 < relock <= 64
+    assert notes == []
+
+
+def test_relock_with_an_empty_harmonic_window_counts_the_run(tmp_path, table):
+    sys.path.insert(0, str(ROOT / "tb"))
+    import logic_bench
+    notes = []
+    relock = runs.relock_cycles(table, -1.1, tmp_path, celsius=125.0, periods=(1250.0,),
+                                harmonic=logic_bench.EMPTY_WINDOW, notes=notes)
+    # the 13-cycle wake wait and the 3 * 40 + 1 cycles run after the wake
+    assert relock == 13 + 3 * runs.AFTER_CYCLES + 1
+    assert len(notes) == 1 and "relock_1250ps_cooler" in notes[0], notes
 
 
 def test_a_model_run_that_crashes_fails(tmp_path, table):
@@ -129,12 +143,32 @@ def test_stuck_comparator_cases_catch_a_logic_without_the_probe(tmp_path):
     assert all("cal_fail is not set" in line for line in lines), lines
 
 
-@pytest.mark.xfail(strict=True, reason="the logic has no harmonic check yet, so the line holds two periods")
 def test_rate_change_from_400_to_800_mhz_locks_to_one_period(tmp_path):
     sys.path.insert(0, str(ROOT / "tb"))
     import logic_bench
-    failures, _, lines = logic_bench.run(tmp_path, only=["rate_400_to_800"])
-    assert failures == 0, lines
+    failures, _, lines = logic_bench.run(tmp_path, only=["rate_400_to_800", "rate_400_to_800_standby"])
+    assert failures == 0 and len(lines) == 2, lines
+
+
+def test_harmonic_cases_catch_a_logic_without_the_check(tmp_path):
+    sys.path.insert(0, str(ROOT / "tb"))
+    import logic_bench
+    from model.cosim import sources
+
+    check = "assign checking = tracking_step && hold_off == 2'd0;"
+    files, patched = [], False
+    for path in sources():
+        text = path.read_text()
+        if check in text:
+            text = "// Deliberate test bug: no harmonic check.\n" + text.replace(check, "assign checking = 1'b0;")
+            patched = True
+        files.append(tmp_path / path.name)
+        files[-1].write_text(text)
+    if not patched:
+        pytest.fail("no source holds the harmonic check condition; update this patch")
+    only = ["rate_400_to_800", "rate_400_to_800_standby", "harmonic_broken"]
+    failures, _, lines = logic_bench.run(tmp_path / "run", only=only, files=files)
+    assert failures == 3, lines
 
 
 def test_agreement_reference_record_is_the_models_own(tmp_path, table):

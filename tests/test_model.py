@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import agreement, detector, runs  # noqa: E402
 from model.clock import InputClock  # noqa: E402
+from model.harmonic import Window, WindowError  # noqa: E402
 from model.line import LineTable, TableError, delay_per_celsius  # noqa: E402
 from model.loop import Loop, Scenario  # noqa: E402
 
@@ -270,8 +271,9 @@ class CannedLogic:
         else:
             raise KeyError(scenario.name)
         if scenario.name.startswith("cold"):
+            locked = [0] * count if cycle is None else [0] * cycle + [1] * (count - cycle)
             return {"locked_at": cycle, "events": [], "record": {
-                "band": [2] * count, "fine": [34] * count}}
+                "band": [2] * count, "fine": [34] * count, "locked": locked}}
         writes = {address: data for _, address, data in scenario.writes}
         release = scenario.writes[-1][0]
         wake = scenario.events[0]["when"]["cycle"]
@@ -291,11 +293,136 @@ def test_cold_lock_takes_the_worst_duty(table, duties):
     assert runs.cold_lock_cycles(line, 0.0, logic, duties=duties) == 50
 
 
+@pytest.mark.parametrize("duties", [(0.4, 0.6), (0.6, 0.4)])
+def test_cold_lock_without_a_lock_counts_the_run(table, duties):
+    logic = CannedLogic({"duty40": None, "duty60": 30})
+    line = table.scaled(2500.0 / table.delay_ps(2, 34))
+    notes = []
+    assert runs.cold_lock_cycles(line, 0.0, logic, duties=duties, notes=notes) == runs.COLD_LOCK_CYCLES
+    assert len(notes) == 1 and "duty40" in notes[0] and "never locked" in notes[0]
+
+
+def test_cold_lock_at_two_periods_counts_the_run(table):
+    # the canned lock at band 2 code 34 put at two periods of 1250 ps
+    line = table.scaled(2500.0 / table.delay_ps(2, 34))
+    notes = []
+    assert runs.cold_lock_cycles(line, 0.0, CannedLogic({"duty": 30}), period_ps=1250.0, duties=(0.5,),
+                                 notes=notes) == runs.COLD_LOCK_CYCLES
+    assert len(notes) == 1 and "1250 ps from one period" in notes[0]
+
+
 @pytest.mark.parametrize("periods", [(2500.0, 1250.0), (1250.0, 2500.0)])
 def test_relock_takes_the_worst_period(table, periods):
     logic = CannedLogic({"2500ps": 12, "1250ps": 7})
     # wake wait: 10 ns is one divided cycle at either rate; settled 16 cycles before the end
     assert runs.relock_cycles(table, 0.0, logic, celsius=125.0, periods=periods) == 1 + 12
+
+
+@pytest.mark.parametrize("periods", [(2500.0, 1250.0), (1250.0, 2500.0)])
+def test_relock_that_does_not_settle_counts_the_run(table, periods):
+    # the 2500 ps code moves 110 cycles after the wake, 11 before the end of the 121 run after it
+    logic = CannedLogic({"2500ps": 110, "1250ps": 7})
+    notes = []
+    assert runs.relock_cycles(table, 0.0, logic, celsius=125.0, periods=periods, notes=notes) == 1 + 121
+    assert len(notes) == 1 and "relock_2500ps_cooler" in notes[0] and "still moving" in notes[0]
+
+
+# HARMONIC WINDOW
+def measured(*cases):
+    return {"cases": [{"period_ps": period, "duty": duty, "low_ps": low, "high_ps": high}
+                      for period, duty, low, high in cases]}
+
+
+def test_ideal_window():
+    window = Window()
+    assert window.bounds(1250.0, 0.5) == pytest.approx((625.0, 1875.0))
+    assert window.bounds(2500.0, 0.4) == pytest.approx((1000.0, 3500.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_is_linear_in_duty_and_clamped(order):
+    cases = [(1250.0, 0.4, 520.0, 1770.0), (1250.0, 0.6, 770.0, 2020.0)]
+    window = Window(measured(*cases[::order]))
+    assert window.bounds(1250.0, 0.5) == pytest.approx((645.0, 1895.0))
+    assert window.bounds(1250.0, 0.45) == pytest.approx((582.5, 1832.5))
+    assert window.bounds(1250.0, 0.3) == pytest.approx((520.0, 1770.0))
+    assert window.bounds(1250.0, 0.7) == pytest.approx((770.0, 2020.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_scales_with_the_period_between_the_measured_ones(order):
+    # fractions 0.52 and 1.52 of the period at 1250 ps, 0.48 and 1.48 at 2500 ps
+    cases = [(1250.0, 0.5, 650.0, 1900.0), (2500.0, 0.5, 1200.0, 3700.0)]
+    window = Window(measured(*cases[::order]))
+    assert window.bounds(1875.0, 0.5) == pytest.approx((937.5, 2812.5))
+    assert window.bounds(1000.0, 0.5) == pytest.approx((520.0, 1520.0))
+    assert window.bounds(3000.0, 0.5) == pytest.approx((1440.0, 4440.0))
+
+
+def test_window_reads_the_parity_of_the_edges_in_flight():
+    window = Window(measured((1250.0, 0.5, 650.0, 1900.0)))
+    reads = {delay: window.reads(delay, 1250.0, 0.5) for delay in (300.0, 650.0, 651.0, 1250.0, 1900.0, 1901.0,
+                                                                   2500.0, 3150.0, 3151.0)}
+    assert reads == {300.0: 0, 650.0: 0, 651.0: 1, 1250.0: 1, 1900.0: 1, 1901.0: 0, 2500.0: 0, 3150.0: 0,
+                     3151.0: 1}
+
+
+def test_empty_window_reads_two_periods_everywhere():
+    window = Window(measured((1250.0, 0.4, 520.0, 1770.0), (1250.0, 0.5, None, None), (1250.0, 0.6, 770.0, 2020.0),
+                             (2500.0, 0.5, 1250.0, 3750.0)))
+    assert window.bounds(1250.0, 0.5) is None
+    assert window.bounds(1250.0, 0.45) is None
+    assert window.bounds(1875.0, 0.5) is None
+    assert window.bounds(1250.0, 0.4) == pytest.approx((520.0, 1770.0))
+    assert window.bounds(2500.0, 0.5) == pytest.approx((1250.0, 3750.0))
+    assert all(window.reads(delay, 1250.0, 0.5) == 0 for delay in range(100, 4000, 50))
+
+
+@pytest.mark.parametrize("bad", [
+    "no window",
+    {"cases": []},
+    {"windows": []},
+    measured((1250.0, 0.5, 1900.0, 650.0)),
+    measured((1250.0, 0.5, None, 1900.0)),
+    measured((1250.0, 0.5, 650.0, 1900.0), (1250.0, 0.5, 640.0, 1890.0)),
+    measured((1250.0, 1.5, 650.0, 1900.0)),
+    measured((1250.0, 0.5, "650", 1900.0)),
+    measured((1250.0, 0.5, math.nan, 1900.0)),
+    {"cases": [{"period_ps": 1250.0, "duty": 0.5, "low_ps": 650.0}]},
+])
+def test_garbled_window_fails(bad):
+    with pytest.raises(WindowError):
+        Window(bad)
+
+
+def test_loop_feeds_the_window_and_holds_one_period_after_wake():
+    # band 0 code 20 is 1200 ps, one period of 1250 ps; band 9 code 63 is 2530 ps, two periods
+    loop = engine(events=[{"kind": "standby", "duration_ns": 100.0, "when": {"cycle": 3}}])
+    read = []
+    for band, fine in ((0, 20), (9, 63), (9, 63), (9, 63), (9, 63)):
+        loop.plan()
+        loop.observe(outputs(band, fine))
+        read.append(loop.one_period)
+    assert read == [1, 0, 0, 1, 0]
+    assert loop.record["one_period"] == read
+    empty = engine(harmonic=measured((1250.0, 0.5, None, None)))
+    empty.plan()
+    empty.observe(outputs(0, 20))
+    assert empty.one_period == 0
+
+
+def test_scenario_file_keeps_the_window(tmp_path):
+    window = measured((1250.0, 0.5, 650.0, 1900.0))
+    Scenario(name="saved", rows=linear_rows(), period_ps=1250.0, harmonic=window).save(tmp_path / "scenario.json")
+    assert Scenario.load(tmp_path / "scenario.json").harmonic == window
+
+
+def test_cold_lock_with_an_empty_window_counts_the_run(tmp_path, table):
+    notes = []
+    empty = measured(*[(period, duty, None, None) for period in (1250.0, 2500.0) for duty in (0.4, 0.5, 0.6)])
+    assert runs.cold_lock_cycles(table, -1.1, tmp_path, harmonic=empty, notes=notes) == runs.COLD_LOCK_CYCLES == 600
+    assert len(notes) == 3
+    assert all(f"{runs.COLD_LOCK_CYCLES}-cycle run" in note and "never locked" in note for note in notes), notes
 
 
 # QUADRATURE SENSOR

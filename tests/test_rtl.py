@@ -17,7 +17,7 @@ SMOKE_DECK = ROOT / "benches" / "cosim_smoke.sp"
 SMOKE_ERRORS = ("code_errors", "band_errors", "rdata_errors", "lock_errors", "failures")
 SMOKE_CYCLES = 36
 
-CTRL_CASES = ("override", "latency", "lock", "range_end", "table", "search", "walk", "wake")
+CTRL_CASES = ("override", "latency", "lock", "range_end", "table", "search", "walk", "wake", "harmonic")
 CAL_CASES = ("converge", "cannot_succeed", "wait", "sequence", "stuck_low", "stuck_high", "balanced",
              "probe_abort")
 
@@ -93,6 +93,19 @@ def with_decisions(deck, levels):
     pattern = re.compile(r"^vdecision .*?\n(?:\+.*\n)*", re.MULTILINE)
     assert len(pattern.findall(deck)) == 1
     return pattern.sub(lambda match: decision_source(levels), deck)
+
+
+def with_one_period(deck, level):
+    # The deck gets one_period held at a level, placed after div_rst where it has no such input yet.
+    value = "{vdd}" if level else "0"
+    source = re.compile(r"^vone_period one_period 0 .*$", re.MULTILINE)
+    if "one_period" in deck:
+        assert len(source.findall(deck)) == 1, "the deck drives one_period from an unexpected source"
+        return source.sub(f"vone_period one_period 0 {value}", deck)
+    assert deck.count("vdiv_rst div_rst 0 0\n") == 1
+    assert deck.count(" div_rst ]") == 1 and deck.count(" d_div_rst ]") == 2
+    deck = deck.replace("vdiv_rst div_rst 0 0\n", f"vdiv_rst div_rst 0 0\nvone_period one_period 0 {value}\n")
+    return deck.replace(" div_rst ]", " div_rst one_period ]").replace(" d_div_rst ]", " d_div_rst d_one_period ]")
 
 
 def run_smoke(folder, deck_text):
@@ -295,6 +308,16 @@ MUTANTS = {
                                        "restart_table[{1'b0, band_code} + 5'd9]"),
     "wake decision used": ("ctrl_tb", "wake",
                            "end else if (!wake_pending) begin", "end else if (1'b1) begin"),
+    "harmonic restart after three samples": ("ctrl_tb", "harmonic",
+                                             "ZERO_LAST       = 2'd3;", "ZERO_LAST       = 2'd2;"),
+    "harmonic check without hold-off": ("ctrl_tb", "harmonic",
+                                        "HOLD_OFF_CYCLES = 2'd2;", "HOLD_OFF_CYCLES = 2'd0;"),
+    "harmonic check outside tracking": ("ctrl_tb", "harmonic",
+                                        "assign checking = tracking_step && hold_off == 2'd0;",
+                                        "assign checking = hold_off == 2'd0;"),
+    "harmonic flag never cleared": ("ctrl_tb", "harmonic",
+                                    "else if (clear_seen)    harmonic_seen <= 1'b0;",
+                                    "else if (1'b0)          harmonic_seen <= 1'b0;"),
     "comparator sign swapped": ("cal_tb", "converge",
                                 "assign sample_first_longer = cal_half ? !qcmp : qcmp;",
                                 "assign sample_first_longer = cal_half ? qcmp : !qcmp;"),
@@ -334,7 +357,7 @@ def test_cases_catch_planted_bug(tmp_path, bug):
 
 # COSIM SMOKE DECK
 def test_smoke_deck_passes(build):
-    results, log = run_smoke(build, SMOKE_DECK.read_text())
+    results, log = run_smoke(build, with_one_period(SMOKE_DECK.read_text(), 1))
     assert smoke_passed(results), log
     for edge in ("latency_up_ns", "latency_down_ns"):
         assert 0.25 < float(results[edge]) < 0.35, log
@@ -355,7 +378,14 @@ def test_smoke_deck_fails_on_wrong_decisions(build, name):
         levels = [0] + levels[:-1]
     else:
         levels = levels[:10] + [1 - level for level in levels[10:]]
-    results, log = run_smoke(build, with_decisions(SMOKE_DECK.read_text(), levels))
+    results, log = run_smoke(build, with_decisions(with_one_period(SMOKE_DECK.read_text(), 1), levels))
+    assert not smoke_passed(results), log
+    assert int(float(results["code_errors"])) > 0, log
+
+
+def test_smoke_deck_fails_with_one_period_low(build):
+    # one_period is the last bit of the wrapper's input vector, and low it restarts the search
+    results, log = run_smoke(build, with_one_period(SMOKE_DECK.read_text(), 0))
     assert not smoke_passed(results), log
     assert int(float(results["code_errors"])) > 0, log
 

@@ -7,6 +7,7 @@ renquad_ctrl runs on clk_div and holds the loop's codes, its band search, the lo
 | 0 | CTRL | read/write | 0 | 0 | override: band and fine code are taken from BAND and FINE |
 | | | write 1 | 1 | 0 | calibrate: requests a quadrature trim calibration, reads 1 until it starts |
 | | | write 1 | 2 | 0 | restart: restarts the band search from band 0, reads 1 for one cycle |
+| | | write 1 | 3 | 0 | clears STATUS bit 7, reads 0 |
 | 1 | BAND | read/write | 3:0 | 0 | forced band, 0 to 9 (a larger value is stored as 9) |
 | 2 | FINE | read/write | 5:0 | 0 | forced fine code, 0 to 63 |
 | 3 | STATUS | read only | 0 | 0 | locked |
@@ -14,6 +15,7 @@ renquad_ctrl runs on clk_div and holds the loop's codes, its band search, the lo
 | | | | 2 | 0 | cal_fail |
 | | | | 3 | 0 | calibration running |
 | | | | 6:4 | 0 | loop mode (see below) |
+| | | | 7 | 0 | harmonic restart: the harmonic check has restarted the search since reset or the last clear |
 | 4 | FINE_CODE | read only | 5:0 | 0 | fine code driving fine_therm |
 | 5 | BAND_CODE | read only | 3:0 | 0 | band driving band_therm |
 | 6 | TRIM1 | read/write | 4:0 | 16 | drives trim1 (stage S1) |
@@ -23,7 +25,7 @@ renquad_ctrl runs on clk_div and holds the loop's codes, its band search, the lo
 | 10 | TABLE_INDEX | read/write | 4:0 | 0 | restart table entry, 0 to 17 (a larger value is stored as 17) |
 | 11 | TABLE_DATA | read/write | 5:0 | see below | restart code at TABLE_INDEX; a write advances TABLE_INDEX, wrapping from 17 to 0 |
 | 12 | CAL_WAIT | read/write | 7:0 | 32 | clk_div cycles from a qen rise to the first comparator strobe that is used |
-| 13 | RESTARTS | read only | 7:0 | 0 | searches restarted by loss of lock, saturating at 255 |
+| 13 | RESTARTS | read only | 7:0 | 0 | searches restarted by loss of lock (range end or harmonic check), saturating at 255 |
 
 | Loop mode | Value |
 |---|---|
@@ -58,6 +60,12 @@ Every tracking cycle is marked as a reversal when its decision differs from the 
 
 Loss of lock is declared when the code sits at an end of the whole range and the decision points outward for 32 consecutive cycles (band 0 code 0 with "decrease", or band 9 code 63 with "increase"). The 32nd such decision restarts the search at band 0 code 0 and increments RESTARTS. A decision that points inward starts the count again.
 
+### Harmonic check
+
+The one_period input comes from the harmonic cell, which reads 1 while the line holds one input period and 0 while it holds two. It is asynchronous to clk_div and passes through two flops reset to 1, so a sample reaches the check at the second edge after it was taken. In tracking, four consecutive samples of 0 declare loss of lock in the same way as the range end. The fourth restarts the search at band 0 code 0, increments RESTARTS and sets STATUS bit 7, which stays set until a write of 1 to CTRL bit 3 or a reset. A sample of 1 starts the count again. The count is held at zero outside tracking, so the search, the start-up wait, the override and the wake edge never count. After a reset and after the wake edge, the next two edges are not checked either, because their samples were taken before standby or while the line refilled. A line left at two periods across standby therefore restarts the search at the sixth edge after the wake edge at the earliest.
+
+The cell also reads 0 while the delay is at most the input's high time. That happens in the search, and in tracking only after the input period has about doubled (an 800 to 400 MHz change at a duty of 50% or more), where the restart is the quicker way back to one period.
+
 ## Override
 
 Setting CTRL bit 0 forces the band and fine code from BAND and FINE at every edge, starting with the edge after the write. It takes precedence over the start-up wait, the search, tracking, the wake rule and the calibration, which it stops with qen low. BAND and FINE can be rewritten while the override is set and the codes follow at the next edge. Clearing the bit puts the loop into tracking from exactly the forced code, never into the search, and the first step is taken at the edge after the write that cleared it. Lock detection then counts afresh.
@@ -70,7 +78,7 @@ A typical open-loop sequence is:
 
 ## Standby and wake
 
-div_rst is the divider reset from the gate's sequencer. It is high while the divider is held, in standby and during rst_n, and clk_div is stopped then. The logic keeps every code. The first clk_div edge after div_rst falls samples the decision register's reset value, so that decision is ignored: the codes, the search, the lock flags and the range-end count all hold for that edge. A calibration in progress restarts its current decision, because the sensor's filters drifted while clk_div was stopped.
+div_rst is the divider reset from the gate's sequencer. It is high while the divider is held, in standby and during rst_n, and clk_div is stopped then. The harmonic cell holds one_period at 1 while div_rst is high. The logic keeps every code. The first clk_div edge after div_rst falls samples the decision register's reset value, so that decision is ignored: the codes, the search, the lock flags and the range-end count all hold for that edge. A calibration in progress restarts its current decision, because the sensor's filters drifted while clk_div was stopped.
 
 ## Quadrature trim calibration
 

@@ -1,6 +1,6 @@
 # Loop model
 
-The model is the analog part of the loop in Python (`model/`). The logic in every model run is `rtl/` itself under cocotb and Icarus (`tb/closed_loop.py`). In each divided cycle the cocotb test raises clk_div, reads the codes that the logic drives, asks the model for the detector's decision on that code and loads it into the decision pin at count 5. The logic acts on it at the next clk_div edge, so band search, lock detect, the wake rule and calibration are the RTL's own.
+The model is the analog part of the loop in Python (`model/`). The logic in every model run is `rtl/` itself under cocotb and Icarus (`tb/closed_loop.py`). In each divided cycle the cocotb test raises clk_div, reads the codes that the logic drives, asks the model for the detector's decision on that code and loads it into the decision pin at count 5, together with the harmonic cell's one_period for the same code. The logic acts on it at the next clk_div edge, so band search, lock detect, the wake rule and calibration are the RTL's own.
 
 ## Line
 
@@ -23,6 +23,10 @@ tap360 is the input waveform delayed by the line, and the detector reads it at a
 
 The integrator therefore acts one divided cycle after the code that the decision saw. The wrong-model tests add whole cycles of latency in the model (`extra_latency`).
 
+## Harmonic cell
+
+one_period is 1 for an odd count of tap0 rising edges in flight, which is the window low < D ≤ high for the line delay D. The window comes from the blocks bench as measured cases at 1250 and 2500 ps and 40, 50 and 60% duty (`Scenario.harmonic`, `model/harmonic.py`). Each case is taken as fractions of its period, and a query is linear in duty between the measured duties and then linear in period, clamped at both ends. Without a window the ideal cell's is used (low = duty · T, high = T + duty · T). A case in which the cell never read 1 is empty, and any query that draws on it reads 0 at every delay. Beyond high the model keeps the parity of the count. A code that the table lacks reads 1, and so does the first cycle after a wake and every cycle with div_rst high, as the cell holds its output then.
+
 ## Record
 
 Each divided cycle gives the codes, the line delay and two phase errors. The phase error of a tap0 edge is the delay of the code it was launched with minus the time to the next tap0 edge. `error_ps` averages it over the tap0 edges from the loop bench's previous code sample to its present one (count 4 to count 3), which is the loop bench's `cycle_record` window, so the two records compare cycle by cycle. `cycle_error_ps` averages over the cycle's own eight edges.
@@ -41,9 +45,9 @@ A scenario holds the line table, the detector offset, the input period and duty,
 
 | Function | Result |
 |---|---|
-| `runs.cold_lock_cycles(table, detector_offset_ps, folder)` | divided cycles from the first cycle of reset to the logic's locked flag at 400 MHz, worst of 40, 50 and 60% duty; fails without a lock in 600 cycles or with a lock more than three fine steps from one period |
-| `runs.relock_cycles(table, detector_offset_ps, folder, celsius)` | divided cycles from the wake request to the code staying within one fine code of its final value (same band), after standby with a 30 °C drift each way that -40 to 125 °C allows from the corner's temperature (celsius, where the table was measured), worst of 400 and 800 MHz; the wake wait counts in whole divided cycles, and the codes must be held through the first edge after wake |
-| `runs.responses(logic, table, detector_offset_ps, band, start_code)` | the acquisition from a preset and the 800 to 775 MHz step launched after a "decrease", as `agreement.model_step_error_pct` takes them |
+| `runs.cold_lock_cycles(table, detector_offset_ps, folder, harmonic, notes)` | divided cycles from the first cycle of reset to the start of the lock that holds to the end of the run (at least 16 cycles, within three fine steps of one period) at 400 MHz, worst of 40, 50 and 60% duty; a duty with no such lock in 600 cycles counts as 600 and adds a sentence to notes |
+| `runs.relock_cycles(table, detector_offset_ps, folder, celsius, harmonic, notes)` | divided cycles from the wake request to the code staying within one fine code of its final value (same band), after standby with a 30 °C drift each way that -40 to 125 °C allows from the corner's temperature (celsius, where the table was measured), worst of 400 and 800 MHz; the wake wait counts in whole divided cycles, and the codes must be held through the first edge after wake; a drift whose code does not settle counts as the wake wait and every cycle run after the wake, and adds a sentence to notes |
+| `runs.responses(logic, table, detector_offset_ps, band, start_code, harmonic)` | the acquisition from a preset and the 800 to 775 MHz step launched after a "decrease", as `agreement.model_step_error_pct` takes them |
 
 Every run writes the restart table from the line table first, except the agreement responses, where the code stays in one band as on the loop bench. Each function runs Icarus in the caller's folder and keeps nothing between calls.
 
@@ -69,9 +73,11 @@ On the test records made by the model with the typical table, a model with a dou
 | 20-code walks up and down, running and across standby | within one code in at most 24 cycles, no band change, lock kept while running |
 | band moves up and down while locked | one band change, the delay jump within one fine step (restart table written from the line table), lock kept, one period at the end |
 | rate changes 800 to 400 and 400 to 800 MHz, running and across standby | locked at one period at the end |
+| cold lock at 40% and 60% duty, 400 and 800 MHz, then 200 cycles of tracking | no harmonic restart, one_period at 1 throughout, one period at the end |
+| empty harmonic window (a broken cell) at 800 MHz for 300 cycles | never locked for 16 cycles in a row, at least two searches from band 0 |
 | calibration with 4 ps skews | cal_done without cal_fail, trimmed stages within 2 trim units, lock kept |
 | calibration with a 30 ps skew | cal_done with cal_fail, lock kept |
 | calibration with 4 ps skews and a standby during its first pass | as the calibration with 4 ps skews |
 | relock at 400 and at 800 MHz | relock_cycles at most 64 |
 
-The calibration cases write CAL_WAIT = 2, because the model's sensor settles at once. On the logic of this release the two rate changes from 400 to 800 MHz miss (see model-harmonic-rate-change.md), so the bench prints `failures = 2` and `unknown_outputs = 0`, in 0.8 to 1.3 CPU minutes on this machine. Cold lock takes 25 to 34 cycles, the relock 18 cycles at 400 MHz and 28 at 800 MHz, 13 of them the wake wait.
+The calibration cases write CAL_WAIT = 2, because the model's sensor settles at once. Every case runs on the ideal harmonic window except the broken cell. With the harmonic check in the logic (see model-harmonic-rate-change.md) the bench prints `failures = 0` and `unknown_outputs = 0`, in about 1.1 CPU minutes on this machine. Cold lock takes 25 to 34 cycles, the relock 18 cycles at 400 MHz and 28 at 800 MHz, 13 of them the wake wait.

@@ -131,3 +131,23 @@ of the 13 cycles that lock and the dither window need, and the bench failed with
 row at ff had no value and the run ended SIGNOFF FAIL. The acquisition deck now runs 26 cycles after the
 release (lock by cycle 13), about 4 more CPU minutes; the period-step deck stays the longer of the two.
 This change was made after ci4 and has not been run.
+
+## The comparison on the release 0.2 deck (run ref_ci4)
+
+The acquisition deck of run ci4 at typical (release 0.2 stage and logic, preset on the truncation-error
+step, 200 steps a cycle with bypass from the release) was run again at 200 steps a cycle from the start
+and without bypass (`benches/step_comparison.py run`, 50.4 CPU minutes beside a clean-clone CI run).
+
+| | Bench (ci4) | Reference |
+|---|---|---|
+| lock_cycles | 9 | 9 |
+| dither_codes | 2 | 2 |
+| static_phase_error_ps | 0.64 | 0.40 |
+| dj_270_pp_ps | 5.89 | 5.94 |
+| power_mw | 4.029 | 4.031 |
+
+The code sequence was the same in all 23 cycles (band 3, fine 3 up to 13, then 12 and 13). The bench
+read the phase error 0.60 ps more negative at the first cycle after the release, and the gap grew over
+the slew to 1.04 to 1.05 ps from cycle 10 on, so the comparison misses its 1 ps tolerance by 0.05 ps.
+On the release 0.1 stage the same plan stayed within 0.18 ps from cycle 1 on (attempt 2), so something
+in the new stage reacts to the preset's step or to bypass.

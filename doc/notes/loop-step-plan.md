@@ -130,7 +130,7 @@ lock estimate of the coarse sweep was two codes low there. The 23 cycles after t
 of the 13 cycles that lock and the dither window need, and the bench failed with no figure, so every loop
 row at ff had no value and the run ended SIGNOFF FAIL. The acquisition deck now runs 26 cycles after the
 release (lock by cycle 13), about 4 more CPU minutes; the period-step deck stays the longer of the two.
-This change was made after ci4 and has not been run.
+In the clean-clone run ci5 the ff acquisition locked at cycle 10 and the bench gave every figure.
 
 ## The comparison on the release 0.2 deck (run ref_ci4)
 
@@ -151,3 +151,8 @@ read the phase error 0.60 ps more negative at the first cycle after the release,
 the slew to 1.04 to 1.05 ps from cycle 10 on, so the comparison misses its 1 ps tolerance by 0.05 ps.
 On the release 0.1 stage the same plan stayed within 0.18 ps from cycle 1 on (attempt 2), so something
 in the new stage reacts to the preset's step or to bypass.
+
+The same deck without bypass but with the preset still on the truncation-error step (run nobypass_ci4,
+48.4 CPU minutes against 50.4 for the reference) gave the reference's figures, the same code sequence and
+the same phase error in every cycle to 0.01 ps. Bypass, not the preset's step, moved the phase error, and
+it saved little time, so the loop decks run without it from run ci6 on.

@@ -62,7 +62,7 @@ class Deck:
     step_period: float = 0.0        # input period after the period step; 0 for none
     step_tries: int = 6             # clk_div edges after the release searched for a "decrease"
     step_cycles: int = 18           # divided cycles run after the period step
-    bypass: bool = False           # bypass moved the phase error 1.05 ps against the reference (run ref_ci4)
+    bypass: bool = True
     reset_release: float = 6e-9
     # The first clk_div edge comes about 11 ns into the run, so the logic leaves reset on the
     # second one. Each write holds for one divided period with its ends between clk_div edges,

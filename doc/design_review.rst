@@ -26,8 +26,8 @@ First review
        so its clock and data loads are equal. The offset is measured from the tap nodes through the loaded
        buffers.
      - blocks ``detector_offset_ps`` (-1.1 ps tt, -0.65 ps ss, -1.45 ps ff, runs ``btt``, ``ss4``,
-       ``ff4``); loop ``static_phase_error_ps`` at every corner (runs ``loop_tt``, ``loop_ss``,
-       ``loop_ff``, README).
+       ``ff4``, repeated in ``ci5``); loop ``static_phase_error_ps`` at every corner (run ``ci5``,
+       README).
    * - 2
      - A signed mean against a lone max, with each tap360 edge paired to the next tap0 edge, flips
        between 3 ps and T - 3 ps under dither, and an early tap360 passes.
@@ -172,8 +172,8 @@ Review of release 0.1 on transistors
        both nodes.
      - Stage repaired (``analog/stage.spice``): half cell A drives half cell B directly and two output
        inverters follow, fine units split 32 and 31 on the two nodes. blocks ``duty_high_error_ps`` (own
-       row ``duty_transfer``) holds within 72 ps at 1.25 ns at every corner, but at 2.5 ns reads 246 ps at
-       tt, 120 ps at ss and 567 ps at ff, because the pmos limiters act as resistors near the rail and a
+       row ``duty_transfer``) holds within 66 ps at 1.25 ns at every corner, but at 2.5 ns reads 246 ps at
+       tt, 120 ps at ss and 553 ps at ff (run ``ci5``), because the pmos limiters act as resistors near the rail and a
        node is still settling when a short phase ends. Pending after three attempts
        (``doc/notes/stage-duty-slow-corner.md``).
    * - 12
@@ -181,21 +181,26 @@ Review of release 0.1 on transistors
        8 codes below lock there.
      - breaks line_min and the ss loop after layout
      - 12% margin at both ends on the schematic (1.10 ns at ss, 2.8 ns at ff).
-     - blocks ``line_min_ns`` 1.045 ns at ss and ``line_max_ns`` 3.05 ns at ff (runs ``ss4``, ``ff4``).
+     - blocks ``line_min_ns`` 1.045 ns at ss and ``line_max_ns`` 3.05 ns at ff (runs ``ss4``, ``ff4``,
+       repeated in ``ci5``).
        The loop bench finds lock at band 1 code 16 at ss, so it starts 8 codes below.
    * - 13
      - The loop deck costs about 8.5 CPU seconds a simulated nanosecond, and the 425 ns run took 65 CPU
        minutes a corner.
      - CI cannot land once more benches are added
      - Simulated time is spent where a figure is measured: a 56 ns preset on the truncation-error step,
-       200 steps a cycle with device bypass from the release on, the 12-cycle dither window inside that
+       200 steps a cycle from the release on, the 12-cycle dither window inside that
        run, the lock point from the two nearest bands side by side.
      - Loop bench; ``make step-comparison`` against 200 steps a cycle throughout
        (``doc/notes/loop-step-plan.md``). Every bench prints ``cpu_minutes`` and the README lists them.
        Still over budget, and open: the acquisition deck takes about 48 CPU minutes a corner. Slews on
        the truncation-error step (attempt 1) and at 100 or 50 steps a cycle (attempt 3) moved the phase
        error by 1.25 to 1.7 ps against the 1 ps tolerance, so every cycle after the release runs at 200
-       steps a cycle.
+       steps a cycle. On the release 0.2 deck the preset on the truncation-error step left the code
+       sequence and the phase error of every cycle unchanged (run ``nobypass_ci4`` against ``ref_ci4``),
+       while device bypass moved it by 1.05 ps, 0.05 ps over the tolerance. A loop without bypass
+       (run ``ci6``) no longer matched the model's line table, which is swept with bypass, so bypass
+       stays on until both are swept without it.
    * - 14
      - The detector's reference divider draws 3.6 uA in standby, a third of the standby power row.
      - spends a third of standby_power
@@ -220,7 +225,7 @@ Review of release 0.1 on transistors
      - breaks quad_spacing in release 0.3
      - Two output inverters keep the stage non-inverting, and the blocks bench checks the tap order.
      - Two output inverters, release 0.1's fixed count. blocks ``tap_order_error_pct`` (own row
-       ``tap_order``) reads 3.1% at tt, 0.9% at ss and 5.0% at ff. Met.
+       ``tap_order``) reads 3.1% at tt, 0.9% at ss and 4.7% at ff (run ``ci5``). Met.
    * - 18
      - A qen release between the p0 and p90 rising edges leaves the sensor pair in antiphase, so the
        XOR is high for 938 ps a period.
@@ -253,5 +258,6 @@ Review of release 0.1 on transistors
        proven coarser step, and the budget is 40 CPU minutes a corner with the corners in parallel.
      - Open. The period step runs as a second deck beside the acquisition (about 50 CPU minutes with the
        24 cycles it needs after the step), and the model's codes are swept at the loop's clock beside
-       them, so a corner costs near 115 CPU minutes and the wall time of CI is set by the longer deck
+       them, so a corner costs near 110 CPU minutes (107.9 to 116.6 in run ``ci5``) and the wall time
+       of CI is set by the longer deck
        (``doc/notes/loop-step-plan.md``, README CPU time). Meeting 40 CPU minutes needs a cheaper deck.

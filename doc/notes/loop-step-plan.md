@@ -155,4 +155,21 @@ in the new stage reacts to the preset's step or to bypass.
 The same deck without bypass but with the preset still on the truncation-error step (run nobypass_ci4,
 48.4 CPU minutes against 50.4 for the reference) gave the reference's figures, the same code sequence and
 the same phase error in every cycle to 0.01 ps. Bypass, not the preset's step, moved the phase error, and
-it saved little time, so the loop decks run without it from run ci6 on.
+it saved little time, so the loop decks ran without it in the clean-clone run ci6. That run was
+stopped after its loop benches: the model's line table is swept with bypass, and against the loop without
+it the model agreement read 12.5% at tt and 27.7% at ss (over the 20% row), with the ss static phase
+error at 2.09 ps against 1.18 ps with bypass. The loop decks are back on bypass, which leaves the step
+comparison 0.05 ps over its tolerance. Taking bypass off the model's line sweep as well is the next
+step, and needs a run of its own at every corner.
+
+## Where a cheaper deck would come from
+
+Nothing below has been run. The core holds 2546 MOS devices: 1728 in the six stages (S0 to S4 and the
+tail), 60 in the tap loads, 265 in the quadrature sensor, 264 in the gate and its sequencer, 94 in the
+harmonic check and 135 in the receiver, detector and divider. The load time per time point scales with the
+device count, so the stages set the cost. The tail is a whole stage whose output drives nothing, kept so
+that tap360 sees exactly the load that tap0 sees in S1. A tail of half cell A alone (input pair, band
+cells and node A's fine units at a fixed code) would present the same input and Miller load with about half
+the devices, and would save part of the tail's share of the line power as well. It would take about 5%
+off the deck, far from the factor of about 2.7 the 40-minute budget needs, so the budget stays out of reach
+without a leaner stage.

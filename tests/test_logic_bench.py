@@ -121,22 +121,28 @@ def test_reset_case_counts_an_unknown_output(tmp_path):
     assert unknown == 1 and failures == 1, lines
 
 
-def test_stuck_comparator_cases_catch_a_logic_without_the_probe(tmp_path):
-    sys.path.insert(0, str(ROOT / "tb"))
-    import logic_bench
+def patched_sources(folder, check, replacement, bug):
+    """Copies of the RTL in folder with check replaced, each patched file marked as a deliberate test bug."""
     from model.cosim import sources
 
-    check = "if (chop_seen || chop_followed) begin"
     files, patched = [], False
     for path in sources():
         text = path.read_text()
         if check in text:
-            text = "// Deliberate test bug: no sensor probe.\n" + text.replace(check, "if (1'b1) begin")
+            text = f"// Deliberate test bug: {bug}.\n" + text.replace(check, replacement)
             patched = True
-        files.append(tmp_path / path.name)
+        files.append(folder / path.name)
         files[-1].write_text(text)
     if not patched:
-        pytest.fail("no source holds the sensor probe condition; update this patch")
+        pytest.fail(f"no source holds {check!r}; update this patch")
+    return files
+
+
+def test_stuck_comparator_cases_catch_a_logic_without_the_probe(tmp_path):
+    sys.path.insert(0, str(ROOT / "tb"))
+    import logic_bench
+
+    files = patched_sources(tmp_path, "if (chop_seen || chop_followed) begin", "if (1'b1) begin", "no sensor probe")
     only = ["cal_stuck_low", "cal_stuck_high"]
     failures, _, lines = logic_bench.run(tmp_path / "run", only=only, files=files)
     assert failures == 2, lines
@@ -153,19 +159,9 @@ def test_rate_change_from_400_to_800_mhz_locks_to_one_period(tmp_path):
 def test_harmonic_cases_catch_a_logic_without_the_check(tmp_path):
     sys.path.insert(0, str(ROOT / "tb"))
     import logic_bench
-    from model.cosim import sources
 
-    check = "assign checking = tracking_step && hold_off == 2'd0;"
-    files, patched = [], False
-    for path in sources():
-        text = path.read_text()
-        if check in text:
-            text = "// Deliberate test bug: no harmonic check.\n" + text.replace(check, "assign checking = 1'b0;")
-            patched = True
-        files.append(tmp_path / path.name)
-        files[-1].write_text(text)
-    if not patched:
-        pytest.fail("no source holds the harmonic check condition; update this patch")
+    files = patched_sources(tmp_path, "assign checking = tracking_step && hold_off == 2'd0;", "assign checking = 1'b0;",
+                            "no harmonic check")
     only = ["rate_400_to_800", "rate_400_to_800_standby", "harmonic_broken"]
     failures, _, lines = logic_bench.run(tmp_path / "run", only=only, files=files)
     assert failures == 3, lines

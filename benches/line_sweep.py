@@ -89,7 +89,7 @@ def line_with_loads():
     return lines
 
 
-def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CODES, step_ps=STEP_MAX_PS):
+def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CODES, step_ps=STEP_MAX_PS, bypass=True):
     """Text of one band's transient, the time at which each code is applied and the pulse count."""
     period, hold = timing["period"], timing["hold"]
     start = 0.5  # ns, first source edge
@@ -135,7 +135,7 @@ def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CO
         lines.append("vfine%d fine_%d 0 pwl(%s)" % (k, k, " ".join(points)))
     lines += line_with_loads()
 
-    lines += [".option klu method=trap bypass=1",
+    lines += [".option klu method=trap bypass=%d" % (1 if bypass else 0),
               ".control",
               "set num_threads=1",
               "save v(supply) v(xline.tap0) v(xline.tap360)",
@@ -192,7 +192,8 @@ def run_band(job):
         timing = plan(band, corner_name, extra_hold, period_ns=clocking["period_ns"], hold=clocking["hold"])
         stem = os.path.join(workdir, "line_%s_band%d_hold%d" % (corner_name, band, timing["hold"]))
         text, changes, pulses = deck(header_path, netlist_path, line_path, band, timing, stem + ".txt",
-                                     codes=clocking["codes"], step_ps=clocking["step_ps"])
+                                     codes=clocking["codes"], step_ps=clocking["step_ps"],
+                                     bypass=clocking["bypass"])
         with open(stem + ".sp", "w") as handle:
             handle.write(text)
         if os.path.exists(stem + ".txt"):
@@ -217,13 +218,13 @@ def environment(header_path):
 
 
 def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands=BANDS, jobs=JOBS, codes=CODES,
-          step_ps=STEP_MAX_PS, period_ns=None, hold=1):
+          step_ps=STEP_MAX_PS, period_ns=None, hold=1, bypass=True):
     """Measure the line at one corner and return the delay table with a note of the method.
 
-    codes, step_ps, period_ns and hold replace the blocks bench's own settings, so that the loop bench
-    can read the codes near lock at the loop's clock and time step.
+    codes, step_ps, period_ns, hold and bypass replace the blocks bench's own settings, so that the loop
+    bench can read the codes near lock at the loop's clock, time step and device settings.
     """
-    clocking = {"codes": tuple(codes), "step_ps": step_ps, "period_ns": period_ns, "hold": hold}
+    clocking = {"codes": tuple(codes), "step_ps": step_ps, "period_ns": period_ns, "hold": hold, "bypass": bypass}
     line_path = line_path or os.path.join(REPOSITORY, "analog", "line.spice")
     for path in (header_path, netlist_path, line_path):
         if not os.path.isfile(path):
@@ -266,10 +267,11 @@ def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands
         "tap360 at half the supply on rising edges, each tap360 edge paired by index with the tap0 edge "
         "that launched it, both counts equal to the source pulses. Each code uses the last edge launched "
         "at least %g ns after its code change that arrives before the next change. Trap, steps of at "
-        "most %g ps." % (SOURCE_OHMS, SOURCE_EDGE_PS,
+        "most %g ps%s." % (SOURCE_OHMS, SOURCE_EDGE_PS,
                          "1.2 times the band's expected delay at code 32 plus the code settling time and "
                          "guards, at least 1.25 ns" if period_ns is None else "the loop's clock",
-                         ", ".join(map(str, codes)), CODE_SETTLE_NS, step_ps))
+                         ", ".join(map(str, codes)), CODE_SETTLE_NS, step_ps,
+                         "" if bypass else ", without device bypass"))
     if failures:
         raise SweepError("; ".join(failures), partial=table)
     return table

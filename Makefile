@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/renquad.toml
 SIM := build/signoff/renquad.sim
 
-.PHONY: deps test ci signoff loop blocks logic behavioural-loop step-comparison plots clean
+.PHONY: deps test ci signoff loop loop-400 blocks logic behavioural-loop step-comparison plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -29,12 +29,35 @@ blocks: deps
 logic: deps
 	$(PYTHON) tb/logic_bench.py --out build/logic
 
-# The loop bench's step plan against 200 steps a cycle throughout, at typical. The bench run
-# comes first, because the reference repeats its deck.
+# ACQUISITION AT 400 MHZ
+# One acquisition a corner at the slow end of the input range, corners side by side.
+loop-400: deps
+	mkdir -p build
+	for corner in tt ss ff; do \
+	  RENQUAD_LOOP_INPUT_MHZ=400 $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --out $(SIM).loop400.$$corner \
+	    > build/loop400.$$corner.log 2>&1 & \
+	done; wait
+	grep -H "=" build/loop400.*.log
+
+# STEP COMPARISON
+# Both loop decks of the bench against the same decks at 200 steps a cycle from the start, at tt and
+# ss. The bench runs come first, because each reference repeats a bench deck. A comparison that
+# fails is printed and the target goes on, so that every result is recorded.
+STEP_CORNERS := tt ss
 step-comparison: deps
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(SIM).step
-	SPICE_USERINIT_DIR=$(abspath $(SIM).step)/spice $(PYTHON) benches/step_comparison.py run $(SIM).step/spec/loop/tt/loop $(SIM).step/reference
-	$(PYTHON) benches/step_comparison.py compare $(SIM).step/spec/loop/tt/loop $(SIM).step/reference
+	mkdir -p build
+	for corner in $(STEP_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --out $(SIM).step.$$corner > build/step.$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(STEP_CORNERS); do for deck in loop step; do \
+	  SPICE_USERINIT_DIR=$(abspath $(SIM).step.$$corner)/spice $(PYTHON) benches/step_comparison.py run \
+	    $(SIM).step.$$corner/spec/loop/$$corner/$$deck $(SIM).step.$$corner/reference_$$deck & \
+	done; done; wait
+	for corner in $(STEP_CORNERS); do for deck in loop step; do \
+	  echo "$$corner $$deck"; \
+	  $(PYTHON) benches/step_comparison.py compare $(SIM).step.$$corner/spec/loop/$$corner/$$deck \
+	    $(SIM).step.$$corner/reference_$$deck || echo "$$corner $$deck: outside the tolerance"; \
+	done; done
 
 behavioural-loop: deps
 	$(PYTHON) benches/behavioural_loop.py --band 1 --fine 28 --out build/behavioural/all

@@ -26,7 +26,7 @@ def main():
     parser.add_argument("--transistors", default="", help="blocks on transistors, comma separated (or all)")
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--fine", type=int, required=True, help="preset fine code, 8 below lock")
-    parser.add_argument("--cycles", type=int, default=23, help="divided cycles after the release")
+    parser.add_argument("--cycles", type=int, default=24, help="divided cycles allowed before the first reversal")
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--line", default=str(ROOT / "analog" / "line.spice"), help="line netlist")
     args = parser.parse_args()
@@ -49,7 +49,7 @@ def main():
     (folder / "cells.spice").write_text("\n".join(netlist))
 
     deck = loop_deck.Deck(header=str(folder / "header.spice"), netlist=str(folder / "cells.spice"), vdd=1.8,
-                          period=1.25e-9, band=args.band, fine=args.fine, fine_cycles=args.cycles,
+                          period=1.25e-9, band=args.band, fine=args.fine, slew_limit=args.cycles,
                           levels=(args.line, str(ROOT / "analog" / "core.spice")))
     result = deck.run(folder)
     supply = {"receiver": "rx", "gate": "gate", "stage": "line", "tap_load": "line", "detector": "det", "divider": "div",

@@ -1,5 +1,6 @@
 import concurrent.futures
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -20,92 +21,149 @@ STEP_PERIOD_S = 1 / 775e6
 LOCK_DELAY_NS = 1.25
 START_OFFSET_CODES = 8
 LOCK_BANDS = 2
-STEP_CYCLES = 24               # a slew of up to 13 codes, then 8 cycles after the first reversal
-# Codes of the locking band swept at the loop's own time step for the model: both ends, and every
-# code the acquisition and the period step visit.
-MODEL_CODES_BELOW, MODEL_CODES_ABOVE = 9, 16
+# The coarse lock point reads five codes of the two bands nearest the lock delay on the blocks
+# bench's time step, which places the lock within about two codes.
+COARSE_CODES = (0, 16, 32, 48, 63)
+COARSE_STEP_PS = 25.0
+# The model's codes of the locking band are swept at the loop's own clock and time step, each code
+# held three periods: from this many below the coarse estimate (the acquisition's start and the
+# coarse estimate's error) to the 775 MHz lock plus this many above it.
+MODEL_CODES_BELOW, MODEL_CODES_ABOVE = 12, 4
 MODEL_HOLD = 3
 
 
-def model_codes(lock_code):
-    near = [code for code in range(lock_code - MODEL_CODES_BELOW, lock_code + MODEL_CODES_ABOVE + 1) if 0 <= code <= 63]
-    return sorted({0, 1, 2, *near, 61, 62, 63})
+def model_codes(band_codes, band_delays_ns, coarse_code, period_s=PERIOD_S, step_period_s=STEP_PERIOD_S):
+    """Codes of the locking band that the acquisition and the period step can visit.
+
+    The slew of the period step is taken from the coarse sweep's smallest mean step between its codes.
+    """
+    codes, delays = map(list, (band_codes, band_delays_ns))
+    steps = [(delays[k + 1] - delays[k]) / (codes[k + 1] - codes[k]) for k in range(len(codes) - 1)]
+    if not steps or min(steps) <= 0:
+        raise ValueError(f"the coarse sweep's delays do not rise with the code: {delays}")
+    slew = math.ceil((step_period_s - period_s) * 1e9 / min(steps))
+    low = max(0, coarse_code - MODEL_CODES_BELOW)
+    high = min(63, coarse_code + slew + MODEL_CODES_ABOVE)
+    return list(range(low, high + 1))
 
 
-def lock_point(env, folder):
-    """Band and code nearest 1.25 ns from the two bands whose expected delay is nearest it, swept side
-    by side, and the detector offset and the harmonic check's window after them."""
-    bands = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - LOCK_DELAY_NS))
+def lock_point(env, folder, lock_ns=LOCK_DELAY_NS):
+    """Coarse band and code nearest the lock delay from the two bands whose expected delay is nearest it,
+    swept side by side, with that band's coarse table, and the detector offset and the harmonic check's
+    window after them."""
+    bands = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - lock_ns))
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         sweep = pool.submit(line_sweep.sweep, env["header"], env["netlist"], folder / "line", env["corner"],
-                            bands=bands[:LOCK_BANDS], jobs=LOCK_BANDS)
+                            bands=bands[:LOCK_BANDS], jobs=LOCK_BANDS, codes=COARSE_CODES, step_ps=COARSE_STEP_PS,
+                            bypass=False)
         offset = pool.submit(detector_offset.offset, env["header"], env["netlist"], folder / "detector", env["corner"])
         harmonic = pool.submit(harmonic_check.window, env["header"], env["netlist"], folder / "harmonic", env["corner"])
         table, offset_ps, window = sweep.result(), offset.result()["detector_offset_ps"], harmonic.result()
-    band, code = loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], LOCK_DELAY_NS)
-    return band, code, offset_ps, window
+    band, code = loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], lock_ns)
+    rows = [(c, d) for b, c, d in zip(table["band"], table["code"], table["delay_ns"]) if b == band]
+    coarse = {"codes": [c for c, _ in sorted(rows)], "delays_ns": [d for _, d in sorted(rows)]}
+    return band, code, coarse, offset_ps, window
 
 
-def model_table(env, folder, band, code):
-    """The model's codes of the locking band at the loop's clock and time step.
+def model_table(env, folder, band, codes):
+    """The model's codes of the locking band at the loop's clock and time step, without device bypass.
 
-    The line sweep of the blocks bench takes 25 ps steps and a long period, which read the delay about
-    7 ps long against this loop, so these codes are swept at 1.25 ns and 200 steps a cycle, each code
-    held three periods. The sweep runs before the decks, because a line deck holds about 1.45 GB and
-    three corners of two loop decks of 2 GB each leave no room for it beside them.
+    The blocks bench's 25 ps steps and long period read the delay about 7 ps long against this loop.
     """
     table = line_sweep.sweep(env["header"], env["netlist"], folder / "model_line", env["corner"], bands=[band], jobs=1,
-                             codes=model_codes(code), step_ps=PERIOD_S / 200 * 1e12, period_ns=PERIOD_S * 1e9,
-                             hold=MODEL_HOLD)
+                             codes=codes, step_ps=PERIOD_S / 200 * 1e12, period_ns=PERIOD_S * 1e9, hold=MODEL_HOLD,
+                             bypass=False)
     return {key: table[key] for key in ("band", "code", "delay_ns")}
 
 
-def transistor_runs(env, folder, band, code):
-    """Acquisition from 8 codes below lock and the period step from the lock estimate, side by side."""
-    start = code - START_OFFSET_CODES
+def model_lock_code(table, band):
+    """The whole code of the model's sweep nearest 1.25 ns, which must have room below it for the preset."""
+    lock_band, code = loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], LOCK_DELAY_NS)
+    if lock_band != band:
+        raise ValueError(f"the model's sweep locks in band {lock_band}, not the coarse band {band}")
+    swept = set(table["code"])
+    needed = set(range(code - START_OFFSET_CODES - 1, code + 3))
+    if not needed <= swept:
+        raise ValueError(f"the model's sweep (codes {min(swept)} to {max(swept)}) does not hold the acquisition's "
+                         f"codes {min(needed)} to {max(needed)} around its lock code {code}")
+    return code
+
+
+def decks(env, band, start, coarse_code, period=PERIOD_S):
+    """The acquisition deck from start and the period-step deck from the coarse estimate."""
     if start < 0:
-        raise ValueError(f"lock code {code} of band {band} leaves no room to start {START_OFFSET_CODES} codes below")
-    common = dict(header=env["header"], netlist=env["netlist"], vdd=float(env["vdd"]), period=PERIOD_S, band=band)
-    decks = (("loop", loop_deck.Deck(fine=start, **common)),
-             ("step", loop_deck.Deck(fine=code, step_period=STEP_PERIOD_S, step_cycles=STEP_CYCLES, **common)))
+        raise ValueError(f"the lock code of band {band} leaves no room to start {START_OFFSET_CODES} codes below")
+    common = dict(header=env["header"], netlist=env["netlist"], vdd=float(env["vdd"]), period=period, band=band)
+    return (loop_deck.Deck(fine=start, **common),
+            loop_deck.Deck(fine=coarse_code, step_period=STEP_PERIOD_S, **common))
+
+
+def transistor_runs(env, folder, band, coarse_code, coarse):
+    """The period step from the coarse estimate beside the model's sweep, then the acquisition from 8
+    codes below the sweep's lock code; returns the runs, the model's table and the lock code."""
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        runs_ = {name: pool.submit(deck.run, folder / name) for name, deck in decks}
-        return {name: future.result() for name, future in runs_.items()}
+        _, step_deck = decks(env, band, 0, coarse_code)
+        step = pool.submit(step_deck.run, folder / "step")
+        table = model_table(env, folder, band, model_codes(coarse["codes"], coarse["delays_ns"], coarse_code))
+        code = model_lock_code(table, band)
+        acquisition_deck, _ = decks(env, band, code - START_OFFSET_CODES, coarse_code)
+        acquisition = pool.submit(acquisition_deck.run, folder / "loop")
+        return {"loop": acquisition.result(), "step": step.result()}, table, code
 
 
 def transistor_record(results, vdd):
+    """Both responses from the release or the step on, each checked against the reversal that ended its run."""
     record = {}
     for name, key in (("loop", "acquisition"), ("step", "period_step")):
         band, fine, errors, launch = loop_deck.settled_record(results[name], PERIOD_S, vdd)
         first = 0 if launch is None else launch
-        record[key] = {"codes": [runs.code_key(int(b), int(f)) for b, f in zip(band[first:], fine[first:])],
-                       "error_ps": [float(error) for error in errors[first:]], "start": 0}
+        codes = [runs.code_key(int(b), int(f)) for b, f in zip(band[first:], fine[first:])]
+        seen = loop_deck.reversal_cycle(results[name], vdd) - first
+        found = agreement.first_reversal(codes, 0)
+        if seen != found:
+            raise ValueError(f"the {name} deck stopped on a reversal at cycle {seen} after its start, but its codes "
+                             f"first turn back at cycle {found}")
+        record[key] = {"codes": codes, "error_ps": [float(error) for error in errors[first:]], "start": 0}
     return record
 
 
-def model_record(folder, table, offset_ps, band, code, harmonic):
+def model_record(folder, table, offset_ps, band, start_code, step_code, harmonic):
     line = LineTable.from_rows(list(zip(table["band"], table["code"], table["delay_ns"])), partial=True)
-    return runs.responses(folder / "model", line, offset_ps, band, code - START_OFFSET_CODES, step_code=code, step_after=1,
+    return runs.responses(folder / "model", line, offset_ps, band, start_code, step_code=step_code, step_after=1,
                           harmonic=harmonic)
 
 
 def run(env, folder, emit):
     vdd = float(env["vdd"])
-    band, code, offset_ps, harmonic = lock_point(env, folder)
+    band, coarse_code, coarse, offset_ps, harmonic = lock_point(env, folder)
     emit("loop_band", band)
-    emit("loop_lock_code_estimate", code)
+    emit("loop_lock_code_estimate", coarse_code)
     emit("loop_detector_offset_ps", offset_ps, "ps")
 
-    table = model_table(env, folder, band, code)
-    results = transistor_runs(env, folder, band, code)
+    results, table, code = transistor_runs(env, folder, band, coarse_code, coarse)
+    emit("loop_lock_code", code)
+    emit("loop_model_codes", len(table["code"]))
     for name, value in loop_deck.figures(results["loop"], PERIOD_S, vdd).items():
         emit(name, value)
 
     transistors = transistor_record(results, vdd)
-    model = model_record(folder, table, offset_ps, band, code, harmonic)
+    model = model_record(folder, table, offset_ps, band, code - START_OFFSET_CODES, coarse_code, harmonic)
     (folder / "records.json").write_text(json.dumps({"transistors": transistors, "model": model}) + "\n")
     figure, details = agreement.model_step_error_pct(transistors, model)
     for response, shares in details.items():
         print(f"model agreement {response}: " + ", ".join(f"{name} {100 * share:.1f}%" for name, share in shares.items()),
               flush=True)
     emit("model_step_error_pct", figure, "%")
+
+
+def run_slow_end(env, folder, emit, period):
+    """One acquisition at a longer input period, from 8 codes below the coarse lock estimate, with no
+    period step and no model: the dither jitter is largest at the slow end of the range."""
+    vdd = float(env["vdd"])
+    band, coarse_code, _, offset_ps, _ = lock_point(env, folder, lock_ns=period * 1e9)
+    emit("loop_band", band)
+    emit("loop_lock_code_estimate", coarse_code)
+    emit("loop_detector_offset_ps", offset_ps, "ps")
+    acquisition, _ = decks(env, band, coarse_code - START_OFFSET_CODES, coarse_code, period=period)
+    for name, value in loop_deck.figures(acquisition.run(folder / "loop"), period, vdd).items():
+        emit(name, value)

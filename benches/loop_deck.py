@@ -12,7 +12,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 LEVELS_ABOVE = [ROOT / "analog" / "line.spice", ROOT / "analog" / "core.spice"]
 
 BLOCK_SUPPLIES = ("rx", "gate", "line", "det", "div", "quad")
-DITHER_WINDOW = 12
+DITHER_WINDOW = 8
 DIVIDE = 8
 
 # register map of renquad_ctrl
@@ -57,17 +57,18 @@ class Deck:
     edge: float = 50e-12
     sampler_farads: float = 25e-15
     steps_per_cycle: int = 200
-    fine_cycles: int = 26           # divided cycles after the release: lock by cycle 13, then the 12-cycle window
+    slew_limit: int = 24            # divided cycles allowed from the release or the step to the first reversal
+    after_reversal: int = 9         # whole divided cycles run after the first reversal
     fine_throughout: bool = False   # the reference of the step comparison
     step_period: float = 0.0        # input period after the period step; 0 for none
     step_tries: int = 6             # clk_div edges after the release searched for a "decrease"
-    step_cycles: int = 18           # divided cycles run after the period step
-    bypass: bool = True
+    bypass: bool = False
     reset_release: float = 6e-9
-    # The first clk_div edge comes about 11 ns into the run, so the logic leaves reset on the
-    # second one. Each write holds for one divided period with its ends between clk_div edges,
-    # which leaves about 5 ns either way for the divider's start-up to move with the corner.
-    first_write: float = 26e-9
+    # The first clk_div edge comes about four input periods after the reset release, so the logic
+    # leaves reset on the second one. Each write holds for one divided period with its ends halfway
+    # between clk_div edges, which leaves half a divided period either way for the divider's
+    # start-up to move with the corner. None times the first write from the input period.
+    first_write: float = None
     levels: tuple = tuple(LEVELS_ABOVE)
 
     # REGISTER WRITES
@@ -79,9 +80,15 @@ class Deck:
         return DIVIDE * self.period
 
     @property
+    def write_start(self):
+        if self.first_write is not None:
+            return self.first_write
+        return self.reset_release + 2 * DIVIDE * self.period
+
+    @property
     def release_after(self):
         """The override is cleared at the first clk_div edge after this time."""
-        return self.first_write + (len(self.writes()) - 1) * self.write_slot
+        return self.write_start + (len(self.writes()) - 1) * self.write_slot
 
     @property
     def fine_from(self):
@@ -90,15 +97,17 @@ class Deck:
 
     @property
     def stop(self):
+        """End of the .tran line, past the longest run the cycle counts allow. The control lines
+        end the run earlier, after_reversal cycles after the first reversal."""
+        cycles = self.slew_limit + self.after_reversal + 2
         if self.step_period:
-            slots = self.step_tries + 2 + self.step_cycles * self.step_period / self.period
-            return self.release_after + slots * self.write_slot
-        return self.release_after + (self.fine_cycles + 1) * self.write_slot
+            return self.release_after + (self.step_tries + 2 + cycles * self.step_period / self.period) * self.write_slot
+        return self.release_after + cycles * self.write_slot
 
     def register_sources(self):
-        slots = [(self.first_write + index * self.write_slot, addr, data) for index, (addr, data) in enumerate(self.writes())]
-        end = self.first_write + len(slots) * self.write_slot
-        lines = [self._pwl("reg_we", [(self.first_write, 1), (end, 0)])]
+        slots = [(self.write_start + index * self.write_slot, addr, data) for index, (addr, data) in enumerate(self.writes())]
+        end = self.write_start + len(slots) * self.write_slot
+        lines = [self._pwl("reg_we", [(self.write_start, 1), (end, 0)])]
         for name, width in (("reg_addr", 4), ("reg_wdata", 8)):
             for bit in range(width):
                 steps = [(start, ((addr if name == "reg_addr" else data) >> bit) & 1) for start, addr, data in slots]
@@ -125,7 +134,7 @@ class Deck:
             f".include {self.header}",
             f".include {self.netlist}",
             *[f".include {path}" for path in self.levels],
-            ".option method=trap klu" + (" bypass=1" if self.bypass else ""),
+            ".option method=trap klu bypass=%d" % (1 if self.bypass else 0),
             "* A 1 Tohm shunt on every node lets the operating point settle the detector's latch.",
             ".option rshunt=1e12",
             "",
@@ -163,7 +172,8 @@ class Deck:
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
-            "save " + " ".join(self.analog_vectors()),
+            # the code nets are saved for the reversal search alone
+            "save " + " ".join(self.analog_vectors() + [f"v({name})" for name in bus("band", 9) + bus("fine", 63)]),
             *commands,
             "rusage all",
             "wrdata loop.txt " + " ".join(self.analog_vectors()),
@@ -177,24 +187,28 @@ class Deck:
     def transient(self):
         """The .tran line and the control lines that run it."""
         step = self.period / self.steps_per_cycle
+        tran = [f".tran {step:.6g} {self.stop:.6g}" + (f" 0 {step:.6g}" if self.fine_throughout else "")]
         if self.fine_throughout:
-            return [f".tran {step:.6g} {self.stop:.6g} 0 {step:.6g}"], ["run"]
-        # The preset runs on the truncation-error step alone. With no tmax given, ngspice caps the
-        # step at tstep unless nostepsizelimit is set, and it reads that variable again on resume,
-        # so unsetting it at the pause gives steps_per_cycle from there on. The pause must be
-        # deleted before resume, or the run ends one point later with no error.
-        preset = ["set nostepsizelimit",
-                  f"stop when time > {self.fine_from:.6g}",
-                  "run",
-                  "unset nostepsizelimit",
-                  "delete all"]
+            preset = [f"stop when time > {self.fine_from:.6g}", "run", "delete all"]
+        else:
+            # The preset runs on the truncation-error step alone. With no tmax given, ngspice caps the
+            # step at tstep unless nostepsizelimit is set, and it reads that variable again on resume,
+            # so unsetting it at the pause gives steps_per_cycle from there on. The pause must be
+            # deleted before resume, or the run ends one point later with no error.
+            preset = ["set nostepsizelimit",
+                      f"stop when time > {self.fine_from:.6g}",
+                      "run",
+                      "unset nostepsizelimit",
+                      "delete all"]
         if not self.step_period:
-            return [f".tran {step:.6g} {self.stop:.6g}"], preset + ["resume"]
-        return [f".tran {step:.6g} {self.stop:.6g}"], preset + self.period_step()
+            return tran, preset + reversal_lines(self.vdd / 2, self.slew_limit, self.after_reversal,
+                                                 DIVIDE * self.period, "reversal.txt")
+        return tran, preset + self.period_step()
 
     def period_step(self):
         """Control lines that launch the input period step on the first clk_div edge after the release
-        at which the logic acts on a "decrease", and stop step_cycles divided cycles later.
+        at which the logic acts on a "decrease", then run on to after_reversal cycles after the
+        code's first reversal.
 
         The run pauses at each clk_div edge and reads the decision register. The sources are altered
         in the low phase before the next source rising edge, which starts the new period, so the
@@ -237,10 +251,9 @@ class Deck:
             "delete all",
             f"alter @vsrcp[pulse] = [ {low:.4g} {top:.4g} $&rise {self.edge:.6g} {self.edge:.6g} {high:.6g} {new:.6g} ]",
             f"alter @vsrcn[pulse] = [ {top:.4g} {low:.4g} $&rise {self.edge:.6g} {self.edge:.6g} {high:.6g} {new:.6g} ]",
-            f"let finish = rise + {self.step_cycles * DIVIDE * new:.6g}",
-            "stop when time > $&finish",
-            "resume",
-            "echo launch $&launch rise $&rise finish $&finish > step.txt",
+            "set numdgt=12",
+            "print launch rise > step.txt",
+            *reversal_lines(half, self.slew_limit, self.after_reversal, DIVIDE * new, "reversal.txt"),
         ]
 
     def analog_vectors(self):
@@ -265,30 +278,110 @@ class Deck:
         return self.result(folder)
 
     def result(self, folder):
-        out = {"folder": Path(folder), "release_after": self.release_after, "fine_from": self.fine_from,
-               "stop": self.stop, "start": (self.band, self.fine), "vdd": self.vdd}
+        folder = Path(folder)
+        out = {"folder": folder, "release_after": self.release_after, "fine_from": self.fine_from,
+               "start": (self.band, self.fine), "vdd": self.vdd, "period": self.period}
         if self.step_period:
-            out |= read_step(Path(folder) / "step.txt")
-            out["stop"] = out["finish"]
+            out |= read_marks(folder / "step.txt", ("launch", "rise"), "the period step")
+        reversal = read_marks(folder / "reversal.txt", ("turn", "finish", "cycles"), "the first reversal")
+        begin = out.get("rise", self.fine_from)
+        if not begin < reversal["turn"] < reversal["finish"] or reversal["cycles"] != int(reversal["cycles"]):
+            raise ValueError(f"reversal.txt is out of order: {reversal}")
+        out |= {"reversal": reversal["turn"], "stop": reversal["finish"]}
         return out
 
 
-def read_step(path):
-    """Launch time, first source edge at the new period and end time that the deck's control lines wrote."""
+def read_marks(path, names, what):
+    """Values that the deck's control lines printed as "name = value", one a line, checked for every name.
+
+    A file whose first word is "no" says why the run stopped short of what.
+    """
     path = Path(path)
     if not path.is_file():
-        raise ValueError(f"no {path.name}: the run ended before the period step")
-    words = path.read_text().split()
-    if words[:1] == ["no"]:
-        raise ValueError(f"period step not launched: {' '.join(words)}")
-    fields = dict(zip(words[0::2], words[1::2]))
-    try:
-        values = {name: float(fields[name]) for name in ("launch", "rise", "finish")}
-    except (KeyError, ValueError):
-        raise ValueError(f"{path.name} is garbled: {' '.join(words)[:80]}") from None
-    if not 0 < values["launch"] <= values["rise"] < values["finish"]:
+        raise ValueError(f"no {path.name}: the run ended before {what}")
+    text = path.read_text()
+    if text.split()[:1] == ["no"]:
+        raise ValueError(f"{what} not reached: {text.strip()}")
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path.name} is garbled: {line[:80]}") from None
+        if not equals:
+            raise ValueError(f"{path.name} is garbled: {line[:80]}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path.name} lacks {', '.join(missing)}")
+    if any(values[name] <= 0 for name in names):
+        raise ValueError(f"{path.name} holds a time or count that is not positive: {values}")
+    if "launch" in values and "rise" in values and values["rise"] < values["launch"]:
         raise ValueError(f"{path.name} times out of order: {values}")
-    return values
+    return {name: values[name] for name in names}
+
+
+# FIRST REVERSAL
+def reversal_lines(half, limit, after, slot, path):
+    """Control lines that follow the code once a divided cycle and end the run after the code's first
+    reversal.
+
+    The code (band times 64 plus fine, from the bridged code nets) is read in the low phase of
+    clk_div, where it has settled. The first read is the cycle under way, and each later one follows a
+    clk_div rising edge, whose time is kept. The reversal is the first cycle whose code is lower than
+    the one before after at least one rise, since both the acquisition and the 800 to 775 MHz step
+    slew upwards. The run stops a sixteenth of slot after the rising edge that ends the after-th whole
+    cycle past the reversal. path records the reversal, or that none came within limit cycles.
+    """
+    fine = " ".join(str(bit) for bit in range(63))
+    band = " ".join(str(bit) for bit in range(9))
+    read = ["let last = length(time) - 1",
+            "let code = 0",
+            f"foreach bit {fine}",
+            f"let code = code + (v(fine_$bit)[last] gt {half:.4g})",
+            "end",
+            f"foreach bit {band}",
+            f"let code = code + 64 * (v(band_$bit)[last] gt {half:.4g})",
+            "end"]
+    low = [f"stop when v(clk_div) lt {half:.4g}", "resume", "delete all"]
+    high = [f"stop when v(clk_div) gt {half:.4g}", "resume", "delete all"]
+    return [
+        "set numdgt=12",
+        *low,
+        *read,
+        "let previous = code",
+        "let moved = 0",
+        "let turn = 0",
+        "let cycles = 0",
+        f"while cycles lt {limit}",
+        *high,
+        "let rise = time[length(time) - 1]",
+        *low,
+        *read,
+        "let cycles = cycles + 1",
+        "if code gt previous",
+        "let moved = 1",
+        "end",
+        "if code lt previous",
+        "if moved gt 0",
+        "let turn = rise",
+        "break",
+        "end",
+        "end",
+        "let previous = code",
+        "end",
+        "if turn eq 0",
+        f"echo no reversal in {limit} divided cycles > {path}",
+        "quit",
+        "end",
+        f"let finish = turn + {(after + 1) * slot + slot / 16:.6g}",
+        "stop when time > $&finish",
+        "resume",
+        "delete all",
+        f"print turn finish cycles > {path}",
+    ]
 
 
 # FIGURES
@@ -462,6 +555,17 @@ def settled_record(result, period, vdd):
     np.savetxt(folder / "settled.txt", np.column_stack([samples, band, fine, errors]),
                header=f"time_s band fine detector_error_ps; launch cycle {launch}", fmt="%.6e %d %d %.3f")
     return band, fine, errors, launch
+
+
+def reversal_cycle(result, vdd):
+    """Index, in the cycles of settled_record, of the clk_div edge on which the deck saw the first reversal."""
+    edges, _ = rising_edges(result, vdd, ["v(clk_div)"])
+    divided = edges["v(clk_div)"]
+    divided = divided[divided > result["release_after"]]
+    nearest = int(np.argmin(np.abs(divided - result["reversal"])))
+    if abs(divided[nearest] - result["reversal"]) > result["period"]:
+        raise ValueError(f"no clk_div edge at the reversal at {result['reversal'] * 1e9:.3f} ns")
+    return nearest
 
 
 def cycle_record(folder, period, vdd):

@@ -88,7 +88,14 @@ def blocks(env, folder):
 def loop(env, folder):
     import loop_bench
 
-    loop_bench.run(env, folder, emit)
+    # A make target sets the input rate to record the slow end of the range. Sign-off leaves it unset,
+    # and a loop run at another rate prints no model agreement, so its row fails there.
+    megahertz = float(os.environ.get("RENQUAD_LOOP_INPUT_MHZ", "800"))
+    if megahertz == 800:
+        loop_bench.run(env, folder, emit)
+    else:
+        print(f"loop at {megahertz:g} MHz: acquisition only", flush=True)
+        loop_bench.run_slow_end(env, folder, emit, 1e-6 / megahertz)
 
 
 def main():

@@ -25,16 +25,18 @@ def saved_deck(folder, **changes):
 
 
 def reference(bench_folder, folder):
-    """The bench's loop deck again, at steps_per_cycle from the start and without device bypass."""
-    saved_deck(bench_folder, fine_throughout=True, bypass=False).run(folder)
+    """A loop deck of the bench again, at steps_per_cycle from the start."""
+    saved_deck(bench_folder, fine_throughout=True).run(folder)
 
 
 def record(folder):
+    """Figures (acquisition only), codes and settled detector error of each divided cycle of a run."""
     folder = Path(folder)
     deck = saved_deck(folder)
-    figures = loop_deck.figures(deck.result(folder), deck.period, deck.vdd)
-    codes, errors = loop_deck.cycle_record(folder, deck.period, deck.vdd)
-    return figures, codes[:, 1:].astype(int), errors
+    result = deck.result(folder)
+    figures = {} if deck.step_period else loop_deck.figures(result, deck.period, deck.vdd)
+    band, fine, errors, _ = loop_deck.settled_record(result, deck.period, deck.vdd)
+    return figures, np.column_stack([band, fine]).astype(int), np.asarray(errors)
 
 
 def agreement(bench_codes, reference_codes, bench_errors_ps, reference_errors_ps):
@@ -56,7 +58,7 @@ def compare(bench_folder, reference_folder):
     count = min(len(bench[1]), len(reference[1]))
     same_codes, difference = agreement(bench[1], reference[1], bench[2], reference[2])
 
-    print("| cycle | band | fine (bench) | fine (reference) | phase error bench (ps) | phase error reference (ps) |")
+    print("| cycle | band | fine (bench) | fine (reference) | detector error bench (ps) | detector error reference (ps) |")
     print("|---|---|---|---|---|---|")
     for cycle in range(count):
         print(f"| {cycle} | {bench[1][cycle][0]} | {bench[1][cycle][1]} | {reference[1][cycle][1]} "
@@ -68,14 +70,14 @@ def compare(bench_folder, reference_folder):
         print(f"| {name} | {bench[0][name]:.4g} | {reference[0].get(name, float('nan')):.4g} |")
     print()
     print(f"code sequence {'identical' if same_codes else 'differs'} over {count} divided cycles; "
-          f"largest phase error difference {difference:.2f} ps (tolerance {TOLERANCE_PS} ps)")
+          f"largest detector error difference {difference:.2f} ps (tolerance {TOLERANCE_PS} ps)")
     return same_codes and difference <= TOLERANCE_PS
 
 
 def main():
-    parser = argparse.ArgumentParser(description="The loop bench's step plan against 200 steps a cycle throughout.")
+    parser = argparse.ArgumentParser(description="A loop deck's step plan against 200 steps a cycle throughout.")
     parser.add_argument("command", choices=("run", "compare"))
-    parser.add_argument("bench_folder", help="loop folder of a loop bench run, with its deck.json")
+    parser.add_argument("bench_folder", help="loop or step folder of a loop bench run, with its deck.json")
     parser.add_argument("reference_folder")
     args = parser.parse_args()
     if args.command == "run":

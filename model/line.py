@@ -37,8 +37,9 @@ class LineTable:
     # CONSTRUCTION
     @classmethod
     def from_rows(cls, rows, partial=False, **options):
-        """Table from (band, code, delay_ns) rows. partial accepts a table of some bands only, as the
-        loop bench sweeps, and a delay asked of a missing band is then None."""
+        """Table from (band, code, delay_ns) rows. partial accepts a table of some bands and codes only,
+        as the loop bench sweeps, and a delay asked of a missing band, or of a code outside the swept
+        span of a band, is then None."""
         bands = {}
         for band, code, delay_ns in rows:
             if not (0 <= band < BANDS and 0 <= code <= FINE_MAX):
@@ -54,7 +55,7 @@ class LineTable:
         codes, delays = {}, {}
         for band, points in bands.items():
             order = sorted(points)
-            if order[0] != 0 or order[-1] != FINE_MAX:
+            if not partial and (order[0] != 0 or order[-1] != FINE_MAX):
                 raise TableError(f"band {band} does not reach codes 0 and {FINE_MAX}")
             codes[band] = np.array(order)
             delays[band] = np.array([points[code] for code in order])
@@ -84,7 +85,7 @@ class LineTable:
         """Delay from tap0 to tap360 at a band and fine code, at the given temperature."""
         if not (0 <= band < BANDS and 0 <= code <= FINE_MAX):
             raise ValueError(f"band {band} code {code} is outside the code plan")
-        if band not in self.codes:
+        if band not in self.codes or not self.codes[band][0] <= code <= self.codes[band][-1]:
             return None
         if celsius is None:
             celsius = self.table_celsius if self.celsius is None else self.celsius

@@ -1,23 +1,68 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import loop_bench  # noqa: E402
 
+# a band whose coarse sweep rises 5 ps a code from 1.1 ns, so 1.25 ns sits at code 30
+COARSE_CODES = [0, 16, 32, 48, 63]
+COARSE_NS = [1.1 + 0.005 * code for code in COARSE_CODES]
+
 
 def test_model_codes_cover_acquisition_and_step():
-    codes = loop_bench.model_codes(34)
-    assert codes == sorted(codes) and len(set(codes)) == len(codes)
-    assert {0, 63} <= set(codes)
-    assert set(range(34 - 9, 34 + 17)) <= set(codes)
-    assert len(codes) == 6 + 26
+    codes = loop_bench.model_codes(COARSE_CODES, COARSE_NS, 30)
+    # 12 below the estimate; the 775 MHz period is 40.3 ps longer, 9 codes of 5 ps, then 4 more
+    assert codes == list(range(18, 30 + 9 + 4 + 1))
+
+
+def test_model_codes_follow_the_smallest_step():
+    # a step of 2.5 ps between codes 16 and 32 doubles the slew
+    delays = [1.1, 1.18, 1.22, 1.30, 1.375]
+    assert max(loop_bench.model_codes(COARSE_CODES, delays, 30)) == 30 + 17 + 4
 
 
 def test_model_codes_stay_in_the_band():
-    for lock in (5, 58):
-        codes = loop_bench.model_codes(lock)
-        assert min(codes) == 0 and max(codes) == 63
-        assert all(0 <= code <= 63 for code in codes)
+    assert loop_bench.model_codes(COARSE_CODES, COARSE_NS, 5)[0] == 0
+    assert loop_bench.model_codes(COARSE_CODES, COARSE_NS, 58)[-1] == 63
+
+
+def test_model_codes_refuse_a_falling_sweep():
+    with pytest.raises(ValueError):
+        loop_bench.model_codes(COARSE_CODES, COARSE_NS[::-1], 30)
+    with pytest.raises(ValueError):
+        loop_bench.model_codes([0], [1.1], 30)
+
+
+def sweep(codes, band=3, ps_per_code=5.0, at_zero_ns=1.1):
+    return {"band": [band] * len(codes), "code": list(codes),
+            "delay_ns": [at_zero_ns + ps_per_code * 1e-3 * code for code in codes]}
+
+
+def test_model_lock_code_is_nearest_1_25_ns():
+    assert loop_bench.model_lock_code(sweep(range(18, 44)), 3) == 30
+    assert loop_bench.model_lock_code(sweep(range(18, 44), at_zero_ns=1.1026), 3) == 29
+
+
+def test_model_lock_code_needs_the_acquisition_codes():
+    # 1.25 ns at code 30 needs codes 21 to 32 in the sweep
+    with pytest.raises(ValueError, match="does not hold"):
+        loop_bench.model_lock_code(sweep(range(22, 44)), 3)
+    with pytest.raises(ValueError, match="does not hold"):
+        loop_bench.model_lock_code(sweep(range(18, 32)), 3)
+    with pytest.raises(ValueError, match="not the coarse band"):
+        loop_bench.model_lock_code(sweep(range(18, 44)), 4)
+
+
+def test_decks_start_where_asked():
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": "1.8"}
+    acquisition, step = loop_bench.decks(env, 3, 22, 31)
+    assert (acquisition.band, acquisition.fine, acquisition.step_period) == (3, 22, 0.0)
+    assert (step.band, step.fine, step.step_period) == (3, 31, loop_bench.STEP_PERIOD_S)
+    assert not acquisition.bypass and not step.bypass
+    with pytest.raises(ValueError):
+        loop_bench.decks(env, 3, -1, 31)

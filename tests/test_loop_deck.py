@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -105,7 +106,7 @@ def test_dither_window_lock_and_span():
     lock, dither, start, stop = loop_deck.dither_window(walk(), EDGES, 126e-9, 1.25e-9)
     # the final code is 35, so the lock cycle is the one at code 34
     assert (lock, dither) == (6, 2)
-    assert (start, stop) == (pytest.approx(EDGES[7]), pytest.approx(EDGES[19]))
+    assert (start, stop) == (pytest.approx(EDGES[7]), pytest.approx(EDGES[15]))
 
 
 def test_dither_window_counts_three_codes():
@@ -121,43 +122,107 @@ def test_dither_window_before_the_fine_steps():
 
 def test_dither_window_past_the_run():
     with pytest.raises(ValueError):
-        loop_deck.dither_window(walk(), EDGES[:19], 126e-9, 1.25e-9)
+        loop_deck.dither_window(walk(), EDGES[:15], 126e-9, 1.25e-9)
     with pytest.raises(ValueError):
-        loop_deck.dither_window(walk(cycles=18), EDGES, 126e-9, 1.25e-9)
+        loop_deck.dither_window(walk(cycles=14), EDGES, 126e-9, 1.25e-9)
 
 
-# PERIOD STEP
-def test_read_step(tmp_path):
+# PERIOD STEP AND FIRST REVERSAL
+def test_read_marks(tmp_path):
     path = tmp_path / "step.txt"
-    path.write_text("launch 1.05775E-07 rise 1.06562E-07 finish 1.68498E-07\n")
-    assert loop_deck.read_step(path) == pytest.approx({"launch": 105.775e-9, "rise": 106.562e-9, "finish": 168.498e-9})
+    path.write_text("launch = 1.057750000000e-07\nrise = 1.065620000000e-07\n")
+    assert loop_deck.read_marks(path, ("launch", "rise"), "the step") == pytest.approx(
+        {"launch": 105.775e-9, "rise": 106.562e-9})
 
 
 @pytest.mark.parametrize("text, message", [
     (None, "no step.txt"),
-    ("no decrease in 6 divided cycles after the release\n", "not launched"),
-    ("launch 1.0E-07 rise\n", "garbled"),
-    ("launch 1.0E-07 rise x finish 2E-07\n", "garbled"),
-    ("launch 1.1E-07 rise 1.0E-07 finish 2E-07\n", "out of order"),
+    ("no decrease in 6 divided cycles after the release\n", "not reached"),
+    ("launch = 1.0e-07\n", "lacks rise"),
+    ("launch = 1.0e-07\nrise = x\n", "garbled"),
+    ("launch 1.0e-07\nrise = 2e-07\n", "garbled"),
+    ("launch = 1.1e-07\nrise = 1.0e-07\n", "out of order"),
+    ("launch = -1.1e-07\nrise = 1.0e-07\n", "not positive"),
 ])
-def test_read_step_bad(tmp_path, text, message):
+def test_read_marks_bad(tmp_path, text, message):
     path = tmp_path / "step.txt"
     if text is not None:
         path.write_text(text)
     with pytest.raises(ValueError, match=message):
-        loop_deck.read_step(path)
+        loop_deck.read_marks(path, ("launch", "rise"), "the step")
 
 
 def test_step_deck_lines():
     deck = loop_deck.Deck(header="h.spice", netlist="n.spice", vdd=1.8, period=1.25e-9, band=2, fine=20,
-                          step_period=1 / 775e6, step_cycles=18)
+                          step_period=1 / 775e6)
     text = deck.text("ctrl.vvp")
     assert "v(decision)" in text.split("save ", 1)[1].splitlines()[0]
     assert "alter @vsrcp[pulse] = [ 0.7 1.1 $&rise 5e-11 5e-11 5.95161e-10 1.29032e-09 ]" in text
     assert "alter @vsrcn[pulse] = [ 1.1 0.7 $&rise" in text
-    assert "let finish = rise + 1.85806e-07" in text
-    # worst case: every try used, then the step cycles
-    assert deck.stop == pytest.approx(56e-9 + (6 + 2) * 10e-9 + 18 * 8 / 775e6, rel=1e-9)
+    assert ".option method=trap klu bypass=0" in text
+    # nine whole cycles of 8 new periods after the reversal's edge, and a sixteenth of one
+    assert f"let finish = turn + {10 * 8 / 775e6 + 0.5 / 775e6:.6g}" in text
+    assert text.index("print launch rise > step.txt") < text.index("print turn finish cycles > reversal.txt")
+    # worst case: every try used, then the slew limit and the cycles after the reversal
+    assert deck.stop == pytest.approx(56e-9 + (6 + 2) * 10e-9 + (24 + 9 + 2) * 8 / 775e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("period, first", [(1.25e-9, 26e-9), (2.5e-9, 46e-9)])
+def test_writes_follow_the_input_period(period, first):
+    deck = loop_deck.Deck(header="h.spice", netlist="n.spice", vdd=1.8, period=period, band=2, fine=20)
+    assert deck.write_start == pytest.approx(first)
+    assert deck.release_after == pytest.approx(first + 3 * 8 * period)
+    reg_we = next(line for line in deck.register_sources() if line.startswith("vreg_we"))
+    assert f"{first:.6g} 0" in reg_we
+
+
+def code_sources(codes, cycle=10e-9, first_rise=5e-9):
+    """Sources for a reversal test: clk_div and thermometer code nets that take codes[k] 1 ns after rise k."""
+    lines = [f"vclk clk_div 0 pulse(0 1.8 {first_rise:g} 0.1n 0.1n {cycle / 2 - 0.1e-9:g} {cycle:g})"]
+    for bit in range(63):
+        level = [1.8 if bit < code % 64 else 0.0 for code in codes]
+        points = [f"0 {level[0]}"]
+        for k in range(1, len(codes)):
+            if level[k] != level[k - 1]:
+                when = first_rise + k * cycle + 1e-9
+                points.append(f"{when:g} {level[k - 1]} {when + 0.1e-9:g} {level[k]}")
+        lines.append(f"vfine{bit} fine_{bit} 0 pwl({' '.join(points)})")
+    for bit in range(9):
+        lines.append(f"vband{bit} band_{bit} 0 {1.8 if bit < codes[0] // 64 else 0.0}")
+    return lines
+
+
+def run_reversal(tmp_path, codes, limit=12, after=3):
+    deck = ["* first reversal", *code_sources(codes), ".tran 0.05n 400n", ".control", "stop when time > 2n", "run",
+            "delete all", *loop_deck.reversal_lines(0.9, limit, after, 10e-9, "reversal.txt"),
+            "wrdata end.txt v(clk_div)", "quit", ".endc", ".end"]
+    (tmp_path / "t.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, check=True, capture_output=True)
+    return tmp_path / "reversal.txt"
+
+
+@pytest.mark.parametrize("codes, turn", [
+    # acquisition: up from 20, first step down at cycle 6
+    ([20, 20, 21, 22, 23, 24, 23, 24, 23, 24, 23, 24, 23, 24, 24, 24], 6),
+    # period step: a "decrease" first, which is not the reversal, then up and back at cycle 5
+    ([30, 29, 29, 30, 31, 30, 31, 30, 31, 30, 31, 30, 31, 30, 31, 30], 5),
+    # band and fine together: band 1 code 2 is above band 0 code 63
+    ([63, 64 + 1, 64 + 2, 64 + 1, 64 + 2, 64 + 1, 64 + 2, 64 + 1, 64 + 2, 64 + 1, 64 + 2, 64 + 1, 64 + 2, 64, 64, 64], 3),
+])
+def test_reversal_ends_the_run(tmp_path, codes, turn):
+    marks = loop_deck.read_marks(run_reversal(tmp_path, codes), ("turn", "finish", "cycles"), "the reversal")
+    rise = 5e-9 + turn * 10e-9
+    assert rise < marks["turn"] < rise + 0.2e-9
+    assert marks["finish"] == pytest.approx(marks["turn"] + 4 * 10e-9 + 10e-9 / 16)
+    assert marks["cycles"] == turn + 1
+    end = np.loadtxt(tmp_path / "end.txt")[-1, 0]
+    assert end == pytest.approx(marks["finish"], abs=0.1e-9)
+
+
+def test_no_reversal_within_the_limit(tmp_path):
+    path = run_reversal(tmp_path, list(range(20, 36)), limit=10)
+    with pytest.raises(ValueError, match="no reversal in 10 divided cycles"):
+        loop_deck.read_marks(path, ("turn", "finish", "cycles"), "the reversal")
 
 
 def test_settled_windows_cover_counts_three_to_seven():

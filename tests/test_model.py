@@ -90,6 +90,18 @@ def test_duplicate_and_negative_rows_fail():
         LineTable.from_rows([(0, 0, math.nan)] + rows[1:])
 
 
+def test_partial_table_holds_only_its_span():
+    rows = [(3, code, 1.1 + 0.005 * code) for code in range(18, 44)]
+    table = LineTable.from_rows(rows, partial=True)
+    assert table.delay_ps(3, 30) == pytest.approx(1250.0)
+    assert table.delay_ps(3, 17) is None and table.delay_ps(3, 44) is None
+    assert table.delay_ps(2, 30) is None
+    # a whole table still needs codes 0 and 63 of every band
+    with pytest.raises(TableError):
+        LineTable.from_rows([(band, code, 1.0 + 0.1 * band + 0.005 * code) for band in range(10)
+                             for code in range(18, 44)])
+
+
 # DETECTOR
 @pytest.mark.parametrize("delay, expected", [(400, 0), (600, 1), (990, 1), (1010, 0), (1400, 0), (1600, 1)])
 def test_decision_regions_at_duty_50(delay, expected):

@@ -173,3 +173,38 @@ cells and node A's fine units at a fixed code) would present the same input and 
 the devices, and would save part of the tail's share of the line power as well. It would take about 5%
 off the deck, far from the factor of about 2.7 the 40-minute budget needs, so the budget stays out of reach
 without a leaner stage.
+
+## Release 0.2 close-out: both decks stop on their first reversal
+
+Both decks now run without device bypass, and so does the model's sweep of the locking band. Each deck
+follows the code once a divided cycle in the clk_div low phase, from the bridged code nets, and stops
+after the ninth whole cycle past the first cycle whose code falls after at least one rise. That is the
+reversal the model comparison counts from, and the bench checks that the deck's reversal and the one
+found in the recorded codes are the same cycle. A deck with no reversal within 24 cycles fails. The
+dither window is the 8 cycles after lock, inside the acquisition.
+
+The lock point comes in two steps. A coarse sweep of codes 0, 16, 32, 48 and 63 of the two bands nearest
+1.25 ns picks the band and an estimate. The period-step deck starts from that estimate at once, beside the
+model's sweep of the locking band from 12 codes below the estimate to 4 codes past the 775 MHz lock
+(the slew taken from the coarse sweep's smallest step). The acquisition starts exactly 8 codes below the
+lock code of that sweep, once it has finished. The register writes start two divided periods after the
+reset release, so they follow the input period (26 ns at 800 MHz, 46 ns at 400 MHz).
+
+Run lt1 (schematic, typical, the release 0.2 stage, commit 3020d75, beside four to five other ngspice
+processes) gave these figures.
+
+| Figure | lt1 | ci5 (bypass, fixed-length decks) |
+|---|---|---|
+| lock_cycles | 8 | 8 |
+| dither_codes | 2 | 2 |
+| static_phase_error_ps | 0.39 | 0.65 |
+| dj_270_pp_ps | 5.70 | 6.4 |
+| power_mw | 4.315 | 4.31 |
+| model_step_error_pct | 2.2 | 1.1 |
+| cpu_minutes | 67.6 | 109.2 |
+
+The coarse estimate was band 3 code 11 and the model's sweep put lock at code 12, so the acquisition
+started at code 4. Its run reversed at cycle 10 and ended at 262 ns (42200 time points, 28.1 CPU
+minutes). The period step was launched at 91.4 ns, reversed 10 cycles later and ended at 298 ns (48251
+points, 31.7 CPU minutes). The model's sweep of 25 codes took about 6 CPU minutes. The wall time of the
+bench was about 35 minutes, set by the sweep and the acquisition one after the other.

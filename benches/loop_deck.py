@@ -189,7 +189,8 @@ class Deck:
         step = self.period / self.steps_per_cycle
         tran = [f".tran {step:.6g} {self.stop:.6g}" + (f" 0 {step:.6g}" if self.fine_throughout else "")]
         if self.fine_throughout:
-            preset = [f"stop when time > {self.fine_from:.6g}", "run", "delete all"]
+            # the same pause as the bench's deck, so the step search and the reversal count from the release
+            preset = [f"stop when time > {self.release_after:.6g}", "run", "delete all"]
         else:
             # The preset runs on the truncation-error step alone. With no tmax given, ngspice caps the
             # step at tstep unless nostepsizelimit is set, and it reads that variable again on resume,

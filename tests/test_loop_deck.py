@@ -167,6 +167,15 @@ def test_step_deck_lines():
     assert deck.stop == pytest.approx(56e-9 + (6 + 2) * 10e-9 + (24 + 9 + 2) * 8 / 775e6, rel=1e-9)
 
 
+def test_reference_pauses_at_the_release():
+    for throughout in (False, True):
+        deck = loop_deck.Deck(header="h.spice", netlist="n.spice", vdd=1.8, period=1.25e-9, band=2, fine=20,
+                              step_period=1 / 775e6, fine_throughout=throughout)
+        _, commands = deck.transient()
+        assert commands[commands.index("run") - 1] == "stop when time > 5.6e-08"
+        assert ("set nostepsizelimit" in commands) is not throughout
+
+
 @pytest.mark.parametrize("period, first", [(1.25e-9, 26e-9), (2.5e-9, 46e-9)])
 def test_writes_follow_the_input_period(period, first):
     deck = loop_deck.Deck(header="h.spice", netlist="n.spice", vdd=1.8, period=period, band=2, fine=20)

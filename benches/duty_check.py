@@ -1,7 +1,10 @@
+#!/usr/bin/env python3
 import os
 import resource
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy
 
@@ -14,6 +17,13 @@ DUTIES = (0.4, 0.6)
 TAPS = ("tap0", "tap90", "tap180", "tap270", "tap360")
 WARMUP_PERIODS = 2  # line fill and the half cells' memory of the quiet line
 MEASURED_PERIODS = 2
+STEP_PS = 25.0  # the duty and tap order limits are tens of ps, far above this step's error
+
+# LOCK POINTS
+# The bench finds its own bands and codes, from the two bands whose expected delay is nearest each
+# period, at a few codes each.
+LOCK_BANDS = 2
+LOCK_CODES = (0, 16, 32, 48, 63)
 
 
 class DutyError(RuntimeError):
@@ -32,6 +42,21 @@ def cases(table, corner_name):
             found.append({"period_ns": period, "duty": duty, "band": band, "code": code,
                           "expected_ns": expected, "corner": corner_name})
     return found
+
+
+def lock_bands(corner_name):
+    """Bands whose expected delay is nearest each period, LOCK_BANDS for each."""
+    found = set()
+    for period in PERIODS_NS:
+        nearest = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, corner_name)["expected"] - period))
+        found.update(nearest[:LOCK_BANDS])
+    return sorted(found)
+
+
+def lock_table(header_path, netlist_path, workdir, corner_name, line_path=None):
+    """Line table of the lock bands, for the cases."""
+    return line_sweep.sweep(header_path, netlist_path, workdir, corner_name, line_path=line_path,
+                            bands=lock_bands(corner_name), jobs=1, codes=LOCK_CODES, step_ps=STEP_PS, bypass=True)
 
 
 def deck(header_path, netlist_path, line_path, case, data_path):
@@ -75,7 +100,7 @@ def deck(header_path, netlist_path, line_path, case, data_path):
               "set wr_singlescale",
               "set wr_vecnames",
               "save %s" % vectors,
-              "tran %.4fp %.4fn" % (line_sweep.STEP_MAX_PS, stop),
+              "tran %.4fp %.4fn" % (STEP_PS, stop),
               "wrdata %s %s" % (data_path, vectors),
               ".endc",
               ".end"]
@@ -197,3 +222,40 @@ def check(header_path, netlist_path, workdir, corner_name, table, line_path=None
     figures = worst(results)
     figures["cases"] = results
     return figures
+
+
+# BENCH
+def main():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit("duty_check: %s not set; run it through signoff" % ", ".join(missing))
+    header, netlist, corner = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        table = lock_table(header, netlist, folder / "line", corner)
+        line_sweep.write_table(table, folder / "line" / "line_table.csv")
+        duty = check(header, netlist, folder / "duty", corner, table)
+    except (ValueError, RuntimeError) as error:
+        print("duty_check: failed after %.1f CPU minutes: %s" % (cpu_minutes(), error), file=sys.stderr)
+        return 1
+    for case in duty["cases"]:
+        shown = {name: "none" if case[name] is None else "%.1f" % case[name]
+                 for name in ("duty_high_error_ps", "tap_order_error_pct")}
+        print("duty case %g ns %d%%: band %d code %d, duty_high_error_ps %s, tap_order_error_pct %s, "
+              "missing_pulses %d" % (case["period_ns"], round(100 * case["duty"]), case["band"], case["code"],
+                                     shown["duty_high_error_ps"], shown["tap_order_error_pct"],
+                                     case["missing_pulses"]), flush=True)
+    for name in ("duty_high_error_ps", "tap_order_error_pct", "missing_pulses"):
+        print("%s = %.6g" % (name, duty[name]), flush=True)
+    print("cpu_minutes = %.6g  $ min" % cpu_minutes(), flush=True)
+    return 0
+
+
+def cpu_minutes():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+if __name__ == "__main__":
+    sys.exit(main())

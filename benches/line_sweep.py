@@ -6,25 +6,30 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
+from measure import STEP_CODES, line_figures, line_step_difference_ps
+
 BANDS = range(10)
 
-# Single-code steps at both node parities near both ends of a band (code 0 to 1 adds unit 0 on
-# half cell A, 1 to 2 adds unit 1 on half cell B, and so on). The curve between codes 2 and 61 is
-# close to straight, so the overlap is read from it.
-CODES = (0, 1, 2, 61, 62, 63)
+# Single-code steps at both node parities at the start, middle and end of a band (code 0 to 1 adds
+# unit 0 on half cell A, 1 to 2 adds unit 1 on half cell B, and so on). The overlap is read from the
+# curve through these codes.
+CODES = STEP_CODES
 
 # Extra periods in the window of a code that follows a jump (or the quiet line), so that the
 # measured edge follows an edge of the same code. The half cells keep some memory of the last edge.
-WARMUP = {0: 2, 61: 1}
+WARMUP = {0: 2, 31: 1, 61: 1}
 
 PERIOD_MIN_NS = 1.25
 SOURCE_EDGE_PS = 50.0
 SOURCE_OHMS = 1000.0
 CODE_EDGE_PS = 100.0
 CODE_SETTLE_NS = 0.3  # code line edge plus the stage code buffers
-# Against 12.5 ps steps, 25 ps reads every delay about 7 ps long with a 1 ps spread between edges,
-# and 50 ps moves single delays by up to 15 ps.
-STEP_MAX_PS = 25.0
+# At a 12.5 ps cap without device bypass no single-code step of the sweep moved by more than 0.25 ps
+# against the same sweep at 6.25 ps (tt). At 25 ps a step moved by up to 0.87 ps, and bypass costs up
+# to 0.17 ps at any step while saving nothing at 12.5 ps.
+STEP_MAX_PS = 12.5
+BYPASS = False
+START_NS = 0.5  # first source edge
 # One band at a time. Each line deck holds about 1.45 GB, and sign-off runs three corners of this
 # bench beside six loop decks of about 2 GB each, which took the machine past its 24 GB with two
 # or four bands at a time a corner.
@@ -71,10 +76,15 @@ def thermometer(code, width):
     return [1 if k < code else 0 for k in range(width)]
 
 
-def line_with_loads():
-    """Trims at mid-scale, the line instance and its bench loads, for a deck that drives line_in and the codes."""
+def line_with_loads(driven_trims=()):
+    """Trims at mid-scale, the line instance and its bench loads, for a deck that drives line_in and the codes.
+
+    The stages in driven_trims get no trim sources, because the deck drives their trims itself.
+    """
     lines = []
     for stage in range(1, 5):
+        if stage in driven_trims:
+            continue
         for j in range(5):
             lines.append("vtrim%d_%d trim%d_%d 0 {vdd*%d}" % (stage, j, stage, j, 1 if j == 4 else 0))
     lines += ["", "* LINE AND ITS LOADS"]
@@ -89,20 +99,35 @@ def line_with_loads():
     return lines
 
 
-def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CODES, step_ps=STEP_MAX_PS, bypass=True):
-    """Text of one band's transient, the time at which each code is applied and the pulse count."""
-    period, hold = timing["period"], timing["hold"]
-    start = 0.5  # ns, first source edge
+def schedule(timing, holds):
+    """Code change times (ns), pulse count and stop time (ns) for code windows of holds periods each.
 
-    # Each code is applied just ahead of the tap0 edge that opens its window.
-    holds = [hold + WARMUP.get(code, 0) for code in codes]
-    firsts = [sum(holds[:i]) for i in range(len(codes))]
-    changes = [0.0] + [start + firsts[i] * period + timing["launch"] - CODE_SETTLE_NS - timing["guard"]
-                       for i in range(1, len(codes))]
+    Each code is applied just ahead of the tap0 edge that opens its window.
+    """
+    period = timing["period"]
+    firsts = [sum(holds[:i]) for i in range(len(holds))]
+    changes = [0.0] + [START_NS + firsts[i] * period + timing["launch"] - CODE_SETTLE_NS - timing["guard"]
+                       for i in range(1, len(holds))]
     pulses = sum(holds)
-    stop = start + (pulses - 1) * period + timing["launch"] + timing["longest"] + 0.5
+    stop = START_NS + (pulses - 1) * period + timing["launch"] + timing["longest"] + 0.5
+    return changes, pulses, stop
 
-    lines = ["* line sweep, band %d" % band,
+
+def pwl(levels, changes):
+    """PWL of a code line that takes levels[i] (0 or 1, in supplies) from changes[i] on."""
+    edge = CODE_EDGE_PS * 1e-3
+    points = ["0 {vdd*%d}" % levels[0]]
+    for i in range(1, len(levels)):
+        if levels[i] != levels[i - 1]:
+            points.append("%.4fn {vdd*%d} %.4fn {vdd*%d}" % (changes[i], levels[i - 1], changes[i] + edge, levels[i]))
+    return "pwl(%s)" % " ".join(points)
+
+
+def transient(title, paths, band, timing, pulses, stop, code_lines, data_path, step_ps, bypass, driven_trims=()):
+    """Deck of the line with its loads, clocked from the source for pulses periods, band fixed and the
+    fine and driven trim lines given by code_lines."""
+    header_path, netlist_path, line_path = paths
+    lines = ["* %s" % title,
              ".include %s" % header_path,
              ".include %s" % netlist_path,
              ".include %s" % line_path,
@@ -114,8 +139,8 @@ def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CO
     edge = SOURCE_EDGE_PS * 1e-3
     points = ["0 0"]
     for n in range(pulses):
-        rise = start + n * period
-        fall = rise + 0.5 * period
+        rise = START_NS + n * timing["period"]
+        fall = rise + 0.5 * timing["period"]
         points.append("%.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0" % (rise, rise + edge, fall, fall + edge))
     lines.append("vclock source 0 pwl(%s)" % " ".join(points))
     lines.append("rsource source line_in %g" % SOURCE_OHMS)
@@ -124,16 +149,8 @@ def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CO
     lines.append("* CODES")
     for k, level in enumerate(thermometer(band, 9)):
         lines.append("vband%d band_%d 0 {vdd*%d}" % (k, k, level))
-    code_edge = CODE_EDGE_PS * 1e-3
-    for k in range(63):
-        levels = [thermometer(code, 63)[k] for code in codes]
-        points = ["0 {vdd*%d}" % levels[0]]
-        for i in range(1, len(codes)):
-            if levels[i] != levels[i - 1]:
-                points.append("%.4fn {vdd*%d} %.4fn {vdd*%d}" % (
-                    changes[i], levels[i - 1], changes[i] + code_edge, levels[i]))
-        lines.append("vfine%d fine_%d 0 pwl(%s)" % (k, k, " ".join(points)))
-    lines += line_with_loads()
+    lines += code_lines
+    lines += line_with_loads(driven_trims)
 
     lines += [".option klu method=trap bypass=%d" % (1 if bypass else 0),
               ".control",
@@ -143,7 +160,19 @@ def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CO
               "wrdata %s v(supply) v(xline.tap0) v(xline.tap360)" % data_path,
               ".endc",
               ".end"]
-    return "\n".join(lines) + "\n", changes, pulses
+    return "\n".join(lines) + "\n"
+
+
+def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CODES, step_ps=STEP_MAX_PS,
+         bypass=BYPASS):
+    """Text of one band's transient, the time at which each code is applied and the pulse count."""
+    holds = [timing["hold"] + WARMUP.get(code, 0) for code in codes]
+    changes, pulses, stop = schedule(timing, holds)
+    code_lines = ["vfine%d fine_%d 0 %s" % (k, k, pwl([thermometer(code, 63)[k] for code in codes], changes))
+                  for k in range(63)]
+    text = transient("line sweep, band %d" % band, (header_path, netlist_path, line_path), band, timing, pulses,
+                     stop, code_lines, data_path, step_ps, bypass)
+    return text, changes, pulses
 
 
 def rising_edges(time, voltage, threshold):
@@ -194,19 +223,24 @@ def run_band(job):
         text, changes, pulses = deck(header_path, netlist_path, line_path, band, timing, stem + ".txt",
                                      codes=clocking["codes"], step_ps=clocking["step_ps"],
                                      bypass=clocking["bypass"])
-        with open(stem + ".sp", "w") as handle:
-            handle.write(text)
-        if os.path.exists(stem + ".txt"):
-            os.remove(stem + ".txt")
-        with open(stem + ".log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", stem + ".sp"], stdout=log, stderr=subprocess.STDOUT,
-                                    cwd=workdir, env=environment(header_path)).returncode
-        if status != 0:
-            raise SweepError("ngspice failed on %s.sp (exit %d), see %s.log" % (stem, status, stem))
+        simulate(stem, text, header_path, workdir)
         points = measure(stem + ".txt", changes, pulses, codes=clocking["codes"])
         if points is not None:
             return band, timing, points
     raise SweepError("%s: a code window holds no whole edge" % stem)
+
+
+def simulate(stem, text, header_path, workdir):
+    """Write stem.sp and run it in batch; its waveform goes to stem.txt and its output to stem.log."""
+    with open(stem + ".sp", "w") as handle:
+        handle.write(text)
+    if os.path.exists(stem + ".txt"):
+        os.remove(stem + ".txt")
+    with open(stem + ".log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", stem + ".sp"], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=workdir, env=environment(header_path)).returncode
+    if status != 0:
+        raise SweepError("ngspice failed on %s.sp (exit %d), see %s.log" % (stem, status, stem))
 
 
 def environment(header_path):
@@ -218,7 +252,7 @@ def environment(header_path):
 
 
 def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands=BANDS, jobs=JOBS, codes=CODES,
-          step_ps=STEP_MAX_PS, period_ns=None, hold=1, bypass=True):
+          step_ps=STEP_MAX_PS, period_ns=None, hold=1, bypass=BYPASS):
     """Measure the line at one corner and return the delay table with a note of the method.
 
     codes, step_ps, period_ns, hold and bypass replace the blocks bench's own settings, so that the loop
@@ -277,9 +311,27 @@ def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands
     return table
 
 
+def write_table(table, path):
+    with open(path, "w") as out:
+        out.write("band,code,delay_ns\n")
+        out.writelines("%d,%d,%.6f\n" % row for row in zip(table["band"], table["code"], table["delay_ns"]))
+
+
+def read_table(path):
+    try:
+        rows = numpy.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SweepError("no line table in %s: %s" % (path, error))
+    if rows.shape[1] != 3:
+        raise SweepError("%s has %d columns, expected band, code and delay_ns" % (path, rows.shape[1]))
+    return {"band": rows[:, 0].tolist(), "code": rows[:, 1].tolist(), "delay_ns": rows[:, 2].tolist()}
+
+
+# RESOLUTION RUN
+# The whole sweep at another step, with its figures and, against the table of a bench run, the largest
+# change of a single-code step. It runs outside sign-off, once, to show the bench's resolution.
 if __name__ == "__main__":
     import argparse
-    import json
     parser = argparse.ArgumentParser()
     parser.add_argument("header")
     parser.add_argument("netlist")
@@ -287,6 +339,15 @@ if __name__ == "__main__":
     parser.add_argument("corner")
     parser.add_argument("--line")
     parser.add_argument("--bands", type=int, nargs="*", default=list(BANDS))
+    parser.add_argument("--step-ps", type=float, default=STEP_MAX_PS)
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--reference", help="line_table.csv of a run at another step")
     arguments = parser.parse_args()
-    print(json.dumps(sweep(arguments.header, arguments.netlist, arguments.workdir, arguments.corner,
-                           arguments.line, arguments.bands), indent=1))
+    result = sweep(arguments.header, arguments.netlist, arguments.workdir, arguments.corner, arguments.line,
+                   arguments.bands, jobs=arguments.jobs, step_ps=arguments.step_ps)
+    write_table(result, os.path.join(arguments.workdir, "line_table.csv"))
+    for name, value in line_figures(result["band"], result["code"], result["delay_ns"]).items():
+        print("%s = %.6g" % (name, value))
+    if arguments.reference:
+        print("step_difference_ps = %.4g" % line_step_difference_ps(result, read_table(arguments.reference)))
+    print("cpu_minutes = %.4g" % (result["cpu_seconds"] / 60))

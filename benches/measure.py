@@ -4,6 +4,7 @@ import numpy as np
 
 FINE_CODES = 63
 LINE_WINDOW_NS = (1.25, 2.5)
+STEP_CODES = (0, 1, 2, 31, 32, 33, 61, 62, 63)  # start, middle and end of a band, both unit positions
 
 
 # INPUT CHECKS
@@ -352,8 +353,9 @@ def _line_table(band, code, delay_ns):
     for b in bands:
         if len(table[b]) < 2:
             raise ValueError(f"band {b} has fewer than two codes")
-        if 0 not in table[b] or FINE_CODES not in table[b]:
-            raise ValueError(f"band {b} lacks code 0 or code {FINE_CODES}")
+        missing = [c for c in STEP_CODES if c not in table[b]]
+        if missing:
+            raise ValueError(f"band {b} lacks codes {', '.join(map(str, missing))}")
         codes = np.array(sorted(table[b]))
         curves[b] = (codes, np.array([table[b][c] for c in codes]))
     return curves
@@ -377,7 +379,12 @@ def _equal_delay_code(codes, delays, target):
 
 
 def line_figures(band, code, delay_ns):
-    """Range, band overlap and fine step figures of a line-delay table."""
+    """Range, band overlap and fine step figures of a line-delay table.
+
+    A step counts towards fine_step_max_ps when either of its two delays lies in the line window, so
+    a step that crosses an end of the window is judged. fine_step_min_ps is the smallest signed step
+    of every band.
+    """
     curves = _line_table(band, code, delay_ns)
     bands = sorted(curves)
     every_delay = np.concatenate([delays for _, delays in curves.values()])
@@ -398,15 +405,15 @@ def line_figures(band, code, delay_ns):
         adjacent = np.flatnonzero(np.diff(codes) == 1)
         steps = (delays[adjacent + 1] - delays[adjacent]) * 1e3
         all_steps.append(steps)
-        inside = ((delays[adjacent] >= low) & (delays[adjacent] <= high)
-                  & (delays[adjacent + 1] >= low) & (delays[adjacent + 1] <= high))
+        inside = (((delays[adjacent] >= low) & (delays[adjacent] <= high))
+                  | ((delays[adjacent + 1] >= low) & (delays[adjacent + 1] <= high)))
         window_steps.append(steps[inside])
     all_steps = np.concatenate(all_steps)
     window_steps = np.concatenate(window_steps)
     if not all_steps.size:
         raise ValueError("no band has two adjacent codes measured")
     if not window_steps.size:
-        raise ValueError(f"no adjacent codes measured with both delays within {low} to {high} ns")
+        raise ValueError(f"no adjacent codes measured with a delay within {low} to {high} ns")
 
     return {
         "line_min_ns": float(every_delay.min()),
@@ -415,6 +422,27 @@ def line_figures(band, code, delay_ns):
         "fine_step_max_ps": float(np.abs(window_steps).max()),
         "fine_step_min_ps": float(all_steps.min()),
     }
+
+
+def line_step_difference_ps(table, reference):
+    """Largest difference in ps between the single-code steps of two line tables of the same codes.
+
+    Each table maps band, code and delay_ns to equal-length lists. Every band and code must be in both.
+    """
+    steps = []
+    for name, source in (("table", table), ("reference", reference)):
+        try:
+            curves = _line_table(source["band"], source["code"], source["delay_ns"])
+        except (KeyError, TypeError):
+            raise ValueError(f"{name} lacks band, code or delay_ns") from None
+        steps.append({(b, int(c)): (delays[i + 1] - delays[i]) * 1e3
+                      for b, (codes, delays) in curves.items()
+                      for i, c in enumerate(codes[:-1]) if codes[i + 1] == c + 1})
+    if set(steps[0]) != set(steps[1]):
+        raise ValueError("the two tables hold different bands or codes")
+    if not steps[0]:
+        raise ValueError("no band has two adjacent codes measured")
+    return max(abs(steps[0][key] - steps[1][key]) for key in steps[0])
 
 
 def header_vdd(path):

@@ -37,14 +37,12 @@ def cpu_minutes():
 # BLOCKS
 def blocks(env, folder):
     import detector_offset
-    import duty_check
     import harmonic_check
     import line_sweep
 
     table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"])
-    with open(folder / "line" / "line_table.csv", "w") as out:
-        out.write("band,code,delay_ns\n")
-        out.writelines(f"{b},{c},{d:.6f}\n" for b, c, d in zip(table["band"], table["code"], table["delay_ns"]))
+    line_sweep.write_table(table, folder / "line" / "line_table.csv")
+    print(f"line sweep: {table['cpu_seconds'] / 60:.1f} CPU minutes", flush=True)
     figures = measure.line_figures(table["band"], table["code"], table["delay_ns"])
     for name in ("line_min_ns", "line_max_ns", "band_overlap_codes", "fine_step_max_ps", "fine_step_min_ps"):
         emit(name, figures[name])
@@ -72,15 +70,6 @@ def blocks(env, folder):
     emit("cold_lock_cycles", cold, "cycles")
     emit("relock_cycles", relock, "cycles")
 
-    duty = duty_check.check(env["header"], env["netlist"], folder / "duty", env["corner"], table)
-    for case in duty["cases"]:
-        shown = {name: "none" if case[name] is None else f"{case[name]:.1f}"
-                 for name in ("duty_high_error_ps", "tap_order_error_pct")}
-        print(f"duty case {case['period_ns']} ns {case['duty']:.0%}: band {case['band']} code {case['code']}, "
-              f"duty_high_error_ps {shown['duty_high_error_ps']}, tap_order_error_pct {shown['tap_order_error_pct']}, "
-              f"missing_pulses {case['missing_pulses']}", flush=True)
-    for name in ("duty_high_error_ps", "tap_order_error_pct", "missing_pulses"):
-        emit(name, duty[name])
     return table
 
 

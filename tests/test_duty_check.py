@@ -169,3 +169,24 @@ def test_waveform_file_reads():
     assert level == pytest.approx(0.9)
     assert list(wave) == ["time", "tap0", "tap90", "tap180", "tap270", "tap360"]
     assert wave["tap360"][2] == pytest.approx(1.8)
+
+
+# LOCK BANDS OF THE BENCH'S OWN SWEEP
+@pytest.mark.parametrize("corner, bands", [("tt", [2, 3, 6, 7]), ("ss", [0, 1, 5, 6]), ("ff", [4, 5, 8, 9])])
+def test_lock_bands_are_nearest_each_period(corner, bands):
+    assert duty_check.lock_bands(corner) == bands
+
+
+def test_lock_codes_span_the_band():
+    assert duty_check.LOCK_CODES[0] == 0 and duty_check.LOCK_CODES[-1] == 63
+
+
+def test_lock_table_missing_input_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="missing input"):
+        duty_check.lock_table(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "line", "tt")
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit):
+        duty_check.main()

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,3 +37,104 @@ def test_codes_change_ahead_of_their_tap0_edge(tmp_path):
         edge = start + sum(holds[:i]) * timing["period"] + timing["launch"]
         previous_arrival = edge - timing["period"] + timing["longest"]
         assert previous_arrival < changes[i] < edge - line_sweep.CODE_SETTLE_NS
+
+
+# SWEEP PLAN
+def test_plan_takes_both_unit_positions_at_start_middle_and_end():
+    steps = [code for code in line_sweep.CODES if code + 1 in line_sweep.CODES]
+    assert steps == [0, 1, 31, 32, 61, 62]
+    assert {code % 2 for code in steps[:2]} == {code % 2 for code in steps[2:4]} == {code % 2 for code in steps[4:]} == {0, 1}
+
+
+def test_codes_after_a_jump_get_a_warmup_period():
+    for previous, code in zip(line_sweep.CODES, line_sweep.CODES[1:]):
+        assert (line_sweep.WARMUP.get(code, 0) > 0) == (code != previous + 1)
+    assert line_sweep.WARMUP[line_sweep.CODES[0]] == 2
+
+
+def test_deck_runs_at_the_resolved_step_without_bypass(tmp_path):
+    text, _, _ = line_sweep.deck("header.spice", "cells.spice", "line.spice", 5, line_sweep.plan(5, "tt"),
+                                 tmp_path / "x.txt")
+    assert "tran 12.5000p" in text
+    assert "bypass=0" in text
+    assert line_sweep.STEP_MAX_PS <= 12.5 and not line_sweep.BYPASS
+
+
+def test_deck_keeps_the_loop_settings(tmp_path):
+    timing = line_sweep.plan(2, "tt", period_ns=1.25, hold=3)
+    text, changes, pulses = line_sweep.deck("header.spice", "cells.spice", "line.spice", 2, timing, tmp_path / "x.txt",
+                                            codes=(20, 21, 22), step_ps=6.25, bypass=True)
+    assert "tran 6.2500p" in text and "bypass=1" in text
+    assert pulses == 9
+    assert changes[1] - changes[0] > 0 and changes[2] - changes[1] == pytest.approx(3 * 1.25)
+
+
+def test_driven_trims_have_no_fixed_source():
+    lines = line_sweep.line_with_loads(driven_trims=(2,))
+    assert not [line for line in lines if line.startswith("vtrim2_")]
+    assert "vtrim1_4 trim1_4 0 {vdd*1}" in lines and "vtrim3_3 trim3_3 0 {vdd*0}" in lines
+
+
+# EDGE PAIRING
+def write_waveform(path, timing, holds, window_delays_ns, first_extra_ps=5.0, swap=False):
+    """tap0 and tap360 pulses of a sweep, each tap360 edge one window delay after its tap0 edge; the
+    first edge of every window is first_extra_ps later, as after a code change."""
+    changes, pulses, stop = line_sweep.schedule(timing, holds)
+    window = [i for i, hold in enumerate(holds) for _ in range(hold)]
+    firsts = {sum(holds[:i]) for i in range(len(holds))}
+    time = numpy.arange(0, stop * 1e-9, 2e-12)
+    tap0, tap360 = numpy.zeros_like(time), numpy.zeros_like(time)
+    edge = 20e-12
+    for n in range(pulses):
+        rise0 = (line_sweep.START_NS + n * timing["period"] + timing["launch"]) * 1e-9
+        rise360 = rise0 + window_delays_ns[window[n]] * 1e-9 + (first_extra_ps * 1e-12 if n in firsts else 0.0)
+        for wave, rise in ((tap0, rise0), (tap360, rise360)):
+            up = numpy.clip((time - rise) / edge + 0.5, 0, 1)
+            down = numpy.clip((time - rise - 0.4e-9) / edge + 0.5, 0, 1)
+            wave += 1.8 * (up - down)
+    columns = [time, numpy.full_like(time, 1.8), time, tap360 if swap else tap0, time, tap0 if swap else tap360]
+    numpy.savetxt(path, numpy.column_stack(columns))
+    return changes, pulses
+
+
+def test_measure_takes_the_last_edge_of_each_window(tmp_path):
+    timing = line_sweep.plan(2, "tt", hold=2)
+    codes = (0, 7, 8)
+    delays = [1.20, 1.21, 1.2123]
+    changes, pulses = write_waveform(tmp_path / "w.txt", timing, [4, 2, 2], delays)
+    points = line_sweep.measure(tmp_path / "w.txt", changes, pulses, codes=codes)
+    assert [code for code, _ in points] == list(codes)
+    assert [delay for _, delay in points] == pytest.approx(delays, abs=2e-6)
+
+
+def test_measure_rejects_swapped_taps(tmp_path):
+    timing = line_sweep.plan(2, "tt", hold=2)
+    changes, pulses = write_waveform(tmp_path / "w.txt", timing, [4, 2, 2], [1.20, 1.21, 1.22], swap=True)
+    with pytest.raises(line_sweep.SweepError):
+        line_sweep.measure(tmp_path / "w.txt", changes, pulses, codes=(0, 7, 8))
+
+
+def test_measure_rejects_a_missing_or_garbled_waveform(tmp_path):
+    with pytest.raises(line_sweep.SweepError, match="no waveform"):
+        line_sweep.measure(tmp_path / "absent.txt", [0.0], 1, codes=(0,))
+    (tmp_path / "bad.txt").write_text("0 1.8 0 0\n1e-12 1.8 1e-12 0\n")
+    with pytest.raises(line_sweep.SweepError, match="garbled"):
+        line_sweep.measure(tmp_path / "bad.txt", [0.0], 1, codes=(0,))
+
+
+# TABLE FILES
+def test_table_round_trip(tmp_path):
+    table = {"band": [0, 0, 1], "code": [0, 63, 0], "delay_ns": [1.0, 1.3, 1.2]}
+    line_sweep.write_table(table, tmp_path / "t.csv")
+    assert line_sweep.read_table(tmp_path / "t.csv") == table
+
+
+def test_garbled_or_missing_table_fails(tmp_path):
+    with pytest.raises(line_sweep.SweepError):
+        line_sweep.read_table(tmp_path / "absent.csv")
+    (tmp_path / "t.csv").write_text("band,code,delay_ns\n0,0,1.0\n0,x,1.1\n")
+    with pytest.raises(line_sweep.SweepError):
+        line_sweep.read_table(tmp_path / "t.csv")
+    (tmp_path / "u.csv").write_text("band,code\n0,0\n0,63\n")
+    with pytest.raises(line_sweep.SweepError, match="columns"):
+        line_sweep.read_table(tmp_path / "u.csv")

@@ -241,7 +241,7 @@ def test_average_power_bad_input():
 
 # LINE TABLE
 
-def line_table(starts_ns, steps_ps, codes=(0, 1, 2, 31, 32, 62, 63)):
+def line_table(starts_ns, steps_ps, codes=measure.STEP_CODES):
     band, code, delay = [], [], []
     for b, (start, step) in enumerate(zip(starts_ns, steps_ps)):
         for c in codes:
@@ -249,6 +249,15 @@ def line_table(starts_ns, steps_ps, codes=(0, 1, 2, 31, 32, 62, 63)):
             code.append(c)
             delay.append(start + step * 1e-3 * c)
     return band, code, delay
+
+
+def set_delay(table, band, code, delay_ns):
+    bands, codes, delays = table
+    for i, (b, c) in enumerate(zip(bands, codes)):
+        if (b, c) == (band, code):
+            delays[i] = delay_ns
+            return table
+    raise KeyError((band, code))
 
 
 @pytest.mark.parametrize("starts, overlap", [
@@ -262,6 +271,16 @@ def test_line_overlap(starts, overlap):
     assert figures["band_overlap_codes"] == pytest.approx(overlap)
 
 
+def test_line_overlap_follows_the_middle_codes():
+    # Codes 31 to 33 of band 0 sit 50 ps above the straight line, so band 1's code 0 (1.2 ns) is
+    # reached at code 30.26 instead of code 40 on the straight line from code 2 to 61.
+    table = line_table([1.0, 1.2], [5, 5])
+    for code in (31, 32, 33):
+        set_delay(table, 0, code, 1.0 + 0.005 * code + 0.05)
+    figures = measure.line_figures(*table)
+    assert figures["band_overlap_codes"] == pytest.approx(63 - (2 + 0.19 / 0.195 * 29), abs=1e-6)
+
+
 def test_line_range():
     figures = measure.line_figures(*line_table([1.0, 1.25, 1.55], [5, 5, 5]))
     assert figures["line_min_ns"] == pytest.approx(1.0)
@@ -269,10 +288,10 @@ def test_line_range():
 
 
 def test_line_range_inside_bands():
-    band, code, delay = line_table([1.0, 1.25, 1.55], [5, 5, 5])
-    delay[3] = 3.0
-    delay[-4] = 0.9
-    figures = measure.line_figures(band, code, delay)
+    table = line_table([1.0, 1.25, 1.55], [5, 5, 5])
+    set_delay(table, 0, 31, 3.0)
+    set_delay(table, 2, 32, 0.9)
+    figures = measure.line_figures(*table)
     assert figures["line_min_ns"] == pytest.approx(0.9)
     assert figures["line_max_ns"] == pytest.approx(3.0)
 
@@ -286,6 +305,38 @@ def test_line_fine_step_max(starts, steps, largest):
     assert figures["fine_step_max_ps"] == pytest.approx(largest)
 
 
+# Band 1's step from code 0 to 1 and band 2's from 62 to 63 are 17 and 15 ps. Both steps are out of
+# the window entirely in the first case, have one delay inside it in the second (1.24 to 1.257 ns,
+# 2.49 to 2.505 ns) and both delays inside in the third. The other steps are 3 ps.
+@pytest.mark.parametrize("delays, largest", [
+    ({(1, 0): 1.10, (1, 1): 1.117, (2, 62): 2.55, (2, 63): 2.565}, 3),
+    ({(1, 0): 1.24, (1, 1): 1.257, (2, 62): 2.49, (2, 63): 2.505}, 17),
+    ({(1, 0): 1.26, (1, 1): 1.277, (2, 62): 2.40, (2, 63): 2.415}, 17),
+])
+def test_line_fine_step_window_counts_one_delay_inside(delays, largest):
+    table = line_table([1.0, 1.3, 2.2], [3, 3, 3])
+    for (band, code), delay in delays.items():
+        set_delay(table, band, code, delay)
+    # the rest of each band follows its own ends, so that only the planted steps are large
+    set_delay(table, 1, 2, delays[(1, 1)] + 0.003)
+    set_delay(table, 2, 61, delays[(2, 62)] - 0.003)
+    figures = measure.line_figures(*table)
+    assert figures["fine_step_max_ps"] == pytest.approx(largest, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(17, 15), (15, 17)])
+def test_line_fine_step_window_worst_in_either_order(order):
+    table = line_table([1.0, 1.6, 2.2], [3, 3, 3])
+    first, second = order
+    set_delay(table, 0, 62, 1.24)
+    set_delay(table, 0, 63, 1.24 + first * 1e-3)
+    set_delay(table, 2, 0, 2.49)
+    set_delay(table, 2, 1, 2.49 + second * 1e-3)
+    set_delay(table, 2, 2, 2.49 + second * 1e-3 + 0.003)
+    figures = measure.line_figures(*table)
+    assert figures["fine_step_max_ps"] == pytest.approx(17, abs=1e-6)
+
+
 @pytest.mark.parametrize("steps", [[4, 6, 5], [5, 6, 4]])
 def test_line_fine_step_min(steps):
     figures = measure.line_figures(*line_table([1.0, 1.25, 1.55], steps))
@@ -294,16 +345,25 @@ def test_line_fine_step_min(steps):
 
 @pytest.mark.parametrize("dip_band", [0, 2])
 def test_line_non_monotonic(dip_band):
-    band, code, delay = line_table([1.0, 1.25, 1.55], [5, 6, 5])
-    delay[band.index(dip_band) + 2] -= 0.008
-    assert measure.line_figures(band, code, delay)["fine_step_min_ps"] == pytest.approx(-3)
+    table = line_table([1.0, 1.25, 1.55], [5, 6, 5])
+    set_delay(table, dip_band, 2, table[2][table[0].index(dip_band) + 2] - 0.008)
+    assert measure.line_figures(*table)["fine_step_min_ps"] == pytest.approx(-3)
+
+
+@pytest.mark.parametrize("dip_band, code, dip_ps", [(0, 32, 2), (2, 33, 1), (1, 32, 1.5)])
+def test_line_non_monotonic_in_the_middle(dip_band, code, dip_ps):
+    # the code dip ps below the code before it, so its step is the only negative one
+    starts = [1.0, 1.25, 1.55]
+    table = line_table(starts, [5, 5, 5])
+    set_delay(table, dip_band, code, starts[dip_band] + 0.005 * (code - 1) - dip_ps * 1e-3)
+    assert measure.line_figures(*table)["fine_step_min_ps"] == pytest.approx(-dip_ps, abs=1e-6)
 
 
 def test_line_bad_input():
     band, code, delay = line_table([1.0, 1.25], [5, 5])
     with pytest.raises(ValueError, match="given twice"):
         measure.line_figures(band + [0], code + [31], delay + [1.2])
-    with pytest.raises(ValueError, match="lacks code 0 or code 63"):
+    with pytest.raises(ValueError, match="lacks codes 63"):
         measure.line_figures(band[:-1], code[:-1], delay[:-1])
     with pytest.raises(ValueError, match="fewer than two codes"):
         measure.line_figures(band + [2], code + [0], delay + [1.5])
@@ -311,6 +371,56 @@ def test_line_bad_input():
         measure.line_figures(band, code, delay[:-1] + [np.nan])
     with pytest.raises(ValueError, match="within 1.25 to 2.5 ns"):
         measure.line_figures(*line_table([0.5, 0.6], [5, 5]))
+    with pytest.raises(ValueError, match="not numeric"):
+        measure.line_figures(band, code, delay[:-1] + ["1.2 ns"])
+
+
+@pytest.mark.parametrize("dropped", [31, 32, 33])
+def test_line_table_without_a_middle_code_fails(dropped):
+    table = line_table([1.0, 1.25], [5, 5], codes=[c for c in measure.STEP_CODES if c != dropped])
+    with pytest.raises(ValueError, match=f"lacks codes {dropped}"):
+        measure.line_figures(*table)
+
+
+def test_line_table_of_the_old_plan_fails():
+    with pytest.raises(ValueError, match="lacks codes 31, 32, 33"):
+        measure.line_figures(*line_table([1.0, 1.25], [5, 5], codes=(0, 1, 2, 61, 62, 63)))
+
+
+# STEP DIFFERENCE OF TWO LINE TABLES
+
+def as_dict(table):
+    return dict(zip(("band", "code", "delay_ns"), table))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_line_step_difference(swap):
+    reference = line_table([1.0, 1.25], [5, 5])
+    table = line_table([1.0, 1.25], [5, 5])
+    # band 1 code 32 0.3 ps late: the steps 31 to 32 and 32 to 33 move by 0.3 ps each way
+    set_delay(table, 1, 32, 1.25 + 0.16 + 0.0003)
+    # band 0 code 1 0.2 ps early
+    set_delay(table, 0, 1, 1.005 - 0.0002)
+    first, second = (reference, table) if swap else (table, reference)
+    assert measure.line_step_difference_ps(as_dict(first), as_dict(second)) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_line_step_difference_ignores_a_common_offset():
+    reference = line_table([1.0, 1.25], [5, 5])
+    table = line_table([1.007, 1.257], [5, 5])
+    assert measure.line_step_difference_ps(as_dict(table), as_dict(reference)) == pytest.approx(0, abs=1e-6)
+
+
+def test_line_step_difference_bad_input():
+    reference = as_dict(line_table([1.0, 1.25], [5, 5]))
+    other = as_dict(line_table([1.0, 1.25, 1.5], [5, 5, 5]))
+    with pytest.raises(ValueError, match="different bands or codes"):
+        measure.line_step_difference_ps(other, reference)
+    with pytest.raises(ValueError, match="lacks band, code or delay_ns"):
+        measure.line_step_difference_ps({"band": reference["band"], "code": reference["code"]}, reference)
+    garbled = dict(reference, delay_ns=reference["delay_ns"][:-1] + [float("nan")])
+    with pytest.raises(ValueError, match="NaN"):
+        measure.line_step_difference_ps(garbled, reference)
 
 
 # MODEL HEADER SUPPLY

@@ -8,47 +8,124 @@
 + trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 clk0 clk90 clk180 clk270 det0
 + det360 aux0 aux360 vdd vss
 
+* FINE CODE DRIVER
+* Supplies first: ngspice replaces a late node named like a parameter (vdd) on a long instance line.
+xdriver vdd vss fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 fine_8 fine_9 fine_10
++ fine_11 fine_12 fine_13 fine_14 fine_15 fine_16 fine_17 fine_18 fine_19 fine_20 fine_21 fine_22
++ fine_23 fine_24 fine_25 fine_26 fine_27 fine_28 fine_29 fine_30 fine_31 fine_32 fine_33 fine_34
++ fine_35 fine_36 fine_37 fine_38 fine_39 fine_40 fine_41 fine_42 fine_43 fine_44 fine_45 fine_46
++ fine_47 fine_48 fine_49 fine_50 fine_51 fine_52 fine_53 fine_54 fine_55 fine_56 fine_57 fine_58
++ fine_59 fine_60 fine_61 fine_62 unit_0 unit_1 unit_2 unit_3 unit_4 unit_5 unit_6 unit_7 unit_8
++ unit_9 unit_10 unit_11 unit_12 unit_13 unit_14 unit_15 unit_16 unit_17 unit_18 unit_19 unit_20
++ unit_21 unit_22 unit_23 unit_24 unit_25 unit_26 unit_27 unit_28 unit_29 unit_30 unit_31 unit_32
++ unit_33 unit_34 unit_35 unit_36 unit_37 unit_38 unit_39 unit_40 unit_41 unit_42 unit_43 unit_44
++ unit_45 unit_46 unit_47 unit_48 unit_49 unit_50 unit_51 unit_52 unit_53 unit_54 unit_55 unit_56
++ unit_57 unit_58 unit_59 unit_60 unit_61 unit_62 renquad_code_driver
+
 * REPLICA STAGE
-xs0 in tap0 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vss renquad_stage
+* Code 32: the lower units on, the upper ones parked.
+xs0 in tap0 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 vss vdd vdd vss
++ renquad_fixed_stage
 
 * LINE STAGES
-xs1 tap0 tap90 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 fine_0 fine_1 fine_2
-+ fine_3 fine_4 fine_5 fine_6 fine_7 fine_8 fine_9 fine_10 fine_11 fine_12 fine_13 fine_14 fine_15
-+ fine_16 fine_17 fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26 fine_27
-+ fine_28 fine_29 fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38 fine_39
-+ fine_40 fine_41 fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50 fine_51
-+ fine_52 fine_53 fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 trim1_0
+xs1 tap0 tap90 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 unit_0 unit_1 unit_2
++ unit_3 unit_4 unit_5 unit_6 unit_7 unit_8 unit_9 unit_10 unit_11 unit_12 unit_13 unit_14 unit_15
++ unit_16 unit_17 unit_18 unit_19 unit_20 unit_21 unit_22 unit_23 unit_24 unit_25 unit_26 unit_27
++ unit_28 unit_29 unit_30 unit_31 unit_32 unit_33 unit_34 unit_35 unit_36 unit_37 unit_38 unit_39
++ unit_40 unit_41 unit_42 unit_43 unit_44 unit_45 unit_46 unit_47 unit_48 unit_49 unit_50 unit_51
++ unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62 trim1_0
 + trim1_1 trim1_2 trim1_3 trim1_4 vdd vss renquad_stage
-xs2 tap90 tap180 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 fine_0 fine_1 fine_2
-+ fine_3 fine_4 fine_5 fine_6 fine_7 fine_8 fine_9 fine_10 fine_11 fine_12 fine_13 fine_14 fine_15
-+ fine_16 fine_17 fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26 fine_27
-+ fine_28 fine_29 fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38 fine_39
-+ fine_40 fine_41 fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50 fine_51
-+ fine_52 fine_53 fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 trim2_0
+xs2 tap90 tap180 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 unit_0 unit_1 unit_2
++ unit_3 unit_4 unit_5 unit_6 unit_7 unit_8 unit_9 unit_10 unit_11 unit_12 unit_13 unit_14 unit_15
++ unit_16 unit_17 unit_18 unit_19 unit_20 unit_21 unit_22 unit_23 unit_24 unit_25 unit_26 unit_27
++ unit_28 unit_29 unit_30 unit_31 unit_32 unit_33 unit_34 unit_35 unit_36 unit_37 unit_38 unit_39
++ unit_40 unit_41 unit_42 unit_43 unit_44 unit_45 unit_46 unit_47 unit_48 unit_49 unit_50 unit_51
++ unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62 trim2_0
 + trim2_1 trim2_2 trim2_3 trim2_4 vdd vss renquad_stage
-xs3 tap180 tap270 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 fine_0 fine_1
-+ fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 fine_8 fine_9 fine_10 fine_11 fine_12 fine_13 fine_14
-+ fine_15 fine_16 fine_17 fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26
-+ fine_27 fine_28 fine_29 fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38
-+ fine_39 fine_40 fine_41 fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50
-+ fine_51 fine_52 fine_53 fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62
+xs3 tap180 tap270 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 unit_0 unit_1
++ unit_2 unit_3 unit_4 unit_5 unit_6 unit_7 unit_8 unit_9 unit_10 unit_11 unit_12 unit_13 unit_14
++ unit_15 unit_16 unit_17 unit_18 unit_19 unit_20 unit_21 unit_22 unit_23 unit_24 unit_25 unit_26
++ unit_27 unit_28 unit_29 unit_30 unit_31 unit_32 unit_33 unit_34 unit_35 unit_36 unit_37 unit_38
++ unit_39 unit_40 unit_41 unit_42 unit_43 unit_44 unit_45 unit_46 unit_47 unit_48 unit_49 unit_50
++ unit_51 unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62
 + trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 vdd vss renquad_stage
-xs4 tap270 tap360 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 fine_0 fine_1
-+ fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 fine_8 fine_9 fine_10 fine_11 fine_12 fine_13 fine_14
-+ fine_15 fine_16 fine_17 fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26
-+ fine_27 fine_28 fine_29 fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38
-+ fine_39 fine_40 fine_41 fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50
-+ fine_51 fine_52 fine_53 fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62
+xs4 tap270 tap360 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 unit_0 unit_1
++ unit_2 unit_3 unit_4 unit_5 unit_6 unit_7 unit_8 unit_9 unit_10 unit_11 unit_12 unit_13 unit_14
++ unit_15 unit_16 unit_17 unit_18 unit_19 unit_20 unit_21 unit_22 unit_23 unit_24 unit_25 unit_26
++ unit_27 unit_28 unit_29 unit_30 unit_31 unit_32 unit_33 unit_34 unit_35 unit_36 unit_37 unit_38
++ unit_39 unit_40 unit_41 unit_42 unit_43 unit_44 unit_45 unit_46 unit_47 unit_48 unit_49 unit_50
++ unit_51 unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62
 + trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 vdd vss renquad_stage
 
 * TAIL LOAD
-xtail tap360 tail band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vss renquad_stage
+* Code 0: every unit parked.
+xtail tap360 tail band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 vdd vdd vdd vss
++ renquad_fixed_stage
+
+* UNIT NET WIRE ESTIMATES
+cw_unit0 unit_0 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit1 unit_1 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit2 unit_2 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit3 unit_3 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit4 unit_4 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit5 unit_5 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit6 unit_6 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit7 unit_7 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit8 unit_8 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit9 unit_9 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit10 unit_10 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit11 unit_11 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit12 unit_12 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit13 unit_13 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit14 unit_14 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit15 unit_15 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit16 unit_16 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit17 unit_17 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit18 unit_18 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit19 unit_19 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit20 unit_20 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit21 unit_21 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit22 unit_22 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit23 unit_23 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit24 unit_24 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit25 unit_25 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit26 unit_26 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit27 unit_27 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit28 unit_28 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit29 unit_29 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit30 unit_30 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit31 unit_31 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit32 unit_32 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit33 unit_33 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit34 unit_34 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit35 unit_35 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit36 unit_36 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit37 unit_37 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit38 unit_38 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit39 unit_39 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit40 unit_40 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit41 unit_41 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit42 unit_42 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit43 unit_43 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit44 unit_44 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit45 unit_45 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit46 unit_46 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit47 unit_47 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit48 unit_48 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit49 unit_49 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit50 unit_50 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit51 unit_51 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit52 unit_52 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit53 unit_53 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit54 unit_54 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit55 unit_55 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit56 unit_56 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit57 unit_57 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit58 unit_58 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit59 unit_59 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit60 unit_60 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit61 unit_61 vss 12f $ wire estimate, about 120 um past S1 to S4
+cw_unit62 unit_62 vss 12f $ wire estimate, about 120 um past S1 to S4
 
 * TAP LOADS
 xtl0 tap0 clk0 det0 aux0 vdd vss renquad_tap_load

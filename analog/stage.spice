@@ -1,10 +1,10 @@
-.subckt renquad_stage in out band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 fine_0
-+ fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 fine_8 fine_9 fine_10 fine_11 fine_12 fine_13
-+ fine_14 fine_15 fine_16 fine_17 fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25
-+ fine_26 fine_27 fine_28 fine_29 fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37
-+ fine_38 fine_39 fine_40 fine_41 fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49
-+ fine_50 fine_51 fine_52 fine_53 fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61
-+ fine_62 trim_0 trim_1 trim_2 trim_3 trim_4 vdd vss
+.subckt renquad_stage in out band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 unit_0
++ unit_1 unit_2 unit_3 unit_4 unit_5 unit_6 unit_7 unit_8 unit_9 unit_10 unit_11 unit_12 unit_13
++ unit_14 unit_15 unit_16 unit_17 unit_18 unit_19 unit_20 unit_21 unit_22 unit_23 unit_24 unit_25
++ unit_26 unit_27 unit_28 unit_29 unit_30 unit_31 unit_32 unit_33 unit_34 unit_35 unit_36 unit_37
++ unit_38 unit_39 unit_40 unit_41 unit_42 unit_43 unit_44 unit_45 unit_46 unit_47 unit_48 unit_49
++ unit_50 unit_51 unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61
++ unit_62 trim_0 trim_1 trim_2 trim_3 trim_4 vdd vss
 
 * BAND ENABLE BUFFERS
 xben0_n en_0 band_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
@@ -78,102 +78,40 @@ xa_c8_p a_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.274 l=1.158 ad=0.369 as=0
 ca_node node_a vss 3f $ wire estimate, node spans the unit array
 
 * HALF CELL A FINE UNITS
-xf0_bn y_0 fine_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf0_bp y_0 fine_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf0_u y_0 node_a y_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf2_bn y_2 fine_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf2_bp y_2 fine_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf2_u y_2 node_a y_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf4_bn y_4 fine_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf4_bp y_4 fine_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf4_u y_4 node_a y_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf6_bn y_6 fine_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf6_bp y_6 fine_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf6_u y_6 node_a y_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf8_bn y_8 fine_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf8_bp y_8 fine_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf8_u y_8 node_a y_8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf10_bn y_10 fine_10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf10_bp y_10 fine_10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf10_u y_10 node_a y_10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf12_bn y_12 fine_12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf12_bp y_12 fine_12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf12_u y_12 node_a y_12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf14_bn y_14 fine_14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf14_bp y_14 fine_14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf14_u y_14 node_a y_14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf16_bn y_16 fine_16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf16_bp y_16 fine_16 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf16_u y_16 node_a y_16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf18_bn y_18 fine_18 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf18_bp y_18 fine_18 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf18_u y_18 node_a y_18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf20_bn y_20 fine_20 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf20_bp y_20 fine_20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf20_u y_20 node_a y_20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf22_bn y_22 fine_22 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf22_bp y_22 fine_22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf22_u y_22 node_a y_22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf24_bn y_24 fine_24 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf24_bp y_24 fine_24 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf24_u y_24 node_a y_24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf26_bn y_26 fine_26 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf26_bp y_26 fine_26 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf26_u y_26 node_a y_26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf28_bn y_28 fine_28 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf28_bp y_28 fine_28 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf28_u y_28 node_a y_28 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf30_bn y_30 fine_30 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf30_bp y_30 fine_30 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf30_u y_30 node_a y_30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf32_bn y_32 fine_32 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf32_bp y_32 fine_32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf32_u y_32 node_a y_32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf34_bn y_34 fine_34 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf34_bp y_34 fine_34 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf34_u y_34 node_a y_34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf36_bn y_36 fine_36 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf36_bp y_36 fine_36 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf36_u y_36 node_a y_36 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf38_bn y_38 fine_38 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf38_bp y_38 fine_38 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf38_u y_38 node_a y_38 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf40_bn y_40 fine_40 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf40_bp y_40 fine_40 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf40_u y_40 node_a y_40 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf42_bn y_42 fine_42 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf42_bp y_42 fine_42 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf42_u y_42 node_a y_42 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf44_bn y_44 fine_44 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf44_bp y_44 fine_44 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf44_u y_44 node_a y_44 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf46_bn y_46 fine_46 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf46_bp y_46 fine_46 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf46_u y_46 node_a y_46 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf48_bn y_48 fine_48 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf48_bp y_48 fine_48 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf48_u y_48 node_a y_48 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf50_bn y_50 fine_50 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf50_bp y_50 fine_50 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf50_u y_50 node_a y_50 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf52_bn y_52 fine_52 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf52_bp y_52 fine_52 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf52_u y_52 node_a y_52 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf54_bn y_54 fine_54 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf54_bp y_54 fine_54 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf54_u y_54 node_a y_54 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf56_bn y_56 fine_56 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf56_bp y_56 fine_56 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf56_u y_56 node_a y_56 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf58_bn y_58 fine_58 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf58_bp y_58 fine_58 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf58_u y_58 node_a y_58 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf60_bn y_60 fine_60 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf60_bp y_60 fine_60 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf60_u y_60 node_a y_60 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf62_bn y_62 fine_62 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf62_bp y_62 fine_62 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf62_u y_62 node_a y_62 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+* A unit's channel is its position's unit net from the code driver, grounded when the position
+* is on and at the supply when it is parked.
+xf0_u unit_0 node_a unit_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf2_u unit_2 node_a unit_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf4_u unit_4 node_a unit_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf6_u unit_6 node_a unit_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf8_u unit_8 node_a unit_8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf10_u unit_10 node_a unit_10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf12_u unit_12 node_a unit_12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf14_u unit_14 node_a unit_14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf16_u unit_16 node_a unit_16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf18_u unit_18 node_a unit_18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf20_u unit_20 node_a unit_20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf22_u unit_22 node_a unit_22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf24_u unit_24 node_a unit_24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf26_u unit_26 node_a unit_26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf28_u unit_28 node_a unit_28 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf30_u unit_30 node_a unit_30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf32_u unit_32 node_a unit_32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf34_u unit_34 node_a unit_34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf36_u unit_36 node_a unit_36 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf38_u unit_38 node_a unit_38 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf40_u unit_40 node_a unit_40 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf42_u unit_42 node_a unit_42 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf44_u unit_44 node_a unit_44 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf46_u unit_46 node_a unit_46 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf48_u unit_48 node_a unit_48 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf50_u unit_50 node_a unit_50 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf52_u unit_52 node_a unit_52 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf54_u unit_54 node_a unit_54 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf56_u unit_56 node_a unit_56 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf58_u unit_58 node_a unit_58 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf60_u unit_60 node_a unit_60 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf62_u unit_62 node_a unit_62 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
 
 * HALF CELL B INPUT PAIR
 * Driven straight from node A, so node B moves against node A on every edge.
@@ -206,116 +144,56 @@ xb_c8_p b_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.274 l=1.158 ad=0.369 as=0
 cb_node node_b vss 3f $ wire estimate, node spans the unit array
 
 * TRIM UNITS
-xtrim0_bn yt_0 trim_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, grounds the units
-xtrim0_bp yt_0 trim_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the units at vdd
+* Each bit has one minimum buffer a unit, so the 16-unit bit settles as fast as the 1-unit bit
+* within the loading window of its node.
+xtrim0_bn yt_0 trim_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the units, one minimum device a unit
+xtrim0_bp yt_0 trim_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the units at vdd, one minimum device a unit
 xtrim0_u yt_0 node_b yt_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 unit, binary weight
-xtrim1_bn yt_1 trim_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, grounds the units
-xtrim1_bp yt_1 trim_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the units at vdd
+xtrim1_bn yt_1 trim_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the units, one minimum device a unit
+xtrim1_bp yt_1 trim_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the units at vdd, one minimum device a unit
 xtrim1_u yt_1 node_b yt_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units, binary weight
-xtrim2_bn yt_2 trim_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, grounds the units
-xtrim2_bp yt_2 trim_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the units at vdd
+xtrim2_bn yt_2 trim_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the units, one minimum device a unit
+xtrim2_bp yt_2 trim_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the units at vdd, one minimum device a unit
 xtrim2_u yt_2 node_b yt_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units, binary weight
-xtrim3_bn yt_3 trim_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, grounds the units
-xtrim3_bp yt_3 trim_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the units at vdd
+xtrim3_bn yt_3 trim_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the units, one minimum device a unit
+xtrim3_bp yt_3 trim_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the units at vdd, one minimum device a unit
 xtrim3_u yt_3 node_b yt_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units, binary weight
-xtrim4_bn yt_4 trim_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, grounds the units
-xtrim4_bp yt_4 trim_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the units at vdd
+xtrim4_bn yt_4 trim_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the units, one minimum device a unit
+xtrim4_bp yt_4 trim_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the units at vdd, one minimum device a unit
 xtrim4_u yt_4 node_b yt_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units, binary weight
 
 * HALF CELL B FINE UNITS
-xf1_bn y_1 fine_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf1_bp y_1 fine_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf1_u y_1 node_b y_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf3_bn y_3 fine_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf3_bp y_3 fine_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf3_u y_3 node_b y_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf5_bn y_5 fine_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf5_bp y_5 fine_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf5_u y_5 node_b y_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf7_bn y_7 fine_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf7_bp y_7 fine_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf7_u y_7 node_b y_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf9_bn y_9 fine_9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf9_bp y_9 fine_9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf9_u y_9 node_b y_9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf11_bn y_11 fine_11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf11_bp y_11 fine_11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf11_u y_11 node_b y_11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf13_bn y_13 fine_13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf13_bp y_13 fine_13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf13_u y_13 node_b y_13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf15_bn y_15 fine_15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf15_bp y_15 fine_15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf15_u y_15 node_b y_15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf17_bn y_17 fine_17 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf17_bp y_17 fine_17 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf17_u y_17 node_b y_17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf19_bn y_19 fine_19 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf19_bp y_19 fine_19 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf19_u y_19 node_b y_19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf21_bn y_21 fine_21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf21_bp y_21 fine_21 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf21_u y_21 node_b y_21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf23_bn y_23 fine_23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf23_bp y_23 fine_23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf23_u y_23 node_b y_23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf25_bn y_25 fine_25 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf25_bp y_25 fine_25 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf25_u y_25 node_b y_25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf27_bn y_27 fine_27 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf27_bp y_27 fine_27 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf27_u y_27 node_b y_27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf29_bn y_29 fine_29 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf29_bp y_29 fine_29 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf29_u y_29 node_b y_29 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf31_bn y_31 fine_31 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf31_bp y_31 fine_31 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf31_u y_31 node_b y_31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf33_bn y_33 fine_33 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf33_bp y_33 fine_33 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf33_u y_33 node_b y_33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf35_bn y_35 fine_35 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf35_bp y_35 fine_35 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf35_u y_35 node_b y_35 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf37_bn y_37 fine_37 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf37_bp y_37 fine_37 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf37_u y_37 node_b y_37 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf39_bn y_39 fine_39 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf39_bp y_39 fine_39 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf39_u y_39 node_b y_39 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf41_bn y_41 fine_41 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf41_bp y_41 fine_41 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf41_u y_41 node_b y_41 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf43_bn y_43 fine_43 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf43_bp y_43 fine_43 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf43_u y_43 node_b y_43 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf45_bn y_45 fine_45 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf45_bp y_45 fine_45 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf45_u y_45 node_b y_45 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf47_bn y_47 fine_47 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf47_bp y_47 fine_47 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf47_u y_47 node_b y_47 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf49_bn y_49 fine_49 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf49_bp y_49 fine_49 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf49_u y_49 node_b y_49 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf51_bn y_51 fine_51 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf51_bp y_51 fine_51 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf51_u y_51 node_b y_51 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf53_bn y_53 fine_53 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf53_bp y_53 fine_53 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf53_u y_53 node_b y_53 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf55_bn y_55 fine_55 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf55_bp y_55 fine_55 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf55_u y_55 node_b y_55 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf57_bn y_57 fine_57 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf57_bp y_57 fine_57 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf57_u y_57 node_b y_57 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf59_bn y_59 fine_59 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf59_bp y_59 fine_59 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf59_u y_59 node_b y_59 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf61_bn y_61 fine_61 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, switch to ground
-xf61_bp y_61 fine_61 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code buffer, parks the unit at vdd
-xf61_u y_61 node_b y_61 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf1_u unit_1 node_b unit_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf3_u unit_3 node_b unit_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf5_u unit_5 node_b unit_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf7_u unit_7 node_b unit_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf9_u unit_9 node_b unit_9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf11_u unit_11 node_b unit_11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf13_u unit_13 node_b unit_13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf15_u unit_15 node_b unit_15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf17_u unit_17 node_b unit_17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf19_u unit_19 node_b unit_19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf21_u unit_21 node_b unit_21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf23_u unit_23 node_b unit_23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf25_u unit_25 node_b unit_25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf27_u unit_27 node_b unit_27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf29_u unit_29 node_b unit_29 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf31_u unit_31 node_b unit_31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf33_u unit_33 node_b unit_33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf35_u unit_35 node_b unit_35 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf37_u unit_37 node_b unit_37 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf39_u unit_39 node_b unit_39 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf41_u unit_41 node_b unit_41 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf43_u unit_43 node_b unit_43 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf45_u unit_45 node_b unit_45 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf47_u unit_47 node_b unit_47 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf49_u unit_49 node_b unit_49 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf51_u unit_51 node_b unit_51 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf53_u unit_53 node_b unit_53 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf55_u unit_55 node_b unit_55 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf57_u unit_57 node_b unit_57 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf59_u unit_59 node_b unit_59 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf61_u unit_61 node_b unit_61 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
 
 * OUTPUT INVERTERS
 xo1_n out_b node_b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ small, keeps node B light

@@ -9,6 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STAGE_PATH = os.path.join(REPOSITORY, "analog", "stage.spice")
+FIXED_PATH = os.path.join(REPOSITORY, "analog", "fixed_stage.spice")
+DRIVER_PATH = os.path.join(REPOSITORY, "analog", "code_driver.spice")
 
 # HALF CELL TABLE
 LOADS = [20, 40, 60, 80]  # node load in fine units (nfet_01v8 w=0.42 l=0.29 gates) on top of the node's own
@@ -20,6 +22,7 @@ P_RATIO = 5.0  # pmos limiter drive per nmos limiter drive, for equal rise and f
 BANDS = 10
 BAND_RATIO = 1.17  # band k+1 over band k, code 0
 SIZING_LOAD = 40
+STAGE_SS_S = 0.34e-9  # stage delay of band 0 at code 63, ss
 TAGS = ["base"] + ["c%d" % k for k in range(BANDS - 1)]
 
 
@@ -150,9 +153,9 @@ def stage_drives(text):
     return drives_n, drives_p
 
 
-def stage_text(drives_n, drives_p):
-    """The stage netlist with every band limiter resized; all else as in analog/stage.spice."""
-    with open(STAGE_PATH) as handle:
+def stage_text(drives_n, drives_p, path=STAGE_PATH):
+    """A stage netlist with every band limiter resized; all else as in the file."""
+    with open(path) as handle:
         text = handle.read()
     for tag, drive_n, drive_p in zip(TAGS, drives_n, drives_p):
         for kind, (width, length) in (("n", limiter(drive_n)), ("p", limiter(drive_n, drive_p))):
@@ -165,27 +168,35 @@ def stage_text(drives_n, drives_p):
     return text
 
 
-def stage_deck(header, stage, bands, period):
-    """Three stages in a row at fixed band steps; the middle one is measured at codes 0 and 63, and
+def stage_deck(header, stage, windows, period, hold=2, step_ps=20.0):
+    """Three stages in a row, sharing a code driver as in the line, stepped through (band, code)
+    windows of hold periods each. The middle stage is measured on the last edge of each window, and
     its node A on its own, so the nmos-limited and pmos-limited halves can be told apart."""
-    ports = " ".join(["band_%d" % k for k in range(9)] + ["fine_%d" % k for k in range(63)] +
-                     ["trim_%d" % k for k in range(5)])
-    windows = [(band, code) for band in bands for code in (0, 63)]
-    hold = 2 * period
+    with open(DRIVER_PATH) as handle:
+        driver = handle.read()
+    fines = ["fine_%d" % k for k in range(63)]
+    units = ["unit_%d" % k for k in range(63)]
+    ports = " ".join(["band_%d" % k for k in range(9)] + units + ["trim_%d" % k for k in range(5)])
     begin = 2 * period
-    lines = ["* stage correction", ".include " + header, stage, "vsup vsup 0 {vdd}",
+    length = hold * period
+    lines = ["* stage correction", ".include " + header, stage, driver, "vsup vsup 0 {vdd}",
              "vsrc src 0 pulse(0 {vdd} %gn 50p 50p %gn %gn)" % (period / 2e-9, period / 2e-9 - 0.05, period * 1e9),
              "rsrc src in0 1k",
+             "xcode vsup 0 %s %s renquad_code_driver" % (" ".join(fines), " ".join(units)),
              "xdrive in0 in %s vsup 0 renquad_stage" % ports,
              "xstage in out %s vsup 0 renquad_stage" % ports,
              "xload out out2 %s vsup 0 renquad_stage" % ports,
              "ctap_in in 0 6f", "ctap_out out 0 6f", "cend out2 0 20f"]
+    lines += ["cw_unit%d unit_%d 0 12f" % (k, k) for k in range(63)]
 
+    # A code changes a quarter period into its window, after the last edge of the previous window
+    # has left the middle stage, and settles before the window's first source rise. The period
+    # must exceed four stage delays for that.
     def pwl(levels):
         points = ["0 {vdd*%d}" % levels[0]]
         for i in range(1, len(levels)):
             if levels[i] != levels[i - 1]:
-                t = (begin + i * hold) * 1e9
+                t = (begin + i * length + 0.25 * period) * 1e9
                 points.append("%gn {vdd*%d} %gn {vdd*%d}" % (t, levels[i - 1], t + 0.1, levels[i]))
         return "pwl(%s)" % " ".join(points)
 
@@ -196,30 +207,38 @@ def stage_deck(header, stage, bands, period):
     for k in range(5):
         lines.append("vtrim%d trim_%d 0 {vdd*%d}" % (k, k, int(k == 4)))
     for i in range(len(windows)):
-        edge = int(round((begin + (i + 1) * hold - period) / period))  # last source rise of the window
-        lines.append(".meas tran rise%d trig v(in) val={vdd/2} rise=%d targ v(out) val={vdd/2} rise=%d" % (i, edge, edge))
-        lines.append(".meas tran fall%d trig v(in) val={vdd/2} fall=%d targ v(out) val={vdd/2} fall=%d" % (i, edge, edge))
+        # Source rises come at half a period and falls at whole periods, numbered from 1. The last
+        # fall of a window would meet the next code change, so the one before it is measured.
+        rise, fall = 2 + (i + 1) * hold, 1 + (i + 1) * hold
+        lines.append(".meas tran rise%d trig v(in) val={vdd/2} rise=%d targ v(out) val={vdd/2} rise=%d" % (i, rise, rise))
+        lines.append(".meas tran fall%d trig v(in) val={vdd/2} fall=%d targ v(out) val={vdd/2} fall=%d" % (i, fall, fall))
         lines.append(".meas tran nfall%d trig v(in) val={vdd/2} rise=%d targ v(xstage.node_a) val={vdd/2} fall=%d"
-                     % (i, edge, edge))
+                     % (i, rise, rise))
         lines.append(".meas tran prise%d trig v(in) val={vdd/2} fall=%d targ v(xstage.node_a) val={vdd/2} rise=%d"
-                     % (i, edge, edge))
-    lines += [".option klu method=trap", ".tran 20p %gn" % ((begin + len(windows) * hold + period) * 1e9), ".end"]
-    return "\n".join(lines) + "\n", windows
+                     % (i, fall, fall))
+    lines += [".option klu method=trap bypass=0",
+              ".tran %gp %gn 0 %gp" % (step_ps, (begin + len(windows) * length + period) * 1e9, step_ps), ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def measure_stage(header, workdir, drives_n, drives_p, period, jobs, name="stage"):
-    stage = stage_text(drives_n, drives_p)
-    groups = [list(range(0, BANDS, 2)), list(range(1, BANDS, 2))]
+def band_period(band):
+    """Clock period of a band's deck: four times its stage delay at code 63 at ss, at least 1.2 ns."""
+    return max(1.2e-9, 4 * STAGE_SS_S * BAND_RATIO ** band)
 
-    def one(bands):
-        text, windows = stage_deck(header, stage, bands, period)
-        values = run(os.path.join(workdir, "%s_bands%d.sp" % (name, bands[0])), text, workdir)
+
+def measure_stage(header, workdir, stage, codes, jobs, name="stage", step_ps=20.0, bands=range(BANDS)):
+    """Rise, fall, node A fall and node A rise delays (ps) of the middle stage, one deck a band."""
+    def one(band):
+        windows = [(band, code) for code in codes]
+        text = stage_deck(header, stage, windows, band_period(band), step_ps=step_ps)
+        values = run(os.path.join(workdir, "%s_band%d.sp" % (name, band)), text, workdir)
         return [(band, code, [values.get("%s%d" % (edge, i)) for edge in ("rise", "fall", "nfall", "prise")])
                 for i, (band, code) in enumerate(windows)]
 
+    found = {}
     with ThreadPoolExecutor(jobs) as pool:
-        found = {}
-        for part in pool.map(one, groups):
+        # longest bands first keeps the pool busy to the end
+        for part in pool.map(one, sorted(bands, reverse=True)):
             for band, code, edges in part:
                 if any(edge is None for edge in edges):
                     raise RuntimeError("band %d code %d not measured" % (band, code))
@@ -270,23 +289,142 @@ def correct(drives_n, drives_p, found, band0_ps, intrinsic_ps):
     return drives_n, drives_p
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("header", help="corner header that sets models, temperature and vdd")
-    parser.add_argument("workdir")
-    parser.add_argument("--band9-node-ps", type=float, default=330.0, help="band 9 node fall at the sizing load")
-    parser.add_argument("--band0-ps", type=float, default=262.0, help="stage delay of band 0, code 0")
-    parser.add_argument("--intrinsic-ps", type=float, default=120.0, help="stage delay that no limiter moves")
-    parser.add_argument("--passes", type=int, default=3, help="stage correction passes")
-    parser.add_argument("--period-ns", type=float, default=4.0, help="clock period of the stage deck")
-    parser.add_argument("--start", help="json with drives_n and drives_p to start the correction from, "
-                                        "or 'stage' for the limiters of analog/stage.spice")
-    parser.add_argument("--check", nargs="*", default=[], help="more corner headers, measured after the last pass")
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--write", action="store_true", help="write the last drives into analog/stage.spice")
-    args = parser.parse_args()
-    os.makedirs(args.workdir, exist_ok=True)
+# FINE UNITS
+# Code k to k+1 turns on position k, on node A for even k and node B for odd k, so each pair of
+# steps at the start, middle and end of a band has one unit of each node.
+UNIT_CODES = (0, 1, 2, 31, 32, 33, 61, 62, 63)
+UNIT_LINE = re.compile(r"^(xf\d+_u unit_\d+ node_([ab]) unit_\d+ vss sky130_fd_pr__nfet_01v8) (w=\S+ l=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+)",
+                       re.M)
+FIXED_UNIT_LINE = re.compile(r"^(x([ab])_(?:lower|upper) \S+ node_[ab] \S+ vss sky130_fd_pr__nfet_01v8) w=\S+ l=\S+ (m=\d+) "
+                             r"ad=\S+ as=\S+ pd=\S+ ps=\S+", re.M)
 
+
+def geometry(width, length):
+    return "w=%.3f l=%.3f ad=%.3f as=%.3f pd=%.3f ps=%.3f" % (width, length, 0.29 * width, 0.29 * width,
+                                                             2 * (width + 0.29), 2 * (width + 0.29))
+
+
+def unit_sizes(text):
+    """(w, l) of the node A and node B fine units of a stage netlist; every unit of a node alike."""
+    sizes = {}
+    for match in UNIT_LINE.finditer(text):
+        found = re.search(r"w=(\S+) l=(\S+)", match.group(3))
+        sizes.setdefault(match.group(2), set()).add((float(found.group(1)), float(found.group(2))))
+    if sorted(sizes) != ["a", "b"] or any(len(kinds) != 1 for kinds in sizes.values()):
+        raise RuntimeError("fine units not found, or unlike units on one node: %s" % sizes)
+    return {node: kinds.pop() for node, kinds in sizes.items()}
+
+
+def with_units(text, sizes):
+    """A stage netlist with its fine units resized, sizes = {"a": (w, l), "b": (w, l)}."""
+    text, count = UNIT_LINE.subn(lambda match: match.group(1) + " " + geometry(*sizes[match.group(2)]), text)
+    if count != 63:
+        raise RuntimeError("%d fine units found, 63 expected" % count)
+    return text
+
+
+def with_fixed_units(text, sizes):
+    """The fixed stage's merged units resized alike."""
+    text, count = FIXED_UNIT_LINE.subn(
+        lambda match: "%s %s %s" % (match.group(1), geometry(*sizes[match.group(2)]).replace(" ad=", " %s ad=" % match.group(3)), ""),
+        text)
+    if count != 4:
+        raise RuntimeError("%d merged unit groups found in the fixed stage, 4 expected" % count)
+    return text.replace(" \n", "\n")
+
+
+def charge_deck(header, sizes):
+    """One unit of each size on a slow gate ramp, channel grounded (on) or at the supply (parked)."""
+    lines = ["* unit charge", ".include " + header, "vsup vsup 0 {vdd}",
+             "vramp ramp 0 pwl(0 0 1n 0 11n {vdd})"]
+    for i, (width, length) in enumerate(sizes):
+        for state, channel in (("on", "0"), ("parked", "vsup")):
+            lines.append("vg%s%d ramp g%s%d 0" % (state, i, state, i))
+            lines.append("xu%s%d %s g%s%d %s 0 sky130_fd_pr__nfet_01v8 %s" % (state, i, channel, state, i, channel,
+                                                                            geometry(width, length)))
+            lines.append(".meas tran q%s%d integ i(vg%s%d) from=1n to=11n" % (state, i, state, i))
+    lines += [".tran 10p 11n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def charges(header, workdir, sizes):
+    """Gate charge (fF at the supply) of each unit size, on and parked, from 0 to the supply."""
+    values = run(os.path.join(workdir, "unit_charge.sp"), charge_deck(header, sizes), workdir)
+    vdd = measure_vdd(header)
+    result = []
+    for i, size in enumerate(sizes):
+        on, parked = (values["q%s%d" % (state, i)] / vdd * 1e15 for state in ("on", "parked"))
+        result.append({"w": size[0], "l": size[1], "on_ff": on, "parked_ff": parked, "switched_ff": on - parked})
+    return result
+
+
+def measure_vdd(header):
+    with open(header) as handle:
+        for line in handle:
+            if line.strip().lower().startswith(".param vdd="):
+                return float(line.split("=", 1)[1])
+    raise RuntimeError("%s sets no vdd" % header)
+
+
+def unit_steps(found, band):
+    """Rising-edge steps of the line (four stages, ps) at the start, middle and end of a band,
+    by node: a = (0 to 1, 32 to 33, 62 to 63), b = (1 to 2, 31 to 32, 61 to 62)."""
+    rise = {code: found[(band, code)][0] for code in UNIT_CODES}
+    return {"a": [4 * (rise[c + 1] - rise[c]) for c in (0, 32, 62)],
+            "b": [4 * (rise[c + 1] - rise[c]) for c in (1, 31, 61)]}
+
+
+def report_units(found):
+    print("%5s %8s %8s %6s %20s %20s %6s %8s %8s" % ("band", "line_c0", "line_c63", "range", "a_steps", "b_steps",
+                                                     "a/b", "fall_c0", "fall_c63"))
+    summary = []
+    for band in range(BANDS):
+        if (band, 0) not in found:
+            continue
+        steps = unit_steps(found, band)
+        rise0, rise63 = 4 * found[(band, 0)][0], 4 * found[(band, 63)][0]
+        ratio = sum(steps["a"]) / sum(steps["b"])
+        summary.append({"band": band, "line_c0_ps": rise0, "line_c63_ps": rise63, "steps_a_ps": steps["a"],
+                        "steps_b_ps": steps["b"], "a_over_b": ratio})
+        print("%5d %8.1f %8.1f %6.3f %20s %20s %6.2f %8.1f %8.1f" % (
+            band, rise0, rise63, rise63 / rise0 - 1, " ".join("%6.2f" % x for x in steps["a"]),
+            " ".join("%6.2f" % x for x in steps["b"]), ratio, 4 * found[(band, 0)][1], 4 * found[(band, 63)][1]))
+    every = [x for row in summary for x in row["steps_a_ps"] + row["steps_b_ps"]]
+    print("largest step %.2f ps, smallest %.2f ps (four times the middle stage, rising edges)" % (max(every), min(every)))
+    return summary
+
+
+def units(args):
+    with open(STAGE_PATH) as handle:
+        text = handle.read()
+    sizes = unit_sizes(text)
+    if args.a:
+        sizes["a"] = tuple(args.a)
+    if args.b:
+        sizes["b"] = tuple(args.b)
+    print("node A units w=%.3f l=%.3f, node B units w=%.3f l=%.3f" % (*sizes["a"], *sizes["b"]))
+    for row in charges(args.header, args.workdir, [sizes["a"], sizes["b"]]):
+        print("unit w=%.3f l=%.3f: %.3f fF on, %.3f fF parked, %.3f fF switched" % (
+            row["w"], row["l"], row["on_ff"], row["parked_ff"], row["switched_ff"]))
+    if args.charge_only:
+        return
+    stage = with_units(text, sizes)
+    found = measure_stage(args.header, args.workdir, stage, UNIT_CODES, args.jobs, name=args.name,
+                          step_ps=args.step_ps, bands=args.bands)
+    summary = report_units(found)
+    with open(os.path.join(args.workdir, "%s.json" % args.name), "w") as handle:
+        json.dump({"sizes": sizes, "header": args.header, "step_ps": args.step_ps, "bands": summary,
+                   "measured": {"%d_%d" % key: value for key, value in found.items()}}, handle, indent=1)
+    if args.write:
+        with open(STAGE_PATH, "w") as handle:
+            handle.write(stage)
+        with open(FIXED_PATH) as handle:
+            fixed = with_fixed_units(handle.read(), sizes)
+        with open(FIXED_PATH, "w") as handle:
+            handle.write(fixed)
+
+
+def limiters(args):
     if args.start == "stage":
         with open(STAGE_PATH) as handle:
             drives_n, drives_p = stage_drives(handle.read())
@@ -299,7 +437,7 @@ def main():
         drives_p = [P_RATIO * drive for drive in drives_n]
 
     for step in range(args.passes + 1):
-        found = measure_stage(args.header, args.workdir, drives_n, drives_p, args.period_ns * 1e-9, args.jobs)
+        found = measure_stage(args.header, args.workdir, stage_text(drives_n, drives_p), (0, 63), args.jobs)
         print("pass %d" % step)
         report(found)
         with open(os.path.join(args.workdir, "drives_pass%d.json" % step), "w") as handle:
@@ -309,15 +447,52 @@ def main():
             drives_n, drives_p = correct(drives_n, drives_p, found, args.band0_ps, args.intrinsic_ps)
 
     for index, header in enumerate(args.check):
-        found = measure_stage(header, args.workdir, drives_n, drives_p, args.period_ns * 1e-9, args.jobs,
+        found = measure_stage(header, args.workdir, stage_text(drives_n, drives_p), (0, 63), args.jobs,
                               name="check%d" % index)
         print("check %s" % header)
         report(found)
     print(json.dumps({"drives_n": drives_n, "drives_p": drives_p}))
     if args.write:
-        text = stage_text(drives_n, drives_p)
-        with open(STAGE_PATH, "w") as handle:
-            handle.write(text)
+        for path in (STAGE_PATH, FIXED_PATH):
+            text = stage_text(drives_n, drives_p, path)
+            with open(path, "w") as handle:
+                handle.write(text)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    limiter = commands.add_parser("limiters", help="band limiters from the half cell table and stage corrections")
+    limiter.add_argument("header", help="corner header that sets models, temperature and vdd")
+    limiter.add_argument("workdir")
+    limiter.add_argument("--band9-node-ps", type=float, default=330.0, help="band 9 node fall at the sizing load")
+    limiter.add_argument("--band0-ps", type=float, default=262.0, help="stage delay of band 0, code 0")
+    limiter.add_argument("--intrinsic-ps", type=float, default=120.0, help="stage delay that no limiter moves")
+    limiter.add_argument("--passes", type=int, default=3, help="stage correction passes")
+    limiter.add_argument("--start", help="json with drives_n and drives_p to start the correction from, "
+                                         "or 'stage' for the limiters of analog/stage.spice")
+    limiter.add_argument("--check", nargs="*", default=[], help="more corner headers, measured after the last pass")
+    limiter.add_argument("--jobs", type=int, default=2)
+    limiter.add_argument("--write", action="store_true",
+                         help="write the last drives into analog/stage.spice and analog/fixed_stage.spice")
+
+    unit = commands.add_parser("units", help="rising-edge steps of node A and node B units, and their charge")
+    unit.add_argument("header", help="corner header that sets models, temperature and vdd")
+    unit.add_argument("workdir")
+    unit.add_argument("--a", type=float, nargs=2, metavar=("W", "L"), help="node A unit, else as in the stage")
+    unit.add_argument("--b", type=float, nargs=2, metavar=("W", "L"), help="node B unit, else as in the stage")
+    unit.add_argument("--bands", type=int, nargs="*", default=list(range(BANDS)))
+    unit.add_argument("--step-ps", type=float, default=2.0, help="largest time step")
+    unit.add_argument("--name", default="units")
+    unit.add_argument("--jobs", type=int, default=3)
+    unit.add_argument("--charge-only", action="store_true", help="print the unit charges and stop")
+    unit.add_argument("--write", action="store_true",
+                      help="write the units into analog/stage.spice and analog/fixed_stage.spice")
+
+    args = parser.parse_args()
+    os.makedirs(args.workdir, exist_ok=True)
+    (limiters if args.command == "limiters" else units)(args)
 
 
 if __name__ == "__main__":

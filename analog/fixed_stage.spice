@@ -1,0 +1,125 @@
+.subckt renquad_fixed_stage in out band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 lower upper vdd vss
+
+* BAND ENABLE BUFFERS
+xben0_n en_0 band_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben0_p en_0 band_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis0_n dis_0 en_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis0_p dis_0 en_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben1_n en_1 band_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben1_p en_1 band_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis1_n dis_1 en_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis1_p dis_1 en_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben2_n en_2 band_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben2_p en_2 band_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis2_n dis_2 en_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis2_p dis_2 en_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben3_n en_3 band_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben3_p en_3 band_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis3_n dis_3 en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis3_p dis_3 en_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben4_n en_4 band_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben4_p en_4 band_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis4_n dis_4 en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis4_p dis_4 en_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben5_n en_5 band_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben5_p en_5 band_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis5_n dis_5 en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis5_p dis_5 en_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben6_n en_6 band_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben6_p en_6 band_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis6_n dis_6 en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis6_p dis_6 en_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben7_n en_7 band_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben7_p en_7 band_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis7_n dis_7 en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis7_p dis_7 en_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xben8_n en_8 band_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xben8_p en_8 band_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
+xbdis8_n dis_8 en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+xbdis8_p dis_8 en_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the pmos limiters
+
+* HALF CELL A INPUT PAIR
+xa_in_n node_a in a_sn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shared by every band cell, carries band 0
+xa_in_p node_a in a_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ shared by every band cell, carries band 0
+
+* HALF CELL A BAND CELLS
+* The limiters sit between the shared pair and the rails, so their channel charge stays off
+* the slow node. A pmos limiter has its nmos partner's length, so the two track in temperature.
+xa_base_n a_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.530 l=0.300 ad=0.154 as=0.154 pd=1.639 ps=1.639 $ always on, sets band 9
+xa_base_p a_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.457 l=0.300 ad=0.423 as=0.423 pd=3.494 ps=3.494 $ always on, sets band 9
+xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.040 l=0.300 ad=1.462 as=1.462 pd=10.660 ps=10.660 $ band 0 step, over twice the table size because the input pair holds band 0
+xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=22.175 l=0.300 ad=6.431 as=6.431 pd=44.930 ps=44.930 $ band 0 step, over twice the table size because the input pair holds band 0
+xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=2.219 l=0.300 ad=0.643 as=0.643 pd=5.017 ps=5.017 $ band 1 step, sized from the delay table
+xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.761 l=0.300 ad=2.831 as=2.831 pd=20.102 ps=20.102 $ band 1 step, sized from the delay table
+xa_c2_n a_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.043 l=0.300 ad=0.303 as=0.303 pd=2.666 ps=2.666 $ band 2 step, sized from the delay table
+xa_c2_p a_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.641 l=0.300 ad=1.346 as=1.346 pd=9.862 ps=9.862 $ band 2 step, sized from the delay table
+xa_c3_n a_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.616 l=0.300 ad=0.179 as=0.179 pd=1.813 ps=1.813 $ band 3 step, sized from the delay table
+xa_c3_p a_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.588 l=0.300 ad=0.750 as=0.750 pd=5.756 ps=5.756 $ band 3 step, sized from the delay table
+xa_c4_n a_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.305 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 4 step, sized from the delay table
+xa_c4_p a_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.643 l=0.305 ad=0.476 as=0.476 pd=3.866 ps=3.866 $ band 4 step, sized from the delay table
+xa_c5_n a_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.469 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 5 step, sized from the delay table
+xa_c5_p a_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.605 l=0.469 ad=0.466 as=0.466 pd=3.791 ps=3.791 $ band 5 step, sized from the delay table
+xa_c6_n a_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.684 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 6 step, sized from the delay table
+xa_c6_p a_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.548 l=0.684 ad=0.449 as=0.449 pd=3.676 ps=3.676 $ band 6 step, sized from the delay table
+xa_c7_n a_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.962 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 7 step, sized from the delay table
+xa_c7_p a_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.464 l=0.962 ad=0.424 as=0.424 pd=3.507 ps=3.507 $ band 7 step, sized from the delay table
+xa_c8_n a_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.158 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 8 step, sized from the delay table
+xa_c8_p a_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.274 l=1.158 ad=0.369 as=0.369 pd=3.128 ps=3.128 $ band 8 step, sized from the delay table
+
+* HALF CELL A NODE LOADS
+* Half cell B's input pair loads node A about as much as the inverter and the mid-scale trim load
+* node B, so node A carries no fixed units.
+ca_node node_a vss 3f $ wire estimate, node spans the unit array
+
+* HALF CELL A UNITS
+* Positions 0 to 30 take the lower port and 32 to 62 the upper one, as in renquad_stage.
+xa_lower lower node_a lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units of renquad_stage's size
+xa_upper upper node_a upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units of renquad_stage's size
+
+* HALF CELL B INPUT PAIR
+* Driven straight from node A, so node B moves against node A on every edge.
+xb_in_n node_b node_a b_sn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shared by every band cell, carries band 0
+xb_in_p node_b node_a b_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ shared by every band cell, carries band 0
+
+* HALF CELL B BAND CELLS
+xb_base_n b_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.530 l=0.300 ad=0.154 as=0.154 pd=1.639 ps=1.639 $ always on, sets band 9
+xb_base_p b_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.457 l=0.300 ad=0.423 as=0.423 pd=3.494 ps=3.494 $ always on, sets band 9
+xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.040 l=0.300 ad=1.462 as=1.462 pd=10.660 ps=10.660 $ band 0 step, over twice the table size because the input pair holds band 0
+xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=22.175 l=0.300 ad=6.431 as=6.431 pd=44.930 ps=44.930 $ band 0 step, over twice the table size because the input pair holds band 0
+xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=2.219 l=0.300 ad=0.643 as=0.643 pd=5.017 ps=5.017 $ band 1 step, sized from the delay table
+xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.761 l=0.300 ad=2.831 as=2.831 pd=20.102 ps=20.102 $ band 1 step, sized from the delay table
+xb_c2_n b_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.043 l=0.300 ad=0.303 as=0.303 pd=2.666 ps=2.666 $ band 2 step, sized from the delay table
+xb_c2_p b_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.641 l=0.300 ad=1.346 as=1.346 pd=9.862 ps=9.862 $ band 2 step, sized from the delay table
+xb_c3_n b_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.616 l=0.300 ad=0.179 as=0.179 pd=1.813 ps=1.813 $ band 3 step, sized from the delay table
+xb_c3_p b_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.588 l=0.300 ad=0.750 as=0.750 pd=5.756 ps=5.756 $ band 3 step, sized from the delay table
+xb_c4_n b_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.305 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 4 step, sized from the delay table
+xb_c4_p b_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.643 l=0.305 ad=0.476 as=0.476 pd=3.866 ps=3.866 $ band 4 step, sized from the delay table
+xb_c5_n b_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.469 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 5 step, sized from the delay table
+xb_c5_p b_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.605 l=0.469 ad=0.466 as=0.466 pd=3.791 ps=3.791 $ band 5 step, sized from the delay table
+xb_c6_n b_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.684 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 6 step, sized from the delay table
+xb_c6_p b_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.548 l=0.684 ad=0.449 as=0.449 pd=3.676 ps=3.676 $ band 6 step, sized from the delay table
+xb_c7_n b_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.962 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 7 step, sized from the delay table
+xb_c7_p b_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.464 l=0.962 ad=0.424 as=0.424 pd=3.507 ps=3.507 $ band 7 step, sized from the delay table
+xb_c8_n b_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.158 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 8 step, sized from the delay table
+xb_c8_p b_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.274 l=1.158 ad=0.369 as=0.369 pd=3.128 ps=3.128 $ band 8 step, sized from the delay table
+
+* HALF CELL B NODE LOADS
+cb_node node_b vss 3f $ wire estimate, node spans the unit array
+
+* TRIM UNITS AT 16
+xtrim_on vss node_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bit 4 on, 16 trim units
+xtrim_off vdd node_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bits 0 to 3 parked, 15 trim units
+
+* HALF CELL B UNITS
+* Positions 1 to 31 take the lower port and 33 to 61 the upper one.
+xb_lower lower node_b lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units of renquad_stage's size
+xb_upper upper node_b upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 15 units of renquad_stage's size
+
+* OUTPUT INVERTERS
+xo1_n out_b node_b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ small, keeps node B light
+xo1_p out_b node_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.45 l=0.15 ad=1.000 as=1.000 pd=7.48 ps=7.48 $ 3x the nfet, trip point above mid-supply evens rise and fall
+co1 out_b vss 1f $ wire estimate, between the output inverters
+xo2_n out out_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives tap load and next stage
+xo2_p out out_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ drives tap load and next stage
+
+.ends renquad_fixed_stage

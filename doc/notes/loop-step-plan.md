@@ -208,3 +208,26 @@ started at code 4. Its run reversed at cycle 10 and ended at 262 ns (42200 time 
 minutes). The period step was launched at 91.4 ns, reversed 10 cycles later and ended at 298 ns (48251
 points, 31.7 CPU minutes). The model's sweep of 25 codes took about 6 CPU minutes. The wall time of the
 bench was about 35 minutes, set by the sweep and the acquisition one after the other.
+
+## The step comparison of both decks at tt and ss
+
+`make step-comparison` runs the loop bench at tt and ss, then each of its two decks again at 200 steps a
+cycle from the start (the bench's preset runs on the truncation-error step), both without bypass, and
+compares the code and the settled detector error of every divided cycle. The references of the first try
+paused at time zero, so the period-step reference searched for its "decrease" during the register
+writes and found none. The reference now pauses at the release as the bench's deck does (fa962b5).
+
+The runs below are the loop bench runs lt1 (tt) and ls1 (ss) of commit 3020d75 (release 0.2 stage,
+schematic) and their references ref_tt_loop, ref_tt_step, ref_ss_loop and ref_ss_step.
+
+| Corner and deck | Cycles compared | Codes | Largest error difference | Time points, bench and reference | Result |
+|---|---|---|---|---|---|
+| tt acquisition | 20 | identical | 0.00 ps | 42,200 and 44,544 | pass |
+| tt period step | 23 | identical | 0.00 ps | 48,251 and 50,595 | pass |
+| ss acquisition | 19 | identical | 0.00 ps | 39,277 and 42,881 | pass |
+| ss period step | 25 | identical | 0.00 ps | 50,517 and 54,121 | pass |
+
+Every figure of the acquisition agreed to the printed digit (tt: lock 8, 2 codes, 0.39 ps, 5.70 ps;
+ss: lock 7, 2 codes, 2.09 ps, 2.43 ps). With bypass off in both, the preset on the truncation-error step
+changes nothing that the comparison sees and saves about 5% of the time points. The loop bench at ss
+(run ls1) read a model agreement of 0.5% in 61.4 CPU minutes.

@@ -19,6 +19,8 @@ BLOCKS = {
     "divider": "divider.spice",
     "quad_sensor": "quad_sensor.spice",
 }
+# Blocks with no behavioural model, always on transistors.
+TRANSISTOR_ONLY = ("code_driver.spice", "fixed_stage.spice", "harmonic.spice")
 
 
 def main():
@@ -46,6 +48,7 @@ def main():
     for block, name in BLOCKS.items():
         source = ROOT / ("analog" if block in chosen else "benches/behavioural") / name
         netlist.append(source.read_text())
+    netlist += [(ROOT / "analog" / name).read_text() for name in TRANSISTOR_ONLY]
     (folder / "cells.spice").write_text("\n".join(netlist))
 
     deck = loop_deck.Deck(header=str(folder / "header.spice"), netlist=str(folder / "cells.spice"), vdd=1.8,

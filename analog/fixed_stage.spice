@@ -47,10 +47,10 @@ xa_in_p node_a in a_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 * the slow node. A pmos limiter has its nmos partner's length, so the two track in temperature.
 xa_base_n a_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.530 l=0.300 ad=0.154 as=0.154 pd=1.639 ps=1.639 $ always on, sets band 9
 xa_base_p a_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.457 l=0.300 ad=0.423 as=0.423 pd=3.494 ps=3.494 $ always on, sets band 9
-xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.040 l=0.300 ad=1.462 as=1.462 pd=10.660 ps=10.660 $ band 0 step, over twice the table size because the input pair holds band 0
-xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=22.175 l=0.300 ad=6.431 as=6.431 pd=44.930 ps=44.930 $ band 0 step, over twice the table size because the input pair holds band 0
-xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=2.219 l=0.300 ad=0.643 as=0.643 pd=5.017 ps=5.017 $ band 1 step, sized from the delay table
-xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.761 l=0.300 ad=2.831 as=2.831 pd=20.102 ps=20.102 $ band 1 step, sized from the delay table
+xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.334 l=0.300 ad=1.547 as=1.547 pd=11.248 ps=11.248 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=23.470 l=0.300 ad=6.806 as=6.806 pd=47.520 ps=47.520 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.928 l=0.300 ad=0.559 as=0.559 pd=4.436 ps=4.436 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.480 l=0.300 ad=2.459 as=2.459 pd=17.540 ps=17.540 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
 xa_c2_n a_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.043 l=0.300 ad=0.303 as=0.303 pd=2.666 ps=2.666 $ band 2 step, sized from the delay table
 xa_c2_p a_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.641 l=0.300 ad=1.346 as=1.346 pd=9.862 ps=9.862 $ band 2 step, sized from the delay table
 xa_c3_n a_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.616 l=0.300 ad=0.179 as=0.179 pd=1.813 ps=1.813 $ band 3 step, sized from the delay table
@@ -73,8 +73,8 @@ ca_node node_a vss 3f $ wire estimate, node spans the unit array
 
 * HALF CELL A UNITS
 * Positions 0 to 30 take the lower port and 32 to 62 the upper one, as in renquad_stage.
-xa_lower lower node_a lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units of renquad_stage's size
-xa_upper upper node_a upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units of renquad_stage's size
+xa_lower lower node_a lower vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
+xa_upper upper node_a upper vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
 
 * HALF CELL B INPUT PAIR
 * Driven straight from node A, so node B moves against node A on every edge.
@@ -84,10 +84,10 @@ xb_in_p node_b node_a b_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 * HALF CELL B BAND CELLS
 xb_base_n b_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.530 l=0.300 ad=0.154 as=0.154 pd=1.639 ps=1.639 $ always on, sets band 9
 xb_base_p b_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.457 l=0.300 ad=0.423 as=0.423 pd=3.494 ps=3.494 $ always on, sets band 9
-xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.040 l=0.300 ad=1.462 as=1.462 pd=10.660 ps=10.660 $ band 0 step, over twice the table size because the input pair holds band 0
-xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=22.175 l=0.300 ad=6.431 as=6.431 pd=44.930 ps=44.930 $ band 0 step, over twice the table size because the input pair holds band 0
-xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=2.219 l=0.300 ad=0.643 as=0.643 pd=5.017 ps=5.017 $ band 1 step, sized from the delay table
-xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.761 l=0.300 ad=2.831 as=2.831 pd=20.102 ps=20.102 $ band 1 step, sized from the delay table
+xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.334 l=0.300 ad=1.547 as=1.547 pd=11.248 ps=11.248 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=23.470 l=0.300 ad=6.806 as=6.806 pd=47.520 ps=47.520 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.928 l=0.300 ad=0.559 as=0.559 pd=4.436 ps=4.436 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.480 l=0.300 ad=2.459 as=2.459 pd=17.540 ps=17.540 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
 xb_c2_n b_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.043 l=0.300 ad=0.303 as=0.303 pd=2.666 ps=2.666 $ band 2 step, sized from the delay table
 xb_c2_p b_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.641 l=0.300 ad=1.346 as=1.346 pd=9.862 ps=9.862 $ band 2 step, sized from the delay table
 xb_c3_n b_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.616 l=0.300 ad=0.179 as=0.179 pd=1.813 ps=1.813 $ band 3 step, sized from the delay table
@@ -112,8 +112,8 @@ xtrim_off vdd node_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=15 ad=0.122
 
 * HALF CELL B UNITS
 * Positions 1 to 31 take the lower port and 33 to 61 the upper one.
-xb_lower lower node_b lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units of renquad_stage's size
-xb_upper upper node_b upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 15 units of renquad_stage's size
+xb_lower lower node_b lower vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
+xb_upper upper node_b upper vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 m=15 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 15 units of renquad_stage's size
 
 * OUTPUT INVERTERS
 xo1_n out_b node_b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ small, keeps node B light

@@ -53,10 +53,10 @@ xa_in_p node_a in a_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 * the slow node. A pmos limiter has its nmos partner's length, so the two track in temperature.
 xa_base_n a_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.530 l=0.300 ad=0.154 as=0.154 pd=1.639 ps=1.639 $ always on, sets band 9
 xa_base_p a_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.457 l=0.300 ad=0.423 as=0.423 pd=3.494 ps=3.494 $ always on, sets band 9
-xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.040 l=0.300 ad=1.462 as=1.462 pd=10.660 ps=10.660 $ band 0 step, over twice the table size because the input pair holds band 0
-xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=22.175 l=0.300 ad=6.431 as=6.431 pd=44.930 ps=44.930 $ band 0 step, over twice the table size because the input pair holds band 0
-xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=2.219 l=0.300 ad=0.643 as=0.643 pd=5.017 ps=5.017 $ band 1 step, sized from the delay table
-xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.761 l=0.300 ad=2.831 as=2.831 pd=20.102 ps=20.102 $ band 1 step, sized from the delay table
+xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.334 l=0.300 ad=1.547 as=1.547 pd=11.248 ps=11.248 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=23.470 l=0.300 ad=6.806 as=6.806 pd=47.520 ps=47.520 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.928 l=0.300 ad=0.559 as=0.559 pd=4.436 ps=4.436 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.480 l=0.300 ad=2.459 as=2.459 pd=17.540 ps=17.540 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
 xa_c2_n a_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.043 l=0.300 ad=0.303 as=0.303 pd=2.666 ps=2.666 $ band 2 step, sized from the delay table
 xa_c2_p a_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.641 l=0.300 ad=1.346 as=1.346 pd=9.862 ps=9.862 $ band 2 step, sized from the delay table
 xa_c3_n a_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.616 l=0.300 ad=0.179 as=0.179 pd=1.813 ps=1.813 $ band 3 step, sized from the delay table
@@ -80,38 +80,38 @@ ca_node node_a vss 3f $ wire estimate, node spans the unit array
 * HALF CELL A FINE UNITS
 * A unit's channel is its position's unit net from the code driver, grounded when the position
 * is on and at the supply when it is parked.
-xf0_u unit_0 node_a unit_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf2_u unit_2 node_a unit_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf4_u unit_4 node_a unit_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf6_u unit_6 node_a unit_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf8_u unit_8 node_a unit_8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf10_u unit_10 node_a unit_10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf12_u unit_12 node_a unit_12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf14_u unit_14 node_a unit_14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf16_u unit_16 node_a unit_16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf18_u unit_18 node_a unit_18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf20_u unit_20 node_a unit_20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf22_u unit_22 node_a unit_22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf24_u unit_24 node_a unit_24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf26_u unit_26 node_a unit_26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf28_u unit_28 node_a unit_28 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf30_u unit_30 node_a unit_30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf32_u unit_32 node_a unit_32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf34_u unit_34 node_a unit_34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf36_u unit_36 node_a unit_36 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf38_u unit_38 node_a unit_38 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf40_u unit_40 node_a unit_40 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf42_u unit_42 node_a unit_42 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf44_u unit_44 node_a unit_44 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf46_u unit_46 node_a unit_46 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf48_u unit_48 node_a unit_48 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf50_u unit_50 node_a unit_50 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf52_u unit_52 node_a unit_52 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf54_u unit_54 node_a unit_54 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf56_u unit_56 node_a unit_56 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf58_u unit_58 node_a unit_58 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf60_u unit_60 node_a unit_60 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf62_u unit_62 node_a unit_62 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf0_u unit_0 node_a unit_0 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf2_u unit_2 node_a unit_2 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf4_u unit_4 node_a unit_4 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf6_u unit_6 node_a unit_6 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf8_u unit_8 node_a unit_8 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf10_u unit_10 node_a unit_10 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf12_u unit_12 node_a unit_12 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf14_u unit_14 node_a unit_14 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf16_u unit_16 node_a unit_16 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf18_u unit_18 node_a unit_18 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf20_u unit_20 node_a unit_20 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf22_u unit_22 node_a unit_22 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf24_u unit_24 node_a unit_24 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf26_u unit_26 node_a unit_26 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf28_u unit_28 node_a unit_28 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf30_u unit_30 node_a unit_30 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf32_u unit_32 node_a unit_32 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf34_u unit_34 node_a unit_34 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf36_u unit_36 node_a unit_36 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf38_u unit_38 node_a unit_38 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf40_u unit_40 node_a unit_40 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf42_u unit_42 node_a unit_42 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf44_u unit_44 node_a unit_44 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf46_u unit_46 node_a unit_46 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf48_u unit_48 node_a unit_48 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf50_u unit_50 node_a unit_50 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf52_u unit_52 node_a unit_52 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf54_u unit_54 node_a unit_54 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf56_u unit_56 node_a unit_56 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf58_u unit_58 node_a unit_58 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf60_u unit_60 node_a unit_60 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf62_u unit_62 node_a unit_62 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
 
 * HALF CELL B INPUT PAIR
 * Driven straight from node A, so node B moves against node A on every edge.
@@ -121,10 +121,10 @@ xb_in_p node_b node_a b_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 * HALF CELL B BAND CELLS
 xb_base_n b_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.530 l=0.300 ad=0.154 as=0.154 pd=1.639 ps=1.639 $ always on, sets band 9
 xb_base_p b_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.457 l=0.300 ad=0.423 as=0.423 pd=3.494 ps=3.494 $ always on, sets band 9
-xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.040 l=0.300 ad=1.462 as=1.462 pd=10.660 ps=10.660 $ band 0 step, over twice the table size because the input pair holds band 0
-xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=22.175 l=0.300 ad=6.431 as=6.431 pd=44.930 ps=44.930 $ band 0 step, over twice the table size because the input pair holds band 0
-xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=2.219 l=0.300 ad=0.643 as=0.643 pd=5.017 ps=5.017 $ band 1 step, sized from the delay table
-xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.761 l=0.300 ad=2.831 as=2.831 pd=20.102 ps=20.102 $ band 1 step, sized from the delay table
+xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.334 l=0.300 ad=1.547 as=1.547 pd=11.248 ps=11.248 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=23.470 l=0.300 ad=6.806 as=6.806 pd=47.520 ps=47.520 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.928 l=0.300 ad=0.559 as=0.559 pd=4.436 ps=4.436 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.480 l=0.300 ad=2.459 as=2.459 pd=17.540 ps=17.540 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
 xb_c2_n b_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.043 l=0.300 ad=0.303 as=0.303 pd=2.666 ps=2.666 $ band 2 step, sized from the delay table
 xb_c2_p b_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.641 l=0.300 ad=1.346 as=1.346 pd=9.862 ps=9.862 $ band 2 step, sized from the delay table
 xb_c3_n b_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.616 l=0.300 ad=0.179 as=0.179 pd=1.813 ps=1.813 $ band 3 step, sized from the delay table
@@ -163,37 +163,37 @@ xtrim4_bp yt_4 trim_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.12
 xtrim4_u yt_4 node_b yt_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units, binary weight
 
 * HALF CELL B FINE UNITS
-xf1_u unit_1 node_b unit_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf3_u unit_3 node_b unit_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf5_u unit_5 node_b unit_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf7_u unit_7 node_b unit_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf9_u unit_9 node_b unit_9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf11_u unit_11 node_b unit_11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf13_u unit_13 node_b unit_13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf15_u unit_15 node_b unit_15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf17_u unit_17 node_b unit_17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf19_u unit_19 node_b unit_19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf21_u unit_21 node_b unit_21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf23_u unit_23 node_b unit_23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf25_u unit_25 node_b unit_25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf27_u unit_27 node_b unit_27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf29_u unit_29 node_b unit_29 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf31_u unit_31 node_b unit_31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf33_u unit_33 node_b unit_33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf35_u unit_35 node_b unit_35 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf37_u unit_37 node_b unit_37 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf39_u unit_39 node_b unit_39 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf41_u unit_41 node_b unit_41 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf43_u unit_43 node_b unit_43 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf45_u unit_45 node_b unit_45 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf47_u unit_47 node_b unit_47 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf49_u unit_49 node_b unit_49 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf51_u unit_51 node_b unit_51 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf53_u unit_53 node_b unit_53 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf55_u unit_55 node_b unit_55 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf57_u unit_57 node_b unit_57 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf59_u unit_59 node_b unit_59 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
-xf61_u unit_61 node_b unit_61 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit gate load, l=0.29 sets the fine range
+xf1_u unit_1 node_b unit_1 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf3_u unit_3 node_b unit_3 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf5_u unit_5 node_b unit_5 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf7_u unit_7 node_b unit_7 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf9_u unit_9 node_b unit_9 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf11_u unit_11 node_b unit_11 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf13_u unit_13 node_b unit_13 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf15_u unit_15 node_b unit_15 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf17_u unit_17 node_b unit_17 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf19_u unit_19 node_b unit_19 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf21_u unit_21 node_b unit_21 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf23_u unit_23 node_b unit_23 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf25_u unit_25 node_b unit_25 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf27_u unit_27 node_b unit_27 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf29_u unit_29 node_b unit_29 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf31_u unit_31 node_b unit_31 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf33_u unit_33 node_b unit_33 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf35_u unit_35 node_b unit_35 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf37_u unit_37 node_b unit_37 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf39_u unit_39 node_b unit_39 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf41_u unit_41 node_b unit_41 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf43_u unit_43 node_b unit_43 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf45_u unit_45 node_b unit_45 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf47_u unit_47 node_b unit_47 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf49_u unit_49 node_b unit_49 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf51_u unit_51 node_b unit_51 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf53_u unit_53 node_b unit_53 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf55_u unit_55 node_b unit_55 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf57_u unit_57 node_b unit_57 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf59_u unit_59 node_b unit_59 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf61_u unit_61 node_b unit_61 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
 
 * OUTPUT INVERTERS
 xo1_n out_b node_b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ small, keeps node B light

@@ -326,11 +326,11 @@ def with_units(text, sizes):
 def with_fixed_units(text, sizes):
     """The fixed stage's merged units resized alike."""
     text, count = FIXED_UNIT_LINE.subn(
-        lambda match: "%s %s %s" % (match.group(1), geometry(*sizes[match.group(2)]).replace(" ad=", " %s ad=" % match.group(3)), ""),
+        lambda match: "%s %s" % (match.group(1), geometry(*sizes[match.group(2)]).replace(" ad=", " %s ad=" % match.group(3))),
         text)
     if count != 4:
         raise RuntimeError("%d merged unit groups found in the fixed stage, 4 expected" % count)
-    return text.replace(" \n", "\n")
+    return text
 
 
 def charge_deck(header, sizes):
@@ -395,7 +395,7 @@ def report_units(found):
 
 
 def units(args):
-    with open(STAGE_PATH) as handle:
+    with open(args.stage) as handle:
         text = handle.read()
     sizes = unit_sizes(text)
     if args.a:
@@ -482,6 +482,7 @@ def main():
     unit.add_argument("workdir")
     unit.add_argument("--a", type=float, nargs=2, metavar=("W", "L"), help="node A unit, else as in the stage")
     unit.add_argument("--b", type=float, nargs=2, metavar=("W", "L"), help="node B unit, else as in the stage")
+    unit.add_argument("--stage", default=STAGE_PATH, help="stage netlist to start from")
     unit.add_argument("--bands", type=int, nargs="*", default=list(range(BANDS)))
     unit.add_argument("--step-ps", type=float, default=2.0, help="largest time step")
     unit.add_argument("--name", default="units")

@@ -81,3 +81,10 @@ and 2 ps steps without bypass (runs `s0_tt` and `s0_ss`, schematic).
 
 The line sweep through signoff's own netlist of the listed cells (tt, band 0) read 822.9 ps at code 0
 and 984.8 ps at code 63 (run `lean_sweep_tt0`, schematic).
+
+## Trim carry
+
+With each trim bit's buffer sized with its weight, the trim bench (stage 1 through trims 0, 7, 8, 15,
+16, 17 and 31) reads its smallest step at 0.73 ps at tt, 0.63 ps at ss and 0.84 ps at ff, against -2.43,
+-2.41 and -1.95 ps on the carry into the 16-unit bit before (runs `trim_u3_tt`, `trim_u3_ss` and
+`trim_u3_ff`, schematic, on the line with the fine units of the next note, stage-fine-even.md).

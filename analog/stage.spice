@@ -80,38 +80,38 @@ ca_node node_a vss 3f $ wire estimate, node spans the unit array
 * HALF CELL A FINE UNITS
 * A unit's channel is its position's unit net from the code driver, grounded when the position
 * is on and at the supply when it is parked.
-xf0_u unit_0 node_a unit_0 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf2_u unit_2 node_a unit_2 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf4_u unit_4 node_a unit_4 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf6_u unit_6 node_a unit_6 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf8_u unit_8 node_a unit_8 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf10_u unit_10 node_a unit_10 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf12_u unit_12 node_a unit_12 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf14_u unit_14 node_a unit_14 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf16_u unit_16 node_a unit_16 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf18_u unit_18 node_a unit_18 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf20_u unit_20 node_a unit_20 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf22_u unit_22 node_a unit_22 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf24_u unit_24 node_a unit_24 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf26_u unit_26 node_a unit_26 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf28_u unit_28 node_a unit_28 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf30_u unit_30 node_a unit_30 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf32_u unit_32 node_a unit_32 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf34_u unit_34 node_a unit_34 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf36_u unit_36 node_a unit_36 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf38_u unit_38 node_a unit_38 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf40_u unit_40 node_a unit_40 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf42_u unit_42 node_a unit_42 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf44_u unit_44 node_a unit_44 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf46_u unit_46 node_a unit_46 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf48_u unit_48 node_a unit_48 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf50_u unit_50 node_a unit_50 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf52_u unit_52 node_a unit_52 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf54_u unit_54 node_a unit_54 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf56_u unit_56 node_a unit_56 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf58_u unit_58 node_a unit_58 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf60_u unit_60 node_a unit_60 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
-xf62_u unit_62 node_a unit_62 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, a rising step equal to a node B unit\'s
+xf0_u unit_0 node_a unit_0 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf2_u unit_2 node_a unit_2 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf4_u unit_4 node_a unit_4 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf6_u unit_6 node_a unit_6 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf8_u unit_8 node_a unit_8 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf10_u unit_10 node_a unit_10 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf12_u unit_12 node_a unit_12 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf14_u unit_14 node_a unit_14 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf16_u unit_16 node_a unit_16 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf18_u unit_18 node_a unit_18 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf20_u unit_20 node_a unit_20 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf22_u unit_22 node_a unit_22 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf24_u unit_24 node_a unit_24 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf26_u unit_26 node_a unit_26 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf28_u unit_28 node_a unit_28 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf30_u unit_30 node_a unit_30 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf32_u unit_32 node_a unit_32 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf34_u unit_34 node_a unit_34 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf36_u unit_36 node_a unit_36 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf38_u unit_38 node_a unit_38 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf40_u unit_40 node_a unit_40 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf42_u unit_42 node_a unit_42 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf44_u unit_44 node_a unit_44 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf46_u unit_46 node_a unit_46 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf48_u unit_48 node_a unit_48 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf50_u unit_50 node_a unit_50 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf52_u unit_52 node_a unit_52 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf54_u unit_54 node_a unit_54 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf56_u unit_56 node_a unit_56 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf58_u unit_58 node_a unit_58 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf60_u unit_60 node_a unit_60 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf62_u unit_62 node_a unit_62 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
 
 * HALF CELL B INPUT PAIR
 * Driven straight from node A, so node B moves against node A on every edge.
@@ -163,37 +163,37 @@ xtrim4_bp yt_4 trim_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.12
 xtrim4_u yt_4 node_b yt_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units, binary weight
 
 * HALF CELL B FINE UNITS
-xf1_u unit_1 node_b unit_1 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf3_u unit_3 node_b unit_3 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf5_u unit_5 node_b unit_5 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf7_u unit_7 node_b unit_7 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf9_u unit_9 node_b unit_9 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf11_u unit_11 node_b unit_11 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf13_u unit_13 node_b unit_13 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf15_u unit_15 node_b unit_15 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf17_u unit_17 node_b unit_17 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf19_u unit_19 node_b unit_19 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf21_u unit_21 node_b unit_21 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf23_u unit_23 node_b unit_23 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf25_u unit_25 node_b unit_25 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf27_u unit_27 node_b unit_27 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf29_u unit_29 node_b unit_29 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf31_u unit_31 node_b unit_31 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf33_u unit_33 node_b unit_33 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf35_u unit_35 node_b unit_35 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf37_u unit_37 node_b unit_37 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf39_u unit_39 node_b unit_39 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf41_u unit_41 node_b unit_41 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf43_u unit_43 node_b unit_43 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf45_u unit_45 node_b unit_45 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf47_u unit_47 node_b unit_47 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf49_u unit_49 node_b unit_49 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf51_u unit_51 node_b unit_51 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf53_u unit_53 node_b unit_53 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf55_u unit_55 node_b unit_55 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf57_u unit_57 node_b unit_57 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf59_u unit_59 node_b unit_59 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
-xf61_u unit_61 node_b unit_61 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.355 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.355, a rising step equal to a node A unit\'s
+xf1_u unit_1 node_b unit_1 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf3_u unit_3 node_b unit_3 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf5_u unit_5 node_b unit_5 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf7_u unit_7 node_b unit_7 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf9_u unit_9 node_b unit_9 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf11_u unit_11 node_b unit_11 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf13_u unit_13 node_b unit_13 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf15_u unit_15 node_b unit_15 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf17_u unit_17 node_b unit_17 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf19_u unit_19 node_b unit_19 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf21_u unit_21 node_b unit_21 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf23_u unit_23 node_b unit_23 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf25_u unit_25 node_b unit_25 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf27_u unit_27 node_b unit_27 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf29_u unit_29 node_b unit_29 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf31_u unit_31 node_b unit_31 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf33_u unit_33 node_b unit_33 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf35_u unit_35 node_b unit_35 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf37_u unit_37 node_b unit_37 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf39_u unit_39 node_b unit_39 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf41_u unit_41 node_b unit_41 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf43_u unit_43 node_b unit_43 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf45_u unit_45 node_b unit_45 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf47_u unit_47 node_b unit_47 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf49_u unit_49 node_b unit_49 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf51_u unit_51 node_b unit_51 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf53_u unit_53 node_b unit_53 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf55_u unit_55 node_b unit_55 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf57_u unit_57 node_b unit_57 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf59_u unit_59 node_b unit_59 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf61_u unit_61 node_b unit_61 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
 
 * OUTPUT INVERTERS
 xo1_n out_b node_b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ small, keeps node B light

@@ -65,8 +65,9 @@ estimates, from the schematic. The corner ss cold is ss at 1.71 V and -40 C.
 - Attempt 2 (`u2`) moved the ratio to sit across the corners, cut the range by about 5% to lower the
   largest step at ff, and took drive from the band 1 cell into the band 0 cell. Bands 0 to 2 then
   overlapped by 10.2 and 10.4 codes at ss cold, but bands 2 and 3 fell to 8.5 codes.
-- Attempt 3 (`u3`) put 3% of the range back and moved the ratio further towards node B. It is the
-  sizing in the tree.
+- Attempt 3 (`u3`) put 3% of the range back and moved the ratio further towards node B.
+- Attempt 4 (`u4`) shortened the node B units from 0.355 to 0.340 um (about 5% less switched charge),
+  because on the line the largest step at ff is a node B step (below). It is the sizing in the tree.
 
 ## Blocks bench on attempt 3
 
@@ -97,7 +98,25 @@ band 9 from code 1 to 2. Band 9 at ff starts at 2.359 ns and its mean step there
 steps at ff alone would leave 12.2 ps. The ratio spreads from 1.12 at ss (125 C) to 0.87 at ff
 (-40 C), which leaves the best common sizing near 12.9 ps at ff. A real margin needs a range about 3%
 smaller in the top bands, which the overlap of bands 2 and 3 in the cold (10.1 codes) would have to
-give. We stopped after three attempts.
+give.
+
+## Attempt 4 on the blocks bench
+
+Node B units of 0.42 by 0.340 um, everything else as attempt 3 (runs `b_tt`, `b_ss`, `b_ff`, `b_ss_cold`
+and `b_ff_high`, same bench and crossing configuration, schematic).
+
+| Figure | Limit | tt | ss | ff | ss cold | ff high passives |
+|---|---|---|---|---|---|---|
+| line_min_ns | at most 1.25 | 0.824 | 1.067 | 0.635 | 1.041 | 0.636 |
+| line_max_ns | at least 2.5 | 4.148 | 5.639 | 3.072 | 5.542 | 3.086 |
+| band_overlap_codes | at least 8 | 19.47 | 15.61 | 17.49 | 8.90 | 17.91 |
+| fine_step_max_ps | at most 13 | 10.90 | 11.49 | 12.57 | 9.37 | 11.94 |
+| fine_step_min_ps | at least 0.1 | 2.44 | 3.08 | 1.87 | 2.42 | 1.86 |
+| CPU minutes | | 8.8 | 10.3 | 7.9 | 10.6 | 23.0 |
+
+fine_step is met at every corner, with 0.43 ps to spare at ff. The price is the overlap at ss cold,
+8.90 codes against 10.09 for attempt 3, still above the 8 of the row. Band 0 code 0 at ss stays at
+1.067 ns and band 9 code 63 at ff at 3.07 ns, inside the 12% margins.
 
 ## Duty
 

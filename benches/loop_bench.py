@@ -30,12 +30,15 @@ COARSE_STEP_PS = 25.0
 # coarse estimate's error) to the 775 MHz lock plus this many above it.
 MODEL_CODES_BELOW, MODEL_CODES_ABOVE = 12, 4
 MODEL_HOLD = 3
+RESTART_UP = 15                # reset value of the restart table's up entries (rtl/renquad_ctrl_table.sv)
 
 
 def model_codes(band_codes, band_delays_ns, coarse_code, period_s=PERIOD_S, step_period_s=STEP_PERIOD_S):
-    """Codes of the locking band that the acquisition and the period step can visit.
+    """Codes of the locking band that the acquisition and the period step can visit, and the codes of
+    the band above when the period step's slew runs past code 63.
 
     The slew of the period step is taken from the coarse sweep's smallest mean step between its codes.
+    A slew past the top moves the logic one band up, to the restart table's reset code of that pair.
     """
     codes, delays = map(list, (band_codes, band_delays_ns))
     steps = [(delays[k + 1] - delays[k]) / (codes[k + 1] - codes[k]) for k in range(len(codes) - 1)]
@@ -43,8 +46,11 @@ def model_codes(band_codes, band_delays_ns, coarse_code, period_s=PERIOD_S, step
         raise ValueError(f"the coarse sweep's delays do not rise with the code: {delays}")
     slew = math.ceil((step_period_s - period_s) * 1e9 / min(steps))
     low = max(0, coarse_code - MODEL_CODES_BELOW)
-    high = min(63, coarse_code + slew + MODEL_CODES_ABOVE)
-    return list(range(low, high + 1))
+    top = coarse_code + slew + MODEL_CODES_ABOVE
+    above = []
+    if top > 63:
+        above = list(range(max(0, RESTART_UP - MODEL_CODES_ABOVE), RESTART_UP + (top - 63) + MODEL_CODES_ABOVE + 1))
+    return list(range(low, min(63, top) + 1)), above
 
 
 def lock_point(env, folder, lock_ns=LOCK_DELAY_NS):
@@ -65,23 +71,31 @@ def lock_point(env, folder, lock_ns=LOCK_DELAY_NS):
     return band, code, coarse, offset_ps, window
 
 
-def model_table(env, folder, band, codes):
-    """The model's codes of the locking band at the loop's clock and time step, without device bypass.
+def model_table(env, folder, band, codes, above=()):
+    """The model's codes of the locking band, and of the band above where the period step reaches it, at
+    the loop's clock and time step, without device bypass.
 
     The blocks bench's 25 ps steps and long period read the delay about 7 ps long against this loop.
     """
-    table = line_sweep.sweep(env["header"], env["netlist"], folder / "model_line", env["corner"], bands=[band], jobs=1,
-                             codes=codes, step_ps=PERIOD_S / 200 * 1e12, period_ns=PERIOD_S * 1e9, hold=MODEL_HOLD,
-                             bypass=False)
-    return {key: table[key] for key in ("band", "code", "delay_ns")}
+    table = {"band": [], "code": [], "delay_ns": []}
+    for swept, swept_codes in ((band, codes), (band + 1, above)):
+        if not swept_codes:
+            continue
+        part = line_sweep.sweep(env["header"], env["netlist"], folder / "model_line", env["corner"], bands=[swept],
+                                jobs=1, codes=swept_codes, step_ps=PERIOD_S / 200 * 1e12, period_ns=PERIOD_S * 1e9,
+                                hold=MODEL_HOLD, bypass=False)
+        for key in table:
+            table[key] += list(part[key])
+    return table
 
 
 def model_lock_code(table, band):
     """The whole code of the model's sweep nearest 1.25 ns, which must have room below it for the preset."""
-    lock_band, code = loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], LOCK_DELAY_NS)
-    if lock_band != band:
-        raise ValueError(f"the model's sweep locks in band {lock_band}, not the coarse band {band}")
-    swept = set(table["code"])
+    rows = [(b, c, d) for b, c, d in zip(table["band"], table["code"], table["delay_ns"]) if b == band]
+    if not rows:
+        raise ValueError(f"the model's sweep holds no code of the coarse band {band}")
+    _, code = loop_deck.lock_point(*zip(*rows), LOCK_DELAY_NS)
+    swept = {c for _, c, _ in rows}
     needed = set(range(code - START_OFFSET_CODES - 1, code + 3))
     if not needed <= swept:
         raise ValueError(f"the model's sweep (codes {min(swept)} to {max(swept)}) does not hold the acquisition's "
@@ -104,7 +118,8 @@ def transistor_runs(env, folder, band, coarse_code, coarse):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         _, step_deck = decks(env, band, 0, coarse_code)
         step = pool.submit(step_deck.run, folder / "step")
-        table = model_table(env, folder, band, model_codes(coarse["codes"], coarse["delays_ns"], coarse_code))
+        codes, above = model_codes(coarse["codes"], coarse["delays_ns"], coarse_code)
+        table = model_table(env, folder, band, codes, above)
         code = model_lock_code(table, band)
         acquisition_deck, _ = decks(env, band, code - START_OFFSET_CODES, coarse_code)
         acquisition = pool.submit(acquisition_deck.run, folder / "loop")

@@ -15,20 +15,29 @@ COARSE_NS = [1.1 + 0.005 * code for code in COARSE_CODES]
 
 
 def test_model_codes_cover_acquisition_and_step():
-    codes = loop_bench.model_codes(COARSE_CODES, COARSE_NS, 30)
+    codes, above = loop_bench.model_codes(COARSE_CODES, COARSE_NS, 30)
     # 12 below the estimate; the 775 MHz period is 40.3 ps longer, 9 codes of 5 ps, then 4 more
     assert codes == list(range(18, 30 + 9 + 4 + 1))
+    assert above == []
 
 
 def test_model_codes_follow_the_smallest_step():
     # a step of 2.5 ps between codes 16 and 32 doubles the slew
     delays = [1.1, 1.18, 1.22, 1.30, 1.375]
-    assert max(loop_bench.model_codes(COARSE_CODES, delays, 30)) == 30 + 17 + 4
+    assert max(loop_bench.model_codes(COARSE_CODES, delays, 30)[0]) == 30 + 17 + 4
 
 
 def test_model_codes_stay_in_the_band():
-    assert loop_bench.model_codes(COARSE_CODES, COARSE_NS, 5)[0] == 0
-    assert loop_bench.model_codes(COARSE_CODES, COARSE_NS, 58)[-1] == 63
+    assert loop_bench.model_codes(COARSE_CODES, COARSE_NS, 5)[0][0] == 0
+    assert loop_bench.model_codes(COARSE_CODES, COARSE_NS, 58)[0][-1] == 63
+
+
+def test_model_codes_reach_the_band_above():
+    # from code 54 the slew of 9 codes and 4 more end 4 past code 63, so the band above is swept from
+    # 4 below its restart code 15 to 4 past it plus the overflow
+    codes, above = loop_bench.model_codes(COARSE_CODES, COARSE_NS, 54)
+    assert codes == list(range(42, 64))
+    assert above == list(range(11, 15 + 4 + 4 + 1))
 
 
 def test_model_codes_refuse_a_falling_sweep():
@@ -54,7 +63,7 @@ def test_model_lock_code_needs_the_acquisition_codes():
         loop_bench.model_lock_code(sweep(range(22, 44)), 3)
     with pytest.raises(ValueError, match="does not hold"):
         loop_bench.model_lock_code(sweep(range(18, 32)), 3)
-    with pytest.raises(ValueError, match="not the coarse band"):
+    with pytest.raises(ValueError, match="no code of the coarse band"):
         loop_bench.model_lock_code(sweep(range(18, 44)), 4)
 
 

@@ -71,9 +71,9 @@ def lock_point(env, folder, lock_ns=LOCK_DELAY_NS):
     return band, code, coarse, offset_ps, window
 
 
-def model_table(env, folder, band, codes, above=()):
+def model_table(env, folder, band, codes, above=(), period=PERIOD_S, name="model_line"):
     """The model's codes of the locking band, and of the band above where the period step reaches it, at
-    the loop's clock and time step, without device bypass.
+    the loop's clock (or another period) and time step, without device bypass.
 
     The blocks bench's 25 ps steps and long period read the delay about 7 ps long against this loop.
     """
@@ -81,8 +81,8 @@ def model_table(env, folder, band, codes, above=()):
     for swept, swept_codes in ((band, codes), (band + 1, above)):
         if not swept_codes:
             continue
-        part = line_sweep.sweep(env["header"], env["netlist"], folder / "model_line", env["corner"], bands=[swept],
-                                jobs=1, codes=swept_codes, step_ps=PERIOD_S / 200 * 1e12, period_ns=PERIOD_S * 1e9,
+        part = line_sweep.sweep(env["header"], env["netlist"], folder / name, env["corner"], bands=[swept],
+                                jobs=1, codes=swept_codes, step_ps=period / 200 * 1e12, period_ns=period * 1e9,
                                 hold=MODEL_HOLD, bypass=False)
         for key in table:
             table[key] += list(part[key])
@@ -113,17 +113,20 @@ def decks(env, band, start, coarse_code, period=PERIOD_S):
 
 
 def transistor_runs(env, folder, band, coarse_code, coarse):
-    """The period step from the coarse estimate beside the model's sweep, then the acquisition from 8
-    codes below the sweep's lock code; returns the runs, the model's table and the lock code."""
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    """The period step from the coarse estimate beside the model's sweeps at 800 and 775 MHz, then the
+    acquisition from 8 codes below the 800 MHz sweep's lock code; returns the runs, both tables and the
+    lock code. The line's delay moves by about a picosecond between the two clocks, so the model takes
+    the cycles after the step from the 775 MHz sweep."""
+    codes, above = model_codes(coarse["codes"], coarse["delays_ns"], coarse_code)
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         _, step_deck = decks(env, band, 0, coarse_code)
         step = pool.submit(step_deck.run, folder / "step")
-        codes, above = model_codes(coarse["codes"], coarse["delays_ns"], coarse_code)
+        slow = pool.submit(model_table, env, folder, band, codes, above, STEP_PERIOD_S, "model_line_775")
         table = model_table(env, folder, band, codes, above)
         code = model_lock_code(table, band)
         acquisition_deck, _ = decks(env, band, code - START_OFFSET_CODES, coarse_code)
         acquisition = pool.submit(acquisition_deck.run, folder / "loop")
-        return {"loop": acquisition.result(), "step": step.result()}, table, code
+        return {"loop": acquisition.result(), "step": step.result()}, table, slow.result(), code
 
 
 def transistor_record(results, vdd):
@@ -142,10 +145,11 @@ def transistor_record(results, vdd):
     return record
 
 
-def model_record(folder, table, offset_ps, band, start_code, step_code, harmonic):
-    line = LineTable.from_rows(list(zip(table["band"], table["code"], table["delay_ns"])), partial=True)
+def model_record(folder, table, step_table, offset_ps, band, start_code, step_code, harmonic):
+    line, slow = (LineTable.from_rows(list(zip(t["band"], t["code"], t["delay_ns"])), partial=True)
+                  for t in (table, step_table))
     return runs.responses(folder / "model", line, offset_ps, band, start_code, step_code=step_code, step_after=1,
-                          harmonic=harmonic)
+                          harmonic=harmonic, step_table=slow)
 
 
 def run(env, folder, emit):
@@ -155,14 +159,14 @@ def run(env, folder, emit):
     emit("loop_lock_code_estimate", coarse_code)
     emit("loop_detector_offset_ps", offset_ps, "ps")
 
-    results, table, code = transistor_runs(env, folder, band, coarse_code, coarse)
+    results, table, step_table, code = transistor_runs(env, folder, band, coarse_code, coarse)
     emit("loop_lock_code", code)
     emit("loop_model_codes", len(table["code"]))
     for name, value in loop_deck.figures(results["loop"], PERIOD_S, vdd).items():
         emit(name, value)
 
     transistors = transistor_record(results, vdd)
-    model = model_record(folder, table, offset_ps, band, code - START_OFFSET_CODES, coarse_code, harmonic)
+    model = model_record(folder, table, step_table, offset_ps, band, code - START_OFFSET_CODES, coarse_code, harmonic)
     (folder / "records.json").write_text(json.dumps({"transistors": transistors, "model": model}) + "\n")
     figure, details = agreement.model_step_error_pct(transistors, model)
     for response, shares in details.items():

@@ -53,6 +53,9 @@ class Scenario:
     wake_ns: float = WAKE_NS
     partial_table: bool = False         # rows of some bands only; codes in the others decide "decrease"
     harmonic: dict = None               # harmonic cell window from the blocks bench, None for the ideal cell
+    # Rows swept at another input period, [period_ps, rows]; the line's delay moves with the period
+    # (about 1 ps from 800 to 775 MHz at ff), so a period event switches to the rows of its period.
+    period_rows: list = dataclasses.field(default_factory=list)
 
     def save(self, path):
         Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
@@ -61,9 +64,13 @@ class Scenario:
     def load(cls, path):
         return cls(**json.loads(Path(path).read_text()))
 
-    def table(self):
-        return LineTable.from_rows(self.rows, partial=self.partial_table, delay_per_celsius=self.delay_per_celsius,
-                                   table_celsius=self.table_celsius)
+    def table(self, rows=None):
+        return LineTable.from_rows(self.rows if rows is None else rows, partial=self.partial_table,
+                                   delay_per_celsius=self.delay_per_celsius, table_celsius=self.table_celsius)
+
+    def tables(self):
+        """The table of each swept period, by the period in ps."""
+        return {round(float(period), 3): self.table(rows) for period, rows in self.period_rows}
 
 
 def table_writes(codes, first):
@@ -98,7 +105,8 @@ class Loop:
 
     def __init__(self, scenario):
         self.scenario = scenario
-        self.table = scenario.table()
+        self.base_table = self.table = scenario.table()
+        self.period_tables = scenario.tables()
         self.celsius = scenario.celsius
         self.clock = InputClock(scenario.period_ps, scenario.duty, START_PS)
         self.pipeline = deque([0] * scenario.extra_latency)
@@ -138,6 +146,7 @@ class Loop:
         kind = event["kind"]
         if kind == "period":
             self.clock.period_ps = float(event["period_ps"])
+            self.table = self.period_tables.get(round(self.clock.period_ps, 3), self.base_table)
         elif kind == "phase":
             self.clock.step_phase(float(event["step_ps"]))
         elif kind == "celsius":

@@ -67,12 +67,13 @@ def _check_preset(record, release, band, fine):
 
 # MODEL RESPONSES FOR THE AGREEMENT FIGURE
 def responses(logic, table, offset_ps, band, start_code, extra_latency=0, name="model", step_code=None,
-              step_after=TRACK_CYCLES, harmonic=None):
+              step_after=TRACK_CYCLES, harmonic=None, step_table=None):
     """Acquisition from start_code and the 800 to 775 MHz step, as the agreement figure takes them.
 
     The step run is released from step_code (start_code by default), and the step is launched on the
     first clk_div edge at least step_after cycles after the release at which the decision register
-    holds "decrease". Both should match the transistor runs they are compared with.
+    holds "decrease". Both should match the transistor runs they are compared with. step_table, swept
+    at the 775 MHz clock, serves the cycles after the step.
     """
     logic = _logic(logic)
     writes, release = preset_writes(band, start_code)
@@ -86,6 +87,7 @@ def responses(logic, table, offset_ps, band, start_code, extra_latency=0, name="
 
     step = _scenario(f"{name}_period_step", table, offset_ps, PERIOD_800_PS, writes=step_writes,
                      extra_latency=extra_latency, cycles=release + step_after + AFTER_CYCLES, harmonic=harmonic,
+                     period_rows=[] if step_table is None else [[PERIOD_775_PS, step_table.rows()]],
                      events=[{"kind": "period", "period_ps": PERIOD_775_PS,
                               "when": {"cycle": release + step_after, "decrease": True}}])
     result = logic.run(step)

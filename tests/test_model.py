@@ -423,6 +423,27 @@ def test_loop_feeds_the_window_and_holds_one_period_after_wake():
     assert empty.one_period == 0
 
 
+def test_period_event_switches_to_the_table_of_its_period(tmp_path):
+    # the 775 MHz rows read 1 ps longer than the 800 MHz ones
+    slow = [(band, code, delay + 1e-3) for band, code, delay in linear_rows()]
+    period = 1e6 / 775
+    scenario = Scenario(name="unit", rows=linear_rows(), period_ps=1250.0, reset_cycles=0,
+                        period_rows=[[period, slow]], events=[{"kind": "period", "period_ps": period, "when": {"cycle": 1}}])
+    scenario.save(tmp_path / "scenario.json")
+    loop = Loop(Scenario.load(tmp_path / "scenario.json"))
+    for fine in (20, 20, 20):
+        loop.plan()
+        loop.observe(outputs(0, fine))
+    assert loop.record["delay_ps"] == pytest.approx([1200.0, 1201.0, 1201.0])
+    # a period with no rows of its own keeps the loop's table
+    other = engine(events=[{"kind": "period", "period_ps": 1300.0, "when": {"cycle": 1}}],
+                   period_rows=[[period, slow]])
+    for fine in (20, 20):
+        other.plan()
+        other.observe(outputs(0, fine))
+    assert other.record["delay_ps"] == pytest.approx([1200.0, 1200.0])
+
+
 def test_scenario_file_keeps_the_window(tmp_path):
     window = measured((1250.0, 0.5, 650.0, 1900.0))
     Scenario(name="saved", rows=linear_rows(), period_ps=1250.0, harmonic=window).save(tmp_path / "scenario.json")

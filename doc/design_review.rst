@@ -261,3 +261,111 @@ Review of release 0.1 on transistors
        them, so a corner costs near 110 CPU minutes (107.9 to 116.6 in run ``ci5``) and the wall time
        of CI is set by the longer deck
        (``doc/notes/loop-step-plan.md``, README CPU time). Meeting 40 CPU minutes needs a cheaper deck.
+
+Review of release 0.2 on transistors
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Slews on the truncation-error step or at 100 or 50 steps a cycle moved the phase error by 1.25 to
+       1.7 ps, so finding 21's budget rested on a premise that failed. A loop corner cost about 110 CPU
+       minutes and CI took 80 to 114 minutes.
+     - no later release can land
+     - A leaner line (one code driver for S1 to S4, S0 and the tail tied to the rails), both decks stopped
+       9 cycles after their first reversal, the period-step deck beside the model's sweep, which covers
+       only the codes the decks visit.
+     - The leaner line takes the core from 2644 to 1933 devices and a divided cycle from 64.8 to 41.5 CPU
+       seconds (``doc/notes/line-lean.md``). The clean-clone run ``cifinal`` took 44 minutes on 8 cores,
+       the loop bench 53.0 and 52.3 CPU minutes at tt and ff; at ss it failed after 48.8 (the period step
+       reached band 1, which the model's sweep lacked; fixed after that run, README). CPU minutes of every
+       bench are in the README.
+   * - 23
+     - On the rising edge a node A unit moves the delay about 1.8 times as much as a node B unit, so
+       steps alternate about 14 and 8 ps and fine_step read 13.8, 14.0 and 14.2 ps.
+     - breaks fine_step
+     - Units sized by switched charge for equal rising-edge steps, at ss on codes 0 and 63 of every band
+       with the parked charge counted.
+     - blocks ``fine_step_max_ps`` 10.90, 11.49 and 12.57 ps at tt, ss and ff (run ``cifinal``), met.
+       Four sizing attempts in ``doc/notes/stage-fine-even.md``: the ratio of a node A step to a node B
+       step falls from 1.12 at ss to 0.87 at ff, so attempt 3 missed at ff by 0.01 ps and attempt 4
+       shortened the node B units. Done.
+   * - 24
+     - The line sweep read codes 0 to 2 and 61 to 63 only, at a 25 ps step that reads each delay about
+       7 ps long with about 1 ps of spread.
+     - fine rows can pass or fail on noise
+     - Codes 0 to 2, 31 to 33 and 61 to 63 of every band at a 12.5 ps cap without bypass, a step counted
+       in the window when either delay lies inside it.
+     - blocks ``fine_step_max_ps`` and ``fine_step_min_ps``; the resolution run ``res1-tt`` at 6.25 ps
+       moved no single step by more than 0.25 ps against ``sw1-tt`` at 12.5 ps
+       (``doc/notes/sweep-resolution.md``); ``tests/test_measure.py`` and ``tests/test_line_sweep.py``.
+       Done.
+   * - 25
+     - The loop decks and the model's line sweep both ran with device bypass, and the period-step deck's
+       pause and resume had never been compared with a reference.
+     - model_agreement unproven at ss
+     - No bypass in either. The step comparison covers both decks at tt and ss.
+     - ``make step-comparison`` on runs ``lt1`` and ``ls1``: codes identical and the detector error
+       within 0.00 ps in all four decks (``doc/notes/loop-step-plan.md``). Loop
+       ``model_step_error_pct`` without bypass: 1.8% at tt in run ``cifinal``; at ff 25.7%, because the line's delay is about 1 ps longer at the
+       775 MHz clock than at 800 MHz and the model took both from the 800 MHz sweep. The model now takes
+       the cycles after the step from a sweep at 775 MHz; replayed on the ff records of ``cifinal`` it
+       reads 2.6% (README). Open until a loop run at every corner on the final commit shows it.
+   * - 30
+     - Each trim bit had one minimum buffer for 1 to 16 units, so the carry into the 16-unit bit moved
+       the delay the wrong way.
+     - risks quad_spacing and calibration
+     - Buffers sized with their bit's weight.
+     - trim bench, own row ``trim_monotonic`` (at least 0.1 ps at every corner). Release 0.2 read -2.43,
+       -2.41 and -1.95 ps on that carry (runs ``tr1``), the leaner line 0.730, 0.638 and 0.840 ps as its
+       smallest step (runs ``tr2``, ``doc/notes/sweep-trim-carry.md``). In run ``cifinal``: 0.737, 0.623 and 0.834 ps. Done.
+   * - 31
+     - The dummies on det90 to det270 are 5.3 fF against detector pins of 10.4 and 11.3 fF, aux360's
+       dummy is labelled as a divider that is not there, and several sizing comments disagree with the
+       notes.
+     - second order (about 0.3 ps)
+     - Dummies from the measured pin charges and comments corrected before the line is drawn.
+     - Open. It comes with the close-out of the model's parameters, before release 0.3.
+   * - 32
+     - Lock comes two or three cycles before the first reversal, so a deck stopped 9 cycles after lock
+       ended before the comparison's interval.
+     - no loop figure at any corner
+     - Both decks stop 9 cycles after their first reversal, seen at the clk_div pauses.
+     - The deck reads the code in every clk_div low phase and stops after the ninth whole cycle past the
+       first fall after a rise; the bench checks that reversal against the one in the recorded codes.
+       ``tests/test_loop_deck.py`` runs the control lines on known code sequences. Loop bench at every
+       corner: lock 7 and 7 cycles, 2 codes, 2.64 and 2.27 ps, 2.69 and 4.83 ps at tt and ff (run ``cifinal``);
+       ss failed in that run for the reason of finding 22. Done at tt and ff.
+   * - 33
+     - A code driver with ports fine[62:0] unit[62:0] vdd vss puts vdd late on a long instance line,
+       where ngspice replaces a node named like a parameter.
+     - the fine code does nothing in every deck
+     - Supplies first in the port list.
+     - ``analog/code_driver.spice`` takes ``vdd vss`` first; blocks fine rows and the trim bench on the
+       leaner line (``doc/notes/line-lean.md``). Done.
+   * - 34
+     - The loop deck's register writes started at 26 ns, so at 400 MHz the preset never reached the
+       logic, and the dither jitter was judged only at 800 MHz.
+     - dither_jitter judged away from its worst case
+     - Writes timed from the input period, one acquisition at 400 MHz at every corner.
+     - ``make loop-400`` (runs ``l400_tt``, ``l400_ss``, ``l400_ff`` on the leaner line): lock 10, 9 and
+       10 cycles, 2 codes, static phase error 4.86, 2.86 and 0.23 ps, dither jitter 9.35, 10.43 and
+       9.71 ps (``doc/notes/loop-400.md``). The bench fails when the preset does not reach the logic.
+   * - 35
+     - At ss, 1.71 V, -40 C the overlap was 7.07 codes, and at ff, 1.89 V, -40 C with high passives a
+       fine step was -0.23 ps. At ff, 1.71 V, 125 C a 60% input at 2.5 ns moved tap360's high time by
+       462 ps.
+     - breaks band_overlap and fine_monotonic at crossings
+     - The fine-unit sizing meets band_overlap and fine_monotonic there as well. The duty memory stays a
+       listed row of the project's own.
+     - Sizing attempt 4 at ss, 1.71 V, -40 C: 8.90 codes of overlap; at ff, 1.89 V, -40 C with high
+       passives: smallest step 1.86 ps (runs ``b_ss_cold``, ``b_ff_high``, ``doc/notes/stage-fine-even.md``),
+       both met. The duty row stays pending. The crossings run of every block (release 1.0) is listed
+       in ``signoff/pending``.

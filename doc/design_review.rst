@@ -200,7 +200,7 @@ Review of release 0.1 on transistors
        sequence and the phase error of every cycle unchanged (run ``nobypass_ci4`` against ``ref_ci4``),
        while device bypass moved it by 1.05 ps, 0.05 ps over the tolerance. A loop without bypass
        (run ``ci6``) no longer matched the model's line table, which is swept with bypass, so bypass
-       stays on until both are swept without it.
+       stays on until both are swept without it. Since the close-out neither uses bypass (finding 25).
    * - 14
      - The detector's reference divider draws 3.6 uA in standby, a third of the standby power row.
      - spends a third of standby_power
@@ -260,7 +260,8 @@ Review of release 0.1 on transistors
        24 cycles it needs after the step), and the model's codes are swept at the loop's clock beside
        them, so a corner costs near 110 CPU minutes (107.9 to 116.6 in run ``ci5``) and the wall time
        of CI is set by the longer deck
-       (``doc/notes/loop-step-plan.md``, README CPU time). Meeting 40 CPU minutes needs a cheaper deck.
+       (``doc/notes/loop-step-plan.md``, README CPU time). Finding 22 took the loop to 52 to 53 CPU
+       minutes a corner with a leaner line and decks that stop on their first reversal (run ``cifinal``).
 
 Review of release 0.2 on transistors
 ------------------------------------

@@ -113,6 +113,10 @@ before the units were resized, `doc/notes/loop-400.md`) the acquisition locked i
 tt, ss and ff, with 2 codes, static phase errors of 4.86, 2.86 and 0.23 ps and dither jitter of 9.35,
 10.43 and 9.71 ps.
 
+The lock transient with the model drawn over the transistors (`doc/lock_transient.png`) is from the tt
+loop bench of run `cifinal`, and the tuning curves at the three corners (`doc/tuning_curves.png`) from
+its blocks bench. Both were drawn by `doc/plots.py`.
+
 ### CPU time
 
 Every bench prints `cpu_minutes`. The table lists them from the clean-clone `.ci/run` of commit `be7672f`

@@ -318,7 +318,7 @@ Review of release 0.2 on transistors
        ``model_step_error_pct`` without bypass: 1.8% at tt in run ``cifinal``; at ff 25.7%, because the line's delay is about 1 ps longer at the
        775 MHz clock than at 800 MHz and the model took both from the 800 MHz sweep. The model now takes
        the cycles after the step from a sweep at 775 MHz; replayed on the ff records of ``cifinal`` it
-       reads 2.6% (README). Open until a loop run at every corner on the final commit shows it.
+       reads 2.6%, and on the ss records of run ``ls5`` 1.70% (README). Open until a loop run at every corner on the final commit shows it.
    * - 30
      - Each trim bit had one minimum buffer for 1 to 16 units, so the carry into the 16-unit bit moved
        the delay the wrong way.
@@ -343,7 +343,8 @@ Review of release 0.2 on transistors
        first fall after a rise; the bench checks that reversal against the one in the recorded codes.
        ``tests/test_loop_deck.py`` runs the control lines on known code sequences. Loop bench at every
        corner: lock 7 and 7 cycles, 2 codes, 2.64 and 2.27 ps, 2.69 and 4.83 ps at tt and ff (run ``cifinal``);
-       ss failed in that run for the reason of finding 22. Done at tt and ff.
+       ss failed in that run for the reason of finding 22; run ``ls5`` with the fix locked in 8 cycles with 2
+       codes, 0.09 ps and 2.33 ps. Done at tt, ss and ff, not yet in one run of the final commit.
    * - 33
      - A code driver with ports fine[62:0] unit[62:0] vdd vss puts vdd late on a long instance line,
        where ngspice replaces a node named like a parameter.

@@ -318,7 +318,8 @@ Review of release 0.2 on transistors
        ``model_step_error_pct`` without bypass: 1.8% at tt in run ``cifinal``; at ff 25.7%, because the line's delay is about 1 ps longer at the
        775 MHz clock than at 800 MHz and the model took both from the 800 MHz sweep. The model now takes
        the cycles after the step from a sweep at 775 MHz; replayed on the ff records of ``cifinal`` it
-       reads 2.6%, and on the ss records of run ``ls5`` 1.70% (README). Open until a loop run at every corner on the final commit shows it.
+       reads 2.6%, on the ss records of run ``ls5`` 1.70% and on the tt records of
+       ``cifinal`` 0.45% (README). Open until a loop run at every corner on the final commit shows it.
    * - 30
      - Each trim bit had one minimum buffer for 1 to 16 units, so the carry into the 16-unit bit moved
        the delay the wrong way.

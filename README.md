@@ -78,7 +78,7 @@ The run `cifinal` ended SIGNOFF FAIL on two loop findings, which commits after i
   Replayed on run `cifinal`'s ff transistor records with a 775 MHz sweep of band 5 (run
   `ff775`), the model agreement reads 2.6% against the 25.74% that the same replay gives with the
   800 MHz sweep alone (commit `76502c8`). The same replay of run `ls5` at ss with a 775 MHz sweep of bands 0 and 1
-  (run `ss775`) reads 1.70%, as the bench did. No loop bench has run at any corner on the final commit.
+  (run `ss775`) reads 1.70%, as the bench did, and of `cifinal` at tt (run `tt775`) 0.45% against 1.79%. No loop bench has run at any corner on the final commit.
 
 
 What is still open:

@@ -32,5 +32,6 @@ The loop bench now sweeps the model's codes at the 775 MHz clock as well, beside
 and the model switches to that table when the period event fires (commit `76502c8`). Replayed on the
 transistor records of `cifinal` at ff with a 775 MHz sweep of band 5 (run `ff775`), the figure is 2.6%,
 against 25.74% from the same replay with the 800 MHz sweep alone. Replayed on run `ls5` at ss with a
-775 MHz sweep of bands 0 and 1 (run `ss775`), it stays at 1.70%. No loop bench of the final commit has
+775 MHz sweep of bands 0 and 1 (run `ss775`), it stays at 1.70%, and on `cifinal` at tt with a 775 MHz
+sweep of bands 2 and 3 (run `tt775`) it reads 0.45% against 1.79% with the 800 MHz sweep alone. No loop bench of the final commit has
 run yet.

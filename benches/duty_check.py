@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -192,15 +190,7 @@ def run_case(job):
     stem = os.path.join(workdir, "duty_%s_%dps_%d" % (case["corner"], round(case["period_ns"] * 1e3),
                                                        round(case["duty"] * 100)))
     text, launches = deck(header_path, netlist_path, line_path, case, stem + ".txt")
-    with open(stem + ".sp", "w") as handle:
-        handle.write(text)
-    if os.path.exists(stem + ".txt"):
-        os.remove(stem + ".txt")
-    with open(stem + ".log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", stem + ".sp"], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=workdir, env=line_sweep.environment(header_path)).returncode
-    if status != 0:
-        raise DutyError("ngspice failed on %s.sp (exit %d), see %s.log" % (stem, status, stem))
+    line_sweep.simulate(stem, text, header_path, workdir)
     wave, level = read_wave(stem + ".txt")
     result = case_figures(wave, level, [t * 1e-9 for t in launches], case["period_ns"] * 1e-9,
                           case["expected_ns"] * 1e-9)
@@ -237,7 +227,7 @@ def main():
         line_sweep.write_table(table, folder / "line" / "line_table.csv")
         duty = check(header, netlist, folder / "duty", corner, table)
     except (ValueError, RuntimeError) as error:
-        print("duty_check: failed after %.1f CPU minutes: %s" % (cpu_minutes(), error), file=sys.stderr)
+        print("duty_check: failed after %.1f CPU minutes: %s" % (line_sweep.cpu_minutes(), error), file=sys.stderr)
         return 1
     for case in duty["cases"]:
         shown = {name: "none" if case[name] is None else "%.1f" % case[name]
@@ -248,13 +238,8 @@ def main():
                                      case["missing_pulses"]), flush=True)
     for name in ("duty_high_error_ps", "tap_order_error_pct", "missing_pulses"):
         print("%s = %.6g" % (name, duty[name]), flush=True)
-    print("cpu_minutes = %.6g  $ min" % cpu_minutes(), flush=True)
+    print("cpu_minutes = %.6g  $ min" % line_sweep.cpu_minutes(), flush=True)
     return 0
-
-
-def cpu_minutes():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 if __name__ == "__main__":

@@ -243,6 +243,12 @@ def simulate(stem, text, header_path, workdir):
         raise SweepError("ngspice failed on %s.sp (exit %d), see %s.log" % (stem, status, stem))
 
 
+def cpu_minutes():
+    """CPU time of this process and every simulation it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def environment(header_path):
     env = dict(os.environ)
     beside = os.path.dirname(os.path.abspath(header_path))

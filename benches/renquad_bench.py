@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 sys.path.insert(0, str(ROOT))
 
+import line_sweep  # noqa: E402
 import measure  # noqa: E402
 from model import runs  # noqa: E402
 
@@ -26,12 +26,6 @@ def environment():
 
 def emit(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  $ {unit}" if unit else ""), flush=True)
-
-
-def cpu_minutes():
-    """CPU time of this script and every simulation it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 # BLOCKS
@@ -96,9 +90,9 @@ def main():
     try:
         blocks(env, folder) if bench == "blocks" else loop(env, folder)
     except (ValueError, RuntimeError, subprocess.CalledProcessError) as error:
-        print(f"renquad_bench: {bench} failed after {cpu_minutes():.1f} CPU minutes: {error}", file=sys.stderr)
+        print(f"renquad_bench: {bench} failed after {line_sweep.cpu_minutes():.1f} CPU minutes: {error}", file=sys.stderr)
         return 1
-    emit("cpu_minutes", cpu_minutes(), "min")
+    emit("cpu_minutes", line_sweep.cpu_minutes(), "min")
     return 0
 
 

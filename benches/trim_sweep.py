@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -120,7 +119,7 @@ def main():
                        os.environ["SIGNOFF_CORNER"])
         figures = trim_figures(result["trim"], result["delay_ns"])
     except (ValueError, RuntimeError) as error:
-        print("trim_sweep: failed after %.1f CPU minutes: %s" % (cpu_minutes(), error), file=sys.stderr)
+        print("trim_sweep: failed after %.1f CPU minutes: %s" % (line_sweep.cpu_minutes(), error), file=sys.stderr)
         return 1
     print("trim sweep: stage %d, band %d, fine code %d, %.4g ns clock" % (
         result["stage"], result["band"], result["code"], result["period_ns"]), flush=True)
@@ -130,13 +129,8 @@ def main():
         print("trim %d to %d: %.3f ps" % (trim, trim + 1, step), flush=True)
     for name in ("trim_step_min_ps", "trim_step_max_ps", "trim_range_ps"):
         print("%s = %.6g  $ ps" % (name, figures[name]), flush=True)
-    print("cpu_minutes = %.6g  $ min" % cpu_minutes(), flush=True)
+    print("cpu_minutes = %.6g  $ min" % line_sweep.cpu_minutes(), flush=True)
     return 0
-
-
-def cpu_minutes():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 if __name__ == "__main__":

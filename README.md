@@ -32,8 +32,10 @@ This is the close-out of release 0.2. The line is leaner: one code driver per fi
 (`analog/fixed_stage.spice`), and trim buffers sized with their bit's weight. The fine units are sized
 by their switched charge for equal rising-edge steps from both slow nodes. The loop decks and the
 model's line sweep run without device bypass, and both decks stop nine divided cycles after their first
-reversal. Every failing item is on the pending list (`signoff/pending`), so the verdict with that list is
-SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+reversal. The pending list (`signoff/pending`) holds every item that is not met or not built. The last
+clean-clone run (`cifinal`, below) ended SIGNOFF FAIL on two loop findings that were fixed after it, and
+no whole run of the final commit has been made, so SIGNOFF OPEN is expected but not yet seen. Only SIGNOFF
+PASS is signed off.
 
 Every figure below is from the schematic netlists, with junction areas and estimated wire loads, or from
 the model where the table says so. Nothing is from an extracted layout. The figures come from the

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/renquad.toml
 SIM := build/signoff/renquad.sim
 
-.PHONY: deps test ci signoff loop loop-400 blocks logic behavioural-loop step-comparison plots clean
+.PHONY: deps test ci signoff loop loop-400 band-moves blocks logic behavioural-loop step-comparison plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -38,6 +38,17 @@ loop-400: deps
 	    > build/loop400.$$corner.log 2>&1 & \
 	done; wait
 	grep -H "=" build/loop400.*.log
+
+# BAND MOVES
+# The loop preset one band off lock near a code end, a move down and a move up at each corner, run
+# long enough to lock after the move. Each prints its phase jump and its cycles to lock.
+band-moves: deps
+	mkdir -p build
+	for corner in tt ss ff; do \
+	  RENQUAD_LOOP_BAND_MOVES=1 $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --out $(SIM).moves.$$corner \
+	    > build/moves.$$corner.log 2>&1 & \
+	done; wait
+	grep -H "band move\|=" build/moves.*.log
 
 # STEP COMPARISON
 # Both loop decks of the bench against the same decks at 200 steps a cycle from the start, at tt and

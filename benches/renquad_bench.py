@@ -74,7 +74,11 @@ def loop(env, folder):
     # A make target sets the input rate to record the slow end of the range. Sign-off leaves it unset,
     # and a loop run at another rate prints no model agreement, so its row fails there.
     megahertz = float(os.environ.get("RENQUAD_LOOP_INPUT_MHZ", "800"))
-    if megahertz == 800:
+    if os.environ.get("RENQUAD_LOOP_BAND_MOVES"):
+        import band_moves
+        print("loop: band moves down and up from presets one band off lock, no model", flush=True)
+        band_moves.run(env, folder, emit)
+    elif megahertz == 800:
         loop_bench.run(env, folder, emit)
     else:
         print(f"loop at {megahertz:g} MHz: acquisition only", flush=True)

@@ -22,21 +22,25 @@ module renquad_ctrl (
     output logic [1:0]  qsel,
     output logic        qswap,
     output logic        qen,
+    output logic        restart,
     output logic        locked,
     output logic        cal_done,
     output logic        cal_fail
 );
 
-    // RESET AND WAKE
+    // RESET, WAKE AND RESTART REQUEST
     logic reset_n;
     logic wake_pending;
+    logic search_restart;
 
     renquad_ctrl_reset reset (
-        .clk_div      (clk_div),
-        .rst_n        (rst_n),
-        .div_rst      (div_rst),
-        .reset_n      (reset_n),
-        .wake_pending (wake_pending)
+        .clk_div        (clk_div),
+        .rst_n          (rst_n),
+        .div_rst        (div_rst),
+        .search_restart (search_restart),
+        .reset_n        (reset_n),
+        .wake_pending   (wake_pending),
+        .restart        (restart)
     );
 
     // REGISTERS
@@ -98,6 +102,10 @@ module renquad_ctrl (
     // RESTART TABLE
     logic [5:0] restart_up_code;
     logic [5:0] restart_down_code;
+    logic       tracking_step;
+    logic       band_move;
+    logic [4:0] move_entry;
+    logic       loss_of_lock;
 
     renquad_ctrl_table restart_codes (
         .clk_div           (clk_div),
@@ -106,6 +114,12 @@ module renquad_ctrl (
         .table_write       (table_write),
         .write_data        (reg_wdata[5:0]),
         .band_code         (band_code),
+        .fine_code         (fine_code),
+        .decision          (decision),
+        .tracking_step     (tracking_step),
+        .band_move         (band_move),
+        .move_entry        (move_entry),
+        .learn_cancel      (override || search_restart || restart || loss_of_lock || wake_pending),
         .table_index       (table_index),
         .table_data        (table_data),
         .restart_up_code   (restart_up_code),
@@ -114,16 +128,15 @@ module renquad_ctrl (
 
     // LOOP MODE
     logic       tracking;
-    logic       tracking_step;
     logic       load;
     logic [3:0] load_band;
     logic [5:0] load_fine;
-    logic       loss_of_lock;
 
     renquad_ctrl_sequencer sequencer (
         .clk_div         (clk_div),
         .reset_n         (reset_n),
         .wake_pending    (wake_pending),
+        .restart         (restart),
         .decision        (decision),
         .override        (override),
         .restart_pending (restart_pending),
@@ -136,6 +149,7 @@ module renquad_ctrl (
         .tracking        (tracking),
         .tracking_step   (tracking_step),
         .load            (load),
+        .search_restart  (search_restart),
         .load_band       (load_band),
         .load_fine       (load_fine)
     );
@@ -156,6 +170,8 @@ module renquad_ctrl (
         .fine_code         (fine_code),
         .band_code         (band_code),
         .at_range_end      (at_range_end),
+        .band_move         (band_move),
+        .move_entry        (move_entry),
         .fine_therm        (fine_therm),
         .band_therm        (band_therm)
     );
@@ -179,6 +195,7 @@ module renquad_ctrl (
         .clk_div         (clk_div),
         .reset_n         (reset_n),
         .wake_pending    (wake_pending),
+        .restart         (restart),
         .decision        (decision),
         .override        (override),
         .restart_pending (restart_pending),

@@ -22,6 +22,7 @@
 //            97     cal_done
 //            98     cal_fail
 //            99-106 reg_rdata[0] to reg_rdata[7]
+//            107    restart
 
 `timescale 1ps / 1ps
 
@@ -30,12 +31,13 @@ module renquad_ctrl_cosim (
     output wire [26:0] cosim_out_0,  // bits 0-26
     output wire [26:0] cosim_out_1,  // bits 27-53
     output wire [26:0] cosim_out_2,  // bits 54-80
-    output wire [25:0] cosim_out_3   // bits 81-106
+    output wire [26:0] cosim_out_3   // bits 81-107
 );
 
     // The d_cosim shims read a port as one 32-bit word and a wider port hung the Icarus
     // run, so the outputs are cut into four ports. Every port is 17 to 32 bits wide, since
     // the Verilator build lists ports grouped by storage size and would move a narrower one.
+    // restart came last, so a deck that lists only the first 107 output nodes still runs.
     // The shims hand the first node of a port to its most significant bit, so every port
     // is filled in reverse. div_rst and one_period are the last inputs, so a deck that lists
     // only the first 17 nodes still runs with div_rst low. An unlisted one_period reads low,
@@ -54,7 +56,7 @@ module renquad_ctrl_cosim (
     logic [8:0]  band_therm;
     logic [4:0]  trim1, trim2, trim3, trim4;
     logic [1:0]  qsel;
-    logic        qswap, qen, locked, cal_done, cal_fail;
+    logic        qswap, qen, restart, locked, cal_done, cal_fail;
     logic [7:0]  reg_rdata;
 
     renquad_ctrl ctrl (
@@ -77,25 +79,26 @@ module renquad_ctrl_cosim (
         .qsel       (qsel),
         .qswap      (qswap),
         .qen        (qen),
+        .restart    (restart),
         .locked     (locked),
         .cal_done   (cal_done),
         .cal_fail   (cal_fail)
     );
 
     // OUTPUT VECTOR
-    logic [106:0] out_bits;
-    logic [106:0] out_reversed;
+    logic [107:0] out_bits;
+    logic [107:0] out_reversed;
 
-    assign out_bits = {reg_rdata, cal_fail, cal_done, locked, qen, qswap, qsel,
+    assign out_bits = {restart, reg_rdata, cal_fail, cal_done, locked, qen, qswap, qsel,
                        trim4, trim3, trim2, trim1, band_therm, fine_therm};
 
     always_comb begin
-        for (int k = 0; k < 107; k++) out_reversed[106 - k] = out_bits[k];
+        for (int k = 0; k < 108; k++) out_reversed[107 - k] = out_bits[k];
     end
 
-    assign cosim_out_0 = out_reversed[106:80];
-    assign cosim_out_1 = out_reversed[79:53];
-    assign cosim_out_2 = out_reversed[52:26];
-    assign cosim_out_3 = out_reversed[25:0];
+    assign cosim_out_0 = out_reversed[107:81];
+    assign cosim_out_1 = out_reversed[80:54];
+    assign cosim_out_2 = out_reversed[53:27];
+    assign cosim_out_3 = out_reversed[26:0];
 
 endmodule

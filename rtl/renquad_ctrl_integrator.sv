@@ -15,6 +15,8 @@ module renquad_ctrl_integrator (
     output logic [5:0]  fine_code,
     output logic [3:0]  band_code,
     output logic        at_range_end,      // step pointing out of the whole range
+    output logic        band_move,         // tracking step into the next band at this edge
+    output logic [4:0]  move_entry,        // restart table entry of that move
     output logic [62:0] fine_therm,
     output logic [8:0]  band_therm
 );
@@ -54,6 +56,11 @@ module renquad_ctrl_integrator (
             end
         end
     end
+
+    // BAND MOVE
+    // A move up from band b uses entry b and a move down into band b uses entry 9 + b.
+    assign band_move  = tracking_step && !load && step_band != band_code;
+    assign move_entry = (step_band > band_code) ? {1'b0, band_code} : {1'b0, band_code} + 5'd8;
 
     // CODES
     // Thermometers are loaded from the next code so that they leave flops directly, which

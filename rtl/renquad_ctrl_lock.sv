@@ -6,6 +6,7 @@ module renquad_ctrl_lock (
     input  logic       clk_div,
     input  logic       reset_n,
     input  logic       wake_pending,
+    input  logic       restart,
     input  logic       decision,
     input  logic       override,
     input  logic       restart_pending,
@@ -31,7 +32,7 @@ module renquad_ctrl_lock (
 
     always_comb
         if (override || restart_pending)        range_end_next = '0;
-        else if (wake_pending)                  range_end_next = range_end_count;
+        else if (wake_pending || restart)       range_end_next = range_end_count;
         else if (at_range_end && !loss_of_lock) range_end_next = range_end_count + 5'd1;
         else                                    range_end_next = '0;
 

@@ -6,6 +6,7 @@ module renquad_ctrl_sequencer (
     input  logic       clk_div,
     input  logic       reset_n,
     input  logic       wake_pending,
+    input  logic       restart,            // waiting for the gate to drain the line
     input  logic       decision,
     input  logic       override,
     input  logic       restart_pending,
@@ -18,6 +19,7 @@ module renquad_ctrl_sequencer (
     output logic       tracking,           // mode is tracking
     output logic       tracking_step,      // decision acted on by the integrator
     output logic       load,               // codes taken from load_band and load_fine
+    output logic       search_restart,     // search restarted from band 0 at this edge
     output logic [3:0] load_band,
     output logic [5:0] load_fine
 );
@@ -45,6 +47,8 @@ module renquad_ctrl_sequencer (
 
     // NEXT MODE AND CODE LOADS
     // The override is checked first, so it wins over start-up, search, tracking and the wake flag.
+    // While restart is high nothing acts on a decision, because the edges that still come while
+    // the gate drains the line saw the codes from before the restart.
     always_comb begin
         mode_next        = mode;
         startup_next     = startup_count;
@@ -52,6 +56,7 @@ module renquad_ctrl_sequencer (
         search_code_next = search_code;
         tracking_step    = 1'b0;
         load             = 1'b0;
+        search_restart   = 1'b0;
         load_band        = band_code;
         load_fine        = fine_code;
 
@@ -61,11 +66,12 @@ module renquad_ctrl_sequencer (
             load_band = band_force;
             load_fine = fine_force;
         end else if (restart_pending) begin
-            mode_next = MODE_PROBE_LOW;
-            load      = 1'b1;
-            load_band = '0;
-            load_fine = '0;
-        end else if (!wake_pending) begin
+            mode_next      = MODE_PROBE_LOW;
+            load           = 1'b1;
+            load_band      = '0;
+            load_fine      = '0;
+            search_restart = 1'b1;
+        end else if (!wake_pending && !restart) begin
             case (mode)
                 MODE_START:
                     if (startup_count == STARTUP_LAST) mode_next = MODE_PROBE_LOW;
@@ -111,10 +117,11 @@ module renquad_ctrl_sequencer (
                 MODE_TRACK: begin
                     tracking_step = 1'b1;
                     if (loss_of_lock) begin
-                        mode_next = MODE_PROBE_LOW;
-                        load      = 1'b1;
-                        load_band = '0;
-                        load_fine = '0;
+                        mode_next      = MODE_PROBE_LOW;
+                        load           = 1'b1;
+                        load_band      = '0;
+                        load_fine      = '0;
+                        search_restart = 1'b1;
                     end
                 end
 

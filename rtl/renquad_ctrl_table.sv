@@ -1,4 +1,4 @@
-// Restart table of the band moves, with its index register.
+// Restart table of the band moves, with its index register and the codes learned after each move.
 
 `timescale 1ns / 1ps
 
@@ -9,6 +9,12 @@ module renquad_ctrl_table (
     input  logic       table_write,
     input  logic [5:0] write_data,
     input  logic [3:0] band_code,
+    input  logic [5:0] fine_code,
+    input  logic       decision,
+    input  logic       tracking_step,
+    input  logic       band_move,
+    input  logic [4:0] move_entry,
+    input  logic       learn_cancel,       // override, restart, loss of lock or wake at this edge
     output logic [4:0] table_index,
     output logic [5:0] table_data,         // entry at table_index
     output logic [5:0] restart_up_code,    // entry for a move up from band_code
@@ -19,6 +25,7 @@ module renquad_ctrl_table (
     localparam logic [4:0] TABLE_LAST   = 5'd17;
     localparam logic [5:0] RESTART_UP   = 6'd15;        // band b+1 code that matches band b code 63
     localparam logic [5:0] RESTART_DOWN = 6'd48;        // band b code that matches band b+1 code 0
+    localparam logic [3:0] SETTLE_LAST  = 4'd15;        // 16 tracking cycles after a move
 
     logic [5:0] restart_table [TABLE_SIZE];
 
@@ -31,13 +38,51 @@ module renquad_ctrl_table (
         else if (table_write)
             table_index <= (table_index == TABLE_LAST) ? 5'd0 : table_index + 5'd1;
 
+    // SETTLING AFTER A BAND MOVE
+    // The first decision after a move was made on the old band's code, so the reversal is looked
+    // for from the second one on. At a reversal fine_code is the code the decision was made on,
+    // one code either side of where the loop settles.
+    logic       settling;
+    logic       settle_seen;           // a decision on a code of the new band is held
+    logic       settle_last;
+    logic [3:0] settle_count;
+    logic [4:0] settle_entry;
+    logic       learn;
+
+    assign learn = settling && tracking_step && settle_seen && decision != settle_last
+                   && !band_move && !learn_cancel && !table_write;
+
+    always_ff @(posedge clk_div or negedge reset_n)
+        if (!reset_n) begin
+            settling     <= 1'b0;
+            settle_seen  <= 1'b0;
+            settle_last  <= 1'b0;
+            settle_count <= '0;
+            settle_entry <= '0;
+        end else if (learn_cancel || table_write || learn) begin
+            settling     <= 1'b0;
+        end else if (band_move) begin
+            settling     <= 1'b1;
+            settle_seen  <= 1'b0;
+            settle_count <= '0;
+            settle_entry <= move_entry;
+        end else if (settling && tracking_step) begin
+            settle_seen  <= 1'b1;
+            settle_last  <= decision;
+            settle_count <= settle_count + 4'd1;
+            if (settle_count == SETTLE_LAST) settling <= 1'b0;
+        end
+
     // ENTRIES
+    // A register write wins over a learned code and ends the settling.
     always_ff @(posedge clk_div or negedge reset_n)
         if (!reset_n) begin
             for (int k = 0; k < TABLE_SIZE; k++)
                 restart_table[k] <= (k < TABLE_SIZE / 2) ? RESTART_UP : RESTART_DOWN;
         end else if (table_write) begin
             restart_table[table_index] <= write_data[5:0];
+        end else if (learn) begin
+            restart_table[settle_entry] <= fine_code;
         end
 
     // READ

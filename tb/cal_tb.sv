@@ -32,7 +32,7 @@ module cal_tb;
     logic [8:0]  band_therm;
     logic [4:0]  trim1, trim2, trim3, trim4;
     logic [1:0]  qsel;
-    logic        qswap, qen, locked, cal_done, cal_fail;
+    logic        qswap, qen, restart, locked, cal_done, cal_fail;
 
     renquad_ctrl dut (.*);
 

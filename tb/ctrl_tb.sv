@@ -41,7 +41,7 @@ module ctrl_tb;
     logic [8:0]  band_therm;
     logic [4:0]  trim1, trim2, trim3, trim4;
     logic [1:0]  qsel;
-    logic        qswap, qen, locked, cal_done, cal_fail;
+    logic        qswap, qen, restart, locked, cal_done, cal_fail;
 
     renquad_ctrl dut (.*);
 
@@ -51,6 +51,29 @@ module ctrl_tb;
     int edges = 0;
 
     always @(posedge clk_div) edges++;
+
+    // GATE MODEL
+    // In receiver cycles of PERIOD / 8 from the clk_div edge that raises restart: the last pulse
+    // enters the line at 2, div_rst is high from 11 to 13 and the first pulse passes at 16. clk_div
+    // falls as usual and skips its next rise, so the next edge is the wake edge 16 cycles after the
+    // restart edge. gate_on low leaves restart unanswered.
+    bit  gate_on = 1'b1;
+    int  gate_sequences = 0;
+    int  restart_edges = 0;
+
+    always @(posedge restart)
+        if (gate_on) begin
+            gate_sequences++;
+            #(PERIOD / 2 + 1) clk_enable = 1'b0;
+            #(11 * PERIOD / 8 - PERIOD / 2 - 1);
+            div_rst = 1'b1;
+            one_period = 1'b1;
+            decision = 1'b0;
+            #(2 * PERIOD / 8) div_rst = 1'b0;
+            clk_enable = 1'b1;
+        end
+
+    always @(posedge clk_div) if (restart) restart_edges++;
 
     task automatic fail(input string what);
         errors++;
@@ -268,10 +291,13 @@ module ctrl_tb;
         if (band_code() != band || fine_code() != inward)
             fail($sformatf("31 outward decisions left band %0d code %0d", band_code(), fine_code()));
 
-        // the 32nd outward decision restarts at band 0 code 0, and the probe then moves up
+        // the 32nd outward decision restarts at band 0 code 0, the wake edge after the gate's
+        // div_rst is ignored, and the probe then moves up
         force_codes(band, fine);
         for (int k = 0; k < 32; k++) next_edge(level);
         if (band_code() != 0 || fine_code() != 0) fail("search did not restart at band 0 code 0");
+        next_edge(1'b0);
+        if (band_code() != 0 || fine_code() != 0) fail("the wake edge after the restart moved the code");
         next_edge(1'b0);
         if (band_code() != 1 || fine_code() != 0) fail("no band probe after the restart");
     endtask
@@ -499,6 +525,143 @@ module ctrl_tb;
                  cycles, band_code(), fine_code());
     endtask
 
+    // A restart is requested with the search restart, holds the codes until div_rst clears it, and
+    // is dropped after four edges that find it unanswered.
+    task automatic case_restart;
+        logic [7:0] value;
+        int sequences;
+        reset_dut();
+        if (restart !== 1'b0) fail("restart is not 0 after reset");
+        repeat (2) @(posedge clk_div);
+
+        // unanswered
+        gate_on = 1'b0;
+        force_codes(0, 0);
+        for (int k = 0; k < 32; k++) begin
+            if (restart) fail("restart raised before loss of lock");
+            next_edge(1'b0);
+        end
+        if (!restart) fail("restart not raised at loss of lock");
+        expect_codes(0, 0, "loss of lock");
+        for (int k = 1; k <= 4; k++) begin
+            next_edge(1'b1);
+            expect_codes(0, 0, $sformatf("edge %0d with restart held", k));
+            if (restart != (k < 4)) fail($sformatf("restart is %0d after %0d held edges", restart, k));
+        end
+        next_edge(1'b1);
+        expect_codes(0, 63, "first edge after the request was dropped");
+
+        // cleared by div_rst at once, and the wake edge that follows is ignored
+        write_reg(ADDR_CTRL, 8'h04);
+        @(posedge clk_div);
+        #1 if (!restart) fail("restart not raised by CTRL bit 2");
+        expect_codes(0, 0, "register restart");
+        next_edge(1'b1);
+        expect_codes(0, 0, "held edge after the register restart");
+        if (!restart) fail("restart dropped after one edge");
+        @(negedge clk_div);
+        clk_enable = 1'b0;
+        decision = 1'b1;
+        #(PERIOD) div_rst = 1'b1;
+        #0.1 if (restart !== 1'b0) fail("div_rst did not clear restart");
+        #(PERIOD) div_rst = 1'b0;
+        #(PERIOD) clk_enable = 1'b1;
+        @(posedge clk_div);
+        #1 expect_codes(0, 0, "wake edge after the restart");
+        next_edge(1'b1);
+        expect_codes(0, 63, "probe after the wake edge");
+
+        // answered by the gate: no clk_div edge while restart is high
+        gate_on = 1'b1;
+        sequences = gate_sequences;
+        restart_edges = 0;
+        force_codes(0, 0);
+        for (int k = 0; k < 32; k++) next_edge(1'b0);
+        if (!restart) fail("restart not raised at the second loss of lock");
+        next_edge(1'b1);
+        expect_codes(0, 0, "wake edge after the gate's sequence");
+        if (restart) fail("restart still high after the gate's sequence");
+        next_edge(1'b1);
+        expect_codes(0, 63, "probe after the gate's sequence");
+        if (gate_sequences != sequences + 1) fail($sformatf("%0d gate sequences", gate_sequences - sequences));
+        if (restart_edges != 0) fail($sformatf("%0d clk_div edges found restart high", restart_edges));
+        read_reg(ADDR_RESTARTS, value);
+        if (value != 8'd2) fail($sformatf("%0d restarts counted, not 2", value));
+    endtask
+
+    // After a band move the code of the first reversal in the new band becomes the pair's entry.
+    task automatic check_entry(input int index, input int expected, input string where);
+        logic [7:0] value;
+        write_reg(ADDR_TABLE_INDEX, index[7:0]);
+        read_reg(ADDR_TABLE_DATA, value);
+        if (value != expected[7:0]) fail($sformatf("%s: entry %0d reads %0d, not %0d", where, index, value, expected));
+    endtask
+
+    task automatic move(input int band, input bit up, input int landing, input string where);
+        force_codes(band, up ? 62 : 1);
+        next_edge(up);
+        next_edge(up);
+        expect_codes(up ? band + 1 : band - 1, landing, where);
+    endtask
+
+    task automatic case_learn;
+        reset_dut();
+        repeat (2) @(posedge clk_div);
+
+        // down into band 3 (entry 12), reversal on code 46
+        move(4, 1'b0, 48, "first move down");
+        next_edge(1'b0);
+        next_edge(1'b0);
+        next_edge(1'b1);
+        check_entry(12, 46, "after the move down");
+        move(4, 1'b0, 46, "second move down");
+
+        // up from band 2 (entry 2), reversal on code 17
+        move(2, 1'b1, 15, "first move up");
+        next_edge(1'b1);
+        next_edge(1'b1);
+        next_edge(1'b0);
+        check_entry(2, 17, "after the move up");
+        move(2, 1'b1, 17, "second move up");
+
+        // the first decision after a move was made on the old band's code
+        move(6, 1'b0, 48, "move into band 5");
+        next_edge(1'b1);
+        next_edge(1'b1);
+        next_edge(1'b0);
+        check_entry(14, 50, "reversal against the move's decision");
+
+        // a reversal at the 16th tracking cycle counts, one at the 17th does not
+        move(7, 1'b0, 48, "move into band 6");
+        for (int k = 0; k < 15; k++) next_edge(1'b0);
+        next_edge(1'b1);
+        check_entry(15, 33, "reversal 16 cycles after the move");
+        move(8, 1'b0, 48, "move into band 7");
+        for (int k = 0; k < 16; k++) next_edge(1'b0);
+        next_edge(1'b1);
+        check_entry(16, 48, "reversal 17 cycles after the move");
+
+        // a register write on the reversal edge wins
+        write_reg(ADDR_TABLE_INDEX, 8'd11);
+        move(3, 1'b0, 48, "move into band 2");
+        next_edge(1'b0);
+        @(negedge clk_div);
+        reg_we = 1'b1;
+        reg_addr = ADDR_TABLE_DATA;
+        reg_wdata = 8'd20;
+        decision = 1'b1;
+        @(posedge clk_div);
+        #1 reg_we = 1'b0;
+        check_entry(11, 20, "register write on the reversal edge");
+
+        // the override during the settling drops it
+        move(5, 1'b0, 48, "move into band 4");
+        force_codes(4, 40);
+        next_edge(1'b0);
+        next_edge(1'b1);
+        check_entry(13, 48, "reversal after an override");
+    endtask
+
     logic [8 * 12 - 1:0] name = "none";
 
     initial begin
@@ -512,6 +675,8 @@ module ctrl_tb;
         else if (name == "walk")      case_walk();
         else if (name == "wake")      case_wake();
         else if (name == "harmonic")  case_harmonic();
+        else if (name == "restart")   case_restart();
+        else if (name == "learn")     case_learn();
         else fail($sformatf("unknown case %0s", name));
 
         // REPORT

@@ -21,25 +21,25 @@ module reset_tb;
     logic [8:0]  band_therm;
     logic [4:0]  trim1, trim2, trim3, trim4;
     logic [1:0]  qsel;
-    logic        qswap, qen, locked, cal_done, cal_fail;
+    logic        qswap, qen, restart, locked, cal_done, cal_fail;
 
     renquad_ctrl dut (.*);
 
     always #(PERIOD / 2) clk_div = ~clk_div;
 
     // OUTPUT CHECKS
-    logic [106:0] outputs;
-    logic [106:0] reset_outputs;
+    logic [107:0] outputs;
+    logic [107:0] reset_outputs;
     int unknown_outputs = 0;
     int errors = 0;
 
-    assign outputs = {reg_rdata, cal_fail, cal_done, locked, qen, qswap, qsel,
+    assign outputs = {restart, reg_rdata, cal_fail, cal_done, locked, qen, qswap, qsel,
                       trim4, trim3, trim2, trim1, band_therm, fine_therm};
-    assign reset_outputs = {8'd0, 3'b000, 2'b00, 2'b00,
+    assign reset_outputs = {1'b0, 8'd0, 3'b000, 2'b00, 2'b00,
                             5'd16, 5'd16, 5'd16, 5'd16, 9'd0, 63'd0};
 
     task automatic check_known(input string where);
-        for (int k = 0; k < 107; k++)
+        for (int k = 0; k < 108; k++)
             if ($isunknown(outputs[k])) begin
                 unknown_outputs++;
                 $display("reset_tb unknown output bit %0d %s", k, where);

@@ -17,7 +17,8 @@ SMOKE_DECK = ROOT / "benches" / "cosim_smoke.sp"
 SMOKE_ERRORS = ("code_errors", "band_errors", "rdata_errors", "lock_errors", "failures")
 SMOKE_CYCLES = 36
 
-CTRL_CASES = ("override", "latency", "lock", "range_end", "table", "search", "walk", "wake", "harmonic")
+CTRL_CASES = ("override", "latency", "lock", "range_end", "table", "search", "walk", "wake", "harmonic",
+              "restart", "learn")
 CAL_CASES = ("converge", "cannot_succeed", "wait", "sequence", "stuck_low", "stuck_high", "balanced",
              "probe_abort")
 
@@ -307,7 +308,7 @@ MUTANTS = {
                                        "restart_table[{1'b0, band_code} + 5'd8]",
                                        "restart_table[{1'b0, band_code} + 5'd9]"),
     "wake decision used": ("ctrl_tb", "wake",
-                           "end else if (!wake_pending) begin", "end else if (1'b1) begin"),
+                           "end else if (!wake_pending && !restart) begin", "end else if (!restart) begin"),
     "harmonic restart after three samples": ("ctrl_tb", "harmonic",
                                              "ZERO_LAST       = 2'd3;", "ZERO_LAST       = 2'd2;"),
     "harmonic check without hold-off": ("ctrl_tb", "harmonic",
@@ -318,6 +319,35 @@ MUTANTS = {
     "harmonic flag never cleared": ("ctrl_tb", "harmonic",
                                     "else if (clear_seen)    harmonic_seen <= 1'b0;",
                                     "else if (1'b0)          harmonic_seen <= 1'b0;"),
+    "restart never raised": ("ctrl_tb", "restart",
+                             "restart      <= 1'b1;", "restart      <= 1'b0;"),
+    "search acts while restart is high": ("ctrl_tb", "restart",
+                                          "end else if (!wake_pending && !restart) begin",
+                                          "end else if (!wake_pending) begin"),
+    "restart not cleared by div_rst": ("ctrl_tb", "restart",
+                                       "assign restart_clear_n = reset_n && !div_rst;",
+                                       "assign restart_clear_n = reset_n;"),
+    "restart waits for ever": ("ctrl_tb", "restart",
+                               "restart      <= restart_wait != RESTART_WAIT_LAST;", "restart      <= 1'b1;"),
+    "nothing learned": ("ctrl_tb", "learn",
+                        "end else if (learn) begin", "end else if (1'b0) begin"),
+    "learned from the decision on the old band": ("ctrl_tb", "learn",
+                                                  "settling && tracking_step && settle_seen && decision",
+                                                  "settling && tracking_step && decision"),
+    "settling never ends": ("ctrl_tb", "learn",
+                            "if (settle_count == SETTLE_LAST) settling <= 1'b0;", "if (1'b0) settling <= 1'b0;"),
+    "learned code wins over a write": ("ctrl_tb", "learn",
+                                       " && !learn_cancel && !table_write;", " && !learn_cancel;",
+                                       "        end else if (table_write) begin\n"
+                                       "            restart_table[table_index] <= write_data[5:0];\n"
+                                       "        end else if (learn) begin\n"
+                                       "            restart_table[settle_entry] <= fine_code;\n",
+                                       "        end else if (learn) begin\n"
+                                       "            restart_table[settle_entry] <= fine_code;\n"
+                                       "        end else if (table_write) begin\n"
+                                       "            restart_table[table_index] <= write_data[5:0];\n"),
+    "move down learns the next entry": ("ctrl_tb", "learn",
+                                        "{1'b0, band_code} + 5'd8;", "{1'b0, band_code} + 5'd9;"),
     "comparator sign swapped": ("cal_tb", "converge",
                                 "assign sample_first_longer = cal_half ? !qcmp : qcmp;",
                                 "assign sample_first_longer = cal_half ? qcmp : !qcmp;"),

@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import json
 import math
@@ -25,6 +26,14 @@ START_PS = 10000.0
 # before the gate opens. The gate does not wait for the reference yet, so this is the plan's wait.
 WAKE_NS = 125.0
 WAKE_RECEIVER_CYCLES = 3
+
+# GATE SEQUENCE ON A RESTART REQUEST (doc/notes/clock_gate-sequence.md)
+# Input edges counted from the clk_div edge that raises restart, so edge 1 is the first one at which
+# the gate's q1 samples it high. Pulses 3 to 15 never enter the line.
+GATE_LAST_PULSE = 2
+GATE_RESET_RISE = 11    # div_rst rises just after this edge
+GATE_RESET_FALL = 13    # and falls just after this one
+GATE_FIRST_PULSE = 16   # the divider's first count after reset, so clk_div rises here
 
 # Register addresses used by the benches (doc/registers.md)
 REG_CTRL, REG_BAND, REG_FINE = 0, 1, 2
@@ -98,6 +107,17 @@ class Plan:
     standby: bool = False
     reset: bool = False
     write: tuple = None             # held from this cycle's fall to the next one's
+    restart: tuple = None           # div_rst rise and fall of the gate's drain before this cycle, ps
+
+
+def _blank(clock, times):
+    """Take the pulses that rise at these times out of the clock's waveform, as pulses that never
+    entered the line, so that the detector reads the line's input low in their place."""
+    for time in times:
+        index = bisect.bisect_left(clock.rises, time)
+        if index == len(clock.rises) or clock.rises[index] != time:
+            raise ValueError(f"no pulse at {time:.1f} ps to take out")
+        del clock.rises[index], clock.highs[index]
 
 
 class Loop:
@@ -128,9 +148,11 @@ class Loop:
         self.record = {name: [] for name in (
             "cycle", "time_ps", "period_ps", "celsius", "band", "fine", "delay_ps", "error_ps",
             "cycle_error_ps", "settled_error_ps", "decision_in", "decision_made", "one_period", "locked",
-            "cal_done", "cal_fail", "qen", "trims", "unknown", "wake_ps")}
+            "cal_done", "cal_fail", "qen", "trims", "unknown", "wake_ps", "restart")}
         self.fired = []
         self.unknown_bits = set()
+        self.parity = 0                 # harmonic cell toggles off by one lost pulse, until div_rst
+        self.draining = False           # restart seen, the gate drains the line before the next cycle
 
     # EVENTS
     def _due(self, when, decision_in):
@@ -143,7 +165,7 @@ class Loop:
         return True
 
     def _fire(self, event):
-        kind = event["kind"]
+        kind = event.get("kind")
         if kind == "period":
             self.clock.period_ps = float(event["period_ps"])
             self.table = self.period_tables.get(round(self.clock.period_ps, 3), self.base_table)
@@ -160,6 +182,7 @@ class Loop:
                 self.writes[self.cycle + 1 + k] = (address, data)
         elif kind == "reset":
             self.reset_until = self.cycle + int(event.get("cycles", 2))
+            self.parity = 0
         elif kind != "standby":
             raise ValueError(f"unknown event kind {kind}")
         self.fired.append((self.cycle, kind))
@@ -172,28 +195,63 @@ class Loop:
         self.clock.restart(self.edges[-1] + 1e3 * event.get("duration_ns", 100.0) + self.wake_ps)
         self.previous = None
         self.refill = True
+        self.parity = 0
         self.fired.append((self.cycle, "standby"))
+
+    # RESTART AND LOST PULSES
+    def _drain(self):
+        """The gate's sequence after a restart request: the clock's pulses 3 to 15 are taken out of the
+        line, div_rst clears the decision register and the harmonic cell, and the next cycle starts at
+        pulse 16. Returns the div_rst rise and fall times."""
+        gap = self.clock.edges(GATE_FIRST_PULSE - DIVIDE)
+        times = self.edges + gap
+        _blank(self.clock, times[GATE_LAST_PULSE + 1:])
+        self.draining = False
+        self.pin = 0
+        self.parity = 0
+        self.refill = True
+        self.previous = None
+        self.fired.append((self.cycle, "restart"))
+        return times[GATE_RESET_RISE], times[GATE_RESET_FALL]
+
+    def _lost_pulse_edges(self, event):
+        """This cycle's edges with one pulse lost after count (1 by default). The divider counts tap0
+        edges, so the cycle runs one period longer, and the harmonic cell's parity flips for good."""
+        count = event.get("count", 1)
+        if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count < DIVIDE:
+            raise ValueError(f"lost_pulse count {count!r} is not a count from 1 to {DIVIDE - 1}")
+        edges = self.clock.edges(DIVIDE + 1)
+        _blank(self.clock, [edges.pop(count)])
+        self.parity ^= 1
+        self.fired.append((self.cycle, "lost_pulse"))
+        return edges
 
     # ONE DIVIDED CYCLE
     def plan(self):
         """Start the next cycle: run its events and place its edges."""
         self.cycle += 1
         standby = False
-        for event in list(self.events):
+        restart = lost = None
+        # Events wait while the gate drains the line.
+        if self.draining:
+            restart = self._drain()
+        for event in [] if restart else list(self.events):
             if self._due(event.get("when", {}), self.pin):
                 self.events.remove(event)
-                if event["kind"] == "standby":
+                if event.get("kind") == "standby":
                     self._standby(event)
                     standby = True
+                elif event.get("kind") == "lost_pulse":
+                    lost = event
                 else:
                     self._fire(event)
         if standby:
             self.pin = 0            # the sequencer resets the decision register
         self.decision_in = self.pin
-        self.edges = self.clock.edges(DIVIDE)
+        self.edges = self.clock.edges(DIVIDE) if lost is None else self._lost_pulse_edges(lost)
         return Plan(rise_ps=self.edges[0], fall_ps=self.edges[FALL_COUNT], load_ps=self.edges[LOAD_COUNT],
                     between_ps=self.edges[FALL_COUNT // 2], standby=standby, reset=self.cycle < self.reset_until,
-                    write=self.writes.get(self.cycle + 1))
+                    write=self.writes.get(self.cycle + 1), restart=restart)
 
     def observe(self, outputs):
         """Outputs of the logic just after the rising edge; returns the decision to load at count 5."""
@@ -206,23 +264,30 @@ class Loop:
         if outputs["locked"] and self.locked_at is None:
             self.locked_at = self.cycle
         code = None if band is None or fine is None else (band, fine)
+        # The pulses stop after edge 2 of a restart cycle, so it makes no decision and the register holds.
+        self.draining = bool(outputs.get("restart"))
 
         # Detector decision on this cycle's code
         delay = None if code is None else self.table.delay_ps(band, fine, self.celsius)
         if delay is None:
             made, delay = 0, math.nan
+        elif self.draining:
+            made = -1
         else:
             made = detector.sampled(self.clock, self.edges[DECIDE_COUNT], delay, self.scenario.offset_ps)
-        self.pipeline.append(made)
-        loaded = self.pin = self.pipeline.popleft()
+        if not self.draining:
+            self.pipeline.append(made)
+            self.pin = self.pipeline.popleft()
+        loaded = self.pin
 
         # Harmonic cell on this cycle's code. It holds one period while the line refills after a
-        # wake, and a code missing from the table reads one period, so that the check never acts
-        # on a delay the model does not know.
-        if self.refill or math.isnan(delay):
+        # wake or a restart, and a code missing from the table reads one period, so that the check
+        # never acts on a delay the model does not know. A lost pulse inverts the reading until
+        # div_rst clears the toggles.
+        if self.refill or self.draining or math.isnan(delay):
             self.one_period = 1
         else:
-            self.one_period = self.window.reads(delay, self.clock.period_ps, self.clock.duty)
+            self.one_period = self.window.reads(delay, self.clock.period_ps, self.clock.duty) ^ self.parity
         self.refill = False
 
         # Phase error of each tap0 edge, tap360 against the next tap0 edge
@@ -231,7 +296,8 @@ class Loop:
         for count in range(DIVIDE):
             launch = code if count >= CODE_COUNT or self.previous is None else self.previous[0]
             launched = None if launch is None else self.table.delay_ps(*launch, self.celsius)
-            errors.append(math.nan if launched is None else launched - (times[count + 1] - times[count]))
+            drained = self.draining and count >= GATE_LAST_PULSE
+            errors.append(math.nan if launched is None or drained else launched - (times[count + 1] - times[count]))
         window = errors[:RECORD_COUNT] + ([] if self.previous is None else self.previous[2][RECORD_COUNT:])
 
         self.quad.observe(outputs, delay, self.clock.period_ps)
@@ -256,6 +322,7 @@ class Loop:
         record["trims"].append(list(outputs["trims"]))
         record["unknown"].append(len(outputs["unknown"]))
         record["wake_ps"].append(self.wake_ps)
+        record["restart"].append(int(self.draining))
         self.wake_ps = 0.0
         self.previous = (code, self.edges, errors)
 

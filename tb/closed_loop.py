@@ -8,7 +8,7 @@ from cocotb.triggers import Timer
 from model.loop import Loop, Scenario
 
 OUTPUTS = ("reg_rdata", "fine_therm", "band_therm", "trim1", "trim2", "trim3", "trim4",
-           "qsel", "qswap", "qen", "locked", "cal_done", "cal_fail")
+           "qsel", "qswap", "qen", "locked", "cal_done", "cal_fail", "restart")
 
 # The logic's outputs are read this long after the rising edge, well inside the 2 ns the flow allows.
 READ_PS = 100
@@ -41,6 +41,7 @@ def read(dut):
         "locked": texts["locked"] == "1",
         "cal_done": texts["cal_done"] == "1",
         "cal_fail": texts["cal_fail"] == "1",
+        "restart": texts["restart"] == "1",
         "unknown": unknown,
     }
 
@@ -93,6 +94,16 @@ async def closed_loop(dut):
                 divider_reset.value = 1
             if harmonic is not None:
                 harmonic.value = 1
+        if plan.restart and divider_reset is not None:
+            # The gate's drain after a restart request: div_rst resets the decision register and
+            # clears the harmonic cell, which holds one_period high meanwhile.
+            await until(plan.restart[0])
+            divider_reset.value = 1
+            dut.decision.value = loop.pin
+            if harmonic is not None:
+                harmonic.value = 1
+            await until(plan.restart[1])
+            divider_reset.value = 0
         if divider_reset is not None and divider_reset.value == 1 and dut.rst_n.value == 1:
             await until(plan.rise_ps - 3 * loop.clock.period_ps)
             divider_reset.value = 0

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import cosim, runs  # noqa: E402
 from model.line import FINE_MAX, LineTable  # noqa: E402
-from model.loop import Scenario, preset_writes, table_writes  # noqa: E402
+from model.loop import DIVIDE, Scenario, preset_writes, table_writes  # noqa: E402
 from model.quad import TRIM_MID  # noqa: E402
 
 TABLE = ROOT / "tests" / "cases" / "line_table_tt.csv"
@@ -280,6 +280,105 @@ def relock_case(logic, table, period_ps):
     return None, f"{count} cycles after 30 C either way"
 
 
+# LOST PULSE AND RESTART
+# The harmonic check's six edges (two synchroniser flops and four two-period samples), the drained
+# cycle and the wake edge.
+RESTART_CYCLES = 8
+
+
+def relocked_at(record, start):
+    """First cycle of the lock held to the end of the record, start at the earliest."""
+    unlocked = [cycle for cycle in range(start, len(record["locked"])) if not record["locked"][cycle]]
+    return unlocked[-1] + 1 if unlocked else start
+
+
+def lost_pulse_case(logic, table, period_ps):
+    """One input pulse lost in lock: the harmonic check restarts the search once, through the gate's
+    drain, and the loop locks again at one period within a cold lock's cycles plus RESTART_CYCLES."""
+    name = f"lost_pulse_{1e6 / period_ps:.0f}"
+    writes = table_writes(table.restart_codes(), runs.TABLE_FIRST)
+    cold = logic.run(scenario(f"{name}_cold", table, period_ps, cycles=COLD_LIMIT + HOLD, stop_after_locked=2 * HOLD,
+                              writes=writes))["locked_at"]
+    check(cold is not None, "no cold lock to take the bound from")
+    bound = cold + RESTART_CYCLES
+    case, _ = lock_then(table, period_ps, name, [{"kind": "lost_pulse"}], after=bound + 3 * HOLD)
+    result = logic.run(case)
+    record = result["record"]
+    lost = event_cycle(result, "lost_pulse")
+    restarts = [cycle for cycle, kind in result["events"] if kind == "restart"]
+    check(len(restarts) == 1, f"{len(restarts)} search restarts after one lost pulse")
+    relocked = relocked_at(record, lost)
+    check(relocked < len(record["locked"]) and relocked > lost, "not locked again at the end")
+    # the drained cycle has no clk_div edge of its own, so the count runs on time
+    cycles = round((record["time_ps"][relocked] - record["time_ps"][lost]) / (DIVIDE * period_ps))
+    check(cycles <= bound, f"locked again {cycles} divided cycles after the lost pulse, bound {bound}")
+    held_lock(table, record, relocked)
+    return result, (f"one restart, locked again {cycles} divided cycles after the lost pulse (bound {bound}, "
+                    f"a cold lock's {cold} and {RESTART_CYCLES} for the restart)")
+
+
+# RESTART CODES LEARNED FROM THE LINE
+# The input period drifts at RAMP_PS a cycle across one band pair and stops half a fine step past
+# each end of its overlap.
+RAMP_PS = 2.0
+RAMP_HOLD = 40
+LEARN_CODES = 2
+RESET_UP, RESET_DOWN = 15, 48   # reset values of the logic's restart table
+
+
+def learn_pair(table, direction):
+    """Lower band of the pair whose reset entry for a move in this direction is furthest from the
+    table's own, among the pairs whose overlap lies between the 800 and 400 MHz periods."""
+    equal = table.restart_codes()
+    best = None
+    for low in range(9):
+        shortest = table.delay_ps(low + 1, 0) - DETECTOR_OFFSET_PS
+        longest = table.delay_ps(low, FINE_MAX) - DETECTOR_OFFSET_PS
+        if runs.PERIOD_800_PS <= shortest and longest <= runs.PERIOD_400_PS:
+            error = abs(RESET_UP - equal[low]) if direction > 0 else abs(RESET_DOWN - equal[9 + low])
+            if best is None or error > best[0]:
+                best = (error, low)
+    check(best is not None, "no band pair overlaps between the 800 and 400 MHz periods")
+    return best[1]
+
+
+def learn_case(logic, table, direction):
+    """From the reset table, three band moves of alternate directions: the third lands within
+    LEARN_CODES of the table's equal-delay code, because the first one taught the logic its entry."""
+    low = learn_pair(table, direction)
+    high = low + 1
+    below = table.delay_ps(high, 0) - DETECTOR_OFFSET_PS - table.step_ps(high, 0) / 2
+    above = table.delay_ps(low, FINE_MAX) - DETECTOR_OFFSET_PS + table.step_ps(low, FINE_MAX - 1) / 2
+    start_band, start_code = (low, FINE_MAX - 8) if direction > 0 else (high, 8)
+    start = table.delay_ps(start_band, start_code) - DETECTOR_OFFSET_PS
+    targets = [above, below, above] if direction > 0 else [below, above, below]
+    writes, release = preset_writes(start_band, start_code)
+    events, cycle, period = [], release + HOLD, start
+    for target in targets:
+        steps = max(1, int(abs(target - period) / RAMP_PS + 0.999))
+        for step in range(1, steps + 1):
+            events.append({"kind": "period", "period_ps": period + (target - period) * step / steps,
+                           "when": {"cycle": cycle + step}})
+        cycle, period = cycle + steps + RAMP_HOLD, target
+    name = f"band_learn_{'up' if direction > 0 else 'down'}"
+    result = logic.run(scenario(name, table, start, writes=writes, events=events, cycles=cycle))
+    record = result["record"]
+    bands = record["band"]
+    moves = [cycle for cycle in range(release + 1, len(bands)) if bands[cycle] != bands[cycle - 1]]
+    steps = [bands[cycle] - bands[cycle - 1] for cycle in moves]
+    check(steps == [direction, -direction, direction], f"band steps {steps}, not three of alternate directions")
+    check(all(record["locked"][moves[0] - 1:]), "locked dropped at a band move")
+    equal = table.restart_codes(record["celsius"][-1])
+    entries = [low if step > 0 else 9 + low for step in steps]
+    landed = [record["fine"][cycle] - equal[entry] for cycle, entry in zip(moves, entries)]
+    check(abs(landed[2]) <= LEARN_CODES, f"the second move {'up' if direction > 0 else 'down'} lands "
+                                         f"{landed[2]:+d} codes from the equal delay")
+    held_lock(table, record, moves[2])
+    return result, (f"bands {low} and {high}, moves land {landed[0]:+d}, {landed[1]:+d} and {landed[2]:+d} codes from "
+                    f"the equal delay (entries {entries[0]} and {entries[1]} of the reset table, then the learned "
+                    f"entry {entries[2]})")
+
+
 def cases(table, report):
     spread = {"tt": table, "slow": table.scaled(SLOWEST_START_PS / table.delay_ps(0, 0)),
               "fast": table.scaled(FASTEST_END_PS / table.delay_ps(9, FINE_MAX))}
@@ -312,6 +411,10 @@ def cases(table, report):
         out.append((f"cal_stuck_{'high' if level else 'low'}", calibration_case, (table, False, False, level)))
     for period in (runs.PERIOD_400_PS, runs.PERIOD_800_PS):
         out.append((f"relock_{1e6 / period:.0f}", relock_case, (table, period)))
+    for period in (runs.PERIOD_800_PS, runs.PERIOD_400_PS):
+        out.append((f"lost_pulse_{1e6 / period:.0f}", lost_pulse_case, (table, period)))
+    for direction in (-1, 1):
+        out.append((f"band_learn_{'up' if direction > 0 else 'down'}", learn_case, (table, direction)))
     return out
 
 

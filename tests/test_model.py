@@ -458,6 +458,144 @@ def test_cold_lock_with_an_empty_window_counts_the_run(tmp_path, table):
     assert all(f"{runs.COLD_LOCK_CYCLES}-cycle run" in note and "never locked" in note for note in notes), notes
 
 
+# LOST PULSES AND THE RESTART DRAIN
+def restart_outputs(band, fine, restart):
+    return {**outputs(band, fine), "restart": restart}
+
+
+def readings(loop, codes, restart_at=None):
+    read = []
+    for cycle, (band, fine) in enumerate(codes):
+        loop.plan()
+        loop.observe(restart_outputs(band, fine, cycle == restart_at))
+        read.append(loop.one_period)
+    return read
+
+
+def test_lost_pulse_flips_the_harmonic_reading_and_a_second_flips_it_back():
+    # band 0 code 20 is 1200 ps, one period of 1250 ps, so the cell reads 1 until a pulse is lost
+    loop = engine(events=[{"kind": "lost_pulse", "when": {"cycle": 1}}, {"kind": "lost_pulse", "when": {"cycle": 3}}])
+    assert readings(loop, [(0, 20)] * 5) == [1, 0, 0, 1, 1]
+    assert [cycle for cycle, kind in loop.fired] == [1, 3]
+    # the divider counts tap0 edges, so a cycle with a lost pulse runs one period longer
+    times = loop.record["time_ps"]
+    assert [later - earlier for earlier, later in zip(times, times[1:])] == [10000.0, 11250.0, 10000.0, 11250.0]
+
+
+def test_lost_pulse_takes_the_pulse_out_of_the_line():
+    loop = engine(events=[{"kind": "lost_pulse", "count": 3, "when": {"cycle": 0}}])
+    plan = loop.plan()
+    start = plan.rise_ps
+    assert loop.edges == [start + 1250.0 * count for count in (0, 1, 2, 4, 5, 6, 7, 8)]
+    assert loop.clock.level(start + 3 * 1250.0 + 100.0) == 0
+    assert loop.clock.level(start + 2 * 1250.0 + 100.0) == 1
+    assert loop.clock.level(start + 4 * 1250.0 + 100.0) == 1
+
+
+@pytest.mark.parametrize("clear", ["standby", "restart", "reset"])
+def test_div_rst_clears_the_lost_pulse(clear):
+    events = [{"kind": "lost_pulse", "when": {"cycle": 1}}]
+    if clear != "restart":
+        events.append({"kind": clear, "when": {"cycle": 3}})
+    loop = engine(events=events)
+    read = readings(loop, [(0, 20)] * 6, restart_at=2 if clear == "restart" else None)
+    assert read[1:3] == [0, 0 if clear != "restart" else 1]
+    assert read[4:] == [1, 1]
+
+
+def test_restart_drains_the_line_from_edge_3_to_edge_15():
+    period = 1250.0
+    loop = engine(events=[{"kind": "period", "period_ps": 1300.0, "when": {"cycle": 1}}])
+    first = loop.plan()
+    loop.observe(restart_outputs(0, 20, True))
+    start = first.rise_ps
+    assert loop.record["restart"] == [1] and loop.record["decision_made"] == [-1]
+    after = loop.plan()
+    assert after.restart == pytest.approx((start + 11 * period, start + 13 * period))
+    assert after.rise_ps == pytest.approx(start + 16 * period)
+    assert loop.decision_in == 0 and loop.fired == [(1, "restart")]
+    # pulses 0 to 2 went into the line and then none up to pulse 16
+    rises = [time for time in loop.clock.rises if time >= start]
+    assert rises[:4] == pytest.approx([start, start + period, start + 2 * period, start + 16 * period])
+    assert all(loop.clock.level(start + count * period + 100.0) == 0 for count in range(3, 16))
+    # the event due in the drained cycle fires at the next one
+    loop.observe(restart_outputs(0, 20, False))
+    assert loop.clock.period_ps == period
+    loop.plan()
+    assert loop.clock.period_ps == 1300.0 and loop.fired[-1] == (2, "period")
+
+
+def test_restart_that_holds_makes_no_decision():
+    loop = engine()
+    made = []
+    for restart in (False, True, False, False):
+        loop.plan()
+        made.append(loop.observe(restart_outputs(0, 30, restart)))
+    # code 30 is long (1300 ps): decrease, held through the drain, reset by div_rst, then decrease
+    assert made == [0, 0, 0, 0]
+    assert loop.record["decision_made"] == [0, -1, 0, 0]
+    assert math.isnan(loop.record["error_ps"][1])
+
+
+@pytest.mark.parametrize("event", [
+    {"kind": "lost_pulse", "count": 0},
+    {"kind": "lost_pulse", "count": 8},
+    {"kind": "lost_pulse", "count": "2"},
+    {"kind": "lost_pulse", "count": True},
+    {"kind": "lost_pulses"},
+    {"when": {"cycle": 0}},
+])
+def test_garbled_lost_pulse_events_fail(event):
+    loop = engine(events=[{"when": {"cycle": 0}, **event}])
+    with pytest.raises(ValueError):
+        loop.plan()
+
+
+# LOGIC BENCH CASES ON A PATCHED LOGIC
+def patched_logic(folder, check, replacement, bug):
+    """The logic built from copies of the RTL with check replaced, each patched file marked as a deliberate test bug."""
+    from model.cosim import Logic, sources
+
+    files, patched = [], False
+    for path in sources():
+        text = path.read_text()
+        if check in text:
+            text = f"// Deliberate test bug: {bug}.\n" + text.replace(check, replacement)
+            patched = True
+        files.append(folder / path.name)
+        files[-1].write_text(text)
+    if not patched:
+        pytest.fail(f"no source holds {check!r}; update this patch")
+    return Logic(folder / "run", files)
+
+
+def bench_cases():
+    sys.path.insert(0, str(ROOT / "tb"))
+    import logic_bench
+    return logic_bench
+
+
+def test_without_the_restart_a_lost_pulse_restarts_the_search_again_and_again(tmp_path, table):
+    import json
+    bench = bench_cases()
+    logic = patched_logic(tmp_path, "restart      <= 1'b1;", "restart      <= 1'b0;", "restart is never raised")
+    with pytest.raises(bench.Miss):
+        bench.lost_pulse_case(logic, table, runs.PERIOD_800_PS)
+    record = json.loads((tmp_path / "run" / "lost_pulse_800" / "record.json").read_text())["record"]
+    codes = list(zip(record["band"], record["fine"]))
+    searches = sum(1 for cycle in range(1, len(codes)) if codes[cycle] == (0, 0) and codes[cycle - 1] != (0, 0))
+    assert searches >= 3 and not any(record["restart"])
+    assert not record["locked"][-1] or not all(record["locked"][-bench.HOLD:])
+
+
+def test_learn_cases_catch_a_logic_that_never_learns(tmp_path, table):
+    bench = bench_cases()
+    logic = patched_logic(tmp_path, "end else if (learn) begin", "end else if (1'b0) begin", "no restart code is learned")
+    for direction in (-1, 1):
+        with pytest.raises(bench.Miss, match="second move"):
+            bench.learn_case(logic, table, direction)
+
+
 # QUADRATURE SENSOR
 def sensor_reads(settings, trims, qsel, qswap, qen=True):
     from model.quad import Sensor

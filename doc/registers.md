@@ -2,11 +2,31 @@
 
 renquad_ctrl runs on clk_div and holds the loop's codes, its band search, the lock flags and the quadrature trim calibration. The register port is synchronous to clk_div, which the IP exports. A write takes place at the rising edge of clk_div while reg_we is high. reg_rdata is registered, so it shows the register that reg_addr selected at the previous edge, with the contents it had before that edge. Bits not listed read as 0, addresses 14 and 15 read as 0, and writes to read-only registers are ignored.
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_div | in | divided clock, 50 to 100 MHz, stopped while div_rst is high |
+| rst_n | in | reset, active low, asynchronous, released through two flops |
+| div_rst | in | divider reset from the gate's sequencer, active high, asynchronous |
+| one_period | in | harmonic cell output, asynchronous, 1 while the line holds one period |
+| decision | in | decision register, 1 for "increase the delay" |
+| qcmp | in | quadrature sensor comparator |
+| reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register port, sampled at the rising edge of clk_div |
+| reg_rdata[7:0] | out | register read data |
+| fine_therm[62:0], band_therm[8:0] | out | line codes as thermometers |
+| trim1 to trim4 [4:0] | out | stage trims |
+| qsel[1:0], qswap, qen | out | sensor pair, swap and enable |
+| restart | out | search restart request to the gate, high from the restart edge until div_rst |
+| locked, cal_done, cal_fail | out | lock and calibration flags |
+
+Every output comes straight from a flop on clk_div. In the ngspice wrapper (renquad_ctrl_cosim) restart is output bit 107, after reg_rdata.
+
 | Address | Name | Access | Bits | Reset | Contents |
 |---|---|---|---|---|---|
 | 0 | CTRL | read/write | 0 | 0 | override: band and fine code are taken from BAND and FINE |
 | | | write 1 | 1 | 0 | calibrate: requests a quadrature trim calibration, reads 1 until it starts |
-| | | write 1 | 2 | 0 | restart: restarts the band search from band 0, reads 1 for one cycle |
+| | | write 1 | 2 | 0 | restart: restarts the band search from band 0 through the gate's drain, reads 1 for one cycle |
 | | | write 1 | 3 | 0 | clears STATUS bit 7, reads 0 |
 | 1 | BAND | read/write | 3:0 | 0 | forced band, 0 to 9 (a larger value is stored as 9) |
 | 2 | FINE | read/write | 5:0 | 0 | forced fine code, 0 to 63 |
@@ -37,7 +57,14 @@ renquad_ctrl runs on clk_div and holds the loop's codes, its band search, the lo
 
 ## Restart table
 
-Entries 0 to 8 hold the code in band b+1 that restarts tracking when band b saturates at code 63 (entry b). Entries 9 to 17 hold the code in band b that restarts tracking when band b+1 saturates at code 0 (entry 9+b). The reset values are 15 for the moves up and 48 for the moves down, which put the new code at the equal delay of a 15-code overlap. The table is written from the delay tables of the line at its corner, for example by writing 0 to TABLE_INDEX and then 18 codes to TABLE_DATA.
+Entries 0 to 8 hold the code in band b+1 that restarts tracking when band b saturates at code 63 (entry b). Entries 9 to 17 hold the code in band b that restarts tracking when band b+1 saturates at code 0 (entry 9+b). The reset values are 15 for the moves up and 48 for the moves down, which put the new code at the equal delay of a 15-code overlap. On transistors the overlap is 16 to 27 codes, so the logic fits each entry to its own line.
+
+- A band move in tracking starts a settling window of 16 tracking cycles for the entry it used.
+- The first decision after the move was made on the old band's code, so it is not compared.
+- At the first decision that differs from the one before it, fine_code (the code that decision was made on) is written to the entry. It lies within one code of the lock point, which a slow drift leaves next to the equal delay.
+- Another band move starts a new window. The override, a search restart, loss of lock, the wake edge and any write to TABLE_DATA end the window with the entry left alone. A reversal later than the 16th tracking cycle is not used either.
+
+The first move of a pair therefore lands where the reset value puts it and walks to the lock, and later moves of that pair land within about a code of it. The register port can still write the table, for example 0 to TABLE_INDEX and then 18 codes to TABLE_DATA. A write on the edge of a reversal wins over the learned code. The cold search does not fill the table.
 
 ## Start-up and band search
 
@@ -58,13 +85,28 @@ At every rising edge of clk_div in tracking the fine code moves up by one when d
 
 Every tracking cycle is marked as a reversal when its decision differs from the previous one. locked is asserted at the edge where the last sixteen tracking cycles hold eight reversals. Slewing and band moves never clear it. It is cleared by reset, by the override, by a restart and by loss of lock, and the reversal history is cleared with it.
 
-Loss of lock is declared when the code sits at an end of the whole range and the decision points outward for 32 consecutive cycles (band 0 code 0 with "decrease", or band 9 code 63 with "increase"). The 32nd such decision restarts the search at band 0 code 0 and increments RESTARTS. A decision that points inward starts the count again.
+Loss of lock is declared when the code sits at an end of the whole range and the decision points outward for 32 consecutive cycles (band 0 code 0 with "decrease", or band 9 code 63 with "increase"). The 32nd such decision restarts the search at band 0 code 0, raises restart and increments RESTARTS. A decision that points inward starts the count again.
 
 ### Harmonic check
 
-The one_period input comes from the harmonic cell, which reads 1 while the line holds one input period and 0 while it holds two. It is asynchronous to clk_div and passes through two flops reset to 1, so a sample reaches the check at the second edge after it was taken. In tracking, four consecutive samples of 0 declare loss of lock in the same way as the range end. The fourth restarts the search at band 0 code 0, increments RESTARTS and sets STATUS bit 7, which stays set until a write of 1 to CTRL bit 3 or a reset. A sample of 1 starts the count again. The count is held at zero outside tracking, so the search, the start-up wait, the override and the wake edge never count. After a reset and after the wake edge, the next two edges are not checked either, because their samples were taken before standby or while the line refilled. A line left at two periods across standby therefore restarts the search at the sixth edge after the wake edge at the earliest.
+The one_period input comes from the harmonic cell, which reads 1 while the line holds one input period and 0 while it holds two. It is asynchronous to clk_div and passes through two flops reset to 1, so a sample reaches the check at the second edge after it was taken. In tracking, four consecutive samples of 0 declare loss of lock in the same way as the range end. The fourth restarts the search at band 0 code 0, raises restart, increments RESTARTS and sets STATUS bit 7, which stays set until a write of 1 to CTRL bit 3 or a reset. A sample of 1 starts the count again. The count is held at zero outside tracking, so the search, the start-up wait, the override and the wake edge never count. After a reset and after the wake edge, the next two edges are not checked either, because their samples were taken before standby or while the line refilled. A line left at two periods across standby therefore restarts the search at the sixth edge after the wake edge at the earliest.
+
+The cell counts the tap0 edges in flight with two toggles that only div_rst clears. One lost or added pulse therefore inverts its reading until the next div_rst, and the restart's drain (below) provides that clear, so a lost pulse costs one search.
 
 The cell also reads 0 while the delay is at most the input's high time. That happens in the search, and in tracking only after the input period has about doubled (an 800 to 400 MHz change at a duty of 50% or more), where the restart is the quicker way back to one period.
+
+## Search restart
+
+Every search restart goes through the gate, so the line is drained and the divider, the decision register and the harmonic cell are cleared before the search begins. This applies to loss of lock (range end or harmonic check) and to CTRL bit 2.
+
+- restart rises at the clk_div edge that loads band 0 code 0 and sets the loop mode to probing code 0.
+- While restart is high, no probe, search step, tracking step, lock count, range-end count or calibration acts on a decision, because the edges that still come while the gate drains saw the codes from before the restart.
+- The gate closes in a low phase, waits eight receiver cycles and raises div_rst, which clears restart asynchronously. It releases div_rst two receiver cycles after restart falls and opens three cycles later.
+- The first clk_div edge after div_rst falls is the wake edge and is ignored, as after standby. The probes start at the edge after it.
+
+Counted in receiver edges from the first one at which the gate samples restart high (edge 1), the last pulse enters the line at edge 2, div_rst is high from just after edge 11 to just after edge 13, and the first pulse passes at edge 16. A restart therefore costs two divided cycles, one with no clk_div edge and the ignored wake edge.
+
+If clk_div keeps running while restart is high, the gate is not answering. restart is then dropped at the fourth edge that finds it high, and the search continues from band 0 without the clear. If the input clock stops, clk_div stops as well and restart stays high. The gate's state is static, so its sequence continues when the clock returns. A standby entry raises div_rst too and so clears a pending restart, and rst_n clears it at once.
 
 ## Override
 
@@ -78,7 +120,7 @@ A typical open-loop sequence is:
 
 ## Standby and wake
 
-div_rst is the divider reset from the gate's sequencer. It is high while the divider is held, in standby and during rst_n, and clk_div is stopped then. The harmonic cell holds one_period at 1 while div_rst is high. The logic keeps every code. The first clk_div edge after div_rst falls samples the decision register's reset value, so that decision is ignored: the codes, the search, the lock flags and the range-end count all hold for that edge. A calibration in progress restarts its current decision, because the sensor's filters drifted while clk_div was stopped.
+div_rst is the divider reset from the gate's sequencer. It is high while the divider is held, in standby, during rst_n and in the drain after a restart, and clk_div is stopped then. The harmonic cell holds one_period at 1 while div_rst is high. The logic keeps every code. The first clk_div edge after div_rst falls samples the decision register's reset value, so that decision is ignored: the codes, the search, the lock flags and the range-end count all hold for that edge. A calibration in progress restarts its current decision, because the sensor's filters drifted while clk_div was stopped.
 
 ## Quadrature trim calibration
 
@@ -107,4 +149,4 @@ A decision with equal samples is always a tie, so no trim moves before a probe. 
 
 ## Reset
 
-Every register and output takes its reset value as soon as rst_n falls. qsel, qswap, qen, cal_done and cal_fail reset to 0 and the trims to 16.
+Every register and output takes its reset value as soon as rst_n falls. qsel, qswap, qen, restart, cal_done and cal_fail reset to 0 and the trims to 16.

@@ -25,7 +25,7 @@ module renquad_ctrl_table (
     localparam logic [4:0] TABLE_LAST   = 5'd17;
     localparam logic [5:0] RESTART_UP   = 6'd15;        // band b+1 code that matches band b code 63
     localparam logic [5:0] RESTART_DOWN = 6'd48;        // band b code that matches band b+1 code 0
-    localparam logic [3:0] SETTLE_LAST  = 4'd15;        // 16 tracking cycles after a move
+    localparam logic [4:0] SETTLE_LAST  = 5'd31;        // 32 tracking cycles after a move
 
     logic [5:0] restart_table [TABLE_SIZE];
 
@@ -45,7 +45,7 @@ module renquad_ctrl_table (
     logic       settling;
     logic       settle_seen;           // a decision on a code of the new band is held
     logic       settle_last;
-    logic [3:0] settle_count;
+    logic [4:0] settle_count;
     logic [4:0] settle_entry;
     logic       learn;
 
@@ -69,7 +69,7 @@ module renquad_ctrl_table (
         end else if (settling && tracking_step) begin
             settle_seen  <= 1'b1;
             settle_last  <= decision;
-            settle_count <= settle_count + 4'd1;
+            settle_count <= settle_count + 5'd1;
             if (settle_count == SETTLE_LAST) settling <= 1'b0;
         end
 

@@ -631,15 +631,15 @@ module ctrl_tb;
         next_edge(1'b0);
         check_entry(14, 50, "reversal against the move's decision");
 
-        // a reversal at the 16th tracking cycle counts, one at the 17th does not
+        // a reversal at the 32nd tracking cycle counts, one at the 33rd does not
         move(7, 1'b0, 48, "move into band 6");
-        for (int k = 0; k < 15; k++) next_edge(1'b0);
+        for (int k = 0; k < 31; k++) next_edge(1'b0);
         next_edge(1'b1);
-        check_entry(15, 33, "reversal 16 cycles after the move");
+        check_entry(15, 17, "reversal 32 cycles after the move");
         move(8, 1'b0, 48, "move into band 7");
-        for (int k = 0; k < 16; k++) next_edge(1'b0);
+        for (int k = 0; k < 32; k++) next_edge(1'b0);
         next_edge(1'b1);
-        check_entry(16, 48, "reversal 17 cycles after the move");
+        check_entry(16, 48, "reversal 33 cycles after the move");
 
         // a register write on the reversal edge wins
         write_reg(ADDR_TABLE_INDEX, 8'd11);

@@ -596,6 +596,45 @@ def test_learn_cases_catch_a_logic_that_never_learns(tmp_path, table):
             bench.learn_case(logic, table, direction)
 
 
+def test_learn_case_needs_the_long_settling_window_for_a_wrong_entry(tmp_path, table):
+    # with the fine steps 1.3 times the table's, the reset entry of the move down is 19 codes off
+    from model.cosim import Logic
+    bench = bench_cases()
+    wide = table.with_step(1.3, 32)
+    _, detail = bench.learn_case(Logic(tmp_path / "design"), wide, -1)
+    assert "+19, -13 and" in detail, detail
+    short = patched_logic(tmp_path, "SETTLE_LAST  = 5'd31;", "SETTLE_LAST  = 5'd15;", "a 16-cycle settling window")
+    with pytest.raises(bench.Miss, match="second move down lands [+]19 codes"):
+        bench.learn_case(short, wide, -1)
+
+
+def straight_table(steps):
+    """Band b from BASES[b] ps at code 0 in steps of steps[b] ps a code."""
+    bases = [700, 900, 1300, 1700, 2100, 2600, 3000, 3400, 3800, 4200]
+    return LineTable.from_rows([(band, code, (bases[band] + steps[band] * code) / 1e3)
+                                for band in range(10) for code in (0, 31, 63)])
+
+
+@pytest.mark.parametrize("steps, down, up", [
+    # only the pairs from band 1 to band 4 overlap between 1250 and 2500 ps; their down entries
+    # (9 + b) are 50, 50 and 40, and their up entries 13, 10 and 23
+    ((8, 8, 8, 10, 10, 8, 8, 8, 8, 8), 3, 3),
+    # and here 50, 40 and 50, and 10, 29 and 10
+    ((8, 8, 10, 8, 10, 8, 8, 8, 8, 8), 2, 2),
+])
+def test_learn_case_takes_the_pair_furthest_from_the_reset_table(steps, down, up):
+    bench = bench_cases()
+    table = straight_table(steps)
+    assert bench.learn_pair(table, -1) == down
+    assert bench.learn_pair(table, 1) == up
+
+
+def test_learn_case_needs_a_pair_inside_the_rate_range():
+    bench = bench_cases()
+    with pytest.raises(bench.Miss):
+        bench.learn_pair(straight_table((8,) * 10).scaled(3.0), -1)
+
+
 # QUADRATURE SENSOR
 def sensor_reads(settings, trims, qsel, qswap, qen=True):
     from model.quad import Sensor

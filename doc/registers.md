@@ -59,10 +59,10 @@ Every output comes straight from a flop on clk_div. In the ngspice wrapper (renq
 
 Entries 0 to 8 hold the code in band b+1 that restarts tracking when band b saturates at code 63 (entry b). Entries 9 to 17 hold the code in band b that restarts tracking when band b+1 saturates at code 0 (entry 9+b). The reset values are 15 for the moves up and 48 for the moves down, which put the new code at the equal delay of a 15-code overlap. On transistors the overlap is 16 to 27 codes, so the logic fits each entry to its own line.
 
-- A band move in tracking starts a settling window of 16 tracking cycles for the entry it used.
+- A band move in tracking starts a settling window of 32 tracking cycles for the entry it used, which covers a walk of about 30 codes from a wrong entry.
 - The first decision after the move was made on the old band's code, so it is not compared.
 - At the first decision that differs from the one before it, fine_code (the code that decision was made on) is written to the entry. It lies within one code of the lock point, which a slow drift leaves next to the equal delay.
-- Another band move starts a new window. The override, a search restart, loss of lock, the wake edge and any write to TABLE_DATA end the window with the entry left alone. A reversal later than the 16th tracking cycle is not used either.
+- Another band move starts a new window. The override, a search restart, loss of lock, the wake edge and any write to TABLE_DATA end the window with the entry left alone. A reversal later than the 32nd tracking cycle is not used either.
 
 The first move of a pair therefore lands where the reset value puts it and walks to the lock, and later moves of that pair land within about a code of it. The register port can still write the table, for example 0 to TABLE_INDEX and then 18 codes to TABLE_DATA. A write on the edge of a reversal wins over the learned code. The cold search does not fill the table.
 

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,12 @@ CODES = STEP_CODES
 # Extra periods in the window of a code that follows a jump (or the quiet line), so that the
 # measured edge follows an edge of the same code. The half cells keep some memory of the last edge.
 WARMUP = {0: 2, 31: 1, 61: 1}
+
+# SECOND TEMPERATURE
+# Codes 0 and 63 of every band swept again 30 C away, for the model's temperature coefficients. Code
+# 63 follows a jump there, so it gets the main sweep's warm-up period after a jump.
+DRIFT_CODES = (0, 63)
+DRIFT_WARMUP = {0: 2, 63: 1}
 
 PERIOD_MIN_NS = 1.25
 SOURCE_EDGE_PS = 50.0
@@ -123,7 +130,8 @@ def pwl(levels, changes):
     return "pwl(%s)" % " ".join(points)
 
 
-def transient(title, paths, band, timing, pulses, stop, code_lines, data_path, step_ps, bypass, driven_trims=()):
+def transient(title, paths, band, timing, pulses, stop, code_lines, data_path, step_ps, bypass, driven_trims=(),
+              celsius=None):
     """Deck of the line with its loads, clocked from the source for pulses periods, band fixed and the
     fine and driven trim lines given by code_lines."""
     header_path, netlist_path, line_path = paths
@@ -131,8 +139,11 @@ def transient(title, paths, band, timing, pulses, stop, code_lines, data_path, s
              ".include %s" % header_path,
              ".include %s" % netlist_path,
              ".include %s" % line_path,
-             "",
-             "* SUPPLY",
+             ""]
+    if celsius is not None:
+        # A .temp after the header's overrides its temperature; run_band checks the log for it.
+        lines += [".temp %g" % celsius, ""]
+    lines += ["* SUPPLY",
              "vsupply supply 0 {vdd}",
              "",
              "* CLOCK SOURCE"]
@@ -164,14 +175,15 @@ def transient(title, paths, band, timing, pulses, stop, code_lines, data_path, s
 
 
 def deck(header_path, netlist_path, line_path, band, timing, data_path, codes=CODES, step_ps=STEP_MAX_PS,
-         bypass=BYPASS):
+         bypass=BYPASS, warmup=None, celsius=None):
     """Text of one band's transient, the time at which each code is applied and the pulse count."""
-    holds = [timing["hold"] + WARMUP.get(code, 0) for code in codes]
+    warmup = WARMUP if warmup is None else warmup
+    holds = [timing["hold"] + warmup.get(code, 0) for code in codes]
     changes, pulses, stop = schedule(timing, holds)
     code_lines = ["vfine%d fine_%d 0 %s" % (k, k, pwl([thermometer(code, 63)[k] for code in codes], changes))
                   for k in range(63)]
     text = transient("line sweep, band %d" % band, (header_path, netlist_path, line_path), band, timing, pulses,
-                     stop, code_lines, data_path, step_ps, bypass)
+                     stop, code_lines, data_path, step_ps, bypass, celsius=celsius)
     return text, changes, pulses
 
 
@@ -222,8 +234,11 @@ def run_band(job):
         stem = os.path.join(workdir, "line_%s_band%d_hold%d" % (corner_name, band, timing["hold"]))
         text, changes, pulses = deck(header_path, netlist_path, line_path, band, timing, stem + ".txt",
                                      codes=clocking["codes"], step_ps=clocking["step_ps"],
-                                     bypass=clocking["bypass"])
+                                     bypass=clocking["bypass"], warmup=clocking["warmup"],
+                                     celsius=clocking["celsius"])
         simulate(stem, text, header_path, workdir)
+        if clocking["celsius"] is not None:
+            check_temperature(stem + ".log", clocking["celsius"])
         points = measure(stem + ".txt", changes, pulses, codes=clocking["codes"])
         if points is not None:
             return band, timing, points
@@ -243,6 +258,17 @@ def simulate(stem, text, header_path, workdir):
         raise SweepError("ngspice failed on %s.sp (exit %d), see %s.log" % (stem, status, stem))
 
 
+def check_temperature(log_path, celsius):
+    """The temperature ngspice reports for every analysis of a run must be the one asked for."""
+    try:
+        with open(log_path) as handle:
+            found = [float(value) for value in re.findall(r"analysis at TEMP = ([-+0-9.eE]+)", handle.read())]
+    except (OSError, ValueError) as error:
+        raise SweepError("cannot read the temperature in %s: %s" % (log_path, error))
+    if not found or any(abs(value - celsius) > 1e-6 for value in found):
+        raise SweepError("%s: the run was at %s C, not %g C" % (log_path, found or "no reported temperature", celsius))
+
+
 def cpu_minutes():
     """CPU time of this process and every simulation it has waited for."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -258,13 +284,15 @@ def environment(header_path):
 
 
 def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands=BANDS, jobs=JOBS, codes=CODES,
-          step_ps=STEP_MAX_PS, period_ns=None, hold=1, bypass=BYPASS):
+          step_ps=STEP_MAX_PS, period_ns=None, hold=1, bypass=BYPASS, warmup=None, celsius=None):
     """Measure the line at one corner and return the delay table with a note of the method.
 
     codes, step_ps, period_ns, hold and bypass replace the blocks bench's own settings, so that the loop
-    bench can read the codes near lock at the loop's clock, time step and device settings.
+    bench can read the codes near lock at the loop's clock, time step and device settings. warmup
+    replaces the extra periods by code, and celsius the header's temperature.
     """
-    clocking = {"codes": tuple(codes), "step_ps": step_ps, "period_ns": period_ns, "hold": hold, "bypass": bypass}
+    clocking = {"codes": tuple(codes), "step_ps": step_ps, "period_ns": period_ns, "hold": hold, "bypass": bypass,
+                "warmup": warmup, "celsius": celsius}
     line_path = line_path or os.path.join(REPOSITORY, "analog", "line.spice")
     for path in (header_path, netlist_path, line_path):
         if not os.path.isfile(path):
@@ -307,11 +335,12 @@ def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands
         "tap360 at half the supply on rising edges, each tap360 edge paired by index with the tap0 edge "
         "that launched it, both counts equal to the source pulses. Each code uses the last edge launched "
         "at least %g ns after its code change that arrives before the next change. Trap, steps of at "
-        "most %g ps%s." % (SOURCE_OHMS, SOURCE_EDGE_PS,
+        "most %g ps%s%s." % (SOURCE_OHMS, SOURCE_EDGE_PS,
                          "1.2 times the band's expected delay at code 32 plus the code settling time and "
                          "guards, at least 1.25 ns" if period_ns is None else "the loop's clock",
                          ", ".join(map(str, codes)), CODE_SETTLE_NS, step_ps,
-                         "" if bypass else ", without device bypass"))
+                         "" if bypass else ", without device bypass",
+                         "" if celsius is None else ", at %g C" % celsius))
     if failures:
         raise SweepError("; ".join(failures), partial=table)
     return table

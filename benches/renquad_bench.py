@@ -9,10 +9,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
 
 import line_sweep  # noqa: E402
 import measure  # noqa: E402
-from model import runs  # noqa: E402
+from model import cosim, runs  # noqa: E402
+from model.line import LineTable, temperature_coefficients  # noqa: E402
 
 
 # ENVIRONMENT
@@ -41,6 +43,19 @@ def blocks(env, folder):
     for name in ("line_min_ns", "line_max_ns", "band_overlap_codes", "fine_step_max_ps", "fine_step_min_ps"):
         emit(name, figures[name])
 
+    # SECOND TEMPERATURE
+    celsius = float(env["temp"])
+    line = LineTable.from_rows(rows(table), table_celsius=celsius)
+    drifted_celsius = celsius + runs.drifts(celsius)[0]
+    drift = line_sweep.sweep(env["header"], env["netlist"], folder / "line_drift", env["corner"],
+                             codes=line_sweep.DRIFT_CODES, warmup=line_sweep.DRIFT_WARMUP, celsius=drifted_celsius)
+    line_sweep.write_table(drift, folder / "line_drift" / "line_table.csv")
+    print(f"line sweep at {drifted_celsius:g} C: {drift['cpu_seconds'] / 60:.1f} CPU minutes", flush=True)
+    coefficients = temperature_coefficients(line, LineTable.from_rows(rows(drift), table_celsius=drifted_celsius))
+    line = line.with_coefficients(coefficients)
+    print(f"line temperature coefficients from {celsius:g} to {drifted_celsius:g} C, per degree: "
+          + ", ".join(f"band {band} {value:.3e}" for band, value in sorted(coefficients.items())), flush=True)
+
     offset = detector_offset.offset(env["header"], env["netlist"], folder / "detector", env["corner"])
     emit("detector_offset_ps", offset["detector_offset_ps"])
 
@@ -54,17 +69,29 @@ def blocks(env, folder):
                   f"{case['low_ps']:.0f} < D <= {case['high_ps']:.0f} ps", flush=True)
 
     # MODEL ON THIS RUN'S LINE, DETECTOR AND HARMONIC CHECK
-    line_csv = folder / "line" / "line_table.csv"
+    import logic_bench
+
+    offset_ps = offset["detector_offset_ps"]
+    logic = cosim.Logic(folder / "model")
     notes = []
-    cold = runs.cold_lock_cycles(line_csv, offset["detector_offset_ps"], folder / "model", harmonic=harmonic, notes=notes)
-    relock = runs.relock_cycles(line_csv, offset["detector_offset_ps"], folder / "model", celsius=float(env["temp"]),
-                                harmonic=harmonic, notes=notes)
+    cold = runs.cold_lock_cycles(line, offset_ps, logic, harmonic=harmonic, notes=notes)
+    relock = runs.relock_cycles(line, offset_ps, logic, harmonic=harmonic, notes=notes)
     for note in notes:
         print(f"model: {note}", flush=True)
     emit("cold_lock_cycles", cold, "cycles")
     emit("relock_cycles", relock, "cycles")
 
+    # LOGIC CASES ON THIS RUN'S LINE
+    failures, lines = logic_bench.run_line(folder / "logic", logic_bench.Line(line, offset_ps, harmonic))
+    for text in lines:
+        print(f"logic {text}", flush=True)
+    emit("logic_failures", failures, "failures")
+
     return table
+
+
+def rows(table):
+    return list(zip(table["band"], table["code"], table["delay_ns"]))
 
 
 # LOOP

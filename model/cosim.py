@@ -24,10 +24,11 @@ def sources():
 class Logic:
     """renquad_ctrl built once under Icarus in a run folder, run against the model one scenario at a time.
 
-    files replaces the sources under rtl/, for a patched copy in a test.
+    files replaces the sources under rtl/, and python_root a folder with model/ and tb/ in place of this
+    project's, for a patched copy in a test.
     """
 
-    def __init__(self, folder, files=None):
+    def __init__(self, folder, files=None, python_root=None):
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise CosimError(f"{tool} is not installed")
@@ -38,6 +39,8 @@ class Logic:
         for path in (str(ROOT), str(TB)):
             if path not in sys.path:
                 sys.path.insert(0, path)
+        self.python_path = [] if python_root is None else [str(Path(python_root).resolve() / part)
+                                                          for part in ("", "tb")]
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runner = get_runner("icarus")
@@ -59,6 +62,9 @@ class Logic:
         if record.exists():
             record.unlink()
         log = folder / "cocotb.log"
+        # The runner hands this process's sys.path to the simulator as its PYTHONPATH.
+        saved = list(sys.path)
+        sys.path[:0] = self.python_path
         try:
             self.runner.test(test_module="closed_loop", hdl_toplevel=TOP, build_dir=self.folder / "build",
                              test_dir=folder, results_xml=str(folder / "results.xml"), seed=1, log_file=log,
@@ -68,6 +74,8 @@ class Logic:
         except (Exception, SystemExit) as error:
             # Under pytest the runner exits on a failed test instead of raising.
             raise CosimError(f"cocotb run {scenario.name} failed ({error!r}), see {log}") from None
+        finally:
+            sys.path[:] = saved
         failed = re.search(r"FAIL=(\d+)", log.read_text(errors="replace")) if log.exists() else None
         if not record.is_file() or (failed and int(failed.group(1))):
             raise CosimError(f"cocotb run {scenario.name} wrote no record, see {log}")

@@ -8,11 +8,6 @@ BANDS = 10
 FINE_MAX = 63
 REFERENCE_CELSIUS = 27.0
 
-# Relative delay change per degree, for callers without a line table at a second temperature. It is
-# the largest of 18 ratios (bands 2 and 6, the nine bench codes) of the release 0.1 schematic line
-# swept at tt, 27 and 57 C, which ranged from 0.86e-3 to 1.41e-3 and grow with the band.
-DEFAULT_DELAY_PER_CELSIUS = 1.4e-3
-
 
 class TableError(ValueError):
     pass
@@ -26,11 +21,14 @@ class LineTable:
     and an unmeasured one takes the mean step of its gap. The bench measures a few codes at both ends
     and in the middle of a band, so the long gaps between them carry no parity step and no bow of
     the range. Every band needs codes 0 and 63.
+
+    Away from the table's temperature a band's delays move by its own relative coefficient, from
+    codes 0 and 63 swept a second time. A band without one has no delay there.
     """
 
     codes: dict                      # band: sorted measured codes
     delays_ps: dict                  # band: delays at those codes, ps
-    delay_per_celsius: float = DEFAULT_DELAY_PER_CELSIUS
+    coefficients: dict = None        # band: relative delay change per degree
     table_celsius: float = REFERENCE_CELSIUS    # where the bench measured the table
     celsius: float = None                       # of the delays asked for, the table's by default
 
@@ -90,7 +88,16 @@ class LineTable:
         if celsius is None:
             celsius = self.table_celsius if self.celsius is None else self.celsius
         delay = float(np.interp(code, self.codes[band], self.delays_ps[band]))
-        return delay * (1 + self.delay_per_celsius * (celsius - self.table_celsius))
+        if celsius == self.table_celsius:
+            return delay
+        return delay * (1 + self.coefficient(band) * (celsius - self.table_celsius))
+
+    def coefficient(self, band):
+        """Relative delay change per degree of a band."""
+        if self.coefficients is None or band not in self.coefficients:
+            raise TableError(f"band {band} has no temperature coefficient, so its delay is known at "
+                             f"{self.table_celsius:g} C only")
+        return self.coefficients[band]
 
     def step_ps(self, band, code):
         """Delay step from code to code + 1."""
@@ -137,23 +144,28 @@ class LineTable:
         """Every delay times factor, as for a corner spread."""
         return dataclasses.replace(self, delays_ps={band: delays * factor for band, delays in self.delays_ps.items()})
 
-    def with_step(self, factor, pivot_code):
-        """Fine steps of every band times factor, each band keeping its delay at pivot_code."""
-        scaled = {}
-        for band, delays in self.delays_ps.items():
-            pivot = float(np.interp(pivot_code, self.codes[band], delays))
-            scaled[band] = pivot + factor * (delays - pivot)
-        return dataclasses.replace(self, delays_ps=scaled)
+    def with_coefficients(self, coefficients):
+        return dataclasses.replace(self, coefficients={int(band): float(value) for band, value in coefficients.items()})
 
 
-def delay_per_celsius(cold, hot, kelvin):
-    """Relative delay change per degree from two tables of one line, kelvin apart."""
-    if kelvin <= 0:
-        raise ValueError("the hot table must be measured above the cold one")
-    ratios = []
+def temperature_coefficients(table, drifted, codes=(0, FINE_MAX)):
+    """Relative delay change per degree of every band, from the same line swept at a second temperature.
+
+    Each band's coefficient is the mean over codes of (drifted / table - 1) / (drifted - table
+    temperature), so the delay moves linearly from the table's own temperature.
+    """
+    kelvin = drifted.table_celsius - table.table_celsius
+    if kelvin == 0:
+        raise TableError(f"both tables were measured at {table.table_celsius:g} C")
+    coefficients = {}
     for band in range(BANDS):
-        if band in cold.codes and band in hot.codes and np.array_equal(cold.codes[band], hot.codes[band]):
-            ratios.extend(hot.delays_ps[band] / cold.delays_ps[band])
-    if not ratios:
-        raise TableError("the two tables share no measured code")
-    return (float(np.mean(ratios)) - 1) / kelvin
+        ratios = []
+        for code in codes:
+            base = table.delay_ps(band, code)
+            if band not in drifted.codes or code not in drifted.codes[band]:
+                raise TableError(f"the table at {drifted.table_celsius:g} C has no band {band} code {code}")
+            if base is None or code not in table.codes[band]:
+                raise TableError(f"the table at {table.table_celsius:g} C has no band {band} code {code}")
+            ratios.append(drifted.delay_ps(band, code) / base - 1)
+        coefficients[band] = float(np.mean(ratios)) / kelvin
+    return coefficients

@@ -1,13 +1,12 @@
 import dataclasses
 import json
 import math
-from collections import deque
 from pathlib import Path
 
 from model import detector, quad
 from model.clock import InputClock
 from model.harmonic import Window
-from model.line import DEFAULT_DELAY_PER_CELSIUS, REFERENCE_CELSIUS, LineTable
+from model.line import REFERENCE_CELSIUS, LineTable
 
 # LOOP TIMING, IN INPUT PERIODS FROM THE CLK_DIV RISING EDGE (COUNT 0)
 DIVIDE = 8
@@ -21,10 +20,11 @@ SETTLED_COUNTS = range(3, DIVIDE)   # tap0 edges that see the cycle's code once 
 # The first clk_div edge, so that the line has run a few periods before the first decision.
 START_PS = 10000.0
 
-# Reference settle on wake, five time constants of the 25 ns divider RC, then three receiver cycles
-# before the gate opens. The gate does not wait for the reference yet, so this is the plan's wait.
-WAKE_NS = 125.0
-WAKE_RECEIVER_CYCLES = 3
+# Wake request to the first pulse through the gate, in receiver cycles. The gate's sequencer passes
+# its first pulse at the fifth edge counted from the first one at which q1 samples standby low, and
+# div_rst falls just after the second. The detector's reference stays on in standby, so nothing else
+# waits. The receiver's own start before that first edge is untimed until the wake bench.
+WAKE_RECEIVER_CYCLES = 5
 
 # Register addresses used by the benches (doc/registers.md)
 REG_CTRL, REG_BAND, REG_FINE = 0, 1, 2
@@ -40,17 +40,15 @@ class Scenario:
     period_ps: float
     duty: float = 0.5
     offset_ps: float = 0.0
-    celsius: float = REFERENCE_CELSIUS  # at the start of the run
+    celsius: float = None               # at the start of the run, the table's by default
     table_celsius: float = REFERENCE_CELSIUS
-    delay_per_celsius: float = DEFAULT_DELAY_PER_CELSIUS
-    extra_latency: int = 0              # cycles beyond the design's one, for the wrong-model tests
+    coefficients: dict = None           # band: relative delay change per degree
     reset_cycles: int = 3
     cycles: int = 200
     stop_after_locked: int = 0          # end once locked has held this many cycles, 0 to run on
     writes: list = dataclasses.field(default_factory=list)      # (edge, address, data)
     events: list = dataclasses.field(default_factory=list)
     quad: dict = dataclasses.field(default_factory=lambda: {"mode": "spacing"})
-    wake_ns: float = WAKE_NS
     partial_table: bool = False         # rows of some bands only; codes in the others decide "decrease"
     harmonic: dict = None               # harmonic cell window from the blocks bench, None for the ideal cell
     # Rows swept at another input period, [period_ps, rows]; the line's delay moves with the period
@@ -65,8 +63,9 @@ class Scenario:
         return cls(**json.loads(Path(path).read_text()))
 
     def table(self, rows=None):
-        return LineTable.from_rows(self.rows if rows is None else rows, partial=self.partial_table,
-                                   delay_per_celsius=self.delay_per_celsius, table_celsius=self.table_celsius)
+        table = LineTable.from_rows(self.rows if rows is None else rows, partial=self.partial_table,
+                                    table_celsius=self.table_celsius)
+        return table if self.coefficients is None else table.with_coefficients(self.coefficients)
 
     def tables(self):
         """The table of each swept period, by the period in ps."""
@@ -107,9 +106,8 @@ class Loop:
         self.scenario = scenario
         self.base_table = self.table = scenario.table()
         self.period_tables = scenario.tables()
-        self.celsius = scenario.celsius
+        self.celsius = scenario.table_celsius if scenario.celsius is None else scenario.celsius
         self.clock = InputClock(scenario.period_ps, scenario.duty, START_PS)
-        self.pipeline = deque([0] * scenario.extra_latency)
         self.quad = quad.Sensor(scenario.quad)
         self.window = Window(scenario.harmonic)
         self.refill = False             # first cycle after a wake
@@ -168,7 +166,7 @@ class Loop:
         """Clock stopped for the standby time, then the wake wait at the new rate and temperature."""
         self.celsius = float(event.get("celsius", self.celsius))
         self.clock.period_ps = float(event.get("period_ps", self.clock.period_ps))
-        self.wake_ps = 1e3 * self.scenario.wake_ns + WAKE_RECEIVER_CYCLES * self.clock.period_ps
+        self.wake_ps = WAKE_RECEIVER_CYCLES * self.clock.period_ps
         self.clock.restart(self.edges[-1] + 1e3 * event.get("duration_ns", 100.0) + self.wake_ps)
         self.previous = None
         self.refill = True
@@ -213,8 +211,7 @@ class Loop:
             made, delay = 0, math.nan
         else:
             made = detector.sampled(self.clock, self.edges[DECIDE_COUNT], delay, self.scenario.offset_ps)
-        self.pipeline.append(made)
-        loaded = self.pin = self.pipeline.popleft()
+        loaded = self.pin = made
 
         # Harmonic cell on this cycle's code. It holds one period while the line refills after a
         # wake, and a code missing from the table reads one period, so that the check never acts

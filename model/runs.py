@@ -2,7 +2,7 @@ import dataclasses
 import math
 
 from model.cosim import Logic
-from model.line import FINE_MAX, REFERENCE_CELSIUS, LineTable
+from model.line import BANDS, FINE_MAX, LineTable
 from model.loop import DIVIDE, Scenario, preset_writes, table_writes
 
 PERIOD_800_PS = 1250.0
@@ -39,11 +39,11 @@ def _logic(logic_or_folder):
     return logic_or_folder if hasattr(logic_or_folder, "run") else Logic(logic_or_folder)
 
 
-def _scenario(name, table, offset_ps, period_ps, **settings):
-    settings.setdefault("celsius", table.table_celsius)
+def scenario(name, table, offset_ps, period_ps, **settings):
+    """A scenario on a line table, starting at the table's temperature."""
     return Scenario(name=name, rows=table.rows(), period_ps=period_ps, offset_ps=offset_ps,
-                    delay_per_celsius=table.delay_per_celsius, table_celsius=table.table_celsius,
-                    partial_table=len(table.codes) < 10, **settings)
+                    coefficients=table.coefficients, table_celsius=table.table_celsius,
+                    partial_table=len(table.codes) < BANDS, **settings)
 
 
 def settled_from(record, first, hold=SETTLED_HOLD):
@@ -66,7 +66,7 @@ def _check_preset(record, release, band, fine):
 
 
 # MODEL RESPONSES FOR THE AGREEMENT FIGURE
-def responses(logic, table, offset_ps, band, start_code, extra_latency=0, name="model", step_code=None,
+def responses(logic, table, offset_ps, band, start_code, name="model", step_code=None,
               step_after=TRACK_CYCLES, harmonic=None, step_table=None):
     """Acquisition from start_code and the 800 to 775 MHz step, as the agreement figure takes them.
 
@@ -79,17 +79,17 @@ def responses(logic, table, offset_ps, band, start_code, extra_latency=0, name="
     writes, release = preset_writes(band, start_code)
     step_writes, _ = preset_writes(band, start_code if step_code is None else step_code)
     out = {}
-    acquisition = _scenario(f"{name}_acquisition", table, offset_ps, PERIOD_800_PS, writes=writes,
-                            extra_latency=extra_latency, cycles=release + AFTER_CYCLES, harmonic=harmonic)
+    acquisition = scenario(f"{name}_acquisition", table, offset_ps, PERIOD_800_PS, writes=writes,
+                           cycles=release + AFTER_CYCLES, harmonic=harmonic)
     record = logic.run(acquisition)["record"]
     _check_preset(record, release, band, start_code)
     out["acquisition"] = _response(record, release)
 
-    step = _scenario(f"{name}_period_step", table, offset_ps, PERIOD_800_PS, writes=step_writes,
-                     extra_latency=extra_latency, cycles=release + step_after + AFTER_CYCLES, harmonic=harmonic,
-                     period_rows=[] if step_table is None else [[PERIOD_775_PS, step_table.rows()]],
-                     events=[{"kind": "period", "period_ps": PERIOD_775_PS,
-                              "when": {"cycle": release + step_after, "decrease": True}}])
+    step = scenario(f"{name}_period_step", table, offset_ps, PERIOD_800_PS, writes=step_writes,
+                    cycles=release + step_after + AFTER_CYCLES, harmonic=harmonic,
+                    period_rows=[] if step_table is None else [[PERIOD_775_PS, step_table.rows()]],
+                    events=[{"kind": "period", "period_ps": PERIOD_775_PS,
+                             "when": {"cycle": release + step_after, "decrease": True}}])
     result = logic.run(step)
     fired = [cycle for cycle, kind in result["events"] if kind == "period"]
     if not fired:
@@ -146,9 +146,9 @@ def cold_lock_cycles(table, detector_offset_ps, folder, period_ps=PERIOD_400_PS,
     worst = None
     for duty in duties:
         name = f"cold_{period_ps:.0f}ps_duty{round(100 * duty)}"
-        result = logic.run(_scenario(name, table, detector_offset_ps, period_ps, duty=duty, cycles=cycles,
-                                     stop_after_locked=SETTLED_HOLD, harmonic=harmonic,
-                                     writes=table_writes(table.restart_codes(), TABLE_FIRST)))
+        result = logic.run(scenario(name, table, detector_offset_ps, period_ps, duty=duty, cycles=cycles,
+                                    stop_after_locked=SETTLED_HOLD, harmonic=harmonic,
+                                    writes=table_writes(table.restart_codes(), TABLE_FIRST)))
         count, reason = _held_lock(table, result["record"], detector_offset_ps, period_ps)
         if count is None:
             count = cycles
@@ -163,17 +163,21 @@ def drifts(celsius, span=DRIFT_CELSIUS, limits=CELSIUS_RANGE):
     return [change for change in (span, -span) if limits[0] <= celsius + change <= limits[1]]
 
 
-def relock_cycles(table, detector_offset_ps, folder, celsius=REFERENCE_CELSIUS,
-                  periods=(PERIOD_400_PS, PERIOD_800_PS), harmonic=None, notes=None):
+def relock_cycles(table, detector_offset_ps, folder, periods=(PERIOD_400_PS, PERIOD_800_PS), harmonic=None,
+                  notes=None):
     """Divided cycles from the wake request to the code within one fine code of its final value.
 
-    The table is the one measured at celsius, the corner's temperature. The loop starts tracking from
-    its lock point, enters standby, drifts 30 C each way the range allows, and wakes. The wake wait
-    counts in divided cycles at the input rate. Worst case. A drift whose code does not settle within
-    the run counts as the wake wait and every cycle run after the wake, and the reason is appended to
-    notes.
+    The table is the corner's, measured at the corner's temperature, with every band's temperature
+    coefficient. The loop starts tracking from its lock point, enters standby, drifts 30 C each way
+    the range allows, and wakes. The wake wait counts in divided cycles at the input rate. Worst case.
+    A drift whose code does not settle within the run counts as the wake wait and every cycle run after
+    the wake, and the reason is appended to notes.
     """
-    table, logic = dataclasses.replace(as_table(table), table_celsius=celsius, celsius=None), _logic(folder)
+    table = dataclasses.replace(as_table(table), celsius=None)
+    celsius = table.table_celsius
+    for band in range(BANDS):
+        table.coefficient(band)
+    logic = _logic(folder)
     worst = None
     for period_ps in periods:
         band, fine = table.lock_point(period_ps + detector_offset_ps)
@@ -181,11 +185,11 @@ def relock_cycles(table, detector_offset_ps, folder, celsius=REFERENCE_CELSIUS,
         writes = table_writes(table.restart_codes(), TABLE_FIRST) + writes
         for change in drifts(celsius):
             name = f"relock_{period_ps:.0f}ps_{'warmer' if change > 0 else 'cooler'}"
-            scenario = _scenario(name, table, detector_offset_ps, period_ps, writes=writes, harmonic=harmonic,
-                                 cycles=release + TRACK_CYCLES + 1 + 3 * AFTER_CYCLES,
-                                 events=[{"kind": "standby", "duration_ns": STANDBY_NS,
-                                          "celsius": celsius + change, "when": {"cycle": release + TRACK_CYCLES}}])
-            record = logic.run(scenario)["record"]
+            drift = scenario(name, table, detector_offset_ps, period_ps, writes=writes, harmonic=harmonic,
+                             cycles=release + TRACK_CYCLES + 1 + 3 * AFTER_CYCLES,
+                             events=[{"kind": "standby", "duration_ns": STANDBY_NS,
+                                      "celsius": celsius + change, "when": {"cycle": release + TRACK_CYCLES}}])
+            record = logic.run(drift)["record"]
             _check_preset(record, release, band, fine)
             wake = release + TRACK_CYCLES
             # The logic ignores the decision register's reset value at the first edge after wake.

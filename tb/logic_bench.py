@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import dataclasses
 import os
 import sys
 import time
@@ -9,22 +10,25 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import cosim, runs  # noqa: E402
-from model.line import FINE_MAX, LineTable  # noqa: E402
-from model.loop import Scenario, preset_writes, table_writes  # noqa: E402
-from model.quad import TRIM_MID  # noqa: E402
+from model.line import BANDS, FINE_MAX, LineTable  # noqa: E402
+from model.loop import preset_writes, table_writes  # noqa: E402
+from model.quad import TRIM_MID, Sensor  # noqa: E402
 
-TABLE = ROOT / "tests" / "cases" / "line_table_tt.csv"
-DETECTOR_OFFSET_PS = -1.1       # blocks bench at tt, release 0.1
-
-# The slowest and fastest lines the code plan allows (band 0 code 0 at 1.10 ns, band 9 code 63 at
-# 2.8 ns), made by scaling the typical table as a whole.
-SLOWEST_START_PS = 1100.0
-FASTEST_END_PS = 2800.0
+# IDEAL LINE
+# The cases that need no measured line run on a line made from an equation, ten bands 1.2 apart from
+# 0.95 ns, each 28% longer at code 63 than at code 0 and linear in the code, with no detector offset
+# and the ideal harmonic cell.
+IDEAL_START_PS = 950.0
+IDEAL_BAND_RATIO = 1.2
+IDEAL_FINE_RANGE = 0.28
 
 COLD_LIMIT = 400
 RELOCK_LIMIT = 64
 HOLD = 16
 WALK_CODES = 20
+END_MARGIN = 4                  # codes a walk or a band move keeps from either end of its band
+BAND_MOVE_START = 7             # codes inside the band's end where a band move starts
+BAND_MOVE_BEYOND = 6            # fine steps past the band's end where the new lock lies
 REG_CTRL, REG_CAL_WAIT = 0, 12
 CAL_REQUEST = 0x02
 CAL_WAIT = 2                    # the model's sensor settles at once
@@ -45,35 +49,50 @@ class Miss(Exception):
     pass
 
 
+@dataclasses.dataclass(frozen=True)
+class Line:
+    """What the cases take from the blocks bench of one corner, or from the ideal line."""
+
+    table: LineTable
+    offset_ps: float = 0.0
+    harmonic: dict = None           # the harmonic cell's measured window, None for the ideal cell
+
+
+def ideal_line():
+    rows = [(band, code, IDEAL_START_PS * IDEAL_BAND_RATIO ** band * (1 + IDEAL_FINE_RANGE * code / FINE_MAX) / 1e3)
+            for band in range(BANDS) for code in (0, FINE_MAX)]
+    return Line(LineTable.from_rows(rows))
+
+
 def check(condition, message):
     if not condition:
         raise Miss(message)
 
 
 # HELPERS
-def scenario(name, table, period_ps, **settings):
-    return Scenario(name=name, rows=table.rows(), period_ps=period_ps, offset_ps=DETECTOR_OFFSET_PS,
-                    delay_per_celsius=table.delay_per_celsius, **settings)
+def scenario(name, line, period_ps, **settings):
+    settings.setdefault("harmonic", line.harmonic)
+    return runs.scenario(name, line.table, line.offset_ps, period_ps, **settings)
 
 
 def codes(record, cycle):
     return record["band"][cycle], record["fine"][cycle]
 
 
-def one_period(table, record, cycle=-1):
+def one_period(line, record, cycle=-1):
     """Line error from one period at a cycle, in fine steps of its band."""
     band, fine = codes(record, cycle)
     celsius = record["celsius"][cycle]
-    error = table.delay_ps(band, fine, celsius) - DETECTOR_OFFSET_PS - record["period_ps"][cycle]
-    return error / table.step_ps(band, min(fine, FINE_MAX - 1))
+    error = line.table.delay_ps(band, fine, celsius) - line.offset_ps - record["period_ps"][cycle]
+    return error / line.table.step_ps(band, min(fine, FINE_MAX - 1))
 
 
-def held_lock(table, record, first):
+def held_lock(line, record, first):
     """Locked to one period from first to the end, the code within one of its final value."""
     check(first is not None, "never locked")
     check(all(record["locked"][first:]), f"locked dropped after cycle {first}")
     settled = runs.settled_from(record, first, hold=HOLD)
-    steps = one_period(table, record)
+    steps = one_period(line, record)
     check(abs(steps) <= 3, f"locked {steps:.1f} fine steps from one period at band "
                            f"{record['band'][-1]} fine {record['fine'][-1]}")
     return settled
@@ -93,8 +112,8 @@ def known(result):
 
 
 # CASES
-def reset_case(logic, table, report):
-    result = logic.run(scenario("reset", table, runs.PERIOD_800_PS, cycles=60,
+def reset_case(logic, line, report):
+    result = logic.run(scenario("reset", line, runs.PERIOD_800_PS, cycles=60,
                                 events=[{"kind": "reset", "cycles": 2, "when": {"cycle": 40}}]))
     report["unknown_outputs"] = len(result["unknown_outputs"])
     record = result["record"]
@@ -105,35 +124,40 @@ def reset_case(logic, table, report):
     return result, "reset values at start and after an asynchronous reset"
 
 
-def cold_case(logic, table, period_ps, duty=0.5, name=None):
-    result = logic.run(scenario(name, table, period_ps, duty=duty, cycles=COLD_LIMIT + HOLD,
+def cold_case(logic, line, period_ps, duty=0.5, name=None):
+    result = logic.run(scenario(name, line, period_ps, duty=duty, cycles=COLD_LIMIT + HOLD,
                                 stop_after_locked=2 * HOLD,
-                                writes=table_writes(table.restart_codes(), runs.TABLE_FIRST)))
+                                writes=table_writes(line.table.restart_codes(), runs.TABLE_FIRST)))
     record = result["record"]
     first = result["locked_at"]
     check(first is not None and first <= COLD_LIMIT, f"no lock in {COLD_LIMIT} cycles")
-    held_lock(table, record, first)
+    held_lock(line, record, first)
     return result, f"locked at cycle {first}, band {record['band'][-1]} fine {record['fine'][-1]}"
 
 
-def lock_then(table, period_ps, name, events, after, point=None):
+def lock_then(line, period_ps, name, events, after, point=None):
     """Preset at the lock point, track until locked, then the events; runs after cycles more."""
-    band, fine = point or table.lock_point(period_ps + DETECTOR_OFFSET_PS)
+    band, fine = point or line.table.lock_point(period_ps + line.offset_ps)
     writes, release = preset_writes(band, fine, runs.PRESET_FIRST)
-    writes = table_writes(table.restart_codes(), runs.TABLE_FIRST) + writes
+    writes = table_writes(line.table.restart_codes(), runs.TABLE_FIRST) + writes
     for event in events:
         event.setdefault("when", {"cycle": release + 1, "locked_for": 4})
-    return scenario(name, table, period_ps, writes=writes, events=events, cycles=release + HOLD + after), release
+    return scenario(name, line, period_ps, writes=writes, events=events, cycles=release + HOLD + after), release
 
 
-def walk_case(logic, table, codes_away, standby=False):
-    band, fine = table.lock_point(runs.PERIOD_800_PS + DETECTOR_OFFSET_PS)
+def walk_case(logic, line, codes_away, standby=False):
+    """A walk of codes_away in the 800 MHz locking band, from its lock code or, where that leaves too
+    little room in the band, from the nearest code that leaves enough."""
+    table = line.table
+    band, fine = table.lock_point(runs.PERIOD_800_PS + line.offset_ps)
+    fine = min(max(fine, END_MARGIN - min(codes_away, 0)), FINE_MAX - END_MARGIN - max(codes_away, 0))
     target = fine + codes_away
-    period = table.delay_ps(band, target) - DETECTOR_OFFSET_PS
+    period = table.delay_ps(band, target) - line.offset_ps
     event = {"kind": "standby", "duration_ns": 200.0, "period_ps": period} if standby else \
             {"kind": "period", "period_ps": period}
     name = f"walk_{'standby' if standby else 'running'}_{'up' if codes_away > 0 else 'down'}"
-    case, _ = lock_then(table, runs.PERIOD_800_PS, name, [event], after=60)
+    case, _ = lock_then(line, table.delay_ps(band, fine) - line.offset_ps, name, [event], after=60,
+                        point=(band, fine))
     result = logic.run(case)
     record = result["record"]
     start = event_cycle(result, event["kind"])
@@ -146,13 +170,22 @@ def walk_case(logic, table, codes_away, standby=False):
     return result, f"within one code {settled - start} cycles after the {event['kind']}"
 
 
-def band_move_case(logic, table, direction):
-    band, _ = table.lock_point(runs.PERIOD_800_PS + DETECTOR_OFFSET_PS)
-    start, target = ((56, 25) if direction > 0 else (8, 45))
-    start_period = table.delay_ps(band, start) - DETECTOR_OFFSET_PS
-    period = table.delay_ps(band + direction, target) - DETECTOR_OFFSET_PS
+def band_move_case(logic, line, direction):
+    """Locked near one end of the 800 MHz locking band (or of its neighbour, where that band is the
+    last one in the direction), then a period a few fine steps past that end."""
+    table = line.table
+    band, _ = table.lock_point(runs.PERIOD_800_PS + line.offset_ps)
+    band = min(max(band, 0 - min(direction, 0)), BANDS - 1 - max(direction, 0))
+    end = FINE_MAX if direction > 0 else 0
+    start = end - direction * BAND_MOVE_START
+    beyond = table.delay_ps(band, end) + direction * BAND_MOVE_BEYOND * table.step_ps(band, min(end, FINE_MAX - 1))
+    target = table.lock_code(band + direction, beyond)
+    check(target is not None and END_MARGIN <= target <= FINE_MAX - END_MARGIN,
+          f"band {band + direction} holds {beyond:.0f} ps only at code {target}, too near its ends")
+    start_period = table.delay_ps(band, start) - line.offset_ps
+    period = beyond - line.offset_ps
     name = f"band_move_{'up' if direction > 0 else 'down'}"
-    case, _ = lock_then(table, start_period, name, [{"kind": "period", "period_ps": period}], after=60,
+    case, _ = lock_then(line, start_period, name, [{"kind": "period", "period_ps": period}], after=60,
                         point=(band, start))
     result = logic.run(case)
     record = result["record"]
@@ -167,21 +200,21 @@ def band_move_case(logic, table, direction):
     check(abs(jump) <= table.step_ps(new_band, min(new_fine, FINE_MAX - 1)),
           f"the band move jumps {jump:.1f} ps to band {new_band} fine {new_fine}")
     check(all(record["locked"][start:]), "locked dropped at the band move")
-    settled = held_lock(table, record, start)
+    settled = held_lock(line, record, start)
     return result, (f"one band move of {jump:+.1f} ps, within one code {settled - start} cycles "
                     f"after the change")
 
 
-def rate_case(logic, table, first_ps, second_ps, standby):
+def rate_case(logic, line, first_ps, second_ps, standby):
     event = ({"kind": "standby", "duration_ns": 200.0, "period_ps": second_ps} if standby
              else {"kind": "period", "period_ps": second_ps})
     name = f"rate_{1e6 / first_ps:.0f}_to_{1e6 / second_ps:.0f}{'_standby' if standby else ''}"
     event["when"] = {"locked_for": HOLD}
-    result = logic.run(scenario(name, table, first_ps, cycles=3 * COLD_LIMIT, stop_after_locked=0,
-                                events=[event], writes=table_writes(table.restart_codes(), runs.TABLE_FIRST)))
+    result = logic.run(scenario(name, line, first_ps, cycles=3 * COLD_LIMIT, stop_after_locked=0,
+                                events=[event], writes=table_writes(line.table.restart_codes(), runs.TABLE_FIRST)))
     record = result["record"]
     start = event_cycle(result, event["kind"])
-    steps = one_period(table, record)
+    steps = one_period(line, record)
     check(abs(steps) <= 3, f"the line ends {steps:.0f} fine steps from one period (band {record['band'][-1]} "
                            f"fine {record['fine'][-1]}, {record['delay_ps'][-1]:.0f} ps at a "
                            f"{record['period_ps'][-1]:.0f} ps period)")
@@ -190,19 +223,19 @@ def rate_case(logic, table, first_ps, second_ps, standby):
     relocked = next((cycle for cycle in range(len(record["locked"]) - 1, start - 1, -1)
                      if not record["locked"][cycle]), start - 1) + 1
     check(relocked < len(record["locked"]), "not locked at the end")
-    settled = held_lock(table, record, relocked)
+    settled = held_lock(line, record, relocked)
     held = "locked throughout" if relocked <= start else f"locked again {relocked - start} cycles"
     return result, f"{held}, within one code {settled - start} cycles after the change"
 
 
-def harmonic_track_case(logic, table, duty):
+def harmonic_track_case(logic, line, duty):
     """Cold lock at the duty, then tracking at one period with no harmonic restart, at both rates."""
     details = []
     for period in (runs.PERIOD_400_PS, runs.PERIOD_800_PS):
         name = f"harmonic_{1e6 / period:.0f}_duty{round(100 * duty)}"
-        result = logic.run(scenario(name, table, period, duty=duty, cycles=COLD_LIMIT + HARMONIC_TRACK_CYCLES,
+        result = logic.run(scenario(name, line, period, duty=duty, cycles=COLD_LIMIT + HARMONIC_TRACK_CYCLES,
                                     stop_after_locked=HARMONIC_TRACK_CYCLES,
-                                    writes=table_writes(table.restart_codes(), runs.TABLE_FIRST)))
+                                    writes=table_writes(line.table.restart_codes(), runs.TABLE_FIRST)))
         known(result)
         record, first = result["record"], result["locked_at"]
         check(first is not None, f"{name}: never locked")
@@ -210,16 +243,16 @@ def harmonic_track_case(logic, table, duty):
         check(all(record["locked"][first:]) and len(record["locked"]) - first > HARMONIC_TRACK_CYCLES,
               f"{name}: the lock from cycle {first} did not hold {HARMONIC_TRACK_CYCLES} cycles")
         check(all(record["one_period"][first:]), f"{name}: the harmonic cell read two periods in tracking")
-        held_lock(table, record, first)
+        held_lock(line, record, first)
         details.append(f"{1e6 / period:.0f} MHz locked from cycle {first}")
     return None, ", ".join(details) + f", no restart in {HARMONIC_TRACK_CYCLES} cycles"
 
 
-def harmonic_broken_case(logic, table):
+def harmonic_broken_case(logic, line):
     """A harmonic cell that never reads one period keeps restarting the search."""
-    result = logic.run(scenario("harmonic_broken", table, runs.PERIOD_800_PS, cycles=HARMONIC_BROKEN_CYCLES,
+    result = logic.run(scenario("harmonic_broken", line, runs.PERIOD_800_PS, cycles=HARMONIC_BROKEN_CYCLES,
                                 harmonic=EMPTY_WINDOW,
-                                writes=table_writes(table.restart_codes(), runs.TABLE_FIRST)))
+                                writes=table_writes(line.table.restart_codes(), runs.TABLE_FIRST)))
     record = result["record"]
     locked, codes_at = record["locked"], list(zip(record["band"], record["fine"]))
     longest = run_length = 0
@@ -233,7 +266,7 @@ def harmonic_broken_case(logic, table):
     return result, f"{restarts} searches from band 0 in {HARMONIC_BROKEN_CYCLES} cycles, longest lock {longest} cycles"
 
 
-def calibration_case(logic, table, beyond, standby=False, stuck=None):
+def calibration_case(logic, line, beyond, standby=False, stuck=None):
     sensor = {"mode": "spacing", "skews_ps": SKEWS_FAIL_PS if beyond else SKEWS_PS, "trim_step_ps": TRIM_STEP_PS}
     if stuck is not None:
         sensor = {"mode": "stuck", "level": stuck}
@@ -243,7 +276,7 @@ def calibration_case(logic, table, beyond, standby=False, stuck=None):
         events.append({"kind": "standby", "duration_ns": 200.0})
     name = ("cal_fail" if beyond else f"cal_stuck_{'high' if stuck else 'low'}" if stuck is not None
             else "cal_standby" if standby else "cal_pass")
-    case, _ = lock_then(table, runs.PERIOD_800_PS, name, events, after=CAL_CYCLES)
+    case, _ = lock_then(line, runs.PERIOD_800_PS, name, events, after=CAL_CYCLES)
     case.events[0]["when"] = {"cycle": case.writes[-1][0] + 1, "locked_for": HOLD}
     case.events[1]["when"] = {"cycle": 0}
     if standby:
@@ -263,64 +296,73 @@ def calibration_case(logic, table, beyond, standby=False, stuck=None):
         check(len(set(record["fine"][done:])) > 1, "the fine code stopped moving after cal_fail")
     else:
         check(record["cal_fail"][-1] == 0, "cal_fail is set")
-        stages = [skew + (trim - TRIM_MID) * TRIM_STEP_PS for skew, trim in zip(SKEWS_PS, record["trims"][-1])]
-        spread = max(stages) - min(stages)
-        check(spread <= 2 * TRIM_STEP_PS, f"trimmed stage spread {spread:.1f} ps, trims {record['trims'][-1]}")
+        # The fourth spacing also carries the loop's static phase error, which the trims share out, so
+        # the spacings are judged and not the stage delays. They are averaged over the dither.
+        model = Sensor({"skews_ps": SKEWS_PS, "trim_step_ps": TRIM_STEP_PS})
+        spacings = [model.spacings(delay, period, trims) for delay, period, trims in
+                    zip(record["delay_ps"][done:], record["period_ps"][done:], record["trims"][done:])]
+        means = [sum(cycle[k] for cycle in spacings) / len(spacings) for k in range(4)]
+        spread = max(means) - min(means)
+        check(spread <= 2 * TRIM_STEP_PS, f"trimmed spacing spread {spread:.1f} ps, trims {record['trims'][-1]}")
     if standby:
         wake = event_cycle(result, "standby")
         check(start < wake < done, f"the standby at cycle {wake} did not fall inside the calibration")
     check(all(record["locked"][start:]), "the loop lost lock during calibration")
-    held_lock(table, record, start)
+    held_lock(line, record, start)
     return result, f"cal_done at cycle {done} with cal_fail {record['cal_fail'][-1]}, trims {record['trims'][-1]}"
 
 
-def relock_case(logic, table, period_ps):
-    count = runs.relock_cycles(table, DETECTOR_OFFSET_PS, logic, periods=(period_ps,))
+def relock_case(logic, line, period_ps):
+    count = runs.relock_cycles(line.table, line.offset_ps, logic, periods=(period_ps,), harmonic=line.harmonic)
     check(count <= RELOCK_LIMIT, f"{count} cycles")
     return None, f"{count} cycles after 30 C either way"
 
 
-def cases(table, report):
-    spread = {"tt": table, "slow": table.scaled(SLOWEST_START_PS / table.delay_ps(0, 0)),
-              "fast": table.scaled(FASTEST_END_PS / table.delay_ps(9, FINE_MAX))}
-    out = [("reset", reset_case, (table, report))]
-    for corner, line in spread.items():
-        for period in (runs.PERIOD_400_PS, runs.PERIOD_800_PS):
-            name = f"cold_{1e6 / period:.0f}_{corner}"
-            out.append((name, cold_case, (line, period, 0.5, name)))
-    for duty in (0.4, 0.6):
-        for period in (runs.PERIOD_400_PS, runs.PERIOD_800_PS):
-            name = f"cold_{1e6 / period:.0f}_duty{round(100 * duty)}"
-            out.append((name, cold_case, (table, period, duty, name)))
-    for away in (WALK_CODES, -WALK_CODES):
-        for standby in (False, True):
-            name = f"walk_{'standby' if standby else 'running'}_{'up' if away > 0 else 'down'}"
-            out.append((name, walk_case, (table, away, standby)))
-    for direction in (1, -1):
-        out.append((f"band_move_{'up' if direction > 0 else 'down'}", band_move_case, (table, direction)))
-    for standby in (False, True):
-        for first, second in ((runs.PERIOD_800_PS, runs.PERIOD_400_PS), (runs.PERIOD_400_PS, runs.PERIOD_800_PS)):
-            name = f"rate_{1e6 / first:.0f}_to_{1e6 / second:.0f}{'_standby' if standby else ''}"
-            out.append((name, rate_case, (table, first, second, standby)))
-    for duty in (0.4, 0.6):
-        out.append((f"harmonic_duty{round(100 * duty)}", harmonic_track_case, (table, duty)))
-    out.append(("harmonic_broken", harmonic_broken_case, (table,)))
-    out.append(("cal_pass", calibration_case, (table, False)))
-    out.append(("cal_fail", calibration_case, (table, True)))
-    out.append(("cal_standby", calibration_case, (table, False, True)))
+# CASE LISTS
+def line_free_cases(line, report):
+    """Cases that need no measured line, run by the logic bench on the ideal line."""
+    out = [("reset", reset_case, (line, report)),
+           ("harmonic_broken", harmonic_broken_case, (line,)),
+           ("cal_pass", calibration_case, (line, False)),
+           ("cal_fail", calibration_case, (line, True)),
+           ("cal_standby", calibration_case, (line, False, True))]
     for level in (0, 1):
-        out.append((f"cal_stuck_{'high' if level else 'low'}", calibration_case, (table, False, False, level)))
-    for period in (runs.PERIOD_400_PS, runs.PERIOD_800_PS):
-        out.append((f"relock_{1e6 / period:.0f}", relock_case, (table, period)))
+        out.append((f"cal_stuck_{'high' if level else 'low'}", calibration_case, (line, False, False, level)))
     return out
 
 
-def run(folder, table_path=TABLE, only=None, files=None):
-    """Every case, or those named in only; returns (failures, unknown_outputs, lines to print)."""
-    table = LineTable.read(table_path)
-    logic = cosim.Logic(folder, files)
-    failures, lines, report = 0, [], {}
-    for name, case, arguments in cases(table, report):
+def line_cases(line):
+    """Cases that depend on the line, run by the blocks bench on its own corner's line."""
+    out = []
+    for duty in (0.5, 0.4, 0.6):
+        for period in (runs.PERIOD_400_PS, runs.PERIOD_800_PS):
+            name = f"cold_{1e6 / period:.0f}" + ("" if duty == 0.5 else f"_duty{round(100 * duty)}")
+            out.append((name, cold_case, (line, period, duty, name)))
+    for away in (WALK_CODES, -WALK_CODES):
+        for standby in (False, True):
+            name = f"walk_{'standby' if standby else 'running'}_{'up' if away > 0 else 'down'}"
+            out.append((name, walk_case, (line, away, standby)))
+    for direction in (1, -1):
+        out.append((f"band_move_{'up' if direction > 0 else 'down'}", band_move_case, (line, direction)))
+    for standby in (False, True):
+        for first, second in ((runs.PERIOD_800_PS, runs.PERIOD_400_PS), (runs.PERIOD_400_PS, runs.PERIOD_800_PS)):
+            name = f"rate_{1e6 / first:.0f}_to_{1e6 / second:.0f}{'_standby' if standby else ''}"
+            out.append((name, rate_case, (line, first, second, standby)))
+    for duty in (0.4, 0.6):
+        out.append((f"harmonic_duty{round(100 * duty)}", harmonic_track_case, (line, duty)))
+    for period in (runs.PERIOD_400_PS, runs.PERIOD_800_PS):
+        out.append((f"relock_{1e6 / period:.0f}", relock_case, (line, period)))
+    return out
+
+
+# RUNS
+def run_cases(logic, cases, only=None):
+    """Every case, or those named in only; returns (failures, lines to print)."""
+    unknown = set(only or ()) - {name for name, _, _ in cases}
+    if unknown:
+        raise ValueError(f"no case named {', '.join(sorted(unknown))}")
+    failures, lines = 0, []
+    for name, case, arguments in cases:
         if only and name not in only:
             continue
         try:
@@ -334,13 +376,27 @@ def run(folder, table_path=TABLE, only=None, files=None):
             result, detail, passed = None, f"could not run: {error}", False
         failures += not passed
         lines.append(f"case {name}  {'pass' if passed else 'MISS'}  {detail}".replace("=", ":"))
+    return failures, lines
+
+
+def run(folder, only=None, files=None):
+    """The cases that need no measured line, on the ideal line; returns (failures, unknown_outputs, lines)."""
+    report = {}
+    cases = line_free_cases(ideal_line(), report)
+    failures, lines = run_cases(cosim.Logic(folder, files), cases, only)
     return failures, report.get("unknown_outputs"), lines
+
+
+def run_line(logic, line, only=None):
+    """The line-dependent cases on one corner's line, with a built logic or one built in a folder;
+    returns (failures, lines)."""
+    logic = logic if hasattr(logic, "run") else cosim.Logic(logic)
+    return run_cases(logic, line_cases(line), only)
 
 
 def main():
     parser = argparse.ArgumentParser(description="renquad_ctrl under cocotb, closed around the loop model.")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--only", nargs="*")
     args = parser.parse_args()
     if not args.out:
@@ -348,7 +404,7 @@ def main():
         return 2
     start = time.process_time()
     try:
-        failures, unknown, lines = run(Path(args.out) / "logic", args.table, args.only)
+        failures, unknown, lines = run(Path(args.out) / "logic", args.only)
     except (cosim.CosimError, ValueError, OSError) as error:
         print(f"logic_bench: cannot run: {error}", file=sys.stderr)
         return 1

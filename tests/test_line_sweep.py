@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -138,3 +139,42 @@ def test_garbled_or_missing_table_fails(tmp_path):
     (tmp_path / "u.csv").write_text("band,code\n0,0\n0,63\n")
     with pytest.raises(line_sweep.SweepError, match="columns"):
         line_sweep.read_table(tmp_path / "u.csv")
+
+
+# SECOND TEMPERATURE
+def test_drift_deck_sets_its_temperature_after_the_header(tmp_path):
+    timing = line_sweep.plan(4, "ss")
+    text, _, pulses = line_sweep.deck("header.spice", "cells.spice", "line.spice", 4, timing, tmp_path / "x.txt",
+                                      codes=line_sweep.DRIFT_CODES, warmup=line_sweep.DRIFT_WARMUP, celsius=95)
+    lines = text.splitlines()
+    assert lines.index(".temp 95") > lines.index(".include header.spice")
+    assert "tran 12.5000p" in text and "bypass=0" in text
+    # code 0 after the quiet line and code 63 after the jump each get their warm-up periods
+    assert pulses == (1 + 2) + (1 + 1)
+    plain, _, _ = line_sweep.deck("header.spice", "cells.spice", "line.spice", 4, timing, tmp_path / "x.txt")
+    assert ".temp" not in plain
+
+
+def test_a_later_temperature_overrides_the_headers(tmp_path, typical):
+    deck = tmp_path / "temp.sp"
+    deck.write_text("* temperature\n.include %s\n.temp -10\nr1 a 0 1k\nv1 a 0 1\n"
+                    ".control\nop\n.endc\n.end\n" % typical["header"])
+    log = tmp_path / "temp.log"
+    with open(log, "w") as handle:
+        subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, env=typical["env"],
+                       cwd=tmp_path, timeout=120, check=True)
+    line_sweep.check_temperature(str(log), -10)
+    with pytest.raises(line_sweep.SweepError, match="not 27 C"):
+        line_sweep.check_temperature(str(log), 27)
+
+
+def test_temperature_check_fails_on_a_missing_or_silent_log(tmp_path):
+    with pytest.raises(line_sweep.SweepError):
+        line_sweep.check_temperature(str(tmp_path / "absent.log"), 57)
+    (tmp_path / "quiet.log").write_text("Circuit: * line sweep\n")
+    with pytest.raises(line_sweep.SweepError, match="no reported temperature"):
+        line_sweep.check_temperature(str(tmp_path / "quiet.log"), 57)
+    (tmp_path / "two.log").write_text("Doing analysis at TEMP = 57.000000 and TNOM = 27.000000\n"
+                                      "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    with pytest.raises(line_sweep.SweepError):
+        line_sweep.check_temperature(str(tmp_path / "two.log"), 57)

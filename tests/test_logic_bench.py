@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import subprocess
 import sys
@@ -8,7 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
 
+import logic_bench  # noqa: E402
 from model import runs  # noqa: E402
 from model.cosim import CosimError, Logic  # noqa: E402
 from model.line import LineTable  # noqa: E402
@@ -31,19 +34,47 @@ def table():
     return LineTable.read(CASES / "line_table_tt.csv")
 
 
+def hot(table):
+    """The typical test table taken as measured at 125 C, 1.2e-3 a degree in every band."""
+    return dataclasses.replace(table, table_celsius=125.0).with_coefficients({band: 1.2e-3 for band in range(10)})
+
+
 def test_one_case_runs_with_an_empty_home(tmp_path):
-    result = bench("--out", str(tmp_path), "--only", "reset", "cold_800_tt", env=dict(os.environ, HOME=""))
+    result = bench("--out", str(tmp_path), "--only", "reset", "harmonic_broken", env=dict(os.environ, HOME=""))
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures(result.stdout) == {"failures": "0", "unknown_outputs": "0",
                                       "cpu_minutes": figures(result.stdout)["cpu_minutes"]}
-    assert "case cold_800_tt  pass" in result.stdout
+    assert "case harmonic_broken  pass" in result.stdout
 
 
 def test_bench_that_cannot_run_exits_non_zero(tmp_path):
-    result = bench("--out", str(tmp_path), "--table", str(CASES / "no_such_table.csv"))
-    assert result.returncode != 0
-    assert "failures" not in result.stdout
+    for arguments, env in ((("--only", "cold_800"), None), ((), dict(os.environ, PATH=""))):
+        result = bench("--out", str(tmp_path), *arguments, env=env)
+        assert result.returncode != 0 and "cannot run" in result.stderr, result.stderr
+        assert "failures" not in result.stdout
     assert bench(env=dict(os.environ, SIGNOFF_DIR="")).returncode != 0
+
+
+def test_line_cases_need_the_corners_line_and_the_rest_do_not():
+    line = logic_bench.ideal_line()
+    free = [name for name, _, _ in logic_bench.line_free_cases(line, {})]
+    on_line = [name for name, _, _ in logic_bench.line_cases(line)]
+    assert free == ["reset", "harmonic_broken", "cal_pass", "cal_fail", "cal_standby", "cal_stuck_low",
+                    "cal_stuck_high"]
+    assert not set(free) & set(on_line)
+    for kind, count in (("cold_", 6), ("walk_", 4), ("band_move_", 2), ("rate_", 4), ("harmonic_duty", 2),
+                        ("relock_", 2)):
+        assert sum(name.startswith(kind) for name in on_line) == count, kind
+    assert len(on_line) == 20
+
+
+def test_ideal_line_follows_its_equation():
+    table = logic_bench.ideal_line().table
+    assert table.delay_ps(0, 0) == pytest.approx(950.0)
+    assert table.delay_ps(3, 63) == pytest.approx(950.0 * 1.2 ** 3 * 1.28)
+    assert table.step_ps(5, 40) == pytest.approx(950.0 * 1.2 ** 5 * 0.28 / 63)
+    # bands 1.2 apart with a range of 1.28 overlap by 15 codes
+    assert table.lock_code(4, table.delay_ps(3, 63)) == pytest.approx(15.0)
 
 
 def test_one_cycle_latency_through_the_logic(tmp_path, table):
@@ -59,10 +90,6 @@ def test_one_cycle_latency_through_the_logic(tmp_path, table):
     # the logic acts at each edge on the decision made on the code of the cycle before
     made, acted = record["decision_made"], record["decision_in"]
     assert all(acted[n] == made[n - 1] for n in range(release + 1, len(made)))
-    late = logic.run(Scenario(name="late", rows=table.rows(), period_ps=1250.0, writes=writes, extra_latency=1,
-                              cycles=release + 30))["record"]
-    assert all(late["decision_in"][n] == late["decision_made"][n - 2] for n in range(release + 2, len(made)))
-    assert len(set(late["fine"][release + 12:])) == 4
 
 
 def test_cold_lock_on_a_line_that_cannot_reach_the_period_counts_the_run(tmp_path, table):
@@ -76,20 +103,18 @@ def test_cold_lock_and_relock_give_cycle_counts(tmp_path, table):
     notes = []
     cold = runs.cold_lock_cycles(table, -1.1, tmp_path / "cold", notes=notes)
     assert 4 < cold <= 400
-    relock = runs.relock_cycles(table, -1.1, tmp_path / "relock", celsius=125.0, periods=(1250.0,), notes=notes)
-    # the wake wait alone is 13 cycles at 800 MHz
-    assert 13 < relock <= 64
+    relock = runs.relock_cycles(hot(table), -1.1, tmp_path / "relock", periods=(1250.0,), notes=notes)
+    # the wake wait is one divided cycle, and 30 C at 1.2e-3 a degree is about 45 ps, 8 codes
+    assert 8 < relock <= 64
     assert notes == []
 
 
 def test_relock_with_an_empty_harmonic_window_counts_the_run(tmp_path, table):
-    sys.path.insert(0, str(ROOT / "tb"))
-    import logic_bench
     notes = []
-    relock = runs.relock_cycles(table, -1.1, tmp_path, celsius=125.0, periods=(1250.0,),
-                                harmonic=logic_bench.EMPTY_WINDOW, notes=notes)
-    # the 13-cycle wake wait and the 3 * 40 + 1 cycles run after the wake
-    assert relock == 13 + 3 * runs.AFTER_CYCLES + 1
+    relock = runs.relock_cycles(hot(table), -1.1, tmp_path, periods=(1250.0,), harmonic=logic_bench.EMPTY_WINDOW,
+                                notes=notes)
+    # the one-cycle wake wait and the 3 * 40 + 1 cycles run after the wake
+    assert relock == 1 + 3 * runs.AFTER_CYCLES + 1
     assert len(notes) == 1 and "relock_1250ps_cooler" in notes[0], notes
 
 
@@ -102,8 +127,6 @@ def test_a_model_run_that_crashes_fails(tmp_path, table):
 
 def test_reset_case_counts_an_unknown_output(tmp_path):
     import re
-    sys.path.insert(0, str(ROOT / "tb"))
-    import logic_bench
     from model.cosim import sources
 
     reset_of_qen = re.compile(r"\bqen\s*<=\s*1'b0;")
@@ -139,9 +162,6 @@ def patched_sources(folder, check, replacement, bug):
 
 
 def test_stuck_comparator_cases_catch_a_logic_without_the_probe(tmp_path):
-    sys.path.insert(0, str(ROOT / "tb"))
-    import logic_bench
-
     files = patched_sources(tmp_path, "if (chop_seen || chop_followed) begin", "if (1'b1) begin", "no sensor probe")
     only = ["cal_stuck_low", "cal_stuck_high"]
     failures, _, lines = logic_bench.run(tmp_path / "run", only=only, files=files)
@@ -149,33 +169,33 @@ def test_stuck_comparator_cases_catch_a_logic_without_the_probe(tmp_path):
     assert all("cal_fail is not set" in line for line in lines), lines
 
 
-def test_rate_change_from_400_to_800_mhz_locks_to_one_period(tmp_path):
-    sys.path.insert(0, str(ROOT / "tb"))
-    import logic_bench
-    failures, _, lines = logic_bench.run(tmp_path, only=["rate_400_to_800", "rate_400_to_800_standby"])
+def test_rate_change_from_400_to_800_mhz_locks_to_one_period(tmp_path, table):
+    failures, lines = logic_bench.run_line(tmp_path, logic_bench.Line(table, -1.1),
+                                           only=["rate_400_to_800", "rate_400_to_800_standby"])
     assert failures == 0 and len(lines) == 2, lines
 
 
-def test_harmonic_cases_catch_a_logic_without_the_check(tmp_path):
-    sys.path.insert(0, str(ROOT / "tb"))
-    import logic_bench
-
+def test_harmonic_cases_catch_a_logic_without_the_check(tmp_path, table):
     files = patched_sources(tmp_path, "assign checking = tracking_step && hold_off == 2'd0;", "assign checking = 1'b0;",
                             "no harmonic check")
-    only = ["rate_400_to_800", "rate_400_to_800_standby", "harmonic_broken"]
-    failures, _, lines = logic_bench.run(tmp_path / "run", only=only, files=files)
-    assert failures == 3, lines
+    only = ["rate_400_to_800", "rate_400_to_800_standby"]
+    failures, lines = logic_bench.run_line(Logic(tmp_path / "line", files), logic_bench.Line(table, -1.1), only=only)
+    assert failures == 2, lines
+    failures, _, lines = logic_bench.run(tmp_path / "free", only=["harmonic_broken"], files=files)
+    assert failures == 1, lines
 
 
-def test_agreement_reference_record_is_the_models_own(tmp_path, table):
-    # tests/cases/agreement_*.json come from tb/agreement_cases.py; run it again when this fails
-    import json
-    stored = json.loads((CASES / "agreement_reference.json").read_text())
-    stored.pop("generated_by", None)
-    assert sorted(stored) == ["acquisition", "period_step"]
-    band, lock = table.lock_point(1250.0 - 1.1)
-    fresh = runs.responses(tmp_path, table, -1.1, band, lock - 8, name="reference")
-    for name, response in stored.items():
-        count = len(response["codes"])
-        assert fresh[name]["codes"][:count] == response["codes"], name
-        assert fresh[name]["error_ps"][:count] == pytest.approx(response["error_ps"], abs=1e-3), name
+def test_walks_and_band_moves_fit_a_lock_near_the_end_of_its_band(tmp_path):
+    # bands 1.23 apart with a range of 1.28, so the 800 MHz lock sits at band 0 code 56 and band 1
+    # reaches 1250 ps only at code 4, as band 0 and band 1 do at ss
+    rows = [(band, code, 1.23 ** band * (1 + 0.28 * code / 63)) for band in range(10) for code in (0, 63)]
+    line = logic_bench.Line(LineTable.from_rows(rows))
+    assert line.table.lock_point(1250.0) == (0, 56)
+    only = ["walk_running_up", "walk_running_down", "band_move_up", "band_move_down"]
+    failures, lines = logic_bench.run_line(tmp_path, line, only=only)
+    assert failures == 0 and len(lines) == 4, lines
+
+
+def test_line_cases_with_a_missing_temperature_coefficient_cannot_run(tmp_path, table):
+    with pytest.raises(ValueError, match="temperature coefficient"):
+        logic_bench.run_line(tmp_path, logic_bench.Line(table, -1.1), only=["relock_800"])

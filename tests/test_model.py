@@ -1,4 +1,7 @@
+import dataclasses
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -6,13 +9,18 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
 sys.path.insert(0, str(ROOT))
 
 from model import agreement, detector, runs  # noqa: E402
 from model.clock import InputClock  # noqa: E402
+from model.cosim import Logic  # noqa: E402
 from model.harmonic import Window, WindowError  # noqa: E402
-from model.line import LineTable, TableError, delay_per_celsius  # noqa: E402
-from model.loop import Loop, Scenario  # noqa: E402
+from model.line import LineTable, TableError, temperature_coefficients  # noqa: E402
+from model.loop import WAKE_RECEIVER_CYCLES, Loop, Scenario, preset_writes  # noqa: E402
+
+OFFSET_PS = -1.1
+WRONG_MODELS = ("doubled_step", "extra_latency")
 
 
 @pytest.fixture(scope="module")
@@ -40,24 +48,76 @@ def test_delay_between_measured_codes_is_linear(table):
     assert table.step_ps(2, 10) == pytest.approx((high - low) / 29)
 
 
-def test_temperature_scales_every_delay(table):
-    warm = table.at(57.0)
-    assert warm.delay_ps(2, 32) == pytest.approx(table.delay_ps(2, 32) * (1 + 30 * table.delay_per_celsius))
-    assert table.at(-3.0).delay_ps(2, 32) < table.delay_ps(2, 32) < warm.delay_ps(2, 32)
+# TEMPERATURE
+def band_coefficients():
+    """1e-3 a degree in band 0, rising by 0.1e-3 a band."""
+    return {band: 1e-3 + 1e-4 * band for band in range(10)}
+
+
+def test_temperature_scales_each_band_by_its_own_coefficient(table):
+    warm = table.with_coefficients(band_coefficients())
+    assert warm.delay_ps(2, 32, 57.0) == pytest.approx(table.delay_ps(2, 32) * (1 + 30 * 1.2e-3))
+    assert warm.delay_ps(7, 32, 57.0) == pytest.approx(table.delay_ps(7, 32) * (1 + 30 * 1.7e-3))
+    assert warm.delay_ps(2, 32, -3.0) < warm.delay_ps(2, 32) < warm.delay_ps(2, 32, 57.0)
 
 
 def test_a_table_measured_hot_is_not_scaled_at_its_own_temperature():
-    hot = LineTable.from_rows(linear_rows(), table_celsius=125.0)
-    assert hot.delay_ps(0, 20) == pytest.approx(1200.0)
-    assert hot.delay_ps(0, 20, 95.0) == pytest.approx(1200.0 * (1 - 30 * hot.delay_per_celsius))
+    hot = LineTable.from_rows(linear_rows(), table_celsius=125.0).with_coefficients(band_coefficients())
+    assert hot.delay_ps(0, 20) == hot.delay_ps(0, 20, 125.0) == pytest.approx(1200.0)
+    assert hot.delay_ps(0, 20, 95.0) == pytest.approx(1200.0 * (1 - 30 * 1e-3))
 
 
-def test_delay_per_celsius_from_two_tables():
-    cold = LineTable.from_rows(linear_rows())
-    hot = cold.scaled(1.03)
-    assert delay_per_celsius(cold, hot, 30.0) == pytest.approx(1e-3)
-    with pytest.raises(ValueError):
-        delay_per_celsius(cold, hot, 0.0)
+def test_a_missing_coefficient_is_an_error(table):
+    assert table.delay_ps(2, 32, 27.0) == table.delay_ps(2, 32)
+    with pytest.raises(TableError, match="band 2 has no temperature coefficient"):
+        table.delay_ps(2, 32, 57.0)
+    partly = table.with_coefficients({band: 1e-3 for band in range(9)})
+    assert partly.delay_ps(8, 0, 57.0) > partly.delay_ps(8, 0)
+    with pytest.raises(TableError, match="band 9"):
+        partly.delay_ps(9, 0, 57.0)
+
+
+def drifted_rows(coefficients, kelvin, codes=(0, 63)):
+    """linear_rows with each band's delay moved by its coefficient over kelvin, at codes 0 and 63."""
+    return [(band, code, delay * (1 + coefficients[band] * kelvin))
+            for band, code, delay in linear_rows() if code in codes]
+
+
+@pytest.mark.parametrize("celsius, drifted", [(27.0, 57.0), (125.0, 95.0), (-40.0, -10.0)])
+def test_coefficients_from_a_second_temperature(celsius, drifted):
+    expected = band_coefficients()
+    base = LineTable.from_rows(linear_rows(), table_celsius=celsius)
+    second = LineTable.from_rows(drifted_rows(expected, drifted - celsius), table_celsius=drifted)
+    assert temperature_coefficients(base, second) == pytest.approx(expected, rel=1e-9)
+    # either table can be the base, so a cooler sweep gives the same signs
+    assert all(value > 0 for value in temperature_coefficients(second, base).values())
+
+
+def test_coefficient_is_the_mean_of_codes_0_and_63():
+    base = LineTable.from_rows(linear_rows())
+    # band 4 code 0 moves 2% and code 63 moves 4% over 20 C, every other band 2% at both
+    rows = [(band, code, delay * (1.04 if (band, code) == (4, 63) else 1.02))
+            for band, code, delay in linear_rows() if code in (0, 63)]
+    found = temperature_coefficients(base, LineTable.from_rows(rows, table_celsius=47.0))
+    assert found[4] == pytest.approx(1.5e-3)
+    assert found[3] == found[5] == pytest.approx(1e-3)
+
+
+def test_coefficients_need_both_codes_of_every_band_and_two_temperatures():
+    base = LineTable.from_rows(linear_rows())
+    no_band = [row for row in drifted_rows(band_coefficients(), 30) if row[0] != 6]
+    with pytest.raises(TableError):
+        temperature_coefficients(base, LineTable.from_rows(no_band, partial=True, table_celsius=57.0))
+    with pytest.raises(TableError, match="code 0"):
+        temperature_coefficients(base, LineTable.from_rows(drifted_rows(band_coefficients(), 30, codes=(1, 63)),
+                                                           partial=True, table_celsius=57.0))
+    with pytest.raises(TableError, match="both tables"):
+        temperature_coefficients(base, base)
+
+
+@pytest.mark.parametrize("celsius, drifted", [(27.0, 57.0), (125.0, 95.0), (-40.0, -10.0)])
+def test_second_temperature_is_30_c_away_inside_the_range(celsius, drifted):
+    assert celsius + runs.drifts(celsius)[0] == drifted
 
 
 def test_lock_point_prefers_the_band_with_margin(table):
@@ -65,12 +125,6 @@ def test_lock_point_prefers_the_band_with_margin(table):
     assert table.lock_point(1250.0) == (2, 34)
     assert table.lock_code(2, 1250.0) == pytest.approx(33 + (1250.0 - 1244.952) / table.step_ps(2, 40))
     assert table.lock_code(3, 1250.0) is None
-
-
-def test_doubled_step_keeps_its_pivot(table):
-    doubled = table.with_step(2.0, 34)
-    assert doubled.delay_ps(2, 34) == pytest.approx(table.delay_ps(2, 34))
-    assert doubled.step_ps(2, 20) == pytest.approx(2 * table.step_ps(2, 20))
 
 
 @pytest.mark.parametrize("name", ["line_table_missing_band.csv", "line_table_garbled.csv",
@@ -180,48 +234,114 @@ def test_decision_is_loaded_in_the_cycle_of_its_code():
     assert made == [1, 0, 1]
 
 
-def test_extra_latency_delays_the_decision_by_one_cycle():
-    loop = engine(extra_latency=1)
-    made = []
-    for fine in (20, 30, 20, 30):
+# WAKE
+@pytest.mark.parametrize("period", [1250.0, 2500.0])
+def test_wake_takes_the_gates_five_receiver_cycles(period):
+    assert WAKE_RECEIVER_CYCLES == 5
+    loop = Loop(Scenario(name="unit", rows=linear_rows(), period_ps=period, reset_cycles=0,
+                         events=[{"kind": "standby", "duration_ns": 100.0, "when": {"cycle": 2}}]))
+    starts = []
+    for _ in range(4):
         loop.plan()
-        made.append(loop.observe(outputs(0, fine)))
-    assert made == [0, 1, 0, 1]
+        starts.append(loop.edges[0])
+        loop.observe(outputs(0, 20))
+    assert loop.record["wake_ps"] == [0.0, 0.0, 5 * period, 0.0]
+    # the cycle before standby ends 8 periods after its first edge, then 100 ns and the wake
+    assert starts[2] - starts[1] == pytest.approx(7 * period + 1e5 + 5 * period)
+    assert starts[3] - starts[2] == pytest.approx(8 * period)
+
+
+def test_standby_drift_moves_the_delay_by_the_bands_coefficient(tmp_path):
+    hot = LineTable.from_rows(linear_rows(), table_celsius=125.0).with_coefficients(band_coefficients())
+    runs.scenario("unit", hot, 0.0, 1250.0, reset_cycles=0,
+                  events=[{"kind": "standby", "celsius": 95.0, "when": {"cycle": 1}}]).save(tmp_path / "scenario.json")
+    loop = Loop(Scenario.load(tmp_path / "scenario.json"))
+    for _ in range(2):
+        loop.plan()
+        loop.observe(outputs(3, 20))
+    assert loop.record["celsius"] == [125.0, 95.0]
+    assert loop.record["delay_ps"] == pytest.approx([1500.0, 1500.0 * (1 - 30 * 1.3e-3)])
 
 
 # AGREEMENT FIGURE
-def record(name):
-    """The two responses of a case file, without its note of the generator."""
-    loaded = agreement.load(CASES / f"agreement_{name}.json")
-    loaded.pop("generated_by", None)
-    return loaded
+def patched_copy(folder, patch):
+    """model/ and tb/closed_loop.py copied into folder, with a wrong-model patch applied."""
+    shutil.copytree(ROOT / "model", folder / "model", ignore=shutil.ignore_patterns("__pycache__"))
+    (folder / "tb").mkdir()
+    shutil.copy(ROOT / "tb" / "closed_loop.py", folder / "tb")
+    applied = subprocess.run(["patch", "-p1", "-N", "-s", "-d", str(folder), "-i", str(patch)],
+                             capture_output=True, text=True)
+    if applied.returncode != 0:
+        pytest.fail(f"{patch.name} does not apply to the model: {applied.stdout}{applied.stderr}")
+    return folder
 
 
-def test_agreement_of_a_record_with_itself_is_zero():
-    figure, details = agreement.model_step_error_pct(record("reference"), record("reference"))
+@pytest.fixture(scope="module")
+def models(tmp_path_factory, table):
+    """The logic built against the model and against each wrong model, in patched copies."""
+    folder = tmp_path_factory.mktemp("agreement")
+    built = {"reference": Logic(folder / "reference")}
+    for wrong in WRONG_MODELS:
+        copy = patched_copy(folder / f"{wrong}_copy", FAULTS / f"model_{wrong}.patch")
+        built[wrong] = Logic(folder / wrong, python_root=copy)
+    return built
+
+
+@pytest.fixture(scope="module")
+def records(models, table):
+    """Acquisition and period step of every model, from 8 codes below the typical table's lock."""
+    band, lock = table.lock_point(1250.0 + OFFSET_PS)
+    return {name: runs.responses(logic, table, OFFSET_PS, band, lock - runs.START_OFFSET_CODES, name=name)
+            for name, logic in models.items()}
+
+
+def test_agreement_of_the_model_with_itself_is_zero(records, models, table):
+    again = records["reference"]
+    band, lock = table.lock_point(1250.0 + OFFSET_PS)
+    fresh = runs.responses(models["reference"], table, OFFSET_PS, band, lock - 8, name="again")
+    figure, details = agreement.model_step_error_pct(again, fresh)
     assert figure == 0.0
     assert all(value == 0.0 for parts in details.values() for value in parts.values())
 
 
-@pytest.mark.parametrize("wrong", ["doubled_step", "extra_latency"])
-def test_wrong_models_fail_both_responses_in_both_orders(wrong):
-    for first, second in ((record("reference"), record(wrong)), (record(wrong), record("reference"))):
+@pytest.mark.parametrize("wrong", WRONG_MODELS)
+def test_wrong_models_fail_both_responses_in_both_orders(records, wrong):
+    for first, second in ((records["reference"], records[wrong]), (records[wrong], records["reference"])):
         figure, details = agreement.model_step_error_pct(first, second)
         assert figure > 20
         for response in agreement.RESPONSES:
             assert max(details[response].values()) > 0.2, response
 
 
-def test_doubled_step_doubles_the_rate():
-    _, details = agreement.model_step_error_pct(record("reference"), record("doubled_step"))
+def test_doubled_step_doubles_the_rate(records):
+    _, details = agreement.model_step_error_pct(records["reference"], records["doubled_step"])
     assert details["acquisition"]["rate"] == pytest.approx(1.0, abs=0.05)
     assert details["period_step"]["rate"] == pytest.approx(1.0, abs=0.05)
 
 
-def test_extra_latency_visits_twice_the_codes():
-    _, details = agreement.model_step_error_pct(record("reference"), record("extra_latency"))
+def test_extra_latency_visits_twice_the_codes(records):
+    _, details = agreement.model_step_error_pct(records["reference"], records["extra_latency"])
     assert details["acquisition"]["codes"] == pytest.approx(1.0)
     assert details["period_step"]["codes"] == pytest.approx(1.0)
+
+
+def test_the_latency_patch_is_one_cycle_late_in_the_simulator(models, table):
+    band, lock = table.lock_point(1250.0)
+    writes, release = preset_writes(band, lock - 8)
+    for name, lag in (("reference", 1), ("extra_latency", 2)):
+        record = models[name].run(Scenario(name="lag", rows=table.rows(), period_ps=1250.0, writes=writes,
+                                           cycles=release + 30))["record"]
+        made, acted = record["decision_made"], record["decision_in"]
+        assert all(acted[n] == made[n - lag] for n in range(release + lag, len(made))), name
+        assert len(set(record["fine"][release + 12:])) == 2 * lag, name
+
+
+def test_a_patch_that_does_not_apply_fails(tmp_path):
+    broken = tmp_path / "broken.patch"
+    broken.write_text((FAULTS / "model_extra_latency.patch").read_text().replace("loaded = self.pin = made",
+                                                                                "loaded = self.pin = lost"))
+    with pytest.raises(pytest.fail.Exception):
+        patched_copy(tmp_path / "copy", broken)
 
 
 def test_first_reversal_skips_the_launching_decrease():
@@ -231,13 +351,13 @@ def test_first_reversal_skips_the_launching_decrease():
 
 
 @pytest.mark.parametrize("name", ["truncated", "no_period_step", "no_such_record"])
-def test_bad_record_files_fail(name):
+def test_bad_record_files_fail(records, name):
     with pytest.raises(agreement.RecordError):
-        agreement.model_step_error_pct(record("reference"), record(name))
+        agreement.model_step_error_pct(records["reference"], agreement.load(CASES / f"agreement_{name}.json"))
 
 
-def test_bad_record_contents_fail():
-    good = record("reference")
+def test_bad_record_contents_fail(records):
+    good = records["reference"]
     short = {key: dict(value) for key, value in good.items()}
     short["acquisition"]["codes"] = short["acquisition"]["codes"][:12]
     short["acquisition"]["error_ps"] = short["acquisition"]["error_ps"][:12]
@@ -260,8 +380,8 @@ def scaled_response(record_, name, factor):
     return out
 
 
-def test_agreement_takes_the_worse_response_in_both_orders():
-    reference = record("reference")
+def test_agreement_takes_the_worse_response_in_both_orders(records):
+    reference = records["reference"]
     worse_acquisition = scaled_response(reference, "acquisition", 1.3)
     worse_step = scaled_response(reference, "period_step", 1.5)
     assert agreement.model_step_error_pct(reference, worse_acquisition)[0] == pytest.approx(30.0)
@@ -323,11 +443,23 @@ def test_cold_lock_at_two_periods_counts_the_run(table):
     assert len(notes) == 1 and "1250 ps from one period" in notes[0]
 
 
+def hot(table):
+    """The typical test table taken as measured at 125 C, with a coefficient for every band."""
+    return dataclasses.replace(table, table_celsius=125.0).with_coefficients(band_coefficients())
+
+
 @pytest.mark.parametrize("periods", [(2500.0, 1250.0), (1250.0, 2500.0)])
 def test_relock_takes_the_worst_period(table, periods):
     logic = CannedLogic({"2500ps": 12, "1250ps": 7})
     # wake wait: 10 ns is one divided cycle at either rate; settled 16 cycles before the end
-    assert runs.relock_cycles(table, 0.0, logic, celsius=125.0, periods=periods) == 1 + 12
+    assert runs.relock_cycles(hot(table), 0.0, logic, periods=periods) == 1 + 12
+
+
+def test_relock_without_temperature_coefficients_is_an_error(table):
+    with pytest.raises(TableError, match="band 0"):
+        runs.relock_cycles(table, 0.0, CannedLogic({}))
+    with pytest.raises(TableError, match="band 9"):
+        runs.relock_cycles(hot(table).with_coefficients({band: 1e-3 for band in range(9)}), 0.0, CannedLogic({}))
 
 
 @pytest.mark.parametrize("periods", [(2500.0, 1250.0), (1250.0, 2500.0)])
@@ -335,7 +467,7 @@ def test_relock_that_does_not_settle_counts_the_run(table, periods):
     # the 2500 ps code moves 110 cycles after the wake, 11 before the end of the 121 run after it
     logic = CannedLogic({"2500ps": 110, "1250ps": 7})
     notes = []
-    assert runs.relock_cycles(table, 0.0, logic, celsius=125.0, periods=periods, notes=notes) == 1 + 121
+    assert runs.relock_cycles(hot(table), 0.0, logic, periods=periods, notes=notes) == 1 + 121
     assert len(notes) == 1 and "relock_2500ps_cooler" in notes[0] and "still moving" in notes[0]
 
 

@@ -6,7 +6,7 @@ The model is the analog part of the loop in Python (`model/`). The logic in ever
 
 The line delay comes from the blocks bench's table (`line/line_table.csv`, columns band, code and delay_ns, a few codes at both ends and in the middle of every band, always with codes 0 and 63). Between measured codes the delay is linear in the code. A measured code is reproduced exactly, and a code inside a long gap (2 to 31 or 33 to 61 in the release 0.1 table) takes the mean step of its gap, so the model has no parity step between the two half cells and no bow of the fine range inside a gap. The loop bench sweeps only the locking bands, and the model accepts such a partial table. A code in a band the table lacks then decides "decrease" and has no phase error.
 
-The delay over temperature is D(T) = D(27 °C) · (1 + k · (T − 27)). The blocks bench sweeps one temperature a corner, so it cannot give k yet. We measured the release 0.1 schematic line at tt, bands 2 and 6, at 27 and 57 °C with the line bench's own sweep (7 CPU minutes). The 18 ratios gave k from 0.86e-3 to 1.41e-3 per °C, larger in the slower band, with a mean of 1.14e-3. The model uses 1.4e-3 per °C by default, the largest ratio, so that a relock count is not understated. `line.delay_per_celsius(cold, hot, kelvin)` takes k from two tables once a bench sweeps a second temperature. The trims are left out of the delay because every trim move is zero-sum.
+The table is measured at the corner's temperature T0, and the delay of band b at another temperature is D(T) = D(T0) · (1 + k_b · (T − T0)). The blocks bench sweeps codes 0 and 63 of every band a second time, 30 °C away from T0 inside -40 to 125 °C (57 °C at tt, 95 °C at ss, -10 °C at ff), with the main sweep's clock, 12.5 ps step and no bypass. k_b is the mean of the relative changes of codes 0 and 63 divided by the temperature difference (`line.temperature_coefficients`), and it serves every code of the band. A table has no delay away from its own temperature in a band without a coefficient, and `runs.relock_cycles` refuses a table that lacks one. The trims are left out of the delay because every trim move is zero-sum.
 
 ## Detector and timing
 
@@ -21,7 +21,7 @@ tap360 is the input waveform delayed by the line, and the detector reads it at a
 | decision register loads | 5 |
 | loop bench's code sample | 4 |
 
-The integrator therefore acts one divided cycle after the code that the decision saw. The wrong-model tests add whole cycles of latency in the model (`extra_latency`).
+The integrator therefore acts one divided cycle after the code that the decision saw.
 
 ## Harmonic cell
 
@@ -38,7 +38,7 @@ A scenario holds the line table, the detector offset, the input period and duty,
 - Period and phase steps of the input (the 800 to 775 MHz step is a period event), duty and temperature changes.
 - Register writes, for example the restart table or a calibration request.
 - An asynchronous reset, asserted in the middle of a cycle.
-- Standby: clk_div stops, the decision register is reset and div_rst is raised. Temperature and period may change during it. The wake waits 125 ns for the detector reference (five time constants of its 25 ns RC) and three receiver cycles, and div_rst falls three periods before the first clk_div edge. The gate does not wait for the reference yet, so this wait is the plan's.
+- Standby: clk_div stops, the decision register is reset and div_rst is raised. Temperature and period may change during it. The wake takes five receiver cycles at the new period from the wake request to the first pulse through the gate, and div_rst falls three periods before it. The gate's sequencer passes its first pulse at the fifth edge counted from the first one at which q1 samples standby low, and div_rst falls just after the second (clock_gate-sequence.md). We count the receiver's start before that first edge as one of the five cycles until the wake bench of release 1.0 measures the whole wake. The detector's reference stays on in standby in this release, so the wake has no reference wait.
 - Sensor settings. qcmp compares two adjacent spacings of a line with per-stage skews and trims, with the pairing, swap and sample timing of doc/registers.md.
 
 ## Figures for the benches
@@ -46,7 +46,7 @@ A scenario holds the line table, the detector offset, the input period and duty,
 | Function | Result |
 |---|---|
 | `runs.cold_lock_cycles(table, detector_offset_ps, folder, harmonic, notes)` | divided cycles from the first cycle of reset to the start of the lock that holds to the end of the run (at least 16 cycles, within three fine steps of one period) at 400 MHz, worst of 40, 50 and 60% duty; a duty with no such lock in 600 cycles counts as 600 and adds a sentence to notes |
-| `runs.relock_cycles(table, detector_offset_ps, folder, celsius, harmonic, notes)` | divided cycles from the wake request to the code staying within one fine code of its final value (same band), after standby with a 30 °C drift each way that -40 to 125 °C allows from the corner's temperature (celsius, where the table was measured), worst of 400 and 800 MHz; the wake wait counts in whole divided cycles, and the codes must be held through the first edge after wake; a drift whose code does not settle counts as the wake wait and every cycle run after the wake, and adds a sentence to notes |
+| `runs.relock_cycles(table, detector_offset_ps, folder, harmonic, notes)` | divided cycles from the wake request to the code staying within one fine code of its final value (same band), after standby with a 30 °C drift each way that -40 to 125 °C allows from the table's temperature, worst of 400 and 800 MHz; the table needs every band's temperature coefficient; the wake wait counts in whole divided cycles (one at either rate), and the codes must be held through the first edge after wake; a drift whose code does not settle counts as the wake wait and every cycle run after the wake, and adds a sentence to notes |
 | `runs.responses(logic, table, detector_offset_ps, band, start_code, harmonic)` | the acquisition from a preset and the 800 to 775 MHz step launched after a "decrease", as `agreement.model_step_error_pct` takes them |
 
 Every run writes the restart table from the line table first, except the agreement responses, where the code stays in one band as on the loop bench. Each function runs Icarus in the caller's folder and keeps nothing between calls.
@@ -59,25 +59,42 @@ Every run writes the restart table from the line table first, except the agreeme
 - Correction rate: phase error change per cycle from the cycle after the start to the last cycle before the reversal.
 - Codes visited in the 8 cycles after the first reversal, each record from its own reversal.
 
-On the test records made by the model with the typical table, a model with a doubled fine step scores 102% (rate share 1.0 in both responses) and a model with one more cycle of latency scores 100% (it visits four codes instead of two in both responses).
+The wrong models are patches under tests/faults/ (`model_doubled_step.patch`, `model_extra_latency.patch`), never switches in the model. tests/test_model.py applies each to a copy of model/ beside a copy of tb/closed_loop.py, builds the logic with that copy first on the simulator's Python path (`cosim.Logic(..., python_root=copy)`), and compares the responses with those of the model itself, all made in the test run on the release 0.1 typical table of tests/cases/ with a -1.1 ps offset. Against the model, the doubled step scores 100% (rate share 0.99 and 1.0) and one more cycle of latency 100% (four codes visited instead of two in both responses). In the other order they score 72.1% and 50.0%. The model against itself scores 0.
 
 ## Logic bench
 
-`tb/logic_bench.py` runs the cases below on the typical line table of `tests/cases/` with a -1.1 ps detector offset, in `--out` or `$SIGNOFF_DIR`. It prints one line a case, the listed misses, `failures = N` (cases that missed) and `unknown_outputs = N` (output bits that were X or Z at any sample of the reset case), and exits non-zero only when it cannot run. Every case also misses on any unknown output. The slow and fast lines are the typical table scaled as a whole to the ends of the code plan's margins (band 0 code 0 at 1.10 ns, band 9 code 63 at 2.8 ns).
+`tb/logic_bench.py` holds two lists of cases. The bench logic (`--out` or `$SIGNOFF_DIR`) runs the cases that need no measured line, on an ideal line made from an equation in the bench: ten bands 1.2 apart from 0.95 ns, each 28% longer at code 63 than at code 0 and linear in the code, no detector offset and the ideal harmonic cell. No case runs on release 0.1's table. The blocks bench runs the cases that depend on the line after its own sweep, on that run's table, temperature coefficients, detector offset and harmonic window, and prints a line a case and `logic_failures = N`, which the row logic_on_line judges at every corner.
 
-| Case | Passes when |
-|---|---|
-| reset | reset values at start and after an asynchronous reset in the middle of a run |
-| cold lock, 400 and 800 MHz, typical, slow and fast lines | locked within 400 cycles, at one period, held 32 cycles |
-| cold lock at 40% and 60% duty, 400 and 800 MHz | the same |
-| 20-code walks up and down, running and across standby | within one code in at most 24 cycles, no band change, lock kept while running |
-| band moves up and down while locked | one band change, the delay jump within one fine step (restart table written from the line table), lock kept, one period at the end |
-| rate changes 800 to 400 and 400 to 800 MHz, running and across standby | locked at one period at the end |
-| cold lock at 40% and 60% duty, 400 and 800 MHz, then 200 cycles of tracking | no harmonic restart, one_period at 1 throughout, one period at the end |
-| empty harmonic window (a broken cell) at 800 MHz for 300 cycles | never locked for 16 cycles in a row, at least two searches from band 0 |
-| calibration with 4 ps skews | cal_done without cal_fail, trimmed stages within 2 trim units, lock kept |
-| calibration with a 30 ps skew | cal_done with cal_fail, lock kept |
-| calibration with 4 ps skews and a standby during its first pass | as the calibration with 4 ps skews |
-| relock at 400 and at 800 MHz | relock_cycles at most 64 |
+| Case | Runs in | Passes when |
+|---|---|---|
+| reset | logic | reset values at start and after an asynchronous reset in the middle of a run |
+| empty harmonic window (a broken cell) at 800 MHz for 300 cycles | logic | never locked for 16 cycles in a row, at least two searches from band 0 |
+| calibration with 4 ps skews | logic | cal_done without cal_fail, mean trimmed spacings within 2 trim units, lock kept |
+| calibration with a 30 ps skew | logic | cal_done with cal_fail, lock kept |
+| calibration with 4 ps skews and a standby during its first pass | logic | as the calibration with 4 ps skews |
+| calibration with the comparator stuck low or high | logic | cal_done with cal_fail, trims restored, the loop still tracking |
+| cold lock at 400 and 800 MHz, 50%, 40% and 60% duty | blocks | locked within 400 cycles, at one period, held 32 cycles |
+| 20-code walks up and down, running and across standby | blocks | within one code in at most 24 cycles, no band change, lock kept while running |
+| band moves up and down while locked | blocks | one band change, the delay jump within one fine step (restart table written from the line table), lock kept, one period at the end |
+| rate changes 800 to 400 and 400 to 800 MHz, running and across standby | blocks | locked at one period at the end |
+| cold lock at 40% and 60% duty, 400 and 800 MHz, then 200 cycles of tracking | blocks | no harmonic restart, one_period at 1 throughout, one period at the end |
+| relock at 400 and at 800 MHz | blocks | relock_cycles at most 64 |
 
-The calibration cases write CAL_WAIT = 2, because the model's sensor settles at once. Every case runs on the ideal harmonic window except the broken cell. With the harmonic check in the logic (see model-harmonic-rate-change.md) the bench prints `failures = 0` and `unknown_outputs = 0`, in about 1.1 CPU minutes on this machine. Cold lock takes 25 to 34 cycles, the relock 18 cycles at 400 MHz and 28 at 800 MHz, 13 of them the wake wait.
+Each bench prints one line a case and counts a miss for any unknown output. The bench logic also prints `failures = N`, `unknown_outputs = N` (output bits that were X or Z at any sample of the reset case) and the listed misses, and exits non-zero only when it cannot run. The calibration cases write CAL_WAIT = 2, because the model's sensor settles at once.
+
+The walks and band moves adapt to the corner's line. A walk starts at the 800 MHz lock code, or at the nearest code that leaves the walk 4 codes from either end of the band (at ss the 800 MHz lock sits at code 55 of band 0). A band move starts 7 codes inside the end of the 800 MHz locking band, or of its neighbour where that band is the last one in the direction, and moves the period 6 fine steps past that end.
+
+The bench logic takes about 0.3 CPU minutes with every case passing. The line cases on the release 0.1 typical table, with 1.2e-3 a degree in every band, took 0.8 CPU minutes with every case passing.
+
+## Parameters and the benches that measure them
+
+Every parameter comes from a bench of the corner the model runs at.
+
+| Parameter | Bench | Measurement |
+|---|---|---|
+| Line delay against band and code | blocks (loop for the agreement figure) | line sweep, codes 0 to 2, 31 to 33 and 61 to 63 of every band, at the corner's temperature; the loop bench sweeps its own codes at the loop's clock |
+| Temperature coefficient per band | blocks | codes 0 and 63 of every band swept again 30 °C away |
+| Detector offset | blocks (and loop) | tap360 lateness at which the decision flips, through the loaded buffers |
+| Harmonic window | blocks (and loop) | the cell's one-period window at 1.25 and 2.5 ns, 40, 50 and 60% duty |
+| Wake cycles | the gate's wake sequence on transistors at tt, ss and ff (clock_gate-sequence.md), until the wake bench of release 1.0 | five receiver cycles from the wake request to the first pulse, the same count at every corner |
+| Decision timing | benches/divider_check.py at tt, ss and ff, and the loop bench's model agreement at each corner | decision of count 4 loaded at count 5 and held eight periods, read at the next count 0 |

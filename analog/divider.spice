@@ -72,8 +72,9 @@ xm51 s3_b y3 s3_b_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=
 xm52 s3_b_mid clk_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=0.3 ps=2.58 ; as y device
 
 * DIVIDED CLOCK
-* The trip point sits low so the dip that s0_b takes on counts 5 to 7 never reaches clk_div.
-xm53 clk_div s0_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as wide as p, trip point near 0.7 V
+* The trip point sits low, at 0.82 to 0.84 V, so the dip of up to 0.68 V that s0_b takes on counts 5 to 7
+* moves clk_div by 18 mV at most.
+xm53 clk_div s0_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as wide as p for the low trip point
 xm54 clk_div s0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the logic and the sensor clock
 c3 clk_div vss 2f ; wire estimate, output run
 

@@ -135,12 +135,74 @@ xtl270 tap270 clk270 det270 aux270 vdd vss renquad_tap_load
 xtl360 tap360 out360 det360 aux360 vdd vss renquad_tap_load
 
 * DUMMY PORT LOADS
-xcdet90 det90 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5 fF, detector input
-xcdet180 det180 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5 fF, detector input
-xcdet270 det270 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5 fF, detector input
-xcaux90 aux90 vss sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10 $ 21.6 fF, divider clock and harmonic check pin with its wire
-xcaux180 aux180 vss sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10 $ 21.6 fF, divider clock and harmonic check pin with its wire
-xcaux270 aux270 vss sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10 $ 21.6 fF, divider clock and harmonic check pin with its wire
-xcaux360 aux360 vss sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 $ 15 fF, divider clock
+* det90 to det270 copy the detector's data pin, which det360 drives, so S1 to S3 see the load of S4.
+* Device copies draw the pin's charge at tt, ss and ff alike, while a MIM of the same charge at tt
+* moves by +25% at ss and -21% at ff. Source and drain sit on a rail, as in the detector's replicas.
+xndet90_inv det90_b det90 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the data inverter
+xpdet90_inv det90_b det90 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the data inverter
+xndet90_pair vss det90_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the data input device on the inverter
+xndet90_tail vss det90 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of the tail copy on data
+xpdet90_reset vdd det90 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the reset copy on data
+xndet180_inv det180_b det180 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the data inverter
+xpdet180_inv det180_b det180 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the data inverter
+xndet180_pair vss det180_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the data input device on the inverter
+xndet180_tail vss det180 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of the tail copy on data
+xpdet180_reset vdd det180 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the reset copy on data
+xndet270_inv det270_b det270 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the data inverter
+xpdet270_inv det270_b det270 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the data inverter
+xndet270_pair vss det270_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the data input device on the inverter
+xndet270_tail vss det270 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of the tail copy on data
+xpdet270_reset vdd det270 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the reset copy on data
+
+* aux90 to aux270 copy what aux0 drives: the divider clock pin, the harmonic check pin and the route
+* to the check. aux360 drives its own check pin and route, so its dummy stands in for the divider pin
+* that only aux0 carries.
+xnaux90_div aux90_div_b aux90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the divider clock inverter
+xpaux90_div aux90_div_b aux90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the divider clock inverter
+xnaux90_div_load vss aux90_div_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the divider clock buffer input
+xpaux90_div_load vdd aux90_div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the divider clock buffer input
+xnaux90_window vss aux90 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the window closing device
+xpaux90_window vdd aux90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ window stack clock device, 0.9 um for the charge of the 1.5 um one in its stack of three
+caux90_div_stub aux90 vss 1f $ wire estimate, stub to the copy as in the divider
+xnaux90_harm aux90_harm_b aux90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the harmonic check input inverter
+xpaux90_harm aux90_harm_b aux90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the harmonic check input inverter
+xnaux90_harm_load vss aux90_harm_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ copy of the harmonic check second stage
+xpaux90_harm_load vdd aux90_harm_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ copy of the harmonic check second stage
+caux90_harm_stub aux90 vss 1f $ wire estimate, stub to the copy as in the harmonic check
+caux90_route aux90 vss 4f $ wire estimate, a 40 um dummy route on aux0's layer, so it tracks that route at every corner
+xnaux180_div aux180_div_b aux180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the divider clock inverter
+xpaux180_div aux180_div_b aux180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the divider clock inverter
+xnaux180_div_load vss aux180_div_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the divider clock buffer input
+xpaux180_div_load vdd aux180_div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the divider clock buffer input
+xnaux180_window vss aux180 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the window closing device
+xpaux180_window vdd aux180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ window stack clock device, 0.9 um for the charge of the 1.5 um one in its stack of three
+caux180_div_stub aux180 vss 1f $ wire estimate, stub to the copy as in the divider
+xnaux180_harm aux180_harm_b aux180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the harmonic check input inverter
+xpaux180_harm aux180_harm_b aux180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the harmonic check input inverter
+xnaux180_harm_load vss aux180_harm_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ copy of the harmonic check second stage
+xpaux180_harm_load vdd aux180_harm_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ copy of the harmonic check second stage
+caux180_harm_stub aux180 vss 1f $ wire estimate, stub to the copy as in the harmonic check
+caux180_route aux180 vss 4f $ wire estimate, a 40 um dummy route on aux0's layer, so it tracks that route at every corner
+xnaux270_div aux270_div_b aux270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the divider clock inverter
+xpaux270_div aux270_div_b aux270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the divider clock inverter
+xnaux270_div_load vss aux270_div_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the divider clock buffer input
+xpaux270_div_load vdd aux270_div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the divider clock buffer input
+xnaux270_window vss aux270 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the window closing device
+xpaux270_window vdd aux270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ window stack clock device, 0.9 um for the charge of the 1.5 um one in its stack of three
+caux270_div_stub aux270 vss 1f $ wire estimate, stub to the copy as in the divider
+xnaux270_harm aux270_harm_b aux270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the harmonic check input inverter
+xpaux270_harm aux270_harm_b aux270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the harmonic check input inverter
+xnaux270_harm_load vss aux270_harm_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ copy of the harmonic check second stage
+xpaux270_harm_load vdd aux270_harm_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ copy of the harmonic check second stage
+caux270_harm_stub aux270 vss 1f $ wire estimate, stub to the copy as in the harmonic check
+caux270_route aux270 vss 4f $ wire estimate, a 40 um dummy route on aux0's layer, so it tracks that route at every corner
+xnaux360_div aux360_div_b aux360 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the divider clock inverter
+xpaux360_div aux360_div_b aux360 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the divider clock inverter
+xnaux360_div_load vss aux360_div_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the divider clock buffer input
+xpaux360_div_load vdd aux360_div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the divider clock buffer input
+xnaux360_window vss aux360 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the window closing device
+xpaux360_window vdd aux360 vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ window stack clock device, 0.9 um for the charge of the 1.5 um one in its stack of three
+caux360_div_stub aux360 vss 1f $ wire estimate, stub to the copy as in the divider
+
 xcout360 out360 vss sky130_fd_pr__cap_mim_m3_1 w=3.34 l=3.34 $ 25 fF, sampler
 .ends renquad_line

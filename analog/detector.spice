@@ -3,7 +3,7 @@
 * HALF-SUPPLY REFERENCE
 xr_top vdd ref vss sky130_fd_pr__res_high_po_0p35 l=250 ; about 250 kOhm, 3.6 uA is the whole standby cost
 xr_bottom ref vss vss sky130_fd_pr__res_high_po_0p35 l=250 ; equal to the top half for vdd/2
-xc_ref ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, holds the pair kickback to a few mV
+xc_ref ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 206 fF, pair kickback moves ref 16 to 26 mV peak to peak at 800 MHz
 
 * DATA INVERTER
 * The pair sees inverted data, so a late data edge leaves the strong device on at the clock edge and

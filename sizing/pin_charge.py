@@ -1,7 +1,5 @@
-"""Input charge of the loop's clock pins and of the line's dummy loads, driven by the real tap-load buffers."""
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -44,7 +42,7 @@ PINS = {
              "second": "aux"},
 }
 # aux0 is the whole load of tap0's aux buffer in the core, route included. aux360 in the core drives
-# the last pin of the check, its route and the line's own dummy, and is assembled in targets().
+# the last pin of the check, its route and the line's own dummy, and is assembled in targets_of().
 
 DUMMY_PORTS = {"det90": "det", "det180": "det", "det270": "det", "aux90": "aux", "aux180": "aux", "aux270": "aux",
                "aux360": "aux", "out360": "out"}

@@ -212,24 +212,21 @@ class Loop:
         self.fired.append((self.cycle, "restart"))
         return times[GATE_RESET_RISE], times[GATE_RESET_FALL]
 
-    def _lost_pulse_edges(self, event):
-        """This cycle's edges with one pulse lost after count (1 by default). The divider counts tap0
-        edges, so the cycle runs one period longer, and the harmonic cell's parity flips for good."""
-        count = event.get("count", 1)
-        if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count < DIVIDE:
-            raise ValueError(f"lost_pulse count {count!r} is not a count from 1 to {DIVIDE - 1}")
-        edges = self.clock.edges(DIVIDE + 1)
-        _blank(self.clock, [edges.pop(count)])
+    def _lost_pulse(self, event):
+        """A pulse that reaches tap0 but dies before tap360. The divider counts it at tap0, so the
+        cycle keeps its length, and the harmonic cell's parity flips until div_rst. A pulse missing
+        at the input is missing at both taps and leaves the cell's reading alone (run restart2)."""
+        if set(event) - {"kind", "when"}:
+            raise ValueError(f"lost_pulse takes no settings: {event!r}")
         self.parity ^= 1
         self.fired.append((self.cycle, "lost_pulse"))
-        return edges
 
     # ONE DIVIDED CYCLE
     def plan(self):
         """Start the next cycle: run its events and place its edges."""
         self.cycle += 1
         standby = False
-        restart = lost = None
+        restart = None
         # Events wait while the gate drains the line.
         if self.draining:
             restart = self._drain()
@@ -240,13 +237,13 @@ class Loop:
                     self._standby(event)
                     standby = True
                 elif event.get("kind") == "lost_pulse":
-                    lost = event
+                    self._lost_pulse(event)
                 else:
                     self._fire(event)
         if standby:
             self.pin = 0            # the sequencer resets the decision register
         self.decision_in = self.pin
-        self.edges = self.clock.edges(DIVIDE) if lost is None else self._lost_pulse_edges(lost)
+        self.edges = self.clock.edges(DIVIDE)
         return Plan(rise_ps=self.edges[0], fall_ps=self.edges[FALL_COUNT], load_ps=self.edges[LOAD_COUNT],
                     between_ps=self.edges[FALL_COUNT // 2], standby=standby, reset=self.cycle < self.reset_until,
                     write=self.writes.get(self.cycle + 1), restart=restart)

@@ -610,19 +610,9 @@ def test_lost_pulse_flips_the_harmonic_reading_and_a_second_flips_it_back():
     loop = engine(events=[{"kind": "lost_pulse", "when": {"cycle": 1}}, {"kind": "lost_pulse", "when": {"cycle": 3}}])
     assert readings(loop, [(0, 20)] * 5) == [1, 0, 0, 1, 1]
     assert [cycle for cycle, kind in loop.fired] == [1, 3]
-    # the divider counts tap0 edges, so a cycle with a lost pulse runs one period longer
+    # the pulse reached tap0, so the divider counted it and every cycle keeps its length
     times = loop.record["time_ps"]
-    assert [later - earlier for earlier, later in zip(times, times[1:])] == [10000.0, 11250.0, 10000.0, 11250.0]
-
-
-def test_lost_pulse_takes_the_pulse_out_of_the_line():
-    loop = engine(events=[{"kind": "lost_pulse", "count": 3, "when": {"cycle": 0}}])
-    plan = loop.plan()
-    start = plan.rise_ps
-    assert loop.edges == [start + 1250.0 * count for count in (0, 1, 2, 4, 5, 6, 7, 8)]
-    assert loop.clock.level(start + 3 * 1250.0 + 100.0) == 0
-    assert loop.clock.level(start + 2 * 1250.0 + 100.0) == 1
-    assert loop.clock.level(start + 4 * 1250.0 + 100.0) == 1
+    assert [later - earlier for earlier, later in zip(times, times[1:])] == [10000.0] * 4
 
 
 @pytest.mark.parametrize("clear", ["standby", "restart", "reset"])
@@ -671,10 +661,7 @@ def test_restart_that_holds_makes_no_decision():
 
 
 @pytest.mark.parametrize("event", [
-    {"kind": "lost_pulse", "count": 0},
-    {"kind": "lost_pulse", "count": 8},
-    {"kind": "lost_pulse", "count": "2"},
-    {"kind": "lost_pulse", "count": True},
+    {"kind": "lost_pulse", "count": 3},
     {"kind": "lost_pulses"},
     {"when": {"cycle": 0}},
 ])

@@ -91,7 +91,7 @@ Loss of lock is declared when the code sits at an end of the whole range and the
 
 The one_period input comes from the harmonic cell, which reads 1 while the line holds one input period and 0 while it holds two. It is asynchronous to clk_div and passes through two flops reset to 1, so a sample reaches the check at the second edge after it was taken. In tracking, four consecutive samples of 0 declare loss of lock in the same way as the range end. The fourth restarts the search at band 0 code 0, raises restart, increments RESTARTS and sets STATUS bit 7, which stays set until a write of 1 to CTRL bit 3 or a reset. A sample of 1 starts the count again. The count is held at zero outside tracking, so the search, the start-up wait, the override and the wake edge never count. After a reset and after the wake edge, the next two edges are not checked either, because their samples were taken before standby or while the line refilled. A line left at two periods across standby therefore restarts the search at the sixth edge after the wake edge at the earliest.
 
-The cell counts the tap0 edges in flight with two toggles that only div_rst clears. One lost or added pulse therefore inverts its reading until the next div_rst, and the restart's drain (below) provides that clear, so a lost pulse costs one search.
+The cell counts the tap0 edges in flight with two toggles that only div_rst clears. A pulse that reaches tap0 but dies before tap360 (a narrow pulse), or one that appears inside the line, therefore inverts its reading until the next div_rst. A pulse missing at the input is missing at both taps and does no harm, and the restart's drain (below) provides that clear, so a lost pulse costs one search.
 
 The cell also reads 0 while the delay is at most the input's high time. That happens in the search, and in tracking only after the input period has about doubled (an 800 to 400 MHz change at a duty of 50% or more), where the restart is the quicker way back to one period.
 

@@ -1,19 +1,34 @@
-.subckt renquad_gate clk standby rst_n clk_out rx_en div_rst vdd vss
+.subckt renquad_gate clk standby rst_n restart clk_out rx_en div_rst vdd vss
 
 * CLOCK BUFFERS
-xckb_n ckb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives ckb of 11 flops and 3 latches
-xckb_p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives ckb of 11 flops and 3 latches
+* ckb is a NAND of clk and rst_n, so the sequencer's clock sits low while rst_n is low whatever clk
+* does. Each slave then holds its set value, and the masters follow their inputs. With a plain
+* inverter and clk parked high, every slave followed its master's power-up value once rst_n rose.
+xckb_n1 ckb clk ckb_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3 ; 2x for the series pair, drives ckb of 11 flops and 3 latches
+xckb_n2 ckb_1 rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58 ; 2x for the series pair
+xckb_p1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives ckb of 11 flops and 3 latches
+xckb_p2 ckb rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as p1, so ckb rises as fast when rst_n falls in a high phase
 xck_n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives ck of 11 flops and 3 latches
 xck_p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives ck of 11 flops and 3 latches
 c_ckb ckb vss 5f ; wire estimate
 c_ck ck vss 5f ; wire estimate
 c_rst_n rst_n vss 3f ; wire estimate, runs to every flop
 
+* REQUEST
+* restart drains and clears like standby but leaves the receiver on, since rx_en
+* takes standby alone.
+xreq_n1 request_b standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, request NOR
+xreq_n2 request_b restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, request NOR
+xreq_p1 request_1 standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26 ; 2x for the series pair, request NOR
+xreq_p2 request_b restart request_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 ; 2x for the series pair, request NOR
+xreq_i_n request request_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one pass gate
+xreq_i_p request request_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one pass gate
+
 * SYNCHRONISER
 * Every flop is set while rst_n is low, which is the standby state with the
-* receiver kept on. q1 and q2 resolve the asynchronous standby request.
-xq1_tm_n q1_m ckb standby vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, master pass gate
-xq1_tm_p q1_m ck standby vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, master pass gate
+* receiver kept on. q1 and q2 resolve the asynchronous request.
+xq1_tm_n q1_m ckb request vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, master pass gate
+xq1_tm_p q1_m ck request vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, master pass gate
 xq1_im_n q1_mb q1_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, master inverter
 xq1_im_p q1_mb q1_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, master inverter
 xq1_km_n1 q1_km_n q1_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42 ; minimum, master keeper
@@ -244,10 +259,14 @@ xq11_ks_p2 q11_s ck q11_ks_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 * GATE ENABLE
 * clk passes only while q2 and q4 are both low. On entry the last pulse is the
 * one whose edge sets q2, and on wake the first pulse comes three cycles after
-* the edge that clears q2 and releases div_rst. rst_n sets q2 and q4 at any
-* time, so the enable passes a latch that is transparent while clk is high
-* ahead of the usual low-transparent one. A metastable enable then has the
-* whole low phase to settle before clk rises.
+* the edge that clears q2 and releases div_rst. The enable passes a latch that
+* is transparent while clk is high ahead of the usual low-transparent one, so a
+* metastable enable has the whole low phase to settle before clk rises.
+* rst_n closes the master through its NAND, and the slave follows because the
+* sequencer's clock is held low. The gate therefore shuts as soon as rst_n
+* falls, and a pulse passing at that moment is cut. The divider and the
+* harmonic check are held by div_rst then, and the line drains before the
+* release opens the gate.
 xopen_p1 open_1 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26 ; 2x for the series pair, enable logic
 xopen_p2 open q4 open_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 ; 2x for the series pair, enable logic
 xopen_n1 open q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, enable logic
@@ -257,8 +276,10 @@ xclosed_p closed open vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 c_closed closed vss 3f ; wire estimate, runs along the drain flops
 xopen_m_t_n open_m ck open vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, enable master pass gate
 xopen_m_t_p open_m ckb open vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, enable master pass gate
-xopen_m_i_n open_m_b open_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, enable master inverter
-xopen_m_i_p open_m_b open_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, enable master inverter
+xopen_m_i_n1 open_m_b open_m open_m_i_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 ; 2x for the series pair, enable master NAND with reset
+xopen_m_i_n2 open_m_i_1 rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26 ; 2x for the series pair, enable master NAND with reset
+xopen_m_i_p1 open_m_b open_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, enable master NAND with reset
+xopen_m_i_p2 open_m_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, enable master NAND with reset
 xopen_m_k_n1 open_m_k_n open_m_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42 ; minimum, enable master keeper
 xopen_m_k_n2 open_m ckb open_m_k_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 ; minimum, enable master keeper
 xopen_m_k_p1 open_m_k_p open_m_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42 ; minimum, enable master keeper

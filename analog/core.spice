@@ -1,4 +1,4 @@
-.subckt renquad_core ckp ckn standby rst_n
+.subckt renquad_core ckp ckn standby rst_n restart
 + band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 fine_0 fine_1 fine_2 fine_3 fine_4
 + fine_5 fine_6 fine_7 fine_8 fine_9 fine_10 fine_11 fine_12 fine_13 fine_14 fine_15 fine_16 fine_17
 + fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26 fine_27 fine_28 fine_29
@@ -12,7 +12,7 @@
 
 * FRONT END
 xreceiver ckp ckn rx_en rx_out vdd_rx vss renquad_receiver
-xgate rx_out standby rst_n line_in rx_en div_rst vdd_gate vss renquad_gate
+xgate rx_out standby rst_n restart line_in rx_en div_rst vdd_gate vss renquad_gate
 
 * LINE
 xline line_in
@@ -40,6 +40,7 @@ cw_line line_in vss 3f $ gate to S0, about 30 um
 cw_div clk_div vss 8f $ divider to logic edge and sensor, about 80 um
 cw_decision decision vss 5f $ divider to logic edge, about 50 um
 cw_div_rst div_rst vss 6f $ gate to divider and logic edge, about 60 um
+cw_restart restart vss 6f $ logic edge to gate, about 60 um
 cw_one_period one_period vss 5f $ harmonic check to logic edge, about 50 um
 cw_aux0 aux0 vss 4f $ tap0 aux buffer on to the harmonic check, about 40 um
 cw_aux360 aux360 vss 4f $ tap360 aux buffer to the harmonic check, about 40 um

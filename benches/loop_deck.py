@@ -147,9 +147,11 @@ class Deck:
             f"rsrcp srcp ckp {self.source_ohms}",
             f"rsrcn srcn ckn {self.source_ohms}",
             "vstandby standby 0 0",
+            "* The logic's restart output drives this net once the logic has the port.",
+            "vrestart restart 0 0",
             "",
             "* CORE",
-            "xcore ckp ckn standby arst_n\n+ " + wrap(CODE_NETS + QUAD_NETS + ["clk0", "clk90", "clk180", "clk270", "clk_div", "decision", "qcmp",
+            "xcore ckp ckn standby arst_n restart\n+ " + wrap(CODE_NETS + QUAD_NETS + ["clk0", "clk90", "clk180", "clk270", "clk_div", "decision", "qcmp",
                                                                                      "div_rst", "one_period"]
                                                     + [f"vdd_{block}" for block in BLOCK_SUPPLIES] + ["0"]) + " renquad_core",
             "",

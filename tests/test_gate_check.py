@@ -1,0 +1,183 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import gate_check  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+PERIOD = 1.25e-9
+EDGE = 20e-12
+ASSERT = 0.55e-9
+RELEASE = 4.55e-9
+FIRST_EDGE = RELEASE + 0.2e-9
+S0_DELAY = 0.3e-9
+TIME = np.arange(0, 15e-9, 2e-12)
+
+
+def trapezoids(rises, widths, low=0.0, high=VDD):
+    """Pulses between low and high, each rising at one of rises and wide by one of widths at mid-swing."""
+    wave = np.zeros_like(TIME)
+    for rise, width in zip(rises, widths):
+        up = np.clip((TIME - rise) / EDGE + 0.5, 0, 1)
+        down = np.clip((TIME - rise - width) / EDGE + 0.5, 0, 1)
+        wave = np.maximum(wave, up - down)
+    return low + (high - low) * wave
+
+
+def edge(number):
+    return FIRST_EDGE + (number - 1) * PERIOD
+
+
+def case(open_edge=5, widths=None, extra=(), div_rst_edge=2, rx_en_drop=False, div_rst_dip=False):
+    """A reset case with the sequencer's clock running from FIRST_EDGE, clk_out passing from edge
+    open_edge on with the given widths, and tap0 following clk_out after S0_DELAY. extra holds
+    (rise, width, height) pulses added to both outputs."""
+    edges = [edge(k) for k in range(1, 10)]
+    rises = [edge(k) + 0.02e-9 for k in range(open_edge, 10)]
+    widths = list(widths or []) + [0.5 * PERIOD] * (len(rises) - len(widths or []))
+    wave = {"time": TIME,
+            "rst_n": VDD - trapezoids([ASSERT], [RELEASE - ASSERT]),
+            "ck": trapezoids(edges, [0.5 * PERIOD] * len(edges)),
+            "div_rst": trapezoids([0.8e-9], [edge(div_rst_edge) + 0.2e-9 - 0.8e-9]),
+            "rx_en": np.full_like(TIME, VDD)}
+    clk_out = trapezoids(rises, widths)
+    tap0 = trapezoids([rise + S0_DELAY for rise in rises], widths)
+    for rise, width, height in extra:
+        clk_out = np.maximum(clk_out, trapezoids([rise], [width], high=height))
+        tap0 = np.maximum(tap0, trapezoids([rise + S0_DELAY], [width], high=height))
+    wave["clk_out"], wave["tap0"] = clk_out, tap0
+    if rx_en_drop:
+        wave["rx_en"] = VDD - trapezoids([6e-9], [0.3e-9])
+    if div_rst_dip:
+        wave["div_rst"] = np.minimum(wave["div_rst"], VDD - trapezoids([3e-9], [0.2e-9]))
+    return wave
+
+
+def figures(wave):
+    return gate_check.reset_figures(wave, VDD, PERIOD)
+
+
+# INTERVALS AND EXCURSIONS
+def test_intervals_measure_the_high_time_not_the_low_time():
+    wave = trapezoids([1e-9, 1e-9 + PERIOD], [0.3 * PERIOD] * 2)
+    stretches = gate_check.intervals(TIME, wave, VDD / 2)
+    assert [end - start for start, end in stretches] == pytest.approx([0.3 * PERIOD] * 2, abs=2e-12)
+    assert stretches[0][0] == pytest.approx(1e-9, abs=2e-12)
+
+
+def test_intervals_open_at_both_ends():
+    wave = VDD - trapezoids([2e-9], [10e-9])
+    stretches = gate_check.intervals(TIME, wave, VDD / 2)
+    assert stretches[0][0] == 0.0 and stretches[0][1] == pytest.approx(2e-9, abs=2e-12)
+    assert stretches[1][1] is None
+
+
+def test_excursions_count_runts_and_dips_only():
+    wave = trapezoids([1e-9, 3e-9], [0.6e-9, 0.3e-9])                 # two whole pulses
+    wave = np.maximum(wave, trapezoids([5e-9], [0.2e-9], high=0.6))     # a runt from the low rail
+    wave = np.maximum(wave, trapezoids([7e-9], [3e-9]))                 # high from 7 to 10 ns
+    wave = np.minimum(wave, VDD - trapezoids([8e-9], [0.2e-9], high=0.5))  # a dip to 1.3 V
+    found = gate_check.excursions(TIME, wave, VDD)
+    assert len(found) == 2
+    assert 4.9e-9 < found[0] < 5.1e-9 and 7.9e-9 < found[1] < 8.1e-9
+
+
+def test_intervals_refuse_a_garbled_wave():
+    with pytest.raises(ValueError):
+        gate_check.intervals(TIME, np.full(TIME.size - 1, 0.0), VDD / 2)
+    with pytest.raises(ValueError):
+        gate_check.intervals(TIME, np.full(TIME.size, np.nan), VDD / 2)
+
+
+# RESET CASES
+def test_clean_release():
+    result = figures(case())
+    assert result["runts"] == 0 and result["errors"] == []
+    assert (result["open_edge"], result["div_rst_edge"]) == (5, 2)
+    assert result["tap0_first_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("widths", [[0.35 * PERIOD], [0.5 * PERIOD, 0.5 * PERIOD, 0.3 * PERIOD]])
+def test_a_narrow_pulse_first_or_later_is_caught(widths):
+    result = figures(case(widths=widths))
+    assert (result["clk_out_bad"], result["tap0_bad"], result["runts"]) == (1, 1, 2)
+
+
+def test_a_stretched_first_pulse_is_caught():
+    result = figures(case(widths=[0.7 * PERIOD]))
+    assert result["runts"] == 2
+
+
+def test_a_runt_that_never_crosses_half_supply():
+    after = figures(case(extra=[(edge(6) + 0.7 * PERIOD, 0.1e-9, 0.7)]))
+    assert (after["clk_out_bad"], after["tap0_bad"]) == (1, 1)
+    during = figures(case(extra=[(3e-9, 0.1e-9, 0.7)]))
+    assert (during["clk_out_early"], during["tap0_early"]) == (1, 1)
+
+
+def test_a_pulse_during_reset_is_early():
+    result = figures(case(extra=[(2.5e-9, 0.5 * PERIOD, VDD)]))
+    assert (result["clk_out_early"], result["tap0_early"], result["runts"]) == (1, 1, 2)
+    assert result["errors"] == []
+
+
+def test_a_pulse_cut_at_the_assertion_is_allowed():
+    result = figures(case(extra=[(0.0, ASSERT + 0.3e-9, VDD)]))
+    assert result["runts"] == 0
+
+
+def test_opening_one_edge_early_or_late():
+    early = figures(case(open_edge=4))
+    assert (early["clk_out_early"], early["tap0_early"]) == (1, 1)
+    late = figures(case(open_edge=6))
+    assert late["runts"] == 0 and late["errors"] == ["first clk_out pulse on edge 6"]
+
+
+def test_div_rst_and_rx_en():
+    assert "div_rst falls after edge 1" in figures(case(div_rst_edge=1))["errors"]
+    assert figures(case(div_rst_edge=3))["errors"] == ["div_rst falls after edge 3"]
+    assert figures(case(div_rst_dip=True))["errors"] == ["div_rst low during reset"]
+    assert figures(case(rx_en_drop=True))["errors"] == ["rx_en low"]
+
+
+def test_rst_n_out_of_order_fails():
+    wave = case()
+    wave["rst_n"] = VDD - wave["rst_n"]
+    with pytest.raises(gate_check.GateError):
+        figures(wave)
+    wave["rst_n"] = np.full_like(TIME, VDD)
+    with pytest.raises(gate_check.GateError):
+        figures(wave)
+
+
+def test_too_few_pulses_after_the_opening_fails():
+    wave = case()
+    late = TIME > edge(6) + 0.6 * PERIOD
+    wave["clk_out"][late] = 0.0
+    with pytest.raises(gate_check.GateError, match="whole pulses"):
+        figures(wave)
+
+
+def test_too_few_clock_edges_fails():
+    wave = case()
+    wave["ck"][TIME > edge(5) + 0.6 * PERIOD] = 0.0
+    with pytest.raises(gate_check.GateError, match="edges"):
+        figures(wave)
+
+
+# WAVEFORM FILES
+def test_read_wave_of_a_small_file():
+    wave = gate_check.read_wave(CASES / "gate_reset_small.txt", gate_check.RESET_VECTORS, gate_check.RESET_NAMES)
+    assert wave["time"].size == 4 and wave["tap0"][-1] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("name", ["gate_reset_garbled.txt", "gate_reset_no_tap0.txt", "absent.txt"])
+def test_read_wave_refuses_bad_files(name):
+    with pytest.raises(gate_check.GateError):
+        gate_check.read_wave(CASES / name, gate_check.RESET_VECTORS, gate_check.RESET_NAMES)

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/renquad.toml
 SIM := build/signoff/renquad.sim
 
-.PHONY: deps test ci signoff loop loop-400 blocks logic behavioural-loop step-comparison plots clean
+.PHONY: deps test ci signoff loop loop-400 blocks logic behavioural-loop step-comparison gate-restart plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -57,6 +57,22 @@ step-comparison: deps
 	  echo "$$corner $$deck"; \
 	  $(PYTHON) benches/step_comparison.py compare $(SIM).step.$$corner/spec/loop/$$corner/$$deck \
 	    $(SIM).step.$$corner/reference_$$deck || echo "$$corner $$deck: outside the tolerance"; \
+	done; done
+
+# GATE RESTART
+# One drain and clear a corner on transistors (gate, line at the 800 MHz lock point, divider and
+# harmonic check), corners side by side, then an entry and wake a corner on the gate bench's front
+# end. The figures are in each run's command.log.
+gate-restart: deps
+	mkdir -p build
+	for run in restart wake; do \
+	  for corner in tt ss ff; do \
+	    RENQUAD_GATE_RUN=$$run $(SIGNOFF) sim $(CONFIG) gate --corner $$corner --out $(SIM).$$run.$$corner \
+	      > build/$$run.$$corner.log 2>&1 & \
+	  done; wait; \
+	done
+	for run in restart wake; do for corner in tt ss ff; do \
+	  echo "$$run $$corner"; cat $(SIM).$$run.$$corner/spec/gate/$$corner/command.log; \
 	done; done
 
 behavioural-loop: deps

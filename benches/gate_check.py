@@ -7,7 +7,9 @@ from pathlib import Path
 
 import numpy
 
+import duty_check
 import line_sweep
+import loop_deck
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +23,7 @@ PAD_FF = 20.0               # pad and wire on each receiver input
 CONTROL_OHMS = 1000.0       # rst_n and standby sources
 CONTROL_EDGE_PS = 100.0
 DIV_RST_FF = 15.0           # divider reset gates, the harmonic check's clear and 6 fF of wire
-STEP_PS = 25.0            # 50 steps a cycle; widths are judged to 20%, far above its error
+STEP_PS = 25.0              # 50 steps a cycle; widths are judged to 20%, far above its error
 FINE_CODE = 32
 TIMEOUT_S = 1200
 
@@ -261,11 +263,11 @@ def reset_case_timing(case, period=PERIOD_NS):
     return release, start, stop
 
 
-def reset_deck(header_path, netlist_path, case, vdd, data_path):
-    period = PERIOD_NS
-    release, start, stop = reset_case_timing(case)
-    ckp = input_pwl(case["parked"], start, stop, period)
-    lines = [f"* gate reset with the clock parked {case['parked']}, started {case['start']:g} periods after the release",
+def front_end_deck(title, paths, ckp, rst_n, standby, band, vectors, data_path, stop, quiet_until=None, state=""):
+    """Receiver, gate and the line to tap0, with ckp a PWL (ckn mirrored), rst_n and standby PWLs of
+    the controls, and restart low."""
+    header_path, netlist_path = paths
+    lines = [f"* {title}",
              f".include {header_path}",
              f".include {netlist_path}",
              "",
@@ -281,9 +283,10 @@ def reset_deck(header_path, netlist_path, case, vdd, data_path):
              f"cpadn ckn 0 {PAD_FF:g}f",
              "",
              "* CONTROLS",
-             f"vrst rst_source 0 {control_pwl([(0, 1), (ASSERT_NS, 0), (release, 1)], vdd)}",
+             f"vrst rst_source 0 {rst_n}",
              f"rrst rst_source rst_n {CONTROL_OHMS:g}",
-             "vstandby standby 0 0",
+             f"vstandby standby_source 0 {standby}",
+             f"rstandby standby_source standby {CONTROL_OHMS:g}",
              "vrestart restart 0 0",
              "",
              "* FRONT END",
@@ -294,30 +297,83 @@ def reset_deck(header_path, netlist_path, case, vdd, data_path):
              f"cdiv_rst div_rst 0 {DIV_RST_FF:g}f",
              "",
              "* CODES"]
-    lines += line_head(lock_band(case["corner"]))
-    vectors = RESET_VECTORS
-    lines += [power_up_state(vdd),
-              ".option klu method=trap bypass=0",
+    lines += line_head(band)
+    if state:
+        lines.append(state)
+    lines += [".option klu method=trap bypass=0",
+              f".tran {STEP_PS:g}p {stop * 1e-9:.6g}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              "save " + " ".join(vectors),
-              # Nothing moves while the clock is parked, so the step is left to the truncation error
-              # there. ngspice reads nostepsizelimit again on resume, and the step is then capped at
-              # tstep. The pause must be deleted before the resume.
-              f"tran {STEP_PS * 1e-3:.4f}n {stop:.4f}n",
-              "set nostepsizelimit",
-              f"stop when time > {release - 0.2:.4f}n",
-              "run",
-              "unset nostepsizelimit",
-              "delete all",
-              "resume",
-              "rusage all",
+              "save " + " ".join(vectors)]
+    if quiet_until is None:
+        lines.append("run")
+    else:
+        # Nothing moves while the clock is parked, so the step is left to the truncation error
+        # there. ngspice reads nostepsizelimit again on resume, and the step is then capped at
+        # tstep. The pause must be deleted before the resume. The transient is a .tran card, since a
+        # tran command here runs to its end at once and the later pause is ignored.
+        lines += ["set nostepsizelimit",
+                  f"stop when time > {quiet_until * 1e-9:.6g}",
+                  "run",
+                  "unset nostepsizelimit",
+                  "delete all",
+                  "resume"]
+    lines += ["rusage all",
               f"wrdata {data_path} " + " ".join(vectors),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def reset_deck(header_path, netlist_path, case, vdd, data_path):
+    release, start, stop = reset_case_timing(case)
+    return front_end_deck(f"gate reset with the clock parked {case['parked']}, started {case['start']:g} periods "
+                          f"after the release", (header_path, netlist_path),
+                          input_pwl(case["parked"], start, stop, PERIOD_NS),
+                          control_pwl([(0, 1), (ASSERT_NS, 0), (release, 1)], vdd), "0", lock_band(case["corner"]),
+                          RESET_VECTORS, data_path, stop, quiet_until=release - 0.2, state=power_up_state(vdd))
+
+
+# WAKE RUN
+# Standby raised at two phases of a running clock and dropped again once the receiver is off, on
+# the same front end, to show that the sequence timing of the entry and the wake is kept.
+WAKE_RELEASE_NS = 2.0
+WAKE_ENTRY_PERIODS = 12     # clock periods from the start to the standby rise
+WAKE_PHASES = (0.1, 0.6)    # of a period after a source rising edge
+WAKE_HELD_PERIODS = 20
+WAKE_AFTER_PERIODS = 16
+WAKE_VECTORS = ["v(standby)", "v(rx_out)", "v(xgate.q1)", "v(line_in)", "v(tap0)", "v(div_rst)", "v(rx_en)"]
+WAKE_NAMES = ("standby", "clk", "q1", "clk_out", "tap0", "div_rst", "rx_en")
+
+
+def wake_deck(header_path, netlist_path, corner_name, vdd, phase, data_path):
+    period = PERIOD_NS
+    entry = CLOCK_START_NS + (WAKE_ENTRY_PERIODS + phase) * period
+    leave = entry + WAKE_HELD_PERIODS * period
+    stop = leave + WAKE_AFTER_PERIODS * period
+    return front_end_deck(f"gate entry and wake, standby {phase:g} periods after a source edge",
+                          (header_path, netlist_path), input_pwl("low", CLOCK_START_NS, stop, period),
+                          control_pwl([(0, 0), (WAKE_RELEASE_NS, 1)], vdd),
+                          control_pwl([(0, 0), (entry, 1), (leave, 0)], vdd), lock_band(corner_name),
+                          WAKE_VECTORS, data_path, stop)
+
+
+def run_wake(header_path, netlist_path, folder, corner_name, vdd):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    results = []
+    for phase in WAKE_PHASES:
+        stem = f"wake_{corner_name}_{round(phase * 100):03d}"
+        simulate(folder, stem, wake_deck(os.path.abspath(header_path), os.path.abspath(netlist_path), corner_name, vdd,
+                                         phase, f"{stem}.txt"), header_path)
+        wave = read_wave(folder / f"{stem}.txt", WAKE_VECTORS, WAKE_NAMES)
+        result = sequence_figures(wave, vdd, "standby")
+        time = wave["time"]
+        result["rx_en_off"] = bool(numpy.any(wave["rx_en"][time > result["marks"]["up"]] < vdd / 2))
+        results.append(result | {"phase": phase})
+    return results
 
 
 RESET_VECTORS = ["v(rst_n)", "v(rx_out)", "v(xgate.ck)", "v(line_in)", "v(tap0)", "v(div_rst)", "v(rx_en)"]
@@ -382,7 +438,10 @@ CLOCK_START_NS = 0.5
 RESET_LOW_NS = 2.5
 SKIP_PULSE = 12
 RUNT_PULSE = 17
-RUNT_PS = {"tt": 200.0, "ss": 200.0, "ff": 200.0}
+# Widths that set the check wrong at each corner's lock point, from sweeps of 120 to 360 ps. At ss
+# only 220 to 230 ps did; wider pulses reach tap360 merged with both neighbours, which keeps the
+# count even.
+RUNT_PS = {"tt": 200.0, "ss": 225.0, "ff": 160.0}
 LOGIC_DELAY_NS = 0.2
 RESTART_TRIES = 4
 AFTER_DIV_RST = 14          # periods run after div_rst rises
@@ -469,14 +528,14 @@ def restart_deck(header_path, netlist_path, corner_name, vdd, band, code, data_p
               "cw_one_period one_period 0 10f",
               "",
               ".option klu method=trap bypass=0",
+              f".tran {RESTART_STEP_PS:g}p {MAX_STOP_NS * 1e-9:.6g}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
               "set numdgt=12",
               "save " + " ".join(RESTART_VECTORS),
-              f"tran {RESTART_STEP_PS * 1e-3:.4f}n {MAX_STOP_NS:g}n",
-              f"stop when time > {CLOCK_START_NS + (RUNT_PULSE + 2) * period:.4f}n",
+              f"stop when time > {(CLOCK_START_NS + (RUNT_PULSE + 2) * period) * 1e-9:.6g}",
               "run",
               "delete all",
               "let tries = 0",
@@ -526,20 +585,20 @@ def nearest(edges, when):
     return int(numpy.argmin(numpy.abs(edges - when)))
 
 
-def restart_figures(wave, vdd, period, skip, runt):
-    """Edge counts and checks of one restart run; skip and runt are the source times (s) of the left
-    out pulse and of the narrow one.
+def sequence_figures(wave, vdd, request="restart"):
+    """Edge counts of one request (restart or standby) and its release, with the pulses around them.
 
     Edges are the gate's clk rising edges. Edge 1 of the request is the one after which q1 rises
-    first once restart is high, and edge 1 of the release the one after which q1 falls first once
-    restart is low again. A clk_out pulse belongs to the nearest edge.
+    first once the request is high, and edge 1 of the release the one after which q1 falls first
+    once it is low again. A clk_out pulse belongs to the nearest edge. cut_pulses counts pulses at
+    clk_out and tap0 from the request on that are not whole against the median.
     """
     time = wave["time"]
     edges = measure.crossings(time, wave["clk"], vdd / 2, "rise")
-    up = measure.crossings(time, wave["restart"], vdd / 2, "rise")
-    down = measure.crossings(time, wave["restart"], vdd / 2, "fall")
+    up = measure.crossings(time, wave[request], vdd / 2, "rise")
+    down = measure.crossings(time, wave[request], vdd / 2, "fall")
     if len(up) != 1 or len(down) != 1 or not up[0] < down[0]:
-        raise GateError(f"restart must rise once and fall once, found {len(up)} rises and {len(down)} falls")
+        raise GateError(f"{request} must rise once and fall once, found {len(up)} rises and {len(down)} falls")
     q1_up = measure.crossings(time, wave["q1"], vdd / 2, "rise")
     q1_down = measure.crossings(time, wave["q1"], vdd / 2, "fall")
     q1_up, q1_down = q1_up[q1_up > up[0]], q1_down[q1_down > down[0]]
@@ -547,7 +606,7 @@ def restart_figures(wave, vdd, period, skip, runt):
     rst_down = measure.crossings(time, wave["div_rst"], vdd / 2, "fall")
     rst_up, rst_down = rst_up[rst_up > up[0]], rst_down[rst_down > down[0]]
     if not (len(q1_up) and len(q1_down) and len(rst_up) and len(rst_down)):
-        raise GateError("q1 or div_rst did not follow the restart request")
+        raise GateError(f"q1 or div_rst did not follow the {request} request")
     request = edge_after(edges, q1_up[0])
     release = edge_after(edges, q1_down[0])
     pulses = [(start, end) for start, end in intervals(time, wave["clk_out"], vdd / 2) if end is not None]
@@ -562,11 +621,12 @@ def restart_figures(wave, vdd, period, skip, runt):
            "div_rst_fall_edge": edge_after(edges, rst_down[0]) + 1 - release,
            "first_pulse_edge": nearest(edges, after[0]) + 2 - release}
     out["closed_edges"] = out["div_rst_rise_edge"] - (out["last_pulse_edge"] or 0)
+    out["div_rst_high_ns"] = float(rst_down[0] - rst_up[0]) * 1e9
 
     # pulses from the request on, at the gate output and at tap0
     out["cut_pulses"] = 0
     for name in ("clk_out", "tap0"):
-        early, bad, widths = pulse_checks(time, wave[name], vdd, up[0], up[0])
+        _, bad, _ = pulse_checks(time, wave[name], vdd, up[0], up[0])
         out["cut_pulses"] += bad
     reopen = [start for start, end in intervals(time, wave["tap0"], vdd / 2) if start > rst_down[0] and end is not None]
     widths = [end - start for start, end in intervals(time, wave["tap0"], vdd / 2)
@@ -575,27 +635,42 @@ def restart_figures(wave, vdd, period, skip, runt):
         raise GateError(f"{len(widths)} whole pulses at tap0 after the reopening, {PULSES_AFTER} needed")
     out["first_tap0_ratio"] = float(widths[0] / numpy.median(widths[1:]))
     out["first_tap0_whole"] = WHOLE[0] <= out["first_tap0_ratio"] <= WHOLE[1]
+    out["marks"] = {"up": float(up[0]), "down": float(down[0]), "reopen": float(reopen[0]),
+                    "div_rst_rise": float(rst_up[0])}
+    return out
 
+
+def restart_figures(wave, vdd, period, skip, runt):
+    """Edge counts and checks of one restart run; skip and runt are the source times (s) of the left
+    out pulse and of the narrow one. The check is clear when every read after the refilled line is
+    high."""
+    out = sequence_figures(wave, vdd, "restart")
+    up, reopen, rst_up = out["marks"]["up"], out["marks"]["reopen"], out["marks"]["div_rst_rise"]
+    time = wave["time"]
     reads = one_period_reads(wave, vdd, period)
     arrivals = measure.crossings(time, wave["aux360"], vdd / 2, "rise")
-    refilled = arrivals[arrivals > reopen[0]]
+    refilled = arrivals[arrivals > reopen]
     if len(refilled) < 2:
         raise GateError("tap360 saw fewer than two pulses after the reopening")
     out["reads_before_skip"] = [value for when, value in reads if when < skip]
     out["reads_after_skip"] = [value for when, value in reads if skip + 2 * period < when < runt]
-    out["reads_after_runt"] = [value for when, value in reads if runt + period < when < rst_up[0]]
+    out["reads_after_runt"] = [value for when, value in reads if runt + period < when < rst_up]
     out["reads_after_reopening"] = [value for when, value in reads if when > refilled[1]]
-    out["two_periods_read"] = 0 in out["reads_after_runt"]
+    # One low read is a narrow pulse still in flight; the check holds two periods only when every
+    # read from the first low one up to the drain is low.
+    held = out["reads_after_runt"][out["reads_after_runt"].index(0):] if 0 in out["reads_after_runt"] else []
+    out["two_periods_read"] = len(held) >= 2 and not any(held)
     out["check_clear"] = bool(out["reads_after_reopening"]) and all(out["reads_after_reopening"])
-    out["rx_en_low"] = bool(numpy.any(wave["rx_en"][time > up[0]] < vdd / 2))
+    out["rx_en_low"] = bool(numpy.any(wave["rx_en"][time > up] < vdd / 2))
     return out
 
 
 def lock_code(header_path, netlist_path, folder, corner_name):
-    """Band and fine code of the 800 MHz lock point from a short line sweep of this run."""
-    import duty_check
-    import loop_deck
-    table = duty_check.lock_table(header_path, netlist_path, folder, corner_name)
+    """Band and fine code of the 800 MHz lock point, from the duty bench's short sweep of the two bands
+    nearest the period."""
+    bands = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, corner_name)["expected"] - PERIOD_NS))
+    table = line_sweep.sweep(header_path, netlist_path, folder, corner_name, bands=sorted(bands[:duty_check.LOCK_BANDS]),
+                             jobs=1, codes=duty_check.LOCK_CODES, step_ps=duty_check.STEP_PS, bypass=True)
     line_sweep.write_table(table, Path(folder) / "line_table.csv")
     return loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], PERIOD_NS)
 
@@ -617,16 +692,14 @@ def run_restart(header_path, netlist_path, folder, corner_name, vdd):
     stem = f"restart_{corner_name}"
     simulate(folder, stem, restart_deck(os.path.abspath(header_path), netlist.resolve(), corner_name, vdd, band, code,
                                         f"{stem}.txt"), header_path)
-    import loop_deck
     marks = loop_deck.read_marks(folder / "restart.txt", ("raise", "up", "finish"), "the restart")
     wave = read_wave(folder / f"{stem}.txt", RESTART_VECTORS, RESTART_NAMES)
     if wave["time"][-1] < marks["finish"] * (1 - 1e-6):
         raise GateError("the run ended before its finish")
-    pulses = source_pulses(corner_name, MAX_STOP_NS)
     skip = (CLOCK_START_NS + SKIP_PULSE * PERIOD_NS) * 1e-9
     runt = (CLOCK_START_NS + (RUNT_PULSE + 0.75) * PERIOD_NS) * 1e-9
     out = restart_figures(wave, vdd, PERIOD_NS * 1e-9, skip, runt)
-    out |= {"band": band, "code": code, "added_cells": added, "runt_ps": RUNT_PS[corner_name], "pulses": len(pulses)}
+    out |= {"band": band, "code": code, "added_cells": added, "runt_ps": RUNT_PS[corner_name]}
     return out
 
 
@@ -639,7 +712,8 @@ def restart_main():
         print(f"gate_check restart: failed after {line_sweep.cpu_minutes():.1f} CPU minutes: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"restart {name}: {value}", flush=True)
+        if name != "marks":
+            print(f"restart {name}: {value:.4g}" if isinstance(value, float) else f"restart {name}: {value}", flush=True)
     checks = {"two_periods_read": result["two_periods_read"],
               "closed_edges_at_least_8": result["closed_edges"] >= DRAIN_EDGES,
               "no_cut_pulses": result["cut_pulses"] == 0,
@@ -649,6 +723,25 @@ def restart_main():
     for name, passed in checks.items():
         print(f"restart check {name}: {'pass' if passed else 'miss'}", flush=True)
     print(f"restart_misses = {sum(not passed for passed in checks.values())}", flush=True)
+    print(f"cpu_minutes = {line_sweep.cpu_minutes():.4g}  $ min", flush=True)
+    return 0
+
+
+def wake_main():
+    env = environment()
+    folder = Path(env["dir"])
+    try:
+        results = run_wake(env["header"], env["netlist"], folder / "wake", env["corner"], float(env["vdd"]))
+    except (ValueError, RuntimeError) as error:
+        print(f"gate_check wake: failed after {line_sweep.cpu_minutes():.1f} CPU minutes: {error}", file=sys.stderr)
+        return 1
+    for result in results:
+        print(f"wake case standby {result['phase']:g} periods after a source edge: last pulse on edge "
+              f"{result['last_pulse_edge']}, div_rst rises after edge {result['div_rst_rise_edge']}, "
+              f"{result['closed_edges']} closed edges; after standby falls div_rst falls after edge "
+              f"{result['div_rst_fall_edge']} and the first pulse passes on edge {result['first_pulse_edge']} at "
+              f"{result['first_tap0_ratio']:.3f} of its neighbours at tap0; {result['cut_pulses']} cut pulses; "
+              f"rx_en {'fell' if result['rx_en_off'] else 'stayed high'}", flush=True)
     print(f"cpu_minutes = {line_sweep.cpu_minutes():.4g}  $ min", flush=True)
     return 0
 
@@ -684,12 +777,13 @@ def bench():
 
 
 def main():
-    # A make target sets the run to record the restart. Sign-off leaves it unset, and a restart run
-    # prints no runt_pulses, so the row fails there.
+    # A make target sets the run to record the restart and the wake. Sign-off leaves it unset, and
+    # those runs print no runt_pulses, so the row fails there.
+    runs = {"reset": bench, "restart": restart_main, "wake": wake_main}
     run = os.environ.get("RENQUAD_GATE_RUN", "reset")
-    if run not in ("reset", "restart"):
-        raise SystemExit(f"gate_check: RENQUAD_GATE_RUN={run} is neither reset nor restart")
-    return bench() if run == "reset" else restart_main()
+    if run not in runs:
+        raise SystemExit(f"gate_check: RENQUAD_GATE_RUN={run} is not one of {', '.join(runs)}")
+    return runs[run]()
 
 
 if __name__ == "__main__":

@@ -181,3 +181,120 @@ def test_read_wave_of_a_small_file():
 def test_read_wave_refuses_bad_files(name):
     with pytest.raises(gate_check.GateError):
         gate_check.read_wave(CASES / name, gate_check.RESET_VECTORS, gate_check.RESET_NAMES)
+
+
+# RESTART RUN
+RESTART_TIME = np.arange(0, 40e-9, 2e-12)
+
+
+def levels(times, start_level, end=RESTART_TIME):
+    """A rail-to-rail signal that starts at start_level and toggles at each of times (20 ps edges)."""
+    level = float(start_level)
+    wave = np.full_like(end, level)
+    for when in times:
+        step = np.clip((end - when) / EDGE + 0.5, 0, 1)
+        wave = wave + (1 - 2 * level) * step
+        level = 1 - level
+    return VDD * wave
+
+
+def restart_case(last=2, rise=11, fall=2, first=5, final_read=1, last_width=0.5, one_low_read=False):
+    """Gate clk edges every period from 1 ns; restart rises 0.3 periods after edge e5 (so q1 rises
+    after e6, edge 1), the last clk_out pulse is on edge `last`, div_rst rises after edge `rise`,
+    restart falls 0.3 ns later (q1 falls after the next edge, release edge 1), div_rst falls after
+    release edge `fall` and the first pulse passes on release edge `first`."""
+    t = RESTART_TIME
+    edges = 1e-9 + PERIOD * np.arange(30)
+    q1_rise = edges[6] + 0.1e-9
+    div_rst_rise = edges[6 + rise - 1] + 0.1e-9
+    release = 6 + rise                      # index of release edge 1
+    passed = [k for k in range(30) if k < 6 + last or k >= release + first - 1]
+    widths = [0.5 * PERIOD] * len(passed)
+    widths[passed.index(6 + last - 1)] = last_width * PERIOD
+    clk_out_rises = [edges[k] + 0.05e-9 for k in passed]
+    runt, skip = edges[3] + 0.7 * PERIOD, edges[1]
+    wave = {"time": t,
+            "clk": trapezoids_at(t, edges, [0.5 * PERIOD] * 30),
+            "restart": levels([edges[5] + 0.3 * PERIOD, div_rst_rise + 0.3e-9], 0),
+            "q1": levels([q1_rise, edges[release] + 0.1e-9], 0),
+            "div_rst": levels([div_rst_rise, edges[release + fall - 1] + 0.1e-9], 0),
+            "clk_out": trapezoids_at(t, clk_out_rises, widths),
+            "tap0": trapezoids_at(t, [r + S0_DELAY for r in clk_out_rises], widths),
+            "aux0": trapezoids_at(t, [r + S0_DELAY + 0.1e-9 for r in clk_out_rises], widths),
+            "aux360": trapezoids_at(t, [r + S0_DELAY + 0.1e-9 + PERIOD for r in clk_out_rises], widths),
+            "rx_en": np.full_like(t, VDD)}
+    low = [runt + 1.5 * PERIOD, runt + 2.5 * PERIOD, div_rst_rise] if one_low_read else [runt + 1.5 * PERIOD, div_rst_rise]
+    wave["one_period"] = levels(low + ([30e-9] if final_read == 0 else []), 1)
+    return wave, skip, runt
+
+
+def trapezoids_at(t, rises, widths):
+    wave = np.zeros_like(t)
+    for rise, width in zip(rises, widths):
+        up = np.clip((t - rise) / EDGE + 0.5, 0, 1)
+        down = np.clip((t - rise - width) / EDGE + 0.5, 0, 1)
+        wave = np.maximum(wave, up - down)
+    return VDD * wave
+
+
+def restart(**change):
+    wave, skip, runt = restart_case(**change)
+    return gate_check.restart_figures(wave, VDD, PERIOD, skip, runt)
+
+
+def test_restart_edge_counts():
+    result = restart()
+    counts = [result[name] for name in ("last_pulse_edge", "div_rst_rise_edge", "div_rst_fall_edge", "first_pulse_edge")]
+    assert counts == [2, 11, 2, 5]
+    assert result["closed_edges"] == 9 and result["cut_pulses"] == 0
+    assert result["two_periods_read"] and result["check_clear"] and not result["rx_en_low"]
+    assert result["first_tap0_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("change, name, value", [
+    ({"last": 3}, "last_pulse_edge", 3),
+    ({"rise": 8}, "closed_edges", 6),
+    ({"fall": 3}, "div_rst_fall_edge", 3),
+    ({"first": 4}, "first_pulse_edge", 4),
+    ({"first": 6}, "first_pulse_edge", 6),
+])
+def test_restart_counts_move_with_the_sequence(change, name, value):
+    assert restart(**change)[name] == value
+
+
+def test_restart_catches_a_cut_last_pulse_and_a_check_left_set():
+    assert restart(last_width=0.3)["cut_pulses"] == 2
+    assert not restart(final_read=0)["check_clear"]
+
+
+def test_one_low_read_is_not_two_periods():
+    result = restart(one_low_read=True)
+    assert 0 in result["reads_after_runt"] and not result["two_periods_read"]
+
+
+def test_restart_request_out_of_order_fails():
+    wave, skip, runt = restart_case()
+    wave["restart"] = VDD - wave["restart"]
+    with pytest.raises(gate_check.GateError):
+        gate_check.restart_figures(wave, VDD, PERIOD, skip, runt)
+    wave["restart"] = np.zeros_like(wave["time"])
+    with pytest.raises(gate_check.GateError):
+        gate_check.restart_figures(wave, VDD, PERIOD, skip, runt)
+
+
+def test_one_period_reads_follow_the_falling_edges():
+    wave, _, _ = restart_case()
+    reads = gate_check.one_period_reads(wave, VDD, PERIOD)
+    falls = [when for when, _ in reads]
+    assert np.diff(falls)[:3] == pytest.approx([PERIOD] * 3, abs=5e-12)
+    assert reads[0][0] == pytest.approx(1e-9 + 0.05e-9 + S0_DELAY + 0.1e-9 + 0.5 * PERIOD + 0.9 * PERIOD, abs=5e-12)
+
+
+def test_sequence_of_a_standby_request():
+    wave, _, _ = restart_case(last=2, rise=11, fall=2, first=5)
+    wave["standby"] = wave.pop("restart")
+    result = gate_check.sequence_figures(wave, VDD, "standby")
+    assert [result[name] for name in ("last_pulse_edge", "div_rst_rise_edge", "div_rst_fall_edge",
+                                      "first_pulse_edge")] == [2, 11, 2, 5]
+    with pytest.raises(KeyError):
+        gate_check.sequence_figures(wave, VDD, "restart")

@@ -149,7 +149,7 @@ class Deck:
             "vstandby standby 0 0",
             "",
             "* CORE",
-            "xcore ckp ckn standby arst_n\n+ " + wrap(CODE_NETS + QUAD_NETS + ["clk0", "clk90", "clk180", "clk270", "clk_div", "decision", "qcmp",
+            "xcore ckp ckn standby arst_n restart\n+ " + wrap(CODE_NETS + QUAD_NETS + ["clk0", "clk90", "clk180", "clk270", "clk_div", "decision", "qcmp",
                                                                                      "div_rst", "one_period"]
                                                     + [f"vdd_{block}" for block in BLOCK_SUPPLIES] + ["0"]) + " renquad_core",
             "",

@@ -320,6 +320,51 @@ Review of release 0.2 on transistors
        the cycles after the step from a sweep at 775 MHz; replayed on the ff records of ``cifinal`` it
        reads 2.6%, on the ss records of run ``ls5`` 1.70% and on the tt records of
        ``cifinal`` 0.45% (README). Open until a loop run at every corner on the final commit shows it.
+   * - 26
+     - The model's delay change over temperature was a constant from release 0.1 at typical (1.4e-3 a
+       degree), its wake time counted a 125 ns reference wait the circuit does not have, and the logic
+       bench ran on release 0.1's typical table.
+     - relock unproven
+     - The blocks bench sweeps codes 0 and 63 of every band again 30 C away (57 C at tt, 95 C at ss,
+       -10 C at ff) and the model takes a coefficient per band from it. The wake is the gate's five
+       receiver cycles. The line-dependent logic cases run in the blocks bench on that corner's table.
+     - Runs ``mb_tt``, ``mb_ss`` and ``mb_ff`` (``doc/notes/model-corner-parameters.md``): coefficients
+       4.7e-4 to 7.0e-4 at tt, 2.3e-4 to 3.2e-4 at ss and 7.4e-4 to 1.15e-3 at ff, cold lock 32, 30 and
+       33 cycles, relock 8, 1 and 10 cycles, every line case passed. The own row ``logic_on_line``
+       (blocks ``logic_failures``) holds the line cases at every corner. The parameter table is in
+       ``doc/notes/model-design.md``. No constant from another corner or release is left in ``model/``.
+   * - 27
+     - The model carried its tests' wrong models as switches (one more cycle of latency, a doubled step).
+     - breaks the rule on planted bugs
+     - Each wrong model is a patch applied to a copy of the model.
+     - ``tests/faults/model_extra_latency.patch`` and ``model_doubled_step.patch``, applied by
+       ``tests/test_model.py`` to a copy of ``model/`` and ``tb/closed_loop.py``; the records are made in
+       the test run. The doubled step reads 100% and 72.1% (both orders), one more cycle of latency 100%
+       and 50.0%, the model against itself 0. Done.
+   * - 28
+     - The harmonic check's toggles were cleared only by div_rst, so after one pulse lost inside the line
+       it read two periods at the right lock and the search restarted without end.
+     - the loop never holds lock again after one lost pulse
+     - The logic raises restart before every search restart. The gate closes in a low phase, drains the
+       line for eight cycles, pulses div_rst, which clears the check, and reopens three cycles later.
+     - Logic bench cases ``lost_pulse_800`` and ``lost_pulse_400`` on every corner's table (blocks
+       ``logic_failures``), which miss on a patched logic that never raises restart
+       (``tests/test_model.py``). ``make gate-restart`` on transistors (gate, line, divider and harmonic
+       cell, ``doc/notes/clock_gate-restart.md``): runs ``restart2_tt``, ``restart3_ss`` and
+       ``restart2_ff`` read two periods after a narrow pulse died in the line, drained, and read one
+       period after reopening, with a whole first pulse. ``restart2_ss`` with a 240 ps pulse did not
+       set the check wrong (recorded as a miss of the stimulus). A pulse missing at the input leaves the
+       check alone, since both taps miss it.
+   * - 29
+     - The gate's flops were set through the slave alone, so with the receiver output parked high during
+       rst_n the gate enable and div_rst came out of reset random.
+     - risks wake_glitch and the reset with no clock
+     - The sequencer's clock is a NAND of clk and rst_n, held low during reset, and the first enable latch
+       reads closed during reset.
+     - Gate bench (own rows ``reset_runts`` and ``reset_sequence``) at every corner: rst_n with the clock
+       parked high and low, every flop and latch started the wrong way, then the clock started at two
+       phases. Release 0.2's gate read 24 runts and 4 sequence errors (run ``gate_old2``), the fixed gate 0
+       and 0 at tt, ss and ff (runs ``gate2``, ``doc/notes/clock_gate-parked-reset.md``).
    * - 30
      - Each trim bit had one minimum buffer for 1 to 16 units, so the carry into the 16-unit bit moved
        the delay the wrong way.
@@ -329,12 +374,19 @@ Review of release 0.2 on transistors
        -2.41 and -1.95 ps on that carry (runs ``tr1``), the leaner line 0.730, 0.638 and 0.840 ps as its
        smallest step (runs ``tr2``, ``doc/notes/sweep-trim-carry.md``). In run ``cifinal``: 0.737, 0.623 and 0.834 ps. Done.
    * - 31
-     - The dummies on det90 to det270 are 5.3 fF against detector pins of 10.4 and 11.3 fF, aux360's
-       dummy is labelled as a divider that is not there, and several sizing comments disagree with the
+     - The dummies on det90 to det270 were 5.3 fF against detector pins of 10.4 and 11.3 fF, aux360's
+       dummy was labelled as a divider that is not there, and several sizing comments disagreed with the
        notes.
      - second order (about 0.3 ps)
-     - Dummies from the measured pin charges and comments corrected before the line is drawn.
-     - Open. It comes with the close-out of the model's parameters, before release 0.3.
+     - Dummies from the measured pin charges, comments corrected.
+     - ``sizing/pin_charge.py`` (``tests/test_pin_charge.py``) measured the pins through the real tap-load
+       buffers at tt, ss and ff: detector clk 11.3, data 10.4, divider clock 4.7, harmonic cell 2.6 fF.
+       det90 to det270 now copy the detector's data pin, aux90 to aux270 copy what aux0 drives, and
+       aux360's dummy copies the divider pin it lacks, as device copies that track the corners
+       (``doc/notes/line-dummy-loads.md``). The comments on aux0's load, the divider's trip point and the
+       reference's kickback are corrected. The tail at code 0 makes S4 up to 0.2 ps fast on rising
+       edges (measured) and is left as it is. The blocks bench at tt moved by less than its rounding (run
+       ``loads-tt``). Done.
    * - 32
      - Lock comes two or three cycles before the first reversal, so a deck stopped 9 cycles after lock
        ended before the comparison's interval.
@@ -372,3 +424,14 @@ Review of release 0.2 on transistors
        passives: smallest step 1.86 ps (runs ``b_ss_cold``, ``b_ff_high``, ``doc/notes/stage-fine-even.md``),
        both met. The duty row stays pending. The crossings run of every block (release 1.0) is listed
        in ``signoff/pending``.
+   * - 36
+     - A band move on transistors landed at the restart table's reset code, 9 to 13 codes past the
+       equal-delay point, so the line delay jumped 42 to 60 ps the wrong way.
+     - each band move in tracking is a 42 to 60 ps phase jump and 9 to 13 extra cycles of relock
+     - The logic learns each pair's restart code from the first decision reversal within 32 tracking
+       cycles of a move (``doc/notes/rtl-learn-window.md``). The register port can still write the table.
+     - Logic bench cases ``band_learn_down`` and ``band_learn_up`` on every corner's table (blocks
+       ``logic_failures``): starting from the reset table, the second move of each direction lands within
+       2 codes of the equal-delay point; they miss on a patched logic that never learns
+       (``tests/test_model.py``). ``make band-moves`` records a move down and a move up on transistors at
+       each corner (see the README).

@@ -1,7 +1,6 @@
 import math
 
 TRIM_MID = 16
-TRIM_STEP_PS = 1.4      # one trim unit of a stage, half a total fine step at 800 MHz
 
 
 class Sensor:
@@ -12,8 +11,9 @@ class Sensor:
     offset, and qswap swaps the two paths, so the spacing difference changes sign and the offset
     does not. qcmp reads 0 while qen is low.
 
-    Modes: "spacing" (the model above, with stage skews in ps and a null offset), "stuck" (qcmp held
-    at a level, a sensor whose calibration cannot succeed).
+    Modes: "spacing" (the model above, with stage skews in ps, a null offset and the trim step of a
+    stage, which the run must give before qen rises), "stuck" (qcmp held at a level, a sensor whose
+    calibration cannot succeed).
     """
 
     def __init__(self, settings):
@@ -23,11 +23,13 @@ class Sensor:
         self.level = int(settings.get("level", 1))
         self.skews_ps = list(settings.get("skews_ps", [0.0, 0.0, 0.0, 0.0]))
         self.null_ps = float(settings.get("null_ps", 0.0))
-        self.trim_step_ps = float(settings.get("trim_step_ps", TRIM_STEP_PS))
+        self.trim_step_ps = settings.get("trim_step_ps")
         self.value = 0
 
     def spacings(self, delay_ps, period_ps, trims):
-        stages = [delay_ps / 4 + skew + (trim - TRIM_MID) * self.trim_step_ps
+        if self.trim_step_ps is None:
+            raise ValueError("the sensor model has no trim step for this run")
+        stages = [delay_ps / 4 + skew + (trim - TRIM_MID) * float(self.trim_step_ps)
                   for skew, trim in zip(self.skews_ps, trims)]
         return stages[:3] + [period_ps - sum(stages[:3])]
 

@@ -778,14 +778,19 @@ def sensor_reads(settings, trims, qsel, qswap, qen=True):
 
 def test_sensor_swap_inverts_the_spacing_and_not_the_offset():
     # stage S1 5 ps slow: pair 0 reads its first spacing longer, and the swap reverses that
-    skewed = {"skews_ps": [5.0, 0.0, 0.0, 0.0]}
+    skewed = {"skews_ps": [5.0, 0.0, 0.0, 0.0], "trim_step_ps": 1.4}
     assert [sensor_reads(skewed, [16] * 4, 0, swap) for swap in (False, True)] == [1, 0]
     # one trim code off S1 and onto S2 is 2.8 ps of difference, so two codes reverse it
     assert [sensor_reads(skewed, [14, 18, 16, 16], 0, swap) for swap in (False, True)] == [0, 1]
     # equal spacings inside the null offset read the offset's sign at both swap values
-    balanced = {"null_ps": 1.5}
+    balanced = {"null_ps": 1.5, "trim_step_ps": 1.4}
     assert [sensor_reads(balanced, [16] * 4, 0, swap) for swap in (False, True)] == [1, 1]
     assert sensor_reads(skewed, [16] * 4, 0, False, qen=False) == 0
+
+
+def test_sensor_without_a_trim_step_refuses_to_read():
+    with pytest.raises(ValueError, match="trim step"):
+        sensor_reads({"skews_ps": [5.0, 0.0, 0.0, 0.0]}, [16] * 4, 0, False)
 
 
 @pytest.mark.parametrize("level", [0, 1])

@@ -7,14 +7,14 @@ import line_sweep
 import loop_deck
 import measure
 
-PERIOD_S = 1.25e-9
-LOCK_NS = 1.25
-SWEEP_CODES = (0, 16, 32, 48, 63)
-SWEEP_STEP_PS = 25.0
-# Far enough from the lock delay that the start band cannot lock before its code saturates.
-MARGIN_NS = 0.03
+SHORTEST_NS, LONGEST_NS = 1.25, 2.5     # the input periods of the specification's range
+SWEEP_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+SWEEP_STEP_PS = 12.5
+# The input period sits this far past the end code of the band the loop starts in, about three fine
+# steps, so that band cannot lock and the lock lies a few codes from the pair's equal delay.
+MARGIN_NS = 0.015
 START_CODES = {"down": 2, "up": 61}
-RUN_CYCLES = 28                 # divided cycles after the release
+RUN_CYCLES = 30                 # divided cycles after the release
 LOCK_HOLD = 6
 
 
@@ -39,26 +39,30 @@ class MoveDeck(loop_deck.Deck):
                 "start": (self.band, self.fine), "vdd": self.vdd, "period": self.period, "stop": self.stop}
 
 
-def start_points(table, target_ns=LOCK_NS, margin_ns=MARGIN_NS):
-    """Preset band and code for a move down and a move up onto the band that holds target_ns.
+def start_points(table, margin_ns=MARGIN_NS, shortest_ns=SHORTEST_NS, longest_ns=LONGEST_NS):
+    """Preset band and code and input period in ns for a move down and a move up.
 
-    The move down starts in the lowest band whose code 0 is still long by margin_ns; the move up in
-    the highest band whose code 63 is still short by margin_ns. Each needs the band it moves into to
-    reach the target.
+    The move down starts at code 2 of the lowest band whose code 0 lies margin_ns above an input period
+    of the range, with the period there; the move up at code 61 of the lowest band whose code 63 lies
+    margin_ns below one, with the period there. Each needs the band it moves into to reach the period.
     """
     ends = {}
     for band, code, delay in zip(table["band"], table["code"], table["delay_ns"]):
         ends.setdefault(int(band), {})[int(code)] = float(delay)
     bands = sorted(band for band in ends if 0 in ends[band] and 63 in ends[band])
     points = {}
-    down = [band for band in bands if ends[band][0] > target_ns + margin_ns and band - 1 in ends
-            and ends[band - 1][63] > target_ns]
-    if down:
-        points["down"] = (down[0], START_CODES["down"])
-    up = [band for band in bands if ends[band][63] < target_ns - margin_ns and band + 1 in ends
-          and ends[band + 1][0] < target_ns]
-    if up:
-        points["up"] = (up[-1], START_CODES["up"])
+    for band in bands:
+        period = ends[band][0] - margin_ns
+        lower = ends.get(band - 1, {})
+        if shortest_ns <= period <= longest_ns and lower.get(0, longest_ns) < period < lower.get(63, 0.0):
+            points["down"] = (band, START_CODES["down"], period)
+            break
+    for band in bands:
+        period = ends[band][63] + margin_ns
+        upper = ends.get(band + 1, {})
+        if shortest_ns <= period <= longest_ns and upper.get(0, longest_ns) < period < upper.get(63, 0.0):
+            points["up"] = (band, START_CODES["up"], period)
+            break
     return points
 
 
@@ -94,24 +98,25 @@ def move_figures(result, period, vdd, table, direction):
 def run(env, folder, emit):
     """A move down and a move up on transistors at this corner, from presets one band off the lock."""
     vdd = float(env["vdd"])
-    near = min(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - LOCK_NS))
-    bands = [band for band in (near - 2, near - 1, near, near + 1, near + 2) if band in line_sweep.BANDS]
+    near = min(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - SHORTEST_NS))
+    bands = [band for band in (near - 1, near, near + 1, near + 2) if band in line_sweep.BANDS]
     table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], bands=bands,
                              jobs=2, codes=SWEEP_CODES, step_ps=SWEEP_STEP_PS, bypass=False)
     points = start_points(table)
     missing = [name for name in ("down", "up") if name not in points]
     if missing:
         raise ValueError(f"no preset band for the move {' or '.join(missing)} in bands {bands}")
-    common = dict(header=env["header"], netlist=env["netlist"], vdd=vdd, period=PERIOD_S)
-    decks = {name: MoveDeck(band=band, fine=code, **common) for name, (band, code) in points.items()}
+    common = dict(header=env["header"], netlist=env["netlist"], vdd=vdd)
+    decks = {name: MoveDeck(band=band, fine=code, period=period * 1e-9, **common)
+             for name, (band, code, period) in points.items()}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         futures = {name: pool.submit(deck.run, folder / f"move_{name}") for name, deck in decks.items()}
         results = {name: future.result() for name, future in futures.items()}
     report = {}
     for name, result in results.items():
-        figures = move_figures(result, PERIOD_S, vdd, table, name)
+        figures = move_figures(result, decks[name].period, vdd, table, name)
         report[name] = figures | {"start": list(points[name])}
-        print(f"band move {name}: band {figures['from_band']} to {figures['to_band']} at cycle "
+        print(f"band move {name} at {1e3 / points[name][2]:.0f} MHz: band {figures['from_band']} to {figures['to_band']} at cycle "
               f"{figures['move_cycle']}, landing code {figures['landing_code']}, equal delay at code "
               f"{figures['equal_delay_code']:.1f}, phase jump {figures['phase_jump_ps']:+.1f} ps, "
               f"{figures['cycles_to_lock']} cycles to lock, final code {figures['final_code']}", flush=True)

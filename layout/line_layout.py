@@ -117,7 +117,7 @@ def finger_geometry(width, length):
 
 
 def finger_cell(library, kind, lvt, width, length):
-    key = (kind, lvt, width, length)
+    key = (id(library), kind, lvt, width, length)
     if key in FINGER_CELLS:
         return FINGER_CELLS[key]
     cell = gdstk.Cell(f"finger_{kind}{'lvt' if lvt else ''}_w{int(round(width * 1000))}_l{int(round(length * 1000))}")
@@ -146,7 +146,7 @@ def finger_cell(library, kind, lvt, width, length):
     square(cell, "mcon", gate, pad, CONTACT)
     box(cell, "met1", gate - STUB / 2, pad - 0.145, gate + STUB / 2, pad + 0.145)
     if lvt:
-        box(cell, "lvtn", -0.33, -0.18, drain + 0.33, width + 0.18)
+        box(cell, "lvtn", -0.33, -0.18, gate + SLOT - 0.33, width + 0.18)
     library.add(cell)
     FINGER_CELLS[key] = cell
     return cell
@@ -190,27 +190,58 @@ def column_width(column):
 class Block:
     """A row of n fingers over a channel of met2 tracks under a row of p fingers."""
 
-    def __init__(self, library, name, device_list, ports, buses=(), rails=None, order=None, pitch=None,
-                 start=0.0):
+    def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None):
         self.library, self.name = library, name
-        self.rails = rails or {"n": "vss", "p": "vdd"}
+        self.rails = {"n": "vss", "p": "vdd"}
         self.columns = columns(device_list, self.rails)
         self.ports = [port for port in ports if port not in self.rails.values()]
         self.buses = dict(buses)
+        self.slots, self.track_at = slots, dict(track_at or {})
         self.cell = gdstk.Cell(name)
-        self.place(pitch, start)
+        self.place(anchors or {})
         self.draw()
         library.add(self.cell)
 
-    def place(self, pitch, start):
-        x = start
-        self.origins = []
-        for index, column in enumerate(self.columns):
-            if pitch and index in pitch:
-                x = max(x, pitch[index])
+    def place(self, anchors):
+        x = 0.0
+        self.origins, self.named = [], {}
+        for column in self.columns:
+            name = next(iter(column.values()))["name"]
+            if name in anchors and name not in self.named:
+                if anchors[name] < x - 1e-6:
+                    raise ValueError(f"{self.name}: {name} anchored at {anchors[name]} overlaps x={x}")
+                x = anchors[name]
+            self.named.setdefault(name, snap(x))
             self.origins.append(snap(x))
             x += column_width(column)
         self.length = snap(x)
+
+    def assign_tracks(self, spots):
+        # A port takes two slots, so that its met4 wire and met3 pad keep their spacing.
+        wanted = [net for net in spots if net not in self.buses and (len(spots[net]) > 1 or net in self.ports)]
+        taken, order = {}, {}
+        for net, index in self.track_at.items():
+            if net in wanted:
+                taken[index] = net
+                order[net] = index
+        index = 0
+        for net in wanted:
+            if net in order:
+                continue
+            size = 2 if net in self.ports else 1
+            while any(index + step in taken or (index + step - 1 in taken and taken[index + step - 1] in self.ports)
+                      for step in range(size)) or (index - 1 in taken and taken[index - 1] in self.ports):
+                index += 1
+            for step in range(size):
+                taken[index + step] = net if step == 0 else "-"
+            order[net] = index
+            index += size
+        count = max(taken) + 2 if taken else 0
+        if self.slots:
+            if count > self.slots:
+                raise ValueError(f"{self.name}: {count} track slots, {self.slots} allowed")
+            count = self.slots
+        return order, count
 
     def stubs(self):
         found = []
@@ -232,20 +263,20 @@ class Block:
         spots = {}
         for stub in channel:
             spots.setdefault(stub["net"], set()).add(round(stub["x"], 3))
-        tracks = [net for net in spots if net not in self.buses and (len(spots[net]) > 1 or net in self.ports)]
+        order, count = self.assign_tracks(spots)
+        self.order = order
         bus_rows = sorted({direction for direction in self.buses.values()})
-        n_top = max(finger["w"] for column in self.columns for finger in column.values() if finger["kind"] == "n")
+        n_top = WIDEST["n"]
         channel_low = snap(n_top + PAD_LOW + PAD_HEIGHT + 0.3)
-        self.track_y = {net: snap(channel_low + 0.2 + index * TRACK_PITCH) for index, net in enumerate(tracks)}
-        row_y = snap(channel_low + len(tracks) * TRACK_PITCH + BUS_ROW / 2)
+        self.track_y = {net: snap(channel_low + 0.2 + index * TRACK_PITCH) for net, index in order.items()}
+        row_y = snap(channel_low + count * TRACK_PITCH + BUS_ROW / 2)
         self.bus_y = {}
         for direction in ("down", "both", "up"):
             if direction in bus_rows:
                 self.bus_y[direction] = row_y
                 row_y = snap(row_y + BUS_ROW)
         channel_high = snap(row_y - BUS_ROW / 2 + 0.2)
-        p_top = max([finger["w"] for column in self.columns for finger in column.values()
-                     if finger["kind"] == "p"] + [0.42])
+        p_top = WIDEST["p"]
         self.p_base = snap(channel_high + 0.3 + PAD_LOW + PAD_HEIGHT + p_top)
         self.bottom = snap(-RAIL_GAP - RAIL_WIDTH - EDGE)
         self.top = snap(self.p_base + RAIL_GAP + RAIL_WIDTH + EDGE)
@@ -296,7 +327,7 @@ class Block:
             points = [y] if target is None else [y, target]
             reach[key] = (min([low] + points), max([high] + points))
         for (x, net, rail), (low, high) in reach.items():
-            box(cell, "met1", x - STUB / 2, low - 0.145, x + STUB / 2, high + 0.145)
+            box(cell, "met1", x - STUB / 2, low - 0.16, x + STUB / 2, high + 0.16)
 
         # TRACKS
         for net, y in self.track_y.items():
@@ -322,7 +353,7 @@ class Block:
             box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
             low = self.bottom if direction in ("down", "both") else y - 0.165
             high = self.top if direction in ("up", "both") else y + 0.165
-            box(cell, "met3", x - 0.15, low, x + 0.15, high)
+            box(cell, "met3", x - 0.17, low, x + 0.17, high)
             self.bus_x[net] = x
 
         # PORT ENDS
@@ -333,7 +364,7 @@ class Block:
             if net not in self.ports:
                 continue
             y = self.track_y[net]
-            x = snap(left + 0.3 + (index % 2) * 0.9)
+            x = snap(left + 0.3)
             square(cell, "via2", x, y, 0.2)
             box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
             box(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -341,23 +372,233 @@ class Block:
         self.left = left
 
 
-def build(targets):
+# TOP LEVEL
+def analog(name, subckt):
+    return read_subckt(os.path.join(REPOSITORY, "analog", name), subckt)
+
+
+def stage_order(device):
+    name = device["name"]
+    groups = (("xa_in", 0), ("xb_in", 0), ("xa_", 1), ("xb_", 1), ("xo", 2), ("xf", 3), ("xtrim", 4), ("xb", 5))
+    rank = next(rank for prefix, rank in groups if name.startswith(prefix))
+    number = re.search(r"\d+", name)
+    return (rank, int(number.group()) if rank in (3, 4) and number else 0)
+
+
+def dummy_devices(body, tap, pin=None):
+    found = [device for device in devices(body) if re.match(rf"x[np]({pin or 'det|aux'}){tap}_", device["name"])]
+    for device in found:
+        for slot in "dgs":
+            device[slot] = re.sub(rf"^(det|aux){tap}", r"\1", device[slot])
+    return found
+
+
+def label(cell, net, layer, x, y, size=0.3):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def via_stack(cell, x, y, low, high):
+    sizes = {"met1": 0.15, "met2": 0.2, "met3": 0.2}
+    cuts = {"met1": "via1", "met2": "via2", "met3": "via3"}
+    names = ["met1", "met2", "met3", "met4"]
+    for layer in names[names.index(low):names.index(high)]:
+        square(cell, cuts[layer], x, y, sizes[layer])
+    for layer in names[names.index(low):names.index(high) + 1]:
+        square(cell, layer, x, y, 0.5)
+
+
+def wire(cell, layer, points, width=0.3):
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        box(cell, layer, min(x0, x1) - width / 2, min(y0, y1) - width / 2, max(x0, x1) + width / 2, max(y0, y1) + width / 2)
+
+
+def build():
     library = gdstk.Library("renquad", unit=1e-6, precision=1e-9)
-    ports, body = read_subckt(os.path.join(REPOSITORY, "analog/tap_load.spice"), "renquad_tap_load")
-    tap_load = Block(library, "renquad_tap_load", devices(body), ports)
-    top = tap_load.cell
-    for net, (x, y) in tap_load.port_at.items():
-        top.add(gdstk.Label(net, (x, y), layer=LABEL["met3"][0], texttype=LABEL["met3"][1]))
-    for kind, net in (("n", "vss"), ("p", "vdd")):
-        low, high = tap_load.rail_y[kind]
-        top.add(gdstk.Label(net, (tap_load.left + 0.3, (low + high) / 2), layer=LABEL["met1"][0], texttype=LABEL["met1"][1]))
-    return library
+    top = gdstk.Cell("renquad_line")
+
+    # STAGE AND FIXED STAGE
+    # The units of S1 to S4 sit at one pitch, so the code bus runs straight from the driver.
+    ports, body = analog("stage.spice", "renquad_stage")
+    stage_devices = sorted(devices(body), key=stage_order)
+    buses = {net: "both" for net in ports if net.startswith(("unit_", "band_"))}
+    probe = Block(gdstk.Library("probe"), "probe", stage_devices, ports, buses)
+    unit_pitch = snap(max(column_width(column) for column in probe.columns
+                          if next(iter(column.values()))["name"].startswith("xf")))
+    unit_start = probe.named["xf0_u"]
+    anchors = {f"xf{k}_u": snap(unit_start + k * unit_pitch) for k in range(63)}
+    trim_start = snap(anchors["xf62_u"] + unit_pitch)
+    anchors["xtrim0_bn"] = trim_start
+    probe = Block(gdstk.Library("probe"), "probe", stage_devices, ports, buses, anchors)
+    band_start = snap(probe.named["xben0_n"] + 1.0)
+    anchors["xben0_n"] = band_start
+    stage = Block(library, "renquad_stage", stage_devices, ports, buses, anchors)
+
+    ports, body = analog("fixed_stage.spice", "renquad_fixed_stage")
+    fixed_devices = sorted(devices(body), key=stage_order)
+    fixed = Block(library, "renquad_fixed_stage", fixed_devices, ports,
+                  {net: "both" for net in ports if net.startswith("band_")}, {"xben0_n": band_start})
+
+    # CODE DRIVER
+    ports, body = analog("code_driver.spice", "renquad_code_driver")
+    driver_anchors = {f"xn{k}": snap(anchors[f"xf{k}_u"] - finger_geometry(1, 0.15)["d"]) for k in range(63)}
+    driver_buses = {net: ("up" if net.startswith("unit_") else "down") for net in ports if net.startswith(("unit_", "fine_"))}
+    driver = Block(library, "renquad_code_driver", devices(body), ports, driver_buses, driver_anchors)
+
+    # STACK
+    stack, y = [], 0.0
+    for name, block in (("driver", driver), ("s0", fixed), ("s1", stage), ("s2", stage), ("s3", stage), ("s4", stage),
+                        ("tail", fixed)):
+        y = snap(y - block.bottom)
+        top.add(gdstk.Reference(block.cell, (0, y)))
+        stack.append((name, block, y))
+        y = snap(y + block.top)
+    s0_y = stack[1][2]
+    for k in range(63):
+        x = anchors[f"xf{k}_u"]
+        box(top, "met3", x - 0.17, s0_y + fixed.bottom, x + 0.17, s0_y + fixed.top)
+
+    # TAP ROWS
+    # Each tap row holds the tap load and the dummies of its det and aux pins, with shared rails,
+    # and every pin meets its dummy on one track height.
+    ports, body = analog("tap_load.spice", "renquad_tap_load")
+    slots = 14
+    tap_load = Block(library, "renquad_tap_load", devices(body), ports, slots=slots)
+    ports, line_body = analog("line.spice", "renquad_line")
+    line_ports = ports
+    det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots,
+                      track_at={"det": tap_load.order["det"]})
+    aux_dummy = Block(library, "renquad_aux_dummy", dummy_devices(line_body, 90, "aux"), ["aux"], slots=slots,
+                      track_at={"aux": tap_load.order["aux"]})
+    aux360_dummy = Block(library, "renquad_aux360_dummy", dummy_devices(line_body, 360, "aux"), ["aux"], slots=slots,
+                         track_at={"aux": tap_load.order["aux"]})
+
+    # STAGE CHAIN
+    # Every out pad meets the next in pad and its own tap row through the same met4 path.
+    connector = -3.3
+    gap = 1.0
+    tap_x = snap(connector - gap - tap_load.length - 0.5)
+    chain = [item for item in stack if item[0] != "driver"]
+    names = {"s0": "0", "s1": "90", "s2": "180", "s3": "270", "s4": "360"}
+    pad = -PORT_REACH + 0.3
+    rows = []
+    for (name, block, y), (_, following, y_next) in zip(chain, chain[1:]):
+        out_y = y + block.track_y["out"]
+        in_y = y_next + following.track_y["in"]
+        for level in (out_y, in_y):
+            via_stack(top, pad, level, "met3", "met4")
+        wire(top, "met4", [(pad, out_y), (connector, out_y), (connector, in_y), (pad, in_y)])
+        row_y = snap(out_y - tap_load.track_y["tap"])
+        rows.append((names[name], row_y))
+        top.add(gdstk.Reference(tap_load.cell, (tap_x, row_y)))
+        via_stack(top, tap_x + pad, out_y, "met3", "met4")
+        wire(top, "met4", [(tap_x + pad, out_y), (connector, out_y)])
+
+    # TIES OF THE FIXED STAGES
+    for name, block, y in chain:
+        if block is not fixed:
+            continue
+        ties = {"lower": "vss", "upper": "vdd"} if name == "s0" else {"lower": "vdd", "upper": "vdd"}
+        for net, rail in ties.items():
+            level = y + block.track_y[net]
+            x = -0.9 if rail == "vss" else -0.6
+            end = y + sum(block.rail_y["n" if rail == "vss" else "p"]) / 2
+            box(top, "met1", x - STUB / 2, min(level, end) - 0.16, x + STUB / 2, max(level, end) + 0.16)
+            square(top, "via1", x, level, 0.15)
+            box(top, "met2", x - 0.16, level - 0.13, x + 0.16, level + 0.13)
+
+    # DUMMIES AND THE SAMPLER LOAD
+    left_end = tap_x
+    for tap, row_y in rows:
+        x = tap_x
+        chain_blocks = []
+        if tap in ("90", "180", "270"):
+            chain_blocks = [(det_dummy, "det"), (aux_dummy, "aux")]
+        elif tap == "360":
+            chain_blocks = [(aux360_dummy, "aux")]
+        for block, net in chain_blocks:
+            x = snap(x - block.length - PORT_REACH - 0.5)
+            top.add(gdstk.Reference(block.cell, (x, row_y)))
+            level = row_y + block.track_y[net]
+            via_stack(top, x + pad, level, "met3", "met4")
+            via_stack(top, tap_x + pad, level, "met3", "met4")
+            wire(top, "met4", [(x + pad, level), (tap_x + pad, level)])
+        if tap == "360":
+            level = row_y + tap_load.track_y["out"]
+            center = snap(x - PORT_REACH - 3.0)
+            mim(top, center, level, row_y + sum(tap_load.rail_y["n"]) / 2)
+            via_stack(top, tap_x + pad, level, "met3", "met4")
+            wire(top, "met4", [(center, level), (tap_x + pad, level)])
+            x = snap(center - 3.0)
+        left_end = min(left_end, x)
+
+    # SUPPLY STRAPS
+    low = snap(stack[0][2] + driver.bottom - 3.5)
+    high = snap(stack[-1][2] + stack[-1][1].top)
+    right = snap(max(block.length for _, block, _ in stack) + 1.5)
+    far_left = snap(left_end - PORT_REACH - 2.5)
+    straps = {"vss": (low + 0.3, low + 0.9), "vdd": (low + 1.8, low + 2.4)}
+    for net, (y0, y1) in straps.items():
+        box(top, "met1", far_left - 2.0, y0, right + 3.0, y1)
+    for side, x0 in (("left", far_left), ("right", right)):
+        for net, offset in (("vss", 0.0), ("vdd", 1.2)):
+            x = x0 + offset if side == "right" else x0 - offset
+            box(top, "met2", x - 0.2, low + 0.3, x + 0.2, high)
+            contacts = [sum(straps[net]) / 2]
+            blocks = stack if side == "right" else [(None, tap_load, row_y) for _, row_y in rows]
+            for _, block, y in blocks:
+                kind = "n" if net == "vss" else "p"
+                level = y + sum(block.rail_y[kind]) / 2
+                contacts.append(level)
+                edge = block.length + 0.5 if side == "right" else tap_x - PORT_REACH
+                if side == "right":
+                    box(top, "met1", edge - 0.1, y + block.rail_y[kind][0], x + 0.4, y + block.rail_y[kind][1])
+                else:
+                    box(top, "met1", x - 0.4, y + block.rail_y[kind][0], left_end - PORT_REACH + 0.1, y + block.rail_y[kind][1])
+            for level in contacts:
+                for dx in (-0.1, 0.1):
+                    square(top, "via1", x, level + dx * 1.6, 0.15)
+            if side == "right":
+                label(top, net, "met2", x, high - 1.0)
+
+    # PORT LABELS
+    s0_name, s0, s0_y = chain[0]
+    label(top, "in", "met3", pad, s0_y + s0.track_y["in"])
+    for k in range(9):
+        label(top, f"band_{k}", "met3", fixed.bus_x[f"band_{k}"], s0_y + fixed.bottom + 0.3)
+    for k in range(63):
+        label(top, f"fine_{k}", "met3", driver.bus_x[f"fine_{k}"], stack[0][2] + driver.bottom + 0.3)
+    for index, (name, block, y) in enumerate(chain[1:5], start=1):
+        for k in range(5):
+            label(top, f"trim{index}_{k}", "met3", pad, y + block.track_y[f"trim_{k}"])
+    for tap, row_y in rows:
+        if tap != "360":
+            label(top, f"clk{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["out"])
+        if tap in ("0", "360"):
+            label(top, f"det{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["det"])
+            label(top, f"aux{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["aux"])
+    library.add(top)
+    return library, top, locals()
+
+
+def mim(cell, x, y, ground):
+    # 25 fF sampler load: 3.34 um square of capm, top plate on met4 and bottom plate on met3
+    side = 3.34
+    box(cell, "met3", x - side / 2 - 0.14, y - side / 2 - 0.14, x + side / 2 + 0.14, y + side / 2 + 0.14)
+    box(cell, "capm", x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+    box(cell, "met4", x - side / 2 + 0.1, y - side / 2 + 0.1, x + side / 2 - 0.1, y + side / 2 - 0.1)
+    count = 7
+    for row in range(count):
+        for column in range(count):
+            square(cell, "via3", x + (column - 3) * 0.42, y + (row - 3) * 0.42, 0.2)
+    box(cell, "met3", x - 0.3, ground, x + 0.3, y - side / 2)
+    via_stack(cell, x, ground, "met1", "met3")
 
 
 def main(argv):
     out = argv[1] if len(argv) > 1 else os.path.join(REPOSITORY, "build/layout/renquad_line.gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    library = build(None)
+    library = build()[0]
     library.write_gds(out)
     print(f"wrote {out}")
 

@@ -335,6 +335,14 @@ class Block:
             for x in xs:
                 square(cell, "via1", x, y, 0.15)
             start = left if net in self.ports else xs[0] - 0.16
+            if net in self.rails.values():
+                # A gate tied to the other row's rail reaches it on met1 left of the first column.
+                kind = "n" if net == self.rails["n"] else "p"
+                x = -1.5 if kind == "n" else -1.2
+                rail = sum(self.rail_y[kind]) / 2
+                square(cell, "via1", x, y, 0.15)
+                box(cell, "met1", x - STUB / 2, min(y, rail) - 0.16, x + STUB / 2, max(y, rail) + 0.16)
+                start = x - 0.16
             box(cell, "met2", start, y - TRACK_WIDTH / 2, xs[-1] + 0.16, y + TRACK_WIDTH / 2)
 
         # BUS STACKS
@@ -554,7 +562,7 @@ def build():
                 if side == "right":
                     box(top, "met1", edge - 0.1, y + block.rail_y[kind][0], x + 0.4, y + block.rail_y[kind][1])
                 else:
-                    box(top, "met1", x - 0.4, y + block.rail_y[kind][0], left_end - PORT_REACH + 0.1, y + block.rail_y[kind][1])
+                    box(top, "met1", x - 0.4, y + block.rail_y[kind][0], tap_x - PORT_REACH + 0.1, y + block.rail_y[kind][1])
             for level in contacts:
                 for dx in (-0.1, 0.1):
                     square(top, "via1", x, level + dx * 1.6, 0.15)

@@ -338,7 +338,7 @@ class Block:
             if net in self.rails.values():
                 # A gate tied to the other row's rail reaches it on met1 left of the first column.
                 kind = "n" if net == self.rails["n"] else "p"
-                x = -1.5 if kind == "n" else -1.2
+                x = -1.95 if kind == "n" else -1.5
                 rail = sum(self.rail_y[kind]) / 2
                 square(cell, "via1", x, y, 0.15)
                 box(cell, "met1", x - STUB / 2, min(y, rail) - 0.16, x + STUB / 2, max(y, rail) + 0.16)
@@ -509,7 +509,7 @@ def build():
         ties = {"lower": "vss", "upper": "vdd"} if name == "s0" else {"lower": "vdd", "upper": "vdd"}
         for net, rail in ties.items():
             level = y + block.track_y[net]
-            x = -0.9 if rail == "vss" else -0.6
+            x = -1.05 if rail == "vss" else -0.6
             end = y + sum(block.rail_y["n" if rail == "vss" else "p"]) / 2
             box(top, "met1", x - STUB / 2, min(level, end) - 0.16, x + STUB / 2, max(level, end) + 0.16)
             square(top, "via1", x, level, 0.15)

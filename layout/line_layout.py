@@ -603,11 +603,25 @@ def mim(cell, x, y, ground):
     via_stack(cell, x, ground, "met1", "met3")
 
 
+def missing_labels(gds_path, ports, top_name="renquad_line"):
+    library = gdstk.read_gds(gds_path)
+    tops = [cell for cell in library.top_level() if cell.name == top_name]
+    if not tops:
+        raise ValueError(f"{gds_path} has no top cell {top_name}")
+    metal = {LABEL[layer] for layer in LABEL}
+    found = {label.text for label in tops[0].labels if (label.layer, label.texttype) in metal}
+    return [port for port in ports if port not in found]
+
+
 def main(argv):
     out = argv[1] if len(argv) > 1 else os.path.join(REPOSITORY, "build/layout/renquad_line.gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     library = build()[0]
     library.write_gds(out)
+    ports, _ = analog("line.spice", "renquad_line")
+    missing = missing_labels(out, ports)
+    if missing:
+        raise SystemExit(f"{out}: no label for {', '.join(missing)}")
     print(f"wrote {out}")
 
 

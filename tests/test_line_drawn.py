@@ -1,0 +1,33 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import line_drawn  # noqa: E402
+
+
+def test_window_holds_four_times_the_schematic_delay():
+    timing = line_drawn.timing_for("tt")
+    assert timing["longest"] == pytest.approx(4 * 0.89)
+    assert timing["period"] > timing["longest"]
+    assert line_drawn.timing_for("ss")["longest"] == pytest.approx(4 * 0.89 * 1.33)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert line_drawn.main() == 1
+
+
+def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert line_drawn.main() == 1
+    assert "line_min_ns" not in capsys.readouterr().out

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/renquad.toml
 SIM := build/signoff/renquad.sim
 
-.PHONY: deps test ci signoff layout loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart plots clean
+.PHONY: deps test ci signoff layout layout-plot loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,6 +20,9 @@ signoff:
 # DRAWN LINE
 layout: deps
 	$(PYTHON) layout/line_layout.py build/layout/renquad_line.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/layout/renquad_line.gds doc/layout.png
 
 # CLOSED LOOP AT TYPICAL
 loop: deps

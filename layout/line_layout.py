@@ -586,7 +586,7 @@ def build():
             label(top, f"det{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["det"])
             label(top, f"aux{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["aux"])
     library.add(top)
-    return library, top, locals()
+    return library
 
 
 def mim(cell, x, y, ground):
@@ -616,7 +616,7 @@ def missing_labels(gds_path, ports, top_name="renquad_line"):
 def main(argv):
     out = argv[1] if len(argv) > 1 else os.path.join(REPOSITORY, "build/layout/renquad_line.gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    library = build()[0]
+    library = build()
     library.write_gds(out)
     ports, _ = analog("line.spice", "renquad_line")
     missing = missing_labels(out, ports)

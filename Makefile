@@ -11,8 +11,9 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q -n 8 tests
 
-ci: test
+ci: test layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/renquad_line.toml
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

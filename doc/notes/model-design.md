@@ -39,6 +39,8 @@ A scenario holds the line table, the detector offset, the input period and duty,
 - Register writes, for example the restart table or a calibration request.
 - An asynchronous reset, asserted in the middle of a cycle.
 - Standby: clk_div stops, the decision register is reset and div_rst is raised. Temperature and period may change during it. The wake takes five receiver cycles at the new period from the wake request to the first pulse through the gate, and div_rst falls three periods before it. The gate's sequencer passes its first pulse at the fifth edge counted from the first one at which q1 samples standby low, and div_rst falls just after the second (clock_gate-sequence.md). We count the receiver's start before that first edge as one of the five cycles until the wake bench of release 1.0 measures the whole wake. The detector's reference stays on in standby in this release, so the wake has no reference wait.
+- Restart: when the logic raises restart, the model runs the gate's drain with the edge counts of clock_gate-sequence.md, counted from the clk_div edge that raised it. Pulses 3 to 15 never enter the line, div_rst is high into the logic from edge 11 to edge 13, which clears the decision register and the harmonic cell's toggles, and clk_div rises again at edge 16, where the logic ignores the decision as on a wake. The drained cycle records no decision and no phase error.
+- Lost pulse: a pulse that reaches tap0 but dies before tap360, as a narrow pulse does in the line. The divider counts it, so the cycle keeps its length, and the harmonic cell's reading is inverted until the next div_rst (a restart, a standby or a reset). A pulse missing at the input is missing at both taps and changes nothing in the cell (gate runs restart2, clock_gate-restart.md), so the model has no event for it.
 - Sensor settings. qcmp compares two adjacent spacings of a line with per-stage skews and trims, with the pairing, swap and sample timing of doc/registers.md.
 
 ## Figures for the benches
@@ -79,6 +81,8 @@ The wrong models are patches under tests/faults/ (`model_doubled_step.patch`, `m
 | rate changes 800 to 400 and 400 to 800 MHz, running and across standby | blocks | locked at one period at the end |
 | cold lock at 40% and 60% duty, 400 and 800 MHz, then 200 cycles of tracking | blocks | no harmonic restart, one_period at 1 throughout, one period at the end |
 | relock at 400 and at 800 MHz | blocks | relock_cycles at most 64 |
+| one pulse lost in lock at 800 and at 400 MHz | blocks | exactly one search restart, locked again at one period within a cold lock's cycles on the same line plus 8, and held to the end |
+| three band moves of alternate directions from the reset restart table, down first and up first, on the pair whose reset entry is furthest from the line's own | blocks | the third move lands within 2 codes of the equal-delay code, lock kept through the moves |
 
 Each bench prints one line a case and counts a miss for any unknown output. The bench logic also prints `failures = N`, `unknown_outputs = N` (output bits that were X or Z at any sample of the reset case) and the listed misses, and exits non-zero only when it cannot run. The calibration cases write CAL_WAIT = 2, because the model's sensor settles at once.
 

@@ -10,7 +10,9 @@ class Sensor:
     Spacing k runs from tap 90k to tap 90(k + 1), the fourth from tap270 to the next tap0. With
     qsel = k the comparator reads 1 when spacing k is longer than spacing k + 1, plus its own null
     offset, and qswap swaps the two paths, so the spacing difference changes sign and the offset
-    does not. qcmp reads 0 while qen is low.
+    does not. qcmp reads 0 while qen is low. The null offset is one value, or one for each qsel and
+    qswap ([[swap 0, swap 1] for qsel 0 to 3]), because each setting routes the phases through its own
+    mux branches.
 
     Modes: "spacing" (the model above, with stage skews in ps and a null offset), "stuck" (qcmp held
     at a level, a sensor whose calibration cannot succeed).
@@ -22,7 +24,7 @@ class Sensor:
             raise ValueError(f"unknown sensor mode {self.mode}")
         self.level = int(settings.get("level", 1))
         self.skews_ps = list(settings.get("skews_ps", [0.0, 0.0, 0.0, 0.0]))
-        self.null_ps = float(settings.get("null_ps", 0.0))
+        self.null_ps = nulls(settings.get("null_ps", 0.0))
         self.trim_step_ps = float(settings.get("trim_step_ps", TRIM_STEP_PS))
         self.value = 0
 
@@ -42,7 +44,21 @@ class Sensor:
         spacing = self.spacings(delay_ps, period_ps, outputs["trims"])
         first, second = spacing[outputs["qsel"]], spacing[(outputs["qsel"] + 1) % 4]
         difference = second - first if outputs["qswap"] else first - second
-        self.value = int(difference + self.null_ps > 0)
+        self.value = int(difference + self.null_ps[outputs["qsel"]][int(bool(outputs["qswap"]))] > 0)
 
     def output(self):
         return self.value
+
+
+def nulls(value):
+    """Null offsets by qsel and qswap from one value or from four pairs."""
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return [[float(value)] * 2 for _ in range(4)]
+    try:
+        rows = [[float(offset) for offset in pair] for pair in value]
+    except (TypeError, ValueError):
+        raise ValueError(f"null_ps must be a number or four pairs of numbers, got {value!r}") from None
+    if len(rows) != 4 or any(len(pair) != 2 for pair in rows) or not all(
+            math.isfinite(offset) for pair in rows for offset in pair):
+        raise ValueError(f"null_ps must be a number or four pairs of finite numbers, got {value!r}")
+    return rows

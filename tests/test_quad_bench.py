@@ -1,0 +1,303 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import quad_bench  # noqa: E402
+from model.quad import Sensor, nulls  # noqa: E402
+
+PERIOD_PS = 1250.0
+VDD = 1.8
+
+
+def clocks(offsets_ps, periods=12, steps=400):
+    """Pins with 60 ps linear edges at the given offsets each period, sampled steps times a period."""
+    period = PERIOD_PS * 1e-12
+    time = np.linspace(0, periods * period, periods * steps + 1)
+    wave = {"time": time}
+    for name, offset in zip(quad_bench.PHASES, offsets_ps):
+        t = (time - offset * 1e-12 + period / 4) % period - period / 4
+        wave[name] = VDD * (np.clip((t + 30e-12) / 60e-12, 0, 1) - np.clip((t - period / 2 + 30e-12) / 60e-12, 0, 1))
+    return wave
+
+
+# SPACINGS
+@pytest.mark.parametrize("first, second", [(320.0, 305.0), (305.0, 320.0)])
+def test_spacings_read_the_pins_in_order(first, second):
+    wave = clocks([100, 100 + first, 100 + first + second, 100 + first + second + 310])
+    got = quad_bench.spacings_ps(wave, VDD, 1.25, 2.0, 13.0)
+    assert got == pytest.approx([first, second, 310.0, PERIOD_PS - first - second - 310.0], abs=0.2)
+
+
+def test_spacings_fail_on_pins_out_of_order():
+    wave = clocks([100, 412.5, 725, 1037.5])
+    wave["clk90"], wave["clk180"] = wave["clk180"], wave["clk90"]
+    with pytest.raises(quad_bench.QuadError):
+        quad_bench.spacings_ps(wave, VDD, 1.25, 2.0, 13.0)
+
+
+def test_spacings_fail_on_a_missing_pin():
+    wave = clocks([100, 412.5, 725, 1037.5])
+    del wave["clk270"]
+    with pytest.raises(KeyError):
+        quad_bench.spacings_ps(wave, VDD, 1.25, 2.0, 13.0)
+
+
+@pytest.mark.parametrize("spacings, worst", [
+    ([320.0, 305.0, 310.0, 315.0], 7.5),
+    ([305.0, 320.0, 315.0, 310.0], 7.5),
+    ([312.5, 312.5, 300.0, 325.0], 12.5),
+    ([325.0, 300.0, 312.5, 312.5], 12.5),
+])
+def test_spacing_error_is_the_largest_distance_from_a_quarter(spacings, worst):
+    assert quad_bench.spacing_error_ps(spacings, PERIOD_PS) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("spacings", [
+    [312.5, 312.5, 312.5],                      # three spacings
+    [312.5, 312.5, 312.5, float("nan")],
+    [320.0, 320.0, 320.0, 320.0],               # not one period
+    [625.0, 625.0, -312.5, 312.5],
+    ["a", 312.5, 312.5, 312.5],
+])
+def test_spacing_error_fails_on_garbled_spacings(spacings):
+    with pytest.raises(ValueError):
+        quad_bench.spacing_error_ps(spacings, PERIOD_PS)
+
+
+def test_line_delay_pairs_each_tap360_edge_with_its_launch():
+    period = PERIOD_PS * 1e-12
+    time = np.linspace(0, 12 * period, 12 * 400 + 1)
+
+    def pulse(delay):
+        t = time - delay
+        on = (t >= 0) & ((t % period) < period / 2)
+        return np.where(on, VDD, 0.0)
+
+    for delay_ps in (1243.0, 1261.0):
+        tap0, tap360 = pulse(0.3e-9), pulse(0.3e-9 + delay_ps * 1e-12)
+        got = quad_bench.line_delay_ps(time, tap0, tap360, VDD, 2.0, 10.0)
+        assert got == pytest.approx(delay_ps, abs=period / 400 * 1e12)
+    with pytest.raises(quad_bench.QuadError):
+        quad_bench.line_delay_ps(time, pulse(0.3e-9), np.zeros_like(time), VDD, 2.0, 10.0)
+
+
+def test_trim_step_reads_each_stage_against_its_own_trim_move():
+    before = [312.0, 313.0, 311.0, 314.0]
+    trims_after = [24, 8, 24, 8]
+    after = [312.0 + 8 * 0.7, 313.0 - 8 * 0.8, 311.0 + 8 * 0.75, 314.0 - 8 * 0.7 + 8 * 0.8 - 8 * 0.75]
+    mean, steps = quad_bench.trim_step_ps(before, after, [16] * 4, trims_after)
+    assert steps == pytest.approx([0.7, 0.8, 0.75])
+    assert mean == pytest.approx(0.75)
+
+
+def test_trim_step_fails_on_a_wrong_way_or_a_still_trim():
+    before = [312.0, 313.0, 311.0, 314.0]
+    with pytest.raises(ValueError):
+        quad_bench.trim_step_ps(before, [312.0 - 5.6, 313.0 - 6.4, 317.0, 314.0], [16] * 4, [24, 8, 24, 8])
+    with pytest.raises(ValueError):
+        quad_bench.trim_step_ps(before, before, [16] * 4, [16, 8, 24, 8])
+    with pytest.raises(ValueError):
+        quad_bench.trim_step_ps(before[:3], before, [16] * 4, [24, 8, 24, 8])
+
+
+# SENSOR NULLS
+def test_branch_errors_follow_the_mux_branches():
+    states = [{"sel": sel, "swap": 0, "path1_error_ps": 10.0 + sel, "path2_error_ps": 20.0 + sel} for sel in (2, 0, 3, 1)]
+    first, second = quad_bench.branch_errors(states)
+    assert first == [10.0, 11.0, 12.0, 13.0]
+    # sel k takes branch k + 1 on path 2
+    assert second == [23.0, 20.0, 21.0, 22.0]
+
+
+@pytest.mark.parametrize("states", [
+    [{"sel": sel, "swap": 0, "path1_error_ps": 0.0, "path2_error_ps": 0.0} for sel in (0, 1, 2)],
+    [{"sel": sel, "swap": 1, "path1_error_ps": 0.0, "path2_error_ps": 0.0} for sel in (0, 1, 2, 3)],
+])
+def test_branch_errors_fail_on_missing_or_swapped_states(states):
+    with pytest.raises(ValueError):
+        quad_bench.branch_errors(states)
+
+
+def comparator(s1, s2, e1, e2, threshold_v):
+    """The sensor's decision from its filters: filter k sits at vdd (1 - (s + e) / T)."""
+    filter1 = VDD * (1 - (s1 + e1) / PERIOD_PS)
+    filter2 = VDD * (1 - (s2 + e2) / PERIOD_PS)
+    return int(filter1 - filter2 < threshold_v)
+
+
+@pytest.mark.parametrize("threshold_mv", [-2.0, 0.0, 3.0])
+def test_null_offsets_predict_the_comparator(threshold_mv):
+    first = [1.5, -0.5, 0.25, -2.0]
+    second = [-1.0, 0.75, 2.0, 0.0]
+    table = quad_bench.null_offsets(first, second, threshold_mv * 1e-3, VDD, PERIOD_PS)
+    for sel in range(4):
+        for swap in (0, 1):
+            e1, e2 = first[(sel + swap) % 4], second[(sel + 1 - swap) % 4]
+            for difference in (-6.0, -1.3, -0.4, 0.4, 1.3, 6.0):
+                s1, s2 = 312.5 + difference / 2, 312.5 - difference / 2
+                model = int(difference + table[sel][swap] > 0)
+                if abs(difference + table[sel][swap]) > 1e-9:
+                    assert model == comparator(s1, s2, e1, e2, threshold_mv * 1e-3), (sel, swap, difference)
+
+
+def test_null_offset_of_a_known_threshold_and_branch():
+    table = quad_bench.null_offsets([2.0, 0, 0, 0], [0, 0, 0, 0], 1.44e-3, VDD, PERIOD_PS)
+    assert table[0][0] == pytest.approx(3.0)       # branch 0 of path 1, and 1.44 mV is 1 ps
+    assert table[3][1] == pytest.approx(3.0)       # sel 3 with swap takes branch 0 on path 1
+    assert table[1][0] == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        quad_bench.null_offsets([0, 0, 0], [0, 0, 0, 0], 0.0, VDD, PERIOD_PS)
+
+
+@pytest.mark.parametrize("trials", [
+    [(-0.015, 1, True), (0.015, 0, True), (0.0, 0, True), (-0.0075, 1, True), (-0.00375, 0, True)],
+    [(-0.00375, 0, True), (-0.0075, 1, True), (0.0, 0, True), (0.015, 0, True), (-0.015, 1, True)],
+])
+def test_threshold_lies_between_the_nearest_readings(trials):
+    assert quad_bench.threshold_bracket(trials) == pytest.approx((-0.0075, -0.00375))
+
+
+def test_threshold_takes_an_unresolved_trial_inside_the_bracket():
+    trials = [(-0.015, 1, True), (0.015, 0, True), (0.0021, 0, False)]
+    assert quad_bench.threshold_bracket(trials) == pytest.approx((0.0021, 0.0021))
+
+
+@pytest.mark.parametrize("trials", [
+    [(-0.015, 1, True), (0.015, 1, True)],
+    [(-0.015, 0, True), (0.015, 0, True)],
+    [(-0.015, 0, True), (0.015, 1, True)],
+    [(-0.015, 1, False), (0.015, 0, True)],
+])
+def test_threshold_fails_on_one_level_or_a_reversed_comparator(trials):
+    with pytest.raises(quad_bench.QuadError):
+        quad_bench.threshold_bracket(trials)
+
+
+def test_model_skews_rebuild_the_measured_spacings():
+    spacings = [316.0, 309.0, 314.5, 1250.0 - 316.0 - 309.0 - 314.5]
+    delay = 1253.0
+    skews = quad_bench.model_skews(spacings, delay)
+    sensor = Sensor({"skews_ps": skews, "trim_step_ps": 0.74})
+    assert sensor.spacings(delay, PERIOD_PS, [16] * 4) == pytest.approx(spacings)
+    assert sum(skews) == pytest.approx(0.0)
+
+
+# MODEL SENSOR WITH A NULL FOR EACH SETTING
+def test_sensor_takes_the_null_of_its_setting():
+    table = [[0.0, 0.0], [0.0, 0.0], [3.0, -3.0], [0.0, 0.0]]
+    sensor = Sensor({"null_ps": table})
+    reads = []
+    for swap in (False, True):
+        sensor.observe({"qen": True, "qsel": 2, "qswap": swap, "trims": [16] * 4}, 1250.0, 1250.0)
+        reads.append(sensor.output())
+    assert reads == [1, 0]
+    assert nulls(1.5) == [[1.5, 1.5]] * 4
+
+
+@pytest.mark.parametrize("value", [[[0.0, 0.0]] * 3, [[0.0]] * 4, "0.5", [[0.0, float("nan")]] * 4, True])
+def test_sensor_fails_on_a_garbled_null_table(value):
+    with pytest.raises(ValueError):
+        Sensor({"null_ps": value})
+
+
+# LOGIC TIMING
+def test_sequence_plan_follows_the_logic():
+    halves = quad_bench.sequence_plan(wait=32, samples=8)
+    assert [(half["sel"], half["swap"]) for half in halves] == [(sel, swap) for sel in range(4) for swap in (0, 1)]
+    assert halves[0]["rise"] is None
+    for previous, half in zip(halves, halves[1:]):
+        # qen falls at the last sample, qsel and qswap move at the next edge, qen rises at the one after
+        assert half["rise"] == previous["sampled"][-1] + 2
+        # 33 edges of wait and then eight samples, as 2 x (1 + 33 + 8) = 84 cycles a decision
+        assert half["sampled"] == list(range(half["rise"] + 33, half["rise"] + 41))
+    assert halves[2]["rise"] - halves[0]["sampled"][-1] == 84 - 42 + 2
+
+
+def test_release_position_against_a_pair():
+    rises = {name: np.arange(8) * 1.25e-9 + k * 0.3125e-9 for k, name in enumerate(("p0", "p90", "p180", "p270"))}
+    release = 5 * 1.25e-9 + 0.05e-9
+    assert quad_bench.release_inside(rises, release, 0, 1.25e-9)
+    assert not quad_bench.release_inside(rises, release, 1, 1.25e-9)
+    assert not quad_bench.release_inside(rises, release, 3, 1.25e-9)
+
+
+# SAMPLE LOGS
+def log_text(error, untrimmed, minutes):
+    return (f"lock search\nspacing_untrimmed_ps = {untrimmed}  $ ps\nspacing_error_ps = {error}  $ ps\n"
+            f"cpu_minutes = {minutes}  $ min\n")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_sample_is_picked_in_either_order(order):
+    values = [{"spacing_error_ps": 3.5, "spacing_untrimmed_ps": 9.0, "cpu_minutes": 2.0},
+              {"spacing_error_ps": 6.25, "spacing_untrimmed_ps": 4.0, "cpu_minutes": 3.0}]
+    samples = {f"tt_sample_{k + 1}": values[k] for k in order}
+    worst = quad_bench.worst_of(samples)
+    assert worst["spacing_error_ps"] == (6.25, "tt_sample_2")
+    assert worst["spacing_untrimmed_ps"] == (9.0, "tt_sample_1")
+    assert worst["cpu_minutes"][0] == pytest.approx(5.0)
+
+
+def test_sample_logs_are_read_and_counted(tmp_path):
+    for k, (error, untrimmed) in enumerate([(3.5, 9.0), (6.25, 4.0)], start=1):
+        (tmp_path / f"tt_sample_{k}").mkdir()
+        (tmp_path / f"tt_sample_{k}" / "command.log").write_text(log_text(error, untrimmed, 2.5))
+    figures = quad_bench.summary(tmp_path, 2)
+    assert figures["tt_sample_2"]["spacing_error_ps"] == 6.25
+    with pytest.raises(ValueError):
+        quad_bench.summary(tmp_path, 8)
+
+
+@pytest.mark.parametrize("text", [
+    "spacing_error_ps = 3\ncpu_minutes = 1\n",
+    log_text("nan", 9.0, 2.0),
+    log_text("3.x", 9.0, 2.0),
+    log_text(3.0, 9.0, 2.0) + "spacing_error_ps = 4\n",
+    "",
+])
+def test_a_garbled_sample_log_fails(text):
+    with pytest.raises(ValueError):
+        quad_bench.read_figures(text, "command.log")
+
+
+def test_no_sample_fails():
+    with pytest.raises(ValueError):
+        quad_bench.worst_of({})
+
+
+# MISMATCH DRAWS
+def test_the_first_instance_keeps_its_mismatch_whatever_follows(tmp_path):
+    """The bench's sensor-only decks rely on this: an instance placed first takes the same draws of a seed."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {library} tt_mm\n.option seed=3\n.param vdd=1.8\n")
+    cell = (".subckt pair d g s1 s2\n"
+            "xa d g s1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+            "xb d g s2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends pair\n")
+
+    def currents(name, before, after):
+        deck = [f"* draw order {name}", f".include {header}", cell, before,
+                "xfirst d g s1 s2 pair", after, "vg g 0 0.9", "vd d 0 1.8", "vs1 s1 0 0", "vs2 s2 0 0",
+                ".control", "op", "print i(vs1) i(vs2)", ".endc", ".end"]
+        (tmp_path / f"{name}.sp").write_text("\n".join(deck) + "\n")
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+        found = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.strip().startswith("i(vs")]
+        assert len(found) == 2, done.stdout[-2000:]
+        return found
+
+    alone = currents("alone", "", "")
+    followed = currents("followed", "", "xlater d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15")
+    preceded = currents("preceded", "xearlier d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15", "")
+    assert followed == alone
+    assert alone[0] != alone[1]
+    assert preceded != alone

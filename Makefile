@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/renquad.toml
 SIM := build/signoff/renquad.sim
 
-.PHONY: deps test ci signoff loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart plots clean
+.PHONY: deps test ci signoff loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart quad plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -85,6 +85,25 @@ gate-restart: deps
 	for run in restart wake; do for corner in tt ss ff; do \
 	  echo "$$run $$corner"; cat $(SIM).$$run.$$corner/spec/gate/$$corner/command.log; \
 	done; done
+
+# QUADRATURE TRIM
+# Eight mismatch samples at typical, two at a time, each from the lock code search to the trimmed
+# spacings, then the worst sample. Then the sensor alone at the logic's timing, a known skew in each
+# direction, side by side. The bench is not in signoff/renquad.toml yet.
+QUAD_SIM := build/signoff/quad
+quad: deps
+	mkdir -p build/quad
+	$(SIGNOFF) sim benches/quad.toml quad --corner tt --samples 8 -j 2 --out $(QUAD_SIM) > build/quad/samples.log 2>&1 || true
+	cat build/quad/samples.log
+	$(PYTHON) benches/quad_bench.py summary --out $(QUAD_SIM)/spec/quad --samples 8
+	printf '.lib %s tt\n.temp 27\n.param vdd=1.8\n' $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice > build/quad/typical.spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > build/quad/.spiceinit
+	for direction in 1 -1; do \
+	  $(PYTHON) benches/quad_bench.py sequence --header build/quad/typical.spice --direction $$direction \
+	    --start $$([ $$direction = 1 ] && echo 0,0 || echo 1,1) --out build/quad/sequence$$direction \
+	    > build/quad/sequence$$direction.log 2>&1 & \
+	done; wait
+	grep -H "=" build/quad/sequence*.log
 
 behavioural-loop: deps
 	$(PYTHON) benches/behavioural_loop.py --band 1 --fine 28 --out build/behavioural/all

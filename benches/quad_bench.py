@@ -24,26 +24,24 @@ PERIOD_NS = 1.25
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 TRIM_MID = 16
 STEP_PS = 6.25                  # 200 steps a period wherever a spacing is measured
-LOCK_STEP_PS = 25.0             # the lock code search only picks a code
+LOCK_STEP_PS = 12.5             # within 0.25 ps of 6.25 ps steps on a code step (line_sweep)
 LOCK_CODES = (0, 16, 32, 48, 63)
-LOCK_HOLD = 2
+LOCK_HOLD = 1
 CODE_EDGE_NS = 0.1
 CLK_DELAY_NS = 0.3              # clk_div rises this long after a tap0 edge
 LOGIC_DELAY_NS = 1.0            # qen, qsel and qswap follow clk_div within the 2 ns the flow allows
 CMP_LOAD = "5f"
 
-# UNTRIMMED RUN
-# Each of the four sensor states (sel 0 to 3, swap 0) is enabled for three periods, and its window
-# means are read over the last two. Between states en is low for EN_LOW_NS while sel moves.
+# UNTRIMMED RUN AND SENSOR WINDOWS
 WARMUP_PERIODS = 2
-STATE_PERIODS = 3
+STATE_NS = 3 * PERIOD_NS + 1.1
 EN_LOW_NS = 0.5
 TRIM_PROBE = 8                  # trim codes on and off alternate stages for the trim step
-PROBE_PERIODS = 4               # the last two are read
+PROBE_PERIODS = 3               # the last two are read
 
 # COMPARATOR THRESHOLD
-THRESHOLD_SPAN_V = 0.015        # first bracket, each side, about 10 ps at 800 MHz
-THRESHOLD_HALVINGS = 8
+THRESHOLD_SPAN_V = 0.010        # first bracket, each side, about 7 ps at 800 MHz
+THRESHOLD_HALVINGS = 6          # to 0.3 mV, about 0.2 ps
 THRESHOLD_STROBE_NS = 2.0
 THRESHOLD_READ_NS = 2.5         # after the strobe
 
@@ -337,23 +335,16 @@ def lock_deck(paths, band, fine_lines, pulses, stop, data_path):
 
 
 # UNTRIMMED RUN
-UNTRIMMED_VECTORS = ["v(supply)"] + [f"v({phase})" for phase in PHASES] + [
-    "v(xline.tap0)", "v(xline.tap360)", "v(xsensor.window1)", "v(xsensor.window2)"]
+UNTRIMMED_VECTORS = ["v(supply)"] + [f"v({phase})" for phase in PHASES] + ["v(xline.tap0)", "v(xline.tap360)"]
 
 
 def untrimmed_plan():
-    """Times in ns of the untrimmed run: each state's enable, the trim probe and the stop."""
-    first = line_sweep.START_NS + WARMUP_PERIODS * PERIOD_NS + 0.1
-    states = []
-    for sel in range(4):
-        rise = first + sel * (STATE_PERIODS * PERIOD_NS + EN_LOW_NS)
-        states.append({"sel": sel, "swap": 0, "rise": rise, "fall": rise + STATE_PERIODS * PERIOD_NS,
-                       "read": (rise + PERIOD_NS, rise + STATE_PERIODS * PERIOD_NS)})
-    probe = states[-1]["fall"] + 0.1
-    read_from = probe + line_sweep.CODE_SETTLE_NS + (PROBE_PERIODS - 2) * PERIOD_NS
-    return {"states": states, "spacing": (line_sweep.START_NS + WARMUP_PERIODS * PERIOD_NS, probe),
-            "probe": probe, "probe_read": (read_from, read_from + 2 * PERIOD_NS),
-            "stop": read_from + 2 * PERIOD_NS + 1.5 * PERIOD_NS}
+    """Times in ns of the untrimmed run: the spacings at mid trims, the trim probe and the stop."""
+    read = line_sweep.START_NS + WARMUP_PERIODS * PERIOD_NS
+    probe = read + 2 * PERIOD_NS + 0.1
+    probe_read = probe + line_sweep.CODE_SETTLE_NS + (PROBE_PERIODS - 2) * PERIOD_NS
+    return {"spacing": (read, read + 2 * PERIOD_NS), "probe": probe,
+            "probe_read": (probe_read, probe_read + 2 * PERIOD_NS), "stop": probe_read + 3.5 * PERIOD_NS}
 
 
 def probe_trims():
@@ -361,8 +352,57 @@ def probe_trims():
 
 
 def untrimmed(paths, folder, band, code, corner, vdd):
+    """Spacings and line delay at mid trims with the sensor idle, then the trim probe."""
     plan = untrimmed_plan()
+    controls = {"en": [(0.0, 0)], "sel_0": [(0.0, 0)], "sel_1": [(0.0, 0)], "swap": [(0.0, 0)]}
+    trims = [(0.0, [TRIM_MID] * 4), (plan["probe"], probe_trims())]
+    data = folder / "untrimmed.txt"
+    text = line_deck(paths, f"untrimmed spacings and trim step, band {band} code {code}", band, code, trims,
+                     controls, clk_div_rises(band, corner, plan["stop"]), plan["stop"], STEP_PS, UNTRIMMED_VECTORS,
+                     data)
+    simulate(folder, "untrimmed", text, paths[0])
+    wave = wave_of(read(data, UNTRIMMED_VECTORS))
+    result = {"spacings_ps": spacings_ps(wave, vdd, PERIOD_NS, *plan["spacing"]),
+              "delay_ps": line_delay_ps(wave["time"], wave["tap0"], wave["tap360"], vdd, *plan["spacing"])}
+    result["probe_spacings_ps"] = spacings_ps(wave, vdd, PERIOD_NS, *plan["probe_read"])
+    result["trim_step_ps"], result["stage_trim_steps_ps"] = trim_step_ps(
+        result["spacings_ps"], result["probe_spacings_ps"], [TRIM_MID] * 4, probe_trims())
+    return result
+
+
+# SENSOR WINDOWS
+# The sensor alone, its pins driven by tap loads as on the line, each of the four states (sel 0 to 3,
+# swap 0) enabled for STATE_NS. A release that lands between a path's lead and lag edges leaves that
+# path's window inverted for one period, and the window trails the pins by up to 0.7 ns, so the last
+# two whole windows of a state are read. Between states en is low for EN_LOW_NS while sel moves.
+WINDOW_VECTORS = ["v(supply)"] + [f"v({phase})" for phase in PHASES] + ["v(xsensor.window1)", "v(xsensor.window2)"]
+
+
+def window_plan():
+    first = line_sweep.START_NS + 2 * PERIOD_NS + 0.1
+    states = []
+    for sel in range(4):
+        rise = first + sel * (STATE_NS + EN_LOW_NS)
+        states.append({"sel": sel, "swap": 0, "rise": rise, "fall": rise + STATE_NS})
+    return {"states": states, "stop": states[-1]["fall"] + 0.2}
+
+
+def window_deck(header, netlist, vdd, data_path):
+    plan = window_plan()
     states = plan["states"]
+    lines = ["* sensor windows", f".include {header}", f".include {netlist}", "", "* SENSOR"]
+    lines += sensor_instance(PHASES)
+    lines += ["", "* SUPPLY", "vsupply supply 0 {vdd}", "", "* PHASES THROUGH TAP LOADS"]
+    edge = line_sweep.SOURCE_EDGE_PS * 1e-3
+    for index, phase in enumerate(PHASES):
+        delay = line_sweep.START_NS + index * PERIOD_NS / 4
+        lines += [f"vsource{index} source{index} 0 pulse(0 {{vdd}} {delay:.4f}n {edge:.4f}n {edge:.4f}n "
+                  f"{PERIOD_NS / 2 - edge:.4f}n {PERIOD_NS:.4f}n)",
+                  f"rsource{index} source{index} tap{index} {line_sweep.SOURCE_OHMS:g}",
+                  f"xtap{index} tap{index} {phase} det{index} aux{index} supply 0 renquad_tap_load",
+                  f"cload_{phase} {phase} 0 {line_sweep.LOADS_FF[phase]}f",
+                  f"cload_det{index} det{index} 0 {line_sweep.LOADS_FF['det0']}f",
+                  f"cload_aux{index} aux{index} 0 {line_sweep.LOADS_FF['aux360']}f"]
     controls = {"en": [(0.0, 0)], "sel_0": [(0.0, 0)], "sel_1": [(0.0, 0)], "swap": [(0.0, 0)]}
     for index, state in enumerate(states):
         controls["en"] += [(state["rise"], 1), (state["fall"], 0)]
@@ -371,34 +411,72 @@ def untrimmed(paths, folder, band, code, corner, vdd):
             following = states[index + 1]["sel"]
             controls["sel_0"].append((change, following & 1))
             controls["sel_1"].append((change, following >> 1))
-    trims = [(0.0, [TRIM_MID] * 4), (plan["probe"], probe_trims())]
-    data = folder / "untrimmed.txt"
-    text = line_deck(paths, f"untrimmed spacings and sensor windows, band {band} code {code}", band, code, trims,
-                     controls, clk_div_rises(band, corner, plan["stop"]), plan["stop"], STEP_PS, UNTRIMMED_VECTORS,
-                     data, filter_v=0.75 * vdd)
-    simulate(folder, "untrimmed", text, paths[0])
-    wave = wave_of(read(data, UNTRIMMED_VECTORS))
+    lines += ["", "* SENSOR CONTROLS"]
+    for name in ("en", "sel_0", "sel_1", "swap"):
+        lines.append(step_source(f"v{name}", name, controls[name]))
+    first = line_sweep.START_NS + 0.25 + CLK_DELAY_NS
+    lines.append(f"vclk clk 0 pulse(0 {{vdd}} {first:.4f}n {CODE_EDGE_NS:.4f}n {CODE_EDGE_NS:.4f}n "
+                 f"{4 * PERIOD_NS - CODE_EDGE_NS:.4f}n {8 * PERIOD_NS:.4f}n)")
+    lines.append(".ic " + " ".join(f"v(xsensor.{node})={0.75 * vdd:.5f}"
+                                   for node in ("filter1_mid", "filter1", "filter2_mid", "filter2")))
+    lines += [".option klu method=trap bypass=0",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save " + " ".join(WINDOW_VECTORS),
+              f"tran {STEP_PS:.4f}p {plan['stop']:.4f}n",
+              f"wrdata {data_path} " + " ".join(WINDOW_VECTORS),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", plan
 
-    result = {"spacings_ps": spacings_ps(wave, vdd, PERIOD_NS, *plan["spacing"]),
-              "delay_ps": line_delay_ps(wave["time"], wave["tap0"], wave["tap360"], vdd, *plan["spacing"])}
-    result["probe_spacings_ps"] = spacings_ps(wave, vdd, PERIOD_NS, *plan["probe_read"])
-    result["trim_step_ps"], result["stage_trim_steps_ps"] = trim_step_ps(
-        result["spacings_ps"], result["probe_spacings_ps"], [TRIM_MID] * 4, probe_trims())
 
-    windows = {"time": wave["time"], "v(xdut.window1)": wave["window1"], "v(xdut.window2)": wave["window2"]}
+def sensor_windows(header, netlist, folder, vdd):
+    """Window error of each path and mux branch, and the filters' working level."""
+    data = folder / "windows.txt"
+    text, plan = window_deck(header, netlist, vdd, data)
+    simulate(folder, "windows", text, header)
+    wave = read(data, WINDOW_VECTORS)
+    for phase in PHASES:
+        wave[phase] = wave[f"v({phase})"]
+    windows = {"time": wave["time"], "v(xdut.window1)": wave["v(xsensor.window1)"],
+               "v(xdut.window2)": wave["v(xsensor.window2)"]}
     rows, levels = [], []
-    for state in states:
-        start, stop = state["read"]
-        spacing = spacings_ps(wave, vdd, PERIOD_NS, start, stop)
+    for state in plan["states"]:
+        spacing = spacings_ps(wave, vdd, PERIOD_NS, state["rise"], state["fall"])
         row = {"sel": state["sel"], "swap": 0, "spacings_ps": spacing}
         for path, spacing_index in ((1, state["sel"]), (2, (state["sel"] + 1) % 4)):
+            start, stop = last_windows(wave["time"], windows[f"v(xdut.window{path})"], vdd, PERIOD_NS, state["fall"])
             fraction = sensor_check.window_fraction(windows, vdd, path, start * 1e-9, stop * 1e-9)
             row[f"path{path}_error_ps"] = window_error_ps(fraction, spacing[spacing_index], PERIOD_NS * 1e3)
             levels.append(vdd * (1 - fraction))
         rows.append(row)
-    result["states"] = rows
-    result["filter_v"] = float(np.mean(levels))
-    return result
+    return {"states": rows, "filter_v": float(np.mean(levels))}
+
+
+def last_windows(time, window, vdd, period_ns, before_ns, margin_ns=0.05):
+    """Start and stop in ns of two whole periods that hold the last two whole low windows ending before
+    before_ns, the later one at the end. Both must be shorter than half a period, so an inverted
+    window is never read."""
+    falls = measure.crossings(time, window, vdd / 2, "fall")
+    rises = measure.crossings(time, window, vdd / 2, "rise")
+    lows = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if later.size and later[0] + margin_ns * 1e-9 < before_ns * 1e-9:
+            lows.append((fall, later[0]))
+    if len(lows) < 2:
+        raise QuadError(f"fewer than two whole windows before {before_ns:.3f} ns")
+    (first_fall, first_rise), (last_fall, last_rise) = lows[-2], lows[-1]
+    for fall, rise in lows[-2:]:
+        if rise - fall >= period_ns * 1e-9 / 2:
+            raise QuadError(f"the window from {fall * 1e9:.3f} ns is low for {(rise - fall) * 1e12:.0f} ps, "
+                            "more than half a period")
+    if abs(last_fall - first_fall - period_ns * 1e-9) > 0.1 * period_ns * 1e-9:
+        raise QuadError(f"the last two windows before {before_ns:.3f} ns are not one period apart")
+    stop = last_rise * 1e9 + margin_ns
+    return stop - 2 * period_ns, stop
 
 
 def wave_of(data):
@@ -539,7 +617,7 @@ TRIMMED_VECTORS = ["v(supply)"] + [f"v({phase})" for phase in PHASES] + ["v(xlin
 
 def trimmed(paths, folder, band, code, corner, vdd, trims):
     start = line_sweep.START_NS + WARMUP_PERIODS * PERIOD_NS
-    stop = start + 3 * PERIOD_NS + 1.5 * PERIOD_NS
+    stop = start + 2 * PERIOD_NS + 1.5 * PERIOD_NS
     controls = {"en": [(0.0, 0)], "sel_0": [(0.0, 0)], "sel_1": [(0.0, 0)], "swap": [(0.0, 0)]}
     data = folder / "trimmed.txt"
     text = line_deck(paths, f"trimmed spacings, band {band} code {code}, trims {trims}", band, code,
@@ -547,7 +625,7 @@ def trimmed(paths, folder, band, code, corner, vdd, trims):
                      TRIMMED_VECTORS, data)
     simulate(folder, "trimmed", text, paths[0])
     wave = wave_of(read(data, TRIMMED_VECTORS))
-    window = (start, start + 3 * PERIOD_NS)
+    window = (start, start + 2 * PERIOD_NS)
     return {"spacings_ps": spacings_ps(wave, vdd, PERIOD_NS, *window),
             "delay_ps": line_delay_ps(wave["time"], wave["tap0"], wave["tap360"], vdd, *window)}
 
@@ -567,14 +645,15 @@ def sample(header, netlist, line, folder, corner, emit=print):
          + ", ".join(f"{s:.2f}" for s in before["spacings_ps"]) + " ps")
     emit("trim step: " + ", ".join(f"{s:.3f}" for s in before["stage_trim_steps_ps"])
          + f" ps a code on S1 to S3, mean {before['trim_step_ps']:.3f} ps")
-    for row in before["states"]:
+
+    sensor = sensor_windows(header, netlist, folder / "windows", vdd)
+    for row in sensor["states"]:
         emit(f"sensor sel {row['sel']} swap 0: window error path 1 {row['path1_error_ps']:+.2f} ps, "
              f"path 2 {row['path2_error_ps']:+.2f} ps")
-
-    threshold, bracket, trials = comparator_threshold(header, netlist, folder / "threshold", before["filter_v"], vdd)
+    threshold, bracket, trials = comparator_threshold(header, netlist, folder / "threshold", sensor["filter_v"], vdd)
     emit(f"comparator threshold {threshold * 1e3:+.3f} mV (filter1 less filter2, between {bracket[0] * 1e3:+.3f} "
-         f"and {bracket[1] * 1e3:+.3f} mV, {len(trials)} trials at {before['filter_v']:.3f} V)")
-    first, second = branch_errors(before["states"])
+         f"and {bracket[1] * 1e3:+.3f} mV, {len(trials)} trials at {sensor['filter_v']:.3f} V)")
+    first, second = branch_errors(sensor["states"])
     nulls = null_offsets(first, second, threshold, vdd, period_ps)
     emit("null offsets by sel (swap 0, swap 1): " + "; ".join(
         f"{sel}: {pair[0]:+.2f}, {pair[1]:+.2f}" for sel, pair in enumerate(nulls)) + " ps")
@@ -586,7 +665,7 @@ def sample(header, netlist, line, folder, corner, emit=print):
     after = trimmed(paths, folder / "trimmed", band, code, corner, vdd, calibration["trims"])
     emit(f"trimmed: line delay {after['delay_ps']:.2f} ps, spacings "
          + ", ".join(f"{s:.2f}" for s in after["spacings_ps"]) + " ps")
-    return {"band": band, "code": code, "untrimmed": before, "nulls": nulls, "threshold_v": threshold,
+    return {"band": band, "code": code, "untrimmed": before, "sensor": sensor, "nulls": nulls, "threshold_v": threshold,
             "calibration": calibration, "trimmed": after,
             "spacing_untrimmed_ps": spacing_error_ps(before["spacings_ps"], period_ps),
             "spacing_error_ps": spacing_error_ps(after["spacings_ps"], period_ps)}

@@ -110,6 +110,38 @@ def test_trim_step_fails_on_a_wrong_way_or_a_still_trim():
 
 
 # SENSOR NULLS
+def window(lows, periods=10, steps=400):
+    """A window gate low for lows[k % len(lows)] ps after 0.4 ns into period k."""
+    period = PERIOD_PS * 1e-12
+    time = np.linspace(0, periods * period, periods * steps + 1)
+    values = np.full(time.size, VDD)
+    for k in range(periods):
+        start = k * period + 0.4e-9
+        values[(time >= start) & (time < start + lows[k % len(lows)] * 1e-12)] = 0.0
+    return time, values
+
+
+@pytest.mark.parametrize("lows", [(300.0, 340.0), (340.0, 300.0)])
+def test_window_read_holds_the_last_two_whole_windows(lows):
+    time, values = window(lows)
+    start, stop = quad_bench.last_windows(time, values, VDD, 1.25, 8.0)
+    # windows open at 0.4 ns into each period; the last whole one before 8 ns opens at 6.65 ns
+    assert stop == pytest.approx(6.65 + lows[1] * 1e-3 + 0.05, abs=0.004)
+    assert stop - start == pytest.approx(2.5)
+    inside = (time >= start * 1e-9) & (time <= stop * 1e-9)
+    low = np.trapezoid(np.where(values[inside] < VDD / 2, 1.0, 0.0), time[inside]) / 2.5e-9
+    assert low * PERIOD_PS == pytest.approx(sum(lows) / 2, abs=3.5)  # one sample of the test wave
+
+
+def test_window_read_fails_on_an_inverted_or_missing_window():
+    time, values = window((300.0, 940.0))
+    with pytest.raises(quad_bench.QuadError):
+        quad_bench.last_windows(time, values, VDD, 1.25, 8.0)
+    time, values = window((300.0,), periods=1)
+    with pytest.raises(quad_bench.QuadError):
+        quad_bench.last_windows(time, values, VDD, 1.25, 8.0)
+
+
 def test_branch_errors_follow_the_mux_branches():
     states = [{"sel": sel, "swap": 0, "path1_error_ps": 10.0 + sel, "path2_error_ps": 20.0 + sel} for sel in (2, 0, 3, 1)]
     first, second = quad_bench.branch_errors(states)

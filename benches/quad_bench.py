@@ -341,7 +341,8 @@ UNTRIMMED_VECTORS = ["v(supply)"] + [f"v({phase})" for phase in PHASES] + ["v(xl
 def untrimmed_plan():
     """Times in ns of the untrimmed run: the spacings at mid trims, the trim probe and the stop."""
     read = line_sweep.START_NS + WARMUP_PERIODS * PERIOD_NS
-    probe = read + 2 * PERIOD_NS + 0.1
+    # The probe waits one more period, so that every edge launched in the read reaches tap360 first.
+    probe = read + 3 * PERIOD_NS + 0.1
     probe_read = probe + line_sweep.CODE_SETTLE_NS + (PROBE_PERIODS - 2) * PERIOD_NS
     return {"spacing": (read, read + 2 * PERIOD_NS), "probe": probe,
             "probe_read": (probe_read, probe_read + 2 * PERIOD_NS), "stop": probe_read + 3.5 * PERIOD_NS}

@@ -1,0 +1,62 @@
+# Quad bench
+
+benches/quad_bench.py measures the quadrature spacings of one mismatch sample before and after the logic's trim calibration. It runs on the schematic line with its tap loads and the sensor. The bench is not in signoff/renquad.toml yet. `make quad` runs it through `signoff sim` on benches/quad.toml, which includes renquad.toml and adds the bench, at typical with eight fixed-seed samples, two at a time, and then prints the worst sample.
+
+## One sample
+
+Every deck of a sample places the sensor instance first. The kit draws mismatch per device in instance order from the seed of the header, so the sensor carries the same mismatch in the line decks and in the decks of the sensor alone, and the line decks share the line's mismatch. tests/test_quad_bench.py checks that rule on the kit's tt_mm models. Sources and .ic lines take no draws.
+
+1. Lock code. The line is clocked at 800 MHz through 1 kΩ and steps through codes 0, 16, 32, 40, 48, 56 and 63 of the locking band (the band the trim bench uses) at 12.5 ps steps. The code nearest 1.25 ns by interpolation is the lock code of that sample.
+2. Untrimmed spacings. At the lock code with every trim at 16 and the sensor idle, the rising-edge spacings clk0 to clk90, clk90 to clk180, clk180 to clk270 and clk270 to the next clk0 are read at the sampler pins over two periods after two periods of warm-up, at 6.25 ps steps without bypass. The tap0 to tap360 delay is read over the same launches.
+3. Trim step. The same deck then moves the trims to 24, 8, 24 and 8 and reads the spacings again. The change of S1 to S3 per code gives the model's trim step.
+4. Sensor windows. The sensor alone, with its pins driven by four tap loads (25 fF sampler on each pin), filters preset to 0.75 vdd, runs sel 0 to 3 with swap 0 for 4.85 ns each, en low for 0.5 ns between. The last two whole windows of each path are averaged over two periods, and the window error is the low time less the pin spacing. Sel k uses mux branch k of path 1 and branch k + 1 of path 2, so these four states cover every branch.
+5. Comparator threshold. The sensor alone with equal spacings, filters preset around their working level with a chosen difference, and one strobe at 2 ns. The difference is halved from ±10 mV in eight trials, and the filter difference at the strobe is read from the waveform.
+6. Null offsets. For each qsel and qswap, null = e1 - e2 + threshold × T / vdd, where e1 and e2 are the window errors of the branches in use. qcmp is 1 when path 1's spacing less path 2's plus the null is positive.
+7. Calibration. The RTL under cocotb runs the logic bench's calibration case on the ideal line with the model's sensor (model/quad.py) fed the measured spacings, the eight nulls and the measured trim step. The model's detector offset is the measured line delay less the period, so the model dithers about the measured line. The trims at cal_done are taken.
+8. Trimmed spacings. The deck of step 2 with those trims and the sensor idle.
+
+spacing_untrimmed_ps and spacing_error_ps are the largest |spacing - 312.5 ps| of steps 2 and 8. The line can come from another file with `--line PATH`, or from the signoff netlist with `--line netlist` for an extracted line.
+
+## Results, run quad8
+
+`make quad` on commit f7f0e3f (the samples in build/signoff/quad), schematic, tt, seeds 1 to 8. Figures in ps.
+
+| Sample | Code | Line delay | Untrimmed spacings | Untrimmed error | Window errors | Threshold (mV) | Nulls | Trims | cal_fail | Trimmed spacings | Error after trim | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 49 | 1248.6 | 315.9, 314.6, 312.7, 306.8 | 5.71 | -10.6 to +24.3 | -1.72 | -21.8 to +28.2 | 23, 16, 22, 3 | 0 | 320.9, 314.6, 317.2, 297.3 | 15.18 | 2.97 |
+| 2 | 53 | 1250.4 | 325.4, 319.5, 314.1, 291.0 | 21.48 | -27.8 to +12.0 | -4.34 | -38.2 to -3.3 | 16, 16, 15, 17 | 0 | 325.4, 319.5, 313.3, 291.9 | 20.64 | 2.67 |
+| 3 | 51 | 1250.0 | 305.1, 315.4, 317.7, 311.9 | 7.43 | -10.1 to +15.0 | +4.84 | -21.7 to +10.3 | 23, 6, 19, 16 | 0 | 309.9, 308.0, 319.8, 312.3 | 7.33 | 3.40 |
+| 4 | 49 | 1249.7 | 311.4, 304.4, 310.2, 324.0 | 11.46 | -7.7 to +13.0 | +5.76 | -3.9 to +16.7 | 16, 16, 26, 6 | 0 | 311.4, 304.4, 317.6, 316.6 | 8.08 | 3.30 |
+| 5 | 51 | 1250.5 | 312.6, 308.2, 325.8, 303.4 | 13.31 | -19.6 to +16.6 | +5.47 | -11.5 to +36.3 | 4, 28, 16, 16 | 0 | 304.4, 316.9, 325.8, 302.9 | 13.27 | 2.61 |
+| 6 | 51 | 1248.9 | 297.2, 335.4, 304.3, 313.1 | 22.93 | -22.2 to +16.7 | -6.35 | -39.8 to -15.9 | 16, 16, 16, 16 | 0 | 297.2, 335.4, 304.3, 313.1 | 22.93 | 2.83 |
+| 7 | 51 | 1247.3 | 311.1, 310.2, 312.2, 316.5 | 3.96 | -9.1 to +22.3 | -8.09 | -30.0 to -13.8 | 16, 16, 16, 16 | 1 | 311.1, 310.2, 312.2, 316.5 | 3.96 | 3.14 |
+| 8 | 50 | 1250.2 | 303.1, 310.9, 332.2, 303.8 | 19.71 | +1.7 to +20.6 | -2.67 | -17.9 to +9.7 | 28, 20, 0, 16 | 1 | 311.2, 313.7, 319.7, 305.5 | 7.16 | 3.09 |
+
+The worst spacing after trim is 22.93 ps (sample 6) against the specification's 12 ps, and four samples miss it. The worst untrimmed spacing is also 22.93 ps. The calibration made sample 1 worse (5.71 to 15.18 ps), left samples 2, 6 and 7 where they were, and improved only samples 4 and 8. The cause is the sensor, whose chopped residual reaches 25 ps (doc/notes/quad_sensor-branch-mismatch.md). A trim code moves a stage by 0.68 to 0.78 ps, so a trim reaches only about ±11.7 ps on a stage, against a stage skew of 9.0 ps sigma over these 24 stages.
+
+The eight samples took 24.0 CPU minutes, 2.61 to 3.40 a sample against the budget of 4. About a third of a sample is the untrimmed line deck and the lock search, a fifth the trimmed deck, and the sensor-only decks and the model take under 40 CPU seconds together.
+
+## Checks of the method
+
+- Window errors from the line and from the tap loads. Seed 1 was run once with the four sensor states on the line itself (run direct1, on the bench as it stood before commit ee490c8). The eight window errors from the sensor alone (run wincheck_seed1) agree with it within 1.6 ps, and both runs read the same large branch errors.
+- Nominal windows. Without mismatch the window errors are -1.24 to +0.65 ps from the sensor alone (wincheck_nominal) and -1.42 to +0.03 ps on the line (run nominal), as in doc/notes/quad_sensor-design.md.
+- The comparator threshold is taken at one strobe from preset filters. Kickback that builds up over many strobes is not in it.
+- The model's sensor decides on each cycle's spacings, while the real filters average the loop's dither over about four divided cycles. The model's ideal line steps by 5.1 ps at 1.25 ns, so the model's fourth spacing moves by about 3.8 ps with the dither.
+- The untrimmed spacings are read with the sensor idle, while the calibration sees them with the sensor running. A selected pin carries about 0.2 fF more, a fraction of a picosecond.
+
+## Sequence run at the logic's timing
+
+The sensor alone, nominal tt, phases through 1 kΩ and 25 fF as in benches/sensor_check.py, shifted by +2.5 ps on p90 and p270 (direction +1) or by -2.5 ps (direction -1), so adjacent spacings differ by 5 ps and every sel sees each sign. clk_div rises 0.3 ns after a p0 edge. qen, qsel and qswap follow clk_div by 1 ns in the logic's order: qen falls at the edge of the last sample, qsel and qswap move one edge later, qen rises at the next, and after the reset CAL_WAIT of 32 edges qcmp is sampled at eight edges. Every sel with both swap values is run, 3.34 µs at 50 steps a period. The first half starts with qen high and the toggles by .ic in a wrong relation, (0, 0) for +1 and (1, 1) for -1, and every later half from the reset relation after qen was low.
+
+| Run | Start | Halves | Samples right | Releases between a path's lead and lag edges | CPU minutes |
+|---|---|---|---|---|---|
+| seq_plus | 0, 0 | 8 | 64 of 64 | path 2 at (0, 1) and (3, 0), path 1 at (3, 1) | 10.5 |
+| seq_minus | 1, 1 | 8 | 64 of 64 | path 2 at (0, 1) and (3, 0), path 1 at (3, 1) | 10.7 |
+
+Every sample had the sign of the known skew, including the halves whose qen release fell between the lead and lag edges of a path. `make quad` repeats both runs.
+
+## Not run
+
+- The drawn line. The bench has not run on an extracted line, and the row stays on the schematic.
+- Other corners. The specification asks for mismatch at typical only.
+- The sequence run on the line. With the line it would cost about 36 CPU minutes a direction at 50 steps a period.

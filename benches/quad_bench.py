@@ -3,7 +3,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -215,7 +214,7 @@ def sensor_instance(pins):
             f"ccmp cmp 0 {CMP_LOAD}"]
 
 
-def line_deck(paths, title, band, code, trims, controls, clk_rises, stop_ns, step_ps, vectors, data_path, filter_v=None):
+def line_deck(paths, title, band, code, trims, controls, clk_rises, stop_ns, step_ps, vectors, data_path):
     """The sensor on the line with its tap loads, clocked at 800 MHz, the codes held, the trims and the
     sensor's controls stepped as given."""
     header, netlist, line = paths
@@ -239,9 +238,6 @@ def line_deck(paths, title, band, code, trims, controls, clk_rises, stop_ns, ste
                       f"{time + 4 * PERIOD_NS + CODE_EDGE_NS:.4f}n 0")
     lines.append(f"vclk clk 0 pwl({' '.join(points)})")
     lines += line_sweep.line_with_loads(driven_trims=(1, 2, 3, 4))
-    if filter_v is not None:
-        lines.append(".ic " + " ".join(f"v(xsensor.{node})={filter_v:.5f}"
-                                       for node in ("filter1_mid", "filter1", "filter2_mid", "filter2")))
     lines += [".option klu method=trap bypass=0",
               ".control",
               "set num_threads=1",
@@ -486,9 +482,6 @@ def wave_of(data):
         wave[name] = data[f"v({name})"]
     for name in ("tap0", "tap360"):
         wave[name] = data[f"v(xline.{name})"]
-    for name in ("window1", "window2"):
-        if f"v(xsensor.{name})" in data:
-            wave[name] = data[f"v(xsensor.{name})"]
     return wave
 
 

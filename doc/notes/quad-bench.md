@@ -53,7 +53,7 @@ The sensor alone, nominal tt, phases through 1 kΩ and 25 fF as in benches/senso
 | seq_plus | 0, 0 | 8 | 64 of 64 | path 2 at (0, 1) and (3, 0), path 1 at (3, 1) | 10.5 |
 | seq_minus | 1, 1 | 8 | 64 of 64 | path 2 at (0, 1) and (3, 0), path 1 at (3, 1) | 10.7 |
 
-Every sample had the sign of the known skew, including the halves whose qen release fell between the lead and lag edges of a path. `make quad` repeats both runs.
+Every sample had the sign of the known skew, including the halves whose qen release fell between the lead and lag edges of a path. `make quad` repeats both runs. Its repeat with the samples of run quad8 (sequence1 and sequence-1) read 64 of 64 samples right in each direction again, with the releases in the same places, in 12.4 and 12.2 CPU minutes.
 
 ## Not run
 

@@ -34,7 +34,7 @@ spacing_untrimmed_ps and spacing_error_ps are the largest |spacing - 312.5 ps| o
 
 The worst spacing after trim is 22.93 ps (sample 6) against the specification's 12 ps, and four samples miss it. The worst untrimmed spacing is also 22.93 ps. The calibration made sample 1 worse (5.71 to 15.18 ps), left samples 2, 6 and 7 where they were, and improved only samples 4 and 8. The cause is the sensor, whose chopped residual reaches 25 ps (doc/notes/quad_sensor-branch-mismatch.md). A trim code moves a stage by 0.68 to 0.78 ps, so a trim reaches only about ±11.7 ps on a stage, against a stage skew of 9.0 ps sigma over these 24 stages.
 
-The eight samples took 24.0 CPU minutes, 2.61 to 3.40 a sample against the budget of 4. About a third of a sample is the untrimmed line deck and the lock search, a fifth the trimmed deck, and the sensor-only decks and the model take under 40 CPU seconds together.
+The eight samples took 24.0 CPU minutes, 2.61 to 3.40 a sample against the budget of 4. In sample 3 (3.40 CPU minutes) the lock search took 61 s, the untrimmed deck 65 s, the sensor windows 18 s, the eight threshold trials 24 s, the model 2 s and the trimmed deck 33 s, read from the file times of its single-thread run.
 
 ## Checks of the method
 

@@ -63,13 +63,17 @@ First review
        trims one tap at a time, all four spacings, repeated passes.
      - The sensor and the calibration logic are built (``rtl/renquad_ctrl_cal.sv``); logic bench cases
        ``cal_pass``, ``cal_fail``, ``cal_standby``, ``cal_stuck_low`` and ``cal_stuck_high``, and the
-       Icarus cases of ``tb/cal_tb.sv``. The quad bench is not built (pending).
+       Icarus cases of ``tb/cal_tb.sv``. The quad bench runs on the schematic line outside sign-off
+       (``make quad``, run ``quad8``, ``doc/notes/quad-bench.md``): 22.93 ps at worst after trim, four of
+       eight samples over 12 ps, because the mux branches of the two paths differ by up to 25 ps after
+       the chop (``doc/notes/quad_sensor-branch-mismatch.md``). Open.
    * - 7
      - A full transistor trim search takes 12 to 36 minutes a mismatch sample.
      - risks the CI time-out
      - The quad bench measures untrimmed spacings and null offsets on transistors and runs the model's
        calibration on them.
-     - Planned with the quad bench. Listed in ``signoff/pending``.
+     - The quad bench measures them on transistors and runs the logic's calibration on the model's
+       sensor: 2.61 to 3.40 CPU minutes a sample (run ``quad8``). Not yet in sign-off (pending).
    * - 8
      - Loss of lock after eight equal decisions fires on every relock walk and on the loop bench's start.
      - breaks relock and lock rows
@@ -232,8 +236,10 @@ Review of release 0.1 on transistors
      - breaks quad_spacing after trim
      - The lag toggle samples its lead toggle on its own rising edge.
      - The follower flop is in ``analog/quad_sensor.spice`` and ``tests/test_quad_sensor.py`` starts
-       every sel from the wrong relation. The quad bench with qen, sel and swap at the logic's timing is
-       not built (release 0.3), listed in ``signoff/pending``.
+       every sel from the wrong relation. The quad bench's sequence runs (``seq_plus``, ``seq_minus``, the
+       sensor alone at tt with qen, sel and swap at the logic's timing and the toggles started in both
+       relations) gave 64 of 64 decisions of the right sign in each direction. On the line it is not run
+       yet (release 0.3).
    * - 19
      - The sequencer that raises rx_en is clocked by the receiver that rx_en switched off, so a wake that
        waits for it never comes.

@@ -26,6 +26,10 @@ def environment():
     return {name[8:].lower(): os.environ[name] for name in names}
 
 
+# Two bands at a time, so that a fault's rerun of this bench at three corners fills the machine.
+SWEEP_JOBS = 2
+
+
 def emit(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  $ {unit}" if unit else ""), flush=True)
 
@@ -36,7 +40,7 @@ def blocks(env, folder):
     import harmonic_check
     import line_sweep
 
-    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"])
+    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], jobs=SWEEP_JOBS)
     line_sweep.write_table(table, folder / "line" / "line_table.csv")
     print(f"line sweep: {table['cpu_seconds'] / 60:.1f} CPU minutes", flush=True)
     figures = measure.line_figures(table["band"], table["code"], table["delay_ns"])
@@ -48,7 +52,8 @@ def blocks(env, folder):
     line = LineTable.from_rows(rows(table), table_celsius=celsius)
     drifted_celsius = celsius + runs.drifts(celsius)[0]
     drift = line_sweep.sweep(env["header"], env["netlist"], folder / "line_drift", env["corner"],
-                             codes=line_sweep.DRIFT_CODES, warmup=line_sweep.DRIFT_WARMUP, celsius=drifted_celsius)
+                             codes=line_sweep.DRIFT_CODES, warmup=line_sweep.DRIFT_WARMUP, celsius=drifted_celsius,
+                             jobs=SWEEP_JOBS)
     line_sweep.write_table(drift, folder / "line_drift" / "line_table.csv")
     print(f"line sweep at {drifted_celsius:g} C: {drift['cpu_seconds'] / 60:.1f} CPU minutes", flush=True)
     coefficients = temperature_coefficients(line, LineTable.from_rows(rows(drift), table_celsius=drifted_celsius))

@@ -290,10 +290,11 @@ Review of release 0.2 on transistors
        9 cycles after their first reversal, the period-step deck beside the model's sweep, which covers
        only the codes the decks visit.
      - The leaner line takes the core from 2644 to 1933 devices and a divided cycle from 64.8 to 41.5 CPU
-       seconds (``doc/notes/line-lean.md``). The clean-clone run ``cifinal`` took 44 minutes on 8 cores,
-       the loop bench 53.0 and 52.3 CPU minutes at tt and ff; at ss it failed after 48.8 (the period step
-       reached band 1, which the model's sweep lacked; fixed after that run, README). CPU minutes of every
-       bench are in the README.
+       seconds (``doc/notes/line-lean.md``). The clean-clone run ``ci16`` ran the loop bench in 73.2,
+       73.6 and 71.7 CPU minutes at tt, ss and ff (budget 80) and the blocks bench, now with a second
+       temperature sweep and the line cases, in 17.0, 19.9 and 15.0 (budget 24). The whole run took 63.4 minutes, over the 60 of the budget, 18 of them
+       in the fault's rerun of the blocks bench, which now sweeps two bands at a time. CPU
+       minutes of every bench are in the README.
    * - 23
      - On the rising edge a node A unit moves the delay about 1.8 times as much as a node B unit, so
        steps alternate about 14 and 8 ps and fine_step read 13.8, 14.0 and 14.2 ps.
@@ -321,11 +322,12 @@ Review of release 0.2 on transistors
      - No bypass in either. The step comparison covers both decks at tt and ss.
      - ``make step-comparison`` on runs ``lt1`` and ``ls1``: codes identical and the detector error
        within 0.00 ps in all four decks (``doc/notes/loop-step-plan.md``). Loop
-       ``model_step_error_pct`` without bypass: 1.8% at tt in run ``cifinal``; at ff 25.7%, because the line's delay is about 1 ps longer at the
-       775 MHz clock than at 800 MHz and the model took both from the 800 MHz sweep. The model now takes
-       the cycles after the step from a sweep at 775 MHz; replayed on the ff records of ``cifinal`` it
-       reads 2.6%, on the ss records of run ``ls5`` 1.70% and on the tt records of
-       ``cifinal`` 0.45% (README). Open until a loop run at every corner on the final commit shows it.
+       ``model_step_error_pct`` without bypass in the clean-clone run ``ci16``: 0.57% at tt, 3.24% at
+       ff and 33.3% at ss. At ss the period step's 775 MHz lock fell on a tie (code 16 of band 1 within
+       0.05 ps of one period), and the transistors dithered over three codes where the model, with one
+       threshold and no memory, dithered over two (``doc/notes/model-agreement-tie.md``). The row is in
+       ``signoff/pending`` until the model carries the decision's dependence on the previous code near a
+       tie. Open.
    * - 26
      - The model's delay change over temperature was a constant from release 0.1 at typical (1.4e-3 a
        degree), its wake time counted a 125 ns reference wait the circuit does not have, and the logic
@@ -336,7 +338,8 @@ Review of release 0.2 on transistors
        receiver cycles. The line-dependent logic cases run in the blocks bench on that corner's table.
      - Runs ``mb_tt``, ``mb_ss`` and ``mb_ff`` (``doc/notes/model-corner-parameters.md``): coefficients
        4.7e-4 to 7.0e-4 at tt, 2.3e-4 to 3.2e-4 at ss and 7.4e-4 to 1.15e-3 at ff, cold lock 32, 30 and
-       33 cycles, relock 8, 1 and 10 cycles, every line case passed. The own row ``logic_on_line``
+       33 cycles, relock 8, 1 and 10 cycles, every line case passed, and the same in the clean-clone run
+       ``ci16``. The own row ``logic_on_line``
        (blocks ``logic_failures``) holds the line cases at every corner. The parameter table is in
        ``doc/notes/model-design.md``. No constant from another corner or release is left in ``model/``.
    * - 27
@@ -354,7 +357,7 @@ Review of release 0.2 on transistors
      - The logic raises restart before every search restart. The gate closes in a low phase, drains the
        line for eight cycles, pulses div_rst, which clears the check, and reopens three cycles later.
      - Logic bench cases ``lost_pulse_800`` and ``lost_pulse_400`` on every corner's table (blocks
-       ``logic_failures``), which miss on a patched logic that never raises restart
+       ``logic_failures``, 0 at every corner in run ``ci16``), which miss on a patched logic that never raises restart
        (``tests/test_model.py``). ``make gate-restart`` on transistors (gate, line, divider and harmonic
        cell, ``doc/notes/clock_gate-restart.md``): runs ``restart2_tt``, ``restart3_ss`` and
        ``restart2_ff`` read two periods after a narrow pulse died in the line, drained, and read one
@@ -370,7 +373,7 @@ Review of release 0.2 on transistors
      - Gate bench (own rows ``reset_runts`` and ``reset_sequence``) at every corner: rst_n with the clock
        parked high and low, every flop and latch started the wrong way, then the clock started at two
        phases. Release 0.2's gate read 24 runts and 4 sequence errors (run ``gate_old2``), the fixed gate 0
-       and 0 at tt, ss and ff (runs ``gate2``, ``doc/notes/clock_gate-parked-reset.md``).
+       and 0 at tt, ss and ff (runs ``gate2`` and ``ci16``, ``doc/notes/clock_gate-parked-reset.md``). Done.
    * - 30
      - Each trim bit had one minimum buffer for 1 to 16 units, so the carry into the 16-unit bit moved
        the delay the wrong way.
@@ -401,9 +404,8 @@ Review of release 0.2 on transistors
      - The deck reads the code in every clk_div low phase and stops after the ninth whole cycle past the
        first fall after a rise; the bench checks that reversal against the one in the recorded codes.
        ``tests/test_loop_deck.py`` runs the control lines on known code sequences. Loop bench at every
-       corner: lock 7 and 7 cycles, 2 codes, 2.64 and 2.27 ps, 2.69 and 4.83 ps at tt and ff (run ``cifinal``);
-       ss failed in that run for the reason of finding 22; run ``ls5`` with the fix locked in 8 cycles with 2
-       codes, 0.09 ps and 2.33 ps. Done at tt, ss and ff, not yet in one run of the final commit.
+       corner in run ``ci16``: lock in 7, 8 and 7 cycles, 2 codes, static phase error 2.66, 0.11 and
+       2.34 ps, dither jitter 2.68, 2.32 and 4.85 ps at tt, ss and ff. Done.
    * - 33
      - A code driver with ports fine[62:0] unit[62:0] vdd vss puts vdd late on a long instance line,
        where ngspice replaces a node named like a parameter.

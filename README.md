@@ -27,78 +27,117 @@ cycle with one cycle of latency, so the code dithers between two values in lock.
 
 ## Status
 
-This is the close-out of release 0.2. The line is leaner: one code driver per fine bit for S1 to S4
-(`analog/code_driver.spice`), S0 and the tail as a fixed stage with their units tied to the rails
-(`analog/fixed_stage.spice`), and trim buffers sized with their bit's weight. The fine units are sized
-by their switched charge for equal rising-edge steps from both slow nodes. The loop decks and the
-model's line sweep run without device bypass, and both decks stop nine divided cycles after their first
-reversal. The pending list (`signoff/pending`) holds every item that is not met or not built. The last
-clean-clone run (`cifinal`, below) ended SIGNOFF FAIL on two loop findings that were fixed after it, and
-no whole run of the final commit has been made, so SIGNOFF OPEN is expected but not yet seen. Only SIGNOFF
-PASS is signed off.
+This is the close-out of release 0.2, with the first parts of release 0.3. The line is leaner: one code
+driver per fine bit for S1 to S4 (`analog/code_driver.spice`), S0 and the tail as a fixed stage with their
+units tied to the rails (`analog/fixed_stage.spice`), trim buffers sized with their bit's weight, and fine
+units sized by their switched charge for equal rising-edge steps. The loop decks and the model's line sweep
+run without device bypass, and both decks stop nine divided cycles after their first reversal.
+
+The model takes every parameter from the same corner's benches: the line table, a temperature
+coefficient per band from a second sweep 30 C away, the detector offset, the harmonic cell's window and
+the gate's wake of five receiver cycles (`doc/notes/model-design.md`). The line-dependent cases of the
+logic bench run on each corner's own table inside the blocks bench. The wrong models of the model tests
+are patches under `tests/faults/`. The logic raises `restart` to the gate before every search restart,
+and the gate drains the line and clears the harmonic check before the search starts again, so a pulse
+lost in the line costs one search. The gate's reset holds with the clock parked high or low. After a
+band move the logic learns the pair's restart code from the code at which the loop settles.
+
+Release 0.3 has begun: the line is drawn (`layout/line_layout.py`, `make layout`) with zero DRC errors
+in Magic and KLayout, and the quad bench runs on the schematic line (`make quad`). The drawn line still
+fails LVS and its extracted delay, and the quad bench misses its row; both are listed in
+`signoff/pending` and described below.
+
+The pending list (`signoff/pending`) holds every item that is not met or not built. Only SIGNOFF PASS is
+signed off. The last clean-clone run (`ci16`) ended SIGNOFF FAIL on model_agreement at ss,
+which is now in the pending list, as explained below.
 
 Every figure below is from the schematic netlists, with junction areas and estimated wire loads, or from
-the model where the table says so. Nothing is from an extracted layout. The figures come from the
-clean-clone run `cifinal` of commit `be7672f`.
+the model where the table says so, except the drawn line's row, which is from the extracted layout.
+The figures come from the clean-clone run `ci16` of commit `b6628b2`, except where a run is named.
 
 | Row | Limit | tt | ss | ff | Source | State |
 |---|---|---|---|---|---|---|
 | line_min (band 0 code 0) | at most 1.25 ns | 0.824 ns | 1.067 ns | 0.635 ns | schematic | met |
 | line_max (band 9 code 63) | at least 2.5 ns | 4.15 ns | 5.64 ns | 3.07 ns | schematic | met |
 | band_overlap | at least 8 codes | 19.5 | 15.6 | 17.5 | schematic | met |
-| fine_step (1.25 to 2.5 ns) | at most 13 ps | 10.90 ps | 11.49 ps | 12.57 ps | schematic | met |
+| fine_step (1.25 to 2.5 ns) | at most 13 ps | 10.91 ps | 11.49 ps | 12.56 ps | schematic | met |
 | fine_monotonic | at least 0.1 ps | 2.44 ps | 3.08 ps | 1.87 ps | schematic | met |
-| duty_transfer (own row) | at most 100 ps | 232 ps | 146 ps | 678 ps | schematic | pending |
-| tap_order (own row) | at most 10% | 2.5% | 1.0% | 2.2% | schematic | met |
+| duty_transfer (own row) | at most 100 ps | 233 ps | 146 ps | 677 ps | schematic | pending |
+| tap_order (own row) | at most 10% | 2.6% | 1.0% | 2.4% | schematic | met |
 | duty_pulses (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
 | trim_monotonic (own row) | at least 0.1 ps | 0.737 ps | 0.623 ps | 0.834 ps | schematic | met |
+| reset_runts (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
+| reset_sequence (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
 | cold_lock (400 MHz) | at most 400 cycles | 32 | 30 | 33 | model | met |
-| relock (30 C) | at most 64 cycles | 30 | 28 | 24 | model | met |
+| relock (30 C) | at most 64 cycles | 8 | 1 | 10 | model | met |
+| logic_on_line (own row) | 0 failures | 0 | 0 | 0 | model and RTL | met |
 | lock_typical | at most 24 cycles | 7 |  |  | schematic | met |
-| lock_every_corner | at most 24 cycles | 7 | no value | 7 | schematic | see below |
-| dither_codes | at most 2 | 2 | no value | 2 | schematic | see below |
-| static_phase_error | at most 15 ps | 2.64 ps | no value | 2.27 ps | schematic | see below |
-| dither_jitter (clk270) | at most 20 ps | 2.69 ps | no value | 4.83 ps | schematic | see below |
-| model_agreement | at most 20% | 1.8% | no value | 25.7% | schematic and model | see below |
-| power_analog (800 MHz) | at most 8 mW | 4.52 mW |  |  | schematic | met |
-| logic_bench | 0 failures | 0 | | | RTL | met |
-| logic_reset | 0 unknown outputs | 0 | | | RTL | met |
+| lock_every_corner | at most 24 cycles | 7 | 8 | 7 | schematic | met |
+| dither_codes | at most 2 | 2 | 2 | 2 | schematic | met |
+| static_phase_error | at most 15 ps | 2.66 ps | 0.11 ps | 2.34 ps | schematic | met |
+| dither_jitter (clk270) | at most 20 ps | 2.68 ps | 2.32 ps | 4.85 ps | schematic | met |
+| model_agreement | at most 20% | 0.57% | 33.33% | 3.24% | schematic and model | pending (ss) |
+| power_analog (800 MHz) | at most 8 mW | 4.60 mW |  |  | schematic | met |
+| logic_bench | 0 failures | 0 |  |  | RTL | met |
+| logic_reset | 0 unknown outputs | 0 |  |  | RTL | met |
+| line_min_drawn (renquad_line) | at most 1.25 ns | 2.856 ns | 3.659 ns | 2.231 ns | extracted layout | pending |
+| quad_spacing (8 samples) | at most 12 ps | 22.93 ps |  |  | schematic (make quad, run quad8) | pending |
 
-The run `cifinal` ended SIGNOFF FAIL on two loop findings, which commits after it address:
+model_agreement read 33.3% at ss in run `ci16`, against 1.70% in run `ls5` before the line's dummy
+loads were resized. The 800 to 775 MHz step ended with its lock on a tie (code 16 of band 1 within
+0.05 ps of one period), where the transistors dithered over three codes, deciding by the code they came
+from, and the model, with one detector threshold, over two (`doc/notes/model-agreement-tie.md`). The
+row is pending until the model carries that dependence.
 
-- At ss the 800 MHz lock now sits at code 55 of band 0, because the sizing moved drive from the band 1
-  cell into band 0, and the period step slews past code 63 into band 1 (code 15, the restart table's
-  reset value). The model's sweep held band 0 only, so the model's period step met a code it had no delay
-  for and the bench failed with no loop figure at ss. The model's sweep now covers the band above from
-  its restart code when the slew runs past code 63 (commit `5c1d3b3`). A loop bench at ss on that commit (run `ls5`, 48.8 CPU
-  minutes) locked in 8 cycles with 2 codes, 0.09 ps of static phase error, 2.33 ps of dither jitter and
-  a model agreement of 1.70%.
-- At ff the model agreement read 25.7%. The acquisition agreed within 0.27 ps a cycle, but in the period
-  step the model ran 0.55 to 0.82 ps short, and at the 775 MHz lock the two dithered one code apart.
-  A sweep of band 5 at ff at both clocks read every code 0.9 to 1.1 ps longer at 775 MHz than at
-  800 MHz, so the model takes the cycles after the step from a second sweep at the 775 MHz clock.
-  Replayed on run `cifinal`'s ff transistor records with a 775 MHz sweep of band 5 (run
-  `ff775`), the model agreement reads 2.6% against the 25.74% that the same replay gives with the
-  800 MHz sweep alone (commit `76502c8`). The same replay of run `ls5` at ss with a 775 MHz sweep of bands 0 and 1
-  (run `ss775`) reads 1.70%, as the bench did, and of `cifinal` at tt (run `tt775`) 0.45% against 1.79%. No loop bench has run at any corner on the final commit.
+Band moves on transistors (`make band-moves`, runs `mv2_tt`, `mv2_ss` and `mv2_ff` on commit `c3cffd1`,
+`doc/notes/band-moves-transistors.md`) start one band off lock near a code end, with the restart table
+at its reset values, as after a preset. They show the first move of a pair:
 
+| Corner | Move | Landing code | Equal delay at | Phase jump | Cycles to lock |
+|---|---|---|---|---|---|
+| tt | down, 716 MHz | 48 | 39.6 | +40.6 ps | 11 |
+| tt | up, 761 MHz | 15 | 15.4 | -2.5 ps | 3 |
+| ss | down, 716 MHz | 48 | 44.9 | +13.9 ps | 5 |
+| ss | up, 775 MHz | 15 | 12.0 | +11.9 ps | 0 |
+| ff | down, 736 MHz | 48 | 38.6 | +47.4 ps | 11 |
+| ff | up, 768 MHz | 15 | 20.8 | -30.1 ps | 9 |
+
+The logic takes the settled code as the pair's restart code, and the logic bench cases band_learn_down
+and band_learn_up show the second move of a pair landing within 2 codes of the equal delay on every
+corner's table (model with the logic, runs above).
+
+The drawn line (`signoff/renquad_line.toml`, `doc/layout.png`, `doc/notes/layout-line.md`) is 377 by
+195 um with zero DRC errors. LVS stops before netgen, because the schematic still holds its 106 wire
+estimates, which signoff refuses as ideal elements; copies without them match (1066 devices). The
+extracted line reads 2.856, 3.659 and 2.231 ns at tt, ss and ff (run `ci16`) at band 0 code 0, against 0.824, 1.067 and 0.635 ns on the schematic,
+because each stage is one row about 330 um long and its slow nodes carry 87 and 161 fF of wire at tt. The
+stage must be redrawn in short columns before the extracted line can go into the loop.
+
+The quad bench (`make quad`, run `quad8`, schematic, tt, eight fixed-seed mismatch samples,
+`doc/notes/quad-bench.md`) reads 3.96 to 22.93 ps of spacing error before trim and 22.93 ps at worst
+after the logic's calibration, against 12 ps. The sensor's mux branches differ by up to 25 ps after the
+chop, and a trim code moves a stage by only 0.68 to 0.78 ps (`doc/notes/quad_sensor-branch-mismatch.md`).
+The bench is not in sign-off yet.
 
 What is still open:
 
 - The duty transfer at 2.5 ns. The pmos limiters act as resistors near the rail, so a slow node is still
   settling when a short phase ends (`doc/notes/stage-duty-slow-corner.md`).
-- The quad, wake and noise benches, the flow, the layout, the crossings run, the second circuit fault and
-  the layout fault, and the datasheet.
+- The drawn line's LVS and delay, the extracted line in the loop, the layout fault, and the quad
+  spacing (sensor and trim range).
+- The wake and noise benches, the flow, the crossings run, the second circuit fault and the datasheet.
 
 ## The benches
 
 | Bench | What it runs |
 |---|---|
-| blocks | the line sweep (codes 0 to 2, 31 to 33 and 61 to 63 of every band, trap step capped at 12.5 ps, no bypass), the detector offset from the tap nodes through the loaded buffers, the harmonic check's window, then the model's cold lock and relock on that line |
-| loop | the coarse lock point, the period-step deck beside the model's sweep of the locking band, the acquisition from 8 codes below the sweep's lock code, and the model on both |
+| blocks | the line sweep (codes 0 to 2, 31 to 33 and 61 to 63 of every band, trap step capped at 12.5 ps, no bypass), codes 0 and 63 of every band again 30 C away, the detector offset from the tap nodes through the loaded buffers, the harmonic check's window, then the model's cold lock and relock and the 24 line cases of the logic bench on that line |
+| loop | the coarse lock point, the period-step deck beside the model's sweeps of the locking band at 800 and 775 MHz, the acquisition from 8 codes below the sweep's lock code, and the model on both |
 | duty | duty transfer, tap order and missing pulses at 40% and 60% input duty, 1.25 and 2.5 ns, from its own lock points |
 | trim | stage 1 through trims 0, 7, 8, 15, 16, 17 and 31 at the 800 MHz locking band |
-| logic | cocotb on Icarus, closed around the model |
+| gate | the receiver, the gate and the line up to tap 0 through rst_n with the clock parked high and low, every flop started the wrong way, then the clock started at two phases |
+| logic | cocotb on Icarus, closed around the model: reset, a broken harmonic cell and the calibrations, on an ideal line |
+| line (renquad_line.toml) | band 0 code 0 of the extracted drawn line |
 
 The loop bench picks the band and a coarse code from codes 0, 16, 32, 48 and 63 of the two bands nearest
 1.25 ns. The period-step deck starts there at once, beside the model's sweep of the locking band at the
@@ -116,30 +155,36 @@ The register writes of the loop deck start two divided periods after the reset r
 the input period. At 400 MHz (`make loop-400`, runs `l400_tt`, `l400_ss` and `l400_ff` on the leaner line
 before the units were resized, `doc/notes/loop-400.md`) the acquisition locked in 10, 9 and 10 cycles at
 tt, ss and ff, with 2 codes, static phase errors of 4.86, 2.86 and 0.23 ps and dither jitter of 9.35,
-10.43 and 9.71 ps.
+10.43 and 9.71 ps. It has not been repeated on the resized units.
+
+The restart on transistors (`make gate-restart`, runs `restart2_tt`, `restart3_ss` and `restart2_ff`,
+`doc/notes/clock_gate-restart.md`) drains the line, pulses div_rst and reopens with a whole first pulse
+at every corner, and the harmonic check reads one period again after a narrow pulse had set it wrong.
+At ss a 240 ps pulse (run `restart2_ss`) did not set the check wrong, which is recorded as a miss of
+that stimulus.
 
 The lock transient with the model drawn over the transistors (`doc/lock_transient.png`) is from the tt
 loop bench of run `cifinal`, and the tuning curves at the three corners (`doc/tuning_curves.png`) from
-its blocks bench. Both were drawn by `doc/plots.py`.
+its blocks bench. Both were drawn by `doc/plots.py`. `doc/layout.png` is drawn from the GDS by
+`layout/plot_layout.py`.
 
 ### CPU time
 
-Every bench prints `cpu_minutes`. The table lists them from the clean-clone `.ci/run` of commit `be7672f`
-(run `cifinal`, 8 cores, empty HOME). The tests took 2.6 minutes, the two planted faults 10.8 minutes and
-the whole run 44 minutes (225.7 CPU minutes). The loop bench at ss failed after 48.8 CPU minutes, as said
-above. The loop decks on the leaner line cost about 41.5 CPU seconds a divided cycle against 64.8 on
-release 0.2's line (`doc/notes/line-lean.md`).
+Every bench prints `cpu_minutes`. The table lists them from the clean-clone `.ci/run` of commit
+`b6628b2` (run `ci16`, 8 cores, empty HOME). The tests took 4.4 minutes, the benches of
+`signoff/renquad.toml` 41 minutes, the rerun of the blocks bench for the harmonic cell's fault 18 minutes
+(both planted faults caught), and the whole run 63.4 minutes, over the 60 of the budget. The blocks bench
+now sweeps two bands at a time, which shortens that rerun. The drawn line's configuration did not run in
+`ci16`, because the first configuration failed; run alone it took about 2 minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 9.6 | 11.1 | 8.5 |
-| loop | 53.0 | 48.8 (failed) | 52.3 |
-| duty | 1.7 | 1.8 | 2.0 |
-| trim | 1.3 | 1.3 | 1.4 |
-| logic | 0.7, no corner | | |
-
-The loop bench now sweeps the model's codes at 800 and 775 MHz beside the period-step deck, which adds
-about 4 CPU minutes a corner to these figures and was not part of run `cifinal`.
+| blocks | 17.0 | 19.9 | 15.0 |
+| loop | 73.2 | 73.6 | 71.7 |
+| duty | 2.1 | 2.2 | 2.6 |
+| trim | 1.6 | 1.8 | 1.9 |
+| gate | 0.6 | 0.6 | 0.6 |
+| logic | 0.17, no corner | | |
 
 ## Using the project
 
@@ -149,18 +194,22 @@ off.
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, runs the measurement, deck, harmonic cell, model and logic tests, eight at a time |
+| `make test` | installs the Python packages, runs the measurement, deck, harmonic cell, model, layout and logic tests, eight at a time |
+| `make layout` | draws the line into `build/layout/renquad_line.gds` (`make layout-plot` redraws `doc/layout.png`) |
 | `make loop` | runs the loop bench at typical (acquisition and period step on transistors, the model on both) and draws `doc/lock_transient.png` |
 | `make loop-400` | one acquisition at 400 MHz at tt, ss and ff, side by side (outside sign-off) |
-| `make blocks` | runs the blocks bench (line, detector, harmonic check, the model's cold lock and relock) at tt, ss and ff and draws `doc/tuning_curves.png` |
+| `make band-moves` | a band move down and one up on transistors at tt, ss and ff, with the phase jump and the cycles to lock (outside sign-off) |
+| `make gate-restart` | the gate's drain and clear with the line, divider and harmonic check at tt, ss and ff (outside sign-off) |
+| `make quad` | the quad bench on the schematic line, eight mismatch samples at typical (outside sign-off) |
+| `make blocks` | runs the blocks bench at tt, ss and ff and draws `doc/tuning_curves.png` |
 | `make logic` | runs the logic bench (cocotb on Icarus, closed around the model) |
 | `make behavioural-loop` | closes the loop on the behavioural blocks of `benches/behavioural/`, with the code driver, the fixed stage and the harmonic check on transistors (not run since the leaner line) |
 | `make step-comparison` | runs the loop bench at tt and ss, then both of its decks at 200 steps a cycle from the start, and compares them cycle by cycle |
-| `make ci` | the test command: `make test`, then `signoff run signoff/renquad.toml` |
+| `make ci` | the test command: `make test`, `make layout`, then `signoff run` on `signoff/renquad.toml` and `signoff/renquad_line.toml` |
 
-The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang and the
-SKY130 PDK under `$PDK_ROOT`. Python needs numpy, pytest, pytest-xdist, matplotlib and cocotb
-(`requirements.txt`).
+The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, Magic,
+netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Python needs numpy, pytest, pytest-xdist, matplotlib,
+cocotb and gdstk (`requirements.txt`), and the model tests apply patches with `patch`.
 
 ## Layout of the repository
 
@@ -168,10 +217,11 @@ SKY130 PDK under `$PDK_ROOT`. Python needs numpy, pytest, pytest-xdist, matplotl
 |---|---|
 | `analog/` | one SPICE subcircuit a block, plus `line.spice` and `core.spice`, the levels above |
 | `rtl/` | `renquad_ctrl`, one module a file, and its d_cosim wrapper |
-| `model/` | the loop model (line, detector, input clock, loop timing, sensor) and the model agreement figure |
+| `model/` | the loop model (line, detector, input clock, loop timing and the gate's sequences, sensor) and the model agreement figure |
 | `tb/` | Icarus benches of the logic, the cocotb test and the logic bench |
-| `benches/` | the blocks and loop benches, the measurement library and the behavioural blocks |
-| `sizing/` | the ngspice table sweeps that sized the blocks |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | the blocks, loop, duty, trim, gate, quad and drawn-line benches, the measurement library and the behavioural blocks |
+| `layout/` | the gdstk script of the line and its plot |
+| `sizing/` | the ngspice table sweeps that sized the blocks, and the pin charge measurement |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, register map, design notes and plots |

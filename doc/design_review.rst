@@ -292,8 +292,9 @@ Review of release 0.2 on transistors
      - The leaner line takes the core from 2644 to 1933 devices and a divided cycle from 64.8 to 41.5 CPU
        seconds (``doc/notes/line-lean.md``). The clean-clone run ``ci16`` ran the loop bench in 73.2,
        73.6 and 71.7 CPU minutes at tt, ss and ff (budget 80) and the blocks bench, now with a second
-       temperature sweep and the line cases, in 17.0, 19.9 and 15.0 (budget 24). The whole run took 63.4 minutes, over the 60 of the budget, 18 of them
-       in the fault's rerun of the blocks bench, which now sweeps two bands at a time. CPU
+       temperature sweep and the line cases, in 17.0, 19.9 and 15.0 (budget 24). That run took 63.4 minutes, 18 of them in the fault's rerun of the blocks
+       bench; with two bands swept at a time the next one (``ci17``) took 48.5 minutes, the loop 64.9, 65.8
+       and 64.6 CPU minutes. CPU
        minutes of every bench are in the README.
    * - 23
      - On the rising edge a node A unit moves the delay about 1.8 times as much as a node B unit, so

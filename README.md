@@ -48,12 +48,13 @@ fails LVS and its extracted delay, and the quad bench misses its row; both are l
 `signoff/pending` and described below.
 
 The pending list (`signoff/pending`) holds every item that is not met or not built. Only SIGNOFF PASS is
-signed off. The last clean-clone run (`ci16`) ended SIGNOFF FAIL on model_agreement at ss,
-which is now in the pending list, as explained below.
+signed off. The last clean-clone run (`ci17`, commit `6d2a0f0`, 48.5 minutes) ended SIGNOFF OPEN on
+both configurations with only pending items failing.
 
 Every figure below is from the schematic netlists, with junction areas and estimated wire loads, or from
 the model where the table says so, except the drawn line's row, which is from the extracted layout.
-The figures come from the clean-clone run `ci16` of commit `b6628b2`, except where a run is named.
+The figures come from the clean-clone runs `ci16` (commit `b6628b2`) and `ci17` (commit `6d2a0f0`),
+which agree to the last printed digit, except where a run is named.
 
 | Row | Limit | tt | ss | ff | Source | State |
 |---|---|---|---|---|---|---|
@@ -171,20 +172,20 @@ its blocks bench. Both were drawn by `doc/plots.py`. `doc/layout.png` is drawn f
 ### CPU time
 
 Every bench prints `cpu_minutes`. The table lists them from the clean-clone `.ci/run` of commit
-`b6628b2` (run `ci16`, 8 cores, empty HOME). The tests took 4.4 minutes, the benches of
-`signoff/renquad.toml` 41 minutes, the rerun of the blocks bench for the harmonic cell's fault 18 minutes
-(both planted faults caught), and the whole run 63.4 minutes, over the 60 of the budget. The blocks bench
-now sweeps two bands at a time, which shortens that rerun. The drawn line's configuration did not run in
-`ci16`, because the first configuration failed; run alone it took about 2 minutes.
+`6d2a0f0` (run `ci17`, 8 cores, empty HOME). The tests took 3.9 minutes, the benches of
+`signoff/renquad.toml` 39 minutes, the two planted faults 5 minutes (both caught) and the drawn line's
+configuration about 2 minutes, 48.5 minutes in all. The run before it (`ci16`, commit `b6628b2`) took
+63.4 minutes, 18 of them in the fault's rerun of the blocks bench, which now sweeps two bands at a time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 17.0 | 19.9 | 15.0 |
-| loop | 73.2 | 73.6 | 71.7 |
-| duty | 2.1 | 2.2 | 2.6 |
-| trim | 1.6 | 1.8 | 1.9 |
-| gate | 0.6 | 0.6 | 0.6 |
-| logic | 0.17, no corner | | |
+| blocks | 18.7 | 21.5 | 16.6 |
+| loop | 64.9 | 65.8 | 64.6 |
+| duty | 2.2 | 2.3 | 2.9 |
+| trim | 2.0 | 1.7 | 2.0 |
+| gate | 0.7 | 0.7 | 0.8 |
+| logic | 0.21, no corner | | |
+| line (renquad_line.toml) | 0.42 | 0.54 | 0.46 |
 
 ## Using the project
 

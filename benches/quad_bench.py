@@ -89,15 +89,11 @@ def line_delay_ps(time, tap0, tap360, vdd, start_ns, stop_ns):
     tap0 edge that launched it (both counted from a quiet line)."""
     first = measure.crossings(time, tap0, vdd / 2, "rise")
     last = measure.crossings(time, tap360, vdd / 2, "rise")
-    chosen = np.flatnonzero((first >= start_ns * 1e-9) & (first < stop_ns * 1e-9))
-    if chosen.size == 0:
-        raise QuadError(f"no tap0 edge between {start_ns:.3f} and {stop_ns:.3f} ns")
-    if chosen[-1] >= last.size:
-        raise QuadError(f"tap0 edge {chosen[-1]} has no tap360 edge")
-    delay = last[chosen] - first[chosen]
-    if np.any(delay <= 0):
-        raise QuadError("a tap360 edge comes before the tap0 edge that launched it")
-    return float(np.mean(delay)) * 1e12
+    try:
+        error = measure.cycle_phase_error_ps(first, last, PERIOD_NS * 1e-9, [start_ns * 1e-9, stop_ns * 1e-9])
+    except ValueError as problem:
+        raise QuadError(str(problem)) from None
+    return float(error[0]) + PERIOD_NS * 1e3
 
 
 def trim_step_ps(before, after, trims_before, trims_after):

@@ -181,6 +181,8 @@ class Loop:
         elif kind == "reset":
             self.reset_until = self.cycle + int(event.get("cycles", 2))
             self.parity = 0
+        elif kind == "lost_pulse":
+            self._lost_pulse(event)
         elif kind != "standby":
             raise ValueError(f"unknown event kind {kind}")
         self.fired.append((self.cycle, kind))
@@ -219,7 +221,6 @@ class Loop:
         if set(event) - {"kind", "when"}:
             raise ValueError(f"lost_pulse takes no settings: {event!r}")
         self.parity ^= 1
-        self.fired.append((self.cycle, "lost_pulse"))
 
     # ONE DIVIDED CYCLE
     def plan(self):
@@ -236,8 +237,6 @@ class Loop:
                 if event.get("kind") == "standby":
                     self._standby(event)
                     standby = True
-                elif event.get("kind") == "lost_pulse":
-                    self._lost_pulse(event)
                 else:
                     self._fire(event)
         if standby:

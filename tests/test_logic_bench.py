@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
 import logic_bench  # noqa: E402
+from patched_rtl import patched_sources  # noqa: E402
 from model import runs  # noqa: E402
 from model.cosim import CosimError, Logic  # noqa: E402
 from model.line import LineTable  # noqa: E402
@@ -142,23 +143,6 @@ def test_reset_case_counts_an_unknown_output(tmp_path):
         pytest.fail("no source resets qen with a plain assignment; update this patch")
     failures, unknown, lines = logic_bench.run(tmp_path / "run", only=["reset"], files=files)
     assert unknown == 1 and failures == 1, lines
-
-
-def patched_sources(folder, check, replacement, bug):
-    """Copies of the RTL in folder with check replaced, each patched file marked as a deliberate test bug."""
-    from model.cosim import sources
-
-    files, patched = [], False
-    for path in sources():
-        text = path.read_text()
-        if check in text:
-            text = f"// Deliberate test bug: {bug}.\n" + text.replace(check, replacement)
-            patched = True
-        files.append(folder / path.name)
-        files[-1].write_text(text)
-    if not patched:
-        pytest.fail(f"no source holds {check!r}; update this patch")
-    return files
 
 
 def test_stuck_comparator_cases_catch_a_logic_without_the_probe(tmp_path):

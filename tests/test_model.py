@@ -674,19 +674,9 @@ def test_garbled_lost_pulse_events_fail(event):
 # LOGIC BENCH CASES ON A PATCHED LOGIC
 def patched_logic(folder, check, replacement, bug):
     """The logic built from copies of the RTL with check replaced, each patched file marked as a deliberate test bug."""
-    from model.cosim import Logic, sources
+    from patched_rtl import patched_sources
 
-    files, patched = [], False
-    for path in sources():
-        text = path.read_text()
-        if check in text:
-            text = f"// Deliberate test bug: {bug}.\n" + text.replace(check, replacement)
-            patched = True
-        files.append(folder / path.name)
-        files[-1].write_text(text)
-    if not patched:
-        pytest.fail(f"no source holds {check!r}; update this patch")
-    return Logic(folder / "run", files)
+    return Logic(folder / "run", patched_sources(folder, check, replacement, bug))
 
 
 def bench_cases():

@@ -176,6 +176,8 @@ Every bench prints `cpu_minutes`. The table lists them from the clean-clone `.ci
 `signoff/renquad.toml` 39 minutes, the two planted faults 5 minutes (both caught) and the drawn line's
 configuration about 2 minutes, 48.5 minutes in all. The run before it (`ci16`, commit `b6628b2`) took
 63.4 minutes, 18 of them in the fault's rerun of the blocks bench, which now sweeps two bands at a time.
+After run `ci17`, commit `da9d860` changed the model's event dispatch, the quad bench's delay pairing
+and two tests without changing a figure. Only the tests ran on it (529 passed), not a whole `.ci/run`.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|

@@ -19,6 +19,16 @@ The detector note (detector-latch-hysteresis.md) found a 0.75 ps band of mixed d
 
 Run `ls5` at ss (release 0.2 close-out, before this session's changes) read 1.70%. Since then the line's dummy port loads were resized from measured pin charges (line-dummy-loads.md), which moved the ss line by a fraction of a picosecond and put the 775 MHz lock on code 16. No loop run at ss was made between that change and `ci16`, so the cause was seen only there.
 
-## Fix, not yet made
+## Attempts
 
-The model needs the decision's dependence on the previous code near a tie: a band around the offset, measured by the blocks bench on the detector with the line's code-change residue, inside which the decision follows the code the loop came from. The row stays in `signoff/pending` until a loop run at ss shows the fix. The same tie would give a three-code dither in tracking, which the dither_codes row, taken on the acquisition, does not see.
+We made three attempts, none of which met the row. Each was judged against the transistor records of run `ci16`/`ci17` at ss, which are valid for today's circuit because none of them was merged.
+
+1. **Line memory (run `tie`).** The sweep's note on code history (stage-sweep-history.md) suggested that the line might remember the previous code. We swept band 1 codes 11 to 21 at 775 MHz and ss, without bypass at the loop's time step, rising and falling, with each code held 3 and 5 periods. The four sweeps agree within 0.01 ps at every code (code 16 reads -0.45 ps against the period each time). The line has no memory at this scale, so the model's table is not the cause.
+2. **A detector band in the model (run `replay`).** The detector alone, with 24 periods of an early or a late history and then 8 periods at a fixed lateness (run `hyst`), alternates its decision every period inside a band of lateness, from about -0.85 to +0.15 ps at ss, and over a band under 0.5 ps wide at tt and ff (doc/notes/detector-alternation.md). We gave the model a detector that runs at every tap0 edge and alternates inside a measured band, and ran the model again on the stored scenarios of run `ci17` at ss with bands of (-0.9, 0.0), (-0.9, 0.1) and (-0.9, 0.2) ps. Each read 33.3% again, with the model dithering over two codes. In the model the decision at count 4 follows three alternating edges at code 16, so it says "decrease" whichever code it came from. The transistors say the opposite from code 15, which needs an even count of alternations. The pulse launched at count 0 is still inside the line when the code changes, so whether its edge falls inside the band decides the parity. The model cannot place that edge to a tenth of a picosecond, so it was not merged.
+3. **A detector without the alternation (run `hyst`, variants `xa` to `xg`).** The alternation comes from internal nodes of the StrongARM that are not reset between decisions. We added x-node reset devices (pfet 0.42/0.15 on each side, a matching gate on the data pin) and slowed the data inverter to bring the aperture back (nfet 0.42/0.35). The offset then reads -1.35, -2.65 and -1.65 ps at tt, ss and ff against -1.1, -0.4 and -1.45 ps today, but the detector still alternates over about 0.5 ps at ss (from -2.5 to -2.2 ps), because the tail node keeps about 6 mV of the last decision. A narrower band makes a tie rarer but does not remove it, and the change was not taken into the loop, so no agreement figure was measured.
+
+The best figure stays 33.3% at ss (run `ci16`, repeated in `ci17`).
+
+## What remains
+
+The row stays in `signoff/pending`. The same alternation gives a three-code dither whenever a lock point falls inside the band, and then dither_codes (at most 2) would fail as well, so the fix belongs in the detector. It needs every internal node of the StrongARM reset to a level that does not depend on the last decision (the tail included), and then the detector rows and the loop again at tt, ss and ff.

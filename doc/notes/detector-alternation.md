@@ -5,10 +5,10 @@ The offset bench ramps the lateness once, so it reads a flip point and a narrow 
 | Corner | Always early at | Alternating | Always late at |
 |---|---|---|---|
 | ss | -0.9 ps | -0.8 to +0.1 ps | +0.2 ps |
-| tt | -1.5 ps | -1.0 ps | -0.75 ps |
-| ff | -2.0 ps (not run), -1.5 alternating | -1.5 ps | -1.0 ps |
+| tt | -1.2 ps | -1.1 to -1.0 ps | -0.8 ps |
+| ff | -1.7 ps | -1.5 ps | -1.4 ps |
 
-The grid was 0.25 ps, so the tt and ff bands are narrower than 0.5 ps and the ss band is about 1 ps.
+The lateness is the measured tap skew. The band is about 1 ps wide at ss, about 0.3 ps at tt and under 0.3 ps at ff.
 
 ## Cause
 

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. The first table holds the
-findings of that review, the second the cases of a second reading of the plan. Every case was worked by
-hand on the plan's numbers, and each fix went into the plan before the circuits were drawn. The last
-column names the test or run that covers the case, and its state in this release.
+The tables hold the findings of the design review, from the review of the plan to that of release 0.2,
+and a last table holds findings of our own runs. The last column names the test or run that covers each
+finding, and its state in this release.
 
 First review
 ------------

@@ -8,7 +8,7 @@ xc_ref ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 206 fF, pair kickback move
 * DATA INVERTER
 * The pair sees inverted data, so a late data edge leaves the strong device on at the clock edge and
 * the decision is quick. Driving the pair with data itself put the aperture about 100 ps late.
-xm_data_n data_b data vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; fast fall on the data edge, sets the aperture centre
+xm_data_n data_b data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, its slow fall puts the aperture back where the x-node resets moved it
 xm_data_p data_b data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only restores data_b in the low phase
 
 * STRONGARM
@@ -22,13 +22,18 @@ xm_latch_p_data out_data out_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 xm_latch_p_ref out_ref out_data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the data side
 xm_reset_data out_data clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; restores output and x node within the ss low phase
 xm_reset_ref out_ref clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the data side
+* The x nodes are reset to the rail as well. Left to climb through the latch nfets, they kept about
+* 13 mV of the last decision, and decisions alternated edge by edge within 1 ps of the offset at ss.
+xm_reset_x_data x_data clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; settles the x node within the ss low phase
+xm_reset_x_ref x_ref clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the data side
 
 * INPUT REPLICAS
-xm_copy_data_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; data inverter on clk
+xm_copy_data_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; the data inverter as first sized, kept as clk load
 xm_copy_data_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; data inverter on clk
 xm_copy_in vss clk_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input device as the copy inverter load
 xm_copy_tail vss data vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 ; tail on data, trimmed to equal det0 and det360 delays
 xm_copy_reset vdd data vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; both resets on data in one device
+xm_copy_x_reset vdd data vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; both x-node resets on data
 
 * OUTPUT INVERTERS
 * Inverters isolate the StrongARM from the latch. With the latch on out_data and out_ref directly, its

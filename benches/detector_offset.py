@@ -14,7 +14,17 @@ FINE_STEP_PS = 0.25
 FINE_MARGIN_PS = 1.25     # fine ramp reaches this far beyond the coarse bracket
 SAMPLE_AT = 0.9             # share of a period after the clk edge where early is read
 MAX_STEP_PS = 5.0          # a bounded step keeps KLU out of timestep trouble at ss
+# HISTORY CHECK
+# Each lateness near the offset follows a run of early and then a run of late decisions. A decision
+# that still depends on that history after HISTORY_SETTLE periods means some node kept the last one.
+HISTORY_SPAN_PS = 0.75
+HISTORY_STEP_PS = 0.125
+HISTORY_LEAD = 3            # periods 10 ps early or late ahead of each lateness
+HISTORY_HOLD = 5            # periods at the lateness
+HISTORY_SETTLE = 2          # of those, not judged
+HISTORY_LEAD_PS = 10.0
 TIMEOUT_S = 300
+HISTORY_TIMEOUT_S = 1200    # about 170 s on a loaded machine
 
 MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 SPICE_ERROR = re.compile(r"^\s*(error|.*fatal|.*singular matrix|.*timestep too small)", re.IGNORECASE | re.MULTILINE)
@@ -83,7 +93,7 @@ def _deck(header_path, netlist_path, offsets_ps):
     return "\n".join(lines)
 
 
-def _run(deck_text, workdir, name):
+def _run(deck_text, workdir, name, timeout_s=TIMEOUT_S):
     """Run one deck in workdir and return its measures."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -91,7 +101,7 @@ def _run(deck_text, workdir, name):
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, capture_output=True,
-                            text=True, timeout=TIMEOUT_S, env=dict(os.environ))
+                            text=True, timeout=timeout_s, env=dict(os.environ))
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if result.returncode != 0:
@@ -108,10 +118,10 @@ def _require(measures, key, log_hint):
     return measures[key]
 
 
-def decisions(header_path, netlist_path, workdir, name, offsets_ps):
+def decisions(header_path, netlist_path, workdir, name, offsets_ps, timeout_s=TIMEOUT_S):
     """Detector decision for each tap360 offset, with the offsets seen at the taps and at det0/det360."""
     deck = _deck(os.path.abspath(header_path), os.path.abspath(netlist_path), offsets_ps)
-    measures = _run(deck, workdir, name)
+    measures = _run(deck, workdir, name, timeout_s)
     log_hint = pathlib.Path(workdir) / f"{name}.log"
     supply = _require(measures, "supply", log_hint)
     rows = []
@@ -159,3 +169,49 @@ def offset(header_path, netlist_path, workdir, corner_name):
         "detector_unresolved_cycles": unresolved,
         "detector_input_skew_ps": sum(skews) / len(skews),
     }
+
+
+def history_band(points, step_ps):
+    """Width of lateness over which the settled decisions still depend on the history.
+
+    points holds (skew_ps, after_early, after_late), each a list of decisions (True, False or None for
+    unresolved). A point counts when its decisions are not all equal; the width runs from the first to
+    the last such point, plus one step, and is 0 when there is none.
+    """
+    if not points:
+        raise RuntimeError("the history check holds no lateness")
+    dependent = []
+    for skew, after_early, after_late in points:
+        decisions = list(after_early) + list(after_late)
+        if not after_early or not after_late:
+            raise RuntimeError(f"no settled decisions at {skew:.2f} ps")
+        if None in decisions or len(set(decisions)) > 1:
+            dependent.append(skew)
+    if not dependent:
+        return 0.0
+    return max(dependent) - min(dependent) + step_ps
+
+
+def history(header_path, netlist_path, workdir, corner_name, offset_ps):
+    """History band around the offset, from one transient."""
+    count = int(round(2 * HISTORY_SPAN_PS / HISTORY_STEP_PS)) + 1
+    latenesses = [offset_ps - HISTORY_SPAN_PS + k * HISTORY_STEP_PS for k in range(count)]
+    sequence = []
+    for lateness in latenesses:
+        sequence += [-HISTORY_LEAD_PS] * HISTORY_LEAD + [lateness] * HISTORY_HOLD
+        sequence += [HISTORY_LEAD_PS] * HISTORY_LEAD + [lateness] * HISTORY_HOLD
+    rows = decisions(header_path, netlist_path, workdir, f"detector_history_{corner_name}", sequence,
+                     HISTORY_TIMEOUT_S)
+    block = 2 * (HISTORY_LEAD + HISTORY_HOLD)
+    points = []
+    for k in range(count):
+        first = rows[k * block + HISTORY_LEAD: k * block + HISTORY_LEAD + HISTORY_HOLD]
+        second = rows[k * block + 2 * HISTORY_LEAD + HISTORY_HOLD: (k + 1) * block]
+        skew = sum(row["tap_skew_ps"] for row in first + second) / (2 * HISTORY_HOLD)
+        points.append((skew, [row["early"] for row in first[HISTORY_SETTLE:]],
+                       [row["early"] for row in second[HISTORY_SETTLE:]]))
+    leads = [rows[k * block]["early"] for k in range(count)] + [rows[k * block + HISTORY_LEAD + HISTORY_HOLD]["early"]
+                                                                 for k in range(count)]
+    if leads[:count] != [True] * count or leads[count:] != [False] * count:
+        raise RuntimeError("a 10 ps early or late lead did not read as such in the history check")
+    return {"detector_history_band_ps": history_band(points, HISTORY_STEP_PS)}

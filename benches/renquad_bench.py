@@ -63,6 +63,9 @@ def blocks(env, folder):
 
     offset = detector_offset.offset(env["header"], env["netlist"], folder / "detector", env["corner"])
     emit("detector_offset_ps", offset["detector_offset_ps"])
+    history = detector_offset.history(env["header"], env["netlist"], folder / "detector", env["corner"],
+                                      offset["detector_offset_ps"])
+    emit("detector_history_band_ps", history["detector_history_band_ps"], "ps")
 
     harmonic = harmonic_check.window(env["header"], env["netlist"], folder / "harmonic", env["corner"])
     for case in harmonic["cases"]:

@@ -45,3 +45,38 @@ def test_flip_refuses_unresolved_far_from_the_edge():
 def test_missing_measure_fails():
     with pytest.raises(RuntimeError):
         detector_offset._require({"tap0_0": 1e-9}, "tap360_0", "log")
+
+
+# HISTORY CHECK
+def point(skew, early, late):
+    value = {"1": True, "0": False, "x": None}
+    return skew, [value[mark] for mark in early], [value[mark] for mark in late]
+
+
+def test_history_band_is_zero_without_memory():
+    points = [point(-0.25, "1111", "1111"), point(0.0, "0000", "0000"), point(0.25, "0000", "0000")]
+    assert detector_offset.history_band(points, 0.125) == 0.0
+
+
+def test_history_band_spans_alternating_and_held_points():
+    points = [point(-1.0, "1111", "1111"), point(-0.75, "0101", "1010"), point(-0.5, "0000", "1111"),
+              point(-0.25, "0101", "0101"), point(0.0, "0000", "0000")]
+    assert detector_offset.history_band(points, 0.25) == pytest.approx(0.75)
+    assert detector_offset.history_band(points[::-1], 0.25) == pytest.approx(0.75)
+
+
+def test_history_band_of_one_point_is_one_step():
+    points = [point(-0.5, "1111", "1111"), point(-0.375, "0000", "1111"), point(-0.25, "0000", "0000")]
+    assert detector_offset.history_band(points, 0.125) == pytest.approx(0.125)
+
+
+def test_history_band_counts_unresolved_decisions():
+    points = [point(-0.5, "1111", "1111"), point(-0.25, "11x1", "1111"), point(0.0, "0000", "0000")]
+    assert detector_offset.history_band(points, 0.25) == pytest.approx(0.25)
+
+
+def test_history_band_refuses_missing_decisions():
+    with pytest.raises(RuntimeError):
+        detector_offset.history_band([], 0.25)
+    with pytest.raises(RuntimeError):
+        detector_offset.history_band([point(0.0, "", "0000")], 0.25)

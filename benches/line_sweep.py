@@ -48,9 +48,10 @@ EXPECTED_NS = (0.89, 1.00, 1.16, 1.35, 1.56, 1.82, 2.13, 2.51, 2.98, 3.58)
 CORNER_SCALE = {"tt": 1.0, "ss": 1.33, "ff": 0.76}
 
 # BENCH LOADS
-# aux0 carries the divider (15 fF), the harmonic check pin (2.6 fF) and 4 fF of wire to it; the line
-# holds aux360's 15 fF dummy itself.
-LOADS_FF = {"clk0": 25, "clk90": 25, "clk180": 25, "clk270": 25, "det0": 5, "det360": 5, "aux0": 21.6, "aux360": 6.6}
+# det0, det360 and aux0 carry the pin charges measured at tt by sizing/pin_charge.py (the detector's
+# clk and data pins, and the divider, the harmonic check's first pin and the route on aux0).
+LOADS_FF = {"clk0": 25, "clk90": 25, "clk180": 25, "clk270": 25, "det0": 13.8, "det360": 11.4, "aux0": 11.3,
+            "aux360": 6.6}
 
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

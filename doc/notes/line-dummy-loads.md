@@ -66,3 +66,7 @@ The tail stage runs at code 0 while S1 to S4 run at the lock code. We measured S
 
 - The blocks bench at ss and ff, and the loop, on the new dummies.
 - Mismatch in the copies, and any layout.
+
+## After the detector's x-node resets
+
+The detector now resets its x nodes, has a longer data inverter, and carries a copy of the x-node resets on its data pin (doc/notes/detector-alternation.md). We measured the pins again at tt on the loop bench's netlist of that change (run `pins-det`). The clk pin (det0) draws 13.8 fF and the data pin (det360) 11.41 fF. The det90 to det270 dummies follow the data pin's new devices and read 11.41 fF as well. The line sweep's bench loads on det0, det360 and aux0 were 5, 5 and 21.6 fF from early estimates, and are now the measured 13.8, 11.4 and 11.3 fF, so the model's table sees the loads of the loop.

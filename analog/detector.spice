@@ -8,7 +8,7 @@ xc_ref ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 206 fF, pair kickback move
 * DATA INVERTER
 * The pair sees inverted data, so a late data edge leaves the strong device on at the clock edge and
 * the decision is quick. Driving the pair with data itself put the aperture about 100 ps late.
-xm_data_n data_b data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, its slow fall puts the aperture back where the x-node resets moved it
+xm_data_n data_b data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, its slow fall puts the aperture back where the x-node resets moved it
 xm_data_p data_b data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only restores data_b in the low phase
 
 * STRONGARM

@@ -145,9 +145,9 @@ def transistor_record(results, vdd):
     return record
 
 
-def model_record(folder, table, step_table, offset_ps, band, start_code, step_code, harmonic):
-    line, slow = (LineTable.from_rows(list(zip(t["band"], t["code"], t["delay_ns"])), partial=True)
-                  for t in (table, step_table))
+def model_record(folder, table, step_table, offset_ps, band, start_code, step_code, harmonic, celsius):
+    line, slow = (LineTable.from_rows(list(zip(t["band"], t["code"], t["delay_ns"])), partial=True,
+                                      table_celsius=celsius) for t in (table, step_table))
     return runs.responses(folder / "model", line, offset_ps, band, start_code, step_code=step_code, step_after=1,
                           harmonic=harmonic, step_table=slow)
 
@@ -166,7 +166,8 @@ def run(env, folder, emit):
         emit(name, value)
 
     transistors = transistor_record(results, vdd)
-    model = model_record(folder, table, step_table, offset_ps, band, code - START_OFFSET_CODES, coarse_code, harmonic)
+    model = model_record(folder, table, step_table, offset_ps, band, code - START_OFFSET_CODES, coarse_code, harmonic,
+                         float(env["temp"]))
     (folder / "records.json").write_text(json.dumps({"transistors": transistors, "model": model}) + "\n")
     figure, details = agreement.model_step_error_pct(transistors, model)
     for response, shares in details.items():

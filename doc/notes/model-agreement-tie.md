@@ -29,6 +29,6 @@ We made three attempts, none of which met the row. Each was judged against the t
 
 The best figure stays 33.3% at ss (run `ci16`, repeated in `ci17`).
 
-## What remains
+## Fix
 
-The row stays in `signoff/pending`. The same alternation gives a three-code dither whenever a lock point falls inside the band, and then dither_codes (at most 2) would fail as well, so the fix belongs in the detector. It needs every internal node of the StrongARM reset to a level that does not depend on the last decision (the tail included), and then the detector rows and the loop again at tt, ss and ff.
+The fourth attempt removed the alternation in the detector itself: the x nodes are now reset to the rail, and a longer data inverter centres the offset again (doc/notes/detector-alternation.md). The blocks bench's new row detector_history reads 0 ps at tt and ss (runs `det2_blocks_tt` and `det2_blocks_ss`), and 0 ps at ff on the same netlist outside the bench. The loop runs `det2_tt`, `det2_ss` and `det2_ff` read model agreement of 0.67%, 1.88% and 3.19%, so the row is met at every corner. The model keeps its single threshold. The model code for an alternating band from attempt 2 was not merged.

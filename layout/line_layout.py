@@ -94,14 +94,17 @@ def devices(body):
     return found
 
 
-def fingers(device):
-    total = device["w"]
+def fingers(device, merge=False):
+    # A merged device is drawn by its total width, m included, so a buffer of 16 minimum
+    # devices becomes a few wide fingers. LVS sees the same parallel sum.
+    total = device["w"] * device["m"] if merge else device["w"]
+    copies = 1 if merge else device["m"]
     count = math.ceil(total / WIDEST[device["kind"]] - 1e-9)
     width = snap(total / count)
     if abs(width * count - total) > 0.01 * total:
         raise ValueError(f"{device['name']}: {count} fingers of {width} miss w={total}")
     single = dict(device, w=width, l=snap(device["l"]))
-    return [single] * (count * device["m"])
+    return [single] * (count * copies)
 
 
 # FINGER CELL
@@ -155,10 +158,10 @@ def finger_cell(library, kind, lvt, width, length):
 # COLUMNS
 # A column holds an n finger, a p finger or an inverter pair that shares gate and drain. Every
 # terminal leaves on a met1 stub: to its own rail when it sits on that rail, else to the channel.
-def columns(device_list, rails):
+def columns(device_list, rails, merged=()):
     pending = []
     for device in device_list:
-        pending.extend((device, finger) for finger in fingers(device))
+        pending.extend((device, finger) for finger in fingers(device, device["name"] in merged))
     result, used = [], set()
     for index, (device, finger) in enumerate(pending):
         if index in used:
@@ -190,10 +193,12 @@ def column_width(column):
 class Block:
     """A row of n fingers over a channel of met2 tracks under a row of p fingers."""
 
-    def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None):
+    def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
+                 merged=(), bus_at=None):
         self.library, self.name = library, name
         self.rails = {"n": "vss", "p": "vdd"}
-        self.columns = columns(device_list, self.rails)
+        self.columns = columns(device_list, self.rails, merged)
+        self.bus_at = dict(bus_at or {})
         self.ports = [port for port in ports if port not in self.rails.values()]
         self.buses = dict(buses)
         self.slots, self.track_at = slots, dict(track_at or {})
@@ -355,8 +360,8 @@ class Block:
             y = self.bus_y[direction]
             for x in xs:
                 square(cell, "via1", x, y, 0.15)
-            box(cell, "met2", xs[0] - 0.16, y - 0.14, xs[-1] + 0.16, y + 0.14)
-            x = xs[0]
+            x = self.bus_at.get(net, xs[0])
+            box(cell, "met2", min(xs[0], x) - 0.16, y - 0.14, max(xs[-1], x) + 0.16, y + 0.14)
             square(cell, "via2", x, y, 0.2)
             box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
             low = self.bottom if direction in ("down", "both") else y - 0.165
@@ -380,17 +385,287 @@ class Block:
         self.left = left
 
 
+# UNIT STRIPS
+# A strip is a row of unit transistors under one horizontal poly gate, each unit's source and
+# drain joined on li across the gate. Poly tabs after every fourth unit carry the gate to one met1
+# strap, so a slow node is a short strap rather than a long channel track.
+UNIT_PITCH = 0.72  # 0.42 diffusion and a 0.3 gap that holds a 0.15 poly tab
+TAB_EVERY = 4
+DIFF_REACH = 0.285  # diffusion past the gate: licon space, licon and enclosure
+PAD_RISE = 0.58  # gate edge to the strap, keeps the poly licon 0.21 from diffusion
+FIRST_UNIT = 1.5  # first unit and first bus line, right of the node exits
+
+
+def unit_xs(first, count, pitch=UNIT_PITCH):
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def tab_xs(xs):
+    gaps = {snap(right - left) for left, right in zip(xs, xs[1:])}
+    if gaps - {UNIT_PITCH}:
+        raise ValueError(f"units must sit {UNIT_PITCH} um apart, found {sorted(gaps)}")
+    inner = [snap((xs[index] + xs[index + 1]) / 2) for index in range(len(xs) - 1) if (index + 1) % TAB_EVERY == 0]
+    return [snap(xs[0] - UNIT_PITCH / 2)] + inner + [snap(xs[-1] + UNIT_PITCH / 2)]
+
+
+def tap_rail(cell, x0, x1, low):
+    middle = snap(low + RAIL_WIDTH / 2)
+    box(cell, "met1", x0, low, x1, low + RAIL_WIDTH)
+    box(cell, "tap", x0 + 0.3, middle - 0.205, x1 - 0.3, middle + 0.205)
+    box(cell, "psdm", x0 + 0.175, middle - 0.33, x1 - 0.175, middle + 0.33)
+    count = int((x1 - x0 - 0.6 - 0.24 - CONTACT) / 0.34) + 1
+    for index in range(count):
+        square(cell, "licon", x0 + 0.42 + CONTACT / 2 + index * 0.34, middle, CONTACT)
+    li_end = x0 + 0.42 + CONTACT + (count - 1) * 0.34 + 0.08
+    box(cell, "li", x0 + 0.34, middle - 0.085, li_end, middle + 0.085)
+    count = int((li_end - x0 - 0.5 - CONTACT) / 0.5) + 1
+    for index in range(count):
+        square(cell, "mcon", x0 + 0.5 + CONTACT / 2 + index * 0.5, middle, CONTACT)
+
+
+def bus_stack(cell, x, y):
+    # unit to its code line: met1 pad, then via1, via2 and via3 on one spot
+    square(cell, "via1", x, y, 0.15)
+    square(cell, "met2", x, y, 0.37)
+    square(cell, "via2", x, y, 0.2)
+    box(cell, "met3", x - 0.19, y - 0.32, x + 0.19, y + 0.32)  # 0.24 um2 of met3
+    square(cell, "via3", x, y, 0.2)
+    box(cell, "met4", x - 0.17, y - 0.25, x + 0.17, y + 0.25)
+
+
+class Strip:
+    """Unit segments under one strap, with a vss rail on the far side of the gate."""
+
+    def __init__(self, library, name, segments, reach=()):
+        self.cell = gdstk.Cell(name)
+        cell = self.cell
+        self.pad_y = snap(max(segment["l"] for segment in segments) + PAD_RISE)
+        self.centre, self.bars, tabs, all_xs = {}, {}, [], []
+        for segment in segments:
+            xs, length = segment["xs"], segment["l"]
+            centre = snap(length / 2)
+            self.centre[segment["name"]] = centre
+            all_xs += xs
+
+            # UNITS
+            for x in xs:
+                box(cell, "diff", x - 0.21, -DIFF_REACH, x + 0.21, length + DIFF_REACH)
+                for y in (-0.14, length + 0.14):
+                    square(cell, "licon", x, y, CONTACT)
+                box(cell, "li", x - 0.085, -0.305, x + 0.085, length + 0.305)
+                square(cell, "mcon", x, centre, CONTACT)
+                box(cell, "met1", x - 0.145, centre - 0.16, x + 0.145, centre + 0.16)
+                if segment["mode"] == "bus":
+                    bus_stack(cell, x, centre)
+                else:
+                    square(cell, "via1", x, centre, 0.15)
+            for first, last, net in segment.get("groups", ()):
+                box(cell, "met2", xs[first] - 0.185, centre - 0.185, xs[last] + 0.185, centre + 0.185)
+                self.bars[net] = (xs[first], xs[last], centre)
+            box(cell, "nsdm", xs[0] - 0.335, -DIFF_REACH - 0.125, xs[-1] + 0.335, length + DIFF_REACH + 0.125)
+
+            # GATE AND TABS
+            segment_tabs = tab_xs(xs)
+            box(cell, "poly", segment_tabs[0] - 0.075, 0, segment_tabs[-1] + 0.075, length)
+            for x in segment_tabs:
+                box(cell, "poly", x - 0.075, length, x + 0.075, self.pad_y)
+                box(cell, "poly", x - 0.135, self.pad_y - 0.165, x + 0.135, self.pad_y + 0.165)
+                square(cell, "licon", x, self.pad_y, CONTACT)
+                square(cell, "npc", x, self.pad_y, CONTACT + 0.2)
+                box(cell, "li", x - 0.085, self.pad_y - 0.165, x + 0.085, self.pad_y + 0.165)
+                square(cell, "mcon", x, self.pad_y, CONTACT)
+            tabs += segment_tabs
+
+        # STRAP AND RAIL
+        ends = tabs + list(reach)
+        box(cell, "met1", min(ends) - 0.145, self.pad_y - 0.145, max(ends) + 0.145, self.pad_y + 0.145)
+        self.rail_low = snap(-DIFF_REACH - RAIL_GAP - RAIL_WIDTH)
+        self.rail_x = (snap(min(all_xs) - 1.2), snap(max(all_xs) + 1.2))
+        tap_rail(cell, *self.rail_x, self.rail_low)
+        self.bottom = snap(self.rail_low - EDGE)
+        self.top = snap(self.pad_y + 0.145 + EDGE)
+        library.add(cell)
+
+
+def stack_down(cell, x, y):
+    # met3 onto a met1 strap or rail
+    square(cell, "via2", x, y, 0.2)
+    square(cell, "met2", x, y, 0.37)
+    square(cell, "via1", x, y, 0.15)
+    box(cell, "met1", x - 0.145, y - 0.185, x + 0.145, y + 0.185)
+
+
+def met3_line(cell, x, y0, y1, width=0.34):
+    box(cell, "met3", x - width / 2, min(y0, y1) - 0.19, x + width / 2, max(y0, y1) + 0.19)
+
+
 # TOP LEVEL
 def analog(name, subckt):
     return read_subckt(os.path.join(REPOSITORY, "analog", name), subckt)
 
 
-def stage_order(device):
+def core_order(device):
     name = device["name"]
-    groups = (("xa_in", 0), ("xb_in", 0), ("xa_", 1), ("xb_", 1), ("xo", 2), ("xf", 3), ("xtrim", 4), ("xb", 5))
-    rank = next(rank for prefix, rank in groups if name.startswith(prefix))
-    number = re.search(r"\d+", name)
-    return (rank, int(number.group()) if rank in (3, 4) and number else 0)
+    groups = (("xa_in", 0), ("xb_in", 1), ("xo1", 2), ("xo2", 3), ("xa_", 4), ("xb_", 5), ("xb", 6))
+    return next(rank for prefix, rank in groups if name.startswith(prefix))
+
+
+def trim_order(device):
+    return -int(re.search(r"\d+", device["name"]).group())
+
+
+def line_unit(line):
+    # Lines 0 to 31 carry half cell A's units (even positions), 32 to 62 half cell B's (odd).
+    return 2 * line if line < 32 else 2 * (line - 32) + 1
+
+
+def line_x(line):
+    return snap(FIRST_UNIT + line * UNIT_PITCH)
+
+
+TRIM_GROUPS = [(0, 15, "yt_4"), (16, 23, "yt_3"), (24, 27, "yt_2"), (28, 29, "yt_1"), (30, 30, "yt_0")]
+LENGTH = {"a": 0.245, "b": 0.34, "trim": 0.29}
+GAP = 0.6
+
+
+class Stage:
+    """Trim buffers (a vdd tie rail in a fixed stage), half cell B's strip row, the half cells and
+    half cell A's strip, bottom to top."""
+
+    def __init__(self, library, name, core, trim, fixed=False):
+        self.cell = gdstk.Cell(name)
+        cell = self.cell
+        a_xs, b_xs, trim_xs = unit_xs(line_x(0), 32), unit_xs(line_x(32), 31), unit_xs(line_x(0), 31)
+        node_a, node_b = core.bus_x["node_a"], core.bus_x["node_b"]
+        halves = [(0, 15, "lower"), (16, 31, "upper")]
+        if fixed:
+            a_segment = {"name": "a", "xs": a_xs, "l": LENGTH["a"], "mode": "bars", "groups": halves}
+            b_segment = {"name": "b", "xs": b_xs, "l": LENGTH["b"], "mode": "bars",
+                         "groups": [(0, 15, "lower"), (16, 30, "upper")]}
+            trim_segment = {"name": "trim", "xs": trim_xs, "l": LENGTH["trim"], "mode": "bars",
+                            "groups": [(0, 15, "on"), (16, 30, "off")]}
+        else:
+            a_segment = {"name": "a", "xs": a_xs, "l": LENGTH["a"], "mode": "bus"}
+            b_segment = {"name": "b", "xs": b_xs, "l": LENGTH["b"], "mode": "bus"}
+            trim_segment = {"name": "trim", "xs": trim_xs, "l": LENGTH["trim"], "mode": "bars", "groups": TRIM_GROUPS}
+        self.a_strip = Strip(library, f"{name}_units_a", [a_segment], reach=[node_a])
+        self.b_strip = Strip(library, f"{name}_units_b", [trim_segment, b_segment], reach=[node_b])
+
+        # ROWS
+        self.rails = []
+        lower_height = snap(trim.top - trim.bottom)
+        if not fixed:
+            self.trim_y = snap(-trim.bottom)
+            cell.add(gdstk.Reference(trim.cell, (0, self.trim_y)))
+            for kind in "np":
+                low, high = trim.rail_y[kind]
+                self.rails.append((kind, self.trim_y + low, self.trim_y + high, trim.length + 0.5))
+        else:
+            high = snap(lower_height - EDGE)
+            self.tie_rail = (snap(high - RAIL_WIDTH), high)
+            box(cell, "met1", -PORT_REACH, self.tie_rail[0], self.b_strip.rail_x[1], high)
+            self.rails.append(("p", self.tie_rail[0], high, self.b_strip.rail_x[1]))
+        self.b_y = snap(lower_height + GAP - self.b_strip.bottom)
+        cell.add(gdstk.Reference(self.b_strip.cell, (0, self.b_y)))
+        self.core_y = snap(self.b_y + self.b_strip.top + GAP - core.bottom)
+        cell.add(gdstk.Reference(core.cell, (0, self.core_y)))
+        self.a_y = snap(self.core_y + core.top + GAP + self.a_strip.top)
+        cell.add(gdstk.Reference(self.a_strip.cell, (0, self.a_y), x_reflection=True))
+        self.height = snap(self.a_y - self.a_strip.bottom)
+        for strip, y, sign in ((self.b_strip, self.b_y, 1), (self.a_strip, self.a_y, -1)):
+            low, high = sorted((y + sign * strip.rail_low, y + sign * (strip.rail_low + RAIL_WIDTH)))
+            self.rails.append(("n", low, high, strip.rail_x[1]))
+        for kind in "np":
+            low, high = core.rail_y[kind]
+            self.rails.append((kind, self.core_y + low, self.core_y + high, core.length + 0.5))
+
+        # SLOW NODES
+        # Each node leaves the half cells on met3 and lands on its strip's strap.
+        strap_a = snap(self.a_y - self.a_strip.pad_y)
+        met3_line(cell, node_a, self.core_y + core.top - 0.2, strap_a)
+        stack_down(cell, node_a, strap_a)
+        strap_b = snap(self.b_y + self.b_strip.pad_y)
+        met3_line(cell, node_b, self.core_y + core.bottom + 0.2, strap_b)
+        stack_down(cell, node_b, strap_b)
+
+        # BAND LINES
+        for k in range(9):
+            met3_line(cell, core.bus_x[f"band_{k}"], 0.19, self.height - 0.19)
+
+        # TRIM LINES
+        bar_y = snap(self.b_y + self.b_strip.centre["trim"])
+        if not fixed:
+            for net in ("yt_0", "yt_1", "yt_2", "yt_3", "yt_4"):
+                x = trim.bus_x[net]
+                met3_line(cell, x, self.trim_y + trim.top - 0.2, bar_y)
+                square(cell, "via2", x, bar_y, 0.2)
+        else:
+            # units at 16 on: bit 4 to vss, the rest parked at vdd
+            self.tie(self.b_strip.bars["on"][0], bar_y, self.b_y + self.b_strip.rail_low + RAIL_WIDTH / 2)
+            self.tie(self.b_strip.bars["off"][0], bar_y, sum(self.tie_rail) / 2)
+
+    def tie(self, x, bar, rail):
+        square(self.cell, "via2", x, bar, 0.2)
+        met3_line(self.cell, x, bar, rail)
+        stack_down(self.cell, x, rail)
+
+    def tie_points(self, core):
+        """Where the fixed stage's lower and upper groups meet a rail: (x, bar y, vss y, vdd y)."""
+        a_bar = snap(self.a_y - self.a_strip.centre["a"])
+        b_bar = snap(self.b_y + self.b_strip.centre["b"])
+        a_vss = self.a_y - (self.a_strip.rail_low + RAIL_WIDTH / 2)
+        a_vdd = self.core_y + sum(core.rail_y["p"]) / 2
+        b_vss = self.b_y + self.b_strip.rail_low + RAIL_WIDTH / 2
+        b_vdd = sum(self.tie_rail) / 2
+        points = {}
+        for net in ("lower", "upper"):
+            points.setdefault(net, []).append((self.a_strip.bars[net][0], a_bar, a_vss, a_vdd))
+            points[net].append((self.b_strip.bars[net][0], b_bar, b_vss, b_vdd))
+        return points
+
+
+class Driver:
+    """Two rows of code drivers, each under its own code line, the lines leaving on met4 at the top."""
+
+    def __init__(self, library, body, ports):
+        self.cell = gdstk.Cell("renquad_code_driver")
+        cell = self.cell
+        found = {device["name"]: device for device in devices(body)}
+        rows = []
+        for parity in (0, 1):
+            lines = [line for line in range(63) if line % 2 == parity]
+            chosen, anchors, buses, bus_at = [], {}, {}, {}
+            for line in lines:
+                k = line_unit(line)
+                chosen += [found[f"xn{k}"], found[f"xp{k}"]]
+                anchors[f"xn{k}"] = snap(line_x(line) - finger_geometry(1, 0.15)["g"])
+                buses[f"unit_{k}"], buses[f"fine_{k}"] = "up", "down"
+                bus_at[f"unit_{k}"] = line_x(line)
+            rows.append((lines, Block(library, f"renquad_code_driver_{parity}", chosen, [], buses, anchors,
+                                      bus_at=bus_at)))
+        (even_lines, even), (odd_lines, odd) = rows
+        even_y = snap(-even.bottom)
+        odd_y = snap(even_y + even.top + GAP - odd.bottom)
+        self.via_y = snap(odd_y + odd.top + 0.6)
+        self.height = snap(self.via_y + 0.8)
+        self.rails = []
+        for block, y in ((even, even_y), (odd, odd_y)):
+            cell.add(gdstk.Reference(block.cell, (0, y)))
+            for kind in "np":
+                low, high = block.rail_y[kind]
+                self.rails.append((kind, y + low, y + high, block.length + 0.5))
+        for line in even_lines:
+            met3_line(cell, line_x(line), even_y + even.top - 0.2, self.via_y)
+        for line in odd_lines:
+            met3_line(cell, line_x(line), odd_y + odd.bottom + 0.2, 0.19)
+            met3_line(cell, line_x(line), odd_y + odd.top - 0.2, self.via_y)
+        for line in range(63):
+            x = line_x(line)
+            square(cell, "met3", x, self.via_y, 0.38)
+            square(cell, "via3", x, self.via_y, 0.2)
+            box(cell, "met4", x - 0.17, self.via_y - 0.25, x + 0.17, self.via_y + 0.25)
+        self.length = max(even.length, odd.length)
+        library.add(cell)
 
 
 def dummy_devices(body, tap, pin=None):
@@ -425,46 +700,57 @@ def build():
     library = gdstk.Library("renquad", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("renquad_line")
 
-    # STAGE AND FIXED STAGE
-    # The units of S1 to S4 sit at one pitch, so the code bus runs straight from the driver.
+    # HALF CELLS
+    # One drawn cell holds both half cells, the output inverters and the band buffers of a stage;
+    # S0 and the tail use it too. The pairs and inverters sit at the port end.
     ports, body = analog("stage.spice", "renquad_stage")
-    stage_devices = sorted(devices(body), key=stage_order)
-    buses = {net: "both" for net in ports if net.startswith(("unit_", "band_"))}
-    probe = Block(gdstk.Library("probe"), "probe", stage_devices, ports, buses)
-    unit_pitch = snap(max(column_width(column) for column in probe.columns
-                          if next(iter(column.values()))["name"].startswith("xf")))
-    unit_start = probe.named["xf0_u"]
-    anchors = {f"xf{k}_u": snap(unit_start + k * unit_pitch) for k in range(63)}
-    trim_start = snap(anchors["xf62_u"] + unit_pitch)
-    anchors["xtrim0_bn"] = trim_start
-    probe = Block(gdstk.Library("probe"), "probe", stage_devices, ports, buses, anchors)
+    stage_devices = devices(body)
+    core_devices = sorted([device for device in stage_devices if not device["name"].startswith(("xf", "xtrim"))],
+                          key=core_order)
+    core_buses = {"node_a": "up", "node_b": "down"}
+    core_buses.update({f"band_{k}": "both" for k in range(9)})
+    core_ports = ["in", "out"] + [f"band_{k}" for k in range(9)]
+    probe = Block(gdstk.Library("probe"), "probe", core_devices, core_ports, core_buses)
     band_start = snap(probe.named["xben0_n"] + 1.0)
-    anchors["xben0_n"] = band_start
-    stage = Block(library, "renquad_stage", stage_devices, ports, buses, anchors)
+    core = Block(library, "renquad_half_cells", core_devices, core_ports, core_buses, {"xben0_n": band_start})
 
-    ports, body = analog("fixed_stage.spice", "renquad_fixed_stage")
-    fixed_devices = sorted(devices(body), key=stage_order)
-    fixed = Block(library, "renquad_fixed_stage", fixed_devices, ports,
-                  {net: "both" for net in ports if net.startswith("band_")}, {"xben0_n": band_start})
+    # TRIM BUFFERS
+    # Each bit's buffer sits under its group of trim units and meets it on met3.
+    trim_devices = sorted([device for device in stage_devices if re.match(r"xtrim\d_b[np]", device["name"])],
+                          key=trim_order)
+    trim_xs = unit_xs(line_x(0), 31)
+    trim_anchors, trim_at = {}, {}
+    for first, _, net in TRIM_GROUPS:
+        bit = net[-1]
+        trim_anchors[f"xtrim{bit}_bn"] = snap(trim_xs[first] - finger_geometry(1, 0.15)["d"])
+        trim_at[net] = trim_xs[first]
+    trim = Block(library, "renquad_trim_buffers", trim_devices, [f"trim_{k}" for k in range(5)],
+                 {net: "up" for _, _, net in TRIM_GROUPS}, trim_anchors,
+                 merged={device["name"] for device in trim_devices}, bus_at=trim_at)
+    stage = Stage(library, "renquad_stage", core, trim)
+    fixed = Stage(library, "renquad_fixed_stage", core, trim, fixed=True)
+    for block in (stage, fixed):
+        library.add(block.cell)
 
     # CODE DRIVER
     ports, body = analog("code_driver.spice", "renquad_code_driver")
-    driver_anchors = {f"xn{k}": snap(anchors[f"xf{k}_u"] - finger_geometry(1, 0.15)["d"]) for k in range(63)}
-    driver_buses = {net: ("up" if net.startswith("unit_") else "down") for net in ports if net.startswith(("unit_", "fine_"))}
-    driver = Block(library, "renquad_code_driver", devices(body), ports, driver_buses, driver_anchors)
+    driver = Driver(library, body, ports)
 
     # STACK
     stack, y = [], 0.0
     for name, block in (("driver", driver), ("s0", fixed), ("s1", stage), ("s2", stage), ("s3", stage), ("s4", stage),
                         ("tail", fixed)):
-        y = snap(y - block.bottom)
         top.add(gdstk.Reference(block.cell, (0, y)))
         stack.append((name, block, y))
-        y = snap(y + block.top)
-    s0_y = stack[1][2]
-    for k in range(63):
-        x = anchors[f"xf{k}_u"]
-        box(top, "met3", x - 0.17, s0_y + fixed.bottom, x + 0.17, s0_y + fixed.top)
+        y = snap(y + block.height)
+
+    # CODE LINES
+    # Each line runs straight on met4 from its driver to the last stage that holds its unit.
+    s4_y = stack[5][2]
+    for line in range(63):
+        x = line_x(line)
+        end = s4_y + (stage.a_y - stage.a_strip.centre["a"] if line < 32 else stage.b_y + stage.b_strip.centre["b"])
+        box(top, "met4", x - 0.17, driver.via_y, x + 0.17, end + 0.25)
 
     # TAP ROWS
     # Each tap row holds the tap load and the dummies of its det and aux pins, with shared rails,
@@ -473,7 +759,6 @@ def build():
     slots = 14
     tap_load = Block(library, "renquad_tap_load", devices(body), ports, slots=slots)
     ports, line_body = analog("line.spice", "renquad_line")
-    line_ports = ports
     det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots,
                       track_at={"det": tap_load.order["det"]})
     aux_dummy = Block(library, "renquad_aux_dummy", dummy_devices(line_body, 90, "aux"), ["aux"], slots=slots,
@@ -491,8 +776,8 @@ def build():
     pad = -PORT_REACH + 0.3
     rows = []
     for (name, block, y), (_, following, y_next) in zip(chain, chain[1:]):
-        out_y = y + block.track_y["out"]
-        in_y = y_next + following.track_y["in"]
+        out_y = y + block.core_y + core.track_y["out"]
+        in_y = y_next + following.core_y + core.track_y["in"]
         for level in (out_y, in_y):
             via_stack(top, pad, level, "met3", "met4")
         wire(top, "met4", [(pad, out_y), (connector, out_y), (connector, in_y), (pad, in_y)])
@@ -508,12 +793,11 @@ def build():
             continue
         ties = {"lower": "vss", "upper": "vdd"} if name == "s0" else {"lower": "vdd", "upper": "vdd"}
         for net, rail in ties.items():
-            level = y + block.track_y[net]
-            x = -1.05 if rail == "vss" else -0.6
-            end = y + sum(block.rail_y["n" if rail == "vss" else "p"]) / 2
-            box(top, "met1", x - STUB / 2, min(level, end) - 0.16, x + STUB / 2, max(level, end) + 0.16)
-            square(top, "via1", x, level, 0.15)
-            box(top, "met2", x - 0.16, level - 0.13, x + 0.16, level + 0.13)
+            for x, bar, vss_y, vdd_y in block.tie_points(core)[net]:
+                level = y + (vss_y if rail == "vss" else vdd_y)
+                square(top, "via2", x, y + bar, 0.2)
+                met3_line(top, x, y + bar, level)
+                stack_down(top, x, level)
 
     # DUMMIES AND THE SAMPLER LOAD
     left_end = tap_x
@@ -541,28 +825,30 @@ def build():
         left_end = min(left_end, x)
 
     # SUPPLY STRAPS
-    low = snap(stack[0][2] + driver.bottom - 3.5)
-    high = snap(stack[-1][2] + stack[-1][1].top)
-    right = snap(max(block.length for _, block, _ in stack) + 1.5)
+    low = snap(-3.5)
+    high = snap(stack[-1][2] + stack[-1][1].height)
+    right = snap(max(core.length, driver.length) + 1.5)
     far_left = snap(left_end - PORT_REACH - 2.5)
     straps = {"vss": (low + 0.3, low + 0.9), "vdd": (low + 1.8, low + 2.4)}
     for net, (y0, y1) in straps.items():
         box(top, "met1", far_left - 2.0, y0, right + 3.0, y1)
     for side, x0 in (("left", far_left), ("right", right)):
         for net, offset in (("vss", 0.0), ("vdd", 1.2)):
+            kind = "n" if net == "vss" else "p"
             x = x0 + offset if side == "right" else x0 - offset
             box(top, "met2", x - 0.2, low + 0.3, x + 0.2, high)
             contacts = [sum(straps[net]) / 2]
-            blocks = stack if side == "right" else [(None, tap_load, row_y) for _, row_y in rows]
-            for _, block, y in blocks:
-                kind = "n" if net == "vss" else "p"
-                level = y + sum(block.rail_y[kind]) / 2
-                contacts.append(level)
-                edge = block.length + 0.5 if side == "right" else tap_x - PORT_REACH
-                if side == "right":
-                    box(top, "met1", edge - 0.1, y + block.rail_y[kind][0], x + 0.4, y + block.rail_y[kind][1])
-                else:
-                    box(top, "met1", x - 0.4, y + block.rail_y[kind][0], tap_x - PORT_REACH + 0.1, y + block.rail_y[kind][1])
+            if side == "right":
+                for _, block, y in stack:
+                    for rail_kind, y0, y1, edge in block.rails:
+                        if rail_kind == kind:
+                            box(top, "met1", edge - 0.1, y + y0, x + 0.4, y + y1)
+                            contacts.append(y + (y0 + y1) / 2)
+            else:
+                for _, row_y in rows:
+                    y0, y1 = tap_load.rail_y[kind]
+                    box(top, "met1", x - 0.4, row_y + y0, tap_x - PORT_REACH + 0.1, row_y + y1)
+                    contacts.append(row_y + (y0 + y1) / 2)
             for level in contacts:
                 for dx in (-0.1, 0.1):
                     square(top, "via1", x, level + dx * 1.6, 0.15)
@@ -571,14 +857,14 @@ def build():
 
     # PORT LABELS
     s0_name, s0, s0_y = chain[0]
-    label(top, "in", "met3", pad, s0_y + s0.track_y["in"])
+    label(top, "in", "met3", pad, s0_y + s0.core_y + core.track_y["in"])
     for k in range(9):
-        label(top, f"band_{k}", "met3", fixed.bus_x[f"band_{k}"], s0_y + fixed.bottom + 0.3)
-    for k in range(63):
-        label(top, f"fine_{k}", "met3", driver.bus_x[f"fine_{k}"], stack[0][2] + driver.bottom + 0.3)
+        label(top, f"band_{k}", "met3", core.bus_x[f"band_{k}"], s0_y + 0.4)
+    for line in range(63):
+        label(top, f"fine_{line_unit(line)}", "met3", line_x(line), 0.4)
     for index, (name, block, y) in enumerate(chain[1:5], start=1):
         for k in range(5):
-            label(top, f"trim{index}_{k}", "met3", pad, y + block.track_y[f"trim_{k}"])
+            label(top, f"trim{index}_{k}", "met3", pad, y + block.trim_y + trim.track_y[f"trim_{k}"])
     for tap, row_y in rows:
         if tap != "360":
             label(top, f"clk{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["out"])

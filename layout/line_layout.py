@@ -194,12 +194,13 @@ class Block:
     """A row of n fingers over a channel of met2 tracks under a row of p fingers."""
 
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
-                 merged=(), bus_at=None):
+                 merged=(), bus_at=None, right_ports=()):
         self.library, self.name = library, name
+        self.right_ports = set(right_ports)
         self.rails = {"n": "vss", "p": "vdd"}
         self.columns = columns(device_list, self.rails, merged)
         self.bus_at = dict(bus_at or {})
-        self.ports = [port for port in ports if port not in self.rails.values()]
+        self.ports = [port for port in list(ports) + list(right_ports) if port not in self.rails.values()]
         self.buses = dict(buses)
         self.slots, self.track_at = slots, dict(track_at or {})
         self.cell = gdstk.Cell(name)
@@ -339,7 +340,8 @@ class Block:
             xs = sorted(spots[net])
             for x in xs:
                 square(cell, "via1", x, y, 0.15)
-            start = left if net in self.ports else xs[0] - 0.16
+            start = left if net in self.ports and net not in self.right_ports else xs[0] - 0.16
+            end = self.length + PORT_REACH if net in self.right_ports else xs[-1] + 0.16
             if net in self.rails.values():
                 # A gate tied to the other row's rail reaches it on met1 left of the first column.
                 kind = "n" if net == self.rails["n"] else "p"
@@ -348,7 +350,7 @@ class Block:
                 square(cell, "via1", x, y, 0.15)
                 box(cell, "met1", x - STUB / 2, min(y, rail) - 0.16, x + STUB / 2, max(y, rail) + 0.16)
                 start = x - 0.16
-            box(cell, "met2", start, y - TRACK_WIDTH / 2, xs[-1] + 0.16, y + TRACK_WIDTH / 2)
+            box(cell, "met2", start, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
 
         # BUS STACKS
         # A bus net leaves on met3 across the whole cell: up, down or both ways from its row.
@@ -370,14 +372,14 @@ class Block:
             self.bus_x[net] = x
 
         # PORT ENDS
-        # A port track ends left of the first column in a via2 under a met3 pad, at one of two
-        # staggered places so that neighbouring pads keep their spacing.
+        # A port track ends left of the first column (right of the last for a right port) in a
+        # via2 under a met3 pad.
         self.port_at = {}
         for index, net in enumerate(self.track_y):
             if net not in self.ports:
                 continue
             y = self.track_y[net]
-            x = snap(left + 0.3)
+            x = snap(self.length + PORT_REACH - 0.3) if net in self.right_ports else snap(left + 0.3)
             square(cell, "via2", x, y, 0.2)
             box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
             box(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -526,17 +528,20 @@ def line_x(line):
 TRIM_GROUPS = [(0, 15, "yt_4"), (16, 23, "yt_3"), (24, 27, "yt_2"), (28, 29, "yt_1"), (30, 30, "yt_0")]
 LENGTH = {"a": 0.245, "b": 0.34, "trim": 0.29}
 GAP = 0.6
+LIMITER_X = 53.0  # limiter row's origin, clear of the strips and the source turns
+TURN_X = 47.2  # first met4 turn of the limiter sources, right of the last code line
 
 
 class Stage:
-    """Trim buffers (a vdd tie rail in a fixed stage), half cell B's strip row, the half cells and
-    half cell A's strip, bottom to top."""
+    """Trim buffers (a vdd tie rail in a fixed stage), half cell B's strip row, the input pairs and
+    output inverters beside the limiters, and half cell A's strip, bottom to top."""
 
-    def __init__(self, library, name, core, trim, fixed=False):
+    def __init__(self, library, name, pair, limiters, trim, fixed=False):
         self.cell = gdstk.Cell(name)
         cell = self.cell
+        self.pair, self.limiters = pair, limiters
         a_xs, b_xs, trim_xs = unit_xs(line_x(0), 32), unit_xs(line_x(32), 31), unit_xs(line_x(0), 31)
-        node_a, node_b = core.bus_x["node_a"], core.bus_x["node_b"]
+        node_a, node_b = pair.bus_x["node_a"], pair.bus_x["node_b"]
         halves = [(0, 15, "lower"), (16, 31, "upper")]
         if fixed:
             a_segment = {"name": "a", "xs": a_xs, "l": LENGTH["a"], "mode": "bars", "groups": halves}
@@ -567,30 +572,60 @@ class Stage:
             self.rails.append(("p", self.tie_rail[0], high, self.b_strip.rail_x[1]))
         self.b_y = snap(lower_height + GAP - self.b_strip.bottom)
         cell.add(gdstk.Reference(self.b_strip.cell, (0, self.b_y)))
-        self.core_y = snap(self.b_y + self.b_strip.top + GAP - core.bottom)
-        cell.add(gdstk.Reference(core.cell, (0, self.core_y)))
-        self.a_y = snap(self.core_y + core.top + GAP + self.a_strip.top)
+        band_low = snap(self.b_y + self.b_strip.top + GAP)
+        band = snap(limiters.top - limiters.bottom)
+        self.limiter_y = snap(band_low - limiters.bottom)
+        self.core_y = snap(band_low + (band - (pair.top - pair.bottom)) / 2 - pair.bottom)
+        cell.add(gdstk.Reference(limiters.cell, (LIMITER_X, self.limiter_y)))
+        cell.add(gdstk.Reference(pair.cell, (0, self.core_y)))
+        self.a_y = snap(band_low + band + GAP + self.a_strip.top)
         cell.add(gdstk.Reference(self.a_strip.cell, (0, self.a_y), x_reflection=True))
         self.height = snap(self.a_y - self.a_strip.bottom)
         for strip, y, sign in ((self.b_strip, self.b_y, 1), (self.a_strip, self.a_y, -1)):
             low, high = sorted((y + sign * strip.rail_low, y + sign * (strip.rail_low + RAIL_WIDTH)))
             self.rails.append(("n", low, high, strip.rail_x[1]))
         for kind in "np":
-            low, high = core.rail_y[kind]
-            self.rails.append((kind, self.core_y + low, self.core_y + high, core.length + 0.5))
+            low, high = limiters.rail_y[kind]
+            self.rails.append((kind, self.limiter_y + low, self.limiter_y + high, LIMITER_X + limiters.length + 0.5))
+
+        # PAIR RAILS
+        # The pair row's rails step onto the limiter row's rails in the gap between them.
+        for kind, x in (("n", pair.length + 1.0), ("p", pair.length + 1.8)):
+            low, high = pair.rail_y[kind]
+            to_low, to_high = limiters.rail_y[kind]
+            start, level = self.core_y + low, self.limiter_y + to_low
+            box(cell, "met1", pair.length, start, x + RAIL_WIDTH / 2, start + RAIL_WIDTH)
+            box(cell, "met1", x - RAIL_WIDTH / 2, min(start, level), x + RAIL_WIDTH / 2, max(start, level) + RAIL_WIDTH)
+            box(cell, "met1", x - RAIL_WIDTH / 2, level, LIMITER_X - PORT_REACH + 0.1, level + RAIL_WIDTH)
+
+        # LIMITER SOURCES
+        # Each source net leaves the pair row on its right, turns on met4 beside the code lines and
+        # enters the limiter row on its left.
+        for index, net in enumerate(("a_sn", "a_sp", "b_sn", "b_sp")):
+            x0, y0 = pair.port_at[net]
+            x1, y1 = limiters.port_at[net]
+            start, end = (x0, self.core_y + y0), (LIMITER_X + x1, self.limiter_y + y1)
+            turn = snap(TURN_X + index * 0.9)
+            wire(cell, "met3", [start, (turn, start[1])], width=0.34)
+            wire(cell, "met3", [(turn, end[1]), end], width=0.34)
+            for level in (start[1], end[1]):
+                square(cell, "met3", turn, level, 0.5)
+                square(cell, "via3", turn, level, 0.2)
+                square(cell, "met4", turn, level, 0.5)
+            wire(cell, "met4", [(turn, start[1]), (turn, end[1])], width=0.34)
 
         # SLOW NODES
-        # Each node leaves the half cells on met3 and lands on its strip's strap.
+        # Each node leaves the pair row on met3 and lands on its strip's strap.
         strap_a = snap(self.a_y - self.a_strip.pad_y)
-        met3_line(cell, node_a, self.core_y + core.top - 0.2, strap_a)
+        met3_line(cell, node_a, self.core_y + pair.top - 0.2, strap_a)
         stack_down(cell, node_a, strap_a)
         strap_b = snap(self.b_y + self.b_strip.pad_y)
-        met3_line(cell, node_b, self.core_y + core.bottom + 0.2, strap_b)
+        met3_line(cell, node_b, self.core_y + pair.bottom + 0.2, strap_b)
         stack_down(cell, node_b, strap_b)
 
         # BAND LINES
         for k in range(9):
-            met3_line(cell, core.bus_x[f"band_{k}"], 0.19, self.height - 0.19)
+            met3_line(cell, LIMITER_X + limiters.bus_x[f"band_{k}"], 0.19, self.height - 0.19)
 
         # TRIM LINES
         bar_y = snap(self.b_y + self.b_strip.centre["trim"])
@@ -609,12 +644,12 @@ class Stage:
         met3_line(self.cell, x, bar, rail)
         stack_down(self.cell, x, rail)
 
-    def tie_points(self, core):
+    def tie_points(self):
         """Where the fixed stage's lower and upper groups meet a rail: (x, bar y, vss y, vdd y)."""
         a_bar = snap(self.a_y - self.a_strip.centre["a"])
         b_bar = snap(self.b_y + self.b_strip.centre["b"])
         a_vss = self.a_y - (self.a_strip.rail_low + RAIL_WIDTH / 2)
-        a_vdd = self.core_y + sum(core.rail_y["p"]) / 2
+        a_vdd = self.core_y + sum(self.pair.rail_y["p"]) / 2
         b_vss = self.b_y + self.b_strip.rail_low + RAIL_WIDTH / 2
         b_vdd = sum(self.tie_rail) / 2
         points = {}
@@ -701,18 +736,21 @@ def build():
     top = gdstk.Cell("renquad_line")
 
     # HALF CELLS
-    # One drawn cell holds both half cells, the output inverters and the band buffers of a stage;
-    # S0 and the tail use it too. The pairs and inverters sit at the port end.
+    # The input pairs and output inverters form a short row at the port end, so the taps and slow
+    # nodes cross few tracks. The limiters and band buffers form their own row to its right. S0
+    # and the tail use the same two cells.
     ports, body = analog("stage.spice", "renquad_stage")
     stage_devices = devices(body)
     core_devices = sorted([device for device in stage_devices if not device["name"].startswith(("xf", "xtrim"))],
                           key=core_order)
-    core_buses = {"node_a": "up", "node_b": "down"}
-    core_buses.update({f"band_{k}": "both" for k in range(9)})
-    core_ports = ["in", "out"] + [f"band_{k}" for k in range(9)]
-    probe = Block(gdstk.Library("probe"), "probe", core_devices, core_ports, core_buses)
+    sources = ["a_sn", "a_sp", "b_sn", "b_sp"]
+    pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
+                 ["in", "out"], {"node_a": "up", "node_b": "down"}, right_ports=sources)
+    limiter_devices = [device for device in core_devices if core_order(device) >= 4]
+    band_buses = {f"band_{k}": "both" for k in range(9)}
+    probe = Block(gdstk.Library("probe"), "probe", limiter_devices, sources, band_buses)
     band_start = snap(probe.named["xben0_n"] + 1.0)
-    core = Block(library, "renquad_half_cells", core_devices, core_ports, core_buses, {"xben0_n": band_start})
+    limiters = Block(library, "renquad_limiters", limiter_devices, sources, band_buses, {"xben0_n": band_start})
 
     # TRIM BUFFERS
     # Each bit's buffer sits under its group of trim units and meets it on met3.
@@ -727,8 +765,8 @@ def build():
     trim = Block(library, "renquad_trim_buffers", trim_devices, [f"trim_{k}" for k in range(5)],
                  {net: "up" for _, _, net in TRIM_GROUPS}, trim_anchors,
                  merged={device["name"] for device in trim_devices}, bus_at=trim_at)
-    stage = Stage(library, "renquad_stage", core, trim)
-    fixed = Stage(library, "renquad_fixed_stage", core, trim, fixed=True)
+    stage = Stage(library, "renquad_stage", pair, limiters, trim)
+    fixed = Stage(library, "renquad_fixed_stage", pair, limiters, trim, fixed=True)
     for block in (stage, fixed):
         library.add(block.cell)
 
@@ -776,8 +814,8 @@ def build():
     pad = -PORT_REACH + 0.3
     rows = []
     for (name, block, y), (_, following, y_next) in zip(chain, chain[1:]):
-        out_y = y + block.core_y + core.track_y["out"]
-        in_y = y_next + following.core_y + core.track_y["in"]
+        out_y = y + block.core_y + pair.track_y["out"]
+        in_y = y_next + following.core_y + pair.track_y["in"]
         for level in (out_y, in_y):
             via_stack(top, pad, level, "met3", "met4")
         wire(top, "met4", [(pad, out_y), (connector, out_y), (connector, in_y), (pad, in_y)])
@@ -793,7 +831,7 @@ def build():
             continue
         ties = {"lower": "vss", "upper": "vdd"} if name == "s0" else {"lower": "vdd", "upper": "vdd"}
         for net, rail in ties.items():
-            for x, bar, vss_y, vdd_y in block.tie_points(core)[net]:
+            for x, bar, vss_y, vdd_y in block.tie_points()[net]:
                 level = y + (vss_y if rail == "vss" else vdd_y)
                 square(top, "via2", x, y + bar, 0.2)
                 met3_line(top, x, y + bar, level)
@@ -827,7 +865,7 @@ def build():
     # SUPPLY STRAPS
     low = snap(-3.5)
     high = snap(stack[-1][2] + stack[-1][1].height)
-    right = snap(max(core.length, driver.length) + 1.5)
+    right = snap(max(LIMITER_X + limiters.length, driver.length) + 1.5)
     far_left = snap(left_end - PORT_REACH - 2.5)
     straps = {"vss": (low + 0.3, low + 0.9), "vdd": (low + 1.8, low + 2.4)}
     for net, (y0, y1) in straps.items():
@@ -857,9 +895,9 @@ def build():
 
     # PORT LABELS
     s0_name, s0, s0_y = chain[0]
-    label(top, "in", "met3", pad, s0_y + s0.core_y + core.track_y["in"])
+    label(top, "in", "met3", pad, s0_y + s0.core_y + pair.track_y["in"])
     for k in range(9):
-        label(top, f"band_{k}", "met3", core.bus_x[f"band_{k}"], s0_y + 0.4)
+        label(top, f"band_{k}", "met3", LIMITER_X + limiters.bus_x[f"band_{k}"], s0_y + 0.4)
     for line in range(63):
         label(top, f"fine_{line_unit(line)}", "met3", line_x(line), 0.4)
     for index, (name, block, y) in enumerate(chain[1:5], start=1):

@@ -113,18 +113,19 @@ def fingers(device, merge=False):
 FINGER_CELLS = {}
 
 
-def finger_geometry(width, length):
+def finger_geometry(width, length, slot=SLOT):
     drain = snap(2 * GATE_SPACE + CONTACT + length)
-    return {"s": 0.0, "d": drain, "g": snap(drain + SLOT), "mid": snap(width / 2),
+    return {"s": 0.0, "d": drain, "g": snap(drain + slot), "mid": snap(width / 2),
             "pad": snap(width + PAD_LOW + PAD_HEIGHT / 2)}
 
 
-def finger_cell(library, kind, lvt, width, length):
-    key = (id(library), kind, lvt, width, length)
+def finger_cell(library, kind, lvt, width, length, slot=SLOT):
+    key = (id(library), kind, lvt, width, length, slot)
     if key in FINGER_CELLS:
         return FINGER_CELLS[key]
-    cell = gdstk.Cell(f"finger_{kind}{'lvt' if lvt else ''}_w{int(round(width * 1000))}_l{int(round(length * 1000))}")
-    shape = finger_geometry(width, length)
+    wide = "" if slot == SLOT else f"_s{int(round(slot * 1000))}"
+    cell = gdstk.Cell(f"finger_{kind}{'lvt' if lvt else ''}_w{int(round(width * 1000))}_l{int(round(length * 1000))}{wide}")
+    shape = finger_geometry(width, length, slot)
     drain, gate, pad = shape["d"], shape["g"], shape["pad"]
 
     # DIFFUSION AND CONTACTS
@@ -149,7 +150,7 @@ def finger_cell(library, kind, lvt, width, length):
     square(cell, "mcon", gate, pad, CONTACT)
     box(cell, "met1", gate - STUB / 2, pad - 0.145, gate + STUB / 2, pad + 0.145)
     if lvt:
-        box(cell, "lvtn", -0.33, -0.18, gate + SLOT - 0.33, width + 0.18)
+        box(cell, "lvtn", -0.33, -0.18, gate + slot - 0.33, width + 0.18)
     library.add(cell)
     FINGER_CELLS[key] = cell
     return cell
@@ -158,7 +159,10 @@ def finger_cell(library, kind, lvt, width, length):
 # COLUMNS
 # A column holds an n finger, a p finger or an inverter pair that shares gate and drain. Every
 # terminal leaves on a met1 stub: to its own rail when it sits on that rail, else to the channel.
-def columns(device_list, rails, merged=()):
+def columns(device_list, rails, merged=(), split_sources=False):
+    # An n finger shares a column with a p finger of the same gate and drain: an inverter with its
+    # sources on the rails, or with split_sources a pair whose sources are two channel nets. The
+    # latter needs the n source's track below the p source's, which Block checks.
     pending = []
     for device in device_list:
         pending.extend((device, finger) for finger in fingers(device, device["name"] in merged))
@@ -167,13 +171,15 @@ def columns(device_list, rails, merged=()):
         if index in used:
             continue
         partner = None
-        if finger["kind"] == "n" and finger["s"] == rails["n"]:
+        split = split_sources and finger["s"] not in rails.values()
+        if finger["kind"] == "n" and (finger["s"] == rails["n"] or split):
             for other in range(index + 1, len(pending)):
                 candidate = pending[other][1]
                 if other in used or candidate["kind"] != "p":
                     continue
+                source = candidate["s"] if split and candidate["s"] not in rails.values() else rails["p"]
                 if (candidate["g"], candidate["d"], candidate["s"], candidate["l"]) == (
-                        finger["g"], finger["d"], rails["p"], finger["l"]):
+                        finger["g"], finger["d"], source, finger["l"]):
                     partner = other
                     break
         used.add(index)
@@ -185,20 +191,21 @@ def columns(device_list, rails, merged=()):
     return result
 
 
-def column_width(column):
+def column_width(column, slot=SLOT):
     length = max(finger["l"] for finger in column.values())
-    return snap(finger_geometry(1, length)["g"] + SLOT)
+    return snap(finger_geometry(1, length, slot)["g"] + slot)
 
 
 class Block:
     """A row of n fingers over a channel of met2 tracks under a row of p fingers."""
 
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
-                 merged=(), bus_at=None, right_ports=()):
-        self.library, self.name = library, name
+                 merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None):
+        self.library, self.name, self.slot = library, name, slot
         self.right_ports = set(right_ports)
+        self.track_end = dict(track_end or {})
         self.rails = {"n": "vss", "p": "vdd"}
-        self.columns = columns(device_list, self.rails, merged)
+        self.columns = columns(device_list, self.rails, merged, split_sources)
         self.bus_at = dict(bus_at or {})
         self.ports = [port for port in list(ports) + list(right_ports) if port not in self.rails.values()]
         self.buses = dict(buses)
@@ -219,12 +226,13 @@ class Block:
                 x = anchors[name]
             self.named.setdefault(name, snap(x))
             self.origins.append(snap(x))
-            x += column_width(column)
+            x += column_width(column, self.slot)
         self.length = snap(x)
 
     def assign_tracks(self, spots):
         # A port takes two slots, so that its met4 wire and met3 pad keep their spacing.
-        wanted = [net for net in spots if net not in self.buses and (len(spots[net]) > 1 or net in self.ports)]
+        wanted = [net for net in spots if net not in self.buses
+                  and (len(spots[net]) > 1 or net in self.ports or net in self.track_end)]
         taken, order = {}, {}
         for net, index in self.track_at.items():
             if net in wanted:
@@ -253,7 +261,7 @@ class Block:
         found = []
         for column, origin in zip(self.columns, self.origins):
             for kind, finger in column.items():
-                shape = finger_geometry(finger["w"], finger["l"])
+                shape = finger_geometry(finger["w"], finger["l"], self.slot)
                 for slot in "sdg":
                     net = finger[slot]
                     found.append({"x": origin + shape[slot], "net": net, "kind": kind, "finger": finger,
@@ -271,6 +279,10 @@ class Block:
             spots.setdefault(stub["net"], set()).add(round(stub["x"], 3))
         order, count = self.assign_tracks(spots)
         self.order = order
+        for column in self.columns:
+            if "n" in column and "p" in column and column["n"]["s"] != self.rails["n"]:
+                if order[column["p"]["s"]] - order[column["n"]["s"]] < 2:
+                    raise ValueError(f"{self.name}: track of {column['n']['s']} not two below {column['p']['s']}")
         bus_rows = sorted({direction for direction in self.buses.values()})
         n_top = WIDEST["n"]
         channel_low = snap(n_top + PAD_LOW + PAD_HEIGHT + 0.3)
@@ -291,7 +303,7 @@ class Block:
         # FINGERS
         for column, origin in zip(self.columns, self.origins):
             for kind, finger in column.items():
-                reference = finger_cell(self.library, kind, finger["lvt"], finger["w"], finger["l"])
+                reference = finger_cell(self.library, kind, finger["lvt"], finger["w"], finger["l"], self.slot)
                 if kind == "n":
                     cell.add(gdstk.Reference(reference, (origin, 0)))
                 else:
@@ -342,6 +354,7 @@ class Block:
                 square(cell, "via1", x, y, 0.15)
             start = left if net in self.ports and net not in self.right_ports else xs[0] - 0.16
             end = self.length + PORT_REACH if net in self.right_ports else xs[-1] + 0.16
+            end = max(end, self.track_end.get(net, end))
             if net in self.rails.values():
                 # A gate tied to the other row's rail reaches it on met1 left of the first column.
                 kind = "n" if net == self.rails["n"] else "p"
@@ -530,6 +543,9 @@ LENGTH = {"a": 0.245, "b": 0.34, "trim": 0.29}
 GAP = 0.6
 LIMITER_X = 53.0  # limiter row's origin, clear of the strips and the source turns
 TURN_X = 47.2  # first met4 turn of the limiter sources, right of the last code line
+# Each pair's n source track sits two below its p source track, so their stubs in one column clear.
+PAIR_TRACKS = {"a_sn": 0, "in": 1, "a_sp": 3, "b_sn": 4, "out_b": 5, "b_sp": 6, "out": 7}
+WIDE_SLOT = 0.7  # drain stub to gate stub in the pair row and tap rows, for less Miller charge
 
 
 class Stage:
@@ -599,20 +615,20 @@ class Stage:
             box(cell, "met1", x - RAIL_WIDTH / 2, level, LIMITER_X - PORT_REACH + 0.1, level + RAIL_WIDTH)
 
         # LIMITER SOURCES
-        # Each source net leaves the pair row on its right, turns on met4 beside the code lines and
+        # Each source track runs on right of the pair row, turns on met4 beside the code lines and
         # enters the limiter row on its left.
-        for index, net in enumerate(("a_sn", "a_sp", "b_sn", "b_sp")):
-            x0, y0 = pair.port_at[net]
+        for net in ("a_sn", "a_sp", "b_sn", "b_sp"):
+            turn = pair.track_end[net]
             x1, y1 = limiters.port_at[net]
-            start, end = (x0, self.core_y + y0), (LIMITER_X + x1, self.limiter_y + y1)
-            turn = snap(TURN_X + index * 0.9)
-            wire(cell, "met3", [start, (turn, start[1])], width=0.34)
-            wire(cell, "met3", [(turn, end[1]), end], width=0.34)
-            for level in (start[1], end[1]):
+            start, end = self.core_y + pair.track_y[net], self.limiter_y + y1
+            square(cell, "via2", turn, start, 0.2)
+            box(cell, "met2", turn - 0.185, start - 0.14, turn + 0.185, start + 0.14)
+            for level in (start, end):
                 square(cell, "met3", turn, level, 0.5)
                 square(cell, "via3", turn, level, 0.2)
                 square(cell, "met4", turn, level, 0.5)
-            wire(cell, "met4", [(turn, start[1]), (turn, end[1])], width=0.34)
+            wire(cell, "met4", [(turn, start), (turn, end)], width=0.34)
+            wire(cell, "met3", [(turn, end), (LIMITER_X + x1, end)], width=0.34)
 
         # SLOW NODES
         # Each node leaves the pair row on met3 and lands on its strip's strap.
@@ -744,8 +760,10 @@ def build():
     core_devices = sorted([device for device in stage_devices if not device["name"].startswith(("xf", "xtrim"))],
                           key=core_order)
     sources = ["a_sn", "a_sp", "b_sn", "b_sp"]
+    turns = {net: snap(TURN_X + index * 0.9) for index, net in enumerate(sources)}
     pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
-                 ["in", "out"], {"node_a": "up", "node_b": "down"}, right_ports=sources)
+                 ["in", "out"], {"node_a": "up", "node_b": "down"}, slot=WIDE_SLOT, split_sources=True,
+                 track_end=turns, track_at=PAIR_TRACKS)
     limiter_devices = [device for device in core_devices if core_order(device) >= 4]
     band_buses = {f"band_{k}": "both" for k in range(9)}
     probe = Block(gdstk.Library("probe"), "probe", limiter_devices, sources, band_buses)
@@ -794,8 +812,8 @@ def build():
     # Each tap row holds the tap load and the dummies of its det and aux pins, with shared rails,
     # and every pin meets its dummy on one track height.
     ports, body = analog("tap_load.spice", "renquad_tap_load")
-    slots = 14
-    tap_load = Block(library, "renquad_tap_load", devices(body), ports, slots=slots)
+    slots = 12
+    tap_load = Block(library, "renquad_tap_load", devices(body), ports, slots=slots, slot=WIDE_SLOT)
     ports, line_body = analog("line.spice", "renquad_line")
     det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots,
                       track_at={"det": tap_load.order["det"]})

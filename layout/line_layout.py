@@ -281,8 +281,11 @@ class Block:
         self.order = order
         for column in self.columns:
             if "n" in column and "p" in column and column["n"]["s"] != self.rails["n"]:
-                if order[column["p"]["s"]] - order[column["n"]["s"]] < 2:
-                    raise ValueError(f"{self.name}: track of {column['n']['s']} not two below {column['p']['s']}")
+                low, high = column["n"]["s"], column["p"]["s"]
+                if low not in order or high not in order:
+                    raise ValueError(f"{self.name}: {low} and {high} need tracks")
+                if order[high] - order[low] < 2:
+                    raise ValueError(f"{self.name}: track of {low} not two below {high}")
         bus_rows = sorted({direction for direction in self.buses.values()})
         n_top = WIDEST["n"]
         channel_low = snap(n_top + PAD_LOW + PAD_HEIGHT + 0.3)

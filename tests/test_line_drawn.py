@@ -31,3 +31,29 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert line_drawn.main() == 1
     assert "line_min_ns" not in capsys.readouterr().out
+
+
+def test_slow_end_window_holds_twice_the_schematic_delay():
+    timing = line_drawn.timing_for("tt", 9)
+    assert timing["longest"] == pytest.approx(2 * 3.58)
+    assert line_drawn.timing_for("ff", 9)["longest"] == pytest.approx(2 * 3.58 * 0.76)
+
+
+def test_a_band_without_a_window_fails():
+    with pytest.raises(line_drawn.SweepError):
+        line_drawn.timing_for("tt", 5)
+
+
+def test_figure_names():
+    assert line_drawn.figure_name(0, 0) == "line_min_ns"
+    assert line_drawn.figure_name(9, 63) == "line_band9_code63_ns"
+
+
+def test_code_out_of_range_fails(tmp_path):
+    paths = []
+    for name in ("header.spice", "netlist.spice", "line.spice"):
+        path = tmp_path / name
+        path.write_text("* empty\n")
+        paths.append(str(path))
+    with pytest.raises(line_drawn.SweepError):
+        line_drawn.line_delay(*paths, str(tmp_path / "run"), "tt", 9, 64)

@@ -82,3 +82,76 @@ def test_a_file_without_the_top_cell_fails(tmp_path):
     library.write_gds(str(path))
     with pytest.raises(ValueError):
         line_layout.missing_labels(str(path), line_ports())
+
+
+# MERGED AND PAIRED FINGERS
+def test_merged_buffer_is_drawn_by_its_total_width():
+    device = {"name": "xtrim4_bn", "kind": "n", "w": 0.42, "l": 0.15, "m": 16}
+    parts = line_layout.fingers(device, merge=True)
+    assert len(parts) == 4
+    assert sum(part["w"] for part in parts) == pytest.approx(6.72, rel=0.01)
+
+
+def pair_devices():
+    common = {"g": "in", "d": "node", "l": 0.15, "lvt": False, "m": 1}
+    return [dict(common, name="xn", kind="n", s="source_n", w=1.5),
+            dict(common, name="xp", kind="p", s="source_p", w=4.0)]
+
+
+def test_pair_shares_a_column_only_with_split_sources():
+    rails = {"n": "vss", "p": "vdd"}
+    assert len(line_layout.columns(pair_devices(), rails)) == 2
+    shared = line_layout.columns(pair_devices(), rails, split_sources=True)
+    assert len(shared) == 1 and set(shared[0]) == {"n", "p"}
+
+
+def split_block(track_at, track_end):
+    return line_layout.Block(gdstk.Library("probe"), "probe", pair_devices(), ["in", "node"], split_sources=True,
+                             track_at=track_at, track_end=track_end)
+
+
+def test_split_sources_on_neighbouring_tracks_fail():
+    ends = {"source_n": 5.0, "source_p": 5.0}
+    with pytest.raises(ValueError):
+        split_block({"source_n": 0, "source_p": 1}, ends)
+    with pytest.raises(ValueError):
+        split_block({"source_n": 2, "source_p": 0}, ends)
+    assert split_block({"source_n": 0, "source_p": 2}, ends).order["source_p"] == 2
+
+
+def test_split_source_without_a_track_fails():
+    with pytest.raises(ValueError):
+        split_block({}, {"source_n": 5.0})
+
+
+# UNIT STRIPS AND CODE LINES
+def test_every_unit_has_one_code_line_in_order_of_its_half_cell():
+    units = [line_layout.line_unit(line) for line in range(63)]
+    assert sorted(units) == list(range(63))
+    assert units[:3] == [0, 2, 4] and units[31] == 62 and units[32:35] == [1, 3, 5] and units[62] == 61
+
+
+def test_code_lines_keep_the_unit_pitch():
+    xs = [line_layout.line_x(line) for line in range(63)]
+    assert xs[0] == pytest.approx(line_layout.FIRST_UNIT)
+    assert {round(right - left, 3) for left, right in zip(xs, xs[1:])} == {line_layout.UNIT_PITCH}
+
+
+def test_tabs_sit_at_both_ends_and_after_every_fourth_unit():
+    xs = line_layout.unit_xs(1.0, 9)
+    tabs = line_layout.tab_xs(xs)
+    assert tabs[0] == pytest.approx(1.0 - 0.36) and tabs[-1] == pytest.approx(xs[-1] + 0.36)
+    assert tabs[1:-1] == [pytest.approx((xs[3] + xs[4]) / 2), pytest.approx((xs[7] + xs[8]) / 2)]
+
+
+def test_uneven_units_have_no_room_for_a_tab():
+    with pytest.raises(ValueError):
+        line_layout.tab_xs([0.0, 0.72, 1.2])
+
+
+def test_strip_units_sit_under_their_code_lines(drawn):
+    library = gdstk.read_gds(str(drawn))
+    strip = next(cell for cell in library.cells if cell.name == "renquad_stage_units_a")
+    centres = sorted({round((polygon.bounding_box()[0][0] + polygon.bounding_box()[1][0]) / 2, 3)
+                      for polygon in strip.polygons if (polygon.layer, polygon.datatype) == (71, 20)})
+    assert centres == [pytest.approx(line_layout.line_x(line)) for line in range(32)]

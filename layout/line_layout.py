@@ -200,8 +200,11 @@ class Block:
     """A row of n fingers over a channel of met2 tracks under a row of p fingers."""
 
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
-                 merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None):
+                 merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None,
+                 outer=None, exits=None):
         self.library, self.name, self.slot = library, name, slot
+        self.outer = dict(outer or {})  # net to row: tracks beyond that row, between it and its rail
+        self.exits = dict(exits or {})  # net to direction: a channel track that leaves on met3
         self.right_ports = set(right_ports)
         self.track_end = dict(track_end or {})
         self.rails = {"n": "vss", "p": "vdd"}
@@ -271,7 +274,7 @@ class Block:
     def draw(self):
         cell = self.cell
         stubs = self.stubs()
-        channel = [stub for stub in stubs if not stub["rail"]]
+        channel = [stub for stub in stubs if not stub["rail"] and self.outer.get(stub["net"]) != stub["kind"]]
 
         # TRACK ASSIGNMENT
         spots = {}
@@ -282,6 +285,8 @@ class Block:
         for column in self.columns:
             if "n" in column and "p" in column and column["n"]["s"] != self.rails["n"]:
                 low, high = column["n"]["s"], column["p"]["s"]
+                if self.outer.get(low) == "n" and self.outer.get(high) == "p":
+                    continue
                 if low not in order or high not in order:
                     raise ValueError(f"{self.name}: {low} and {high} need tracks")
                 if order[high] - order[low] < 2:
@@ -299,8 +304,18 @@ class Block:
         channel_high = snap(row_y - BUS_ROW / 2 + 0.2)
         p_top = WIDEST["p"]
         self.p_base = snap(channel_high + 0.3 + PAD_LOW + PAD_HEIGHT + p_top)
-        self.bottom = snap(-RAIL_GAP - RAIL_WIDTH - EDGE)
-        self.top = snap(self.p_base + RAIL_GAP + RAIL_WIDTH + EDGE)
+
+        # OUTER TRACKS
+        # A stub to an outer track stops 0.14 short of the rail, which moves out to make room.
+        self.outer_y, gap = {}, {}
+        for kind, sign, base in (("n", -1, 0.0), ("p", 1, self.p_base)):
+            nets = [net for net in self.outer if self.outer[net] == kind]
+            for index, net in enumerate(nets):
+                self.outer_y[net] = snap(base + sign * (0.25 + index * TRACK_PITCH))
+            gap[kind] = snap(0.25 + (len(nets) - 1) * TRACK_PITCH + 0.3) if nets else RAIL_GAP
+        self.track_y.update(self.outer_y)
+        self.bottom = snap(-gap["n"] - RAIL_WIDTH - EDGE)
+        self.top = snap(self.p_base + gap["p"] + RAIL_WIDTH + EDGE)
         left, right = -PORT_REACH, self.length + 0.5
 
         # FINGERS
@@ -315,9 +330,9 @@ class Block:
         # IMPLANTS, WELL AND TAPS
         box(cell, "nsdm", -0.3, -0.125, self.length, n_top + 0.125)
         box(cell, "psdm", -0.3, self.p_base - p_top - 0.125, self.length, self.p_base + 0.125)
-        box(cell, "nwell", -0.5, self.p_base - p_top - 0.2, self.length + 0.2, self.p_base + RAIL_GAP + RAIL_WIDTH + 0.3)
+        box(cell, "nwell", -0.5, self.p_base - p_top - 0.2, self.length + 0.2, self.p_base + gap["p"] + RAIL_WIDTH + 0.3)
         self.rail_y = {}
-        for kind, rail_low, implant in (("n", -RAIL_GAP - RAIL_WIDTH, "psdm"), ("p", self.p_base + RAIL_GAP, "nsdm")):
+        for kind, rail_low, implant in (("n", -gap["n"] - RAIL_WIDTH, "psdm"), ("p", self.p_base + gap["p"], "nsdm")):
             self.rail_y[kind] = (rail_low, rail_low + RAIL_WIDTH)
             middle = snap(rail_low + RAIL_WIDTH / 2)
             box(cell, "met1", left, rail_low, right, rail_low + RAIL_WIDTH)
@@ -351,8 +366,12 @@ class Block:
             box(cell, "met1", x - STUB / 2, low - 0.16, x + STUB / 2, high + 0.16)
 
         # TRACKS
+        outer_spots = {}
+        for stub in stubs:
+            if self.outer.get(stub["net"]) == stub["kind"]:
+                outer_spots.setdefault(stub["net"], set()).add(round(stub["x"], 3))
         for net, y in self.track_y.items():
-            xs = sorted(spots[net])
+            xs = sorted(spots.get(net) or outer_spots[net])
             for x in xs:
                 square(cell, "via1", x, y, 0.15)
             start = left if net in self.ports and net not in self.right_ports else xs[0] - 0.16
@@ -368,9 +387,21 @@ class Block:
                 start = x - 0.16
             box(cell, "met2", start, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
 
+        # EXITS
+        # A track that leaves on met3, up or down across the whole cell, from a via2 on the track.
+        self.bus_x = {}
+        for net, direction in self.exits.items():
+            y = self.track_y[net]
+            x = self.bus_at.get(net, min(spots[net]))
+            square(cell, "via2", x, y, 0.2)
+            box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+            low = self.bottom if direction == "down" else y - 0.165
+            high = self.top if direction == "up" else y + 0.165
+            box(cell, "met3", x - 0.17, low, x + 0.17, high)
+            self.bus_x[net] = x
+
         # BUS STACKS
         # A bus net leaves on met3 across the whole cell: up, down or both ways from its row.
-        self.bus_x = {}
         for net, direction in self.buses.items():
             xs = sorted(spots.get(net, ()))
             if not xs:
@@ -546,8 +577,9 @@ LENGTH = {"a": 0.245, "b": 0.34, "trim": 0.29}
 GAP = 0.6
 LIMITER_X = 53.0  # limiter row's origin, clear of the strips and the source turns
 TURN_X = 47.2  # first met4 turn of the limiter sources, right of the last code line
-# Each pair's n source track sits two below its p source track, so their stubs in one column clear.
-PAIR_TRACKS = {"a_sn": 0, "in": 1, "a_sp": 3, "b_sn": 4, "out_b": 5, "b_sp": 6, "out": 7}
+# The sources run beyond the pair row's fingers, so its channel holds five tracks. Nets that move
+# together sit side by side: node A and out_b fall while in, node B and out rise.
+PAIR_TRACKS = {"node_a": 0, "out_b": 1, "in": 2, "node_b": 3, "out": 4}
 WIDE_SLOT = 0.7  # drain stub to gate stub in the pair row and tap rows, for less Miller charge
 
 
@@ -620,10 +652,14 @@ class Stage:
         # LIMITER SOURCES
         # Each source track runs on right of the pair row, turns on met4 beside the code lines and
         # enters the limiter row on its left.
-        for net in ("a_sn", "a_sp", "b_sn", "b_sp"):
-            turn = pair.track_end[net]
-            x1, y1 = limiters.port_at[net]
-            start, end = self.core_y + pair.track_y[net], self.limiter_y + y1
+        ends = {net: (pair.track_end[net], self.core_y + pair.track_y[net], self.limiter_y + limiters.port_at[net][1])
+                for net in ("a_sn", "a_sp", "b_sn", "b_sp")}
+        for net, (turn, start, end) in ends.items():
+            for other, (other_turn, *levels) in ends.items():
+                if other_turn > turn and min(abs(end - level) for level in levels) < 0.8:
+                    raise ValueError(f"{name}: {net} enters the limiters across the turn of {other}")
+        for net, (turn, start, end) in ends.items():
+            x1 = limiters.port_at[net][0]
             square(cell, "via2", turn, start, 0.2)
             box(cell, "met2", turn - 0.185, start - 0.14, turn + 0.185, start + 0.14)
             for level in (start, end):
@@ -763,10 +799,10 @@ def build():
     core_devices = sorted([device for device in stage_devices if not device["name"].startswith(("xf", "xtrim"))],
                           key=core_order)
     sources = ["a_sn", "a_sp", "b_sn", "b_sp"]
-    turns = {net: snap(TURN_X + index * 0.9) for index, net in enumerate(sources)}
+    turns = {net: snap(TURN_X + index * 0.9) for index, net in enumerate(["a_sn", "b_sn", "a_sp", "b_sp"])}
     pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
-                 ["in", "out"], {"node_a": "up", "node_b": "down"}, slot=WIDE_SLOT, split_sources=True,
-                 track_end=turns, track_at=PAIR_TRACKS)
+                 ["in", "out"], slot=WIDE_SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
+                 outer={"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}, exits={"node_a": "up", "node_b": "down"})
     limiter_devices = [device for device in core_devices if core_order(device) >= 4]
     band_buses = {f"band_{k}": "both" for k in range(9)}
     probe = Block(gdstk.Library("probe"), "probe", limiter_devices, sources, band_buses)

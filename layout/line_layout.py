@@ -436,10 +436,10 @@ class Block:
 
 # UNIT STRIPS
 # A strip is a row of unit transistors under one horizontal poly gate, each unit's source and
-# drain joined on li across the gate. Poly tabs after every fourth unit carry the gate to one met1
+# drain joined on li across the gate. Poly tabs after every eighth unit carry the gate to one met1
 # strap, so a slow node is a short strap rather than a long channel track.
 UNIT_PITCH = 0.72  # 0.42 diffusion and a 0.3 gap that holds a 0.15 poly tab
-TAB_EVERY = 4
+TAB_EVERY = 8
 DIFF_REACH = 0.285  # diffusion past the gate: licon space, licon and enclosure
 PAD_RISE = 0.58  # gate edge to the strap, keeps the poly licon 0.21 from diffusion
 FIRST_UNIT = 1.5  # first unit and first bus line, right of the node exits
@@ -852,7 +852,9 @@ def build():
     # and every pin meets its dummy on one track height.
     ports, body = analog("tap_load.spice", "renquad_tap_load")
     slots = 12
-    tap_load = Block(library, "renquad_tap_load", devices(body), ports, slots=slots, slot=WIDE_SLOT)
+    # The tap pin leaves on the right, next to the stage it hangs on.
+    tap_load = Block(library, "renquad_tap_load", devices(body), [port for port in ports if port != "tap"],
+                     slots=slots, slot=WIDE_SLOT, right_ports=["tap"])
     ports, line_body = analog("line.spice", "renquad_line")
     det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots,
                       track_at={"det": tap_load.order["det"]})
@@ -865,7 +867,7 @@ def build():
     # Every out pad meets the next in pad and its own tap row through the same met4 path.
     connector = -3.3
     gap = 1.0
-    tap_x = snap(connector - gap - tap_load.length - 0.5)
+    tap_x = snap(connector - gap - tap_load.length - PORT_REACH)
     chain = [item for item in stack if item[0] != "driver"]
     names = {"s0": "0", "s1": "90", "s2": "180", "s3": "270", "s4": "360"}
     pad = -PORT_REACH + 0.3
@@ -879,8 +881,9 @@ def build():
         row_y = snap(out_y - tap_load.track_y["tap"])
         rows.append((names[name], row_y))
         top.add(gdstk.Reference(tap_load.cell, (tap_x, row_y)))
-        via_stack(top, tap_x + pad, out_y, "met3", "met4")
-        wire(top, "met4", [(tap_x + pad, out_y), (connector, out_y)])
+        tap_pad = tap_x + tap_load.port_at["tap"][0]
+        via_stack(top, tap_pad, out_y, "met3", "met4")
+        wire(top, "met4", [(tap_pad, out_y), (connector, out_y)])
 
     # TIES OF THE FIXED STAGES
     for name, block, y in chain:

@@ -137,11 +137,13 @@ def test_code_lines_keep_the_unit_pitch():
     assert {round(right - left, 3) for left, right in zip(xs, xs[1:])} == {line_layout.UNIT_PITCH}
 
 
-def test_tabs_sit_at_both_ends_and_after_every_fourth_unit():
-    xs = line_layout.unit_xs(1.0, 9)
+def test_tabs_sit_at_both_ends_and_between_groups_of_units():
+    every = line_layout.TAB_EVERY
+    xs = line_layout.unit_xs(1.0, 2 * every + 1)
     tabs = line_layout.tab_xs(xs)
     assert tabs[0] == pytest.approx(1.0 - 0.36) and tabs[-1] == pytest.approx(xs[-1] + 0.36)
-    assert tabs[1:-1] == [pytest.approx((xs[3] + xs[4]) / 2), pytest.approx((xs[7] + xs[8]) / 2)]
+    assert tabs[1:-1] == [pytest.approx((xs[every - 1] + xs[every]) / 2),
+                          pytest.approx((xs[2 * every - 1] + xs[2 * every]) / 2)]
 
 
 def test_uneven_units_have_no_room_for_a_tab():

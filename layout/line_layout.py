@@ -441,7 +441,7 @@ class Block:
 UNIT_PITCH = 0.72  # 0.42 diffusion and a 0.3 gap that holds a 0.15 poly tab
 TAB_EVERY = 8
 DIFF_REACH = 0.285  # diffusion past the gate: licon space, licon and enclosure
-PAD_RISE = 0.58  # gate edge to the strap, keeps the poly licon 0.21 from diffusion
+PAD_RISE = 0.6  # gate edge to the strap, keeps the poly licon 0.21 from diffusion and the strap off the units' met1
 FIRST_UNIT = 1.5  # first unit and first bus line, right of the node exits
 
 
@@ -492,18 +492,19 @@ class Strip:
         self.centre, self.bars, tabs, all_xs = {}, {}, [], []
         for segment in segments:
             xs, length = segment["xs"], segment["l"]
-            centre = snap(length / 2)
+            centre = snap(length + 0.14)  # over the drain contact, off the gate
             self.centre[segment["name"]] = centre
             all_xs += xs
 
             # UNITS
+            # Source and drain meet on met1 across the gate, which keeps li and the via stack off it.
             for x in xs:
                 box(cell, "diff", x - 0.21, -DIFF_REACH, x + 0.21, length + DIFF_REACH)
                 for y in (-0.14, length + 0.14):
                     square(cell, "licon", x, y, CONTACT)
-                box(cell, "li", x - 0.085, -0.305, x + 0.085, length + 0.305)
-                square(cell, "mcon", x, centre, CONTACT)
-                box(cell, "met1", x - 0.145, centre - 0.16, x + 0.145, centre + 0.16)
+                    box(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+                    square(cell, "mcon", x, y, CONTACT)
+                box(cell, "met1", x - 0.145, -0.285, x + 0.145, length + 0.305)
                 if segment["mode"] == "bus":
                     bus_stack(cell, x, centre)
                 else:

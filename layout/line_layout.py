@@ -581,6 +581,7 @@ TURN_X = 47.2  # first met4 turn of the limiter sources, right of the last code 
 # The sources run beyond the pair row's fingers, so its channel holds five tracks. Nets that move
 # together sit side by side: node A and out_b fall while in, node B and out rise.
 PAIR_TRACKS = {"node_a": 0, "out_b": 1, "in": 2, "node_b": 3, "out": 4}
+TAP_TRACKS = {"tap": 0, "out_b": 1, "out": 2, "det_b": 3, "det": 4, "aux_b": 5, "aux": 6}
 WIDE_SLOT = 0.7  # drain stub to gate stub in the pair row and tap rows, for less Miller charge
 
 
@@ -852,10 +853,11 @@ def build():
     # Each tap row holds the tap load and the dummies of its det and aux pins, with shared rails,
     # and every pin meets its dummy on one track height.
     ports, body = analog("tap_load.spice", "renquad_tap_load")
-    slots = 12
-    # The tap pin leaves on the right, next to the stage it hangs on.
+    # The tap pin leaves on the right, next to the stage it hangs on. Ports on one side sit two
+    # tracks apart, which keeps their pads clear with eight tracks in all.
+    slots = 8
     tap_load = Block(library, "renquad_tap_load", devices(body), [port for port in ports if port != "tap"],
-                     slots=slots, slot=WIDE_SLOT, right_ports=["tap"])
+                     slots=slots, slot=WIDE_SLOT, right_ports=["tap"], track_at=TAP_TRACKS)
     ports, line_body = analog("line.spice", "renquad_line")
     det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots,
                       track_at={"det": tap_load.order["det"]})

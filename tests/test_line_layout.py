@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import gdstk  # noqa: E402
 import line_layout  # noqa: E402
+import net_caps  # noqa: E402
 
 
 def line_ports():
@@ -157,3 +158,58 @@ def test_strip_units_sit_under_their_code_lines(drawn):
     centres = sorted({round((polygon.bounding_box()[0][0] + polygon.bounding_box()[1][0]) / 2, 3)
                       for polygon in strip.polygons if (polygon.layer, polygon.datatype) == (71, 20)})
     assert centres == [pytest.approx(line_layout.line_x(line)) for line in range(32)]
+
+
+# EXTRACTED CAPACITANCE
+EXTRACTED = """* two stages of an extracted line, capacitance only
+X0 xs1_node_a tap0 xs1_a_sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+C0 xs1_node_a vss 2.5f
+C1 xs1_node_a xs1_node_b 1.5f
+C2 xs1_node_b vss 4e-15
+C3 xs2_node_a vss 0.003p
+C4 xs2_node_b xs2_out_b 700a
+""".splitlines()
+
+
+def test_each_net_sums_its_ground_and_coupling_capacitance():
+    total = net_caps.net_capacitance(EXTRACTED)
+    assert total["xs1_node_a"] == pytest.approx(4.0)
+    assert total["xs1_node_b"] == pytest.approx(5.5)
+    assert total["xs2_node_a"] == pytest.approx(3.0)
+    assert total["xs2_node_b"] == pytest.approx(0.7) and total["xs2_out_b"] == pytest.approx(0.7)
+    assert "tap0" not in total
+
+
+def test_capacitance_units():
+    assert net_caps.farads("2.5f") == pytest.approx(2.5e-15)
+    assert net_caps.farads("0.003p") == pytest.approx(3e-15)
+    assert net_caps.farads("4e-15") == pytest.approx(4e-15)
+    assert net_caps.farads("700a") == pytest.approx(7e-16)
+
+
+def test_stage_rows_keep_their_stage():
+    rows = dict(net_caps.stage_table(net_caps.net_capacitance(EXTRACTED), stages=("xs2", "xs1")))
+    assert rows["xs1"]["node_b"] == pytest.approx(5.5) and rows["xs2"]["node_b"] == pytest.approx(0.7)
+    assert rows["xs1"]["out_b"] is None
+
+
+def test_a_stage_with_no_net_fails():
+    with pytest.raises(ValueError):
+        net_caps.stage_table(net_caps.net_capacitance(EXTRACTED), stages=("xs1", "xs3"))
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(ValueError):
+        net_caps.net_capacitance(["C0 xs1_node_a vss two_femto"])
+    with pytest.raises(ValueError):
+        net_caps.net_capacitance(["C0 xs1_node_a vss"])
+
+
+def test_netlist_without_capacitors_fails():
+    with pytest.raises(ValueError):
+        net_caps.net_capacitance(["X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"])
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        net_caps.main(["net_caps.py", str(tmp_path / "absent.spice")])

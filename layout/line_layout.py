@@ -94,17 +94,23 @@ def devices(body):
     return found
 
 
-def fingers(device, merge=False):
+def fingers(device, merge=False, double=False):
     # A merged device is drawn by its total width, m included, so a buffer of 16 minimum
-    # devices becomes a few wide fingers. LVS sees the same parallel sum.
+    # devices becomes a few wide fingers. LVS sees the same parallel sum. A doubled device is
+    # drawn as fingers in pairs that share one drain, when its fingers can stay 0.42 wide.
     total = device["w"] * device["m"] if merge else device["w"]
     copies = 1 if merge else device["m"]
     count = math.ceil(total / WIDEST[device["kind"]] - 1e-9)
+    if double and count % 2 and total / (count + 1) >= 0.42 - 1e-9:
+        count += 1
     width = snap(total / count)
     if abs(width * count - total) > 0.01 * total:
         raise ValueError(f"{device['name']}: {count} fingers of {width} miss w={total}")
-    single = dict(device, w=width, l=snap(device["l"]))
-    return [single] * (count * copies)
+    single = dict(device, w=width, l=snap(device["l"]), double=False)
+    if not double or count < 2:
+        return [single] * (count * copies)
+    pair = dict(single, double=True)
+    return ([pair] * (count // 2) + [single] * (count % 2)) * copies
 
 
 # FINGER CELL
@@ -113,27 +119,32 @@ def fingers(device, merge=False):
 FINGER_CELLS = {}
 
 
-def finger_geometry(width, length, slot=SLOT):
+def finger_geometry(width, length, slot=SLOT, double=False):
     drain = snap(2 * GATE_SPACE + CONTACT + length)
-    return {"s": 0.0, "d": drain, "g": snap(drain + slot), "mid": snap(width / 2),
-            "pad": snap(width + PAD_LOW + PAD_HEIGHT / 2)}
+    last = snap(2 * drain) if double else drain
+    shape = {"s": 0.0, "d": drain, "g": snap(last + slot), "mid": snap(width / 2),
+             "pad": snap(width + PAD_LOW + PAD_HEIGHT / 2)}
+    if double:
+        shape["s2"] = last
+    return shape
 
 
-def finger_cell(library, kind, lvt, width, length, slot=SLOT):
-    key = (id(library), kind, lvt, width, length, slot)
+def finger_cell(library, kind, lvt, width, length, slot=SLOT, double=False):
+    key = (id(library), kind, lvt, width, length, slot, double)
     if key in FINGER_CELLS:
         return FINGER_CELLS[key]
-    wide = "" if slot == SLOT else f"_s{int(round(slot * 1000))}"
+    wide = ("" if slot == SLOT else f"_s{int(round(slot * 1000))}") + ("_x2" if double else "")
     cell = gdstk.Cell(f"finger_{kind}{'lvt' if lvt else ''}_w{int(round(width * 1000))}_l{int(round(length * 1000))}{wide}")
-    shape = finger_geometry(width, length, slot)
+    shape = finger_geometry(width, length, slot, double)
     drain, gate, pad = shape["d"], shape["g"], shape["pad"]
+    contacts = (0.0, drain, shape["s2"]) if double else (0.0, drain)
 
     # DIFFUSION AND CONTACTS
-    box(cell, "diff", -CONTACT / 2 - DIFF_ENCLOSURE, 0, drain + CONTACT / 2 + DIFF_ENCLOSURE, width)
+    box(cell, "diff", -CONTACT / 2 - DIFF_ENCLOSURE, 0, contacts[-1] + CONTACT / 2 + DIFF_ENCLOSURE, width)
     count = int((width - 2 * DIFF_ENCLOSURE - CONTACT) / 0.34 + 1e-6) + 1
     span = CONTACT + (count - 1) * 0.34
     first = snap((width - span) / 2)
-    for x in (0.0, drain):
+    for x in contacts:
         for index in range(count):
             square(cell, "licon", x, first + CONTACT / 2 + index * 0.34, CONTACT)
         box(cell, "li", x - CONTACT / 2, first - 0.085, x + CONTACT / 2, first + span + 0.085)
@@ -142,7 +153,8 @@ def finger_cell(library, kind, lvt, width, length, slot=SLOT):
 
     # GATE
     left = snap(GATE_SPACE + CONTACT / 2)
-    box(cell, "poly", left, -0.13, left + length, width + PAD_LOW)
+    for start in contacts[:-1]:
+        box(cell, "poly", start + left, -0.13, start + left + length, width + PAD_LOW)
     box(cell, "poly", left, width + PAD_LOW, gate + 0.135, width + PAD_LOW + PAD_HEIGHT)
     square(cell, "licon", gate, pad, CONTACT)
     square(cell, "npc", gate, pad, CONTACT + 0.2)
@@ -159,13 +171,13 @@ def finger_cell(library, kind, lvt, width, length, slot=SLOT):
 # COLUMNS
 # A column holds an n finger, a p finger or an inverter pair that shares gate and drain. Every
 # terminal leaves on a met1 stub: to its own rail when it sits on that rail, else to the channel.
-def columns(device_list, rails, merged=(), split_sources=False):
+def columns(device_list, rails, merged=(), split_sources=False, double=False):
     # An n finger shares a column with a p finger of the same gate and drain: an inverter with its
     # sources on the rails, or with split_sources a pair whose sources are two channel nets. The
     # latter needs the n source's track below the p source's, which Block checks.
     pending = []
     for device in device_list:
-        pending.extend((device, finger) for finger in fingers(device, device["name"] in merged))
+        pending.extend((device, finger) for finger in fingers(device, device["name"] in merged, double))
     result, used = [], set()
     for index, (device, finger) in enumerate(pending):
         if index in used:
@@ -178,8 +190,8 @@ def columns(device_list, rails, merged=(), split_sources=False):
                 if other in used or candidate["kind"] != "p":
                     continue
                 source = candidate["s"] if split and candidate["s"] not in rails.values() else rails["p"]
-                if (candidate["g"], candidate["d"], candidate["s"], candidate["l"]) == (
-                        finger["g"], finger["d"], source, finger["l"]):
+                if (candidate["g"], candidate["d"], candidate["s"], candidate["l"], candidate["double"]) == (
+                        finger["g"], finger["d"], source, finger["l"], finger["double"]):
                     partner = other
                     break
         used.add(index)
@@ -193,7 +205,8 @@ def columns(device_list, rails, merged=(), split_sources=False):
 
 def column_width(column, slot=SLOT):
     length = max(finger["l"] for finger in column.values())
-    return snap(finger_geometry(1, length, slot)["g"] + slot)
+    double = any(finger.get("double") for finger in column.values())
+    return snap(finger_geometry(1, length, slot, double)["g"] + slot)
 
 
 class Block:
@@ -201,14 +214,14 @@ class Block:
 
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
                  merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None,
-                 outer=None, exits=None):
+                 outer=None, exits=None, double=False):
         self.library, self.name, self.slot = library, name, slot
         self.outer = dict(outer or {})  # net to row: tracks beyond that row, between it and its rail
         self.exits = dict(exits or {})  # net to direction: a channel track that leaves on met3
         self.right_ports = set(right_ports)
         self.track_end = dict(track_end or {})
         self.rails = {"n": "vss", "p": "vdd"}
-        self.columns = columns(device_list, self.rails, merged, split_sources)
+        self.columns = columns(device_list, self.rails, merged, split_sources, double)
         self.bus_at = dict(bus_at or {})
         self.ports = [port for port in list(ports) + list(right_ports) if port not in self.rails.values()]
         self.buses = dict(buses)
@@ -264,9 +277,9 @@ class Block:
         found = []
         for column, origin in zip(self.columns, self.origins):
             for kind, finger in column.items():
-                shape = finger_geometry(finger["w"], finger["l"], self.slot)
-                for slot in "sdg":
-                    net = finger[slot]
+                shape = finger_geometry(finger["w"], finger["l"], self.slot, finger.get("double", False))
+                for slot in [name for name in ("s", "d", "g", "s2") if name in shape]:
+                    net = finger[slot[0]]
                     found.append({"x": origin + shape[slot], "net": net, "kind": kind, "finger": finger,
                                   "rail": net == self.rails[kind], "y": shape["mid" if slot != "g" else "pad"]})
         return found
@@ -321,7 +334,8 @@ class Block:
         # FINGERS
         for column, origin in zip(self.columns, self.origins):
             for kind, finger in column.items():
-                reference = finger_cell(self.library, kind, finger["lvt"], finger["w"], finger["l"], self.slot)
+                reference = finger_cell(self.library, kind, finger["lvt"], finger["w"], finger["l"], self.slot,
+                                        finger.get("double", False))
                 if kind == "n":
                     cell.add(gdstk.Reference(reference, (origin, 0)))
                 else:
@@ -643,11 +657,13 @@ class Stage:
 
         # PAIR RAILS
         # The pair row's rails step onto the limiter row's rails in the gap between them.
+        # The vdd rail also runs on under half cell A's upper units, where a fixed stage ties them.
         for kind, x in (("n", pair.length + 1.0), ("p", pair.length + 1.8)):
             low, high = pair.rail_y[kind]
             to_low, to_high = limiters.rail_y[kind]
             start, level = self.core_y + low, self.limiter_y + to_low
-            box(cell, "met1", pair.length, start, x + RAIL_WIDTH / 2, start + RAIL_WIDTH)
+            end = max(x + RAIL_WIDTH / 2, a_xs[16] + 0.5) if kind == "p" else x + RAIL_WIDTH / 2
+            box(cell, "met1", pair.length, start, end, start + RAIL_WIDTH)
             box(cell, "met1", x - RAIL_WIDTH / 2, min(start, level), x + RAIL_WIDTH / 2, max(start, level) + RAIL_WIDTH)
             box(cell, "met1", x - RAIL_WIDTH / 2, level, LIMITER_X - PORT_REACH + 0.1, level + RAIL_WIDTH)
 
@@ -804,7 +820,8 @@ def build():
     turns = {net: snap(TURN_X + index * 0.9) for index, net in enumerate(["a_sn", "b_sn", "a_sp", "b_sp"])}
     pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
                  ["in", "out"], slot=WIDE_SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
-                 outer={"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}, exits={"node_a": "up", "node_b": "down"})
+                 outer={"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}, exits={"node_a": "up", "node_b": "down"},
+                 double=True)
     limiter_devices = [device for device in core_devices if core_order(device) >= 4]
     band_buses = {f"band_{k}": "both" for k in range(9)}
     probe = Block(gdstk.Library("probe"), "probe", limiter_devices, sources, band_buses)

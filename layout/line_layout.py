@@ -214,10 +214,11 @@ class Block:
 
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
                  merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None,
-                 outer=None, exits=None, double=False):
+                 outer=None, exits=None, double=False, hug=False):
         self.library, self.name, self.slot = library, name, slot
         self.outer = dict(outer or {})  # net to row: tracks beyond that row, between it and its rail
         self.exits = dict(exits or {})  # net to direction: a channel track that leaves on met3
+        self.hug = hug  # fingers sit against the channel, so a narrow finger's stubs stay short
         self.right_ports = set(right_ports)
         self.track_end = dict(track_end or {})
         self.rails = {"n": "vss", "p": "vdd"}
@@ -272,6 +273,9 @@ class Block:
                 raise ValueError(f"{self.name}: {count} track slots, {self.slots} allowed")
             count = self.slots
         return order, count
+
+    def lift(self, finger):
+        return snap(WIDEST[finger["kind"]] - finger["w"]) if self.hug else 0.0
 
     def stubs(self):
         found = []
@@ -337,9 +341,9 @@ class Block:
                 reference = finger_cell(self.library, kind, finger["lvt"], finger["w"], finger["l"], self.slot,
                                         finger.get("double", False))
                 if kind == "n":
-                    cell.add(gdstk.Reference(reference, (origin, 0)))
+                    cell.add(gdstk.Reference(reference, (origin, self.lift(finger))))
                 else:
-                    cell.add(gdstk.Reference(reference, (origin, self.p_base), x_reflection=True))
+                    cell.add(gdstk.Reference(reference, (origin, self.p_base - self.lift(finger)), x_reflection=True))
 
         # IMPLANTS, WELL AND TAPS
         box(cell, "nsdm", -0.3, -0.125, self.length, n_top + 0.125)
@@ -365,7 +369,8 @@ class Block:
         reach = {}
         for stub in stubs:
             kind = stub["kind"]
-            y = stub["y"] if kind == "n" else self.p_base - stub["y"]
+            lift = self.lift(stub["finger"])
+            y = lift + stub["y"] if kind == "n" else self.p_base - lift - stub["y"]
             if stub["rail"]:
                 target = sum(self.rail_y[kind]) / 2
             elif stub["net"] in self.track_y:
@@ -821,7 +826,7 @@ def build():
     pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
                  ["in", "out"], slot=WIDE_SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
                  outer={"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}, exits={"node_a": "up", "node_b": "down"},
-                 double=True)
+                 double=True, hug=True)
     limiter_devices = [device for device in core_devices if core_order(device) >= 4]
     band_buses = {f"band_{k}": "both" for k in range(9)}
     probe = Block(gdstk.Library("probe"), "probe", limiter_devices, sources, band_buses)
@@ -874,7 +879,7 @@ def build():
     # tracks apart, which keeps their pads clear with eight tracks in all.
     slots = 8
     tap_load = Block(library, "renquad_tap_load", devices(body), [port for port in ports if port != "tap"],
-                     slots=slots, slot=WIDE_SLOT, right_ports=["tap"], track_at=TAP_TRACKS)
+                     slots=slots, slot=WIDE_SLOT, right_ports=["tap"], track_at=TAP_TRACKS, hug=True)
     ports, line_body = analog("line.spice", "renquad_line")
     det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots,
                       track_at={"det": tap_load.order["det"]})

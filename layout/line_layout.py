@@ -214,7 +214,7 @@ class Block:
 
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
                  merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None,
-                 outer=None, exits=None, double=False, hug=False):
+                 outer=None, exits=None, double=False, hug=False, fit=False):
         self.library, self.name, self.slot = library, name, slot
         self.outer = dict(outer or {})  # net to row: tracks beyond that row, between it and its rail
         self.exits = dict(exits or {})  # net to direction: a channel track that leaves on met3
@@ -223,6 +223,12 @@ class Block:
         self.track_end = dict(track_end or {})
         self.rails = {"n": "vss", "p": "vdd"}
         self.columns = columns(device_list, self.rails, merged, split_sources, double)
+        # Row heights: the widest finger allowed, or with fit the widest one drawn.
+        self.row = dict(WIDEST)
+        if fit:
+            for kind in "np":
+                drawn = [column[kind]["w"] for column in self.columns if kind in column]
+                self.row[kind] = max(drawn) if drawn else WIDEST[kind]
         self.bus_at = dict(bus_at or {})
         self.ports = [port for port in list(ports) + list(right_ports) if port not in self.rails.values()]
         self.buses = dict(buses)
@@ -275,7 +281,7 @@ class Block:
         return order, count
 
     def lift(self, finger):
-        return snap(WIDEST[finger["kind"]] - finger["w"]) if self.hug else 0.0
+        return snap(self.row[finger["kind"]] - finger["w"]) if self.hug else 0.0
 
     def stubs(self):
         found = []
@@ -309,7 +315,7 @@ class Block:
                 if order[high] - order[low] < 2:
                     raise ValueError(f"{self.name}: track of {low} not two below {high}")
         bus_rows = sorted({direction for direction in self.buses.values()})
-        n_top = WIDEST["n"]
+        n_top = self.row["n"]
         channel_low = snap(n_top + PAD_LOW + PAD_HEIGHT + 0.3)
         self.track_y = {net: snap(channel_low + 0.2 + index * TRACK_PITCH) for net, index in order.items()}
         row_y = snap(channel_low + count * TRACK_PITCH + BUS_ROW / 2)
@@ -319,7 +325,7 @@ class Block:
                 self.bus_y[direction] = row_y
                 row_y = snap(row_y + BUS_ROW)
         channel_high = snap(row_y - BUS_ROW / 2 + 0.2)
-        p_top = WIDEST["p"]
+        p_top = self.row["p"]
         self.p_base = snap(channel_high + 0.3 + PAD_LOW + PAD_HEIGHT + p_top)
 
         # OUTER TRACKS
@@ -396,6 +402,7 @@ class Block:
             start = left if net in self.ports and net not in self.right_ports else xs[0] - 0.16
             end = self.length + PORT_REACH if net in self.right_ports else xs[-1] + 0.16
             end = max(end, self.track_end.get(net, end))
+            start = min(start, self.track_end.get(net, start))
             if net in self.rails.values():
                 # A gate tied to the other row's rail reaches it on met1 left of the first column.
                 kind = "n" if net == self.rails["n"] else "p"
@@ -460,7 +467,7 @@ class Block:
 UNIT_PITCH = 0.72  # 0.42 diffusion and a 0.3 gap that holds a 0.15 poly tab
 TAB_EVERY = 8
 DIFF_REACH = 0.285  # diffusion past the gate: licon space, licon and enclosure
-PAD_RISE = 0.6  # gate edge to the strap, keeps the poly licon 0.21 from diffusion and the strap off the units' met1
+PAD_RISE = 1.0  # gate edge to the strap, keeps the poly licon clear of diffusion and the strap 0.5 from unit met1
 FIRST_UNIT = 1.5  # first unit and first bus line, right of the node exits
 
 
@@ -673,24 +680,23 @@ class Stage:
             box(cell, "met1", x - RAIL_WIDTH / 2, level, LIMITER_X - PORT_REACH + 0.1, level + RAIL_WIDTH)
 
         # LIMITER SOURCES
-        # Each source track runs on right of the pair row, turns on met4 beside the code lines and
-        # enters the limiter row on its left.
-        ends = {net: (pair.track_end[net], self.core_y + pair.track_y[net], self.limiter_y + limiters.port_at[net][1])
+        # Each source runs on a track beyond the fingers of both rows, the pair row's to its right
+        # and the limiter row's to its left, and the two meet on met4 beside the code lines.
+        ends = {net: (pair.track_end[net], self.core_y + pair.track_y[net], self.limiter_y + limiters.track_y[net])
                 for net in ("a_sn", "a_sp", "b_sn", "b_sp")}
+        levels = sorted(level for _, *pair_levels in ends.values() for level in pair_levels)
+        if min(high - low for low, high in zip(levels, levels[1:])) < TRACK_PITCH - 1e-6:
+            raise ValueError(f"{name}: source tracks closer than one track pitch")
         for net, (turn, start, end) in ends.items():
-            for other, (other_turn, *levels) in ends.items():
-                if other_turn > turn and min(abs(end - level) for level in levels) < 0.8:
-                    raise ValueError(f"{name}: {net} enters the limiters across the turn of {other}")
-        for net, (turn, start, end) in ends.items():
-            x1 = limiters.port_at[net][0]
-            square(cell, "via2", turn, start, 0.2)
-            box(cell, "met2", turn - 0.185, start - 0.14, turn + 0.185, start + 0.14)
+            if abs(LIMITER_X + limiters.track_end[net] - turn) > 1e-6:
+                raise ValueError(f"{name}: {net} turns at {turn} in the pair row, elsewhere in the limiter row")
             for level in (start, end):
+                square(cell, "via2", turn, level, 0.2)
+                box(cell, "met2", turn - 0.185, level - 0.14, turn + 0.185, level + 0.14)
                 square(cell, "met3", turn, level, 0.5)
                 square(cell, "via3", turn, level, 0.2)
                 square(cell, "met4", turn, level, 0.5)
             wire(cell, "met4", [(turn, start), (turn, end)], width=0.34)
-            wire(cell, "met3", [(turn, end), (LIMITER_X + x1, end)], width=0.34)
 
         # SLOW NODES
         # Each node leaves the pair row on met3 and lands on its strip's strap.
@@ -823,15 +829,16 @@ def build():
                           key=core_order)
     sources = ["a_sn", "a_sp", "b_sn", "b_sp"]
     turns = {net: snap(TURN_X + index * 0.9) for index, net in enumerate(["a_sn", "b_sn", "a_sp", "b_sp"])}
+    outer = {"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}
     pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
                  ["in", "out"], slot=WIDE_SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
-                 outer={"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}, exits={"node_a": "up", "node_b": "down"},
-                 double=True, hug=True)
+                 outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True)
     limiter_devices = [device for device in core_devices if core_order(device) >= 4]
     band_buses = {f"band_{k}": "both" for k in range(9)}
-    probe = Block(gdstk.Library("probe"), "probe", limiter_devices, sources, band_buses)
+    probe = Block(gdstk.Library("probe"), "probe", limiter_devices, [], band_buses)
     band_start = snap(probe.named["xben0_n"] + 1.0)
-    limiters = Block(library, "renquad_limiters", limiter_devices, sources, band_buses, {"xben0_n": band_start})
+    limiters = Block(library, "renquad_limiters", limiter_devices, [], band_buses, {"xben0_n": band_start},
+                     outer=outer, track_end={net: snap(turns[net] - LIMITER_X) for net in sources})
 
     # TRIM BUFFERS
     # Each bit's buffer sits under its group of trim units and meets it on met3.
@@ -843,9 +850,11 @@ def build():
         bit = net[-1]
         trim_anchors[f"xtrim{bit}_bn"] = snap(trim_xs[first] - finger_geometry(1, 0.15)["d"])
         trim_at[net] = trim_xs[first]
-    trim = Block(library, "renquad_trim_buffers", trim_devices, [f"trim_{k}" for k in range(5)],
+    # Trim ports alternate between the two ends, so each takes one track.
+    trim = Block(library, "renquad_trim_buffers", trim_devices, ["trim_0", "trim_2", "trim_4"],
                  {net: "up" for _, _, net in TRIM_GROUPS}, trim_anchors,
-                 merged={device["name"] for device in trim_devices}, bus_at=trim_at)
+                 merged={device["name"] for device in trim_devices}, bus_at=trim_at, right_ports=["trim_1", "trim_3"],
+                 track_at={f"trim_{k}": k for k in range(5)}, fit=True)
     stage = Stage(library, "renquad_stage", pair, limiters, trim)
     fixed = Stage(library, "renquad_fixed_stage", pair, limiters, trim, fixed=True)
     for block in (stage, fixed):
@@ -987,7 +996,8 @@ def build():
         label(top, f"fine_{line_unit(line)}", "met3", line_x(line), 0.4)
     for index, (name, block, y) in enumerate(chain[1:5], start=1):
         for k in range(5):
-            label(top, f"trim{index}_{k}", "met3", pad, y + block.trim_y + trim.track_y[f"trim_{k}"])
+            x, level = trim.port_at[f"trim_{k}"]
+            label(top, f"trim{index}_{k}", "met3", x, y + block.trim_y + level)
     for tap, row_y in rows:
         if tap != "360":
             label(top, f"clk{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["out"])

@@ -884,10 +884,12 @@ def build():
     # Each tap row holds the tap load and the dummies of its det and aux pins, with shared rails,
     # and every pin meets its dummy on one track height.
     ports, body = analog("tap_load.spice", "renquad_tap_load")
-    # The tap pin leaves on the right, next to the stage it hangs on. Ports on one side sit two
-    # tracks apart, which keeps their pads clear with eight tracks in all.
+    # The tap pin leaves on the right, next to the stage it hangs on, and the first buffer of each
+    # pin sits at that end, so the tap net is short. Ports on one side sit two tracks apart, which
+    # keeps their pads clear with eight tracks in all.
     slots = 8
-    tap_load = Block(library, "renquad_tap_load", devices(body), [port for port in ports if port != "tap"],
+    ordered = sorted(devices(body), key=lambda device: device["name"].endswith("1"))
+    tap_load = Block(library, "renquad_tap_load", ordered, [port for port in ports if port != "tap"],
                      slots=slots, slot=WIDE_SLOT, right_ports=["tap"], track_at=TAP_TRACKS, hug=True)
     ports, line_body = analog("line.spice", "renquad_line")
     det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots,

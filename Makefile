@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/renquad.toml
 SIM := build/signoff/renquad.sim
 
-.PHONY: deps test ci signoff layout layout-plot loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart quad plots clean
+.PHONY: deps test ci signoff layout layout-plot line-drawn-ends loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart quad plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +24,17 @@ layout: deps
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/layout/renquad_line.gds doc/layout.png
+
+# Band 0 code 0 through signoff at each corner, then band 9 code 63 on the same extracted netlist,
+# outside sign-off, one corner at a time.
+line-drawn-ends: layout
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim signoff/renquad_line.toml line --corner $$corner --out build/signoff/line.$$corner || exit 1; \
+	  run=$(abspath build/signoff)/line.$$corner; \
+	  SPICE_USERINIT_DIR=$$run/spice SIGNOFF_HEADER=$$run/spec/line/$$corner/header.spice \
+	    SIGNOFF_NETLIST=$$run/spec/line/$$corner/cells.spice SIGNOFF_DIR=$$run/slow_end SIGNOFF_CORNER=$$corner \
+	    $(PYTHON) benches/line_drawn.py --band 9 --code 63 || exit 1; \
+	done
 
 # CLOSED LOOP AT TYPICAL
 loop: deps

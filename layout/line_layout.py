@@ -746,7 +746,7 @@ class Stage:
 class Driver:
     """Two rows of code drivers, each under its own code line, the lines leaving on met4 at the top."""
 
-    def __init__(self, library, body, ports):
+    def __init__(self, library, body):
         self.cell = gdstk.Cell("renquad_code_driver")
         cell = self.cell
         found = {device["name"]: device for device in devices(body)}
@@ -861,8 +861,8 @@ def build():
         library.add(block.cell)
 
     # CODE DRIVER
-    ports, body = analog("code_driver.spice", "renquad_code_driver")
-    driver = Driver(library, body, ports)
+    _, body = analog("code_driver.spice", "renquad_code_driver")
+    driver = Driver(library, body)
 
     # STACK
     stack, y = [], 0.0

@@ -1,63 +1,75 @@
-# First drawn line: clean DRC, a slow extracted line
+# Drawn line: unit strips, a short pair row, a slow drawn line at ss
 
-layout/line_layout.py draws renquad_line with gdstk from the device lines of analog/line.spice, stage.spice, fixed_stage.spice, code_driver.spice and tap_load.spice, so every size comes from the schematic. `make layout` writes build/layout/renquad_line.gds. doc/layout.png is generated from that GDS by layout/plot_layout.py (matplotlib).
+layout/line_layout.py draws renquad_line with gdstk from the device lines of analog/line.spice, stage.spice, fixed_stage.spice, code_driver.spice and tap_load.spice, so every size comes from the schematic. `make layout` writes build/layout/renquad_line.gds, and doc/layout.png is generated from that GDS by layout/plot_layout.py. The floorplan was redrawn for release 0.3 because the first one made the slow nodes long tracks. The attempts, their figures and the failures met on the way are in doc/notes/layout-line-floorplan.md.
 
 ## What is drawn
 
-Every cell is a row of n fingers under a met2 channel under a row of p fingers, with a ptap and vss rail below and an ntap and vdd rail above. Each finger is one drawn cell a size, placed as a gdstk reference, with its gate contact facing the channel. A device wider than 2 um (n) or 4 um (p) is split into equal fingers, and `m` gives one finger a unit. An inverter pair that shares gate and drain with its source on the rails stands in one column. Each terminal leaves on a met1 stub, to its own rail or to the met2 track of its net. Ports end at the cell's left edge in a via2 under a met3 pad.
+The logic cells (limiters, band and trim buffers, code drivers, tap loads, dummies) are rows of n fingers under a met2 channel under a row of p fingers, with a ptap and vss rail below and an ntap and vdd rail above. Each finger is one drawn cell a size, placed as a gdstk reference. A device wider than 2 um (n) or 4 um (p) is split into equal fingers, and `m` gives one finger a unit.
 
-- The stage (S1 to S4) is drawn once and stacked four times in one orientation. Its 63 fine units sit at one pitch of 1.56 um, and the code driver's columns sit under them, so each unit net runs straight up on met3 from the driver through S0 and S1 to S4. The trim buffers sit beside the trim units, and the band buffers at the far end, where the nine band lines run on met3 across all six stages.
-- S0 and the tail are one drawn fixed stage. Its lower and upper ports are tied to the rails on met1 in the top cell (S0 to vss and vdd, the tail to vdd).
-- The tap load is drawn once and placed five times, each in a tap row left of its stage at the height of that stage's out track. The det and aux dummies of tap90 to tap270, the aux360 dummy and the 25 fF MIM of out360 sit in the same row, with their pins on the tap load's track heights, so each pin runs straight on met4. The dummies are transistors, as in analog/line.spice.
-- Each stage's out pad meets the next stage's in pad and its own tap load through one met4 path of the same shape, so the wire from each stage to its tap load is equal.
-- Port labels (all 103 of renquad_line) sit on met1, met2 or met3 in the top cell. vdd and vss are joined by met2 straps on both sides and met1 straps under the driver.
+A stage is, from the bottom:
 
-Gate lengths and finger widths are rounded to the 5 nm grid (l = 0.469 is drawn 0.47, a 23.47 um band cell as six fingers of 3.91 um). Every size stays within the 1% that LVS allows.
+- the trim buffers (a vdd tie rail in a fixed stage). Each bit's buffer is drawn by its total width and sits under its own group of trim units, which it meets on met3. The trim ports alternate between the two ends of the row.
+- half cell B's strip row: the 31 trim units and the 31 fine units of node B.
+- the pair row and, to its right, the limiter row. The pair row holds both input pairs and both output inverters in four columns of finger pairs that share a drain. Its channel holds five tracks (node A, out_b, in, node B, out). The limiter sources run on tracks beyond the fingers of both rows and meet on met4 turns right of the code lines. The limiter row also holds the band buffers, whose nine met3 lines run straight across all six stages.
+- half cell A's strip of 32 fine units.
 
-The block is 377 by 195 um (73,546 um² by signoff).
+A strip is a row of unit transistors at a pitch of 0.72 um under one horizontal poly gate. Each unit's source and drain meet on met1 across the gate, and the gate runs up on poly tabs at both ends and after every eighth unit to one met1 strap, 1.0 um from the gate. Node A and node B leave the pair row on met3 from their own tracks and land on their strip's strap.
+
+The code lines are 63 straight met4 lines at the unit pitch, from the code driver up to the last stage that holds their unit. Lines 0 to 31 carry half cell A's units (even positions) and lines 32 to 62 half cell B's (odd positions). Each unit sits under its line, with its via stack over its drain contact. The code driver is two rows under the lines, even lines in the lower row and odd lines in the upper one, so a row's fine inputs (down on met3) and unit outputs (up on met3, then met4) keep 0.72 um from the other row's lines.
+
+S0 and the tail are one drawn fixed stage with the same rows. Its unit groups are met2 bars, tied in the top cell to the rails (S0's lower groups to vss, all others to vdd). The four line stages are one drawn cell in one orientation. The tap load is drawn once and placed five times, each in a tap row left of its stage at the height of that stage's out track, with its tap pin on its right end next to the stage and its first buffers beside that pin. Each stage's out pad meets the next stage's in pad and its own tap load through one met4 path of the same shape. Port labels (all 103 of renquad_line) sit on met1, met2 or met3 in the top cell.
+
+The block is 68,571 um² by signoff.
 
 ## DRC and LVS
 
-`signoff run signoff/renquad_line.toml --only lock,drc,lvs` gives zero DRC errors in Magic and in the kit's KLayout deck. LVS fails before netgen runs, because the schematic still holds 106 ideal capacitors (the wire estimates of line, stage, fixed stage and tap load), which signoff refuses. We ran the same match on copies of the five files without those capacitors (in build/, not committed). It matches: 1066 devices and 103 ports. The analog files are not ours to change, and renquad.toml still simulates the schematic with its wire estimates, so the estimates stay until the loop moves to the drawn line.
-
-The DRC rules met while drawing, and their fixes in the script:
-
-| Rule | Cause | Fix |
-|---|---|---|
-| li.5 | the tap strip's li ended 0.02 um past its last licon | li runs 0.08 um past the end licons |
-| m2.2, m3.6 | port pads staggered across neighbouring tracks | a port takes two track slots, pads are 0.5 um squares in one column |
-| licon.9 + psdm.5a | poly contact 0.23 um from p diffusion | the gate contact sits 0.47 um from the drain |
-| ct.4 | mcons past the end of the tap li | mcons placed from the li length |
-| lvtn.2 | 0.28 um between the lvtn of neighbouring lvt fingers | lvtn of a finger reaches its neighbour's |
-| via.5a | stubs ended 0.07 um past a via1 | stubs end 0.085 um past their via |
-| met1.2 | rail ties 0.3 um apart | ties 0.45 um apart |
-
-The first LVS runs also found two opens: the base limiters' gates on the other row's rail had a track that reached no rail, and the tap360 row's rails ended short of its strap. Both are fixed.
+`signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck. LVS of the real schematic still fails before netgen runs, because the schematic holds 106 wire-estimate capacitors, which signoff refuses as ideal elements. The same match on copies of the five analog files without those capacitors (in build/, not committed) matches: 1167 devices after parallel merging, 374 nets, 103 ports.
 
 ## Extracted delay
 
-The bench `line` (benches/line_drawn.py) runs line_sweep.py's deck on the extracted renquad_line at band 0 code 0, with the blocks bench's source and loads. Its window holds four times the schematic's expected delay, because the first run (window of 1.2 times) saw 3 tap0 and 1 tap360 edges.
+The bench `line` (benches/line_drawn.py) runs line_sweep.py's deck on the extracted renquad_line at band 0 code 0. `benches/line_drawn.py --band 9 --code 63` runs the slow end on the same extracted netlist outside sign-off (`make line-drawn-ends` runs both ends at the three corners). Magic's extraction is capacitance only and gives the same netlist at every corner.
 
-| Corner | Extracted (ns) | Schematic, run cifinal (ns) | Limit (ns) | CPU minutes | Run |
-|---|---|---|---|---|---|
-| tt | 2.856 | 0.824 | 1.25 | 0.74 | sim_line_tt2 |
-| ss | 3.659 | 1.067 | 1.25 | 0.91 | sim_line_ss |
-| ff | 2.231 | 0.635 | 1.25 | 0.74 | sim_line_ff |
+| Corner | Band 0 code 0 (ns) | Schematic | Ratio | Band 9 code 63 (ns) | Schematic | Ratio |
+|---|---|---|---|---|---|---|
+| tt | 1.107 | 0.824 | 1.34 | 4.285 | 4.15 | 1.03 |
+| ss | 1.428 | 1.067 | 1.34 | 5.829 | 5.64 | 1.03 |
+| ff | 0.857 | 0.635 | 1.35 | 3.114 | 3.07 | 1.01 |
 
-The row line_min_drawn fails at every corner, by the layout and not the model. At tt, S1 alone takes 0.72 ns from tap0 to tap90 against about 0.2 ns on the schematic. The extracted capacitance (to ground and to other nets) at tt explains it:
+The runs are fp12_tt, fp12_ss and fp12_ff (0.42, 0.40 and 0.32 CPU minutes) and the slow end on their netlists (0.64, 0.75 and 0.53 CPU minutes). The schematic figures are from run ci17. line_min_drawn (at most 1.25 ns) is met at tt and ff and missed at ss by 0.18 ns.
 
-| Net of S1 | Extracted (fF) | Schematic wire estimate (fF) |
+## Extracted capacitance
+
+Capacitance of each stage's nets (to ground and to other nets, fF) in run fp12_tt, from `python3 layout/net_caps.py` on the extracted netlist, against the schematic's wire estimates and the first floorplan's S1:
+
+| Net | S0 | S1 | S2 | S3 | S4 | Tail | Estimate | First floorplan, S1 |
+|---|---|---|---|---|---|---|---|---|
+| node_a | 11.9 | 11.8 | 11.8 | 11.8 | 11.8 | 11.5 | 3 | 87 |
+| node_b | 18.3 | 18.3 | 18.3 | 18.3 | 18.1 | 16.8 | 3 | 161 |
+| a_sn | 21.6 | 21.6 | 21.6 | 21.6 | 21.1 | 20.7 | none | 17 |
+| a_sp | 29.9 | 29.9 | 29.9 | 29.9 | 29.6 | 29.2 | none | 92 |
+| b_sn | 30.2 | 30.2 | 30.2 | 30.2 | 29.9 | 29.5 | none | 34 |
+| b_sp | 39.4 | 39.4 | 39.4 | 39.4 | 39.2 | 38.8 | none | 105 |
+| out_b | 3.2 | 3.2 | 3.2 | 3.2 | 3.2 | 3.0 | 1 | 15 |
+| output tap | 13.7 | 13.8 | 13.8 | 13.8 | 13.7 | 3.1 | none | 48 |
+
+The output tap of S0 is tap0, of S1 tap90 and so on, and the tail's is its unloaded out. The unit nets read 40.6 to 55.4 fF (unit_5 48.8) against the 12 fF estimate, mostly coupling to the neighbouring code lines, which run 0.72 um apart for about 250 um.
+
+Removing groups of capacitors from the extracted netlist shows where the delay goes (runs f12_*, the same deck):
+
+| Removed | tt (ns) | ss (ns) |
 |---|---|---|
-| node_a | 87 | 3 |
-| node_b | 161 | 3 |
-| a_sp, b_sp | 92, 105 | none |
-| tap90 | 48 | none |
-| unit_5 | 48 | 12 |
+| nothing | 1.107 | 1.428 |
+| node_a and node_b of every stage | 0.899 | 1.160 |
+| the tap nets and in | 0.972 | 1.264 |
+| out_b of every stage | 1.037 | 1.334 |
+| every capacitor | 0.770 | 1.001 |
 
-The cause is the floorplan. One row per stage puts the input pairs at one end, the units 115 to 213 um along it and the trim units up to 300 um, so node_a and node_b are met2 tracks of up to 300 um, and every unit adds a met1 gate stub of several um across the channel. The limiter sources a_sp and b_sp run along 40 columns of band cells. We have not yet redrawn it. The fix must keep the slow nodes compact: fold the units into short columns on both sides of the half cells, so that node_a and node_b stay within about 30 um, bring the limiters under their input pair, and put the code bus on met3 and met4 over the units.
+out_b costs the most for each fF, because the small first output inverter drives it. Of node B's 18.3 fF, the strip row with its 45 um strap and two poly gates holds about 11 fF, the pair row about 4 fF and the riser about 2 fF. Node A's strip holds about 6 fF.
 
 ## Not done
 
-- No pex or lef check and no whole `signoff run` of renquad_line.toml. Only lock, drc and lvs (with `--only`) and the bench through `signoff sim` were run.
+- line_min_drawn is missed at ss. Meeting it needs about 40% less parasitic delay than now, and the next steps are in the floorplan note.
+- No pex or lef check and no whole `signoff run` of renquad_line.toml were run. Only lock, drc and lvs (with `--only`) and the bench through `signoff sim` were run.
+- Extraction is capacitance only, so the poly of the strips (about 1.1 kOhm between tabs) and the li of the fingers carry no resistance in these figures.
 - The extracted line is not in the loop, and renquad.toml is unchanged.
-- The extracted netlist lumps the junction area of a net onto one of its devices (Magic's ext2spice), so per-device ad and as differ from the schematic while each net's total stays the same.
+- The extracted netlist lumps the junction area of a net onto one of its devices, and a finger pair shares one drain, so per-device ad and as differ from the schematic.

@@ -27,7 +27,7 @@ def main(gds_path, png_path):
     shapes = {}
     for polygon in top.get_polygons():
         shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
-    figure, axes = plt.subplots(figsize=(12, 6.5), dpi=110)
+    figure, axes = plt.subplots(figsize=(9, 9), dpi=110)
     for spec, name, colour in STYLE:
         polygons = [polygon.points for polygon in shapes.get(spec, [])]
         if polygons:
@@ -40,7 +40,7 @@ def main(gds_path, png_path):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title("renquad_line as drawn by layout/line_layout.py")
-    axes.legend(loc="upper right", fontsize=7, ncol=3)
+    axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7)
     figure.tight_layout()
     figure.savefig(png_path)
 

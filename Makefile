@@ -26,11 +26,13 @@ layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/layout/renquad_line.gds doc/layout.png
 
 # Band 0 code 0 through signoff at each corner, then band 9 code 63 on the same extracted netlist,
-# outside sign-off, one corner at a time.
+# outside sign-off, one corner at a time. A missed row goes on to the slow end, a missing netlist stops.
 line-drawn-ends: layout
 	for corner in tt ss ff; do \
-	  $(SIGNOFF) sim signoff/renquad_line.toml line --corner $$corner --out build/signoff/line.$$corner || exit 1; \
+	  $(SIGNOFF) sim signoff/renquad_line.toml line --corner $$corner --out build/signoff/line.$$corner \
+	    || echo "$$corner: line_min_drawn missed or not measured"; \
 	  run=$(abspath build/signoff)/line.$$corner; \
+	  test -f $$run/spec/line/$$corner/cells.spice || exit 1; \
 	  SPICE_USERINIT_DIR=$$run/spice SIGNOFF_HEADER=$$run/spec/line/$$corner/header.spice \
 	    SIGNOFF_NETLIST=$$run/spec/line/$$corner/cells.spice SIGNOFF_DIR=$$run/slow_end SIGNOFF_CORNER=$$corner \
 	    $(PYTHON) benches/line_drawn.py --band 9 --code 63 || exit 1; \

@@ -4,13 +4,13 @@ layout/line_layout.py draws renquad_line with gdstk from the device lines of ana
 
 ## What is drawn
 
-The logic cells (limiters, band and trim buffers, code drivers, tap loads, dummies) are rows of n fingers under a met2 channel under a row of p fingers, with a ptap and vss rail below and an ntap and vdd rail above. Each finger is one drawn cell a size, placed as a gdstk reference. A device wider than 2 um (n) or 4 um (p) is split into equal fingers, and `m` gives one finger a unit.
+Every cell but the unit strips is a row of n fingers under a met2 channel under a row of p fingers, with a ptap and vss rail below and an ntap and vdd rail above. Each finger is one drawn cell a size, placed as a gdstk reference. A device wider than 2 um (n) or 4 um (p) is split into equal fingers, and `m` gives one finger a unit. The pair row and the tap loads draw their fingers against the channel with 0.7 um between drain and gate stubs, so the stubs of a narrow finger stay short and an inverter's input and output stubs couple less.
 
 A stage is, from the bottom:
 
 - the trim buffers (a vdd tie rail in a fixed stage). Each bit's buffer is drawn by its total width and sits under its own group of trim units, which it meets on met3. The trim ports alternate between the two ends of the row.
 - half cell B's strip row: the 31 trim units and the 31 fine units of node B.
-- the pair row and, to its right, the limiter row. The pair row holds both input pairs and both output inverters in four columns of finger pairs that share a drain. Its channel holds five tracks (node A, out_b, in, node B, out). The limiter sources run on tracks beyond the fingers of both rows and meet on met4 turns right of the code lines. The limiter row also holds the band buffers, whose nine met3 lines run straight across all six stages.
+- the pair row and, to its right, the limiter row. The pair row holds both input pairs and both output inverters in four columns of finger pairs that share a drain, each column an n and a p device of one gate and drain. Its channel holds five tracks (node A, out_b, in, node B, out), with nets that move together side by side. The limiter sources run on tracks beyond the fingers of both rows and meet on met4 turns right of the code lines. The limiter row also holds the band buffers, whose nine met3 lines run straight across all six stages.
 - half cell A's strip of 32 fine units.
 
 A strip is a row of unit transistors at a pitch of 0.72 um under one horizontal poly gate. Each unit's source and drain meet on met1 across the gate, and the gate runs up on poly tabs at both ends and after every eighth unit to one met1 strap, 1.0 um from the gate. Node A and node B leave the pair row on met3 from their own tracks and land on their strip's strap.

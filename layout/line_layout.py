@@ -508,6 +508,33 @@ def bus_stack(cell, x, y):
     box(cell, "met4", x - 0.17, y - 0.25, x + 0.17, y + 0.25)
 
 
+# A unit: source and drain meet on met1 across the gate, which keeps li and the via stack off it.
+# In a stage the via stack reaches the unit's met4 code line; in a fixed stage a met2 bar joins a
+# group of units.
+UNIT_CELLS = {}
+
+
+def unit_cell(library, length, mode):
+    key = (id(library), length, mode)
+    if key in UNIT_CELLS:
+        return UNIT_CELLS[key]
+    cell = gdstk.Cell(f"unit_l{int(round(length * 1000))}_{mode}")
+    centre = snap(length + 0.14)  # over the drain contact, off the gate
+    box(cell, "diff", -0.21, -DIFF_REACH, 0.21, length + DIFF_REACH)
+    for y in (-0.14, length + 0.14):
+        square(cell, "licon", 0, y, CONTACT)
+        box(cell, "li", -0.085, y - 0.165, 0.085, y + 0.165)
+        square(cell, "mcon", 0, y, CONTACT)
+    box(cell, "met1", -0.145, -0.285, 0.145, length + 0.305)
+    if mode == "bus":
+        bus_stack(cell, 0, centre)
+    else:
+        square(cell, "via1", 0, centre, 0.15)
+    library.add(cell)
+    UNIT_CELLS[key] = cell
+    return cell
+
+
 class Strip:
     """Unit segments under one strap, with a vss rail on the far side of the gate."""
 
@@ -518,23 +545,13 @@ class Strip:
         self.centre, self.bars, tabs, all_xs = {}, {}, [], []
         for segment in segments:
             xs, length = segment["xs"], segment["l"]
-            centre = snap(length + 0.14)  # over the drain contact, off the gate
+            centre = snap(length + 0.14)
             self.centre[segment["name"]] = centre
             all_xs += xs
 
             # UNITS
-            # Source and drain meet on met1 across the gate, which keeps li and the via stack off it.
-            for x in xs:
-                box(cell, "diff", x - 0.21, -DIFF_REACH, x + 0.21, length + DIFF_REACH)
-                for y in (-0.14, length + 0.14):
-                    square(cell, "licon", x, y, CONTACT)
-                    box(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-                    square(cell, "mcon", x, y, CONTACT)
-                box(cell, "met1", x - 0.145, -0.285, x + 0.145, length + 0.305)
-                if segment["mode"] == "bus":
-                    bus_stack(cell, x, centre)
-                else:
-                    square(cell, "via1", x, centre, 0.15)
+            unit = unit_cell(library, length, segment["mode"])
+            cell.add(gdstk.Reference(unit, (xs[0], 0), columns=len(xs), rows=1, spacing=(UNIT_PITCH, 0)))
             for first, last, net in segment.get("groups", ()):
                 box(cell, "met2", xs[first] - 0.185, centre - 0.185, xs[last] + 0.185, centre + 0.185)
                 self.bars[net] = (xs[first], xs[last], centre)

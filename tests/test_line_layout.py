@@ -153,10 +153,11 @@ def test_uneven_units_have_no_room_for_a_tab():
 
 
 def test_strip_units_sit_under_their_code_lines(drawn):
+    # the units are one drawn cell in an array, so its met4 pads show only when flattened
     library = gdstk.read_gds(str(drawn))
     strip = next(cell for cell in library.cells if cell.name == "renquad_stage_units_a")
     centres = sorted({round((polygon.bounding_box()[0][0] + polygon.bounding_box()[1][0]) / 2, 3)
-                      for polygon in strip.polygons if (polygon.layer, polygon.datatype) == (71, 20)})
+                      for polygon in strip.get_polygons(layer=71, datatype=20)})
     assert centres == [pytest.approx(line_layout.line_x(line)) for line in range(32)]
 
 
@@ -213,3 +214,13 @@ def test_netlist_without_capacitors_fails():
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         net_caps.main(["net_caps.py", str(tmp_path / "absent.spice")])
+
+
+def test_units_of_a_strip_are_one_drawn_cell_in_an_array(drawn):
+    library = gdstk.read_gds(str(drawn))
+    strips = {cell.name: cell for cell in library.cells if cell.name.startswith("renquad_stage_units_")}
+    arrays = [(reference.cell.name, reference.repetition.columns)
+              for reference in strips["renquad_stage_units_b"].references]
+    assert sorted(arrays) == [("unit_l290_bars", 31), ("unit_l340_bus", 31)]
+    assert [(reference.cell.name, reference.repetition.columns)
+            for reference in strips["renquad_stage_units_a"].references] == [("unit_l245_bus", 32)]

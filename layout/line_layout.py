@@ -461,9 +461,9 @@ class Block:
 
 
 # UNIT STRIPS
-# A strip is a row of unit transistors under one horizontal poly gate, each unit's source and
-# drain joined on li across the gate. Poly tabs after every eighth unit carry the gate to one met1
-# strap, so a slow node is a short strap rather than a long channel track.
+# A strip is a row of unit transistors under one horizontal poly gate. Poly tabs at both ends and
+# after every eighth unit carry the gate to one met1 strap, so a slow node is a short strap rather
+# than a long channel track.
 UNIT_PITCH = 0.72  # 0.42 diffusion and a 0.3 gap that holds a 0.15 poly tab
 TAB_EVERY = 8
 DIFF_REACH = 0.285  # diffusion past the gate: licon space, licon and enclosure

@@ -13,7 +13,7 @@ A stage is, from the bottom:
 - the pair row and, to its right, the limiter row. The pair row holds both input pairs and both output inverters in four columns of finger pairs that share a drain, each column an n and a p device of one gate and drain. Its channel holds five tracks (node A, out_b, in, node B, out), with nets that move together side by side. The limiter sources run on tracks beyond the fingers of both rows and meet on met4 turns right of the code lines. The limiter row also holds the band buffers, whose nine met3 lines run straight across all six stages.
 - half cell A's strip of 32 fine units.
 
-A strip is a row of unit transistors at a pitch of 0.72 um under one horizontal poly gate. Each unit's source and drain meet on met1 across the gate, and the gate runs up on poly tabs at both ends and after every eighth unit to one met1 strap, 1.0 um from the gate. Node A and node B leave the pair row on met3 from their own tracks and land on their strip's strap.
+A strip is one drawn unit placed as an array at a pitch of 0.72 um under one horizontal poly gate. Each unit's source and drain meet on met1 across the gate, and the gate runs up on poly tabs at both ends and after every eighth unit to one met1 strap, 1.0 um from the gate. Node A and node B leave the pair row on met3 from their own tracks and land on their strip's strap.
 
 The code lines are 63 straight met4 lines at the unit pitch, from the code driver up to the last stage that holds their unit. Lines 0 to 31 carry half cell A's units (even positions) and lines 32 to 62 half cell B's (odd positions). Each unit sits under its line, with its via stack over its drain contact. The code driver is two rows under the lines, even lines in the lower row and odd lines in the upper one, so a row's fine inputs (down on met3) and unit outputs (up on met3, then met4) keep 0.72 um from the other row's lines.
 

@@ -30,6 +30,12 @@ The channel is what made short nets heavy. In a column, the gate stub and drain 
 
 Magic extractions of single cells gave the split of the fp12 figures. Half cell A's strip holds 5.7 fF of node A's 11.8 fF, 3 fF of it in the poly gate and tabs and the rest in the strap. Half cell B's strip row, with two poly gates and a 45 um strap, holds 11.3 fF of node B's 18.3 fF. A strap on met2 or met3 read more than on met1, and moving the strap from 0.6 to 1.0 um off the gate saved 0.5 fF on node A. Joining source and drain on met1 instead of li (fp6) changed nothing.
 
+## Departures from the plan
+
+- The limiters sit in a row beside the pair row, not under it. A limiter row under the pair row would lengthen both node risers and every tap connector by its height, while the sources, once on tracks beyond the fingers, cost 0.016 ns at tt for all of their capacitance (fp7).
+- Node B's strap is 45 um long, not 30, because the 31 trim units share it with the 31 fine units. A second row for the trim units under the fine units would halve the strap but needs node B's riser at the fine units, about 20 um from the pair row.
+- The trim buffers are drawn by their total width (a 16-unit buffer as four n and two p fingers), which LVS matches as the same parallel sum.
+
 ## Failures met and their fixes
 
 | Failure | Cause | Fix |

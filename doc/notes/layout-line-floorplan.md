@@ -32,7 +32,7 @@ Magic extractions of single cells gave the split of the fp12 figures. Half cell 
 
 ## Departures from the plan
 
-- The limiters sit in a row beside the pair row, not under it. A limiter row under the pair row would lengthen both node risers and every tap connector by its height, while the sources, once on tracks beyond the fingers, cost 0.016 ns at tt for all of their capacitance (fp7).
+- The limiters sit in a row beside the pair row, not under it. A limiter row under the pair row would lengthen both node risers and every tap connector by its height, while the sources, once on tracks beyond the fingers, cost 0.015 ns at tt for all of their capacitance (fp7).
 - Node B's strap is 45 um long, not 30, because the 31 trim units share it with the 31 fine units. A second row for the trim units under the fine units would halve the strap but needs node B's riser at the fine units, about 20 um from the pair row.
 - The trim buffers are drawn by their total width (a 16-unit buffer as four n and two p fingers), which LVS matches as the same parallel sum.
 

@@ -1,6 +1,6 @@
 # Line floorplan redraw: from 2.86 to 1.11 ns at tt, still slow at ss
 
-The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a line_min_drawn limit of 1.25 ns, because its one-row stage made node A, node B and the limiter sources met2 tracks of up to 300 um in a packed channel (doc/notes/layout-line.md keeps the current state). We redrew the stage in twelve steps, each checked for zero DRC errors in Magic and KLayout and for an LVS match on copies of the analog files without their wire-estimate capacitors, then run through `signoff sim signoff/renquad_line.toml line`. The cause of every change is from the extracted netlist, not from the schematic.
+The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a line_min_drawn limit of 1.25 ns, because its one-row stage made node A, node B and the limiter sources met2 tracks of up to 300 um in a packed channel (doc/notes/layout-line.md keeps the current state). We redrew the stage in twelve steps, each checked for zero DRC errors in Magic and KLayout and for an LVS match on copies of the analog files without their wire-estimate capacitors, then run through `signoff sim signoff/renquad_line.toml line`. Every figure and cause here is from the extracted layout; the schematic and the model are unchanged.
 
 ## Steps and figures
 

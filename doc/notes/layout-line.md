@@ -25,6 +25,20 @@ The block is 68,571 um² by signoff.
 
 `signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck. LVS of the real schematic still fails before netgen runs, because the schematic holds 106 wire-estimate capacitors, which signoff refuses as ideal elements. The same match on copies of the five analog files without those capacitors (in build/, not committed) matches: 1167 devices after parallel merging, 374 nets, 103 ports.
 
+The DRC rules met while drawing the first floorplan, whose fixes the script keeps:
+
+| Rule | Cause | Fix |
+|---|---|---|
+| li.5 | the tap strip's li ended 0.02 um past its last licon | li runs 0.08 um past the end licons |
+| m2.2, m3.6 | port pads staggered across neighbouring tracks | ports on one side sit at least two tracks apart, pads are 0.5 um squares in one column |
+| licon.9 + psdm.5a | poly contact 0.23 um from p diffusion | the gate contact sits at least 0.47 um from the last diffusion contact |
+| ct.4 | mcons past the end of the tap li | mcons placed from the li length |
+| lvtn.2 | 0.28 um between the lvtn of neighbouring lvt fingers | lvtn of a finger reaches its neighbour's |
+| via.5a | stubs ended 0.07 um past a via1 | stubs end 0.085 um past their via |
+| met1.2 | rail ties 0.3 um apart | ties 0.45 um apart |
+
+The first LVS runs also found two opens: the base limiters' gates on the other row's rail had a track that reached no rail, and the tap360 row's rails ended short of its strap. Both stay fixed. The failures of the redraw are in the floorplan note.
+
 ## Extracted delay
 
 The bench `line` (benches/line_drawn.py) runs line_sweep.py's deck on the extracted renquad_line at band 0 code 0. `benches/line_drawn.py --band 9 --code 63` runs the slow end on the same extracted netlist outside sign-off (`make line-drawn-ends` runs both ends at the three corners). Magic's extraction is capacitance only and gives the same netlist at every corner.

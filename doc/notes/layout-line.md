@@ -66,7 +66,7 @@ Capacitance of each stage's nets (to ground and to other nets, fF) in run fp12_t
 | out_b | 3.2 | 3.2 | 3.2 | 3.2 | 3.2 | 3.0 | 1 | 15 |
 | output tap | 13.7 | 13.8 | 13.8 | 13.8 | 13.7 | 3.1 | none | 48 |
 
-The output tap of S0 is tap0, of S1 tap90 and so on, and the tail's is its unloaded out. The unit nets read 40.6 to 55.4 fF (unit_5 48.8) against the 12 fF estimate, mostly coupling to the neighbouring code lines, which run 0.72 um apart for about 250 um.
+The output tap of S0 is tap0, of S1 tap90 and so on, and the tail's is its unloaded out. The unit nets read 35.4 to 56.6 fF (unit_5 48.8) against the 12 fF estimate, mostly coupling to the neighbouring code lines, which run 0.72 um apart for 194 to 219 um.
 
 Removing groups of capacitors from the extracted netlist shows where the delay goes (runs f12_*, the same deck):
 

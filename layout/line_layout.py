@@ -214,11 +214,12 @@ class Block:
 
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
                  merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None,
-                 outer=None, exits=None, double=False, hug=False, fit=False):
+                 outer=None, exits=None, double=False, hug=False, fit=False, spare=2):
         self.library, self.name, self.slot = library, name, slot
         self.outer = dict(outer or {})  # net to row: tracks beyond that row, between it and its rail
         self.exits = dict(exits or {})  # net to direction: a channel track that leaves on met3
         self.hug = hug  # fingers sit against the channel, so a narrow finger's stubs stay short
+        self.spare = spare  # slots from the last track to the top of the channel
         self.right_ports = set(right_ports)
         self.track_end = dict(track_end or {})
         self.rails = {"n": "vss", "p": "vdd"}
@@ -273,7 +274,7 @@ class Block:
                 taken[index + step] = net if step == 0 else "-"
             order[net] = index
             index += size
-        count = max(taken) + 2 if taken else 0
+        count = max(taken) + self.spare if taken else 0
         if self.slots:
             if count > self.slots:
                 raise ValueError(f"{self.name}: {count} track slots, {self.slots} allowed")
@@ -849,7 +850,7 @@ def build():
     outer = {"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}
     pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
                  ["in", "out"], slot=WIDE_SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
-                 outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True)
+                 outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True, spare=1)
     limiter_devices = [device for device in core_devices if core_order(device) >= 4]
     band_buses = {f"band_{k}": "both" for k in range(9)}
     probe = Block(gdstk.Library("probe"), "probe", limiter_devices, [], band_buses)
@@ -903,17 +904,17 @@ def build():
     ports, body = analog("tap_load.spice", "renquad_tap_load")
     # The tap pin leaves on the right, next to the stage it hangs on, and the first buffer of each
     # pin sits at that end, so the tap net is short. Ports on one side sit two tracks apart, which
-    # keeps their pads clear with eight tracks in all.
-    slots = 8
+    # keeps their pads clear with seven tracks in all.
+    slots = 7
     ordered = sorted(devices(body), key=lambda device: device["name"].endswith("1"))
     tap_load = Block(library, "renquad_tap_load", ordered, [port for port in ports if port != "tap"],
-                     slots=slots, slot=WIDE_SLOT, right_ports=["tap"], track_at=TAP_TRACKS, hug=True)
+                     slots=slots, slot=WIDE_SLOT, right_ports=["tap"], track_at=TAP_TRACKS, hug=True, spare=1)
     ports, line_body = analog("line.spice", "renquad_line")
-    det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots,
+    det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots, spare=1,
                       track_at={"det": tap_load.order["det"]})
-    aux_dummy = Block(library, "renquad_aux_dummy", dummy_devices(line_body, 90, "aux"), ["aux"], slots=slots,
+    aux_dummy = Block(library, "renquad_aux_dummy", dummy_devices(line_body, 90, "aux"), ["aux"], slots=slots, spare=1,
                       track_at={"aux": tap_load.order["aux"]})
-    aux360_dummy = Block(library, "renquad_aux360_dummy", dummy_devices(line_body, 360, "aux"), ["aux"], slots=slots,
+    aux360_dummy = Block(library, "renquad_aux360_dummy", dummy_devices(line_body, 360, "aux"), ["aux"], slots=slots, spare=1,
                          track_at={"aux": tap_load.order["aux"]})
 
     # STAGE CHAIN

@@ -1,6 +1,6 @@
-# Line floorplan redraw: from 2.86 to 1.11 ns at tt, still slow at ss
+# Line floorplan redraw: from 2.86 to 1.10 ns at tt, still slow at ss
 
-The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a line_min_drawn limit of 1.25 ns, because its one-row stage made node A, node B and the limiter sources met2 tracks of up to 300 um in a packed channel (doc/notes/layout-line.md keeps the current state). We redrew the stage in twelve steps, each checked for zero DRC errors in Magic and KLayout and for an LVS match on copies of the analog files without their wire-estimate capacitors, then run through `signoff sim signoff/renquad_line.toml line`. Every figure and cause here is from the extracted layout; the schematic and the model are unchanged.
+The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a line_min_drawn limit of 1.25 ns, because its one-row stage made node A, node B and the limiter sources met2 tracks of up to 300 um in a packed channel (doc/notes/layout-line.md keeps the current state). We redrew the stage in fourteen steps, each checked for zero DRC errors in Magic and KLayout and for an LVS match on copies of the analog files without their wire-estimate capacitors, then run through `signoff sim signoff/renquad_line.toml line`. Every figure and cause here is from the extracted layout; the schematic and the model are unchanged.
 
 ## Steps and figures
 
@@ -19,8 +19,10 @@ The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a l
 | fp10 | strap 1.0 um from the gate | | 1.445 | |
 | fp11 | limiter sources beyond the limiter row's fingers, trim ports at both ends, fitted trim rows | 1.117 | 1.440 | |
 | fp12 | tap load's first buffers at its tap end | 1.107 | 1.428 | 0.857 |
+| fp13 | each strip's units as one drawn unit cell placed as an array (the same netlist as fp12) | 1.107 | | |
+| fp14 | no spare track slot at the top of the pair row and tap rows | 1.102 | 1.422 | 0.853 |
 
-Each run took 0.29 to 0.45 CPU minutes. At fp12 the slow end (band 9 code 63) reads 4.285, 5.829 and 3.114 ns, 1 to 3% over the schematic.
+Each run took 0.27 to 0.45 CPU minutes. At fp14 the slow end (band 9 code 63) reads 4.269, 5.809 and 3.103 ns, 1 to 3% over the schematic.
 
 ## What moved the delay
 
@@ -48,6 +50,6 @@ Magic extractions of single cells gave the split of the fp12 figures. Half cell 
 
 ## What is left
 
-line_min_drawn is met at tt (1.107 ns) and ff (0.857 ns) and missed at ss (1.428 ns). Meeting 1.25 ns at ss needs 0.18 ns less, which is about 40% of the 0.43 ns that the parasitics add there. No single net holds that much: removing every node capacitor gives 1.160 ns at ss, every tap capacitor 1.264 ns and every out_b capacitor 1.334 ns. The changes left within this drawing style (a shorter limiter row, node links on met3 beside the channel, a shorter tap connector) each move a few fF at most, under 20 ps at ss by the figures above.
+line_min_drawn is met at tt (1.102 ns) and ff (0.853 ns) and missed at ss (1.422 ns). Meeting 1.25 ns at ss needs 0.17 ns less, which is about 40% of the 0.42 ns that the parasitics add there. No single net holds that much: removing every node capacitor gives 1.157 ns at ss, every tap capacitor 1.261 ns and every out_b capacitor 1.331 ns (runs f14ss_*). The changes left within this drawing style (a shorter limiter row, node links on met3 beside the channel, a shorter tap connector) each move a few fF at most, under 20 ps at ss by the figures above.
 
 Closing the gap needs either a denser drawing of the pair row and strips than finger columns allow, such as inverters with one poly gate across n and p and units with the node strap above the units on a higher level, or a schematic that carries the extracted node, tap and out_b capacitance in its estimates and is sized with it. Sizes are outside this redraw, so line_min_drawn stays open.

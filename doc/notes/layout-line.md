@@ -45,40 +45,40 @@ The bench `line` (benches/line_drawn.py) runs line_sweep.py's deck on the extrac
 
 | Corner | Band 0 code 0 (ns) | Schematic | Ratio | Band 9 code 63 (ns) | Schematic | Ratio |
 |---|---|---|---|---|---|---|
-| tt | 1.107 | 0.824 | 1.34 | 4.285 | 4.15 | 1.03 |
-| ss | 1.428 | 1.067 | 1.34 | 5.829 | 5.64 | 1.03 |
-| ff | 0.857 | 0.635 | 1.35 | 3.114 | 3.07 | 1.01 |
+| tt | 1.102 | 0.824 | 1.34 | 4.269 | 4.15 | 1.03 |
+| ss | 1.422 | 1.067 | 1.33 | 5.809 | 5.64 | 1.03 |
+| ff | 0.853 | 0.635 | 1.34 | 3.103 | 3.07 | 1.01 |
 
-The runs are fp12_tt, fp12_ss and fp12_ff (0.42, 0.40 and 0.32 CPU minutes) and the slow end on their netlists (0.64, 0.75 and 0.53 CPU minutes). The schematic figures are from run ci17. line_min_drawn (at most 1.25 ns) is met at tt and ff and missed at ss by 0.18 ns.
+The runs are fp14_tt, fp14_ss and fp14_ff (0.28, 0.37 and 0.27 CPU minutes) and the slow end on their netlists (0.53, 0.58 and 0.46 CPU minutes). The schematic figures are from run ci17. line_min_drawn (at most 1.25 ns) is met at tt and ff and missed at ss by 0.17 ns.
 
 ## Extracted capacitance
 
-Capacitance of each stage's nets (to ground and to other nets, fF) in run fp12_tt, from `python3 layout/net_caps.py` on the extracted netlist, against the schematic's wire estimates and the first floorplan's S1:
+Capacitance of each stage's nets (to ground and to other nets, fF) in run fp14_tt, from `python3 layout/net_caps.py` on the extracted netlist, against the schematic's wire estimates and the first floorplan's S1:
 
 | Net | S0 | S1 | S2 | S3 | S4 | Tail | Estimate | First floorplan, S1 |
 |---|---|---|---|---|---|---|---|---|
-| node_a | 11.9 | 11.8 | 11.8 | 11.8 | 11.8 | 11.5 | 3 | 87 |
-| node_b | 18.3 | 18.3 | 18.3 | 18.3 | 18.1 | 16.8 | 3 | 161 |
-| a_sn | 21.6 | 21.6 | 21.6 | 21.6 | 21.1 | 20.7 | none | 17 |
-| a_sp | 29.9 | 29.9 | 29.9 | 29.9 | 29.6 | 29.2 | none | 92 |
-| b_sn | 30.2 | 30.2 | 30.2 | 30.2 | 29.9 | 29.5 | none | 34 |
-| b_sp | 39.4 | 39.4 | 39.4 | 39.4 | 39.2 | 38.8 | none | 105 |
-| out_b | 3.2 | 3.2 | 3.2 | 3.2 | 3.2 | 3.0 | 1 | 15 |
-| output tap | 13.7 | 13.8 | 13.8 | 13.8 | 13.7 | 3.1 | none | 48 |
+| node_a | 11.8 | 11.7 | 11.7 | 11.7 | 11.7 | 11.4 | 3 | 87 |
+| node_b | 18.3 | 18.2 | 18.2 | 18.2 | 18.1 | 16.7 | 3 | 161 |
+| a_sn | 21.6 | 21.6 | 21.6 | 21.6 | 21.1 | 20.8 | none | 17 |
+| a_sp | 30.0 | 30.0 | 30.0 | 30.0 | 29.6 | 29.2 | none | 92 |
+| b_sn | 30.2 | 30.3 | 30.3 | 30.3 | 29.9 | 29.6 | none | 34 |
+| b_sp | 39.4 | 39.5 | 39.5 | 39.5 | 39.2 | 38.8 | none | 105 |
+| out_b | 3.1 | 3.1 | 3.1 | 3.1 | 3.1 | 2.9 | 1 | 15 |
+| output tap | 13.5 | 13.5 | 13.5 | 13.5 | 13.4 | 3.0 | none | 48 |
 
 The output tap of S0 is tap0, of S1 tap90 and so on, and the tail's is its unloaded out. The unit nets read 35.4 to 56.6 fF (unit_5 48.8) against the 12 fF estimate, mostly coupling to the neighbouring code lines, which run 0.72 um apart for 194 to 219 um.
 
-Removing groups of capacitors from the extracted netlist shows where the delay goes (runs f12_*, the same deck):
+Removing groups of capacitors from the extracted netlist shows where the delay goes (runs f14_*, the same deck):
 
 | Removed | tt (ns) | ss (ns) |
 |---|---|---|
-| nothing | 1.107 | 1.428 |
-| node_a and node_b of every stage | 0.899 | 1.160 |
-| the tap nets and in | 0.972 | 1.264 |
-| out_b of every stage | 1.037 | 1.334 |
+| nothing | 1.102 | 1.422 |
+| node_a and node_b of every stage | 0.896 | 1.157 |
+| the tap nets and in | 0.970 | 1.261 |
+| out_b of every stage | 1.034 | 1.331 |
 | every capacitor | 0.770 | 1.001 |
 
-out_b costs the most for each fF, because the small first output inverter drives it. Of node B's 18.3 fF, the strip row with its 45 um strap and two poly gates holds about 11 fF, the pair row about 4 fF and the riser about 2 fF. Node A's strip holds about 6 fF.
+out_b costs the most for each fF, because the small first output inverter drives it. Of node B's 18.2 fF, the strip row with its 45 um strap and two poly gates holds about 11 fF, and the pair row and the riser most of the rest. Node A's strip holds about 6 fF.
 
 ## Not done
 

@@ -83,7 +83,7 @@ out_b costs the most for each fF, because the small first output inverter drives
 ## Not done
 
 - line_min_drawn is missed at ss. Meeting it needs about 40% less parasitic delay than now, and the next steps are in the floorplan note.
-- One whole `signoff run signoff/renquad_line.toml` on the final layout ended SIGNOFF OPEN: lock, drc and pex pass, lvs and spec are open on their pending rows, and lef, rebuilt, goals and faults are not applicable. No mismatch was simulated.
+- One whole `signoff run signoff/renquad_line.toml` on the layout of fp13 (one step before the final one) ended SIGNOFF OPEN: lock, drc and pex pass, lvs and spec are open on their pending rows, and lef, rebuilt, goals and faults are not applicable. No mismatch was simulated.
 - Extraction is capacitance only, so the poly of the strips (about 1.1 kOhm between tabs) and the li of the fingers carry no resistance in these figures.
 - The extracted line is not in the loop, and renquad.toml is unchanged.
 - The extracted netlist lumps the junction area of a net onto one of its devices, and a finger pair shares one drain, so per-device ad and as differ from the schematic.

@@ -94,14 +94,23 @@ def devices(body):
     return found
 
 
-def fingers(device):
-    total = device["w"]
+def fingers(device, merge=False, double=False):
+    # A merged device is drawn by its total width, m included, so a buffer of 16 minimum
+    # devices becomes a few wide fingers. LVS sees the same parallel sum. A doubled device is
+    # drawn as fingers in pairs that share one drain, when its fingers can stay 0.42 wide.
+    total = device["w"] * device["m"] if merge else device["w"]
+    copies = 1 if merge else device["m"]
     count = math.ceil(total / WIDEST[device["kind"]] - 1e-9)
+    if double and count % 2 and total / (count + 1) >= 0.42 - 1e-9:
+        count += 1
     width = snap(total / count)
     if abs(width * count - total) > 0.01 * total:
         raise ValueError(f"{device['name']}: {count} fingers of {width} miss w={total}")
-    single = dict(device, w=width, l=snap(device["l"]))
-    return [single] * (count * device["m"])
+    single = dict(device, w=width, l=snap(device["l"]), double=False)
+    if not double or count < 2:
+        return [single] * (count * copies)
+    pair = dict(single, double=True)
+    return ([pair] * (count // 2) + [single] * (count % 2)) * copies
 
 
 # FINGER CELL
@@ -110,26 +119,32 @@ def fingers(device):
 FINGER_CELLS = {}
 
 
-def finger_geometry(width, length):
+def finger_geometry(width, length, slot=SLOT, double=False):
     drain = snap(2 * GATE_SPACE + CONTACT + length)
-    return {"s": 0.0, "d": drain, "g": snap(drain + SLOT), "mid": snap(width / 2),
-            "pad": snap(width + PAD_LOW + PAD_HEIGHT / 2)}
+    last = snap(2 * drain) if double else drain
+    shape = {"s": 0.0, "d": drain, "g": snap(last + slot), "mid": snap(width / 2),
+             "pad": snap(width + PAD_LOW + PAD_HEIGHT / 2)}
+    if double:
+        shape["s2"] = last
+    return shape
 
 
-def finger_cell(library, kind, lvt, width, length):
-    key = (id(library), kind, lvt, width, length)
+def finger_cell(library, kind, lvt, width, length, slot=SLOT, double=False):
+    key = (id(library), kind, lvt, width, length, slot, double)
     if key in FINGER_CELLS:
         return FINGER_CELLS[key]
-    cell = gdstk.Cell(f"finger_{kind}{'lvt' if lvt else ''}_w{int(round(width * 1000))}_l{int(round(length * 1000))}")
-    shape = finger_geometry(width, length)
+    wide = ("" if slot == SLOT else f"_s{int(round(slot * 1000))}") + ("_x2" if double else "")
+    cell = gdstk.Cell(f"finger_{kind}{'lvt' if lvt else ''}_w{int(round(width * 1000))}_l{int(round(length * 1000))}{wide}")
+    shape = finger_geometry(width, length, slot, double)
     drain, gate, pad = shape["d"], shape["g"], shape["pad"]
+    contacts = (0.0, drain, shape["s2"]) if double else (0.0, drain)
 
     # DIFFUSION AND CONTACTS
-    box(cell, "diff", -CONTACT / 2 - DIFF_ENCLOSURE, 0, drain + CONTACT / 2 + DIFF_ENCLOSURE, width)
+    box(cell, "diff", -CONTACT / 2 - DIFF_ENCLOSURE, 0, contacts[-1] + CONTACT / 2 + DIFF_ENCLOSURE, width)
     count = int((width - 2 * DIFF_ENCLOSURE - CONTACT) / 0.34 + 1e-6) + 1
     span = CONTACT + (count - 1) * 0.34
     first = snap((width - span) / 2)
-    for x in (0.0, drain):
+    for x in contacts:
         for index in range(count):
             square(cell, "licon", x, first + CONTACT / 2 + index * 0.34, CONTACT)
         box(cell, "li", x - CONTACT / 2, first - 0.085, x + CONTACT / 2, first + span + 0.085)
@@ -138,7 +153,8 @@ def finger_cell(library, kind, lvt, width, length):
 
     # GATE
     left = snap(GATE_SPACE + CONTACT / 2)
-    box(cell, "poly", left, -0.13, left + length, width + PAD_LOW)
+    for start in contacts[:-1]:
+        box(cell, "poly", start + left, -0.13, start + left + length, width + PAD_LOW)
     box(cell, "poly", left, width + PAD_LOW, gate + 0.135, width + PAD_LOW + PAD_HEIGHT)
     square(cell, "licon", gate, pad, CONTACT)
     square(cell, "npc", gate, pad, CONTACT + 0.2)
@@ -146,7 +162,7 @@ def finger_cell(library, kind, lvt, width, length):
     square(cell, "mcon", gate, pad, CONTACT)
     box(cell, "met1", gate - STUB / 2, pad - 0.145, gate + STUB / 2, pad + 0.145)
     if lvt:
-        box(cell, "lvtn", -0.33, -0.18, gate + SLOT - 0.33, width + 0.18)
+        box(cell, "lvtn", -0.33, -0.18, gate + slot - 0.33, width + 0.18)
     library.add(cell)
     FINGER_CELLS[key] = cell
     return cell
@@ -155,22 +171,27 @@ def finger_cell(library, kind, lvt, width, length):
 # COLUMNS
 # A column holds an n finger, a p finger or an inverter pair that shares gate and drain. Every
 # terminal leaves on a met1 stub: to its own rail when it sits on that rail, else to the channel.
-def columns(device_list, rails):
+def columns(device_list, rails, merged=(), split_sources=False, double=False):
+    # An n finger shares a column with a p finger of the same gate and drain: an inverter with its
+    # sources on the rails, or with split_sources a pair whose sources are two channel nets. The
+    # latter needs the n source's track below the p source's, which Block checks.
     pending = []
     for device in device_list:
-        pending.extend((device, finger) for finger in fingers(device))
+        pending.extend((device, finger) for finger in fingers(device, device["name"] in merged, double))
     result, used = [], set()
     for index, (device, finger) in enumerate(pending):
         if index in used:
             continue
         partner = None
-        if finger["kind"] == "n" and finger["s"] == rails["n"]:
+        split = split_sources and finger["s"] not in rails.values()
+        if finger["kind"] == "n" and (finger["s"] == rails["n"] or split):
             for other in range(index + 1, len(pending)):
                 candidate = pending[other][1]
                 if other in used or candidate["kind"] != "p":
                     continue
-                if (candidate["g"], candidate["d"], candidate["s"], candidate["l"]) == (
-                        finger["g"], finger["d"], rails["p"], finger["l"]):
+                source = candidate["s"] if split and candidate["s"] not in rails.values() else rails["p"]
+                if (candidate["g"], candidate["d"], candidate["s"], candidate["l"], candidate["double"]) == (
+                        finger["g"], finger["d"], source, finger["l"], finger["double"]):
                     partner = other
                     break
         used.add(index)
@@ -182,19 +203,35 @@ def columns(device_list, rails):
     return result
 
 
-def column_width(column):
+def column_width(column, slot=SLOT):
     length = max(finger["l"] for finger in column.values())
-    return snap(finger_geometry(1, length)["g"] + SLOT)
+    double = any(finger.get("double") for finger in column.values())
+    return snap(finger_geometry(1, length, slot, double)["g"] + slot)
 
 
 class Block:
     """A row of n fingers over a channel of met2 tracks under a row of p fingers."""
 
-    def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None):
-        self.library, self.name = library, name
+    def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
+                 merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None,
+                 outer=None, exits=None, double=False, hug=False, fit=False, spare=2):
+        self.library, self.name, self.slot = library, name, slot
+        self.outer = dict(outer or {})  # net to row: tracks beyond that row, between it and its rail
+        self.exits = dict(exits or {})  # net to direction: a channel track that leaves on met3
+        self.hug = hug  # fingers sit against the channel, so a narrow finger's stubs stay short
+        self.spare = spare  # slots from the last track to the top of the channel
+        self.right_ports = set(right_ports)
+        self.track_end = dict(track_end or {})
         self.rails = {"n": "vss", "p": "vdd"}
-        self.columns = columns(device_list, self.rails)
-        self.ports = [port for port in ports if port not in self.rails.values()]
+        self.columns = columns(device_list, self.rails, merged, split_sources, double)
+        # Row heights: the widest finger allowed, or with fit the widest one drawn.
+        self.row = dict(WIDEST)
+        if fit:
+            for kind in "np":
+                drawn = [column[kind]["w"] for column in self.columns if kind in column]
+                self.row[kind] = max(drawn) if drawn else WIDEST[kind]
+        self.bus_at = dict(bus_at or {})
+        self.ports = [port for port in list(ports) + list(right_ports) if port not in self.rails.values()]
         self.buses = dict(buses)
         self.slots, self.track_at = slots, dict(track_at or {})
         self.cell = gdstk.Cell(name)
@@ -213,12 +250,13 @@ class Block:
                 x = anchors[name]
             self.named.setdefault(name, snap(x))
             self.origins.append(snap(x))
-            x += column_width(column)
+            x += column_width(column, self.slot)
         self.length = snap(x)
 
     def assign_tracks(self, spots):
         # A port takes two slots, so that its met4 wire and met3 pad keep their spacing.
-        wanted = [net for net in spots if net not in self.buses and (len(spots[net]) > 1 or net in self.ports)]
+        wanted = [net for net in spots if net not in self.buses
+                  and (len(spots[net]) > 1 or net in self.ports or net in self.track_end)]
         taken, order = {}, {}
         for net, index in self.track_at.items():
             if net in wanted:
@@ -236,20 +274,23 @@ class Block:
                 taken[index + step] = net if step == 0 else "-"
             order[net] = index
             index += size
-        count = max(taken) + 2 if taken else 0
+        count = max(taken) + self.spare if taken else 0
         if self.slots:
             if count > self.slots:
                 raise ValueError(f"{self.name}: {count} track slots, {self.slots} allowed")
             count = self.slots
         return order, count
 
+    def lift(self, finger):
+        return snap(self.row[finger["kind"]] - finger["w"]) if self.hug else 0.0
+
     def stubs(self):
         found = []
         for column, origin in zip(self.columns, self.origins):
             for kind, finger in column.items():
-                shape = finger_geometry(finger["w"], finger["l"])
-                for slot in "sdg":
-                    net = finger[slot]
+                shape = finger_geometry(finger["w"], finger["l"], self.slot, finger.get("double", False))
+                for slot in [name for name in ("s", "d", "g", "s2") if name in shape]:
+                    net = finger[slot[0]]
                     found.append({"x": origin + shape[slot], "net": net, "kind": kind, "finger": finger,
                                   "rail": net == self.rails[kind], "y": shape["mid" if slot != "g" else "pad"]})
         return found
@@ -257,7 +298,7 @@ class Block:
     def draw(self):
         cell = self.cell
         stubs = self.stubs()
-        channel = [stub for stub in stubs if not stub["rail"]]
+        channel = [stub for stub in stubs if not stub["rail"] and self.outer.get(stub["net"]) != stub["kind"]]
 
         # TRACK ASSIGNMENT
         spots = {}
@@ -265,8 +306,17 @@ class Block:
             spots.setdefault(stub["net"], set()).add(round(stub["x"], 3))
         order, count = self.assign_tracks(spots)
         self.order = order
+        for column in self.columns:
+            if "n" in column and "p" in column and column["n"]["s"] != self.rails["n"]:
+                low, high = column["n"]["s"], column["p"]["s"]
+                if self.outer.get(low) == "n" and self.outer.get(high) == "p":
+                    continue
+                if low not in order or high not in order:
+                    raise ValueError(f"{self.name}: {low} and {high} need tracks")
+                if order[high] - order[low] < 2:
+                    raise ValueError(f"{self.name}: track of {low} not two below {high}")
         bus_rows = sorted({direction for direction in self.buses.values()})
-        n_top = WIDEST["n"]
+        n_top = self.row["n"]
         channel_low = snap(n_top + PAD_LOW + PAD_HEIGHT + 0.3)
         self.track_y = {net: snap(channel_low + 0.2 + index * TRACK_PITCH) for net, index in order.items()}
         row_y = snap(channel_low + count * TRACK_PITCH + BUS_ROW / 2)
@@ -276,27 +326,38 @@ class Block:
                 self.bus_y[direction] = row_y
                 row_y = snap(row_y + BUS_ROW)
         channel_high = snap(row_y - BUS_ROW / 2 + 0.2)
-        p_top = WIDEST["p"]
+        p_top = self.row["p"]
         self.p_base = snap(channel_high + 0.3 + PAD_LOW + PAD_HEIGHT + p_top)
-        self.bottom = snap(-RAIL_GAP - RAIL_WIDTH - EDGE)
-        self.top = snap(self.p_base + RAIL_GAP + RAIL_WIDTH + EDGE)
+
+        # OUTER TRACKS
+        # A stub to an outer track stops 0.14 short of the rail, which moves out to make room.
+        self.outer_y, gap = {}, {}
+        for kind, sign, base in (("n", -1, 0.0), ("p", 1, self.p_base)):
+            nets = [net for net in self.outer if self.outer[net] == kind]
+            for index, net in enumerate(nets):
+                self.outer_y[net] = snap(base + sign * (0.25 + index * TRACK_PITCH))
+            gap[kind] = snap(0.25 + (len(nets) - 1) * TRACK_PITCH + 0.3) if nets else RAIL_GAP
+        self.track_y.update(self.outer_y)
+        self.bottom = snap(-gap["n"] - RAIL_WIDTH - EDGE)
+        self.top = snap(self.p_base + gap["p"] + RAIL_WIDTH + EDGE)
         left, right = -PORT_REACH, self.length + 0.5
 
         # FINGERS
         for column, origin in zip(self.columns, self.origins):
             for kind, finger in column.items():
-                reference = finger_cell(self.library, kind, finger["lvt"], finger["w"], finger["l"])
+                reference = finger_cell(self.library, kind, finger["lvt"], finger["w"], finger["l"], self.slot,
+                                        finger.get("double", False))
                 if kind == "n":
-                    cell.add(gdstk.Reference(reference, (origin, 0)))
+                    cell.add(gdstk.Reference(reference, (origin, self.lift(finger))))
                 else:
-                    cell.add(gdstk.Reference(reference, (origin, self.p_base), x_reflection=True))
+                    cell.add(gdstk.Reference(reference, (origin, self.p_base - self.lift(finger)), x_reflection=True))
 
         # IMPLANTS, WELL AND TAPS
         box(cell, "nsdm", -0.3, -0.125, self.length, n_top + 0.125)
         box(cell, "psdm", -0.3, self.p_base - p_top - 0.125, self.length, self.p_base + 0.125)
-        box(cell, "nwell", -0.5, self.p_base - p_top - 0.2, self.length + 0.2, self.p_base + RAIL_GAP + RAIL_WIDTH + 0.3)
+        box(cell, "nwell", -0.5, self.p_base - p_top - 0.2, self.length + 0.2, self.p_base + gap["p"] + RAIL_WIDTH + 0.3)
         self.rail_y = {}
-        for kind, rail_low, implant in (("n", -RAIL_GAP - RAIL_WIDTH, "psdm"), ("p", self.p_base + RAIL_GAP, "nsdm")):
+        for kind, rail_low, implant in (("n", -gap["n"] - RAIL_WIDTH, "psdm"), ("p", self.p_base + gap["p"], "nsdm")):
             self.rail_y[kind] = (rail_low, rail_low + RAIL_WIDTH)
             middle = snap(rail_low + RAIL_WIDTH / 2)
             box(cell, "met1", left, rail_low, right, rail_low + RAIL_WIDTH)
@@ -315,7 +376,8 @@ class Block:
         reach = {}
         for stub in stubs:
             kind = stub["kind"]
-            y = stub["y"] if kind == "n" else self.p_base - stub["y"]
+            lift = self.lift(stub["finger"])
+            y = lift + stub["y"] if kind == "n" else self.p_base - lift - stub["y"]
             if stub["rail"]:
                 target = sum(self.rail_y[kind]) / 2
             elif stub["net"] in self.track_y:
@@ -330,11 +392,18 @@ class Block:
             box(cell, "met1", x - STUB / 2, low - 0.16, x + STUB / 2, high + 0.16)
 
         # TRACKS
+        outer_spots = {}
+        for stub in stubs:
+            if self.outer.get(stub["net"]) == stub["kind"]:
+                outer_spots.setdefault(stub["net"], set()).add(round(stub["x"], 3))
         for net, y in self.track_y.items():
-            xs = sorted(spots[net])
+            xs = sorted(spots.get(net) or outer_spots[net])
             for x in xs:
                 square(cell, "via1", x, y, 0.15)
-            start = left if net in self.ports else xs[0] - 0.16
+            start = left if net in self.ports and net not in self.right_ports else xs[0] - 0.16
+            end = self.length + PORT_REACH if net in self.right_ports else xs[-1] + 0.16
+            end = max(end, self.track_end.get(net, end))
+            start = min(start, self.track_end.get(net, start))
             if net in self.rails.values():
                 # A gate tied to the other row's rail reaches it on met1 left of the first column.
                 kind = "n" if net == self.rails["n"] else "p"
@@ -343,11 +412,23 @@ class Block:
                 square(cell, "via1", x, y, 0.15)
                 box(cell, "met1", x - STUB / 2, min(y, rail) - 0.16, x + STUB / 2, max(y, rail) + 0.16)
                 start = x - 0.16
-            box(cell, "met2", start, y - TRACK_WIDTH / 2, xs[-1] + 0.16, y + TRACK_WIDTH / 2)
+            box(cell, "met2", start, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
+
+        # EXITS
+        # A track that leaves on met3, up or down across the whole cell, from a via2 on the track.
+        self.bus_x = {}
+        for net, direction in self.exits.items():
+            y = self.track_y[net]
+            x = self.bus_at.get(net, min(spots[net]))
+            square(cell, "via2", x, y, 0.2)
+            box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+            low = self.bottom if direction == "down" else y - 0.165
+            high = self.top if direction == "up" else y + 0.165
+            box(cell, "met3", x - 0.17, low, x + 0.17, high)
+            self.bus_x[net] = x
 
         # BUS STACKS
         # A bus net leaves on met3 across the whole cell: up, down or both ways from its row.
-        self.bus_x = {}
         for net, direction in self.buses.items():
             xs = sorted(spots.get(net, ()))
             if not xs:
@@ -355,8 +436,8 @@ class Block:
             y = self.bus_y[direction]
             for x in xs:
                 square(cell, "via1", x, y, 0.15)
-            box(cell, "met2", xs[0] - 0.16, y - 0.14, xs[-1] + 0.16, y + 0.14)
-            x = xs[0]
+            x = self.bus_at.get(net, xs[0])
+            box(cell, "met2", min(xs[0], x) - 0.16, y - 0.14, max(xs[-1], x) + 0.16, y + 0.14)
             square(cell, "via2", x, y, 0.2)
             box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
             low = self.bottom if direction in ("down", "both") else y - 0.165
@@ -365,14 +446,14 @@ class Block:
             self.bus_x[net] = x
 
         # PORT ENDS
-        # A port track ends left of the first column in a via2 under a met3 pad, at one of two
-        # staggered places so that neighbouring pads keep their spacing.
+        # A port track ends left of the first column (right of the last for a right port) in a
+        # via2 under a met3 pad.
         self.port_at = {}
         for index, net in enumerate(self.track_y):
             if net not in self.ports:
                 continue
             y = self.track_y[net]
-            x = snap(left + 0.3)
+            x = snap(self.length + PORT_REACH - 0.3) if net in self.right_ports else snap(left + 0.3)
             square(cell, "via2", x, y, 0.2)
             box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
             box(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -380,17 +461,348 @@ class Block:
         self.left = left
 
 
+# UNIT STRIPS
+# A strip is a row of unit transistors under one horizontal poly gate. Poly tabs at both ends and
+# after every eighth unit carry the gate to one met1 strap, so a slow node is a short strap rather
+# than a long channel track.
+UNIT_PITCH = 0.72  # 0.42 diffusion and a 0.3 gap that holds a 0.15 poly tab
+TAB_EVERY = 8
+DIFF_REACH = 0.285  # diffusion past the gate: licon space, licon and enclosure
+PAD_RISE = 1.0  # gate edge to the strap, keeps the poly licon clear of diffusion and the strap 0.5 from unit met1
+FIRST_UNIT = 1.5  # first unit and first bus line, right of the node exits
+
+
+def unit_xs(first, count, pitch=UNIT_PITCH):
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def tab_xs(xs):
+    gaps = {snap(right - left) for left, right in zip(xs, xs[1:])}
+    if gaps - {UNIT_PITCH}:
+        raise ValueError(f"units must sit {UNIT_PITCH} um apart, found {sorted(gaps)}")
+    inner = [snap((xs[index] + xs[index + 1]) / 2) for index in range(len(xs) - 1) if (index + 1) % TAB_EVERY == 0]
+    return [snap(xs[0] - UNIT_PITCH / 2)] + inner + [snap(xs[-1] + UNIT_PITCH / 2)]
+
+
+def tap_rail(cell, x0, x1, low):
+    middle = snap(low + RAIL_WIDTH / 2)
+    box(cell, "met1", x0, low, x1, low + RAIL_WIDTH)
+    box(cell, "tap", x0 + 0.3, middle - 0.205, x1 - 0.3, middle + 0.205)
+    box(cell, "psdm", x0 + 0.175, middle - 0.33, x1 - 0.175, middle + 0.33)
+    count = int((x1 - x0 - 0.6 - 0.24 - CONTACT) / 0.34) + 1
+    for index in range(count):
+        square(cell, "licon", x0 + 0.42 + CONTACT / 2 + index * 0.34, middle, CONTACT)
+    li_end = x0 + 0.42 + CONTACT + (count - 1) * 0.34 + 0.08
+    box(cell, "li", x0 + 0.34, middle - 0.085, li_end, middle + 0.085)
+    count = int((li_end - x0 - 0.5 - CONTACT) / 0.5) + 1
+    for index in range(count):
+        square(cell, "mcon", x0 + 0.5 + CONTACT / 2 + index * 0.5, middle, CONTACT)
+
+
+def bus_stack(cell, x, y):
+    # unit to its code line: met1 pad, then via1, via2 and via3 on one spot
+    square(cell, "via1", x, y, 0.15)
+    square(cell, "met2", x, y, 0.37)
+    square(cell, "via2", x, y, 0.2)
+    box(cell, "met3", x - 0.19, y - 0.32, x + 0.19, y + 0.32)  # 0.24 um2 of met3
+    square(cell, "via3", x, y, 0.2)
+    box(cell, "met4", x - 0.17, y - 0.25, x + 0.17, y + 0.25)
+
+
+# A unit: source and drain meet on met1 across the gate, which keeps li and the via stack off it.
+# In a stage the via stack reaches the unit's met4 code line; in a fixed stage a met2 bar joins a
+# group of units.
+UNIT_CELLS = {}
+
+
+def unit_cell(library, length, mode):
+    key = (id(library), length, mode)
+    if key in UNIT_CELLS:
+        return UNIT_CELLS[key]
+    cell = gdstk.Cell(f"unit_l{int(round(length * 1000))}_{mode}")
+    centre = snap(length + 0.14)  # over the drain contact, off the gate
+    box(cell, "diff", -0.21, -DIFF_REACH, 0.21, length + DIFF_REACH)
+    for y in (-0.14, length + 0.14):
+        square(cell, "licon", 0, y, CONTACT)
+        box(cell, "li", -0.085, y - 0.165, 0.085, y + 0.165)
+        square(cell, "mcon", 0, y, CONTACT)
+    box(cell, "met1", -0.145, -0.285, 0.145, length + 0.305)
+    if mode == "bus":
+        bus_stack(cell, 0, centre)
+    else:
+        square(cell, "via1", 0, centre, 0.15)
+    library.add(cell)
+    UNIT_CELLS[key] = cell
+    return cell
+
+
+class Strip:
+    """Unit segments under one strap, with a vss rail on the far side of the gate."""
+
+    def __init__(self, library, name, segments, reach=()):
+        self.cell = gdstk.Cell(name)
+        cell = self.cell
+        self.pad_y = snap(max(segment["l"] for segment in segments) + PAD_RISE)
+        self.centre, self.bars, tabs, all_xs = {}, {}, [], []
+        for segment in segments:
+            xs, length = segment["xs"], segment["l"]
+            centre = snap(length + 0.14)
+            self.centre[segment["name"]] = centre
+            all_xs += xs
+
+            # UNITS
+            unit = unit_cell(library, length, segment["mode"])
+            cell.add(gdstk.Reference(unit, (xs[0], 0), columns=len(xs), rows=1, spacing=(UNIT_PITCH, 0)))
+            for first, last, net in segment.get("groups", ()):
+                box(cell, "met2", xs[first] - 0.185, centre - 0.185, xs[last] + 0.185, centre + 0.185)
+                self.bars[net] = (xs[first], xs[last], centre)
+            box(cell, "nsdm", xs[0] - 0.335, -DIFF_REACH - 0.125, xs[-1] + 0.335, length + DIFF_REACH + 0.125)
+
+            # GATE AND TABS
+            segment_tabs = tab_xs(xs)
+            box(cell, "poly", segment_tabs[0] - 0.075, 0, segment_tabs[-1] + 0.075, length)
+            for x in segment_tabs:
+                box(cell, "poly", x - 0.075, length, x + 0.075, self.pad_y)
+                box(cell, "poly", x - 0.135, self.pad_y - 0.165, x + 0.135, self.pad_y + 0.165)
+                square(cell, "licon", x, self.pad_y, CONTACT)
+                square(cell, "npc", x, self.pad_y, CONTACT + 0.2)
+                box(cell, "li", x - 0.085, self.pad_y - 0.165, x + 0.085, self.pad_y + 0.165)
+                square(cell, "mcon", x, self.pad_y, CONTACT)
+            tabs += segment_tabs
+
+        # STRAP AND RAIL
+        ends = tabs + list(reach)
+        box(cell, "met1", min(ends) - 0.145, self.pad_y - 0.145, max(ends) + 0.145, self.pad_y + 0.145)
+        self.rail_low = snap(-DIFF_REACH - RAIL_GAP - RAIL_WIDTH)
+        self.rail_x = (snap(min(all_xs) - 1.2), snap(max(all_xs) + 1.2))
+        tap_rail(cell, *self.rail_x, self.rail_low)
+        self.bottom = snap(self.rail_low - EDGE)
+        self.top = snap(self.pad_y + 0.145 + EDGE)
+        library.add(cell)
+
+
+def stack_down(cell, x, y):
+    # met3 onto a met1 strap or rail
+    square(cell, "via2", x, y, 0.2)
+    square(cell, "met2", x, y, 0.37)
+    square(cell, "via1", x, y, 0.15)
+    box(cell, "met1", x - 0.145, y - 0.185, x + 0.145, y + 0.185)
+
+
+def met3_line(cell, x, y0, y1, width=0.34):
+    box(cell, "met3", x - width / 2, min(y0, y1) - 0.19, x + width / 2, max(y0, y1) + 0.19)
+
+
 # TOP LEVEL
 def analog(name, subckt):
     return read_subckt(os.path.join(REPOSITORY, "analog", name), subckt)
 
 
-def stage_order(device):
+def core_order(device):
     name = device["name"]
-    groups = (("xa_in", 0), ("xb_in", 0), ("xa_", 1), ("xb_", 1), ("xo", 2), ("xf", 3), ("xtrim", 4), ("xb", 5))
-    rank = next(rank for prefix, rank in groups if name.startswith(prefix))
-    number = re.search(r"\d+", name)
-    return (rank, int(number.group()) if rank in (3, 4) and number else 0)
+    groups = (("xa_in", 0), ("xb_in", 1), ("xo1", 2), ("xo2", 3), ("xa_", 4), ("xb_", 5), ("xb", 6))
+    return next(rank for prefix, rank in groups if name.startswith(prefix))
+
+
+def trim_order(device):
+    return -int(re.search(r"\d+", device["name"]).group())
+
+
+def line_unit(line):
+    # Lines 0 to 31 carry half cell A's units (even positions), 32 to 62 half cell B's (odd).
+    return 2 * line if line < 32 else 2 * (line - 32) + 1
+
+
+def line_x(line):
+    return snap(FIRST_UNIT + line * UNIT_PITCH)
+
+
+TRIM_GROUPS = [(0, 15, "yt_4"), (16, 23, "yt_3"), (24, 27, "yt_2"), (28, 29, "yt_1"), (30, 30, "yt_0")]
+LENGTH = {"a": 0.245, "b": 0.34, "trim": 0.29}
+GAP = 0.6
+LIMITER_X = 53.0  # limiter row's origin, clear of the strips and the source turns
+TURN_X = 47.2  # first met4 turn of the limiter sources, right of the last code line
+# The sources run beyond the pair row's fingers, so its channel holds five tracks. Nets that move
+# together sit side by side: node A and out_b fall while in, node B and out rise.
+PAIR_TRACKS = {"node_a": 0, "out_b": 1, "in": 2, "node_b": 3, "out": 4}
+TAP_TRACKS = {"tap": 0, "out_b": 1, "out": 2, "det_b": 3, "det": 4, "aux_b": 5, "aux": 6}
+WIDE_SLOT = 0.7  # drain stub to gate stub in the pair row and tap rows, for less Miller charge
+
+
+class Stage:
+    """Trim buffers (a vdd tie rail in a fixed stage), half cell B's strip row, the input pairs and
+    output inverters beside the limiters, and half cell A's strip, bottom to top."""
+
+    def __init__(self, library, name, pair, limiters, trim, fixed=False):
+        self.cell = gdstk.Cell(name)
+        cell = self.cell
+        self.pair, self.limiters = pair, limiters
+        a_xs, b_xs, trim_xs = unit_xs(line_x(0), 32), unit_xs(line_x(32), 31), unit_xs(line_x(0), 31)
+        node_a, node_b = pair.bus_x["node_a"], pair.bus_x["node_b"]
+        halves = [(0, 15, "lower"), (16, 31, "upper")]
+        if fixed:
+            a_segment = {"name": "a", "xs": a_xs, "l": LENGTH["a"], "mode": "bars", "groups": halves}
+            b_segment = {"name": "b", "xs": b_xs, "l": LENGTH["b"], "mode": "bars",
+                         "groups": [(0, 15, "lower"), (16, 30, "upper")]}
+            trim_segment = {"name": "trim", "xs": trim_xs, "l": LENGTH["trim"], "mode": "bars",
+                            "groups": [(0, 15, "on"), (16, 30, "off")]}
+        else:
+            a_segment = {"name": "a", "xs": a_xs, "l": LENGTH["a"], "mode": "bus"}
+            b_segment = {"name": "b", "xs": b_xs, "l": LENGTH["b"], "mode": "bus"}
+            trim_segment = {"name": "trim", "xs": trim_xs, "l": LENGTH["trim"], "mode": "bars", "groups": TRIM_GROUPS}
+        self.a_strip = Strip(library, f"{name}_units_a", [a_segment], reach=[node_a])
+        self.b_strip = Strip(library, f"{name}_units_b", [trim_segment, b_segment], reach=[node_b])
+
+        # ROWS
+        self.rails = []
+        lower_height = snap(trim.top - trim.bottom)
+        if not fixed:
+            self.trim_y = snap(-trim.bottom)
+            cell.add(gdstk.Reference(trim.cell, (0, self.trim_y)))
+            for kind in "np":
+                low, high = trim.rail_y[kind]
+                self.rails.append((kind, self.trim_y + low, self.trim_y + high, trim.length + 0.5))
+        else:
+            high = snap(lower_height - EDGE)
+            self.tie_rail = (snap(high - RAIL_WIDTH), high)
+            box(cell, "met1", -PORT_REACH, self.tie_rail[0], self.b_strip.rail_x[1], high)
+            self.rails.append(("p", self.tie_rail[0], high, self.b_strip.rail_x[1]))
+        self.b_y = snap(lower_height + GAP - self.b_strip.bottom)
+        cell.add(gdstk.Reference(self.b_strip.cell, (0, self.b_y)))
+        band_low = snap(self.b_y + self.b_strip.top + GAP)
+        band = snap(limiters.top - limiters.bottom)
+        self.limiter_y = snap(band_low - limiters.bottom)
+        self.core_y = snap(band_low + (band - (pair.top - pair.bottom)) / 2 - pair.bottom)
+        cell.add(gdstk.Reference(limiters.cell, (LIMITER_X, self.limiter_y)))
+        cell.add(gdstk.Reference(pair.cell, (0, self.core_y)))
+        self.a_y = snap(band_low + band + GAP + self.a_strip.top)
+        cell.add(gdstk.Reference(self.a_strip.cell, (0, self.a_y), x_reflection=True))
+        self.height = snap(self.a_y - self.a_strip.bottom)
+        for strip, y, sign in ((self.b_strip, self.b_y, 1), (self.a_strip, self.a_y, -1)):
+            low, high = sorted((y + sign * strip.rail_low, y + sign * (strip.rail_low + RAIL_WIDTH)))
+            self.rails.append(("n", low, high, strip.rail_x[1]))
+        for kind in "np":
+            low, high = limiters.rail_y[kind]
+            self.rails.append((kind, self.limiter_y + low, self.limiter_y + high, LIMITER_X + limiters.length + 0.5))
+
+        # PAIR RAILS
+        # The pair row's rails step onto the limiter row's rails in the gap between them.
+        # The vdd rail also runs on under half cell A's upper units, where a fixed stage ties them.
+        for kind, x in (("n", pair.length + 1.0), ("p", pair.length + 1.8)):
+            low, high = pair.rail_y[kind]
+            to_low, to_high = limiters.rail_y[kind]
+            start, level = self.core_y + low, self.limiter_y + to_low
+            end = max(x + RAIL_WIDTH / 2, a_xs[16] + 0.5) if kind == "p" else x + RAIL_WIDTH / 2
+            box(cell, "met1", pair.length, start, end, start + RAIL_WIDTH)
+            box(cell, "met1", x - RAIL_WIDTH / 2, min(start, level), x + RAIL_WIDTH / 2, max(start, level) + RAIL_WIDTH)
+            box(cell, "met1", x - RAIL_WIDTH / 2, level, LIMITER_X - PORT_REACH + 0.1, level + RAIL_WIDTH)
+
+        # LIMITER SOURCES
+        # Each source runs on a track beyond the fingers of both rows, the pair row's to its right
+        # and the limiter row's to its left, and the two meet on met4 beside the code lines.
+        ends = {net: (pair.track_end[net], self.core_y + pair.track_y[net], self.limiter_y + limiters.track_y[net])
+                for net in ("a_sn", "a_sp", "b_sn", "b_sp")}
+        levels = sorted(level for _, *pair_levels in ends.values() for level in pair_levels)
+        if min(high - low for low, high in zip(levels, levels[1:])) < TRACK_PITCH - 1e-6:
+            raise ValueError(f"{name}: source tracks closer than one track pitch")
+        for net, (turn, start, end) in ends.items():
+            if abs(LIMITER_X + limiters.track_end[net] - turn) > 1e-6:
+                raise ValueError(f"{name}: {net} turns at {turn} in the pair row, elsewhere in the limiter row")
+            for level in (start, end):
+                square(cell, "via2", turn, level, 0.2)
+                box(cell, "met2", turn - 0.185, level - 0.14, turn + 0.185, level + 0.14)
+                square(cell, "met3", turn, level, 0.5)
+                square(cell, "via3", turn, level, 0.2)
+                square(cell, "met4", turn, level, 0.5)
+            wire(cell, "met4", [(turn, start), (turn, end)], width=0.34)
+
+        # SLOW NODES
+        # Each node leaves the pair row on met3 and lands on its strip's strap.
+        strap_a = snap(self.a_y - self.a_strip.pad_y)
+        met3_line(cell, node_a, self.core_y + pair.top - 0.2, strap_a)
+        stack_down(cell, node_a, strap_a)
+        strap_b = snap(self.b_y + self.b_strip.pad_y)
+        met3_line(cell, node_b, self.core_y + pair.bottom + 0.2, strap_b)
+        stack_down(cell, node_b, strap_b)
+
+        # BAND LINES
+        for k in range(9):
+            met3_line(cell, LIMITER_X + limiters.bus_x[f"band_{k}"], 0.19, self.height - 0.19)
+
+        # TRIM LINES
+        bar_y = snap(self.b_y + self.b_strip.centre["trim"])
+        if not fixed:
+            for net in ("yt_0", "yt_1", "yt_2", "yt_3", "yt_4"):
+                x = trim.bus_x[net]
+                met3_line(cell, x, self.trim_y + trim.top - 0.2, bar_y)
+                square(cell, "via2", x, bar_y, 0.2)
+        else:
+            # units at 16 on: bit 4 to vss, the rest parked at vdd
+            self.tie(self.b_strip.bars["on"][0], bar_y, self.b_y + self.b_strip.rail_low + RAIL_WIDTH / 2)
+            self.tie(self.b_strip.bars["off"][0], bar_y, sum(self.tie_rail) / 2)
+
+    def tie(self, x, bar, rail):
+        square(self.cell, "via2", x, bar, 0.2)
+        met3_line(self.cell, x, bar, rail)
+        stack_down(self.cell, x, rail)
+
+    def tie_points(self):
+        """Where the fixed stage's lower and upper groups meet a rail: (x, bar y, vss y, vdd y)."""
+        a_bar = snap(self.a_y - self.a_strip.centre["a"])
+        b_bar = snap(self.b_y + self.b_strip.centre["b"])
+        a_vss = self.a_y - (self.a_strip.rail_low + RAIL_WIDTH / 2)
+        a_vdd = self.core_y + sum(self.pair.rail_y["p"]) / 2
+        b_vss = self.b_y + self.b_strip.rail_low + RAIL_WIDTH / 2
+        b_vdd = sum(self.tie_rail) / 2
+        points = {}
+        for net in ("lower", "upper"):
+            points.setdefault(net, []).append((self.a_strip.bars[net][0], a_bar, a_vss, a_vdd))
+            points[net].append((self.b_strip.bars[net][0], b_bar, b_vss, b_vdd))
+        return points
+
+
+class Driver:
+    """Two rows of code drivers, each under its own code line, the lines leaving on met4 at the top."""
+
+    def __init__(self, library, body):
+        self.cell = gdstk.Cell("renquad_code_driver")
+        cell = self.cell
+        found = {device["name"]: device for device in devices(body)}
+        rows = []
+        for parity in (0, 1):
+            lines = [line for line in range(63) if line % 2 == parity]
+            chosen, anchors, buses, bus_at = [], {}, {}, {}
+            for line in lines:
+                k = line_unit(line)
+                chosen += [found[f"xn{k}"], found[f"xp{k}"]]
+                anchors[f"xn{k}"] = snap(line_x(line) - finger_geometry(1, 0.15)["g"])
+                buses[f"unit_{k}"], buses[f"fine_{k}"] = "up", "down"
+                bus_at[f"unit_{k}"] = line_x(line)
+            rows.append((lines, Block(library, f"renquad_code_driver_{parity}", chosen, [], buses, anchors,
+                                      bus_at=bus_at)))
+        (even_lines, even), (odd_lines, odd) = rows
+        even_y = snap(-even.bottom)
+        odd_y = snap(even_y + even.top + GAP - odd.bottom)
+        self.via_y = snap(odd_y + odd.top + 0.6)
+        self.height = snap(self.via_y + 0.8)
+        self.rails = []
+        for block, y in ((even, even_y), (odd, odd_y)):
+            cell.add(gdstk.Reference(block.cell, (0, y)))
+            for kind in "np":
+                low, high = block.rail_y[kind]
+                self.rails.append((kind, y + low, y + high, block.length + 0.5))
+        for line in even_lines:
+            met3_line(cell, line_x(line), even_y + even.top - 0.2, self.via_y)
+        for line in odd_lines:
+            met3_line(cell, line_x(line), odd_y + odd.bottom + 0.2, 0.19)
+            met3_line(cell, line_x(line), odd_y + odd.top - 0.2, self.via_y)
+        for line in range(63):
+            x = line_x(line)
+            square(cell, "met3", x, self.via_y, 0.38)
+            square(cell, "via3", x, self.via_y, 0.2)
+            box(cell, "met4", x - 0.17, self.via_y - 0.25, x + 0.17, self.via_y + 0.25)
+        self.length = max(even.length, odd.length)
+        library.add(cell)
 
 
 def dummy_devices(body, tap, pin=None):
@@ -425,82 +837,107 @@ def build():
     library = gdstk.Library("renquad", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("renquad_line")
 
-    # STAGE AND FIXED STAGE
-    # The units of S1 to S4 sit at one pitch, so the code bus runs straight from the driver.
+    # HALF CELLS
+    # The input pairs and output inverters form a short row at the port end, so the taps and slow
+    # nodes cross few tracks. The limiters and band buffers form their own row to its right. S0
+    # and the tail use the same two cells.
     ports, body = analog("stage.spice", "renquad_stage")
-    stage_devices = sorted(devices(body), key=stage_order)
-    buses = {net: "both" for net in ports if net.startswith(("unit_", "band_"))}
-    probe = Block(gdstk.Library("probe"), "probe", stage_devices, ports, buses)
-    unit_pitch = snap(max(column_width(column) for column in probe.columns
-                          if next(iter(column.values()))["name"].startswith("xf")))
-    unit_start = probe.named["xf0_u"]
-    anchors = {f"xf{k}_u": snap(unit_start + k * unit_pitch) for k in range(63)}
-    trim_start = snap(anchors["xf62_u"] + unit_pitch)
-    anchors["xtrim0_bn"] = trim_start
-    probe = Block(gdstk.Library("probe"), "probe", stage_devices, ports, buses, anchors)
+    stage_devices = devices(body)
+    core_devices = sorted([device for device in stage_devices if not device["name"].startswith(("xf", "xtrim"))],
+                          key=core_order)
+    sources = ["a_sn", "a_sp", "b_sn", "b_sp"]
+    turns = {net: snap(TURN_X + index * 0.9) for index, net in enumerate(["a_sn", "b_sn", "a_sp", "b_sp"])}
+    outer = {"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}
+    pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
+                 ["in", "out"], slot=WIDE_SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
+                 outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True, spare=1)
+    limiter_devices = [device for device in core_devices if core_order(device) >= 4]
+    band_buses = {f"band_{k}": "both" for k in range(9)}
+    probe = Block(gdstk.Library("probe"), "probe", limiter_devices, [], band_buses)
     band_start = snap(probe.named["xben0_n"] + 1.0)
-    anchors["xben0_n"] = band_start
-    stage = Block(library, "renquad_stage", stage_devices, ports, buses, anchors)
+    limiters = Block(library, "renquad_limiters", limiter_devices, [], band_buses, {"xben0_n": band_start},
+                     outer=outer, track_end={net: snap(turns[net] - LIMITER_X) for net in sources})
 
-    ports, body = analog("fixed_stage.spice", "renquad_fixed_stage")
-    fixed_devices = sorted(devices(body), key=stage_order)
-    fixed = Block(library, "renquad_fixed_stage", fixed_devices, ports,
-                  {net: "both" for net in ports if net.startswith("band_")}, {"xben0_n": band_start})
+    # TRIM BUFFERS
+    # Each bit's buffer sits under its group of trim units and meets it on met3.
+    trim_devices = sorted([device for device in stage_devices if re.match(r"xtrim\d_b[np]", device["name"])],
+                          key=trim_order)
+    trim_xs = unit_xs(line_x(0), 31)
+    trim_anchors, trim_at = {}, {}
+    for first, _, net in TRIM_GROUPS:
+        bit = net[-1]
+        trim_anchors[f"xtrim{bit}_bn"] = snap(trim_xs[first] - finger_geometry(1, 0.15)["d"])
+        trim_at[net] = trim_xs[first]
+    # Trim ports alternate between the two ends, so each takes one track.
+    trim = Block(library, "renquad_trim_buffers", trim_devices, ["trim_0", "trim_2", "trim_4"],
+                 {net: "up" for _, _, net in TRIM_GROUPS}, trim_anchors,
+                 merged={device["name"] for device in trim_devices}, bus_at=trim_at, right_ports=["trim_1", "trim_3"],
+                 track_at={f"trim_{k}": k for k in range(5)}, fit=True)
+    stage = Stage(library, "renquad_stage", pair, limiters, trim)
+    fixed = Stage(library, "renquad_fixed_stage", pair, limiters, trim, fixed=True)
+    for block in (stage, fixed):
+        library.add(block.cell)
 
     # CODE DRIVER
-    ports, body = analog("code_driver.spice", "renquad_code_driver")
-    driver_anchors = {f"xn{k}": snap(anchors[f"xf{k}_u"] - finger_geometry(1, 0.15)["d"]) for k in range(63)}
-    driver_buses = {net: ("up" if net.startswith("unit_") else "down") for net in ports if net.startswith(("unit_", "fine_"))}
-    driver = Block(library, "renquad_code_driver", devices(body), ports, driver_buses, driver_anchors)
+    _, body = analog("code_driver.spice", "renquad_code_driver")
+    driver = Driver(library, body)
 
     # STACK
     stack, y = [], 0.0
     for name, block in (("driver", driver), ("s0", fixed), ("s1", stage), ("s2", stage), ("s3", stage), ("s4", stage),
                         ("tail", fixed)):
-        y = snap(y - block.bottom)
         top.add(gdstk.Reference(block.cell, (0, y)))
         stack.append((name, block, y))
-        y = snap(y + block.top)
-    s0_y = stack[1][2]
-    for k in range(63):
-        x = anchors[f"xf{k}_u"]
-        box(top, "met3", x - 0.17, s0_y + fixed.bottom, x + 0.17, s0_y + fixed.top)
+        y = snap(y + block.height)
+
+    # CODE LINES
+    # Each line runs straight on met4 from its driver to the last stage that holds its unit.
+    s4_y = stack[5][2]
+    for line in range(63):
+        x = line_x(line)
+        end = s4_y + (stage.a_y - stage.a_strip.centre["a"] if line < 32 else stage.b_y + stage.b_strip.centre["b"])
+        box(top, "met4", x - 0.17, driver.via_y, x + 0.17, end + 0.25)
 
     # TAP ROWS
     # Each tap row holds the tap load and the dummies of its det and aux pins, with shared rails,
     # and every pin meets its dummy on one track height.
     ports, body = analog("tap_load.spice", "renquad_tap_load")
-    slots = 14
-    tap_load = Block(library, "renquad_tap_load", devices(body), ports, slots=slots)
+    # The tap pin leaves on the right, next to the stage it hangs on, and the first buffer of each
+    # pin sits at that end, so the tap net is short. Ports on one side sit two tracks apart, which
+    # keeps their pads clear with seven tracks in all.
+    slots = 7
+    ordered = sorted(devices(body), key=lambda device: device["name"].endswith("1"))
+    tap_load = Block(library, "renquad_tap_load", ordered, [port for port in ports if port != "tap"],
+                     slots=slots, slot=WIDE_SLOT, right_ports=["tap"], track_at=TAP_TRACKS, hug=True, spare=1)
     ports, line_body = analog("line.spice", "renquad_line")
-    line_ports = ports
-    det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots,
+    det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots, spare=1,
                       track_at={"det": tap_load.order["det"]})
-    aux_dummy = Block(library, "renquad_aux_dummy", dummy_devices(line_body, 90, "aux"), ["aux"], slots=slots,
+    aux_dummy = Block(library, "renquad_aux_dummy", dummy_devices(line_body, 90, "aux"), ["aux"], slots=slots, spare=1,
                       track_at={"aux": tap_load.order["aux"]})
-    aux360_dummy = Block(library, "renquad_aux360_dummy", dummy_devices(line_body, 360, "aux"), ["aux"], slots=slots,
+    aux360_dummy = Block(library, "renquad_aux360_dummy", dummy_devices(line_body, 360, "aux"), ["aux"], slots=slots, spare=1,
                          track_at={"aux": tap_load.order["aux"]})
 
     # STAGE CHAIN
     # Every out pad meets the next in pad and its own tap row through the same met4 path.
     connector = -3.3
     gap = 1.0
-    tap_x = snap(connector - gap - tap_load.length - 0.5)
+    tap_x = snap(connector - gap - tap_load.length - PORT_REACH)
     chain = [item for item in stack if item[0] != "driver"]
     names = {"s0": "0", "s1": "90", "s2": "180", "s3": "270", "s4": "360"}
     pad = -PORT_REACH + 0.3
     rows = []
     for (name, block, y), (_, following, y_next) in zip(chain, chain[1:]):
-        out_y = y + block.track_y["out"]
-        in_y = y_next + following.track_y["in"]
+        out_y = y + block.core_y + pair.track_y["out"]
+        in_y = y_next + following.core_y + pair.track_y["in"]
         for level in (out_y, in_y):
             via_stack(top, pad, level, "met3", "met4")
         wire(top, "met4", [(pad, out_y), (connector, out_y), (connector, in_y), (pad, in_y)])
         row_y = snap(out_y - tap_load.track_y["tap"])
         rows.append((names[name], row_y))
         top.add(gdstk.Reference(tap_load.cell, (tap_x, row_y)))
-        via_stack(top, tap_x + pad, out_y, "met3", "met4")
-        wire(top, "met4", [(tap_x + pad, out_y), (connector, out_y)])
+        tap_pad = tap_x + tap_load.port_at["tap"][0]
+        via_stack(top, tap_pad, out_y, "met3", "met4")
+        wire(top, "met4", [(tap_pad, out_y), (connector, out_y)])
 
     # TIES OF THE FIXED STAGES
     for name, block, y in chain:
@@ -508,12 +945,11 @@ def build():
             continue
         ties = {"lower": "vss", "upper": "vdd"} if name == "s0" else {"lower": "vdd", "upper": "vdd"}
         for net, rail in ties.items():
-            level = y + block.track_y[net]
-            x = -1.05 if rail == "vss" else -0.6
-            end = y + sum(block.rail_y["n" if rail == "vss" else "p"]) / 2
-            box(top, "met1", x - STUB / 2, min(level, end) - 0.16, x + STUB / 2, max(level, end) + 0.16)
-            square(top, "via1", x, level, 0.15)
-            box(top, "met2", x - 0.16, level - 0.13, x + 0.16, level + 0.13)
+            for x, bar, vss_y, vdd_y in block.tie_points()[net]:
+                level = y + (vss_y if rail == "vss" else vdd_y)
+                square(top, "via2", x, y + bar, 0.2)
+                met3_line(top, x, y + bar, level)
+                stack_down(top, x, level)
 
     # DUMMIES AND THE SAMPLER LOAD
     left_end = tap_x
@@ -541,28 +977,30 @@ def build():
         left_end = min(left_end, x)
 
     # SUPPLY STRAPS
-    low = snap(stack[0][2] + driver.bottom - 3.5)
-    high = snap(stack[-1][2] + stack[-1][1].top)
-    right = snap(max(block.length for _, block, _ in stack) + 1.5)
+    low = snap(-3.5)
+    high = snap(stack[-1][2] + stack[-1][1].height)
+    right = snap(max(LIMITER_X + limiters.length, driver.length) + 1.5)
     far_left = snap(left_end - PORT_REACH - 2.5)
     straps = {"vss": (low + 0.3, low + 0.9), "vdd": (low + 1.8, low + 2.4)}
     for net, (y0, y1) in straps.items():
         box(top, "met1", far_left - 2.0, y0, right + 3.0, y1)
     for side, x0 in (("left", far_left), ("right", right)):
         for net, offset in (("vss", 0.0), ("vdd", 1.2)):
+            kind = "n" if net == "vss" else "p"
             x = x0 + offset if side == "right" else x0 - offset
             box(top, "met2", x - 0.2, low + 0.3, x + 0.2, high)
             contacts = [sum(straps[net]) / 2]
-            blocks = stack if side == "right" else [(None, tap_load, row_y) for _, row_y in rows]
-            for _, block, y in blocks:
-                kind = "n" if net == "vss" else "p"
-                level = y + sum(block.rail_y[kind]) / 2
-                contacts.append(level)
-                edge = block.length + 0.5 if side == "right" else tap_x - PORT_REACH
-                if side == "right":
-                    box(top, "met1", edge - 0.1, y + block.rail_y[kind][0], x + 0.4, y + block.rail_y[kind][1])
-                else:
-                    box(top, "met1", x - 0.4, y + block.rail_y[kind][0], tap_x - PORT_REACH + 0.1, y + block.rail_y[kind][1])
+            if side == "right":
+                for _, block, y in stack:
+                    for rail_kind, y0, y1, edge in block.rails:
+                        if rail_kind == kind:
+                            box(top, "met1", edge - 0.1, y + y0, x + 0.4, y + y1)
+                            contacts.append(y + (y0 + y1) / 2)
+            else:
+                for _, row_y in rows:
+                    y0, y1 = tap_load.rail_y[kind]
+                    box(top, "met1", x - 0.4, row_y + y0, tap_x - PORT_REACH + 0.1, row_y + y1)
+                    contacts.append(row_y + (y0 + y1) / 2)
             for level in contacts:
                 for dx in (-0.1, 0.1):
                     square(top, "via1", x, level + dx * 1.6, 0.15)
@@ -571,14 +1009,15 @@ def build():
 
     # PORT LABELS
     s0_name, s0, s0_y = chain[0]
-    label(top, "in", "met3", pad, s0_y + s0.track_y["in"])
+    label(top, "in", "met3", pad, s0_y + s0.core_y + pair.track_y["in"])
     for k in range(9):
-        label(top, f"band_{k}", "met3", fixed.bus_x[f"band_{k}"], s0_y + fixed.bottom + 0.3)
-    for k in range(63):
-        label(top, f"fine_{k}", "met3", driver.bus_x[f"fine_{k}"], stack[0][2] + driver.bottom + 0.3)
+        label(top, f"band_{k}", "met3", LIMITER_X + limiters.bus_x[f"band_{k}"], s0_y + 0.4)
+    for line in range(63):
+        label(top, f"fine_{line_unit(line)}", "met3", line_x(line), 0.4)
     for index, (name, block, y) in enumerate(chain[1:5], start=1):
         for k in range(5):
-            label(top, f"trim{index}_{k}", "met3", pad, y + block.track_y[f"trim_{k}"])
+            x, level = trim.port_at[f"trim_{k}"]
+            label(top, f"trim{index}_{k}", "met3", x, y + block.trim_y + level)
     for tap, row_y in rows:
         if tap != "360":
             label(top, f"clk{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["out"])

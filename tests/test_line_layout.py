@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import gdstk  # noqa: E402
 import line_layout  # noqa: E402
+import net_caps  # noqa: E402
 
 
 def line_ports():
@@ -82,3 +83,144 @@ def test_a_file_without_the_top_cell_fails(tmp_path):
     library.write_gds(str(path))
     with pytest.raises(ValueError):
         line_layout.missing_labels(str(path), line_ports())
+
+
+# MERGED AND PAIRED FINGERS
+def test_merged_buffer_is_drawn_by_its_total_width():
+    device = {"name": "xtrim4_bn", "kind": "n", "w": 0.42, "l": 0.15, "m": 16}
+    parts = line_layout.fingers(device, merge=True)
+    assert len(parts) == 4
+    assert sum(part["w"] for part in parts) == pytest.approx(6.72, rel=0.01)
+
+
+def pair_devices():
+    common = {"g": "in", "d": "node", "l": 0.15, "lvt": False, "m": 1}
+    return [dict(common, name="xn", kind="n", s="source_n", w=1.5),
+            dict(common, name="xp", kind="p", s="source_p", w=4.0)]
+
+
+def test_pair_shares_a_column_only_with_split_sources():
+    rails = {"n": "vss", "p": "vdd"}
+    assert len(line_layout.columns(pair_devices(), rails)) == 2
+    shared = line_layout.columns(pair_devices(), rails, split_sources=True)
+    assert len(shared) == 1 and set(shared[0]) == {"n", "p"}
+
+
+def split_block(track_at, track_end):
+    return line_layout.Block(gdstk.Library("probe"), "probe", pair_devices(), ["in", "node"], split_sources=True,
+                             track_at=track_at, track_end=track_end)
+
+
+def test_split_sources_on_neighbouring_tracks_fail():
+    ends = {"source_n": 5.0, "source_p": 5.0}
+    with pytest.raises(ValueError):
+        split_block({"source_n": 0, "source_p": 1}, ends)
+    with pytest.raises(ValueError):
+        split_block({"source_n": 2, "source_p": 0}, ends)
+    assert split_block({"source_n": 0, "source_p": 2}, ends).order["source_p"] == 2
+
+
+def test_split_source_without_a_track_fails():
+    with pytest.raises(ValueError):
+        split_block({}, {"source_n": 5.0})
+
+
+# UNIT STRIPS AND CODE LINES
+def test_every_unit_has_one_code_line_in_order_of_its_half_cell():
+    units = [line_layout.line_unit(line) for line in range(63)]
+    assert sorted(units) == list(range(63))
+    assert units[:3] == [0, 2, 4] and units[31] == 62 and units[32:35] == [1, 3, 5] and units[62] == 61
+
+
+def test_code_lines_keep_the_unit_pitch():
+    xs = [line_layout.line_x(line) for line in range(63)]
+    assert xs[0] == pytest.approx(line_layout.FIRST_UNIT)
+    assert {round(right - left, 3) for left, right in zip(xs, xs[1:])} == {line_layout.UNIT_PITCH}
+
+
+def test_tabs_sit_at_both_ends_and_between_groups_of_units():
+    every = line_layout.TAB_EVERY
+    xs = line_layout.unit_xs(1.0, 2 * every + 1)
+    tabs = line_layout.tab_xs(xs)
+    assert tabs[0] == pytest.approx(1.0 - 0.36) and tabs[-1] == pytest.approx(xs[-1] + 0.36)
+    assert tabs[1:-1] == [pytest.approx((xs[every - 1] + xs[every]) / 2),
+                          pytest.approx((xs[2 * every - 1] + xs[2 * every]) / 2)]
+
+
+def test_uneven_units_have_no_room_for_a_tab():
+    with pytest.raises(ValueError):
+        line_layout.tab_xs([0.0, 0.72, 1.2])
+
+
+def test_strip_units_sit_under_their_code_lines(drawn):
+    # the units are one drawn cell in an array, so its met4 pads show only when flattened
+    library = gdstk.read_gds(str(drawn))
+    strip = next(cell for cell in library.cells if cell.name == "renquad_stage_units_a")
+    centres = sorted({round((polygon.bounding_box()[0][0] + polygon.bounding_box()[1][0]) / 2, 3)
+                      for polygon in strip.get_polygons(layer=71, datatype=20)})
+    assert centres == [pytest.approx(line_layout.line_x(line)) for line in range(32)]
+
+
+# EXTRACTED CAPACITANCE
+EXTRACTED = """* two stages of an extracted line, capacitance only
+X0 xs1_node_a tap0 xs1_a_sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+C0 xs1_node_a vss 2.5f
+C1 xs1_node_a xs1_node_b 1.5f
+C2 xs1_node_b vss 4e-15
+C3 xs2_node_a vss 0.003p
+C4 xs2_node_b xs2_out_b 700a
+""".splitlines()
+
+
+def test_each_net_sums_its_ground_and_coupling_capacitance():
+    total = net_caps.net_capacitance(EXTRACTED)
+    assert total["xs1_node_a"] == pytest.approx(4.0)
+    assert total["xs1_node_b"] == pytest.approx(5.5)
+    assert total["xs2_node_a"] == pytest.approx(3.0)
+    assert total["xs2_node_b"] == pytest.approx(0.7) and total["xs2_out_b"] == pytest.approx(0.7)
+    assert "tap0" not in total
+
+
+def test_capacitance_units():
+    assert net_caps.farads("2.5f") == pytest.approx(2.5e-15)
+    assert net_caps.farads("0.003p") == pytest.approx(3e-15)
+    assert net_caps.farads("4e-15") == pytest.approx(4e-15)
+    assert net_caps.farads("700a") == pytest.approx(7e-16)
+
+
+def test_stage_rows_keep_their_stage():
+    rows = dict(net_caps.stage_table(net_caps.net_capacitance(EXTRACTED), stages=("xs2", "xs1")))
+    assert rows["xs1"]["node_b"] == pytest.approx(5.5) and rows["xs2"]["node_b"] == pytest.approx(0.7)
+    assert rows["xs1"]["out_b"] is None
+
+
+def test_a_stage_with_no_net_fails():
+    with pytest.raises(ValueError):
+        net_caps.stage_table(net_caps.net_capacitance(EXTRACTED), stages=("xs1", "xs3"))
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(ValueError):
+        net_caps.net_capacitance(["C0 xs1_node_a vss two_femto"])
+    with pytest.raises(ValueError):
+        net_caps.net_capacitance(["C0 xs1_node_a vss"])
+
+
+def test_netlist_without_capacitors_fails():
+    with pytest.raises(ValueError):
+        net_caps.net_capacitance(["X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"])
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        net_caps.main(["net_caps.py", str(tmp_path / "absent.spice")])
+
+
+def test_units_of_a_strip_are_one_drawn_cell_in_an_array(drawn):
+    library = gdstk.read_gds(str(drawn))
+    strips = {cell.name: cell for cell in library.cells if cell.name.startswith("renquad_stage_units_")}
+    arrays = [(reference.cell.name, reference.repetition.columns)
+              for reference in strips["renquad_stage_units_b"].references]
+    assert sorted(arrays) == [("unit_l290_bars", 31), ("unit_l340_bus", 31)]
+    assert [(reference.cell.name, reference.repetition.columns)
+            for reference in strips["renquad_stage_units_a"].references] == [("unit_l245_bus", 32)]

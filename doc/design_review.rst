@@ -443,3 +443,28 @@ Review of release 0.2 on transistors
        2 codes of the equal-delay point; they miss on a patched logic that never learns
        (``tests/test_model.py``). ``make band-moves`` records a move down and a move up on transistors at
        each corner (see the README).
+
+Findings of our own runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Near its offset the detector alternated its decision edge by edge, over about 1 ps of lateness at
+       ss, because its x nodes and tail kept about 13 mV of the last decision. A lock point inside that
+       band made the loop's decision depend on the code it came from, and the transistors dithered over
+       three codes (run ``ci16``, ss, period step).
+     - breaks model_agreement, and dither_codes at such a lock point
+     - The x nodes are reset to the rail, with a copy of the resets on the data pin, and a 0.42/0.42 data
+       inverter centres the offset again (``doc/notes/detector-alternation.md``).
+     - Blocks ``detector_history_band_ps``, an own row at most 0.25 ps: 0 ps at tt and ss (runs
+       ``det2_blocks_tt``, ``det2_blocks_ss``), 2.125 ps at ss on the detector before the fix (run
+       ``hyst``). Loop ``model_step_error_pct`` 0.67%, 1.88% and 3.19% at tt, ss and ff (runs
+       ``det2_*``).

@@ -467,6 +467,7 @@ class Block:
 # than a long channel track.
 UNIT_PITCH = 0.72  # 0.42 diffusion and a 0.3 gap that holds a 0.15 poly tab
 TAB_EVERY = 8
+STRAP_HALF = 0.07  # minimum met1 between the tab pads, for less area and sidewall charge
 DIFF_REACH = 0.285  # diffusion past the gate: licon space, licon and enclosure
 PAD_RISE = 1.0  # gate edge to the strap, keeps the poly licon clear of diffusion and the strap 0.5 from unit met1
 FIRST_UNIT = 1.5  # first unit and first bus line, right of the node exits
@@ -572,7 +573,9 @@ class Strip:
 
         # STRAP AND RAIL
         ends = tabs + list(reach)
-        box(cell, "met1", min(ends) - 0.145, self.pad_y - 0.145, max(ends) + 0.145, self.pad_y + 0.145)
+        box(cell, "met1", min(ends) - 0.145, self.pad_y - STRAP_HALF, max(ends) + 0.145, self.pad_y + STRAP_HALF)
+        for x in ends:
+            box(cell, "met1", x - 0.145, self.pad_y - 0.145, x + 0.145, self.pad_y + 0.145)
         self.rail_low = snap(-DIFF_REACH - RAIL_GAP - RAIL_WIDTH)
         self.rail_x = (snap(min(all_xs) - 1.2), snap(max(all_xs) + 1.2))
         tap_rail(cell, *self.rail_x, self.rail_low)
@@ -620,6 +623,7 @@ def line_x(line):
 TRIM_GROUPS = [(0, 15, "yt_4"), (16, 23, "yt_3"), (24, 27, "yt_2"), (28, 29, "yt_1"), (30, 30, "yt_0")]
 LENGTH = {"a": 0.245, "b": 0.34, "trim": 0.29}
 GAP = 0.6
+RAIL_CLEAR = 0.5  # rail to rail where two rails run side by side
 LIMITER_X = 53.0  # limiter row's origin, clear of the strips and the source turns
 TURN_X = 47.2  # first met4 turn of the limiter sources, right of the last code line
 # The sources run beyond the pair row's fingers, so its channel holds five tracks. Nets that move
@@ -669,15 +673,19 @@ class Stage:
             self.rails.append(("p", self.tie_rail[0], high, self.b_strip.rail_x[1]))
         self.b_y = snap(lower_height + GAP - self.b_strip.bottom)
         cell.add(gdstk.Reference(self.b_strip.cell, (0, self.b_y)))
-        band_low = snap(self.b_y + self.b_strip.top + GAP)
-        band = snap(limiters.top - limiters.bottom)
-        self.limiter_y = snap(band_low - limiters.bottom)
-        self.core_y = snap(band_low + (band - (pair.top - pair.bottom)) / 2 - pair.bottom)
-        cell.add(gdstk.Reference(limiters.cell, (LIMITER_X, self.limiter_y)))
+        self.core_y = snap(self.b_y + self.b_strip.top + GAP - pair.bottom)
         cell.add(gdstk.Reference(pair.cell, (0, self.core_y)))
-        self.a_y = snap(band_low + band + GAP + self.a_strip.top)
+
+        # LIMITER ROW
+        # Its vss rail lies on half cell B's strip rail, and half cell A's strip rail passes above
+        # its vdd rail, so every rail still reaches the supply strap on the right in a straight line.
+        self.limiter_y = snap(self.b_y + self.b_strip.rail_low - limiters.rail_y["n"][0])
+        cell.add(gdstk.Reference(limiters.cell, (LIMITER_X, self.limiter_y)))
+        self.a_y = snap(self.core_y + pair.top + GAP + self.a_strip.top)
+        clear = snap(self.limiter_y + limiters.rail_y["p"][1] + RAIL_CLEAR - (self.a_y - self.a_strip.rail_low - RAIL_WIDTH))
+        self.a_y = snap(self.a_y + max(clear, 0.0))
         cell.add(gdstk.Reference(self.a_strip.cell, (0, self.a_y), x_reflection=True))
-        self.height = snap(self.a_y - self.a_strip.bottom)
+        self.height = snap(max(self.a_y - self.a_strip.bottom, self.limiter_y + limiters.top))
         for strip, y, sign in ((self.b_strip, self.b_y, 1), (self.a_strip, self.a_y, -1)):
             low, high = sorted((y + sign * strip.rail_low, y + sign * (strip.rail_low + RAIL_WIDTH)))
             self.rails.append(("n", low, high, strip.rail_x[1]))
@@ -686,16 +694,17 @@ class Stage:
             self.rails.append((kind, self.limiter_y + low, self.limiter_y + high, LIMITER_X + limiters.length + 0.5))
 
         # PAIR RAILS
-        # The pair row's rails step onto the limiter row's rails in the gap between them.
-        # The vdd rail also runs on under half cell A's upper units, where a fixed stage ties them.
-        for kind, x in (("n", pair.length + 1.0), ("p", pair.length + 1.8)):
-            low, high = pair.rail_y[kind]
-            to_low, to_high = limiters.rail_y[kind]
+        # The pair row's rails run right, past half cell B's strip, and step onto the limiter row's
+        # rails left of its gate ties. The vdd rail so also runs under half cell A's units, where a
+        # fixed stage ties them.
+        step = snap(LIMITER_X - PORT_REACH - 0.5)
+        for kind in "np":
+            low, _ = pair.rail_y[kind]
+            to_low, _ = limiters.rail_y[kind]
             start, level = self.core_y + low, self.limiter_y + to_low
-            end = max(x + RAIL_WIDTH / 2, a_xs[16] + 0.5) if kind == "p" else x + RAIL_WIDTH / 2
-            box(cell, "met1", pair.length, start, end, start + RAIL_WIDTH)
-            box(cell, "met1", x - RAIL_WIDTH / 2, min(start, level), x + RAIL_WIDTH / 2, max(start, level) + RAIL_WIDTH)
-            box(cell, "met1", x - RAIL_WIDTH / 2, level, LIMITER_X - PORT_REACH + 0.1, level + RAIL_WIDTH)
+            box(cell, "met1", pair.length, start, step + RAIL_WIDTH / 2, start + RAIL_WIDTH)
+            box(cell, "met1", step - RAIL_WIDTH / 2, min(start, level), step + RAIL_WIDTH / 2, max(start, level) + RAIL_WIDTH)
+            box(cell, "met1", step - RAIL_WIDTH / 2, level, LIMITER_X - PORT_REACH + 0.1, level + RAIL_WIDTH)
 
         # LIMITER SOURCES
         # Each source runs on a track beyond the fingers of both rows, the pair row's to its right

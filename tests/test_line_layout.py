@@ -216,6 +216,49 @@ def test_missing_extracted_netlist_fails(tmp_path):
         net_caps.main(["net_caps.py", str(tmp_path / "absent.spice")])
 
 
+def test_neighbours_of_a_net_in_either_column():
+    found = net_caps.neighbours(EXTRACTED, "xs1_node_b")
+    assert found == {"xs1_node_a": pytest.approx(1.5), "vss": pytest.approx(4.0)}
+    assert net_caps.neighbours(EXTRACTED, "xs2_out_b") == {"xs2_node_b": pytest.approx(0.7)}
+
+
+def test_code_lines_sum_under_one_name():
+    lines = ["C0 xs1_node_b unit_3 0.25f", "C1 unit_40 xs1_node_b 0.5f", "C2 xs1_node_b xs1_yt_4 2f",
+             "C3 xs1_node_b vss 1f"]
+    found = net_caps.neighbours(lines, "xs1_node_b", groups=net_caps.GROUPS)
+    assert found == {"code lines": pytest.approx(0.75), "trim bars": pytest.approx(2.0), "vss": pytest.approx(1.0)}
+
+
+def test_neighbours_of_an_absent_net_or_a_garbled_line_fail():
+    with pytest.raises(ValueError):
+        net_caps.neighbours(EXTRACTED, "xs3_node_a")
+    with pytest.raises(ValueError):
+        net_caps.neighbours(["C0 xs1_node_a vss"], "xs1_node_a")
+
+
+def test_removal_drops_only_capacitors_on_matching_nets():
+    kept, removed = net_caps.without_nets(EXTRACTED, r"xs\d_node_b")
+    assert removed == 3
+    assert [line.split()[0] for line in kept] == ["*", "X0", "C0", "C3"]
+    kept, removed = net_caps.without_nets(EXTRACTED, "xs2_node_a")
+    assert removed == 1 and "C3 xs2_node_a vss 0.003p" not in kept
+
+
+def test_removal_matches_whole_net_names():
+    with pytest.raises(ValueError):
+        net_caps.without_nets(EXTRACTED, "xs1_node")
+    with pytest.raises(ValueError):
+        net_caps.without_nets(["X0 xs1_node_a tap0 xs1_a_sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15"], "xs1_node_a")
+
+
+def test_removal_writes_a_netlist_for_the_bench(tmp_path, capsys):
+    source, target = tmp_path / "cells.spice", tmp_path / "without.spice"
+    source.write_text("\n".join(EXTRACTED) + "\n")
+    net_caps.main(["net_caps.py", str(source), "--without", r"xs1_node_\w", str(target)])
+    assert "removed 3 capacitors" in capsys.readouterr().out
+    assert [line.split()[0] for line in target.read_text().splitlines()] == ["*", "X0", "C3", "C4"]
+
+
 def test_units_of_a_strip_are_one_drawn_cell_in_an_array(drawn):
     library = gdstk.read_gds(str(drawn))
     strips = {cell.name: cell for cell in library.cells if cell.name.startswith("renquad_stage_units_")}

@@ -214,11 +214,12 @@ class Block:
 
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
                  merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None,
-                 outer=None, exits=None, double=False, hug=False, fit=False, spare=2):
+                 outer=None, exits=None, double=False, hug=False, fit=False, spare=2, flip=False):
         self.library, self.name, self.slot = library, name, slot
         self.outer = dict(outer or {})  # net to row: tracks beyond that row, between it and its rail
         self.exits = dict(exits or {})  # net to direction: a channel track that leaves on met3
         self.hug = hug  # fingers sit against the channel, so a narrow finger's stubs stay short
+        self.flip = flip  # gate stub at a column's left, next to the drain of the column before
         self.spare = spare  # slots from the last track to the top of the channel
         self.right_ports = set(right_ports)
         self.track_end = dict(track_end or {})
@@ -291,7 +292,8 @@ class Block:
                 shape = finger_geometry(finger["w"], finger["l"], self.slot, finger.get("double", False))
                 for slot in [name for name in ("s", "d", "g", "s2") if name in shape]:
                     net = finger[slot[0]]
-                    found.append({"x": origin + shape[slot], "net": net, "kind": kind, "finger": finger,
+                    x = origin + shape["g"] - shape[slot] if self.flip else origin + shape[slot]
+                    found.append({"x": snap(x), "net": net, "kind": kind, "finger": finger,
                                   "rail": net == self.rails[kind], "y": shape["mid" if slot != "g" else "pad"]})
         return found
 
@@ -347,7 +349,15 @@ class Block:
             for kind, finger in column.items():
                 reference = finger_cell(self.library, kind, finger["lvt"], finger["w"], finger["l"], self.slot,
                                         finger.get("double", False))
-                if kind == "n":
+                if self.flip:
+                    gate = finger_geometry(finger["w"], finger["l"], self.slot, finger.get("double", False))["g"]
+                    if kind == "n":
+                        cell.add(gdstk.Reference(reference, (origin + gate, self.lift(finger)), rotation=math.pi,
+                                                 x_reflection=True))
+                    else:
+                        cell.add(gdstk.Reference(reference, (origin + gate, self.p_base - self.lift(finger)),
+                                                 rotation=math.pi))
+                elif kind == "n":
                     cell.add(gdstk.Reference(reference, (origin, self.lift(finger))))
                 else:
                     cell.add(gdstk.Reference(reference, (origin, self.p_base - self.lift(finger)), x_reflection=True))
@@ -626,9 +636,9 @@ GAP = 0.6
 RAIL_CLEAR = 0.5  # rail to rail where two rails run side by side
 LIMITER_X = 53.0  # limiter row's origin, clear of the strips and the source turns
 TURN_X = 47.2  # first met4 turn of the limiter sources, right of the last code line
-# The sources run beyond the pair row's fingers, so its channel holds five tracks. Nets that move
-# together sit side by side: node A and out_b fall while in, node B and out rise.
-PAIR_TRACKS = {"node_a": 0, "out_b": 1, "in": 2, "node_b": 3, "out": 4}
+# The sources run beyond the pair row's fingers, and each column's gate stub sits next to the drain
+# of the column before, so node A, node B and out_b share one short track level between in and out.
+PAIR_TRACKS = {"in": 0, "node_a": 1, "node_b": 1, "out_b": 1, "out": 2}
 TAP_TRACKS = {"tap": 0, "out_b": 1, "out": 2, "det_b": 3, "det": 4, "aux_b": 5, "aux": 6}
 WIDE_SLOT = 0.7  # drain stub to gate stub in the pair row and tap rows, for less Miller charge
 
@@ -763,9 +773,10 @@ class Stage:
         a_vdd = self.core_y + sum(self.pair.rail_y["p"]) / 2
         b_vss = self.b_y + self.b_strip.rail_low + RAIL_WIDTH / 2
         b_vdd = sum(self.tie_rail) / 2
+        # Half cell A's lower group ties at its last unit, clear of node A's riser at the first.
         points = {}
-        for net in ("lower", "upper"):
-            points.setdefault(net, []).append((self.a_strip.bars[net][0], a_bar, a_vss, a_vdd))
+        for net, end in (("lower", 1), ("upper", 0)):
+            points.setdefault(net, []).append((self.a_strip.bars[net][end], a_bar, a_vss, a_vdd))
             points[net].append((self.b_strip.bars[net][0], b_bar, b_vss, b_vdd))
         return points
 
@@ -859,7 +870,7 @@ def build():
     outer = {"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}
     pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
                  ["in", "out"], slot=WIDE_SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
-                 outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True, spare=1)
+                 outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True, spare=1, flip=True)
     limiter_devices = [device for device in core_devices if core_order(device) >= 4]
     band_buses = {f"band_{k}": "both" for k in range(9)}
     probe = Block(gdstk.Library("probe"), "probe", limiter_devices, [], band_buses)

@@ -869,7 +869,7 @@ def build():
     turns = {net: snap(TURN_X + index * 0.9) for index, net in enumerate(["a_sn", "b_sn", "a_sp", "b_sp"])}
     outer = {"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}
     pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
-                 ["in", "out"], slot=WIDE_SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
+                 ["in", "out"], slot=SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
                  outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True, spare=1, flip=True)
     limiter_devices = [device for device in core_devices if core_order(device) >= 4]
     band_buses = {f"band_{k}": "both" for k in range(9)}

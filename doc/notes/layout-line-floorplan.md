@@ -1,6 +1,6 @@
-# Line floorplan redraw: from 2.86 to 1.10 ns at tt, still slow at ss
+# Line floorplan redraw: from 2.86 to 1.06 ns at tt, still slow at ss
 
-The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a line_min_drawn limit of 1.25 ns, because its one-row stage made node A, node B and the limiter sources met2 tracks of up to 300 um in a packed channel (doc/notes/layout-line.md keeps the current state). We redrew the stage in fourteen steps, each checked for zero DRC errors in Magic and KLayout and for an LVS match on copies of the analog files without their wire-estimate capacitors, then run through `signoff sim signoff/renquad_line.toml line`. Every figure and cause here is from the extracted layout; the schematic and the model are unchanged.
+The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a line_min_drawn limit of 1.25 ns, because its one-row stage made node A, node B and the limiter sources met2 tracks of up to 300 um in a packed channel (doc/notes/layout-line.md keeps the current state). We redrew the stage in eighteen steps, each checked for zero DRC errors in Magic and KLayout and for an LVS match on copies of the analog files without their wire-estimate capacitors, then run through `signoff sim signoff/renquad_line.toml line`. Every figure and cause here is from the extracted layout; the schematic and the model are unchanged.
 
 ## Steps and figures
 
@@ -21,8 +21,19 @@ The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a l
 | fp12 | tap load's first buffers at its tap end | 1.107 | 1.428 | 0.857 |
 | fp13 | each strip's units as one drawn unit cell placed as an array (the same netlist as fp12) | 1.107 | | |
 | fp14 | no spare track slot at the top of the pair row and tap rows | 1.102 | 1.422 | 0.853 |
+| fp15 | pair row straight between the two strips, limiter row beside the strips; stage 36.6 um high instead of 44.1 | | 1.410 | |
+| fp16 | node straps 0.14 um wide between the tab pads | | 1.405 | |
+| fp17 | pair row columns mirrored, so each gate stub sits beside the drain of the column before; node A, node B and out_b on one track level | | 1.367 | |
+| fp18 | pair row at the minimum gate slot of 0.47 um | 1.057 | 1.364 | 0.819 |
 
-Each run took 0.27 to 0.45 CPU minutes. At fp14 the slow end (band 9 code 63) reads 4.269, 5.809 and 3.103 ns, 1 to 3% over the schematic.
+Each run took 0.27 to 0.53 CPU minutes (fp15_ss to fp18_ss, fp18_tt and fp18_ff from `make line-drawn-ends`). At fp18 the slow end (band 9 code 63) reads 4.060, 5.532 and 2.949 ns (0.72, 0.85 and 0.53 CPU minutes), 2 to 4% under the schematic's 4.15, 5.64 and 3.07 ns, because the shorter stage shortens every code line. At fp14 it read 1 to 3% over.
+
+Two more attempts were slower or no faster and were taken back:
+
+| Run | Change | ss (ns) | Why |
+|---|---|---|---|
+| fp17x | node B's riser left of the pair row, outside the code lines | 1.410 (fp16 1.405) | node B's track ran 3.5 um further beside in and out, and its coupling to the taps grew from 0.8 to 1.7 fF |
+| fp19x | out track two levels above the node tracks | 1.364 (fp18 1.364) | the Miller charge saved was spent on one more level in every stub |
 
 ## What moved the delay
 
@@ -30,12 +41,16 @@ At fp1 we removed groups of capacitors from the extracted netlist and reran the 
 
 The channel is what made short nets heavy. In a column, the gate stub and drain stub of an inverter both cross the whole channel 0.21 um apart, so the Miller charge between input and output grows with the channel's height. The steps that helped most shortened those stubs: a pair row of five tracks instead of a channel of 29, finger pairs that share a drain (fp8, 0.093 ns at tt), and fingers drawn against the channel (fp9).
 
+fp15 took out the space that centring the pair row in the taller limiter band had left above and below it, so both node risers and the tap connector got shorter and the stage went from 44.1 to 36.6 um. Node A fell by 0.3 fF, node B by 0.6 fF and each tap by 0.5 fF. The narrow straps of fp16 took another 0.3 fF off node A and 0.4 fF off node B.
+
+Mirroring the pair row's columns (fp17) did most of the last four steps. With the gate stub on a column's left, next to the drain of the column before, node A, node B and out_b each became a track of 1.2 um (at fp18) instead of about 3.8 um, and the three share one level. Extractions of the pair row alone at fp18 read 4.0, 3.6, 2.3, 1.8 and 2.8 fF on node A, node B, out_b, in and out, against 4.9, 4.8, 2.9, 2.3 and 3.0 fF at fp14.
+
 Magic extractions of single cells gave the split of the fp12 figures. Half cell A's strip holds 5.7 fF of node A's 11.8 fF, 3 fF of it in the poly gate and tabs and the rest in the strap. Half cell B's strip row, with two poly gates and a 45 um strap, holds 11.3 fF of node B's 18.3 fF. A strap on met2 or met3 read more than on met1, and moving the strap from 0.6 to 1.0 um off the gate saved 0.5 fF on node A. Joining source and drain on met1 instead of li (fp6) changed nothing.
 
 ## Departures from the plan
 
-- The limiters sit in a row beside the pair row, not under it. A limiter row under the pair row would lengthen both node risers and every tap connector by its height, while the sources, once on tracks beyond the fingers, cost 0.015 ns at tt for all of their capacitance (fp7).
-- Node B's strap is 45 um long, not 30, because the 31 trim units share it with the 31 fine units. A second row for the trim units under the fine units would halve the strap but needs node B's riser at the fine units, about 20 um from the pair row.
+- The limiters sit in a row beside the pair row and the strips, not under the pair row. A limiter row under the pair row would lengthen both node risers and every tap connector by its height, while the sources, once on tracks beyond the fingers, cost 0.015 ns at tt for all of their capacitance (fp7). Since fp15 the limiter row's vss rail lies on half cell B's strip rail, and half cell A's strip sits 0.5 um above the limiter row's vdd rail, so every rail still reaches the right supply strap in a straight line.
+- Node B's strap is 45 um long, not 30, because the 31 trim units share it with the 31 fine units. Units on both sides of one strap would not shorten it, because the strap must still run from node B's riser at the pair row to the far end of the fine units, whose code lines fix them at 24.5 to 46.1 um. Swapping the halves' code lines halves node B's strap but doubles node A's, which costs more for each fF.
 - The trim buffers are drawn by their total width (a 16-unit buffer as four n and two p fingers), which LVS matches as the same parallel sum.
 
 ## Failures met and their fixes
@@ -47,9 +62,37 @@ Magic extractions of single cells gave the split of the fp12 figures. Half cell 
 | LVS: a_sp joined b_sn in every stage (fp4) | a source's met3 run into the limiter row crossed the met3 pad of another source's turn 0.27 um away; DRC saw one shape | sources enter the limiter row on their own tracks, and the stage raises if two source levels are closer than one track |
 | LVS: the fixed stages' upper units of half cell A open (fp8) | the narrower pair row shortened its vdd rail, and the tie of those units landed beyond its end | the pair row's vdd rail runs on under half cell A's upper units |
 | ff bench: no vector xline.tap0 | the ff run of fp12 extracted a GDS left by a strap experiment, which lost the net names | GDS rebuilt from the committed script, ff run again; every run folder's flat.gds now has the same size |
+| met3.2 and m3.2 on 14 shapes in S0 and the tail (fp17) | the mirrored pair row moved node A's riser to 0.9 um, 0.6 um from the tie of half cell A's lower units at their first unit | the lower group ties at its last unit |
+| a make line-drawn-ends run taken after fp16 | the GDS was rebuilt for fp17 while the run went on, so its corners saw different layouts | the figures were dropped and the run repeated on fp18 with no rebuild during it; the four fp18 run folders hold flat.gds files of one size |
+
+## Where the delay sits at ss
+
+We removed the capacitors of one group of nets at a time from the extracted netlist with `python3 layout/net_caps.py NETLIST --without PATTERN OUT` and reran the same deck at ss. The runs r14_* start from the fp14 netlist (1.422 ns) and r18_* from fp18 (1.364 ns). Each took 0.33 to 0.57 CPU minutes.
+
+| Removed in every stage | fF a stage at fp18 | ss at fp14 (ns) | ss at fp18 (ns) | Saved at fp18 (ps) | ps a fF |
+|---|---|---|---|---|---|
+| node B | 15.9 | 1.266 | 1.236 | 128 | 8.0 |
+| node A | 10.3 | 1.294 | 1.258 | 106 | 10.3 |
+| the tap nets | 12.2 | 1.261 | 1.220 | 144 | 11.8 |
+| out_b | 2.4 | 1.331 | 1.291 | 73 | 30 |
+| the code lines (coupling only) | | 1.374 | | | |
+| the tap loads' inner nets | | 1.401 | | | |
+| the limiter sources | | 1.406 | | | |
+
+The groups overlap, because a coupling capacitor between two groups leaves with either. Node B's strip row still holds about 10.9 fF of its 15.9 fF, split evenly between the trim units and the fine units, and node A's strip about 5.5 fF. Of the tap's 12.2 fF, the tap load holds 4.3 fF, the pair rows' out and in about 4.6 fF and the met4 connector, 36 um between two stages, most of the rest.
 
 ## What is left
 
-line_min_drawn is met at tt (1.102 ns) and ff (0.853 ns) and missed at ss (1.422 ns). Meeting 1.25 ns at ss needs 0.17 ns less, which is about 40% of the 0.42 ns that the parasitics add there. No single net holds that much: removing every node capacitor gives 1.157 ns at ss, every tap capacitor 1.261 ns and every out_b capacitor 1.331 ns (runs f14ss_*). The changes left within this drawing style (a shorter limiter row, node links on met3 beside the channel, a shorter tap connector) each move a few fF at most, under 20 ps at ss by the figures above.
+line_min_drawn is met at tt (1.057 ns) and ff (0.819 ns) and missed at ss (1.364 ns), 0.114 ns over. That is a third of the parasitic delay at ss, which is now about 0.36 ns over the 1.001 ns of the bare devices (fp14). Even removing every node B capacitor (1.236 ns) or every tap capacitor (1.220 ns) alone only just meets it.
 
-Closing the gap needs either a denser drawing of the pair row and strips than finger columns allow, such as inverters with one poly gate across n and p and units with the node strap above the units on a higher level, or a schematic that carries the extracted node, tap and out_b capacitance in its estimates and is sized with it. Sizes are outside this redraw, so line_min_drawn stays open.
+The steps still open in this drawing each promise 15 ps or less at ss by the figures above:
+
+- trim buffers beside the limiter row instead of under half cell B's strip, which would take about 12 um off the stage and the tap connector, about 11 ps, but needs five trim lines routed past the fine units.
+- poly tabs after every 16th unit, about 10 ps from 0.8 fF on node B and 0.4 fF on node A, which we did not take, because it doubles the gate's poly resistance between tabs (about 2.2 kOhm) and the extraction carries no resistance.
+- a narrower trim row, about 3 ps.
+
+Other changes gave nothing in single-cell extractions: another strap height (0.8 to 2.0 um), unit source and drain joined through their own via stacks, and other finger orders or gate slots in the tap load.
+
+A pair row drawn as plain inverters with one poly gate across n and p would not close it either. Scaling the fp14 capacitances of node A, node B, out_b and the taps by 0.79, 0.87, 0.45 and 0.8, our optimistic guess for such a row, gave 1.311 ns at ss (run r14_inv, 0.46 CPU minutes), and fp17 has since taken part of that gain.
+
+Closing the last 0.11 ns therefore needs the schematic. Its wire estimates (3 fF on node A and node B, 1 fF on out_b, none on the taps) are well under the drawn 10.3, 15.9, 2.4 and 12.2 fF, and the band 0 devices were sized against them. Sizes are outside this redraw, so line_min_drawn stays open.

@@ -4,22 +4,24 @@ layout/line_layout.py draws renquad_line with gdstk from the device lines of ana
 
 ## What is drawn
 
-Every cell but the unit strips is a row of n fingers under a met2 channel under a row of p fingers, with a ptap and vss rail below and an ntap and vdd rail above. Each finger is one drawn cell a size, placed as a gdstk reference. A device wider than 2 um (n) or 4 um (p) is split into equal fingers, and `m` gives one finger a unit. The pair row and the tap loads draw their fingers against the channel with 0.7 um between drain and gate stubs, so the stubs of a narrow finger stay short and an inverter's input and output stubs couple less.
+Every cell but the unit strips is a row of n fingers under a met2 channel under a row of p fingers, with a ptap and vss rail below and an ntap and vdd rail above. Each finger is one drawn cell a size, placed as a gdstk reference. A device wider than 2 um (n) or 4 um (p) is split into equal fingers, and `m` gives one finger a unit. The pair row and the tap loads draw their fingers against the channel, so the stubs of a narrow finger stay short. The tap loads keep 0.7 um between drain and gate stubs, so an inverter's input and output stubs couple less.
 
-A stage is, from the bottom:
+A stage is, from the bottom, on the left:
 
 - the trim buffers (a vdd tie rail in a fixed stage). Each bit's buffer is drawn by its total width and sits under its own group of trim units, which it meets on met3. The trim ports alternate between the two ends of the row.
 - half cell B's strip row: the 31 trim units and the 31 fine units of node B.
-- the pair row and, to its right, the limiter row. The pair row holds both input pairs and both output inverters in four columns of finger pairs that share a drain, each column an n and a p device of one gate and drain. Its channel holds five tracks (node A, out_b, in, node B, out), with nets that move together side by side. The limiter sources run on tracks beyond the fingers of both rows and meet on met4 turns right of the code lines. The limiter row also holds the band buffers, whose nine met3 lines run straight across all six stages.
+- the pair row, which holds both input pairs and both output inverters in four columns of finger pairs that share a drain, each column an n and a p device of one gate and drain. The columns are mirrored, so each gate stub sits on its column's left, beside the drain of the column before, and node A, node B and out_b are tracks of 1.2 um on one level. The channel holds that level between the in track and the out track.
 - half cell A's strip of 32 fine units.
 
-A strip is one drawn unit placed as an array at a pitch of 0.72 um under one horizontal poly gate. Each unit's source and drain meet on met1 across the gate, and the gate runs up on poly tabs at both ends and after every eighth unit to one met1 strap, 1.0 um from the gate. Node A and node B leave the pair row on met3 from their own tracks and land on their strip's strap.
+The limiter row, with the band buffers, stands to the right of the strips and the pair row. Its vss rail lies on half cell B's strip rail, and half cell A's strip sits 0.5 um above its vdd rail, so every rail reaches the right supply strap in a straight line. The pair row's rails run right past the strips and step onto the limiter row's rails at its left end. The limiter sources run on tracks beyond the fingers of both rows and meet on met4 turns right of the code lines. The nine band lines run straight on met3 across all six stages. A stage is 36.6 um high.
+
+A strip is one drawn unit placed as an array at a pitch of 0.72 um under one horizontal poly gate. Each unit's source and drain meet on met1 across the gate, and the gate runs up on poly tabs at both ends and after every eighth unit to one met1 strap, 1.0 um from the gate. The strap is 0.14 um wide between the 0.29 um pads of the tabs. Node A and node B leave the pair row on met3 from their own tracks and land on their strip's strap.
 
 The code lines are 63 straight met4 lines at the unit pitch, from the code driver up to the last stage that holds their unit. Lines 0 to 31 carry half cell A's units (even positions) and lines 32 to 62 half cell B's (odd positions). Each unit sits under its line, with its via stack over its drain contact. The code driver is two rows under the lines, even lines in the lower row and odd lines in the upper one, so a row's fine inputs (down on met3) and unit outputs (up on met3, then met4) keep 0.72 um from the other row's lines.
 
-S0 and the tail are one drawn fixed stage with the same rows. Its unit groups are met2 bars, tied in the top cell to the rails (S0's lower groups to vss, all others to vdd). The four line stages are one drawn cell in one orientation. The tap load is drawn once and placed five times, each in a tap row left of its stage at the height of that stage's out track, with its tap pin on its right end next to the stage and its first buffers beside that pin. Each stage's out pad meets the next stage's in pad and its own tap load through one met4 path of the same shape. Port labels (all 103 of renquad_line) sit on met1, met2 or met3 in the top cell.
+S0 and the tail are one drawn fixed stage with the same rows. Its unit groups are met2 bars, tied in the top cell to the rails (S0's lower groups to vss, all others to vdd). Half cell A's lower group ties at its last unit, clear of node A's riser. The four line stages are one drawn cell in one orientation. The tap load is drawn once and placed five times, each in a tap row left of its stage at the height of that stage's out track, with its tap pin on its right end next to the stage and its first buffers beside that pin. Each stage's out pad meets the next stage's in pad and its own tap load through one met4 path of the same shape. Port labels (all 103 of renquad_line) sit on met1, met2 or met3 in the top cell.
 
-The block is 68,571 um² by signoff.
+The block is 58,804 um² by signoff.
 
 ## DRC and LVS
 
@@ -45,45 +47,45 @@ The bench `line` (benches/line_drawn.py) runs line_sweep.py's deck on the extrac
 
 | Corner | Band 0 code 0 (ns) | Schematic | Ratio | Band 9 code 63 (ns) | Schematic | Ratio |
 |---|---|---|---|---|---|---|
-| tt | 1.102 | 0.824 | 1.34 | 4.269 | 4.15 | 1.03 |
-| ss | 1.422 | 1.067 | 1.33 | 5.809 | 5.64 | 1.03 |
-| ff | 0.853 | 0.635 | 1.34 | 3.103 | 3.07 | 1.01 |
+| tt | 1.057 | 0.824 | 1.28 | 4.060 | 4.15 | 0.98 |
+| ss | 1.364 | 1.067 | 1.28 | 5.532 | 5.64 | 0.98 |
+| ff | 0.819 | 0.635 | 1.29 | 2.949 | 3.07 | 0.96 |
 
-The runs are fp14_tt, fp14_ss and fp14_ff (0.28, 0.37 and 0.27 CPU minutes) and the slow end on their netlists (0.53, 0.58 and 0.46 CPU minutes). The schematic figures are from run ci17. line_min_drawn (at most 1.25 ns) is met at tt and ff and missed at ss by 0.17 ns.
+The runs are fp18_tt, fp18_ss2 and fp18_ff from `make line-drawn-ends` (0.33, 0.48 and 0.40 CPU minutes) and the slow end on their netlists (0.72, 0.85 and 0.53 CPU minutes). The schematic figures are from run ci17. line_min_drawn (at most 1.25 ns) is met at tt and ff and missed at ss by 0.114 ns. The slow end now runs 2 to 4% under the schematic, because the code lines are shorter than its 12 fF estimates assume, so the drawn line's range at band 9 is a little short of the schematic's.
 
 ## Extracted capacitance
 
-Capacitance of each stage's nets (to ground and to other nets, fF) in run fp14_tt, from `python3 layout/net_caps.py` on the extracted netlist, against the schematic's wire estimates and the first floorplan's S1:
+Capacitance of each stage's nets (to ground and to other nets, fF) in run fp18_tt, from `python3 layout/net_caps.py` on the extracted netlist, against the schematic's wire estimates and the first floorplan's S1:
 
 | Net | S0 | S1 | S2 | S3 | S4 | Tail | Estimate | First floorplan, S1 |
 |---|---|---|---|---|---|---|---|---|
-| node_a | 11.8 | 11.7 | 11.7 | 11.7 | 11.7 | 11.4 | 3 | 87 |
-| node_b | 18.3 | 18.2 | 18.2 | 18.2 | 18.1 | 16.7 | 3 | 161 |
-| a_sn | 21.6 | 21.6 | 21.6 | 21.6 | 21.1 | 20.8 | none | 17 |
-| a_sp | 30.0 | 30.0 | 30.0 | 30.0 | 29.6 | 29.2 | none | 92 |
-| b_sn | 30.2 | 30.3 | 30.3 | 30.3 | 29.9 | 29.6 | none | 34 |
-| b_sp | 39.4 | 39.5 | 39.5 | 39.5 | 39.2 | 38.8 | none | 105 |
-| out_b | 3.1 | 3.1 | 3.1 | 3.1 | 3.1 | 2.9 | 1 | 15 |
-| output tap | 13.5 | 13.5 | 13.5 | 13.5 | 13.4 | 3.0 | none | 48 |
+| node_a | 10.4 | 10.3 | 10.3 | 10.3 | 10.3 | 9.7 | 3 | 87 |
+| node_b | 16.0 | 15.9 | 15.9 | 15.9 | 15.8 | 15.0 | 3 | 161 |
+| a_sn | 22.0 | 22.0 | 22.0 | 22.0 | 21.5 | 21.1 | none | 17 |
+| a_sp | 30.2 | 30.2 | 30.2 | 30.2 | 29.9 | 29.5 | none | 92 |
+| b_sn | 31.8 | 31.8 | 31.8 | 31.8 | 31.6 | 31.2 | none | 34 |
+| b_sp | 41.0 | 41.0 | 41.0 | 41.0 | 40.8 | 40.5 | none | 105 |
+| out_b | 2.4 | 2.4 | 2.4 | 2.4 | 2.4 | 2.3 | 1 | 15 |
+| output tap | 12.1 | 12.2 | 12.2 | 12.2 | 12.1 | 2.8 | none | 48 |
 
-The output tap of S0 is tap0, of S1 tap90 and so on, and the tail's is its unloaded out. The unit nets read 35.4 to 56.6 fF (unit_5 48.8) against the 12 fF estimate, mostly coupling to the neighbouring code lines, which run 0.72 um apart for 194 to 219 um.
+The output tap of S0 is tap0, of S1 tap90 and so on, and the tail's is its unloaded out. The unit nets read 31.3 to 48.0 fF (unit_5 42.7) against the 12 fF estimate, mostly coupling to the neighbouring code lines, which run 0.72 um apart for 163 to 182 um. `python3 layout/net_caps.py NETLIST --around NET` lists one net's capacitance to each neighbour, with the code lines, trim bars and band lines summed.
 
-Removing groups of capacitors from the extracted netlist shows where the delay goes (runs f14_*, the same deck):
+Removing the capacitors of one group of nets from the extracted netlist of fp18 (`net_caps.py NETLIST --without PATTERN OUT`, runs r18_*, the same deck at ss) shows where the delay goes:
 
-| Removed | tt (ns) | ss (ns) |
-|---|---|---|
-| nothing | 1.102 | 1.422 |
-| node_a and node_b of every stage | 0.896 | 1.157 |
-| the tap nets and in | 0.970 | 1.261 |
-| out_b of every stage | 1.034 | 1.331 |
-| every capacitor | 0.770 | 1.001 |
+| Removed in every stage | ss (ns) | Saved (ps) | ps a fF |
+|---|---|---|---|
+| nothing | 1.364 | | |
+| node B | 1.236 | 128 | 8.0 |
+| node A | 1.258 | 106 | 10.3 |
+| the tap nets | 1.220 | 144 | 11.8 |
+| out_b | 1.291 | 73 | 30 |
 
-out_b costs the most for each fF, because the small first output inverter drives it. Of node B's 18.2 fF, the strip row with its 45 um strap and two poly gates holds about 11 fF, and the pair row and the riser most of the rest. Node A's strip holds about 6 fF.
+Every capacitor removed gave 1.001 ns at ss on the fp14 netlist. out_b costs the most for each fF, because the small first output inverter drives it. Of node B's 15.9 fF, the strip row with its 45 um strap and two poly gates holds about 10.9 fF and the pair row 3.6 fF. Node A's strip holds about 5.5 fF and the pair row 4.0 fF.
 
 ## Not done
 
-- line_min_drawn is missed at ss. Meeting it needs about 40% less parasitic delay than now, and the next steps are in the floorplan note.
-- One whole `signoff run signoff/renquad_line.toml` on the layout of fp13 (one step before the final one) ended SIGNOFF OPEN: lock, drc and pex pass, lvs and spec are open on their pending rows, and lef, rebuilt, goals and faults are not applicable. No mismatch was simulated.
-- Extraction is capacitance only, so the poly of the strips (about 1.1 kOhm between tabs) and the li of the fingers carry no resistance in these figures.
+- line_min_drawn is missed at ss by 0.114 ns, a third of the parasitic delay there. The steps left in this drawing promise 15 ps or less each (floorplan note), so the rest needs band 0 sizes chosen with the drawn loads.
+- One whole `signoff run signoff/renquad_line.toml -j 2` on the layout of fp18 (run fp18_signoff) ended SIGNOFF OPEN: lock, drc and pex pass, lvs and spec are open on their pending rows (spec read 0.819 to 1.364 ns), and lef, rebuilt, goals and faults are not applicable. No mismatch was simulated.
+- Extraction is capacitance only, so the poly of the strips (about 1.1 kOhm between tabs), the li of the fingers and the 0.14 um straps carry no resistance in these figures.
 - The extracted line is not in the loop, and renquad.toml is unchanged.
 - The extracted netlist lumps the junction area of a net onto one of its devices, and a finger pair shares one drain, so per-device ad and as differ from the schematic.

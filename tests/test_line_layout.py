@@ -161,6 +161,33 @@ def test_strip_units_sit_under_their_code_lines(drawn):
     assert centres == [pytest.approx(line_layout.line_x(line)) for line in range(32)]
 
 
+# MIRRORED COLUMNS
+def inverter_chain():
+    found = []
+    for name, gate, drain in (("xi1", "in", "mid"), ("xi2", "mid", "out")):
+        for kind, rail in (("n", "vss"), ("p", "vdd")):
+            found.append({"name": f"{name}_{kind}", "d": drain, "g": gate, "s": rail, "kind": kind, "lvt": False,
+                          "w": 1.0, "l": 0.15, "m": 1})
+    return found
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_gate_stub_sits_on_the_side_the_row_asks_for(flip):
+    block = line_layout.Block(gdstk.Library(f"flip{flip}"), f"chain_{flip}", inverter_chain(), ["in", "out"], flip=flip)
+    xs = {(stub["net"], stub["finger"]["name"]): stub["x"] for stub in block.stubs()}
+    for name, gate, drain in (("xi1_n", "in", "mid"), ("xi2_n", "mid", "out")):
+        assert (xs[(gate, name)] < xs[(drain, name)]) == flip
+
+
+def test_mirrored_columns_keep_the_link_between_them_short():
+    spans = {}
+    for flip in (False, True):
+        block = line_layout.Block(gdstk.Library(f"span{flip}"), f"span_{flip}", inverter_chain(), ["in", "out"], flip=flip)
+        mid = [stub["x"] for stub in block.stubs() if stub["net"] == "mid"]
+        spans[flip] = max(mid) - min(mid)
+    assert spans[True] < 0.6 * spans[False]
+
+
 # EXTRACTED CAPACITANCE
 EXTRACTED = """* two stages of an extracted line, capacitance only
 X0 xs1_node_a tap0 xs1_a_sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15

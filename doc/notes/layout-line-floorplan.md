@@ -33,7 +33,7 @@ Two more attempts were slower or no faster and were taken back:
 | Run | Change | ss (ns) | Why |
 |---|---|---|---|
 | fp17x | node B's riser left of the pair row, outside the code lines | 1.410 (fp16 1.405) | node B's track ran 3.5 um further beside in and out, and its coupling to the taps grew from 0.8 to 1.7 fF |
-| fp19x | out track two levels above the node tracks | 1.364 (fp18 1.364) | the Miller charge saved was spent on one more level in every stub |
+| fp19x | out track two levels above the node tracks | 1.364 (fp18 1.364) | no change; the extra level lengthens every stub that crosses the channel, which may cancel the coupling saved |
 
 ## What moved the delay
 

@@ -10,7 +10,7 @@ A stage is, from the bottom, on the left:
 
 - the trim buffers (a vdd tie rail in a fixed stage). Each bit's buffer is drawn by its total width and sits under its own group of trim units, which it meets on met3. The trim ports alternate between the two ends of the row.
 - half cell B's strip row: the 31 trim units and the 31 fine units of node B.
-- the pair row, which holds both input pairs and both output inverters in four columns of finger pairs that share a drain, each column an n and a p device of one gate and drain. The columns are mirrored, so each gate stub sits on its column's left, beside the drain of the column before, and node A, node B and out_b are tracks of 1.2 um on one level. The channel holds that level between the in track and the out track.
+- the pair row, which holds both input pairs and both output inverters in four columns of finger pairs that share a drain, each column an n and a p device of one gate and drain. The columns are mirrored, so each gate stub sits on its column's left, beside the drain of the column before, and node A, node B and out_b are tracks of 1.2 um on one level. The channel holds that level between the in track and the out track, and the gate slot is the minimum 0.47 um.
 - half cell A's strip of 32 fine units.
 
 The limiter row, with the band buffers, stands to the right of the strips and the pair row. Its vss rail lies on half cell B's strip rail, and half cell A's strip sits 0.5 um above its vdd rail, so every rail reaches the right supply strap in a straight line. The pair row's rails run right past the strips and step onto the limiter row's rails at its left end. The limiter sources run on tracks beyond the fingers of both rows and meet on met4 turns right of the code lines. The nine band lines run straight on met3 across all six stages. A stage is 36.6 um high.

@@ -480,7 +480,7 @@ TAB_EVERY = 8
 STRAP_HALF = 0.07  # minimum met1 between the tab pads, for less area and sidewall charge
 DIFF_REACH = 0.285  # diffusion past the gate: licon space, licon and enclosure
 PAD_RISE = 1.0  # gate edge to the strap, keeps the poly licon clear of diffusion and the strap 0.5 from unit met1
-FIRST_UNIT = 1.5  # first unit and first bus line, right of the node exits
+FIRST_UNIT = 2.9  # first unit and first bus line, right of both node risers, so no code line passes over one
 
 
 def unit_xs(first, count, pitch=UNIT_PITCH):
@@ -634,8 +634,8 @@ TRIM_GROUPS = [(0, 15, "yt_4"), (16, 23, "yt_3"), (24, 27, "yt_2"), (28, 29, "yt
 LENGTH = {"a": 0.245, "b": 0.34, "trim": 0.29}
 GAP = 0.6
 RAIL_CLEAR = 0.5  # rail to rail where two rails run side by side
-LIMITER_X = 53.0  # limiter row's origin, clear of the strips and the source turns
-TURN_X = 47.2  # first met4 turn of the limiter sources, right of the last code line
+LIMITER_X = 54.4  # limiter row's origin, clear of the strips and the source turns
+TURN_X = 48.6  # first met4 turn of the limiter sources, right of the last code line
 # The sources run beyond the pair row's fingers, and each column's gate stub sits next to the drain
 # of the column before, so node A, node B and out_b share one short track level between in and out.
 PAIR_TRACKS = {"in": 0, "node_a": 1, "node_b": 1, "out_b": 1, "out": 2}

@@ -640,7 +640,7 @@ TURN_X = 48.6  # first met4 turn of the limiter sources, right of the last code 
 # of the column before, so node A, node B and out_b share one short track level between in and out.
 PAIR_TRACKS = {"in": 0, "node_a": 1, "node_b": 1, "out_b": 1, "out": 2}
 TAP_TRACKS = {"tap": 0, "out_b": 1, "out": 2, "det_b": 3, "det": 4, "aux_b": 5, "aux": 6}
-WIDE_SLOT = 0.7  # drain stub to gate stub in the pair row and tap rows, for less Miller charge
+WIDE_SLOT = 0.7  # drain stub to gate stub in the tap rows, for less Miller charge
 
 
 class Stage:
@@ -692,7 +692,8 @@ class Stage:
         self.limiter_y = snap(self.b_y + self.b_strip.rail_low - limiters.rail_y["n"][0])
         cell.add(gdstk.Reference(limiters.cell, (LIMITER_X, self.limiter_y)))
         self.a_y = snap(self.core_y + pair.top + GAP + self.a_strip.top)
-        clear = snap(self.limiter_y + limiters.rail_y["p"][1] + RAIL_CLEAR - (self.a_y - self.a_strip.rail_low - RAIL_WIDTH))
+        a_rail = self.a_y - self.a_strip.rail_low - RAIL_WIDTH
+        clear = snap(self.limiter_y + limiters.rail_y["p"][1] + RAIL_CLEAR - a_rail)
         self.a_y = snap(self.a_y + max(clear, 0.0))
         cell.add(gdstk.Reference(self.a_strip.cell, (0, self.a_y), x_reflection=True))
         self.height = snap(max(self.a_y - self.a_strip.bottom, self.limiter_y + limiters.top))
@@ -705,8 +706,8 @@ class Stage:
 
         # PAIR RAILS
         # The pair row's rails run right, past half cell B's strip, and step onto the limiter row's
-        # rails left of its gate ties. The vdd rail so also runs under half cell A's units, where a
-        # fixed stage ties them.
+        # rails left of its gate ties. On its way the vdd rail passes under half cell A's units,
+        # where a fixed stage ties them.
         step = snap(LIMITER_X - PORT_REACH - 0.5)
         for kind in "np":
             low, _ = pair.rail_y[kind]

@@ -182,7 +182,8 @@ def test_gate_stub_sits_on_the_side_the_row_asks_for(flip):
 def test_mirrored_columns_keep_the_link_between_them_short():
     spans = {}
     for flip in (False, True):
-        block = line_layout.Block(gdstk.Library(f"span{flip}"), f"span_{flip}", inverter_chain(), ["in", "out"], flip=flip)
+        block = line_layout.Block(gdstk.Library(f"span{flip}"), f"span_{flip}", inverter_chain(), ["in", "out"],
+                                  flip=flip)
         mid = [stub["x"] for stub in block.stubs() if stub["net"] == "mid"]
         spans[flip] = max(mid) - min(mid)
     assert spans[True] < 0.6 * spans[False]

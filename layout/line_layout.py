@@ -214,12 +214,14 @@ class Block:
 
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
                  merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None,
-                 outer=None, exits=None, double=False, hug=False, fit=False, spare=2, flip=False):
+                 outer=None, exits=None, double=False, hug=False, fit=False, spare=2, flip=False,
+                 reach=PORT_REACH):
         self.library, self.name, self.slot = library, name, slot
         self.outer = dict(outer or {})  # net to row: tracks beyond that row, between it and its rail
         self.exits = dict(exits or {})  # net to direction: a channel track that leaves on met3
         self.hug = hug  # fingers sit against the channel, so a narrow finger's stubs stay short
         self.flip = flip  # gate stub at a column's left, next to the drain of the column before
+        self.reach = reach  # port track ends beyond the first or last column
         self.spare = spare  # slots from the last track to the top of the channel
         self.right_ports = set(right_ports)
         self.track_end = dict(track_end or {})
@@ -342,7 +344,7 @@ class Block:
         self.track_y.update(self.outer_y)
         self.bottom = snap(-gap["n"] - RAIL_WIDTH - EDGE)
         self.top = snap(self.p_base + gap["p"] + RAIL_WIDTH + EDGE)
-        left, right = -PORT_REACH, self.length + 0.5
+        left, right = -self.reach, self.length + 0.5
 
         # FINGERS
         for column, origin in zip(self.columns, self.origins):
@@ -411,7 +413,7 @@ class Block:
             for x in xs:
                 square(cell, "via1", x, y, 0.15)
             start = left if net in self.ports and net not in self.right_ports else xs[0] - 0.16
-            end = self.length + PORT_REACH if net in self.right_ports else xs[-1] + 0.16
+            end = self.length + self.reach if net in self.right_ports else xs[-1] + 0.16
             end = max(end, self.track_end.get(net, end))
             start = min(start, self.track_end.get(net, start))
             if net in self.rails.values():
@@ -463,7 +465,7 @@ class Block:
             if net not in self.ports:
                 continue
             y = self.track_y[net]
-            x = snap(self.length + PORT_REACH - 0.3) if net in self.right_ports else snap(left + 0.3)
+            x = snap(self.length + self.reach - 0.3) if net in self.right_ports else snap(left + 0.3)
             square(cell, "via2", x, y, 0.2)
             box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
             box(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -641,6 +643,7 @@ TURN_X = 48.6  # first met4 turn of the limiter sources, right of the last code 
 PAIR_TRACKS = {"in": 0, "node_a": 1, "node_b": 1, "out_b": 1, "out": 2}
 TAP_TRACKS = {"tap": 0, "out_b": 1, "out": 2, "det_b": 3, "det": 4, "aux_b": 5, "aux": 6}
 WIDE_SLOT = 0.7  # drain stub to gate stub in the tap rows, for less Miller charge
+PAIR_REACH = 1.0  # in and out pads just clear of node A's riser, so the tap nets stay short
 
 
 class Stage:
@@ -871,7 +874,8 @@ def build():
     outer = {"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}
     pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
                  ["in", "out"], slot=SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
-                 outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True, spare=1, flip=True)
+                 outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True, spare=1, flip=True,
+                 reach=PAIR_REACH)
     limiter_devices = [device for device in core_devices if core_order(device) >= 4]
     band_buses = {f"band_{k}": "both" for k in range(9)}
     probe = Block(gdstk.Library("probe"), "probe", limiter_devices, [], band_buses)
@@ -940,12 +944,13 @@ def build():
 
     # STAGE CHAIN
     # Every out pad meets the next in pad and its own tap row through the same met4 path.
-    connector = -3.3
+    row_pad = -PORT_REACH + 0.3  # a tap row's left pads
+    pad = -pair.reach + 0.3
+    connector = pad - 1.1
     gap = 1.0
     tap_x = snap(connector - gap - tap_load.length - PORT_REACH)
     chain = [item for item in stack if item[0] != "driver"]
     names = {"s0": "0", "s1": "90", "s2": "180", "s3": "270", "s4": "360"}
-    pad = -PORT_REACH + 0.3
     rows = []
     for (name, block, y), (_, following, y_next) in zip(chain, chain[1:]):
         out_y = y + block.core_y + pair.track_y["out"]
@@ -985,15 +990,15 @@ def build():
             x = snap(x - block.length - PORT_REACH - 0.5)
             top.add(gdstk.Reference(block.cell, (x, row_y)))
             level = row_y + block.track_y[net]
-            via_stack(top, x + pad, level, "met3", "met4")
-            via_stack(top, tap_x + pad, level, "met3", "met4")
-            wire(top, "met4", [(x + pad, level), (tap_x + pad, level)])
+            via_stack(top, x + row_pad, level, "met3", "met4")
+            via_stack(top, tap_x + row_pad, level, "met3", "met4")
+            wire(top, "met4", [(x + row_pad, level), (tap_x + row_pad, level)])
         if tap == "360":
             level = row_y + tap_load.track_y["out"]
             center = snap(x - PORT_REACH - 3.0)
             mim(top, center, level, row_y + sum(tap_load.rail_y["n"]) / 2)
-            via_stack(top, tap_x + pad, level, "met3", "met4")
-            wire(top, "met4", [(center, level), (tap_x + pad, level)])
+            via_stack(top, tap_x + row_pad, level, "met3", "met4")
+            wire(top, "met4", [(center, level), (tap_x + row_pad, level)])
             x = snap(center - 3.0)
         left_end = min(left_end, x)
 
@@ -1041,10 +1046,10 @@ def build():
             label(top, f"trim{index}_{k}", "met3", x, y + block.trim_y + level)
     for tap, row_y in rows:
         if tap != "360":
-            label(top, f"clk{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["out"])
+            label(top, f"clk{tap}", "met3", tap_x + row_pad, row_y + tap_load.track_y["out"])
         if tap in ("0", "360"):
-            label(top, f"det{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["det"])
-            label(top, f"aux{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["aux"])
+            label(top, f"det{tap}", "met3", tap_x + row_pad, row_y + tap_load.track_y["det"])
+            label(top, f"aux{tap}", "met3", tap_x + row_pad, row_y + tap_load.track_y["aux"])
     library.add(top)
     return library
 

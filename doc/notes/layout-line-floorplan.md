@@ -1,6 +1,6 @@
 # Line floorplan redraw: from 2.86 to 1.05 ns at tt, still slow at ss
 
-The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a line_min_drawn limit of 1.25 ns, because its one-row stage made node A, node B and the limiter sources met2 tracks of up to 300 um in a packed channel (doc/notes/layout-line.md keeps the current state). We redrew the stage in nineteen steps, each checked for zero DRC errors in Magic and KLayout and for an LVS match on copies of the analog files without their wire-estimate capacitors, then run through `signoff sim signoff/renquad_line.toml line`. Every figure and cause here is from the extracted layout; the schematic and the model are unchanged.
+The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a line_min_drawn limit of 1.25 ns, because its one-row stage made node A, node B and the limiter sources met2 tracks of up to 300 um in a packed channel (doc/notes/layout-line.md keeps the current state). We redrew the stage in twenty steps, each checked for zero DRC errors in Magic and KLayout and for an LVS match on copies of the analog files without their wire-estimate capacitors, then run through `signoff sim signoff/renquad_line.toml line`. Every figure and cause here is from the extracted layout; the schematic and the model are unchanged.
 
 ## Steps and figures
 
@@ -26,8 +26,9 @@ The first drawn line read 2.856, 3.659 and 2.231 ns at tt, ss and ff against a l
 | fp17 | pair row columns mirrored, so each gate stub sits beside the drain of the column before; node A, node B and out_b on one track level | | 1.367 | |
 | fp18 | pair row at the minimum gate slot of 0.47 um | 1.057 | 1.364 | 0.819 |
 | fp19 | code lines start 1.4 um further right, clear of both node risers | 1.054 | 1.360 | 0.816 |
+| fp20 | pair row's in and out pads 1.0 um left of its first column instead of 2.5 um, with the tap connector beside them | 1.053 | 1.359 | 0.816 |
 
-Each run took 0.27 to 0.59 CPU minutes (fp15_ss to fp19_ss, and fp18_* and fp19_* from `make line-drawn-ends`). At fp19 the slow end (band 9 code 63) reads 4.038, 5.501 and 2.932 ns (0.73, 0.78 and 0.53 CPU minutes), 2.5 to 4.5% under the schematic's 4.15, 5.64 and 3.07 ns, because the shorter stage shortens every code line. At fp14 it read 1 to 3% over, and at fp18 4.060, 5.532 and 2.949 ns.
+Each run took 0.27 to 0.59 CPU minutes (fp15_ss to fp20_ss, and fp18_* to fp20_* from `make line-drawn-ends`). At fp20 the slow end (band 9 code 63) reads 4.038, 5.501 and 2.932 ns (0.61, 0.85 and 0.42 CPU minutes), 2.5 to 4.5% under the schematic's 4.15, 5.64 and 3.07 ns, because the shorter stage shortens every code line. At fp14 it read 1 to 3% over, and at fp18 4.060, 5.532 and 2.949 ns.
 
 Three more attempts were slower or hardly faster and were taken back:
 
@@ -45,7 +46,7 @@ The channel is what made short nets heavy. In a column, the gate stub and drain 
 
 fp15 took out the space that centring the pair row in the taller limiter band had left above and below it, so both node risers and the tap connector got shorter and the stage went from 44.1 to 36.6 um. Node A fell by 0.3 fF, node B by 0.6 fF and each tap by 0.5 fF. The narrow straps of fp16 took another 0.3 fF off node A and 0.4 fF off node B.
 
-Mirroring the pair row's columns (fp17) did most of the last five steps. With the gate stub on a column's left, next to the drain of the column before, node A, node B and out_b each became a track of 1.2 um (at fp18) instead of about 3.8 um, and the three share one level. Extractions of the pair row alone at fp18 read 4.0, 3.6, 2.3, 1.8 and 2.8 fF on node A, node B, out_b, in and out, against 4.9, 4.8, 2.9, 2.3 and 3.0 fF at fp14. The mirrored row put node B's riser between code lines 1 and 2, and fp19 moved the code lines right of it. Coupling to the code lines fell from 1.9 to 1.6 fF on node A, 2.4 to 2.2 fF on node B and 0.9 to 0.7 fF on each tap.
+Mirroring the pair row's columns (fp17) did most of the last six steps. With the gate stub on a column's left, next to the drain of the column before, node A, node B and out_b each became a track of 1.2 um (at fp18) instead of about 3.8 um, and the three share one level. Extractions of the pair row alone at fp18 read 4.0, 3.6, 2.3, 1.8 and 2.8 fF on node A, node B, out_b, in and out, against 4.9, 4.8, 2.9, 2.3 and 3.0 fF at fp14. The mirrored row put node B's riser between code lines 1 and 2, and fp19 moved the code lines right of it. Coupling to the code lines fell from 1.9 to 1.6 fF on node A, 2.4 to 2.2 fF on node B and 0.9 to 0.7 fF on each tap. fp20 brought the pair row's in and out pads from 2.5 to 1.0 um left of its first column, which shortens the in and out tracks and both short legs of the connector by 1.5 um, and took 0.1 fF off each tap.
 
 Magic extractions of single cells gave the split of the fp12 figures. Half cell A's strip holds 5.7 fF of node A's 11.8 fF, 3 fF of it in the poly gate and tabs and the rest in the strap. Half cell B's strip row, with two poly gates and a 45 um strap, holds 11.3 fF of node B's 18.3 fF. A strap on met2 or met3 read more than on met1, and moving the strap from 0.6 to 1.0 um off the gate saved 0.5 fF on node A. Joining source and drain on met1 instead of li (fp6) changed nothing.
 
@@ -85,7 +86,7 @@ The groups overlap, because a coupling capacitor between two groups leaves with 
 
 ## What is left
 
-line_min_drawn is met at tt (1.054 ns) and ff (0.816 ns) and missed at ss (1.360 ns), 0.110 ns over. That is a third of the parasitic delay at ss, which is now about 0.36 ns over the 1.001 ns of the bare devices (fp14). Even removing every node B capacitor (1.236 ns) or every tap capacitor (1.220 ns) alone only just meets it.
+line_min_drawn is met at tt (1.053 ns) and ff (0.816 ns) and missed at ss (1.359 ns), 0.109 ns over. That is a third of the parasitic delay at ss, which is now about 0.36 ns over the 1.001 ns of the bare devices (fp14). Even removing every node B capacitor (1.236 ns) or every tap capacitor (1.220 ns) alone only just meets it.
 
 The steps still open in this drawing each promise 15 ps or less at ss by the figures above:
 
@@ -97,4 +98,4 @@ Other changes gave nothing in single-cell extractions: another strap height (0.8
 
 A pair row drawn as plain inverters with one poly gate across n and p would not close it either. Scaling the fp14 capacitances of node A, node B, out_b and the taps by 0.79, 0.87, 0.45 and 0.8, our optimistic guess for such a row, gave 1.311 ns at ss (run r14_inv, 0.46 CPU minutes), and fp17 has since taken part of that gain.
 
-Closing the last 0.11 ns therefore needs the schematic. Its wire estimates (3 fF on node A and node B, 1 fF on out_b, none on the taps) are well under the drawn 10.1, 15.7, 2.4 and 12.1 fF (fp19), and the band 0 devices were sized against them. Sizes are outside this redraw, so line_min_drawn stays open.
+Closing the last 0.11 ns therefore needs the schematic. Its wire estimates (3 fF on node A and node B, 1 fF on out_b, none on the taps) are well under the drawn 10.1, 15.7, 2.4 and 12.0 fF (fp20), and the band 0 devices were sized against them. Sizes are outside this redraw, so line_min_drawn stays open.

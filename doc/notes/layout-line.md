@@ -17,11 +17,11 @@ The limiter row, with the band buffers, stands to the right of the strips and th
 
 A strip is one drawn unit placed as an array at a pitch of 0.72 um under one horizontal poly gate. Each unit's source and drain meet on met1 across the gate, and the gate runs up on poly tabs at both ends and after every eighth unit to one met1 strap, 1.0 um from the gate. The strap is 0.14 um wide between the 0.29 um pads of the tabs. Node A and node B leave the pair row on met3 from their own tracks and land on their strip's strap.
 
-The code lines are 63 straight met4 lines at the unit pitch, from the code driver up to the last stage that holds their unit. The first starts 2.9 um from the pair row's edge, right of both node risers. Lines 0 to 31 carry half cell A's units (even positions) and lines 32 to 62 half cell B's (odd positions). Each unit sits under its line, with its via stack over its drain contact. The code driver is two rows under the lines, even lines in the lower row and odd lines in the upper one, so a row's fine inputs (down on met3) and unit outputs (up on met3, then met4) keep 0.72 um from the other row's lines.
+The code lines are 63 straight met4 lines at the unit pitch, from the code driver up to the last stage that holds their unit. The first starts 2.9 um right of the pair row's first column, clear of both node risers. Lines 0 to 31 carry half cell A's units (even positions) and lines 32 to 62 half cell B's (odd positions). Each unit sits under its line, with its via stack over its drain contact. The code driver is two rows under the lines, even lines in the lower row and odd lines in the upper one, so a row's fine inputs (down on met3) and unit outputs (up on met3, then met4) keep 0.72 um from the other row's lines.
 
-S0 and the tail are one drawn fixed stage with the same rows. Its unit groups are met2 bars, tied in the top cell to the rails (S0's lower groups to vss, all others to vdd). Half cell A's lower group ties at its last unit, clear of node A's riser. The four line stages are one drawn cell in one orientation. The tap load is drawn once and placed five times, each in a tap row left of its stage at the height of that stage's out track, with its tap pin on its right end next to the stage and its first buffers beside that pin. Each stage's out pad meets the next stage's in pad and its own tap load through one met4 path of the same shape. Port labels (all 103 of renquad_line) sit on met1, met2 or met3 in the top cell.
+S0 and the tail are one drawn fixed stage with the same rows. Its unit groups are met2 bars, tied in the top cell to the rails (S0's lower groups to vss, all others to vdd). Half cell A's lower group ties at its last unit, clear of node A's riser. The four line stages are one drawn cell in one orientation. The tap load is drawn once and placed five times, each in a tap row left of its stage at the height of that stage's out track, with its tap pin on its right end next to the stage and its first buffers beside that pin. Each stage's out pad meets the next stage's in pad and its own tap load through one met4 path of the same shape. The pair row's in and out pads sit 1.0 um left of its first column, and the connector 1.1 um beyond them. Port labels (all 103 of renquad_line) sit on met1, met2 or met3 in the top cell.
 
-The block is 59,153 um² by signoff.
+The block is 58,779 um² by signoff.
 
 ## DRC and LVS
 
@@ -47,26 +47,26 @@ The bench `line` (benches/line_drawn.py) runs line_sweep.py's deck on the extrac
 
 | Corner | Band 0 code 0 (ns) | Schematic | Ratio | Band 9 code 63 (ns) | Schematic | Ratio |
 |---|---|---|---|---|---|---|
-| tt | 1.054 | 0.824 | 1.28 | 4.038 | 4.15 | 0.97 |
-| ss | 1.360 | 1.067 | 1.27 | 5.501 | 5.64 | 0.98 |
-| ff | 0.816 | 0.635 | 1.29 | 2.932 | 3.07 | 0.96 |
+| tt | 1.053 | 0.824 | 1.28 | 4.038 | 4.15 | 0.97 |
+| ss | 1.359 | 1.067 | 1.27 | 5.501 | 5.64 | 0.98 |
+| ff | 0.816 | 0.635 | 1.28 | 2.932 | 3.07 | 0.96 |
 
-The runs are fp19_tt, fp19_ss2 and fp19_ff from `make line-drawn-ends` (0.51, 0.57 and 0.37 CPU minutes) and the slow end on their netlists (0.73, 0.78 and 0.53 CPU minutes). The schematic figures are from run ci17. line_min_drawn (at most 1.25 ns) is met at tt and ff and missed at ss by 0.110 ns. The slow end now runs 2.5 to 4.5% under the schematic, because the code lines are shorter than its 12 fF estimates assume, so the drawn line's range at band 9 is a little short of the schematic's.
+The runs are fp20_tt, fp20_ss2 and fp20_ff from `make line-drawn-ends` (0.40, 0.41 and 0.33 CPU minutes) and the slow end on their netlists (0.61, 0.85 and 0.42 CPU minutes). The schematic figures are from run ci17. line_min_drawn (at most 1.25 ns) is met at tt and ff and missed at ss by 0.109 ns. The slow end now runs 2.5 to 4.5% under the schematic, because the code lines are shorter than its 12 fF estimates assume, so the drawn line's range at band 9 is a little short of the schematic's.
 
 ## Extracted capacitance
 
-Capacitance of each stage's nets (to ground and to other nets, fF) in run fp19_tt, from `python3 layout/net_caps.py` on the extracted netlist, against the schematic's wire estimates and the first floorplan's S1:
+Capacitance of each stage's nets (to ground and to other nets, fF) in run fp20_tt, from `python3 layout/net_caps.py` on the extracted netlist, against the schematic's wire estimates and the first floorplan's S1:
 
 | Net | S0 | S1 | S2 | S3 | S4 | Tail | Estimate | First floorplan, S1 |
 |---|---|---|---|---|---|---|---|---|
 | node_a | 10.2 | 10.1 | 10.1 | 10.1 | 10.1 | 9.9 | 3 | 87 |
-| node_b | 15.7 | 15.7 | 15.7 | 15.7 | 15.6 | 14.9 | 3 | 161 |
+| node_b | 15.7 | 15.7 | 15.7 | 15.7 | 15.6 | 15.0 | 3 | 161 |
 | a_sn | 22.2 | 22.2 | 22.2 | 22.2 | 21.7 | 21.3 | none | 17 |
 | a_sp | 30.4 | 30.4 | 30.4 | 30.4 | 30.1 | 29.7 | none | 92 |
 | b_sn | 32.1 | 32.1 | 32.1 | 32.1 | 31.8 | 31.5 | none | 34 |
 | b_sp | 41.3 | 41.3 | 41.3 | 41.3 | 41.1 | 40.8 | none | 105 |
 | out_b | 2.4 | 2.4 | 2.4 | 2.4 | 2.4 | 2.3 | 1 | 15 |
-| output tap | 12.0 | 12.1 | 12.1 | 12.1 | 12.1 | 2.8 | none | 48 |
+| output tap | 11.9 | 12.0 | 12.0 | 12.0 | 11.8 | 2.6 | none | 48 |
 
 The output tap of S0 is tap0, of S1 tap90 and so on, and the tail's is its unloaded out. The unit nets read 31.3 to 47.6 fF (unit_5 42.7) against the 12 fF estimate, mostly coupling to the neighbouring code lines, which run 0.72 um apart for 163 to 182 um. `python3 layout/net_caps.py NETLIST --around NET` lists one net's capacitance to each neighbour, with the code lines, trim bars and band lines summed.
 
@@ -84,8 +84,8 @@ Every capacitor removed gave 1.001 ns at ss on the fp14 netlist. out_b costs the
 
 ## Not done
 
-- line_min_drawn is missed at ss by 0.110 ns, a third of the parasitic delay there. The steps left in this drawing promise 15 ps or less each (floorplan note), so the rest needs band 0 sizes chosen with the drawn loads.
-- One whole `signoff run signoff/renquad_line.toml -j 2` on the layout of fp19 (run fp19_signoff) ended SIGNOFF OPEN: lock, drc and pex pass, lvs and spec are open on their pending rows (spec read 0.816 to 1.360 ns), and lef, rebuilt, goals and faults are not applicable. No mismatch was simulated.
+- line_min_drawn is missed at ss by 0.109 ns, a third of the parasitic delay there. The steps left in this drawing promise 15 ps or less each (floorplan note), so the rest needs band 0 sizes chosen with the drawn loads.
+- One whole `signoff run signoff/renquad_line.toml -j 2` on the layout of fp20 (run fp20_signoff) ended SIGNOFF OPEN: lock, drc and pex pass, lvs and spec are open on their pending rows (spec read 0.816 to 1.359 ns), and lef, rebuilt, goals and faults are not applicable. No mismatch was simulated.
 - Extraction is capacitance only, so the poly of the strips (about 1.1 kOhm between tabs), the li of the fingers and the 0.14 um straps carry no resistance in these figures.
 - The extracted line is not in the loop, and renquad.toml is unchanged.
 - The extracted netlist lumps the junction area of a net onto one of its devices, and a finger pair shares one drain, so per-device ad and as differ from the schematic.

@@ -90,11 +90,11 @@ line_min_drawn is met at tt (1.053 ns) and ff (0.816 ns) and missed at ss (1.359
 
 The steps still open in this drawing each promise 15 ps or less at ss by the figures above:
 
-- trim buffers beside the limiter row instead of under half cell B's strip, which would take about 12 um off the stage and the tap connector, about 11 ps, but needs five trim lines routed past the fine units.
+- trim buffers beside the limiter row instead of under half cell B's strip, which would take about 12 um off the stage and the tap connector, about 11 ps, but needs five trim lines routed past the fine units and would make the slow end faster still.
 - poly tabs after every 16th unit, about 10 ps from 0.8 fF on node B and 0.4 fF on node A, which we did not take, because it doubles the gate's poly resistance between tabs (about 2.2 kOhm) and the extraction carries no resistance.
 - a narrower trim row, about 3 ps.
 
-Other changes gave nothing in single-cell extractions: another strap height (0.8 to 2.0 um), unit source and drain joined through their own via stacks, and other finger orders or gate slots in the tap load.
+Other changes gave 0.1 fF or less in single-cell extractions: another strap height (0.8 to 2.0 um), unit source and drain joined through their own via stacks, unit contacts further from the gate, trim bars on the source side of their units, and other finger orders, track orders or gate slots in the tap load.
 
 A pair row drawn as plain inverters with one poly gate across n and p would not close it either. Scaling the fp14 capacitances of node A, node B, out_b and the taps by 0.79, 0.87, 0.45 and 0.8, our optimistic guess for such a row, gave 1.311 ns at ss (run r14_inv, 0.46 CPU minutes), and fp17 has since taken part of that gain.
 

@@ -94,7 +94,7 @@ The steps still open in this drawing each promise 15 ps or less at ss by the fig
 - poly tabs after every 16th unit, about 10 ps from 0.8 fF on node B and 0.4 fF on node A, which we did not take, because it doubles the gate's poly resistance between tabs (about 2.2 kOhm) and the extraction carries no resistance.
 - a narrower trim row, about 3 ps.
 
-Other changes gave 0.1 fF or less in single-cell extractions: another strap height (0.8 to 2.0 um), unit source and drain joined through their own via stacks, unit contacts further from the gate, trim bars on the source side of their units, and other finger orders, track orders or gate slots in the tap load.
+Other changes saved at most 0.12 fF a net in single-cell extractions: another strap height (0.8 to 2.0 um), unit source and drain joined through their own via stacks, unit contacts further from the gate, trim bars on the source side of their units, and other finger orders, track orders or gate slots in the tap load.
 
 A pair row drawn as plain inverters with one poly gate across n and p would not close it either. Scaling the fp14 capacitances of node A, node B, out_b and the taps by 0.79, 0.87, 0.45 and 0.8, our optimistic guess for such a row, gave 1.311 ns at ss (run r14_inv, 0.46 CPU minutes), and fp17 has since taken part of that gain.
 

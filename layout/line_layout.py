@@ -214,11 +214,14 @@ class Block:
 
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
                  merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None,
-                 outer=None, exits=None, double=False, hug=False, fit=False, spare=2):
+                 outer=None, exits=None, double=False, hug=False, fit=False, spare=2, flip=False,
+                 reach=PORT_REACH):
         self.library, self.name, self.slot = library, name, slot
         self.outer = dict(outer or {})  # net to row: tracks beyond that row, between it and its rail
         self.exits = dict(exits or {})  # net to direction: a channel track that leaves on met3
         self.hug = hug  # fingers sit against the channel, so a narrow finger's stubs stay short
+        self.flip = flip  # gate stub at a column's left, next to the drain of the column before
+        self.reach = reach  # port track ends beyond the first or last column
         self.spare = spare  # slots from the last track to the top of the channel
         self.right_ports = set(right_ports)
         self.track_end = dict(track_end or {})
@@ -291,7 +294,8 @@ class Block:
                 shape = finger_geometry(finger["w"], finger["l"], self.slot, finger.get("double", False))
                 for slot in [name for name in ("s", "d", "g", "s2") if name in shape]:
                     net = finger[slot[0]]
-                    found.append({"x": origin + shape[slot], "net": net, "kind": kind, "finger": finger,
+                    x = origin + shape["g"] - shape[slot] if self.flip else origin + shape[slot]
+                    found.append({"x": snap(x), "net": net, "kind": kind, "finger": finger,
                                   "rail": net == self.rails[kind], "y": shape["mid" if slot != "g" else "pad"]})
         return found
 
@@ -340,14 +344,22 @@ class Block:
         self.track_y.update(self.outer_y)
         self.bottom = snap(-gap["n"] - RAIL_WIDTH - EDGE)
         self.top = snap(self.p_base + gap["p"] + RAIL_WIDTH + EDGE)
-        left, right = -PORT_REACH, self.length + 0.5
+        left, right = -self.reach, self.length + 0.5
 
         # FINGERS
         for column, origin in zip(self.columns, self.origins):
             for kind, finger in column.items():
                 reference = finger_cell(self.library, kind, finger["lvt"], finger["w"], finger["l"], self.slot,
                                         finger.get("double", False))
-                if kind == "n":
+                if self.flip:
+                    gate = finger_geometry(finger["w"], finger["l"], self.slot, finger.get("double", False))["g"]
+                    if kind == "n":
+                        cell.add(gdstk.Reference(reference, (origin + gate, self.lift(finger)), rotation=math.pi,
+                                                 x_reflection=True))
+                    else:
+                        cell.add(gdstk.Reference(reference, (origin + gate, self.p_base - self.lift(finger)),
+                                                 rotation=math.pi))
+                elif kind == "n":
                     cell.add(gdstk.Reference(reference, (origin, self.lift(finger))))
                 else:
                     cell.add(gdstk.Reference(reference, (origin, self.p_base - self.lift(finger)), x_reflection=True))
@@ -401,7 +413,7 @@ class Block:
             for x in xs:
                 square(cell, "via1", x, y, 0.15)
             start = left if net in self.ports and net not in self.right_ports else xs[0] - 0.16
-            end = self.length + PORT_REACH if net in self.right_ports else xs[-1] + 0.16
+            end = self.length + self.reach if net in self.right_ports else xs[-1] + 0.16
             end = max(end, self.track_end.get(net, end))
             start = min(start, self.track_end.get(net, start))
             if net in self.rails.values():
@@ -453,7 +465,7 @@ class Block:
             if net not in self.ports:
                 continue
             y = self.track_y[net]
-            x = snap(self.length + PORT_REACH - 0.3) if net in self.right_ports else snap(left + 0.3)
+            x = snap(self.length + self.reach - 0.3) if net in self.right_ports else snap(left + 0.3)
             square(cell, "via2", x, y, 0.2)
             box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
             box(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -467,9 +479,10 @@ class Block:
 # than a long channel track.
 UNIT_PITCH = 0.72  # 0.42 diffusion and a 0.3 gap that holds a 0.15 poly tab
 TAB_EVERY = 8
+STRAP_HALF = 0.07  # minimum met1 between the tab pads, for less area and sidewall charge
 DIFF_REACH = 0.285  # diffusion past the gate: licon space, licon and enclosure
 PAD_RISE = 1.0  # gate edge to the strap, keeps the poly licon clear of diffusion and the strap 0.5 from unit met1
-FIRST_UNIT = 1.5  # first unit and first bus line, right of the node exits
+FIRST_UNIT = 2.9  # first unit and first bus line, right of both node risers, so no code line passes over one
 
 
 def unit_xs(first, count, pitch=UNIT_PITCH):
@@ -572,7 +585,9 @@ class Strip:
 
         # STRAP AND RAIL
         ends = tabs + list(reach)
-        box(cell, "met1", min(ends) - 0.145, self.pad_y - 0.145, max(ends) + 0.145, self.pad_y + 0.145)
+        box(cell, "met1", min(ends) - 0.145, self.pad_y - STRAP_HALF, max(ends) + 0.145, self.pad_y + STRAP_HALF)
+        for x in ends:
+            box(cell, "met1", x - 0.145, self.pad_y - 0.145, x + 0.145, self.pad_y + 0.145)
         self.rail_low = snap(-DIFF_REACH - RAIL_GAP - RAIL_WIDTH)
         self.rail_x = (snap(min(all_xs) - 1.2), snap(max(all_xs) + 1.2))
         tap_rail(cell, *self.rail_x, self.rail_low)
@@ -620,13 +635,15 @@ def line_x(line):
 TRIM_GROUPS = [(0, 15, "yt_4"), (16, 23, "yt_3"), (24, 27, "yt_2"), (28, 29, "yt_1"), (30, 30, "yt_0")]
 LENGTH = {"a": 0.245, "b": 0.34, "trim": 0.29}
 GAP = 0.6
-LIMITER_X = 53.0  # limiter row's origin, clear of the strips and the source turns
-TURN_X = 47.2  # first met4 turn of the limiter sources, right of the last code line
-# The sources run beyond the pair row's fingers, so its channel holds five tracks. Nets that move
-# together sit side by side: node A and out_b fall while in, node B and out rise.
-PAIR_TRACKS = {"node_a": 0, "out_b": 1, "in": 2, "node_b": 3, "out": 4}
+RAIL_CLEAR = 0.5  # rail to rail where two rails run side by side
+LIMITER_X = 54.4  # limiter row's origin, clear of the strips and the source turns
+TURN_X = 48.6  # first met4 turn of the limiter sources, right of the last code line
+# The sources run beyond the pair row's fingers, and each column's gate stub sits next to the drain
+# of the column before, so node A, node B and out_b share one short track level between in and out.
+PAIR_TRACKS = {"in": 0, "node_a": 1, "node_b": 1, "out_b": 1, "out": 2}
 TAP_TRACKS = {"tap": 0, "out_b": 1, "out": 2, "det_b": 3, "det": 4, "aux_b": 5, "aux": 6}
-WIDE_SLOT = 0.7  # drain stub to gate stub in the pair row and tap rows, for less Miller charge
+WIDE_SLOT = 0.7  # drain stub to gate stub in the tap rows, for less Miller charge
+PAIR_REACH = 1.0  # in and out pads just clear of node A's riser, so the tap nets stay short
 
 
 class Stage:
@@ -669,15 +686,20 @@ class Stage:
             self.rails.append(("p", self.tie_rail[0], high, self.b_strip.rail_x[1]))
         self.b_y = snap(lower_height + GAP - self.b_strip.bottom)
         cell.add(gdstk.Reference(self.b_strip.cell, (0, self.b_y)))
-        band_low = snap(self.b_y + self.b_strip.top + GAP)
-        band = snap(limiters.top - limiters.bottom)
-        self.limiter_y = snap(band_low - limiters.bottom)
-        self.core_y = snap(band_low + (band - (pair.top - pair.bottom)) / 2 - pair.bottom)
-        cell.add(gdstk.Reference(limiters.cell, (LIMITER_X, self.limiter_y)))
+        self.core_y = snap(self.b_y + self.b_strip.top + GAP - pair.bottom)
         cell.add(gdstk.Reference(pair.cell, (0, self.core_y)))
-        self.a_y = snap(band_low + band + GAP + self.a_strip.top)
+
+        # LIMITER ROW
+        # Its vss rail lies on half cell B's strip rail, and half cell A's strip rail passes above
+        # its vdd rail, so every rail still reaches the supply strap on the right in a straight line.
+        self.limiter_y = snap(self.b_y + self.b_strip.rail_low - limiters.rail_y["n"][0])
+        cell.add(gdstk.Reference(limiters.cell, (LIMITER_X, self.limiter_y)))
+        self.a_y = snap(self.core_y + pair.top + GAP + self.a_strip.top)
+        a_rail = self.a_y - self.a_strip.rail_low - RAIL_WIDTH
+        clear = snap(self.limiter_y + limiters.rail_y["p"][1] + RAIL_CLEAR - a_rail)
+        self.a_y = snap(self.a_y + max(clear, 0.0))
         cell.add(gdstk.Reference(self.a_strip.cell, (0, self.a_y), x_reflection=True))
-        self.height = snap(self.a_y - self.a_strip.bottom)
+        self.height = snap(max(self.a_y - self.a_strip.bottom, self.limiter_y + limiters.top))
         for strip, y, sign in ((self.b_strip, self.b_y, 1), (self.a_strip, self.a_y, -1)):
             low, high = sorted((y + sign * strip.rail_low, y + sign * (strip.rail_low + RAIL_WIDTH)))
             self.rails.append(("n", low, high, strip.rail_x[1]))
@@ -686,16 +708,17 @@ class Stage:
             self.rails.append((kind, self.limiter_y + low, self.limiter_y + high, LIMITER_X + limiters.length + 0.5))
 
         # PAIR RAILS
-        # The pair row's rails step onto the limiter row's rails in the gap between them.
-        # The vdd rail also runs on under half cell A's upper units, where a fixed stage ties them.
-        for kind, x in (("n", pair.length + 1.0), ("p", pair.length + 1.8)):
-            low, high = pair.rail_y[kind]
-            to_low, to_high = limiters.rail_y[kind]
+        # The pair row's rails run right, past half cell B's strip, and step onto the limiter row's
+        # rails left of its gate ties. On its way the vdd rail passes under half cell A's units,
+        # where a fixed stage ties them.
+        step = snap(LIMITER_X - PORT_REACH - 0.5)
+        for kind in "np":
+            low, _ = pair.rail_y[kind]
+            to_low, _ = limiters.rail_y[kind]
             start, level = self.core_y + low, self.limiter_y + to_low
-            end = max(x + RAIL_WIDTH / 2, a_xs[16] + 0.5) if kind == "p" else x + RAIL_WIDTH / 2
-            box(cell, "met1", pair.length, start, end, start + RAIL_WIDTH)
-            box(cell, "met1", x - RAIL_WIDTH / 2, min(start, level), x + RAIL_WIDTH / 2, max(start, level) + RAIL_WIDTH)
-            box(cell, "met1", x - RAIL_WIDTH / 2, level, LIMITER_X - PORT_REACH + 0.1, level + RAIL_WIDTH)
+            box(cell, "met1", pair.length, start, step + RAIL_WIDTH / 2, start + RAIL_WIDTH)
+            box(cell, "met1", step - RAIL_WIDTH / 2, min(start, level), step + RAIL_WIDTH / 2, max(start, level) + RAIL_WIDTH)
+            box(cell, "met1", step - RAIL_WIDTH / 2, level, LIMITER_X - PORT_REACH + 0.1, level + RAIL_WIDTH)
 
         # LIMITER SOURCES
         # Each source runs on a track beyond the fingers of both rows, the pair row's to its right
@@ -754,9 +777,10 @@ class Stage:
         a_vdd = self.core_y + sum(self.pair.rail_y["p"]) / 2
         b_vss = self.b_y + self.b_strip.rail_low + RAIL_WIDTH / 2
         b_vdd = sum(self.tie_rail) / 2
+        # Half cell A's lower group ties at its last unit, clear of node A's riser at the first.
         points = {}
-        for net in ("lower", "upper"):
-            points.setdefault(net, []).append((self.a_strip.bars[net][0], a_bar, a_vss, a_vdd))
+        for net, end in (("lower", 1), ("upper", 0)):
+            points.setdefault(net, []).append((self.a_strip.bars[net][end], a_bar, a_vss, a_vdd))
             points[net].append((self.b_strip.bars[net][0], b_bar, b_vss, b_vdd))
         return points
 
@@ -849,8 +873,9 @@ def build():
     turns = {net: snap(TURN_X + index * 0.9) for index, net in enumerate(["a_sn", "b_sn", "a_sp", "b_sp"])}
     outer = {"a_sn": "n", "b_sn": "n", "a_sp": "p", "b_sp": "p"}
     pair = Block(library, "renquad_pairs", [device for device in core_devices if core_order(device) < 4],
-                 ["in", "out"], slot=WIDE_SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
-                 outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True, spare=1)
+                 ["in", "out"], slot=SLOT, split_sources=True, track_end=turns, track_at=PAIR_TRACKS,
+                 outer=outer, exits={"node_a": "up", "node_b": "down"}, double=True, hug=True, spare=1, flip=True,
+                 reach=PAIR_REACH)
     limiter_devices = [device for device in core_devices if core_order(device) >= 4]
     band_buses = {f"band_{k}": "both" for k in range(9)}
     probe = Block(gdstk.Library("probe"), "probe", limiter_devices, [], band_buses)
@@ -919,12 +944,13 @@ def build():
 
     # STAGE CHAIN
     # Every out pad meets the next in pad and its own tap row through the same met4 path.
-    connector = -3.3
+    row_pad = -PORT_REACH + 0.3  # a tap row's left pads
+    pad = -pair.reach + 0.3
+    connector = pad - 1.1
     gap = 1.0
     tap_x = snap(connector - gap - tap_load.length - PORT_REACH)
     chain = [item for item in stack if item[0] != "driver"]
     names = {"s0": "0", "s1": "90", "s2": "180", "s3": "270", "s4": "360"}
-    pad = -PORT_REACH + 0.3
     rows = []
     for (name, block, y), (_, following, y_next) in zip(chain, chain[1:]):
         out_y = y + block.core_y + pair.track_y["out"]
@@ -964,15 +990,15 @@ def build():
             x = snap(x - block.length - PORT_REACH - 0.5)
             top.add(gdstk.Reference(block.cell, (x, row_y)))
             level = row_y + block.track_y[net]
-            via_stack(top, x + pad, level, "met3", "met4")
-            via_stack(top, tap_x + pad, level, "met3", "met4")
-            wire(top, "met4", [(x + pad, level), (tap_x + pad, level)])
+            via_stack(top, x + row_pad, level, "met3", "met4")
+            via_stack(top, tap_x + row_pad, level, "met3", "met4")
+            wire(top, "met4", [(x + row_pad, level), (tap_x + row_pad, level)])
         if tap == "360":
             level = row_y + tap_load.track_y["out"]
             center = snap(x - PORT_REACH - 3.0)
             mim(top, center, level, row_y + sum(tap_load.rail_y["n"]) / 2)
-            via_stack(top, tap_x + pad, level, "met3", "met4")
-            wire(top, "met4", [(center, level), (tap_x + pad, level)])
+            via_stack(top, tap_x + row_pad, level, "met3", "met4")
+            wire(top, "met4", [(center, level), (tap_x + row_pad, level)])
             x = snap(center - 3.0)
         left_end = min(left_end, x)
 
@@ -1020,10 +1046,10 @@ def build():
             label(top, f"trim{index}_{k}", "met3", x, y + block.trim_y + level)
     for tap, row_y in rows:
         if tap != "360":
-            label(top, f"clk{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["out"])
+            label(top, f"clk{tap}", "met3", tap_x + row_pad, row_y + tap_load.track_y["out"])
         if tap in ("0", "360"):
-            label(top, f"det{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["det"])
-            label(top, f"aux{tap}", "met3", tap_x + pad, row_y + tap_load.track_y["aux"])
+            label(top, f"det{tap}", "met3", tap_x + row_pad, row_y + tap_load.track_y["det"])
+            label(top, f"aux{tap}", "met3", tap_x + row_pad, row_y + tap_load.track_y["aux"])
     library.add(top)
     return library
 

@@ -120,35 +120,43 @@ def window_error_ps(low_fraction, spacing_ps, period_ps):
     return float(low_fraction) * period_ps - spacing_ps
 
 
-def branch_errors(states):
-    """Window errors of path 1 and path 2 by mux branch, from states of swap 0 (sel k uses branch k of
-    path 1 and branch k + 1 of path 2)."""
-    first, second = [None] * 4, [None] * 4
+def state_errors(states):
+    """Window errors of path 1 and path 2 by sel and swap: [[(path 1, path 2) for swap 0 and 1] for sel 0
+    to 3]. Every setting routes the phases through its own devices, so each one is read."""
+    table = [[None, None] for _ in range(4)]
     for state in states:
-        sel = state["sel"]
-        if state.get("swap", 0) != 0:
-            raise ValueError("branch errors are read with swap at 0")
-        first[sel] = state["path1_error_ps"]
-        second[(sel + 1) % 4] = state["path2_error_ps"]
-    if None in first or None in second:
-        raise ValueError("every sel from 0 to 3 is needed once")
-    return first, second
+        sel, swap = state["sel"], state["swap"]
+        if sel not in range(4) or swap not in (0, 1):
+            raise ValueError(f"no sensor setting sel {sel} swap {swap}")
+        if table[sel][swap] is not None:
+            raise ValueError(f"sel {sel} swap {swap} is read twice")
+        table[sel][swap] = (float(state["path1_error_ps"]), float(state["path2_error_ps"]))
+    if any(pair is None for row in table for pair in row):
+        raise ValueError("every sel from 0 to 3 is needed with both swap values")
+    return table
 
 
-def null_offsets(first, second, threshold_v, vdd, period_ps):
+def null_offsets(errors, threshold_v, vdd, period_ps):
     """Null offset in ps for each sel and swap: qcmp is 1 when path 1's spacing less path 2's plus
     the offset is positive.
 
     The comparator reads 1 while filter1 less filter2 is below threshold_v, and a window error e
     lowers its filter by vdd e / period.
     """
-    if len(first) != 4 or len(second) != 4:
-        raise ValueError("four branch errors are needed on each path")
+    if len(errors) != 4 or any(len(row) != 2 for row in errors):
+        raise ValueError("window errors of four sel values with both swap values are needed")
     vdd = measure._scalar("vdd", vdd, positive=True)
     period_ps = measure._scalar("period_ps", period_ps, positive=True)
     comparator = measure._scalar("threshold_v", threshold_v) * period_ps / vdd
-    return [[first[(sel + swap) % 4] - second[(sel + 1 - swap) % 4] + comparator for swap in (0, 1)]
-            for sel in range(4)]
+    return [[first - second + comparator for first, second in row] for row in errors]
+
+
+def chop_residuals(nulls):
+    """Centre of each pair's chopped decision in ps: the first spacing less the second at which the two
+    swap values disagree about equally, half the difference of the pair's two nulls."""
+    if len(nulls) != 4 or any(len(pair) != 2 for pair in nulls):
+        raise ValueError("nulls of four sel values with both swap values are needed")
+    return [(pair[1] - pair[0]) / 2 for pair in nulls]
 
 
 def threshold_bracket(trials):
@@ -364,8 +372,8 @@ def untrimmed(paths, folder, band, code, corner, vdd):
 
 
 # SENSOR WINDOWS
-# The sensor alone, its pins driven by tap loads as on the line, each of the four states (sel 0 to 3,
-# swap 0) enabled for STATE_NS. A release that lands between a path's lead and lag edges leaves that
+# The sensor alone, its pins driven by tap loads as on the line, each of the eight states (sel 0 to 3,
+# swap 0 and 1) enabled for STATE_NS. A release that lands between a path's lead and lag edges leaves that
 # path's window inverted for one period, and the window trails the pins by up to 0.7 ns, so the last
 # two whole windows of a state are read. Between states en is low for EN_LOW_NS while sel moves.
 WINDOW_VECTORS = ["v(supply)"] + [f"v({phase})" for phase in PHASES] + ["v(xsensor.window1)", "v(xsensor.window2)"]
@@ -375,8 +383,9 @@ def window_plan():
     first = line_sweep.START_NS + 2 * PERIOD_NS + 0.1
     states = []
     for sel in range(4):
-        rise = first + sel * (STATE_NS + EN_LOW_NS)
-        states.append({"sel": sel, "swap": 0, "rise": rise, "fall": rise + STATE_NS})
+        for swap in (0, 1):
+            rise = first + len(states) * (STATE_NS + EN_LOW_NS)
+            states.append({"sel": sel, "swap": swap, "rise": rise, "fall": rise + STATE_NS})
     return {"states": states, "stop": states[-1]["fall"] + 0.2}
 
 
@@ -401,9 +410,10 @@ def window_deck(header, netlist, vdd, data_path):
         controls["en"] += [(state["rise"], 1), (state["fall"], 0)]
         if index + 1 < len(states):
             change = state["fall"] + EN_LOW_NS / 2 - CODE_EDGE_NS / 2
-            following = states[index + 1]["sel"]
-            controls["sel_0"].append((change, following & 1))
-            controls["sel_1"].append((change, following >> 1))
+            following = states[index + 1]
+            controls["sel_0"].append((change, following["sel"] & 1))
+            controls["sel_1"].append((change, following["sel"] >> 1))
+            controls["swap"].append((change, following["swap"]))
     lines += ["", "* SENSOR CONTROLS"]
     for name in ("en", "sel_0", "sel_1", "swap"):
         lines.append(step_source(f"v{name}", name, controls[name]))
@@ -426,7 +436,7 @@ def window_deck(header, netlist, vdd, data_path):
 
 
 def sensor_windows(header, netlist, folder, vdd):
-    """Window error of each path and mux branch, and the filters' working level."""
+    """Window error of each path in every sel and swap setting, and the filters' working level."""
     data = folder / "windows.txt"
     text, plan = window_deck(header, netlist, vdd, data)
     simulate(folder, "windows", text, header)
@@ -438,8 +448,9 @@ def sensor_windows(header, netlist, folder, vdd):
     rows, levels = [], []
     for state in plan["states"]:
         spacing = spacings_ps(wave, vdd, PERIOD_NS, state["rise"], state["fall"])
-        row = {"sel": state["sel"], "swap": 0, "spacings_ps": spacing}
-        for path, spacing_index in ((1, state["sel"]), (2, (state["sel"] + 1) % 4)):
+        row = {"sel": state["sel"], "swap": state["swap"], "spacings_ps": spacing}
+        swap = state["swap"]
+        for path, spacing_index in ((1, (state["sel"] + swap) % 4), (2, (state["sel"] + 1 - swap) % 4)):
             start, stop = last_windows(wave["time"], windows[f"v(xdut.window{path})"], vdd, PERIOD_NS, state["fall"])
             fraction = sensor_check.window_fraction(windows, vdd, path, start * 1e-9, stop * 1e-9)
             row[f"path{path}_error_ps"] = window_error_ps(fraction, spacing[spacing_index], PERIOD_NS * 1e3)
@@ -638,15 +649,15 @@ def sample(header, netlist, line, folder, corner, emit=print):
 
     sensor = sensor_windows(header, netlist, folder / "windows", vdd)
     for row in sensor["states"]:
-        emit(f"sensor sel {row['sel']} swap 0: window error path 1 {row['path1_error_ps']:+.2f} ps, "
+        emit(f"sensor sel {row['sel']} swap {row['swap']}: window error path 1 {row['path1_error_ps']:+.2f} ps, "
              f"path 2 {row['path2_error_ps']:+.2f} ps")
     threshold, bracket, trials = comparator_threshold(header, netlist, folder / "threshold", sensor["filter_v"], vdd)
     emit(f"comparator threshold {threshold * 1e3:+.3f} mV (filter1 less filter2, between {bracket[0] * 1e3:+.3f} "
          f"and {bracket[1] * 1e3:+.3f} mV, {len(trials)} trials at {sensor['filter_v']:.3f} V)")
-    first, second = branch_errors(sensor["states"])
-    nulls = null_offsets(first, second, threshold, vdd, period_ps)
+    nulls = null_offsets(state_errors(sensor["states"]), threshold, vdd, period_ps)
     emit("null offsets by sel (swap 0, swap 1): " + "; ".join(
         f"{sel}: {pair[0]:+.2f}, {pair[1]:+.2f}" for sel, pair in enumerate(nulls)) + " ps")
+    emit("chopped residual by sel: " + ", ".join(f"{value:+.2f}" for value in chop_residuals(nulls)) + " ps")
 
     calibration = calibrate(folder / "model", before["spacings_ps"], before["delay_ps"], nulls, before["trim_step_ps"])
     emit(f"model calibration: trims {calibration['trims']}, cal_fail {calibration['cal_fail']}, "

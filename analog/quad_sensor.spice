@@ -102,86 +102,124 @@ xitake2_3n take2_3_n take2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xitake2_3p take2_3_n take2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static select logic
 ctake2_3 take2_3 vss 1f $ wire estimate
 
+* PHASE RECEIVERS
+* One receiver and driver a phase, shared by all four muxes. A phase's own devices cannot be
+* chopped, because they carry that phase in both swap settings, and the tap edges are slow
+* (about 7 mV/ps at mid-supply), so the receiver is sized for its switching point. The driver
+* is a NAND with en, so the branch gates stop while the sensor is idle.
+xrcv0_n rcv0_b p0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.3 um2, switching point about 7 mV sigma
+xrcv0_p rcv0_b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 0.4 um2, 1.33x the nfet
+xdrv0_na rcv0 rcv0_b drv0_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=0.3 $ light load on the receiver
+xdrv0_nb drv0_s en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=0.3 ps=3.58 $ stops the driver while idle, falling edge is unused
+xdrv0_pa rcv0 rcv0_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sharp edge into eight branch gates
+xdrv0_pb rcv0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the output high while idle
+crcv0 rcv0 vss 2f $ wire estimate
+xrcv1_n rcv1_b p90 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.3 um2, switching point about 7 mV sigma
+xrcv1_p rcv1_b p90 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 0.4 um2, 1.33x the nfet
+xdrv1_na rcv1 rcv1_b drv1_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=0.3 $ light load on the receiver
+xdrv1_nb drv1_s en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=0.3 ps=3.58 $ stops the driver while idle, falling edge is unused
+xdrv1_pa rcv1 rcv1_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sharp edge into eight branch gates
+xdrv1_pb rcv1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the output high while idle
+crcv1 rcv1 vss 2f $ wire estimate
+xrcv2_n rcv2_b p180 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.3 um2, switching point about 7 mV sigma
+xrcv2_p rcv2_b p180 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 0.4 um2, 1.33x the nfet
+xdrv2_na rcv2 rcv2_b drv2_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=0.3 $ light load on the receiver
+xdrv2_nb drv2_s en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=0.3 ps=3.58 $ stops the driver while idle, falling edge is unused
+xdrv2_pa rcv2 rcv2_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sharp edge into eight branch gates
+xdrv2_pb rcv2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the output high while idle
+crcv2 rcv2 vss 2f $ wire estimate
+xrcv3_n rcv3_b p270 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.3 um2, switching point about 7 mV sigma
+xrcv3_p rcv3_b p270 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 0.4 um2, 1.33x the nfet
+xdrv3_na rcv3 rcv3_b drv3_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=0.3 $ light load on the receiver
+xdrv3_nb drv3_s en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=0.3 ps=3.58 $ stops the driver while idle, falling edge is unused
+xdrv3_pa rcv3 rcv3_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sharp edge into eight branch gates
+xdrv3_pb rcv3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the output high while idle
+crcv3 rcv3 vss 2f $ wire estimate
+
 * PHASE MUXES
-* Four tristate branches on one node per mux, select devices next to the node. Every input
+* Four tristate branches on one node a mux, select devices next to the node. Every input
 * sees the same circuit, so the delay does not depend on which one is selected.
-xlead1_n0 lead1_sn0 p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlead1_e0 lead1_n take1_0 lead1_sn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead1_q0 lead1_sp0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlead1_f0 lead1_n take1_0_n lead1_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead1_n1 lead1_sn1 p90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlead1_e1 lead1_n take1_1 lead1_sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead1_q1 lead1_sp1 p90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlead1_f1 lead1_n take1_1_n lead1_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead1_n2 lead1_sn2 p180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlead1_e2 lead1_n take1_2 lead1_sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead1_q2 lead1_sp2 p180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlead1_f2 lead1_n take1_2_n lead1_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead1_n3 lead1_sn3 p270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlead1_e3 lead1_n take1_3 lead1_sn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead1_q3 lead1_sp3 p270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlead1_f3 lead1_n take1_3_n lead1_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
+xlead1_n0 lead1_sn0 rcv0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlead1_e0 lead1_n take1_0 lead1_sn0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlead1_q0 lead1_sp0 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlead1_f0 lead1_n take1_0_n lead1_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead1_n1 lead1_sn1 rcv1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlead1_e1 lead1_n take1_1 lead1_sn1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlead1_q1 lead1_sp1 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlead1_f1 lead1_n take1_1_n lead1_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead1_n2 lead1_sn2 rcv2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlead1_e2 lead1_n take1_2 lead1_sn2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlead1_q2 lead1_sp2 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlead1_f2 lead1_n take1_2_n lead1_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead1_n3 lead1_sn3 rcv3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlead1_e3 lead1_n take1_3 lead1_sn3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlead1_q3 lead1_sp3 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlead1_f3 lead1_n take1_3_n lead1_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
 xlead1_k lead1_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the idle mux output low
+clead1_n lead1_n vss 1f $ wire estimate
 xlead1_on lead1 lead1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sharp clock edges for the TSPC stages
 xlead1_op lead1 lead1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharp clock edges for the TSPC stages
 clead1 lead1 vss 2f $ wire estimate
-xlag1_n0 lag1_sn0 p90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlag1_e0 lag1_n take1_0 lag1_sn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag1_q0 lag1_sp0 p90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlag1_f0 lag1_n take1_0_n lag1_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag1_n1 lag1_sn1 p180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlag1_e1 lag1_n take1_1 lag1_sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag1_q1 lag1_sp1 p180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlag1_f1 lag1_n take1_1_n lag1_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag1_n2 lag1_sn2 p270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlag1_e2 lag1_n take1_2 lag1_sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag1_q2 lag1_sp2 p270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlag1_f2 lag1_n take1_2_n lag1_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag1_n3 lag1_sn3 p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlag1_e3 lag1_n take1_3 lag1_sn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag1_q3 lag1_sp3 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlag1_f3 lag1_n take1_3_n lag1_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
+xlag1_n0 lag1_sn0 rcv1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlag1_e0 lag1_n take1_0 lag1_sn0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlag1_q0 lag1_sp0 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlag1_f0 lag1_n take1_0_n lag1_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag1_n1 lag1_sn1 rcv2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlag1_e1 lag1_n take1_1 lag1_sn1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlag1_q1 lag1_sp1 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlag1_f1 lag1_n take1_1_n lag1_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag1_n2 lag1_sn2 rcv3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlag1_e2 lag1_n take1_2 lag1_sn2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlag1_q2 lag1_sp2 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlag1_f2 lag1_n take1_2_n lag1_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag1_n3 lag1_sn3 rcv0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlag1_e3 lag1_n take1_3 lag1_sn3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlag1_q3 lag1_sp3 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlag1_f3 lag1_n take1_3_n lag1_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
 xlag1_k lag1_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the idle mux output low
+clag1_n lag1_n vss 1f $ wire estimate
 xlag1_on lag1 lag1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sharp clock edges for the TSPC stages
 xlag1_op lag1 lag1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharp clock edges for the TSPC stages
 clag1 lag1 vss 2f $ wire estimate
-xlead2_n0 lead2_sn0 p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlead2_e0 lead2_n take2_0 lead2_sn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead2_q0 lead2_sp0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlead2_f0 lead2_n take2_0_n lead2_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead2_n1 lead2_sn1 p90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlead2_e1 lead2_n take2_1 lead2_sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead2_q1 lead2_sp1 p90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlead2_f1 lead2_n take2_1_n lead2_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead2_n2 lead2_sn2 p180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlead2_e2 lead2_n take2_2 lead2_sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead2_q2 lead2_sp2 p180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlead2_f2 lead2_n take2_2_n lead2_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead2_n3 lead2_sn3 p270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlead2_e3 lead2_n take2_3 lead2_sn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlead2_q3 lead2_sp3 p270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlead2_f3 lead2_n take2_3_n lead2_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
+xlead2_n0 lead2_sn0 rcv0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlead2_e0 lead2_n take2_0 lead2_sn0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlead2_q0 lead2_sp0 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlead2_f0 lead2_n take2_0_n lead2_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead2_n1 lead2_sn1 rcv1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlead2_e1 lead2_n take2_1 lead2_sn1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlead2_q1 lead2_sp1 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlead2_f1 lead2_n take2_1_n lead2_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead2_n2 lead2_sn2 rcv2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlead2_e2 lead2_n take2_2 lead2_sn2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlead2_q2 lead2_sp2 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlead2_f2 lead2_n take2_2_n lead2_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead2_n3 lead2_sn3 rcv3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlead2_e3 lead2_n take2_3 lead2_sn3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlead2_q3 lead2_sp3 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlead2_f3 lead2_n take2_3_n lead2_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
 xlead2_k lead2_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the idle mux output low
+clead2_n lead2_n vss 1f $ wire estimate
 xlead2_on lead2 lead2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sharp clock edges for the TSPC stages
 xlead2_op lead2 lead2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharp clock edges for the TSPC stages
 clead2 lead2 vss 2f $ wire estimate
-xlag2_n0 lag2_sn0 p90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlag2_e0 lag2_n take2_0 lag2_sn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag2_q0 lag2_sp0 p90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlag2_f0 lag2_n take2_0_n lag2_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag2_n1 lag2_sn1 p180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlag2_e1 lag2_n take2_1 lag2_sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag2_q1 lag2_sp1 p180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlag2_f1 lag2_n take2_1_n lag2_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag2_n2 lag2_sn2 p270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlag2_e2 lag2_n take2_2 lag2_sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag2_q2 lag2_sp2 p270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlag2_f2 lag2_n take2_2_n lag2_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag2_n3 lag2_sn3 p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, keeps each phase near 5 fF
-xlag2_e3 lag2_n take2_3 lag2_sn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
-xlag2_q3 lag2_sp3 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.3 ps=1.42 $ minimum, falling edge is unused
-xlag2_f3 lag2_n take2_3_n lag2_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.3 $ matches the phase device
+xlag2_n0 lag2_sn0 rcv1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlag2_e0 lag2_n take2_0 lag2_sn0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlag2_q0 lag2_sp0 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlag2_f0 lag2_n take2_0_n lag2_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag2_n1 lag2_sn1 rcv2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlag2_e1 lag2_n take2_1 lag2_sn1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlag2_q1 lag2_sp1 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlag2_f1 lag2_n take2_1_n lag2_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag2_n2 lag2_sn2 rcv3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlag2_e2 lag2_n take2_2 lag2_sn2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlag2_q2 lag2_sp2 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlag2_f2 lag2_n take2_2_n lag2_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag2_n3 lag2_sn3 rcv0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.365 pd=0.3 ps=3.1 $ 1.26 um, its mismatch is not chopped
+xlag2_e3 lag2_n take2_3 lag2_sn3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.189 pd=3.1 ps=0.3 $ matches the phase device
+xlag2_q3 lag2_sp3 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
+xlag2_f3 lag2_n take2_3_n lag2_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
 xlag2_k lag2_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the idle mux output low
+clag2_n lag2_n vss 1f $ wire estimate
 xlag2_on lag2 lag2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sharp clock edges for the TSPC stages
 xlag2_op lag2 lag2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharp clock edges for the TSPC stages
 clag2 lag2 vss 2f $ wire estimate

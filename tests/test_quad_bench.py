@@ -142,21 +142,29 @@ def test_window_read_fails_on_an_inverted_or_missing_window():
         quad_bench.last_windows(time, values, VDD, 1.25, 8.0)
 
 
-def test_branch_errors_follow_the_mux_branches():
-    states = [{"sel": sel, "swap": 0, "path1_error_ps": 10.0 + sel, "path2_error_ps": 20.0 + sel} for sel in (2, 0, 3, 1)]
-    first, second = quad_bench.branch_errors(states)
-    assert first == [10.0, 11.0, 12.0, 13.0]
-    # sel k takes branch k + 1 on path 2
-    assert second == [23.0, 20.0, 21.0, 22.0]
+def states_of(errors):
+    return [{"sel": sel, "swap": swap, "path1_error_ps": errors[sel][swap][0], "path2_error_ps": errors[sel][swap][1]}
+            for sel in range(4) for swap in (0, 1)]
+
+
+ERRORS = [[(1.5, -1.0), (-0.5, 0.75)], [(0.25, 2.0), (-2.0, 0.0)], [(3.0, -0.5), (1.0, 1.25)], [(-1.5, 0.5), (0.5, -2.5)]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_state_errors_keep_each_setting_in_its_place(order):
+    table = quad_bench.state_errors(states_of(ERRORS)[::order])
+    assert table == [[tuple(pair) for pair in row] for row in ERRORS]
 
 
 @pytest.mark.parametrize("states", [
-    [{"sel": sel, "swap": 0, "path1_error_ps": 0.0, "path2_error_ps": 0.0} for sel in (0, 1, 2)],
-    [{"sel": sel, "swap": 1, "path1_error_ps": 0.0, "path2_error_ps": 0.0} for sel in (0, 1, 2, 3)],
+    states_of(ERRORS)[:-1],
+    states_of(ERRORS) + states_of(ERRORS)[:1],
+    [dict(state, swap=2) if index == 0 else state for index, state in enumerate(states_of(ERRORS))],
+    [dict(state, sel=4) if index == 0 else state for index, state in enumerate(states_of(ERRORS))],
 ])
-def test_branch_errors_fail_on_missing_or_swapped_states(states):
+def test_state_errors_fail_on_a_missing_repeated_or_unknown_setting(states):
     with pytest.raises(ValueError):
-        quad_bench.branch_errors(states)
+        quad_bench.state_errors(states)
 
 
 def comparator(s1, s2, e1, e2, threshold_v):
@@ -168,12 +176,10 @@ def comparator(s1, s2, e1, e2, threshold_v):
 
 @pytest.mark.parametrize("threshold_mv", [-2.0, 0.0, 3.0])
 def test_null_offsets_predict_the_comparator(threshold_mv):
-    first = [1.5, -0.5, 0.25, -2.0]
-    second = [-1.0, 0.75, 2.0, 0.0]
-    table = quad_bench.null_offsets(first, second, threshold_mv * 1e-3, VDD, PERIOD_PS)
+    table = quad_bench.null_offsets(ERRORS, threshold_mv * 1e-3, VDD, PERIOD_PS)
     for sel in range(4):
         for swap in (0, 1):
-            e1, e2 = first[(sel + swap) % 4], second[(sel + 1 - swap) % 4]
+            e1, e2 = ERRORS[sel][swap]
             for difference in (-6.0, -1.3, -0.4, 0.4, 1.3, 6.0):
                 s1, s2 = 312.5 + difference / 2, 312.5 - difference / 2
                 model = int(difference + table[sel][swap] > 0)
@@ -181,13 +187,39 @@ def test_null_offsets_predict_the_comparator(threshold_mv):
                     assert model == comparator(s1, s2, e1, e2, threshold_mv * 1e-3), (sel, swap, difference)
 
 
-def test_null_offset_of_a_known_threshold_and_branch():
-    table = quad_bench.null_offsets([2.0, 0, 0, 0], [0, 0, 0, 0], 1.44e-3, VDD, PERIOD_PS)
-    assert table[0][0] == pytest.approx(3.0)       # branch 0 of path 1, and 1.44 mV is 1 ps
-    assert table[3][1] == pytest.approx(3.0)       # sel 3 with swap takes branch 0 on path 1
-    assert table[1][0] == pytest.approx(1.0)
+def test_null_offset_of_a_known_threshold_and_window():
+    errors = [[(0.0, 0.0), (0.0, 0.0)] for _ in range(4)]
+    errors[3][1] = (2.0, 0.0)
+    errors[1][0] = (0.0, 2.0)
+    table = quad_bench.null_offsets(errors, 1.44e-3, VDD, PERIOD_PS)
+    assert table[3][1] == pytest.approx(3.0)       # path 1 two ps long, and 1.44 mV is 1 ps
+    assert table[1][0] == pytest.approx(-1.0)      # path 2 two ps long
+    assert table[0][0] == pytest.approx(1.0)
     with pytest.raises(ValueError):
-        quad_bench.null_offsets([0, 0, 0], [0, 0, 0, 0], 0.0, VDD, PERIOD_PS)
+        quad_bench.null_offsets(errors[:3], 0.0, VDD, PERIOD_PS)
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+def test_chop_residual_is_where_the_two_swaps_disagree_evenly(swap):
+    # A path 1 window 4 ps long in one swap setting alone centres the pair 2 ps to that side.
+    errors = [[(0.0, 0.0), (0.0, 0.0)] for _ in range(4)]
+    errors[2][swap] = (4.0, 0.0)
+    residuals = quad_bench.chop_residuals(quad_bench.null_offsets(errors, 0.5e-3, VDD, PERIOD_PS))
+    assert residuals[2] == pytest.approx(-2.0 if swap == 0 else 2.0)
+    assert residuals[0] == residuals[1] == residuals[3] == pytest.approx(0.0)
+    # the comparator's own threshold widens the dead zone and leaves its centre
+    sensor = Sensor({"skews_ps": [0.0] * 4, "null_ps": quad_bench.null_offsets(errors, 0.5e-3, VDD, PERIOD_PS),
+                     "trim_step_ps": 1.0})
+    table = sensor.null_ps[2]
+    centre = (table[1] - table[0]) / 2
+    assert centre == pytest.approx(residuals[2])
+
+
+def test_chop_residual_fails_on_a_garbled_table():
+    with pytest.raises(ValueError):
+        quad_bench.chop_residuals([[0.0, 0.0]] * 3)
+    with pytest.raises(ValueError):
+        quad_bench.chop_residuals([[0.0, 0.0]] * 3 + [[0.0]])
 
 
 @pytest.mark.parametrize("trials", [

@@ -9,9 +9,9 @@ Every deck of a sample places the sensor instance first. The kit draws mismatch 
 1. Lock code. The line is clocked at 800 MHz through 1 kΩ and steps through codes 0, 16, 32, 40, 48, 56 and 63 of the locking band (the band the trim bench uses) at 12.5 ps steps. The code nearest 1.25 ns by interpolation is the lock code of that sample.
 2. Untrimmed spacings. At the lock code with every trim at 16 and the sensor idle, the rising-edge spacings clk0 to clk90, clk90 to clk180, clk180 to clk270 and clk270 to the next clk0 are read at the sampler pins over two periods after two periods of warm-up, at 6.25 ps steps without bypass. The tap0 to tap360 delay is read over the same launches.
 3. Trim step. The same deck then moves the trims to 24, 8, 24 and 8 and reads the spacings again. The change of S1 to S3 per code gives the model's trim step.
-4. Sensor windows. The sensor alone, with its pins driven by four tap loads (25 fF sampler on each pin), filters preset to 0.75 vdd, runs sel 0 to 3 with swap 0 for 4.85 ns each, en low for 0.5 ns between. The last two whole windows of each path are averaged over two periods, and the window error is the low time less the pin spacing. Sel k uses mux branch k of path 1 and branch k + 1 of path 2, so these four states cover every branch.
+4. Sensor windows. The sensor alone, with its pins driven by four tap loads (25 fF sampler on each pin), filters preset to 0.75 vdd, runs every sel with swap 0 and 1 for 4.85 ns each, en low for 0.5 ns between. The last two whole windows of each path are averaged over two periods, and the window error is the low time less the pin spacing. Every setting routes the phases through its own devices, so each of the eight is read.
 5. Comparator threshold. The sensor alone with equal spacings, filters preset around their working level with a chosen difference, and one strobe at 2 ns. The difference is halved from ±10 mV in eight trials, and the filter difference at the strobe is read from the waveform.
-6. Null offsets. For each qsel and qswap, null = e1 - e2 + threshold × T / vdd, where e1 and e2 are the window errors of the branches in use. qcmp is 1 when path 1's spacing less path 2's plus the null is positive.
+6. Null offsets. For each qsel and qswap, null = e1 - e2 + threshold × T / vdd, where e1 and e2 are the window errors of path 1 and path 2 in that setting. qcmp is 1 when path 1's spacing less path 2's plus the null is positive. The bench also prints each pair's chopped residual, half of the swap 1 null less the swap 0 null, which is where the pair's decision is centred.
 7. Calibration. The RTL under cocotb runs the logic bench's calibration case on the ideal line with the model's sensor (model/quad.py) fed the measured spacings, the eight nulls and the measured trim step. The model's detector offset is the measured line delay less the period, so the model dithers about the measured line. The trims at cal_done are taken.
 8. Trimmed spacings. The deck of step 2 with those trims and the sensor idle.
 
@@ -36,6 +36,40 @@ The worst spacing after trim is 22.93 ps (sample 6) against the specification's 
 
 The eight samples took 24.0 CPU minutes, 2.61 to 3.40 a sample against the budget of 4. In sample 3 (3.40 CPU minutes) the lock search took 61 s, the untrimmed deck 65 s, the sensor windows 18 s, the eight threshold trials 24 s, the model 2 s and the trimmed deck 33 s, read from the file times of its single-thread run.
 
+## Results, runs quad9 and quad10
+
+Both runs are `make quad` on the redesigned sensor (doc/notes/quad_sensor-branch-mismatch.md), schematic, tt, seeds 1 to 8. quad9 ran on commit 9f39d9b (candidate v7) and quad10 on commit c712ebf (candidate q2, the sensor as it stands). The two sensors have the same device list, so the line carries the same mismatch in both runs and the untrimmed spacings agree within 0.1 ps. They are not the lines of run quad8, because the sensor's new devices take draws ahead of the line's. Figures in ps.
+
+| Sample | Untrimmed spacings | Untrimmed error | Chopped residual by sel, quad9 | Trims, cal_fail, quad9 | Error after trim, quad9 | Chopped residual by sel, quad10 | Threshold, quad10 (mV) | Trims, cal_fail, quad10 | Trimmed spacings, quad10 | Error after trim, quad10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 310.39, 306.68, 317.21, 315.72 | 5.82 | -9.79, +1.69, +0.86, +4.15 | 14, 24, 13, 13; 0 | 3.34 | -5.69, +4.90, +0.48, +1.13 | +1.81 | 15, 29, 10, 10; 0 | 309.92, 315.63, 313.18, 311.27 | 3.13 |
+| 2 | 317.10, 308.54, 291.32, 333.04 | 21.18 | +0.62, -5.71, +5.41, -3.14 | 14, 7, 31, 12; 1 | 17.95 | +1.61, -2.81, +3.12, -0.89 | -1.48 | 11, 6, 31, 16; 1 | 313.06, 300.96, 302.34, 333.63 | 21.13 |
+| 3 | 317.57, 322.14, 300.75, 309.54 | 11.75 | -6.46, +1.21, -4.00, +6.34 | 8, 6, 26, 24; 0 | 4.89 | -4.15, +3.59, -3.26, +6.31 | +4.05 | 6, 5, 31, 22; 1 | 310.22, 315.37, 310.80, 313.61 | 2.87 |
+| 4 | 305.51, 317.82, 320.68, 305.99 | 8.18 | +1.69, -0.83, -1.95, -2.00 | 25, 11, 4, 24; 0 | 1.60 | +0.22, +0.46, -0.31, +0.54 | -4.94 | 25, 9, 4, 26; 0 | 311.78, 312.20, 310.88, 315.13 | 2.63 |
+| 5 | 319.99, 298.03, 329.13, 302.85 | 16.63 | -3.62, -1.31, -2.93, +4.96 | 6, 31, 11, 16; 1 | 12.91 | -2.24, +3.33, -3.88, +4.84 | -4.57 | 3, 31, 14, 16; 1 | 311.00, 308.54, 327.52, 302.94 | 15.02 |
+| 6 | 296.77, 304.72, 329.17, 319.34 | 16.67 | -5.08, +0.98, -4.94, +5.73 | 24, 29, 0, 11; 1 | 10.21 | -4.52, +4.70, -2.67, +5.05 | -0.24 | 17, 31, 0, 16; 1 | 297.53, 315.25, 316.56, 320.67 | 14.97 |
+| 7 | 312.13, 314.31, 322.79, 300.77 | 11.73 | +1.30, -6.80, +7.82, -5.03 | 16, 16, 15, 17; 0 | 10.83 | -0.40, -1.32, +5.75, -1.52 | +3.41 | 14, 18, 5, 27; 0 | 309.90, 315.72, 314.37, 310.01 | 3.22 |
+| 8 | 328.24, 308.05, 311.51, 302.20 | 15.74 | -3.50, -3.29, +1.52, +2.43 | 0, 27, 14, 23; 1 | 5.44 | -2.78, +1.10, +0.09, +4.11 | +5.28 | 0, 28, 11, 25; 1 | 317.60, 316.40, 307.30, 308.70 | 5.20 |
+
+The untrimmed spacings and errors are those of quad10. The worst spacing after trim is 17.95 ps in quad9 and 21.13 ps in quad10 (sample 2), against the specification's 12 ps. In quad10 the five samples whose trims stayed in range, or reached the end only at the last step (sample 3), end between 2.63 and 5.20 ps. Samples 2, 5 and 6 end at 21.13, 15.02 and 14.97 ps, each with a trim at 0 or 31 and cal_fail set. In quad9 sample 7 did not move, because its paths differed by 13.4 ps and left a dead zone of 14 to 17 ps around every pair (doc/notes/quad_sensor-path-offset.md). With the window path doubled it ends at 3.22 ps in quad10.
+
+The chopped residual is 4.3 ps rms in quad9 (worst -9.79 ps) and 3.3 ps rms in quad10 (worst +6.31 ps), 32 values each, against the 2 ps budget. The comparator threshold read -4.94 to +5.28 mV (about -3.4 to +3.7 ps) in quad10, and was not changed.
+
+The eight samples took 17.0 CPU minutes in quad9 (1.98 to 2.37 a sample) and 16.8 in quad10 (1.84 to 2.31), against the budget of 4 a sample.
+
+## Trim range
+
+A trim code moves its spacing by 0.68 to 0.78 ps (0.74 ps on average in run quad8), and a trim runs from 16 codes below its middle to 15 above, so it reaches about -11.8 to +11.1 ps. The untrimmed spacing errors of these eight samples are 10.2 ps rms (32 values) and reach 21.2 ps. Trimming every spacing to a quarter period needs 28.5 codes in sample 2, 22.5 in samples 5 and 6, 21.3 in sample 8 and 15.9 in samples 3 and 7. All but sample 7 set cal_fail in quad10.
+
+| Trim | Range (ps) | Half a step (ps) | Covers |
+|---|---|---|---|
+| 5 bits at 0.74 ps (now) | -11.8 to +11.1 | 0.37 | two of these eight samples, two more within a code |
+| 5 bits at 1.42 ps | -22.7 to +21.3 | 0.71 | all eight samples, with 0.1 ps to spare |
+| 6 bits at 0.74 ps | -23.7 to +22.9 | 0.37 | all eight samples, with 1.7 ps to spare |
+| 6 bits at 1.0 ps | -32 to +31 | 0.5 | three sigma of the 10.2 ps spread |
+
+The budget planned 1.4 ps a code. A unit at that value, or a sixth trim bit, is needed for quad_spacing even with a perfect sensor. analog/stage.spice is not part of this work and was not changed.
+
 ## Checks of the method
 
 - Window errors from the line and from the tap loads. Seed 1 was run once with the four sensor states on the line itself (run direct1, on the bench as it stood before commit ee490c8). The eight window errors from the sensor alone (run wincheck_seed1) agree with it within 1.6 ps, and both runs read the same large branch errors.
@@ -53,7 +87,7 @@ The sensor alone, nominal tt, phases through 1 kΩ and 25 fF as in benches/senso
 | seq_plus | 0, 0 | 8 | 64 of 64 | path 2 at (0, 1) and (3, 0), path 1 at (3, 1) | 10.5 |
 | seq_minus | 1, 1 | 8 | 64 of 64 | path 2 at (0, 1) and (3, 0), path 1 at (3, 1) | 10.7 |
 
-Every sample had the sign of the known skew, including the halves whose qen release fell between the lead and lag edges of a path. `make quad` repeats both runs. Its repeat with the samples of run quad8 (sequence1 and sequence-1) read 64 of 64 samples right in each direction again, with the releases in the same places, in 12.4 and 12.2 CPU minutes.
+Every sample had the sign of the known skew, including the halves whose qen release fell between the lead and lag edges of a path. `make quad` repeats both runs. Its repeat with the samples of run quad8 (sequence1 and sequence-1) read 64 of 64 samples right in each direction again, with the releases in the same places, in 12.4 and 12.2 CPU minutes. On the redesigned sensor the repeats of runs quad9 and quad10 read 64 of 64 samples right in each direction, with the releases in the same places, in 8.10 and 8.19 CPU minutes (quad9) and 9.05 and 9.09 CPU minutes (quad10).
 
 ## Not run
 

@@ -107,7 +107,7 @@ ctake2_3 take2_3 vss 1f $ wire estimate
 * chopped, because they carry that phase in both swap settings, and the tap edges are slow
 * (about 7 mV/ps at mid-supply), so the receiver is sized for its switching point. The driver
 * is a NAND with en, so the branch gates stop while the sensor is idle. The receivers still
-* switch while idle, and each phase pin carries about 11 fF instead of 3.8 fF.
+* switch while idle, and each phase pin carries 7.6 fF instead of 3.8 fF.
 xrcv0_n rcv0_b p0 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.25 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 0.45 um2, its mismatch is not chopped
 xrcv0_p rcv0_b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.25 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.6 um2, 1.33x the nfet
 xdrv0_na rcv0 rcv0_b drv0_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=0.3 $ NAND with en, sized to the branch gates
@@ -142,20 +142,20 @@ crcv3 rcv3 vss 2f $ wire estimate
 * sees the same circuit, so the delay does not depend on which one is selected.
 xlead1_n0 lead1_sn0 rcv0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlead1_e0 lead1_n take1_0 lead1_sn0 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlead1_q0 lead1_sp0 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlead1_f0 lead1_n take1_0_n lead1_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead1_q0 lead1_sp0 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlead1_f0 lead1_n take1_0_n lead1_sp0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlead1_n1 lead1_sn1 rcv1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlead1_e1 lead1_n take1_1 lead1_sn1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlead1_q1 lead1_sp1 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlead1_f1 lead1_n take1_1_n lead1_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead1_q1 lead1_sp1 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlead1_f1 lead1_n take1_1_n lead1_sp1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlead1_n2 lead1_sn2 rcv2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlead1_e2 lead1_n take1_2 lead1_sn2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlead1_q2 lead1_sp2 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlead1_f2 lead1_n take1_2_n lead1_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead1_q2 lead1_sp2 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlead1_f2 lead1_n take1_2_n lead1_sp2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlead1_n3 lead1_sn3 rcv3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlead1_e3 lead1_n take1_3 lead1_sn3 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlead1_q3 lead1_sp3 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlead1_f3 lead1_n take1_3_n lead1_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead1_q3 lead1_sp3 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlead1_f3 lead1_n take1_3_n lead1_sp3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlead1_k lead1_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the idle mux output low
 clead1_n lead1_n vss 1f $ wire estimate
 xlead1_on lead1 lead1_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharp clock edges for the TSPC stages
@@ -163,20 +163,20 @@ xlead1_op lead1 lead1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 a
 clead1 lead1 vss 2f $ wire estimate
 xlag1_n0 lag1_sn0 rcv1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlag1_e0 lag1_n take1_0 lag1_sn0 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlag1_q0 lag1_sp0 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlag1_f0 lag1_n take1_0_n lag1_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag1_q0 lag1_sp0 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlag1_f0 lag1_n take1_0_n lag1_sp0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlag1_n1 lag1_sn1 rcv2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlag1_e1 lag1_n take1_1 lag1_sn1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlag1_q1 lag1_sp1 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlag1_f1 lag1_n take1_1_n lag1_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag1_q1 lag1_sp1 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlag1_f1 lag1_n take1_1_n lag1_sp1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlag1_n2 lag1_sn2 rcv3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlag1_e2 lag1_n take1_2 lag1_sn2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlag1_q2 lag1_sp2 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlag1_f2 lag1_n take1_2_n lag1_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag1_q2 lag1_sp2 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlag1_f2 lag1_n take1_2_n lag1_sp2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlag1_n3 lag1_sn3 rcv0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlag1_e3 lag1_n take1_3 lag1_sn3 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlag1_q3 lag1_sp3 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlag1_f3 lag1_n take1_3_n lag1_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag1_q3 lag1_sp3 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlag1_f3 lag1_n take1_3_n lag1_sp3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlag1_k lag1_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the idle mux output low
 clag1_n lag1_n vss 1f $ wire estimate
 xlag1_on lag1 lag1_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharp clock edges for the TSPC stages
@@ -184,20 +184,20 @@ xlag1_op lag1 lag1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0
 clag1 lag1 vss 2f $ wire estimate
 xlead2_n0 lead2_sn0 rcv0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlead2_e0 lead2_n take2_0 lead2_sn0 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlead2_q0 lead2_sp0 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlead2_f0 lead2_n take2_0_n lead2_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead2_q0 lead2_sp0 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlead2_f0 lead2_n take2_0_n lead2_sp0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlead2_n1 lead2_sn1 rcv1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlead2_e1 lead2_n take2_1 lead2_sn1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlead2_q1 lead2_sp1 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlead2_f1 lead2_n take2_1_n lead2_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead2_q1 lead2_sp1 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlead2_f1 lead2_n take2_1_n lead2_sp1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlead2_n2 lead2_sn2 rcv2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlead2_e2 lead2_n take2_2 lead2_sn2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlead2_q2 lead2_sp2 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlead2_f2 lead2_n take2_2_n lead2_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead2_q2 lead2_sp2 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlead2_f2 lead2_n take2_2_n lead2_sp2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlead2_n3 lead2_sn3 rcv3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlead2_e3 lead2_n take2_3 lead2_sn3 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlead2_q3 lead2_sp3 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlead2_f3 lead2_n take2_3_n lead2_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlead2_q3 lead2_sp3 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlead2_f3 lead2_n take2_3_n lead2_sp3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlead2_k lead2_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the idle mux output low
 clead2_n lead2_n vss 1f $ wire estimate
 xlead2_on lead2 lead2_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharp clock edges for the TSPC stages
@@ -205,20 +205,20 @@ xlead2_op lead2 lead2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 a
 clead2 lead2 vss 2f $ wire estimate
 xlag2_n0 lag2_sn0 rcv1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlag2_e0 lag2_n take2_0 lag2_sn0 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlag2_q0 lag2_sp0 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlag2_f0 lag2_n take2_0_n lag2_sp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag2_q0 lag2_sp0 rcv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlag2_f0 lag2_n take2_0_n lag2_sp0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlag2_n1 lag2_sn1 rcv2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlag2_e1 lag2_n take2_1 lag2_sn1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlag2_q1 lag2_sp1 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlag2_f1 lag2_n take2_1_n lag2_sp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag2_q1 lag2_sp1 rcv2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlag2_f1 lag2_n take2_1_n lag2_sp1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlag2_n2 lag2_sn2 rcv3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlag2_e2 lag2_n take2_2 lag2_sn2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlag2_q2 lag2_sp2 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlag2_f2 lag2_n take2_2_n lag2_sp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag2_q2 lag2_sp2 rcv3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlag2_f2 lag2_n take2_2_n lag2_sp2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlag2_n3 lag2_sn3 rcv0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.378 as=0.73 pd=0.3 ps=5.62 $ 2.52 um, its mismatch is not chopped
 xlag2_e3 lag2_n take2_3 lag2_sn3 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.378 pd=5.62 ps=0.3 $ matches the phase device
-xlag2_q3 lag2_sp3 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=0.3 ps=2.26 $ falling edge is unused, restores the node in time
-xlag2_f3 lag2_n take2_3_n lag2_sp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=0.3 $ matches the phase device
+xlag2_q3 lag2_sp3 rcv0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.488 pd=0.3 ps=3.94 $ falling edge is unused, restores the node in time at ss
+xlag2_f3 lag2_n take2_3_n lag2_sp3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.488 as=0.252 pd=3.94 ps=0.3 $ matches the phase device
 xlag2_k lag2_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the idle mux output low
 clag2_n lag2_n vss 1f $ wire estimate
 xlag2_on lag2 lag2_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sharp clock edges for the TSPC stages

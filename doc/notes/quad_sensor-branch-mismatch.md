@@ -33,9 +33,9 @@ Each phase now has one receiver and one driver, shared by all four muxes, and th
 | Receiver nfet, pfet | 1.8/0.25, 2.4/0.25 |
 | Driver (NAND with en) nfet pair, pfet | 3.0/0.15 each, 7.0/0.15 |
 | Branch phase and take nfet | 2.52/0.15 each |
-| Branch phase and take pfet | 0.84/0.15 each |
+| Branch phase and take pfet | 1.68/0.15 each |
 
-Each phase pin now carries the receiver instead of eight minimum gates. The pin capacitance is given in doc/notes/quad_sensor-design.md.
+Each phase pin now carries the receiver instead of eight minimum gates, 7.6 fF instead of 3.8 fF (tt, the charge of a rising edge over vdd, the same whether the sensor is idle or running and whichever pins are selected). 3.8 fF more on a pin moves its edge by about 5 ps on the tap loads, the same on all four pins.
 
 ## Sensor-alone runs
 
@@ -61,7 +61,7 @@ The diagnostics placed the error. On seeds 1, 3, 5 and 8, a receiver of ten time
 
 The transmission-gate muxes (t1) put no threshold on a phase, but a mux node (about 6.5 fF as the pin sees it) moves between pins with sel and swap, and 4 fF on one pin moves its edge by 5.6 ps. Four dummy muxes kept every pin at two nodes, yet the spacings still moved by up to 5 ps from one setting to the next without mismatch, which we did not explain, and the pins would carry about 15 fF by estimate. We dropped it.
 
-q2 is what the sensor now contains. The results of `make quad` on v7 (run quad9) and on q2 (run quad10) are in doc/notes/quad-bench.md.
+q2, with the branch pfets then widened from 0.84 to 1.68 um for ss (doc/notes/quad_sensor-mux-restore.md), is what the sensor now contains. The results of `make quad` on v7 (run quad9), on q2 (run quad10) and on the sensor as it stands (run quad11) are in doc/notes/quad-bench.md.
 
 ## What remains
 

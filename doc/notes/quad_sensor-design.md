@@ -1,10 +1,10 @@
 # Quadrature sensor
 
-renquad_quad_sensor tells the logic which of two adjacent rising-edge spacings of clk0 to clk270 is longer. It contains 265 MOS devices, four poly resistors (sky130_fd_pr__res_high_po_0p35), four MIM capacitors and 15 wire-estimate capacitors (20 fF in all).
+renquad_quad_sensor tells the logic which of two adjacent rising-edge spacings of clk0 to clk270 is longer. It contains 289 MOS devices, four poly resistors (sky130_fd_pr__res_high_po_0p35), four MIM capacitors and 23 wire-estimate capacitors (32 fF in all).
 
 ## Signal path
 
-Each of the two paths has its own lead mux, lag mux, toggle, follower, window gate and filter. The muxes are 4:1, built from four tristate branches on one node with the select devices next to the node, so the delay is the same whichever input is selected. Path 1 takes phases sel + swap and sel + swap + 1, and path 2 takes sel + 1 - swap and sel + 2 - swap (phase numbers modulo 4).
+Each phase pin drives one receiver, an inverter sized for matching, and a driver, a NAND with en that feeds the branch gates of all four muxes. Each of the two paths has its own lead mux, lag mux, toggle, follower, window gate and filter. The muxes are 4:1, built from four tristate branches on one node with the select devices next to the node, so the delay is the same whichever input is selected. Path 1 takes phases sel + swap and sel + swap + 1, and path 2 takes sel + 1 - swap and sel + 2 - swap (phase numbers modulo 4).
 
 | sel | Pair compared (first, second) | swap = 0: path 1, path 2 | swap = 1: path 1, path 2 |
 |---|---|---|---|
@@ -13,7 +13,9 @@ Each of the two paths has its own lead mux, lag mux, toggle, follower, window ga
 | 2 | 180-270, 270-0 | 180-270, 270-0 | 270-0, 180-270 |
 | 3 | 270-0, 0-90 | 270-0, 0-90 | 0-90, 270-0 |
 
-cmp is 1 when path 1 saw the longer spacing. With swap = 0 that is the first spacing of the pair, and with swap = 1 the second. Because swap exchanges every device after the phase pins, the mean of the two swap decisions removes the mismatch of muxes, flops, gates, filters and comparator alike. This is why there are four muxes rather than three. With three, each mux and toggle would keep its phase when swap changes, and their mismatch would read as a spacing error that chopping cannot remove.
+cmp is 1 when path 1 saw the longer spacing. With swap = 0 that is the first spacing of the pair, and with swap = 1 the second. swap exchanges the paths, so the mean of the two swap decisions removes the mismatch of the flops, gates, filters and comparator. This is why there are four muxes rather than three. With three, each mux and toggle would keep its phase when swap changes, and their mismatch would read as a spacing error that chopping cannot remove.
+
+The chop has two limits. A receiver, a driver or a mux branch carries its own phase in both swap settings, so its delay error stays in the decision like a tap error (doc/notes/quad_sensor-branch-mismatch.md). And the logic counts the samples of both halves, so an offset between the paths does not shift a decision but widens its dead zone by as much (doc/notes/quad_sensor-path-offset.md). The receivers and branches are sized for matching, and the window path is twice minimum, for these two reasons.
 
 The toggle is a TSPC stage that divides the lead phase by two on its rising edge. The follower is a TSPC flop clocked by the lag phase that samples the toggle. It therefore also changes state on every lag edge, and it always trails the toggle by exactly one spacing, whatever state either one started in. The window gate is an XOR of the two, low from the lead edge to the lag edge, so it is low for exactly one spacing per input period and the filter settles near 3/4 of vdd, where the NMOS input pair of the comparator has headroom.
 
@@ -21,7 +23,7 @@ Each filter has two poles (50 kΩ and 400 fF, then 50 kΩ and 200 fF). The Stron
 
 ## Enable and reset
 
-While en is low, every take line is low, so the muxes hold their outputs low and no internal node toggles. The toggles are held at 0 and the followers at 1, which is already the settled relation, the window gates sit high and the filters drift towards vdd. The strobe is stopped and cmp keeps its last value.
+While en is low, every take line is low and the drivers hold the branch gates high, so the muxes hold their outputs low. The receivers still follow the phases. The toggles are held at 0 and the followers at 1, which is already the settled relation, the window gates sit high and the filters drift towards vdd. The strobe is stopped and cmp keeps its last value.
 
 When en rises, the flop resets are released one gate after en, while the take lines rise two gates later, so every flop leaves reset while its own clock input is still low. The first lead edge opens a window and the first lag edge closes it. No ordered release of the toggles is needed, because the follower cannot start in the wrong relation for longer than one lag edge. The runs tt800a and tt800b below start the flops from the two wrong relations by .ic, with en already high, and ss800 and ff800 from the two right ones.
 
@@ -40,7 +42,7 @@ The settling figures come from the power runs below and are read just before eac
 
 | Port | Direction | Notes |
 |---|---|---|
-| p0, p90, p180, p270 | in | clk0 to clk270, rising edges used, 3.8 to 4.1 fF each (see below), wiring to the pins not included |
+| p0, p90, p180, p270 | in | clk0 to clk270, rising edges used, 7.6 fF each (see below), wiring to the pins not included |
 | sel_0, sel_1 | in | pair select, static while en is high |
 | swap | in | exchanges the paths, static while en is high |
 | en | in | 0 idles the sensor and resets the flops |
@@ -71,7 +73,17 @@ With shifts of 2.5 ps on alternate phases, adjacent spacings differ by 5 ps (315
 
 ## Results
 
-All figures are from the schematic and were made with benches/sensor_check.py on analog/quad_sensor.spice as it stands.
+All figures are from the schematic and were made with benches/sensor_check.py. The first table is on analog/quad_sensor.spice as it stands (commit 5f0c7f3) and on the commit before it (c712ebf), whose branch pfets were 0.84 um, with headers of each corner's devices, supply and temperature and the kit's nominal passives. The second table is from the sensor before the phase receivers were added, with the headers of the corner set.
+
+| Run | Commit | Decisions right | Window mean minus spacing, every window | Settling to 1 ps after a 20 ns idle | Active current |
+|---|---|---|---|---|---|
+| tt800a | 5f0c7f3 | 8 of 8 | +1.2 to +3.2 ps | 182 to 192 ns | 659 µA |
+| ss800 | 5f0c7f3 | 8 of 8 | +7.9 to +9.2 ps | 192 ns | 650 µA |
+| tt800a | c712ebf | 8 of 8 | -1.0 to +1.6 ps | 182 to 192 ns | 609 µA |
+| tt800b | c712ebf | 8 of 8 | -0.8 to +1.6 ps | 182 to 192 ns | 608 µA |
+| ss800 | c712ebf | 4 of 8 | +45.1 to +51.6 ps | 192 ns | 570 µA |
+
+The ss800 failure of c712ebf is in doc/notes/quad_sensor-mux-restore.md. ff800, tt400 and ff400 were not run on the receivers.
 
 | Run | Decisions right | Window mean minus spacing, every window | Settling to 1 ps after a 20 ns idle |
 |---|---|---|---|
@@ -82,9 +94,9 @@ All figures are from the schematic and were made with benches/sensor_check.py on
 | tt400 | 8 of 8 | +1.1 to +3.0 ps | 192 to 202 ns in two windows, over 250 ns in five |
 | ff400 | 8 of 8 | +7.2 to +10.2 ps | 162 to 192 ns |
 
-The window error is common to both paths, so it cancels in the comparison, and it has never changed a decision. In the first window of the runs that start from a wrong relation, the window means over periods 3 to 10 were already within 45 ps of the spacing, against a full period minus twice the spacing for a window that stayed inverted. We attribute the rest of that early error to the output droop of the window gate while the filter is still far from its final value. The first window starts from the operating point rather than from idle, and its filters had not settled to 1 ps within 250 ns in tt400 and ff400. At 400 MHz 1 ps is only 0.72 mV, and most tt400 windows were still moving by about 0.5 mV per strobe at their end, so the 320 ns wait given above is needed at the low end of the input range.
+The window error is common to both paths, so it cancels in the comparison. It changed decisions only in ss800 on c712ebf, where it moved with the toggle's state. In the first window of the runs that start from a wrong relation, the window means over periods 3 to 10 were already within 45 ps of the spacing, against a full period minus twice the spacing for a window that stayed inverted. We attribute the rest of that early error to the output droop of the window gate while the filter is still far from its final value. The first window starts from the operating point rather than from idle, and its filters had not settled to 1 ps within 250 ns in tt400 and ff400. At 400 MHz 1 ps is only 0.72 mV, and most tt400 windows were still moving by about 0.5 mV per strobe at their end, so the 320 ns wait given above is needed at the low end of the input range.
 
-The power command keeps en low for 200 ns and then high for 300 ns at 800 MHz with equal spacings, sel 0 and swap 0. Input capacitance is the charge drawn by a pin over one rising edge, divided by vdd.
+The power command keeps en low for 200 ns and then high for 300 ns at 800 MHz with equal spacings, sel 0 and swap 0. Input capacitance is the charge drawn by a pin over one rising edge, divided by vdd. On commit c712ebf at tt the sensor draws 79 µA idle and 609 µA active, each phase pin takes 7.55 fF idle and 7.56 fF active on every pin, and the filters settle from vdd to 1 ps in 222 ns and to 0.5 ps in 242 ns. The idle current is the receivers following the phases, 0.14 mW. The table below is from the sensor before the receivers.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -95,7 +107,7 @@ The power command keeps en low for 200 ns and then high for 300 ns at 800 MHz wi
 | Settling from vdd to 1 ps (1.4 mV) | 232 ns | 262 ns | 182 ns |
 | Settling from vdd to 0.5 ps | 252 ns | over 300 ns | 202 ns |
 
-The idle figure is the sensor supply only. The gate charge of the phase pins is paid by the tap buffers, about 40 µW at 800 MHz for all four pins. A phase selected by two muxes loads its pin with about 0.2 fF more than an unselected one, so the spacings seen during a decision differ from those after it by a fraction of a picosecond.
+The idle figure is the sensor supply only. The gate charge of the phase pins is paid by the tap buffers, about 40 µW at 800 MHz for all four pins before the receivers and about 80 µW with them. Before the receivers a phase selected by two muxes loaded its pin with about 0.2 fF more than an unselected one. With the receivers the pin load no longer depends on the selection, and the driver's load does instead, which the window runs include.
 
 The crossings were run once at 800 MHz, four windows each, outside the corner set.
 
@@ -108,7 +120,7 @@ At ss and -40 °C the window offset grows to -18 ps. Both paths carry it, so it 
 
 ## Not run
 
-- Mismatch. From the kit's Vt mismatch coefficient alone, the input pair offset is about 2.1 mV sigma (1.5 ps at 800 MHz, 2.9 ps at 400 MHz). This is a hand estimate, not a simulation. With bang-bang decisions, chopping turns an offset into a dead zone of that size rather than removing it.
+- Mismatch in this bench. The quad bench reads the sensor's window errors and comparator threshold with mismatch (doc/notes/quad-bench.md, doc/notes/quad_sensor-branch-mismatch.md, doc/notes/quad_sensor-path-offset.md).
 - Extracted layout. The filters need about 200 µm of 0.35 µm high-resistance poly and 600 µm² of MIM in all.
 - The crossing of passives against transistors (ss devices with low resistors and capacitors, and the reverse).
 - en rising at other points of the clock cycle. Every window of a run starts at the same phase of the inputs, so the release was shown at one phase per run only, although the follower makes the result independent of it by construction.

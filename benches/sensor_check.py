@@ -86,7 +86,7 @@ def deck(header, netlist, freq, shift_ps, states, window, idle, start_state, ste
         toggle, follow = ("{vdd}" if v else "0" for v in start_state)
         lines.append(f".ic v(xdut.toggle1)={toggle} v(xdut.follow1)={follow} "
                      f"v(xdut.toggle2)={toggle} v(xdut.follow2)={follow}")
-    lines += [f".tran {period / steps:.4e} {stop:.6e}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran {period / steps:.4e} {stop:.6e}", ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata sensor.txt " + " ".join(NODES), ".endc", ".end"]
     plan = dict(period=period, slot=slot, idle=idle, window=window, states=states)
     return "\n".join(lines) + "\n", plan
@@ -110,7 +110,7 @@ def power_deck(header, netlist, freq, idle, active, steps):
     lines += [f"ven en 0 pwl(0 0 {idle:.6e} 0 {idle + CODE_EDGE:.6e} {{vdd}})", "vsel0 sel_0 0 0", "vsel1 sel_1 0 0",
               "vswap swap 0 0", "ccmp cmp 0 5f",
               "xdut p0 p90 p180 p270 sel_0 sel_1 swap en clk cmp vdd_dut 0 renquad_quad_sensor",
-              f".tran {period / steps:.4e} {idle + active:.6e}", ".control", "run", "set wr_singlescale",
+              f".tran {period / steps:.4e} {idle + active:.6e}", ".control", "set num_threads=1", "run", "set wr_singlescale",
               "set wr_vecnames", "wrdata sensor.txt " + " ".join(POWER_NODES), ".endc", ".end"]
     return "\n".join(lines) + "\n", dict(period=period, idle=idle, stop=idle + active)
 

@@ -57,6 +57,23 @@ The chopped residual is 4.3 ps rms in quad9 (worst -9.79 ps) and 3.3 ps rms in q
 
 The eight samples took 17.0 CPU minutes in quad9 (1.98 to 2.37 a sample) and 16.8 in quad10 (1.84 to 2.31), against the budget of 4 a sample.
 
+## Results, run quad11
+
+`make quad` on commit 5f0c7f3, the sensor as it stands (q2 with the branch pfets at 1.68 um, doc/notes/quad_sensor-mux-restore.md), schematic, tt, seeds 1 to 8. The untrimmed spacings are those of quad10 within 0.01 ps. Figures in ps.
+
+| Sample | Chopped residual by sel | Dead-zone half widths by sel | Threshold (mV) | Trims, cal_fail | Trimmed spacings | Error after trim | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| 1 | -7.52, +3.28, +0.66, +3.72 | 3.0, 3.8, 1.4, 0.6 | +1.83 | 13, 27, 12, 12; 0 | 308.41, 314.32, 314.86, 312.40 | 4.09 | 2.60 |
+| 2 | +1.33, -2.75, +3.29, -1.57 | 1.4, 2.7, 1.4, -1.3 | -1.46 | 12, 6, 31, 15; 1 | 314.07, 300.96, 302.32, 332.65 | 20.15 | 2.99 |
+| 3 | -4.45, +3.52, -4.03, +6.22 | -1.4, -2.4, -2.5, -3.4 | +4.07 | 6, 4, 31, 23; 1 | 310.22, 314.64, 310.80, 314.34 | 2.28 | 2.73 |
+| 4 | +0.57, +0.34, -0.67, -0.43 | -1.7, -1.9, -2.4, -2.9 | -4.92 | 26, 10, 4, 24; 0 | 312.49, 312.90, 310.87, 313.74 | 1.63 | 2.97 |
+| 5 | -2.04, +1.21, -2.26, +4.34 | -6.9, -9.0, -9.5, -9.4 | -4.55 | 3, 31, 14, 16; 1 | 311.00, 308.54, 327.52, 302.94 | 15.02 | 2.80 |
+| 6 | -3.98, +3.60, -3.24, +0.85 | -3.2, -3.7, -5.2, -10.9 | -0.22 | 17, 31, 0, 16; 1 | 297.53, 315.25, 316.56, 320.67 | 14.97 | 2.79 |
+| 7 | +0.09, -2.33, +5.31, -1.70 | 5.7, 5.6, 6.1, 4.3 | +3.44 | 14, 17, 6, 27; 0 | 309.90, 314.97, 315.16, 309.97 | 2.66 | 2.50 |
+| 8 | -3.16, +0.96, -0.10, +3.39 | 4.2, 3.3, 3.2, 2.0 | +5.30 | 0, 28, 11, 25; 1 | 317.60, 316.40, 307.30, 308.70 | 5.20 | 2.41 |
+
+The worst spacing after trim is 20.15 ps (sample 2) against 12 ps, and samples 2, 5 and 6 miss it. Each of the three ran a trim to 0 or 31 and set cal_fail. The other five end between 1.63 and 5.20 ps. The chopped residual is 3.2 ps rms and 7.5 ps at worst, and the dead zones, which include the comparator threshold, reach 10.9 ps. The eight samples took 21.8 CPU minutes, 2.41 to 2.99 a sample against the budget of 4, about 0.6 more a sample than before the receivers.
+
 ## Trim range
 
 A trim code moves its spacing by 0.68 to 0.78 ps (0.74 ps on average in run quad8), and a trim runs from 16 codes below its middle to 15 above, so it reaches about -11.8 to +11.1 ps. The untrimmed spacing errors of these eight samples are 10.2 ps rms (32 values) and reach 21.2 ps. Trimming every spacing to a quarter period needs 28.5 codes in sample 2, 22.5 in samples 5 and 6, 21.3 in sample 8 and 15.9 in samples 3 and 7. All but sample 7 set cal_fail in quad10.
@@ -87,7 +104,7 @@ The sensor alone, nominal tt, phases through 1 kΩ and 25 fF as in benches/senso
 | seq_plus | 0, 0 | 8 | 64 of 64 | path 2 at (0, 1) and (3, 0), path 1 at (3, 1) | 10.5 |
 | seq_minus | 1, 1 | 8 | 64 of 64 | path 2 at (0, 1) and (3, 0), path 1 at (3, 1) | 10.7 |
 
-Every sample had the sign of the known skew, including the halves whose qen release fell between the lead and lag edges of a path. `make quad` repeats both runs. Its repeat with the samples of run quad8 (sequence1 and sequence-1) read 64 of 64 samples right in each direction again, with the releases in the same places, in 12.4 and 12.2 CPU minutes. On the redesigned sensor the repeats of runs quad9 and quad10 read 64 of 64 samples right in each direction, with the releases in the same places, in 8.10 and 8.19 CPU minutes (quad9) and 9.05 and 9.09 CPU minutes (quad10).
+Every sample had the sign of the known skew, including the halves whose qen release fell between the lead and lag edges of a path. `make quad` repeats both runs. Its repeat with the samples of run quad8 (sequence1 and sequence-1) read 64 of 64 samples right in each direction again, with the releases in the same places, in 12.4 and 12.2 CPU minutes. On the redesigned sensor the repeats of runs quad9 and quad10 read 64 of 64 samples right in each direction, with the releases in the same places, in 8.10 and 8.19 CPU minutes (quad9), 9.05 and 9.09 (quad10) and 8.74 and 8.33 (quad11).
 
 ## Not run
 

@@ -65,6 +65,6 @@ q2, with the branch pfets then widened from 0.84 to 1.68 um for ss (doc/notes/qu
 
 ## What remains
 
-- The residual is 3.3 ps rms and 6.3 ps at worst in the sensor-alone runs, against the 2 ps budget. The receiver's switching point against the slow pin slope dominates, so a sharper clk0 to clk270 edge at the tap load's output would help the sensor in proportion. A receiver of twice the area would take about another 5 fF a pin for about 20% less residual.
+- The residual is 3.3 ps rms and 6.3 ps at worst in the sensor-alone runs of q2, and 3.2 ps rms and 7.5 ps at worst in run quad11, against the 2 ps budget. The receiver's switching point against the slow pin slope dominates, so a sharper clk0 to clk270 edge at the tap load's output would help the sensor in proportion. A receiver of twice the area would add about 7.5 fF a pin for about a quarter less residual (v6 against v6b).
 - The path offset, which widens the dead zone, and the comparator threshold are in doc/notes/quad_sensor-path-offset.md.
 - The trim range is in doc/notes/quad-bench.md.

@@ -23,7 +23,7 @@ A half width is the mean of a pair's two nulls. The sign only says which swap se
 
 ## Fix
 
-The window path (mux output inverters, toggles, followers, window gates and their output inverters) is now twice minimum. In the sensor-alone runs of doc/notes/quad_sensor-branch-mismatch.md the path offset without the comparator fell from 8.2 to 3.4 ps rms (candidates v7 and p2, the same draws). Four times minimum gave 2.5 ps rms but a larger residual, because the heavier mux output inverters slow the mux nodes.
+The window path (mux output inverters, toggles, followers, window gates and their output inverters) is now twice minimum. In the sensor-alone runs of doc/notes/quad_sensor-branch-mismatch.md the path offset without the comparator fell from 8.2 to 3.4 ps rms (candidates v7 and p2, the same draws). Four times minimum gave 2.5 ps rms but a larger residual, because the heavier mux output inverters slow the mux nodes. In run quad11 on the sensor as it stands, the dead-zone half widths with the comparator were 0.6 to 10.9 ps, and sample 7 ended at 2.66 ps.
 
 ## Not done
 

@@ -63,16 +63,18 @@ First review
      - The sensor and the calibration logic are built (``rtl/renquad_ctrl_cal.sv``); logic bench cases
        ``cal_pass``, ``cal_fail``, ``cal_standby``, ``cal_stuck_low`` and ``cal_stuck_high``, and the
        Icarus cases of ``tb/cal_tb.sv``. The quad bench runs on the schematic line outside sign-off
-       (``make quad``, run ``quad8``, ``doc/notes/quad-bench.md``): 22.93 ps at worst after trim, four of
-       eight samples over 12 ps, because the mux branches of the two paths differ by up to 25 ps after
-       the chop (``doc/notes/quad_sensor-branch-mismatch.md``). Open.
+       (``make quad``, ``doc/notes/quad-bench.md``). Run ``quad8`` read 22.93 ps at worst after trim,
+       because the mux branches of the two paths differed by up to 25 ps after the chop. With one
+       receiver a phase shared by every mux, run ``quad11`` reads 20.15 ps, three of eight samples over
+       12 ps, with a chopped residual of 3.2 ps rms; those three ran a trim to its end
+       (``doc/notes/quad_sensor-branch-mismatch.md``). Open.
    * - 7
      - A full transistor trim search takes 12 to 36 minutes a mismatch sample.
      - risks the CI time-out
      - The quad bench measures untrimmed spacings and null offsets on transistors and runs the model's
        calibration on them.
      - The quad bench measures them on transistors and runs the logic's calibration on the model's
-       sensor: 2.61 to 3.40 CPU minutes a sample (run ``quad8``). Not yet in sign-off (pending).
+       sensor: 2.41 to 2.99 CPU minutes a sample (run ``quad11``). Not yet in sign-off (pending).
    * - 8
      - Loss of lock after eight equal decisions fires on every relock walk and on the loop bench's start.
      - breaks relock and lock rows
@@ -293,8 +295,9 @@ Review of release 0.2 on transistors
        73.6 and 71.7 CPU minutes at tt, ss and ff (budget 80) and the blocks bench, now with a second
        temperature sweep and the line cases, in 17.0, 19.9 and 15.0 (budget 24). That run took 63.4 minutes, 18 of them in the fault's rerun of the blocks
        bench; with two bands swept at a time the next one (``ci17``) took 48.5 minutes, the loop 64.9, 65.8
-       and 64.6 CPU minutes. CPU
-       minutes of every bench are in the README.
+       and 64.6 CPU minutes. The clean-clone run ``ci18`` took 42.0 minutes, the loop 54.9, 51.0 and
+       49.4 CPU minutes and the blocks 12.2, 13.8 and 11.1. CPU minutes of every bench are in the
+       README.
    * - 23
      - On the rising edge a node A unit moves the delay about 1.8 times as much as a node B unit, so
        steps alternate about 14 and 8 ps and fine_step read 13.8, 14.0 and 14.2 ps.
@@ -325,9 +328,9 @@ Review of release 0.2 on transistors
        ``model_step_error_pct`` without bypass in the clean-clone run ``ci16``: 0.57% at tt, 3.24% at
        ff and 33.3% at ss. At ss the period step's 775 MHz lock fell on a tie (code 16 of band 1 within
        0.05 ps of one period), and the transistors dithered over three codes where the model, with one
-       threshold and no memory, dithered over two (``doc/notes/model-agreement-tie.md``). The row is in
-       ``signoff/pending`` until the model carries the decision's dependence on the previous code near a
-       tie. Open.
+       threshold and no memory, dithered over two (``doc/notes/model-agreement-tie.md``). The cause was
+       the detector's alternating decisions near its offset (finding A1 below). With its x nodes reset,
+       run ``ci18`` reads 0.66%, 1.87% and 3.19% at tt, ss and ff. Met.
    * - 26
      - The model's delay change over temperature was a constant from release 0.1 at typical (1.4e-3 a
        degree), its wake time counted a 125 ns reference wait the circuit does not have, and the logic
@@ -465,6 +468,6 @@ Findings of our own runs
      - The x nodes are reset to the rail, with a copy of the resets on the data pin, and a 0.42/0.42 data
        inverter centres the offset again (``doc/notes/detector-alternation.md``).
      - Blocks ``detector_history_band_ps``, an own row at most 0.25 ps: 0 ps at tt and ss (runs
-       ``det2_blocks_tt``, ``det2_blocks_ss``), 2.125 ps at ss on the detector before the fix (run
-       ``hyst``). Loop ``model_step_error_pct`` 0.67%, 1.88% and 3.19% at tt, ss and ff (runs
-       ``det2_*``).
+       ``det2_blocks_tt``, ``det2_blocks_ss``, and ``ci18`` at every corner), 2.125 ps at ss on the
+       detector before the fix (run ``hyst``). Loop ``model_step_error_pct`` 0.66%, 1.87% and 3.19% at
+       tt, ss and ff (run ``ci18``).

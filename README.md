@@ -42,19 +42,25 @@ and the gate drains the line and clears the harmonic check before the search sta
 lost in the line costs one search. The gate's reset holds with the clock parked high or low. After a
 band move the logic learns the pair's restart code from the code at which the loop settles.
 
-Release 0.3 has begun: the line is drawn (`layout/line_layout.py`, `make layout`) with zero DRC errors
-in Magic and KLayout, and the quad bench runs on the schematic line (`make quad`). The drawn line still
-fails LVS and its extracted delay, and the quad bench misses its row; both are listed in
-`signoff/pending` and described below.
+The detector now resets its x nodes to the rail. Before, its decisions alternated edge by edge within
+about 1 ps of the offset at ss, so a lock point there made the loop dither over three codes, and model
+agreement read 33.3% at ss in runs `ci16` and `ci17` (`doc/notes/detector-alternation.md`,
+`doc/notes/model-agreement-tie.md`). The blocks bench checks for such memory with an own row,
+detector_history. The line sweep's bench loads on det0, det360 and aux0 are the measured pin charges.
+
+Release 0.3 has begun. The line is redrawn with its units in strips under straight code lines
+(`layout/line_layout.py`, `make layout`), with zero DRC errors in Magic and KLayout. The quad bench
+(`make quad`) runs on the schematic line with a sensor whose receivers are shared by every mux. The
+drawn line's LVS and its delay at ss, and the quad spacing, are still open and listed in
+`signoff/pending`.
 
 The pending list (`signoff/pending`) holds every item that is not met or not built. Only SIGNOFF PASS is
-signed off. The last clean-clone run (`ci17`, commit `6d2a0f0`, 48.5 minutes) ended SIGNOFF OPEN on
-both configurations with only pending items failing.
+signed off. The last clean-clone run (`ci18`, commit `20ed4e6`, 42.0 minutes) ended SIGNOFF OPEN on
+both configurations with only pending items failing, and both planted faults were caught.
 
 Every figure below is from the schematic netlists, with junction areas and estimated wire loads, or from
 the model where the table says so, except the drawn line's row, which is from the extracted layout.
-The figures come from the clean-clone runs `ci16` (commit `b6628b2`) and `ci17` (commit `6d2a0f0`),
-which agree to the last printed digit, except where a run is named.
+The figures come from the clean-clone run `ci18` (commit `20ed4e6`) except where a run is named.
 
 | Row | Limit | tt | ss | ff | Source | State |
 |---|---|---|---|---|---|---|
@@ -63,32 +69,31 @@ which agree to the last printed digit, except where a run is named.
 | band_overlap | at least 8 codes | 19.5 | 15.6 | 17.5 | schematic | met |
 | fine_step (1.25 to 2.5 ns) | at most 13 ps | 10.91 ps | 11.49 ps | 12.56 ps | schematic | met |
 | fine_monotonic | at least 0.1 ps | 2.44 ps | 3.08 ps | 1.87 ps | schematic | met |
-| duty_transfer (own row) | at most 100 ps | 233 ps | 146 ps | 677 ps | schematic | pending |
-| tap_order (own row) | at most 10% | 2.6% | 1.0% | 2.4% | schematic | met |
+| duty_transfer (own row) | at most 100 ps | 232 ps | 146 ps | 669 ps | schematic | pending |
+| tap_order (own row) | at most 10% | 2.6% | 1.0% | 2.3% | schematic | met |
 | duty_pulses (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
-| trim_monotonic (own row) | at least 0.1 ps | 0.737 ps | 0.623 ps | 0.834 ps | schematic | met |
+| trim_monotonic (own row) | at least 0.1 ps | 0.737 ps | 0.622 ps | 0.833 ps | schematic | met |
 | reset_runts (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
 | reset_sequence (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
+| detector_history (own row) | at most 0.25 ps | 0 ps | 0 ps | 0 ps | schematic | met |
 | cold_lock (400 MHz) | at most 400 cycles | 32 | 30 | 33 | model | met |
-| relock (30 C) | at most 64 cycles | 8 | 1 | 10 | model | met |
+| relock (30 C) | at most 64 cycles | 8 | 4 | 10 | model | met |
 | logic_on_line (own row) | 0 failures | 0 | 0 | 0 | model and RTL | met |
-| lock_typical | at most 24 cycles | 7 |  |  | schematic | met |
-| lock_every_corner | at most 24 cycles | 7 | 8 | 7 | schematic | met |
+| lock_typical | at most 24 cycles | 8 |  |  | schematic | met |
+| lock_every_corner | at most 24 cycles | 8 | 8 | 7 | schematic | met |
 | dither_codes | at most 2 | 2 | 2 | 2 | schematic | met |
-| static_phase_error | at most 15 ps | 2.66 ps | 0.11 ps | 2.34 ps | schematic | met |
-| dither_jitter (clk270) | at most 20 ps | 2.68 ps | 2.32 ps | 4.85 ps | schematic | met |
-| model_agreement | at most 20% | 0.57% | 33.33% | 3.24% | schematic and model | pending (ss) |
-| power_analog (800 MHz) | at most 8 mW | 4.60 mW |  |  | schematic | met |
+| static_phase_error | at most 15 ps | 1.00 ps | 0.12 ps | 2.33 ps | schematic | met |
+| dither_jitter (clk270) | at most 20 ps | 3.78 ps | 2.33 ps | 4.78 ps | schematic | met |
+| model_agreement | at most 20% | 0.66% | 1.87% | 3.19% | schematic and model | met |
+| power_analog (800 MHz) | at most 8 mW | 4.81 mW |  |  | schematic | met |
 | logic_bench | 0 failures | 0 |  |  | RTL | met |
 | logic_reset | 0 unknown outputs | 0 |  |  | RTL | met |
-| line_min_drawn (renquad_line) | at most 1.25 ns | 2.856 ns | 3.659 ns | 2.231 ns | extracted layout | pending |
-| quad_spacing (8 samples) | at most 12 ps | 22.93 ps |  |  | schematic (make quad, run quad8) | pending |
+| line_min_drawn (renquad_line) | at most 1.25 ns | 1.053 ns | 1.359 ns | 0.816 ns | extracted layout | pending (ss) |
+| quad_spacing (8 samples) | at most 12 ps | 20.15 ps |  |  | schematic (make quad, run quad11) | pending |
 
-model_agreement read 33.3% at ss in run `ci16`, against 1.70% in run `ls5` before the line's dummy
-loads were resized. The 800 to 775 MHz step ended with its lock on a tie (code 16 of band 1 within
-0.05 ps of one period), where the transistors dithered over three codes, deciding by the code they came
-from, and the model, with one detector threshold, over two (`doc/notes/model-agreement-tie.md`). The
-row is pending until the model carries that dependence.
+The detector's offset reads -0.10, +0.35 and -1.45 ps at tt, ss and ff. power_analog rose from 4.60 mW
+(run `ci17`) with the detector's x-node resets and the sensor's receivers, which switch at the input
+rate while the sensor is idle.
 
 Band moves on transistors (`make band-moves`, runs `mv2_tt`, `mv2_ss` and `mv2_ff` on commit `c3cffd1`,
 `doc/notes/band-moves-transistors.md`) start one band off lock near a code end, with the restart table
@@ -107,18 +112,31 @@ The logic takes the settled code as the pair's restart code, and the logic bench
 and band_learn_up show the second move of a pair landing within 2 codes of the equal delay on every
 corner's table (model with the logic, runs above).
 
-The drawn line (`signoff/renquad_line.toml`, `doc/layout.png`, `doc/notes/layout-line.md`) is 377 by
-195 um with zero DRC errors. LVS stops before netgen, because the schematic still holds its 106 wire
-estimates, which signoff refuses as ideal elements; copies without them match (1066 devices). The
-extracted line reads 2.856, 3.659 and 2.231 ns at tt, ss and ff (run `ci16`) at band 0 code 0, against 0.824, 1.067 and 0.635 ns on the schematic,
-because each stage is one row about 330 um long and its slow nodes carry 87 and 161 fF of wire at tt. The
-stage must be redrawn in short columns before the extracted line can go into the loop.
+The drawn line (`signoff/renquad_line.toml`, `doc/layout.png`, `doc/notes/layout-line.md`,
+`doc/notes/layout-line-floorplan.md`) is 58,779 um² with zero DRC errors. LVS stops before netgen,
+because the schematic still holds its 106 wire estimates, which signoff refuses as ideal elements; copies
+without them match (1167 devices after parallel merging). The extracted line against the schematic
+(runs fp20_*, and `ci18` for band 0 code 0):
 
-The quad bench (`make quad`, run `quad8`, schematic, tt, eight fixed-seed mismatch samples,
-`doc/notes/quad-bench.md`) reads 3.96 to 22.93 ps of spacing error before trim and 22.93 ps at worst
-after the logic's calibration, against 12 ps. The sensor's mux branches differ by up to 25 ps after the
-chop, and a trim code moves a stage by only 0.68 to 0.78 ps (`doc/notes/quad_sensor-branch-mismatch.md`).
-The bench is not in sign-off yet.
+| Corner | Band 0 code 0 extracted | Schematic | Ratio | Band 9 code 63 extracted | Schematic | Ratio |
+|---|---|---|---|---|---|---|
+| tt | 1.053 ns | 0.824 ns | 1.28 | 4.038 ns | 4.15 ns | 0.97 |
+| ss | 1.359 ns | 1.067 ns | 1.27 | 5.501 ns | 5.64 ns | 0.98 |
+| ff | 0.816 ns | 0.635 ns | 1.29 | 2.932 ns | 3.07 ns | 0.96 |
+
+The stage's slow nodes carry 10 to 16 fF and each tap 12 fF at tt, against wire estimates of 3 fF and
+none, so band 0 code 0 misses 1.25 ns at ss by 0.109 ns. The layout steps left are each worth 15 ps or
+less, so the band 0 devices must be resized for the drawn loads. The loop bench ran once at tt on an
+earlier extraction of the drawn line (run `xloop2_tt`, `doc/notes/loop-extracted-line.md`): it locked at
+band 0 code 56 in 8 cycles, with every loop row met, in 96.4 CPU minutes against 50.2 on the schematic.
+
+The quad bench (`make quad`, run `quad11`, schematic, tt, eight fixed-seed mismatch samples,
+`doc/notes/quad-bench.md`) reads 5.82 to 21.18 ps of spacing error before trim and 20.15 ps at worst
+after the logic's calibration, against 12 ps (22.93 ps in run `quad8` with the old sensor). The sensor now
+has one receiver and driver a phase, shared by every mux, and its chopped residual fell from 9.3 ps
+sigma to 3.2 ps rms, against a budget of 2 ps (`doc/notes/quad_sensor-branch-mismatch.md`). Three
+samples ran a trim to its end, because a trim code moves a stage by only 0.74 ps. The bench is not in
+sign-off yet.
 
 What is still open:
 
@@ -132,7 +150,7 @@ What is still open:
 
 | Bench | What it runs |
 |---|---|
-| blocks | the line sweep (codes 0 to 2, 31 to 33 and 61 to 63 of every band, trap step capped at 12.5 ps, no bypass), codes 0 and 63 of every band again 30 C away, the detector offset from the tap nodes through the loaded buffers, the harmonic check's window, then the model's cold lock and relock and the 24 line cases of the logic bench on that line |
+| blocks | the line sweep (codes 0 to 2, 31 to 33 and 61 to 63 of every band, trap step capped at 12.5 ps, no bypass), codes 0 and 63 of every band again 30 C away, the detector offset from the tap nodes through the loaded buffers and its history band, the harmonic check's window, then the model's cold lock and relock and the 24 line cases of the logic bench on that line |
 | loop | the coarse lock point, the period-step deck beside the model's sweeps of the locking band at 800 and 775 MHz, the acquisition from 8 codes below the sweep's lock code, and the model on both |
 | duty | duty transfer, tap order and missing pulses at 40% and 60% input duty, 1.25 and 2.5 ns, from its own lock points |
 | trim | stage 1 through trims 0, 7, 8, 15, 16, 17 and 31 at the 800 MHz locking band |
@@ -172,22 +190,19 @@ its blocks bench. Both were drawn by `doc/plots.py`. `doc/layout.png` is drawn f
 ### CPU time
 
 Every bench prints `cpu_minutes`. The table lists them from the clean-clone `.ci/run` of commit
-`6d2a0f0` (run `ci17`, 8 cores, empty HOME). The tests took 3.9 minutes, the benches of
-`signoff/renquad.toml` 39 minutes, the two planted faults 5 minutes (both caught) and the drawn line's
-configuration about 2 minutes, 48.5 minutes in all. The run before it (`ci16`, commit `b6628b2`) took
-63.4 minutes, 18 of them in the fault's rerun of the blocks bench, which now sweeps two bands at a time.
-After run `ci17`, commit `da9d860` changed the model's event dispatch, the quad bench's delay pairing
-and two tests without changing a figure. Only the tests ran on it (529 passed), not a whole `.ci/run`.
+`20ed4e6` (run `ci18`, 8 cores, empty HOME, 42.0 minutes in all). It ran the tests (570 passed, 3.0
+minutes), the benches of `signoff/renquad.toml`, the two planted faults (both caught, 7.4 minutes) and
+the drawn line's configuration.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 18.7 | 21.5 | 16.6 |
-| loop | 64.9 | 65.8 | 64.6 |
-| duty | 2.2 | 2.3 | 2.9 |
-| trim | 2.0 | 1.7 | 2.0 |
-| gate | 0.7 | 0.7 | 0.8 |
-| logic | 0.21, no corner | | |
-| line (renquad_line.toml) | 0.42 | 0.54 | 0.46 |
+| blocks | 12.2 | 13.8 | 11.1 |
+| loop | 54.9 | 51.0 | 49.4 |
+| duty | 1.5 | 1.5 | 1.9 |
+| trim | 1.2 | 1.2 | 1.4 |
+| gate | 0.4 | 0.4 | 0.4 |
+| logic | 0.13, no corner | | |
+| line (renquad_line.toml) | 0.42 | 0.45 | 0.36 |
 
 ## Using the project
 

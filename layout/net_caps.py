@@ -13,17 +13,22 @@ def farads(text):
     return float(match.group(1)) * UNITS[match.group(2)]
 
 
-def net_capacitance(lines):
-    """Total capacitance on each net in fF, to ground and to every other net, from C lines."""
-    total = {}
+def capacitors(lines):
+    """(net, net, fF) of every C line."""
     for number, line in enumerate(lines, start=1):
         if not line[:1] in ("C", "c"):
             continue
         words = line.split()
         if len(words) < 4:
             raise ValueError(f"line {number}: garbled capacitor {line.strip()!r}")
-        value = farads(words[3]) * 1e15
-        for net in words[1:3]:
+        yield words[1], words[2], farads(words[3]) * 1e15
+
+
+def net_capacitance(lines):
+    """Total capacitance on each net in fF, to ground and to every other net, from C lines."""
+    total = {}
+    for first, second, value in capacitors(lines):
+        for net in (first, second):
             total[net] = total.get(net, 0.0) + value
     if not total:
         raise ValueError("no capacitor in the netlist")
@@ -35,17 +40,12 @@ def neighbours(lines, net, groups=None):
     summed under its name, so 63 code lines read as one figure."""
     groups = groups or {}
     found = {}
-    for number, line in enumerate(lines, start=1):
-        if not line[:1] in ("C", "c"):
+    for first, second, value in capacitors(lines):
+        if net not in (first, second) or first == second:
             continue
-        words = line.split()
-        if len(words) < 4:
-            raise ValueError(f"line {number}: garbled capacitor {line.strip()!r}")
-        if net not in words[1:3] or words[1] == words[2]:
-            continue
-        other = words[2] if words[1] == net else words[1]
+        other = second if first == net else first
         other = next((name for name, pattern in groups.items() if re.fullmatch(pattern, other)), other)
-        found[other] = found.get(other, 0.0) + farads(words[3]) * 1e15
+        found[other] = found.get(other, 0.0) + value
     if not found:
         raise ValueError(f"no capacitor on {net}")
     return found

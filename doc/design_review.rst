@@ -295,8 +295,8 @@ Review of release 0.2 on transistors
        73.6 and 71.7 CPU minutes at tt, ss and ff (budget 80) and the blocks bench, now with a second
        temperature sweep and the line cases, in 17.0, 19.9 and 15.0 (budget 24). That run took 63.4 minutes, 18 of them in the fault's rerun of the blocks
        bench; with two bands swept at a time the next one (``ci17``) took 48.5 minutes, the loop 64.9, 65.8
-       and 64.6 CPU minutes. The clean-clone run ``ci18`` took 42.0 minutes, the loop 54.9, 51.0 and
-       49.4 CPU minutes and the blocks 12.2, 13.8 and 11.1. CPU minutes of every bench are in the
+       and 64.6 CPU minutes. The clean-clone run ``ci19`` took 41.6 minutes, the loop 56.6, 52.8 and
+       52.1 CPU minutes and the blocks 13.3, 15.4 and 11.8. CPU minutes of every bench are in the
        README.
    * - 23
      - On the rising edge a node A unit moves the delay about 1.8 times as much as a node B unit, so

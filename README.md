@@ -55,8 +55,10 @@ drawn line's LVS and its delay at ss, and the quad spacing, are still open and l
 `signoff/pending`.
 
 The pending list (`signoff/pending`) holds every item that is not met or not built. Only SIGNOFF PASS is
-signed off. The last clean-clone run (`ci18`, commit `20ed4e6`, 42.0 minutes) ended SIGNOFF OPEN on
-both configurations with only pending items failing, and both planted faults were caught.
+signed off. The last clean-clone run (`ci19`, commit `7a807df`, 41.6 minutes) ended SIGNOFF OPEN on
+both configurations with only pending items failing, and both planted faults were caught. Its figures
+equal those of run `ci18` (commit `20ed4e6`) except for CPU minutes. It ran from a temporary folder, so
+signoff's lock check had no locked files beside it and read N/A; in `ci18` it passed.
 
 Every figure below is from the schematic netlists, with junction areas and estimated wire loads, or from
 the model where the table says so, except the drawn line's row, which is from the extracted layout.
@@ -190,19 +192,19 @@ its blocks bench. Both were drawn by `doc/plots.py`. `doc/layout.png` is drawn f
 ### CPU time
 
 Every bench prints `cpu_minutes`. The table lists them from the clean-clone `.ci/run` of commit
-`20ed4e6` (run `ci18`, 8 cores, empty HOME, 42.0 minutes in all). It ran the tests (570 passed, 3.0
-minutes), the benches of `signoff/renquad.toml`, the two planted faults (both caught, 7.4 minutes) and
+`7a807df` (run `ci19`, 8 cores, empty HOME, 41.6 minutes in all). It ran the tests (570 passed, 3.0
+minutes), the benches of `signoff/renquad.toml`, the two planted faults (both caught, 6.0 minutes) and
 the drawn line's configuration.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 12.2 | 13.8 | 11.1 |
-| loop | 54.9 | 51.0 | 49.4 |
-| duty | 1.5 | 1.5 | 1.9 |
-| trim | 1.2 | 1.2 | 1.4 |
-| gate | 0.4 | 0.4 | 0.4 |
+| blocks | 13.3 | 15.4 | 11.8 |
+| loop | 56.6 | 52.8 | 52.1 |
+| duty | 1.6 | 1.6 | 2.0 |
+| trim | 1.3 | 1.3 | 1.3 |
+| gate | 0.4 | 0.4 | 0.6 |
 | logic | 0.13, no corner | | |
-| line (renquad_line.toml) | 0.42 | 0.45 | 0.36 |
+| line (renquad_line.toml) | 0.39 | 0.50 | 0.40 |
 
 ## Using the project
 

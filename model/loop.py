@@ -55,6 +55,7 @@ class Scenario:
     reset_cycles: int = 3
     cycles: int = 200
     stop_after_locked: int = 0          # end once locked has held this many cycles, 0 to run on
+    stop_after_cal_done: int = 0        # end once cal_done has held this many cycles, 0 to run on
     writes: list = dataclasses.field(default_factory=list)      # (edge, address, data)
     events: list = dataclasses.field(default_factory=list)
     quad: dict = dataclasses.field(default_factory=lambda: {"mode": "spacing"})
@@ -139,6 +140,7 @@ class Loop:
         self.previous = None            # (code, edges, errors) of the last cycle
         self.locked_at = None            # first lock of the run
         self.locked_since = None         # start of the present lock
+        self.cal_done_since = None
         self.wake_ps = 0.0
         self.reset_until = scenario.reset_cycles - 1
         self.pin = 0                    # decision register, as the logic samples it at the next edge
@@ -319,9 +321,15 @@ class Loop:
         self.wake_ps = 0.0
         self.previous = (code, self.edges, errors)
 
+        if not outputs["cal_done"]:
+            self.cal_done_since = None
+        elif self.cal_done_since is None:
+            self.cal_done_since = self.cycle
         stop = self.scenario.stop_after_locked
+        stop_done = self.scenario.stop_after_cal_done
         if self.cycle + 1 >= self.scenario.cycles or (
-                stop and self.locked_since is not None and self.cycle - self.locked_since >= stop):
+                stop and self.locked_since is not None and self.cycle - self.locked_since >= stop) or (
+                stop_done and self.cal_done_since is not None and self.cycle - self.cal_done_since >= stop_done):
             self.done = True
         return loaded
 

@@ -15,10 +15,10 @@ module renquad_ctrl (
     output logic [7:0]  reg_rdata,
     output logic [62:0] fine_therm,
     output logic [8:0]  band_therm,
+    output logic [4:0]  trim0,
     output logic [4:0]  trim1,
     output logic [4:0]  trim2,
     output logic [4:0]  trim3,
-    output logic [4:0]  trim4,
     output logic [1:0]  qsel,
     output logic        qswap,
     output logic        qen,
@@ -50,6 +50,8 @@ module renquad_ctrl (
     logic [3:0] band_force;
     logic [5:0] fine_force;
     logic [7:0] cal_wait;
+    logic [7:0] trim_step;
+    logic [7:0] worst_offset;
     logic [3:0] trim_write;
     logic       index_write;
     logic       table_write;
@@ -78,6 +80,8 @@ module renquad_ctrl (
         .band_force      (band_force),
         .fine_force      (fine_force),
         .cal_wait        (cal_wait),
+        .trim_step       (trim_step),
+        .worst_offset    (worst_offset),
         .harmonic_clear  (harmonic_clear),
         .trim_write      (trim_write),
         .index_write     (index_write),
@@ -90,10 +94,10 @@ module renquad_ctrl (
         .harmonic_seen   (harmonic_seen),
         .fine_code       (fine_code),
         .band_code       (band_code),
+        .trim0           (trim0),
         .trim1           (trim1),
         .trim2           (trim2),
         .trim3           (trim3),
-        .trim4           (trim4),
         .table_index     (table_index),
         .table_data      (table_data),
         .restart_count   (restart_count)
@@ -209,10 +213,10 @@ module renquad_ctrl (
     );
 
     // QUADRATURE CALIBRATION
-    logic       move_blocked;
-    logic       trim_move;
-    logic [1:0] trim_pair;
-    logic       first_longer;
+    logic       trim_load;
+    logic [1:0] trim_edge;
+    logic [4:0] trim_code;
+    logic       trim_center;
 
     renquad_ctrl_cal cal (
         .clk_div         (clk_div),
@@ -225,8 +229,12 @@ module renquad_ctrl (
         .locked          (locked),
         .cal_request     (cal_request),
         .cal_wait        (cal_wait),
-        .move_blocked    (move_blocked),
-        .probe_first_longer (trim1 >= trim2),
+        .trim_step       (trim_step),
+        .worst_offset    (worst_offset),
+        .trim0           (trim0),
+        .trim1           (trim1),
+        .trim2           (trim2),
+        .trim3           (trim3),
         .cal_start       (cal_start),
         .calibrating     (calibrating),
         .qsel            (qsel),
@@ -234,25 +242,26 @@ module renquad_ctrl (
         .qen             (qen),
         .cal_done        (cal_done),
         .cal_fail        (cal_fail),
-        .move_apply      (trim_move),
-        .trim_pair       (trim_pair),
-        .first_longer    (first_longer)
+        .trim_load       (trim_load),
+        .trim_edge       (trim_edge),
+        .trim_code       (trim_code),
+        .trim_center     (trim_center)
     );
 
     // TRIMS
     renquad_ctrl_trim trim (
         .clk_div      (clk_div),
         .reset_n      (reset_n),
-        .trim_move    (trim_move),
-        .trim_pair    (trim_pair),
-        .first_longer (first_longer),
+        .trim_load    (trim_load),
+        .trim_edge    (trim_edge),
+        .trim_code    (trim_code),
+        .trim_center  (trim_center),
         .trim_write   (trim_write),
         .write_data   (reg_wdata[4:0]),
-        .move_blocked (move_blocked),
+        .trim0        (trim0),
         .trim1        (trim1),
         .trim2        (trim2),
-        .trim3        (trim3),
-        .trim4        (trim4)
+        .trim3        (trim3)
     );
 
 endmodule

@@ -1,4 +1,4 @@
-// Quadrature trim calibration: sensor sequencing, chopped comparator count and trim steps.
+// Quadrature trim calibration: sensor sequencing and the per-edge search for both chopped changes.
 
 `timescale 1ns / 1ps
 
@@ -13,8 +13,12 @@ module renquad_ctrl_cal (
     input  logic       locked,
     input  logic       cal_request,
     input  logic [7:0] cal_wait,
-    input  logic       move_blocked,
-    input  logic       probe_first_longer, // probe direction that leaves the pair 0 trims most room
+    input  logic [7:0] trim_step,          // one trim code in 0.1 ps
+    input  logic [7:0] worst_offset,       // largest sensor path offset in 0.1 ps
+    input  logic [4:0] trim0,
+    input  logic [4:0] trim1,
+    input  logic [4:0] trim2,
+    input  logic [4:0] trim3,
     output logic       cal_start,
     output logic       calibrating,
     output logic [1:0] qsel,
@@ -22,176 +26,188 @@ module renquad_ctrl_cal (
     output logic       qen,
     output logic       cal_done,
     output logic       cal_fail,
-    output logic       move_apply,         // trim step of trim_pair at this edge
-    output logic [1:0] trim_pair,
-    output logic       first_longer        // direction of the trim step
+    output logic       trim_load,          // trim_edge takes trim_code at this edge
+    output logic [1:0] trim_edge,
+    output logic [4:0] trim_code,
+    output logic       trim_center         // shift all four trims toward a mean of 16
 );
 
-    localparam logic [2:0] SAMPLE_LAST = 3'd7;          // eight comparator samples a swap setting
-    localparam logic [4:0] SAMPLE_HALF = 5'd8;
+    localparam logic [2:0] SAMPLE_LAST = 3'd7;          // eight comparator samples a half
+    localparam logic [3:0] ONES_HALF   = 4'd4;
     localparam logic [3:0] PASS_LAST   = 4'd15;         // sixteen passes at most
-    localparam logic [3:0] PROBE_CODES = 4'd8;          // 22 ps, far beyond the comparator offset
+    localparam logic [4:0] TRIM_MAX    = 5'd31;
 
     // CALIBRATION STEPS
-    localparam logic [2:0] CAL_IDLE    = 3'd0;
-    localparam logic [2:0] CAL_SELECT  = 3'd1;
-    localparam logic [2:0] CAL_SETTLE  = 3'd2;
-    localparam logic [2:0] CAL_SAMPLE  = 3'd3;
-    localparam logic [2:0] CAL_RESTORE = 3'd4;
+    localparam logic [1:0] CAL_IDLE   = 2'd0;
+    localparam logic [1:0] CAL_SELECT = 2'd1;
+    localparam logic [1:0] CAL_SETTLE = 2'd2;
+    localparam logic [1:0] CAL_SAMPLE = 2'd3;
 
     // SEQUENCE
     // qen falls at the last sample of a half, qsel and qswap change one edge later, and qen
     // rises one edge after that, so the sensor's toggles never see a select change while enabled.
-    logic [2:0] cal_state;
-    logic [1:0] cal_pair;
-    logic       cal_half;
+    logic [1:0] cal_state;
+    logic [1:0] cal_edge;
     logic [7:0] cal_count;
-    logic [4:0] cal_score;
-    logic [1:0] turn_moves;                // 0, 1, or 2 for more than one
-    logic       turn_first_longer;
+    logic [3:0] ones;                      // qcmp high among the samples of this half
+    logic       walk_half;                 // qswap of the change being searched for
+    logic       walk_moved;                // this walk has stepped the trim
+    logic       walk_up;                   // direction of those steps
+    logic       first_at_end;              // the swap-0 walk stopped at a trim end instead
+    logic [5:0] first_x2;                  // twice the swap-0 change code, or twice that end code
+    logic [4:0] start_code;                // trim of cal_edge when its turn began
     logic       pass_changed;
+    logic       pass_blocked;
     logic [3:0] pass_count;
-    logic       raw_high;                  // a sample of this decision read qcmp high
-    logic       raw_low;
-    logic       chop_seen;                 // a decision of this calibration followed the chop
-    logic       probing;
-    logic       probe_dir;
-    logic [3:0] probe_count;
-    logic       restore_fail;
-    logic       restore_abort;
 
-    logic [2:0] cal_state_next;
-    logic [1:0] cal_pair_next;
-    logic       cal_half_next;
+    logic [1:0] cal_state_next;
+    logic [1:0] cal_edge_next;
     logic [7:0] cal_count_next;
-    logic [4:0] cal_score_next;
-    logic [1:0] turn_moves_next;
-    logic       turn_first_next;
+    logic [3:0] ones_next;
+    logic       walk_half_next;
+    logic       walk_moved_next;
+    logic       walk_up_next;
+    logic       first_at_end_next;
+    logic [5:0] first_x2_next;
+    logic [4:0] start_code_next;
     logic       pass_changed_next;
+    logic       pass_blocked_next;
     logic [3:0] pass_count_next;
-    logic       raw_high_next;
-    logic       raw_low_next;
-    logic       chop_seen_next;
-    logic       probing_next;
-    logic       probe_dir_next;
-    logic [3:0] probe_count_next;
-    logic       restore_fail_next;
-    logic       restore_abort_next;
     logic       qen_next;
     logic [1:0] qsel_next;
     logic       qswap_next;
     logic       cal_done_next;
     logic       cal_fail_next;
 
-    logic       sample_first_longer;
-    logic [4:0] score_total;
-    logic       second_longer;
-    logic       turn_over;
-    logic       turn_changed;
     logic       cal_abort;
-    logic [2:0] sample_index;
-    logic       chop_followed;
-    logic       score_first_longer;
+    logic [4:0] code;
+    logic [3:0] ones_total;
+    logic       first_longer;
+    logic       move_up;
+    logic       at_end;
+    logic [4:0] step_code;
+    logic [5:0] change_x2;
+    logic [5:0] distance_x2;
+    logic [13:0] reach;
+    logic [10:0] reach_limit;
+    logic       beyond_probe;
+    logic [6:0] middle_x4;
+    logic [4:0] middle_low;
+    logic [4:0] middle_code;
+    logic [4:0] end_code;
+    logic       sample_last;
 
-    // chopping: with qswap high, path 1 carries the second spacing
-    assign sample_index        = cal_count[2:0];
-    assign sample_first_longer = cal_half ? !qcmp : qcmp;
-    assign score_total   = cal_score + {4'd0, sample_first_longer};
-    assign score_first_longer = score_total > SAMPLE_HALF;
-    assign second_longer = score_total < SAMPLE_HALF;
+    logic       turn_over;
+    logic       turn_start;                // start_code is taken at this edge, after the centring
+    logic       turn_blocked;
+    logic [4:0] turn_code;
 
-    // A comparator that follows the chop reads both levels in a decision. Sixteen equal samples
-    // come from a stuck comparator, but also from a good one whose offset exceeds the spacing
-    // error, so they only count against the sensor after the probe below.
-    assign chop_followed = (raw_high || qcmp) && (raw_low || !qcmp);
+    assign cal_abort   = override || restart_pending || !tracking;
+    assign cal_start   = cal_state == CAL_IDLE && cal_request && !cal_abort && locked && !wake_pending;
+    assign calibrating = cal_state != CAL_IDLE;
+    assign trim_edge   = cal_edge;
 
-    // The probe and its undoing step pair 0 in a fixed direction rather than by the score.
-    assign first_longer  = cal_state == CAL_RESTORE ? !probe_dir
-                         : probing                  ? probe_dir
-                         :                            score_first_longer;
-    assign cal_abort     = override || restart_pending || !tracking;
-    assign cal_start     = cal_state == CAL_IDLE && cal_request && !cal_abort && locked && !wake_pending;
+    always_comb
+        case (cal_edge)
+            2'd0:    code = trim0;
+            2'd1:    code = trim1;
+            2'd2:    code = trim2;
+            default: code = trim3;
+        endcase
 
-    assign calibrating   = cal_state != CAL_IDLE;
-    assign trim_pair     = cal_pair;
+    // HALF DECISION
+    // qcmp is judged as a level before the chop is undone, and a 4 to 4 tie reads high in both
+    // halves. With the loop dithering, four samples fall on each dither code, so the two changes
+    // sit symmetrically about the mean of the two codes and the midpoint aims at that mean.
+    assign ones_total   = ones + {3'd0, qcmp};
+    assign first_longer = (ones_total >= ONES_HALF) ^ walk_half;
+    assign move_up      = !first_longer;               // a later edge lengthens the first spacing
+    assign at_end       = move_up ? code == TRIM_MAX : code == 5'd0;
+    assign step_code    = move_up ? code + 5'd1 : code - 5'd1;
+    assign change_x2    = walk_up ? {code, 1'b0} - 6'd1 : {code, 1'b0} + 6'd1;
+
+    // SWAP-1 PROBE
+    // The swap-1 walk stays within the worst path offset of the swap-0 change (or of the end
+    // the swap-0 walk stopped at), with one and a half codes for the rounding of both changes.
+    // A comparator that does not change inside that reach does not follow the chop.
+    assign distance_x2  = {step_code, 1'b0} >= first_x2 ? {step_code, 1'b0} - first_x2
+                                                        : first_x2 - {step_code, 1'b0};
+    assign reach        = distance_x2 * trim_step;
+    assign reach_limit  = {2'd0, worst_offset, 1'b0} + {3'd0, trim_step} + {2'd0, trim_step, 1'b0};
+    assign beyond_probe = {3'd0, reach_limit} < reach;
+
+    // MIDPOINT
+    // A midpoint half way between two codes keeps whichever of them lies nearer the start code.
+    // Rounding it always up would move every edge one code later each pass, and the centring
+    // would take that back, so the passes would never end.
+    assign middle_x4    = {1'b0, first_x2} + {1'b0, change_x2};
+    assign middle_low   = middle_x4[6:2];
+    assign middle_code  = (middle_x4[1] && start_code > middle_low) ? middle_low + 5'd1 : middle_low;
+    assign end_code     = first_x2[5:1];
+    assign sample_last  = cal_count[2:0] == SAMPLE_LAST;
 
     always_comb begin
         cal_state_next    = cal_state;
-        cal_pair_next     = cal_pair;
-        cal_half_next     = cal_half;
+        cal_edge_next     = cal_edge;
         cal_count_next    = cal_count;
-        cal_score_next    = cal_score;
-        turn_moves_next   = turn_moves;
-        turn_first_next   = turn_first_longer;
+        ones_next         = ones;
+        walk_half_next    = walk_half;
+        walk_moved_next   = walk_moved;
+        walk_up_next      = walk_up;
+        first_at_end_next = first_at_end;
+        first_x2_next     = first_x2;
+        start_code_next   = start_code;
         pass_changed_next = pass_changed;
+        pass_blocked_next = pass_blocked;
         pass_count_next   = pass_count;
-        raw_high_next     = raw_high;
-        raw_low_next      = raw_low;
-        chop_seen_next    = chop_seen;
-        probing_next      = probing;
-        probe_dir_next    = probe_dir;
-        probe_count_next  = probe_count;
-        restore_fail_next = restore_fail;
-        restore_abort_next = restore_abort;
         qen_next          = qen;
         qsel_next         = qsel;
         qswap_next        = qswap;
         cal_done_next     = cal_done;
         cal_fail_next     = cal_fail;
-        move_apply        = 1'b0;
+        trim_load         = 1'b0;
+        trim_code         = code;
+        trim_center       = 1'b0;
         turn_over         = 1'b0;
-        turn_changed      = 1'b0;
+        turn_blocked      = 1'b0;
+        turn_code         = code;
 
-        if (cal_state == CAL_RESTORE) begin
-            // UNDO THE PROBE
-            // Neither an abort nor a wake interrupts this, so the trims never keep a probe offset.
-            if (probe_count != 4'd0) begin
-                move_apply       = !move_blocked;
-                probe_count_next = probe_count - 4'd1;
-            end else begin
-                probing_next   = 1'b0;
-                cal_state_next = CAL_IDLE;
-                if (!restore_abort) begin
-                    cal_done_next = 1'b1;
-                    cal_fail_next = restore_fail;
-                end
-            end
-        end else if (cal_state != CAL_IDLE && cal_abort) begin
-            cal_state_next     = probing ? CAL_RESTORE : CAL_IDLE;
-            restore_abort_next = 1'b1;
-            qen_next           = 1'b0;
+        if (cal_state != CAL_IDLE && cal_abort) begin
+            // ABORT
+            // The edge in its turn goes back to its start code, so no walk is left half done.
+            cal_state_next = CAL_IDLE;
+            qen_next       = 1'b0;
+            trim_load      = 1'b1;
+            trim_code      = turn_start ? code : start_code;
         end else if (cal_state != CAL_IDLE && wake_pending) begin
-            // restart the decision, because the filters drifted while clk_div was stopped
+            // restart the half, because the filters drifted while clk_div was stopped
             cal_state_next = CAL_SELECT;
-            cal_half_next  = 1'b0;
-            cal_score_next = '0;
-            raw_high_next  = 1'b0;
-            raw_low_next   = 1'b0;
+            ones_next      = '0;
             qen_next       = 1'b0;
         end else begin
             case (cal_state)
                 CAL_IDLE:
                     if (cal_start) begin
                         cal_state_next    = CAL_SELECT;
-                        cal_pair_next     = 2'd0;
-                        cal_half_next     = 1'b0;
-                        cal_score_next    = '0;
-                        turn_moves_next   = '0;
+                        cal_edge_next     = 2'd0;
+                        ones_next         = '0;
+                        walk_half_next    = 1'b0;
+                        walk_moved_next   = 1'b0;
+                        first_at_end_next = 1'b0;
+                        start_code_next   = trim0;
                         pass_changed_next = 1'b0;
+                        pass_blocked_next = 1'b0;
                         pass_count_next   = '0;
-                        raw_high_next     = 1'b0;
-                        raw_low_next      = 1'b0;
-                        chop_seen_next    = 1'b0;
-                        probing_next      = 1'b0;
-                        probe_count_next  = '0;
                         cal_done_next     = 1'b0;
                         cal_fail_next     = 1'b0;
                     end
 
                 CAL_SELECT: begin
-                    qsel_next      = cal_pair;
-                    qswap_next     = cal_half;
+                    // pair p compares the spacings on either side of edge p + 1
+                    qsel_next      = cal_edge - 2'd1;
+                    qswap_next     = walk_half;
                     cal_count_next = '0;
+                    ones_next      = '0;
                     cal_state_next = CAL_SETTLE;
                 end
 
@@ -206,86 +222,81 @@ module renquad_ctrl_cal (
                 end
 
                 CAL_SAMPLE: begin
-                    cal_score_next = score_total;
+                    ones_next      = ones_total;
                     cal_count_next = cal_count + 8'd1;
-                    raw_high_next  = raw_high || qcmp;
-                    raw_low_next   = raw_low || !qcmp;
-                    if (sample_index == SAMPLE_LAST) begin
+                    if (sample_last) begin
                         qen_next       = 1'b0;
                         cal_state_next = CAL_SELECT;
-                        if (!cal_half) begin
-                            cal_half_next = 1'b1;
-                        end else begin
-                            cal_half_next  = 1'b0;
-                            cal_score_next = '0;
-                            raw_high_next  = 1'b0;
-                            raw_low_next   = 1'b0;
-                            if (chop_followed) chop_seen_next = 1'b1;
 
-                            // SENSOR PROBE
-                            // Pair 0 is pushed one code a decision until the comparator follows
-                            // the chop, and the pushes are then undone whatever the result.
-                            if (probing) begin
-                                if (chop_followed) begin
-                                    restore_fail_next = 1'b0;
-                                    cal_state_next    = CAL_RESTORE;
-                                end else if (probe_count == PROBE_CODES || move_blocked) begin
-                                    restore_fail_next = 1'b1;
-                                    cal_state_next    = CAL_RESTORE;
-                                end else begin
-                                    move_apply       = 1'b1;
-                                    probe_count_next = probe_count + 4'd1;
-                                end
+                        if (walk_moved && move_up != walk_up) begin
+                            // CHANGE FOUND
+                            if (!walk_half) begin
+                                first_x2_next    = change_x2;
+                                walk_half_next   = 1'b1;
+                                walk_moved_next  = 1'b0;
                             end else begin
-                                // TRIM STEP
-                                // A turn walks one tap until the comparator reverses. A reversal
-                                // after a single move undoes that move, so a settled tap ends its
-                                // turn unchanged and the passes can stop.
-                                if (!first_longer && !second_longer) begin
-                                    turn_over    = 1'b1;
-                                    turn_changed = turn_moves != 2'd0;
-                                end else if (turn_moves == 2'd0 || first_longer == turn_first_longer) begin
-                                    if (move_blocked) begin
-                                        cal_fail_next  = 1'b1;
-                                        cal_done_next  = 1'b1;
-                                        cal_state_next = CAL_IDLE;
-                                    end else begin
-                                        move_apply      = 1'b1;
-                                        turn_first_next = first_longer;
-                                        turn_moves_next = (turn_moves == 2'd0) ? 2'd1 : 2'd2;
-                                    end
-                                end else begin
-                                    turn_over    = 1'b1;
-                                    turn_changed = turn_moves == 2'd2;
-                                    move_apply   = turn_moves == 2'd1 && !move_blocked;
-                                end
+                                turn_over = 1'b1;
+                                turn_code = first_at_end ? end_code : middle_code;
+                            end
+                        end else if (!walk_half) begin
+                            // SWAP-0 WALK
+                            if (at_end) begin
+                                first_at_end_next = 1'b1;
+                                first_x2_next     = {code, 1'b0};
+                                walk_half_next    = 1'b1;
+                                walk_moved_next   = 1'b0;
+                            end else begin
+                                trim_load       = 1'b1;
+                                trim_code       = step_code;
+                                walk_moved_next = 1'b1;
+                                walk_up_next    = move_up;
+                            end
+                        end else begin
+                            // SWAP-1 WALK
+                            // An end reached after a swap-0 change within the probe is taken as
+                            // the trim. Both halves asking past the same end block the edge.
+                            if (at_end) begin
+                                turn_over    = 1'b1;
+                                turn_blocked = first_at_end;
+                                turn_code    = code;
+                            end else if (beyond_probe) begin
+                                trim_load      = 1'b1;
+                                trim_code      = start_code;
+                                cal_fail_next  = 1'b1;
+                                cal_done_next  = 1'b1;
+                                cal_state_next = CAL_IDLE;
+                            end else begin
+                                trim_load       = 1'b1;
+                                trim_code       = step_code;
+                                walk_moved_next = 1'b1;
+                                walk_up_next    = move_up;
+                            end
+                        end
 
-                                if (turn_over) begin
-                                    turn_moves_next = '0;
-                                    if (turn_changed) pass_changed_next = 1'b1;
-                                    if (cal_pair != 2'd3) begin
-                                        cal_pair_next = cal_pair + 2'd1;
-                                    end else if (!(pass_changed || turn_changed)) begin
-                                        if (chop_seen || chop_followed) begin
-                                            cal_done_next  = 1'b1;
-                                            cal_state_next = CAL_IDLE;
-                                        end else begin
-                                            // no decision followed the chop, so probe the sensor
-                                            probing_next       = 1'b1;
-                                            probe_dir_next     = probe_first_longer;
-                                            probe_count_next   = '0;
-                                            restore_abort_next = 1'b0;
-                                            cal_pair_next      = 2'd0;
-                                        end
-                                    end else if (pass_count == PASS_LAST) begin
-                                        cal_fail_next  = 1'b1;
-                                        cal_done_next  = 1'b1;
-                                        cal_state_next = CAL_IDLE;
-                                    end else begin
-                                        cal_pair_next     = 2'd0;
-                                        pass_changed_next = 1'b0;
-                                        pass_count_next   = pass_count + 4'd1;
-                                    end
+                        if (turn_over) begin
+                            // NEXT EDGE OR PASS
+                            trim_load         = 1'b1;
+                            trim_code         = turn_code;
+                            walk_half_next    = 1'b0;
+                            walk_moved_next   = 1'b0;
+                            first_at_end_next = 1'b0;
+                            cal_edge_next     = cal_edge + 2'd1;
+                            if (turn_code != start_code) pass_changed_next = 1'b1;
+                            if (turn_blocked) pass_blocked_next = 1'b1;
+
+                            if (cal_edge == 2'd3) begin
+                                trim_center       = 1'b1;
+                                pass_changed_next = 1'b0;
+                                pass_blocked_next = 1'b0;
+                                pass_count_next   = pass_count + 4'd1;
+                                if (!(pass_changed || turn_code != start_code)) begin
+                                    cal_done_next  = 1'b1;
+                                    cal_fail_next  = pass_blocked || turn_blocked;
+                                    cal_state_next = CAL_IDLE;
+                                end else if (pass_count == PASS_LAST) begin
+                                    cal_done_next  = 1'b1;
+                                    cal_fail_next  = 1'b1;
+                                    cal_state_next = CAL_IDLE;
                                 end
                             end
                         end
@@ -299,45 +310,39 @@ module renquad_ctrl_cal (
 
     always_ff @(posedge clk_div or negedge reset_n)
         if (!reset_n) begin
-            cal_state         <= CAL_IDLE;
-            cal_pair          <= '0;
-            cal_half          <= 1'b0;
-            cal_count         <= '0;
-            cal_score         <= '0;
-            turn_moves        <= '0;
-            turn_first_longer <= 1'b0;
-            pass_changed      <= 1'b0;
-            pass_count        <= '0;
-            raw_high          <= 1'b0;
-            raw_low           <= 1'b0;
-            chop_seen         <= 1'b0;
-            probing           <= 1'b0;
-            probe_dir         <= 1'b0;
-            probe_count       <= '0;
-            restore_fail      <= 1'b0;
-            restore_abort     <= 1'b0;
-            cal_done          <= 1'b0;
-            cal_fail          <= 1'b0;
+            cal_state    <= CAL_IDLE;
+            cal_edge     <= '0;
+            cal_count    <= '0;
+            ones         <= '0;
+            walk_half    <= 1'b0;
+            walk_moved   <= 1'b0;
+            walk_up      <= 1'b0;
+            first_at_end <= 1'b0;
+            first_x2     <= '0;
+            start_code   <= 5'd16;
+            pass_changed <= 1'b0;
+            pass_blocked <= 1'b0;
+            pass_count   <= '0;
+            turn_start   <= 1'b0;
+            cal_done     <= 1'b0;
+            cal_fail     <= 1'b0;
         end else begin
-            cal_state         <= cal_state_next;
-            cal_pair          <= cal_pair_next;
-            cal_half          <= cal_half_next;
-            cal_count         <= cal_count_next;
-            cal_score         <= cal_score_next;
-            turn_moves        <= turn_moves_next;
-            turn_first_longer <= turn_first_next;
-            pass_changed      <= pass_changed_next;
-            pass_count        <= pass_count_next;
-            raw_high          <= raw_high_next;
-            raw_low           <= raw_low_next;
-            chop_seen         <= chop_seen_next;
-            probing           <= probing_next;
-            probe_dir         <= probe_dir_next;
-            probe_count       <= probe_count_next;
-            restore_fail      <= restore_fail_next;
-            restore_abort     <= restore_abort_next;
-            cal_done          <= cal_done_next;
-            cal_fail          <= cal_fail_next;
+            cal_state    <= cal_state_next;
+            cal_edge     <= cal_edge_next;
+            cal_count    <= cal_count_next;
+            ones         <= ones_next;
+            walk_half    <= walk_half_next;
+            walk_moved   <= walk_moved_next;
+            walk_up      <= walk_up_next;
+            first_at_end <= first_at_end_next;
+            first_x2     <= first_x2_next;
+            start_code   <= turn_start ? code : start_code_next;
+            pass_changed <= pass_changed_next;
+            pass_blocked <= pass_blocked_next;
+            pass_count   <= pass_count_next;
+            turn_start   <= turn_over;
+            cal_done     <= cal_done_next;
+            cal_fail     <= cal_fail_next;
         end
 
     // SENSOR CONTROLS

@@ -11,10 +11,10 @@
 //            18     one_period
 //   output   0-62   fine_therm[0] to fine_therm[62]
 //            63-71  band_therm[0] to band_therm[8]
-//            72-76  trim1[0] to trim1[4]
-//            77-81  trim2[0] to trim2[4]
-//            82-86  trim3[0] to trim3[4]
-//            87-91  trim4[0] to trim4[4]
+//            72-76  trim0[0] to trim0[4]
+//            77-81  trim1[0] to trim1[4]
+//            82-86  trim2[0] to trim2[4]
+//            87-91  trim3[0] to trim3[4]
 //            92-93  qsel[0], qsel[1]
 //            94     qswap
 //            95     qen
@@ -54,7 +54,7 @@ module renquad_ctrl_cosim (
     // CONTROLLER
     logic [62:0] fine_therm;
     logic [8:0]  band_therm;
-    logic [4:0]  trim1, trim2, trim3, trim4;
+    logic [4:0]  trim0, trim1, trim2, trim3;
     logic [1:0]  qsel;
     logic        qswap, qen, restart, locked, cal_done, cal_fail;
     logic [7:0]  reg_rdata;
@@ -72,10 +72,10 @@ module renquad_ctrl_cosim (
         .reg_rdata  (reg_rdata),
         .fine_therm (fine_therm),
         .band_therm (band_therm),
+        .trim0      (trim0),
         .trim1      (trim1),
         .trim2      (trim2),
         .trim3      (trim3),
-        .trim4      (trim4),
         .qsel       (qsel),
         .qswap      (qswap),
         .qen        (qen),
@@ -90,7 +90,7 @@ module renquad_ctrl_cosim (
     logic [107:0] out_reversed;
 
     assign out_bits = {restart, reg_rdata, cal_fail, cal_done, locked, qen, qswap, qsel,
-                       trim4, trim3, trim2, trim1, band_therm, fine_therm};
+                       trim3, trim2, trim1, trim0, band_therm, fine_therm};
 
     always_comb begin
         for (int k = 0; k < 108; k++) out_reversed[107 - k] = out_bits[k];

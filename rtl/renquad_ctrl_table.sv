@@ -1,4 +1,4 @@
-// Restart table of the band moves, with its index register and the codes learned after each move.
+// Restart table of the band moves, with its index register and the codes learned after moves out of a dither.
 
 `timescale 1ns / 1ps
 
@@ -38,6 +38,29 @@ module renquad_ctrl_table (
         else if (table_write)
             table_index <= (table_index == TABLE_LAST) ? 5'd0 : table_index + 5'd1;
 
+    // DECISIONS BEFORE A MOVE
+    // A move teaches its entry only when a reversal came within the three tracking decisions
+    // before it. A move reached by a walk (after a period step, a drift in standby or a rate
+    // change) would settle past the equal-delay code by the rest of the walk.
+    logic [3:0] history;               // last four tracking decisions, newest in bit 0
+    logic [2:0] history_count;         // decisions held since the last cancel, up to 4
+    logic       out_of_dither;
+
+    assign out_of_dither = (history_count >= 3'd2 && history[0] != history[1])
+                        || (history_count >= 3'd3 && history[1] != history[2])
+                        || (history_count >= 3'd4 && history[2] != history[3]);
+
+    always_ff @(posedge clk_div or negedge reset_n)
+        if (!reset_n) begin
+            history       <= '0;
+            history_count <= '0;
+        end else if (learn_cancel) begin
+            history_count <= '0;
+        end else if (tracking_step) begin
+            history       <= {history[2:0], decision};
+            if (history_count != 3'd4) history_count <= history_count + 3'd1;
+        end
+
     // SETTLING AFTER A BAND MOVE
     // The first decision after a move was made on the old band's code, so the reversal is looked
     // for from the second one on. At a reversal fine_code is the code the decision was made on,
@@ -62,7 +85,7 @@ module renquad_ctrl_table (
         end else if (learn_cancel || table_write || learn) begin
             settling     <= 1'b0;
         end else if (band_move) begin
-            settling     <= 1'b1;
+            settling     <= out_of_dither;
             settle_seen  <= 1'b0;
             settle_count <= '0;
             settle_entry <= move_entry;

@@ -1,70 +1,82 @@
-// Quadrature trim registers, stepped by the calibration and written through the register port.
+// Out-buffer trim registers of clk0 to clk270, loaded by the calibration and the register port.
 
 `timescale 1ns / 1ps
 
 module renquad_ctrl_trim (
     input  logic       clk_div,
     input  logic       reset_n,
-    input  logic       trim_move,
-    input  logic [1:0] trim_pair,
-    input  logic       first_longer,
+    input  logic       trim_load,
+    input  logic [1:0] trim_edge,
+    input  logic [4:0] trim_code,
+    input  logic       trim_center,
     input  logic [3:0] trim_write,
     input  logic [4:0] write_data,
-    output logic       move_blocked,
+    output logic [4:0] trim0,
     output logic [4:0] trim1,
     output logic [4:0] trim2,
-    output logic [4:0] trim3,
-    output logic [4:0] trim4
+    output logic [4:0] trim3
 );
 
     localparam logic [4:0] TRIM_RESET = 5'd16;
-    localparam logic [4:0] TRIM_MAX   = 5'd31;
+    localparam int         TRIM_MAX   = 31;
+    localparam int         TRIM_SUM   = 64;         // four trims at the middle code
 
     logic [4:0] trims [4];
+    logic [4:0] loaded [4];
     logic [4:0] trims_next [4];
-    logic [1:0] trim_a;
-    logic [1:0] trim_b;
 
-    assign trims[0] = trim1;
-    assign trims[1] = trim2;
-    assign trims[2] = trim3;
-    assign trims[3] = trim4;
-    assign trim_a   = trim_pair;                // pair 3 moves the tap between trim4 and trim1
-    assign trim_b   = trim_pair + 2'd1;
+    assign trims[0] = trim0;
+    assign trims[1] = trim1;
+    assign trims[2] = trim2;
+    assign trims[3] = trim3;
 
-    // A longer first spacing takes one code off the stage before the tap and puts one onto the
-    // stage after it.
-    assign move_blocked = first_longer ? (trims[trim_a] == 5'd0 || trims[trim_b] == TRIM_MAX)
-                                       : (trims[trim_a] == TRIM_MAX || trims[trim_b] == 5'd0);
+    // CALIBRATION LOAD
+    always_comb
+        for (int k = 0; k < 4; k++)
+            loaded[k] = (trim_load && int'(trim_edge) == k) ? trim_code : trims[k];
+
+    // CENTRING SHIFT
+    // All four edges move by the same amount, so every spacing stays as it was. The shift is
+    // limited so that no trim leaves its range.
+    int sum;
+    int lowest;
+    int highest;
+    int shift;
+
+    always_comb begin
+        sum     = 0;
+        lowest  = TRIM_MAX;
+        highest = 0;
+        for (int k = 0; k < 4; k++) begin
+            sum += int'(loaded[k]);
+            if (int'(loaded[k]) < lowest)  lowest  = int'(loaded[k]);
+            if (int'(loaded[k]) > highest) highest = int'(loaded[k]);
+        end
+        shift = (TRIM_SUM - sum + 2) >>> 2;
+        if (shift > TRIM_MAX - highest) shift = TRIM_MAX - highest;
+        if (shift < -lowest)            shift = -lowest;
+        if (!trim_center)               shift = 0;
+    end
 
     // NEXT TRIMS
-    // A register write wins over a calibration step on the same edge.
-    always_comb begin
-        for (int k = 0; k < 4; k++) trims_next[k] = trims[k];
-        if (trim_move) begin
-            if (first_longer) begin
-                trims_next[trim_a] = trims[trim_a] - 5'd1;
-                trims_next[trim_b] = trims[trim_b] + 5'd1;
-            end else begin
-                trims_next[trim_a] = trims[trim_a] + 5'd1;
-                trims_next[trim_b] = trims[trim_b] - 5'd1;
-            end
-        end
-        for (int k = 0; k < 4; k++)
+    // A register write wins over the calibration on the same edge.
+    always_comb
+        for (int k = 0; k < 4; k++) begin
+            trims_next[k] = 5'(int'(loaded[k]) + shift);
             if (trim_write[k]) trims_next[k] = write_data;
-    end
+        end
 
     always_ff @(posedge clk_div or negedge reset_n)
         if (!reset_n) begin
+            trim0 <= TRIM_RESET;
             trim1 <= TRIM_RESET;
             trim2 <= TRIM_RESET;
             trim3 <= TRIM_RESET;
-            trim4 <= TRIM_RESET;
         end else begin
-            trim1 <= trims_next[0];
-            trim2 <= trims_next[1];
-            trim3 <= trims_next[2];
-            trim4 <= trims_next[3];
+            trim0 <= trims_next[0];
+            trim1 <= trims_next[1];
+            trim2 <= trims_next[2];
+            trim3 <= trims_next[3];
         end
 
 endmodule

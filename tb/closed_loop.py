@@ -7,7 +7,7 @@ from cocotb.triggers import Timer
 
 from model.loop import Loop, Scenario
 
-OUTPUTS = ("reg_rdata", "fine_therm", "band_therm", "trim1", "trim2", "trim3", "trim4",
+OUTPUTS = ("reg_rdata", "fine_therm", "band_therm", "trim0", "trim1", "trim2", "trim3",
            "qsel", "qswap", "qen", "locked", "cal_done", "cal_fail", "restart")
 
 # The logic's outputs are read this long after the rising edge, well inside the 2 ns the flow allows.
@@ -34,7 +34,7 @@ def read(dut):
     return {
         "band": thermometer(texts["band_therm"]),
         "fine": thermometer(texts["fine_therm"]),
-        "trims": [number(texts[f"trim{k}"]) for k in range(1, 5)],
+        "trims": [number(texts[f"trim{k}"]) for k in range(4)],
         "qsel": number(texts["qsel"]) or 0,
         "qswap": texts["qswap"] == "1",
         "qen": texts["qen"] == "1",

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from model import cosim, runs  # noqa: E402
 from model.line import BANDS, FINE_MAX, LineTable  # noqa: E402
 from model.loop import DIVIDE, preset_writes, table_writes  # noqa: E402
-from model.quad import TRIM_MID, Sensor  # noqa: E402
+from model.quad import TRIM_MID, Sensor, skews_from_spacings  # noqa: E402
 
 # IDEAL LINE
 # The cases that need no measured line run on a line made from an equation, ten bands 1.2 apart from
@@ -32,12 +32,22 @@ BAND_MOVE_BEYOND = 6            # fine steps past the band's end where the new l
 REG_CTRL, REG_CAL_WAIT = 0, 12
 CAL_REQUEST = 0x02
 CAL_WAIT = 2                    # the model's sensor settles at once
-CAL_CYCLES = 2000
+CAL_CYCLES = 6000
 CAL_STANDBY_AFTER = 113
-SKEWS_PS = [4.0, -3.0, 2.5, -3.5]
-# One stage 30 ps slow is beyond the 22 ps that a trim can take off it.
-SKEWS_FAIL_PS = [30.0, -10.0, -10.0, -10.0]
-TRIM_STEP_PS = 1.4
+TRIM_STEP_PS = 1.5
+SPACING_LIMIT_PS = 12.0         # the specification's quadrature spacing error after trim
+SKEWS_PS = [4.0, -3.0, 2.5]
+# clk90 60 ps late needs its edge 30 ps from the mean of the four, beyond the 24 ps a trim reaches.
+SKEWS_FAIL_PS = [60.0, -20.0, -20.0]
+# Spacings of three recorded mismatch samples (runs quad10 and quad11 of the quad bench), in ps.
+RECORDED_SPACINGS_PS = {
+    "cal_sample_1": [317.10, 308.54, 291.32, 333.04],
+    "cal_sample_2": [319.99, 298.03, 329.13, 302.85],
+    "cal_sample_3": [296.77, 304.72, 329.17, 319.34],
+}
+# Within 3 ps of quadrature, with the sensor's path offset inside its dead zone on every pair.
+OFFSET_SPACINGS_PS = [315.0, 310.5, 314.5, 310.0]
+PATH_OFFSET_PS = 7.0
 HARMONIC_TRACK_CYCLES = 200
 HARMONIC_BROKEN_CYCLES = 300
 # A harmonic cell that never reads one period, at every period and duty the blocks bench measures.
@@ -270,46 +280,77 @@ def calibration_case(logic, line, beyond, standby=False, stuck=None):
     sensor = {"mode": "spacing", "skews_ps": SKEWS_FAIL_PS if beyond else SKEWS_PS, "trim_step_ps": TRIM_STEP_PS}
     if stuck is not None:
         sensor = {"mode": "stuck", "level": stuck}
-    writes = {"kind": "writes", "writes": [(REG_CAL_WAIT, CAL_WAIT), (REG_CTRL, CAL_REQUEST)]}
-    events = [writes, {"kind": "quad", "quad": sensor}]
-    if standby:
-        events.append({"kind": "standby", "duration_ns": 200.0})
     name = ("cal_fail" if beyond else f"cal_stuck_{'high' if stuck else 'low'}" if stuck is not None
             else "cal_standby" if standby else "cal_pass")
-    case, _ = lock_then(line, runs.PERIOD_800_PS, name, events, after=CAL_CYCLES)
-    case.events[0]["when"] = {"cycle": case.writes[-1][0] + 1, "locked_for": HOLD}
-    case.events[1]["when"] = {"cycle": 0}
-    if standby:
-        # in the middle of the first pass, with a decision half done
-        case.events[2]["when"] = {"cycle": case.writes[-1][0] + 1, "locked_for": HOLD + CAL_STANDBY_AFTER}
-    result = logic.run(case)
+    result, done = calibrate(logic, line, name, sensor, standby)
     record = result["record"]
-    start = event_cycle(result, "writes")
-    done = next((cycle for cycle in range(start, len(record["cal_done"])) if record["cal_done"][cycle]), None)
-    check(done is not None, f"cal_done never rose in {CAL_CYCLES} cycles")
     if beyond:
         check(record["cal_fail"][-1] == 1, "cal_fail is not set")
     elif stuck is not None:
-        # The sensor probe moves pair 0 and puts it back, so the trims end where they started.
+        # The probe gives up on the first edge and puts it back, so the trims end where they started.
         check(record["cal_fail"][-1] == 1, "cal_fail is not set")
         check(record["trims"][-1] == [TRIM_MID] * 4, f"trims {record['trims'][-1]} not restored")
         check(len(set(record["fine"][done:])) > 1, "the fine code stopped moving after cal_fail")
     else:
         check(record["cal_fail"][-1] == 0, "cal_fail is set")
-        # The fourth spacing also carries the loop's static phase error, which the trims share out, so
-        # the spacings are judged and not the stage delays. They are averaged over the dither.
-        model = Sensor({"skews_ps": SKEWS_PS, "trim_step_ps": TRIM_STEP_PS})
-        spacings = [model.spacings(delay, period, trims) for delay, period, trims in
-                    zip(record["delay_ps"][done:], record["period_ps"][done:], record["trims"][done:])]
-        means = [sum(cycle[k] for cycle in spacings) / len(spacings) for k in range(4)]
+        means = trimmed_spacings(record, sensor, done)
         spread = max(means) - min(means)
         check(spread <= 2 * TRIM_STEP_PS, f"trimmed spacing spread {spread:.1f} ps, trims {record['trims'][-1]}")
+    return result, f"cal_done at cycle {done} with cal_fail {record['cal_fail'][-1]}, trims {record['trims'][-1]}"
+
+
+def calibrate(logic, line, name, sensor, standby=False):
+    """Lock at 800 MHz, request a calibration with the sensor model given, and run it to cal_done."""
+    writes = {"kind": "writes", "writes": [(REG_CAL_WAIT, CAL_WAIT), (REG_CTRL, CAL_REQUEST)]}
+    events = [writes, {"kind": "quad", "quad": sensor}]
+    if standby:
+        events.append({"kind": "standby", "duration_ns": 200.0})
+    case, _ = lock_then(line, runs.PERIOD_800_PS, name, events, after=CAL_CYCLES)
+    case.events[0]["when"] = {"cycle": case.writes[-1][0] + 1, "locked_for": HOLD}
+    case.events[1]["when"] = {"cycle": 0}
+    if standby:
+        # in the middle of the first turn, with a half decision under way
+        case.events[2]["when"] = {"cycle": case.writes[-1][0] + 1, "locked_for": HOLD + CAL_STANDBY_AFTER}
+    case.stop_after_cal_done = HOLD
+    result = logic.run(case)
+    record = result["record"]
+    start = event_cycle(result, "writes")
+    done = next((cycle for cycle in range(start + 1, len(record["cal_done"])) if record["cal_done"][cycle]), None)
+    check(done is not None, f"cal_done never rose in {CAL_CYCLES} cycles")
     if standby:
         wake = event_cycle(result, "standby")
         check(start < wake < done, f"the standby at cycle {wake} did not fall inside the calibration")
     check(all(record["locked"][start:]), "the loop lost lock during calibration")
     held_lock(line, record, start)
-    return result, f"cal_done at cycle {done} with cal_fail {record['cal_fail'][-1]}, trims {record['trims'][-1]}"
+    return result, done
+
+
+def trimmed_spacings(record, sensor, done):
+    """Spacings after cal_done, each averaged over the cycles that follow, so over the dither.
+
+    The fourth spacing also carries the loop's static phase error, so the spacings are judged and not
+    the trims."""
+    model = Sensor(sensor)
+    spacings = [model.spacings(delay, period, trims) for delay, period, trims in
+                zip(record["delay_ps"][done:], record["period_ps"][done:], record["trims"][done:])]
+    return [sum(cycle[k] for cycle in spacings) / len(spacings) for k in range(4)]
+
+
+def spacing_case(logic, line, name, spacings_ps, null_ps=0.0):
+    """A calibration from measured spacings must end with every spacing within SPACING_LIMIT_PS of a
+    quarter period and cal_fail low."""
+    sensor = {"mode": "spacing", "skews_ps": skews_from_spacings(spacings_ps, runs.PERIOD_800_PS),
+              "trim_step_ps": TRIM_STEP_PS, "null_ps": null_ps}
+    result, done = calibrate(logic, line, name, sensor)
+    record = result["record"]
+    means = trimmed_spacings(record, sensor, done)
+    worst = max(abs(spacing - runs.PERIOD_800_PS / 4) for spacing in means)
+    text = ", ".join(f"{spacing:.1f}" for spacing in means)
+    check(record["cal_fail"][done] == 0, f"cal_fail is set, trims {record['trims'][done]}, spacings {text} ps")
+    check(worst <= SPACING_LIMIT_PS, f"a spacing ends {worst:.1f} ps from quadrature ({text} ps), "
+                                     f"trims {record['trims'][done]}")
+    return result, (f"cal_done at cycle {done}, trims {record['trims'][done]}, spacings {text} ps, "
+                    f"worst {worst:.1f} ps from quadrature")
 
 
 def relock_case(logic, line, period_ps):
@@ -429,6 +470,9 @@ def line_free_cases(line, report):
            ("cal_standby", calibration_case, (line, False, True))]
     for level in (0, 1):
         out.append((f"cal_stuck_{'high' if level else 'low'}", calibration_case, (line, False, False, level)))
+    for name, spacings in RECORDED_SPACINGS_PS.items():
+        out.append((name, spacing_case, (line, name, spacings)))
+    out.append(("cal_path_offset", spacing_case, (line, "cal_path_offset", OFFSET_SPACINGS_PS, PATH_OFFSET_PS)))
     return out
 
 

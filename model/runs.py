@@ -163,13 +163,38 @@ def drifts(celsius, span=DRIFT_CELSIUS, limits=CELSIUS_RANGE):
     return [change for change in (span, -span) if limits[0] <= celsius + change <= limits[1]]
 
 
+def relock_start(table, offset_ps, period_ps, change):
+    """Band, code and input period from which a drift of change degrees walks the lock past a band end.
+
+    The code starts half the drift, in codes, inside the end it walks to, in the band whose end lies
+    nearest the period's own lock while its delay stays between the 800 and 400 MHz periods, so the
+    relock counts one band move with the logic's reset restart table."""
+    best = None
+    for band in range(BANDS):
+        middle = FINE_MAX // 2
+        drift_ps = (table.delay_ps(band, middle, table.table_celsius + change)
+                    - table.delay_ps(band, middle, table.table_celsius))
+        codes = math.ceil(abs(drift_ps) / table.step_ps(band, middle) / 2)
+        downward = drift_ps > 0                 # a longer line locks at a lower code
+        if (band == 0 and downward) or (band == BANDS - 1 and not downward):
+            continue
+        fine = min(codes, FINE_MAX) if downward else max(FINE_MAX - codes, 0)
+        period = table.delay_ps(band, fine) - offset_ps
+        if PERIOD_800_PS <= period <= PERIOD_400_PS and (best is None or abs(period - period_ps) < best[0]):
+            best = (abs(period - period_ps), band, fine, period)
+    if best is None:
+        raise LockError(f"no band end between the 800 and 400 MHz periods for a drift of {change:+g} C")
+    return best[1:]
+
+
 def relock_cycles(table, detector_offset_ps, folder, periods=(PERIOD_400_PS, PERIOD_800_PS), harmonic=None,
                   notes=None):
     """Divided cycles from the wake request to the code within one fine code of its final value.
 
     The table is the corner's, measured at the corner's temperature, with every band's temperature
-    coefficient. The loop starts tracking from its lock point, enters standby, drifts 30 C each way
-    the range allows, and wakes. The wake wait counts in divided cycles at the input rate. Worst case.
+    coefficient. The loop starts tracking near the band end nearest each period (relock_start) with the
+    logic's reset restart table, enters standby, drifts 30 C each way the range allows, and wakes, so
+    every relock takes a band move. The wake wait counts in divided cycles at the input rate. Worst case.
     A drift whose code does not settle within the run counts as the wake wait and every cycle run after
     the wake, and the reason is appended to notes.
     """
@@ -179,12 +204,11 @@ def relock_cycles(table, detector_offset_ps, folder, periods=(PERIOD_400_PS, PER
         table.coefficient(band)
     logic = _logic(folder)
     worst = None
-    for period_ps in periods:
-        band, fine = table.lock_point(period_ps + detector_offset_ps)
-        writes, release = preset_writes(band, fine, PRESET_FIRST)
-        writes = table_writes(table.restart_codes(), TABLE_FIRST) + writes
+    for nominal_ps in periods:
         for change in drifts(celsius):
-            name = f"relock_{period_ps:.0f}ps_{'warmer' if change > 0 else 'cooler'}"
+            band, fine, period_ps = relock_start(table, detector_offset_ps, nominal_ps, change)
+            writes, release = preset_writes(band, fine, PRESET_FIRST)
+            name = f"relock_{nominal_ps:.0f}ps_{'warmer' if change > 0 else 'cooler'}"
             drift = scenario(name, table, detector_offset_ps, period_ps, writes=writes, harmonic=harmonic,
                              cycles=release + TRACK_CYCLES + 1 + 3 * AFTER_CYCLES,
                              events=[{"kind": "standby", "duration_ns": STANDBY_NS,
@@ -202,5 +226,7 @@ def relock_cycles(table, detector_offset_ps, folder, periods=(PERIOD_400_PS, PER
                 count = wait + len(record["fine"]) - wake
                 _note(notes, f"Relock {name} counts as the wake wait and its {len(record['fine']) - wake} cycles "
                              f"after the wake, because {error}.")
+            if record["band"][-1] == band:
+                _note(notes, f"Relock {name} from band {band} code {fine} made no band move.")
             worst = count if worst is None else max(worst, count)
     return worst

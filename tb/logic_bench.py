@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import dataclasses
+import math
 import os
 import sys
 import time
@@ -460,6 +461,74 @@ def learn_case(logic, line, direction):
                     f"entry {entries[2]})")
 
 
+# WALKS PAST A BAND END
+# A period step sends the loop from START_INSIDE codes inside the top of a band to PAST_CODES beyond the
+# equal-delay code of the next band, so the move up comes out of a walk. A step back to START_INSIDE
+# codes below the lower band's equal delay returns it, and a slow ramp then takes it up across the same
+# end from lock. That second move up must land within
+# LEARN_CODES of the equal delay, so the walk must not have taught the restart table its own code.
+PAST_CODES = (6, 25)
+START_INSIDE = 8
+
+
+def walk_pair(line, past):
+    """Lower band of the first pair, from the 800 MHz lock band up, whose walk stays inside its bands and
+    between the 800 and 400 MHz periods."""
+    table = line.table
+    equal = table.restart_codes()
+    first, _ = table.lock_point(runs.PERIOD_800_PS + line.offset_ps)
+    for low in list(range(first, BANDS - 1)) + list(range(first - 1, -1, -1)):
+        start = table.delay_ps(low, FINE_MAX - START_INSIDE) - line.offset_ps
+        target_code = equal[low] + past
+        if target_code > FINE_MAX - END_MARGIN:
+            continue
+        target = table.delay_ps(low + 1, target_code) - line.offset_ps
+        if runs.PERIOD_800_PS <= start and target <= runs.PERIOD_400_PS:
+            return low, start, target
+    raise Miss(f"no band pair takes a walk of {past} codes past its end between the 800 and 400 MHz periods")
+
+
+def walk_past_end_case(logic, line, past):
+    table = line.table
+    low, start, target = walk_pair(line, past)
+    step = table.step_ps(low, FINE_MAX - 1)
+    above = table.delay_ps(low, FINE_MAX) - line.offset_ps + step / 2
+    below_code = table.restart_codes()[9 + low] - START_INSIDE
+    check(below_code >= END_MARGIN, f"band {low} meets band {low + 1} code 0 only {below_code + START_INSIDE} codes "
+                                    f"from its own code 0")
+    below = table.delay_ps(low, below_code) - line.offset_ps
+    back = FINE_MAX + past + HOLD
+    walk = START_INSIDE + past + HOLD + 8
+    events = [{"kind": "period", "period_ps": target}]
+    case, release = lock_then(line, start, f"walk_past_end_{past}", events, after=0, point=(low, FINE_MAX - START_INSIDE))
+    first = release + HOLD + 4
+    events[0]["when"] = {"cycle": first, "locked_for": 4}
+    ramp_from = first + walk + back
+    events.append({"kind": "period", "period_ps": below, "when": {"cycle": first + walk}})
+    steps = max(1, math.ceil((above - below) / RAMP_PS))
+    for k in range(1, steps + 1):
+        events.append({"kind": "period", "period_ps": below + (above - below) * k / steps,
+                       "when": {"cycle": ramp_from + k}})
+    case.events = events
+    case.cycles = ramp_from + steps + RAMP_HOLD
+    result = logic.run(case)
+    record = result["record"]
+    bands = record["band"]
+    moves = [cycle for cycle in range(release + 1, len(bands)) if bands[cycle] != bands[cycle - 1]]
+    directions = [bands[cycle] - bands[cycle - 1] for cycle in moves]
+    check(directions == [1, -1, 1], f"band steps {directions}, not up, down and up again")
+    check(moves[0] < first + walk and moves[2] > ramp_from, f"band moves at cycles {moves}, out of their phases")
+    equal = table.restart_codes(record["celsius"][-1])
+    landed = [record["fine"][cycle] - equal[low if step > 0 else 9 + low] for cycle, step in zip(moves, directions)]
+    walked = record["fine"][first + walk - 1] - equal[low]
+    check(abs(landed[2]) <= LEARN_CODES, f"the move up from lock lands {landed[2]:+d} codes from the equal delay "
+                                         f"after a walk that settled {walked:+d} codes past it")
+    check(all(record["locked"][moves[2]:]), "locked dropped at the move from lock")
+    held_lock(line, record, moves[2])
+    return result, (f"bands {low} and {low + 1}, the walk settled {walked:+d} codes past the equal delay, "
+                    f"the move up from lock lands {landed[2]:+d} codes from it")
+
+
 # CASE LISTS
 def line_free_cases(line, report):
     """Cases that need no measured line, run by the logic bench on the ideal line."""
@@ -501,6 +570,8 @@ def line_cases(line):
         out.append((f"lost_pulse_{1e6 / period:.0f}", lost_pulse_case, (line, period)))
     for direction in (-1, 1):
         out.append((f"band_learn_{'up' if direction > 0 else 'down'}", learn_case, (line, direction)))
+    for past in PAST_CODES:
+        out.append((f"walk_past_end_{past}", walk_past_end_case, (line, past)))
     return out
 
 

@@ -39,7 +39,7 @@ module ctrl_tb;
     logic [7:0]  reg_rdata;
     logic [62:0] fine_therm;
     logic [8:0]  band_therm;
-    logic [4:0]  trim1, trim2, trim3, trim4;
+    logic [4:0]  trim0, trim1, trim2, trim3;
     logic [1:0]  qsel;
     logic        qswap, qen, restart, locked, cal_done, cal_fail;
 
@@ -589,7 +589,8 @@ module ctrl_tb;
         if (value != 8'd2) fail($sformatf("%0d restarts counted, not 2", value));
     endtask
 
-    // After a band move the code of the first reversal in the new band becomes the pair's entry.
+    // After a band move out of a dither the code of the first reversal in the new band becomes the
+    // pair's entry.
     task automatic check_entry(input int index, input int expected, input string where);
         logic [7:0] value;
         write_reg(ADDR_TABLE_INDEX, index[7:0]);
@@ -600,8 +601,22 @@ module ctrl_tb;
     task automatic move(input int band, input bit up, input int landing, input string where);
         force_codes(band, up ? 62 : 1);
         next_edge(up);
+        next_edge(!up);
+        next_edge(up);
         next_edge(up);
         expect_codes(up ? band + 1 : band - 1, landing, where);
+    endtask
+
+    // A walk of steps decisions toward the band end, after one decision the other way.
+    task automatic walk_move(input int band, input int start, input int steps, input int landing,
+                             input string where);
+        force_codes(band, start);
+        next_edge(1'b0);
+        for (int k = 0; k < steps; k++) next_edge(1'b1);
+        expect_codes(band + 1, landing, where);
+        next_edge(1'b1);
+        next_edge(1'b1);
+        next_edge(1'b0);
     endtask
 
     task automatic case_learn;
@@ -660,6 +675,16 @@ module ctrl_tb;
         next_edge(1'b0);
         next_edge(1'b1);
         check_entry(13, 48, "reversal after an override");
+
+        // a walk to the band end teaches nothing
+        walk_move(1, 56, 9, 15, "move up out of a walk");
+        check_entry(1, 15, "after a move out of a walk");
+
+        // a reversal three decisions before the move counts, one four decisions before does not
+        walk_move(7, 61, 4, 15, "reversal three decisions before the move");
+        check_entry(7, 17, "reversal three decisions before the move");
+        walk_move(6, 60, 5, 15, "reversal four decisions before the move");
+        check_entry(6, 15, "reversal four decisions before the move");
     endtask
 
     logic [8 * 12 - 1:0] name = "none";

@@ -19,7 +19,7 @@ module reset_tb;
     logic [7:0]  reg_rdata;
     logic [62:0] fine_therm;
     logic [8:0]  band_therm;
-    logic [4:0]  trim1, trim2, trim3, trim4;
+    logic [4:0]  trim0, trim1, trim2, trim3;
     logic [1:0]  qsel;
     logic        qswap, qen, restart, locked, cal_done, cal_fail;
 
@@ -34,7 +34,7 @@ module reset_tb;
     int errors = 0;
 
     assign outputs = {restart, reg_rdata, cal_fail, cal_done, locked, qen, qswap, qsel,
-                      trim4, trim3, trim2, trim1, band_therm, fine_therm};
+                      trim3, trim2, trim1, trim0, band_therm, fine_therm};
     assign reset_outputs = {1'b0, 8'd0, 3'b000, 2'b00, 2'b00,
                             5'd16, 5'd16, 5'd16, 5'd16, 9'd0, 63'd0};
 

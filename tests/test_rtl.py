@@ -20,7 +20,7 @@ SMOKE_CYCLES = 36
 CTRL_CASES = ("override", "latency", "lock", "range_end", "table", "search", "walk", "wake", "harmonic",
               "restart", "learn")
 CAL_CASES = ("converge", "cannot_succeed", "wait", "sequence", "stuck_low", "stuck_high", "balanced",
-             "probe_abort")
+             "offset", "end_code", "abort")
 
 LATCH_CELLS = ("t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlr* t:sky130_fd_sc_hd__dlclkp* "
                "t:sky130_fd_sc_hd__sdlclkp* t:sky130_fd_sc_hd__lpflow_inputisolatch*")
@@ -348,29 +348,42 @@ MUTANTS = {
                                        "            restart_table[table_index] <= write_data[5:0];\n"),
     "move down learns the next entry": ("ctrl_tb", "learn",
                                         "{1'b0, band_code} + 5'd8;", "{1'b0, band_code} + 5'd9;"),
+    "learned from a walk": ("ctrl_tb", "learn",
+                            "settling     <= out_of_dither;", "settling     <= 1'b1;"),
+    "reversal three decisions back ignored": ("ctrl_tb", "learn",
+                                              "\n                        || (history_count >= 3'd4 && history[2] != history[3]);",
+                                              ";"),
     "comparator sign swapped": ("cal_tb", "converge",
-                                "assign sample_first_longer = cal_half ? !qcmp : qcmp;",
-                                "assign sample_first_longer = cal_half ? qcmp : !qcmp;"),
-    "no chopping": ("cal_tb", "converge",
-                    "assign sample_first_longer = cal_half ? !qcmp : qcmp;",
-                    "assign sample_first_longer = qcmp;"),
-    "stuck low comparator passes": ("cal_tb", "stuck_low",
-                                    "if (chop_seen || chop_followed) begin", "if (1'b1) begin"),
-    "stuck high comparator passes": ("cal_tb", "stuck_high",
-                                     "if (chop_seen || chop_followed) begin", "if (1'b1) begin"),
-    "probe left in the trims": ("cal_tb", "stuck_low",
-                                "move_apply       = !move_blocked;", "move_apply       = 1'b0;"),
-    "probe direction reversed": ("cal_tb", "probe_abort",
-                                 ".probe_first_longer (trim1 >= trim2),", ".probe_first_longer (trim1 < trim2),"),
-    "probe kept after an abort": ("cal_tb", "probe_abort",
-                                  "cal_state_next     = probing ? CAL_RESTORE : CAL_IDLE;",
-                                  "cal_state_next     = CAL_IDLE;"),
-    # Sixteen equal samples are also what a good comparator gives inside its offset.
-    "every unchopped decision fails": ("cal_tb", "balanced",
-                                       "if (chop_followed) chop_seen_next = 1'b1;",
-                                       "if (chop_followed) chop_seen_next = 1'b1;\n"
-                                       "                            else begin cal_fail_next = 1'b1; "
-                                       "cal_done_next = 1'b1; cal_state_next = CAL_IDLE; end"),
+                                "assign first_longer = (ones_total >= ONES_HALF) ^ walk_half;",
+                                "assign first_longer = (ones_total >= ONES_HALF) ^ !walk_half;"),
+    "no chopping": ("cal_tb", "offset",
+                    "qswap_next     = walk_half;", "qswap_next     = 1'b0;"),
+    "one half only": ("cal_tb", "offset",
+                      "turn_code = first_at_end ? end_code : middle_code;",
+                      "turn_code = first_at_end ? end_code : first_x2[5:1];"),
+    "stuck comparator passes": ("cal_tb", "stuck_low",
+                                "trim_code      = start_code;\n                                cal_fail_next  = 1'b1;",
+                                "trim_code      = start_code;\n                                cal_fail_next  = 1'b0;"),
+    "probe left in the trims": ("cal_tb", "stuck_high",
+                                "trim_code      = start_code;\n                                cal_fail_next  = 1'b1;",
+                                "trim_code      = code;\n                                cal_fail_next  = 1'b1;"),
+    "probe without its limit": ("cal_tb", "stuck_low",
+                                "assign beyond_probe = {3'd0, reach_limit} < reach;", "assign beyond_probe = 1'b0;"),
+    "probe ignores the trim step": ("cal_tb", "stuck_high",
+                                    "assign reach        = distance_x2 * trim_step;",
+                                    "assign reach        = distance_x2 * 8'd15;"),
+    "blocked edge stops the calibration": ("cal_tb", "cannot_succeed",
+                                           "if (turn_blocked) pass_blocked_next = 1'b1;",
+                                           "if (turn_blocked) begin cal_fail_next = 1'b1; cal_done_next = 1'b1; "
+                                           "cal_state_next = CAL_IDLE; end"),
+    "blocked edge never fails": ("cal_tb", "cannot_succeed",
+                                 "cal_fail_next  = pass_blocked || turn_blocked;", "cal_fail_next  = 1'b0;"),
+    "end code counted as blocked": ("cal_tb", "end_code",
+                                    "turn_blocked = first_at_end;", "turn_blocked = 1'b1;"),
+    "no centring": ("cal_tb", "converge",
+                    "trim_center       = 1'b1;", "trim_center       = 1'b0;"),
+    "walk kept after an abort": ("cal_tb", "abort",
+                                 "trim_code      = turn_start ? code : start_code;", "trim_code      = code;"),
 }
 
 

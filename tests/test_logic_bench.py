@@ -61,12 +61,13 @@ def test_line_cases_need_the_corners_line_and_the_rest_do_not():
     free = [name for name, _, _ in logic_bench.line_free_cases(line, {})]
     on_line = [name for name, _, _ in logic_bench.line_cases(line)]
     assert free == ["reset", "harmonic_broken", "cal_pass", "cal_fail", "cal_standby", "cal_stuck_low",
-                    "cal_stuck_high"]
+                    "cal_stuck_high", "cal_sample_1", "cal_sample_2", "cal_sample_3", "cal_path_offset"]
     assert not set(free) & set(on_line)
-    for kind, count in (("cold_", 6), ("walk_", 4), ("band_move_", 2), ("rate_", 4), ("harmonic_duty", 2),
-                        ("relock_", 2), ("lost_pulse_", 2), ("band_learn_", 2)):
+    for kind, count in (("cold_", 6), ("walk_running", 2), ("walk_standby", 2), ("band_move_", 2), ("rate_", 4),
+                        ("harmonic_duty", 2), ("relock_", 2), ("lost_pulse_", 2), ("band_learn_", 2),
+                        ("walk_past_end_", 2)):
         assert sum(name.startswith(kind) for name in on_line) == count, kind
-    assert len(on_line) == 24
+    assert len(on_line) == 26
 
 
 def test_ideal_line_follows_its_equation():
@@ -145,8 +146,10 @@ def test_reset_case_counts_an_unknown_output(tmp_path):
     assert unknown == 1 and failures == 1, lines
 
 
-def test_stuck_comparator_cases_catch_a_logic_without_the_probe(tmp_path):
-    files = patched_sources(tmp_path, "if (chop_seen || chop_followed) begin", "if (1'b1) begin", "no sensor probe")
+def test_stuck_comparator_cases_catch_a_probe_that_never_fails(tmp_path):
+    files = patched_sources(tmp_path, "trim_code      = start_code;\n                                cal_fail_next  = 1'b1;",
+                            "trim_code      = start_code;\n                                cal_fail_next  = 1'b0;",
+                            "the sensor probe passes a comparator that never changes")
     only = ["cal_stuck_low", "cal_stuck_high"]
     failures, _, lines = logic_bench.run(tmp_path / "run", only=only, files=files)
     assert failures == 2, lines
@@ -183,3 +186,37 @@ def test_walks_and_band_moves_fit_a_lock_near_the_end_of_its_band(tmp_path):
 def test_line_cases_with_a_missing_temperature_coefficient_cannot_run(tmp_path, table):
     with pytest.raises(ValueError, match="temperature coefficient"):
         logic_bench.run_line(tmp_path, logic_bench.Line(table, -1.1), only=["relock_800"])
+
+
+def test_recorded_sample_cases_calibrate_within_the_limit(tmp_path):
+    failures, _, lines = logic_bench.run(tmp_path / "run", only=list(logic_bench.RECORDED_SPACINGS_PS)
+                                         + ["cal_path_offset"])
+    assert failures == 0 and len(lines) == 4, lines
+
+
+def test_calibration_cases_catch_a_count_over_both_halves(tmp_path):
+    # One half only sets the trim at its own change, so the 7 ps path offset is left in the spacings.
+    files = patched_sources(tmp_path, "turn_code = first_at_end ? end_code : middle_code;",
+                            "turn_code = first_at_end ? end_code : first_x2[5:1];", "swap-0 change taken as the trim")
+    failures, _, lines = logic_bench.run(tmp_path / "run", only=["cal_path_offset"], files=files)
+    assert failures == 1, lines
+
+
+def test_walk_past_end_cases_catch_a_table_that_learns_from_walks(tmp_path, table):
+    files = patched_sources(tmp_path, "settling     <= out_of_dither;", "settling     <= 1'b1;", "learns from every move")
+    only = ["walk_past_end_6", "walk_past_end_25"]
+    failures, lines = logic_bench.run_line(Logic(tmp_path / "line", files), logic_bench.Line(table, -1.1), only=only)
+    assert failures == 2, lines
+    assert all("codes from the equal delay after a walk" in line for line in lines), lines
+    failures, lines = logic_bench.run_line(tmp_path / "good", logic_bench.Line(table, -1.1), only=only)
+    assert failures == 0, lines
+
+
+def test_walk_past_end_needs_room_in_the_next_band():
+    # bands 1.05 apart with a range of 1.28 meet at code 49 of the upper band, so 25 codes past it lie
+    # beyond every band
+    rows = [(band, code, 1.05 ** band * (1 + 0.28 * code / 63)) for band in range(10) for code in (0, 63)]
+    line = logic_bench.Line(LineTable.from_rows(rows))
+    with pytest.raises(logic_bench.Miss):
+        logic_bench.walk_pair(line, 25)
+

@@ -469,7 +469,42 @@ def test_relock_that_does_not_settle_counts_the_run(table, periods):
     logic = CannedLogic({"2500ps": 110, "1250ps": 7})
     notes = []
     assert runs.relock_cycles(hot(table), 0.0, logic, periods=periods, notes=notes) == 1 + 121
-    assert len(notes) == 1 and "relock_2500ps_cooler" in notes[0] and "still moving" in notes[0]
+    moving = [note for note in notes if "still moving" in note]
+    assert len(moving) == 1 and "relock_2500ps_cooler" in moving[0]
+    # the canned codes never leave their band, which the notes say for both periods
+    assert sum("made no band move" in note for note in notes) == 2
+
+
+@pytest.mark.parametrize("period", [1250.0, 2500.0])
+def test_relock_starts_half_the_drift_inside_a_band_end(table, period):
+    line = hot(table)
+    band, fine, start_ps = runs.relock_start(line, 0.0, period, -30.0)
+    # 30 C cooler shortens the line, so the lock walks up and out of the top of its band
+    drift_ps = line.delay_ps(band, 31, 95.0) - line.delay_ps(band, 31, 125.0)
+    assert drift_ps < 0
+    codes = -drift_ps / line.step_ps(band, 31)
+    assert 63 - fine == math.ceil(codes / 2)
+    assert start_ps == pytest.approx(line.delay_ps(band, fine))
+    assert runs.PERIOD_800_PS <= start_ps <= runs.PERIOD_400_PS
+    # no other top end in range lies nearer the period
+    for other in range(9):
+        delay = line.delay_ps(other, fine)
+        if runs.PERIOD_800_PS <= delay <= runs.PERIOD_400_PS:
+            assert abs(delay - period) >= abs(start_ps - period) - 1.0
+
+
+def test_relock_start_warmer_walks_down_and_the_offset_shifts_the_period(table):
+    line = dataclasses.replace(table, table_celsius=25.0).with_coefficients(band_coefficients())
+    band, fine, start_ps = runs.relock_start(line, 0.0, 1250.0, 30.0)
+    drift_ps = line.delay_ps(band, 31, 55.0) - line.delay_ps(band, 31, 25.0)
+    assert band > 0 and fine == math.ceil(drift_ps / line.step_ps(band, 31) / 2)
+    band, fine, shifted_ps = runs.relock_start(line, 5.0, 1250.0, 30.0)
+    assert shifted_ps == pytest.approx(line.delay_ps(band, fine) - 5.0)
+
+
+def test_relock_start_with_no_band_end_in_range_fails(table):
+    with pytest.raises(runs.LockError, match="no band end"):
+        runs.relock_start(hot(table).scaled(10.0), 0.0, 1250.0, -30.0)
 
 
 # HARMONIC WINDOW
@@ -767,20 +802,50 @@ def sensor_reads(settings, trims, qsel, qswap, qen=True):
 
 
 def test_sensor_swap_inverts_the_spacing_and_not_the_offset():
-    # stage S1 5 ps slow: pair 0 reads its first spacing longer, and the swap reverses that
-    skewed = {"skews_ps": [5.0, 0.0, 0.0, 0.0], "trim_step_ps": 1.4}
+    # clk90 5 ps late: pair 0 reads its first spacing longer, and the swap reverses that
+    skewed = {"skews_ps": [5.0, 0.0, 0.0], "trim_step_ps": 1.5}
     assert [sensor_reads(skewed, [16] * 4, 0, swap) for swap in (False, True)] == [1, 0]
-    # one trim code off S1 and onto S2 is 2.8 ps of difference, so two codes reverse it
-    assert [sensor_reads(skewed, [14, 18, 16, 16], 0, swap) for swap in (False, True)] == [0, 1]
+    # one code off clk90's trim moves its edge 1.5 ps earlier, 3 ps of difference, so two codes reverse it
+    assert [sensor_reads(skewed, [16, 15, 16, 16], 0, swap) for swap in (False, True)] == [1, 0]
+    assert [sensor_reads(skewed, [16, 14, 16, 16], 0, swap) for swap in (False, True)] == [0, 1]
+    # the trims of the other edges leave pair 0's common edge alone
+    assert [sensor_reads(skewed, [16, 16, 16, 13], 0, swap) for swap in (False, True)] == [1, 0]
     # equal spacings inside the null offset read the offset's sign at both swap values
-    balanced = {"null_ps": 1.5, "trim_step_ps": 1.4}
+    balanced = {"null_ps": 1.5, "trim_step_ps": 1.5}
     assert [sensor_reads(balanced, [16] * 4, 0, swap) for swap in (False, True)] == [1, 1]
     assert sensor_reads(skewed, [16] * 4, 0, False, qen=False) == 0
 
 
+def test_a_trim_code_moves_one_sampler_edge():
+    from model.quad import Sensor
+    sensor = Sensor({"skews_ps": [4.0, -3.0, 2.5], "trim_step_ps": 1.5})
+    base = sensor.spacings(1250.0, 1250.0, [16] * 4)
+    assert base == pytest.approx([316.5, 309.5, 315.0, 309.0])
+    # clk0 two codes later: the fourth spacing grows by 3 ps and the first shrinks by as much
+    later = sensor.spacings(1250.0, 1250.0, [18, 16, 16, 16])
+    assert [b - a for a, b in zip(base, later)] == pytest.approx([-3.0, 0.0, 0.0, 3.0])
+    # clk180 one code earlier: spacing 1 shorter, spacing 2 longer
+    earlier = sensor.spacings(1250.0, 1250.0, [16, 16, 15, 16])
+    assert [b - a for a, b in zip(base, earlier)] == pytest.approx([0.0, -1.5, 1.5, 0.0])
+    # the four always make one period, and a longer line takes its excess from the fourth
+    assert sum(sensor.spacings(1260.0, 1250.0, [3, 30, 9, 21])) == pytest.approx(1250.0)
+    assert sensor.spacings(1260.0, 1250.0, [16] * 4)[3] == pytest.approx(309.0 - 7.5)
+
+
+def test_recorded_spacings_come_back_from_their_skews():
+    from model.quad import Sensor, skews_from_spacings
+    recorded = [296.77, 304.72, 329.17, 319.34]
+    sensor = Sensor({"skews_ps": skews_from_spacings(recorded, 1250.0), "trim_step_ps": 1.5})
+    assert sensor.spacings(1250.0, 1250.0, [16] * 4) == pytest.approx(recorded)
+    with pytest.raises(ValueError, match="four spacings"):
+        skews_from_spacings(recorded[:3], 1250.0)
+    with pytest.raises(ValueError, match="skews_ps"):
+        Sensor({"skews_ps": [1.0, 2.0], "trim_step_ps": 1.5})
+
+
 def test_sensor_without_a_trim_step_refuses_to_read():
     with pytest.raises(ValueError, match="trim step"):
-        sensor_reads({"skews_ps": [5.0, 0.0, 0.0, 0.0]}, [16] * 4, 0, False)
+        sensor_reads({"skews_ps": [5.0, 0.0, 0.0]}, [16] * 4, 0, False)
 
 
 @pytest.mark.parametrize("level", [0, 1])

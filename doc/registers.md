@@ -1,6 +1,6 @@
 # renquad_ctrl registers
 
-renquad_ctrl runs on clk_div and holds the loop's codes, its band search, the lock flags and the quadrature trim calibration. The register port is synchronous to clk_div, which the IP exports. A write takes place at the rising edge of clk_div while reg_we is high. reg_rdata is registered, so it shows the register that reg_addr selected at the previous edge, with the contents it had before that edge. Bits not listed read as 0, addresses 14 and 15 read as 0, and writes to read-only registers are ignored.
+renquad_ctrl runs on clk_div and holds the loop's codes, its band search, the lock flags and the quadrature trim calibration. The register port is synchronous to clk_div, which the IP exports. A write takes place at the rising edge of clk_div while reg_we is high. reg_rdata is registered, so it shows the register that reg_addr selected at the previous edge, with the contents it had before that edge. Bits not listed read as 0, and writes to read-only registers are ignored.
 
 ## Ports
 
@@ -15,12 +15,12 @@ renquad_ctrl runs on clk_div and holds the loop's codes, its band search, the lo
 | reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register port, sampled at the rising edge of clk_div |
 | reg_rdata[7:0] | out | register read data |
 | fine_therm[62:0], band_therm[8:0] | out | line codes as thermometers |
-| trim1 to trim4 [4:0] | out | stage trims |
+| trim0 to trim3 [4:0] | out | out-buffer trims of clk0 to clk270, a higher code makes the edge later |
 | qsel[1:0], qswap, qen | out | sensor pair, swap and enable |
 | restart | out | search restart request to the gate, high from the restart edge until div_rst |
 | locked, cal_done, cal_fail | out | lock and calibration flags |
 
-Every output comes straight from a flop on clk_div. In the ngspice wrapper (renquad_ctrl_cosim) restart is output bit 107, after reg_rdata.
+Every output comes straight from a flop on clk_div. In the ngspice wrapper (renquad_ctrl_cosim) trim0 to trim3 are output bits 72 to 91 (trim0 first, LSB first), and restart is output bit 107, after reg_rdata.
 
 | Address | Name | Access | Bits | Reset | Contents |
 |---|---|---|---|---|---|
@@ -38,14 +38,16 @@ Every output comes straight from a flop on clk_div. In the ngspice wrapper (renq
 | | | | 7 | 0 | harmonic restart: the harmonic check has restarted the search since reset or the last clear |
 | 4 | FINE_CODE | read only | 5:0 | 0 | fine code driving fine_therm |
 | 5 | BAND_CODE | read only | 3:0 | 0 | band driving band_therm |
-| 6 | TRIM1 | read/write | 4:0 | 16 | drives trim1 (stage S1) |
-| 7 | TRIM2 | read/write | 4:0 | 16 | drives trim2 (stage S2) |
-| 8 | TRIM3 | read/write | 4:0 | 16 | drives trim3 (stage S3) |
-| 9 | TRIM4 | read/write | 4:0 | 16 | drives trim4 (stage S4) |
+| 6 | TRIM0 | read/write | 4:0 | 16 | drives trim0 (clk0's out buffer) |
+| 7 | TRIM1 | read/write | 4:0 | 16 | drives trim1 (clk90) |
+| 8 | TRIM2 | read/write | 4:0 | 16 | drives trim2 (clk180) |
+| 9 | TRIM3 | read/write | 4:0 | 16 | drives trim3 (clk270) |
 | 10 | TABLE_INDEX | read/write | 4:0 | 0 | restart table entry, 0 to 17 (a larger value is stored as 17) |
 | 11 | TABLE_DATA | read/write | 5:0 | see below | restart code at TABLE_INDEX; a write advances TABLE_INDEX, wrapping from 17 to 0 |
 | 12 | CAL_WAIT | read/write | 7:0 | 32 | clk_div cycles from a qen rise to the first comparator strobe that is used |
 | 13 | RESTARTS | read only | 7:0 | 0 | searches restarted by loss of lock (range end or harmonic check), saturating at 255 |
+| 14 | TRIM_STEP | read/write | 7:0 | 15 | edge movement of one trim code in units of 0.1 ps (1.5 ps) |
+| 15 | CAL_OFFSET | read/write | 7:0 | 109 | worst sensor path offset in units of 0.1 ps (10.9 ps) |
 
 | Loop mode | Value |
 |---|---|
@@ -59,12 +61,13 @@ Every output comes straight from a flop on clk_div. In the ngspice wrapper (renq
 
 Entries 0 to 8 hold the code in band b+1 that restarts tracking when band b saturates at code 63 (entry b). Entries 9 to 17 hold the code in band b that restarts tracking when band b+1 saturates at code 0 (entry 9+b). The reset values are 15 for the moves up and 48 for the moves down, which put the new code at the equal delay of a 15-code overlap. On transistors the overlap is 16 to 27 codes, so the logic fits each entry to its own line.
 
-- A band move in tracking starts a settling window of 32 tracking cycles for the entry it used, which covers a walk of about 30 codes from a wrong entry.
+- Only a move made out of a dither teaches its entry. The move must follow a reversal within the three tracking decisions before the one that made it. A move reached by a walk (after a period step, a drift in standby or a rate change) teaches nothing, because the loop would settle past the equal delay by the rest of the walk. The override, a search restart, loss of lock and the wake edge clear the decision history, so a move needs four tracking decisions after them before its reversal counts.
+- A move out of a dither starts a settling window of 32 tracking cycles for the entry it used, which covers a walk of about 30 codes from a wrong entry.
 - The first decision after the move was made on the old band's code, so it is not compared.
 - At the first decision that differs from the one before it, fine_code (the code that decision was made on) is written to the entry. It lies within one code of the lock point, which a slow drift leaves next to the equal delay.
-- Another band move starts a new window. The override, a search restart, loss of lock, the wake edge and any write to TABLE_DATA end the window with the entry left alone. A reversal later than the 32nd tracking cycle is not used either.
+- Another band move ends the window, and starts a new one when it came out of a dither. The override, a search restart, loss of lock, the wake edge and any write to TABLE_DATA end the window with the entry left alone. A reversal later than the 32nd tracking cycle is not used either.
 
-The first move of a pair therefore lands where the reset value puts it and walks to the lock, and later moves of that pair land within about a code of it. The register port can still write the table, for example 0 to TABLE_INDEX and then 18 codes to TABLE_DATA. A write on the edge of a reversal wins over the learned code. The cold search does not fill the table.
+The first move of a pair out of a dither therefore lands where the reset value puts it and walks to the lock, and later moves of that pair land within about a code of it. The register port can still write the table, for example 0 to TABLE_INDEX and then 18 codes to TABLE_DATA. A write on the edge of a reversal wins over the learned code. The cold search does not fill the table.
 
 ## Start-up and band search
 
@@ -126,26 +129,45 @@ div_rst is the divider reset from the gate's sequencer. It is high while the div
 
 A calibration starts when CTRL bit 1 has been written and the loop is tracking and locked. The loop keeps tracking throughout. It never starts on its own, so the loop bench's override sequence leaves qen low.
 
-Pair p (qsel = p) compares spacing p+1 with spacing p+2 of the rising edges, where the spacings are 0 to 90, 90 to 180, 180 to 270 and 270 to 0. Its common tap sits between the stages of trim p+1 and trim p+2 (trim4 and trim1 for pair 3). A longer first spacing moves one code from the first of those trims to the second, and a longer second spacing moves it back, so the sum of the trims never changes.
+Each trim k loads the out buffer of clk(90k), so a higher code makes that edge later by about TRIM_STEP a code. Pair p (qsel = p) compares spacing p with spacing p+1, where spacings 0 to 3 are clk0 to clk90, clk90 to clk180, clk180 to clk270 and clk270 to the next clk0. The edge between the two spacings of pair p is clk(90(p+1)), so trim k is judged on pair k-1 (pair 3 for trim0). A later edge lengthens the first spacing of its pair and shortens the second.
 
-One decision is made in two halves, with qswap at 0 and then at 1. In each half qen rises, CAL_WAIT cycles pass, and qcmp is sampled at eight edges. qcmp is the comparator's output from the strobe at the previous edge. A sample with qswap at 0 counts for the first spacing when qcmp is 1, and with qswap at 1 when qcmp is 0. Of the 16 samples, more than 8 for the first spacing means it is longer, fewer than 8 means the second is longer, and exactly 8 is a tie. qen falls at the edge of the last sample of a half, qsel and qswap change at the next edge, and qen rises at the edge after that, so qsel and qswap never move while qen is high.
+### Half decisions
 
-Each pair in turn walks its tap one code per decision until the decision reverses or ties. A reversal after a single move undoes that move, so a tap already at its best code ends its turn unchanged. Passes over pairs 0 to 3 repeat until a whole pass leaves every trim unchanged, and then cal_done is set. A decision that calls for a move of a trim already at 0 or 31 sets cal_fail and cal_done and ends the calibration, and so does a 16th pass that still changes a trim. These two failures leave the trims where the walk put them. A write of CTRL bit 1 clears both flags when the new calibration starts. The override, a restart and loss of lock stop a calibration with qen low and leave both flags at 0.
+A half decision is made with one qswap value. qen rises, CAL_WAIT cycles pass, and qcmp is sampled at eight edges. qcmp is the comparator's output from the strobe at the previous edge. The half reads the comparator high when at least four samples are high, so a 4 to 4 tie reads high in both halves. With qswap at 0 a high comparator means the first spacing is longer, and with qswap at 1 it means the second is longer. qen falls at the edge of the last sample, qsel and qswap change at the next edge, and qen rises at the edge after that, so qsel and qswap never move while qen is high. A half takes 1 + CAL_WAIT + 1 + 8 cycles.
 
-The default CAL_WAIT of 32 covers the sensor's 320 ns settling at 800 MHz and gives twice that at 400 MHz. A decision then takes 2 × (1 + 33 + 8) = 84 cycles. CAL_WAIT must be at least 1, because with 0 the first sample would come before the first strobe.
+The tie rule matters while the loop dithers. The fourth spacing moves by three quarters of a fine step between the two dither codes, and four samples fall on each. Reading a tie high in both halves places the two changes below symmetrically about the mean of the two codes.
 
-### Sensor probe
+### One edge
 
-A comparator that follows the chop reads both levels within a decision, because the spacing difference changes sign with qswap. A comparator stuck at either level reads 16 equal samples, which count as a tie on every pair, so its passes end without a move. A working comparator also reads 16 equal samples when the spacing difference is smaller than its own offset, which the chop does not invert (about 1.5 ps sigma at 800 MHz and 2.9 ps at 400 MHz, while one trim code moves the difference by 2.8 ps). A single decision with equal samples is therefore not a failure.
+A path offset in the sensor moves the change of the swap-0 half and the change of the swap-1 half in opposite directions, so the edge's turn finds both and sets the trim midway between them.
 
-When the passes end and no decision of the calibration read both levels, the sensor is probed on pair 0 before cal_done is set:
+- The swap-0 walk reads a half and steps the trim one code toward the longer spacing's side, until the half reads the other way. The change lies between the last two codes.
+- The swap-1 walk then does the same from there with qswap at 1.
+- The trim is set to the midpoint of the two changes. A midpoint half way between two codes takes the one nearer the code the edge had when its turn began.
 
-- The pair 0 tap moves one code a decision, taking a code from trim1 when trim1 is at least trim2 and from trim2 otherwise.
-- The probe stops at the first decision that reads both levels, or after 8 codes (22 ps of difference), or when a move would take trim1 or trim2 past 0 or 31.
-- The probe's moves are undone at one code a cycle with qen low, and cal_done is then set.
-- cal_fail is set with cal_done unless a decision of the probe read both levels.
+The swap-1 walk is a probe of the comparator. It steps only to codes within (2 × CAL_OFFSET + 3 × TRIM_STEP) / (2 × TRIM_STEP) codes of the swap-0 change (8.8 codes with the reset values, so 8 codes from a trim end). That is the worst path offset plus one and a half codes for the rounding of both changes. When the swap-1 half has not changed within that reach, the comparator does not follow the chop. The edge then goes back to its start code, and cal_fail and cal_done are set.
 
-A decision with equal samples is always a tie, so no trim moves before a probe. A failed probe therefore leaves the trims at the values they had when the calibration started, unless a trim register was written in the meantime. The loop keeps tracking throughout. A stuck comparator sets cal_fail after 13 decisions (one pass and 9 probe decisions), about 1100 cycles with the default CAL_WAIT. A working sensor with every pair inside its offset, as on a repeated calibration of settled trims, passes the probe after one or two codes and ends with its trims unchanged. The override, a restart or loss of lock during a probe ends it in the same way with both flags at 0, and STATUS bit 3 stays 1 while the moves are undone. A wake during the undoing is ignored.
+A walk that reaches code 0 or 31 and still reads the same way stops there.
+
+- When the swap-0 walk stops at an end, the swap-1 walk starts there. If the swap-1 half changes within the probe's reach of that end, the end code is taken and the edge is not blocked.
+- When the swap-0 change was found and the swap-1 walk stops at an end, the end code is taken and the edge is not blocked.
+- When both halves ask to move past the same end, the edge stays at that end and is blocked for this pass. Its turn ends and the calibration goes on with the next edge.
+
+### Passes
+
+A pass takes the edges in the order clk0, clk90, clk180 and clk270. After each pass all four trims are shifted by the same number of codes so that their mean is 16, rounded, without any trim leaving 0 to 31. The shift leaves every spacing as it was and keeps the mean insertion delay of the out buffers. Passes repeat until a pass changes no trim, and then cal_done is set. cal_fail is set with it when an edge of that last pass was blocked. A 16th pass that still changes a trim sets cal_fail and cal_done as well. A write of CTRL bit 1 clears both flags when the new calibration starts.
+
+Each pass roughly halves the remaining error, because every edge is placed between its neighbours as they stand. On the logic bench's ideal sensor the recorded mismatch samples ended within 1.5 ps of quadrature after 4 to 6 passes, about 1000 to 1400 cycles with CAL_WAIT at 2 (run logic_edge1, model).
+
+### Stops and wake
+
+The override, a restart and loss of lock stop a calibration with qen low and leave both flags at 0. The edge in its turn goes back to the code it had when its turn began, so no walk is left half done. A wake during a calibration restarts the half in progress, because the sensor's filters drifted while clk_div was stopped.
+
+### Timing
+
+The default CAL_WAIT of 32 covers the sensor's 320 ns settling at 800 MHz and gives twice that at 400 MHz, so a half takes 42 cycles. CAL_WAIT must be at least 1, because with 0 the first sample would come before the first strobe. A stuck comparator fails on clk0's turn after at most 16 halves of the swap-0 walk and 9 of the probe, about 1050 cycles with the default CAL_WAIT.
+
+TRIM_STEP and CAL_OFFSET only size the probe. They should be written with the step measured on the out buffers and the largest path offset measured on the sensor before a calibration is requested.
 
 ## Reset
 

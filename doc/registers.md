@@ -61,7 +61,7 @@ Every output comes straight from a flop on clk_div. In the ngspice wrapper (renq
 
 Entries 0 to 8 hold the code in band b+1 that restarts tracking when band b saturates at code 63 (entry b). Entries 9 to 17 hold the code in band b that restarts tracking when band b+1 saturates at code 0 (entry 9+b). The reset values are 15 for the moves up and 48 for the moves down, which put the new code at the equal delay of a 15-code overlap. On transistors the overlap is 16 to 27 codes, so the logic fits each entry to its own line.
 
-- Only a move made out of a dither teaches its entry. The move must follow a reversal within the three tracking decisions before the one that made it. A move reached by a walk (after a period step, a drift in standby or a rate change) teaches nothing, because the loop would settle past the equal delay by the rest of the walk. The override, a search restart, loss of lock and the wake edge clear the decision history, so a move needs four tracking decisions after them before its reversal counts.
+- Only a move made out of a dither teaches its entry. The move must follow a reversal within the three tracking decisions before the one that made it. A move reached by a walk (after a period step, a drift in standby or a rate change) teaches nothing, because the loop would settle past the equal delay by the rest of the walk. The override, a search restart, loss of lock and the wake edge clear the decision history, so only a reversal between two tracking decisions made after them counts.
 - A move out of a dither starts a settling window of 32 tracking cycles for the entry it used, which covers a walk of about 30 codes from a wrong entry.
 - The first decision after the move was made on the old band's code, so it is not compared.
 - At the first decision that differs from the one before it, fine_code (the code that decision was made on) is written to the entry. It lies within one code of the lock point, which a slow drift leaves next to the equal delay.
@@ -157,7 +157,7 @@ A walk that reaches code 0 or 31 and still reads the same way stops there.
 
 A pass takes the edges in the order clk0, clk90, clk180 and clk270. After each pass all four trims are shifted by the same number of codes so that their mean is 16, rounded, without any trim leaving 0 to 31. The shift leaves every spacing as it was and keeps the mean insertion delay of the out buffers. Passes repeat until a pass changes no trim, and then cal_done is set. cal_fail is set with it when an edge of that last pass was blocked. A 16th pass that still changes a trim sets cal_fail and cal_done as well. A write of CTRL bit 1 clears both flags when the new calibration starts.
 
-Each pass roughly halves the remaining error, because every edge is placed between its neighbours as they stand. On the logic bench's ideal sensor the recorded mismatch samples ended within 1.5 ps of quadrature after 4 to 6 passes, about 1000 to 1400 cycles with CAL_WAIT at 2 (run logic_edge1, model).
+Each pass roughly halves the remaining error, because every edge is placed between its neighbours as they stand. On the logic bench's ideal sensor the three recorded mismatch samples ended within 1.5 ps of quadrature, with cal_done 951 to 1359 cycles after the request at CAL_WAIT 2 (run logic_edge1, model).
 
 ### Stops and wake
 
@@ -165,7 +165,7 @@ The override, a restart and loss of lock stop a calibration with qen low and lea
 
 ### Timing
 
-The default CAL_WAIT of 32 covers the sensor's 320 ns settling at 800 MHz and gives twice that at 400 MHz, so a half takes 42 cycles. CAL_WAIT must be at least 1, because with 0 the first sample would come before the first strobe. A stuck comparator fails on clk0's turn after at most 16 halves of the swap-0 walk and 9 of the probe, about 1050 cycles with the default CAL_WAIT.
+The default CAL_WAIT of 32 covers the sensor's 320 ns settling at 800 MHz and gives twice that at 400 MHz, so a half takes 42 cycles. CAL_WAIT must be at least 1, because with 0 the first sample would come before the first strobe. A stuck comparator fails on clk0's turn after 17 halves of the swap-0 walk and 9 of the probe, about 1100 cycles with the default CAL_WAIT.
 
 TRIM_STEP and CAL_OFFSET only size the probe. They should be written with the step measured on the out buffers and the largest path offset measured on the sensor before a calibration is requested.
 

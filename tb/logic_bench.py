@@ -40,7 +40,7 @@ SPACING_LIMIT_PS = 12.0         # the specification's quadrature spacing error a
 SKEWS_PS = [4.0, -3.0, 2.5]
 # clk90 60 ps late needs its edge 30 ps from the mean of the four, beyond the 24 ps a trim reaches.
 SKEWS_FAIL_PS = [60.0, -20.0, -20.0]
-# Spacings of three recorded mismatch samples (runs quad10 and quad11 of the quad bench), in ps.
+# Spacings of three recorded mismatch samples of the quad bench, in ps. The third is sample 6 of run quad10.
 RECORDED_SPACINGS_PS = {
     "cal_sample_1": [317.10, 308.54, 291.32, 333.04],
     "cal_sample_2": [319.99, 298.03, 329.13, 302.85],

@@ -4,9 +4,9 @@
 + fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26 fine_27 fine_28 fine_29
 + fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38 fine_39 fine_40 fine_41
 + fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50 fine_51 fine_52 fine_53
-+ fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 trim1_0 trim1_1 trim1_2
-+ trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
-+ trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
++ fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 trim0_0 trim0_1 trim0_2
++ trim0_3 trim0_4 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
 + qsel_0 qsel_1 qswap qen clk0 clk90 clk180 clk270 clk_div decision qcmp div_rst one_period
 + vdd_rx vdd_gate vdd_line vdd_det vdd_div vdd_quad vss
 
@@ -21,9 +21,9 @@ xline line_in
 + fine_18 fine_19 fine_20 fine_21 fine_22 fine_23 fine_24 fine_25 fine_26 fine_27 fine_28 fine_29
 + fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38 fine_39 fine_40 fine_41
 + fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50 fine_51 fine_52 fine_53
-+ fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 trim1_0 trim1_1 trim1_2
-+ trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
-+ trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
++ fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 trim0_0 trim0_1 trim0_2
++ trim0_3 trim0_4 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
 + clk0 clk90 clk180 clk270 det0 det360 aux0 aux360 vdd_line vss renquad_line
 
 * LOOP

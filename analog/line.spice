@@ -4,8 +4,8 @@
 + fine_27 fine_28 fine_29 fine_30 fine_31 fine_32 fine_33 fine_34 fine_35 fine_36 fine_37 fine_38
 + fine_39 fine_40 fine_41 fine_42 fine_43 fine_44 fine_45 fine_46 fine_47 fine_48 fine_49 fine_50
 + fine_51 fine_52 fine_53 fine_54 fine_55 fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62
-+ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1
-+ trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 clk0 clk90 clk180 clk270 det0
++ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1
++ trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 clk0 clk90 clk180 clk270 det0
 + det360 aux0 aux360 vdd vss
 
 * FINE CODE DRIVER
@@ -33,29 +33,25 @@ xs1 tap0 tap90 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 un
 + unit_16 unit_17 unit_18 unit_19 unit_20 unit_21 unit_22 unit_23 unit_24 unit_25 unit_26 unit_27
 + unit_28 unit_29 unit_30 unit_31 unit_32 unit_33 unit_34 unit_35 unit_36 unit_37 unit_38 unit_39
 + unit_40 unit_41 unit_42 unit_43 unit_44 unit_45 unit_46 unit_47 unit_48 unit_49 unit_50 unit_51
-+ unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62 trim1_0
-+ trim1_1 trim1_2 trim1_3 trim1_4 vdd vss renquad_stage
++ unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62 vdd vss renquad_stage
 xs2 tap90 tap180 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 unit_0 unit_1 unit_2
 + unit_3 unit_4 unit_5 unit_6 unit_7 unit_8 unit_9 unit_10 unit_11 unit_12 unit_13 unit_14 unit_15
 + unit_16 unit_17 unit_18 unit_19 unit_20 unit_21 unit_22 unit_23 unit_24 unit_25 unit_26 unit_27
 + unit_28 unit_29 unit_30 unit_31 unit_32 unit_33 unit_34 unit_35 unit_36 unit_37 unit_38 unit_39
 + unit_40 unit_41 unit_42 unit_43 unit_44 unit_45 unit_46 unit_47 unit_48 unit_49 unit_50 unit_51
-+ unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62 trim2_0
-+ trim2_1 trim2_2 trim2_3 trim2_4 vdd vss renquad_stage
++ unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62 vdd vss renquad_stage
 xs3 tap180 tap270 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 unit_0 unit_1
 + unit_2 unit_3 unit_4 unit_5 unit_6 unit_7 unit_8 unit_9 unit_10 unit_11 unit_12 unit_13 unit_14
 + unit_15 unit_16 unit_17 unit_18 unit_19 unit_20 unit_21 unit_22 unit_23 unit_24 unit_25 unit_26
 + unit_27 unit_28 unit_29 unit_30 unit_31 unit_32 unit_33 unit_34 unit_35 unit_36 unit_37 unit_38
 + unit_39 unit_40 unit_41 unit_42 unit_43 unit_44 unit_45 unit_46 unit_47 unit_48 unit_49 unit_50
-+ unit_51 unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62
-+ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 vdd vss renquad_stage
++ unit_51 unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62 vdd vss renquad_stage
 xs4 tap270 tap360 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 unit_0 unit_1
 + unit_2 unit_3 unit_4 unit_5 unit_6 unit_7 unit_8 unit_9 unit_10 unit_11 unit_12 unit_13 unit_14
 + unit_15 unit_16 unit_17 unit_18 unit_19 unit_20 unit_21 unit_22 unit_23 unit_24 unit_25 unit_26
 + unit_27 unit_28 unit_29 unit_30 unit_31 unit_32 unit_33 unit_34 unit_35 unit_36 unit_37 unit_38
 + unit_39 unit_40 unit_41 unit_42 unit_43 unit_44 unit_45 unit_46 unit_47 unit_48 unit_49 unit_50
-+ unit_51 unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62
-+ trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 vdd vss renquad_stage
++ unit_51 unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61 unit_62 vdd vss renquad_stage
 
 * TAIL LOAD
 * Code 0: every unit parked.
@@ -128,11 +124,12 @@ cw_unit61 unit_61 vss 12f $ wire estimate, about 120 um past S1 to S4
 cw_unit62 unit_62 vss 12f $ wire estimate, about 120 um past S1 to S4
 
 * TAP LOADS
-xtl0 tap0 clk0 det0 aux0 vdd vss renquad_tap_load
-xtl90 tap90 clk90 det90 aux90 vdd vss renquad_tap_load
-xtl180 tap180 clk180 det180 aux180 vdd vss renquad_tap_load
-xtl270 tap270 clk270 det270 aux270 vdd vss renquad_tap_load
-xtl360 tap360 out360 det360 aux360 vdd vss renquad_tap_load
+xtl0 tap0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 clk0 det0 aux0 vdd vss renquad_tap_load
+xtl90 tap90 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 clk90 det90 aux90 vdd vss renquad_tap_load
+xtl180 tap180 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 clk180 det180 aux180 vdd vss renquad_tap_load
+xtl270 tap270 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 clk270 det270 aux270 vdd vss renquad_tap_load
+* tap360 has no sampler, so its out buffer holds the middle code 16.
+xtl360 tap360 vss vss vss vss vdd out360 det360 aux360 vdd vss renquad_tap_load
 
 * DUMMY PORT LOADS
 * det90 to det270 copy the detector's data pin, which det360 drives, so S1 to S3 see the load of S4.

@@ -4,7 +4,7 @@
 + unit_26 unit_27 unit_28 unit_29 unit_30 unit_31 unit_32 unit_33 unit_34 unit_35 unit_36 unit_37
 + unit_38 unit_39 unit_40 unit_41 unit_42 unit_43 unit_44 unit_45 unit_46 unit_47 unit_48 unit_49
 + unit_50 unit_51 unit_52 unit_53 unit_54 unit_55 unit_56 unit_57 unit_58 unit_59 unit_60 unit_61
-+ unit_62 trim_0 trim_1 trim_2 trim_3 trim_4 vdd vss
++ unit_62 vdd vss
 
 * BAND ENABLE BUFFERS
 xben0_n en_0 band_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line to the nmos limiters
@@ -142,25 +142,6 @@ xb_c8_p b_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.274 l=1.158 ad=0.369 as=0
 
 * HALF CELL B NODE LOADS
 cb_node node_b vss 3f $ wire estimate, node spans the unit array
-
-* TRIM UNITS
-* Each bit has one minimum buffer a unit, so the 16-unit bit settles as fast as the 1-unit bit
-* within the loading window of its node.
-xtrim0_bn yt_0 trim_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the units, one minimum device a unit
-xtrim0_bp yt_0 trim_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the units at vdd, one minimum device a unit
-xtrim0_u yt_0 node_b yt_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 unit, binary weight
-xtrim1_bn yt_1 trim_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the units, one minimum device a unit
-xtrim1_bp yt_1 trim_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the units at vdd, one minimum device a unit
-xtrim1_u yt_1 node_b yt_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 units, binary weight
-xtrim2_bn yt_2 trim_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the units, one minimum device a unit
-xtrim2_bp yt_2 trim_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the units at vdd, one minimum device a unit
-xtrim2_u yt_2 node_b yt_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4 units, binary weight
-xtrim3_bn yt_3 trim_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the units, one minimum device a unit
-xtrim3_bp yt_3 trim_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the units at vdd, one minimum device a unit
-xtrim3_u yt_3 node_b yt_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 8 units, binary weight
-xtrim4_bn yt_4 trim_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the units, one minimum device a unit
-xtrim4_bp yt_4 trim_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parks the units at vdd, one minimum device a unit
-xtrim4_u yt_4 node_b yt_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 16 units, binary weight
 
 * HALF CELL B FINE UNITS
 xf1_u unit_1 node_b unit_1 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners

@@ -198,8 +198,8 @@ def line_head(band, code=FINE_CODE):
     """S0 into tap0 with tap0's own load: its tap load and S1, as renquad_line connects them.
 
     S1's units are tied where the code driver would hold them (on to ground, parked to the supply)
-    and its trims sit at 16. tap90 carries a capacitor for S2 and its tap load, which tap0 does not
-    see through S1.
+    and tap0's out buffer holds trim 16. tap90 carries a capacitor for S2 and its tap load, which tap0
+    does not see through S1.
     """
     bands = " ".join(f"band_{k}" for k in range(9))
     units = " ".join("0" if k < code else "supply" for k in range(63))
@@ -208,8 +208,8 @@ def line_head(band, code=FINE_CODE):
     lines += ["",
               "* LINE TO TAP 0",
               f"xs0 line_in tap0 {bands} 0 supply supply 0 renquad_fixed_stage",
-              f"xs1 tap0 tap90 {bands}\n+ {units}\n+ {trims} supply 0 renquad_stage",
-              "xtl0 tap0 clk0 det0 aux0 supply 0 renquad_tap_load",
+              f"xs1 tap0 tap90 {bands}\n+ {units} supply 0 renquad_stage",
+              f"xtl0 tap0 {trims} clk0 det0 aux0 supply 0 renquad_tap_load",
               "ctap90 tap90 0 10f"]
     lines += [f"cload_{node} {node} 0 {line_sweep.LOADS_FF[node]:g}f" for node in ("clk0", "det0", "aux0")]
     return lines + [""]

@@ -87,17 +87,18 @@ def thermometer(code, width):
 def line_with_loads(driven_trims=()):
     """Trims at mid-scale, the line instance and its bench loads, for a deck that drives line_in and the codes.
 
-    The stages in driven_trims get no trim sources, because the deck drives their trims itself.
+    The out buffers in driven_trims (0 to 3 for clk0 to clk270) get no trim sources, because the deck
+    drives their trims itself.
     """
     lines = []
-    for stage in range(1, 5):
-        if stage in driven_trims:
+    for buffer in range(4):
+        if buffer in driven_trims:
             continue
         for j in range(5):
-            lines.append("vtrim%d_%d trim%d_%d 0 {vdd*%d}" % (stage, j, stage, j, 1 if j == 4 else 0))
+            lines.append("vtrim%d_%d trim%d_%d 0 {vdd*%d}" % (buffer, j, buffer, j, 1 if j == 4 else 0))
     lines += ["", "* LINE AND ITS LOADS"]
     bus = ["band_%d" % k for k in range(9)] + ["fine_%d" % k for k in range(63)]
-    bus += ["trim%d_%d" % (stage, j) for stage in range(1, 5) for j in range(5)]
+    bus += ["trim%d_%d" % (buffer, j) for buffer in range(4) for j in range(5)]
     # The supply net must not be called vdd here. On an instance line this long, ngspice replaces a
     # late node token that matches a parameter name (the header's vdd) by its value.
     lines.append("xline line_in %s clk0 clk90 clk180 clk270 det0 det360 aux0 aux360 supply 0 renquad_line" % " ".join(bus))

@@ -23,11 +23,11 @@ def bus(name, width):
     return [f"{name}_{index}" for index in range(width)]
 
 
-CODE_NETS = bus("band", 9) + bus("fine", 63) + bus("trim1", 5) + bus("trim2", 5) + bus("trim3", 5) + bus("trim4", 5)
+CODE_NETS = bus("band", 9) + bus("fine", 63) + bus("trim0", 5) + bus("trim1", 5) + bus("trim2", 5) + bus("trim3", 5)
 QUAD_NETS = ["qsel_0", "qsel_1", "qswap", "qen"]
 LOGIC_INPUTS = ["clk_div", "rst_n", "decision", "qcmp", "reg_we"] + bus("reg_addr", 4) + bus("reg_wdata", 8) + ["div_rst", "one_period"]
-LOGIC_OUTPUTS = (bus("fine", 63) + bus("band", 9) + bus("trim1", 5) + bus("trim2", 5) + bus("trim3", 5)
-                 + bus("trim4", 5) + ["qsel_0", "qsel_1", "qswap", "qen", "locked", "cal_done", "cal_fail"]
+LOGIC_OUTPUTS = (bus("fine", 63) + bus("band", 9) + bus("trim0", 5) + bus("trim1", 5) + bus("trim2", 5)
+                 + bus("trim3", 5) + ["qsel_0", "qsel_1", "qswap", "qen", "locked", "cal_done", "cal_fail"]
                  + bus("reg_rdata", 8) + ["restart"])
 BRIDGED_OUTPUTS = set(CODE_NETS + QUAD_NETS + ["restart"])
 

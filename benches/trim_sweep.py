@@ -11,7 +11,7 @@ TRIM_BITS = 5
 MID_SCALE = 16
 # Both sides of the carries into the 8 and 16 unit bits, and both ends
 TRIMS = (0, 7, 8, 15, 16, 17, 31)
-STAGE = 1
+STAGE = 0  # clk0's out buffer
 FINE_CODE = 32
 LOCK_DELAY_NS = 1.25
 # Two periods a trim, so that the measured edge follows an edge at the same trim. A trim unit moves

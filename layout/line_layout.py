@@ -619,10 +619,6 @@ def core_order(device):
     return next(rank for prefix, rank in groups if name.startswith(prefix))
 
 
-def trim_order(device):
-    return -int(re.search(r"\d+", device["name"]).group())
-
-
 def line_unit(line):
     # Lines 0 to 31 carry half cell A's units (even positions), 32 to 62 half cell B's (odd).
     return 2 * line if line < 32 else 2 * (line - 32) + 1
@@ -632,8 +628,9 @@ def line_x(line):
     return snap(FIRST_UNIT + line * UNIT_PITCH)
 
 
-TRIM_GROUPS = [(0, 15, "yt_4"), (16, 23, "yt_3"), (24, 27, "yt_2"), (28, 29, "yt_1"), (30, 30, "yt_0")]
 LENGTH = {"a": 0.245, "b": 0.34, "trim": 0.29}
+LOWER_HEIGHT = 1.61  # a rail between two edge clearances, under half cell B's strip
+TRIM_PIN_LINES = (4, 10, 16, 22, 28)  # code lines over the trim pin pads of a line stage
 GAP = 0.6
 RAIL_CLEAR = 0.5  # rail to rail where two rails run side by side
 LIMITER_X = 54.4  # limiter row's origin, clear of the strips and the source turns
@@ -647,10 +644,11 @@ PAIR_REACH = 1.0  # in and out pads just clear of node A's riser, so the tap net
 
 
 class Stage:
-    """Trim buffers (a vdd tie rail in a fixed stage), half cell B's strip row, the input pairs and
-    output inverters beside the limiters, and half cell A's strip, bottom to top."""
+    """A lower band (a vdd tie rail in a fixed stage, the trim pin pads in a line stage), half cell B's
+    strip row, the input pairs and output inverters beside the limiters, and half cell A's strip, bottom
+    to top."""
 
-    def __init__(self, library, name, pair, limiters, trim, fixed=False):
+    def __init__(self, library, name, pair, limiters, fixed=False):
         self.cell = gdstk.Cell(name)
         cell = self.cell
         self.pair, self.limiters = pair, limiters
@@ -658,28 +656,23 @@ class Stage:
         node_a, node_b = pair.bus_x["node_a"], pair.bus_x["node_b"]
         halves = [(0, 15, "lower"), (16, 31, "upper")]
         if fixed:
+            # S0 and the tail still hold 31 trim units at 16 on node B.
             a_segment = {"name": "a", "xs": a_xs, "l": LENGTH["a"], "mode": "bars", "groups": halves}
             b_segment = {"name": "b", "xs": b_xs, "l": LENGTH["b"], "mode": "bars",
                          "groups": [(0, 15, "lower"), (16, 30, "upper")]}
-            trim_segment = {"name": "trim", "xs": trim_xs, "l": LENGTH["trim"], "mode": "bars",
-                            "groups": [(0, 15, "on"), (16, 30, "off")]}
+            b_segments = [{"name": "trim", "xs": trim_xs, "l": LENGTH["trim"], "mode": "bars",
+                           "groups": [(0, 15, "on"), (16, 30, "off")]}, b_segment]
         else:
             a_segment = {"name": "a", "xs": a_xs, "l": LENGTH["a"], "mode": "bus"}
-            b_segment = {"name": "b", "xs": b_xs, "l": LENGTH["b"], "mode": "bus"}
-            trim_segment = {"name": "trim", "xs": trim_xs, "l": LENGTH["trim"], "mode": "bars", "groups": TRIM_GROUPS}
+            b_segments = [{"name": "b", "xs": b_xs, "l": LENGTH["b"], "mode": "bus"}]
         self.a_strip = Strip(library, f"{name}_units_a", [a_segment], reach=[node_a])
-        self.b_strip = Strip(library, f"{name}_units_b", [trim_segment, b_segment], reach=[node_b])
+        self.b_strip = Strip(library, f"{name}_units_b", b_segments, reach=[node_b])
 
         # ROWS
         self.rails = []
-        lower_height = snap(trim.top - trim.bottom)
-        if not fixed:
-            self.trim_y = snap(-trim.bottom)
-            cell.add(gdstk.Reference(trim.cell, (0, self.trim_y)))
-            for kind in "np":
-                low, high = trim.rail_y[kind]
-                self.rails.append((kind, self.trim_y + low, self.trim_y + high, trim.length + 0.5))
-        else:
+        lower_height = snap(LOWER_HEIGHT)
+        self.pin_y = snap(lower_height / 2)
+        if fixed:
             high = snap(lower_height - EDGE)
             self.tie_rail = (snap(high - RAIL_WIDTH), high)
             box(cell, "met1", -PORT_REACH, self.tie_rail[0], self.b_strip.rail_x[1], high)
@@ -752,15 +745,10 @@ class Stage:
         for k in range(9):
             met3_line(cell, LIMITER_X + limiters.bus_x[f"band_{k}"], 0.19, self.height - 0.19)
 
-        # TRIM LINES
-        bar_y = snap(self.b_y + self.b_strip.centre["trim"])
-        if not fixed:
-            for net in ("yt_0", "yt_1", "yt_2", "yt_3", "yt_4"):
-                x = trim.bus_x[net]
-                met3_line(cell, x, self.trim_y + trim.top - 0.2, bar_y)
-                square(cell, "via2", x, bar_y, 0.2)
-        else:
+        # TRIM TIES
+        if fixed:
             # units at 16 on: bit 4 to vss, the rest parked at vdd
+            bar_y = snap(self.b_y + self.b_strip.centre["trim"])
             self.tie(self.b_strip.bars["on"][0], bar_y, self.b_y + self.b_strip.rail_low + RAIL_WIDTH / 2)
             self.tie(self.b_strip.bars["off"][0], bar_y, sum(self.tie_rail) / 2)
 
@@ -883,23 +871,8 @@ def build():
     limiters = Block(library, "renquad_limiters", limiter_devices, [], band_buses, {"xben0_n": band_start},
                      outer=outer, track_end={net: snap(turns[net] - LIMITER_X) for net in sources})
 
-    # TRIM BUFFERS
-    # Each bit's buffer sits under its group of trim units and meets it on met3.
-    trim_devices = sorted([device for device in stage_devices if re.match(r"xtrim\d_b[np]", device["name"])],
-                          key=trim_order)
-    trim_xs = unit_xs(line_x(0), 31)
-    trim_anchors, trim_at = {}, {}
-    for first, _, net in TRIM_GROUPS:
-        bit = net[-1]
-        trim_anchors[f"xtrim{bit}_bn"] = snap(trim_xs[first] - finger_geometry(1, 0.15)["d"])
-        trim_at[net] = trim_xs[first]
-    # Trim ports alternate between the two ends, so each takes one track.
-    trim = Block(library, "renquad_trim_buffers", trim_devices, ["trim_0", "trim_2", "trim_4"],
-                 {net: "up" for _, _, net in TRIM_GROUPS}, trim_anchors,
-                 merged={device["name"] for device in trim_devices}, bus_at=trim_at, right_ports=["trim_1", "trim_3"],
-                 track_at={f"trim_{k}": k for k in range(5)}, fit=True)
-    stage = Stage(library, "renquad_stage", pair, limiters, trim)
-    fixed = Stage(library, "renquad_fixed_stage", pair, limiters, trim, fixed=True)
+    stage = Stage(library, "renquad_stage", pair, limiters)
+    fixed = Stage(library, "renquad_fixed_stage", pair, limiters, fixed=True)
     for block in (stage, fixed):
         library.add(block.cell)
 
@@ -929,10 +902,13 @@ def build():
     ports, body = analog("tap_load.spice", "renquad_tap_load")
     # The tap pin leaves on the right, next to the stage it hangs on, and the first buffer of each
     # pin sits at that end, so the tap net is short. Ports on one side sit two tracks apart, which
-    # keeps their pads clear with seven tracks in all.
+    # keeps their pads clear with seven tracks in all. The out buffer's trim bits and units are left
+    # out until the tap row is redrawn for them.
     slots = 7
-    ordered = sorted(devices(body), key=lambda device: device["name"].endswith("1"))
-    tap_load = Block(library, "renquad_tap_load", ordered, [port for port in ports if port != "tap"],
+    drawn = [device for device in devices(body) if not device["name"].startswith("xtrim")]
+    ordered = sorted(drawn, key=lambda device: device["name"].endswith("1"))
+    tap_load = Block(library, "renquad_tap_load", ordered,
+                     [port for port in ports if port != "tap" and not port.startswith("trim")],
                      slots=slots, slot=WIDE_SLOT, right_ports=["tap"], track_at=TAP_TRACKS, hug=True, spare=1)
     ports, line_body = analog("line.spice", "renquad_line")
     det_dummy = Block(library, "renquad_det_dummy", dummy_devices(line_body, 90, "det"), ["det"], slots=slots, spare=1,
@@ -1040,10 +1016,11 @@ def build():
         label(top, f"band_{k}", "met3", LIMITER_X + limiters.bus_x[f"band_{k}"], s0_y + 0.4)
     for line in range(63):
         label(top, f"fine_{line_unit(line)}", "met3", line_x(line), 0.4)
-    for index, (name, block, y) in enumerate(chain[1:5], start=1):
-        for k in range(5):
-            x, level = trim.port_at[f"trim_{k}"]
-            label(top, f"trim{index}_{k}", "met3", x, y + block.trim_y + level)
+    # The trim pins of clk0 to clk270 sit on pads in the lower bands of S1 to S4, unconnected until
+    # the tap rows carry the trim units.
+    for index, (name, block, y) in enumerate(chain[1:5]):
+        for k, line in enumerate(TRIM_PIN_LINES):
+            label(top, f"trim{index}_{k}", "met3", line_x(line), y + block.pin_y, size=0.5)
     for tap, row_y in rows:
         if tap != "360":
             label(top, f"clk{tap}", "met3", tap_x + row_pad, row_y + tap_load.track_y["out"])

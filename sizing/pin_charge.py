@@ -118,10 +118,11 @@ def source(name, node, lag_ps=0.0):
 
 
 def tap_load(name, tap, buffer, output):
-    """One tap load on tap, with output taken from its buffer and the other two outputs loaded as in the line."""
+    """One tap load on tap at trim 16, with output taken from its buffer and the other two outputs loaded as in
+    the line."""
     ports = {"out": "%s_out" % name, "det": "%s_det" % name, "aux": "%s_aux" % name}
     ports[buffer] = output
-    lines = ["x%s %s %s %s %s vdd 0 renquad_tap_load" % (name, tap, ports["out"], ports["det"], ports["aux"]),
+    lines = ["x%s %s 0 0 0 0 vdd %s %s %s vdd 0 renquad_tap_load" % (name, tap, ports["out"], ports["det"], ports["aux"]),
              "c%s_out %s 0 %gf" % (name, ports["out"], TAP_OUT_FF)]
     for other in ("det", "aux"):
         if other != buffer:

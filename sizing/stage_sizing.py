@@ -176,7 +176,7 @@ def stage_deck(header, stage, windows, period, hold=2, step_ps=20.0):
         driver = handle.read()
     fines = ["fine_%d" % k for k in range(63)]
     units = ["unit_%d" % k for k in range(63)]
-    ports = " ".join(["band_%d" % k for k in range(9)] + units + ["trim_%d" % k for k in range(5)])
+    ports = " ".join(["band_%d" % k for k in range(9)] + units)
     begin = 2 * period
     length = hold * period
     lines = ["* stage correction", ".include " + header, stage, driver, "vsup vsup 0 {vdd}",
@@ -204,8 +204,6 @@ def stage_deck(header, stage, windows, period, hold=2, step_ps=20.0):
         lines.append("vband%d band_%d 0 %s" % (k, k, pwl([int(k < band) for band, _ in windows])))
     for k in range(63):
         lines.append("vfine%d fine_%d 0 %s" % (k, k, pwl([int(k < code) for _, code in windows])))
-    for k in range(5):
-        lines.append("vtrim%d trim_%d 0 {vdd*%d}" % (k, k, int(k == 4)))
     for i in range(len(windows)):
         # Source rises come at half a period and falls at whole periods, numbered from 1. The last
         # fall of a window would meet the next code change, so the one before it is measured.

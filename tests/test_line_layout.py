@@ -289,9 +289,12 @@ def test_removal_writes_a_netlist_for_the_bench(tmp_path, capsys):
 
 def test_units_of_a_strip_are_one_drawn_cell_in_an_array(drawn):
     library = gdstk.read_gds(str(drawn))
-    strips = {cell.name: cell for cell in library.cells if cell.name.startswith("renquad_stage_units_")}
+    strips = {cell.name: cell for cell in library.cells if "_units_" in cell.name}
     arrays = [(reference.cell.name, reference.repetition.columns)
               for reference in strips["renquad_stage_units_b"].references]
-    assert sorted(arrays) == [("unit_l290_bars", 31), ("unit_l340_bus", 31)]
+    assert arrays == [("unit_l340_bus", 31)]
+    fixed = [(reference.cell.name, reference.repetition.columns)
+             for reference in strips["renquad_fixed_stage_units_b"].references]
+    assert sorted(fixed) == [("unit_l290_bars", 31), ("unit_l340_bars", 31)]
     assert [(reference.cell.name, reference.repetition.columns)
             for reference in strips["renquad_stage_units_a"].references] == [("unit_l245_bus", 32)]

@@ -73,7 +73,8 @@ def test_deck_keeps_the_loop_settings(tmp_path):
 def test_driven_trims_have_no_fixed_source():
     lines = line_sweep.line_with_loads(driven_trims=(2,))
     assert not [line for line in lines if line.startswith("vtrim2_")]
-    assert "vtrim1_4 trim1_4 0 {vdd*1}" in lines and "vtrim3_3 trim3_3 0 {vdd*0}" in lines
+    assert "vtrim0_4 trim0_4 0 {vdd*1}" in lines and "vtrim3_3 trim3_3 0 {vdd*0}" in lines
+    assert not [line for line in lines if line.startswith("vtrim4_")]
 
 
 # EDGE PAIRING

@@ -104,11 +104,11 @@ def test_deck_drives_one_stage_through_every_trim(tmp_path):
     text, changes, pulses = trim_sweep.deck("header.spice", "cells.spice", "line.spice", 2, timing, tmp_path / "x.txt")
     assert pulses == trim_sweep.HOLD * len(trim_sweep.TRIMS) + trim_sweep.FIRST_EXTRA
     lines = text.splitlines()
-    stage1 = {bit: next(line for line in lines if line.startswith("vtrim1_%d " % bit)) for bit in range(5)}
+    stage1 = {bit: next(line for line in lines if line.startswith("vtrim0_%d " % bit)) for bit in range(5)}
     for trim, change in zip(trim_sweep.TRIMS, changes):
         middle = change + 0.5 * timing["period"]
         assert [level_at(stage1[bit], middle) for bit in range(5)] == trim_sweep.binary(trim)
-    for stage in (2, 3, 4):
+    for stage in (1, 2, 3):
         assert "vtrim%d_4 trim%d_4 0 {vdd*1}" % (stage, stage) in lines
         assert "vtrim%d_3 trim%d_3 0 {vdd*0}" % (stage, stage) in lines
     assert "vfine31 fine_31 0 {vdd*1}" in lines and "vfine32 fine_32 0 {vdd*0}" in lines

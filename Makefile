@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/renquad.toml
 SIM := build/signoff/renquad.sim
 
-.PHONY: deps test ci signoff layout layout-plot line-drawn-ends loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart quad plots clean
+.PHONY: deps test ci signoff layout layout-plot line-drawn-ends loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart quad tap-mismatch plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -125,6 +125,20 @@ quad: deps
 	    > build/quad/sequence$$direction.log 2>&1 & \
 	done; wait
 	grep -H "=" build/quad/sequence*.log
+
+# TAP LOAD MISMATCH
+# Two tap loads on one driven tap, 40 fixed seeds at tt and then at ss, two seeds at a time. Each
+# seed's deck holds a pair of the tap load of commit 5c35914 and a pair of the current one.
+TAP_BEFORE := 5c35914
+tap-mismatch: deps
+	mkdir -p build/tap_mismatch
+	git show $(TAP_BEFORE):analog/tap_load.spice > build/tap_mismatch/tap_load_$(TAP_BEFORE).spice
+	for corner in tt ss; do \
+	  $(PYTHON) benches/tap_mismatch.py --corner $$corner --seeds 40 \
+	    --before build/tap_mismatch/tap_load_$(TAP_BEFORE).spice --out build/tap_mismatch/$$corner \
+	    > build/tap_mismatch/$$corner.log 2>&1 || { tail -n 5 build/tap_mismatch/$$corner.log; exit 1; }; \
+	  grep -v "^seed" build/tap_mismatch/$$corner.log; \
+	done
 
 behavioural-loop: deps
 	$(PYTHON) benches/behavioural_loop.py --band 1 --fine 28 --out build/behavioural/all

@@ -1,79 +1,96 @@
 #!/usr/bin/env python3
 import os
+import resource
 import sys
 from pathlib import Path
 
 import numpy
 
-import line_sweep
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tap_fixture  # noqa: E402
+from tap_fixture import FixtureError  # noqa: E402,F401
 
-TRIM_BITS = 5
-MID_SCALE = 16
+TRIM_BITS = tap_fixture.TRIM_BITS
+MID_SCALE = tap_fixture.MIDDLE_CODE
 # Both sides of the carries into the 8 and 16 unit bits, and both ends
 TRIMS = (0, 7, 8, 15, 16, 17, 31)
-STAGE = 0  # clk0's out buffer
-FINE_CODE = 32
-LOCK_DELAY_NS = 1.25
-# Two periods a trim, so that the measured edge follows an edge at the same trim. A trim unit moves
-# the line by about a picosecond, which the line sweep's 12.5 ps step resolves only to 0.15 ps.
-HOLD = 2
-FIRST_EXTRA = 2  # line fill after the quiet line
-STEP_PS = 6.25
+HOLD = 2  # periods a trim, so the measured edge follows an edge at the same trim
+FIRST_EXTRA = 2  # periods from the quiet start
+STEP_PS = 0.5
+# A trim is applied this long before the source edge that opens its window, after the last falling
+# edge of the window before has left the out buffer.
+LEAD_NS = 0.35
 
 
 class TrimError(RuntimeError):
     pass
 
 
-def locking_band(corner_name):
-    """The band whose expected delay is nearest 1.25 ns, as the loop bench picks it."""
-    return min(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, corner_name)["expected"] - LOCK_DELAY_NS))
-
-
 def binary(value):
-    return [(value >> bit) & 1 for bit in range(TRIM_BITS)]
+    return tap_fixture.binary(value)
 
 
-def deck(header_path, netlist_path, line_path, band, timing, data_path, trims=TRIMS, stage=STAGE, code=FINE_CODE):
-    """Text of the trim transient, the time at which each trim is applied and the pulse count."""
-    holds = [timing["hold"] + (FIRST_EXTRA if i == 0 else 0) for i in range(len(trims))]
-    changes, pulses, stop = line_sweep.schedule(timing, holds)
-    code_lines = ["vfine%d fine_%d 0 {vdd*%d}" % (k, k, level)
-                  for k, level in enumerate(line_sweep.thermometer(code, 63))]
-    code_lines += ["vtrim%d_%d trim%d_%d 0 %s" % (stage, bit, stage, bit,
-                                                  line_sweep.pwl([binary(trim)[bit] for trim in trims], changes))
-                   for bit in range(TRIM_BITS)]
-    title = "trim sweep, stage %d, band %d, fine code %d" % (stage, band, code)
-    text = line_sweep.transient(title, (header_path, netlist_path, line_path), band, timing, pulses, stop, code_lines,
-                                data_path, STEP_PS, False, driven_trims=(stage,))
-    return text, changes, pulses
+def schedule(trims=TRIMS):
+    """Change time (ns) of each trim, the source edge measured in its window, and the pulse count."""
+    holds = [HOLD + (FIRST_EXTRA if i == 0 else 0) for i in range(len(trims))]
+    firsts = [sum(holds[:i]) for i in range(len(holds))]
+    changes = [0.0] + [tap_fixture.START_NS + first * tap_fixture.PERIOD_NS - LEAD_NS for first in firsts[1:]]
+    measured = [first + hold - 1 for first, hold in zip(firsts, holds)]
+    return changes, measured, sum(holds)
 
 
-def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, trims=TRIMS, stage=STAGE):
-    """Line delay at each trim of one stage, the other stages at mid-scale; a run whose windows held no
-    whole edge is repeated once with one more period a trim."""
-    line_path = line_path or os.path.join(line_sweep.REPOSITORY, "analog", "line.spice")
-    for path in (header_path, netlist_path, line_path):
+def deck(header_path, netlist_path, data_path, trims=TRIMS):
+    """One tap load on a stage-like driver, its trim stepped through trims."""
+    ports = tap_fixture.subckt_ports(Path(netlist_path).read_text(), "renquad_tap_load")
+    if "trim_0" not in ports:
+        raise TrimError("renquad_tap_load in %s has no trim ports" % netlist_path)
+    changes, _, pulses = schedule(trims)
+    stop = tap_fixture.START_NS + pulses * tap_fixture.PERIOD_NS
+    lines = ["* trim sweep of one out buffer", ".include %s" % header_path, ".include %s" % netlist_path, "",
+             "vsupply supply 0 {vdd}"]
+    lines += [tap_fixture.trim_source("trim_%d" % bit, bit, trims, changes) for bit in range(TRIM_BITS)]
+    lines += tap_fixture.driver()
+    lines += tap_fixture.loaded_tap_load("dut", ports, ["trim_%d" % bit for bit in range(TRIM_BITS)])
+    vectors = "v(supply) v(tap) v(out_dut)"
+    lines += [".option klu method=trap bypass=0",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save %s" % vectors,
+              "tran %gp %.4fn 0 %gp" % (STEP_PS, stop, STEP_PS),
+              "wrdata %s %s" % (data_path, vectors),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def delays(wave, trims=TRIMS):
+    """tap to out rising delay (ns) at each trim, on the last edge of its window."""
+    _, measured, pulses = schedule(trims)
+    vdd = float(numpy.median(wave["v(supply)"]))
+    tap = tap_fixture.crossings(wave["time"], wave["v(tap)"], vdd / 2)
+    out = tap_fixture.crossings(wave["time"], wave["v(out_dut)"], vdd / 2)
+    if len(tap) != pulses or len(out) != pulses:
+        raise TrimError("%d source pulses, %d tap and %d out rising edges" % (pulses, len(tap), len(out)))
+    result = (out - tap)[measured] * 1e9
+    if numpy.any(result <= 0) or numpy.any(result >= 0.5 * tap_fixture.PERIOD_NS):
+        raise TrimError("an out edge lies outside half a period after its tap edge")
+    return [float(value) for value in result]
+
+
+def sweep(header_path, netlist_path, workdir, trims=TRIMS):
+    for path in (header_path, netlist_path):
         if not os.path.isfile(path):
             raise TrimError("missing input %s" % path)
-    os.makedirs(workdir, exist_ok=True)
-    header_path, netlist_path, line_path, workdir = map(os.path.abspath, (header_path, netlist_path, line_path, workdir))
-    band = locking_band(corner_name)
-    for extra_hold in (0, 1):
-        timing = line_sweep.plan(band, corner_name, extra_hold, hold=HOLD)
-        stem = os.path.join(workdir, "trim_%s_stage%d_band%d_hold%d" % (corner_name, stage, band, timing["hold"]))
-        text, changes, pulses = deck(header_path, netlist_path, line_path, band, timing, stem + ".txt", trims, stage)
-        line_sweep.simulate(stem, text, header_path, workdir)
-        points = line_sweep.measure(stem + ".txt", changes, pulses, codes=trims)
-        if points is not None:
-            return {"band": band, "stage": stage, "code": FINE_CODE, "period_ns": timing["period"],
-                    "trim": [trim for trim, _ in points], "delay_ns": [delay for _, delay in points]}
-    raise TrimError("%s: a trim window holds no whole edge" % stem)
+    header_path, netlist_path = os.path.abspath(header_path), os.path.abspath(netlist_path)
+    data = tap_fixture.simulate(workdir, "trim", deck(header_path, netlist_path, "trim.txt", trims))
+    wave = tap_fixture.read_wave(data, ["v(supply)", "v(tap)", "v(out_dut)"])
+    return {"trim": list(trims), "delay_ns": delays(wave, trims)}
 
 
 def trim_figures(trim, delay_ns):
-    """Smallest and largest step of one trim code in ps, over every pair of adjacent trims, and the range
-    from the lowest to the highest trim.
+    """Smallest and largest step of one trim code in ps, over every pair of adjacent trims, the range
+    from the lowest to the highest trim, and the reach below and above the middle code.
 
     Every trim of TRIMS must be there once.
     """
@@ -101,10 +118,20 @@ def trim_figures(trim, delay_ns):
     trim, delay = trim[order], delay[order]
     adjacent = numpy.flatnonzero(numpy.diff(trim) == 1)
     steps = (delay[adjacent + 1] - delay[adjacent]) * 1e3
+    at = dict(zip(trim.tolist(), delay.tolist()))
+    low, high = int(trim[0]), int(trim[-1])
     return {"trim_step_min_ps": float(steps.min()),
             "trim_step_max_ps": float(steps.max()),
-            "trim_range_ps": float(delay[-1] - delay[0]) * 1e3,
+            "trim_step_mean_ps": (at[high] - at[low]) * 1e3 / (high - low),
+            "trim_range_ps": (at[high] - at[low]) * 1e3,
+            "trim_below_mid_ps": (at[MID_SCALE] - at[low]) * 1e3,
+            "trim_above_mid_ps": (at[high] - at[MID_SCALE]) * 1e3,
             "steps": [(int(trim[i]), float(step)) for i, step in zip(adjacent, steps)]}
+
+
+def cpu_minutes():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 # BENCH
@@ -113,23 +140,23 @@ def main():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit("trim_sweep: %s not set; run it through signoff" % ", ".join(missing))
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "trim"
     try:
-        result = sweep(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder / "trim",
-                       os.environ["SIGNOFF_CORNER"])
+        result = sweep(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
         figures = trim_figures(result["trim"], result["delay_ns"])
     except (ValueError, RuntimeError) as error:
-        print("trim_sweep: failed after %.1f CPU minutes: %s" % (line_sweep.cpu_minutes(), error), file=sys.stderr)
+        print("trim_sweep: failed after %.1f CPU minutes: %s" % (cpu_minutes(), error), file=sys.stderr)
         return 1
-    print("trim sweep: stage %d, band %d, fine code %d, %.4g ns clock" % (
-        result["stage"], result["band"], result["code"], result["period_ns"]), flush=True)
+    print("trim sweep: one tap load on a stage-like driver, %g ns clock, %s" % (
+        tap_fixture.PERIOD_NS, os.environ["SIGNOFF_CORNER"]), flush=True)
     for trim, delay in zip(result["trim"], result["delay_ns"]):
-        print("trim %2d: %.4f ns" % (trim, delay), flush=True)
+        print("trim %2d: tap to out %.2f ps" % (trim, delay * 1e3), flush=True)
     for trim, step in figures["steps"]:
         print("trim %d to %d: %.3f ps" % (trim, trim + 1, step), flush=True)
-    for name in ("trim_step_min_ps", "trim_step_max_ps", "trim_range_ps"):
+    for name in ("trim_step_min_ps", "trim_step_max_ps", "trim_step_mean_ps", "trim_range_ps", "trim_below_mid_ps",
+                 "trim_above_mid_ps"):
         print("%s = %.6g  $ ps" % (name, figures[name]), flush=True)
-    print("cpu_minutes = %.6g  $ min" % line_sweep.cpu_minutes(), flush=True)
+    print("cpu_minutes = %.6g  $ min" % cpu_minutes(), flush=True)
     return 0
 
 

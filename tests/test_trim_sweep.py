@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import line_sweep  # noqa: E402
+import tap_fixture  # noqa: E402
 import trim_sweep  # noqa: E402
 
 # One stage's trim curve: 1 ps a unit, with the carry into the 16-unit bit 1.5 ps short
@@ -76,13 +76,7 @@ def test_garbled_input_fails(trims, delays, message):
         trim_sweep.trim_figures(trims, delays)
 
 
-# BAND AND DECK
-@pytest.mark.parametrize("corner, band", [("tt", 2), ("ss", 0), ("ff", 4)])
-def test_locking_band_is_the_loop_bench_choice(corner, band):
-    nearest = sorted(line_sweep.BANDS, key=lambda b: abs(line_sweep.plan(b, corner)["expected"] - 1.25))[0]
-    assert trim_sweep.locking_band(corner) == nearest == band
-
-
+# DECK AND EDGES
 def test_binary_weights():
     assert trim_sweep.binary(16) == [0, 0, 0, 0, 1]
     assert trim_sweep.binary(15) == [1, 1, 1, 1, 0]
@@ -99,25 +93,88 @@ def level_at(source_line, time_ns):
     return level
 
 
-def test_deck_drives_one_stage_through_every_trim(tmp_path):
-    timing = line_sweep.plan(2, "tt", hold=trim_sweep.HOLD)
-    text, changes, pulses = trim_sweep.deck("header.spice", "cells.spice", "line.spice", 2, timing, tmp_path / "x.txt")
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text((ROOT / "analog" / "tap_load.spice").read_text())
+    return path
+
+
+def test_deck_drives_the_tap_load_through_every_trim(netlist, tmp_path):
+    text = trim_sweep.deck("header.spice", netlist, "trim.txt")
+    changes, measured, pulses = trim_sweep.schedule()
     assert pulses == trim_sweep.HOLD * len(trim_sweep.TRIMS) + trim_sweep.FIRST_EXTRA
     lines = text.splitlines()
-    stage1 = {bit: next(line for line in lines if line.startswith("vtrim0_%d " % bit)) for bit in range(5)}
-    for trim, change in zip(trim_sweep.TRIMS, changes):
-        middle = change + 0.5 * timing["period"]
-        assert [level_at(stage1[bit], middle) for bit in range(5)] == trim_sweep.binary(trim)
-    for stage in (1, 2, 3):
-        assert "vtrim%d_4 trim%d_4 0 {vdd*1}" % (stage, stage) in lines
-        assert "vtrim%d_3 trim%d_3 0 {vdd*0}" % (stage, stage) in lines
-    assert "vfine31 fine_31 0 {vdd*1}" in lines and "vfine32 fine_32 0 {vdd*0}" in lines
-    assert "tran %.4fp" % trim_sweep.STEP_PS in text and "bypass=0" in text
+    sources = {bit: next(line for line in lines if line.startswith("vtrim_%d " % bit)) for bit in range(5)}
+    period = tap_fixture.PERIOD_NS
+    for trim, edge in zip(trim_sweep.TRIMS, measured):
+        # the source edge that the window measures, and the one before it, see this trim
+        for rise in (edge - 1, edge):
+            at = tap_fixture.START_NS + rise * period
+            assert [level_at(sources[bit], at) for bit in range(5)] == trim_sweep.binary(trim)
+    assert len([line for line in lines if " renquad_tap_load" in line]) == 1
+    assert "bypass=0" in text and "tran 0.5p" in text
+
+
+def test_deck_refuses_a_tap_load_without_trim(tmp_path):
+    old = tmp_path / "old.spice"
+    old.write_text(".subckt renquad_tap_load tap out det aux vdd vss\n.ends renquad_tap_load\n")
+    with pytest.raises(trim_sweep.TrimError, match="no trim ports"):
+        trim_sweep.deck("header.spice", old, "trim.txt")
+
+
+def square_wave(edges_ns, stop_ns, vdd=1.8, edge_ps=20.0, step_ps=1.0):
+    """Rising edges at the given times (50% point), each high for half a period."""
+    time = numpy.arange(0.0, stop_ns, step_ps * 1e-3)
+    level = numpy.zeros_like(time)
+    ramp = edge_ps * 1e-3
+    for edge in edges_ns:
+        level = numpy.maximum(level, numpy.clip((time - edge) / ramp + 0.5, 0, 1)
+                              * (time < edge + 0.5 * tap_fixture.PERIOD_NS))
+    return time * 1e-9, level * vdd
+
+
+def sweep_wave(delays_ps):
+    _, measured, pulses = trim_sweep.schedule()
+    taps = [tap_fixture.START_NS + 0.1 + n * tap_fixture.PERIOD_NS for n in range(pulses)]
+    outs = list(numpy.array(taps) + 0.05)
+    for edge, delay in zip(measured, delays_ps):
+        outs[edge] = taps[edge] + delay * 1e-3
+    stop = taps[-1] + tap_fixture.PERIOD_NS
+    time, tap = square_wave(taps, stop)
+    _, out = square_wave(outs, stop)
+    return {"time": time, "v(supply)": numpy.full_like(time, 1.8), "v(tap)": tap, "v(out_dut)": out}
+
+
+def test_delays_read_each_window_last_edge():
+    known = [40.0, 50.5, 52.0, 62.5, 64.0, 65.5, 87.0]
+    found = trim_sweep.delays(sweep_wave(known))
+    assert [value * 1e3 for value in found] == pytest.approx(known, abs=0.05)
+
+
+def test_a_missing_out_edge_fails():
+    wave = sweep_wave([40.0] * 7)
+    wave["v(out_dut)"][wave["time"] > 10e-9] = 0.0
+    with pytest.raises(trim_sweep.TrimError, match="rising edges"):
+        trim_sweep.delays(wave)
+
+
+def test_an_out_edge_ahead_of_its_tap_fails():
+    with pytest.raises(trim_sweep.TrimError, match="outside"):
+        trim_sweep.delays(sweep_wave([40.0, 50.0, -30.0, 60.0, 62.0, 64.0, 80.0]))
+
+
+def test_reach_around_the_middle_code():
+    trims, delays = curve(carry_ps=UNIT_PS)
+    figures = trim_sweep.trim_figures(trims, delays)
+    assert figures["trim_below_mid_ps"] == pytest.approx(16 * UNIT_PS, abs=1e-6)
+    assert figures["trim_above_mid_ps"] == pytest.approx(15 * UNIT_PS, abs=1e-6)
+    assert figures["trim_step_mean_ps"] == pytest.approx(UNIT_PS, abs=1e-6)
 
 
 def test_missing_input_fails(tmp_path):
     with pytest.raises(trim_sweep.TrimError, match="missing input"):
-        trim_sweep.sweep(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", "tt")
+        trim_sweep.sweep(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
 
 
 def test_bench_outside_signoff_fails(monkeypatch):

@@ -8,12 +8,12 @@ Every cell but the unit strips is a row of n fingers under a met2 channel under 
 
 A stage is, from the bottom, on the left:
 
-- the trim buffers (a vdd tie rail in a fixed stage). Each bit's buffer is drawn by its total width and sits under its own group of trim units, which it meets on met3. The trim ports alternate between the two ends of the row.
-- half cell B's strip row: the 31 trim units and the 31 fine units of node B.
+- a lower band 1.61 um high. In a fixed stage it holds the vdd tie rail, and in a line stage the pads of the trim pins (see below).
+- half cell B's strip row: the 31 fine units of node B. In a fixed stage the row also holds the 31 trim units at code 16 that fixed_stage.spice still carries.
 - the pair row, which holds both input pairs and both output inverters in four columns of finger pairs that share a drain, each column an n and a p device of one gate and drain. The columns are mirrored, so each gate stub sits on its column's left, beside the drain of the column before, and node A, node B and out_b are tracks of 1.2 um on one level. The channel holds that level between the in track and the out track, and the gate slot is the minimum 0.47 um.
 - half cell A's strip of 32 fine units.
 
-The limiter row, with the band buffers, stands to the right of the strips and the pair row. Its vss rail lies on half cell B's strip rail, and half cell A's strip sits 0.5 um above its vdd rail, so every rail reaches the right supply strap in a straight line. The pair row's rails run right past the strips and step onto the limiter row's rails at its left end. The limiter sources run on tracks beyond the fingers of both rows and meet on met4 turns right of the code lines. The nine band lines run straight on met3 across all six stages. A stage is 36.6 um high.
+The limiter row, with the band buffers, stands to the right of the strips and the pair row. Its vss rail lies on half cell B's strip rail, and half cell A's strip sits 0.5 um above its vdd rail, so every rail reaches the right supply strap in a straight line. The pair row's rails run right past the strips and step onto the limiter row's rails at its left end. The limiter sources run on tracks beyond the fingers of both rows and meet on met4 turns right of the code lines. The nine band lines run straight on met3 across all six stages. A stage is 24.96 um high. It was 36.6 um while the line stages carried their trim buffers and units.
 
 A strip is one drawn unit placed as an array at a pitch of 0.72 um under one horizontal poly gate. Each unit's source and drain meet on met1 across the gate, and the gate runs up on poly tabs at both ends and after every eighth unit to one met1 strap, 1.0 um from the gate. The strap is 0.14 um wide between the 0.29 um pads of the tabs. Node A and node B leave the pair row on met3 from their own tracks and land on their strip's strap.
 
@@ -21,11 +21,15 @@ The code lines are 63 straight met4 lines at the unit pitch, from the code drive
 
 S0 and the tail are one drawn fixed stage with the same rows. Its unit groups are met2 bars, tied in the top cell to the rails (S0's lower groups to vss, all others to vdd). Half cell A's lower group ties at its last unit, clear of node A's riser. The four line stages are one drawn cell in one orientation. The tap load is drawn once and placed five times, each in a tap row left of its stage at the height of that stage's out track, with its tap pin on its right end next to the stage and its first buffers beside that pin. Each stage's out pad meets the next stage's in pad and its own tap load through one met4 path of the same shape. The pair row's in and out pads sit 1.0 um left of its first column, and the connector 1.1 um beyond them. Port labels (all 103 of renquad_line) sit on met1, met2 or met3 in the top cell.
 
-The block is 58,779 um² by signoff.
+The block's bounding box is 237.4 by 179.9 um (42,700 um²), against 58,779 um² with the stages' trim strips.
+
+## Trim pins
+
+The quadrature trim now sits in each tap load's out buffer, and the line stages carry no trim units. The tap load is still drawn without its trim bit buffers and units (the xtrim devices of tap_load.spice), because the tap rows are redrawn for them with the next release. Until then the 20 trim pins (trim0_0 to trim3_4) are labelled 0.5 um met3 pads in the lower bands of S1 to S4, one band for each out buffer, under code lines 4, 10, 16, 22 and 28, and they connect to nothing. LVS of the drawn line therefore cannot match the schematic in this state, and the drawn tap loads lack the out buffer's trim load.
 
 ## DRC and LVS
 
-`signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck. LVS of the real schematic still fails before netgen runs, because the schematic holds 106 wire-estimate capacitors, which signoff refuses as ideal elements. The same match on copies of the five analog files without those capacitors (in build/, not committed) matches: 1167 devices after parallel merging, 374 nets, 103 ports.
+`signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck. It was run again on the drawing without the line stages' trim strips (run drc_tap1) and passed, with the lock check not applicable in that worktree. LVS of the real schematic still fails before netgen runs, because the schematic holds 106 wire-estimate capacitors, which signoff refuses as ideal elements. The same match on copies of the five analog files without those capacitors (in build/, not committed) matches: 1167 devices after parallel merging, 374 nets, 103 ports.
 
 The DRC rules met while drawing the first floorplan, whose fixes the script keeps:
 
@@ -42,6 +46,8 @@ The DRC rules met while drawing the first floorplan, whose fixes the script keep
 The first LVS runs also found two opens: the base limiters' gates on the other row's rail had a track that reached no rail, and the tap360 row's rails ended short of its strap. Both stay fixed. The failures of the redraw are in the floorplan note.
 
 ## Extracted delay
+
+The figures of this section and the next are from the drawing of fp20, with the trim strips still in the line stages. They were not run again after the strips left.
 
 The bench `line` (benches/line_drawn.py) runs line_sweep.py's deck on the extracted renquad_line at band 0 code 0. `benches/line_drawn.py --band 9 --code 63` runs the slow end on the same extracted netlist outside sign-off (`make line-drawn-ends` runs both ends at the three corners). Magic's extraction is capacitance only and gives the same netlist at every corner.
 

@@ -1,8 +1,8 @@
 .subckt renquad_tap_load tap trim_0 trim_1 trim_2 trim_3 trim_4 out det aux vdd vss
 
 * OUT BUFFER
-xn_out1 out_b tap vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 3x minimum, cuts the clock pin mismatch to about a third
-xp_out1 out_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; 2x the nfet for a centred trip
+xn_out1 out_b tap vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; 5x minimum, for the mismatch of a slow out_b under the trim load
+xp_out1 out_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; 2x the nfet for a centred trip
 xn_out2 out out_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 30 fF of sampler and sensor
 xp_out2 out out_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2x the nfet
 
@@ -10,27 +10,27 @@ xp_out2 out out_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * Each bit's buffer scales with its weight, so every bit's units settle alike and the carries stay
 * monotonic. The nfet holds the set units' channels at ground against the out_b edge, the pfet only
 * parks units that are off.
-xtrim0_bn yt_0 trim_0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; 0.64 um a unit
+xtrim0_bn yt_0 trim_0 vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 ad=0.3103 as=0.3103 pd=2.72 ps=2.72 ; 1.07 um a unit
 xtrim0_bp yt_0 trim_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum a unit
-xtrim1_bn yt_1 trim_1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 m=2 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; 0.64 um a unit
+xtrim1_bn yt_1 trim_1 vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 m=2 ad=0.3103 as=0.3103 pd=2.72 ps=2.72 ; 1.07 um a unit
 xtrim1_bp yt_1 trim_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum a unit
-xtrim2_bn yt_2 trim_2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 m=4 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; 0.64 um a unit
+xtrim2_bn yt_2 trim_2 vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 m=4 ad=0.3103 as=0.3103 pd=2.72 ps=2.72 ; 1.07 um a unit
 xtrim2_bp yt_2 trim_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum a unit
-xtrim3_bn yt_3 trim_3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 m=8 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; 0.64 um a unit
+xtrim3_bn yt_3 trim_3 vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 m=8 ad=0.3103 as=0.3103 pd=2.72 ps=2.72 ; 1.07 um a unit
 xtrim3_bp yt_3 trim_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum a unit
-xtrim4_bn yt_4 trim_4 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 m=16 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; 0.64 um a unit
+xtrim4_bn yt_4 trim_4 vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 m=16 ad=0.3103 as=0.3103 pd=2.72 ps=2.72 ; 1.07 um a unit
 xtrim4_bp yt_4 trim_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum a unit
 
 * TRIM UNITS
 * A unit's channel sits on its bit's buffer output, grounded when the bit is 1 and at the supply
 * when it is 0, so a set bit loads out_b over its falling swing and delays the rising out edge.
-* The unit is about 3x a minimum gate, as the first stage is, so that ff still reaches 22 ps
+* The unit scales with the first stage, about 5x a minimum gate, so that ff still reaches 22 ps
 * above code 16.
-xtrim0_u yt_0 out_b yt_0 vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.15 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 ; 1 unit
-xtrim1_u yt_1 out_b yt_1 vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.15 m=2 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 ; 2 units
-xtrim2_u yt_2 out_b yt_2 vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.15 m=4 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 ; 4 units
-xtrim3_u yt_3 out_b yt_3 vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.15 m=8 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 ; 8 units
-xtrim4_u yt_4 out_b yt_4 vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.15 m=16 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 ; 16 units
+xtrim0_u yt_0 out_b yt_0 vss sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 ad=0.6264 as=0.6264 pd=4.9 ps=4.9 ; 1 unit
+xtrim1_u yt_1 out_b yt_1 vss sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 m=2 ad=0.6264 as=0.6264 pd=4.9 ps=4.9 ; 2 units
+xtrim2_u yt_2 out_b yt_2 vss sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 m=4 ad=0.6264 as=0.6264 pd=4.9 ps=4.9 ; 4 units
+xtrim3_u yt_3 out_b yt_3 vss sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 m=8 ad=0.6264 as=0.6264 pd=4.9 ps=4.9 ; 8 units
+xtrim4_u yt_4 out_b yt_4 vss sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 m=16 ad=0.6264 as=0.6264 pd=4.9 ps=4.9 ; 16 units
 
 * DETECTOR BUFFER
 xn_det1 det_b tap vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; 3x release 0.3's, for at most 2 ps rms between two det outputs

@@ -29,7 +29,7 @@ The quadrature trim now sits in each tap load's out buffer, and the line stages 
 
 ## DRC and LVS
 
-`signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck. It was run again on the drawing without the line stages' trim strips (run drc_tap1) and passed, with the lock check not applicable in that worktree. LVS of the real schematic still fails before netgen runs, because the schematic holds 106 wire-estimate capacitors, which signoff refuses as ideal elements. The same match on copies of the five analog files without those capacitors (in build/, not committed) matches: 1167 devices after parallel merging, 374 nets, 103 ports.
+`signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck. It was run again on the drawing without the line stages' trim strips and with the wider first stages of the tap load (run drc_tap2), and passed in both. The lock check was not applicable there. LVS of the real schematic still fails before netgen runs, because the schematic holds 106 wire-estimate capacitors, which signoff refuses as ideal elements. The same match on copies of the five analog files without those capacitors (in build/, not committed) matches: 1167 devices after parallel merging, 374 nets, 103 ports.
 
 The DRC rules met while drawing the first floorplan, whose fixes the script keeps:
 

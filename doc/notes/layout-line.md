@@ -21,7 +21,7 @@ The code lines are 63 straight met4 lines at the unit pitch, from the code drive
 
 S0 and the tail are one drawn fixed stage with the same rows. Its unit groups are met2 bars, tied in the top cell to the rails (S0's lower groups to vss, all others to vdd). Half cell A's lower group ties at its last unit, clear of node A's riser. The four line stages are one drawn cell in one orientation. The tap load is drawn once and placed five times, each in a tap row left of its stage at the height of that stage's out track, with its tap pin on its right end next to the stage and its first buffers beside that pin. Each stage's out pad meets the next stage's in pad and its own tap load through one met4 path of the same shape. The pair row's in and out pads sit 1.0 um left of its first column, and the connector 1.1 um beyond them. Port labels (all 103 of renquad_line) sit on met1, met2 or met3 in the top cell.
 
-The block's bounding box is 237.4 by 179.9 um (42,700 um²), against 58,779 um² with the stages' trim strips.
+The block's bounding box is 239.2 by 179.9 um (43,029 um²), against 58,779 um² with the stages' trim strips.
 
 ## Trim pins
 
@@ -29,7 +29,7 @@ The quadrature trim now sits in each tap load's out buffer, and the line stages 
 
 ## DRC and LVS
 
-`signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck. It was run again on the drawing without the line stages' trim strips and with the wider first stages of the tap load (run drc_tap2), and passed in both. The lock check was not applicable there. LVS of the real schematic still fails before netgen runs, because the schematic holds 106 wire-estimate capacitors, which signoff refuses as ideal elements. The same match on copies of the five analog files without those capacitors (in build/, not committed) matches: 1167 devices after parallel merging, 374 nets, 103 ports.
+`signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck. It was run again on the drawing without the line stages' trim strips and with the wider first stages of the tap load (runs drc_tap2 with the first cut and drc_tap3 with the final sizes), and passed in each. The lock check was not applicable there. LVS of the real schematic still fails before netgen runs, because the schematic holds 106 wire-estimate capacitors, which signoff refuses as ideal elements. Before the trim moved, the same match on copies of the five analog files without those capacitors (in build/, not committed) matched: 1167 devices after parallel merging, 374 nets, 103 ports. It was not run on this drawing, which cannot match until the tap rows carry the trim.
 
 The DRC rules met while drawing the first floorplan, whose fixes the script keeps:
 

@@ -169,7 +169,3 @@ def crossings(time, voltage, level):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = voltage[index], voltage[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def header_vdd(header):
-    return measure.header_vdd(header)

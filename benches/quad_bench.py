@@ -26,6 +26,7 @@ STEP_PS = 6.25                  # 200 steps a period wherever a spacing is measu
 LOCK_STEP_PS = 12.5             # within 0.25 ps of 6.25 ps steps on a code step (line_sweep)
 LOCK_CODES = (0, 16, 32, 40, 48, 56, 63)
 LOCK_HOLD = 1
+PAIR_MOVES = 2                  # extra codes read when the dither pair misses the period
 CODE_EDGE_NS = 0.1
 CLK_DELAY_NS = 0.3              # clk_div rises this long after a tap0 edge
 LOGIC_DELAY_NS = 1.0            # qen, qsel and qswap follow clk_div within the 2 ns the flow allows
@@ -96,21 +97,107 @@ def line_delay_ps(time, tap0, tap360, vdd, start_ns, stop_ns):
     return float(error[0]) + PERIOD_NS * 1e3
 
 
-def trim_step_ps(before, after, trims_before, trims_after):
-    """Mean spacing change of one trim code over stages S1 to S3, from the spacings at two trim settings."""
+def edge_phases_ps(wave, vdd, period_ns, start_ns, stop_ns):
+    """Mean delay in ps of each rising edge of clk0 to clk270 after the tap0 edge before it."""
+    period = period_ns * 1e-9
+    time = wave["time"]
+    launches = measure.crossings(time, wave["tap0"], vdd / 2, "rise")
+    launches = launches[(launches >= start_ns * 1e-9 - period) & (launches < stop_ns * 1e-9)]
+    if launches.size < 2:
+        raise QuadError(f"tap0 has fewer than two rising edges before {stop_ns:.3f} ns")
+    phases = []
+    for phase in PHASES:
+        edges = measure.crossings(time, wave[phase], vdd / 2, "rise")
+        edges = edges[(edges >= start_ns * 1e-9) & (edges < stop_ns * 1e-9)]
+        if edges.size < 2:
+            raise QuadError(f"{phase} has fewer than two rising edges between {start_ns:.3f} and {stop_ns:.3f} ns")
+        delays = [edge - launches[launches < edge][-1] for edge in edges if np.any(launches < edge)]
+        if len(delays) < edges.size or max(delays) - min(delays) > period / 2:
+            raise QuadError(f"{phase}'s edges do not follow one tap0 edge each")
+        phases.append(float(np.mean(delays)) * 1e12)
+    return phases
+
+
+def trim_steps_ps(before, after, trims_before, trims_after):
+    """Mean move of one trim code on its own edge and each edge's move, from the edge delays after tap0
+    at two trim settings of one fine code."""
     before = measure._vector("before", before)
     after = measure._vector("after", after)
     if before.size != 4 or after.size != 4 or len(trims_before) != 4 or len(trims_after) != 4:
-        raise ValueError("four spacings and four trims are needed at each setting")
+        raise ValueError("four edge delays and four trims are needed at each setting")
     steps = []
-    for stage in range(3):
-        change = trims_after[stage] - trims_before[stage]
+    for edge in range(4):
+        change = trims_after[edge] - trims_before[edge]
         if change == 0:
-            raise ValueError(f"trim{stage + 1} does not move")
-        steps.append((after[stage] - before[stage]) / change)
+            raise ValueError(f"trim{edge} does not move")
+        steps.append(float(after[edge] - before[edge]) / change)
     if min(steps) <= 0:
-        raise ValueError(f"a trim code moves its spacing the wrong way: {', '.join(f'{s:.3f}' for s in steps)} ps")
+        raise ValueError(f"a trim code moves its edge the wrong way: {', '.join(f'{s:.3f}' for s in steps)} ps")
     return float(np.mean(steps)), steps
+
+
+# DITHER PAIR
+
+def neighbour_code(code, fractional):
+    """The code next to the lock code on the side where the period's crossing lies."""
+    neighbour = code + 1 if fractional >= code else code - 1
+    if not 0 <= neighbour <= 63:
+        raise QuadError(f"lock code {code} sits at the end of its band, so the loop would move band")
+    return neighbour
+
+
+def pair_move(delays):
+    """0 when the two codes' line delays {code: ps} lie either side of the period, else the side (+1 up,
+    -1 down) on which the period lies."""
+    if len(delays) != 2:
+        raise ValueError(f"two codes are needed, got {sorted(delays)}")
+    lower, upper = sorted(delays)
+    if upper != lower + 1:
+        raise ValueError(f"codes {lower} and {upper} are not neighbours")
+    if delays[upper] <= delays[lower]:
+        raise QuadError(f"code {upper} is not slower than code {lower}: {delays[upper]:.2f} and {delays[lower]:.2f} ps")
+    period_ps = PERIOD_NS * 1e3
+    if delays[lower] > period_ps:
+        return -1
+    if delays[upper] < period_ps:
+        return 1
+    return 0
+
+
+def at_code(reads, code):
+    """The one read of a code among a run's reads."""
+    found = [read for read in reads if read.get("code") == code]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} reads of code {code}, one is needed")
+    return found[0]
+
+
+def dither_error(reads, pair, period_ps):
+    """Worse spacing error of the two dither codes: (error, its code, {code: error})."""
+    if len(pair) != 2 or pair[0] == pair[1]:
+        raise ValueError(f"a dither pair holds two codes, got {pair}")
+    errors = {code: spacing_error_ps(at_code(reads, code)["spacings_ps"], period_ps) for code in pair}
+    code = max(pair, key=lambda key: (errors[key], -key))
+    return errors[code], code, errors
+
+
+def mean_of_pair(reads, pair):
+    """Spacings and line delay averaged over the two dither codes, where the calibration aims."""
+    chosen = [at_code(reads, code) for code in pair]
+    spacings = np.mean([read["spacings_ps"] for read in chosen], axis=0)
+    return [float(value) for value in spacings], float(np.mean([read["delay_ps"] for read in chosen]))
+
+
+def figures_of(record, period_ps=PERIOD_NS * 1e3):
+    """spacing_error_ps and spacing_untrimmed_ps of a sample's record, each the worse of the dither codes."""
+    try:
+        pair = [int(code) for code in record["pair"]]
+        untrimmed = record["untrimmed"]["reads"]
+        trimmed = record["trimmed"]["reads"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"the record lacks its dither pair or reads ({error})") from None
+    return {"spacing_error_ps": dither_error(trimmed, pair, period_ps)[0],
+            "spacing_untrimmed_ps": dither_error(untrimmed, pair, period_ps)[0]}
 
 
 # SENSOR NULLS
@@ -186,9 +273,12 @@ def model_skews(spacings, delay_ps):
 
 # DECKS
 
-def code_sources(band, code):
+def code_sources(band, codes):
+    """Band held, fine code stepped: codes are (time in ns, code) pairs, the first at time 0."""
     lines = [f"vband{k} band_{k} 0 {{vdd*{level}}}" for k, level in enumerate(line_sweep.thermometer(band, 9))]
-    lines += [f"vfine{k} fine_{k} 0 {{vdd*{level}}}" for k, level in enumerate(line_sweep.thermometer(code, 63))]
+    for k in range(63):
+        levels = [(time, line_sweep.thermometer(code, 63)[k]) for time, code in codes]
+        lines.append(step_source(f"vfine{k}", f"fine_{k}", levels))
     return lines
 
 
@@ -202,12 +292,12 @@ def step_source(name, node, levels):
 
 
 def trim_sources(settings):
-    """settings: (time in ns, [trim1, trim2, trim3, trim4]) pairs, the first at time 0."""
+    """settings: (time in ns, [trim0, trim1, trim2, trim3]) pairs, the first at time 0."""
     lines = []
-    for stage in range(4):
+    for edge in range(4):
         for bit in range(5):
-            levels = [(time, (trims[stage] >> bit) & 1) for time, trims in settings]
-            lines.append(step_source(f"vtrim{stage + 1}_{bit}", f"trim{stage + 1}_{bit}", levels))
+            levels = [(time, (trims[edge] >> bit) & 1) for time, trims in settings]
+            lines.append(step_source(f"vtrim{edge}_{bit}", f"trim{edge}_{bit}", levels))
     return lines
 
 
@@ -218,9 +308,9 @@ def sensor_instance(pins):
             f"ccmp cmp 0 {CMP_LOAD}"]
 
 
-def line_deck(paths, title, band, code, trims, controls, clk_rises, stop_ns, step_ps, vectors, data_path):
-    """The sensor on the line with its tap loads, clocked at 800 MHz, the codes held, the trims and the
-    sensor's controls stepped as given."""
+def line_deck(paths, title, band, codes, trims, controls, clk_rises, stop_ns, step_ps, vectors, data_path):
+    """The sensor on the line with its tap loads, clocked at 800 MHz, the band held, the fine code, the
+    trims and the sensor's controls stepped as given."""
     header, netlist, line = paths
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     if line:
@@ -232,7 +322,7 @@ def line_deck(paths, title, band, code, trims, controls, clk_rises, stop_ns, ste
     lines.append(f"vclock source 0 pulse(0 {{vdd}} {rise:.4f}n {edge:.4f}n {edge:.4f}n "
                  f"{PERIOD_NS / 2 - edge:.4f}n {PERIOD_NS:.4f}n)")
     lines.append(f"rsource source line_in {line_sweep.SOURCE_OHMS:g}")
-    lines += ["", "* CODES"] + code_sources(band, code) + trim_sources(trims)
+    lines += ["", "* CODES"] + code_sources(band, codes) + trim_sources(trims)
     lines += ["", "* SENSOR CONTROLS"]
     for name in ("en", "sel_0", "sel_1", "swap"):
         lines.append(step_source(f"v{name}", name, controls[name]))
@@ -301,7 +391,7 @@ def lock_code(paths, folder, band, corner):
                 found_band, code = loop_deck.lock_point([band] * len(codes), codes, delays, PERIOD_NS)
             except ValueError as error:
                 raise QuadError(f"band {band}: {error}") from None
-            return code, points
+            return code, float(np.interp(PERIOD_NS, delays, codes)), points
     raise QuadError(f"band {band}: a lock search window holds no whole edge")
 
 
@@ -320,7 +410,7 @@ def lock_deck(paths, band, fine_lines, pulses, stop, data_path):
         fall = rise + 0.5 * PERIOD_NS
         points.append(f"{rise:.4f}n 0 {rise + edge:.4f}n {{vdd}} {fall:.4f}n {{vdd}} {fall + edge:.4f}n 0")
     lines += [f"vclock source 0 pwl({' '.join(points)})", f"rsource source line_in {line_sweep.SOURCE_OHMS:g}"]
-    lines += ["", "* CODES"] + code_sources(band, 0)[:9] + fine_lines
+    lines += ["", "* CODES"] + code_sources(band, [(0.0, 0)])[:9] + fine_lines
     lines += trim_sources([(0.0, [TRIM_MID] * 4)])
     lines += line_sweep.line_with_loads(driven_trims=(1, 2, 3, 4))
     lines += [".option klu method=trap bypass=0",
@@ -334,41 +424,85 @@ def lock_deck(paths, band, fine_lines, pulses, stop, data_path):
     return "\n".join(lines) + "\n"
 
 
-# UNTRIMMED RUN
-UNTRIMMED_VECTORS = ["v(supply)"] + [f"v({phase})" for phase in PHASES] + ["v(xline.tap0)", "v(xline.tap360)"]
+# SPACINGS AT THE DITHER CODES
+READ_VECTORS = ["v(supply)"] + [f"v({phase})" for phase in PHASES] + ["v(xline.tap0)", "v(xline.tap360)"]
 
 
-def untrimmed_plan():
-    """Times in ns of the untrimmed run: the spacings at mid trims, the trim probe and the stop."""
-    read = line_sweep.START_NS + WARMUP_PERIODS * PERIOD_NS
-    # The probe waits one more period, so that every edge launched in the read reaches tap360 first.
-    probe = read + 3 * PERIOD_NS + 0.1
-    probe_read = probe + line_sweep.CODE_SETTLE_NS + (PROBE_PERIODS - 2) * PERIOD_NS
-    return {"spacing": (read, read + 2 * PERIOD_NS), "probe": probe,
-            "probe_read": (probe_read, probe_read + 2 * PERIOD_NS), "stop": probe_read + 3.5 * PERIOD_NS}
+def read_plan(count, probe=False):
+    """Times in ns of a run that reads count fine codes in turn, then the trim probe if asked."""
+    first = line_sweep.START_NS + WARMUP_PERIODS * PERIOD_NS
+    reads, changes = [(first, first + 2 * PERIOD_NS)], [0.0]
+    for _ in range(count - 1):
+        # Each change waits one more period, so that every edge launched in a read reaches tap360 first.
+        change = reads[-1][0] + 3 * PERIOD_NS + 0.1
+        start = change + line_sweep.CODE_SETTLE_NS + PERIOD_NS
+        changes.append(change)
+        reads.append((start, start + 2 * PERIOD_NS))
+    plan = {"reads": reads, "changes": changes, "stop": reads[-1][0] + 3.5 * PERIOD_NS}
+    if probe:
+        plan["probe"] = reads[-1][0] + 3 * PERIOD_NS + 0.1
+        start = plan["probe"] + line_sweep.CODE_SETTLE_NS + (PROBE_PERIODS - 2) * PERIOD_NS
+        plan["probe_read"] = (start, start + 2 * PERIOD_NS)
+        plan["stop"] = start + 3.5 * PERIOD_NS
+    return plan
 
 
 def probe_trims():
     return [TRIM_MID + TRIM_PROBE, TRIM_MID - TRIM_PROBE, TRIM_MID + TRIM_PROBE, TRIM_MID - TRIM_PROBE]
 
 
-def untrimmed(paths, folder, band, code, corner, vdd):
-    """Spacings and line delay at mid trims with the sensor idle, then the trim probe."""
-    plan = untrimmed_plan()
+def code_reads(wave, vdd, plan, codes):
+    """Spacings and line delay of each code in its read window."""
+    reads = []
+    for code, window in zip(codes, plan["reads"], strict=True):
+        reads.append({"code": int(code), "spacings_ps": spacings_ps(wave, vdd, PERIOD_NS, *window),
+                      "delay_ps": line_delay_ps(wave["time"], wave["tap0"], wave["tap360"], vdd, *window)})
+    return reads
+
+
+def read_codes(paths, folder, stem, band, codes, corner, vdd, trims, probe=False):
+    """Spacings and line delay at each fine code in turn with the sensor idle and the trims held, then
+    the trim probe at the last code."""
+    plan = read_plan(len(codes), probe)
     controls = {"en": [(0.0, 0)], "sel_0": [(0.0, 0)], "sel_1": [(0.0, 0)], "swap": [(0.0, 0)]}
-    trims = [(0.0, [TRIM_MID] * 4), (plan["probe"], probe_trims())]
-    data = folder / "untrimmed.txt"
-    text = line_deck(paths, f"untrimmed spacings and trim step, band {band} code {code}", band, code, trims,
-                     controls, clk_div_rises(band, corner, plan["stop"]), plan["stop"], STEP_PS, UNTRIMMED_VECTORS,
-                     data)
-    simulate(folder, "untrimmed", text, paths[0])
-    wave = wave_of(read(data, UNTRIMMED_VECTORS))
-    result = {"spacings_ps": spacings_ps(wave, vdd, PERIOD_NS, *plan["spacing"]),
-              "delay_ps": line_delay_ps(wave["time"], wave["tap0"], wave["tap360"], vdd, *plan["spacing"])}
-    result["probe_spacings_ps"] = spacings_ps(wave, vdd, PERIOD_NS, *plan["probe_read"])
-    result["trim_step_ps"], result["stage_trim_steps_ps"] = trim_step_ps(
-        result["spacings_ps"], result["probe_spacings_ps"], [TRIM_MID] * 4, probe_trims())
+    settings = [(0.0, list(trims))] + ([(plan["probe"], probe_trims())] if probe else [])
+    data = folder / f"{stem}.txt"
+    text = line_deck(paths, f"spacings at codes {', '.join(map(str, codes))} of band {band}, trims {list(trims)}",
+                     band, list(zip(plan["changes"], codes)), settings, controls,
+                     clk_div_rises(band, corner, plan["stop"]), plan["stop"], STEP_PS, READ_VECTORS, data)
+    simulate(folder, stem, text, paths[0])
+    wave = wave_of(read(data, READ_VECTORS))
+    result = {"reads": code_reads(wave, vdd, plan, codes)}
+    if probe:
+        before = edge_phases_ps(wave, vdd, PERIOD_NS, *plan["reads"][-1])
+        after = edge_phases_ps(wave, vdd, PERIOD_NS, *plan["probe_read"])
+        result["edge_delays_ps"] = {"before": before, "after": after}
+        result["trim_step_ps"], result["edge_trim_steps_ps"] = trim_steps_ps(before, after, trims, probe_trims())
     return result
+
+
+def untrimmed(paths, folder, band, code, neighbour, corner, vdd, emit=print):
+    """Untrimmed spacings at the lock code and its neighbour, the trim probe, and a code further on
+    where the two codes' line delays miss the period."""
+    mid = [TRIM_MID] * 4
+    result = read_codes(paths, folder, "untrimmed", band, [code, neighbour], corner, vdd, mid, probe=True)
+    pair = sorted([code, neighbour])
+    for count in range(PAIR_MOVES + 1):
+        delays = {entry: at_code(result["reads"], entry)["delay_ps"] for entry in pair}
+        move = pair_move(delays)
+        if move == 0:
+            return result, pair
+        if count == PAIR_MOVES:
+            break
+        further = pair[1] + 1 if move > 0 else pair[0] - 1
+        if not 0 <= further <= 63:
+            raise QuadError(f"the period lies beyond code {pair[0] if move < 0 else pair[1]}, the end of the band")
+        emit(f"codes {pair[0]} and {pair[1]} read {delays[pair[0]]:.2f} and {delays[pair[1]]:.2f} ps, "
+             f"so code {further} is read too")
+        extra = read_codes(paths, folder, f"untrimmed_code{further}", band, [further], corner, vdd, mid)
+        result["reads"] += extra["reads"]
+        pair = sorted([further, pair[1] if move > 0 else pair[0]])
+    raise QuadError(f"no two neighbouring codes around {code} hold the period after {PAIR_MOVES} more codes")
 
 
 # SENSOR WINDOWS
@@ -394,14 +528,15 @@ def window_deck(header, netlist, vdd, data_path):
     states = plan["states"]
     lines = ["* sensor windows", f".include {header}", f".include {netlist}", "", "* SENSOR"]
     lines += sensor_instance(PHASES)
-    lines += ["", "* SUPPLY", "vsupply supply 0 {vdd}", "", "* PHASES THROUGH TAP LOADS"]
+    lines += ["", "* SUPPLY", "vsupply supply 0 {vdd}", "", "* PHASES THROUGH TAP LOADS AT TRIM 16"]
     edge = line_sweep.SOURCE_EDGE_PS * 1e-3
+    middle = " ".join(["0"] * 4 + ["supply"])
     for index, phase in enumerate(PHASES):
         delay = line_sweep.START_NS + index * PERIOD_NS / 4
         lines += [f"vsource{index} source{index} 0 pulse(0 {{vdd}} {delay:.4f}n {edge:.4f}n {edge:.4f}n "
                   f"{PERIOD_NS / 2 - edge:.4f}n {PERIOD_NS:.4f}n)",
                   f"rsource{index} source{index} tap{index} {line_sweep.SOURCE_OHMS:g}",
-                  f"xtap{index} tap{index} {phase} det{index} aux{index} supply 0 renquad_tap_load",
+                  f"xtap{index} tap{index} {middle} {phase} det{index} aux{index} supply 0 renquad_tap_load",
                   f"cload_{phase} {phase} 0 {line_sweep.LOADS_FF[phase]}f",
                   f"cload_det{index} det{index} 0 {line_sweep.LOADS_FF['det0']}f",
                   f"cload_aux{index} aux{index} 0 {line_sweep.LOADS_FF['aux360']}f"]
@@ -612,40 +747,31 @@ def calibration_result(result):
             "locked": all(record["locked"][starts[0]:])}
 
 
-# TRIMMED RUN
-TRIMMED_VECTORS = ["v(supply)"] + [f"v({phase})" for phase in PHASES] + ["v(xline.tap0)", "v(xline.tap360)"]
-
-
-def trimmed(paths, folder, band, code, corner, vdd, trims):
-    start = line_sweep.START_NS + WARMUP_PERIODS * PERIOD_NS
-    stop = start + 2 * PERIOD_NS + 1.5 * PERIOD_NS
-    controls = {"en": [(0.0, 0)], "sel_0": [(0.0, 0)], "sel_1": [(0.0, 0)], "swap": [(0.0, 0)]}
-    data = folder / "trimmed.txt"
-    text = line_deck(paths, f"trimmed spacings, band {band} code {code}, trims {trims}", band, code,
-                     [(0.0, list(trims))], controls, clk_div_rises(band, corner, stop), stop, STEP_PS,
-                     TRIMMED_VECTORS, data)
-    simulate(folder, "trimmed", text, paths[0])
-    wave = wave_of(read(data, TRIMMED_VECTORS))
-    window = (start, start + 2 * PERIOD_NS)
-    return {"spacings_ps": spacings_ps(wave, vdd, PERIOD_NS, *window),
-            "delay_ps": line_delay_ps(wave["time"], wave["tap0"], wave["tap360"], vdd, *window)}
-
-
 # ONE SAMPLE
+def spacing_text(reads):
+    return "; ".join(f"code {read['code']}: line delay {read['delay_ps']:.2f} ps, spacings "
+                     + ", ".join(f"{value:.2f}" for value in read["spacings_ps"]) for read in reads) + " ps"
+
+
 def sample(header, netlist, line, folder, corner, emit=print):
     vdd = measure.header_vdd(header)
     paths = (header, netlist, line)
     band = trim_sweep.locking_band(corner)
     period_ps = PERIOD_NS * 1e3
 
-    code, points = lock_code(paths, folder / "lock", band, corner)
-    emit(f"lock search, band {band}: " + ", ".join(f"code {c} {d:.4f} ns" for c, d in points) + f"; code {code}")
+    def spent():
+        return f" ({line_sweep.cpu_minutes():.2f} CPU minutes so far)"
 
-    before = untrimmed(paths, folder / "untrimmed", band, code, corner, vdd)
-    emit(f"untrimmed: line delay {before['delay_ps']:.2f} ps, spacings "
-         + ", ".join(f"{s:.2f}" for s in before["spacings_ps"]) + " ps")
-    emit("trim step: " + ", ".join(f"{s:.3f}" for s in before["stage_trim_steps_ps"])
-         + f" ps a code on S1 to S3, mean {before['trim_step_ps']:.3f} ps")
+    code, fractional, points = lock_code(paths, folder / "lock", band, corner)
+    neighbour = neighbour_code(code, fractional)
+    emit(f"lock search, band {band}: " + ", ".join(f"code {c} {d:.4f} ns" for c, d in points)
+         + f"; crossing at {fractional:.2f}, lock code {code}, neighbour {neighbour}" + spent())
+
+    before, pair = untrimmed(paths, folder / "untrimmed", band, code, neighbour, corner, vdd, emit)
+    emit("untrimmed: " + spacing_text(before["reads"]) + spent())
+    emit(f"dither codes {pair[0]} and {pair[1]}")
+    emit("trim step: " + ", ".join(f"{s:.3f}" for s in before["edge_trim_steps_ps"])
+         + f" ps a code on clk0 to clk270, mean {before['trim_step_ps']:.3f} ps")
 
     sensor = sensor_windows(header, netlist, folder / "windows", vdd)
     for row in sensor["states"]:
@@ -653,23 +779,30 @@ def sample(header, netlist, line, folder, corner, emit=print):
              f"path 2 {row['path2_error_ps']:+.2f} ps")
     threshold, bracket, trials = comparator_threshold(header, netlist, folder / "threshold", sensor["filter_v"], vdd)
     emit(f"comparator threshold {threshold * 1e3:+.3f} mV (filter1 less filter2, between {bracket[0] * 1e3:+.3f} "
-         f"and {bracket[1] * 1e3:+.3f} mV, {len(trials)} trials at {sensor['filter_v']:.3f} V)")
+         f"and {bracket[1] * 1e3:+.3f} mV, {len(trials)} trials at {sensor['filter_v']:.3f} V)" + spent())
     nulls = null_offsets(state_errors(sensor["states"]), threshold, vdd, period_ps)
     emit("null offsets by sel (swap 0, swap 1): " + "; ".join(
         f"{sel}: {pair[0]:+.2f}, {pair[1]:+.2f}" for sel, pair in enumerate(nulls)) + " ps")
     emit("chopped residual by sel: " + ", ".join(f"{value:+.2f}" for value in chop_residuals(nulls)) + " ps")
 
-    calibration = calibrate(folder / "model", before["spacings_ps"], before["delay_ps"], nulls, before["trim_step_ps"])
+    target, delay = mean_of_pair(before["reads"], pair)
+    emit(f"calibration target, mean of codes {pair[0]} and {pair[1]}: line delay {delay:.2f} ps, spacings "
+         + ", ".join(f"{value:.2f}" for value in target) + " ps")
+    calibration = calibrate(folder / "model", target, delay, nulls, before["trim_step_ps"])
     emit(f"model calibration: trims {calibration['trims']}, cal_fail {calibration['cal_fail']}, "
          f"cal_done after {calibration['cycles']} cycles, locked throughout {calibration['locked']}")
 
-    after = trimmed(paths, folder / "trimmed", band, code, corner, vdd, calibration["trims"])
-    emit(f"trimmed: line delay {after['delay_ps']:.2f} ps, spacings "
-         + ", ".join(f"{s:.2f}" for s in after["spacings_ps"]) + " ps")
-    return {"band": band, "code": code, "untrimmed": before, "sensor": sensor, "nulls": nulls, "threshold_v": threshold,
-            "calibration": calibration, "trimmed": after,
-            "spacing_untrimmed_ps": spacing_error_ps(before["spacings_ps"], period_ps),
-            "spacing_error_ps": spacing_error_ps(after["spacings_ps"], period_ps)}
+    after = read_codes(paths, folder / "trimmed", "trimmed", band, pair, corner, vdd, calibration["trims"])
+    emit("trimmed: " + spacing_text(after["reads"]) + spent())
+    record = {"band": band, "lock_code": code, "crossing_code": fractional, "pair": pair, "untrimmed": before,
+              "sensor": sensor, "nulls": nulls, "threshold_v": threshold, "calibration": calibration,
+              "trims": calibration["trims"], "cal_fail": calibration["cal_fail"], "trimmed": after}
+    for name, reads in (("untrimmed", before["reads"]), ("trimmed", after["reads"])):
+        worst, worst_code, errors = dither_error(reads, pair, period_ps)
+        emit(f"{name} spacing error: " + ", ".join(f"code {c} {errors[c]:.2f} ps" for c in pair)
+             + f", worse at code {worst_code}")
+    record.update(figures_of(record, period_ps))
+    return record
 
 
 # SEQUENCE RUN
@@ -820,11 +953,42 @@ def worst_of(samples):
     return out
 
 
+def read_record(path, printed):
+    """A sample's record, whose worse dither code must give the figures its log printed."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not JSON: {error}") from None
+    found = figures_of(record)
+    for name, value in found.items():
+        # the log prints six significant digits
+        if abs(value - printed[name]) > 1e-5 * max(1.0, abs(value)):
+            raise ValueError(f"{path} gives {name} {value:.6g}, its log printed {printed[name]:.6g}")
+    return record
+
+
 def summary(folder, expected):
+    """Figures and record of every sample: {name: (figures, record)}."""
     logs = sorted(Path(folder).glob("*_sample_*/command.log"))
     if len(logs) != expected:
         raise ValueError(f"{len(logs)} sample logs under {folder}, expected {expected}")
-    return {log.parent.name: read_figures(log.read_text(), str(log)) for log in logs}
+    found = {}
+    for log in logs:
+        figures = read_figures(log.read_text(), str(log))
+        found[log.parent.name] = (figures, read_record(log.parent / "quad.json", figures))
+    return found
+
+
+def record_text(name, figures, record):
+    reads = {stage: {read["code"]: read["spacings_ps"] for read in record[stage]["reads"]}
+             for stage in ("untrimmed", "trimmed")}
+    text = [f"{name}: dither codes {record['pair'][0]} and {record['pair'][1]}, trims {record['trims']}, "
+            f"cal_fail {record['cal_fail']}, spacing_untrimmed_ps {figures['spacing_untrimmed_ps']:.2f}, "
+            f"spacing_error_ps {figures['spacing_error_ps']:.2f}, cpu_minutes {figures['cpu_minutes']:.2f}"]
+    for stage in ("untrimmed", "trimmed"):
+        for code in record["pair"]:
+            text.append(f"  {stage} code {code}: " + ", ".join(f"{value:.2f}" for value in reads[stage][code]) + " ps")
+    return "\n".join(text)
 
 
 # COMMAND LINE
@@ -844,14 +1008,13 @@ def main():
 
     if args.command == "summary":
         try:
-            figures = summary(args.out, args.samples)
-            worst = worst_of(figures)
+            found = summary(args.out, args.samples)
+            worst = worst_of({name: figures for name, (figures, _) in found.items()})
         except (OSError, ValueError) as error:
             print(f"quad_bench: {error}", file=sys.stderr)
             return 1
-        for name, values in figures.items():
-            print(f"{name}: spacing_error_ps {values['spacing_error_ps']:.2f}, spacing_untrimmed_ps "
-                  f"{values['spacing_untrimmed_ps']:.2f}, cpu_minutes {values['cpu_minutes']:.2f}")
+        for name, (figures, record) in found.items():
+            print(record_text(name, figures, record))
         for name in ("spacing_error_ps", "spacing_untrimmed_ps"):
             print(f"worst {name} = {worst[name][0]:.6g}  ({worst[name][1]})")
         print(f"cpu_minutes = {worst['cpu_minutes'][0]:.6g}  (all samples)")

@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -90,23 +91,183 @@ def test_line_delay_pairs_each_tap360_edge_with_its_launch():
         quad_bench.line_delay_ps(time, pulse(0.3e-9), np.zeros_like(time), VDD, 2.0, 10.0)
 
 
-def test_trim_step_reads_each_stage_against_its_own_trim_move():
-    before = [312.0, 313.0, 311.0, 314.0]
+def edge_wave(launches_ns, pins_ps, line_ps, steps_per_ns=320):
+    """tap0 rising at each launch, each pin and tap360 rising pins_ps(launch) and line_ps(launch) ps later,
+    every pulse half a period long with 60 ps linear edges."""
+    period = PERIOD_PS * 1e-12
+    time = np.linspace(0, (launches_ns[-1] + 3) * 1e-9, int((launches_ns[-1] + 3) * steps_per_ns) + 1)
+
+    def square(rises):
+        knots, levels = [0.0], [0.0]
+        for rise in rises:
+            knots += [rise - 30e-12, rise + 30e-12, rise + period / 2 - 30e-12, rise + period / 2 + 30e-12]
+            levels += [0.0, VDD, VDD, 0.0]
+        return np.interp(time, knots, levels)
+
+    launches = [launch * 1e-9 for launch in launches_ns]
+    wave = {"time": time, "tap0": square(launches),
+            "tap360": square([launch + line_ps(launch) * 1e-12 for launch in launches])}
+    for index, phase in enumerate(quad_bench.PHASES):
+        wave[phase] = square([launch + pins_ps(launch)[index] * 1e-12 for launch in launches])
+    return wave
+
+
+def pins_of(spacings, first_ps=80.0):
+    return list(np.cumsum([first_ps] + list(spacings[:3])))
+
+
+# Code 50 below the period and code 51 above it: the fourth spacing takes three quarters of the step.
+CODE_50 = {"delay_ps": 1247.0, "spacings_ps": [318.0, 309.0, 311.0, 312.0]}
+CODE_51 = {"delay_ps": 1252.6, "spacings_ps": [319.4, 310.4, 312.4, 307.8]}
+
+
+def test_each_code_reads_its_own_spacings_and_line_delay():
+    plan = quad_bench.read_plan(2)
+    change = plan["changes"][1]
+    launches = [0.6 + 1.25 * n for n in range(10)]
+
+    def pick(launch):
+        return CODE_50 if launch < change * 1e-9 else CODE_51
+
+    wave = edge_wave(launches, lambda launch: pins_of(pick(launch)["spacings_ps"]),
+                     lambda launch: pick(launch)["delay_ps"])
+    reads = quad_bench.code_reads(wave, VDD, plan, [50, 51])
+    assert [read["code"] for read in reads] == [50, 51]
+    for read, want in zip(reads, (CODE_50, CODE_51)):
+        assert read["spacings_ps"] == pytest.approx(want["spacings_ps"], abs=0.1)
+        assert read["delay_ps"] == pytest.approx(want["delay_ps"], abs=0.1)
+
+
+def test_read_plan_lets_each_code_settle_through_the_line():
+    plan = quad_bench.read_plan(3, probe=True)
+    assert plan["changes"][0] == 0.0
+    for (start, stop), change, following in zip(plan["reads"], plan["changes"][1:], plan["reads"][1:]):
+        assert stop - start == pytest.approx(2 * 1.25)
+        assert change >= stop + 1.25                  # the read's last launch reaches tap360 first
+        assert following[0] >= change + 0.3 + 1.25    # a whole line delay after the code settles
+    assert plan["probe"] >= plan["reads"][-1][1] + 1.25
+    assert plan["stop"] >= plan["probe_read"][1] + 1.25
+
+
+def test_edge_delays_follow_tap0():
+    launches = [0.6 + 1.25 * n for n in range(8)]
+    pins = [61.0, 374.5, 683.0, 1001.0]
+    wave = edge_wave(launches, lambda launch: pins, lambda launch: 1250.0)
+    assert quad_bench.edge_phases_ps(wave, VDD, 1.25, 3.0, 5.5) == pytest.approx(pins, abs=0.1)
+    del wave["tap0"]
+    with pytest.raises(KeyError):
+        quad_bench.edge_phases_ps(wave, VDD, 1.25, 3.0, 5.5)
+
+
+def test_trim_step_reads_each_edge_against_its_own_trim_move():
+    before = [60.0, 372.0, 685.0, 998.0]
+    steps = [1.4, 1.6, 1.5, 1.3]
     trims_after = [24, 8, 24, 8]
-    after = [312.0 + 8 * 0.7, 313.0 - 8 * 0.8, 311.0 + 8 * 0.75, 314.0 - 8 * 0.7 + 8 * 0.8 - 8 * 0.75]
-    mean, steps = quad_bench.trim_step_ps(before, after, [16] * 4, trims_after)
-    assert steps == pytest.approx([0.7, 0.8, 0.75])
-    assert mean == pytest.approx(0.75)
+    after = [edge + (trim - 16) * step for edge, trim, step in zip(before, trims_after, steps)]
+    mean, found = quad_bench.trim_steps_ps(before, after, [16] * 4, trims_after)
+    assert found == pytest.approx(steps)
+    assert mean == pytest.approx(1.45)
 
 
 def test_trim_step_fails_on_a_wrong_way_or_a_still_trim():
-    before = [312.0, 313.0, 311.0, 314.0]
+    before = [60.0, 372.0, 685.0, 998.0]
     with pytest.raises(ValueError):
-        quad_bench.trim_step_ps(before, [312.0 - 5.6, 313.0 - 6.4, 317.0, 314.0], [16] * 4, [24, 8, 24, 8])
+        quad_bench.trim_steps_ps(before, [72.0, 384.0, 697.0, 986.0], [16] * 4, [24, 8, 24, 8])
     with pytest.raises(ValueError):
-        quad_bench.trim_step_ps(before, before, [16] * 4, [16, 8, 24, 8])
+        quad_bench.trim_steps_ps(before, before, [16] * 4, [16, 8, 24, 8])
     with pytest.raises(ValueError):
-        quad_bench.trim_step_ps(before[:3], before, [16] * 4, [24, 8, 24, 8])
+        quad_bench.trim_steps_ps(before[:3], before, [16] * 4, [24, 8, 24, 8])
+
+
+# DITHER PAIR
+@pytest.mark.parametrize("code, crossing, neighbour", [(50, 50.3, 51), (50, 49.6, 49), (50, 50.0, 51), (1, 0.7, 0)])
+def test_neighbour_lies_on_the_side_of_the_crossing(code, crossing, neighbour):
+    assert quad_bench.neighbour_code(code, crossing) == neighbour
+
+
+@pytest.mark.parametrize("code, crossing", [(63, 63.0), (0, 0.0 - 1e-9)])
+def test_no_neighbour_past_the_end_of_the_band(code, crossing):
+    with pytest.raises(quad_bench.QuadError):
+        quad_bench.neighbour_code(code, crossing)
+
+
+@pytest.mark.parametrize("delays, move", [
+    ({50: 1247.0, 51: 1252.6}, 0),
+    ({51: 1252.6, 50: 1247.0}, 0),
+    ({50: 1241.4, 51: 1247.0}, 1),
+    ({51: 1247.0, 50: 1241.4}, 1),
+    ({50: 1252.6, 51: 1258.2}, -1),
+    ({50: 1250.0, 51: 1255.6}, 0),
+])
+def test_pair_move_finds_the_side_of_the_period(delays, move):
+    assert quad_bench.pair_move(delays) == move
+
+
+@pytest.mark.parametrize("delays", [{50: 1247.0}, {50: 1247.0, 52: 1258.2}, {50: 1252.6, 51: 1247.0}])
+def test_pair_move_fails_on_one_code_far_codes_or_a_wrong_way_step(delays):
+    with pytest.raises((ValueError, quad_bench.QuadError)):
+        quad_bench.pair_move(delays)
+
+
+def reads_of(first, second):
+    return [dict(first, code=50), dict(second, code=51)]
+
+
+@pytest.mark.parametrize("values, worse", [((CODE_50, CODE_51), 51), ((CODE_51, CODE_50), 50)])
+@pytest.mark.parametrize("read_order", [1, -1])
+@pytest.mark.parametrize("pair", [[50, 51], [51, 50]])
+def test_the_worse_dither_code_is_picked_in_either_order(values, worse, read_order, pair):
+    # 6.9 ps on the first spacing of CODE_51 against 5.5 ps on that of CODE_50
+    reads = reads_of(*values)[::read_order]
+    error, code, errors = quad_bench.dither_error(reads, pair, PERIOD_PS)
+    assert code == worse
+    assert error == pytest.approx(6.9)
+    assert errors[101 - worse] == pytest.approx(5.5)
+
+
+def test_calibration_aims_at_the_mean_of_the_two_codes():
+    spacings, delay = quad_bench.mean_of_pair(reads_of(CODE_50, CODE_51)[::-1], [50, 51])
+    assert spacings == pytest.approx([318.7, 309.7, 311.7, 309.9])
+    assert delay == pytest.approx(1249.8)
+
+
+def record_of(trimmed_50, trimmed_51):
+    return {"pair": [50, 51], "trims": [14, 18, 16, 17], "cal_fail": 0,
+            "untrimmed": {"reads": reads_of(CODE_50, CODE_51)},
+            "trimmed": {"reads": [dict(trimmed_50, code=50), dict(trimmed_51, code=51)]}}
+
+
+TRIMMED_50 = {"delay_ps": 1247.0, "spacings_ps": [313.0, 312.0, 311.5, 313.5]}
+TRIMMED_51 = {"delay_ps": 1252.6, "spacings_ps": [314.4, 313.4, 312.9, 309.3]}
+
+
+def test_figures_of_a_record_are_the_worse_code():
+    figures = quad_bench.figures_of(record_of(TRIMMED_50, TRIMMED_51))
+    assert figures["spacing_untrimmed_ps"] == pytest.approx(6.9)
+    assert figures["spacing_error_ps"] == pytest.approx(3.2)
+
+
+def without(record, stage, code):
+    record[stage]["reads"] = [read for read in record[stage]["reads"] if read["code"] != code]
+    return record
+
+
+@pytest.mark.parametrize("garble", [
+    lambda record: without(record, "trimmed", 51),
+    lambda record: without(record, "trimmed", 50),
+    lambda record: without(record, "untrimmed", 50),
+    lambda record: record["trimmed"]["reads"].append(dict(TRIMMED_50, code=50)),
+    lambda record: record.update(pair=[50]),
+    lambda record: record.update(pair=[50, 50]),
+    lambda record: record.pop("pair"),
+    lambda record: record["trimmed"].pop("reads"),
+    lambda record: record["trimmed"]["reads"][1].pop("spacings_ps"),
+])
+def test_a_record_missing_a_code_fails(garble):
+    record = record_of(TRIMMED_50, TRIMMED_51)
+    garble(record)
+    with pytest.raises((ValueError, KeyError)):
+        quad_bench.figures_of(record)
 
 
 # SENSOR NULLS
@@ -311,14 +472,40 @@ def test_worst_sample_is_picked_in_either_order(order):
     assert worst["cpu_minutes"][0] == pytest.approx(5.0)
 
 
+def write_sample(folder, name, record, log):
+    (folder / name).mkdir()
+    (folder / name / "command.log").write_text(log)
+    if record is not None:
+        (folder / name / "quad.json").write_text(json.dumps(record))
+
+
 def test_sample_logs_are_read_and_counted(tmp_path):
-    for k, (error, untrimmed) in enumerate([(3.5, 9.0), (6.25, 4.0)], start=1):
-        (tmp_path / f"tt_sample_{k}").mkdir()
-        (tmp_path / f"tt_sample_{k}" / "command.log").write_text(log_text(error, untrimmed, 2.5))
-    figures = quad_bench.summary(tmp_path, 2)
-    assert figures["tt_sample_2"]["spacing_error_ps"] == 6.25
+    write_sample(tmp_path, "tt_sample_1", record_of(TRIMMED_50, TRIMMED_51), log_text(3.2, 6.9, 2.5))
+    later = dict(TRIMMED_51, spacings_ps=[316.1, 312.4, 312.4, 309.1])
+    write_sample(tmp_path, "tt_sample_2", record_of(TRIMMED_50, later), log_text(3.6, 6.9, 2.5))
+    found = quad_bench.summary(tmp_path, 2)
+    assert found["tt_sample_2"][0]["spacing_error_ps"] == 3.6
+    assert found["tt_sample_1"][1]["trims"] == [14, 18, 16, 17]
+    assert "trimmed code 51: 314.40, 313.40, 312.90, 309.30 ps" in quad_bench.record_text("tt_sample_1", *found["tt_sample_1"])
     with pytest.raises(ValueError):
         quad_bench.summary(tmp_path, 8)
+
+
+def test_a_sample_without_its_record_fails(tmp_path):
+    write_sample(tmp_path, "tt_sample_1", None, log_text(3.2, 6.9, 2.5))
+    with pytest.raises(OSError):
+        quad_bench.summary(tmp_path, 1)
+
+
+@pytest.mark.parametrize("record, log", [
+    (record_of(TRIMMED_50, TRIMMED_51), log_text(3.2, 5.5, 2.5)),     # untrimmed read at code 50 alone
+    (record_of(TRIMMED_50, TRIMMED_51), log_text(1.5, 6.9, 2.5)),     # trimmed read at code 50 alone
+    (without(record_of(TRIMMED_50, TRIMMED_51), "trimmed", 51), log_text(3.2, 6.9, 2.5)),
+])
+def test_a_record_that_disagrees_with_its_log_or_lacks_a_code_fails(tmp_path, record, log):
+    write_sample(tmp_path, "tt_sample_1", record, log)
+    with pytest.raises(ValueError):
+        quad_bench.summary(tmp_path, 1)
 
 
 @pytest.mark.parametrize("text", [

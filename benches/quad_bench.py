@@ -331,7 +331,7 @@ def line_deck(paths, title, band, codes, trims, controls, clk_rises, stop_ns, st
         points.append(f"{time:.4f}n 0 {time + CODE_EDGE_NS:.4f}n {{vdd}} {time + 4 * PERIOD_NS:.4f}n {{vdd}} "
                       f"{time + 4 * PERIOD_NS + CODE_EDGE_NS:.4f}n 0")
     lines.append(f"vclk clk 0 pwl({' '.join(points)})")
-    lines += line_sweep.line_with_loads(driven_trims=(1, 2, 3, 4))
+    lines += line_sweep.line_with_loads(driven_trims=(0, 1, 2, 3))
     lines += [".option klu method=trap bypass=0",
               ".control",
               "set num_threads=1",
@@ -412,7 +412,7 @@ def lock_deck(paths, band, fine_lines, pulses, stop, data_path):
     lines += [f"vclock source 0 pwl({' '.join(points)})", f"rsource source line_in {line_sweep.SOURCE_OHMS:g}"]
     lines += ["", "* CODES"] + code_sources(band, [(0.0, 0)])[:9] + fine_lines
     lines += trim_sources([(0.0, [TRIM_MID] * 4)])
-    lines += line_sweep.line_with_loads(driven_trims=(1, 2, 3, 4))
+    lines += line_sweep.line_with_loads(driven_trims=(0, 1, 2, 3))
     lines += [".option klu method=trap bypass=0",
               ".control",
               "set num_threads=1",

@@ -27,6 +27,7 @@ LOCK_STEP_PS = 12.5             # within 0.25 ps of 6.25 ps steps on a code step
 LOCK_CODES = (0, 16, 32, 40, 48, 56, 63)
 LOCK_HOLD = 1
 PAIR_MOVES = 2                  # extra codes read when the dither pair misses the period
+BAND_MOVES = 1                  # extra bands searched when the expected band misses the period
 CODE_EDGE_NS = 0.1
 CLK_DELAY_NS = 0.3              # clk_div rises this long after a tap0 edge
 LOGIC_DELAY_NS = 1.0            # qen, qsel and qswap follow clk_div within the 2 ns the flow allows
@@ -368,8 +369,41 @@ def clk_div_rises(band, corner, stop_ns):
 
 
 # LOCK CODE
-def lock_code(paths, folder, band, corner):
-    """The fine code of the band whose tap0 to tap360 delay is nearest one period, for this sample's line."""
+def band_side(delays_ns):
+    """0 when a band's delays, code 0 first, reach the period, else the way to the band that does."""
+    delays = measure._vector("delays_ns", delays_ns)
+    if delays.size < 2 or np.any(np.diff(delays) <= 0):
+        raise QuadError(f"the line delay does not rise with the code: {', '.join(f'{d:.4f}' for d in delays)} ns")
+    if delays[-1] < PERIOD_NS:
+        return 1
+    if delays[0] > PERIOD_NS:
+        return -1
+    return 0
+
+
+def lock_band(paths, folder, corner, emit=print):
+    """Band, lock code, crossing code and the points of the search. The search starts in the band whose
+    expected delay is nearest the period and moves one band when the period lies outside it."""
+    band = trim_sweep.locking_band(corner)
+    for attempt in range(BAND_MOVES + 1):
+        points = lock_points(paths, folder, band, corner)
+        codes, delays = zip(*points)
+        side = band_side(delays)
+        if side == 0:
+            try:
+                _, code = loop_deck.lock_point([band] * len(codes), codes, delays, PERIOD_NS)
+            except ValueError as error:
+                raise QuadError(f"band {band}: {error}") from None
+            return band, code, float(np.interp(PERIOD_NS, delays, codes)), points
+        if attempt == BAND_MOVES or band + side not in line_sweep.BANDS:
+            break
+        emit(f"band {band} spans {delays[0]:.4f} to {delays[-1]:.4f} ns, so band {band + side} is searched")
+        band += side
+    raise QuadError(f"band {band} spans {delays[0]:.4f} to {delays[-1]:.4f} ns and the search moves no further")
+
+
+def lock_points(paths, folder, band, corner):
+    """Line delay in ns at each of LOCK_CODES in one band, as (code, delay) pairs."""
     header = paths[0]
     for extra in (0, 1):
         timing = line_sweep.plan(band, corner, extra, period_ns=PERIOD_NS, hold=LOCK_HOLD)
@@ -386,12 +420,7 @@ def lock_code(paths, folder, band, corner):
         except line_sweep.SweepError as error:
             raise QuadError(str(error)) from None
         if points is not None:
-            codes, delays = zip(*points)
-            try:
-                found_band, code = loop_deck.lock_point([band] * len(codes), codes, delays, PERIOD_NS)
-            except ValueError as error:
-                raise QuadError(f"band {band}: {error}") from None
-            return code, float(np.interp(PERIOD_NS, delays, codes)), points
+            return points
     raise QuadError(f"band {band}: a lock search window holds no whole edge")
 
 
@@ -756,13 +785,12 @@ def spacing_text(reads):
 def sample(header, netlist, line, folder, corner, emit=print):
     vdd = measure.header_vdd(header)
     paths = (header, netlist, line)
-    band = trim_sweep.locking_band(corner)
     period_ps = PERIOD_NS * 1e3
 
     def spent():
         return f" ({line_sweep.cpu_minutes():.2f} CPU minutes so far)"
 
-    code, fractional, points = lock_code(paths, folder / "lock", band, corner)
+    band, code, fractional, points = lock_band(paths, folder / "lock", corner, emit)
     neighbour = neighbour_code(code, fractional)
     emit(f"lock search, band {band}: " + ", ".join(f"code {c} {d:.4f} ns" for c, d in points)
          + f"; crossing at {fractional:.2f}, lock code {code}, neighbour {neighbour}" + spent())

@@ -179,6 +179,23 @@ def test_trim_step_fails_on_a_wrong_way_or_a_still_trim():
         quad_bench.trim_steps_ps(before[:3], before, [16] * 4, [24, 8, 24, 8])
 
 
+# LOCK BAND
+@pytest.mark.parametrize("delays, side", [
+    ([0.968, 1.034, 1.098, 1.129, 1.160, 1.191, 1.218], 1),
+    ([1.162, 1.240, 1.317, 1.355, 1.393, 1.430, 1.462], 0),
+    ([1.251, 1.3, 1.4], -1),
+    ([1.1, 1.25], 0),
+])
+def test_band_side_points_to_the_band_that_holds_the_period(delays, side):
+    assert quad_bench.band_side(delays) == side
+
+
+@pytest.mark.parametrize("delays", [[1.218, 1.191, 0.968], [1.2], [1.1, float("nan"), 1.3]])
+def test_band_side_fails_on_a_falling_or_short_sweep(delays):
+    with pytest.raises((ValueError, quad_bench.QuadError)):
+        quad_bench.band_side(delays)
+
+
 # DITHER PAIR
 @pytest.mark.parametrize("code, crossing, neighbour", [(50, 50.3, 51), (50, 49.6, 49), (50, 50.0, 51), (1, 0.7, 0)])
 def test_neighbour_lies_on_the_side_of_the_crossing(code, crossing, neighbour):

@@ -38,7 +38,6 @@ WARMUP_PERIODS = 2
 STATE_NS = 3 * PERIOD_NS + 1.1
 EN_LOW_NS = 0.5
 TRIM_PROBE = 8                  # trim codes on and off alternate stages for the trim step
-PROBE_PERIODS = 3               # the last two are read
 
 # COMPARATOR THRESHOLD
 THRESHOLD_SPAN_V = 0.010        # first bracket, each side, about 7 ps at 800 MHz
@@ -469,10 +468,12 @@ def read_plan(count, probe=False):
         reads.append((start, start + 2 * PERIOD_NS))
     plan = {"reads": reads, "changes": changes, "stop": reads[-1][0] + 3.5 * PERIOD_NS}
     if probe:
+        # The trims act on the out buffers alone, so the probe is read as soon as its bits settle, and
+        # only the sampler pins are read after it.
         plan["probe"] = reads[-1][0] + 3 * PERIOD_NS + 0.1
-        start = plan["probe"] + line_sweep.CODE_SETTLE_NS + (PROBE_PERIODS - 2) * PERIOD_NS
+        start = plan["probe"] + line_sweep.CODE_SETTLE_NS
         plan["probe_read"] = (start, start + 2 * PERIOD_NS)
-        plan["stop"] = start + 3.5 * PERIOD_NS
+        plan["stop"] = start + 2 * PERIOD_NS + 0.2
     return plan
 
 

@@ -468,10 +468,11 @@ def read_plan(count, probe=False):
         reads.append((start, start + 2 * PERIOD_NS))
     plan = {"reads": reads, "changes": changes, "stop": reads[-1][0] + 3.5 * PERIOD_NS}
     if probe:
-        # The trims act on the out buffers alone, so the probe is read as soon as its bits settle, and
-        # only the sampler pins are read after it.
+        # The first edge of a pin after a trim change is still up to 3.8 ps short of its move (run
+        # quadtrial2, clk90 going from 16 to 8), so the probe is read from the second. Only the sampler
+        # pins are read after it, because the trims act on the out buffers alone.
         plan["probe"] = reads[-1][0] + 3 * PERIOD_NS + 0.1
-        start = plan["probe"] + line_sweep.CODE_SETTLE_NS
+        start = plan["probe"] + line_sweep.CODE_SETTLE_NS + PERIOD_NS
         plan["probe_read"] = (start, start + 2 * PERIOD_NS)
         plan["stop"] = start + 2 * PERIOD_NS + 0.2
     return plan

@@ -146,7 +146,7 @@ def test_read_plan_lets_each_code_settle_through_the_line():
         assert change >= stop + 1.25                  # the read's last launch reaches tap360 first
         assert following[0] >= change + 0.3 + 1.25    # a whole line delay after the code settles
     assert plan["probe"] >= plan["reads"][-1][1] + 1.25
-    assert plan["probe_read"][0] >= plan["probe"] + 0.3
+    assert plan["probe_read"][0] >= plan["probe"] + 0.3 + 1.25    # from the second edge after the change
     assert plan["stop"] > plan["probe_read"][1]
 
 

@@ -47,7 +47,7 @@ THRESHOLD_READ_NS = 2.5         # after the strobe
 
 # MODEL CALIBRATION
 CAL_WAIT = 2                    # the model's sensor settles at once
-CAL_CYCLES = 3000
+CAL_CYCLES = 6000               # the edge calibration took up to 2031 cycles in run quadlogic
 
 # SEQUENCE RUN
 SEQUENCE_WAIT = 32              # CAL_WAIT at reset

@@ -6,9 +6,9 @@ benches/quad_bench.py measures the quadrature spacings of one mismatch sample be
 
 Every deck of a sample places the sensor instance first. The kit draws mismatch per device in instance order from the seed of the header, so the sensor carries the same mismatch in the line decks and in the decks of the sensor alone, and the line decks share the line's mismatch. tests/test_quad_bench.py checks that rule on the kit's tt_mm models. Sources and .ic lines take no draws.
 
-1. Lock code and its neighbour. The line is clocked at 800 MHz through 1 kΩ and steps through codes 0, 16, 32, 40, 48, 56 and 63 of the locking band (the band the trim bench uses) at 12.5 ps steps. Interpolation gives the code at which the line delay crosses 1.25 ns. The nearest whole code is the lock code, and its neighbour is the next code on the side of the crossing (the code above when the crossing lies at or above the lock code). The loop decides "increase" at the lower code of this pair and "decrease" at the upper one, so in lock it dithers between them. The bench has no detector, so the detector's own offset does not move the pair.
+1. Lock code and its neighbour. The line is clocked at 800 MHz through 1 kΩ and steps through codes 0, 16, 32, 40, 48, 56 and 63 of the locking band (the band the trim bench uses) at 12.5 ps steps. Interpolation gives the code at which the line delay crosses 1.25 ns. If the period lies outside the band's delays, the search is repeated once in the next band toward it. The nearest whole code is the lock code, and its neighbour is the next code on the side of the crossing (the code above when the crossing lies at or above the lock code). The loop decides "increase" at the lower code of this pair and "decrease" at the upper one, so in lock it dithers between them. The bench has no detector, so the detector's own offset does not move the pair.
 2. Untrimmed spacings. With every trim at 16 and the sensor idle, the rising-edge spacings clk0 to clk90, clk90 to clk180, clk180 to clk270 and clk270 to the next clk0 are read at the sampler pins over two periods after two periods of warm-up, at 6.25 ps steps without bypass, first at the lock code and then at its neighbour. The tap0 to tap360 delay is read over the same launches. The fine code moves one period after the last launch of the first read reaches tap360, and the second read starts a line delay after the code has settled (0.3 ns). If the two line delays do not lie either side of 1.25 ns, because the interpolation over codes 8 apart missed by a code, the next code beyond is read in a deck of its own and the pair moves to it. After two such moves the sample fails.
-3. Trim step. The same deck then moves the trims to 24, 8, 24 and 8 at the neighbour code. The delay of each sampler edge after the tap0 edge that launched it changes by its trim step times 8, and the mean of the four steps is the model's trim step.
+3. Trim step. The same deck then moves the trims to 24, 8, 24 and 8 at the neighbour code and reads the pins from the second edge after the change, because the first edge falls up to 3.8 ps short of its move. The delay of each sampler edge after the tap0 edge that launched it changes by its trim step times 8, and the mean of the four steps is the model's trim step.
 4. Sensor windows. The sensor alone, with its pins driven by four tap loads at trim 16 (25 fF sampler on each pin), filters preset to 0.75 vdd, runs every sel with swap 0 and 1 for 4.85 ns each, en low for 0.5 ns between. The last two whole windows of each path are averaged over two periods, and the window error is the low time less the pin spacing. Every setting routes the phases through its own devices, so each of the eight is read.
 5. Comparator threshold. The sensor alone with equal spacings, filters preset around their working level with a chosen difference, and one strobe at 2 ns. The difference is halved from ±10 mV in eight trials, and the filter difference at the strobe is read from the waveform.
 6. Null offsets. For each qsel and qswap, null = e1 - e2 + threshold × T / vdd, where e1 and e2 are the window errors of path 1 and path 2 in that setting. qcmp is 1 when path 1's spacing less path 2's plus the null is positive. The bench also prints each pair's chopped residual, half of the swap 1 null less the swap 0 null, which is where the pair's decision is centred.
@@ -75,6 +75,26 @@ The eight samples took 17.0 CPU minutes in quad9 (1.98 to 2.37 a sample) and 16.
 | 8 | -3.16, +0.96, -0.10, +3.39 | 4.2, 3.3, 3.2, 2.0 | +5.30 | 0, 28, 11, 25; 1 | 317.60, 316.40, 307.30, 308.70 | 5.20 | 2.41 |
 
 The worst spacing after trim is 20.15 ps (sample 2) against 12 ps, and samples 2, 5 and 6 miss it. Each of the three ran a trim to 0 or 31 and set cal_fail. The other five end between 1.63 and 5.20 ps. The chopped residual is 3.2 ps rms and 7.5 ps at worst, and the dead zones, which include the comparator threshold, reach 10.9 ps. The eight samples took 21.8 CPU minutes, 2.41 to 2.99 a sample against the budget of 4, about 0.6 more a sample than before the receivers.
+
+## Results, runs quadtrial and quadlogic
+
+Both runs are `signoff sim benches/quad.toml quad --corner tt --samples 2 -j 2`, schematic, seeds 1 and 2, on the out-buffer trims (the first cut of the 5-bit load). quadtrial ran on commit 68fde14 with the logic of that commit, whose calibration still treats trim k as a stage trim of spacing k, so its trims do not fit the out buffers and its trimmed figures do not judge the calibration. quadlogic ran on commit 68fde14 merged with commit 584ee40, which holds the edge calibration and its sensor model. The lock search, the untrimmed reads, the sensor and the trim steps are the same in both runs. Figures in ps.
+
+| Sample | Dither codes | Line delays | Untrimmed spacings at each code | Untrimmed error at each code | Trim step by edge |
+|---|---|---|---|---|---|
+| 1 | 32, 33 | 1245.22, 1250.10 | 312.01, 311.94, 312.22, 313.83; 313.23, 313.20, 313.40, 310.16 | 1.33, 2.34 | 0.945, 1.001, 0.950, 0.967 |
+| 2 | 31, 32 | 1245.32, 1250.29 | 306.37, 315.17, 313.62, 314.84; 307.69, 316.43, 314.84, 311.04 | 6.13, 4.81 | 0.932, 0.882, 0.918, 0.937 |
+
+| Sample | Run | Trims, cal_fail | Trimmed spacings at each code | Error at each code | spacing_error_ps | CPU minutes |
+|---|---|---|---|---|---|---|
+| 1 | quadtrial | 12, 19, 15, 18; 0 | 318.41, 308.29, 314.84, 308.47; 319.61, 309.56, 316.01, 304.82 | 5.91, 7.68 | 7.68 | 8.51 |
+| 2 | quadtrial | 22, 10, 17, 15; 0 | 295.61, 321.23, 312.02, 321.13; 296.91, 322.52, 313.21, 317.35 | 16.89, 15.59 | 16.89 | 8.20 |
+| 1 | quadlogic | 18, 14, 17, 16; 0 | 307.87, 315.07, 311.27, 315.79; 309.07, 316.36, 312.46, 312.12 | 4.63, 3.86 | 4.63 | 8.10 |
+| 2 | quadlogic | 13, 20, 15, 15; 0 | 313.32, 310.85, 313.62, 312.21; 314.60, 312.13, 314.84, 308.42 | 1.65, 4.08 | 4.08 | 8.12 |
+
+In both samples the expected band 2 ends at 1.218 and 1.223 ns, so the search moved to band 3. Each pair holds the period between its line delays. Between the two codes the line delay moves by 4.9 to 5.0 ps and the fourth spacing by 3.7 to 3.8 ps. The lock code alone would have given an untrimmed error of 4.81 ps instead of 6.13 ps in sample 2, and a trimmed error of 3.86 ps instead of 4.63 ps in sample 1 of quadlogic. With the edge calibration both samples end within the specification's 12 ps. Sample 1 ends worse than it started (2.34 to 4.63 ps), where the chopped residual of sel 0 is -8.12 ps. The trim step is 0.88 to 1.00 ps a code on this load, short of the 1.5 ps planned.
+
+A sample took 8.10 to 8.51 CPU minutes with the machine at a load of about 10 on 8 cores. The same bench as in quadtrial, run earlier at a lighter load (run quadtrial1, commit a50a328), took 6.35 and 6.47 CPU minutes. In quadtrial the lock search took 2.8 CPU minutes, of which about half is the search in band 2, the untrimmed deck 1.7 to 1.9, the sensor windows and threshold 2.2 to 2.3 and the model and the trimmed deck 1.5. The second code adds 5.4 ns to the untrimmed and to the trimmed deck, which at the cost of those decks a simulated nanosecond is about 1.1 CPU minutes a sample at that load. All of these are over the budget of 4 CPU minutes a sample.
 
 ## Trim range
 

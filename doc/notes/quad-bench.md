@@ -1,6 +1,6 @@
 # Quad bench
 
-benches/quad_bench.py measures the quadrature spacings of one mismatch sample before and after the logic's trim calibration. It runs on the schematic line with its tap loads and the sensor. The bench is not in signoff/renquad.toml yet. `make quad` runs it through `signoff sim` on benches/quad.toml, which includes renquad.toml and adds the bench, at typical with eight fixed-seed samples, two at a time, and then prints the worst sample.
+benches/quad_bench.py measures the quadrature spacings of one mismatch sample before and after the logic's trim calibration. It runs on the schematic line with its tap loads and the sensor. The bench is not in signoff/renquad.toml yet. `make quad` runs it through `signoff sim` on benches/quad.toml, which includes renquad.toml and adds the bench, at typical with eight fixed-seed samples, two at a time, and then prints each sample's record and the worst sample.
 
 ## One sample
 
@@ -132,4 +132,6 @@ Every sample had the sign of the known skew, including the halves whose qen rele
 
 - The drawn line. The bench has not run on an extracted line, and the row stays on the schematic.
 - Other corners. The specification asks for mismatch at typical only.
+- A third code. No sample of runs quadtrial and quadlogic needed the code beyond the pair (step 2), so that deck has not run.
+- Eight samples on the out-buffer trims. Only the two-sample runs above were made.
 - The sequence run on the line. With the line it would cost about 36 CPU minutes a direction at 50 steps a period.

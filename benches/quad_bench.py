@@ -17,7 +17,6 @@ import line_sweep  # noqa: E402
 import loop_deck  # noqa: E402
 import measure  # noqa: E402
 import sensor_check  # noqa: E402
-import trim_sweep  # noqa: E402
 
 PERIOD_NS = 1.25
 PHASES = ("clk0", "clk90", "clk180", "clk270")
@@ -383,7 +382,7 @@ def band_side(delays_ns):
 def lock_band(paths, folder, corner, emit=print):
     """Band, lock code, crossing code and the points of the search. The search starts in the band whose
     expected delay is nearest the period and moves one band when the period lies outside it."""
-    band = trim_sweep.locking_band(corner)
+    band = min(line_sweep.BANDS, key=lambda entry: abs(line_sweep.plan(entry, corner)["expected"] - PERIOD_NS))
     for attempt in range(BAND_MOVES + 1):
         points = lock_points(paths, folder, band, corner)
         codes, delays = zip(*points)

@@ -6,7 +6,7 @@ benches/quad_bench.py measures the quadrature spacings of one mismatch sample be
 
 Every deck of a sample places the sensor instance first. The kit draws mismatch per device in instance order from the seed of the header, so the sensor carries the same mismatch in the line decks and in the decks of the sensor alone, and the line decks share the line's mismatch. tests/test_quad_bench.py checks that rule on the kit's tt_mm models. Sources and .ic lines take no draws.
 
-1. Lock code and its neighbour. The line is clocked at 800 MHz through 1 kΩ and steps through codes 0, 16, 32, 40, 48, 56 and 63 of the locking band (the band the trim bench uses) at 12.5 ps steps. Interpolation gives the code at which the line delay crosses 1.25 ns. If the period lies outside the band's delays, the search is repeated once in the next band toward it. The nearest whole code is the lock code, and its neighbour is the next code on the side of the crossing (the code above when the crossing lies at or above the lock code). The loop decides "increase" at the lower code of this pair and "decrease" at the upper one, so in lock it dithers between them. The bench has no detector, so the detector's own offset does not move the pair.
+1. Lock code and its neighbour. The line is clocked at 800 MHz through 1 kΩ and steps through codes 0, 16, 32, 40, 48, 56 and 63 of the band whose expected delay in benches/line_sweep.py is nearest 1.25 ns, at 12.5 ps steps. Interpolation gives the code at which the line delay crosses 1.25 ns. If the period lies outside the band's delays, the search is repeated once in the next band toward it. The nearest whole code is the lock code, and its neighbour is the next code on the side of the crossing (the code above when the crossing lies at or above the lock code). The loop decides "increase" at the lower code of this pair and "decrease" at the upper one, so in lock it dithers between them. The bench has no detector, so the detector's own offset does not move the pair.
 2. Untrimmed spacings. With every trim at 16 and the sensor idle, the rising-edge spacings clk0 to clk90, clk90 to clk180, clk180 to clk270 and clk270 to the next clk0 are read at the sampler pins over two periods after two periods of warm-up, at 6.25 ps steps without bypass, first at the lock code and then at its neighbour. The tap0 to tap360 delay is read over the same launches. The fine code moves one period after the last launch of the first read reaches tap360, and the second read starts a line delay after the code has settled (0.3 ns). If the two line delays do not lie either side of 1.25 ns, because the interpolation over codes 8 apart missed by a code, the next code beyond is read in a deck of its own and the pair moves to it. After two such moves the sample fails.
 3. Trim step. The same deck then moves the trims to 24, 8, 24 and 8 at the neighbour code and reads the pins from the second edge after the change, because the first edge fell up to 3.8 ps short of its move on the first-cut trim load (run quadtrial2, commit 084c131, which read from the first edge). The delay of each sampler edge after the tap0 edge that launched it changes by its trim step times 8, and the mean of the four steps is the model's trim step.
 4. Sensor windows. The sensor alone, with its pins driven by four tap loads at trim 16 (25 fF sampler on each pin), filters preset to 0.75 vdd, runs every sel with swap 0 and 1 for 4.85 ns each, en low for 0.5 ns between. The last two whole windows of each path are averaged over two periods, and the window error is the low time less the pin spacing. Every setting routes the phases through its own devices, so each of the eight is read.

@@ -96,6 +96,24 @@ In both samples the expected band 2 ends at 1.218 and 1.223 ns, so the search mo
 
 A sample took 8.10 to 8.51 CPU minutes with the machine at a load of about 10 on 8 cores. The same bench as in quadtrial, run earlier at a lighter load (run quadtrial1, commit a50a328), took 6.35 and 6.47 CPU minutes. In quadtrial the lock search took 2.8 CPU minutes, of which about half is the search in band 2, the untrimmed deck 1.7 to 1.9, the sensor windows and threshold 2.2 to 2.3 and the model and the trimmed deck 1.5. The second code adds 5.4 ns to the untrimmed and to the trimmed deck, which at the cost of those decks a simulated nanosecond is about 1.1 CPU minutes a sample at that load. All of these are over the budget of 4 CPU minutes a sample.
 
+## Results, runs quadtap2 and quadtap2logic
+
+The same two samples on the resized tap load (first stage of the out buffer at three times its old width, trim units at 1.36 um), commit 297669d. quadtap2 used the logic of that commit and quadtap2logic the same commit merged with commit 628455b (the edge calibration). The load's devices changed, so the mismatch draws and the untrimmed spacings differ from run quadtrial. Figures in ps.
+
+| Sample | Dither codes | Line delays | Untrimmed spacings at each code | Untrimmed error at each code | Trim step by edge |
+|---|---|---|---|---|---|
+| 1 | 35, 36 | 1248.09, 1252.79 | 312.53, 310.24, 313.53, 313.69; 313.73, 311.42, 314.73, 310.12 | 2.26, 2.38 | 1.977, 2.093, 1.954, 2.025 |
+| 2 | 34, 35 | 1248.33, 1252.99 | 302.76, 317.87, 316.68, 312.69; 303.95, 319.05, 317.84, 309.16 | 9.74, 8.55 | 1.946, 1.879, 1.916, 2.008 |
+
+| Sample | Run | Trims, cal_fail | Trimmed spacings at each code | Error at each code | spacing_error_ps | CPU minutes |
+|---|---|---|---|---|---|---|
+| 1 | quadtap2 | 14, 18, 16, 16; 0 | 320.20, 306.21, 313.53, 310.07; 321.39, 307.39, 314.73, 306.49 | 7.70, 8.89 | 8.89 | 8.57 |
+| 2 | quadtap2 | 21, 13, 15, 15; 0 | 287.59, 321.55, 316.66, 324.20; 288.78, 322.73, 317.84, 320.65 | 24.91, 23.72 | 24.91 | 8.61 |
+| 1 | quadtap2logic | 17, 15, 17, 17; 0 | 308.13, 314.60, 313.48, 313.78; 309.33, 315.76, 314.70, 310.20 | 4.37, 3.26 | 4.37 | 7.57 |
+| 2 | quadtap2logic | 14, 19, 16, 15; 0 | 313.12, 312.11, 315.00, 309.77; 314.31, 313.30, 316.17, 306.22 | 2.73, 6.28 | 6.28 | 7.61 |
+
+Band 2 again ended short of the period (1.2065 and 1.2114 ns at code 63), and band 3 was searched. The trim step is now 1.88 to 2.09 ps a code. Between the two codes the line delay moves by 4.7 ps and the fourth spacing by 3.5 to 3.6 ps. In sample 2 of quadtap2logic the lock code (34) alone would have given 2.73 ps after trim, against 6.28 ps at its neighbour. With the edge calibration the worst sample ends at 6.28 ps, within the specification's 12 ps. Sample 1 again ends worse than it started (2.38 to 4.37 ps), with a chopped residual of -7.70 ps on sel 0. Calibration with the logic of commit 297669d sets trims meant for stages and makes both samples worse.
+
 ## Trim range
 
 A trim code moves its spacing by 0.68 to 0.78 ps (0.74 ps on average in run quad8), and a trim runs from 16 codes below its middle to 15 above, so it reaches about -11.8 to +11.1 ps. The untrimmed spacing errors of these eight samples are 10.2 ps rms (32 values) and reach 21.2 ps. Trimming every spacing to a quarter period needs 28.5 codes in sample 2, 22.5 in samples 5 and 6, 21.3 in sample 8 and 15.9 in samples 3 and 7. All but sample 7 set cal_fail in quad10.

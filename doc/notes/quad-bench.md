@@ -150,6 +150,6 @@ Every sample had the sign of the known skew, including the halves whose qen rele
 
 - The drawn line. The bench has not run on an extracted line, and the row stays on the schematic.
 - Other corners. The specification asks for mismatch at typical only.
-- A third code. No sample of runs quadtrial and quadlogic needed the code beyond the pair (step 2), so that deck has not run.
+- A third code. No sample of runs quadtrial, quadlogic, quadtap2 and quadtap2logic needed the code beyond the pair (step 2), so that deck has not run.
 - Eight samples on the out-buffer trims. Only the two-sample runs above were made.
 - The sequence run on the line. With the line it would cost about 36 CPU minutes a direction at 50 steps a period.

@@ -1,21 +1,23 @@
 # Quad bench
 
-benches/quad_bench.py measures the quadrature spacings of one mismatch sample before and after the logic's trim calibration. It runs on the schematic line with its tap loads and the sensor. The bench is not in signoff/renquad.toml yet. `make quad` runs it through `signoff sim` on benches/quad.toml, which includes renquad.toml and adds the bench, at typical with eight fixed-seed samples, two at a time, and then prints the worst sample.
+benches/quad_bench.py measures the quadrature spacings of one mismatch sample before and after the logic's trim calibration. It runs on the schematic line with its tap loads and the sensor. The bench is not in signoff/renquad.toml yet. `make quad` runs it through `signoff sim` on benches/quad.toml, which includes renquad.toml and adds the bench, at typical with eight fixed-seed samples, two at a time, and then prints each sample's record and the worst sample.
 
 ## One sample
 
 Every deck of a sample places the sensor instance first. The kit draws mismatch per device in instance order from the seed of the header, so the sensor carries the same mismatch in the line decks and in the decks of the sensor alone, and the line decks share the line's mismatch. tests/test_quad_bench.py checks that rule on the kit's tt_mm models. Sources and .ic lines take no draws.
 
-1. Lock code. The line is clocked at 800 MHz through 1 kΩ and steps through codes 0, 16, 32, 40, 48, 56 and 63 of the locking band (the band the trim bench uses) at 12.5 ps steps. The code nearest 1.25 ns by interpolation is the lock code of that sample.
-2. Untrimmed spacings. At the lock code with every trim at 16 and the sensor idle, the rising-edge spacings clk0 to clk90, clk90 to clk180, clk180 to clk270 and clk270 to the next clk0 are read at the sampler pins over two periods after two periods of warm-up, at 6.25 ps steps without bypass. The tap0 to tap360 delay is read over the same launches.
-3. Trim step. The same deck then moves the trims to 24, 8, 24 and 8 and reads the spacings again. The change of S1 to S3 per code gives the model's trim step.
-4. Sensor windows. The sensor alone, with its pins driven by four tap loads (25 fF sampler on each pin), filters preset to 0.75 vdd, runs every sel with swap 0 and 1 for 4.85 ns each, en low for 0.5 ns between. The last two whole windows of each path are averaged over two periods, and the window error is the low time less the pin spacing. Every setting routes the phases through its own devices, so each of the eight is read.
+1. Lock code and its neighbour. The line is clocked at 800 MHz through 1 kΩ and steps through codes 0, 16, 32, 40, 48, 56 and 63 of the band whose expected delay in benches/line_sweep.py is nearest 1.25 ns, at 12.5 ps steps. Interpolation gives the code at which the line delay crosses 1.25 ns. If the period lies outside the band's delays, the search is repeated once in the next band toward it. The nearest whole code is the lock code, and its neighbour is the next code on the side of the crossing (the code above when the crossing lies at or above the lock code). The loop decides "increase" at the lower code of this pair and "decrease" at the upper one, so in lock it dithers between them. The bench has no detector, so the detector's own offset does not move the pair.
+2. Untrimmed spacings. With every trim at 16 and the sensor idle, the rising-edge spacings clk0 to clk90, clk90 to clk180, clk180 to clk270 and clk270 to the next clk0 are read at the sampler pins over two periods after two periods of warm-up, at 6.25 ps steps without bypass, first at the lock code and then at its neighbour. The tap0 to tap360 delay is read over the same launches. The fine code moves one period after the last launch of the first read reaches tap360, and the second read starts a line delay after the code has settled (0.3 ns). If the two line delays do not lie either side of 1.25 ns, because the interpolation over codes 8 apart missed by a code, the next code beyond is read in a deck of its own and the pair moves to it. After two such moves the sample fails.
+3. Trim step. The same deck then moves the trims to 24, 8, 24 and 8 at the neighbour code and reads the pins from the second edge after the change, because the first edge fell up to 3.8 ps short of its move on the first-cut trim load (run quadtrial2, commit 084c131, which read from the first edge). The delay of each sampler edge after the tap0 edge that launched it changes by its trim step times 8, and the mean of the four steps is the model's trim step.
+4. Sensor windows. The sensor alone, with its pins driven by four tap loads at trim 16 (25 fF sampler on each pin), filters preset to 0.75 vdd, runs every sel with swap 0 and 1 for 4.85 ns each, en low for 0.5 ns between. The last two whole windows of each path are averaged over two periods, and the window error is the low time less the pin spacing. Every setting routes the phases through its own devices, so each of the eight is read.
 5. Comparator threshold. The sensor alone with equal spacings, filters preset around their working level with a chosen difference, and one strobe at 2 ns. The difference is halved from ±10 mV in eight trials, and the filter difference at the strobe is read from the waveform.
 6. Null offsets. For each qsel and qswap, null = e1 - e2 + threshold × T / vdd, where e1 and e2 are the window errors of path 1 and path 2 in that setting. qcmp is 1 when path 1's spacing less path 2's plus the null is positive. The bench also prints each pair's chopped residual, half of the swap 1 null less the swap 0 null, which is where the pair's decision is centred.
-7. Calibration. The RTL under cocotb runs the logic bench's calibration case on the ideal line with the model's sensor (model/quad.py) fed the measured spacings, the eight nulls and the measured trim step. The model's detector offset is the measured line delay less the period, so the model dithers about the measured line. The trims at cal_done are taken.
-8. Trimmed spacings. The deck of step 2 with those trims and the sensor idle.
+7. Calibration. The RTL under cocotb runs the logic bench's calibration case on the ideal line with the model's sensor (model/quad.py) fed the mean of the two codes' untrimmed spacings, the eight nulls and the measured trim step. The model's detector offset is the mean of the two codes' line delays less the period, so the model dithers about the middle of the pair and the calibration aims at the mean spacings. The trims at cal_done are taken.
+8. Trimmed spacings. Both codes of the pair are read again in one deck with those trims and the sensor idle, as in step 2.
 
-spacing_untrimmed_ps and spacing_error_ps are the largest |spacing - 312.5 ps| of steps 2 and 8. The line can come from another file with `--line PATH`, or from the signoff netlist with `--line netlist` for an extracted line.
+spacing_untrimmed_ps and spacing_error_ps are the largest |spacing - 312.5 ps| over both codes of the pair, before and after trim. The sample writes quad.json beside its log with the lock code, the pair, the spacings and line delay of every code read, the trim steps, the nulls, the trims and cal_fail. `quad_bench.py summary` prints each sample's pair, trims, cal_fail and spacings at each code, and the worst sample. It fails when a sample lacks its record, when a record lacks a read of either code, or when the record's worse code does not give the figures its log printed. The line can come from another file with `--line PATH`, or from the signoff netlist with `--line netlist` for an extracted line.
+
+Runs quad8 to quad11 below were made with the trims on the stages' node B, and read the spacings at the lock code alone.
 
 ## Results, run quad8
 
@@ -74,6 +76,44 @@ The eight samples took 17.0 CPU minutes in quad9 (1.98 to 2.37 a sample) and 16.
 
 The worst spacing after trim is 20.15 ps (sample 2) against 12 ps, and samples 2, 5 and 6 miss it. Each of the three ran a trim to 0 or 31 and set cal_fail. The other five end between 1.63 and 5.20 ps. The chopped residual is 3.2 ps rms and 7.5 ps at worst, and the dead zones, which include the comparator threshold, reach 10.9 ps. The eight samples took 21.8 CPU minutes, 2.41 to 2.99 a sample against the budget of 4, about 0.6 more a sample than before the receivers.
 
+## Results, runs quadtrial and quadlogic
+
+Both runs are `signoff sim benches/quad.toml quad --corner tt --samples 2 -j 2`, schematic, seeds 1 and 2, on the out-buffer trims (the first cut of the 5-bit load). quadtrial ran on commit 68fde14 with the logic of that commit, whose calibration still treats trim k as a stage trim of spacing k, so its trims do not fit the out buffers and its trimmed figures do not judge the calibration. quadlogic ran on commit 68fde14 merged with commit 584ee40, which holds the edge calibration and its sensor model. The lock search, the untrimmed reads, the sensor and the trim steps are the same in both runs. Figures in ps.
+
+| Sample | Dither codes | Line delays | Untrimmed spacings at each code | Untrimmed error at each code | Trim step by edge |
+|---|---|---|---|---|---|
+| 1 | 32, 33 | 1245.22, 1250.10 | 312.01, 311.94, 312.22, 313.83; 313.23, 313.20, 313.40, 310.16 | 1.33, 2.34 | 0.945, 1.001, 0.950, 0.967 |
+| 2 | 31, 32 | 1245.32, 1250.29 | 306.37, 315.17, 313.62, 314.84; 307.69, 316.43, 314.84, 311.04 | 6.13, 4.81 | 0.932, 0.882, 0.918, 0.937 |
+
+| Sample | Run | Trims, cal_fail | Trimmed spacings at each code | Error at each code | spacing_error_ps | CPU minutes |
+|---|---|---|---|---|---|---|
+| 1 | quadtrial | 12, 19, 15, 18; 0 | 318.41, 308.29, 314.84, 308.47; 319.61, 309.56, 316.01, 304.82 | 5.91, 7.68 | 7.68 | 8.51 |
+| 2 | quadtrial | 22, 10, 17, 15; 0 | 295.61, 321.23, 312.02, 321.13; 296.91, 322.52, 313.21, 317.35 | 16.89, 15.59 | 16.89 | 8.20 |
+| 1 | quadlogic | 18, 14, 17, 16; 0 | 307.87, 315.07, 311.27, 315.79; 309.07, 316.36, 312.46, 312.12 | 4.63, 3.86 | 4.63 | 8.10 |
+| 2 | quadlogic | 13, 20, 15, 15; 0 | 313.32, 310.85, 313.62, 312.21; 314.60, 312.13, 314.84, 308.42 | 1.65, 4.08 | 4.08 | 8.12 |
+
+In both samples the expected band 2 ends at 1.218 and 1.223 ns, so the search moved to band 3. Each pair holds the period between its line delays. Between the two codes the line delay moves by 4.9 to 5.0 ps and the fourth spacing by 3.7 to 3.8 ps. The lock code alone would have given an untrimmed error of 4.81 ps instead of 6.13 ps in sample 2, and a trimmed error of 3.86 ps instead of 4.63 ps in sample 1 of quadlogic. With the edge calibration both samples end within the specification's 12 ps. Sample 1 ends worse than it started (2.34 to 4.63 ps), where the chopped residual of sel 0 is -8.12 ps. The trim step is 0.88 to 1.00 ps a code on this load, short of the 1.5 ps planned.
+
+A sample took 8.10 to 8.51 CPU minutes with the machine at a load of about 10 on 8 cores. The same bench as in quadtrial, run earlier at a lighter load (run quadtrial1, commit a50a328), took 6.35 and 6.47 CPU minutes. In quadtrial the lock search took 2.8 CPU minutes, of which about half is the search in band 2, the untrimmed deck 1.7 to 1.9, the sensor windows and threshold 2.2 to 2.3 and the model and the trimmed deck 1.5. The second code adds 5.4 ns to the untrimmed and to the trimmed deck, which at the cost of those decks a simulated nanosecond is about 1.1 CPU minutes a sample at that load. All of these are over the budget of 4 CPU minutes a sample.
+
+## Results, runs quadtap2 and quadtap2logic
+
+The same two samples on the resized tap load (first stage of the out buffer at three times its old width, trim units at 1.36 um), commit 297669d. quadtap2 used the logic of that commit and quadtap2logic the same commit merged with commit 628455b (the edge calibration). The load's devices changed, so the mismatch draws and the untrimmed spacings differ from run quadtrial. Figures in ps.
+
+| Sample | Dither codes | Line delays | Untrimmed spacings at each code | Untrimmed error at each code | Trim step by edge |
+|---|---|---|---|---|---|
+| 1 | 35, 36 | 1248.09, 1252.79 | 312.53, 310.24, 313.53, 313.69; 313.73, 311.42, 314.73, 310.12 | 2.26, 2.38 | 1.977, 2.093, 1.954, 2.025 |
+| 2 | 34, 35 | 1248.33, 1252.99 | 302.76, 317.87, 316.68, 312.69; 303.95, 319.05, 317.84, 309.16 | 9.74, 8.55 | 1.946, 1.879, 1.916, 2.008 |
+
+| Sample | Run | Trims, cal_fail | Trimmed spacings at each code | Error at each code | spacing_error_ps | CPU minutes |
+|---|---|---|---|---|---|---|
+| 1 | quadtap2 | 14, 18, 16, 16; 0 | 320.20, 306.21, 313.53, 310.07; 321.39, 307.39, 314.73, 306.49 | 7.70, 8.89 | 8.89 | 8.57 |
+| 2 | quadtap2 | 21, 13, 15, 15; 0 | 287.59, 321.55, 316.66, 324.20; 288.78, 322.73, 317.84, 320.65 | 24.91, 23.72 | 24.91 | 8.61 |
+| 1 | quadtap2logic | 17, 15, 17, 17; 0 | 308.13, 314.60, 313.48, 313.78; 309.33, 315.76, 314.70, 310.20 | 4.37, 3.26 | 4.37 | 7.57 |
+| 2 | quadtap2logic | 14, 19, 16, 15; 0 | 313.12, 312.11, 315.00, 309.77; 314.31, 313.30, 316.17, 306.22 | 2.73, 6.28 | 6.28 | 7.61 |
+
+Band 2 again ended short of the period (1.2065 and 1.2114 ns at code 63), and band 3 was searched. The trim step is now 1.88 to 2.09 ps a code. Between the two codes the line delay moves by 4.7 ps and the fourth spacing by 3.5 to 3.6 ps. In sample 2 of quadtap2logic the lock code (34) alone would have given 2.73 ps after trim, against 6.28 ps at its neighbour. With the edge calibration the worst sample ends at 6.28 ps, within the specification's 12 ps. Sample 1 again ends worse than it started (2.38 to 4.37 ps), with a chopped residual of -7.70 ps on sel 0. Calibration with the logic of commit 297669d sets trims meant for stages and makes both samples worse.
+
 ## Trim range
 
 A trim code moves its spacing by 0.68 to 0.78 ps (0.74 ps on average in run quad8), and a trim runs from 16 codes below its middle to 15 above, so it reaches about -11.8 to +11.1 ps. The untrimmed spacing errors of these eight samples are 10.2 ps rms (32 values) and reach 21.2 ps. Trimming every spacing to a quarter period needs 28.5 codes in sample 2, 22.5 in samples 5 and 6, 21.3 in sample 8 and 15.9 in samples 3 and 7. All but sample 7 set cal_fail in quad10.
@@ -110,4 +150,6 @@ Every sample had the sign of the known skew, including the halves whose qen rele
 
 - The drawn line. The bench has not run on an extracted line, and the row stays on the schematic.
 - Other corners. The specification asks for mismatch at typical only.
+- A third code. No sample of runs quadtrial, quadlogic, quadtap2 and quadtap2logic needed the code beyond the pair (step 2), so that deck has not run.
+- Eight samples on the out-buffer trims. Only the two-sample runs above were made.
 - The sequence run on the line. With the line it would cost about 36 CPU minutes a direction at 50 steps a period.

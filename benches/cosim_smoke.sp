@@ -63,9 +63,9 @@ actrl [ d_clk_div d_rst_n d_decision d_qcmp d_reg_we d_reg_addr_0 d_reg_addr_1 d
 + d_fine_37 d_fine_38 d_fine_39 d_fine_40 d_fine_41 d_fine_42 d_fine_43 d_fine_44 d_fine_45
 + d_fine_46 d_fine_47 d_fine_48 d_fine_49 d_fine_50 d_fine_51 d_fine_52 d_fine_53 d_fine_54
 + d_fine_55 d_fine_56 d_fine_57 d_fine_58 d_fine_59 d_fine_60 d_fine_61 d_fine_62 d_band_0
-+ d_band_1 d_band_2 d_band_3 d_band_4 d_band_5 d_band_6 d_band_7 d_band_8 d_trim1_0 d_trim1_1
-+ d_trim1_2 d_trim1_3 d_trim1_4 d_trim2_0 d_trim2_1 d_trim2_2 d_trim2_3 d_trim2_4 d_trim3_0
-+ d_trim3_1 d_trim3_2 d_trim3_3 d_trim3_4 d_trim4_0 d_trim4_1 d_trim4_2 d_trim4_3 d_trim4_4
++ d_band_1 d_band_2 d_band_3 d_band_4 d_band_5 d_band_6 d_band_7 d_band_8 d_trim0_0 d_trim0_1
++ d_trim0_2 d_trim0_3 d_trim0_4 d_trim1_0 d_trim1_1 d_trim1_2 d_trim1_3 d_trim1_4 d_trim2_0
++ d_trim2_1 d_trim2_2 d_trim2_3 d_trim2_4 d_trim3_0 d_trim3_1 d_trim3_2 d_trim3_3 d_trim3_4
 + d_qsel_0 d_qsel_1 d_qswap d_qen d_locked d_cal_done d_cal_fail d_reg_rdata_0 d_reg_rdata_1
 + d_reg_rdata_2 d_reg_rdata_3 d_reg_rdata_4 d_reg_rdata_5 d_reg_rdata_6 d_reg_rdata_7 ] renquad_ctrl
 abridge_out [ d_fine_0 d_fine_1 d_fine_2 d_fine_3 d_fine_4 d_fine_5 d_fine_6 d_fine_7 d_fine_8
@@ -75,10 +75,10 @@ abridge_out [ d_fine_0 d_fine_1 d_fine_2 d_fine_3 d_fine_4 d_fine_5 d_fine_6 d_f
 + d_fine_36 d_fine_37 d_fine_38 d_fine_39 d_fine_40 d_fine_41 d_fine_42 d_fine_43 d_fine_44
 + d_fine_45 d_fine_46 d_fine_47 d_fine_48 d_fine_49 d_fine_50 d_fine_51 d_fine_52 d_fine_53
 + d_fine_54 d_fine_55 d_fine_56 d_fine_57 d_fine_58 d_fine_59 d_fine_60 d_fine_61 d_fine_62
-+ d_band_0 d_band_1 d_band_2 d_band_3 d_band_4 d_band_5 d_band_6 d_band_7 d_band_8 d_trim1_0
-+ d_trim1_1 d_trim1_2 d_trim1_3 d_trim1_4 d_trim2_0 d_trim2_1 d_trim2_2 d_trim2_3 d_trim2_4
-+ d_trim3_0 d_trim3_1 d_trim3_2 d_trim3_3 d_trim3_4 d_trim4_0 d_trim4_1 d_trim4_2 d_trim4_3
-+ d_trim4_4 d_qsel_0 d_qsel_1 d_qswap d_qen d_locked d_cal_done d_cal_fail d_reg_rdata_0
++ d_band_0 d_band_1 d_band_2 d_band_3 d_band_4 d_band_5 d_band_6 d_band_7 d_band_8 d_trim0_0
++ d_trim0_1 d_trim0_2 d_trim0_3 d_trim0_4 d_trim1_0 d_trim1_1 d_trim1_2 d_trim1_3 d_trim1_4
++ d_trim2_0 d_trim2_1 d_trim2_2 d_trim2_3 d_trim2_4 d_trim3_0 d_trim3_1 d_trim3_2 d_trim3_3
++ d_trim3_4 d_qsel_0 d_qsel_1 d_qswap d_qen d_locked d_cal_done d_cal_fail d_reg_rdata_0
 + d_reg_rdata_1 d_reg_rdata_2 d_reg_rdata_3 d_reg_rdata_4 d_reg_rdata_5 d_reg_rdata_6
 + d_reg_rdata_7 ]
 + [ fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 fine_8 fine_9 fine_10 fine_11
@@ -87,9 +87,9 @@ abridge_out [ d_fine_0 d_fine_1 d_fine_2 d_fine_3 d_fine_4 d_fine_5 d_fine_6 d_f
 + fine_34 fine_35 fine_36 fine_37 fine_38 fine_39 fine_40 fine_41 fine_42 fine_43 fine_44
 + fine_45 fine_46 fine_47 fine_48 fine_49 fine_50 fine_51 fine_52 fine_53 fine_54 fine_55
 + fine_56 fine_57 fine_58 fine_59 fine_60 fine_61 fine_62 band_0 band_1 band_2 band_3 band_4
-+ band_5 band_6 band_7 band_8 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2
-+ trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3
-+ trim4_4 qsel_0 qsel_1 qswap qen locked cal_done cal_fail reg_rdata_0 reg_rdata_1 reg_rdata_2
++ band_5 band_6 band_7 band_8 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim1_0 trim1_1 trim1_2
++ trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3
++ trim3_4 qsel_0 qsel_1 qswap qen locked cal_done cal_fail reg_rdata_0 reg_rdata_1 reg_rdata_2
 + reg_rdata_3 reg_rdata_4 reg_rdata_5 reg_rdata_6 reg_rdata_7 ] dac_levels
 
 .control
@@ -195,11 +195,11 @@ end
 * Codes that step by one with no bubble toggle exactly one fine bit a step.
 let bubble_max = -1
 meas tran bubble_max max bubbles from=100n to=352n
+let trim0_code = (v(trim0_0) + 2*v(trim0_1) + 4*v(trim0_2) + 8*v(trim0_3) + 16*v(trim0_4)) / vdd_level
 let trim1_code = (v(trim1_0) + 2*v(trim1_1) + 4*v(trim1_2) + 8*v(trim1_3) + 16*v(trim1_4)) / vdd_level
 let trim2_code = (v(trim2_0) + 2*v(trim2_1) + 4*v(trim2_2) + 8*v(trim2_3) + 16*v(trim2_4)) / vdd_level
 let trim3_code = (v(trim3_0) + 2*v(trim3_1) + 4*v(trim3_2) + 8*v(trim3_3) + 16*v(trim3_4)) / vdd_level
-let trim4_code = (v(trim4_0) + 2*v(trim4_1) + 4*v(trim4_2) + 8*v(trim4_3) + 16*v(trim4_4)) / vdd_level
-let fixed_error = abs(trim1_code - 16) + abs(trim2_code - 16) + abs(trim3_code - 16) + abs(trim4_code - 16)
+let fixed_error = abs(trim0_code - 16) + abs(trim1_code - 16) + abs(trim2_code - 16) + abs(trim3_code - 16)
 + + (v(qsel_0) + v(qsel_1) + v(qswap) + v(qen) + v(cal_done) + v(cal_fail)) / vdd_level
 let fixed_max = -1
 meas tran fixed_max max fixed_error from=40n to=352n

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/renquad.toml
 SIM := build/signoff/renquad.sim
 
-.PHONY: deps test ci signoff layout layout-plot line-drawn-ends loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart quad plots clean
+.PHONY: deps test ci signoff layout layout-plot line-drawn-ends loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart quad detector-crossings plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -125,6 +125,24 @@ quad: deps
 	    > build/quad/sequence$$direction.log 2>&1 & \
 	done; wait
 	grep -H "=" build/quad/sequence*.log
+
+# DETECTOR AT THE CROSSINGS
+# The detector with its tap loads at ss with 1.71 V and -40 C and at ff with 1.71 V and 125 C:
+# offset, history band, reference wake, standby current, eight fixed-seed samples of the crossing's
+# own mismatch section and the static phase error estimate. One crossing at a time, two samples at once.
+DETECTOR_RUN := build/detector_crossings
+detector-crossings: deps
+	mkdir -p $(DETECTOR_RUN)
+	cat analog/tap_load.spice analog/detector.spice > $(DETECTOR_RUN)/cells.spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > $(DETECTOR_RUN)/.spiceinit
+	printf '.lib %s ss\n.temp -40\n.param vdd=1.71\n' $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice > $(DETECTOR_RUN)/ss_cold.spice
+	printf '.lib %s ff\n.temp 125\n.param vdd=1.71\n' $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice > $(DETECTOR_RUN)/ff_hot.spice
+	for crossing in ss_cold ff_hot; do \
+	  SPICE_USERINIT_DIR=$(abspath $(DETECTOR_RUN)) $(PYTHON) benches/detector_offset.py --header $(DETECTOR_RUN)/$$crossing.spice \
+	    --netlist $(DETECTOR_RUN)/cells.spice --process $${crossing%_*} --out $(DETECTOR_RUN)/$$crossing --name $$crossing \
+	    > $(DETECTOR_RUN)/$$crossing.log 2>&1 || { cat $(DETECTOR_RUN)/$$crossing.log; exit 1; }; \
+	done
+	grep -H "=\|by seed" $(DETECTOR_RUN)/*.log
 
 behavioural-loop: deps
 	$(PYTHON) benches/behavioural_loop.py --band 1 --fine 28 --out build/behavioural/all

@@ -27,7 +27,7 @@ xline line_in
 + clk0 clk90 clk180 clk270 det0 det360 aux0 aux360 vdd_line vss renquad_line
 
 * LOOP
-xdetector det0 det360 early vdd_det vss renquad_detector
+xdetector det0 det360 rx_en early vdd_det vss renquad_detector
 xdivider aux0 div_rst early clk_div decision vdd_div vss renquad_divider
 xharmonic aux0 aux360 div_rst one_period vdd_div vss renquad_harmonic
 

@@ -138,22 +138,25 @@ xtl360 tap360 out360 det360 aux360 vdd vss renquad_tap_load
 * det90 to det270 copy the detector's data pin, which det360 drives, so S1 to S3 see the load of S4.
 * Device copies draw the pin's charge at tt, ss and ff alike, while a MIM of the same charge at tt
 * moves by +25% at ss and -21% at ff. Source and drain sit on a rail, as in the detector's replicas.
-xndet90_inv det90_b det90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the data inverter
+xndet90_inv det90_b det90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the data inverter
 xpdet90_inv det90_b det90 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the data inverter
 xndet90_pair vss det90_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the data input device on the inverter
-xndet90_tail vss det90 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of the tail copy on data
+xndet90_load vss det90_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 $ copy of the centring load on the inverter
+xndet90_tail vss det90 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.1 l=0.15 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ copy of the tail copy on data
 xpdet90_reset vdd det90 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the reset copy on data
 xpdet90_x_reset vdd det90 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the x-node reset copy on data
-xndet180_inv det180_b det180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the data inverter
+xndet180_inv det180_b det180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the data inverter
 xpdet180_inv det180_b det180 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the data inverter
 xndet180_pair vss det180_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the data input device on the inverter
-xndet180_tail vss det180 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of the tail copy on data
+xndet180_load vss det180_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 $ copy of the centring load on the inverter
+xndet180_tail vss det180 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.1 l=0.15 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ copy of the tail copy on data
 xpdet180_reset vdd det180 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the reset copy on data
 xpdet180_x_reset vdd det180 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the x-node reset copy on data
-xndet270_inv det270_b det270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the data inverter
+xndet270_inv det270_b det270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the data inverter
 xpdet270_inv det270_b det270 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the data inverter
 xndet270_pair vss det270_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the data input device on the inverter
-xndet270_tail vss det270 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ copy of the tail copy on data
+xndet270_load vss det270_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 $ copy of the centring load on the inverter
+xndet270_tail vss det270 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.1 l=0.15 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ copy of the tail copy on data
 xpdet270_reset vdd det270 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the reset copy on data
 xpdet270_x_reset vdd det270 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the x-node reset copy on data
 

@@ -61,11 +61,16 @@ def blocks(env, folder):
     print(f"line temperature coefficients from {celsius:g} to {drifted_celsius:g} C, per degree: "
           + ", ".join(f"band {band} {value:.3e}" for band, value in sorted(coefficients.items())), flush=True)
 
+    # DETECTOR
     offset = detector_offset.offset(env["header"], env["netlist"], folder / "detector", env["corner"])
     emit("detector_offset_ps", offset["detector_offset_ps"])
     history = detector_offset.history(env["header"], env["netlist"], folder / "detector", env["corner"],
                                       offset["detector_offset_ps"])
     emit("detector_history_band_ps", history["detector_history_band_ps"], "ps")
+    wake = detector_offset.wake(env["header"], env["netlist"], folder / "detector", env["corner"])
+    emit("detector_wake_ns", wake["reference_settle_ns"], "ns")
+    emit("detector_standby_ua", wake["standby_current_ua"], "uA")
+    detector_mismatch(env, folder, offset["detector_offset_ps"])
 
     harmonic = harmonic_check.window(env["header"], env["netlist"], folder / "harmonic", env["corner"])
     for case in harmonic["cases"]:
@@ -83,7 +88,8 @@ def blocks(env, folder):
     logic = cosim.Logic(folder / "model")
     notes = []
     cold = runs.cold_lock_cycles(line, offset_ps, logic, harmonic=harmonic, notes=notes)
-    relock = runs.relock_cycles(line, offset_ps, logic, harmonic=harmonic, notes=notes)
+    relock = runs.relock_cycles(line, offset_ps, logic, harmonic=harmonic, notes=notes,
+                                reference_settle_ps=wake["reference_settle_ns"] * 1e3)
     for note in notes:
         print(f"model: {note}", flush=True)
     emit("cold_lock_cycles", cold, "cycles")
@@ -96,6 +102,27 @@ def blocks(env, folder):
     emit("logic_failures", failures, "failures")
 
     return table
+
+
+# The eight samples run on the typical process only, where the specification takes mismatch.
+def detector_mismatch(env, folder, nominal_ps):
+    import detector_offset
+
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process != "tt" or os.environ.get("SIGNOFF_SEED"):
+        print(f"detector mismatch samples: not run at process {process or 'unknown'}"
+              f"{' in a mismatch sample' if os.environ.get('SIGNOFF_SEED') else ''}, only at tt", flush=True)
+        return
+    library = Path(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    before = line_sweep.cpu_minutes()
+    offsets = detector_offset.mismatch_offsets(env["header"], env["netlist"], folder / "detector_mismatch", library,
+                                               process, nominal_ps)
+    summary = detector_offset.mismatch_summary(offsets)
+    print("detector offset by seed: " + ", ".join(f"{seed} {value:+.2f} ps" for seed, value in offsets.items()),
+          flush=True)
+    emit("detector_offset_mc_ps", summary["worst_ps"], "ps")
+    emit("detector_offset_mc_sigma_ps", summary["sigma_ps"], "ps")
+    print(f"detector mismatch samples: {line_sweep.cpu_minutes() - before:.2f} CPU minutes", flush=True)
 
 
 def rows(table):

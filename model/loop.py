@@ -23,9 +23,24 @@ START_PS = 10000.0
 
 # Wake request to the first pulse through the gate, in receiver cycles. The gate's sequencer passes
 # its first pulse at the fifth edge counted from the first one at which q1 samples standby low, and
-# div_rst falls just after the second. The detector's reference stays on in standby, so nothing else
-# waits. The receiver's own start before that first edge is untimed until the wake bench.
+# div_rst falls just after the second. The receiver's own start before that first edge is untimed
+# until the wake bench.
 WAKE_RECEIVER_CYCLES = 5
+
+
+def wake_ps(period_ps, reference_settle_ps=None):
+    """Wake request to the first pulse that the loop uses.
+
+    The standby pin's fall raises rx_en and the detector's en together, so the reference settles while
+    the gate counts its receiver cycles. The reference's settling counts in whole divided cycles, and
+    the longer of the two is the wake. None leaves the gate's cycles alone (no detector figure)."""
+    gate = WAKE_RECEIVER_CYCLES * period_ps
+    if reference_settle_ps is None:
+        return gate
+    if not math.isfinite(reference_settle_ps) or reference_settle_ps < 0:
+        raise ValueError(f"reference settling {reference_settle_ps} ps is not a time")
+    divided = DIVIDE * period_ps
+    return max(gate, math.ceil(reference_settle_ps / divided) * divided)
 
 # GATE SEQUENCE ON A RESTART REQUEST (doc/notes/clock_gate-sequence.md)
 # Input edges counted from the clk_div edge that raises restart, so edge 1 is the first one at which
@@ -63,6 +78,7 @@ class Scenario:
     # Rows swept at another input period, [period_ps, rows]; the line's delay moves with the period
     # (about 1 ps from 800 to 775 MHz at ff), so a period event switches to the rows of its period.
     period_rows: list = dataclasses.field(default_factory=list)
+    reference_settle_ps: float = None   # detector reference from en to within 10 mV, the corner's measure
 
     def save(self, path):
         Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
@@ -191,7 +207,7 @@ class Loop:
         """Clock stopped for the standby time, then the wake wait at the new rate and temperature."""
         self.celsius = float(event.get("celsius", self.celsius))
         self.clock.period_ps = float(event.get("period_ps", self.clock.period_ps))
-        self.wake_ps = WAKE_RECEIVER_CYCLES * self.clock.period_ps
+        self.wake_ps = wake_ps(self.clock.period_ps, self.scenario.reference_settle_ps)
         self.clock.restart(self.edges[-1] + 1e3 * event.get("duration_ns", 100.0) + self.wake_ps)
         self.previous = None
         self.refill = True

@@ -164,12 +164,13 @@ def drifts(celsius, span=DRIFT_CELSIUS, limits=CELSIUS_RANGE):
 
 
 def relock_cycles(table, detector_offset_ps, folder, periods=(PERIOD_400_PS, PERIOD_800_PS), harmonic=None,
-                  notes=None):
+                  notes=None, reference_settle_ps=None):
     """Divided cycles from the wake request to the code within one fine code of its final value.
 
     The table is the corner's, measured at the corner's temperature, with every band's temperature
     coefficient. The loop starts tracking from its lock point, enters standby, drifts 30 C each way
-    the range allows, and wakes. The wake wait counts in divided cycles at the input rate. Worst case.
+    the range allows, and wakes. The wake wait counts in divided cycles at the input rate, and includes
+    the detector reference's settling (reference_settle_ps, from the corner's wake run). Worst case.
     A drift whose code does not settle within the run counts as the wake wait and every cycle run after
     the wake, and the reason is appended to notes.
     """
@@ -186,6 +187,7 @@ def relock_cycles(table, detector_offset_ps, folder, periods=(PERIOD_400_PS, PER
         for change in drifts(celsius):
             name = f"relock_{period_ps:.0f}ps_{'warmer' if change > 0 else 'cooler'}"
             drift = scenario(name, table, detector_offset_ps, period_ps, writes=writes, harmonic=harmonic,
+                             reference_settle_ps=reference_settle_ps,
                              cycles=release + TRACK_CYCLES + 1 + 3 * AFTER_CYCLES,
                              events=[{"kind": "standby", "duration_ns": STANDBY_NS,
                                       "celsius": celsius + change, "when": {"cycle": release + TRACK_CYCLES}}])

@@ -25,9 +25,9 @@ GUARD_PS = 20.0  # window opens this long before the source edge
 # The measured pin hangs on pin_node behind the probe. Every other input of the block comes from
 # its own tap-load buffer at the timing it has in the loop.
 PINS = {
-    "detector_clk": {"buffer": "det", "block": "xdut pin_node second early vdd 0 renquad_detector",
+    "detector_clk": {"buffer": "det", "block": "xdut pin_node second vdd early vdd 0 renquad_detector",
                      "second": "det", "loads": ["cearly early 0 3f"], "lag": DATA_LAG_PS},
-    "detector_data": {"buffer": "det", "block": "xdut second pin_node early vdd 0 renquad_detector",
+    "detector_data": {"buffer": "det", "block": "xdut second pin_node vdd early vdd 0 renquad_detector",
                       "second": "det", "loads": ["cearly early 0 3f"], "lag": -DATA_LAG_PS},
     "divider_clk": {"buffer": "aux", "block": "xdut pin_node rst early clk_div decision vdd 0 renquad_divider",
                     "loads": ["vrst rst 0 0", "vearly early 0 0", "cclk_div clk_div 0 20f", "cdecision decision 0 5f"]},

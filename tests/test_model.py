@@ -18,7 +18,7 @@ from model.clock import InputClock  # noqa: E402
 from model.cosim import Logic  # noqa: E402
 from model.harmonic import Window, WindowError  # noqa: E402
 from model.line import LineTable, TableError, temperature_coefficients  # noqa: E402
-from model.loop import WAKE_RECEIVER_CYCLES, Loop, Scenario, preset_writes  # noqa: E402
+from model.loop import WAKE_RECEIVER_CYCLES, Loop, Scenario, preset_writes, wake_ps  # noqa: E402
 
 OFFSET_PS = -1.1
 WRONG_MODELS = ("doubled_step", "extra_latency")
@@ -250,6 +250,41 @@ def test_wake_takes_the_gates_five_receiver_cycles(period):
     # the cycle before standby ends 8 periods after its first edge, then 100 ns and the wake
     assert starts[2] - starts[1] == pytest.approx(7 * period + 1e5 + 5 * period)
     assert starts[3] - starts[2] == pytest.approx(8 * period)
+
+
+@pytest.mark.parametrize("period, settle_ps, expected", [
+    (1250.0, 0.0, 5 * 1250.0),          # no wait: the gate's five receiver cycles
+    (1250.0, 3000.0, 8 * 1250.0),       # 3 ns rounds up to one divided cycle, longer than the gate
+    (1250.0, 11000.0, 16 * 1250.0),     # just over one divided cycle counts two
+    (2500.0, 3000.0, 8 * 2500.0),
+    (2500.0, 115000.0, 48 * 2500.0),    # an unassisted divider: 115 ns is 6 divided cycles at 400 MHz
+])
+def test_wake_counts_the_reference_in_whole_divided_cycles(period, settle_ps, expected):
+    assert wake_ps(period, settle_ps) == pytest.approx(expected)
+
+
+def test_wake_without_a_reference_figure_is_the_gates():
+    assert wake_ps(1250.0) == pytest.approx(5 * 1250.0)
+
+
+@pytest.mark.parametrize("settle_ps", [-1.0, float("nan"), float("inf")])
+def test_wake_refuses_a_reference_figure_that_is_no_time(settle_ps):
+    with pytest.raises(ValueError):
+        wake_ps(1250.0, settle_ps)
+
+
+def test_loop_wake_carries_the_reference_settling(tmp_path):
+    scenario = Scenario(name="unit", rows=linear_rows(), period_ps=1250.0, reset_cycles=0, reference_settle_ps=12000.0,
+                        events=[{"kind": "standby", "duration_ns": 100.0, "when": {"cycle": 2}}])
+    scenario.save(tmp_path / "scenario.json")
+    loop = Loop(Scenario.load(tmp_path / "scenario.json"))
+    starts = []
+    for _ in range(4):
+        loop.plan()
+        starts.append(loop.edges[0])
+        loop.observe(outputs(0, 20))
+    assert loop.record["wake_ps"] == [0.0, 0.0, 16 * 1250.0, 0.0]
+    assert starts[2] - starts[1] == pytest.approx(7 * 1250.0 + 1e5 + 16 * 1250.0)
 
 
 def test_standby_drift_moves_the_delay_by_the_bands_coefficient(tmp_path):

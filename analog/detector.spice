@@ -25,7 +25,7 @@ xm_en_late_p en_late en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 * data_b falls through a low-threshold device held at ref, as the input pair is, so the delay it adds
 * to centre the aperture follows the pair over temperature. A long nfet alone moved the offset from
 * +6.6 ps at ss cold to -4.2 ps at ff hot.
-xm_data_n data_b data data_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slightly long, its delay falls when hot and evens ff hot with ss cold
+xm_data_n data_b data data_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slightly long, adds more delay hot than cold and evens ff hot with ss cold
 xm_data_s data_s ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; sets the fall of data_b, wider raises the cold offset against the hot one
 xm_data_load vss data_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 ; gate load that centres the offset, about -1.5 ps for 0.1 um at tt
 xm_data_p data_b data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only restores data_b in the low phase

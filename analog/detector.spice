@@ -5,14 +5,14 @@ xr_top vdd ref vss sky130_fd_pr__res_high_po_0p35 l=250 ; about 250 kOhm, 3.6 uA
 xr_bottom ref ref_low vss sky130_fd_pr__res_high_po_0p35 l=250 ; equal to the top half for vdd/2
 xm_divider_off ref_low en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.4 kOhm on, 0.2% of the bottom half
 xc_ref ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 206 fF
-xc_share share vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10.6 ; xc_ref plus the pair gates on ref, so sharing lands within 10 mV of half supply
+xc_share share vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10.6 ; about xc_ref plus the gates on ref, so sharing lands within 10 mV of half supply
 xm_share ref en_late share vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold, still on at half supply at ss cold
 
 * STANDBY PARKING AND WAKE
 * With en low the divider is open, ref is held at the supply and the share cap at ground. When en
 * rises the holds let go first and the share switch closes two inverters later, so the two caps
 * settle at half supply within a few ns and the divider only trims the rest.
-xm_hold_ref ref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, no current once en is low
+xm_hold_ref ref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the open divider draws nothing through it
 xm_hold_share share en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xm_en_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xm_en_inv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x the nfet
@@ -24,7 +24,7 @@ xm_en_late_p en_late en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 * the decision is quick. Driving the pair with data itself put the aperture about 100 ps late.
 * data_b falls through a low-threshold device held at ref, as the input pair is, so the delay it adds
 * to centre the aperture follows the pair over temperature. A long nfet alone moved the offset from
-* +6.6 ps at ss cold to -4.2 ps at ff hot.
+* +6.7 ps at ss cold to -4.2 ps at ff hot.
 xm_data_n data_b data data_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slightly long, adds more delay hot than cold and evens ff hot with ss cold
 xm_data_s data_s ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; sets the fall of data_b, wider raises the cold offset against the hot one
 xm_data_load vss data_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 ; gate load that centres the offset, about -1.5 ps for 0.1 um at tt

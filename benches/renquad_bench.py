@@ -104,7 +104,7 @@ def blocks(env, folder):
     return table
 
 
-# The eight samples run on the typical process only, where the specification takes mismatch.
+# The eight samples run at the typical process only, as the quad bench draws its samples.
 def detector_mismatch(env, folder, nominal_ps):
     import detector_offset
 

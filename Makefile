@@ -61,15 +61,16 @@ loop-400: deps
 	grep -H "=" build/loop400.*.log
 
 # BAND MOVES
-# The loop preset one band off lock near a code end, a move down and a move up at each corner, run
-# long enough to lock after the move. Each prints its phase jump and its cycles to lock.
+# A move down and a move up at each corner, one sign-off run a move and three at a time. Each run sweeps
+# the bands near 1.25 ns, presets the loop next to a band end one band off the lock with the pair's
+# restart entry at the swept equal delay, and prints every traced edge against its settled delay.
+MOVES := ss.down ss.up tt.down tt.up ff.down ff.up
 band-moves: deps
 	mkdir -p build
-	for corner in tt ss ff; do \
-	  RENQUAD_LOOP_BAND_MOVES=1 $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --out $(SIM).moves.$$corner \
-	    > build/moves.$$corner.log 2>&1 & \
-	done; wait
-	grep -H "band move\|=" build/moves.*.log
+	printf '%s\n' $(MOVES) | xargs -P 3 -I{} sh -c 'corner=$${1%.*}; move=$${1#*.}; \
+	  RENQUAD_LOOP_BAND_MOVES=$$move $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --out $(SIM).moves.$$1 \
+	    > build/moves.$$1.log 2>&1 || echo "$$1: the run failed"' sh {}
+	grep -H "band move\|=" $(foreach move,$(MOVES),build/moves.$(move).log)
 
 # STEP COMPARISON
 # Both loop decks of the bench against the same decks at 200 steps a cycle from the start, at tt and

@@ -23,9 +23,11 @@ xdriver vdd vss fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 fine_8 f
 + unit_57 unit_58 unit_59 unit_60 unit_61 unit_62 renquad_code_driver
 
 * REPLICA STAGE
-* Code 32: the lower units on, the upper ones parked.
-xs0 in tap0 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 vss vdd vdd vss
-+ renquad_fixed_stage
+* Band 0 and code 32, with every band bit tied low, the lower units on and the upper ones parked. S0
+* follows no band, because tap0 and tap360 leave the same output inverter into the same load whatever
+* its band is, and a band move then leaves tap0's delay from the input in place. Band 0 is the fastest,
+* so S0 passes every input rate and duty at every corner and adds the least insertion delay.
+xs0 in tap0 vss vss vss vss vss vss vss vss vss vss vdd vdd vss renquad_fixed_stage
 
 * LINE STAGES
 xs1 tap0 tap90 band_0 band_1 band_2 band_3 band_4 band_5 band_6 band_7 band_8 unit_0 unit_1 unit_2

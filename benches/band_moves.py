@@ -16,6 +16,7 @@ MARGIN_NS = 0.015
 START_CODES = {"down": 1, "up": 62}
 RUN_CYCLES = 15                 # divided cycles after the release
 LOCK_HOLD = 6
+CPU_SECONDS_A_NS = 8.5          # the loop deck at 200 steps a cycle, an upper bound for the preset
 REG_TABLE_INDEX, REG_TABLE_DATA = 10, 11
 BANDS = 9                       # restart entries per direction
 
@@ -298,7 +299,8 @@ def run(env, folder, emit):
                         period=period * 1e-9)
         deck.entry, deck.restart_code = restart_entry(name, band), restart
         print(f"band move {name}: {simulated_ns(deck):.0f} ns simulated, {(deck.stop - deck.release_after) * 1e9:.0f} ns "
-              f"of them at {deck.steps_per_cycle} steps a cycle", flush=True)
+              f"of them at {deck.steps_per_cycle} steps a cycle, budget {simulated_ns(deck) * CPU_SECONDS_A_NS / 60:.0f} "
+              f"CPU minutes", flush=True)
         result = deck.run(folder / f"move_{name}")
         figures = move_figures(result, deck.period, vdd, table, name)
         report[name] = figures | {"start": [band, code, period], "restart_code": restart}

@@ -742,8 +742,11 @@ class Stage:
         stack_down(cell, node_b, strap_b)
 
         # BAND LINES
+        # A fixed stage's lines stop short of its top edge. The tail still meets S4's lines at its
+        # bottom edge, while S0's lines stay off S1's and are tied to vss at the top level.
+        top_end = self.height - (0.7 if fixed else 0.19)
         for k in range(9):
-            met3_line(cell, LIMITER_X + limiters.bus_x[f"band_{k}"], 0.19, self.height - 0.19)
+            met3_line(cell, LIMITER_X + limiters.bus_x[f"band_{k}"], 0.19, top_end)
 
         # TRIM TIES
         if fixed:
@@ -945,6 +948,11 @@ def build():
     for name, block, y in chain:
         if block is not fixed:
             continue
+        if name == "s0":
+            # band 0: every band line on the limiter row's vss rail
+            rail = y + block.limiter_y + sum(limiters.rail_y["n"]) / 2
+            for k in range(9):
+                stack_down(top, LIMITER_X + limiters.bus_x[f"band_{k}"], rail)
         ties = {"lower": "vss", "upper": "vdd"} if name == "s0" else {"lower": "vdd", "upper": "vdd"}
         for net, rail in ties.items():
             for x, bar, vss_y, vdd_y in block.tie_points()[net]:
@@ -1012,8 +1020,9 @@ def build():
     # PORT LABELS
     s0_name, s0, s0_y = chain[0]
     label(top, "in", "met3", pad, s0_y + s0.core_y + pair.track_y["in"])
+    s1_y = chain[1][2]
     for k in range(9):
-        label(top, f"band_{k}", "met3", LIMITER_X + limiters.bus_x[f"band_{k}"], s0_y + 0.4)
+        label(top, f"band_{k}", "met3", LIMITER_X + limiters.bus_x[f"band_{k}"], s1_y + 0.4)
     for line in range(63):
         label(top, f"fine_{line_unit(line)}", "met3", line_x(line), 0.4)
     # The trim pins of clk0 to clk270 sit on pads in the lower bands of S1 to S4, unconnected until

@@ -14,7 +14,7 @@ SWEEP_STEP_PS = 12.5
 # steps, so that band cannot lock and the lock lies a few codes from the pair's equal delay.
 MARGIN_NS = 0.015
 START_CODES = {"down": 1, "up": 62}
-RUN_CYCLES = 15                 # divided cycles after the release
+RUN_CYCLES = 13                 # divided cycles after the release
 LOCK_HOLD = 6
 CPU_SECONDS_A_NS = 8.5          # the loop deck at 200 steps a cycle, an upper bound for the preset
 REG_TABLE_INDEX, REG_TABLE_DATA = 10, 11

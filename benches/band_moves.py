@@ -280,7 +280,9 @@ def run(env, folder, emit):
     wanted = os.environ.get("RENQUAD_LOOP_BAND_MOVES", "")
     directions = [wanted] if wanted in ("down", "up") else ["down", "up"]
     near = min(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - SHORTEST_NS))
-    bands = [band for band in (near - 1, near, near + 1, near + 2) if band in line_sweep.BANDS]
+    # The line's delays moved after the trim left node B, so the expected delays undershoot by about a
+    # band. One more band above keeps a start point for the move down in the sweep.
+    bands = [band for band in range(near - 1, near + 4) if band in line_sweep.BANDS]
     table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], bands=bands,
                              jobs=1, codes=SWEEP_CODES, step_ps=SWEEP_STEP_PS, bypass=False)
     print(f"line sweep of bands {bands}: {line_sweep.cpu_minutes():.1f} CPU minutes", flush=True)

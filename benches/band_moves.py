@@ -259,8 +259,8 @@ def move_figures(result, period, vdd, table, direction):
         around = judged[(judged[:, 0] >= move - 1) & (judged[:, 0] <= move + 1)]
         figures[f"{name}_worst_ps"] = worst(judged[:, 3])
         figures[f"{name}_move_worst_ps"] = worst(around[:, 3])
-        figures[f"{name}_edges"] = [[int(k), round((launch - move_edge) * 1e9, 4), round(delay * 1e12, 2),
-                                     round(error, 2)] for k, launch, delay, error in around]
+        figures[f"{name}_edges"] = [[int(k), round(float(launch - move_edge) * 1e9, 4), round(float(delay) * 1e12, 2),
+                                     round(float(error), 2)] for k, launch, delay, error in around]
     insertion = settled_delays(*traced["clk0"], divided, period)
     if np.isnan(insertion[move - 1]) or np.isnan(insertion[-1]):
         raise ValueError("no settled clk0 edge before or after the move")

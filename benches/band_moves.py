@@ -164,8 +164,10 @@ def chained_delays(edges, period, start):
     _, clk0_delay = launched_by(tap0, kept["clk0"], hop_nominal(tap0, kept["clk0"]))
     buffer = float(np.median(clk0_delay))
     for name, nominal in (("clk0", buffer), ("tap360", period), ("clk270", 0.75 * period + buffer)):
-        index, delay = launched_by(tap0, kept[name], nominal)
-        out[name] = (tap0[index], kept[name], delay + tap0_delay[index])
+        # edges launched before start may have seen another code, so they are left out before pairing
+        arrived = kept[name][kept[name] >= start + nominal - period / 4]
+        index, delay = launched_by(tap0, arrived, nominal)
+        out[name] = (tap0[index], arrived, delay + tap0_delay[index])
     cut = {name: tuple(array[launch >= start - 1e-15] for array in (launch, time, delay))
            for name, (launch, time, delay) in out.items()}
     return cut
@@ -246,7 +248,8 @@ def move_figures(result, period, vdd, table, direction):
     edges["input"] = measure.crossings(time, wave["v(ckp)"] - wave["v(ckn)"], 0.0, "rise")
     divided = edges.pop("clk_div")
     divided = divided[divided > result["release_after"]]
-    traced = chained_delays(edges, period, result["release_after"])
+    # The override can reach the line a divided cycle late, so the edges are read from the release edge on.
+    traced = chained_delays(edges, period, divided[0])
 
     figures = {"move_cycle": move, "from_band": old_band, "to_band": new_band, "landing_code": int(fine[move]),
                "equal_delay_code": equal, "phase_jump_ps": float(errors[move] - errors[move - 1]),
@@ -286,6 +289,7 @@ def run(env, folder, emit):
     table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], bands=bands,
                              jobs=1, codes=SWEEP_CODES, step_ps=SWEEP_STEP_PS, bypass=False)
     print(f"line sweep of bands {bands}: {line_sweep.cpu_minutes():.1f} CPU minutes", flush=True)
+    (folder / "line_table.json").write_text(json.dumps({name: table[name] for name in ("band", "code", "delay_ns")}) + "\n")
     points = start_points(table)
     missing = [name for name in directions if name not in points]
     if missing:

@@ -41,3 +41,19 @@ The buffers were sized on a short schematic deck outside the repository: three s
 The en and dis nodes of the minimum inverters ripple by more than 2% of the supply with every edge, because the limiter sources swing under their gates, so no 2% time is given for those. The ripple is the same on every edge and does not move the delay from edge to edge. Bits 4 to 8 were not run on this deck. Their dis inverters keep the same gate per micron of pfet as bands 0 to 2.
 
 In the loop the band bits change about 0.3 ns after clk_div, and the next tap0 edge enters S1 about 0.6 to 1 ns after that, so an edge that passes S1 to S4 after a move sees settled enables. The band moves on the whole loop are in doc/notes/band-moves-transistors.md.
+
+## Line rows at ss
+
+The blocks bench ran once at ss on this stage (run blk_ss1, schematic, after the trim moved into the tap loads). We stopped it after its line sweep to leave the CPU share to the band moves, so its drift sweep, detector, harmonic and model parts did not run and signoff judged no row. The figures are those the bench printed:
+
+| Row | Limit | blk_ss1 | ci19 |
+|---|---|---|---|
+| line_min (band 0 code 0) | at most 1.25 ns | 1.023 ns | 1.067 ns |
+| line_max (band 9 code 63) | at least 2.5 ns | 4.87 ns | 5.64 ns |
+| band_overlap | at least 8 codes | 27.8 | 15.6 |
+| fine_step (1.25 to 2.5 ns) | at most 13 ps | 17.21 ps | 11.49 ps |
+| fine_monotonic | at least 0.1 ps | 3.24 ps | 3.08 ps |
+
+fine_step misses. The largest step is band 7 code 0 to 1 (2500.0 to 2517.2 ps), and band 7 now spans 2500.0 to 3501.6 ps, a fine range of 0.40 against the plan's 0.28. The node-B trim units that left the stage were about 20 fF of fixed load on node B, so the fine units now carry a larger share of each slow node. The band buffers and S0's band do not load the slow nodes. The stage refit on the drawn loads has to bring the range back.
+
+The sweep took 46.0 CPU minutes against about 16 at tt before. Bands 6 to 9 each ran twice, because the sweep times its code changes from a tap0 launch of a quarter of the band's expected delay, and S0 on band 0 now launches tap0 earlier, so the first try found no window with a whole edge and the sweep held each code for one more period.

@@ -56,4 +56,4 @@ The blocks bench ran once at ss on this stage (run blk_ss1, schematic, after the
 
 fine_step misses. The largest step is band 7 code 0 to 1 (2500.0 to 2517.2 ps), and band 7 now spans 2500.0 to 3501.6 ps, a fine range of 0.40 against the plan's 0.28. The node-B trim units that left the stage were about 20 fF of fixed load on node B, so the fine units now carry a larger share of each slow node. The band buffers and S0's band do not load the slow nodes. The stage refit on the drawn loads has to bring the range back.
 
-The sweep took 46.0 CPU minutes against about 16 at tt before. Bands 6 to 9 each ran twice, because the sweep times its code changes from a tap0 launch of a quarter of the band's expected delay, and S0 on band 0 now launches tap0 earlier, so the first try found no window with a whole edge and the sweep held each code for one more period.
+The sweep took 46.0 CPU minutes. Bands 6 to 9 each ran twice, because the sweep times its code changes from a tap0 launch of a quarter of the band's expected delay, and S0 on band 0 now launches tap0 earlier, so the first try found no window with a whole edge and the sweep held each code for one more period.

@@ -4,7 +4,7 @@
 
 ## Deck
 
-Each run first sweeps codes 0, 8, 16 to 56 and 63 of five bands around the expected 1.25 ns band at a 12.5 ps step without bypass. The move down is preset at code 1 of the lowest band whose code 0 lies 15 ps (about three fine steps) above an input period of the specified range, with the input at that period, so the code saturates at 0 deciding "decrease". The move up is preset at code 62 of the lowest band whose code 63 lies 15 ps below a period of the range. The restart entry of the pair is written through the register port with the swept equal-delay code, which is what the logic holds once it has learned the pair from a move out of a dither. The move then comes two cycles after the release. The deck runs 13 divided cycles after the release at 200 steps a cycle without bypass (15 cycles in run mv3_ss_down), about 220 to 240 ns in all, which we budget at 8.5 CPU s a simulated ns (31 to 34 CPU minutes).
+Each run first sweeps codes 0, 8, 16 to 56 and 63 of the bands around the expected 1.25 ns band (bands 0 to 2 at ss, 1 to 5 at tt, 3 to 7 at ff) at a 12.5 ps step without bypass. The move down is preset at code 1 of the lowest band whose code 0 lies 15 ps (about three fine steps) above an input period of the specified range, with the input at that period, so the code saturates at 0 deciding "decrease". The move up is preset at code 62 of the lowest band whose code 63 lies 15 ps below a period of the range. The restart entry of the pair is written through the register port with the swept equal-delay code, which is what the logic holds once it has learned the pair from a move out of a dither. The move then comes two cycles after the release. The deck runs 13 divided cycles after the release at 200 steps a cycle without bypass (15 cycles in run mv3_ss_down), about 220 to 240 ns in all, which we budget at 8.5 CPU s a simulated ns (31 to 34 CPU minutes).
 
 The edges are read as follows:
 
@@ -22,7 +22,19 @@ EDGE_TABLES
 
 ## Misses
 
-MISSES
+Every edge launched after the move's clk_div edge is within 1 ps of its settled delay, and tap0 and the insertion delay to clk0 stay within 0.6 ps through every move, so S0 on a fixed band holds the sampling point. The miss is the one edge still in the line when the codes change, launched about 0.4 to 0.5 ns before the move's clk_div edge. At ss it leaves tap360 29.3 ps late (move down) and 23.5 ps early (move up), beyond both settled delays, and clk270 21.1 ps late on the move down. At tt the same edge is 9.6 ps early.
+
+The cause is the timing of the two halves of a move, not a slow enable. A move trades a fine jump for a band step of about the same size and opposite sign (at ss from band 2 code 0 to band 1 code 33, about +180 and -150 ps on the line). The code drivers put the new fine units on faster than the band enables turn the limiter on, so the stages an edge meets late in its flight see the fine half first. We measured the halves apart on a scratch deck (run kk1: four stages with the code driver at ss, band 2 code 0 to band 1 code 33 switched 0.8 ns after an edge entered the first stage):
+
+| Change | Settled before | Settled after | Edge in the line at the change | First edge after |
+|---|---|---|---|---|
+| fine and band | 1158.8 ps | 1157.5 ps | +10.4 ps | 0.0 ps |
+| fine alone | 1158.8 ps | 1341.5 ps | 12.2 ps of the 182.7 ps step | -0.5 ps |
+| band alone | 1158.8 ps | 1012.3 ps | 3.8 ps of the 146.5 ps step | +0.7 ps |
+
+The errors in the edge column are against the settled delay after the change, or the share of the step that the edge saw. The edge sees 6.7% of the fine step and 2.6% of the band step, and the difference is the overshoot. In the loop the change lands later in the edge's flight (about 0.8 to 1 ns after its tap0 edge), so the shares are larger and the overshoot reaches 29 ps.
+
+To close it, the band path must act as fast as the code drivers at ss (about 0.2 ns sooner for bands 0 to 2, so roughly twice the dis inverters and a stronger en inverter, with band_0 then carrying about 12 fF a stage), and the move must be run again at ss. A tracking move costs the one in-flight edge, which the loop sees as a single detector error and the samplers as one clk270 edge.
 
 ## Earlier runs
 

@@ -40,7 +40,7 @@ The buffers were sized on a short schematic deck outside the repository: three s
 
 The en and dis nodes of the minimum inverters ripple by more than 2% of the supply with every edge, because the limiter sources swing under their gates, so no 2% time is given for those. The ripple is the same on every edge and does not move the delay from edge to edge. Bits 4 to 8 were not run on this deck. Their dis inverters keep the same gate per micron of pfet as bands 0 to 2.
 
-In the loop the band bits change about 0.3 ns after clk_div, and the next tap0 edge enters S1 about 0.6 to 1 ns after that, so an edge that passes S1 to S4 after a move sees settled enables. The band moves on the whole loop are in doc/notes/band-moves-transistors.md.
+In the loop the band bits change about 0.3 ns after clk_div, and the next tap0 edge enters S1 about 0.6 to 1 ns after that, so an edge launched after a move sees settled enables. The edge that is still in the line when the codes change sees the fine units before the band cell and misses by up to 29 ps at ss. The band moves on the whole loop and that miss are in doc/notes/band-moves-transistors.md.
 
 ## Line rows at ss
 

@@ -22,9 +22,9 @@ EDGE_TABLES
 
 ## Misses
 
-Every edge launched after the move's clk_div edge is within 1 ps of its settled delay, and tap0 and the insertion delay to clk0 stay within 0.6 ps through every move, so S0 on a fixed band holds the sampling point. The miss is the one edge still in the line when the codes change, launched about 0.4 to 0.5 ns before the move's clk_div edge. At ss it leaves tap360 29.3 ps late (move down) and 23.5 ps early (move up), beyond both settled delays, and clk270 21.1 ps late on the move down. At tt the same edge is 9.6 ps early.
+Every edge launched after the move's clk_div edge is within 1 ps of its settled delay, and tap0 and the insertion delay to clk0 stay within 0.6 ps through every move, so S0 on a fixed band holds the sampling point. The miss is the one edge still in the line when the codes change, launched about 0.4 to 0.5 ns before the move's clk_div edge. It leaves tap360 up to 34.2 ps off (tt, move up) and clk270 up to 32.5 ps off, beyond both settled delays. The other moves put it at -9.6 ps (tt down), +29.3 ps (ss down) and -23.5 ps (ss up).
 
-The cause is the timing of the two halves of a move, not a slow enable. A move trades a fine jump for a band step of about the same size and opposite sign (at ss from band 2 code 0 to band 1 code 33, about +180 and -150 ps on the line). The code drivers put the new fine units on faster than the band enables turn the limiter on, so the stages an edge meets late in its flight see the fine half first. We measured the halves apart on a scratch deck (run kk1: four stages with the code driver at ss, band 2 code 0 to band 1 code 33 switched 0.8 ns after an edge entered the first stage):
+The cause is the timing of the two halves of a move, not a slow enable. A move trades a fine jump for a band step of about the same size and opposite sign (at ss from band 2 code 0 to band 1 code 33, about +180 and -150 ps on the line). The code drivers and the band enables reach the stages at different times, so the stages an edge meets late in its flight see one half before the other. Which half leads depends on the corner and the direction: the fine half led on both ss moves, the band half on both tt moves. We measured the halves apart on a scratch deck (run kk1: four stages with the code driver at ss, band 2 code 0 to band 1 code 33 switched 0.8 ns after an edge entered the first stage):
 
 | Change | Settled before | Settled after | Edge in the line at the change | First edge after |
 |---|---|---|---|---|
@@ -32,9 +32,9 @@ The cause is the timing of the two halves of a move, not a slow enable. A move t
 | fine alone | 1158.8 ps | 1341.5 ps | 12.2 ps of the 182.7 ps step | -0.5 ps |
 | band alone | 1158.8 ps | 1012.3 ps | 3.8 ps of the 146.5 ps step | +0.7 ps |
 
-The errors in the edge column are against the settled delay after the change, or the share of the step that the edge saw. The edge sees 6.7% of the fine step and 2.6% of the band step, and the difference is the overshoot. In the loop the change lands later in the edge's flight (about 0.8 to 1 ns after its tap0 edge), so the shares are larger and the overshoot reaches 29 ps.
+The errors in the fine-and-band row are against the settled delay after the change, the others are the share of the step that the edge saw. The edge sees 6.7% of the fine step and 2.6% of the band step, and the difference is the overshoot. In the loop the change lands later in the edge's flight (about 0.8 to 1 ns after its tap0 edge), so the shares are larger.
 
-To close it, the band path must act as fast as the code drivers at ss (about 0.2 ns sooner for bands 0 to 2, so roughly twice the dis inverters and a stronger en inverter, with band_0 then carrying about 12 fF a stage), and the move must be run again at ss. A tracking move costs the one in-flight edge, which the loop sees as a single detector error and the samplers as one clk270 edge.
+To close it, the band path and the code drivers must reach the stages together at every corner and in both directions, to within a few percent of the move, which sizing the band buffers alone cannot do, since the band half leads at tt and lags at ss. The band enables could take the same structure and edge rate as a code driver, and the moves must then be run again at all three corners. Until then a tracking move costs the one in-flight edge, which the loop sees as a single detector error and the samplers as one clk270 edge.
 
 ## Earlier runs
 

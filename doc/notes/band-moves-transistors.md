@@ -16,9 +16,136 @@ The edges are read as follows:
 
 ## Results
 
-RESULTS_TABLE
+The figures are schematic. The worst errors are over every edge after the release, the insertion delays are the settled delay from the receiver input to clk0 in the cycle before the move and in the last cycle, and the CPU minutes are those of each run, sweep included.
 
-EDGE_TABLES
+| Run | Corner | Move | Bands | Landing code | Equal delay at | tap0 worst | tap360 worst | clk270 worst | Insertion before | Insertion after | Cycles to lock | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mv3_tt_down | tt | down, 730 MHz | 5 to 4 | 26 | 25.9 | +0.3 ps | -9.6 ps | -8.4 ps | 713.6 ps | 713.9 ps | 1 | 37.0 |
+| mv3_tt_up | tt | up, 706 MHz | 3 to 4 | 29 | 28.6 | +0.1 ps | +34.2 ps | +32.5 ps | 714.2 ps | 713.9 ps | 1 | 42.4 |
+| mv3_ss_down | ss | down, 782 MHz | 2 to 1 | 33 | 32.8 | +0.6 ps | +29.3 ps | +21.1 ps | 935.0 ps | 935.4 ps | 3 | 35.9 |
+| mv3_ss_up | ss | up, 795 MHz | 0 to 1 | 21 | 21.3 | +0.3 ps | -23.5 ps | -12.0 ps | 935.8 ps | 935.4 ps | 3 | 30.6 |
+
+Runs mv3_tt_down and mv3_tt_up stopped in the bench, after their decks had run, on an edge pairing that read edges launched before the release, where the override had reached the line one divided cycle late. The figures above are the same runs' waveforms read again offline by the fixed move_figures of benches/band_moves.py, with the sweep tables measured again from the runs' own sweep waveforms. The ss runs read the same figures both ways.
+
+Run mv3_ff_down did not move. Preset at band 7 code 1 with the input 15 ps past the swept code 0, it locked at codes 2 and 3, because the loop's line at band 7 ran about 30 ps shorter than the sweep's (detector error -14.6 ps at code 1). The move up at ff was not run, for lack of time within the CPU share.
+
+Each move's edges, as errors against the settled delay, copied from band_moves_down.json or band_moves_up.json of its run folder:
+
+Run mv3_tt_down (tt, band 5 to 4), edges launched in the cycle before the move, the cycle of the move and the next one:
+
+| Launch from the move | tap0 | tap360 | clk270 |
+|---|---|---|---|
+| -9.97 ns | 0.0 ps | +0.1 ps | +0.1 ps |
+| -8.60 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -7.23 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -5.86 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -4.49 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -3.12 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -1.75 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -0.38 ns | 0.0 ps | -9.6 ps | -8.4 ps |
+| +0.99 ns | 0.0 ps | -1.0 ps | -0.8 ps |
+| +2.36 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +3.74 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +5.11 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +6.48 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +7.85 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +9.22 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +10.59 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +11.96 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +13.33 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +14.70 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +16.07 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +17.44 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +18.81 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +20.18 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +21.55 ns | 0.0 ps | 0.0 ps | +0.9 ps |
+
+Run mv3_tt_up (tt, band 3 to 4), edges launched in the cycle before the move, the cycle of the move and the next one:
+
+| Launch from the move | tap0 | tap360 | clk270 |
+|---|---|---|---|
+| -10.29 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -8.88 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -7.46 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -6.04 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -4.63 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -3.21 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -1.79 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -0.38 ns | 0.0 ps | +34.2 ps | +32.5 ps |
+| +1.04 ns | 0.0 ps | +0.5 ps | +0.4 ps |
+| +2.46 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +3.87 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +5.29 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +6.71 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +8.12 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +9.54 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +10.96 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +12.37 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +13.79 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +15.21 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +16.62 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +18.04 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +19.46 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +20.88 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +22.29 ns | 0.0 ps | 0.0 ps | -0.9 ps |
+
+Run mv3_ss_down (ss, band 2 to 1), edges launched in the cycle before the move, the cycle of the move and the next one:
+
+| Launch from the move | tap0 | tap360 | clk270 |
+|---|---|---|---|
+| -9.44 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -8.16 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -6.88 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -5.60 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -4.32 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -3.04 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -1.77 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -0.49 ns | 0.0 ps | +29.3 ps | +21.1 ps |
+| +0.79 ns | -0.1 ps | -0.4 ps | -0.4 ps |
+| +2.07 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +3.35 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +4.63 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +5.91 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +7.18 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +8.46 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +9.74 ns | 0.0 ps | 0.0 ps | +0.1 ps |
+| +11.02 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +12.30 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +13.58 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +14.85 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +16.13 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +17.41 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +18.69 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +19.97 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+
+Run mv3_ss_up (ss, band 0 to 1), edges launched in the cycle before the move, the cycle of the move and the next one:
+
+| Launch from the move | tap0 | tap360 | clk270 |
+|---|---|---|---|
+| -9.29 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -8.03 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -6.78 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -5.52 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -4.26 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -3.00 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -1.75 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -0.49 ns | 0.0 ps | -23.5 ps | -11.9 ps |
+| +0.77 ns | +0.3 ps | +1.0 ps | +1.0 ps |
+| +2.03 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +3.29 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +4.54 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +5.80 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +7.06 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +8.32 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +9.58 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +10.83 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +12.09 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +13.35 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +14.61 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +15.87 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +17.12 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +18.38 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +19.64 ns | 0.0 ps | 0.0 ps | -0.1 ps |
 
 ## Misses
 

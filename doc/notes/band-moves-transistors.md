@@ -24,10 +24,11 @@ The figures are schematic. The worst errors are over every edge after the releas
 | mv3_tt_up | tt | up, 706 MHz | 3 to 4 | 29 | 28.6 | +0.1 ps | +34.2 ps | +32.5 ps | 714.2 ps | 713.9 ps | 1 | 42.4 |
 | mv3_ss_down | ss | down, 782 MHz | 2 to 1 | 33 | 32.8 | +0.6 ps | +29.3 ps | +21.1 ps | 935.0 ps | 935.4 ps | 3 | 35.9 |
 | mv3_ss_up | ss | up, 795 MHz | 0 to 1 | 21 | 21.3 | +0.3 ps | -23.5 ps | -12.0 ps | 935.8 ps | 935.4 ps | 3 | 30.6 |
+| mv3_ff_down2 | ff | down, 796 MHz | 7 to 6 | 27 | 26.8 | +0.4 ps | +22.2 ps | +18.0 ps | 542.6 ps | 543.0 ps | None | 26.1 |
 
 Runs mv3_tt_down and mv3_tt_up stopped in the bench, after their decks had run, on an edge pairing that read edges launched before the release, where the override had reached the line one divided cycle late. The figures above are the same runs' waveforms read again offline by the fixed move_figures of benches/band_moves.py, with the sweep tables measured again from the runs' own sweep waveforms. The ss runs read the same figures both ways.
 
-Run mv3_ff_down did not move. Preset at band 7 code 1 with the input 15 ps past the swept code 0, it locked at codes 2 and 3, because the loop's line at band 7 ran about 30 ps shorter than the sweep's (detector error -14.6 ps at code 1). The move up at ff was not run, for lack of time within the CPU share.
+Run mv3_ff_down did not move (43.6 CPU minutes). Preset at band 7 code 1 with the input 15 ps past the swept code 0, it locked at codes 2 and 3, because the loop's line at band 7 ran about 30 ps shorter than the sweep's (detector error -14.6 ps at code 1). Run mv3_ff_down2 repeated it outside the make target on the same netlist, with a 50 ps margin and 6 divided cycles after the release, the sweep table measured again from the first run's sweep waveforms. That is long enough for the edges around the move but not for cycles to lock. Around its move every edge is within 8.0 ps, while its worst over the run (+22.2 ps on tap360, +18.0 ps on clk270) came at a later fine step, which we did not look into. The move up at ff was not run, for lack of time within the CPU share.
 
 Each move's edges, as errors against the settled delay, copied from band_moves_down.json or band_moves_up.json of its run folder:
 
@@ -146,6 +147,35 @@ Run mv3_ss_up (ss, band 0 to 1), edges launched in the cycle before the move, th
 | +17.12 ns | 0.0 ps | 0.0 ps | 0.0 ps |
 | +18.38 ns | 0.0 ps | 0.0 ps | 0.0 ps |
 | +19.64 ns | 0.0 ps | 0.0 ps | -0.1 ps |
+
+Run mv3_ff_down2 (ff, band 7 to 6), edges launched in the cycle before the move, the cycle of the move and the next one:
+
+| Launch from the move | tap0 | tap360 | clk270 |
+|---|---|---|---|
+| -9.10 ns | -0.1 ps | +0.5 ps | +0.3 ps |
+| -7.84 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -6.58 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -5.33 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -4.07 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -2.82 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -1.56 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| -0.30 ns | 0.0 ps | -2.6 ps | 0.0 ps |
+| +0.95 ns | -0.1 ps | -8.0 ps | -6.1 ps |
+| +2.21 ns | 0.0 ps | -0.1 ps | 0.0 ps |
+| +3.46 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +4.72 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +5.98 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +7.23 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +8.49 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +9.74 ns | 0.0 ps | 0.0 ps | +0.6 ps |
+| +11.00 ns | 0.0 ps | +0.3 ps | +0.2 ps |
+| +12.26 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +13.51 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +14.77 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +16.02 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +17.28 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +18.54 ns | 0.0 ps | 0.0 ps | 0.0 ps |
+| +19.79 ns | 0.0 ps | 0.0 ps | 0.0 ps |
 
 ## Misses
 

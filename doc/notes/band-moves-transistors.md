@@ -24,7 +24,7 @@ The figures are schematic. The worst errors are over every edge after the releas
 | mv3_tt_up | tt | up, 706 MHz | 3 to 4 | 29 | 28.6 | +0.1 ps | +34.2 ps | +32.5 ps | 714.2 ps | 713.9 ps | 1 | 42.4 |
 | mv3_ss_down | ss | down, 782 MHz | 2 to 1 | 33 | 32.8 | +0.6 ps | +29.3 ps | +21.1 ps | 935.0 ps | 935.4 ps | 3 | 35.9 |
 | mv3_ss_up | ss | up, 795 MHz | 0 to 1 | 21 | 21.3 | +0.3 ps | -23.5 ps | -12.0 ps | 935.8 ps | 935.4 ps | 3 | 30.6 |
-| mv3_ff_down2 | ff | down, 796 MHz | 7 to 6 | 27 | 26.8 | +0.4 ps | +22.2 ps | +18.0 ps | 542.6 ps | 543.0 ps | None | 26.1 |
+| mv3_ff_down2 | ff | down, 796 MHz | 7 to 6 | 27 | 26.8 | +0.4 ps | +22.2 ps | +18.0 ps | 542.6 ps | 543.0 ps | not in the run | 26.1 |
 
 Runs mv3_tt_down and mv3_tt_up stopped in the bench, after their decks had run, on an edge pairing that read edges launched before the release, where the override had reached the line one divided cycle late. The figures above are the same runs' waveforms read again offline by the fixed move_figures of benches/band_moves.py, with the sweep tables measured again from the runs' own sweep waveforms. The ss runs read the same figures both ways.
 

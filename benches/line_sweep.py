@@ -75,7 +75,10 @@ def plan(band, corner_name, extra_hold=0, period_ns=None, hold=1):
     # clocked faster than its delay. A retry holds each code for one more period.
     period = max(window, PERIOD_MIN_NS) if period_ns is None else period_ns
     hold = hold + extra_hold
-    launch = 0.25 * expected + 0.03  # source edge to tap0, through S0
+    # S0 sits on band 0 whatever band the line runs, so tap0 launches a quarter of band 0's delay
+    # after the source edge. Timed from the swept band, band 9's codes changed after its edge.
+    scale = CORNER_SCALE.get(corner_name, max(CORNER_SCALE.values()))
+    launch = 0.25 * EXPECTED_NS[0] * scale + 0.03
     return {"period": period, "hold": hold, "expected": expected, "longest": longest,
             "launch": launch, "guard": guard}
 

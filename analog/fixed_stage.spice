@@ -45,36 +45,38 @@ xa_in_p node_a in a_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 * HALF CELL A BAND CELLS
 * The limiters sit between the shared pair and the rails, so their channel charge stays off
 * the slow node. A pmos limiter has its nmos partner's length, so the two track in temperature.
-xa_base_n a_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.530 l=0.300 ad=0.154 as=0.154 pd=1.639 ps=1.639 $ always on, sets band 9
-xa_base_p a_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.457 l=0.300 ad=0.423 as=0.423 pd=3.494 ps=3.494 $ always on, sets band 9
-xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.334 l=0.300 ad=1.547 as=1.547 pd=11.248 ps=11.248 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
-xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=23.470 l=0.300 ad=6.806 as=6.806 pd=47.520 ps=47.520 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
-xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.928 l=0.300 ad=0.559 as=0.559 pd=4.436 ps=4.436 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
-xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.480 l=0.300 ad=2.459 as=2.459 pd=17.540 ps=17.540 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
-xa_c2_n a_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.043 l=0.300 ad=0.303 as=0.303 pd=2.666 ps=2.666 $ band 2 step, sized from the delay table
-xa_c2_p a_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.641 l=0.300 ad=1.346 as=1.346 pd=9.862 ps=9.862 $ band 2 step, sized from the delay table
-xa_c3_n a_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.616 l=0.300 ad=0.179 as=0.179 pd=1.813 ps=1.813 $ band 3 step, sized from the delay table
-xa_c3_p a_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.588 l=0.300 ad=0.750 as=0.750 pd=5.756 ps=5.756 $ band 3 step, sized from the delay table
-xa_c4_n a_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.305 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 4 step, sized from the delay table
-xa_c4_p a_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.643 l=0.305 ad=0.476 as=0.476 pd=3.866 ps=3.866 $ band 4 step, sized from the delay table
-xa_c5_n a_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.469 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 5 step, sized from the delay table
-xa_c5_p a_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.605 l=0.469 ad=0.466 as=0.466 pd=3.791 ps=3.791 $ band 5 step, sized from the delay table
-xa_c6_n a_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.684 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 6 step, sized from the delay table
-xa_c6_p a_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.548 l=0.684 ad=0.449 as=0.449 pd=3.676 ps=3.676 $ band 6 step, sized from the delay table
-xa_c7_n a_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.962 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 7 step, sized from the delay table
-xa_c7_p a_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.464 l=0.962 ad=0.424 as=0.424 pd=3.507 ps=3.507 $ band 7 step, sized from the delay table
-xa_c8_n a_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.158 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 8 step, sized from the delay table
-xa_c8_p a_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.274 l=1.158 ad=0.369 as=0.369 pd=3.128 ps=3.128 $ band 8 step, sized from the delay table
+* Each band's summed drive is that of release 0.3's stage divided by 1.10 (band 0) to 1.34 (band 9),
+* geometric in the band, which keeps band 9 code 63 at ff above 2.8 ns with the smaller fine units.
+xa_base_n a_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.319 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ always on, sets band 9
+xa_base_p a_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.155 l=0.319 ad=0.335 as=0.335 pd=2.889 ps=2.889 $ always on, sets band 9
+xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=4.953 l=0.300 ad=1.436 as=1.436 pd=10.486 ps=10.486 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=21.759 l=0.300 ad=6.310 as=6.310 pd=44.098 ps=44.098 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.778 l=0.300 ad=0.516 as=0.516 pd=4.137 ps=4.137 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.789 l=0.300 ad=2.259 as=2.259 pd=16.158 ps=16.158 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xa_c2_n a_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=0.950 l=0.300 ad=0.275 as=0.275 pd=2.480 ps=2.480 $ band 2 step, from the delay table and the ladder scale
+xa_c2_p a_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.192 l=0.300 ad=1.216 as=1.216 pd=8.963 ps=8.963 $ band 2 step, from the delay table and the ladder scale
+xa_c3_n a_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.554 l=0.300 ad=0.161 as=0.161 pd=1.689 ps=1.689 $ band 3 step, from the delay table and the ladder scale
+xa_c3_p a_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.305 l=0.300 ad=0.669 as=0.669 pd=5.191 ps=5.191 $ band 3 step, from the delay table and the ladder scale
+xa_c4_n a_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.344 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 4 step, from the delay table and the ladder scale
+xa_c4_p a_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.626 l=0.344 ad=0.471 as=0.471 pd=3.831 ps=3.831 $ band 4 step, from the delay table and the ladder scale
+xa_c5_n a_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.535 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 5 step, from the delay table and the ladder scale
+xa_c5_p a_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.582 l=0.535 ad=0.459 as=0.459 pd=3.744 ps=3.744 $ band 5 step, from the delay table and the ladder scale
+xa_c6_n a_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.787 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 6 step, from the delay table and the ladder scale
+xa_c6_p a_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.521 l=0.787 ad=0.441 as=0.441 pd=3.622 ps=3.622 $ band 6 step, from the delay table and the ladder scale
+xa_c7_n a_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.116 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 7 step, from the delay table and the ladder scale
+xa_c7_p a_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.436 l=1.116 ad=0.416 as=0.416 pd=3.452 ps=3.452 $ band 7 step, from the delay table and the ladder scale
+xa_c8_n a_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.374 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 8 step, from the delay table and the ladder scale
+xa_c8_p a_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.263 l=1.374 ad=0.366 as=0.366 pd=3.105 ps=3.105 $ band 8 step, from the delay table and the ladder scale
 
 * HALF CELL A NODE LOADS
-* Half cell B's input pair loads node A about as much as the inverter and the mid-scale trim load
-* node B, so node A carries no fixed units.
+* Node A carries no fixed units. Half cell B's input pair already makes it the heavier node, and
+* the unit lengths of the two nodes count that difference.
 ca_node node_a vss 3f $ wire estimate, node spans the unit array
 
 * HALF CELL A UNITS
 * Positions 0 to 30 take the lower port and 32 to 62 the upper one, as in renquad_stage.
-xa_lower lower node_a lower vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
-xa_upper upper node_a upper vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
+xa_lower lower node_a lower vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
+xa_upper upper node_a upper vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
 
 * HALF CELL B INPUT PAIR
 * Driven straight from node A, so node B moves against node A on every edge.
@@ -82,38 +84,34 @@ xb_in_n node_b node_a b_sn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 xb_in_p node_b node_a b_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ shared by every band cell, carries band 0
 
 * HALF CELL B BAND CELLS
-xb_base_n b_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.530 l=0.300 ad=0.154 as=0.154 pd=1.639 ps=1.639 $ always on, sets band 9
-xb_base_p b_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.457 l=0.300 ad=0.423 as=0.423 pd=3.494 ps=3.494 $ always on, sets band 9
-xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.334 l=0.300 ad=1.547 as=1.547 pd=11.248 ps=11.248 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
-xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=23.470 l=0.300 ad=6.806 as=6.806 pd=47.520 ps=47.520 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
-xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.928 l=0.300 ad=0.559 as=0.559 pd=4.436 ps=4.436 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
-xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.480 l=0.300 ad=2.459 as=2.459 pd=17.540 ps=17.540 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
-xb_c2_n b_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.043 l=0.300 ad=0.303 as=0.303 pd=2.666 ps=2.666 $ band 2 step, sized from the delay table
-xb_c2_p b_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.641 l=0.300 ad=1.346 as=1.346 pd=9.862 ps=9.862 $ band 2 step, sized from the delay table
-xb_c3_n b_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.616 l=0.300 ad=0.179 as=0.179 pd=1.813 ps=1.813 $ band 3 step, sized from the delay table
-xb_c3_p b_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.588 l=0.300 ad=0.750 as=0.750 pd=5.756 ps=5.756 $ band 3 step, sized from the delay table
-xb_c4_n b_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.305 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 4 step, sized from the delay table
-xb_c4_p b_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.643 l=0.305 ad=0.476 as=0.476 pd=3.866 ps=3.866 $ band 4 step, sized from the delay table
-xb_c5_n b_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.469 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 5 step, sized from the delay table
-xb_c5_p b_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.605 l=0.469 ad=0.466 as=0.466 pd=3.791 ps=3.791 $ band 5 step, sized from the delay table
-xb_c6_n b_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.684 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 6 step, sized from the delay table
-xb_c6_p b_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.548 l=0.684 ad=0.449 as=0.449 pd=3.676 ps=3.676 $ band 6 step, sized from the delay table
-xb_c7_n b_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.962 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 7 step, sized from the delay table
-xb_c7_p b_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.464 l=0.962 ad=0.424 as=0.424 pd=3.507 ps=3.507 $ band 7 step, sized from the delay table
-xb_c8_n b_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.158 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 8 step, sized from the delay table
-xb_c8_p b_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.274 l=1.158 ad=0.369 as=0.369 pd=3.128 ps=3.128 $ band 8 step, sized from the delay table
+xb_base_n b_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.319 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ always on, sets band 9
+xb_base_p b_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.155 l=0.319 ad=0.335 as=0.335 pd=2.889 ps=2.889 $ always on, sets band 9
+xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=4.953 l=0.300 ad=1.436 as=1.436 pd=10.486 ps=10.486 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=21.759 l=0.300 ad=6.310 as=6.310 pd=44.098 ps=44.098 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.778 l=0.300 ad=0.516 as=0.516 pd=4.137 ps=4.137 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.789 l=0.300 ad=2.259 as=2.259 pd=16.158 ps=16.158 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xb_c2_n b_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=0.950 l=0.300 ad=0.275 as=0.275 pd=2.480 ps=2.480 $ band 2 step, from the delay table and the ladder scale
+xb_c2_p b_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.192 l=0.300 ad=1.216 as=1.216 pd=8.963 ps=8.963 $ band 2 step, from the delay table and the ladder scale
+xb_c3_n b_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.554 l=0.300 ad=0.161 as=0.161 pd=1.689 ps=1.689 $ band 3 step, from the delay table and the ladder scale
+xb_c3_p b_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.305 l=0.300 ad=0.669 as=0.669 pd=5.191 ps=5.191 $ band 3 step, from the delay table and the ladder scale
+xb_c4_n b_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.344 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 4 step, from the delay table and the ladder scale
+xb_c4_p b_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.626 l=0.344 ad=0.471 as=0.471 pd=3.831 ps=3.831 $ band 4 step, from the delay table and the ladder scale
+xb_c5_n b_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.535 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 5 step, from the delay table and the ladder scale
+xb_c5_p b_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.582 l=0.535 ad=0.459 as=0.459 pd=3.744 ps=3.744 $ band 5 step, from the delay table and the ladder scale
+xb_c6_n b_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.787 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 6 step, from the delay table and the ladder scale
+xb_c6_p b_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.521 l=0.787 ad=0.441 as=0.441 pd=3.622 ps=3.622 $ band 6 step, from the delay table and the ladder scale
+xb_c7_n b_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.116 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 7 step, from the delay table and the ladder scale
+xb_c7_p b_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.436 l=1.116 ad=0.416 as=0.416 pd=3.452 ps=3.452 $ band 7 step, from the delay table and the ladder scale
+xb_c8_n b_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.374 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 8 step, from the delay table and the ladder scale
+xb_c8_p b_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.263 l=1.374 ad=0.366 as=0.366 pd=3.105 ps=3.105 $ band 8 step, from the delay table and the ladder scale
 
 * HALF CELL B NODE LOADS
 cb_node node_b vss 3f $ wire estimate, node spans the unit array
 
-* TRIM UNITS AT 16
-xtrim_on vss node_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bit 4 on, 16 trim units
-xtrim_off vdd node_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.29 m=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bits 0 to 3 parked, 15 trim units
-
 * HALF CELL B UNITS
 * Positions 1 to 31 take the lower port and 33 to 61 the upper one.
-xb_lower lower node_b lower vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
-xb_upper upper node_b upper vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 m=15 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 15 units of renquad_stage's size
+xb_lower lower node_b lower vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
+xb_upper upper node_b upper vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 m=15 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 15 units of renquad_stage's size
 
 * OUTPUT INVERTERS
 xo1_n out_b node_b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ small, keeps node B light

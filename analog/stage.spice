@@ -51,67 +51,69 @@ xa_in_p node_a in a_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 * HALF CELL A BAND CELLS
 * The limiters sit between the shared pair and the rails, so their channel charge stays off
 * the slow node. A pmos limiter has its nmos partner's length, so the two track in temperature.
-xa_base_n a_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.530 l=0.300 ad=0.154 as=0.154 pd=1.639 ps=1.639 $ always on, sets band 9
-xa_base_p a_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.457 l=0.300 ad=0.423 as=0.423 pd=3.494 ps=3.494 $ always on, sets band 9
-xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.334 l=0.300 ad=1.547 as=1.547 pd=11.248 ps=11.248 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
-xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=23.470 l=0.300 ad=6.806 as=6.806 pd=47.520 ps=47.520 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
-xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.928 l=0.300 ad=0.559 as=0.559 pd=4.436 ps=4.436 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
-xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.480 l=0.300 ad=2.459 as=2.459 pd=17.540 ps=17.540 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
-xa_c2_n a_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.043 l=0.300 ad=0.303 as=0.303 pd=2.666 ps=2.666 $ band 2 step, sized from the delay table
-xa_c2_p a_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.641 l=0.300 ad=1.346 as=1.346 pd=9.862 ps=9.862 $ band 2 step, sized from the delay table
-xa_c3_n a_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.616 l=0.300 ad=0.179 as=0.179 pd=1.813 ps=1.813 $ band 3 step, sized from the delay table
-xa_c3_p a_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.588 l=0.300 ad=0.750 as=0.750 pd=5.756 ps=5.756 $ band 3 step, sized from the delay table
-xa_c4_n a_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.305 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 4 step, sized from the delay table
-xa_c4_p a_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.643 l=0.305 ad=0.476 as=0.476 pd=3.866 ps=3.866 $ band 4 step, sized from the delay table
-xa_c5_n a_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.469 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 5 step, sized from the delay table
-xa_c5_p a_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.605 l=0.469 ad=0.466 as=0.466 pd=3.791 ps=3.791 $ band 5 step, sized from the delay table
-xa_c6_n a_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.684 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 6 step, sized from the delay table
-xa_c6_p a_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.548 l=0.684 ad=0.449 as=0.449 pd=3.676 ps=3.676 $ band 6 step, sized from the delay table
-xa_c7_n a_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.962 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 7 step, sized from the delay table
-xa_c7_p a_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.464 l=0.962 ad=0.424 as=0.424 pd=3.507 ps=3.507 $ band 7 step, sized from the delay table
-xa_c8_n a_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.158 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 8 step, sized from the delay table
-xa_c8_p a_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.274 l=1.158 ad=0.369 as=0.369 pd=3.128 ps=3.128 $ band 8 step, sized from the delay table
+* Each band's summed drive is that of release 0.3's stage divided by 1.10 (band 0) to 1.34 (band 9),
+* geometric in the band, which keeps band 9 code 63 at ff above 2.8 ns with the smaller fine units.
+xa_base_n a_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.319 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ always on, sets band 9
+xa_base_p a_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.155 l=0.319 ad=0.335 as=0.335 pd=2.889 ps=2.889 $ always on, sets band 9
+xa_c0_n a_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=4.953 l=0.300 ad=1.436 as=1.436 pd=10.486 ps=10.486 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xa_c0_p a_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=21.759 l=0.300 ad=6.310 as=6.310 pd=44.098 ps=44.098 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xa_c1_n a_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.778 l=0.300 ad=0.516 as=0.516 pd=4.137 ps=4.137 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xa_c1_p a_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.789 l=0.300 ad=2.259 as=2.259 pd=16.158 ps=16.158 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xa_c2_n a_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=0.950 l=0.300 ad=0.275 as=0.275 pd=2.480 ps=2.480 $ band 2 step, from the delay table and the ladder scale
+xa_c2_p a_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.192 l=0.300 ad=1.216 as=1.216 pd=8.963 ps=8.963 $ band 2 step, from the delay table and the ladder scale
+xa_c3_n a_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.554 l=0.300 ad=0.161 as=0.161 pd=1.689 ps=1.689 $ band 3 step, from the delay table and the ladder scale
+xa_c3_p a_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.305 l=0.300 ad=0.669 as=0.669 pd=5.191 ps=5.191 $ band 3 step, from the delay table and the ladder scale
+xa_c4_n a_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.344 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 4 step, from the delay table and the ladder scale
+xa_c4_p a_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.626 l=0.344 ad=0.471 as=0.471 pd=3.831 ps=3.831 $ band 4 step, from the delay table and the ladder scale
+xa_c5_n a_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.535 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 5 step, from the delay table and the ladder scale
+xa_c5_p a_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.582 l=0.535 ad=0.459 as=0.459 pd=3.744 ps=3.744 $ band 5 step, from the delay table and the ladder scale
+xa_c6_n a_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.787 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 6 step, from the delay table and the ladder scale
+xa_c6_p a_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.521 l=0.787 ad=0.441 as=0.441 pd=3.622 ps=3.622 $ band 6 step, from the delay table and the ladder scale
+xa_c7_n a_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.116 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 7 step, from the delay table and the ladder scale
+xa_c7_p a_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.436 l=1.116 ad=0.416 as=0.416 pd=3.452 ps=3.452 $ band 7 step, from the delay table and the ladder scale
+xa_c8_n a_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.374 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 8 step, from the delay table and the ladder scale
+xa_c8_p a_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.263 l=1.374 ad=0.366 as=0.366 pd=3.105 ps=3.105 $ band 8 step, from the delay table and the ladder scale
 
 * HALF CELL A NODE LOADS
-* Half cell B's input pair loads node A about as much as the inverter and the mid-scale trim load
-* node B, so node A carries no fixed units.
+* Node A carries no fixed units. Half cell B's input pair already makes it the heavier node, and
+* the unit lengths of the two nodes count that difference.
 ca_node node_a vss 3f $ wire estimate, node spans the unit array
 
 * HALF CELL A FINE UNITS
 * A unit's channel is its position's unit net from the code driver, grounded when the position
 * is on and at the supply when it is parked.
-xf0_u unit_0 node_a unit_0 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf2_u unit_2 node_a unit_2 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf4_u unit_4 node_a unit_4 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf6_u unit_6 node_a unit_6 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf8_u unit_8 node_a unit_8 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf10_u unit_10 node_a unit_10 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf12_u unit_12 node_a unit_12 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf14_u unit_14 node_a unit_14 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf16_u unit_16 node_a unit_16 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf18_u unit_18 node_a unit_18 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf20_u unit_20 node_a unit_20 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf22_u unit_22 node_a unit_22 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf24_u unit_24 node_a unit_24 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf26_u unit_26 node_a unit_26 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf28_u unit_28 node_a unit_28 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf30_u unit_30 node_a unit_30 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf32_u unit_32 node_a unit_32 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf34_u unit_34 node_a unit_34 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf36_u unit_36 node_a unit_36 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf38_u unit_38 node_a unit_38 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf40_u unit_40 node_a unit_40 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf42_u unit_42 node_a unit_42 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf44_u unit_44 node_a unit_44 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf46_u unit_46 node_a unit_46 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf48_u unit_48 node_a unit_48 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf50_u unit_50 node_a unit_50 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf52_u unit_52 node_a unit_52 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf54_u unit_54 node_a unit_54 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf56_u unit_56 node_a unit_56 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf58_u unit_58 node_a unit_58 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf60_u unit_60 node_a unit_60 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
-xf62_u unit_62 node_a unit_62 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.245 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.245, evens rising steps of both nodes across corners
+xf0_u unit_0 node_a unit_0 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf2_u unit_2 node_a unit_2 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf4_u unit_4 node_a unit_4 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf6_u unit_6 node_a unit_6 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf8_u unit_8 node_a unit_8 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf10_u unit_10 node_a unit_10 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf12_u unit_12 node_a unit_12 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf14_u unit_14 node_a unit_14 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf16_u unit_16 node_a unit_16 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf18_u unit_18 node_a unit_18 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf20_u unit_20 node_a unit_20 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf22_u unit_22 node_a unit_22 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf24_u unit_24 node_a unit_24 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf26_u unit_26 node_a unit_26 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf28_u unit_28 node_a unit_28 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf30_u unit_30 node_a unit_30 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf32_u unit_32 node_a unit_32 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf34_u unit_34 node_a unit_34 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf36_u unit_36 node_a unit_36 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf38_u unit_38 node_a unit_38 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf40_u unit_40 node_a unit_40 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf42_u unit_42 node_a unit_42 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf44_u unit_44 node_a unit_44 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf46_u unit_46 node_a unit_46 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf48_u unit_48 node_a unit_48 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf50_u unit_50 node_a unit_50 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf52_u unit_52 node_a unit_52 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf54_u unit_54 node_a unit_54 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf56_u unit_56 node_a unit_56 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf58_u unit_58 node_a unit_58 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf60_u unit_60 node_a unit_60 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
+xf62_u unit_62 node_a unit_62 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.200 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.20, evens rising steps of both nodes across corners
 
 * HALF CELL B INPUT PAIR
 * Driven straight from node A, so node B moves against node A on every edge.
@@ -119,62 +121,62 @@ xb_in_n node_b node_a b_sn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 xb_in_p node_b node_a b_sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ shared by every band cell, carries band 0
 
 * HALF CELL B BAND CELLS
-xb_base_n b_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.530 l=0.300 ad=0.154 as=0.154 pd=1.639 ps=1.639 $ always on, sets band 9
-xb_base_p b_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.457 l=0.300 ad=0.423 as=0.423 pd=3.494 ps=3.494 $ always on, sets band 9
-xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=5.334 l=0.300 ad=1.547 as=1.547 pd=11.248 ps=11.248 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
-xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=23.470 l=0.300 ad=6.806 as=6.806 pd=47.520 ps=47.520 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
-xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.928 l=0.300 ad=0.559 as=0.559 pd=4.436 ps=4.436 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
-xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.480 l=0.300 ad=2.459 as=2.459 pd=17.540 ps=17.540 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
-xb_c2_n b_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=1.043 l=0.300 ad=0.303 as=0.303 pd=2.666 ps=2.666 $ band 2 step, sized from the delay table
-xb_c2_p b_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.641 l=0.300 ad=1.346 as=1.346 pd=9.862 ps=9.862 $ band 2 step, sized from the delay table
-xb_c3_n b_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.616 l=0.300 ad=0.179 as=0.179 pd=1.813 ps=1.813 $ band 3 step, sized from the delay table
-xb_c3_p b_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.588 l=0.300 ad=0.750 as=0.750 pd=5.756 ps=5.756 $ band 3 step, sized from the delay table
-xb_c4_n b_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.305 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 4 step, sized from the delay table
-xb_c4_p b_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.643 l=0.305 ad=0.476 as=0.476 pd=3.866 ps=3.866 $ band 4 step, sized from the delay table
-xb_c5_n b_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.469 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 5 step, sized from the delay table
-xb_c5_p b_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.605 l=0.469 ad=0.466 as=0.466 pd=3.791 ps=3.791 $ band 5 step, sized from the delay table
-xb_c6_n b_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.684 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 6 step, sized from the delay table
-xb_c6_p b_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.548 l=0.684 ad=0.449 as=0.449 pd=3.676 ps=3.676 $ band 6 step, sized from the delay table
-xb_c7_n b_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.962 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 7 step, sized from the delay table
-xb_c7_p b_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.464 l=0.962 ad=0.424 as=0.424 pd=3.507 ps=3.507 $ band 7 step, sized from the delay table
-xb_c8_n b_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.158 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 8 step, sized from the delay table
-xb_c8_p b_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.274 l=1.158 ad=0.369 as=0.369 pd=3.128 ps=3.128 $ band 8 step, sized from the delay table
+xb_base_n b_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.319 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ always on, sets band 9
+xb_base_p b_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.155 l=0.319 ad=0.335 as=0.335 pd=2.889 ps=2.889 $ always on, sets band 9
+xb_c0_n b_sn en_0 vss vss sky130_fd_pr__nfet_01v8 w=4.953 l=0.300 ad=1.436 as=1.436 pd=10.486 ps=10.486 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xb_c0_p b_sp dis_0 vdd vdd sky130_fd_pr__pfet_01v8 w=21.759 l=0.300 ad=6.310 as=6.310 pd=44.098 ps=44.098 $ band 0 step, over twice the table size because the input pair holds band 0, plus what band 1 gave up
+xb_c1_n b_sn en_1 vss vss sky130_fd_pr__nfet_01v8 w=1.778 l=0.300 ad=0.516 as=0.516 pd=4.137 ps=4.137 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xb_c1_p b_sp dis_1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.789 l=0.300 ad=2.259 as=2.259 pd=16.158 ps=16.158 $ band 1 step, below the table size to even the overlaps of bands 0 to 2 at ss and -40 C
+xb_c2_n b_sn en_2 vss vss sky130_fd_pr__nfet_01v8 w=0.950 l=0.300 ad=0.275 as=0.275 pd=2.480 ps=2.480 $ band 2 step, from the delay table and the ladder scale
+xb_c2_p b_sp dis_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.192 l=0.300 ad=1.216 as=1.216 pd=8.963 ps=8.963 $ band 2 step, from the delay table and the ladder scale
+xb_c3_n b_sn en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.554 l=0.300 ad=0.161 as=0.161 pd=1.689 ps=1.689 $ band 3 step, from the delay table and the ladder scale
+xb_c3_p b_sp dis_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.305 l=0.300 ad=0.669 as=0.669 pd=5.191 ps=5.191 $ band 3 step, from the delay table and the ladder scale
+xb_c4_n b_sn en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.344 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 4 step, from the delay table and the ladder scale
+xb_c4_p b_sp dis_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.626 l=0.344 ad=0.471 as=0.471 pd=3.831 ps=3.831 $ band 4 step, from the delay table and the ladder scale
+xb_c5_n b_sn en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.535 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 5 step, from the delay table and the ladder scale
+xb_c5_p b_sp dis_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.582 l=0.535 ad=0.459 as=0.459 pd=3.744 ps=3.744 $ band 5 step, from the delay table and the ladder scale
+xb_c6_n b_sn en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.787 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 6 step, from the delay table and the ladder scale
+xb_c6_p b_sp dis_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.521 l=0.787 ad=0.441 as=0.441 pd=3.622 ps=3.622 $ band 6 step, from the delay table and the ladder scale
+xb_c7_n b_sn en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.116 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 7 step, from the delay table and the ladder scale
+xb_c7_p b_sp dis_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.436 l=1.116 ad=0.416 as=0.416 pd=3.452 ps=3.452 $ band 7 step, from the delay table and the ladder scale
+xb_c8_n b_sn en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.420 l=1.374 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ band 8 step, from the delay table and the ladder scale
+xb_c8_p b_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.263 l=1.374 ad=0.366 as=0.366 pd=3.105 ps=3.105 $ band 8 step, from the delay table and the ladder scale
 
 * HALF CELL B NODE LOADS
 cb_node node_b vss 3f $ wire estimate, node spans the unit array
 
 * HALF CELL B FINE UNITS
-xf1_u unit_1 node_b unit_1 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf3_u unit_3 node_b unit_3 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf5_u unit_5 node_b unit_5 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf7_u unit_7 node_b unit_7 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf9_u unit_9 node_b unit_9 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf11_u unit_11 node_b unit_11 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf13_u unit_13 node_b unit_13 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf15_u unit_15 node_b unit_15 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf17_u unit_17 node_b unit_17 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf19_u unit_19 node_b unit_19 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf21_u unit_21 node_b unit_21 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf23_u unit_23 node_b unit_23 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf25_u unit_25 node_b unit_25 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf27_u unit_27 node_b unit_27 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf29_u unit_29 node_b unit_29 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf31_u unit_31 node_b unit_31 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf33_u unit_33 node_b unit_33 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf35_u unit_35 node_b unit_35 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf37_u unit_37 node_b unit_37 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf39_u unit_39 node_b unit_39 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf41_u unit_41 node_b unit_41 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf43_u unit_43 node_b unit_43 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf45_u unit_45 node_b unit_45 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf47_u unit_47 node_b unit_47 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf49_u unit_49 node_b unit_49 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf51_u unit_51 node_b unit_51 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf53_u unit_53 node_b unit_53 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf55_u unit_55 node_b unit_55 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf57_u unit_57 node_b unit_57 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf59_u unit_59 node_b unit_59 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
-xf61_u unit_61 node_b unit_61 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.340 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.340, evens rising steps of both nodes across corners
+xf1_u unit_1 node_b unit_1 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf3_u unit_3 node_b unit_3 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf5_u unit_5 node_b unit_5 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf7_u unit_7 node_b unit_7 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf9_u unit_9 node_b unit_9 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf11_u unit_11 node_b unit_11 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf13_u unit_13 node_b unit_13 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf15_u unit_15 node_b unit_15 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf17_u unit_17 node_b unit_17 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf19_u unit_19 node_b unit_19 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf21_u unit_21 node_b unit_21 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf23_u unit_23 node_b unit_23 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf25_u unit_25 node_b unit_25 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf27_u unit_27 node_b unit_27 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf29_u unit_29 node_b unit_29 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf31_u unit_31 node_b unit_31 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf33_u unit_33 node_b unit_33 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf35_u unit_35 node_b unit_35 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf37_u unit_37 node_b unit_37 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf39_u unit_39 node_b unit_39 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf41_u unit_41 node_b unit_41 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf43_u unit_43 node_b unit_43 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf45_u unit_45 node_b unit_45 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf47_u unit_47 node_b unit_47 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf49_u unit_49 node_b unit_49 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf51_u unit_51 node_b unit_51 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf53_u unit_53 node_b unit_53 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf55_u unit_55 node_b unit_55 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf57_u unit_57 node_b unit_57 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf59_u unit_59 node_b unit_59 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf61_u unit_61 node_b unit_61 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
 
 * OUTPUT INVERTERS
 xo1_n out_b node_b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ small, keeps node B light

@@ -524,7 +524,8 @@ def bus_stack(cell, x, y):
 
 # A unit: source and drain meet on met1 across the gate, which keeps li and the via stack off it.
 # In a stage the via stack reaches the unit's met4 code line; in a fixed stage a met2 bar joins a
-# group of units.
+# group of units. The li pads enclose their licon sideways, so two pads stay 0.17 apart down to a
+# 0.15 gate.
 UNIT_CELLS = {}
 
 
@@ -537,7 +538,7 @@ def unit_cell(library, length, mode):
     box(cell, "diff", -0.21, -DIFF_REACH, 0.21, length + DIFF_REACH)
     for y in (-0.14, length + 0.14):
         square(cell, "licon", 0, y, CONTACT)
-        box(cell, "li", -0.085, y - 0.165, 0.085, y + 0.165)
+        box(cell, "li", -0.165, y - 0.085, 0.165, y + 0.085)
         square(cell, "mcon", 0, y, CONTACT)
     box(cell, "met1", -0.145, -0.285, 0.145, length + 0.305)
     if mode == "bus":
@@ -628,7 +629,18 @@ def line_x(line):
     return snap(FIRST_UNIT + line * UNIT_PITCH)
 
 
-LENGTH = {"a": 0.245, "b": 0.34, "trim": 0.29}
+def unit_lengths(stage_devices, fixed_devices):
+    """Gate length of the node A and node B units, the same in a line stage and a fixed stage."""
+    lengths = {}
+    for node, first in (("a", "xf0_u"), ("b", "xf1_u")):
+        found = {device["l"] for device in stage_devices if device["name"].startswith("xf") and device["g"] == f"node_{node}"}
+        found |= {device["l"] for device in fixed_devices if device["name"] in (f"x{node}_lower", f"x{node}_upper")}
+        if len(found) != 1:
+            raise ValueError(f"node {node} units of unlike length: {sorted(found)}")
+        lengths[node] = found.pop()
+    return lengths
+
+
 LOWER_HEIGHT = 1.61  # a rail between two edge clearances, under half cell B's strip
 TRIM_PIN_LINES = (4, 10, 16, 22, 28)  # code lines over the trim pin pads of a line stage
 GAP = 0.6
@@ -648,25 +660,22 @@ class Stage:
     strip row, the input pairs and output inverters beside the limiters, and half cell A's strip, bottom
     to top."""
 
-    def __init__(self, library, name, pair, limiters, fixed=False):
+    def __init__(self, library, name, pair, limiters, lengths, fixed=False):
         self.cell = gdstk.Cell(name)
         cell = self.cell
         self.pair, self.limiters = pair, limiters
-        a_xs, b_xs, trim_xs = unit_xs(line_x(0), 32), unit_xs(line_x(32), 31), unit_xs(line_x(0), 31)
+        a_xs, b_xs = unit_xs(line_x(0), 32), unit_xs(line_x(32), 31)
         node_a, node_b = pair.bus_x["node_a"], pair.bus_x["node_b"]
-        halves = [(0, 15, "lower"), (16, 31, "upper")]
         if fixed:
-            # S0 and the tail still hold 31 trim units at 16 on node B.
-            a_segment = {"name": "a", "xs": a_xs, "l": LENGTH["a"], "mode": "bars", "groups": halves}
-            b_segment = {"name": "b", "xs": b_xs, "l": LENGTH["b"], "mode": "bars",
+            a_segment = {"name": "a", "xs": a_xs, "l": lengths["a"], "mode": "bars",
+                         "groups": [(0, 15, "lower"), (16, 31, "upper")]}
+            b_segment = {"name": "b", "xs": b_xs, "l": lengths["b"], "mode": "bars",
                          "groups": [(0, 15, "lower"), (16, 30, "upper")]}
-            b_segments = [{"name": "trim", "xs": trim_xs, "l": LENGTH["trim"], "mode": "bars",
-                           "groups": [(0, 15, "on"), (16, 30, "off")]}, b_segment]
         else:
-            a_segment = {"name": "a", "xs": a_xs, "l": LENGTH["a"], "mode": "bus"}
-            b_segments = [{"name": "b", "xs": b_xs, "l": LENGTH["b"], "mode": "bus"}]
+            a_segment = {"name": "a", "xs": a_xs, "l": lengths["a"], "mode": "bus"}
+            b_segment = {"name": "b", "xs": b_xs, "l": lengths["b"], "mode": "bus"}
         self.a_strip = Strip(library, f"{name}_units_a", [a_segment], reach=[node_a])
-        self.b_strip = Strip(library, f"{name}_units_b", b_segments, reach=[node_b])
+        self.b_strip = Strip(library, f"{name}_units_b", [b_segment], reach=[node_b])
 
         # ROWS
         self.rails = []
@@ -744,18 +753,6 @@ class Stage:
         # BAND LINES
         for k in range(9):
             met3_line(cell, LIMITER_X + limiters.bus_x[f"band_{k}"], 0.19, self.height - 0.19)
-
-        # TRIM TIES
-        if fixed:
-            # units at 16 on: bit 4 to vss, the rest parked at vdd
-            bar_y = snap(self.b_y + self.b_strip.centre["trim"])
-            self.tie(self.b_strip.bars["on"][0], bar_y, self.b_y + self.b_strip.rail_low + RAIL_WIDTH / 2)
-            self.tie(self.b_strip.bars["off"][0], bar_y, sum(self.tie_rail) / 2)
-
-    def tie(self, x, bar, rail):
-        square(self.cell, "via2", x, bar, 0.2)
-        met3_line(self.cell, x, bar, rail)
-        stack_down(self.cell, x, rail)
 
     def tie_points(self):
         """Where the fixed stage's lower and upper groups meet a rail: (x, bar y, vss y, vdd y)."""
@@ -855,7 +852,7 @@ def build():
     # and the tail use the same two cells.
     ports, body = analog("stage.spice", "renquad_stage")
     stage_devices = devices(body)
-    core_devices = sorted([device for device in stage_devices if not device["name"].startswith(("xf", "xtrim"))],
+    core_devices = sorted([device for device in stage_devices if not device["name"].startswith("xf")],
                           key=core_order)
     sources = ["a_sn", "a_sp", "b_sn", "b_sp"]
     turns = {net: snap(TURN_X + index * 0.9) for index, net in enumerate(["a_sn", "b_sn", "a_sp", "b_sp"])}
@@ -871,8 +868,10 @@ def build():
     limiters = Block(library, "renquad_limiters", limiter_devices, [], band_buses, {"xben0_n": band_start},
                      outer=outer, track_end={net: snap(turns[net] - LIMITER_X) for net in sources})
 
-    stage = Stage(library, "renquad_stage", pair, limiters)
-    fixed = Stage(library, "renquad_fixed_stage", pair, limiters, fixed=True)
+    _, fixed_body = analog("fixed_stage.spice", "renquad_fixed_stage")
+    lengths = unit_lengths(stage_devices, devices(fixed_body))
+    stage = Stage(library, "renquad_stage", pair, limiters, lengths)
+    fixed = Stage(library, "renquad_fixed_stage", pair, limiters, lengths, fixed=True)
     for block in (stage, fixed):
         library.add(block.cell)
 

@@ -5,12 +5,15 @@ import math
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 REPOSITORY = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STAGE_PATH = os.path.join(REPOSITORY, "analog", "stage.spice")
 FIXED_PATH = os.path.join(REPOSITORY, "analog", "fixed_stage.spice")
 DRIVER_PATH = os.path.join(REPOSITORY, "analog", "code_driver.spice")
+TAP_LOAD_PATH = os.path.join(REPOSITORY, "analog", "tap_load.spice")
+LINE_PATH = os.path.join(REPOSITORY, "analog", "line.spice")
 
 # HALF CELL TABLE
 LOADS = [20, 40, 60, 80]  # node load in fine units (nfet_01v8 w=0.42 l=0.29 gates) on top of the node's own
@@ -457,6 +460,108 @@ def limiters(args):
                 handle.write(text)
 
 
+# LADDER SCALE
+def scaled_drives(drives, band0, band9):
+    """Cell drives whose summed drive in band b is divided by band0 * (band9 / band0) ** (b / 9)."""
+    divisors = [band0 * (band9 / band0) ** (band / (BANDS - 1)) for band in range(BANDS)]
+    pulls = [pull / divisor for pull, divisor in zip(cumulative(drives), divisors)]
+    return [pulls[-1]] + [pulls[k] - pulls[k + 1] for k in range(BANDS - 1)]
+
+
+def refit(args):
+    """Both stage netlists with the ladder scaled and the fine units resized, written to a folder or
+    into analog/."""
+    with open(STAGE_PATH) as handle:
+        drives_n, drives_p = stage_drives(handle.read())
+    drives_n = scaled_drives(drives_n, args.band0, args.band9)
+    drives_p = scaled_drives(drives_p, args.band0, args.band9)
+    sizes = {"a": tuple(args.a), "b": tuple(args.b)}
+    stage = with_units(stage_text(drives_n, drives_p, STAGE_PATH), sizes)
+    fixed = with_fixed_units(stage_text(drives_n, drives_p, FIXED_PATH), sizes)
+    folder = os.path.dirname(STAGE_PATH) if args.write else args.workdir
+    for path, text in ((os.path.join(folder, "stage.spice"), stage), (os.path.join(folder, "fixed_stage.spice"), fixed)):
+        with open(path, "w") as handle:
+            handle.write(text)
+    print("drives_n " + " ".join("%.3f" % drive for drive in drives_n))
+    print("drives_p " + " ".join("%.3f" % drive for drive in drives_p))
+
+
+# LINE SWEEP
+# The blocks bench's own sweep on a trial stage, so the fine rows can be read band by band.
+CORNERS = {"tt": ("tt", 1.8, 27, "nom", "typical"), "ss": ("ss", 1.71, 125, "high", "high"),
+           "ff": ("ff", 1.89, -40, "low", "low")}
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def corner_header(folder, corner, vdd=None, celsius=None):
+    """Model header of a corner written as signoff writes it, with its own .spiceinit beside it."""
+    process, corner_vdd, corner_celsius, parameters, rescap = CORNERS[corner]
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+    includes = ["continuous/parameters_fet_%s.spice" % process, "continuous/parameters_res_%s.spice" % parameters,
+                "continuous/parameters_cap_%s.spice" % parameters]
+    includes += ["continuous/models_%s.spice" % kind for kind in ("global", "fet", "bjt", "diodes", "resistors",
+                                                                   "capacitors")]
+    includes += ["corners/%s.spice" % process, "corners/%s/specialized_cells.spice" % process,
+                 "rescap/res_%s__cap_%s.spice" % (rescap, rescap), "rescap/res_%s__cap_%s__lin.spice" % (rescap, rescap)]
+    lines = ["* %s" % corner] + [".param %s=%s" % (name, value) for name, value in (
+        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
+        ("mismatch_factor", 1))]
+    lines += [".include " + os.path.join(kit, path) for path in includes]
+    lines += [".option seed=1", ".temp %g" % (corner_celsius if celsius is None else celsius),
+              ".param vdd=%g" % (corner_vdd if vdd is None else vdd)]
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    return path
+
+
+def line_netlist(folder, stage, fixed):
+    """The line's leaf cells in one file, as the bench's netlist holds them."""
+    with open(DRIVER_PATH) as handle:
+        driver = handle.read()
+    with open(TAP_LOAD_PATH) as handle:
+        tap_load = handle.read()
+    path = os.path.join(folder, "cells.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(["* line cells", stage, fixed, driver, tap_load]) + "\n")
+    return path
+
+
+def line(args):
+    sys.path.insert(0, os.path.join(REPOSITORY, "benches"))
+    import line_sweep
+    import measure
+
+    with open(args.stage) as handle:
+        stage = handle.read()
+    with open(args.fixed) as handle:
+        fixed = handle.read()
+    folder = os.path.abspath(os.path.join(args.workdir, args.name))
+    header = corner_header(folder, args.corner, args.vdd, args.celsius)
+    netlist = line_netlist(folder, stage, fixed)
+    table = line_sweep.sweep(header, netlist, folder, args.corner, bands=args.bands, jobs=args.jobs)
+    line_sweep.write_table(table, os.path.join(folder, "line_table.csv"))
+    curves = {}
+    for band, code, delay in zip(table["band"], table["code"], table["delay_ns"]):
+        curves.setdefault(band, {})[code] = delay
+    print("%5s %8s %8s %6s %s" % ("band", "code0", "code63", "range", "steps 0-1 1-2 31-32 32-33 61-62 62-63 (ps)"))
+    for band in sorted(curves):
+        delays = curves[band]
+        steps = [1e3 * (delays[c + 1] - delays[c]) for c in (0, 1, 31, 32, 61, 62)]
+        print("%5d %8.4f %8.4f %6.3f %s" % (band, delays[0], delays[63], delays[63] / delays[0] - 1,
+                                            " ".join("%6.2f" % step for step in steps)))
+    if len(curves) > 1:
+        try:
+            for name, value in measure.line_figures(table["band"], table["code"], table["delay_ns"]).items():
+                print("%s = %.6g" % (name, value))
+        except ValueError as error:
+            print("figures: %s" % error)
+    print("cpu_minutes = %.2f" % (table["cpu_seconds"] / 60))
+
+
 def main():
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
@@ -489,9 +594,28 @@ def main():
     unit.add_argument("--write", action="store_true",
                       help="write the units into analog/stage.spice and analog/fixed_stage.spice")
 
+    scale = commands.add_parser("refit", help="scale the band ladder and resize the fine units of both stages")
+    scale.add_argument("workdir", help="folder for the two netlists, unless --write")
+    scale.add_argument("--band0", type=float, required=True, help="divisor of band 0's summed drive")
+    scale.add_argument("--band9", type=float, required=True, help="divisor of band 9's summed drive")
+    scale.add_argument("--a", type=float, nargs=2, metavar=("W", "L"), required=True, help="node A unit")
+    scale.add_argument("--b", type=float, nargs=2, metavar=("W", "L"), required=True, help="node B unit")
+    scale.add_argument("--write", action="store_true", help="write into analog/stage.spice and analog/fixed_stage.spice")
+
+    sweep = commands.add_parser("line", help="the blocks bench's line sweep on a trial stage, chosen bands")
+    sweep.add_argument("corner", choices=sorted(CORNERS))
+    sweep.add_argument("workdir")
+    sweep.add_argument("--name", default="line")
+    sweep.add_argument("--stage", default=STAGE_PATH)
+    sweep.add_argument("--fixed", default=FIXED_PATH)
+    sweep.add_argument("--bands", type=int, nargs="*", default=list(range(BANDS)))
+    sweep.add_argument("--vdd", type=float, help="supply instead of the corner's")
+    sweep.add_argument("--celsius", type=float, help="temperature instead of the corner's")
+    sweep.add_argument("--jobs", type=int, default=1)
+
     args = parser.parse_args()
     os.makedirs(args.workdir, exist_ok=True)
-    (limiters if args.command == "limiters" else units)(args)
+    {"limiters": limiters, "units": units, "refit": refit, "line": line}[args.command](args)
 
 
 if __name__ == "__main__":

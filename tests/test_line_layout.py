@@ -292,9 +292,34 @@ def test_units_of_a_strip_are_one_drawn_cell_in_an_array(drawn):
     strips = {cell.name: cell for cell in library.cells if "_units_" in cell.name}
     arrays = [(reference.cell.name, reference.repetition.columns)
               for reference in strips["renquad_stage_units_b"].references]
-    assert arrays == [("unit_l340_bus", 31)]
+    assert arrays == [("unit_l260_bus", 31)]
     fixed = [(reference.cell.name, reference.repetition.columns)
              for reference in strips["renquad_fixed_stage_units_b"].references]
-    assert sorted(fixed) == [("unit_l290_bars", 31), ("unit_l340_bars", 31)]
+    assert fixed == [("unit_l260_bars", 31)]
     assert [(reference.cell.name, reference.repetition.columns)
-            for reference in strips["renquad_stage_units_a"].references] == [("unit_l245_bus", 32)]
+            for reference in strips["renquad_stage_units_a"].references] == [("unit_l200_bus", 32)]
+
+
+def unit(name, gate, length):
+    return {"name": name, "d": "u", "g": gate, "s": "u", "kind": "n", "lvt": False, "w": 0.42, "l": length, "m": 1}
+
+
+def test_unit_lengths_come_from_both_stages():
+    stage = [unit("xf0_u", "node_a", 0.2), unit("xf2_u", "node_a", 0.2), unit("xf1_u", "node_b", 0.26)]
+    fixed = [unit("xa_lower", "node_a", 0.2), unit("xa_upper", "node_a", 0.2), unit("xb_lower", "node_b", 0.26),
+             unit("xb_upper", "node_b", 0.26)]
+    assert line_layout.unit_lengths(stage, fixed) == {"a": 0.2, "b": 0.26}
+
+
+@pytest.mark.parametrize("where", ["stage", "fixed"])
+def test_unlike_unit_lengths_fail(where):
+    stage = [unit("xf0_u", "node_a", 0.2), unit("xf1_u", "node_b", 0.26)]
+    fixed = [unit("xa_lower", "node_a", 0.2), unit("xb_lower", "node_b", 0.26)]
+    (stage if where == "stage" else fixed).append(unit("xf3_u" if where == "stage" else "xb_upper", "node_b", 0.34))
+    with pytest.raises(ValueError):
+        line_layout.unit_lengths(stage, fixed)
+
+
+def test_stage_without_node_b_units_fails():
+    with pytest.raises(ValueError):
+        line_layout.unit_lengths([unit("xf0_u", "node_a", 0.2)], [unit("xa_lower", "node_a", 0.2)])

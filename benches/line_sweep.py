@@ -42,9 +42,10 @@ START_NS = 0.5  # first source edge
 # or four bands at a time a corner.
 JOBS = 1
 
-# Expected line delay at code 32 from the schematic, typical corner, and the corner factors. They
-# set the clock period and the code hold only, and every measured edge is checked against its window.
-EXPECTED_NS = (0.89, 1.00, 1.16, 1.35, 1.56, 1.82, 2.13, 2.51, 2.98, 3.58)
+# Expected line delay at code 32 from the schematic, typical corner (run c2_tt), and the corner
+# factors. They set the clock period and the code hold only, and every measured edge is checked
+# against its window.
+EXPECTED_NS = (0.86, 0.97, 1.10, 1.26, 1.45, 1.68, 1.96, 2.33, 2.81, 3.47)
 CORNER_SCALE = {"tt": 1.0, "ss": 1.33, "ff": 0.76}
 
 # BENCH LOADS

@@ -51,7 +51,7 @@ Candidate c1 has the new units and the ladder divided by 1.22^(b/9). Candidate c
 
 ## Blocks bench on c2
 
-The sizing in the tree was run through `signoff sim signoff/renquad.toml blocks` at each corner (runs `refit.tt`, `refit.ss` and `refit.ff`, schematic). Run `refit.ff` still clocked the sweep from the earlier expected delays of `benches/line_sweep.py`, and the other two from those of run `c2_tt`.
+The sizing in the tree was run through `signoff sim signoff/renquad.toml blocks` at each corner (runs `refit.tt`, `refit.ss` and `refit.ff`, schematic). Runs `refit.ff` and `refit.ss` still clocked the sweep from the earlier expected delays of `benches/line_sweep.py`, and run `refit.tt` from those of run `c2_tt`, which the tree now holds.
 
 | Figure | Limit | ci19 tt | ci19 ss | ci19 ff | refit.tt | refit.ss | refit.ff |
 |---|---|---|---|---|---|---|---|
@@ -60,7 +60,9 @@ The sizing in the tree was run through `signoff sim signoff/renquad.toml blocks`
 | band_overlap_codes | at least 8 | 19.5 | 15.6 | 17.5 | 15.11 | 12.08 | 11.67 |
 | fine_step_max_ps | at most 13 | 10.91 | 11.49 | 12.56 | 12.99 | 12.43 | 12.04 |
 | fine_step_min_ps | at least 0.1 | 2.44 | 3.08 | 1.87 | 1.85 | 2.55 | 1.54 |
-| CPU minutes | | | | | TT_CPU | 36.6 | 24.9 |
+| CPU minutes | | | | | 28.5 | 36.6 | 24.9 |
+
+The model and logic rows of the three runs are met: cold_lock 32, 30 and 34 cycles and relock 20, 10 and 24 cycles at tt, ss and ff, logic_on_line 0 failures, detector_history 0, 0.125 and 0 ps.
 
 - Band 0 code 0 at ss (1.030 ns) and band 9 code 63 at ff (2.821 ns) keep the 12% margins, the second with 0.02 ns to spare.
 - fine_step at ff reads 12.04 ps against the 11.51 ps of run `c2_ff` on the same line between tap0 and tap360. The node B step of band 9 from code 1 to 2 grew by 0.5 ps and its node A neighbour shrank by 0.4 ps. The only change in between is the fixed stage without its trim units. We did not probe it, but S0's lighter node B moves tap0's high time, and the half cells' memory of the last edge is the likely path into the single-code steps.
@@ -76,3 +78,8 @@ Node A is now the heavier slow node by a wide margin, because node B lost its tr
 ## Layout
 
 The unit strips take their gate lengths from the two stage netlists, and the fixed stage's trim strip and its ties are gone. A 0.20 um gate left the unit's two li pads 0.15 um apart, so the pads now enclose their licon sideways instead of lengthwise, which keeps them 0.31 um apart. `make layout` builds, and `signoff run signoff/renquad_line.toml --only lock,drc` reads no DRC error in Magic or KLayout (run `drc_refit2`). LVS and extraction were not run.
+
+## Not run
+
+- The blocks bench at the two crossings. A sweep of bands 7 to 9 at ff with 1.71 V and 125 C (run `c2_ff_hot`) lost the last tap360 edge in every band, because the sweep clocks the line from the corner's name and that crossing is slower than ff.
+- The duty bench at ss and ff.

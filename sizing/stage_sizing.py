@@ -496,7 +496,9 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10
 def corner_header(folder, corner, vdd=None, celsius=None):
     """Model header of a corner written as signoff writes it, with its own .spiceinit beside it."""
     process, corner_vdd, corner_celsius, parameters, rescap = CORNERS[corner]
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set")
+    kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
     includes = ["continuous/parameters_fet_%s.spice" % process, "continuous/parameters_res_%s.spice" % parameters,
                 "continuous/parameters_cap_%s.spice" % parameters]
     includes += ["continuous/models_%s.spice" % kind for kind in ("global", "fet", "bjt", "diodes", "resistors",

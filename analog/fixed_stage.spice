@@ -114,8 +114,8 @@ cb_node node_b vss 3f $ wire estimate, node spans the unit array
 
 * HALF CELL B UNITS
 * Positions 1 to 31 take the lower port and 33 to 61 the upper one.
-xb_lower lower node_b lower vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
-xb_upper upper node_b upper vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 m=15 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 15 units of renquad_stage's size
+xb_lower lower node_b lower vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 m=16 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 16 units of renquad_stage's size
+xb_upper upper node_b upper vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 m=15 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ 15 units of renquad_stage's size
 
 * OUTPUT INVERTERS
 xo1_n out_b node_b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ small, keeps node B light

@@ -150,37 +150,37 @@ xb_c8_p b_sp dis_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.263 l=1.374 ad=0.366 as=0
 cb_node node_b vss 3f $ wire estimate, node spans the unit array
 
 * HALF CELL B FINE UNITS
-xf1_u unit_1 node_b unit_1 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf3_u unit_3 node_b unit_3 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf5_u unit_5 node_b unit_5 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf7_u unit_7 node_b unit_7 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf9_u unit_9 node_b unit_9 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf11_u unit_11 node_b unit_11 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf13_u unit_13 node_b unit_13 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf15_u unit_15 node_b unit_15 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf17_u unit_17 node_b unit_17 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf19_u unit_19 node_b unit_19 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf21_u unit_21 node_b unit_21 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf23_u unit_23 node_b unit_23 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf25_u unit_25 node_b unit_25 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf27_u unit_27 node_b unit_27 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf29_u unit_29 node_b unit_29 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf31_u unit_31 node_b unit_31 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf33_u unit_33 node_b unit_33 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf35_u unit_35 node_b unit_35 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf37_u unit_37 node_b unit_37 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf39_u unit_39 node_b unit_39 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf41_u unit_41 node_b unit_41 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf43_u unit_43 node_b unit_43 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf45_u unit_45 node_b unit_45 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf47_u unit_47 node_b unit_47 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf49_u unit_49 node_b unit_49 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf51_u unit_51 node_b unit_51 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf53_u unit_53 node_b unit_53 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf55_u unit_55 node_b unit_55 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf57_u unit_57 node_b unit_57 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf59_u unit_59 node_b unit_59 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
-xf61_u unit_61 node_b unit_61 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.260 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.26, evens rising steps of both nodes across corners
+xf1_u unit_1 node_b unit_1 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf3_u unit_3 node_b unit_3 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf5_u unit_5 node_b unit_5 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf7_u unit_7 node_b unit_7 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf9_u unit_9 node_b unit_9 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf11_u unit_11 node_b unit_11 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf13_u unit_13 node_b unit_13 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf15_u unit_15 node_b unit_15 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf17_u unit_17 node_b unit_17 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf19_u unit_19 node_b unit_19 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf21_u unit_21 node_b unit_21 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf23_u unit_23 node_b unit_23 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf25_u unit_25 node_b unit_25 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf27_u unit_27 node_b unit_27 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf29_u unit_29 node_b unit_29 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf31_u unit_31 node_b unit_31 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf33_u unit_33 node_b unit_33 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf35_u unit_35 node_b unit_35 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf37_u unit_37 node_b unit_37 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf39_u unit_39 node_b unit_39 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf41_u unit_41 node_b unit_41 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf43_u unit_43 node_b unit_43 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf45_u unit_45 node_b unit_45 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf47_u unit_47 node_b unit_47 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf49_u unit_49 node_b unit_49 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf51_u unit_51 node_b unit_51 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf53_u unit_53 node_b unit_53 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf55_u unit_55 node_b unit_55 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf57_u unit_57 node_b unit_57 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf59_u unit_59 node_b unit_59 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
+xf61_u unit_61 node_b unit_61 vss sky130_fd_pr__nfet_01v8 w=0.420 l=0.240 ad=0.122 as=0.122 pd=1.420 ps=1.420 $ l=0.24, node B steps ran up to 19% above node A's at 0.26
 
 * OUTPUT INVERTERS
 xo1_n out_b node_b vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ small, keeps node B light

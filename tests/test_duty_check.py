@@ -172,7 +172,7 @@ def test_waveform_file_reads():
 
 
 # LOCK BANDS OF THE BENCH'S OWN SWEEP
-@pytest.mark.parametrize("corner, bands", [("tt", [2, 3, 6, 7]), ("ss", [0, 1, 5, 6]), ("ff", [4, 5, 8, 9])])
+@pytest.mark.parametrize("corner, bands", [("tt", [2, 3, 7, 8]), ("ss", [0, 1, 5, 6]), ("ff", [4, 5, 8, 9])])
 def test_lock_bands_are_nearest_each_period(corner, bands):
     assert duty_check.lock_bands(corner) == bands
 

@@ -7,13 +7,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import line_drawn  # noqa: E402
+import line_sweep  # noqa: E402
+
+FASTEST, SLOWEST = line_sweep.EXPECTED_NS[0], line_sweep.EXPECTED_NS[9]
 
 
 def test_window_holds_four_times_the_schematic_delay():
     timing = line_drawn.timing_for("tt")
-    assert timing["longest"] == pytest.approx(4 * 0.89)
+    assert timing["longest"] == pytest.approx(4 * FASTEST)
     assert timing["period"] > timing["longest"]
-    assert line_drawn.timing_for("ss")["longest"] == pytest.approx(4 * 0.89 * 1.33)
+    assert line_drawn.timing_for("ss")["longest"] == pytest.approx(4 * FASTEST * 1.33)
 
 
 def test_missing_environment_fails(monkeypatch):
@@ -35,8 +38,8 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
 
 def test_slow_end_window_holds_twice_the_schematic_delay():
     timing = line_drawn.timing_for("tt", 9)
-    assert timing["longest"] == pytest.approx(2 * 3.58)
-    assert line_drawn.timing_for("ff", 9)["longest"] == pytest.approx(2 * 3.58 * 0.76)
+    assert timing["longest"] == pytest.approx(2 * SLOWEST)
+    assert line_drawn.timing_for("ff", 9)["longest"] == pytest.approx(2 * SLOWEST * 0.76)
 
 
 def test_a_band_without_a_window_fails():

@@ -292,10 +292,10 @@ def test_units_of_a_strip_are_one_drawn_cell_in_an_array(drawn):
     strips = {cell.name: cell for cell in library.cells if "_units_" in cell.name}
     arrays = [(reference.cell.name, reference.repetition.columns)
               for reference in strips["renquad_stage_units_b"].references]
-    assert arrays == [("unit_l260_bus", 31)]
+    assert arrays == [("unit_l240_bus", 31)]
     fixed = [(reference.cell.name, reference.repetition.columns)
              for reference in strips["renquad_fixed_stage_units_b"].references]
-    assert fixed == [("unit_l260_bars", 31)]
+    assert fixed == [("unit_l240_bars", 31)]
     assert [(reference.cell.name, reference.repetition.columns)
             for reference in strips["renquad_stage_units_a"].references] == [("unit_l200_bus", 32)]
 

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The tables hold the findings of the design review, from the review of the plan to that of release 0.2,
-and a last table holds findings of our own runs. The last column names the test or run that covers each
+The tables hold the findings of the design review, from the review of the plan to that of release 0.3's
+first parts, and a last table holds findings of our own runs. The last column names the test or run that covers each
 finding, and its state in this release.
 
 First review
@@ -446,6 +446,143 @@ Review of release 0.2 on transistors
        2 codes of the equal-delay point; they miss on a patched logic that never learns
        (``tests/test_model.py``). ``make band-moves`` records a move down and a move up on transistors at
        each corner (see the README).
+
+Review of release 0.3's first parts
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Most of the spread before trim came from the out buffers' minimum first stage (12.0 ps rms
+       between two tap loads at tt, 22.6 ps at ss), while the trim on node B reached about ±11.5 ps.
+     - breaks quad_spacing
+     - The trim is a 5-bit load on each out buffer's inner node, and the first stage is five times the
+       old minimum (``doc/notes/tap_load-trim.md``). The stages lost their trim units.
+     - ``make tap-mismatch`` (runs ``tapmm5_tt``, ``tapmm5_ss``, schematic, 40 seeds): clock pins 9.77
+       to 4.08 ps rms at tt and 16.27 to 5.83 ps rms at ss. Trim bench ``trim_step_min_ps`` at every
+       corner (runs ``trim.tt``, ``trim.ss``, ``trim.ff``): 1.91, 2.45 and 1.56 ps a code, at least
+       ±23 ps around code 16. ``make quad`` (run ``quad12``, README).
+   * - 38
+     - The drawn line reads 1.359 ns at ss at band 0 code 0, and its loads cut the overlap at ss cold.
+     - breaks line_min_drawn and band_overlap at ss cold
+     - Node B lost its trim units in this release. The stage refit on the extracted loads and the redraw
+       belong to release 0.3's drawn line.
+     - ``renquad_line`` ``line_min_drawn``, open in ``signoff/pending``.
+   * - 39
+     - Minimum band buffers settled in 2 to 3 ns at ss, so the two edges after a move came 79 and 38 ps
+       early at tap360, and S0 followed the band, which stepped every sampler clock.
+     - a band move costs about 60 ps on clk270 and moves the sampling point
+     - Every band buffer is sized for the limiter gates it drives, about 28 fF of pmos limiter gate a
+       micron of its pfet (band 0 at 2.0/5.0 um), and S0 sits on band 0
+       (``doc/notes/stage-band-buffers.md``).
+     - ``make band-moves`` (runs ``mv3_tt_down``, ``mv3_tt_up``, ``mv3_ss_down``, ``mv3_ss_up``, and
+       ``mv3_ff_down2`` by hand with a shorter deck, schematic): every edge launched after a move lies
+       within 1 ps of its settled delay and the insertion delay to clk0 moves by 0.4 ps at most. The one
+       edge in the line when the codes change still lands up to 34.2 ps off (tt, up), because the fine
+       and band halves of a move reach the stages at different times
+       (``doc/notes/band-moves-transistors.md``). Open, listed in ``signoff/pending``. The move up at ff
+       was not run.
+   * - 40
+     - The detector's offset read +6.45 ps at ss with -40 C and -4.05 ps at ff with 1.71 V and 125 C,
+       because the long data inverter did not track the StrongARM over temperature.
+     - static_phase_error at the crossings
+     - data_b falls through a low-threshold device gated by ref in series with a short data nfet
+       (``doc/notes/detector-offset-temperature.md``).
+     - ``make detector-crossings`` (run ``det3_crossings``) and runs ``det3_offset``: -0.13, +2.38 and
+       -2.01 ps at tt, ss and ff, +0.63 ps at ss cold and -0.63 ps at ff hot (schematic). Blocks
+       ``detector_offset_ps`` at every corner in CI.
+   * - 41
+     - The detector had no enable, so its 3.6 uA reference ran in standby.
+     - standby_power, and the wake time in relock
+     - en opens the divider and parks ref at the supply, and on wake a second MIM shares its charge to
+       bring ref near half supply (``doc/notes/detector-enable.md``). The core drives en from rx_en.
+       The model's wake counts the reference's settling.
+     - Run ``det3_wake`` (detector alone): 1.2 to 5.1 ns to within 10 mV over the corners and both
+       crossings, at most 0.41 uA with en low. Blocks ``detector_wake_ns`` and ``detector_standby_ua``
+       at every corner in CI. The wake bench on transistors is open (release 1.0).
+   * - 42
+     - The calibration stopped at the first blocked move, so later pairs were never trimmed.
+     - breaks quad_spacing
+     - A blocked move ends only that edge's turn, and cal_fail needs a whole pass without a change while
+       a blocked edge still asks to move (``doc/notes/rtl-edge-calibration.md``).
+     - Logic bench cases ``cal_sample_1`` to ``cal_sample_3`` on an ideal sensor (samples 2, 5 and 6 of
+       run ``quad11`` at the new step): worst spacing 1.2, 0.3 and 1.5 ps from 312.5 ps, cal_fail low
+       (run ``logic_edge1``, model with the RTL). Icarus cases ``end_code`` and ``abort`` in
+       ``tb/cal_tb.sv``.
+   * - 43
+     - A path offset larger than the spacing error left a dead zone as wide as the offset, and the
+       8-code probe was sized for 1.4 ps a code.
+     - quad_spacing and a false cal_fail
+     - Each edge's trim is set midway between the codes at which the swap-0 and the swap-1 decision
+       change. The probe is sized from the TRIM_STEP and CAL_OFFSET registers.
+     - Logic bench case ``cal_path_offset`` (7 ps offset on every sel and swap, spacings within 3 ps):
+       0.8 ps after trim with cal_fail low (run ``logic_edge1``). Icarus case ``offset``.
+   * - 44
+     - The restart table learned after any move, so a move made while walking taught a code 36 to 128
+       ps off.
+     - a band move in tracking jumps tens to hundreds of ps
+     - A move teaches its entry only when a reversal came within the three decisions before it
+       (``doc/notes/rtl-learn-from-dither.md``).
+     - Line cases ``walk_past_end_6`` and ``walk_past_end_25`` on each corner's table (blocks
+       ``logic_failures`` at every corner in CI): the move from lock lands 0 codes from the equal delay
+       (run ``blocks_edge_tt``), and a copy of the logic that learns after every move misses by 7 and 26
+       codes (``tests/test_model.py``). The model's relock starts near a band end with the reset table
+       (``doc/notes/model-relock-band-end.md``), and every relock in run ``blocks_edge_tt`` made a band
+       move.
+   * - 45
+     - The quad bench read the spacings at one code, while the fourth spacing moves about 4 ps between
+       the two dither codes.
+     - quad_spacing judged short of its worst case
+     - The bench reads both codes before and after trim, calibrates on their mean and reports the worse
+       (``doc/notes/quad-bench.md``).
+     - ``tests/test_quad_bench.py``; ``make quad`` (run ``quad12``, README).
+   * - 46
+     - The loop on Magic's netlist of the line took 96.4 CPU minutes at tt.
+     - overruns the loop's budget on the drawn line
+     - A reduction of Magic's netlist for simulation, set with signoff's extracted key.
+     - Open, with the extracted line in the loop (release 0.3's drawn line).
+   * - 47
+     - detector_history read 0.579 ps at ss with 1.71 V and -40 C against the project's 0.25 ps row.
+     - a three-code dither at ss cold
+     - The latch devices are low-threshold (``doc/notes/detector-cold-memory.md``). The offset bench
+       now measures each skew as a difference inside ngspice, because six-digit crossing times had a
+       resolution of about 1 ps after 100 ns.
+     - Run ``det3_history``: 0.125 ps at ss cold, 0 ps at ff hot (the release 0.3 detector reads
+       0.626 ps on the corrected bench). Blocks ``detector_history_band_ps`` at every corner in CI.
+   * - 48
+     - With clk0 held, the other edges absorb its buffer error too, and the midpoint rule needs both
+       chopped changes inside the trim range.
+     - quad_spacing and cal_fail
+     - All four edges are trimmed and their mean is set back to code 16 after each pass. An end code is
+       taken without a block when one half never changes before it while the other changed within the
+       worst offset of it.
+     - Logic bench ``cal_sample_3`` (sample 6 of run ``quad10``): 1.5 ps, cal_fail low. Trim range at
+       least ±23 ps at every corner (runs ``trim.*``). ``make quad`` (run ``quad12``, README).
+   * - 49
+     - The det buffers measured 3.3 ps rms against 2 ps budgeted, and the ss-cold phase error reached
+       15.4 ps at 2 sigma.
+     - static_phase_error at ss cold under mismatch
+     - The det buffer's first stage is three times the old one.
+     - Run ``tapmm5_tt`` and ``tapmm5_ss``: det pins 1.29 and 1.57 ps rms. Blocks
+       ``detector_offset_mc_ps`` over 8 samples at tt in CI (5.56 ps worst, 2.81 ps sigma, run
+       ``det3_blocks_tt``). The estimate at ss cold from run ``det3_crossings`` is 18.0 ps (offset plus
+       half a fine step plus 3 sigma of 8 samples that still carry release 0.3's tap loads), against
+       15 ps. It is open in ``signoff/pending`` until the samples are drawn again on the widened tap loads.
+   * - 50
+     - At 82% packing the release 1.0 benches take about 88 minutes of CI, and the wake decks would carry
+       the reference's 115 ns settling.
+     - CI over its aim
+     - Wall time budgeted from the measured packing. The reference now settles in about 5 ns at worst
+       (finding 41), so the wake decks of release 1.0 can start settled.
+     - CPU minutes of every bench and corner in the README from the clean-clone run; the wake bench is
+       open (release 1.0).
 
 Findings of our own runs
 ------------------------

@@ -17,7 +17,7 @@ WARMUP_CYCLES = 3
 COARSE_SPAN_PS = 50.0
 COARSE_STEP_PS = 5.0
 FINE_STEP_PS = 0.25
-FINE_MARGIN_PS = 1.25     # fine ramp reaches this far beyond the coarse bracket
+FINE_MARGINS_PS = (1.25, 10.0)  # fine ramp reaches this far beyond the coarse bracket, then the retry
 SAMPLE_AT = 0.9             # share of a period after the clk edge where early is read
 MAX_STEP_PS = 5.0          # a bounded step keeps KLU out of timestep trouble at ss
 # HISTORY CHECK
@@ -176,11 +176,21 @@ def offset(header_path, netlist_path, workdir, corner_name, centre_ps=0.0, span_
     rows = decisions(header_path, netlist_path, workdir, f"detector_offset_{corner_name}_coarse", coarse)
     last_early, first_late, _ = _flip(rows, COARSE_STEP_PS)
 
-    start = min(last_early, first_late) - FINE_MARGIN_PS
-    count = int(round((abs(first_late - last_early) + 2 * FINE_MARGIN_PS) / FINE_STEP_PS)) + 1
-    fine = [start + k * FINE_STEP_PS for k in range(count)]
-    rows = decisions(header_path, netlist_path, workdir, f"detector_offset_{corner_name}_fine", fine)
-    last_early, first_late, unresolved = _flip(rows, FINE_STEP_PS)
+    # A ramp that misses the flip gets one wider retry. Mismatch seed 6 at tt read early up to 11.25 ps on
+    # the fine ramp after its coarse ramp had flipped by 10 ps.
+    coarse_flip = (last_early, first_late)
+    for margin in FINE_MARGINS_PS:
+        start = min(coarse_flip) - margin
+        count = int(round((abs(coarse_flip[1] - coarse_flip[0]) + 2 * margin) / FINE_STEP_PS)) + 1
+        fine = [start + k * FINE_STEP_PS for k in range(count)]
+        suffix = "" if margin == FINE_MARGINS_PS[0] else "_wide"
+        rows = decisions(header_path, netlist_path, workdir, f"detector_offset_{corner_name}_fine{suffix}", fine)
+        try:
+            last_early, first_late, unresolved = _flip(rows, FINE_STEP_PS)
+            break
+        except RuntimeError:
+            if margin == FINE_MARGINS_PS[-1]:
+                raise
 
     skews = [row["det_skew_ps"] - row["tap_skew_ps"] for row in rows]
     return {

@@ -217,3 +217,36 @@ def test_phase_error_estimate_refuses_broken_figures():
         detector_offset.phase_error_estimate(float("nan"), 1.0)
     with pytest.raises(RuntimeError):
         detector_offset.phase_error_estimate(1.0, -1.0)
+
+
+def _ramp(flip_ps, names):
+    def fake(header_path, netlist_path, workdir, name, offsets_ps, timeout_s=None):
+        names.append(name)
+        limit = flip_ps(name)
+        return [{"tap_skew_ps": skew, "det_skew_ps": skew, "early": skew < limit} for skew in offsets_ps]
+    return fake
+
+
+def test_offset_retries_a_fine_ramp_that_misses_the_flip(monkeypatch, tmp_path):
+    names = []
+    flips = {"coarse": 7.5, "fine": 1e9, "wide": 12.1}
+    monkeypatch.setattr(detector_offset, "decisions",
+                        _ramp(lambda name: flips[name.rsplit("_", 1)[-1]], names))
+    found = detector_offset.offset("h", "n", tmp_path, "seed6", span_ps=20.0)
+    assert names == ["detector_offset_seed6_coarse", "detector_offset_seed6_fine", "detector_offset_seed6_fine_wide"]
+    assert found["detector_offset_ps"] == pytest.approx(12.125)
+
+
+def test_offset_takes_the_first_fine_ramp_when_it_brackets(monkeypatch, tmp_path):
+    names = []
+    monkeypatch.setattr(detector_offset, "decisions", _ramp(lambda name: -3.1, names))
+    found = detector_offset.offset("h", "n", tmp_path, "tt", span_ps=20.0)
+    assert names == ["detector_offset_tt_coarse", "detector_offset_tt_fine"]
+    assert found["detector_offset_ps"] == pytest.approx(-3.125)
+
+
+def test_offset_fails_when_the_wide_ramp_misses_too(monkeypatch, tmp_path):
+    flips = {"coarse": 7.5, "fine": 1e9, "wide": 1e9}
+    monkeypatch.setattr(detector_offset, "decisions", _ramp(lambda name: flips[name.rsplit("_", 1)[-1]], []))
+    with pytest.raises(RuntimeError, match="early to not early"):
+        detector_offset.offset("h", "n", tmp_path, "seed6", span_ps=20.0)

@@ -152,10 +152,10 @@ What is still open:
 
 | Bench | What it runs |
 |---|---|
-| blocks | the line sweep (codes 0 to 2, 31 to 33 and 61 to 63 of every band, trap step capped at 12.5 ps, no bypass), codes 0 and 63 of every band again 30 C away, the detector offset from the tap nodes through the loaded buffers and its history band, the harmonic check's window, then the model's cold lock and relock and the 24 line cases of the logic bench on that line |
+| blocks | the line sweep (codes 0 to 2, 31 to 33 and 61 to 63 of every band, trap step capped at 12.5 ps, no bypass), codes 0 and 63 of every band again 30 C away, the detector offset from the tap nodes through the loaded buffers, its history band, its reference's wake and standby current, and at tt its offset over eight fixed-seed mismatch samples, the harmonic check's window, then the model's cold lock and relock and the 24 line cases of the logic bench on that line |
 | loop | the coarse lock point, the period-step deck beside the model's sweeps of the locking band at 800 and 775 MHz, the acquisition from 8 codes below the sweep's lock code, and the model on both |
 | duty | duty transfer, tap order and missing pulses at 40% and 60% input duty, 1.25 and 2.5 ns, from its own lock points |
-| trim | stage 1 through trims 0, 7, 8, 15, 16, 17 and 31 at the 800 MHz locking band |
+| trim | one tap load's out buffer, driven by copies of a stage's output inverters, through trims 0, 7, 8, 15, 16, 17 and 31 |
 | gate | the receiver, the gate and the line up to tap 0 through rst_n with the clock parked high and low, every flop started the wrong way, then the clock started at two phases |
 | logic | cocotb on Icarus, closed around the model: reset, a broken harmonic cell and the calibrations, on an ideal line |
 | line (renquad_line.toml) | band 0 code 0 of the extracted drawn line |
@@ -218,9 +218,11 @@ off.
 | `make layout` | draws the line into `build/layout/renquad_line.gds` (`make layout-plot` redraws `doc/layout.png`) |
 | `make loop` | runs the loop bench at typical (acquisition and period step on transistors, the model on both) and draws `doc/lock_transient.png` |
 | `make loop-400` | one acquisition at 400 MHz at tt, ss and ff, side by side (outside sign-off) |
-| `make band-moves` | a band move down and one up on transistors at tt, ss and ff, with the phase jump and the cycles to lock (outside sign-off) |
+| `make band-moves` | a band move down and one up on transistors at tt, ss and ff, every tap0, tap360 and clk270 edge against its settled delay and the insertion delay to clk0 (outside sign-off) |
 | `make gate-restart` | the gate's drain and clear with the line, divider and harmonic check at tt, ss and ff (outside sign-off) |
 | `make quad` | the quad bench on the schematic line, eight mismatch samples at typical (outside sign-off) |
+| `make tap-mismatch` | two tap loads on one tap, 40 fixed seeds at tt and ss, against the tap load of release 0.3 (outside sign-off) |
+| `make detector-crossings` | the detector's offset, history, wake and eight mismatch samples at ss with 1.71 V and -40 C and at ff with 1.71 V and 125 C (outside sign-off) |
 | `make blocks` | runs the blocks bench at tt, ss and ff and draws `doc/tuning_curves.png` |
 | `make logic` | runs the logic bench (cocotb on Icarus, closed around the model) |
 | `make behavioural-loop` | closes the loop on the behavioural blocks of `benches/behavioural/`, with the code driver, the fixed stage and the harmonic check on transistors (not run since the leaner line) |

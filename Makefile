@@ -109,14 +109,15 @@ gate-restart: deps
 	done; done
 
 # QUADRATURE TRIM
-# Eight mismatch samples at typical, two at a time, each from the lock code search to the trimmed
+# Eight mismatch samples at typical, QUAD_JOBS at a time (two unless given), each from the lock code search to the trimmed
 # spacings at both codes of the dither, then each sample's record and the worst sample. Then the sensor
 # alone at the logic's timing, a known skew in each direction, side by side. The bench is not in
 # signoff/renquad.toml yet.
 QUAD_SIM := build/signoff/quad
+QUAD_JOBS ?= 2
 quad: deps
 	mkdir -p build/quad
-	$(SIGNOFF) sim benches/quad.toml quad --corner tt --samples 8 -j 2 --out $(QUAD_SIM) > build/quad/samples.log 2>&1 || true
+	$(SIGNOFF) sim benches/quad.toml quad --corner tt --samples 8 -j $(QUAD_JOBS) --out $(QUAD_SIM) > build/quad/samples.log 2>&1 || true
 	cat build/quad/samples.log
 	$(PYTHON) benches/quad_bench.py summary --out $(QUAD_SIM)/spec/quad --samples 8
 	printf '.lib %s tt\n.temp 27\n.param vdd=1.8\n' $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice > build/quad/typical.spice

@@ -468,7 +468,7 @@ Review of release 0.3's first parts
      - ``make tap-mismatch`` (runs ``tapmm5_tt``, ``tapmm5_ss``, schematic, 40 seeds): clock pins 9.77
        to 4.08 ps rms at tt and 16.27 to 5.83 ps rms at ss. Trim bench ``trim_step_min_ps`` at every
        corner (runs ``trim.tt``, ``trim.ss``, ``trim.ff``): 1.91, 2.45 and 1.56 ps a code, at least
-       ±23 ps around code 16. ``make quad`` (run ``quad12``, README).
+       ±23 ps around code 16. ``make quad`` (run ``quad13``, schematic, tt, 8 samples: 4.36 ps at worst after trim, cal_fail low in every sample; ``doc/notes/quad-bench.md``).
    * - 38
      - The drawn line reads 1.359 ns at ss at band 0 code 0, and its loads cut the overlap at ss cold.
      - breaks line_min_drawn and band_overlap at ss cold
@@ -542,7 +542,7 @@ Review of release 0.3's first parts
      - quad_spacing judged short of its worst case
      - The bench reads both codes before and after trim, calibrates on their mean and reports the worse
        (``doc/notes/quad-bench.md``).
-     - ``tests/test_quad_bench.py``; ``make quad`` (run ``quad12``, README).
+     - ``tests/test_quad_bench.py``; ``make quad`` (run ``quad13``, schematic, tt, 8 samples: 4.36 ps at worst after trim, cal_fail low in every sample; ``doc/notes/quad-bench.md``).
    * - 46
      - The loop on Magic's netlist of the line took 96.4 CPU minutes at tt.
      - overruns the loop's budget on the drawn line
@@ -564,7 +564,7 @@ Review of release 0.3's first parts
        taken without a block when one half never changes before it while the other changed within the
        worst offset of it.
      - Logic bench ``cal_sample_3`` (sample 6 of run ``quad10``): 1.5 ps, cal_fail low. Trim range at
-       least ±23 ps at every corner (runs ``trim.*``). ``make quad`` (run ``quad12``, README).
+       least ±23 ps at every corner (runs ``trim.*``). ``make quad`` (run ``quad13``, schematic, tt, 8 samples: 4.36 ps at worst after trim, cal_fail low in every sample; ``doc/notes/quad-bench.md``).
    * - 49
      - The det buffers measured 3.3 ps rms against 2 ps budgeted, and the ss-cold phase error reached
        15.4 ps at 2 sigma.

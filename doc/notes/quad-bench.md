@@ -59,6 +59,25 @@ The chopped residual is 4.3 ps rms in quad9 (worst -9.79 ps) and 3.3 ps rms in q
 
 The eight samples took 17.0 CPU minutes in quad9 (1.98 to 2.37 a sample) and 16.8 in quad10 (1.84 to 2.31), against the budget of 4 a sample.
 
+## Results, run quad13
+
+`make quad QUAD_JOBS=6` on commit 6b95e62 (trim in the out buffers at 1.91 ps a code at tt, the edge calibration at the midpoint of its chopped changes, fine units at 0.20 and 0.24 um, band ladder refit), schematic, tt, seeds 1 to 8, six samples at a time on an otherwise idle machine. Each sample's figures are the worse of the two dither codes. Figures in ps, copied from the run's `quad_bench.py summary`.
+
+| Sample | Dither codes | Trims, cal_fail | Untrimmed spacings, lower code | Trimmed spacings, lower code | Trimmed spacings, upper code | Untrimmed error | Error after trim | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 31, 32 | 17, 12, 17, 17; 0 | 318.06, 305.93, 313.48, 312.53 | 308.21, 315.78, 313.50, 312.51 | 309.11, 316.68, 314.36, 309.85 | 6.57 | 4.29 | 2.87 |
+| 2 | 31, 32 | 16, 16, 15, 17; 0 | 312.77, 313.76, 308.99, 314.49 | 312.77, 311.76, 312.93, 312.53 | 313.64, 312.72, 313.90, 309.73 | 3.51 | 2.77 | 2.40 |
+| 3 | 31, 32 | 18, 16, 17, 15; 0 | 311.97, 313.52, 314.74, 309.77 | 308.14, 315.43, 310.89, 315.55 | 308.93, 316.37, 311.75, 312.95 | 5.32 | 4.36 | 2.31 |
+| 4 | 30, 31 | 18, 14, 17, 15; 0 | 320.04, 306.29, 315.01, 308.66 | 312.17, 312.39, 310.96, 314.48 | 313.20, 313.38, 311.95, 311.47 | 8.56 | 1.98 | 2.47 |
+| 5 | 31, 32 | 17, 16, 16, 16; 0 | 312.90, 310.52, 312.66, 313.92 | 310.93, 310.52, 312.66, 315.89 | 311.84, 311.52, 313.54, 313.10 | 1.98 | 3.39 | 2.27 |
+| 6 | 33, 34 | 16, 15, 15, 17; 0 | 312.34, 312.17, 308.46, 317.04 | 310.27, 312.35, 312.31, 315.06 | 311.22, 313.29, 313.09, 312.39 | 4.54 | 2.56 | 2.99 |
+| 7 | 32, 33 | 15, 13, 16, 20; 0 | 315.88, 305.50, 306.99, 321.63 | 312.09, 311.57, 314.76, 311.58 | 313.06, 312.54, 315.81, 308.59 | 9.13 | 3.91 | 2.97 |
+| 8 | 32, 33 | 15, 16, 17, 18; 0 | 308.71, 311.44, 310.56, 319.29 | 310.92, 313.34, 312.52, 313.22 | 311.93, 314.42, 313.58, 310.07 | 6.79 | 2.43 | 2.75 |
+
+The worst spacing after trim is 4.36 ps (sample 3) against 12 ps, and every sample ends with cal_fail low and every trim within 12 to 20, well inside its range. The untrimmed errors are 1.98 to 9.13 ps, against 21.2 ps at worst on the stage trims of run quad11, because the widened out buffer carries less mismatch (doc/notes/tap_load-trim.md). Sample 5 ends worse than it started (1.98 to 3.39 ps): the calibration moved only the first trim, by one code, and its fourth spacing moves by 2.8 ps with the dither, so one of the two codes ends further from 312.5 ps; we did not look further into it. The sample quad11 missed worst (sample 2, 20.15 ps) ends at 2.77 ps. The eight samples took 21.0 CPU minutes, 2.27 to 2.99 a sample against the budget of 4, in 13.8 wall minutes. The sequence repeats read 0 wrong samples in each direction, in 8.35 and 8.43 CPU minutes.
+
+An earlier run of the same bench, quad12, on an earlier commit of this release and under a load of about 10 on 8 cores, read the same trims and spacings for samples 1 to 6 at 6.4 to 10.1 CPU minutes a sample; the machine it ran on was shut down before samples 7 and 8 ended, and its folders are lost, so quad13 is the record.
+
 ## Results, run quad11
 
 `make quad` on commit 5f0c7f3, the sensor as it stands (q2 with the branch pfets at 1.68 um, doc/notes/quad_sensor-mux-restore.md), schematic, tt, seeds 1 to 8. The untrimmed spacings are those of quad10 within 0.01 ps. Figures in ps.
@@ -151,5 +170,4 @@ Every sample had the sign of the known skew, including the halves whose qen rele
 - The drawn line. The bench has not run on an extracted line, and the row stays on the schematic.
 - Other corners. The specification asks for mismatch at typical only.
 - A third code. No sample of runs quadtrial, quadlogic, quadtap2 and quadtap2logic needed the code beyond the pair (step 2), so that deck has not run.
-- Eight samples on the out-buffer trims. Only the two-sample runs above were made.
 - The sequence run on the line. With the line it would cost about 36 CPU minutes a direction at 50 steps a period.

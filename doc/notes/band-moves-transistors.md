@@ -25,10 +25,11 @@ The figures are schematic. The worst errors are over every edge after the releas
 | mv3_ss_down | ss | down, 782 MHz | 2 to 1 | 33 | 32.8 | +0.6 ps | +29.3 ps | +21.1 ps | 935.0 ps | 935.4 ps | 3 | 35.9 |
 | mv3_ss_up | ss | up, 795 MHz | 0 to 1 | 21 | 21.3 | +0.3 ps | -23.5 ps | -12.0 ps | 935.8 ps | 935.4 ps | 3 | 30.6 |
 | mv3_ff_down2 | ff | down, 796 MHz | 7 to 6 | 27 | 26.8 | +0.4 ps | +22.2 ps | +18.0 ps | 542.6 ps | 543.0 ps | not in the run | 26.1 |
+| mv4_ff_up | ff | up, 753 MHz | 5 to 6 | 19 | 19.2 | -0.2 ps | +32.8 ps | +29.3 ps | 559.6 ps | 559.2 ps | not in the run | 20.0 |
 
 Runs mv3_tt_down and mv3_tt_up stopped in the bench, after their decks had run, on an edge pairing that read edges launched before the release, where the override had reached the line one divided cycle late. The figures above are the same runs' waveforms read again offline by the fixed move_figures of benches/band_moves.py, with the sweep tables measured again from the runs' own sweep waveforms. The ss runs read the same figures both ways.
 
-Run mv3_ff_down did not move (43.6 CPU minutes). Preset at band 7 code 1 with the input 15 ps past the swept code 0, it locked at codes 2 and 3, because the loop's line at band 7 ran about 30 ps shorter than the sweep's (detector error -14.6 ps at code 1). Run mv3_ff_down2 repeated it outside the make target on the same netlist, with a 50 ps margin and 6 divided cycles after the release, the sweep table measured again from the first run's sweep waveforms. That is long enough for the edges around the move but not for cycles to lock. Around its move every edge is within 8.0 ps, while its worst over the run (+22.2 ps on tap360, +18.0 ps on clk270) came at a later fine step, which we did not look into. The move up at ff was not run, for lack of time within the CPU share.
+Run mv3_ff_down did not move (43.6 CPU minutes). Preset at band 7 code 1 with the input 15 ps past the swept code 0, it locked at codes 2 and 3, because the loop's line at band 7 ran about 30 ps shorter than the sweep's (detector error -14.6 ps at code 1). Run mv3_ff_down2 repeated it outside the make target on the same netlist, with a 50 ps margin and 6 divided cycles after the release, the sweep table measured again from the first run's sweep waveforms. That is long enough for the edges around the move but not for cycles to lock. Around its move every edge is within 8.0 ps, while its worst over the run (+22.2 ps on tap360, +18.0 ps on clk270) came at a later fine step, which we did not look into. The move up at ff ran later as run mv4_ff_up (`make band-moves MOVES=ff.up` on commit 6b95e62, which has the refit fine units and band ladder, so its line differs from the mv3 runs'): the edge in the line at the move lands +32.8 ps off on tap360 and +29.3 ps on clk270, the next edge within 2.4 ps, and the insertion delay to clk0 moves by 0.4 ps. The run printed no lock within its 13 cycles (code settled with 2 cycles left, 6 needed), so make reported it failed, as every band-move run does for the loop rows it does not print.
 
 Each move's edges, as errors against the settled delay, copied from band_moves_down.json or band_moves_up.json of its run folder:
 

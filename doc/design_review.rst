@@ -483,12 +483,12 @@ Review of release 0.3's first parts
        micron of its pfet (band 0 at 2.0/5.0 um), and S0 sits on band 0
        (``doc/notes/stage-band-buffers.md``).
      - ``make band-moves`` (runs ``mv3_tt_down``, ``mv3_tt_up``, ``mv3_ss_down``, ``mv3_ss_up``, and
-       ``mv3_ff_down2`` by hand with a shorter deck, schematic): every edge launched after a move lies
+       ``mv3_ff_down2`` by hand with a shorter deck, and ``mv4_ff_up`` on the refit line, schematic): every edge launched after a move lies
        within 1 ps of its settled delay and the insertion delay to clk0 moves by 0.4 ps at most. The one
        edge in the line when the codes change still lands up to 34.2 ps off (tt, up), because the fine
        and band halves of a move reach the stages at different times
        (``doc/notes/band-moves-transistors.md``). Open, listed in ``signoff/pending``. The move up at ff
-       was not run.
+       (``mv4_ff_up``) reads +32.8 ps on the edge in flight.
    * - 40
      - The detector's offset read +6.45 ps at ss with -40 C and -4.05 ps at ff with 1.71 V and 125 C,
        because the long data inverter did not track the StrongARM over temperature.

@@ -31,9 +31,9 @@ Release 0.3 rework in progress (the trim in the sampler buffers, the edge calibr
 with S0 on a fixed band, and the detector's enable). Latest runs, all on the schematic: `make quad` run
 quad13 reads 4.36 ps at worst after trim over 8 samples at tt (doc/notes/quad-bench.md); `make band-moves`
 runs mv3_* and mv4_ff_up keep every edge launched after a move within 1 ps, but the edge in flight lands
-29 to 34 ps off (listed in signoff/pending). No clean-clone `.ci/run` has been recorded for this state yet;
-the table of results and the CPU minutes per bench below are from the last recorded CI run and are not yet
-refreshed. Only signoff's last line, SIGNOFF PASS, is a sign-off.
+up to 34.2 ps off at tt, 29.3 ps at ss and 32.8 ps at ff (listed in signoff/pending). No clean-clone `.ci/run` has been recorded for this state yet;
+the table of results and the CPU minutes per bench below are from clean-clone run ci18 and are not yet
+refreshed for this state. Only signoff's last line, SIGNOFF PASS, is a sign-off.
 
 This is the close-out of release 0.2, with the first parts of release 0.3. The line is leaner: one code
 driver per fine bit for S1 to S4 (`analog/code_driver.spice`), S0 and the tail as a fixed stage with their

@@ -110,8 +110,7 @@ gate-restart: deps
 
 # QUADRATURE TRIM
 # Eight mismatch samples at typical, QUAD_JOBS at a time (two unless given), each from the lock code
-# search to the trimmed
-# spacings at both codes of the dither, then each sample's record and the worst sample. Then the sensor
+# search to the trimmed spacings at both codes of the dither, then each sample's record and the worst sample. Then the sensor
 # alone at the logic's timing, a known skew in each direction, side by side. The bench is not in
 # signoff/renquad.toml yet.
 QUAD_SIM := build/signoff/quad

@@ -21,10 +21,12 @@ STEP_PERIOD_S = 1 / 775e6
 LOCK_DELAY_NS = 1.25
 START_OFFSET_CODES = 8
 LOCK_BANDS = 2
-# The coarse lock point reads five codes of the two bands nearest the lock delay on the blocks
-# bench's time step, which places the lock within about two codes.
+# The coarse lock point reads five codes of the two bands nearest the lock delay, clocked as the
+# loop clocks the line: the lock period, each code held MODEL_HOLD periods, the loop deck's time
+# step. On the blocks bench's longer period and a 25 ps step the line read about 25 ps long at ff,
+# because its slow nodes settle further in a long phase, so the estimate fell 7 codes below the
+# lock and the period step's start saw no "decrease" (doc/notes/loop-coarse-clock.md).
 COARSE_CODES = (0, 16, 32, 48, 63)
-COARSE_STEP_PS = 25.0
 # The model's codes of the locking band are swept at the loop's own clock and time step, each code
 # held three periods: from this many below the coarse estimate (the acquisition's start and the
 # coarse estimate's error) to the 775 MHz lock plus this many above it.
@@ -55,13 +57,14 @@ def model_codes(band_codes, band_delays_ns, coarse_code, period_s=PERIOD_S, step
 
 def lock_point(env, folder, lock_ns=LOCK_DELAY_NS):
     """Coarse band and code nearest the lock delay from the two bands whose expected delay is nearest it,
-    swept side by side, with that band's coarse table, and the detector offset and the harmonic check's
-    window after them."""
+    swept side by side on the loop's clock at the lock period, with that band's coarse table, and the
+    detector offset and the harmonic check's window after them."""
     bands = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - lock_ns))
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         sweep = pool.submit(line_sweep.sweep, env["header"], env["netlist"], folder / "line", env["corner"],
-                            bands=bands[:LOCK_BANDS], jobs=LOCK_BANDS, codes=COARSE_CODES, step_ps=COARSE_STEP_PS,
-                            bypass=False)
+                            bands=bands[:LOCK_BANDS], jobs=LOCK_BANDS, codes=COARSE_CODES,
+                            step_ps=lock_ns * 1e3 / loop_deck.Deck.steps_per_cycle, period_ns=lock_ns,
+                            hold=MODEL_HOLD, bypass=False)
         offset = pool.submit(detector_offset.offset, env["header"], env["netlist"], folder / "detector", env["corner"])
         harmonic = pool.submit(harmonic_check.window, env["header"], env["netlist"], folder / "harmonic", env["corner"])
         table, offset_ps, window = sweep.result(), offset.result()["detector_offset_ps"], harmonic.result()

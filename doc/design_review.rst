@@ -608,3 +608,21 @@ Findings of our own runs
        ``det2_blocks_tt``, ``det2_blocks_ss``, and ``ci18`` at every corner), 2.125 ps at ss on the
        detector before the fix (run ``hyst``). Loop ``model_step_error_pct`` 0.66%, 1.87% and 3.19% at
        tt, ss and ff (run ``ci18``).
+   * - A2
+     - The loop bench's coarse lock point, swept on the blocks bench's longer period and 25 ps step,
+       read the line about 25 ps long at ff, so the period-step deck started 7 codes below the lock and
+       saw no "decrease" in its 6 divided cycles (the CI run of commit ``f6dd7ef``, run ``wl_ff``).
+     - no loop figure at ff
+     - The coarse codes are swept on the loop's clock: the lock period, three periods a code, 200 steps
+       a period (``doc/notes/loop-coarse-clock.md``).
+     - Loop bench at every corner in CI: the estimate equals the model sweep's lock code at tt, ss and ff
+       (32, 26 and 53, run ``ci23``), and every loop row has its ff value.
+   * - A3
+     - After the stage refit, the duty bench's 2.5 ns case at 60% input duty reads a tap order error of
+       29.1% at ff (2.3% in run ``ci18``, before the refit).
+     - quarter spacing of the untrimmed taps at the slow end of the range at ff
+     - None yet. It shares its cause with duty_transfer, a slow node still settling when a short phase
+       ends, which the refit's weaker band 9 limiters lengthen
+       (``doc/notes/stage-duty-slow-corner.md``).
+     - Duty bench ``tap_order_error_pct`` at every corner (runs ``duty_ff`` and ``ci23``), open in
+       ``signoff/pending``.

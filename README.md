@@ -23,110 +23,91 @@ thermometer-selected drive bands and 63 NMOS-gate fine units. One code driver re
 position's units in S1 to S4 to ground, and the replica S0 and the tail tie their units to the rails.
 A StrongARM bang-bang detector samples tap360 at the tap0 edge, the TSPC divider hands its decision to
 the logic once every eight input cycles, and the integrator moves the fine code by one step per divided
-cycle with one cycle of latency, so the code dithers between two values in lock.
+cycle with one cycle of latency, so the code dithers between two values in lock. The quadrature trims sit
+in the out buffers of the four sampler taps, and the logic calibrates them against the quadrature sensor.
 
-## Status
+## Results
 
-Release 0.3 rework in progress (the trim in the sampler buffers, the edge calibration, sized band buffers
-with S0 on a fixed band, and the detector's enable). Latest runs, all on the schematic: `make quad` run
-quad13 reads 4.36 ps at worst after trim over 8 samples at tt (doc/notes/quad-bench.md); `make band-moves`
-runs mv3_* and mv4_ff_up keep every edge launched after a move within 1 ps, but the edge in flight lands
-up to 34.2 ps off at tt, 29.3 ps at ss and 32.8 ps at ff (listed in signoff/pending). No clean-clone `.ci/run` has been recorded for this state yet;
-the table of results and the CPU minutes per bench below are from clean-clone run ci18 and are not yet
-refreshed for this state. Only signoff's last line, SIGNOFF PASS, is a sign-off.
-
-This is the close-out of release 0.2, with the first parts of release 0.3. The line is leaner: one code
-driver per fine bit for S1 to S4 (`analog/code_driver.spice`), S0 and the tail as a fixed stage with their
-units tied to the rails (`analog/fixed_stage.spice`), trim buffers sized with their bit's weight, and fine
-units sized by their switched charge for equal rising-edge steps. The loop decks and the model's line sweep
-run without device bypass, and both decks stop nine divided cycles after their first reversal.
-
-The model takes every parameter from the same corner's benches: the line table, a temperature
-coefficient per band from a second sweep 30 C away, the detector offset, the harmonic cell's window and
-the gate's wake of five receiver cycles (`doc/notes/model-design.md`). The line-dependent cases of the
-logic bench run on each corner's own table inside the blocks bench. The wrong models of the model tests
-are patches under `tests/faults/`. The logic raises `restart` to the gate before every search restart,
-and the gate drains the line and clears the harmonic check before the search starts again, so a pulse
-lost in the line costs one search. The gate's reset holds with the clock parked high or low. After a
-band move the logic learns the pair's restart code from the code at which the loop settles.
-
-The detector now resets its x nodes to the rail. Before, its decisions alternated edge by edge within
-about 1 ps of the offset at ss, so a lock point there made the loop dither over three codes, and model
-agreement read 33.3% at ss in runs `ci16` and `ci17` (`doc/notes/detector-alternation.md`,
-`doc/notes/model-agreement-tie.md`). The blocks bench checks for such memory with an own row,
-detector_history. The line sweep's bench loads on det0, det360 and aux0 are the measured pin charges.
-
-Release 0.3 has begun. The line is redrawn with its units in strips under straight code lines
-(`layout/line_layout.py`, `make layout`), with zero DRC errors in Magic and KLayout. The quad bench
-(`make quad`) runs on the schematic line with a sensor whose receivers are shared by every mux. The
-drawn line's LVS and its delay at ss, and the quad spacing, are still open and listed in
-`signoff/pending`.
-
-The pending list (`signoff/pending`) holds every item that is not met or not built. Only SIGNOFF PASS is
-signed off. The last clean-clone run (`ci19`, commit `7a807df`, 41.6 minutes) ended SIGNOFF OPEN on
-both configurations with only pending items failing, and both planted faults were caught. Its figures
-equal those of run `ci18` (commit `20ed4e6`) except for CPU minutes. It ran from a temporary folder, so
-signoff's lock check had no locked files beside it and read N/A; in `ci18` it passed.
-
-Every figure below is from the schematic netlists, with junction areas and estimated wire loads, or from
-the model where the table says so, except the drawn line's row, which is from the extracted layout.
-The figures come from the clean-clone run `ci18` (commit `20ed4e6`) except where a run is named.
+Every figure is from the clean-clone `.ci/run` of commit `7842d0e` (run `ci23`, 8 cores, empty HOME,
+49.4 minutes in all), on the schematic netlists with junction areas and estimated wire loads, or on the
+model where the table says so. The drawn line's row is from the extracted layout. Both configurations
+ended SIGNOFF OPEN, with only items of `signoff/pending` failing, and both planted faults were caught.
+Only signoff's last line, SIGNOFF PASS, is a sign-off.
 
 | Row | Limit | tt | ss | ff | Source | State |
 |---|---|---|---|---|---|---|
-| line_min (band 0 code 0) | at most 1.25 ns | 0.824 ns | 1.067 ns | 0.635 ns | schematic | met |
-| line_max (band 9 code 63) | at least 2.5 ns | 4.15 ns | 5.64 ns | 3.07 ns | schematic | met |
-| band_overlap | at least 8 codes | 19.5 | 15.6 | 17.5 | schematic | met |
-| fine_step (1.25 to 2.5 ns) | at most 13 ps | 10.91 ps | 11.49 ps | 12.56 ps | schematic | met |
-| fine_monotonic | at least 0.1 ps | 2.44 ps | 3.08 ps | 1.87 ps | schematic | met |
-| duty_transfer (own row) | at most 100 ps | 232 ps | 146 ps | 669 ps | schematic | pending |
-| tap_order (own row) | at most 10% | 2.6% | 1.0% | 2.3% | schematic | met |
-| duty_pulses (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
-| trim_monotonic (own row) | at least 0.1 ps | 0.737 ps | 0.622 ps | 0.833 ps | schematic | met |
-| reset_runts (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
-| reset_sequence (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
-| detector_history (own row) | at most 0.25 ps | 0 ps | 0 ps | 0 ps | schematic | met |
-| cold_lock (400 MHz) | at most 400 cycles | 32 | 30 | 33 | model | met |
-| relock (30 C) | at most 64 cycles | 8 | 4 | 10 | model | met |
-| logic_on_line (own row) | 0 failures | 0 | 0 | 0 | model and RTL | met |
-| lock_typical | at most 24 cycles | 8 |  |  | schematic | met |
-| lock_every_corner | at most 24 cycles | 8 | 8 | 7 | schematic | met |
+| line_min (band 0 code 0) | at most 1.25 ns | 0.793 ns | 1.028 ns | 0.613 ns | schematic | met |
+| line_max (band 9 code 63) | at least 2.5 ns | 3.85 ns | 5.44 ns | 2.78 ns | schematic | met |
+| band_overlap | at least 8 codes | 13.1 | 9.89 | 8.86 | schematic | met |
+| fine_step (1.25 to 2.5 ns) | at most 13 ps | 11.77 ps | 12.29 ps | 10.63 ps | schematic | met |
+| fine_monotonic | at least 0.1 ps | 1.65 ps | 2.29 ps | 1.46 ps | schematic | met |
+| lock_typical | at most 24 cycles | 7 |  |  | schematic | met |
+| lock_every_corner | at most 24 cycles | 7 | 8 | 7 | schematic | met |
 | dither_codes | at most 2 | 2 | 2 | 2 | schematic | met |
-| static_phase_error | at most 15 ps | 1.00 ps | 0.12 ps | 2.33 ps | schematic | met |
-| dither_jitter (clk270) | at most 20 ps | 3.78 ps | 2.33 ps | 4.78 ps | schematic | met |
-| model_agreement | at most 20% | 0.66% | 1.87% | 3.19% | schematic and model | met |
-| power_analog (800 MHz) | at most 8 mW | 4.81 mW |  |  | schematic | met |
+| static_phase_error | at most 15 ps | 1.32 ps | 0.92 ps | 1.02 ps | schematic | met |
+| dither_jitter (clk270) | at most 20 ps | 2.73 ps | 2.80 ps | 4.42 ps | schematic | met |
+| model_agreement | at most 20% | 0.57% | 0.98% | 3.33% | schematic and model | met |
+| power_analog (800 MHz) | at most 8 mW | 5.45 mW |  |  | schematic | met |
+| cold_lock (400 MHz) | at most 400 cycles | 32 | 30 | 34 | model | met |
+| relock (30 C) | at most 64 cycles | 18 | 8 | 20 | model | met |
 | logic_bench | 0 failures | 0 |  |  | RTL | met |
 | logic_reset | 0 unknown outputs | 0 |  |  | RTL | met |
-| line_min_drawn (renquad_line) | at most 1.25 ns | 1.053 ns | 1.359 ns | 0.816 ns | extracted layout | pending (ss) |
-| quad_spacing (8 samples) | at most 12 ps | 20.15 ps |  |  | schematic (make quad, run quad11) | pending |
+| duty_transfer (own row) | at most 100 ps | 347 ps | 122 ps | 730 ps | schematic | pending |
+| tap_order (own row) | at most 10% | 4.47% | 0.24% | 29.1% | schematic | pending (ff) |
+| duty_pulses (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
+| trim_monotonic (own row) | at least 0.1 ps | 1.91 ps | 2.45 ps | 1.56 ps | schematic | met |
+| logic_on_line (own row) | 0 failures | 0 | 0 | 0 | model and RTL | met |
+| detector_history (own row) | at most 0.25 ps | 0 ps | 0.125 ps | 0 ps | schematic | met |
+| reset_runts (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
+| reset_sequence (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
+| quad_spacing (8 samples) | at most 12 ps | 4.36 ps |  |  | schematic (`make quad`, run `quad13`) | pending (not in sign-off yet) |
+| line_min_drawn (renquad_line) | at most 1.25 ns | not measured |  |  | extracted layout | pending |
+| wake_glitch, logic_setup, logic_hold, logic_route, power_logic |  |  |  |  |  | not built (release 1.0) |
 
-The detector's offset reads -0.10, +0.35 and -1.45 ps at tt, ss and ff. power_analog rose from 4.60 mW
-(run `ci17`) with the detector's x-node resets and the sensor's receivers, which switch at the input
-rate while the sensor is idle.
+The detector's offset reads -0.32, +2.21 and -2.13 ps at tt, ss and ff. The loop locks in band 3
+code 32 at tt, band 1 code 26 at ss and band 5 code 53 at ff. The analog power at tt splits into 4.20 mW
+in the line with its tap loads, 0.40 mW in the receiver, 0.34 mW in the divider, 0.25 mW in the gate,
+0.14 mW in the quadrature sensor and 0.11 mW in the detector (loop bench, run `ci23`).
 
-Band moves on transistors (`make band-moves`, runs `mv2_tt`, `mv2_ss` and `mv2_ff` on commit `c3cffd1`,
-`doc/notes/band-moves-transistors.md`) start one band off lock near a code end, with the restart table
-at its reset values, as after a preset. They show the first move of a pair:
+## Status
 
-| Corner | Move | Landing code | Equal delay at | Phase jump | Cycles to lock |
-|---|---|---|---|---|---|
-| tt | down, 716 MHz | 48 | 39.6 | +40.6 ps | 11 |
-| tt | up, 761 MHz | 15 | 15.4 | -2.5 ps | 3 |
-| ss | down, 716 MHz | 48 | 44.9 | +13.9 ps | 5 |
-| ss | up, 775 MHz | 15 | 12.0 | +11.9 ps | 0 |
-| ff | down, 736 MHz | 48 | 38.6 | +47.4 ps | 11 |
-| ff | up, 768 MHz | 15 | 20.8 | -30.1 ps | 9 |
+The release 0.3 rework is built and green on a clean clone (run `ci23`, 49.4 minutes against the
+60-minute budget of 8 cores):
 
-The logic takes the settled code as the pair's restart code, and the logic bench cases band_learn_down
-and band_learn_up show the second move of a pair landing within 2 codes of the equal delay on every
-corner's table (model with the logic, runs above).
+- The quadrature trim sits in the sampler buffers, a 5-bit load on the out buffer's inner node at
+  1.56 to 2.45 ps a code (trim bench), and the stages lost their trim units.
+- The calibration finds both chopped changes of every edge and sets the trim at their midpoint. On the
+  schematic line with eight mismatch samples (`make quad`, run `quad13`) the worst spacing reads 4.36 ps
+  after trim, with cal_fail low in every sample.
+- Each band buffer is sized for the limiter gates it drives and S0 sits on band 0. A band move keeps
+  every edge launched after it within 1 ps of its settled delay, but the one edge in flight lands up to
+  34.2 ps off (`make band-moves`, listed in `signoff/pending`).
+- The detector has an enable with a shared-charge wake, and its offset holds over temperature.
+- The restart table learns only from moves made out of a dither.
 
-The drawn line (`signoff/renquad_line.toml`, `doc/layout.png`, `doc/notes/layout-line.md`,
-`doc/notes/layout-line-floorplan.md`) is 58,779 um² with zero DRC errors. LVS stops before netgen,
-because the schematic still holds its 106 wire estimates, which signoff refuses as ideal elements; copies
-without them match (1167 devices after parallel merging). The extracted line against the schematic
-(runs fp20_*, and `ci18` for band 0 code 0):
+In run `ci23` the loop's coarse lock point was first clocked as the loop clocks the line. Clocked at
+the blocks bench's longer period, the estimate at ff fell 7 codes below the lock and the period step
+never started (`doc/notes/loop-coarse-clock.md`).
+
+Open in `signoff/pending`, each with its reason: the duty transfer at 2.5 ns and the tap order at ff,
+which share one cause (a slow node still settling when a short phase ends,
+`doc/notes/stage-duty-slow-corner.md`); the edge in flight at a band move; the phase error estimate at
+ss with -40 C; the drawn line's LVS and delay, which wait for the redraw of the tap rows with their trim
+units and the stage's refit on the extracted loads; the quad bench in sign-off; and the parts of
+release 1.0.
+
+## History
+
+Release 0.1 closed the whole loop on first-cut transistors at typical. Release 0.2 added the logic, the
+model fitted from each corner's own benches and every corner, with the stage's duty and range repair, a
+leaner line (one code driver per fine bit, S0 and the tail as a fixed stage) and a detector that resets
+its x nodes to the rail (`doc/notes/detector-alternation.md`). Release 0.3 drew the line with its tap
+loads (`layout/line_layout.py`, zero DRC errors in Magic and KLayout) and added the quad bench. The review
+of its first parts led to the rework above. Figures of earlier runs are kept in the notes of
+`doc/notes/` that name them.
+
+The drawn line of release 0.3, with the trim strips still in the stages, read against the schematic
+(runs fp20_*, extracted layout):
 
 | Corner | Band 0 code 0 extracted | Schematic | Ratio | Band 9 code 63 extracted | Schematic | Ratio |
 |---|---|---|---|---|---|---|
@@ -134,27 +115,9 @@ without them match (1167 devices after parallel merging). The extracted line aga
 | ss | 1.359 ns | 1.067 ns | 1.27 | 5.501 ns | 5.64 ns | 0.98 |
 | ff | 0.816 ns | 0.635 ns | 1.29 | 2.932 ns | 3.07 ns | 0.96 |
 
-The stage's slow nodes carry 10 to 16 fF and each tap 12 fF at tt, against wire estimates of 3 fF and
-none, so band 0 code 0 misses 1.25 ns at ss by 0.109 ns. The layout steps left are each worth 15 ps or
-less, so the band 0 devices must be resized for the drawn loads. The loop bench ran once at tt on an
-earlier extraction of the drawn line (run `xloop2_tt`, `doc/notes/loop-extracted-line.md`): it locked at
-band 0 code 56 in 8 cycles, with every loop row met, in 96.4 CPU minutes against 50.2 on the schematic.
-
-The quad bench (`make quad`, run `quad11`, schematic, tt, eight fixed-seed mismatch samples,
-`doc/notes/quad-bench.md`) reads 5.82 to 21.18 ps of spacing error before trim and 20.15 ps at worst
-after the logic's calibration, against 12 ps (22.93 ps in run `quad8` with the old sensor). The sensor now
-has one receiver and driver a phase, shared by every mux, and its chopped residual fell from 9.3 ps
-sigma to 3.2 ps rms, against a budget of 2 ps (`doc/notes/quad_sensor-branch-mismatch.md`). Three
-samples ran a trim to its end, because a trim code moves a stage by only 0.74 ps. The bench is not in
-sign-off yet.
-
-What is still open:
-
-- The duty transfer at 2.5 ns. The pmos limiters act as resistors near the rail, so a slow node is still
-  settling when a short phase ends (`doc/notes/stage-duty-slow-corner.md`).
-- The drawn line's LVS and delay, the extracted line in the loop, the layout fault, and the quad
-  spacing (sensor and trim range).
-- The wake and noise benches, the flow, the crossings run, the second circuit fault and the datasheet.
+Its slow nodes carry 10 to 16 fF and each tap 12 fF at tt, against wire estimates of 3 fF and none, so
+band 0 must be refit on the drawn loads. The loop ran once at tt on an earlier extraction (run
+`xloop2_tt`, `doc/notes/loop-extracted-line.md`) and locked in 8 cycles in 96.4 CPU minutes.
 
 ## The benches
 
@@ -169,7 +132,7 @@ What is still open:
 | line (renquad_line.toml) | band 0 code 0 of the extracted drawn line |
 
 The loop bench picks the band and a coarse code from codes 0, 16, 32, 48 and 63 of the two bands nearest
-1.25 ns. The period-step deck starts there at once, beside the model's sweep of the locking band at the
+1.25 ns, clocked as the loop clocks the line (1.25 ns, three periods a code, 200 steps a period). The period-step deck starts there at once, beside the model's sweep of the locking band at the
 loop's clock and time step (from 12 codes below the estimate to 4 past the 775 MHz lock). The
 acquisition starts exactly 8 codes below the lock code of that sweep. Each deck reads the code in every
 clk_div low phase and stops after the ninth whole divided cycle past the first cycle whose code falls
@@ -199,20 +162,23 @@ its blocks bench. Both were drawn by `doc/plots.py`. `doc/layout.png` is drawn f
 
 ### CPU time
 
-Every bench prints `cpu_minutes`. The table lists them from the clean-clone `.ci/run` of commit
-`7a807df` (run `ci19`, 8 cores, empty HOME, 41.6 minutes in all). It ran the tests (570 passed, 3.0
-minutes), the benches of `signoff/renquad.toml`, the two planted faults (both caught, 6.0 minutes) and
-the drawn line's configuration.
+Every bench prints `cpu_minutes`. The table lists them from the clean-clone run `ci23` (commit
+`7842d0e`, 8 cores, empty HOME, 49.4 wall minutes). It ran the tests (710 passed, 3.8 minutes), the
+benches of `signoff/renquad.toml` (about 234 CPU minutes), the two planted faults (both caught,
+6.3 minutes) and the drawn line's configuration.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 13.3 | 15.4 | 11.8 |
-| loop | 56.6 | 52.8 | 52.1 |
-| duty | 1.6 | 1.6 | 2.0 |
-| trim | 1.3 | 1.3 | 1.3 |
-| gate | 0.4 | 0.4 | 0.6 |
-| logic | 0.13, no corner | | |
-| line (renquad_line.toml) | 0.39 | 0.50 | 0.40 |
+| blocks | 16.5 | 17.1 | 14.0 |
+| loop | 56.8 | 56.7 | 63.5 |
+| duty | 2.1 | 1.9 | 2.1 |
+| trim | 0.24 | 0.24 | 0.20 |
+| gate | 0.47 | 0.50 | 0.65 |
+| logic | 0.31, no corner | | |
+| line (renquad_line.toml) | 0.26 | 0.34 | 0.29 |
+
+The loop stays within its 80 CPU minutes a corner on the schematic. On Magic's netlist of the drawn line
+it took 96.4 CPU minutes at tt, which the reduction of the extracted netlist is meant to bring down.
 
 ## Using the project
 

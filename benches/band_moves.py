@@ -95,6 +95,18 @@ def start_points(table, margin_ns=MARGIN_NS, shortest_ns=SHORTEST_NS, longest_ns
     return points
 
 
+def sweep_bands(coarse, directions):
+    """Bands of the finer sweep: each preset band the coarse sweep finds and the band it moves into, and
+    the bands between them. A move with no preset band in the coarse sweep fails."""
+    points = start_points(coarse)
+    missing = [name for name in directions if name not in points]
+    if missing:
+        raise ValueError(f"no preset band for the move {' or '.join(missing)} in the coarse sweep")
+    ends = [points[name][0] + (-1 if name == "down" else 1) for name in directions]
+    ends += [points[name][0] for name in directions]
+    return list(range(min(ends), max(ends) + 1))
+
+
 def equal_delay_code(table, band, delay_ns):
     """Fractional code of band whose delay equals delay_ns, from the swept codes."""
     rows = sorted((c, d) for b, c, d in zip(table["band"], table["code"], table["delay_ns"]) if b == band)
@@ -282,11 +294,11 @@ def run(env, folder, emit):
     vdd = float(env["vdd"])
     wanted = os.environ.get("RENQUAD_LOOP_BAND_MOVES", "")
     directions = [wanted] if wanted in ("down", "up") else ["down", "up"]
-    near = min(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - SHORTEST_NS))
-    # The line's delays moved after the trim left node B, so the expected delays undershoot by about a
-    # band. One more band above keeps a start point for the move down in the sweep.
-    bands = [band for band in range(near - 1, near + 4) if band in line_sweep.BANDS]
-    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], bands=bands,
+    coarse = line_sweep.coarse_sweep(env["header"], env["netlist"], folder / "line")
+    line_sweep.write_table(coarse, folder / "line" / "coarse_table.csv")
+    ends = line_sweep.coarse_ends(coarse)
+    bands = sweep_bands(coarse, directions)
+    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], bands=bands, ends=ends,
                              jobs=1, codes=SWEEP_CODES, step_ps=SWEEP_STEP_PS, bypass=False)
     print(f"line sweep of bands {bands}: {line_sweep.cpu_minutes():.1f} CPU minutes", flush=True)
     (folder / "line_table.json").write_text(json.dumps({name: table[name] for name in ("band", "code", "delay_ns")}) + "\n")

@@ -18,8 +18,8 @@ MEASURED_PERIODS = 2
 STEP_PS = 25.0  # the duty and tap order limits are tens of ps, far above this step's error
 
 # LOCK POINTS
-# The bench finds its own bands and codes, from the two bands whose expected delay is nearest each
-# period, at a few codes each.
+# The bench finds its own bands and codes. The coarse sweep of the run's netlist names the two bands
+# whose code range holds each period nearest its middle, and a few codes of each are swept.
 LOCK_BANDS = 2
 LOCK_CODES = (0, 16, 32, 48, 63)
 
@@ -42,19 +42,22 @@ def cases(table, corner_name):
     return found
 
 
-def lock_bands(corner_name):
-    """Bands whose expected delay is nearest each period, LOCK_BANDS for each."""
+def lock_bands(ends):
+    """LOCK_BANDS bands for each period from the coarse sweep's ends; a period no band reaches fails."""
     found = set()
     for period in PERIODS_NS:
-        nearest = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, corner_name)["expected"] - period))
-        found.update(nearest[:LOCK_BANDS])
+        found.update(line_sweep.bands_for(ends, period, LOCK_BANDS))
     return sorted(found)
 
 
 def lock_table(header_path, netlist_path, workdir, corner_name, line_path=None):
-    """Line table of the lock bands, for the cases."""
-    return line_sweep.sweep(header_path, netlist_path, workdir, corner_name, line_path=line_path,
-                            bands=lock_bands(corner_name), jobs=1, codes=LOCK_CODES, step_ps=STEP_PS, bypass=True)
+    """Coarse table of the run's line and the line table of the lock bands, for the cases."""
+    coarse = line_sweep.coarse_sweep(header_path, netlist_path, workdir, line_path=line_path)
+    line_sweep.write_table(coarse, os.path.join(workdir, "coarse_table.csv"))
+    ends = line_sweep.coarse_ends(coarse)
+    table = line_sweep.sweep(header_path, netlist_path, workdir, corner_name, line_path=line_path,
+                             bands=lock_bands(ends), ends=ends, jobs=1, codes=LOCK_CODES, step_ps=STEP_PS, bypass=True)
+    return coarse, table
 
 
 def deck(header_path, netlist_path, line_path, case, data_path):
@@ -223,7 +226,9 @@ def main():
     header, netlist, corner = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"))
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        table = lock_table(header, netlist, folder / "line", corner)
+        coarse, table = lock_table(header, netlist, folder / "line", corner)
+        print("coarse sweep: %.2f CPU minutes, bands %s" % (coarse["cpu_seconds"] / 60, sorted(set(table["band"]))),
+              flush=True)
         line_sweep.write_table(table, folder / "line" / "line_table.csv")
         duty = check(header, netlist, folder / "duty", corner, table)
     except (ValueError, RuntimeError) as error:

@@ -189,9 +189,17 @@ def reset_figures(wave, vdd, period):
 
 
 # RESET DECK
-def lock_band(corner_name, period_ns=PERIOD_NS):
-    """Band whose expected delay at code 32 is nearest the period."""
-    return min(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, corner_name)["expected"] - period_ns))
+def lock_band(ends, period_ns=PERIOD_NS):
+    """Band whose code range in the coarse sweep holds the period nearest its middle."""
+    return line_sweep.bands_for(ends, period_ns)[0]
+
+
+def coarse_ends(header_path, netlist_path, folder):
+    """Coarse sweep of the line built from the run's cells, for the band choice."""
+    coarse = line_sweep.coarse_sweep(header_path, netlist_path, folder)
+    line_sweep.write_table(coarse, Path(folder) / "coarse_table.csv")
+    print(f"coarse sweep: {coarse['cpu_seconds'] / 60:.2f} CPU minutes", flush=True)
+    return line_sweep.coarse_ends(coarse)
 
 
 def line_head(band, code=FINE_CODE):
@@ -332,7 +340,7 @@ def reset_deck(header_path, netlist_path, case, vdd, data_path):
     return front_end_deck(f"gate reset with the clock parked {case['parked']}, started {case['start']:g} periods "
                           f"after the release", (header_path, netlist_path),
                           input_pwl(case["parked"], start, stop, PERIOD_NS),
-                          control_pwl([(0, 1), (ASSERT_NS, 0), (release, 1)], vdd), "0", lock_band(case["corner"]),
+                          control_pwl([(0, 1), (ASSERT_NS, 0), (release, 1)], vdd), "0", case["band"],
                           RESET_VECTORS, data_path, stop, quiet_until=release - 0.2, state=power_up_state(vdd))
 
 
@@ -348,7 +356,7 @@ WAKE_VECTORS = ["v(standby)", "v(rx_out)", "v(xgate.q1)", "v(line_in)", "v(tap0)
 WAKE_NAMES = ("standby", "clk", "q1", "clk_out", "tap0", "div_rst", "rx_en")
 
 
-def wake_deck(header_path, netlist_path, corner_name, vdd, phase, data_path):
+def wake_deck(header_path, netlist_path, band, vdd, phase, data_path):
     period = PERIOD_NS
     entry = CLOCK_START_NS + (WAKE_ENTRY_PERIODS + phase) * period
     leave = entry + WAKE_HELD_PERIODS * period
@@ -356,17 +364,18 @@ def wake_deck(header_path, netlist_path, corner_name, vdd, phase, data_path):
     return front_end_deck(f"gate entry and wake, standby {phase:g} periods after a source edge",
                           (header_path, netlist_path), input_pwl("low", CLOCK_START_NS, stop, period),
                           control_pwl([(0, 0), (WAKE_RELEASE_NS, 1)], vdd),
-                          control_pwl([(0, 0), (entry, 1), (leave, 0)], vdd), lock_band(corner_name),
+                          control_pwl([(0, 0), (entry, 1), (leave, 0)], vdd), band,
                           WAKE_VECTORS, data_path, stop)
 
 
 def run_wake(header_path, netlist_path, folder, corner_name, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    band = lock_band(coarse_ends(header_path, netlist_path, folder / "line"))
     results = []
     for phase in WAKE_PHASES:
         stem = f"wake_{corner_name}_{round(phase * 100):03d}"
-        simulate(folder, stem, wake_deck(os.path.abspath(header_path), os.path.abspath(netlist_path), corner_name, vdd,
+        simulate(folder, stem, wake_deck(os.path.abspath(header_path), os.path.abspath(netlist_path), band, vdd,
                                          phase, f"{stem}.txt"), header_path)
         wave = read_wave(folder / f"{stem}.txt", WAKE_VECTORS, WAKE_NAMES)
         result = sequence_figures(wave, vdd, "standby")
@@ -409,15 +418,17 @@ def simulate(folder, stem, text, header_path):
                         f"{error.group(0).strip() if error else 'see the log'}")
 
 
-def reset_cases(corner_name):
-    return [{"corner": corner_name, "parked": parked, "start": start} for parked in PARKINGS for start in STARTS]
+def reset_cases(corner_name, band):
+    return [{"corner": corner_name, "band": band, "parked": parked, "start": start}
+            for parked in PARKINGS for start in STARTS]
 
 
 def run_reset(header_path, netlist_path, folder, corner_name, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    band = lock_band(coarse_ends(header_path, netlist_path, folder / "line"))
     results = []
-    for case in reset_cases(corner_name):
+    for case in reset_cases(corner_name, band):
         stem = f"reset_{case['parked']}_{round(case['start'] * 100):03d}"
         simulate(folder, stem, reset_deck(os.path.abspath(header_path), os.path.abspath(netlist_path), case, vdd,
                                           f"{stem}.txt"), header_path)
@@ -667,10 +678,11 @@ def restart_figures(wave, vdd, period, skip, runt):
 
 def lock_code(header_path, netlist_path, folder, corner_name):
     """Band and fine code of the 800 MHz lock point, from the duty bench's short sweep of the two bands
-    nearest the period."""
-    bands = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, corner_name)["expected"] - PERIOD_NS))
-    table = line_sweep.sweep(header_path, netlist_path, folder, corner_name, bands=sorted(bands[:duty_check.LOCK_BANDS]),
-                             jobs=1, codes=duty_check.LOCK_CODES, step_ps=duty_check.STEP_PS, bypass=True)
+    whose code range in the coarse sweep holds the period nearest its middle."""
+    ends = coarse_ends(header_path, netlist_path, folder)
+    bands = line_sweep.bands_for(ends, PERIOD_NS, duty_check.LOCK_BANDS)
+    table = line_sweep.sweep(header_path, netlist_path, folder, corner_name, bands=sorted(bands), ends=ends, jobs=1,
+                             codes=duty_check.LOCK_CODES, step_ps=duty_check.STEP_PS, bypass=True)
     line_sweep.write_table(table, Path(folder) / "line_table.csv")
     return loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], PERIOD_NS)
 

@@ -2,22 +2,12 @@ import argparse
 import os
 import sys
 
-from line_sweep import CODE_SETTLE_NS, SweepError, cpu_minutes, deck, measure, plan, simulate
+from line_sweep import (BANDS, SweepError, coarse_ends, coarse_sweep, cpu_minutes, deck, measure, plan, simulate,
+                        write_table)
 
-# The drawn line may run far slower than the schematic, so each window holds up to four times the
-# schematic's expected delay at band 0 and one warm-up period keeps the run within its CPU budget.
-# The slow end is nearer its schematic figure, so twice is enough there and halves the run.
-SLOWDOWN = {0: 4.0, 9: 2.0}
+# The drawn line may run far slower than the schematic, so its window comes from a coarse sweep of the
+# extracted netlist at codes 0 and 63 of band 0 and the band measured.
 WARMUP = 1
-
-
-def timing_for(corner, band=0):
-    if band not in SLOWDOWN:
-        raise SweepError(f"no window for band {band}")
-    timing = plan(band, corner)
-    timing["longest"] = SLOWDOWN[band] * timing["expected"]
-    timing["period"] = timing["longest"] + CODE_SETTLE_NS + 2 * timing["guard"]
-    return timing
 
 
 def line_delay(header, netlist, line_path, workdir, corner, band=0, code=0):
@@ -26,8 +16,12 @@ def line_delay(header, netlist, line_path, workdir, corner, band=0, code=0):
             raise SweepError(f"missing input {path}")
     if not 0 <= code <= 63:
         raise SweepError(f"no fine code {code}")
+    if band not in BANDS:
+        raise SweepError(f"no band {band}")
     os.makedirs(workdir, exist_ok=True)
-    timing = timing_for(corner, band)
+    coarse = coarse_sweep(header, netlist, workdir, line_path=line_path, bands=sorted({0, band}))
+    write_table(coarse, os.path.join(workdir, "coarse_table.csv"))
+    timing = plan(band, coarse_ends(coarse, bands=(band,)))
     stem = os.path.join(workdir, f"line_{corner}_band{band}_code{code}")
     text, changes, pulses = deck(header, netlist, line_path, band, timing, stem + ".txt", codes=(code,),
                                  warmup={code: WARMUP})

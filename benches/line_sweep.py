@@ -42,11 +42,20 @@ START_NS = 0.5  # first source edge
 # or four bands at a time a corner.
 JOBS = 1
 
-# Expected line delay at code 32 from the schematic, typical corner (run c2_tt), and the corner
-# factors. They set the clock period and the code hold only, and every measured edge is checked
-# against its window.
-EXPECTED_NS = (0.86, 0.97, 1.10, 1.26, 1.45, 1.68, 1.96, 2.33, 2.81, 3.47)
-CORNER_SCALE = {"tt": 1.0, "ss": 1.33, "ff": 0.76}
+# COARSE SWEEP
+# Codes 0 and 63 of every band in one transient on the netlist the bench runs, from which every bench
+# takes its bands and each sweep its windows. The period holds band 9 code 63 of a drawn line at the
+# slowest corner. A coarse step with device bypass reads each delay within a few ps of the blocks
+# bench's own sweep (doc/notes/bench-band-choice.md).
+COARSE_CODES = (0, 63)
+COARSE_PERIOD_NS = 8.0
+COARSE_HOLD = 2  # a warm-up period after each jump, then the measured one
+COARSE_STEP_PS = 25.0
+COARSE_BYPASS = True
+COARSE_GUARD_NS = 0.1
+# A window's longest delay is code 63's coarse delay with this margin, for the coarse reading's error
+# and the longer phases of the coarse clock.
+COARSE_MARGIN = 1.1
 
 # BENCH LOADS
 # det0, det360 and aux0 carry the pin charges measured at tt by sizing/pin_charge.py (the detector's
@@ -63,13 +72,17 @@ class SweepError(RuntimeError):
         self.partial = partial  # table of the bands that did measure, for diagnosis only
 
 
-def plan(band, corner_name, extra_hold=0, period_ns=None, hold=1):
-    """Clock period, periods per code, expected delay and expected tap0 launch delay for one band.
+def plan(band, ends, extra_hold=0, period_ns=None, hold=1):
+    """Clock period, periods per code, expected delay and expected tap0 launch delay for one band, from
+    the coarse sweep's delays at codes 0 and 63 (ends, as given by coarse_ends).
 
     period_ns and hold clock the line as the loop does instead, for a sweep the model reads.
     """
-    expected = EXPECTED_NS[band] * CORNER_SCALE.get(corner_name, max(CORNER_SCALE.values()))
-    longest = 1.2 * expected  # code 63 with margin
+    if band not in ends or 0 not in ends:
+        raise SweepError("the coarse sweep holds no delays of band %d or band 0" % band)
+    low, high = ends[band]
+    expected = 0.5 * (low + high)
+    longest = COARSE_MARGIN * high
     guard = 0.1 + 0.05 * expected
     window = longest + CODE_SETTLE_NS + 2 * guard
     # The period just exceeds a code window, so one edge measures a code and the line is never
@@ -78,8 +91,7 @@ def plan(band, corner_name, extra_hold=0, period_ns=None, hold=1):
     hold = hold + extra_hold
     # S0 sits on band 0 whatever band the line runs, so tap0 launches a quarter of band 0's delay
     # after the source edge. Timed from the swept band, band 9's codes changed after its edge.
-    scale = CORNER_SCALE.get(corner_name, max(CORNER_SCALE.values()))
-    launch = 0.25 * EXPECTED_NS[0] * scale + 0.03
+    launch = 0.125 * sum(ends[0]) + 0.03
     return {"period": period, "hold": hold, "expected": expected, "longest": longest,
             "launch": launch, "guard": guard}
 
@@ -139,7 +151,7 @@ def pwl(levels, changes):
 def transient(title, paths, band, timing, pulses, stop, code_lines, data_path, step_ps, bypass, driven_trims=(),
               celsius=None):
     """Deck of the line with its loads, clocked from the source for pulses periods, band fixed and the
-    fine and driven trim lines given by code_lines."""
+    fine and driven trim lines given by code_lines. With band None, code_lines drive the band lines too."""
     header_path, netlist_path, line_path = paths
     lines = ["* %s" % title,
              ".include %s" % header_path,
@@ -164,8 +176,9 @@ def transient(title, paths, band, timing, pulses, stop, code_lines, data_path, s
     lines.append("")
 
     lines.append("* CODES")
-    for k, level in enumerate(thermometer(band, 9)):
-        lines.append("vband%d band_%d 0 {vdd*%d}" % (k, k, level))
+    if band is not None:
+        for k, level in enumerate(thermometer(band, 9)):
+            lines.append("vband%d band_%d 0 {vdd*%d}" % (k, k, level))
     lines += code_lines
     lines += line_with_loads(driven_trims)
 
@@ -201,8 +214,9 @@ def rising_edges(time, voltage, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def measure(data_path, changes, pulses, codes=CODES):
-    """Pair every tap360 rising edge with the tap0 edge that launched it; one delay per code."""
+def measure(data_path, changes, pulses, codes=CODES, skip=0):
+    """Pair every tap360 rising edge with the tap0 edge that launched it; one delay per code. The first
+    skip edges launched in a code's window never count."""
     try:
         data = numpy.loadtxt(data_path)
     except (OSError, ValueError) as error:
@@ -225,7 +239,8 @@ def measure(data_path, changes, pulses, codes=CODES):
     result = []
     for i, code in enumerate(codes):
         opens = changes[i] * 1e-9 + (settle if i else 0.0)
-        valid = [n for n in range(pulses) if tap0[n] >= opens and tap360[n] <= bounds[i]]
+        launched = [n for n in range(pulses) if opens <= tap0[n] < bounds[i]]
+        valid = [n for n in launched[skip:] if tap360[n] <= bounds[i]]
         if not valid:
             return None
         result.append((code, float(delays[valid[-1]]) * 1e9))
@@ -236,7 +251,7 @@ def run_band(job):
     """One band; a band whose windows held no whole edge is run once more with a longer hold."""
     header_path, netlist_path, line_path, workdir, corner_name, band, clocking = job
     for extra_hold in (0, 1):
-        timing = plan(band, corner_name, extra_hold, period_ns=clocking["period_ns"], hold=clocking["hold"])
+        timing = plan(band, clocking["ends"], extra_hold, period_ns=clocking["period_ns"], hold=clocking["hold"])
         stem = os.path.join(workdir, "line_%s_band%d_hold%d" % (corner_name, band, timing["hold"]))
         text, changes, pulses = deck(header_path, netlist_path, line_path, band, timing, stem + ".txt",
                                      codes=clocking["codes"], step_ps=clocking["step_ps"],
@@ -289,16 +304,21 @@ def environment(header_path):
     return env
 
 
-def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands=BANDS, jobs=JOBS, codes=CODES,
-          step_ps=STEP_MAX_PS, period_ns=None, hold=1, bypass=BYPASS, warmup=None, celsius=None):
+def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands=BANDS, *, ends, jobs=JOBS,
+          codes=CODES, step_ps=STEP_MAX_PS, period_ns=None, hold=1, bypass=BYPASS, warmup=None, celsius=None):
     """Measure the line at one corner and return the delay table with a note of the method.
 
-    codes, step_ps, period_ns, hold and bypass replace the blocks bench's own settings, so that the loop
-    bench can read the codes near lock at the loop's clock, time step and device settings. warmup
-    replaces the extra periods by code, and celsius the header's temperature.
+    ends holds the coarse sweep's delays at codes 0 and 63 of the same netlist (coarse_ends), which
+    set every band's clock period, code hold and windows. codes, step_ps, period_ns, hold and bypass replace the blocks
+    bench's own settings, so that the loop bench can read the codes near lock at the loop's clock, time
+    step and device settings. warmup replaces the extra periods by code, and celsius the header's
+    temperature. The corner name only names the files.
     """
+    missing = [band for band in set(bands) | {0} if band not in ends]
+    if missing:
+        raise SweepError("the coarse sweep holds no delays of bands %s" % missing)
     clocking = {"codes": tuple(codes), "step_ps": step_ps, "period_ns": period_ns, "hold": hold, "bypass": bypass,
-                "warmup": warmup, "celsius": celsius}
+                "warmup": warmup, "celsius": celsius, "ends": ends}
     line_path = line_path or os.path.join(REPOSITORY, "analog", "line.spice")
     for path in (header_path, netlist_path, line_path):
         if not os.path.isfile(path):
@@ -309,7 +329,7 @@ def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands
                   os.path.abspath(workdir), corner_name, band, clocking) for band in bands]
     # Longest bands first keeps the pool busy to the end. Every band runs even when one fails, so
     # that the error lists all failures and carries the bands that did measure.
-    jobs_list.sort(key=lambda job: -EXPECTED_NS[job[-2]])
+    jobs_list.sort(key=lambda job: -sum(ends[job[-2]]))
     results, failures = [], []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_band, job) for job in jobs_list]
@@ -342,8 +362,8 @@ def sweep(header_path, netlist_path, workdir, corner_name, line_path=None, bands
         "that launched it, both counts equal to the source pulses. Each code uses the last edge launched "
         "at least %g ns after its code change that arrives before the next change. Trap, steps of at "
         "most %g ps%s%s." % (SOURCE_OHMS, SOURCE_EDGE_PS,
-                         "1.2 times the band's expected delay at code 32 plus the code settling time and "
-                         "guards, at least 1.25 ns" if period_ns is None else "the loop's clock",
+                         "%g times the band's code 63 delay in the coarse sweep plus the code settling time "
+                         "and guards, at least 1.25 ns" % COARSE_MARGIN if period_ns is None else "the loop's clock",
                          ", ".join(map(str, codes)), CODE_SETTLE_NS, step_ps,
                          "" if bypass else ", without device bypass",
                          "" if celsius is None else ", at %g C" % celsius))
@@ -368,9 +388,120 @@ def read_table(path):
     return {"band": rows[:, 0].tolist(), "code": rows[:, 1].tolist(), "delay_ns": rows[:, 2].tolist()}
 
 
+# COARSE SWEEP
+def coarse_windows(bands=BANDS):
+    """(band, code) of every coarse window in order. Each band takes its two codes in the order the band
+    before left off, so the fine lines and the band lines never change together."""
+    windows = []
+    for index, band in enumerate(bands):
+        codes = COARSE_CODES if index % 2 == 0 else COARSE_CODES[::-1]
+        windows += [(band, code) for code in codes]
+    return windows
+
+
+def coarse_timing(period_ns=COARSE_PERIOD_NS, hold=COARSE_HOLD):
+    """Windows of the coarse sweep, which assume nothing of the line: each code changes just ahead of a
+    source edge, and the edge before must be out of the line by then."""
+    return {"period": period_ns, "hold": hold, "launch": 0.0, "guard": COARSE_GUARD_NS,
+            "longest": period_ns - CODE_SETTLE_NS - COARSE_GUARD_NS}
+
+
+def coarse_deck(header_path, netlist_path, line_path, windows, timing, data_path, step_ps=COARSE_STEP_PS,
+                bypass=COARSE_BYPASS):
+    """Text of the coarse transient, the time at which each window's codes are applied and the pulse count."""
+    holds = [timing["hold"] + (1 if i == 0 else 0) for i in range(len(windows))]
+    changes, pulses, stop = schedule(timing, holds)
+    code_lines = ["vband%d band_%d 0 %s" % (k, k, pwl([thermometer(band, 9)[k] for band, _ in windows], changes))
+                  for k in range(9)]
+    code_lines += ["vfine%d fine_%d 0 %s" % (k, k, pwl([thermometer(code, 63)[k] for _, code in windows], changes))
+                   for k in range(63)]
+    text = transient("coarse line sweep", (header_path, netlist_path, line_path), None, timing, pulses, stop,
+                     code_lines, data_path, step_ps, bypass)
+    return text, changes, pulses
+
+
+def coarse_sweep(header_path, netlist_path, workdir, line_path=None, bands=BANDS, period_ns=COARSE_PERIOD_NS,
+                 step_ps=COARSE_STEP_PS, bypass=COARSE_BYPASS, name="coarse"):
+    """Delays at codes 0 and 63 of every band from one transient; a window that holds no whole edge is
+    run once more with one more period a code, and then fails."""
+    line_path = line_path or os.path.join(REPOSITORY, "analog", "line.spice")
+    for path in (header_path, netlist_path, line_path):
+        if not os.path.isfile(path):
+            raise SweepError("missing input %s" % path)
+    os.makedirs(workdir, exist_ok=True)
+    header_path, netlist_path, line_path, workdir = (os.path.abspath(path)
+                                                     for path in (header_path, netlist_path, line_path, workdir))
+    windows = coarse_windows(bands)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for hold in (COARSE_HOLD, COARSE_HOLD + 1):
+        timing = coarse_timing(period_ns, hold)
+        stem = os.path.join(workdir, "%s_hold%d" % (name, hold))
+        text, changes, pulses = coarse_deck(header_path, netlist_path, line_path, windows, timing, stem + ".txt",
+                                            step_ps, bypass)
+        simulate(stem, text, header_path, workdir)
+        points = measure(stem + ".txt", changes, pulses, codes=windows, skip=1)
+        if points is not None:
+            break
+    else:
+        raise SweepError("%s: a coarse window holds no whole edge at %g ns a period" % (stem, period_ns))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rows = sorted((band, code, delay) for (band, code), delay in points)
+    table = {"band": [row[0] for row in rows], "code": [row[1] for row in rows], "delay_ns": [row[2] for row in rows]}
+    table["cpu_seconds"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    table["method"] = (
+        "One transient of the line with its tap loads through codes 0 and 63 of bands %s, each code held "
+        "%d periods of %g ns (one more after the quiet line) with its last edge read, trap, steps of at most "
+        "%g ps%s." % (", ".join(map(str, bands)), hold, period_ns, step_ps,
+                      " with device bypass" if bypass else ""))
+    return table
+
+
+def coarse_ends(table, bands=BANDS):
+    """{band: (code 0 delay, code 63 delay)} in ns for the bands asked for and band 0, checked."""
+    try:
+        rows = list(zip(table["band"], table["code"], table["delay_ns"]))
+    except (KeyError, TypeError) as error:
+        raise SweepError("not a line table: %s" % error)
+    ends = {}
+    for band, code, delay in rows:
+        if code in COARSE_CODES and (int(band), int(code)) not in ends:
+            ends[int(band), int(code)] = float(delay)
+    found = {}
+    for band in sorted(set(bands) | {0}):
+        if (band, 0) not in ends or (band, 63) not in ends:
+            raise SweepError("the coarse table holds no code 0 or code 63 of band %d" % band)
+        low, high = ends[band, 0], ends[band, 63]
+        if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+            raise SweepError("band %d of the coarse table runs from %s to %s ns" % (band, low, high))
+        found[band] = (low, high)
+    return found
+
+
+def bands_for(ends, target_ns, count=1):
+    """The count bands whose code range holds target_ns nearest its middle, best first. The first must
+    hold it; the others may lie beside it."""
+    if not ends:
+        raise SweepError("an empty coarse table")
+    position = {band: (target_ns - low) / (high - low) for band, (low, high) in ends.items()}
+    ranked = sorted(position, key=lambda band: (abs(position[band] - 0.5), band))
+    if not 0 <= position[ranked[0]] <= 1:
+        raise SweepError("no band of the line reaches %g ns (%.4f to %.4f ns over the coarse sweep)" % (
+            target_ns, min(low for low, _ in ends.values()), max(high for _, high in ends.values())))
+    return ranked[:count]
+
+
+def ends_difference_ps(table, reference):
+    """Largest difference in ps at codes 0 and 63 between two tables, over the bands both hold."""
+    bands = sorted(set(int(b) for b in table["band"]) & set(int(b) for b in reference["band"]))
+    ours, theirs = coarse_ends(table, bands=bands), coarse_ends(reference, bands=bands)
+    return max(abs(a - b) * 1e3 for band in bands for a, b in zip(ours[band], theirs[band]))
+
+
 # RESOLUTION RUN
 # The whole sweep at another step, with its figures and, against the table of a bench run, the largest
-# change of a single-code step. It runs outside sign-off, once, to show the bench's resolution.
+# change of a single-code step. It runs outside sign-off, once, to show the bench's resolution. With
+# --coarse only the coarse sweep runs, at the given step, period and bypass, and --reference then
+# gives its largest error at codes 0 and 63.
 if __name__ == "__main__":
     import argparse
     parser = argparse.ArgumentParser()
@@ -383,9 +514,24 @@ if __name__ == "__main__":
     parser.add_argument("--step-ps", type=float, default=STEP_MAX_PS)
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--reference", help="line_table.csv of a run at another step")
+    parser.add_argument("--coarse", action="store_true", help="run the coarse sweep alone")
+    parser.add_argument("--coarse-step-ps", type=float, default=COARSE_STEP_PS)
+    parser.add_argument("--coarse-period-ns", type=float, default=COARSE_PERIOD_NS)
+    parser.add_argument("--no-bypass", action="store_true", help="the coarse sweep without device bypass")
     arguments = parser.parse_args()
+    coarse = coarse_sweep(arguments.header, arguments.netlist, arguments.workdir, arguments.line,
+                          period_ns=arguments.coarse_period_ns, step_ps=arguments.coarse_step_ps,
+                          bypass=not arguments.no_bypass)
+    write_table(coarse, os.path.join(arguments.workdir, "coarse_table.csv"))
+    print("coarse cpu_minutes = %.4g" % (coarse["cpu_seconds"] / 60))
+    if arguments.coarse:
+        for band, (low, high) in coarse_ends(coarse).items():
+            print("band %d: code 0 %.4f ns, code 63 %.4f ns" % (band, low, high))
+        if arguments.reference:
+            print("coarse_error_ps = %.4g" % ends_difference_ps(coarse, read_table(arguments.reference)))
+        raise SystemExit(0)
     result = sweep(arguments.header, arguments.netlist, arguments.workdir, arguments.corner, arguments.line,
-                   arguments.bands, jobs=arguments.jobs, step_ps=arguments.step_ps)
+                   arguments.bands, ends=coarse_ends(coarse), jobs=arguments.jobs, step_ps=arguments.step_ps)
     write_table(result, os.path.join(arguments.workdir, "line_table.csv"))
     for name, value in line_figures(result["band"], result["code"], result["delay_ns"]).items():
         print("%s = %.6g" % (name, value))

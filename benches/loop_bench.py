@@ -21,7 +21,8 @@ STEP_PERIOD_S = 1 / 775e6
 LOCK_DELAY_NS = 1.25
 START_OFFSET_CODES = 8
 LOCK_BANDS = 2
-# The coarse lock point reads five codes of the two bands nearest the lock delay, clocked as the
+# The coarse sweep of the loop's netlist (codes 0 and 63 of every band) names the two bands whose code
+# range holds the lock delay nearest its middle. The coarse lock point reads five codes of each, clocked as the
 # loop clocks the line: the lock period, each code held MODEL_HOLD periods, the loop deck's time
 # step. On the blocks bench's longer period and a 25 ps step the line read about 25 ps long at ff,
 # because its slow nodes settle further in a long phase, so the estimate fell 7 codes below the
@@ -55,26 +56,40 @@ def model_codes(band_codes, band_delays_ns, coarse_code, period_s=PERIOD_S, step
     return list(range(low, min(63, top) + 1)), above
 
 
+def lock_bands(ends, lock_ns=LOCK_DELAY_NS):
+    """The LOCK_BANDS bands whose code range in the coarse sweep holds the lock delay nearest its middle."""
+    return line_sweep.bands_for(ends, lock_ns, LOCK_BANDS)
+
+
+def lock_sweep(env, folder, lock_ns):
+    """The coarse sweep of the loop's line, then five codes of the lock bands on the loop's clock."""
+    coarse = line_sweep.coarse_sweep(env["header"], env["netlist"], folder / "line")
+    line_sweep.write_table(coarse, folder / "line" / "coarse_table.csv")
+    print(f"coarse sweep: {coarse['cpu_seconds'] / 60:.2f} CPU minutes", flush=True)
+    ends = line_sweep.coarse_ends(coarse)
+    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"],
+                             bands=lock_bands(ends, lock_ns), ends=ends, jobs=LOCK_BANDS, codes=COARSE_CODES,
+                             step_ps=lock_ns * 1e3 / loop_deck.Deck.steps_per_cycle, period_ns=lock_ns,
+                             hold=MODEL_HOLD, bypass=False)
+    return ends, table
+
+
 def lock_point(env, folder, lock_ns=LOCK_DELAY_NS):
-    """Coarse band and code nearest the lock delay from the two bands whose expected delay is nearest it,
-    swept side by side on the loop's clock at the lock period, with that band's coarse table, and the
-    detector offset and the harmonic check's window after them."""
-    bands = sorted(line_sweep.BANDS, key=lambda band: abs(line_sweep.plan(band, env["corner"])["expected"] - lock_ns))
+    """Coarse band and code nearest the lock delay from the two bands that hold it nearest mid-range in
+    the coarse sweep, swept side by side on the loop's clock at the lock period, with that band's table
+    and the coarse sweep's ends, and the detector offset and the harmonic check's window after them."""
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        sweep = pool.submit(line_sweep.sweep, env["header"], env["netlist"], folder / "line", env["corner"],
-                            bands=bands[:LOCK_BANDS], jobs=LOCK_BANDS, codes=COARSE_CODES,
-                            step_ps=lock_ns * 1e3 / loop_deck.Deck.steps_per_cycle, period_ns=lock_ns,
-                            hold=MODEL_HOLD, bypass=False)
+        sweep = pool.submit(lock_sweep, env, folder, lock_ns)
         offset = pool.submit(detector_offset.offset, env["header"], env["netlist"], folder / "detector", env["corner"])
         harmonic = pool.submit(harmonic_check.window, env["header"], env["netlist"], folder / "harmonic", env["corner"])
-        table, offset_ps, window = sweep.result(), offset.result()["detector_offset_ps"], harmonic.result()
+        (ends, table), offset_ps, window = sweep.result(), offset.result()["detector_offset_ps"], harmonic.result()
     band, code = loop_deck.lock_point(table["band"], table["code"], table["delay_ns"], lock_ns)
     rows = [(c, d) for b, c, d in zip(table["band"], table["code"], table["delay_ns"]) if b == band]
-    coarse = {"codes": [c for c, _ in sorted(rows)], "delays_ns": [d for _, d in sorted(rows)]}
+    coarse = {"codes": [c for c, _ in sorted(rows)], "delays_ns": [d for _, d in sorted(rows)], "ends": ends}
     return band, code, coarse, offset_ps, window
 
 
-def model_table(env, folder, band, codes, above=(), period=PERIOD_S, name="model_line"):
+def model_table(env, folder, band, codes, ends, above=(), period=PERIOD_S, name="model_line"):
     """The model's codes of the locking band, and of the band above where the period step reaches it, at
     the loop's clock (or another period) and time step, without device bypass.
 
@@ -85,7 +100,7 @@ def model_table(env, folder, band, codes, above=(), period=PERIOD_S, name="model
         if not swept_codes:
             continue
         part = line_sweep.sweep(env["header"], env["netlist"], folder / name, env["corner"], bands=[swept],
-                                jobs=1, codes=swept_codes, step_ps=period / 200 * 1e12, period_ns=period * 1e9,
+                                ends=ends, jobs=1, codes=swept_codes, step_ps=period / 200 * 1e12, period_ns=period * 1e9,
                                 hold=MODEL_HOLD, bypass=False)
         for key in table:
             table[key] += list(part[key])
@@ -124,8 +139,9 @@ def transistor_runs(env, folder, band, coarse_code, coarse):
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         _, step_deck = decks(env, band, 0, coarse_code)
         step = pool.submit(step_deck.run, folder / "step")
-        slow = pool.submit(model_table, env, folder, band, codes, above, STEP_PERIOD_S, "model_line_775")
-        table = model_table(env, folder, band, codes, above)
+        slow = pool.submit(model_table, env, folder, band, codes, coarse["ends"], above, STEP_PERIOD_S,
+                           "model_line_775")
+        table = model_table(env, folder, band, codes, coarse["ends"], above)
         code = model_lock_code(table, band)
         acquisition_deck, _ = decks(env, band, code - START_OFFSET_CODES, coarse_code)
         acquisition = pool.submit(acquisition_deck.run, folder / "loop")

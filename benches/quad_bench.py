@@ -359,14 +359,29 @@ def read(path, vectors):
         raise QuadError(str(error)) from None
 
 
-def clk_div_rises(band, corner, stop_ns):
+def clk_div_rises(band, ends, stop_ns):
     """clk_div rising edges, CLK_DELAY_NS after every eighth tap0 edge."""
-    launch = line_sweep.plan(band, corner)["launch"]
+    launch = line_sweep.plan(band, ends)["launch"]
     first = line_sweep.START_NS + launch + CLK_DELAY_NS
     return list(np.arange(first, stop_ns, 8 * PERIOD_NS))
 
 
 # LOCK CODE
+def coarse_ends(paths, folder):
+    """Codes 0 and 63 of every band of the run's line, for the band search and the windows."""
+    header, netlist, line = paths
+    folder.mkdir(parents=True, exist_ok=True)
+    if line is None:
+        line = folder / "line_from_netlist.spice"
+        line.write_text("* renquad_line comes from the netlist\n")
+    try:
+        coarse = line_sweep.coarse_sweep(header, netlist, str(folder), line_path=str(line))
+        line_sweep.write_table(coarse, folder / "coarse_table.csv")
+        return line_sweep.coarse_ends(coarse), coarse["cpu_seconds"] / 60
+    except line_sweep.SweepError as error:
+        raise QuadError(str(error)) from None
+
+
 def band_side(delays_ns):
     """0 when a band's delays, code 0 first, reach the period, else the way to the band that does."""
     delays = measure._vector("delays_ns", delays_ns)
@@ -379,12 +394,16 @@ def band_side(delays_ns):
     return 0
 
 
-def lock_band(paths, folder, corner, emit=print):
+def lock_band(paths, folder, ends, emit=print):
     """Band, lock code, crossing code and the points of the search. The search starts in the band whose
-    expected delay is nearest the period and moves one band when the period lies outside it."""
-    band = min(line_sweep.BANDS, key=lambda entry: abs(line_sweep.plan(entry, corner)["expected"] - PERIOD_NS))
+    code range in the coarse sweep holds the period nearest its middle, and moves one band when the period
+    lies outside it at the loop's clock."""
+    try:
+        band = line_sweep.bands_for(ends, PERIOD_NS)[0]
+    except line_sweep.SweepError as error:
+        raise QuadError(str(error)) from None
     for attempt in range(BAND_MOVES + 1):
-        points = lock_points(paths, folder, band, corner)
+        points = lock_points(paths, folder, band, ends)
         codes, delays = zip(*points)
         side = band_side(delays)
         if side == 0:
@@ -400,11 +419,11 @@ def lock_band(paths, folder, corner, emit=print):
     raise QuadError(f"band {band} spans {delays[0]:.4f} to {delays[-1]:.4f} ns and the search moves no further")
 
 
-def lock_points(paths, folder, band, corner):
+def lock_points(paths, folder, band, ends):
     """Line delay in ns at each of LOCK_CODES in one band, as (code, delay) pairs."""
     header = paths[0]
     for extra in (0, 1):
-        timing = line_sweep.plan(band, corner, extra, period_ns=PERIOD_NS, hold=LOCK_HOLD)
+        timing = line_sweep.plan(band, ends, extra, period_ns=PERIOD_NS, hold=LOCK_HOLD)
         holds = [timing["hold"] + (2 if i == 0 else 1) for i in range(len(LOCK_CODES))]
         changes, pulses, stop = line_sweep.schedule(timing, holds)
         stem = f"lock_band{band}_hold{timing['hold']}"
@@ -490,7 +509,7 @@ def code_reads(wave, vdd, plan, codes):
     return reads
 
 
-def read_codes(paths, folder, stem, band, codes, corner, vdd, trims, probe=False):
+def read_codes(paths, folder, stem, band, codes, ends, vdd, trims, probe=False):
     """Spacings and line delay at each fine code in turn with the sensor idle and the trims held, then
     the trim probe at the last code."""
     plan = read_plan(len(codes), probe)
@@ -499,7 +518,7 @@ def read_codes(paths, folder, stem, band, codes, corner, vdd, trims, probe=False
     data = folder / f"{stem}.txt"
     text = line_deck(paths, f"spacings at codes {', '.join(map(str, codes))} of band {band}, trims {list(trims)}",
                      band, list(zip(plan["changes"], codes)), settings, controls,
-                     clk_div_rises(band, corner, plan["stop"]), plan["stop"], STEP_PS, READ_VECTORS, data)
+                     clk_div_rises(band, ends, plan["stop"]), plan["stop"], STEP_PS, READ_VECTORS, data)
     simulate(folder, stem, text, paths[0])
     wave = wave_of(read(data, READ_VECTORS))
     result = {"reads": code_reads(wave, vdd, plan, codes)}
@@ -511,11 +530,11 @@ def read_codes(paths, folder, stem, band, codes, corner, vdd, trims, probe=False
     return result
 
 
-def untrimmed(paths, folder, band, code, neighbour, corner, vdd, emit=print):
+def untrimmed(paths, folder, band, code, neighbour, ends, vdd, emit=print):
     """Untrimmed spacings at the lock code and its neighbour, the trim probe, and a code further on
     where the two codes' line delays miss the period."""
     mid = [TRIM_MID] * 4
-    result = read_codes(paths, folder, "untrimmed", band, [code, neighbour], corner, vdd, mid, probe=True)
+    result = read_codes(paths, folder, "untrimmed", band, [code, neighbour], ends, vdd, mid, probe=True)
     pair = sorted([code, neighbour])
     for count in range(PAIR_MOVES + 1):
         delays = {entry: at_code(result["reads"], entry)["delay_ps"] for entry in pair}
@@ -529,7 +548,7 @@ def untrimmed(paths, folder, band, code, neighbour, corner, vdd, emit=print):
             raise QuadError(f"the period lies beyond code {pair[0] if move < 0 else pair[1]}, the end of the band")
         emit(f"codes {pair[0]} and {pair[1]} read {delays[pair[0]]:.2f} and {delays[pair[1]]:.2f} ps, "
              f"so code {further} is read too")
-        extra = read_codes(paths, folder, f"untrimmed_code{further}", band, [further], corner, vdd, mid)
+        extra = read_codes(paths, folder, f"untrimmed_code{further}", band, [further], ends, vdd, mid)
         result["reads"] += extra["reads"]
         pair = sorted([further, pair[1] if move > 0 else pair[0]])
     raise QuadError(f"no two neighbouring codes around {code} hold the period after {PAIR_MOVES} more codes")
@@ -783,7 +802,7 @@ def spacing_text(reads):
                      + ", ".join(f"{value:.2f}" for value in read["spacings_ps"]) for read in reads) + " ps"
 
 
-def sample(header, netlist, line, folder, corner, emit=print):
+def sample(header, netlist, line, folder, emit=print):
     vdd = measure.header_vdd(header)
     paths = (header, netlist, line)
     period_ps = PERIOD_NS * 1e3
@@ -791,12 +810,14 @@ def sample(header, netlist, line, folder, corner, emit=print):
     def spent():
         return f" ({line_sweep.cpu_minutes():.2f} CPU minutes so far)"
 
-    band, code, fractional, points = lock_band(paths, folder / "lock", corner, emit)
+    ends, minutes = coarse_ends(paths, folder / "lock")
+    emit(f"coarse sweep: {minutes:.2f} CPU minutes")
+    band, code, fractional, points = lock_band(paths, folder / "lock", ends, emit)
     neighbour = neighbour_code(code, fractional)
     emit(f"lock search, band {band}: " + ", ".join(f"code {c} {d:.4f} ns" for c, d in points)
          + f"; crossing at {fractional:.2f}, lock code {code}, neighbour {neighbour}" + spent())
 
-    before, pair = untrimmed(paths, folder / "untrimmed", band, code, neighbour, corner, vdd, emit)
+    before, pair = untrimmed(paths, folder / "untrimmed", band, code, neighbour, ends, vdd, emit)
     emit("untrimmed: " + spacing_text(before["reads"]) + spent())
     emit(f"dither codes {pair[0]} and {pair[1]}")
     emit("trim step: " + ", ".join(f"{s:.3f}" for s in before["edge_trim_steps_ps"])
@@ -821,7 +842,7 @@ def sample(header, netlist, line, folder, corner, emit=print):
     emit(f"model calibration: trims {calibration['trims']}, cal_fail {calibration['cal_fail']}, "
          f"cal_done after {calibration['cycles']} cycles, locked throughout {calibration['locked']}")
 
-    after = read_codes(paths, folder / "trimmed", "trimmed", band, pair, corner, vdd, calibration["trims"])
+    after = read_codes(paths, folder / "trimmed", "trimmed", band, pair, ends, vdd, calibration["trims"])
     emit("trimmed: " + spacing_text(after["reads"]) + spent())
     record = {"band": band, "lock_code": code, "crossing_code": fractional, "pair": pair, "untrimmed": before,
               "sensor": sensor, "nulls": nulls, "threshold_v": threshold, "calibration": calibration,
@@ -1029,7 +1050,6 @@ def main():
     parser.add_argument("--line", default=os.environ.get("RENQUAD_QUAD_LINE", str(ROOT / "analog" / "line.spice")),
                         help="file holding renquad_line, or 'netlist' where the netlist holds it (an extracted line)")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--direction", type=int, choices=(-1, 1), default=1)
     parser.add_argument("--start", default="0,0", help="toggle,follower at the start of the sequence run")
     parser.add_argument("--samples", type=int, default=8)
@@ -1069,7 +1089,7 @@ def main():
             print(f"sequence_wrong_samples = {wrong}")
         else:
             line = None if args.line == "netlist" else os.path.abspath(args.line)
-            result = sample(header, netlist, line, folder, args.corner, emit=lambda text: print(text, flush=True))
+            result = sample(header, netlist, line, folder, emit=lambda text: print(text, flush=True))
             (folder / "quad.json").write_text(json.dumps(result, indent=1) + "\n")
             print(f"spacing_untrimmed_ps = {result['spacing_untrimmed_ps']:.6g}  $ ps")
             print(f"spacing_error_ps = {result['spacing_error_ps']:.6g}  $ ps")

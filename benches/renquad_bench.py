@@ -40,7 +40,14 @@ def blocks(env, folder):
     import harmonic_check
     import line_sweep
 
-    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], jobs=SWEEP_JOBS)
+    # LINE
+    # The coarse sweep sets the windows of the full sweep, whose own codes 0 and 63 set those of the
+    # sweep at the second temperature.
+    coarse = line_sweep.coarse_sweep(env["header"], env["netlist"], folder / "line")
+    line_sweep.write_table(coarse, folder / "line" / "coarse_table.csv")
+    print(f"coarse line sweep: {coarse['cpu_seconds'] / 60:.1f} CPU minutes", flush=True)
+    table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"],
+                             ends=line_sweep.coarse_ends(coarse), jobs=SWEEP_JOBS)
     line_sweep.write_table(table, folder / "line" / "line_table.csv")
     print(f"line sweep: {table['cpu_seconds'] / 60:.1f} CPU minutes", flush=True)
     figures = measure.line_figures(table["band"], table["code"], table["delay_ns"])
@@ -52,8 +59,8 @@ def blocks(env, folder):
     line = LineTable.from_rows(rows(table), table_celsius=celsius)
     drifted_celsius = celsius + runs.drifts(celsius)[0]
     drift = line_sweep.sweep(env["header"], env["netlist"], folder / "line_drift", env["corner"],
-                             codes=line_sweep.DRIFT_CODES, warmup=line_sweep.DRIFT_WARMUP, celsius=drifted_celsius,
-                             jobs=SWEEP_JOBS)
+                             ends=line_sweep.coarse_ends(table), codes=line_sweep.DRIFT_CODES,
+                             warmup=line_sweep.DRIFT_WARMUP, celsius=drifted_celsius, jobs=SWEEP_JOBS)
     line_sweep.write_table(drift, folder / "line_drift" / "line_table.csv")
     print(f"line sweep at {drifted_celsius:g} C: {drift['cpu_seconds'] / 60:.1f} CPU minutes", flush=True)
     coefficients = temperature_coefficients(line, LineTable.from_rows(rows(drift), table_celsius=drifted_celsius))

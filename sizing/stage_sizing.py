@@ -544,7 +544,9 @@ def line(args):
     folder = os.path.abspath(os.path.join(args.workdir, args.name))
     header = corner_header(folder, args.corner, args.vdd, args.celsius)
     netlist = line_netlist(folder, stage, fixed)
-    table = line_sweep.sweep(header, netlist, folder, args.corner, bands=args.bands, jobs=args.jobs)
+    coarse = line_sweep.coarse_sweep(header, netlist, folder, bands=sorted(set(args.bands) | {0}))
+    ends = line_sweep.coarse_ends(coarse, bands=args.bands)
+    table = line_sweep.sweep(header, netlist, folder, args.corner, bands=args.bands, ends=ends, jobs=args.jobs)
     line_sweep.write_table(table, os.path.join(folder, "line_table.csv"))
     curves = {}
     for band, code, delay in zip(table["band"], table["code"], table["delay_ns"]):

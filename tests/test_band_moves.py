@@ -203,3 +203,17 @@ def test_errors_need_a_settled_delay():
     traced = band_moves.chained_delays(edges, PERIOD, divided[0])
     with pytest.raises(ValueError):
         band_moves.edge_errors(*traced["tap360"], divided, np.full(divided.size - 1, np.nan))
+
+
+# BANDS OF THE FINER SWEEP
+def test_sweep_bands_hold_each_preset_and_the_band_it_moves_into():
+    # the coarse table of LINE gives the move down from band 3 and the move up from band 1, both into band 2
+    assert band_moves.sweep_bands(LINE, ["down", "up"]) == [1, 2, 3]
+    assert band_moves.sweep_bands(LINE, ["down"]) == [2, 3]
+    assert band_moves.sweep_bands(LINE, ["up"]) == [1, 2]
+
+
+def test_sweep_bands_fail_without_a_preset():
+    # every band ends below 1.25 ns, so no move fits the range
+    with pytest.raises(ValueError, match="coarse sweep"):
+        band_moves.sweep_bands(table([0.60, 0.70, 0.80]), ["up"])

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import duty_check  # noqa: E402
+import line_sweep  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
@@ -171,10 +172,22 @@ def test_waveform_file_reads():
     assert wave["tap360"][2] == pytest.approx(1.8)
 
 
-# LOCK BANDS OF THE BENCH'S OWN SWEEP
-@pytest.mark.parametrize("corner, bands", [("tt", [2, 3, 7, 8]), ("ss", [0, 1, 5, 6]), ("ff", [4, 5, 8, 9])])
-def test_lock_bands_are_nearest_each_period(corner, bands):
-    assert duty_check.lock_bands(corner) == bands
+# LOCK BANDS FROM THE COARSE SWEEP
+def coarse(factor):
+    """Ends of the coarse sweep at tt (run c25b), every delay scaled by factor."""
+    ends = line_sweep.coarse_ends(line_sweep.read_table(CASES / "coarse_table_tt.csv"))
+    return {band: (low * factor, high * factor) for band, (low, high) in ends.items()}
+
+
+@pytest.mark.parametrize("factor, bands", [(1.0, [3, 4, 7, 8]), (0.65, [6, 7, 8, 9]), (1.3, [1, 2, 6, 7])])
+def test_lock_bands_hold_each_period_nearest_mid_range(factor, bands):
+    # a name-scaled table gave bands 4, 5, 8 and 9 at ff and 0, 1, 5 and 6 at ss or an unknown name
+    assert duty_check.lock_bands(coarse(factor)) == bands
+
+
+def test_lock_bands_fail_where_no_band_reaches_a_period():
+    with pytest.raises(line_sweep.SweepError, match="2.5 ns"):
+        duty_check.lock_bands(coarse(0.6))
 
 
 def test_lock_codes_span_the_band():

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import gate_check  # noqa: E402
+import line_sweep  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
@@ -298,3 +299,19 @@ def test_sequence_of_a_standby_request():
                                       "first_pulse_edge")] == [2, 11, 2, 5]
     with pytest.raises(KeyError):
         gate_check.sequence_figures(wave, VDD, "restart")
+
+
+# BAND FROM THE COARSE SWEEP
+def test_lock_band_holds_the_period_nearest_mid_range():
+    ends = line_sweep.coarse_ends(line_sweep.read_table(CASES / "coarse_table_tt.csv"))
+    assert gate_check.lock_band(ends) == 3
+    # at 0.65 times these delays the name-scaled table gave band 5 at ff and band 1 at an unknown name
+    assert gate_check.lock_band({band: (0.65 * low, 0.65 * high) for band, (low, high) in ends.items()}) == 6
+    with pytest.raises(line_sweep.SweepError):
+        gate_check.lock_band({band: (1.6 * low, 1.6 * high) for band, (low, high) in ends.items()})
+
+
+def test_reset_cases_carry_the_band():
+    cases = gate_check.reset_cases("ff_hot", 6)
+    assert len(cases) == len(gate_check.PARKINGS) * len(gate_check.STARTS)
+    assert {case["band"] for case in cases} == {6} and {case["corner"] for case in cases} == {"ff_hot"}

@@ -7,17 +7,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import line_drawn  # noqa: E402
-import line_sweep  # noqa: E402
-
-FASTEST, SLOWEST = line_sweep.EXPECTED_NS[0], line_sweep.EXPECTED_NS[9]
-
-
-def test_window_holds_four_times_the_schematic_delay():
-    timing = line_drawn.timing_for("tt")
-    assert timing["longest"] == pytest.approx(4 * FASTEST)
-    assert timing["period"] > timing["longest"]
-    assert line_drawn.timing_for("ss")["longest"] == pytest.approx(4 * FASTEST * 1.33)
-
 
 def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
@@ -36,15 +25,14 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     assert "line_min_ns" not in capsys.readouterr().out
 
 
-def test_slow_end_window_holds_twice_the_schematic_delay():
-    timing = line_drawn.timing_for("tt", 9)
-    assert timing["longest"] == pytest.approx(2 * SLOWEST)
-    assert line_drawn.timing_for("ff", 9)["longest"] == pytest.approx(2 * SLOWEST * 0.76)
-
-
-def test_a_band_without_a_window_fails():
-    with pytest.raises(line_drawn.SweepError):
-        line_drawn.timing_for("tt", 5)
+def test_a_band_out_of_range_fails(tmp_path):
+    paths = []
+    for name in ("header.spice", "netlist.spice", "line.spice"):
+        path = tmp_path / name
+        path.write_text("* empty\n")
+        paths.append(str(path))
+    with pytest.raises(line_drawn.SweepError, match="no band"):
+        line_drawn.line_delay(*paths, str(tmp_path / "run"), "tt", 10, 0)
 
 
 def test_figure_names():

@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import line_sweep  # noqa: E402
 import loop_bench  # noqa: E402
 
 # a band whose coarse sweep rises 5 ps a code from 1.1 ns, so 1.25 ns sits at code 30
@@ -75,3 +76,23 @@ def test_decks_start_where_asked():
     assert not acquisition.bypass and not step.bypass
     with pytest.raises(ValueError):
         loop_bench.decks(env, 3, -1, 31)
+
+
+# LOCK BANDS FROM THE COARSE SWEEP
+TYPICAL = line_sweep.coarse_ends(line_sweep.read_table(ROOT / "tests" / "cases" / "coarse_table_tt.csv"))
+
+
+def scaled(factor):
+    return {band: (low * factor, high * factor) for band, (low, high) in TYPICAL.items()}
+
+
+def test_lock_bands_hold_the_lock_delay_nearest_mid_range():
+    assert loop_bench.lock_bands(TYPICAL) == [3, 4]
+    # a drawn line 25% slower than the schematic: the name-scaled table at tt gave bands 3 and 2
+    assert loop_bench.lock_bands(scaled(1.25)) == [1, 2]
+    assert loop_bench.lock_bands(TYPICAL, lock_ns=2.5) == [7, 8]
+
+
+def test_lock_bands_fail_where_no_band_reaches_the_lock():
+    with pytest.raises(line_sweep.SweepError, match="1.25 ns"):
+        loop_bench.lock_bands(scaled(1.6))

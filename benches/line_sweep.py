@@ -225,8 +225,10 @@ def measure(data_path, changes, pulses, codes=CODES, skip=0):
         raise SweepError("garbled waveform in %s" % data_path)
     time = data[:, 0]
     threshold = 0.5 * numpy.median(data[:, 1])
-    tap0 = rising_edges(time, data[:, 3], threshold)
-    tap360 = rising_edges(time, data[:, 5], threshold)
+    # A tap may rise while the line leaves its operating point, before any source edge (band 6 at ff
+    # from the quiet line); such a crossing is no pulse.
+    tap0, tap360 = (edges[edges >= START_NS * 1e-9] for edges in (rising_edges(time, data[:, column], threshold)
+                                                                  for column in (3, 5)))
     if len(tap0) != pulses or len(tap360) != pulses:
         raise SweepError("%s: %d source pulses, %d tap0 and %d tap360 rising edges" % (
             data_path, pulses, len(tap0), len(tap360)))

@@ -140,6 +140,18 @@ def test_measure_takes_the_last_edge_of_each_window(tmp_path):
     assert [delay for _, delay in points] == pytest.approx(delays, abs=2e-6)
 
 
+def test_measure_ignores_a_tap_crossing_before_the_first_source_edge(tmp_path):
+    timing = line_sweep.plan(2, TYPICAL, hold=2)
+    delays = [1.20, 1.21, 1.2123]
+    changes, pulses = write_waveform(tmp_path / "w.txt", timing, [4, 2, 2], delays)
+    data = numpy.loadtxt(tmp_path / "w.txt")
+    early = data[:, 0] < 0.3e-9
+    data[early, 5] = numpy.clip((data[early, 0] - 0.03e-9) / 20e-12, 0, 1) * 1.8 * (data[early, 0] < 0.2e-9)
+    numpy.savetxt(tmp_path / "w.txt", data)
+    points = line_sweep.measure(tmp_path / "w.txt", changes, pulses, codes=(0, 7, 8))
+    assert [delay for _, delay in points] == pytest.approx(delays, abs=2e-6)
+
+
 def test_measure_rejects_swapped_taps(tmp_path):
     timing = line_sweep.plan(2, TYPICAL, hold=2)
     changes, pulses = write_waveform(tmp_path / "w.txt", timing, [4, 2, 2], [1.20, 1.21, 1.22], swap=True)

@@ -21,10 +21,10 @@ STEP_PERIOD_S = 1 / 775e6
 LOCK_DELAY_NS = 1.25
 START_OFFSET_CODES = 8
 LOCK_BANDS = 2
-# The coarse sweep of the loop's netlist (codes 0 and 63 of every band) names the two bands whose code
-# range holds the lock delay nearest its middle. The coarse lock point reads five codes of each, clocked as the
-# loop clocks the line: the lock period, each code held MODEL_HOLD periods, the loop deck's time
-# step. On the blocks bench's longer period and a 25 ps step the line read about 25 ps long at ff,
+# The coarse sweep of the loop's netlist (codes 0 and 63 of every band) names the two bands whose
+# code range holds the lock delay nearest its middle. The coarse lock point reads five codes of each,
+# clocked as the loop clocks the line: the lock period, each code held MODEL_HOLD periods, the loop
+# deck's time step. On the blocks bench's longer period and a 25 ps step the line read about 25 ps long at ff,
 # because its slow nodes settle further in a long phase, so the estimate fell 7 codes below the
 # lock and the period step's start saw no "decrease" (doc/notes/loop-coarse-clock.md).
 COARSE_CODES = (0, 16, 32, 48, 63)
@@ -100,8 +100,8 @@ def model_table(env, folder, band, codes, ends, above=(), period=PERIOD_S, name=
         if not swept_codes:
             continue
         part = line_sweep.sweep(env["header"], env["netlist"], folder / name, env["corner"], bands=[swept],
-                                ends=ends, jobs=1, codes=swept_codes, step_ps=period / 200 * 1e12, period_ns=period * 1e9,
-                                hold=MODEL_HOLD, bypass=False)
+                                ends=ends, jobs=1, codes=swept_codes, step_ps=period / 200 * 1e12,
+                                period_ns=period * 1e9, hold=MODEL_HOLD, bypass=False)
         for key in table:
             table[key] += list(part[key])
     return table

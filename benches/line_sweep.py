@@ -45,8 +45,9 @@ JOBS = 1
 # COARSE SWEEP
 # Codes 0 and 63 of every band in one transient on the netlist the bench runs, from which every bench
 # takes its bands and each sweep its windows. The period holds band 9 code 63 of a drawn line at the
-# slowest corner. A coarse step with device bypass reads each delay within a few ps of the blocks
-# bench's own sweep (doc/notes/bench-band-choice.md).
+# slowest corner. The long phases read the slow bands up to 1.6% long against the blocks bench's own
+# sweep (62 ps on band 9 code 63 at tt), while the coarse step with bypass costs a few ps
+# (doc/notes/bench-band-choice.md).
 COARSE_CODES = (0, 63)
 COARSE_PERIOD_NS = 8.0
 COARSE_HOLD = 2  # a warm-up period after each jump, then the measured one

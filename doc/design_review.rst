@@ -583,6 +583,19 @@ Review of release 0.3's first parts
        (finding 41), so the wake decks of release 1.0 can start settled.
      - CPU minutes of every bench and corner in the README from the clean-clone run; the wake bench is
        open (release 1.0).
+   * - 51
+     - The duty bench stopped at two crossings ("no band of the line reaches 1.25 ns" at ff with 1.71 V
+       and 125 C), and the loop bench found no lock on the drawn line, because both picked their bands
+       from schematic delays scaled by the corner's name.
+     - no crossing and no drawn line can be judged by these benches
+     - Every bench runs a coarse sweep of its own netlist (codes 0 and 63 of every band, one transient at
+       an 8 ns clock, 25 ps steps with bypass) and takes its bands and windows from it
+       (``doc/notes/bench-band-choice.md``). No corner-name table is left in a band or window choice.
+     - ``tests/test_line_sweep.py`` and the duty, loop, gate and band-move tests. The coarse sweep costs
+       2.38 CPU minutes at tt and reads 5 to 62 ps long against the blocks bench's sweep (runs ``c25b``,
+       ``ref_tt``, schematic). Duty at ff with the change (run ``bands.duty.ff2``, schematic): bands 5, 6,
+       8 and 9 swept, band 9 code 35 kept at 2.5 ns, 730.3 ps and 29.1% as before. Open: the crossings
+       run of release 1.0 with every bench, and the loop on the drawn line.
 
 Findings of our own runs
 ------------------------

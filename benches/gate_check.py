@@ -195,8 +195,11 @@ def lock_band(ends, period_ns=PERIOD_NS):
 
 
 def coarse_ends(header_path, netlist_path, folder):
-    """Coarse sweep of the line built from the run's cells, for the band choice."""
-    coarse = line_sweep.coarse_sweep(header_path, netlist_path, folder)
+    """Coarse sweep of the line built from the run's cells, for the band choice. The bench's cells leave
+    out the code driver that renquad_line holds, so the sweep runs on the full netlist."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    netlist, _ = full_netlist(netlist_path, folder)
+    coarse = line_sweep.coarse_sweep(header_path, netlist, folder)
     line_sweep.write_table(coarse, Path(folder) / "coarse_table.csv")
     print(f"coarse sweep: {coarse['cpu_seconds'] / 60:.2f} CPU minutes", flush=True)
     return line_sweep.coarse_ends(coarse)

@@ -315,3 +315,19 @@ def test_reset_cases_carry_the_band():
     cases = gate_check.reset_cases("ff_hot", 6)
     assert len(cases) == len(gate_check.PARKINGS) * len(gate_check.STARTS)
     assert {case["band"] for case in cases} == {6} and {case["corner"] for case in cases} == {"ff_hot"}
+
+
+def test_coarse_sweep_runs_on_the_netlist_with_the_code_driver(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt renquad_stage a b\n.ends\n")
+    seen = {}
+
+    def coarse_sweep(header, netlist, folder):
+        seen["netlist"] = Path(netlist).read_text()
+        return {"band": [b for b in range(10) for _ in (0, 1)], "code": [0, 63] * 10,
+                "delay_ns": [d for b in range(10) for d in (1.0 + 0.2 * b, 1.2 + 0.2 * b)], "cpu_seconds": 1.0}
+
+    monkeypatch.setattr(gate_check.line_sweep, "coarse_sweep", coarse_sweep)
+    ends = gate_check.coarse_ends(tmp_path / "header.spice", cells, tmp_path / "line")
+    assert "code_driver.spice" in seen["netlist"] and "renquad_stage" in seen["netlist"]
+    assert gate_check.lock_band(ends) == 1

@@ -33,6 +33,8 @@ A band is chosen for a target delay by where the target lies in its code range, 
 | band moves | presets next to a band end within 1.25 to 2.5 ns | each preset band and the band it moves into, and those between |
 | drawn line | band 0 (or the band asked for) | the window of that band |
 
+The gate bench's cells leave out the code driver that `renquad_line` holds, so its coarse sweep runs on the netlist that its restart run already builds, with the missing cells included from `analog/`.
+
 `line_sweep.plan` takes a band's windows from the coarse ends: the expected delay is the mean of codes 0 and 63, the longest delay 1.1 times code 63's delay, and the tap0 launch a quarter of band 0's mean delay. The period and guards follow from these as before. Every sweep now takes the ends as an argument (`ends=`), and a corner's name only names its files.
 
 The blocks bench runs the coarse sweep first and then its full sweep with windows from it. Its full sweep cannot be its own coarse sweep, because the full sweep needs its windows before it starts. The sweep at the second temperature takes its windows from codes 0 and 63 of the full sweep at the corner's own temperature, 30 °C away, which the 1.1 margin covers.

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import gate_check  # noqa: E402
+import line_sweep  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
@@ -298,3 +299,35 @@ def test_sequence_of_a_standby_request():
                                       "first_pulse_edge")] == [2, 11, 2, 5]
     with pytest.raises(KeyError):
         gate_check.sequence_figures(wave, VDD, "restart")
+
+
+# BAND FROM THE COARSE SWEEP
+def test_lock_band_holds_the_period_nearest_mid_range():
+    ends = line_sweep.coarse_ends(line_sweep.read_table(CASES / "coarse_table_tt.csv"))
+    assert gate_check.lock_band(ends) == 3
+    # at 0.65 times these delays the name-scaled table gave band 5 at ff and band 1 at an unknown name
+    assert gate_check.lock_band({band: (0.65 * low, 0.65 * high) for band, (low, high) in ends.items()}) == 6
+    with pytest.raises(line_sweep.SweepError):
+        gate_check.lock_band({band: (1.6 * low, 1.6 * high) for band, (low, high) in ends.items()})
+
+
+def test_reset_cases_carry_the_band():
+    cases = gate_check.reset_cases("ff_hot", 6)
+    assert len(cases) == len(gate_check.PARKINGS) * len(gate_check.STARTS)
+    assert {case["band"] for case in cases} == {6} and {case["corner"] for case in cases} == {"ff_hot"}
+
+
+def test_coarse_sweep_runs_on_the_netlist_with_the_code_driver(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt renquad_stage a b\n.ends\n")
+    seen = {}
+
+    def coarse_sweep(header, netlist, folder):
+        seen["netlist"] = Path(netlist).read_text()
+        return {"band": [b for b in range(10) for _ in (0, 1)], "code": [0, 63] * 10,
+                "delay_ns": [d for b in range(10) for d in (1.0 + 0.2 * b, 1.2 + 0.2 * b)], "cpu_seconds": 1.0}
+
+    monkeypatch.setattr(gate_check.line_sweep, "coarse_sweep", coarse_sweep)
+    ends = gate_check.coarse_ends(tmp_path / "header.spice", cells, tmp_path / "line")
+    assert "code_driver.spice" in seen["netlist"] and "renquad_stage" in seen["netlist"]
+    assert gate_check.lock_band(ends) == 1

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/renquad.toml
 SIM := build/signoff/renquad.sim
 
-.PHONY: deps test ci signoff layout layout-plot line-drawn-ends loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart quad tap-mismatch detector-crossings plots clean
+.PHONY: deps test ci signoff layout layout-plot extracted line-drawn-ends loop loop-400 band-moves blocks logic behavioural-loop step-comparison gate-restart quad tap-mismatch detector-crossings plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +24,12 @@ layout: deps
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/layout/renquad_line.gds doc/layout.png
+
+# Magic's netlist of the drawn line (build/extracted/renquad_line.spice), then its reduction for the
+# benches: fingers merged, coupling to rails and static code nets moved to ground, nothing dropped.
+extracted: layout
+	$(SIGNOFF) extract signoff/renquad_line.toml renquad_line
+	$(PYTHON) layout/reduce_extracted.py build/extracted/renquad_line.spice build/extracted/renquad_line_reduced.spice
 
 # Band 0 code 0 through signoff at each corner, then band 9 code 63 on the same extracted netlist,
 # outside sign-off, one corner at a time. A missed row goes on to the slow end, a missing netlist stops.

@@ -128,7 +128,8 @@ def merged_mos(transistors):
         turned.setdefault(key, source < drain)  # the first finger's drain stays the device's drain
         groups[key].append(swapped(sizes) if source < drain else sizes)
     devices = []
-    for (model, drain, gate, source, body, length), fingers in groups.items():
+    for key, fingers in groups.items():
+        model, drain, gate, source, body, length = key
         count = sum(finger.get("m", 1.0) for finger in fingers)
         totals = {key: sum(finger[key] * finger.get("m", 1.0) for finger in fingers) for key in AREAS}
         widths = {finger["w"] for finger in fingers}
@@ -137,7 +138,6 @@ def merged_mos(transistors):
         else:
             width, multiplier = sum(finger["w"] * finger.get("m", 1.0) for finger in fingers), 1.0
         sizes = {"w": width, "l": length, **{key: total / multiplier for key, total in totals.items()}, "m": multiplier}
-        key = (model, drain, gate, source, body, length)
         nodes = [source, gate, drain, body] if turned[key] else [drain, gate, source, body]
         devices.append((model, nodes, swapped(sizes) if turned[key] else sizes))
     return devices
@@ -193,6 +193,8 @@ def reduce(text):
         if abs(before.get(node, 0.0) - after.get(node, 0.0)) > TOLERANCE * max(before.get(node, 0.0), 1e-18):
             raise ReduceError(f"node {node} would hold {after.get(node, 0.0) * 1e15:.6g} fF, not {before[node] * 1e15:.6g}")
     name, ports = netlist["subckt"][0], netlist["subckt"][1:]
+    if grounded and GROUND not in ports:
+        raise ReduceError(f"{name} has no port {GROUND} for the capacitors moved to ground")
     lines = [*netlist["comments"], f"* reduced by layout/reduce_extracted.py: {len(netlist['mos'])} transistors "
              f"as {len(devices)}, {len(netlist['capacitors'])} capacitors as {len(capacitors)}",
              *netlist["cards"],

@@ -35,4 +35,6 @@ The reduction moves the delay by 0.01% at most and takes 0.49 to 0.75 of Magic's
 
 ## Use in sign-off
 
-renquad.toml takes the reduction as renquad_line's `extracted` in the last commit of this branch, to be merged after the drawn line matches its schematic. signoff writes an extracted cell first in each bench's netlist, and the decks include analog/line.spice after it; ngspice keeps the first definition of a subcircuit and warns "redefinition of .subckt renquad_line, ignored". Checked on this drawing (run rdx_dup, tt, line_drawn.line_delay called with analog/line.spice as the line include): the line sweep deck with the reduction, the schematic tap load, stage and fixed stage, and then analog/line.spice read 1.02632 ns at band 0 code 0, the reduction's own figure. No sign-off bench was run on renquad.toml, since the line does not match in LVS here.
+renquad.toml does not take the reduction yet. On this drawing band 0 code 0 reads 1.320 ns at ss, so the benches of renquad.toml would miss line_min (at most 1.25 ns) on the extracted line, and the loop could not lock at 800 MHz there. The switch waits for the tap rows with their trim units, the LVS match, and the stage's refit on the extracted loads.
+
+When it is made, signoff writes an extracted cell first in each bench's netlist, and the decks include analog/line.spice after it, so ngspice keeps the first definition of renquad_line and warns "redefinition of .subckt renquad_line, ignored". One check of this (run rdx_dup, tt, line_drawn.line_delay with analog/line.spice as the line include) read 1.02632 ns at band 0 code 0, the reduction's own figure. The benches would rather leave out analog/line.spice when the netlist already defines renquad_line, as line_drawn.py does.

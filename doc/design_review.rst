@@ -547,7 +547,12 @@ Review of release 0.3's first parts
      - The loop on Magic's netlist of the line took 96.4 CPU minutes at tt.
      - overruns the loop's budget on the drawn line
      - A reduction of Magic's netlist for simulation, set with signoff's extracted key.
-     - Open, with the extracted line in the loop (release 0.3's drawn line).
+     - ``layout/reduce_extracted.py`` and ``make extracted`` (``tests/test_reduce_extracted.py``). On
+       copies of the schematic without wire estimates and trim devices, the reduction read band 0 code 0
+       and band 9 code 63 within 0.01% of Magic's netlist at tt, ss and ff in 0.49 to 0.75 of its CPU
+       time, and passed signoff's lvs and pex checks (runs ``rd_*``, ``rdx_pex``,
+       ``doc/notes/line-reduction.md``). Open: the benches of ``signoff/renquad.toml`` do not take it
+       yet, so the loop has not run on it.
    * - 47
      - detector_history read 0.579 ps at ss with 1.71 V and -40 C against the project's 0.25 ps row.
      - a three-code dither at ss cold

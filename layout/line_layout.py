@@ -94,13 +94,23 @@ def devices(body):
     return found
 
 
-def fingers(device, merge=False, double=False):
+def fingers(device, merge=False, double=False, widest=None, array=None):
     # A merged device is drawn by its total width, m included, so a buffer of 16 minimum
     # devices becomes a few wide fingers. LVS sees the same parallel sum. A doubled device is
-    # drawn as fingers in pairs that share one drain, when its fingers can stay 0.42 wide.
-    total = device["w"] * device["m"] if merge else device["w"]
+    # drawn as fingers in pairs that share one drain, when its fingers can stay 0.42 wide. An
+    # array is one diffusion of gates at most `array` wide, every contact on one net, for
+    # devices whose source and drain are joined.
+    total = device["w"] * device["m"] if merge or array else device["w"]
+    if array:
+        count = math.ceil(total / array - 1e-9)
+        width = snap(total / count)
+        if abs(width * count - total) > 0.01 * total:
+            raise ValueError(f"{device['name']}: {count} gates of {width} miss w={total}")
+        if device["d"] != device["s"]:
+            raise ValueError(f"{device['name']}: an array needs its source on its drain")
+        return [dict(device, w=width, l=snap(device["l"]), double=False, gates=count)]
     copies = 1 if merge else device["m"]
-    count = math.ceil(total / WIDEST[device["kind"]] - 1e-9)
+    count = math.ceil(total / (widest or WIDEST)[device["kind"]] - 1e-9)
     if double and count % 2 and total / (count + 1) >= 0.42 - 1e-9:
         count += 1
     width = snap(total / count)
@@ -119,25 +129,37 @@ def fingers(device, merge=False, double=False):
 FINGER_CELLS = {}
 
 
-def finger_geometry(width, length, slot=SLOT, double=False):
+def contact_names(count):
+    # s, d, s2, d2, s3 ... from the left
+    return [("s" if index % 2 == 0 else "d") + (str(index // 2 + 1) if index > 1 else "") for index in range(count)]
+
+
+def finger_geometry(width, length, slot=SLOT, double=False, gates=None):
     drain = snap(2 * GATE_SPACE + CONTACT + length)
-    last = snap(2 * drain) if double else drain
+    count = gates or (2 if double else 1)
+    last = snap(count * drain)
     shape = {"s": 0.0, "d": drain, "g": snap(last + slot), "mid": snap(width / 2),
              "pad": snap(width + PAD_LOW + PAD_HEIGHT / 2)}
-    if double:
-        shape["s2"] = last
+    for index, name in enumerate(contact_names(count + 1)):
+        shape[name] = snap(index * drain)
     return shape
 
 
-def finger_cell(library, kind, lvt, width, length, slot=SLOT, double=False):
-    key = (id(library), kind, lvt, width, length, slot, double)
+def contact_slots(shape):
+    return ["s", "d", "g"] + [name for name in shape if name[0] in "sd" and name not in ("s", "d")]
+
+
+def finger_cell(library, kind, lvt, width, length, slot=SLOT, double=False, gates=None):
+    key = (id(library), kind, lvt, width, length, slot, double, gates)
     if key in FINGER_CELLS:
         return FINGER_CELLS[key]
     wide = ("" if slot == SLOT else f"_s{int(round(slot * 1000))}") + ("_x2" if double else "")
+    wide += f"_g{gates}" if gates else ""
     cell = gdstk.Cell(f"finger_{kind}{'lvt' if lvt else ''}_w{int(round(width * 1000))}_l{int(round(length * 1000))}{wide}")
-    shape = finger_geometry(width, length, slot, double)
+    shape = finger_geometry(width, length, slot, double, gates)
     drain, gate, pad = shape["d"], shape["g"], shape["pad"]
-    contacts = (0.0, drain, shape["s2"]) if double else (0.0, drain)
+    contacts = tuple(shape[name] for name in contact_slots(shape) if name != "g")
+    contacts = tuple(sorted(contacts))
 
     # DIFFUSION AND CONTACTS
     box(cell, "diff", -CONTACT / 2 - DIFF_ENCLOSURE, 0, contacts[-1] + CONTACT / 2 + DIFF_ENCLOSURE, width)
@@ -171,20 +193,22 @@ def finger_cell(library, kind, lvt, width, length, slot=SLOT, double=False):
 # COLUMNS
 # A column holds an n finger, a p finger or an inverter pair that shares gate and drain. Every
 # terminal leaves on a met1 stub: to its own rail when it sits on that rail, else to the channel.
-def columns(device_list, rails, merged=(), split_sources=False, double=False):
+def columns(device_list, rails, merged=(), split_sources=False, double=False, widest=None, arrays=None):
     # An n finger shares a column with a p finger of the same gate and drain: an inverter with its
     # sources on the rails, or with split_sources a pair whose sources are two channel nets. The
     # latter needs the n source's track below the p source's, which Block checks.
     pending = []
     for device in device_list:
-        pending.extend((device, finger) for finger in fingers(device, device["name"] in merged, double))
+        array = (arrays or {}).get(device["name"])
+        doubled = double if isinstance(double, bool) else device["name"] in double
+        pending.extend((device, finger) for finger in fingers(device, device["name"] in merged, doubled, widest, array))
     result, used = [], set()
     for index, (device, finger) in enumerate(pending):
         if index in used:
             continue
         partner = None
         split = split_sources and finger["s"] not in rails.values()
-        if finger["kind"] == "n" and (finger["s"] == rails["n"] or split):
+        if finger["kind"] == "n" and (finger["s"] == rails["n"] or split) and not finger.get("gates"):
             for other in range(index + 1, len(pending)):
                 candidate = pending[other][1]
                 if other in used or candidate["kind"] != "p":
@@ -206,7 +230,8 @@ def columns(device_list, rails, merged=(), split_sources=False, double=False):
 def column_width(column, slot=SLOT):
     length = max(finger["l"] for finger in column.values())
     double = any(finger.get("double") for finger in column.values())
-    return snap(finger_geometry(1, length, slot, double)["g"] + slot)
+    gates = max((finger.get("gates") or 0 for finger in column.values()), default=0) or None
+    return snap(finger_geometry(1, length, slot, double, gates)["g"] + slot)
 
 
 class Block:
@@ -215,7 +240,7 @@ class Block:
     def __init__(self, library, name, device_list, ports, buses=(), anchors=None, slots=None, track_at=None,
                  merged=(), bus_at=None, right_ports=(), slot=SLOT, split_sources=False, track_end=None,
                  outer=None, exits=None, double=False, hug=False, fit=False, spare=2, flip=False,
-                 reach=PORT_REACH):
+                 reach=PORT_REACH, widest=None, arrays=None):
         self.library, self.name, self.slot = library, name, slot
         self.outer = dict(outer or {})  # net to row: tracks beyond that row, between it and its rail
         self.exits = dict(exits or {})  # net to direction: a channel track that leaves on met3
@@ -226,7 +251,7 @@ class Block:
         self.right_ports = set(right_ports)
         self.track_end = dict(track_end or {})
         self.rails = {"n": "vss", "p": "vdd"}
-        self.columns = columns(device_list, self.rails, merged, split_sources, double)
+        self.columns = columns(device_list, self.rails, merged, split_sources, double, widest, arrays)
         # Row heights: the widest finger allowed, or with fit the widest one drawn.
         self.row = dict(WIDEST)
         if fit:
@@ -291,8 +316,9 @@ class Block:
         found = []
         for column, origin in zip(self.columns, self.origins):
             for kind, finger in column.items():
-                shape = finger_geometry(finger["w"], finger["l"], self.slot, finger.get("double", False))
-                for slot in [name for name in ("s", "d", "g", "s2") if name in shape]:
+                shape = finger_geometry(finger["w"], finger["l"], self.slot, finger.get("double", False),
+                                        finger.get("gates"))
+                for slot in contact_slots(shape):
                     net = finger[slot[0]]
                     x = origin + shape["g"] - shape[slot] if self.flip else origin + shape[slot]
                     found.append({"x": snap(x), "net": net, "kind": kind, "finger": finger,
@@ -350,9 +376,10 @@ class Block:
         for column, origin in zip(self.columns, self.origins):
             for kind, finger in column.items():
                 reference = finger_cell(self.library, kind, finger["lvt"], finger["w"], finger["l"], self.slot,
-                                        finger.get("double", False))
+                                        finger.get("double", False), finger.get("gates"))
                 if self.flip:
-                    gate = finger_geometry(finger["w"], finger["l"], self.slot, finger.get("double", False))["g"]
+                    gate = finger_geometry(finger["w"], finger["l"], self.slot, finger.get("double", False),
+                                           finger.get("gates"))["g"]
                     if kind == "n":
                         cell.add(gdstk.Reference(reference, (origin + gate, self.lift(finger)), rotation=math.pi,
                                                  x_reflection=True))
@@ -642,7 +669,6 @@ def unit_lengths(stage_devices, fixed_devices):
 
 
 LOWER_HEIGHT = 1.61  # a rail between two edge clearances, under half cell B's strip
-TRIM_PIN_LINES = (4, 10, 16, 22, 28)  # code lines over the trim pin pads of a line stage
 GAP = 0.6
 RAIL_CLEAR = 0.5  # rail to rail where two rails run side by side
 LIMITER_X = 54.4  # limiter row's origin, clear of the strips and the source turns
@@ -653,10 +679,14 @@ PAIR_TRACKS = {"in": 0, "node_a": 1, "node_b": 1, "out_b": 1, "out": 2}
 TAP_TRACKS = {"tap": 0, "out_b": 1, "out": 2, "det_b": 3, "det": 4, "aux_b": 5, "aux": 6}
 WIDE_SLOT = 0.7  # drain stub to gate stub in the tap rows, for less Miller charge
 PAIR_REACH = 1.0  # in and out pads just clear of node A's riser, so the tap nets stay short
+TRIM_BITS = 5
+TRIM_GATE = 2.88  # trim unit array gate, 4/3 of a unit, so every bit from 2 up is whole gates
+TRIM_WIDEST = {"n": TRIM_GATE, "p": 1.68}  # keeps the trim row inside the gap between two tap rows
+TRIM_SHIFT = 17.0  # trim row origin left of its tap load's; a multiple of 8.5 um lines up both rails' contacts
 
 
 class Stage:
-    """A lower band (a vdd tie rail in a fixed stage, the trim pin pads in a line stage), half cell B's
+    """A lower band (a vdd tie rail in a fixed stage, empty in a line stage), half cell B's
     strip row, the input pairs and output inverters beside the limiters, and half cell A's strip, bottom
     to top."""
 
@@ -680,7 +710,6 @@ class Stage:
         # ROWS
         self.rails = []
         lower_height = snap(LOWER_HEIGHT)
-        self.pin_y = snap(lower_height / 2)
         if fixed:
             high = snap(lower_height - EDGE)
             self.tie_rail = (snap(high - RAIL_WIDTH), high)
@@ -845,6 +874,45 @@ def wire(cell, layer, points, width=0.3):
         box(cell, layer, min(x0, x1) - width / 2, min(y0, y1) - width / 2, max(x0, x1) + width / 2, max(y0, y1) + width / 2)
 
 
+def tap_ties(line_body, load_ports):
+    """Each tap load's trim inputs that line.spice ties to a rail, by tap name."""
+    found = {}
+    for words in line_body:
+        if words[0].startswith("xtl") and words[-1] == "renquad_tap_load":
+            nets = dict(zip(load_ports, words[1:-1]))
+            found[words[0][3:]] = {port: net for port, net in nets.items()
+                                   if port.startswith("trim") and net in ("vss", "vdd")}
+    if not found:
+        raise ValueError("line.spice holds no tap load")
+    return found
+
+
+def trim_row(library, name, trim_devices, tied):
+    buffers = [dict(device, g=tied.get(device["g"], device["g"])) for device in trim_devices
+               if device["name"].endswith(("_bn", "_bp"))]
+    units = sorted([device for device in trim_devices if device["name"].endswith("_u")], key=lambda device: -device["m"])
+    # A bit's buffer is drawn in finger pairs only when both its devices can be.
+    doubled = {device["name"] for device in buffers
+               if all(other["w"] * other["m"] / 2 >= 0.42 - 1e-9 for other in buffers
+                      if other["name"].split("_")[0] == device["name"].split("_")[0])}
+    inputs = {f"trim_{k}": "up" for k in range(TRIM_BITS) if f"trim_{k}" not in tied}
+    return Block(library, name, buffers + units, [], inputs, merged={device["name"] for device in buffers},
+                 double=doubled, hug=True, fit=True, spare=1, widest=TRIM_WIDEST,
+                 arrays={device["name"]: TRIM_GATE for device in units}, outer={"out_b": "n"},
+                 track_at={f"yt_{k}": k for k in range(TRIM_BITS)})
+
+
+def track_span(block, net):
+    xs = [stub["x"] for stub in block.stubs() if stub["net"] == net and not stub["rail"]]
+    return min(xs), max(xs)
+
+
+def out_b_riser(block):
+    # the middle of the trim units' gate stubs
+    low, high = track_span(block, "out_b")
+    return snap((low + high) / 2)
+
+
 def build():
     library = gdstk.Library("renquad", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("renquad_line")
@@ -901,11 +969,12 @@ def build():
     # TAP ROWS
     # Each tap row holds the tap load and the dummies of its det and aux pins, with shared rails,
     # and every pin meets its dummy on one track height.
-    ports, body = analog("tap_load.spice", "renquad_tap_load")
+    load_ports, body = analog("tap_load.spice", "renquad_tap_load")
+    ports = load_ports
     # The tap pin leaves on the right, next to the stage it hangs on, and the first buffer of each
     # pin sits at that end, so the tap net is short. Ports on one side sit two tracks apart, which
-    # keeps their pads clear with seven tracks in all. The out buffer's trim bits and units are left
-    # out until the tap row is redrawn for them.
+    # keeps their pads clear with seven tracks in all. The trim bit buffers and units are a row of
+    # their own under the tap load.
     slots = 7
     drawn = [device for device in devices(body) if not device["name"].startswith("xtrim")]
     ordered = sorted(drawn, key=lambda device: device["name"].endswith("1"))
@@ -920,6 +989,28 @@ def build():
     aux360_dummy = Block(library, "renquad_aux360_dummy", dummy_devices(line_body, 360, "aux"), ["aux"], slots=slots, spare=1,
                          track_at={"aux": tap_load.order["aux"]})
 
+    # TRIM ROWS
+    # A tap load's trim bit buffers and trim units form a row under it, mirrored so that the two
+    # share the vss rail. The units sit under the out buffer, and out_b runs on a track between
+    # them and that rail, then up on met3 to the tap load's out_b track. A load whose trim inputs
+    # line.spice ties to the rails gets a row with those gates tied.
+    trim_devices = [device for device in devices(body) if device["name"].startswith("xtrim")]
+    ties = tap_ties(line_body, load_ports)
+    trim_rows_drawn = {}
+    for tap, tied in ties.items():
+        key = tuple(sorted(tied.items()))
+        if key not in trim_rows_drawn:
+            name = "renquad_trim" if not tied else f"renquad_trim_{tap}"
+            trim_rows_drawn[key] = trim_row(library, name, trim_devices, tied)
+    trim_of = {tap: trim_rows_drawn[tuple(sorted(tied.items()))] for tap, tied in ties.items()}
+    trim = trim_rows_drawn[()]
+    for block in trim_rows_drawn.values():
+        riser = out_b_riser(block)
+        shift = snap(riser - TRIM_SHIFT)
+        low, high = track_span(tap_load, "out_b")
+        if not low <= shift <= high:
+            raise ValueError(f"{block.name}: out_b riser at {shift} misses the tap load's out_b track")
+
     # STAGE CHAIN
     # Every out pad meets the next in pad and its own tap row through the same met4 path.
     row_pad = -PORT_REACH + 0.3  # a tap row's left pads
@@ -929,7 +1020,8 @@ def build():
     tap_x = snap(connector - gap - tap_load.length - PORT_REACH)
     chain = [item for item in stack if item[0] != "driver"]
     names = {"s0": "0", "s1": "90", "s2": "180", "s3": "270", "s4": "360"}
-    rows = []
+    trim_x = snap(tap_x - TRIM_SHIFT)
+    rows, trim_rows = [], []
     for (name, block, y), (_, following, y_next) in zip(chain, chain[1:]):
         out_y = y + block.core_y + pair.track_y["out"]
         in_y = y_next + following.core_y + pair.track_y["in"]
@@ -939,6 +1031,18 @@ def build():
         row_y = snap(out_y - tap_load.track_y["tap"])
         rows.append((names[name], row_y))
         top.add(gdstk.Reference(tap_load.cell, (tap_x, row_y)))
+
+        # trim row, mirrored under the tap load, and out_b's riser
+        row_trim = trim_of[names[name]]
+        trim_y = snap(row_y + tap_load.rail_y["n"][0] + row_trim.rail_y["n"][1])
+        top.add(gdstk.Reference(row_trim.cell, (trim_x, trim_y), x_reflection=True))
+        trim_rows.append((names[name], trim_y))
+        riser = snap(trim_x + out_b_riser(row_trim))
+        levels = (row_y + tap_load.track_y["out_b"], trim_y - row_trim.track_y["out_b"])
+        for level in levels:
+            square(top, "via2", riser, level, 0.2)
+            box(top, "met2", riser - 0.185, level - 0.14, riser + 0.185, level + 0.14)
+        met3_line(top, riser, *levels)
         tap_pad = tap_x + tap_load.port_at["tap"][0]
         via_stack(top, tap_pad, out_y, "met3", "met4")
         wire(top, "met4", [(tap_pad, out_y), (connector, out_y)])
@@ -962,6 +1066,7 @@ def build():
 
     # DUMMIES AND THE SAMPLER LOAD
     left_end = tap_x
+    row_left = {}
     for tap, row_y in rows:
         x = tap_x
         chain_blocks = []
@@ -969,8 +1074,12 @@ def build():
             chain_blocks = [(det_dummy, "det"), (aux_dummy, "aux")]
         elif tap == "360":
             chain_blocks = [(aux360_dummy, "aux")]
-        for block, net in chain_blocks:
-            x = snap(x - block.length - PORT_REACH - 0.5)
+        for index, (block, net) in enumerate(chain_blocks):
+            # The dummy beside the tap load sits on the trim row's vss rail too, so its rail contacts
+            # keep the same grid.
+            x = snap(tap_x - TRIM_SHIFT) if index == 0 else snap(x - block.length - PORT_REACH - 0.5)
+            if x + block.length + 0.5 > tap_x - PORT_REACH + 0.3:
+                raise ValueError(f"{block.name} overlaps the tap load")
             top.add(gdstk.Reference(block.cell, (x, row_y)))
             level = row_y + block.track_y[net]
             via_stack(top, x + row_pad, level, "met3", "met4")
@@ -984,6 +1093,19 @@ def build():
             wire(top, "met4", [(center, level), (tap_x + row_pad, level)])
             x = snap(center - 3.0)
         left_end = min(left_end, x)
+        row_left[tap] = x
+
+    # WELLS BETWEEN TAP ROWS
+    # A trim row's nwell stops closer to the tap row below than the well spacing, so the two are
+    # drawn as one well.
+    for (lower, lower_y), (tap, trim_y) in zip(rows, trim_rows[1:]):
+        row_trim = trim_of[tap]
+        well_low = lower_y + tap_load.rail_y["p"][1] + 0.3
+        well_high = trim_y - row_trim.rail_y["p"][1] - 0.3
+        if well_high - well_low > 1.27:
+            continue
+        box(top, "nwell", min(trim_x, row_left[lower]) - 0.5, well_low - 0.1, max(trim_x + row_trim.length + 0.2,
+            tap_x + tap_load.length + 0.2), well_high + 0.1)
 
     # SUPPLY STRAPS
     low = snap(-3.5)
@@ -1010,6 +1132,12 @@ def build():
                     y0, y1 = tap_load.rail_y[kind]
                     box(top, "met1", x - 0.4, row_y + y0, tap_x - PORT_REACH + 0.1, row_y + y1)
                     contacts.append(row_y + (y0 + y1) / 2)
+                if kind == "p":
+                    # the trim rows' own vdd rails; their vss rail is the tap row's
+                    for tap, trim_y in trim_rows:
+                        y0, y1 = trim_of[tap].rail_y["p"]
+                        box(top, "met1", x - 0.4, trim_y - y1, trim_x - PORT_REACH + 0.1, trim_y - y0)
+                        contacts.append(trim_y - (y0 + y1) / 2)
             for level in contacts:
                 for dx in (-0.1, 0.1):
                     square(top, "via1", x, level + dx * 1.6, 0.15)
@@ -1024,11 +1152,12 @@ def build():
         label(top, f"band_{k}", "met3", LIMITER_X + limiters.bus_x[f"band_{k}"], s1_y + 0.4)
     for line in range(63):
         label(top, f"fine_{line_unit(line)}", "met3", line_x(line), 0.4)
-    # The trim pins of clk0 to clk270 sit on pads in the lower bands of S1 to S4, unconnected until
-    # the tap rows carry the trim units.
-    for index, (name, block, y) in enumerate(chain[1:5]):
-        for k, line in enumerate(TRIM_PIN_LINES):
-            label(top, f"trim{index}_{k}", "met3", line_x(line), y + block.pin_y, size=0.5)
+    for tap, trim_y in trim_rows:
+        if tap == "360":
+            continue
+        index = ("0", "90", "180", "270").index(tap)
+        for k in range(TRIM_BITS):
+            label(top, f"trim{index}_{k}", "met3", trim_x + trim.bus_x[f"trim_{k}"], trim_y - trim.top + 0.4)
     for tap, row_y in rows:
         if tap != "360":
             label(top, f"clk{tap}", "met3", tap_x + row_pad, row_y + tap_load.track_y["out"])

@@ -323,3 +323,52 @@ def test_unlike_unit_lengths_fail(where):
 def test_stage_without_node_b_units_fails():
     with pytest.raises(ValueError):
         line_layout.unit_lengths([unit("xf0_u", "node_a", 0.2)], [unit("xa_lower", "node_a", 0.2)])
+
+
+# TRIM ROWS
+def test_trim_units_become_one_array_of_whole_gates():
+    device = {"name": "xtrim4_u", "kind": "n", "d": "yt_4", "g": "out_b", "s": "yt_4", "w": 2.16, "l": 0.15, "m": 16}
+    parts = line_layout.fingers(device, array=2.88)
+    assert len(parts) == 1 and parts[0]["gates"] == 12 and parts[0]["w"] == pytest.approx(2.88)
+    one = line_layout.fingers(dict(device, name="xtrim0_u", m=1), array=2.88)
+    assert one[0]["gates"] == 1 and one[0]["w"] == pytest.approx(2.16)
+
+
+def test_array_with_source_off_its_drain_fails():
+    device = {"name": "xn", "kind": "n", "d": "out", "g": "in", "s": "vss", "w": 2.16, "l": 0.15, "m": 4}
+    with pytest.raises(ValueError):
+        line_layout.fingers(device, array=2.88)
+
+
+def test_array_contacts_alternate_and_keep_the_gate_beyond_the_last():
+    shape = line_layout.finger_geometry(2.88, 0.15, gates=3)
+    assert [shape[name] for name in ("s", "d", "s2", "d2")] == pytest.approx([0.0, 0.43, 0.86, 1.29])
+    assert shape["g"] == pytest.approx(1.29 + line_layout.SLOT)
+    assert "s3" not in shape
+
+
+def test_only_the_tap360_load_has_tied_trim_inputs():
+    load_ports, _ = line_layout.analog("tap_load.spice", "renquad_tap_load")
+    _, line_body = line_layout.analog("line.spice", "renquad_line")
+    ties = line_layout.tap_ties(line_body, load_ports)
+    assert sorted(ties, key=int) == ["0", "90", "180", "270", "360"]
+    assert ties["360"] == {"trim_0": "vss", "trim_1": "vss", "trim_2": "vss", "trim_3": "vss", "trim_4": "vdd"}
+    assert all(ties[tap] == {} for tap in ("0", "90", "180", "270"))
+
+
+def test_a_line_without_tap_loads_fails():
+    with pytest.raises(ValueError):
+        line_layout.tap_ties([["xs1", "in", "out", "renquad_stage"]], ["tap"])
+
+
+def test_each_tap_load_has_a_trim_row_and_every_trim_pin_sits_on_its_input(drawn):
+    library = gdstk.read_gds(str(drawn))
+    top = next(cell for cell in library.top_level() if cell.name == "renquad_line")
+    placed = [reference.cell.name for reference in top.references]
+    assert placed.count("renquad_trim") == 4 and placed.count("renquad_trim_360") == 1
+    met3 = [polygon for polygon in top.get_polygons() if (polygon.layer, polygon.datatype) == (70, 20)]
+    for label in [label for label in top.labels if label.text.startswith("trim")]:
+        x, y = label.origin
+        under = [polygon for polygon in met3 if polygon.contain(label.origin)]
+        (x0, y0), (x1, y1) = max(under, key=lambda polygon: polygon.area()).bounding_box()
+        assert y1 - y0 > 3.0, label.text  # the bus line, not only the label's own pad

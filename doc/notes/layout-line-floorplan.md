@@ -99,3 +99,7 @@ Other changes saved at most 0.12 fF a net in single-cell extractions: another st
 A pair row drawn as plain inverters with one poly gate across n and p would not close it either. Scaling the fp14 capacitances of node A, node B, out_b and the taps by 0.79, 0.87, 0.45 and 0.8, our optimistic guess for such a row, gave 1.311 ns at ss (run r14_inv, 0.46 CPU minutes), and fp17 has since taken part of that gain.
 
 Closing the last 0.11 ns therefore needs the schematic. Its wire estimates (3 fF on node A and node B, 1 fF on out_b, none on the taps) are well under the drawn 10.1, 15.7, 2.4 and 12.0 fF (fp20), and the band 0 devices were sized against them. Sizes are outside this redraw, so line_min_drawn stays open.
+
+## After the trim moved to the tap loads
+
+The line stages no longer carry trim units, so node B's strap now serves the 31 fine units alone, and the steps above that name the trim buffers, trim bars or the trim row of a stage no longer apply. The trim bit buffers and units of the tap loads are drawn as trim rows under the tap rows (layout-line.md). A line stage's 1.61 um lower band now holds nothing. Taking it out would shorten every tap connector, but it would also narrow the gaps between the tap rows that the trim rows fill (above the tap0 row a trim row leaves 0.8 um between its vdd rail and the tap0 row's), so the trim rows would have to move beside the tap loads and widen the block.

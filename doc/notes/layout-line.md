@@ -8,8 +8,8 @@ Every cell but the unit strips is a row of n fingers under a met2 channel under 
 
 A stage is, from the bottom, on the left:
 
-- a lower band 1.61 um high. In a fixed stage it holds the vdd tie rail, and in a line stage the pads of the trim pins (see below).
-- half cell B's strip row: the 31 fine units of node B. In a fixed stage the row also holds the 31 trim units at code 16 that fixed_stage.spice still carries.
+- a lower band 1.61 um high. In a fixed stage it holds the vdd tie rail. In a line stage it is empty since the trim pins moved to the trim rows, and it is kept because the stage pitch sets the gap that each trim row fills (see below).
+- half cell B's strip row: the 31 fine units of node B.
 - the pair row, which holds both input pairs and both output inverters in four columns of finger pairs that share a drain, each column an n and a p device of one gate and drain. The columns are mirrored, so each gate stub sits on its column's left, beside the drain of the column before, and node A, node B and out_b are tracks of 1.2 um on one level. The channel holds that level between the in track and the out track, and the gate slot is the minimum 0.47 um.
 - half cell A's strip of 32 fine units.
 
@@ -19,17 +19,27 @@ A strip is one drawn unit placed as an array at a pitch of 0.72 um under one hor
 
 The code lines are 63 straight met4 lines at the unit pitch, from the code driver up to the last stage that holds their unit. The first starts 2.9 um right of the pair row's first column, clear of both node risers. Lines 0 to 31 carry half cell A's units (even positions) and lines 32 to 62 half cell B's (odd positions). Each unit sits under its line, with its via stack over its drain contact. The code driver is two rows under the lines, even lines in the lower row and odd lines in the upper one, so a row's fine inputs (down on met3) and unit outputs (up on met3, then met4) keep 0.72 um from the other row's lines.
 
-S0 and the tail are one drawn fixed stage with the same rows. Its unit groups are met2 bars, tied in the top cell to the rails (S0's lower groups to vss, all others to vdd). Half cell A's lower group ties at its last unit, clear of node A's riser. The four line stages are one drawn cell in one orientation. The tap load is drawn once and placed five times, each in a tap row left of its stage at the height of that stage's out track, with its tap pin on its right end next to the stage and its first buffers beside that pin. Each stage's out pad meets the next stage's in pad and its own tap load through one met4 path of the same shape. The pair row's in and out pads sit 1.0 um left of its first column, and the connector 1.1 um beyond them. Port labels (all 103 of renquad_line) sit on met1, met2 or met3 in the top cell.
+S0 and the tail are one drawn fixed stage with the same rows. Its unit groups are met2 bars, tied in the top cell to the rails (S0's lower groups to vss, all others to vdd). Half cell A's lower group ties at its last unit, clear of node A's riser. The four line stages are one drawn cell in one orientation. The tap load is drawn once and placed five times, each in a tap row left of its stage at the height of that stage's out track, with its tap pin on its right end next to the stage and its first buffers beside that pin. Each tap load has a trim row under it (see below). Each stage's out pad meets the next stage's in pad and its own tap load through one met4 path of the same shape. The pair row's in and out pads sit 1.0 um left of its first column, and the connector 1.1 um beyond them. Port labels (all 103 of renquad_line) sit on met1, met2 or met3 in the top cell.
 
-The block's bounding box is 239.2 by 179.9 um (43,029 um²), against 58,779 um² with the stages' trim strips.
+The block's bounding box is 242.7 by 179.9 um (43,655 um², signoff's area figure in run lvs_real1). Without the trim rows it was 242.5 by 179.9 um (43,619 um²), and 58,779 um² with the stages' old trim strips. The trim rows fill the gaps between the tap rows, so they add only the 0.2 um that the det dummies moved left (see below).
 
-## Trim pins
+## Trim rows
 
-The quadrature trim now sits in each tap load's out buffer, and the line stages carry no trim units. The tap load is still drawn without its trim bit buffers and units (the xtrim devices of tap_load.spice), because the tap rows are redrawn for them with the next release. Until then the 20 trim pins (trim0_0 to trim3_4) are labelled 0.5 um met3 pads in the lower bands of S1 to S4, one band for each out buffer, under code lines 4, 10, 16, 22 and 28, and they connect to nothing. LVS of the drawn line therefore cannot match the schematic in this state, and the drawn tap loads lack the out buffer's trim load.
+Each tap load's out buffer carries the quadrature trim of tap_load.spice: five trim bit buffers (xtrim0_bn/bp to xtrim4_bn/bp) and 31 trim units (xtrim0_u to xtrim4_u) whose gates are out_b. They are drawn as one row under each tap load, from the same device lines, and the tap360 load's row has its trim inputs tied as line.spice ties them (trim_0 to trim_3 to vss, trim_4 to vdd, code 16). The 20 trim pins of clk0 to clk270 (trim0_0 to trim3_4) are the bit buffers' inputs.
+
+- The trim row is mirrored under its tap load and shares the tap load's vss rail, so its n row sits next to the rail. Its origin is 17.0 um left of the tap load's, a multiple of both contact pitches of the rails (0.34 and 0.5 um), so the two blocks' rail contacts fall on the same spots. The det dummy (aux360 dummy in the tap360 row) beside the tap load sits on the same rail line and is placed 17.0 um left of the tap load for the same reason, 0.2 um further left than before.
+- The trim units are drawn as gate arrays: each bit is one diffusion with all its contacts on yt_k and gates 2.88 um wide (4/3 of a unit), so bits 2 to 4 are 3, 6 and 12 whole gates, and bits 0 and 1 are one and two gates of 2.16 um. The array's poly bar ends in one gate contact per bit. LVS matches the parallel sum of each bit. The 31 units take 15.0 um, under the tap load's out buffer.
+- out_b runs on a met2 track between the units and the shared vss rail, across the units' gate stubs (8.9 um), and leaves from the middle of that track on a met3 riser of 4.75 um to the tap load's out_b track, between its two out buffer columns.
+- The bit buffers stand left of the units, drawn by their total width in finger pairs of at most 2.88 um (n) and 1.68 um (p), which keeps the row low enough for the gap (a bit's buffer is paired only when its pfet can be too, so bit 0 is one plain column). The five yt tracks run in the row's channel from the buffers to the units. The trim inputs leave on met3 to the row's lower edge, where the pins are labelled.
+- A trim row's nwell ends 0.2 to 0.7 um from the nwell of the tap row below, under the 1.27 um well spacing, so the top cell draws the two as one well. Its vdd rail meets the left supply strap like the tap rows' rails.
+
+The trim row is 32.0 by 12.0 um with its edges. Below the shared rail it takes 10.9 um of the 11.7 um (above the tap0 row) to 12.2 um between two tap rows' rails. Magic's extraction gives each tap load's out_b 14.2 fF of wiring capacitance in run line.tt: 5.8 fF to vss (the track beside the rail and the poly bars), 4.4 fF to the yt nets, 1.3 fF to the tap and 0.9 fF to vdd. It is the same in every tap load, so it moves the four sampler edges together and leaves their spacings alone.
 
 ## DRC and LVS
 
-`signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck. It was run again on the drawing without the line stages' trim strips and with the wider first stages of the tap load (runs drc_tap2 with the first cut and drc_tap3 with the final sizes), and passed in each. The lock check was not applicable there. LVS of the real schematic still fails before netgen runs, because the schematic holds 106 wire-estimate capacitors, which signoff refuses as ideal elements. Before the trim moved, the same match on copies of the five analog files without those capacitors (in build/, not committed) matched: 1167 devices after parallel merging, 374 nets, 103 ports. It was not run on this drawing, which cannot match until the tap rows carry the trim.
+`signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck on the drawing with the trim rows (run drc_trim2, 13 s). The earlier drawings passed too (runs drc_tap2 and drc_tap3).
+
+The wire-estimate capacitors (82 of them) are gone from line.spice, stage.spice, fixed_stage.spice and tap_load.spice (code_driver.spice had none), since the extracted line carries its own wires, so signoff no longer refuses the schematic as holding ideal elements. The match was first run on copies of the five files without those capacitors (in build/, not committed, run lvs_trim1), and then on the files themselves: `signoff run signoff/renquad_line.toml --only lock,drc,lvs` passed lock, drc and lvs (run lvs_real1, 0.4 CPU minutes), with 1083 devices and 103 ports matching, 1178 devices and 379 nets in netgen's count after parallel merging. The schematic benches of signoff/renquad.toml now run the line without those estimates.
 
 The DRC rules met while drawing the first floorplan, whose fixes the script keeps:
 
@@ -42,12 +52,13 @@ The DRC rules met while drawing the first floorplan, whose fixes the script keep
 | lvtn.2 | 0.28 um between the lvtn of neighbouring lvt fingers | lvtn of a finger reaches its neighbour's |
 | via.5a | stubs ended 0.07 um past a via1 | stubs end 0.085 um past their via |
 | met1.2 | rail ties 0.3 um apart | ties 0.45 um apart |
+| licon.2, ct.2, mcon.2 (drc_trim1) | the trim row's vss rail ran under the det dummies, whose rail contacts sat on another grid | dummies beside the tap load placed on the trim row's contact grid (17.0 um) |
 
 The first LVS runs also found two opens: the base limiters' gates on the other row's rail had a track that reached no rail, and the tap360 row's rails ended short of its strap. Both stay fixed. The failures of the redraw are in the floorplan note.
 
 ## Extracted delay
 
-The figures of this section and the next are from the drawing of fp20, with the trim strips still in the line stages. They were not run again after the strips left.
+The table and the next section are from the drawing of fp20, with the trim strips still in the line stages. On the drawing with the trim rows, band 0 code 0 reads 1.018 ns at tt (run line.tt, `signoff sim signoff/renquad_line.toml line --corner tt`, 0.36 CPU minutes on Magic's netlist), so line_min_drawn is met at tt. The stages were refit between the two drawings, so the 35 ps against fp20 is not the trim rows' doing. ss and ff were not run on this drawing, nor the slow end.
 
 The bench `line` (benches/line_drawn.py) runs line_sweep.py's deck on the extracted renquad_line at band 0 code 0. `benches/line_drawn.py --band 9 --code 63` runs the slow end on the same extracted netlist outside sign-off (`make line-drawn-ends` runs both ends at the three corners). Magic's extraction is capacitance only and gives the same netlist at every corner.
 
@@ -90,8 +101,10 @@ Every capacitor removed gave 1.001 ns at ss on the fp14 netlist. out_b costs the
 
 ## Not done
 
-- line_min_drawn is missed at ss by 0.109 ns, a third of the parasitic delay there. The steps left in this drawing promise 15 ps or less each (floorplan note), so the rest needs band 0 sizes chosen with the drawn loads.
-- One whole `signoff run signoff/renquad_line.toml -j 2` on the layout of fp20 (run fp20_signoff) ended SIGNOFF OPEN: lock, drc and pex pass, lvs and spec are open on their pending rows (spec read 0.816 to 1.359 ns), and lef, rebuilt, goals and faults are not applicable. No mismatch was simulated.
+- line_min_drawn was met at tt on this drawing (1.018 ns) and not run at ss or ff, which the CI run on the machine left no room for. On fp20 it was missed at ss by 0.109 ns, a third of the parasitic delay there. The steps left in the stage promise 15 ps or less each (floorplan note), so the rest needs band 0 sizes chosen with the drawn loads.
+- No whole `signoff run signoff/renquad_line.toml` was run on this drawing, so pex and the spec at ss and ff are not shown on it. On fp20 one such run (fp20_signoff) ended SIGNOFF OPEN with lock, drc and pex passing. No mismatch was simulated.
+- The trim step and range were not simulated on the extracted tap loads, so the 14.2 fF of out_b wiring is not yet checked against the 1.5 ps a code that the trim units were sized for.
+- The trim units' poly bar is contacted once a bit, up to 12 gates (5.2 um) from the contact, and the extraction carries no resistance there either.
 - Extraction is capacitance only, so the poly of the strips (about 1.1 kOhm between tabs), the li of the fingers and the 0.14 um straps carry no resistance in these figures.
 - The extracted line is not in the loop, and renquad.toml is unchanged.
 - The extracted netlist lumps the junction area of a net onto one of its devices, and a finger pair shares one drain, so per-device ad and as differ from the schematic.

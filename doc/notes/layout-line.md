@@ -39,7 +39,7 @@ The trim row is 32.0 by 12.0 um with its edges. Below the shared rail it takes 1
 
 `signoff run signoff/renquad_line.toml --only lock,drc` gives zero DRC errors in Magic and in the kit's KLayout deck on the drawing with the trim rows (run drc_trim2, 13 s). The earlier drawings passed too (runs drc_tap2 and drc_tap3).
 
-The wire-estimate capacitors (82 of them) are gone from line.spice, stage.spice, fixed_stage.spice and tap_load.spice (code_driver.spice had none), since the extracted line carries its own wires, so signoff no longer refuses the schematic as holding ideal elements. The match was first run on copies of the five files without those capacitors (in build/, not committed, run lvs_trim1), and then on the files themselves: `signoff run signoff/renquad_line.toml --only lock,drc,lvs` passed lock, drc and lvs (run lvs_real1, 0.4 CPU minutes), with 1083 devices and 103 ports matching, 1178 devices and 379 nets in netgen's count after parallel merging. The schematic benches of signoff/renquad.toml now run the line without those estimates.
+The wire-estimate capacitors (82 of them) are gone from line.spice, stage.spice, fixed_stage.spice and tap_load.spice (code_driver.spice had none), since the extracted line carries its own wires, so signoff no longer refuses the schematic as holding ideal elements. The match was first run on copies of the five files without those capacitors (in build/, not committed, run lvs_trim1), and then on the files themselves: `signoff run signoff/renquad_line.toml --only lock,drc,lvs` passed lock, drc and lvs (run lvs_real1, and lvs_real2 again on the branch's last commit, 0.4 CPU minutes each), with 1083 devices and 103 ports matching, 1178 devices and 379 nets in netgen's count after parallel merging. The schematic benches of signoff/renquad.toml now run the line without those estimates.
 
 The DRC rules met while drawing the first floorplan, whose fixes the script keeps:
 
@@ -58,9 +58,19 @@ The first LVS runs also found two opens: the base limiters' gates on the other r
 
 ## Extracted delay
 
-The table and the next section are from the drawing of fp20, with the trim strips still in the line stages. On the drawing with the trim rows, band 0 code 0 reads 1.018 ns at tt (run line.tt, `signoff sim signoff/renquad_line.toml line --corner tt`, 0.36 CPU minutes on Magic's netlist), so line_min_drawn is met at tt. The stages were refit between the two drawings, so the 35 ps against fp20 is not the trim rows' doing. ss and ff were not run on this drawing, nor the slow end.
-
 The bench `line` (benches/line_drawn.py) runs line_sweep.py's deck on the extracted renquad_line at band 0 code 0. `benches/line_drawn.py --band 9 --code 63` runs the slow end on the same extracted netlist outside sign-off (`make line-drawn-ends` runs both ends at the three corners). Magic's extraction is capacitance only and gives the same netlist at every corner.
+
+On the drawing with the trim rows and the refit stages, Magic's netlist gives (runs line.tt, line.ss and line.ff from `signoff sim signoff/renquad_line.toml line --corner CORNER`, then the slow end on the same netlists as `make line-drawn-ends` runs it):
+
+| Corner | Band 0 code 0 (ns) | CPU minutes | Band 9 code 63 (ns) | CPU minutes |
+|---|---|---|---|---|
+| tt | 1.018 | 0.36 | 3.683 | 0.54 |
+| ss | 1.311 | 0.46 | 5.120 | 0.67 |
+| ff | 0.796 | 0.29 | 2.644 | 0.51 |
+
+line_min_drawn (at most 1.25 ns) is met at tt and ff and missed at ss by 0.061 ns. The stages were refit between fp20 and this drawing, so the differences from the table below are mostly the refit's, and no schematic run of the same decks was made to split them. At ff the slow end is 2.644 ns, 5.8% above the 2.5 ns top of the range, where the schematic aims at 2.8 ns.
+
+The table below and the next section are from the drawing of fp20, with the trim strips still in the line stages.
 
 | Corner | Band 0 code 0 (ns) | Schematic | Ratio | Band 9 code 63 (ns) | Schematic | Ratio |
 |---|---|---|---|---|---|---|
@@ -68,7 +78,7 @@ The bench `line` (benches/line_drawn.py) runs line_sweep.py's deck on the extrac
 | ss | 1.359 | 1.067 | 1.27 | 5.501 | 5.64 | 0.98 |
 | ff | 0.816 | 0.635 | 1.28 | 2.932 | 3.07 | 0.96 |
 
-The runs are fp20_tt, fp20_ss2 and fp20_ff from `make line-drawn-ends` (0.40, 0.41 and 0.33 CPU minutes) and the slow end on their netlists (0.61, 0.85 and 0.42 CPU minutes). The schematic figures are from run ci17. line_min_drawn (at most 1.25 ns) is met at tt and ff and missed at ss by 0.109 ns. The slow end now runs 2.5 to 4.5% under the schematic, because the code lines are shorter than its 12 fF estimates assume, so the drawn line's range at band 9 is a little short of the schematic's.
+The runs are fp20_tt, fp20_ss2 and fp20_ff from `make line-drawn-ends` (0.40, 0.41 and 0.33 CPU minutes) and the slow end on their netlists (0.61, 0.85 and 0.42 CPU minutes). The schematic figures are from run ci17. line_min_drawn (at most 1.25 ns) is met at tt and ff and missed at ss by 0.109 ns. The slow end then ran 2.5 to 4.5% under the schematic, because the code lines were shorter than its 12 fF estimates assumed.
 
 ## Extracted capacitance
 
@@ -101,8 +111,8 @@ Every capacitor removed gave 1.001 ns at ss on the fp14 netlist. out_b costs the
 
 ## Not done
 
-- line_min_drawn was met at tt on this drawing (1.018 ns) and not run at ss or ff, which the CI run on the machine left no room for. On fp20 it was missed at ss by 0.109 ns, a third of the parasitic delay there. The steps left in the stage promise 15 ps or less each (floorplan note), so the rest needs band 0 sizes chosen with the drawn loads.
-- No whole `signoff run signoff/renquad_line.toml` was run on this drawing, so pex and the spec at ss and ff are not shown on it. On fp20 one such run (fp20_signoff) ended SIGNOFF OPEN with lock, drc and pex passing. No mismatch was simulated.
+- line_min_drawn is missed at ss by 0.061 ns on this drawing (1.311 ns, run line.ss). The steps left in the stage promise 15 ps or less each (floorplan note), so the rest needs band 0 sizes chosen with the drawn loads.
+- No whole `signoff run signoff/renquad_line.toml` was run on this drawing, so its pex check is not shown on it. On fp20 one such run (fp20_signoff) ended SIGNOFF OPEN with lock, drc and pex passing. No mismatch was simulated.
 - The trim step and range were not simulated on the extracted tap loads, so the 14.2 fF of out_b wiring is not yet checked against the 1.5 ps a code that the trim units were sized for.
 - The trim units' poly bar is contacted once a bit, up to 12 gates (5.2 um) from the contact, and the extraction carries no resistance there either.
 - Extraction is capacitance only, so the poly of the strips (about 1.1 kOhm between tabs), the li of the fingers and the 0.14 um straps carry no resistance in these figures.

@@ -112,7 +112,7 @@ Every capacitor removed gave 1.001 ns at ss on the fp14 netlist. out_b costs the
 ## Not done
 
 - line_min_drawn is missed at ss by 0.061 ns on this drawing (1.311 ns, run line.ss). The steps left in the stage promise 15 ps or less each (floorplan note), so the rest needs band 0 sizes chosen with the drawn loads.
-- No whole `signoff run signoff/renquad_line.toml` was run on this drawing, so its pex check is not shown on it. On fp20 one such run (fp20_signoff) ended SIGNOFF OPEN with lock, drc and pex passing. No mismatch was simulated.
+- One whole `signoff run signoff/renquad_line.toml -j 2` on this drawing and the branch's last commit (run trim_signoff, 1.5 CPU minutes) ends SIGNOFF OPEN: lock, drc, lvs and pex pass (5461 fF of wiring), spec is open on its pending row (0.796 to 1.311 ns), and lef, rebuilt, goals and faults are not applicable. No mismatch was simulated.
 - The trim step and range were not simulated on the extracted tap loads, so the 14.2 fF of out_b wiring is not yet checked against the 1.5 ps a code that the trim units were sized for.
 - The trim units' poly bar is contacted once a bit, up to 12 gates (5.2 um) from the contact, and the extraction carries no resistance there either.
 - Extraction is capacitance only, so the poly of the strips (about 1.1 kOhm between tabs), the li of the fingers and the 0.14 um straps carry no resistance in these figures.

@@ -61,7 +61,7 @@ Only signoff's last line, SIGNOFF PASS, is a sign-off.
 | reset_runts (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
 | reset_sequence (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
 | quad_spacing (8 samples) | at most 12 ps | 4.36 ps |  |  | schematic (`make quad`, run `quad13`) | pending (not in sign-off yet) |
-| line_min_drawn (renquad_line) | at most 1.25 ns | not measured |  |  | extracted layout | pending |
+| line_min_drawn (renquad_line) | at most 1.25 ns | 1.018 ns | 1.311 ns | 0.796 ns | extracted layout (runs `line.*`, `m2_line`) | pending (ss) |
 | wake_glitch, logic_setup, logic_hold, logic_route, power_logic |  |  |  |  |  | not built (release 1.0) |
 
 The detector's offset reads -0.32, +2.21 and -2.13 ps at tt, ss and ff. The loop locks in band 3
@@ -84,6 +84,18 @@ The release 0.3 rework is built and green on a clean clone (run `ci23`, 49.4 min
   34.2 ps off (`make band-moves`, listed in `signoff/pending`).
 - The detector has an enable with a shared-charge wake, and its offset holds over temperature.
 - The restart table learns only from moves made out of a dither.
+
+Work towards the drawn line of release 0.3 has begun on top of the rework, after run `ci23`:
+
+- The tap rows of the drawn line carry their trim bit buffers and units, with zero DRC errors in Magic
+  and KLayout (run `drc_trim2`). Band 0 code 0 on Magic's netlist reads 1.018, 1.311 and 0.796 ns at
+  tt, ss and ff, so line_min_drawn misses at ss by 0.061 ns. The drawing matches in LVS once the wire
+  estimates leave the schematic, which waits for the benches to take the extracted line
+  (`doc/notes/layout-line.md`).
+- `make extracted` reduces Magic's netlist for simulation, within 0.01% of its delay at about half its
+  CPU time (`doc/notes/line-reduction.md`). The benches do not take it yet.
+- Every bench picks its bands and windows from a coarse sweep of the netlist it runs, codes 0 and 63 of
+  every band, instead of a table scaled by the corner's name (`doc/notes/bench-band-choice.md`).
 
 In run `ci23` the loop's coarse lock point was first clocked as the loop clocks the line. Clocked at
 the blocks bench's longer period, the estimate at ff fell 7 codes below the lock and the period step

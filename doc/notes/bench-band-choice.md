@@ -85,4 +85,4 @@ It swept bands 5, 6, 8 and 9 for its cases, where the name-scaled table gave 4, 
 
 ## Not run
 
-The loop bench was not run with this change, nor the blocks, gate, quad, band-move or drawn-line benches. The gate bench, which took 0.4 to 0.6 CPU minutes in run `ci19`, will take about 3 with the coarse sweep, against its 10-minute limit. No bench was run at a crossing or on the drawn line here. The gate bench's restart run (a make target, not sign-off) still takes its runt width from a table by corner name (`RUNT_PS`), a stimulus rather than a band or window, and has no entry for a crossing. The crossings run of release 1.0 and the loop on the drawn line still cover this finding.
+After the merge (commit 03b19c4, schematic) the loop bench ran at every corner (runs m1.loop.tt, m1.loop.ss, m1.loop.ff), with the blocks bench at ff (m1.blocks.ff) and the gate bench at tt (m1.gate.tt). The loop kept band 3 code 32 at tt and band 1 code 26 at ss, and at ff moved from band 5 code 53 to band 6 code 14; every loop row was met (model_agreement 0.57%, 0.98% and 3.92%). The coarse sweep took 3.6, 3.2 and 4.0 CPU minutes of the loop's 60.8, 60.5 and 62.3 on a busy machine. The blocks bench at ff read band_overlap 8.49 codes, fine_step 10.73 ps and fine_monotonic 1.34 ps, against 8.86, 10.63 and 1.46 in run ci23, because the full sweep is now clocked from the coarse sweep's delays and the line's delay depends a little on its period; it took 14.6 CPU minutes with 2.6 in the coarse sweep. The gate bench took 2.4 CPU minutes at tt. The quad, band-move and drawn-line benches were not run with this change. The gate bench, which took 0.4 to 0.6 CPU minutes in run `ci19`, will take about 3 with the coarse sweep, against its 10-minute limit. No bench was run at a crossing or on the drawn line here. The gate bench's restart run (a make target, not sign-off) still takes its runt width from a table by corner name (`RUNT_PS`), a stimulus rather than a band or window, and has no entry for a crossing. The crossings run of release 1.0 and the loop on the drawn line still cover this finding.

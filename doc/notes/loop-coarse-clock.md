@@ -32,4 +32,6 @@ The long period reads about 18 ps long, because in a long phase the slow nodes s
 
 At ff the estimate now equals the model sweep's lock code. The coarse sweep costs about 1 CPU minute a corner more than on the blocks bench's clock (about 0.5 CPU minutes a band there). At ff the 775 MHz lock then lies near code 63, so the model's codes include the band above (model_codes), as the slew past the band's top needs.
 
-Not yet run at the time of writing: the whole loop bench at any corner with this fix; the clean-clone CI run that follows this note records it.
+The clean-clone run ci23 (commit 7842d0e) then ran the loop bench at every corner with this fix. The estimate equalled the model sweep's lock code at each corner (band 3 code 32 at tt, band 1 code 26 at ss, band 5 code 53 at ff), every loop row had its value, and the bench took 56.8, 56.7 and 63.5 CPU minutes. At ff the 775 MHz lock lies near code 63, and model_agreement read 3.33%.
+
+Since then the loop takes its two bands from a coarse sweep of codes 0 and 63 of every band (doc/notes/bench-band-choice.md). At ff that names bands 5 and 6, and the lock point moved to band 6 code 14, clear of the band's top. Runs m1.loop.tt, m1.loop.ss and m1.loop.ff (commit 03b19c4, schematic) locked in 7, 8 and 7 cycles with model_agreement 0.57%, 0.98% and 3.92%, at 60.8, 60.5 and 62.3 CPU minutes, of which the coarse sweep took 3.6, 3.2 and 4.0 on a busy machine.

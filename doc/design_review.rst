@@ -474,7 +474,9 @@ Review of release 0.3's first parts
      - breaks line_min_drawn and band_overlap at ss cold
      - Node B lost its trim units in this release. The stage refit on the extracted loads and the redraw
        belong to release 0.3's drawn line.
-     - ``renquad_line`` ``line_min_drawn``, open in ``signoff/pending``.
+     - ``renquad_line`` ``line_min_drawn``: with the tap loads' trim rows drawn it reads 1.018, 1.311 and
+       0.796 ns at tt, ss and ff (runs ``line.*`` and ``m2_line``, extracted layout), open in
+       ``signoff/pending`` until the refit.
    * - 39
      - Minimum band buffers settled in 2 to 3 ns at ss, so the two edges after a move came 79 and 38 ps
        early at tap360, and S0 followed the band, which stepped every sampler clock.
@@ -599,8 +601,15 @@ Review of release 0.3's first parts
      - ``tests/test_line_sweep.py`` and the duty, loop, gate and band-move tests. The coarse sweep costs
        2.38 CPU minutes at tt and reads 5 to 62 ps long against the blocks bench's sweep (runs ``c25b``,
        ``ref_tt``, schematic). Duty at ff with the change (run ``bands.duty.ff2``, schematic): bands 5, 6,
-       8 and 9 swept, band 9 code 35 kept at 2.5 ns, 730.3 ps and 29.1% as before. Open: the crossings
-       run of release 1.0 with every bench, and the loop on the drawn line.
+       8 and 9 swept, band 9 code 35 kept at 2.5 ns, 730.3 ps and 29.1% as before. Loop at every corner
+       (runs ``m1.loop.*``, schematic): every loop row met, the ff lock point now band 6 code 14. Open:
+       the crossings run of release 1.0 with every bench, and the loop on the drawn line.
+   * - 52
+     - fine_step read 13.98 ps at ff with 1.71 V and 125 C on the schematic, and the overlap 8.90 codes
+       at ss with -40 C.
+     - breaks fine_step at a crossing
+     - The refit on the drawn loads counts both crossings.
+     - Open. The refit has not started in the tree; the crossings on the drawn line are not run.
 
 Findings of our own runs
 ------------------------

@@ -230,7 +230,9 @@ Review of release 0.1 on transistors
      - breaks quad_spacing in release 0.3
      - Two output inverters keep the stage non-inverting, and the blocks bench checks the tap order.
      - Two output inverters, release 0.1's fixed count. blocks ``tap_order_error_pct`` (own row
-       ``tap_order``) reads 3.1% at tt, 0.9% at ss and 4.7% at ff (run ``ci5``). Met.
+       ``tap_order``) reads 3.1% at tt, 0.9% at ss and 4.7% at ff (run ``ci5``). Since the refit it reads
+       4.47% at tt and 0.24% at ss but 29.1% at ff in the 2.5 ns case at 60% duty (run ``ci23``), open
+       in ``signoff/pending`` (finding A3).
    * - 18
      - A qen release between the p0 and p90 rising edges leaves the sensor pair in antiphase, so the
        XOR is high for 938 ps a period.

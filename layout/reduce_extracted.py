@@ -1,19 +1,3 @@
-"""Reduce Magic's flat netlist of renquad_line for simulation, dropping nothing.
-
-    python3 layout/reduce_extracted.py build/extracted/renquad_line.spice build/extracted/renquad_line_reduced.spice
-
-- Transistors on the same drain, gate, source and body (drain and source in either order), of the same
-  model and length, become one device: m fingers when their widths are equal, else one device of the
-  summed width. The drain and source areas and perimeters are summed, so the junctions load as drawn.
-- A capacitor from a signal node to a rail or to a static net becomes a capacitor to vss on each side
-  that is not a rail. Capacitors between two signal nodes, between two static nets and between the two
-  rails are merged by pair. Every node other than a rail keeps its total capacitance.
-- Other devices (the MIM capacitor) and resistors are kept as they are. A line that is none of these fails.
-
-Static nets hold still while an edge runs down the line: the band, fine and trim ports, the code
-driver's unit lines and the band and trim buffers' outputs (en_*, dis_*, yt_*). They move only when a
-code is written, between edges, so their coupling acts as a capacitance to ground.
-"""
 import argparse
 import re
 import sys
@@ -22,6 +6,8 @@ from pathlib import Path
 
 RAILS = ("vdd", "vss", "0", "gnd")
 GROUND = "vss"
+# Static nets move only when a code is written, between edges, so their coupling acts as a
+# capacitance to ground.
 STATIC = re.compile(r"(band|fine|unit)_\d+|trim\d+_\d+|\w*_(en|dis|yt)_\d+", re.IGNORECASE)
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
 AREAS = ("ad", "as", "pd", "ps")
@@ -216,7 +202,7 @@ def reduce(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="reduce_extracted", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="reduce_extracted", description="Reduce Magic's flat netlist of renquad_line for simulation, dropping nothing.")
     parser.add_argument("netlist", help="Magic's flat netlist (signoff extract)")
     parser.add_argument("out", help="the reduced netlist")
     options = parser.parse_args(argv)

@@ -486,6 +486,27 @@ def refit(args):
     print("drives_p " + " ".join("%.3f" % drive for drive in drives_p))
 
 
+def ladder(args):
+    """Both stage netlists with each band's summed drive multiplied by its own factor."""
+    if len(args.factors) != BANDS:
+        raise RuntimeError("one factor a band, %d given" % len(args.factors))
+    with open(STAGE_PATH) as handle:
+        drives_n, drives_p = stage_drives(handle.read())
+    resized = []
+    for drives in (drives_n, drives_p):
+        pulls = [pull * factor for pull, factor in zip(cumulative(drives), args.factors)]
+        if any(pulls[band] <= pulls[band + 1] for band in range(BANDS - 1)):
+            raise RuntimeError("summed drives no longer fall from band 0 to band 9")
+        resized.append([pulls[-1]] + [pulls[k] - pulls[k + 1] for k in range(BANDS - 1)])
+    folder = os.path.dirname(STAGE_PATH) if args.write else args.workdir
+    for path in (STAGE_PATH, FIXED_PATH):
+        text = stage_text(resized[0], resized[1], path)
+        with open(os.path.join(folder, os.path.basename(path)), "w") as handle:
+            handle.write(text)
+    print("drives_n " + " ".join("%.3f" % drive for drive in resized[0]))
+    print("drives_p " + " ".join("%.3f" % drive for drive in resized[1]))
+
+
 # LINE SWEEP
 # The blocks bench's own sweep on a trial stage, so the fine rows can be read band by band.
 CORNERS = {"tt": ("tt", 1.8, 27, "nom", "typical"), "ss": ("ss", 1.71, 125, "high", "high"),
@@ -543,10 +564,25 @@ def line(args):
         fixed = handle.read()
     folder = os.path.abspath(os.path.join(args.workdir, args.name))
     header = corner_header(folder, args.corner, args.vdd, args.celsius)
-    netlist = line_netlist(folder, stage, fixed)
-    coarse = line_sweep.coarse_sweep(header, netlist, folder, bands=sorted(set(args.bands) | {0}))
+    line_path = None
+    if args.extracted:
+        # The extracted netlist defines renquad_line itself, so the deck's line include stays empty.
+        netlist = os.path.abspath(args.extracted)
+        if not os.path.isfile(netlist):
+            raise RuntimeError("missing extracted netlist %s" % netlist)
+        line_path = os.path.join(folder, "line_from_netlist.spice")
+        with open(line_path, "w") as handle:
+            handle.write("* renquad_line comes from the extracted netlist\n")
+    else:
+        netlist = line_netlist(folder, stage, fixed)
+    coarse = line_sweep.coarse_sweep(header, netlist, folder, line_path=line_path,
+                                     bands=sorted(set(args.bands) | {0}))
+    line_sweep.write_table(coarse, os.path.join(folder, "coarse_table.csv"))
     ends = line_sweep.coarse_ends(coarse, bands=args.bands)
-    table = line_sweep.sweep(header, netlist, folder, args.corner, bands=args.bands, ends=ends, jobs=args.jobs)
+    for band, (low, high) in sorted(ends.items()):
+        print("coarse band %d: %.4f to %.4f ns" % (band, low, high))
+    table = line_sweep.sweep(header, netlist, folder, args.corner, line_path=line_path, bands=args.bands, ends=ends,
+                             jobs=args.jobs)
     line_sweep.write_table(table, os.path.join(folder, "line_table.csv"))
     curves = {}
     for band, code, delay in zip(table["band"], table["code"], table["delay_ns"]):
@@ -563,7 +599,7 @@ def line(args):
                 print("%s = %.6g" % (name, value))
         except ValueError as error:
             print("figures: %s" % error)
-    print("cpu_minutes = %.2f" % (table["cpu_seconds"] / 60))
+    print("cpu_minutes = %.2f" % ((table["cpu_seconds"] + coarse["cpu_seconds"]) / 60))
 
 
 def main():
@@ -606,6 +642,11 @@ def main():
     scale.add_argument("--b", type=float, nargs=2, metavar=("W", "L"), required=True, help="node B unit")
     scale.add_argument("--write", action="store_true", help="write into analog/stage.spice and analog/fixed_stage.spice")
 
+    factors = commands.add_parser("ladder", help="multiply each band's summed drive of both stages by a factor")
+    factors.add_argument("workdir", help="folder for the two netlists, unless --write")
+    factors.add_argument("factors", type=float, nargs="+", help="one factor a band, band 0 first")
+    factors.add_argument("--write", action="store_true", help="write into analog/stage.spice and analog/fixed_stage.spice")
+
     sweep = commands.add_parser("line", help="the blocks bench's line sweep on a trial stage, chosen bands")
     sweep.add_argument("corner", choices=sorted(CORNERS))
     sweep.add_argument("workdir")
@@ -616,10 +657,12 @@ def main():
     sweep.add_argument("--vdd", type=float, help="supply instead of the corner's")
     sweep.add_argument("--celsius", type=float, help="temperature instead of the corner's")
     sweep.add_argument("--jobs", type=int, default=1)
+    sweep.add_argument("--extracted", help="netlist that defines renquad_line (a reduced extraction) instead of "
+                                            "the stage files")
 
     args = parser.parse_args()
     os.makedirs(args.workdir, exist_ok=True)
-    {"limiters": limiters, "units": units, "refit": refit, "line": line}[args.command](args)
+    {"limiters": limiters, "units": units, "refit": refit, "ladder": ladder, "line": line}[args.command](args)
 
 
 if __name__ == "__main__":

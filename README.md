@@ -28,25 +28,25 @@ in the out buffers of the four sampler taps, and the logic calibrates them again
 
 ## Results
 
-Every figure is from the clean-clone `.ci/run` of commit `7842d0e` (run `ci23`, 8 cores, empty HOME,
-49.4 minutes in all), on the schematic netlists with junction areas and estimated wire loads, or on the
-model where the table says so. The drawn line's row is from the extracted layout. Both configurations
-ended SIGNOFF OPEN, with only items of `signoff/pending` failing, and both planted faults were caught.
-Only signoff's last line, SIGNOFF PASS, is a sign-off.
+Every figure is from the clean-clone `.ci/run` of commit `8d180b2` (run `ci24`, 8 cores, empty HOME,
+48.4 minutes in all), on the schematic netlists with junction areas and estimated wire loads, or on the
+model where the table says so. The drawn line's row is from Magic's netlist of the drawn line. Both
+configurations ended SIGNOFF OPEN, with only items of `signoff/pending` failing, and both planted faults
+were caught. Only signoff's last line, SIGNOFF PASS, is a sign-off.
 
 | Row | Limit | tt | ss | ff | Source | State |
 |---|---|---|---|---|---|---|
-| line_min (band 0 code 0) | at most 1.25 ns | 0.793 ns | 1.028 ns | 0.613 ns | schematic | met |
-| line_max (band 9 code 63) | at least 2.5 ns | 3.85 ns | 5.44 ns | 2.78 ns | schematic | met |
-| band_overlap | at least 8 codes | 13.1 | 9.89 | 8.86 | schematic | met |
-| fine_step (1.25 to 2.5 ns) | at most 13 ps | 11.77 ps | 12.29 ps | 10.63 ps | schematic | met |
-| fine_monotonic | at least 0.1 ps | 1.65 ps | 2.29 ps | 1.46 ps | schematic | met |
+| line_min (band 0 code 0) | at most 1.25 ns | 0.792 ns | 1.027 ns | 0.613 ns | schematic | met |
+| line_max (band 9 code 63) | at least 2.5 ns | 3.85 ns | 5.46 ns | 2.77 ns | schematic | met |
+| band_overlap | at least 8 codes | 13.2 | 9.93 | 8.49 | schematic | met |
+| fine_step (1.25 to 2.5 ns) | at most 13 ps | 11.83 ps | 12.33 ps | 10.73 ps | schematic | met |
+| fine_monotonic | at least 0.1 ps | 1.73 ps | 2.19 ps | 1.34 ps | schematic | met |
 | lock_typical | at most 24 cycles | 7 |  |  | schematic | met |
 | lock_every_corner | at most 24 cycles | 7 | 8 | 7 | schematic | met |
 | dither_codes | at most 2 | 2 | 2 | 2 | schematic | met |
-| static_phase_error | at most 15 ps | 1.32 ps | 0.92 ps | 1.02 ps | schematic | met |
-| dither_jitter (clk270) | at most 20 ps | 2.73 ps | 2.80 ps | 4.42 ps | schematic | met |
-| model_agreement | at most 20% | 0.57% | 0.98% | 3.33% | schematic and model | met |
+| static_phase_error | at most 15 ps | 1.32 ps | 0.92 ps | 1.96 ps | schematic | met |
+| dither_jitter (clk270) | at most 20 ps | 2.73 ps | 2.80 ps | 3.80 ps | schematic | met |
+| model_agreement | at most 20% | 0.57% | 0.98% | 3.92% | schematic and model | met |
 | power_analog (800 MHz) | at most 8 mW | 5.45 mW |  |  | schematic | met |
 | cold_lock (400 MHz) | at most 400 cycles | 32 | 30 | 34 | model | met |
 | relock (30 C) | at most 64 cycles | 18 | 8 | 20 | model | met |
@@ -60,19 +60,19 @@ Only signoff's last line, SIGNOFF PASS, is a sign-off.
 | detector_history (own row) | at most 0.25 ps | 0 ps | 0.125 ps | 0 ps | schematic | met |
 | reset_runts (own row) | 0 pulses | 0 | 0 | 0 | schematic | met |
 | reset_sequence (own row) | 0 errors | 0 | 0 | 0 | schematic | met |
+| line_min_drawn (renquad_line) | at most 1.25 ns | 1.017 ns | 1.311 ns | 0.796 ns | extracted layout | pending (ss) |
 | quad_spacing (8 samples) | at most 12 ps | 4.36 ps |  |  | schematic (`make quad`, run `quad13`) | pending (not in sign-off yet) |
-| line_min_drawn (renquad_line) | at most 1.25 ns | 1.018 ns | 1.311 ns | 0.796 ns | extracted layout (runs `line.*`, `m2_line`) | pending (ss) |
 | wake_glitch, logic_setup, logic_hold, logic_route, power_logic |  |  |  |  |  | not built (release 1.0) |
 
 The detector's offset reads -0.32, +2.21 and -2.13 ps at tt, ss and ff. The loop locks in band 3
-code 32 at tt, band 1 code 26 at ss and band 5 code 53 at ff. The analog power at tt splits into 4.20 mW
+code 32 at tt, band 1 code 26 at ss and band 6 code 14 at ff. The analog power at tt splits into 4.20 mW
 in the line with its tap loads, 0.40 mW in the receiver, 0.34 mW in the divider, 0.25 mW in the gate,
-0.14 mW in the quadrature sensor and 0.11 mW in the detector (loop bench, run `ci23`).
+0.14 mW in the quadrature sensor and 0.11 mW in the detector (loop bench, run `ci24`).
 
 ## Status
 
-The release 0.3 rework is built and green on a clean clone (run `ci23`, 49.4 minutes against the
-60-minute budget of 8 cores):
+The release 0.3 rework is built and was green on a clean clone (run `ci23`, commit `7842d0e`, 49.4
+minutes against the 60-minute budget of 8 cores):
 
 - The quadrature trim sits in the sampler buffers, a 5-bit load on the out buffer's inner node at
   1.56 to 2.45 ps a code (trim bench), and the stages lost their trim units.
@@ -85,7 +85,7 @@ The release 0.3 rework is built and green on a clean clone (run `ci23`, 49.4 min
 - The detector has an enable with a shared-charge wake, and its offset holds over temperature.
 - The restart table learns only from moves made out of a dither.
 
-Work towards the drawn line of release 0.3 has begun on top of the rework, after run `ci23`:
+Work towards the drawn line of release 0.3 has begun on top of the rework (run `ci24` is of this state):
 
 - The tap rows of the drawn line carry their trim bit buffers and units, with zero DRC errors in Magic
   and KLayout (run `drc_trim2`). Band 0 code 0 on Magic's netlist reads 1.018, 1.311 and 0.796 ns at
@@ -174,23 +174,25 @@ its blocks bench. Both were drawn by `doc/plots.py`. `doc/layout.png` is drawn f
 
 ### CPU time
 
-Every bench prints `cpu_minutes`. The table lists them from the clean-clone run `ci23` (commit
-`7842d0e`, 8 cores, empty HOME, 49.4 wall minutes). It ran the tests (710 passed, 3.8 minutes), the
-benches of `signoff/renquad.toml` (about 234 CPU minutes), the two planted faults (both caught,
-6.3 minutes) and the drawn line's configuration.
+Every bench prints `cpu_minutes`. The table lists them from the clean-clone run `ci24` (commit
+`8d180b2`, 8 cores, empty HOME, 48.4 wall minutes against the 60-minute budget). It ran the tests
+(751 passed, 3.3 minutes), the benches of `signoff/renquad.toml` (about 246 CPU minutes), the two
+planted faults (both caught, 7.9 minutes) and the drawn line's configuration.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 16.5 | 17.1 | 14.0 |
-| loop | 56.8 | 56.7 | 63.5 |
-| duty | 2.1 | 1.9 | 2.1 |
-| trim | 0.24 | 0.24 | 0.20 |
-| gate | 0.47 | 0.50 | 0.65 |
-| logic | 0.31, no corner | | |
-| line (renquad_line.toml) | 0.26 | 0.34 | 0.29 |
+| blocks | 16.0 | 16.6 | 13.7 |
+| loop | 51.6 | 52.5 | 53.1 |
+| duty | 3.7 | 3.7 | 4.4 |
+| trim | 0.22 | 0.20 | 0.21 |
+| gate | 2.9 | 2.3 | 2.4 |
+| logic | 0.21, no corner | | |
+| line (renquad_line.toml) | 0.81 | 0.90 | 0.78 |
 
-The loop stays within its 80 CPU minutes a corner on the schematic. On Magic's netlist of the drawn line
-it took 96.4 CPU minutes at tt, which the reduction of the extracted netlist is meant to bring down.
+Since run `ci23` each of the blocks, loop, duty, gate and drawn-line benches first runs a coarse sweep of
+its own netlist (2.4 to 4 CPU minutes a bench and corner), which added about 25 CPU minutes. The loop
+stays within its 80 CPU minutes a corner on the schematic. On Magic's netlist of the drawn line it took
+96.4 CPU minutes at tt, which the reduction of the extracted netlist is meant to bring down.
 
 ## Using the project
 

@@ -1,6 +1,6 @@
 # Stage refit on the drawn line's extracted loads
 
-On the drawn line band 0 code 0 misses line_min at ss and at ss with -40 C, and band 9 code 63 misses the 2.8 ns margin at ff (design review findings 38 and 52). We resized the stage on the reduced extraction of the drawn line. The output inverters were widened for the drawn tap wire, the band 0 cell was widened, and the band ladder was refit for equal overlaps at ss cold. The fine units were tried at a new A to B balance, then left as they were. The change in the tree meets line_min at ss and ss cold and keeps band 9 code 63 above 2.5 ns at ff. It also holds band_overlap at ss cold (8.14 codes), but fine_step at ff hot reads 20.7 ps against 13 ps, worse than before.
+On the drawn line band 0 code 0 misses line_min at ss and at ss with -40 C, and band 9 code 63 misses the 2.8 ns margin at ff (design review findings 38 and 52). We resized the stage on the reduced extraction of the drawn line. The output inverters were widened for the drawn tap wire, the band 0 cell was widened, and the band ladder was refit for equal overlaps at ss cold. The fine units were tried at a new A to B balance, then left as they were. The last attempt (a6) meets line_min at ss and ss cold and keeps band 9 code 63 above 2.5 ns at ff. It also holds band_overlap at ss cold (8.14 codes), but fine_step at ff hot reads 20.7 ps against 13 ps, worse than before, so it was not taken into the tree. The stage in the tree is still the one of doc/notes/stage-fine-refit.md.
 
 ## Source of the figures
 
@@ -56,11 +56,11 @@ Probe v8 (xo2 5/12 um, xo1 2/6 um, c0 times 2 with its band buffers doubled) was
 - **a4.** a2's units with bands 1, 5 and 9 sped up by 2.2%, 1.5% and 4% of drive, for the three short overlaps. Results: ss 1.1002 ns (a4_ss_b0c0), tt 0.8439 ns and 3.570 ns (a4_tt_b0c0, a4_tt_b9c63), ff 2.5424 ns (a4_ff_b9c63), ff hot band 9 code 63 3.3315 ns (a4_ffhot_b9c63). At ss cold (a4_sscold) line_min reads 1.0582 ns, band_overlap 7.57 codes (bands 7/8, and 7.85 for 1/2, the rest 8.27 to 11.15), fine_step 8.55 ps and fine_step_min 1.83 ps. At ff hot (a4_ffhot) fine_step_max reads 20.70 ps (band 9 code 1 to 2 at 2.25 ns) and fine_step_min 3.41 ps. DRC clean (drc_a4). CPU 19.5 minutes.
 - **a4b.** a4 with the enable buffers of bands 1, 2, 3 and 8 sized back to about 28 fF of limiter gate a micron. Their limiters grew by up to 52%, and the buffers were not part of the runs above. Band 0 code 0 at ss reads 1.10023 ns and band 9 code 63 at ff 2.54242 ns (a4b_ss_b0c0, a4b_ff_b9c63), both within 0.1 ps of a4. DRC clean (drc_a4b). CPU 1.0 minute.
 - **a5.** a4b with bands 2, 3 and 8 sped up by 0.8%, 0.6% and 1.2% of drive, for the overlaps of bands 1/2 and 7/8 (`sizing/stage_sizing.py ladder`). Results: ss 1.1002 ns (a5_ss_b0c0), ff 2.5424 ns (a5_ff_b9c63). At ss cold (a5_sscold) line_min reads 1.0582 ns, band_overlap 7.88 codes (bands 3/4, the rest 8.14 to 9.70), fine_step 8.54 ps and fine_step_min 1.83 ps. The faster band 3 took about 0.9 codes from the overlap of bands 3 and 4. DRC clean (drc_a5). CPU 9.5 minutes.
-- **a6.** a5 with band 4 sped up by 0.6% of drive, for the overlap of bands 3/4. This is the sizing in the tree. Results: ss 1.1002 ns (a6_ss_b0c0), ff 2.5428 ns (a6_ff_b9c63). At ss cold (a6_sscold, all bands) line_min reads 1.0582 ns, band_overlap 8.14 codes (bands 2/3, the rest 8.28 to 9.69), fine_step 8.53 ps and fine_step_min 1.83 ps. At ff hot (a6_ffhot, bands 6 to 9) fine_step_max reads 20.72 ps (band 9 code 1 to 2 at 2.25 ns) and fine_step_min 3.45 ps. DRC clean (drc_a6). CPU 17.1 minutes.
+- **a6.** a5 with band 4 sped up by 0.6% of drive, for the overlap of bands 3/4. Results: ss 1.1002 ns (a6_ss_b0c0), ff 2.5428 ns (a6_ff_b9c63). At ss cold (a6_sscold, all bands) line_min reads 1.0582 ns, band_overlap 8.14 codes (bands 2/3, the rest 8.28 to 9.69), fine_step 8.53 ps and fine_step_min 1.83 ps. At ff hot (a6_ffhot, bands 6 to 9) fine_step_max reads 20.72 ps (band 9 code 1 to 2 at 2.25 ns) and fine_step_min 3.45 ps. DRC clean (drc_a6). CPU 17.1 minutes.
 
-## Summary of the sizing in the tree
+## Summary of attempt a6
 
-| Row | Limit | Aim | Baseline | Tree (a6, or a4 where noted) |
+| Row | Limit | Aim | Baseline | a6 (or a4 where noted) |
 |---|---|---|---|---|
 | line_min, ss | at most 1.25 ns | 1.10 | 1.320 | 1.100 |
 | line_min, ss cold | at most 1.25 ns | 1.10 | 1.318 | 1.058 |
@@ -70,7 +70,7 @@ Probe v8 (xo2 5/12 um, xo1 2/6 um, c0 times 2 with its band buffers doubled) was
 | fine_step_max, ff hot | at most 13 ps | | 13.58 | 20.72 |
 | fine_step_min | at least 0.1 ps | | 2.15 (ss cold), 6.54 (ff hot) | 1.83 (ss cold), 3.45 (ff hot) |
 
-Against the tree, the summed drive of band 0 is 1.52 times larger, and the factor falls through the bands to 0.78 at band 9. xo2 is 2.5 times its former width and xo1 1.74 times. The band 0 enable buffers are doubled, and those of bands 1, 2, 3 and 8 are sized to their larger limiters. The fine units are unchanged.
+Against the stage in the tree, a6's summed drive of band 0 is 1.52 times larger, and the factor falls through the bands to 0.78 at band 9. xo2 is 2.5 times its former width and xo1 1.74 times. The band 0 enable buffers are doubled, and those of bands 1, 2, 3 and 8 are sized to their larger limiters. The fine units are unchanged.
 
 Band 0 code 0 reads 1.100 ns at ss, which is the aim, and 1.058 ns at ss cold. At ff, band 9 code 63 keeps 0.04 ns above the 2.5 ns limit and misses the 2.8 ns aim.
 

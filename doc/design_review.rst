@@ -478,7 +478,9 @@ Review of release 0.3's first parts
        belong to release 0.3's drawn line.
      - ``renquad_line`` ``line_min_drawn``: with the tap loads' trim rows drawn it reads 1.018, 1.311 and
        0.796 ns at tt, ss and ff (runs ``line.*`` and ``m2_line``, extracted layout), open in
-       ``signoff/pending`` until the refit.
+       ``signoff/pending`` until the refit. Six refit attempts on the reduced extraction
+       (``doc/notes/stage-refit-drawn.md``): the last reads 1.100 ns at ss and 8.14 codes of overlap at
+       ss cold, but fine_step 20.72 ps at ff hot, so it is not in the tree.
    * - 39
      - Minimum band buffers settled in 2 to 3 ns at ss, so the two edges after a move came 79 and 38 ps
        early at tap360, and S0 followed the band, which stepped every sampler clock.
@@ -611,7 +613,10 @@ Review of release 0.3's first parts
        at ss with -40 C.
      - breaks fine_step at a crossing
      - The refit on the drawn loads counts both crossings.
-     - Open. The refit has not started in the tree; the crossings on the drawn line are not run.
+     - Open. The refit attempts (``doc/notes/stage-refit-drawn.md``, extracted layout, reduced) read
+       fine_step 13.58 ps at ff hot on the drawn line as it stands and 20.72 ps on the last attempt,
+       whose overlap at ss cold is 8.14 codes; both rows need more bands at a smaller ratio or another
+       unit. The blocks and duty benches at the crossings on the drawn line are not run.
 
 Findings of our own runs
 ------------------------

@@ -88,10 +88,14 @@ minutes against the 60-minute budget of 8 cores):
 Work towards the drawn line of release 0.3 has begun on top of the rework (run `ci24` is of this state):
 
 - The tap rows of the drawn line carry their trim bit buffers and units, with zero DRC errors in Magic
-  and KLayout (run `drc_trim2`). Band 0 code 0 on Magic's netlist reads 1.018, 1.311 and 0.796 ns at
-  tt, ss and ff, so line_min_drawn misses at ss by 0.061 ns. The drawing matches in LVS once the wire
-  estimates leave the schematic, which waits for the benches to take the extracted line
+  and KLayout (run `drc_trim2`). Band 0 code 0 on Magic's netlist reads 1.017, 1.311 and 0.796 ns at
+  tt, ss and ff (run `ci24`), so line_min_drawn misses at ss by 0.061 ns. The drawing matches in LVS
+  once the wire estimates leave the schematic, which waits for the benches to take the extracted line
   (`doc/notes/layout-line.md`).
+- Six attempts at the stage's refit on the extracted loads brought band 0 code 0 to 1.100 ns at ss and
+  1.058 ns at ss with -40 C and held the overlap there at 8.14 codes, but fine_step at ff with 1.71 V and
+  125 C rose to 20.7 ps against 13 ps, so none is in the tree. Both rows together need more bands at a
+  smaller ratio or another unit (`doc/notes/stage-refit-drawn.md`).
 - `make extracted` reduces Magic's netlist for simulation, within 0.01% of its delay at about half its
   CPU time (`doc/notes/line-reduction.md`). The benches do not take it yet.
 - Every bench picks its bands and windows from a coarse sweep of the netlist it runs, codes 0 and 63 of

@@ -295,7 +295,6 @@ def run(env, folder, emit):
     wanted = os.environ.get("RENQUAD_LOOP_BAND_MOVES", "")
     directions = [wanted] if wanted in ("down", "up") else ["down", "up"]
     coarse = line_sweep.coarse_sweep(env["header"], env["netlist"], folder / "line")
-    line_sweep.write_table(coarse, folder / "line" / "coarse_table.csv")
     ends = line_sweep.coarse_ends(coarse)
     bands = sweep_bands(coarse, directions)
     table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"], bands=bands, ends=ends,

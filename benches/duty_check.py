@@ -53,7 +53,6 @@ def lock_bands(ends):
 def lock_table(header_path, netlist_path, workdir, corner_name, line_path=None):
     """Coarse table of the run's line and the line table of the lock bands, for the cases."""
     coarse = line_sweep.coarse_sweep(header_path, netlist_path, workdir, line_path=line_path)
-    line_sweep.write_table(coarse, os.path.join(workdir, "coarse_table.csv"))
     ends = line_sweep.coarse_ends(coarse)
     table = line_sweep.sweep(header_path, netlist_path, workdir, corner_name, line_path=line_path,
                              bands=lock_bands(ends), ends=ends, jobs=1, codes=LOCK_CODES, step_ps=STEP_PS, bypass=True)

@@ -200,7 +200,6 @@ def coarse_ends(header_path, netlist_path, folder):
     Path(folder).mkdir(parents=True, exist_ok=True)
     netlist, _ = full_netlist(netlist_path, folder)
     coarse = line_sweep.coarse_sweep(header_path, netlist, folder)
-    line_sweep.write_table(coarse, Path(folder) / "coarse_table.csv")
     print(f"coarse sweep: {coarse['cpu_seconds'] / 60:.2f} CPU minutes", flush=True)
     return line_sweep.coarse_ends(coarse)
 

@@ -2,8 +2,7 @@ import argparse
 import os
 import sys
 
-from line_sweep import (BANDS, SweepError, coarse_ends, coarse_sweep, cpu_minutes, deck, measure, plan, simulate,
-                        write_table)
+from line_sweep import BANDS, SweepError, coarse_ends, coarse_sweep, cpu_minutes, deck, measure, plan, simulate
 
 # The drawn line may run far slower than the schematic, so its window comes from a coarse sweep of the
 # extracted netlist at codes 0 and 63 of band 0 and the band measured.
@@ -20,7 +19,6 @@ def line_delay(header, netlist, line_path, workdir, corner, band=0, code=0):
         raise SweepError(f"no band {band}")
     os.makedirs(workdir, exist_ok=True)
     coarse = coarse_sweep(header, netlist, workdir, line_path=line_path, bands=sorted({0, band}))
-    write_table(coarse, os.path.join(workdir, "coarse_table.csv"))
     timing = plan(band, coarse_ends(coarse, bands=(band,)))
     stem = os.path.join(workdir, f"line_{corner}_band{band}_code{code}")
     text, changes, pulses = deck(header, netlist, line_path, band, timing, stem + ".txt", codes=(code,),

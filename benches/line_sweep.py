@@ -425,8 +425,8 @@ def coarse_deck(header_path, netlist_path, line_path, windows, timing, data_path
 
 def coarse_sweep(header_path, netlist_path, workdir, line_path=None, bands=BANDS, period_ns=COARSE_PERIOD_NS,
                  step_ps=COARSE_STEP_PS, bypass=COARSE_BYPASS, name="coarse"):
-    """Delays at codes 0 and 63 of every band from one transient; a window that holds no whole edge is
-    run once more with one more period a code, and then fails."""
+    """Delays at codes 0 and 63 of every band from one transient, also written to NAME_table.csv in the
+    workdir; a window that holds no whole edge is run once more with one more period a code, and then fails."""
     line_path = line_path or os.path.join(REPOSITORY, "analog", "line.spice")
     for path in (header_path, netlist_path, line_path):
         if not os.path.isfile(path):
@@ -456,6 +456,7 @@ def coarse_sweep(header_path, netlist_path, workdir, line_path=None, bands=BANDS
         "%d periods of %g ns (one more after the quiet line) with its last edge read, trap, steps of at most "
         "%g ps%s." % (", ".join(map(str, bands)), hold, period_ns, step_ps,
                       " with device bypass" if bypass else ""))
+    write_table(table, os.path.join(workdir, "%s_table.csv" % name))
     return table
 
 
@@ -525,7 +526,6 @@ if __name__ == "__main__":
     coarse = coarse_sweep(arguments.header, arguments.netlist, arguments.workdir, arguments.line,
                           period_ns=arguments.coarse_period_ns, step_ps=arguments.coarse_step_ps,
                           bypass=not arguments.no_bypass)
-    write_table(coarse, os.path.join(arguments.workdir, "coarse_table.csv"))
     print("coarse cpu_minutes = %.4g" % (coarse["cpu_seconds"] / 60))
     if arguments.coarse:
         for band, (low, high) in coarse_ends(coarse).items():

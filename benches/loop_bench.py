@@ -64,7 +64,6 @@ def lock_bands(ends, lock_ns=LOCK_DELAY_NS):
 def lock_sweep(env, folder, lock_ns):
     """The coarse sweep of the loop's line, then five codes of the lock bands on the loop's clock."""
     coarse = line_sweep.coarse_sweep(env["header"], env["netlist"], folder / "line")
-    line_sweep.write_table(coarse, folder / "line" / "coarse_table.csv")
     print(f"coarse sweep: {coarse['cpu_seconds'] / 60:.2f} CPU minutes", flush=True)
     ends = line_sweep.coarse_ends(coarse)
     table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"],

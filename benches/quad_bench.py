@@ -376,7 +376,6 @@ def coarse_ends(paths, folder):
         line.write_text("* renquad_line comes from the netlist\n")
     try:
         coarse = line_sweep.coarse_sweep(header, netlist, str(folder), line_path=str(line))
-        line_sweep.write_table(coarse, folder / "coarse_table.csv")
         return line_sweep.coarse_ends(coarse), coarse["cpu_seconds"] / 60
     except line_sweep.SweepError as error:
         raise QuadError(str(error)) from None

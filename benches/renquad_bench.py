@@ -44,7 +44,6 @@ def blocks(env, folder):
     # The coarse sweep sets the windows of the full sweep, whose own codes 0 and 63 set those of the
     # sweep at the second temperature.
     coarse = line_sweep.coarse_sweep(env["header"], env["netlist"], folder / "line")
-    line_sweep.write_table(coarse, folder / "line" / "coarse_table.csv")
     print(f"coarse line sweep: {coarse['cpu_seconds'] / 60:.1f} CPU minutes", flush=True)
     table = line_sweep.sweep(env["header"], env["netlist"], folder / "line", env["corner"],
                              ends=line_sweep.coarse_ends(coarse), jobs=SWEEP_JOBS)

@@ -577,7 +577,6 @@ def line(args):
         netlist = line_netlist(folder, stage, fixed)
     coarse = line_sweep.coarse_sweep(header, netlist, folder, line_path=line_path,
                                      bands=sorted(set(args.bands) | {0}))
-    line_sweep.write_table(coarse, os.path.join(folder, "coarse_table.csv"))
     ends = line_sweep.coarse_ends(coarse, bands=args.bands)
     for band, (low, high) in sorted(ends.items()):
         print("coarse band %d: %.4f to %.4f ns" % (band, low, high))

@@ -25,12 +25,17 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     assert "line_min_ns" not in capsys.readouterr().out
 
 
-def test_a_band_out_of_range_fails(tmp_path):
+def empty_inputs(folder):
     paths = []
     for name in ("header.spice", "netlist.spice", "line.spice"):
-        path = tmp_path / name
+        path = folder / name
         path.write_text("* empty\n")
         paths.append(str(path))
+    return paths
+
+
+def test_a_band_out_of_range_fails(tmp_path):
+    paths = empty_inputs(tmp_path)
     with pytest.raises(line_drawn.SweepError, match="no band"):
         line_drawn.line_delay(*paths, str(tmp_path / "run"), "tt", 10, 0)
 
@@ -41,10 +46,6 @@ def test_figure_names():
 
 
 def test_code_out_of_range_fails(tmp_path):
-    paths = []
-    for name in ("header.spice", "netlist.spice", "line.spice"):
-        path = tmp_path / name
-        path.write_text("* empty\n")
-        paths.append(str(path))
+    paths = empty_inputs(tmp_path)
     with pytest.raises(line_drawn.SweepError):
         line_drawn.line_delay(*paths, str(tmp_path / "run"), "tt", 9, 64)

@@ -64,3 +64,9 @@ Unequal units (0.15 um on node A, 0.40 um on node B) to even the steps made the 
 The stage keeps its duty at 1.25 ns at every corner (26, 40 and 72 ps) and fails it at 2.5 ns at every corner. A fix has to let a slow node finish its swing within about 1.6 stage delays in the bands that lock near 2.5 ns. Candidates that have not been run are limiters that stay in saturation near the rail (a gate bias from a replica instead of the rail), smaller junctions on the limiter side of the pair in the upper bands, and a weak keeper on node B that completes its swing once the first output inverter has switched.
 
 The fine step also fails at ss and ff (14.0 and 14.5 ps against 13 ps), and the smallest step at ff is negative. Smaller units on node A and larger ones on node B would even the two parities, but with the stronger pmos of attempt 3 that split made the memory worse, and it has not been run on this stage.
+
+## Tap order at ff after the refit
+
+After the refit for the lighter node B (doc/notes/stage-fine-refit.md) the same memory also broke the tap order at ff. In the duty bench's 2.5 ns case at 60% input duty (band 9 code 35) the rising edges of taps 90, 180 and 270 lie up to 29.1% of a quarter from their quarters, and tap360's high time grows by 730 ps (runs duty_ff and ci23, schematic). The other three cases read 0.2 to 0.8%, and tt and ss read 4.47% and 0.24% (run ci23). Run ci18, before the refit, read 2.3% at ff.
+
+The refit divided band 9's limiter drive by 1.34 to keep band 9 code 63 above 2.8 ns at ff, so its slow nodes carry a longer tail into the 1.0 ns low phase, and each tap's rising edge follows that phase. No fix has been run. The candidates above apply here too, and the row stays in signoff/pending.

@@ -28,8 +28,8 @@ in the out buffers of the four sampler taps, and the logic calibrates them again
 
 ## Results
 
-Every figure is from the clean-clone `.ci/run` of commit `8d180b2` (run `ci24`, 8 cores, empty HOME,
-48.4 minutes in all), on the schematic netlists with junction areas and estimated wire loads, or on the
+Every figure is from the clean-clone `.ci/run` of commit `da5acb3` (run `ci25`, 8 cores, empty HOME,
+43.5 minutes in all; run `ci24` of commit `8d180b2` gave the same figures), on the schematic netlists with junction areas and estimated wire loads, or on the
 model where the table says so. The drawn line's row is from Magic's netlist of the drawn line. Both
 configurations ended SIGNOFF OPEN, with only items of `signoff/pending` failing, and both planted faults
 were caught. Only signoff's last line, SIGNOFF PASS, is a sign-off.
@@ -67,7 +67,7 @@ were caught. Only signoff's last line, SIGNOFF PASS, is a sign-off.
 The detector's offset reads -0.32, +2.21 and -2.13 ps at tt, ss and ff. The loop locks in band 3
 code 32 at tt, band 1 code 26 at ss and band 6 code 14 at ff. The analog power at tt splits into 4.20 mW
 in the line with its tap loads, 0.40 mW in the receiver, 0.34 mW in the divider, 0.25 mW in the gate,
-0.14 mW in the quadrature sensor and 0.11 mW in the detector (loop bench, run `ci24`).
+0.14 mW in the quadrature sensor and 0.11 mW in the detector (loop bench, run `ci25`).
 
 ## Status
 
@@ -85,11 +85,11 @@ minutes against the 60-minute budget of 8 cores):
 - The detector has an enable with a shared-charge wake, and its offset holds over temperature.
 - The restart table learns only from moves made out of a dither.
 
-Work towards the drawn line of release 0.3 has begun on top of the rework (run `ci24` is of this state):
+Work towards the drawn line of release 0.3 has begun on top of the rework (run `ci25` is of this state):
 
 - The tap rows of the drawn line carry their trim bit buffers and units, with zero DRC errors in Magic
   and KLayout (run `drc_trim2`). Band 0 code 0 on Magic's netlist reads 1.017, 1.311 and 0.796 ns at
-  tt, ss and ff (run `ci24`), so line_min_drawn misses at ss by 0.061 ns. The drawing matches in LVS
+  tt, ss and ff (run `ci25`), so line_min_drawn misses at ss by 0.061 ns. The drawing matches in LVS
   once the wire estimates leave the schematic, which waits for the benches to take the extracted line
   (`doc/notes/layout-line.md`).
 - Six attempts at the stage's refit on the extracted loads brought band 0 code 0 to 1.100 ns at ss and
@@ -178,20 +178,20 @@ its blocks bench. Both were drawn by `doc/plots.py`. `doc/layout.png` is drawn f
 
 ### CPU time
 
-Every bench prints `cpu_minutes`. The table lists them from the clean-clone run `ci24` (commit
-`8d180b2`, 8 cores, empty HOME, 48.4 wall minutes against the 60-minute budget). It ran the tests
-(751 passed, 3.3 minutes), the benches of `signoff/renquad.toml` (about 246 CPU minutes), the two
-planted faults (both caught, 7.9 minutes) and the drawn line's configuration.
+Every bench prints `cpu_minutes`. The table lists them from the clean-clone run `ci25` (commit
+`da5acb3`, 8 cores, empty HOME, 43.5 wall minutes against the 60-minute budget). It ran the tests
+(751 passed, 3.2 minutes), the benches of `signoff/renquad.toml` (about 211 CPU minutes), the two
+planted faults (both caught, 7.7 minutes) and the drawn line's configuration.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 16.0 | 16.6 | 13.7 |
-| loop | 51.6 | 52.5 | 53.1 |
-| duty | 3.7 | 3.7 | 4.4 |
-| trim | 0.22 | 0.20 | 0.21 |
-| gate | 2.9 | 2.3 | 2.4 |
-| logic | 0.21, no corner | | |
-| line (renquad_line.toml) | 0.81 | 0.90 | 0.78 |
+| blocks | 14.4 | 14.8 | 11.9 |
+| loop | 49.8 | 49.9 | 51.5 |
+| duty | 3.1 | 3.0 | 4.2 |
+| trim | 0.18 | 0.18 | 0.17 |
+| gate | 2.8 | 2.4 | 2.4 |
+| logic | 0.20, no corner | | |
+| line (renquad_line.toml) | 0.56 | 0.64 | 0.63 |
 
 Since run `ci23` each of the blocks, loop, duty, gate and drawn-line benches first runs a coarse sweep of
 its own netlist (2.4 to 4 CPU minutes a bench and corner), which added about 25 CPU minutes. The loop

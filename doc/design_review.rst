@@ -145,10 +145,12 @@ Second reading
      - One slow node per stage loses pulses at 400 MHz in the fast corner (565 ps to half supply against a
        1 ns high pulse).
      - loses the clock at 400 MHz
-     - Each stage is split into two band-selected half cells, and the line sweep clocks each band
-       continuously at the period at which it locks.
-     - Pulses: no band loses a pulse at any corner with the repaired stage (blocks ``missing_pulses``
-       0 at tt, ss and ff). The duty transfer at 2.5 ns is still open (finding 11).
+     - Each stage is split into two band-selected half cells. The line sweeps clock each band at a
+       period just longer than its code window, so one edge measures a code; the loop bench clocks its
+       locking band at the loop's clock, and the duty bench its lock points at 1.25 and 2.5 ns.
+     - Pulses: duty ``missing_pulses`` 0 at tt, ss and ff at its lock points (run ``ci25``,
+       schematic). The duty transfer at 2.5 ns is still open (finding 11), and the drawn line at
+       400 MHz (finding A4).
    * - 5
      - The model agreement figure passes a model that corrects twice as fast as the circuit.
      - model_agreement cannot fail
@@ -660,3 +662,8 @@ Findings of our own runs
        (``doc/notes/stage-duty-slow-corner.md``).
      - Duty bench ``tap_order_error_pct`` at every corner (runs ``duty_ff`` and ``ci23``), open in
        ``signoff/pending``.
+   * - A4
+     - At 400 MHz, band 9 code 63 of the drawn line falls short of 2.5 ns at ff, 1.89 V, -40 and 125 C.
+     - no lock at 400 MHz at ff
+     - The stage refit, open.
+     - ``signoff/pending`` layout entry.

@@ -92,6 +92,10 @@ Work towards the drawn line of release 0.3 has begun on top of the rework (run `
   tt, ss and ff (run `ci25`), so line_min_drawn misses at ss by 0.061 ns. The drawing matches in LVS
   once the wire estimates leave the schematic, which waits for the benches to take the extracted line
   (`doc/notes/layout-line.md`).
+- At a 400 MHz input, band 9 code 63 of the drawn line falls short of 2.5 ns at ff with 1.89 V, both at
+  -40 C and at 125 C, so the drawn line in the tree does not lock a 400 MHz input at ff. The line sweeps
+  read each code at a period longer than its delay, so their band 9 code 63 figures of the drawn line
+  hold at that period only.
 - Six attempts at the stage's refit on the extracted loads brought band 0 code 0 to 1.100 ns at ss and
   1.058 ns at ss with -40 C and held the overlap there at 8.14 codes, but fine_step at ff with 1.71 V and
   125 C rose to 20.7 ps against 13 ps, so none is in the tree. Both rows together need more bands at a

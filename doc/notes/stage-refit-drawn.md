@@ -1,6 +1,6 @@
 # Stage refit on the drawn line's extracted loads
 
-On the drawn line band 0 code 0 misses line_min at ss and at ss with -40 C, and band 9 code 63 misses the 2.8 ns margin at ff (design review findings 38 and 52). We resized the stage on the reduced extraction of the drawn line. The output inverters were widened for the drawn tap wire, the band 0 cell was widened, and the band ladder was refit for equal overlaps at ss cold. The fine units were tried at a new A to B balance, then left as they were. The last attempt (a6) meets line_min at ss and ss cold and keeps band 9 code 63 above 2.5 ns at ff. It also holds band_overlap at ss cold (8.14 codes), but fine_step at ff hot reads 20.7 ps against 13 ps, worse than before, so it was not taken into the tree. The stage in the tree is still the one of doc/notes/stage-fine-refit.md.
+On the drawn line band 0 code 0 misses line_min at ss and at ss with -40 C, and band 9 code 63 misses the 2.8 ns margin at ff (design review findings 38 and 52). We resized the stage on the reduced extraction of the drawn line. The output inverters were widened for the drawn tap wire, the band 0 cell was widened, and the band ladder was refit for equal overlaps at ss cold. The fine units were tried at a new A to B balance, then left as they were. The last attempt (a6) meets line_min at ss and ss cold and keeps band 9 code 63 above 2.5 ns at ff at the period of the sweeps, which is longer than the delay (see Source of the figures). It also holds band_overlap at ss cold (8.14 codes), but fine_step at ff hot reads 20.7 ps against 13 ps, worse than before, so it was not taken into the tree. The stage in the tree is still the one of doc/notes/stage-fine-refit.md.
 
 ## Source of the figures
 
@@ -9,6 +9,7 @@ Every figure below comes from the extracted layout (reduced), tap loads without 
 - Band ends: `benches/line_drawn.py` on the reduced netlist (as the Makefile's line-drawn-ends target drives it), one run per corner, named ATTEMPT_CORNER_bBANDcCODE.
 - Sweeps: `sizing/stage_sizing.py line CORNER --extracted NETLIST --bands ...`, which is the blocks bench's coarse sweep and line sweep on that netlist. These runs are named ATTEMPT_sscold and ATTEMPT_ffhot.
 - Coarse: `line_sweep.coarse_sweep` alone (codes 0 and 63 of every band, 8 ns period), used only to steer the ladder. On the drawn line at ff it read band 9 code 63 7% long (2.535 ns for a1, where line_drawn.py reads 2.369 ns), well beyond the 1.6% that bench-band-choice.md gives for the schematic.
+- Clock period: every band 9 code 63 figure in this note, the baseline's 2.647 ns and the attempts', is read at a period longer than the delay, so one edge measures the code. At a 400 MHz input band 9 code 63 of the drawn line in the tree falls short of 2.5 ns at ff with 1.89 V, both at -40 C and at 125 C, so it does not lock a 400 MHz input at ff.
 - Corners: ss cold is ss at 1.71 V and -40 C, and ff hot is ff at 1.71 V and 125 C. The headers are written as signoff writes them (checked against runs base.ss and base.ff of `signoff sim`).
 
 ## Baseline
@@ -72,7 +73,7 @@ Probe v8 (xo2 5/12 um, xo1 2/6 um, c0 times 2 with its band buffers doubled) was
 
 Against the stage in the tree, a6's summed drive of band 0 is 1.52 times larger, and the factor falls through the bands to 0.78 at band 9. xo2 is 2.5 times its former width and xo1 1.74 times. The band 0 enable buffers are doubled, and those of bands 1, 2, 3 and 8 are sized to their larger limiters. The fine units are unchanged.
 
-Band 0 code 0 reads 1.100 ns at ss, which is the aim, and 1.058 ns at ss cold. At ff, band 9 code 63 keeps 0.04 ns above the 2.5 ns limit and misses the 2.8 ns aim.
+Band 0 code 0 reads 1.100 ns at ss, which is the aim, and 1.058 ns at ss cold. At ff, read at the sweep's longer period, band 9 code 63 keeps 0.04 ns above the 2.5 ns limit and misses the 2.8 ns aim.
 
 ## Why the fine rows do not close
 
@@ -85,6 +86,7 @@ Moving switched charge from node B to node A (a3) swapped which node leads at ff
 - Magic's own netlist for any attempt. Every attempt ran on the reduction only.
 - LVS and pex of the attempts through `signoff run`. Only `signoff extract` ran, plus lock and DRC.
 - Band 9 code 63 at ss, and band 0 code 0 at ff and ff hot, for any attempt. These rows have wide margins.
+- Band 9 code 63 at a 400 MHz input, and at ff with 1.89 V and 125 C, for any attempt.
 - ss cold band ends for a1 and a3. a5 and a6 at tt, and a5 at ff hot.
 - band_overlap at ss (hot), tt and ff. fine_step at tt, ss and ff.
 - The other crossings, the blocks, duty, band-move and loop benches, and the tap loads with their trim units.

@@ -9,7 +9,7 @@ Every figure below comes from the extracted layout (reduced), tap loads without 
 - Band ends: `benches/line_drawn.py` on the reduced netlist (as the Makefile's line-drawn-ends target drives it), one run per corner, named ATTEMPT_CORNER_bBANDcCODE.
 - Sweeps: `sizing/stage_sizing.py line CORNER --extracted NETLIST --bands ...`, which is the blocks bench's coarse sweep and line sweep on that netlist. These runs are named ATTEMPT_sscold and ATTEMPT_ffhot.
 - Coarse: `line_sweep.coarse_sweep` alone (codes 0 and 63 of every band, 8 ns period), used only to steer the ladder. On the drawn line at ff it read band 9 code 63 7% long (2.535 ns for a1, where line_drawn.py reads 2.369 ns), well beyond the 1.6% that bench-band-choice.md gives for the schematic.
-- Clock period: every band 9 code 63 figure in this note, the baseline's 2.647 ns and the attempts', is read at a period longer than the delay, so one edge measures the code. At a 400 MHz input band 9 code 63 of the drawn line in the tree falls short of 2.5 ns at ff with 1.89 V, both at -40 C and at 125 C, so it does not lock a 400 MHz input at ff.
+- Clock period: every band 9 code 63 figure in this note, the baseline's 2.647 ns and the attempts', is read at a period longer than the delay, so one edge measures the code. At a 400 MHz input band 9 code 63 of the drawn line in the tree falls short of 2.5 ns at ff with 1.89 V, both at -40 C and at 125 C, so it does not lock a 400 MHz input at ff. The cause is the slow nodes' memory of the phase before, the cause of duty_transfer (doc/notes/stage-duty-slow-corner.md), which the drawn loads lengthen at a 2.5 ns period; the fix is the stage refit, still open.
 - Corners: ss cold is ss at 1.71 V and -40 C, and ff hot is ff at 1.71 V and 125 C. The headers are written as signoff writes them (checked against runs base.ss and base.ff of `signoff sim`).
 
 ## Baseline
